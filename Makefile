@@ -1,0 +1,56 @@
+# upstream-edges: `make` regenerates both views and the datasheets from tests/cases;
+# `make test` runs the short form of every bench, the tests and the spec check.
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+export PDK_ROOT ?= /opt/pdk
+export PYTHONPATH := $(CURDIR)
+PYTHON_BASE := $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed-$(shell sha1sum requirements.txt | cut -c1-8)
+CASES := $(sort $(wildcard tests/cases/*.pat))
+MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
+# LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
+MC_DEVICES := $(if $(LONG),40,20)
+
+.PHONY: all venv versions patterns model benches datasheets check test clean
+
+all: versions patterns model benches datasheets check
+
+$(STAMP): requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(STAMP)
+
+versions: $(STAMP)
+	@mkdir -p build/logs
+	@echo "tool versions:"; $(PY) -m upstream_edges.runner | tee build/logs/versions.txt
+
+patterns: $(STAMP)
+	$(PY) -m upstream_edges.patterns check $(CASES)
+
+build/model/%.json: tests/cases/%.pat upstream_edges/event_model.py upstream_edges/patterns.py $(STAMP)
+	@mkdir -p $(@D)
+	$(PY) -m upstream_edges.event_model $< --out $@
+
+model: patterns $(MODEL_OUT)
+
+# each bench driver writes build/results/<name>.json and its block's datasheet
+benches: $(STAMP)
+	$(PY) -m analysis.measure_devices --mc $(MC_DEVICES)
+
+datasheets: benches
+
+check: $(STAMP)
+	$(PY) -m upstream_edges.check
+
+test: versions patterns model benches
+	$(PY) -m pytest -q tests
+	$(PY) -m upstream_edges.check
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+# empty.pat: comments and blank lines only, no words
+
+   # still nothing

@@ -1,0 +1,56 @@
+"""The simulation runner: deck handling, output parsing, and a real ngspice Monte Carlo."""
+from pathlib import Path
+
+import pytest
+
+from upstream_edges import runner
+
+BENCH = runner.ROOT / "analysis" / "tb_mosfet_dc.spice"
+
+
+def test_bench_may_not_set_the_corner(tmp_path):
+    with pytest.raises(runner.BenchError):
+        runner.split_bench("* t\n.lib x.lib tt\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_bench_needs_one_control_block(tmp_path):
+    with pytest.raises(runner.BenchError):
+        runner.split_bench("* t\nr1 a 0 1\n.end\n", tmp_path)
+
+
+def test_relative_includes_become_absolute(tmp_path):
+    circuit, body = runner.split_bench("* t\n.include cell.spice\n.control\nop\n.endc\n.end\n", tmp_path)
+    assert f".include {tmp_path / 'cell.spice'}" in circuit and body.strip() == "op"
+
+
+def test_parse_output_groups_runs():
+    text = "mc_run = 1\nvth = 0.5\njunk line\nmc_run = 2\nvth = 5.1e-01\nrunner_done = 1\n"
+    runs, done = runner.parse_output(text)
+    assert done and runs == [{"vth": 0.5}, {"vth": 0.51}]
+
+
+def test_corner_changes_the_models():
+    tt, ss = runner.run_jobs([runner.Job(BENCH, "tt", tag="t_tt"), runner.Job(BENCH, "ss_m20", tag="t_ss")])
+    assert ss.value("vth_n") > tt.value("vth_n") + 0.03
+
+
+def test_monte_carlo_differs_per_run_and_repeats_as_a_set():
+    a, b, c = runner.run_jobs([runner.Job(BENCH, "tt", mc_runs=3, seed=7, tag="ta"),
+                               runner.Job(BENCH, "tt", mc_runs=3, seed=7, tag="tb"),
+                               runner.Job(BENCH, "tt", mc_runs=3, seed=8, tag="tc")])
+    va, vb, vc = a.values("vth_n"), b.values("vth_n"), c.values("vth_n")
+    assert len(set(va)) == 3, "mismatch runs must differ"
+    assert va == vb, "the same seed must repeat the set exactly"
+    assert va != vc
+
+
+def test_split_mc_keeps_count_and_seeds():
+    jobs = runner.split_mc(runner.Job(BENCH, "tt", mc_runs=41, seed=1), 4)
+    assert sum(j.mc_runs for j in jobs) == 41 and len({j.seed for j in jobs}) == 4
+
+
+def test_failed_run_raises(tmp_path):
+    bad = tmp_path / "tb_bad.spice"
+    bad.write_text("* bad\nxm1 d g 0 0 no_such_model W=1 L=0.15\nvd d 0 1\nvg g 0 1\n.control\nop\necho x = 1\n.endc\n.end\n")
+    with pytest.raises(runner.BenchError):
+        runner.run_job(runner.Job(bad, "tt"))

@@ -1,0 +1,244 @@
+"""One simulation runner for every bench.
+
+A bench is a SPICE deck (written by hand or netlisted by xschem) that holds the
+circuit under test, its sources, and one `.control ... .endc` block whose body
+is the measurement of ONE run and prints `name = value` lines.  The bench holds
+no `.lib` line: the runner supplies the model section, temperature and supply
+per corner, so one bench serves every corner and the Monte Carlo.
+
+Each job runs `ngspice -b` in its own folder under build/sim/, with the kit's
+spinit as .spiceinit and `num_threads=1` (two one-thread jobs beat one
+two-thread job on this machine).  Monte Carlo uses the *_mm section and one
+control script that calls `setseed` once and `mc_source` between runs, so the
+runs differ from each other and the whole set repeats exactly.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spec
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def pdk_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / "sky130A").is_dir():
+        raise BenchError(f"PDK_ROOT={root}: no sky130A there; set PDK_ROOT")
+    return root
+
+
+def model_library() -> Path:
+    return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+_CONTROL = re.compile(r"^\s*\.control\s*$(.*?)^\s*\.endc\s*$", re.S | re.M | re.I)
+_END = re.compile(r"^\s*\.end\s*$", re.M | re.I)
+_INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"?)([^\s\"]+)(\"?)(.*)$", re.M | re.I)
+# ngspice goes on after these; a run that printed them is not to be trusted
+_FATAL = re.compile(r"^\s*Error(?!: measure)|simulation interrupted|could not find a valid modelname|"
+                    r"unknown subckt|singular matrix|timestep too small", re.I | re.M)
+_VALUE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@:#()-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def split_bench(text: str, bench_dir: Path) -> tuple[str, str]:
+    """Return (circuit, control body). Relative includes become absolute."""
+    found = _CONTROL.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"bench needs exactly one .control block, found {len(found)}")
+    body = found[0]
+    circuit = _END.sub("", _CONTROL.sub("", text))
+    if re.search(r"^\s*\.lib\s", circuit, re.M | re.I):
+        raise BenchError("bench must not load a model section: the runner sets the corner")
+
+    def absolute(m: re.Match) -> str:
+        p = Path(m.group(3))
+        if not p.is_absolute() and not m.group(3).startswith("$"):
+            p = (bench_dir / p).resolve()
+        return f"{m.group(1)}{m.group(2)}{p}{m.group(4)}{m.group(5)}"
+
+    return _INCLUDE.sub(absolute, circuit), body
+
+
+@dataclass
+class Job:
+    bench: Path
+    corner: str                       # a corner name of spec/specs.yaml
+    mc_runs: int = 0                  # 0: nominal models; n > 0: n mismatch runs on <section>_mm
+    seed: int = 1
+    params: dict = field(default_factory=dict)   # extra .param lines, e.g. {"vctl": 0.9}
+    tag: str = ""
+    timeout: float = 1800.0
+
+    @property
+    def name(self) -> str:
+        parts = [Path(self.bench).stem, self.corner]
+        if self.mc_runs:
+            parts.append(f"mc{self.mc_runs}s{self.seed}")
+        if self.tag:
+            parts.append(self.tag)
+        return "_".join(parts)
+
+
+@dataclass
+class Result:
+    job: Job
+    runs: list[dict[str, float]]      # one dict of printed values per run
+    workdir: Path
+
+    def values(self, key: str) -> list[float]:
+        return [r[key] for r in self.runs if key in r]
+
+    def value(self, key: str) -> float:
+        vals = self.values(key)
+        if len(vals) != 1:
+            raise BenchError(f"{self.job.name}: expected one '{key}', got {len(vals)} (see {self.workdir}/ngspice.log)")
+        return vals[0]
+
+
+def write_deck(job: Job, workdir: Path) -> Path:
+    corner = spec.corner(job.corner)
+    bench = Path(job.bench).resolve()
+    circuit, body = split_bench(bench.read_text(), bench.parent)
+    section = corner["section"] + ("_mm" if job.mc_runs else "")
+    lines = circuit.splitlines()
+    header = [
+        f".lib {model_library()} {section}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ] + [f".param {k}={v}" for k, v in job.params.items()]
+    # the title line stays first, as SPICE wants
+    (workdir / "circuit.cir").write_text("\n".join([lines[0], *header, *lines[1:], ".end", ""]))
+    runs = max(job.mc_runs, 1)
+    control = [
+        "* runner control: corner %s section %s" % (job.corner, section),
+        ".control",
+        f"setseed {job.seed}",
+        "source circuit.cir",
+        # the corner figures as control vectors too, so measurements can use them
+        f"let vdd = {corner['vdd']}",
+        f"let temp_c = {corner['temp']}",
+        *[f"let {k} = {v}" for k, v in job.params.items()],
+        "let mc_run = 1",
+        f"dowhile mc_run <= {runs}",
+        "  if mc_run > 1",
+        "    mc_source",
+        "  end",
+        "  echo mc_run = $&mc_run",
+        body.strip("\n"),
+        # free this run's plots; mc_run lives in the const plot
+        "  destroy all",
+        "  setplot const",
+        "  let mc_run = mc_run + 1",
+        "end",
+        "echo runner_done = 1",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    deck = workdir / "run.sp"
+    deck.write_text("\n".join(control))
+    return deck
+
+
+def parse_output(text: str) -> tuple[list[dict[str, float]], bool]:
+    runs: list[dict[str, float]] = []
+    done = False
+    for line in text.splitlines():
+        m = _VALUE.match(line)
+        if not m:
+            continue
+        key, val = m.group(1), float(m.group(2))
+        if key == "mc_run":
+            runs.append({})
+        elif key == "runner_done":
+            done = True
+        elif runs:
+            runs[-1][key] = val
+    return runs, done
+
+
+def run_job(job: Job) -> Result:
+    workdir = BUILD / "sim" / job.name
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    spinit = pdk_root() / "sky130A/libs.tech/ngspice/spinit"
+    (workdir / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
+    deck = write_deck(job, workdir)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                              capture_output=True, text=True, timeout=job.timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{job.name}: ngspice ran over {job.timeout:.0f} s") from exc
+    log = proc.stdout + proc.stderr
+    (workdir / "ngspice.log").write_text(log)
+    runs, done = parse_output(proc.stdout)
+    fatal = _FATAL.search(log)
+    if fatal:
+        raise BenchError(f"{job.name}: ngspice reported '{fatal.group(0).strip()}'; log {workdir}/ngspice.log")
+    if not done or len(runs) != max(job.mc_runs, 1):
+        tail = "\n".join(l for l in log.splitlines() if "rror" in l)[-800:]
+        raise BenchError(f"{job.name}: ngspice did not finish all runs "
+                         f"({len(runs)} of {max(job.mc_runs, 1)}); log {workdir}/ngspice.log\n{tail}")
+    return Result(job, runs, workdir)
+
+
+def workers() -> int:
+    return int(os.environ.get("UE_JOBS", os.cpu_count() or 2))
+
+
+def run_jobs(jobs: list[Job]) -> list[Result]:
+    """Run jobs over the cores, one ngspice thread each; order is kept."""
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        return list(pool.map(run_job, jobs))
+
+
+def split_mc(job: Job, chunks: int) -> list[Job]:
+    """Split a Monte Carlo job over `chunks` processes with distinct fixed seeds.
+
+    The set still repeats exactly: chunk c uses seed job.seed*1000 + c.
+    """
+    if job.mc_runs < 2 or chunks < 2:
+        return [job]
+    per = [job.mc_runs // chunks + (1 if c < job.mc_runs % chunks else 0) for c in range(chunks)]
+    return [Job(job.bench, job.corner, n, job.seed * 1000 + c, dict(job.params), f"{job.tag}c{c}".strip(), job.timeout)
+            for c, n in enumerate(per) if n]
+
+
+def tool_versions() -> dict[str, str]:
+    """First version line of each EDA tool, for the run log."""
+    probes = {
+        "ngspice": (["ngspice", "-v"], r"ngspice-\S+"),
+        "magic": (["magic", "--version"], r"\S+"),
+        "netgen": (["netgen", "-batch", "quit"], r"Netgen \S+"),
+        "xschem": (["xschem", "-v"], r"XSCHEM V\S+"),
+        "iverilog": (["iverilog", "-V"], r"Icarus Verilog version \S+"),
+    }
+    out = {}
+    for tool, (cmd, pat) in probes.items():
+        try:
+            p = subprocess.run(cmd, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+            m = re.search(pat, p.stdout + p.stderr)
+            out[tool] = m.group(0) if m else "unknown"
+        except (OSError, subprocess.TimeoutExpired):
+            out[tool] = "not found"
+    return out
+
+
+if __name__ == "__main__":
+    for tool, ver in tool_versions().items():
+        print(f"{tool}: {ver}")
