@@ -139,7 +139,7 @@ def test_cli_ok():
     out = r.stdout.splitlines()
     assert len(out) == len(GOOD)
     for path, line in zip(GOOD, out):
-        assert line == f"{path}: ok, {sum(slot_toggles(load_pattern(path)))} edges"
+        assert line.startswith(f"{path}: ok, {sum(slot_toggles(load_pattern(path)))} edges, narrowest pulse ")
 
 
 @pytest.mark.parametrize("name,line,reason", BAD)
@@ -147,7 +147,21 @@ def test_cli_bad_exits_2_with_one_line(name, line, reason):
     bad = CASES / "bad" / name
     r = run_cli(GOOD[0], bad, GOOD[1])   # stops at the first bad file
     assert r.returncode == 2
-    assert r.stdout.splitlines() == [f"{GOOD[0]}: ok, "
-                                     f"{sum(slot_toggles(load_pattern(GOOD[0])))} edges"]
+    out = r.stdout.splitlines()
+    assert len(out) == 1 and out[0].startswith(
+        f"{GOOD[0]}: ok, {sum(slot_toggles(load_pattern(GOOD[0])))} edges")
     err = r.stderr.splitlines()
     assert len(err) == 1 and err[0].startswith(f"{bad}:") and reason in err[0]
+
+
+def test_narrowest_pulse():
+    from upstream_edges.patterns import load_pattern, narrowest_pulse
+    cases = pathlib.Path(__file__).parent / "cases"
+    assert narrowest_pulse(load_pattern(cases / "all_toggle.pat")) == 1
+    assert narrowest_pulse(load_pattern(cases / "pulse_train_640ps.pat")) == 8
+    assert narrowest_pulse(load_pattern(cases / "single_edge.pat")) is None
+    word = [0] * 16
+    pat = [list(word) for _ in range(16)]
+    pat[0][3] = 1
+    pat[15][15] = 1          # 256 - 255 + 3 = 4 slots across the loop boundary
+    assert narrowest_pulse(pat) == 4

@@ -21,7 +21,7 @@ Errors raise :class:`PatternError`, whose message is a single line
 ``PATH:LINE: reason`` (or ``PATH: reason`` when no line applies).
 
 CLI: ``python -m upstream_edges.patterns check FILE [FILE...]`` prints
-``FILE: ok, E edges`` for each file; at the first bad file it prints the
+``FILE: ok, E edges, narrowest pulse W slots`` for each file; at the first bad file it prints the
 one-line error on stderr and exits with status 2.
 """
 from __future__ import annotations
@@ -80,6 +80,20 @@ def slot_toggles(pattern) -> list[int]:
     return [bit for word in pattern for bit in word]
 
 
+def narrowest_pulse(pattern) -> int | None:
+    """Fewest slots between two successive edges, the loop taken as cyclic.
+
+    The data chain passes a pulse only if it is wide enough (paper sec. 2.3);
+    the hand analysis sets that width (gen.min_pulse_width). None: < 2 edges.
+    """
+    where = [i for i, bit in enumerate(slot_toggles(pattern)) if bit]
+    if len(where) < 2:
+        return None
+    loop = len(slot_toggles(pattern))
+    gaps = [b - a for a, b in zip(where, where[1:])] + [where[0] + loop - where[-1]]
+    return min(gaps)
+
+
 def slot_to_stage(slot: int, n: int = N_STAGES) -> int:
     """Stage (1-based) whose edge fills output slot ``slot`` of a period."""
     if not 0 <= slot < n:
@@ -106,7 +120,8 @@ def _main(argv=None) -> int:
         except PatternError as exc:
             print(exc, file=sys.stderr)
             return 2
-        print(f"{path}: ok, {sum(slot_toggles(pattern))} edges")
+        print(f"{path}: ok, {sum(slot_toggles(pattern))} edges, narrowest pulse "
+              f"{narrowest_pulse(pattern)} slots")
     return 0
 
 

@@ -1,0 +1,61 @@
+# upstream-edges
+
+A matched-delay pattern generator on SKY130 (sky130A) at a reduced 1.4 V supply, with the
+16x16 6T SRAM that stores its patterns. A clock pulse runs down 16 differential delay
+elements (tauC = 320 ps); each stage's toggle flip-flop flips a differential XOR in a data
+chain (tauX = 400 ps); output edges are tauX - tauC = 80 ps apart and the clock period is
+T = N(tauX - tauC) = 1.28 ns. Every block has a behavioural view (Python event model,
+Verilog for the macro) and a transistor view (ngspice), and CI proves that they agree.
+
+The product brief is `../shared/brief.md`; the contract is [spec/specs.yaml](spec/specs.yaml),
+frozen from the hand analysis in [docs/hand-analysis.md](docs/hand-analysis.md).
+
+## The two commands
+
+```
+make          # set up, then regenerate both views and the datasheets from tests/cases, and check the table
+make test     # set up, run the short form of every bench, the tests, and the spec check
+```
+
+Both create a virtual environment in `.venv/` (ignored by git) from `requirements.txt` with the
+first `python3.11` (else `python3`) on PATH, and need the EDA tools (ngspice 45, Magic 8.3,
+netgen, xschem 3.4, Icarus Verilog) and `PDK_ROOT` holding sky130A (default `/opt/pdk`).
+`make LONG=1` runs the long forms (more Monte Carlo runs) for the datasheets. `UE_JOBS` sets
+how many one-thread ngspice processes run side by side (default: all cores).
+CI runs `bash .ci/run`, which calls `make test` and prints the time of each stage.
+
+Other targets: `make check` (hold every measured figure in `build/results/` against the table;
+prints id, corner, view, measured, frozen limit, brief figure and verdict; writes
+`build/report/spec.md` and `build/results.json`; exits non-zero on a failing row),
+`make model` (event model over every pattern in `tests/cases` into `build/model/`),
+`make patterns` (validate the pattern files), `make clean`.
+
+## Layout of the repository
+
+| folder | what is there |
+|---|---|
+| `spec/` | `specs.yaml`, the specification table (CACE-like: min/max, conditions, bench, views) |
+| `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
+| `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator) |
+| `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, and their datasheet |
+| `tests/` | pytest suites; `tests/cases/` pattern files the project writes (format in its README); `tests/fixtures/` for files taken from elsewhere |
+| `build/` | everything generated (simulation folders, results, reports); never committed |
+
+Blocks (delay cell, stage, core, DLL; bitcell, array, macro) get one folder each, bottom-up,
+as their issues land.
+
+## Benches and the runner
+
+A bench is a SPICE deck (hand-written or netlisted by xschem) without a `.lib` line and with one
+`.control` block that measures one run and prints `name = value`. `upstream_edges.runner` runs it
+with `ngspice -b` in its own folder under `build/sim/`, loading
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` with the corner section, temperature and
+supply of a corner of the table, one ngspice thread per process, processes spread over the cores.
+Monte Carlo uses the `*_mm` section and one control script that calls `setseed` once and
+`mc_source` between runs: the runs differ and the set repeats exactly. Note that the library works
+in um (`.option scale=1u`) and that `mult` scales mismatch only while `m` scales current.
+
+## Packages
+
+Python 3.11 with numpy, scipy, pytest, hypothesis, spicelib, jinja2, matplotlib and PyYAML, all
+served by PyPI under their own names (none replaced).
