@@ -216,7 +216,10 @@ def sense_and_timing(name: str, flavour: str, p: dict) -> dict:
         sn = st.stdev([r["dvth_n"] for r in runs]); sp = st.stdev([r["dvth_p"] for r in runs])
         gr = st.mean([r["gm_p"] / r["gm_n"] for r in runs])
         sos = math.sqrt(sn ** 2 + (gr * sp) ** 2)
-        sig[tag] = dict(sigma_dvth_n=sn, sigma_dvth_p=sp, gm_p_over_gm_n=gr, sigma_offset=sos,
+        # the pfet loads hardly conduct at vdd/2 (|Vth| ~1 V at ss), so gm-weighting nearly drops them;
+        # during regeneration they do matter: the budget uses the bound with gm_p/gm_n = 1
+        sig[tag] = dict(sigma_dvth_n=sn, sigma_dvth_p=sp, gm_p_over_gm_n=gr, sigma_offset_gm=sos,
+                        sigma_offset=math.sqrt(sn ** 2 + sp ** 2),
                         avt_n_mV_um=sn * 1e3 * math.sqrt(SA_PAIR["wsa"] * SA_PAIR["lsa"]),
                         avt_p_mV_um=sp * 1e3 * math.sqrt(SA_PAIR["wsp"] * SA_PAIR["lsp"]))
     d["sa_pair"] = SA_PAIR
@@ -260,7 +263,7 @@ def sense_and_timing(name: str, flavour: str, p: dict) -> dict:
         s = sig[tag]
         print(f"  SA pair {tag}: sigma dVth n {s['sigma_dvth_n']*1e3:.1f} mV (A_VT {s['avt_n_mV_um']:.2f} mV.um), "
               f"p {s['sigma_dvth_p']*1e3:.1f} mV (A_VT {s['avt_p_mV_um']:.2f}), gm_p/gm_n {s['gm_p_over_gm_n']:.3f}, "
-              f"sigma offset {s['sigma_offset']*1e3:.1f} mV")
+              f"sigma offset gm-weighted {s['sigma_offset_gm']*1e3:.1f} mV, bound used {s['sigma_offset']*1e3:.1f} mV")
     print(f"  required swing 3 sigma + {SENSE_MARGIN*1e3:.0f} mV = {dv_req*1e3:.0f} mV")
     for k, v in d["budget_ss_m20"]:
         print(f"  {v:6.0f} ps  {k}")

@@ -1,0 +1,52 @@
+"""The DLL start-up excludes the 3T and 5T locks that a 16-stage bang-bang loop allows."""
+import numpy as np
+import pytest
+
+from upstream_edges.dll_model import DelayCurve, LoopSettings, simulate, wrapped_error
+
+T = 1280.0
+
+
+def curve(tau_min, tau_max):
+    v = np.linspace(0.0, 1.0, 41)
+    return DelayCurve(list(v), list(tau_min * (tau_max / tau_min) ** v))   # ~exponential tuning
+
+
+FAST, SLOW = curve(200.0, 700.0), curve(285.0, 1100.0)
+
+
+def test_wrapped_error():
+    assert wrapped_error(4 * T + 10, T) == pytest.approx(10)
+    assert wrapped_error(3 * T - 10, T) == pytest.approx(-10)
+
+
+def v_for(c, tau):
+    return float(np.interp(tau, c.tau_ps, c.vctl))
+
+
+@pytest.mark.parametrize("tau_start,k", [(245.0, 3), (395.0, 5)])
+def test_fine_loop_alone_can_lock_on_a_harmonic(tau_start, k):
+    s = LoopSettings(use_coarse=False, reset_to_fast_end=False)
+    tr = simulate(FAST, v_for(FAST, tau_start), 400, s)
+    assert tr.harmonic(T) == k
+
+
+@pytest.mark.parametrize("c", [FAST, SLOW])
+@pytest.mark.parametrize("v0", [0.0, 0.3, 0.62, 1.0])
+def test_reset_and_coarse_lock_at_4T_from_any_start(c, v0):
+    tr = simulate(c, v0, 200)
+    assert tr.harmonic(T) == 4
+    n = tr.periods_to_lock(320.0, 8.0)
+    assert n is not None and n <= 200
+    assert abs(np.mean(tr.tau_ps[-50:]) - 320.0) <= 8.0
+
+
+def test_fast_end_too_fast_breaks_the_coarse_loop():
+    """4 tauC_min below T/2: the coarse detector pushes the wrong way (delay-range requirement)."""
+    tr = simulate(curve(150.0, 700.0), 0.0, 200)
+    assert tr.harmonic(T) != 4 or abs(tr.tau_ps[-1] - 320) > 8
+
+
+def test_rejects_non_monotonic_curve():
+    with pytest.raises(ValueError):
+        DelayCurve([0, 1, 2], [300, 200, 400])
