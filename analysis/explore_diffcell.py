@@ -24,13 +24,13 @@ BENCH = HERE / "tb_diffcell_delay.spice"
 XBENCH = HERE / "tb_diffxor_delay.spice"
 CORNERS = ["tt", "ss_m20", "ff_85"]
 VDD = 1.4
-VCTLS = [round(0.45 + 0.025 * i, 3) for i in range(25)]          # 0.45 .. 1.05 V
+VCTLS = [round(0.25 + 0.025 * i, 3) for i in range(39)]          # 0.25 .. 1.20 V
 SIZINGS = {                                                       # wpair, wl, wt (um), L = 0.35 um
     "S05": dict(wpair=0.5, wl=0.5, wt=0.5, lt=0.35),
     "S1": dict(wpair=1.0, wl=1.0, wt=1.0, lt=0.35),
     "S2": dict(wpair=2.0, wl=2.0, wt=2.0, lt=0.35),
 }
-LOADS = {"S05": [0, 5], "S1": [0, 5, 10, 15], "S2": [0, 10]}
+LOADS = {"S05": [0, 1], "S1": [0, 2, 5, 10, 15], "S2": [0, 4]}
 TARGETS = {"A_2cell": 160e-12, "B_unit": 80e-12}
 MARGIN = 0.15
 # cells per stage (clock chain + data chain).  XOR counted as cells of equal current:
@@ -47,8 +47,8 @@ def params(siz: str, vctl: float, cl: float, dvdd: float = 0.0) -> dict:
 
 def valid(r: dict, vctl: float) -> bool:
     """A bias point counts when the cell switches fully: high level at vdd, swing = vdd - vctl."""
-    return ("tpd" in r and r.get("vhi", 0) > VDD - 0.05 and abs(r["swing"] - (VDD - vctl)) < 0.05
-            and r.get("vbn", VDD) < VDD - 0.05 and (VDD - vctl) > 0.2)
+    return (r.get("tpd", -1) > 0 and r.get("vhi", 0) > VDD - 0.05 and abs(r["swing"] - (VDD - vctl)) < 0.05
+            and r.get("vbn", VDD) < VDD - 0.05 and (VDD - vctl) >= 0.25)
 
 
 def solve(points: list[tuple[float, float]], target: float) -> float | None:
@@ -133,12 +133,13 @@ def main() -> None:
             print(f"{k:20s} does not hold +/-15 % at all corners")
 
     # 3. supply step and mismatch MC at the tt op point of the chosen combos
-    chosen = [("S1_cl0", "A_2cell"), ("S1_cl0", "B_unit"), ("S2_cl0", "A_2cell"), ("S05_cl0", "A_2cell")]
+    chosen = [(combo, t) for combo in ("S05_cl0", "S1_cl0", "S2_cl0") for t in TARGETS
+              if ops[f"{combo}|{t}"]["tt"]["v_op"] is not None]
     sjobs, skeys = [], []
     for combo, tname in chosen:
         siz, cl = combo.split("_cl")[0], float(combo.split("_cl")[1])
         for c in CORNERS:
-            v = ops[f"{combo}|{tname}"][c]["v_op"]
+            v = ops[f"{combo}|{tname}"][c].get("v_op")
             if v is None:
                 continue
             for lab, dvdd, dvc in (("nom", 0.0, 0.0), ("vdd+10m", 0.01, 0.0), ("vdd+10m_vctl+10m", 0.01, 0.01)):
@@ -155,6 +156,8 @@ def main() -> None:
     xjobs, xkeys = [], []
     for c in CORNERS:
         v = ops["S1_cl0|A_2cell"][c]["v_op"]
+        if v is None:
+            continue
         xjobs.append(Job(XBENCH, c, params=dict(SIZINGS["S1"], vctl=round(v, 5), wtg=0.84), tag=f"xor_{c}"))
         xkeys.append(c)
     allres = run_jobs(sjobs + mjobs + xjobs)
@@ -165,8 +168,8 @@ def main() -> None:
         sup.setdefault(f"{combo}|{tname}", {}).setdefault(c, {})[lab] = r.runs[0].get("tpd")
     print("\n== supply step +10 mV: delay change (ps); Vctl fixed to ground / Vctl moving with vdd ==")
     for k, byc in sup.items():
-        s = "  ".join(f"{c}: {(d['vdd+10m']-d['nom'])*1e12:+5.1f} / {(d['vdd+10m_vctl+10m']-d['nom'])*1e12:+5.1f}"
-                      for c, d in byc.items())
+        s = "  ".join(f"{c}: {d['nom']*1e12:5.1f} ps {(d['vdd+10m']-d['nom'])*1e12:+5.2f} / {(d['vdd+10m_vctl+10m']-d['nom'])*1e12:+5.2f}"
+                      for c, d in byc.items() if None not in d.values())
         print(f"{k:20s} {s}")
     out["supply"] = sup
 

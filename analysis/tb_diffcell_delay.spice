@@ -29,7 +29,14 @@ x4 a3p a3n a4p a4n vbn vbp vdd 0 diffcell wpair={wpair} wl={wl} wt={wt} lt={lt}
   let t2 = t0 + per
   let tsw1 = t1 - 0.1n
   let tsw2 = t2 - 0.1n
-  tran 1p $&t2
+  * defaults in the const plot: a failed meas leaves these (-1) visible instead of an invalid RHS
+  let tpd_r = -1
+  let tpd_f = -1
+  let vhi = -1
+  let vlo = -1
+  let icell_m = -1
+  let vbn_m = -1
+  tran 2p $&t2
   let din = v(a1p) - v(a1n)
   let dout = v(a2p) - v(a2n)
   meas tran tpd_r trig din val=0 rise=2 targ dout val=0 rise=2

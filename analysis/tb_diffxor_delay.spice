@@ -35,7 +35,14 @@ xbuf xp xn op on vbn vbp vdd 0 diffcell wpair={wpair} wl={wl} wt={wt} lt={lt}
 xld op on lp ln vbn vbp vdd 0 diffcell wpair={wpair} wl={wl} wt={wt} lt={lt}
 .control
   let vh = vdd / 2
-  tran 1p 9n
+  * defaults in the const plot: a failed meas leaves these (-1) visible instead of an invalid RHS
+  let ta_rr = -1
+  let ta_fr = -1
+  let tb_rf = -1
+  let tb_ff = -1
+  let vhi_m = -1
+  let vlo_m = -1
+  tran 2p 9n
   let da = v(ap) - v(an)
   let dout = v(op) - v(on)
   let dx = v(xp) - v(xn)

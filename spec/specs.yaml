@@ -10,7 +10,8 @@
 #   views        the views it must hold in
 #   revision     null, or the written reason for a limit that differs from the brief (docs/hand-analysis.md)
 # A limit is revised once, at the first milestone (docs/hand-analysis.md), then frozen.
-frozen: null
+frozen: 2026-12-16          # first milestone, docs/hand-analysis.md
+frozen_digest: 3fad894e7b335ec4    # spec.limits_digest(); renewing it is a revision that needs a written reason
 supply_v: 1.4
 corners:
   tt:     {section: tt, temp: 27,  vdd: 1.4, label: "tt/27C/1.4V"}
@@ -444,4 +445,348 @@ rows:
   conditions: {corners: [tt, ss_m20, ff_85]}
   bench: analysis/tb_moscap_cv
   views: [schematic]
+  revision: null
+# ---------------------------------------------------------------- derived rows from the hand analysis (docs/hand-analysis.md)
+- id: dcell.tauc_fast
+  block: dcell
+  figure: clock delay element (two cells) at the fast end of the control range (the start-up clamp); at most 0.85 x 320 ps so that the coarse DLL starts below its only lock point
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 272}
+  typ: 220
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dcell/tb_dcell_tune
+  views: [schematic]
+  revision: null
+- id: dcell.tauc_slow
+  block: dcell
+  figure: clock delay element at the slow end of the control range (tuning margin above 320 ps)
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {min: 368}
+  typ: 450
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dcell/tb_dcell_tune
+  views: [schematic]
+  revision: null
+- id: dcell.gain
+  block: dcell
+  figure: clock delay element gain at the 320 ps operating point
+  unit: ps/V
+  brief: derived
+  brief_quote: null
+  limit: {min: 400, max: 2500}
+  typ: 950
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dcell/tb_dcell_tune
+  views: [schematic]
+  revision: null
+- id: dcell.swing
+  block: dcell
+  figure: differential cell single-ended swing at the 320 ps operating point (Vdd - Vctl)
+  unit: V
+  brief: derived
+  brief_quote: null
+  limit: {min: 0.35, max: 1.0}
+  typ: 0.65
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dcell/tb_dcell_tune
+  views: [schematic]
+  revision: null
+- id: dcell.current
+  block: dcell
+  figure: supply current of one delay cell at the 320 ps operating point
+  unit: uA
+  brief: derived
+  brief_quote: null
+  limit: {max: 14}
+  typ: 9.3
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dcell/tb_dcell_tune
+  views: [schematic]
+  revision: null
+- id: dcell.supply_sens
+  block: dcell
+  figure: clock delay element delay change for a +10 mV supply step (Vctl held by its Vdd-referred loop capacitor)
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 1.5}
+  typ: 0.6
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dcell/tb_dcell_psrr
+  views: [schematic]
+  revision: null
+- id: dcell.delay_sigma
+  block: dcell
+  figure: clock delay element (two cells) delay sigma from a fixed-seed mismatch Monte Carlo at the 320 ps point
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 13.5}
+  typ: 12.9
+  conditions:
+    corners: [tt]
+    mc: 20 runs in CI, 40 long, seed 1, tt_mm
+  bench: gen/dcell/tb_dcell_mc
+  views: [schematic]
+  revision: null
+- id: xor.delay_spread
+  block: xor
+  figure: spread of XOR delay over input (a or b) and edge (rising or falling)
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 10}
+  typ: 6
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/xor/tb_xor_delay
+  views: [schematic]
+  revision: null
+- id: xor.edges_lost
+  block: xor
+  figure: XOR output edges lost or below half swing over the bench's input sequence
+  unit: edges
+  brief: derived
+  brief_quote: null
+  limit: {max: 0}
+  typ: 0
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/xor/tb_xor_delay
+  views: [schematic]
+  revision: null
+- id: datael.taux_range_low
+  block: datael
+  figure: data delay element (XOR + cell) at the fast end of its trim range
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 340}
+  typ: 330
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/stage/tb_stage_taux
+  views: [schematic]
+  revision: null
+- id: datael.taux_range_high
+  block: datael
+  figure: data delay element at the slow end of its trim range
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {min: 460}
+  typ: 480
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/stage/tb_stage_taux
+  views: [schematic]
+  revision: null
+- id: stage.setup_margin
+  block: stage
+  figure: smallest setup margin of a toggle or skew flip-flop sample at T = 1.28 ns
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {min: 100}
+  typ: 450
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/stage/tb_stage_timing
+  views: [schematic, extracted]
+  revision: null
+- id: stage.hold_margin
+  block: stage
+  figure: smallest hold margin of a toggle or skew flip-flop sample at T = 1.28 ns
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {min: 100}
+  typ: 250
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/stage/tb_stage_timing
+  views: [schematic, extracted]
+  revision: null
+- id: stage.tff_clk_q
+  block: stage
+  figure: toggle flip-flop clock (low-swing clock tap) to XOR select delay
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 250}
+  typ: 150
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/stage/tb_stage_timing
+  views: [schematic]
+  revision: null
+- id: dll.static_phase_error
+  block: dll
+  figure: DLL tap-0 to tap-16 phase error at lock (detector dead zone and offset, pump mismatch), over all 16 elements
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 8}
+  typ: 4
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dll/tb_dll_lock
+  views: [schematic, extracted]
+  revision: null
+- id: dll.dither
+  block: dll
+  figure: peak-to-peak dither of the average tauC after lock
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 1.0}
+  typ: 0.5
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dll/tb_dll_lock
+  views: [schematic, extracted]
+  revision: null
+- id: dll.pd_dead_zone
+  block: dll
+  figure: phase-detector window that reads as 'together' (Table 1 row 3)
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 8}
+  typ: 4
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dll/tb_dll_pd
+  views: [schematic]
+  revision: null
+- id: dll.harmonic_locks
+  block: dll
+  figure: start points (both rails and points that favour 3T or 5T) that end anywhere but 16 tauC = 4T
+  unit: locks
+  brief: derived
+  brief_quote: null
+  limit: {max: 0}
+  typ: 0
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dll/tb_dll_lock
+  views: [schematic, extracted]
+  revision: null
+- id: dll.loopcap_density
+  block: dll
+  figure: loop MOS-capacitor capacitance per gate area at the locked control voltage
+  unit: fF/um2
+  brief: derived
+  brief_quote: null
+  limit: {min: 4.0}
+  typ: 5.5
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/dll/tb_dll_loopcap
+  views: [schematic]
+  revision: null
+- id: gen.step_error
+  block: gen
+  figure: average output edge step minus 80 ps (tauX - tauC with the data-chain trim set from the cell bench)
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {min: -2, max: 2}
+  typ: 0
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/core/tb_core_edges
+  views: [schematic, extracted]
+  revision: null
+- id: gen.min_pulse_width
+  block: gen
+  figure: narrowest pulse (width_sweep pattern) that reaches the output with at least 80 % swing
+  unit: slots
+  brief: derived
+  brief_quote: null
+  limit: {max: 8}
+  typ: 6
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: gen/core/tb_core_edges
+  views: [schematic, extracted]
+  revision: null
+- id: gen.edge_error_mc
+  block: gen
+  figure: mean over a fixed-seed mismatch Monte Carlo of each run's largest edge error (model at nominal tauC, tauX)
+  unit: ps
+  brief: derived
+  brief_quote: null
+  limit: {max: 65}
+  typ: 52
+  conditions:
+    corners: [tt]
+    mc: 10 runs in CI, 40 long, seed 1, tt_mm
+  bench: gen/core/tb_core_edges_mc
+  views: [schematic, extracted]
+  revision: null
+- id: sram.hold_snm
+  block: sram
+  figure: hold static noise margin (word line at 0), worst of the 40-run Monte Carlo
+  unit: mV
+  brief: derived
+  brief_quote: null
+  limit: {min: 200}
+  typ: 520
+  conditions:
+    corners: [ss_m20, ss_85]
+    mc: 40 runs, seed 1, ss_mm
+  bench: sram/bitcell/tb_bitcell_snm
+  views: [schematic, extracted]
+  revision: null
+- id: sram.cell_read_current
+  block: sram
+  figure: bitcell read current (bitline at VDD, word line at VDD), mean - 3 sigma of the 40-run Monte Carlo
+  unit: uA
+  brief: derived
+  brief_quote: null
+  limit: {min: 20}
+  typ: 30
+  conditions:
+    corners: [ss_m20]
+    mc: 40 runs, seed 1, ss_mm
+  bench: sram/bitcell/tb_bitcell_read
+  views: [schematic, extracted]
+  revision: null
+- id: sram.sa_offset_sigma
+  block: sram
+  figure: latch sense-amplifier input offset sigma from a fixed-seed mismatch Monte Carlo
+  unit: mV
+  brief: derived
+  brief_quote: null
+  limit: {max: 25}
+  typ: 17
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+    mc: 40 runs, seed 1
+  bench: sram/senseamp/tb_senseamp_offset
+  views: [schematic]
+  revision: null
+- id: sram.write_time
+  block: sram
+  figure: write time, clock edge to the cell's internal nodes crossing
+  unit: ns
+  brief: derived
+  brief_quote: null
+  limit: {max: 2.5}
+  typ: 1.0
+  conditions:
+    corners: [tt, ss_m20, ff_85]
+  bench: sram/macro/tb_macro_write
+  views: [schematic, extracted]
   revision: null

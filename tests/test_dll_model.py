@@ -41,10 +41,14 @@ def test_reset_and_coarse_lock_at_4T_from_any_start(c, v0):
     assert abs(np.mean(tr.tau_ps[-50:]) - 320.0) <= 8.0
 
 
-def test_fast_end_too_fast_breaks_the_coarse_loop():
-    """4 tauC_min below T/2: the coarse detector pushes the wrong way (delay-range requirement)."""
-    tr = simulate(curve(150.0, 700.0), 0.0, 200)
-    assert tr.harmonic(T) != 4 or abs(tr.tau_ps[-1] - 320) > 8
+def test_tap4_coarse_detector_fails_when_the_fast_end_is_too_fast():
+    """Why the coarse detector is tap 2 against the falling edge: tap 4 against the rising
+    edge pushes the wrong way when 4 tauC_fast < T/2, as at ff with one fixed clamp."""
+    very_fast = curve(130.0, 700.0)
+    tap4 = simulate(very_fast, 0.0, 200, LoopSettings(coarse_taps=4, coarse_ref_ps=0.0))
+    assert tap4.harmonic(T) != 4
+    tap2 = simulate(very_fast, 0.0, 200)
+    assert tap2.harmonic(T) == 4 and abs(tap2.tau_ps[-1] - 320) <= 8
 
 
 def test_rejects_non_monotonic_curve():

@@ -91,3 +91,17 @@ def test_simulated_corners_cover_typical_and_two_extremes():
              for r in spec.rows() for c in r["conditions"]["corners"] if c != "all"}
     assert {"tt27", "ss-20", "ff85"} <= names
     assert all(spec.corner(c)["vdd"] == 1.4 for c in spec.load()["corners"])
+
+
+def test_table_is_frozen_and_limits_unchanged():
+    data = spec.load()
+    assert str(data["frozen"]) == "2026-12-16", "the table was frozen at the first milestone"
+    assert spec.limits_digest(data) == data["frozen_digest"], \
+        "a frozen limit changed: a revision needs its written reason in docs/hand-analysis.md and a renewed digest"
+
+
+def test_hand_analysis_names_every_brief_row():
+    text = (spec.ROOT / "docs" / "hand-analysis.md").read_text()
+    for r in brief_rows():
+        if r["block"] in ("gen", "sram"):
+            assert r["id"] in text, f"{r['id']} not stated in docs/hand-analysis.md"

@@ -8,9 +8,13 @@ hazard). The start-up used here:
 
 1. reset: the control voltage is pulled to the fast end of the delay range,
    whatever its initial value (a reset transistor in the design);
-2. coarse: the detector watches tap 4 (4 tauC against T) with a large pump
-   current; from the fast end the first lock it can reach is k = 1, because
-   4 tauC_min lies in (T/2, T) at every corner (a delay-range requirement);
+2. coarse: the detector compares tap 2 with the reference's FALLING edge
+   (2 tauC against T/2) with a large pump current. From the fast end, where
+   2 tauC < T/2 at every corner, the first and only lock it can reach is
+   2 tauC = T/2 (k = 0): it needs no lower bound on the fast end, only a 50 %
+   input duty cycle (a duty error d moves the coarse lock by d x T/2). A
+   coarse detector on tap 4 against T would need 4 tauC_fast in (T/2, T),
+   which one fixed fast-end clamp cannot give at every corner;
 3. fine: the detector moves to tap 16 with a small pump current; the phase
    error starts well inside +-T/2 of 4T, so it can never slip to 3T or 5T.
 
@@ -53,6 +57,8 @@ class LoopSettings:
     step_fine_v: float = 0.8e-3     # control step per decision, fine pump
     dead_zone_ps: float = 10.0      # detector window that reads as "together"
     coarse_hold: int = 4            # coarse ends after this many alternating decisions
+    coarse_taps: int = 2            # coarse detector tap ...
+    coarse_ref_ps: float = 640.0    # ... against the reference edge at this offset (T/2: falling edge)
     use_coarse: bool = True         # False: fine loop on tap 16 only (shows the hazard)
     reset_to_fast_end: bool = True
 
@@ -92,8 +98,10 @@ def simulate(curve: DelayCurve, v0: float, periods: int = 200, s: LoopSettings =
     phase = "coarse" if s.use_coarse else "fine"
     alternations, last = 0, 0
     for _ in range(periods):
-        taps = 4 if phase == "coarse" else 16
-        err = wrapped_error(taps * curve(v), s.T_ps)
+        if phase == "coarse":
+            err = wrapped_error(s.coarse_taps * curve(v) - s.coarse_ref_ps, s.T_ps)
+        else:
+            err = wrapped_error(16 * curve(v), s.T_ps)
         decision = 0 if abs(err) <= s.dead_zone_ps / 2 else (1 if err < 0 else -1)   # early edge: add delay
         step = s.step_coarse_v if phase == "coarse" else s.step_fine_v
         v = min(max(v + decision * step, curve.v_min), curve.v_max)

@@ -41,3 +41,13 @@ def row(row_id: str) -> dict:
         if r["id"] == row_id:
             return r
     raise KeyError(f"no row '{row_id}' in spec/specs.yaml")
+
+
+def limits_digest(data: dict | None = None) -> str:
+    """Digest of every row's frozen limit: a changed limit must renew `frozen_digest` deliberately."""
+    import hashlib
+    import json
+
+    rows_ = (data or load())["rows"]
+    items = sorted((r["id"], r["limit"].get("min"), r["limit"].get("max")) for r in rows_)
+    return hashlib.sha256(json.dumps(items).encode()).hexdigest()[:16]
