@@ -49,7 +49,8 @@ check: $(STAMP)
 	$(PY) -m upstream_edges.check
 
 test: versions patterns model benches
-	$(PY) -m pytest -q tests
+	@mkdir -p build/logs
+	$(PY) -m pytest -q tests | tee build/logs/pytest.txt
 	$(PY) -m upstream_edges.check
 
 clean:
