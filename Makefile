@@ -11,7 +11,6 @@ STAMP := $(VENV)/.installed-$(shell sha1sum requirements.txt | cut -c1-8)
 CASES := $(sort $(wildcard tests/cases/*.pat))
 MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
 # LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
-MC_DEVICES := $(if $(LONG),40,20)
 
 .PHONY: all venv versions patterns model benches datasheets check test clean
 
@@ -40,8 +39,11 @@ build/model/%.json: tests/cases/%.pat upstream_edges/event_model.py upstream_edg
 model: patterns $(MODEL_OUT)
 
 # each bench driver writes build/results/<name>.json and its block's datasheet
+DRIVERS := analysis.measure_devices sram.bitcell.measure sram.senseamp.measure
 benches: $(STAMP)
-	$(PY) -m analysis.measure_devices --mc $(MC_DEVICES)
+	@rm -rf build/results
+	@for d in $(DRIVERS); do t0=$$(date +%s); echo "=== bench $$d"; \
+	  $(PY) -m $$d || exit 1; echo "=== bench $$d: $$(( $$(date +%s) - t0 )) s"; done
 
 datasheets: benches
 

@@ -24,7 +24,7 @@ C {lab_pin.sym} 420 630 0 1 {name=l_xtail_420_630 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l_xtail_420_600 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 600 0 0 {name=l_xtail_380_600 sig_type=std_logic lab=se}
 C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=xin1
-W=2.0
+W=4.0
 L=0.3
 nf=1
 mult=1
@@ -42,7 +42,7 @@ C {lab_pin.sym} 220 480 0 1 {name=l_xin1_220_480 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 450 0 1 {name=l_xin1_220_450 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 450 0 0 {name=l_xin1_180_450 sig_type=std_logic lab=inp}
 C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=xin2
-W=2.0
+W=4.0
 L=0.3
 nf=1
 mult=1
@@ -60,7 +60,7 @@ C {lab_pin.sym} 620 480 0 1 {name=l_xin2_620_480 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 450 0 1 {name=l_xin2_620_450 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 450 0 0 {name=l_xin2_580_450 sig_type=std_logic lab=inn}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=xn1
-W=1.0
+W=2.0
 L=0.3
 nf=1
 mult=1
@@ -78,7 +78,7 @@ C {lab_pin.sym} 220 330 0 1 {name=l_xn1_220_330 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 220 300 0 1 {name=l_xn1_220_300 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 300 0 0 {name=l_xn1_180_300 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=xn2
-W=1.0
+W=2.0
 L=0.3
 nf=1
 mult=1
@@ -96,7 +96,7 @@ C {lab_pin.sym} 620 330 0 1 {name=l_xn2_620_330 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 620 300 0 1 {name=l_xn2_620_300 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 300 0 0 {name=l_xn2_580_300 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=xp1
-W=1.0
+W=2.0
 L=0.3
 nf=1
 mult=1
@@ -114,7 +114,7 @@ C {lab_pin.sym} 220 120 0 1 {name=l_xp1_220_120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 150 0 1 {name=l_xp1_220_150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 150 0 0 {name=l_xp1_180_150 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=xp2
-W=1.0
+W=2.0
 L=0.3
 nf=1
 mult=1
