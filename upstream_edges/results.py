@@ -39,6 +39,10 @@ def write(name: str, rows: list[dict]) -> Path:
 def collect(folder: Path = RESULTS) -> list[dict]:
     found = []
     for path in sorted(Path(folder).glob("**/*.json")):
-        for r in json.loads(path.read_text()):
+        rows = json.loads(path.read_text())
+        if not isinstance(rows, list) or not all(isinstance(r, dict) and "id" in r for r in rows):
+            raise ValueError(f"{path}: not a list of measurements; figures that are not rows of the "
+                             "table belong outside build/results/")
+        for r in rows:
             found.append(dict(r, source=str(path.relative_to(folder))))
     return found

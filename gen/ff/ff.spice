@@ -1,0 +1,51 @@
+* ff.spice: flip-flops, SKY130 1.4 V, regular-vt devices, L = 0.15 um
+* tspc_dff: rising-edge true-single-phase-clock D flip-flop (Yuan-Svensson, 9 transistors)
+*           + output inverter.  ports: d clk q qb vdd vss
+*   stage 1 (p-latch, transparent while clk low): x = not d
+*   stage 2 (precharged at clk low, evaluates at clk high): y = not x
+*   stage 3 (n-latch, transparent while clk high): qb = not y;  q = not qb
+.subckt tspc_dff d clk q qb vdd vss
+xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xp2 x clk a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn2 y x b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xn3 b clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xp4 qb y vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn4 qb clk c vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xn5 c y vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xon q qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xop q qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+.ends tspc_dff
+
+* tff: rising-edge toggle flip-flop: tspc_dff with d = t xor q (transmission-gate XOR: t selects qb or q)
+* ports: t clk q qb vdd vss
+* q is the TSPC stage-3 node itself (dynamic while clk is low; one gate less from clk to q).
+* qb = inverter(q), qbs = inverter(qb) (static copy of q).  The XOR takes d only from the static nodes
+* qb / qbs: fed from the floating stage-3 node (first cut) the charge sharing left d at ~0.8 V at ss_m20
+* and the toggle was lost.  t = 1: d = qbs (= q) gives q_next = not q; t = 0: d = qb gives q_next = q.
+.subckt tff t clk q qb vdd vss
+xitn tb t vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xitp tb t vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+* t = 1: d = qbs
+xg1n d t qbs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xg1p d tb qbs vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+* t = 0: d = qb
+xg0n d tb qb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xg0p d t qb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xqn qbs qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xqp qbs qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+* TSPC core (as tspc_dff, drawn here so the TFF can be sized for speed without changing the skew flop):
+* stage-2/3 nfets are nfet_01v8_lvt (clock-to-Q at ss_m20), p4 doubled for the q-falling path
+xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xp2 x clk a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn2 y x b vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
+xn3 b clk vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
+xp4 q y vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 m=1
+xn4 q clk c vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
+xn5 c y vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
+xon qb q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xop qb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+.ends tff

@@ -1,0 +1,24 @@
+* l2f.spice: low-swing differential (Vctl..VDD) to full-swing converter, SKY130, 1.4 V
+* ports: inp inn out vdd vss     out follows inp (full swing, rail to rail)
+* Topology: differential cascode-voltage-switch (DCVS) latch with nfet inputs on a shared, self-biased
+* source node s, plus pfet_01v8_lvt input pull-ups; one output inverter.
+*   n1 (gate inp) pulls o down, n2 (gate inn) pulls ob down; p1/p2 cross-coupled pull-ups; p3 (gate inp)
+*   and p4 (gate inn) pull o / ob up directly when their input is at the low level (cut off at VDD), so
+*   the rising node does not wait for the cross-coupled pair alone, and the falling node sees no
+*   input-pfet contention.
+*   s: common source of n1/n2, discharged by a long nfet nb (gate vdd) and held by a MOS capacitor cs.
+*   s settles where the nfet whose gate is at Vctl just conducts nb's current (s ~ Vctl - Vth), so the
+*   low-level input is cut off at every Vctl (0.50..0.99 V); static current = nb's current only (4-8 uA).
+*   out = inverter(o), lvt pull-up (o's low level is s, ~0.2-0.4 V, not 0).
+.subckt l2f inp inn out vdd vss
+xn1 o inp s vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 m=1
+xn2 ob inn s vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 m=1
+xnb s vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 m=1
+xcs vdd s vdd vdd sky130_fd_pr__pfet_01v8 W=16.0 L=2.0 nf=1 m=1
+xp1 o ob vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xp2 ob o vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xp3 o inp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 m=1
+xp4 ob inn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 m=1
+xin out o vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xip out o vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 nf=1 m=1
+.ends l2f
