@@ -28,8 +28,10 @@ def cv_curve(run: dict, prefix: str) -> list[float]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--mc", type=int, default=20, help="mismatch runs at tt (fixed seed 1)")
+    ap.add_argument("--mc", type=int, default=None, help="mismatch runs at tt (fixed seed 1)")
+    ap.add_argument("--long", action="store_true", help="long form: 40 mismatch runs (default 20)")
     args = ap.parse_args(argv)
+    args.mc = args.mc or (40 if args.long else 20)
 
     mos = HERE / "tb_mosfet_dc.spice"
     cap = HERE / "tb_moscap_cv.spice"

@@ -41,6 +41,7 @@ def butterfly(run: dict, kind: str) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--mc", type=int, default=40, help="mismatch runs per corner (fixed seed 1)")
+    ap.add_argument("--long", action="store_true", help="same as the short form: the brief asks 40 runs in CI too")
     args = ap.parse_args(argv)
     t0 = time.time()
     netlist(HERE / "bitcell.sch")

@@ -1,0 +1,264 @@
+"""DLL building blocks: phase detector, charge pump, loop capacitor (issue 4).
+
+    python -m gen.dll.measure [--ci]
+
+1. netlists gen/dll/dll_pd.sch, dll_cp.sch, dll_loopcap.sch with xschem into build/netlist/dll/ and
+   checks them device by device against the dll_*.spice drawings the schematics were made from;
+2. runs tb_dll_pd (vernier phase sweep), tb_dll_cp (charge per decision over Vctl) and
+   tb_dll_loopcap (C per um2 at the lock voltage, Vctl step per decision) at tt, ss_m20, ff_85;
+3. writes build/results/dll.json (rows dll.pd_dead_zone, dll.loopcap_density),
+   build/analysis/dll_figures.json, gen/dll/datasheet.md and gen/dll/figures/*.png.
+
+--ci: 1 ps phase steps over +-25 ps instead of 0.5 ps over +-50 ps (the other benches are the same).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from upstream_edges import results, runner
+from upstream_edges.plots import save_figure
+
+HERE = Path(__file__).resolve().parent
+NETDIR = runner.BUILD / "netlist" / "dll"
+CORNERS = ("tt", "ss_m20", "ff_85")
+# delay-cell operating points for tauC = 320 ps (docs/analysis/delay-cell.md)
+VLOCK = {"tt": 0.749, "ss_m20": 0.504, "ff_85": 0.991}
+VOUT = ["0.43", "0.55", "0.65", "0.75", "0.85", "0.95", "1.05"]   # tb_dll_cp foreach list
+CV_BIAS = ["0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2"]
+TOPS = ("dll_pd", "dll_cp", "dll_loopcap")
+SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, not a decision
+
+
+def netlist() -> None:
+    rc = Path(runner.pdk_root()) / "sky130A/libs.tech/xschem/xschemrc"
+    NETDIR.mkdir(parents=True, exist_ok=True)
+    for top in TOPS:
+        out = NETDIR / f"{top}.spice"
+        if out.exists():
+            out.unlink()
+        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
+                        "-o", str(NETDIR), f"{top}.sch"], cwd=HERE, check=True, capture_output=True,
+                       text=True, timeout=120, stdin=subprocess.DEVNULL)
+        if not out.exists():
+            raise runner.BenchError(f"xschem wrote no {out}")
+
+
+def devices(text: str) -> dict:
+    """{subckt: sorted [(inst, nets..., cell, W, L, m)]} from a netlist, lower case."""
+    subs, cur = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        w = line.lower().split()
+        if not w:
+            continue
+        if w[0] == ".subckt":
+            cur = w[1]; subs[cur] = []
+        elif w[0] == ".ends":
+            cur = None
+        elif cur and w[0].startswith("x"):
+            kv = dict(x.split("=", 1) for x in w if "=" in x)
+            pos = [x for x in w[1:] if "=" not in x]
+            subs[cur].append((w[0], *pos, kv.get("w"), kv.get("l"), kv.get("m", kv.get("mu"))))
+    return {k: sorted(v) for k, v in subs.items()}
+
+
+def check_netlists() -> int:
+    drawn = {}
+    for f in sorted(HERE.glob("dll_*.spice")):
+        drawn.update(devices(f.read_text()))
+    made = {}
+    for top in TOPS:
+        made.update(devices((NETDIR / f"{top}.spice").read_text()))
+    bad = [s for s in drawn if made.get(s) != drawn[s]]
+    if bad or set(made) != set(drawn):
+        raise runner.BenchError(f"xschem netlist differs from the drawings in {bad or set(made) ^ set(drawn)}")
+    return sum(len(v) for v in made.values())
+
+
+def classify(run: dict, k: int, vdd: float = 1.4) -> str:
+    """A decision counts only if the flip-flops (Table 1) and add/rmv all agree at full levels."""
+    hi, lo = 0.7 * vdd, 0.3 * vdd
+    a, r, p1, p2 = (run[f"{n}_{k}"] for n in ("add", "rmv", "p1", "p2"))
+    if a > hi and r < lo and p1 > hi and p2 < lo:
+        return "+"
+    if r > hi and a < lo and p2 > hi and p1 < lo:
+        return "-"
+    if a < lo and r < lo:
+        return "0"
+    return "?"
+
+
+def dead_zone(dec: str, dts: list[float], step: float) -> tuple[float, float, float]:
+    """Window between the last dt up to which every decision is 'rmv' and the first dt from which
+    every decision is 'add' (everything inside, 0-0, filtered 1-1 or undecided, counts)."""
+    lo = next(i for i in range(len(dec)) if dec[i] != "-") - 1
+    hi = max(i for i in range(len(dec)) if dec[i] != "+") + 1
+    return (hi - lo - 1) * step, dts[lo], dts[hi]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true", help="long form: 0.5 ps steps over +-50 ps (default: the CI short form)")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    netlist()
+    ndev = check_netlists()
+    step, dt0, ncyc = (1.0, -25.0, 51 + SKIP) if not args.long else (0.5, -50.0, 201 + SKIP)
+    # a quarter-step offset keeps the two sources' edges from coinciding (ngspice 'timestep too small')
+    dt0 += step / 4 - SKIP * step
+    pd_par = {"dt0": dt0 * 1e-12, "dstep": step * 1e-12, "ncyc": ncyc}
+    jobs = [runner.Job(HERE / "tb_dll_pd.spice", c, params=pd_par) for c in CORNERS]
+    jobs += [runner.Job(HERE / "tb_dll_cp.spice", c) for c in CORNERS]
+    jobs += [runner.Job(HERE / "tb_dll_loopcap.spice", c, params={"vlock": VLOCK[c]}) for c in CORNERS]
+    done = runner.run_jobs(jobs)
+    pd = {r.job.corner: r.runs[0] for r in done[0:3]}
+    cp = {r.job.corner: r.runs[0] for r in done[3:6]}
+    lc = {r.job.corner: r.runs[0] for r in done[6:9]}
+
+    m = results.measurement
+    rows, fig = [], {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev}
+    for c in CORNERS:
+        dts = [dt0 + k * step for k in range(ncyc)][SKIP:]
+        dec = "".join(classify(pd[c], k) for k in range(ncyc))[SKIP:]
+        p12 = ["%d%d" % (pd[c][f"p1_{k}"] > 0.7, pd[c][f"p2_{k}"] > 0.7) for k in range(ncyc)][SKIP:]
+        dz, lo, hi = dead_zone(dec, dts, step)
+        fig["pd"][c] = {"dt_ps": dts, "decision": dec, "p1p2": p12, "dead_zone_ps": dz, "rmv_until_ps": lo,
+                        "add_from_ps": hi, "n00": p12.count("00"), "n11": p12.count("11")}
+        rows.append(m("dll.pd_dead_zone", c, "schematic", dz,
+                      f"vernier {step} ps steps; rmv up to {lo:+.1f} ps, add from {hi:+.1f} ps"))
+        rows.append(m("dll.loopcap_density", c, "schematic", lc[c]["c_density"],
+                      f"Vctl {VLOCK[c]} V, 225 um2 pfet_01v8_lvt, {lc[c]['c_total_ff']:.0f} fF"))
+    out = results.write("dll", rows)
+    an = runner.BUILD / "analysis"
+    an.mkdir(parents=True, exist_ok=True)
+    (an / "dll_figures.json").write_text(json.dumps(fig, indent=1) + "\n")
+    wall = time.time() - t0
+    write_datasheet(fig, step, not args.long, wall)
+    for r in rows:
+        print(f"{r['id']} {r['corner']} = {r['value']:.3g}  ({r['note']})")
+    print(f"dll: {len(rows)} figures -> {out.relative_to(runner.ROOT)}; {ndev} devices netlisted; "
+          f"wall {wall:.0f} s on UE_JOBS={runner.workers()}")
+    return 0
+
+
+NOTES = """## Design notes and limitations
+
+- Blocks (all transistors, no ideal element inside a subckt; ideal sources, the 1 uA bias references, the
+  Vctl hold source / 200 kohm and the 5 fF output loads only in the benches): dll_inv, dll_invm (mu units),
+  dll_and3, dll_ff (positive-edge TSPC + 3 inverters, q = d), dll_pdlogic (add = p1 & !p2 & en,
+  rmv = p2 & !p1 & en), dll_pd, dll_cpcell, dll_cp, dll_loopcap. Logic in nfet/pfet_01v8 L = 0.15 um.
+- Phase detector: the setup time of the TSPC flip-flop (about 37 ps at tt) alone gave a 74 ps 'together'
+  window; each clock therefore reaches the D pins through four inverters and the clock pins through two
+  inverters plus a 0.5/0.15 nfet gate load, which cancels most of it. The residue does not track the corners:
+  the window is 1-1 (filtered) at ss_m20 and 0-0 at ff_85. The window depends on the simulator settings by
+  a few ps: with trap integration or a 20 ps step ff_85 read 4.0-8.5 ps, with a 2 ps step 6.0 (trap) /
+  6.5 (gear, used) ps. Sampling instant 0.6 T after the edge; a later decision strobe resolves more of the
+  window. No mismatch (Monte Carlo) run of the dead zone yet: a systematic offset between the two
+  flip-flops shifts the window centre, mismatch in one widens it.
+- en (decision strobe / pulse width) is an input of dll_pd; the 0.5 ns add/rmv pulse that sets the charge
+  per decision is made by the bench here and belongs to the loop's top level (not built yet).
+- Charge pump: the paper's gate-switching form (M3/M4 switching charge_add between VDD and Vadd_bias)
+  was simulated first: at tt the coarse pump delivered 1 fC instead of 8 fC per 0.5 ns and the fine pump
+  at ss_m20 0.015 fC (the pump gates cannot slew through the pass gate in 0.5 ns). The built pump keeps
+  M1/M2 at the bias voltage and switches their drains (source-switched current steering); the up/down
+  currents stay adjustable by the two reference currents (Vadd_bias / Vrmv_bias). Up/down mismatch is
+  large at the range ends (short-channel L = 0.5 um pump devices, no cascode, switch charge sharing;
+  up falls at high Vctl as M1 runs out of headroom). A larger pump device (W/L 2/1) doubled the switching
+  charge and was not kept. The pump leaks into Vctl at ff_85 (see table), an up bias the loop must cancel.
+- Loop capacitor: 225 um2 of pfet_01v8_lvt; density from a 1 MHz AC current at the lock voltage.
+""".splitlines()
+
+
+def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
+    import matplotlib.pyplot as plt
+
+    figs = HERE / "figures"
+    code = {"+": 1, "-": -1, "0": 0, "?": 0.5}
+    f, ax = plt.subplots(figsize=(7, 3.6))
+    for i, c in enumerate(CORNERS):
+        d = fig["pd"][c]
+        ax.step(d["dt_ps"], [code[x] + 0.04 * (i - 1) for x in d["decision"]], where="mid", label=c)
+    ax.set_xlabel("phase difference t(phi2) - t(phi1) (ps)")
+    ax.set_ylabel("-1 rmv, 0 none, 0.5 undecided, +1 add")
+    ax.set_xlim(-15, 15)
+    ax.grid(alpha=0.3); ax.legend()
+    save_figure(f, figs / "pd_decision.png")
+
+    f, axs = plt.subplots(1, 2, figsize=(9, 3.6))
+    for c in CORNERS:
+        v = [float(x) for x in VOUT]
+        for kind, ax in (("fine", axs[0]), ("coarse", axs[1])):
+            up = [fig["cp"][c][f"qup_{kind}_{x}"] for x in VOUT]
+            dn = [fig["cp"][c][f"qdn_{kind}_{x}"] for x in VOUT]
+            l, = ax.plot(v, up, "-o", ms=3, label=f"{c} up")
+            ax.plot(v, dn, "--s", ms=3, color=l.get_color(), label=f"{c} down")
+            ax.set_title(f"{kind} pump, 0.5 ns decision")
+    for ax in axs:
+        ax.set_xlabel("Vctl (V)"); ax.set_ylabel("charge per decision (fC)"); ax.grid(alpha=0.3)
+    axs[1].legend(fontsize=7)
+    save_figure(f, figs / "cp_charge.png")
+
+    f, ax = plt.subplots(figsize=(6, 3.6))
+    for c in CORNERS:
+        l, = ax.plot([float(x) for x in CV_BIAS], [fig["loopcap"][c][f"cv_{x}"] for x in CV_BIAS], "-o", ms=3, label=c)
+        ax.plot([VLOCK[c]], [fig["loopcap"][c]["c_density"]], "*", ms=12, color=l.get_color())
+    ax.axhline(4.0, color="k", ls=":", label="spec min 4.0")
+    ax.set_xlabel("Vctl (V), cap to VDD = 1.4 V"); ax.set_ylabel("C / gate area (fF/um2)")
+    ax.grid(alpha=0.3); ax.legend()
+    save_figure(f, figs / "loopcap_cv.png")
+
+    L = ["# DLL building blocks: phase detector, charge pump, loop capacitor", "",
+         f"Generated by `python -m gen.dll.measure{' --ci' if ci else ''}` ({wall:.0f} s wall, "
+         f"UE_JOBS={runner.workers()}); schematic view, schematics gen/dll/*.sch netlisted by xschem "
+         f"({fig['netlist_devices']} device/instance lines checked against the dll_*.spice drawings).", "",
+         "## Phase detector (dll_pd: two TSPC flip-flops + 1-1 filter, paper Table 1)", "",
+         f"Vernier bench tb_dll_pd: phi1 at 781.25 MHz, phi2 with period T + {step} ps, so the phase "
+         "difference dt = t(phi2) - t(phi1) steps by one step per clock; add/rmv sampled 0.6 T after each edge. "
+         "Dead zone = window between the last dt up to which every decision is rmv and the first dt from "
+         "which every decision is add (0-0, filtered 1-1 and undecided all count).", "",
+         "| corner | dead zone (ps) | rmv up to (ps) | add from (ps) | 0-0 samples | 1-1 samples | early (dt=-20) p1,p2 | late (dt=+20) p1,p2 |",
+         "|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        d = fig["pd"][c]
+        i_e = min(range(len(d["dt_ps"])), key=lambda i: abs(d["dt_ps"][i] + 20))
+        i_l = min(range(len(d["dt_ps"])), key=lambda i: abs(d["dt_ps"][i] - 20))
+        L.append(f"| {c} | {d['dead_zone_ps']:.1f} | {d['rmv_until_ps']:+.1f} | {d['add_from_ps']:+.1f} | "
+                 f"{d['n00']} | {d['n11']} | {d['p1p2'][i_e]} (rmv) | {d['p1p2'][i_l]} (add) |")
+    L += ["", "Table 1 as measured: phi1 first (dt > window) gives p1first,p2first = 1,0 -> add; phi2 first gives "
+          "0,1 -> rmv; inside the window the flip-flops read 0,0 (together) or 1,1 (invalid), and the control "
+          "logic turns both into no action. Spec dll.pd_dead_zone <= 8 ps.", "",
+          "![PD decision](figures/pd_decision.png)", "",
+          "## Charge pump (dll_cp)", "",
+          "Source-switched pump: M1/M2 held at Vadd_bias/Vrmv_bias from bias diodes fed by 1 uA references "
+          "(bench sources), series switches steer the current; fine = 1 unit (0.5 uA), coarse = 32 units. "
+          "Charge per 0.5 ns add or rmv pulse, Vctl held by a source (tb_dll_cp), idle leakage subtracted.", "",
+          "| corner | Vctl (V) | fine up (fC) | fine down (fC) | coarse up (fC) | coarse down (fC) | fine mismatch (%) | coarse mismatch (%) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        q = fig["cp"][c]
+        for x in VOUT:
+            fu, fd, cu, cd = (q[f"qup_fine_{x}"], q[f"qdn_fine_{x}"], q[f"qup_coarse_{x}"], q[f"qdn_coarse_{x}"])
+            L.append(f"| {c} | {x} | {fu:.3f} | {fd:.3f} | {cu:.2f} | {cd:.2f} | "
+                     f"{200 * (fu - fd) / (fu + fd):+.0f} | {200 * (cu - cd) / (cu + cd):+.0f} |")
+    L += ["", "Mismatch = (up - down) / mean. ![charge](figures/cp_charge.png)", "",
+          "## Loop capacitor (dll_loopcap: pfet_01v8_lvt, 9 x 5 um x 5 um = 225 um2, Vctl to VDD)", "",
+          "| corner | Vlock (V) | C density (fF/um2) | C total (fF) | fine step up/down (mV) | coarse step up/down (mV) | start Vctl (V) | pump idle leakage into Vctl (nA) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        l = fig["loopcap"][c]
+        L.append(f"| {c} | {VLOCK[c]} | {l['c_density']:.2f} | {l['c_total_ff']:.0f} | "
+                 f"{l['step_up_fine_mv']:.3f} / {l['step_dn_fine_mv']:.3f} | "
+                 f"{l['step_up_coarse_mv']:.2f} / {l['step_dn_coarse_mv']:.2f} | {l['v_start']:.3f} | {l['leak_na']:.1f} |")
+    L += ["", "Steps: dll_cp driving dll_loopcap from the lock voltage (tb_dll_loopcap), one 0.5 ns decision each. "
+          "Spec dll.loopcap_density >= 4.0 fF/um2. Leakage = (start Vctl - Vlock) / 200 kohm hold resistor (bench).",
+          "", "![C-V](figures/loopcap_cv.png)", "", *NOTES]
+    (HERE / "datasheet.md").write_text("\n".join(L) + "\n")
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
