@@ -37,12 +37,18 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 | `spec/` | `specs.yaml`, the specification table (CACE-like: min/max, conditions, bench, views) |
 | `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
 | `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator) |
-| `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, and their datasheet |
+| `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, DLL lock budget (`dll_budget.py`), mismatch edge budget (`edge_mismatch.py`), and their datasheet |
+| `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `dll` (phase detector, charge pump, loop capacitor) |
+| `sram/` | pattern-store blocks: `bitcell`, `senseamp`, `macro` (Verilog model, March C- bench) and the periphery as it lands |
 | `tests/` | pytest suites; `tests/cases/` pattern files the project writes (format in its README); `tests/fixtures/` for files taken from elsewhere |
 | `build/` | everything generated (simulation folders, results, reports); never committed |
 
-Blocks (delay cell, stage, core, DLL; bitcell, array, macro) get one folder each, bottom-up,
-as their issues land.
+Each block folder holds its schematic (`.sch`, `.sym`), its benches (`tb_<block>_<analysis>.spice`),
+a driver (`python -m <folder>.measure [--long]`) that netlists the schematic with xschem into `build/`,
+runs the benches through the runner at tt, ss/-20C and ff/85C, writes `build/results/<block>.json`, and
+regenerates the block's `datasheet.md` and `figures/`. `make benches` runs every driver whose rows pass;
+`make benches-wip` runs the blocks that are drawn but still fail a frozen row (listed in the Makefile,
+kept out of CI until they pass; their datasheets say which row).
 
 ## Benches and the runner
 
