@@ -1,6 +1,7 @@
 * tb_xor_delay: current-steered differential XOR with real input slopes and a real load
 * a: ideal full-swing pulse -> two dcells (low swing, real slope) -> xor a input
-* b/bb: complementary ideal pulses (as a flip-flop's Q/QB) -> two CMOS inverters each drawn here (pfet_01v8 1/0.15, nfet_01v8 0.5/0.15) -> full-swing select
+* b/bb: complementary ideal pulses (as a flip-flop Q/QB) -> two CMOS inverters each drawn here (pfet_01v8 2/0.15, nfet_01v8 0.5/0.15:
+*      matched rise/fall, so b and bb cross together) -> full-swing select
 * out -> one dcell load -> one more dcell. Cells, bias and XOR are the xschem netlists (build/net).
 * param: vctl (V, ground referred)
 * a edges at the source 2.0 r, 3.5 f, 5.0 r, 6.5 f, 8.0 r ns; b source edges 4.5 r, 7.5 f ns
@@ -19,14 +20,14 @@ vin in 0 pulse({vdd} 0 2n {tr} {tr} {1.5n-tr} 3n)
 x1 ip in vbn vbp a1p a1n vdd 0 dcell
 x2 a1p a1n vbn vbp a2p a2n vdd 0 dcell
 vbs bs 0 pulse(0 {vdd} 4.5n {tr} {tr} {3n-tr} 6n)
-xp1 bsb bs vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+xp1 bsb bs vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xn1 bsb bs 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-xp2 b bsb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+xp2 b bsb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xn2 b bsb 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 vbsn bsn 0 pulse({vdd} 0 4.5n {tr} {tr} {3n-tr} 6n)
-xp3 bsnb bsn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+xp3 bsnb bsn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xn3 bsnb bsn 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-xp4 bb bsnb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+xp4 bb bsnb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xn4 bb bsnb 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 xx a2p a2n b bb vbn vbp op on vdd 0 xor
 x3 op on vbn vbp o3p o3n vdd 0 dcell
