@@ -24,7 +24,9 @@ bin2 in2 0 v = v(out2) - 1.41421356*v(u)
   * read SNM
   alter vwl dc = $&vdd
   dc vu $&umin $&umax $&ustep
-  let d = (v(in1) + v(out1) - v(in2) - v(out2)) / 1.41421356
+  * only sweep points with both inputs inside [0, vdd]: past that the sweep leaves the real butterfly
+  let okm = (v(in1) ge 0) * (v(in1) le vdd) * (v(in2) ge 0) * (v(in2) le vdd)
+  let d = (v(in1) + v(out1) - v(in2) - v(out2)) / 1.41421356 * okm
   let lobe_a = vecmax(d) / 1.41421356
   let lobe_b = vecmax(-d) / 1.41421356
   let snm_read = min(lobe_a, lobe_b)
@@ -48,7 +50,9 @@ bin2 in2 0 v = v(out2) - 1.41421356*v(u)
   * hold SNM
   alter vwl dc = 0
   dc vu $&umin $&umax $&ustep
-  let d = (v(in1) + v(out1) - v(in2) - v(out2)) / 1.41421356
+  * only sweep points with both inputs inside [0, vdd]: past that the sweep leaves the real butterfly
+  let okm = (v(in1) ge 0) * (v(in1) le vdd) * (v(in2) ge 0) * (v(in2) le vdd)
+  let d = (v(in1) + v(out1) - v(in2) - v(out2)) / 1.41421356 * okm
   let lobe_a = vecmax(d) / 1.41421356
   let lobe_b = vecmax(-d) / 1.41421356
   let snm_hold = min(lobe_a, lobe_b)
