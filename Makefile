@@ -39,7 +39,7 @@ build/model/%.json: tests/cases/%.pat upstream_edges/event_model.py upstream_edg
 model: patterns $(MODEL_OUT)
 
 # each bench driver writes build/results/<name>.json and its block's datasheet
-DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure
+DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout
 # drawn and measured, but a frozen row still fails: kept out of CI until it passes (see each datasheet)
 DRIVERS_WIP := gen.l2f.measure gen.ff.measure
 benches: $(STAMP)
