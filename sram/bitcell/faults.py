@@ -23,10 +23,8 @@ ss_m20, view "schematic").
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -35,7 +33,8 @@ from pathlib import Path
 
 from upstream_edges import results, runner
 from sram.netlist import netlist
-from sram.bitcell.layout import TAP_RULES, parse_drc
+from sram.bitcell.layout import TAP_RULES
+from upstream_edges.layout_flow import netgen_lvs, parse_drc, run_magic
 
 HERE = Path(__file__).resolve().parent
 WORK = runner.BUILD / "faults"
@@ -68,10 +67,7 @@ load bitcell
 {edit}
 select top cell
 save bitcell
-drc style drc(full) ; drc euclidean on
-select top cell ; drc check ; drc catchup
-foreach {{why boxes}} [drc listall why] {{ puts "DRC|bitcell|[llength $boxes]|$why" }}
-puts "DRC|bitcell|END"
+drc_report bitcell
 extract all
 ext2spice lvs
 ext2spice -o bitcell_lvs.spice
@@ -92,39 +88,19 @@ class LayoutCheck:
     lvs_text: str = field(repr=False, default="")
 
 
-def _env() -> dict:
-    return dict(os.environ, PDK_ROOT=str(runner.pdk_root()))
-
-
 def layout_check(name: str, schematic: Path) -> LayoutCheck:
     """Draw the bitcell in build/faults/<name>/, apply EDITS[name], DRC, extract, LVS."""
-    pdk = runner.pdk_root()
     work = WORK / name
     if work.exists():
         shutil.rmtree(work)
-    work.mkdir(parents=True)
-    script = work / "run.tcl"
-    script.write_text(SCRIPT.format(layout=HERE / "layout.tcl", edit=EDITS[name]))
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
-                        str(pdk / "sky130A/libs.tech/magic/sky130A.magicrc"), str(script)],
-                       cwd=work, env=_env(), capture_output=True, text=True, timeout=300,
-                       stdin=subprocess.DEVNULL)
-    (work / "magic.log").write_text(p.stdout + p.stderr)
-    drc = parse_drc(p.stdout, "bitcell")
+    out = run_magic(SCRIPT.format(layout=HERE / "layout.tcl", edit=EDITS[name]), work, timeout=300)
+    drc = parse_drc(out, "bitcell")
     n = sum(v for why, v in drc.items() if not any(f"({r})" in why for r in TAP_RULES))
     layout = work / "bitcell_lvs.spice"
     if not layout.exists():
         raise RuntimeError(f"{name}: magic wrote no extracted netlist; see {work / 'magic.log'}")
-    report = work / "lvs.log"
-    subprocess.run(["netgen", "-batch", "lvs", f"{layout} bitcell", f"{schematic} bitcell",
-                    str(pdk / "sky130A/libs.tech/netgen/sky130A_setup.tcl"), str(report)],
-                   cwd=work, env=_env(), capture_output=True, text=True, timeout=300,
-                   stdin=subprocess.DEVNULL)
-    text = report.read_text()
-    topo = "Final result: Circuits match uniquely." in text
-    prop = "Property errors were found" in text
-    pins = "Cell pin lists are equivalent." in text.rsplit("Subcircuit pins:", 1)[-1]
-    return LayoutCheck(name, drc, n, topo and pins and not prop, topo, prop, pins, report, text)
+    lvs = netgen_lvs(layout, schematic, "bitcell", work / "lvs.log", timeout=300)
+    return LayoutCheck(name, drc, n, lvs.ok, lvs.topology, lvs.property_errors, lvs.pins, lvs.report, lvs.text)
 
 
 def snm_check(pd_l: float | None, schematic: Path) -> dict[str, float]:
