@@ -12,7 +12,7 @@ CASES := $(sort $(wildcard tests/cases/*.pat))
 MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
 # LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
 
-.PHONY: all venv versions patterns model benches benches-wip datasheets check test clean
+.PHONY: all venv versions patterns model benches datasheets check test clean
 
 all: versions patterns model benches datasheets check
 
@@ -39,19 +39,13 @@ build/model/%.json: tests/cases/%.pat upstream_edges/event_model.py upstream_edg
 model: patterns $(MODEL_OUT)
 
 # each bench driver writes build/results/<name>.json and its block's datasheet
-DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout
-# drawn and measured, but a frozen row still fails: kept out of CI until it passes (see each datasheet)
-DRIVERS_WIP := gen.l2f.measure gen.ff.measure
+DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout
 benches: $(STAMP)
 	@rm -rf build/results
 	@for d in $(DRIVERS); do t0=$$(date +%s); echo "=== bench $$d"; \
 	  $(PY) -m $$d $(if $(LONG),--long) || exit 1; echo "=== bench $$d: $$(( $$(date +%s) - t0 )) s"; done
 
 datasheets: benches
-
-# the work-in-progress blocks; their rows show FAIL in `make check` afterwards
-benches-wip: $(STAMP)
-	@for d in $(DRIVERS_WIP); do echo "=== bench $$d"; $(PY) -m $$d || exit 1; done
 
 check: $(STAMP)
 	$(PY) -m upstream_edges.check

@@ -36,13 +36,14 @@ xg0p d t qb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
 xqn qbs qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
 xqp qbs qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
 * TSPC core (as tspc_dff, drawn here so the TFF can be sized for speed without changing the skew flop):
-* stage-2/3 nfets are nfet_01v8_lvt (clock-to-Q at ss_m20), p4 doubled for the q-falling path
+* stage-2/3 nfets are nfet_01v8_lvt (clock-to-Q at ss_m20), p4 doubled for the q-falling path;
+* rev 2: stage-2 nfets n2/n3 W 0.84, clocked pfets p2/p3 W 0.42 (less clock load, faster y fall)
 xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
-xp2 x clk a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xp2 x clk a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
 xn1 x d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
-xn2 y x b vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
-xn3 b clk vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
+xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xn2 y x b vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 m=1
+xn3 b clk vss vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 m=1
 xp4 q y vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 m=1
 xn4 q clk c vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
 xn5 c y vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1

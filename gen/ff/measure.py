@@ -149,7 +149,7 @@ def write_datasheet(dff, tff, mg, ok, bad) -> None:
          "measurement fails). Schematics `tspc_dff.sch`, `tff.sch` (made by `python -m gen.ff.mksch` from the",
          "device list in `ff.spice`; benches include the xschem netlists in build/net).",
          "tspc_dff: 9-transistor rising-edge TSPC (Yuan-Svensson) + output inverter, 11 devices, regular-vt, L = 0.15 um.",
-         "tff: TSPC core (stage-2/3 nfets nfet_01v8_lvt, p4 1.68 um) whose stage-3 node is the q output (one gate",
+         "tff: TSPC core (stage-2/3 nfets nfet_01v8_lvt, stage-2 n2/n3 0.84 um, clocked pfets p2/p3 0.42 um, p4 1.68 um) whose stage-3 node is the q output (one gate",
          "less from clock to q than q = inverter(stage 3)); qb = inverter(q), a static copy qbs = inverter(qb), and a",
          "transmission-gate XOR d = t ? qbs : qb that takes its data only from static nodes (the first cut fed the XOR",
          "from the floating stage-3 node: at ss_m20 the charge sharing left d at ~0.8 V and the toggle was lost).",

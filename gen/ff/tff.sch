@@ -56,7 +56,7 @@ C {lab_pin.sym} 460 130 0 0 {name=l_P1_D lab=a}
 C {lab_pin.sym} 420 160 0 1 {name=l_P1_G lab=d}
 C {lab_pin.sym} 460 190 0 0 {name=l_P1_S lab=vdd}
 C {lab_pin.sym} 460 160 0 0 {name=l_P1_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 660 160 0 0 {name=MP2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 160 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 130 0 0 {name=l_P2_D lab=x}
 C {lab_pin.sym} 640 160 0 1 {name=l_P2_G lab=clk}
 C {lab_pin.sym} 680 190 0 0 {name=l_P2_S lab=a}
@@ -66,17 +66,17 @@ C {lab_pin.sym} 900 130 0 0 {name=l_N1_D lab=x}
 C {lab_pin.sym} 860 160 0 1 {name=l_N1_G lab=d}
 C {lab_pin.sym} 900 190 0 0 {name=l_N1_S lab=vss}
 C {lab_pin.sym} 900 160 0 0 {name=l_N1_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=MP3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 0 {name=l_P3_D lab=y}
 C {lab_pin.sym} 1080 160 0 1 {name=l_P3_G lab=clk}
 C {lab_pin.sym} 1120 190 0 0 {name=l_P3_S lab=vdd}
 C {lab_pin.sym} 1120 160 0 0 {name=l_P3_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MN2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l_N2_D lab=y}
 C {lab_pin.sym} -20 320 0 1 {name=l_N2_G lab=x}
 C {lab_pin.sym} 20 350 0 0 {name=l_N2_S lab=b}
 C {lab_pin.sym} 20 320 0 0 {name=l_N2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 320 0 0 {name=MN3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 320 0 0 {name=MN3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 290 0 0 {name=l_N3_D lab=b}
 C {lab_pin.sym} 200 320 0 1 {name=l_N3_G lab=clk}
 C {lab_pin.sym} 240 350 0 0 {name=l_N3_S lab=vss}

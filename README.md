@@ -46,9 +46,9 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 Each block folder holds its schematic (`.sch`, `.sym`), its benches (`tb_<block>_<analysis>.spice`),
 a driver (`python -m <folder>.measure [--long]`) that netlists the schematic with xschem into `build/`,
 runs the benches through the runner at tt, ss/-20C and ff/85C, writes `build/results/<block>.json`, and
-regenerates the block's `datasheet.md` and `figures/`. `make benches` runs every driver whose rows pass;
-`make benches-wip` runs the blocks that are drawn but still fail a frozen row (listed in the Makefile,
-kept out of CI until they pass; their datasheets say which row).
+regenerates the block's `datasheet.md` and `figures/`; layout drivers (`python -m <folder>.layout`) draw
+the cell with Magic, run the full DRC deck and netgen LVS and print one-line verdicts. `make benches` runs
+every driver listed in the Makefile.
 
 ## Benches and the runner
 
