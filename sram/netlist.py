@@ -12,6 +12,7 @@ from pathlib import Path
 from upstream_edges import runner
 
 OUT = runner.BUILD / "netlist"
+SRAM = Path(__file__).resolve().parent
 
 
 def netlist(sch: Path) -> Path:
@@ -20,8 +21,11 @@ def netlist(sch: Path) -> Path:
     rc = runner.pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
     cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
            "-o", str(OUT), sch.name]
-    subprocess.run(cmd, cwd=sch.parent, check=True, capture_output=True, text=True, timeout=120,
-                   stdin=subprocess.DEVNULL, env=dict(os.environ, PDK_ROOT=str(runner.pdk_root())))
+    # every sram/<block>/ folder is on the symbol path, so a block can place another's symbol by name
+    libs = ":".join(str(d) for d in sorted(SRAM.iterdir()) if d.is_dir() and any(d.glob("*.sym")))
+    env = dict(os.environ, PDK_ROOT=str(runner.pdk_root()), XSCHEM_USER_LIBRARY_PATH=libs)
+    subprocess.run(cmd, cwd=sch.parent, check=True, capture_output=True, text=True, timeout=300,
+                   stdin=subprocess.DEVNULL, env=env)
     path = OUT / f"{sch.stem}.spice"
     text = path.read_text()
     if f".subckt {sch.stem} " not in text:

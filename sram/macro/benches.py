@@ -1,0 +1,176 @@
+"""Write the transistor-level macro benches (tb_macro_read, tb_macro_write, tb_macro_march).
+
+    python -m sram.macro.benches
+
+Each bench instantiates xm = sram16x16 (build/netlist/sram16x16.spice from sram/macro/sram16x16.sch)
+and drives its pins with PWL sources built from a list of operations, one per clock cycle, with the
+timing of tb_sram16x16_march.v: inputs change at the falling clock edge (t = k T), clk rises at
+k T + T/2 (50 % point), csb returns to 1 one tenth of a period after the rising edge.
+Ideal sources and the dout load capacitors are in the bench only.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+T_NS = 10.0          # clock period
+TR_NS = 0.05         # input edge time
+CLOAD_F = 10e-15     # load on each dout
+
+
+def march_ops() -> list[tuple[str, int, int]]:
+    """The operation sequence of tb_sram16x16_march.v: ("w"|"r", addr, data)."""
+    up, down = list(range(16)), list(range(15, -1, -1))
+    ops = [("w", a, 0) for a in up]
+    for order, wval in ((up, 0xFFFF), (up, 0), (down, 0xFFFF), (down, 0)):
+        for a in order:
+            ops += [("r", a, 0), ("w", a, wval)]
+    ops += [("r", a, 0) for a in up]
+    return ops
+
+
+def pwl(name: str, node: str, points: list[tuple[float, float]]) -> str:
+    """points: (t_ns, level 0/1) changes; a ramp of TR_NS centred on each change."""
+    out = [(0.0, points[0][1])]
+    for t, v in points[1:]:
+        if v == out[-1][1]:
+            continue
+        out += [(t - TR_NS / 2, out[-1][1]), (t + TR_NS / 2, v)]
+    body = " ".join(f"{t:.4f}n '{v}*vdd'" for t, v in out)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def stimulus(ops: list[tuple[str, int, int]], t_ns: float = T_NS) -> tuple[list[str], float]:
+    n = len(ops)
+    clk = []
+    for k in range(n + 1):
+        clk += [(k * t_ns, 0), (k * t_ns + t_ns / 2, 1)]
+    clk.append(((n + 1) * t_ns, 0))
+    csb, web, addr, din = [(0, 1)], [(0, 1)], [[(0, 0)] for _ in range(4)], [[(0, 0)] for _ in range(16)]
+    for k, (op, a, d) in enumerate(ops):
+        t0 = k * t_ns + TR_NS          # just after the falling edge
+        csb.append((t0, 0))
+        csb.append((k * t_ns + t_ns / 2 + t_ns / 10, 1))
+        web.append((t0, 1 if op == "r" else 0))
+        for i in range(4):
+            addr[i].append((t0, (a >> i) & 1))
+        if op == "w":
+            for c in range(16):
+                din[c].append((t0, (d >> c) & 1))
+    lines = [pwl("vclk", "clk", clk), pwl("vcsb", "csb", csb), pwl("vweb", "web", web)]
+    lines += [pwl(f"va{i}", f"addr{i}", addr[i]) for i in range(4)]
+    lines += [pwl(f"vd{c}", f"din{c}", din[c]) for c in range(16)]
+    t_end = (n + 0.5) * t_ns
+    return lines, t_end
+
+
+def header(title: str) -> list[str]:
+    return [f"* {title}", ".include ../../build/netlist/sram16x16.spice",
+            "vdd vdd 0 {vdd}",
+            "xm clk csb web addr0 addr1 addr2 addr3 " + " ".join(f"din{c}" for c in range(16)) + " " +
+            " ".join(f"dout{c}" for c in range(16)) + " vdd 0 sram16x16"] + \
+           [f"cl{c} dout{c} 0 {CLOAD_F:.0e}" for c in range(16)]
+
+
+OPTS = ".option method=gear reltol=2e-3"
+
+# read: complementary neighbours (rows 4 and 6 hold ~X, row 5 holds X, X = 5555: every horizontal
+# and vertical neighbour of a cell holds the opposite value), read row 4 then row 5 so every dout bit toggles
+X = 0x5555
+READ_OPS = [("w", 4, X ^ 0xFFFF), ("w", 5, X), ("w", 6, X ^ 0xFFFF), ("r", 4, 0), ("r", 5, 0)]
+WRITE_OPS = [("w", 5, 0x0000), ("w", 5, 0xFFFF), ("w", 5, 0x0000), ("r", 5, 0)]
+
+
+def edge(k: int, t_ns: float = T_NS) -> float:
+    return k * t_ns + t_ns / 2
+
+
+def read_bench() -> str:
+    lines = header("tb_macro_read: write ~X, X, ~X (X = 5555) at rows 4, 5, 6; read row 4 then row 5. "
+                   "t_access = clk rising (50 %) to the last dout bit crossing vdd/2; dv_min = smallest |bl - blb| "
+                   "over the 16 columns when se crosses vdd/2; word4/word5 = words read.")
+    stim, t_end = stimulus(READ_OPS)
+    save = ["clk", "xm.se", "xm.wl5", "xm.rbl"] + [f"dout{c}" for c in range(16)] + \
+        [f"xm.bl{c}" for c in range(16)] + [f"xm.blb{c}" for c in range(16)]
+    lines += stim + [OPTS, ".control", "  save " + " ".join(save), f"  tran 10p {t_end:.1f}n 0 100p", ]
+    e = edge(4)
+    lines.append(f"  meas tran tse when v(xm.se)='vdd/2' rise=1 td={e}n")
+    for c in range(16):
+        lines.append(f"  meas tran td{c} when v(dout{c})='vdd/2' cross=1 td={e}n")
+        lines.append(f"  let dbl{c} = abs(v(xm.bl{c})-v(xm.blb{c}))")
+        lines.append(f"  meas tran b{c} find dbl{c} when v(xm.se)='vdd/2' rise=1 td={e}n")
+        lines.append(f"  meas tran r4_{c} find v(dout{c}) at={e - 0.2}n")
+        lines.append(f"  meas tran r5_{c} find v(dout{c}) at={e + 4.5}n")
+    lines.append("  let tmax = max(" + ",".join(f"td{c}" for c in range(16)) + ")")
+    # ngspice max() of scalars: do it by hand
+    lines[-1] = "  let tmax = td0"
+    for c in range(1, 16):
+        lines.append(f"  if td{c} gt tmax\n    let tmax = td{c}\n  end")
+    lines.append("  let dvmin = b0")
+    for c in range(1, 16):
+        lines.append(f"  if b{c} lt dvmin\n    let dvmin = b{c}\n  end")
+    lines.append(f"  let t_access = tmax - {e}e-9")
+    lines.append(f"  let t_se = tse - {e}e-9")
+    lines.append("  let word4 = " + " + ".join(f"(r4_{c} gt vdd/2)*{1 << c}" for c in range(16)))
+    lines.append("  let word5 = " + " + ".join(f"(r5_{c} gt vdd/2)*{1 << c}" for c in range(16)))
+    for v in ("t_access", "t_se", "dvmin", "word4", "word5"):
+        lines.append(f"  echo {v} = $&{v}")
+    lines += ["  wrdata tb_macro_read.dat v(clk) v(xm.wl5) v(xm.bl0) v(xm.blb0) v(xm.rbl) v(xm.se) v(dout0) v(dout1)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_bench() -> str:
+    lines = header("tb_macro_write: row 5 written 0000, FFFF, 0000, then read. t_w1/t_w0 = clk rising (50 %) to "
+                   "the last of the 16 cells' q and qb crossing, for the 0->1 and 1->0 writes; t_write = the larger.")
+    stim, t_end = stimulus(WRITE_OPS)
+    save = ["clk"] + [f"dout{c}" for c in range(16)] + [f"xm.xarr.q5_{c}" for c in range(16)] + \
+        [f"xm.xarr.qb5_{c}" for c in range(16)]
+    lines += stim + [OPTS, ".control", "  save " + " ".join(save), f"  tran 10p {t_end:.1f}n 0 100p"]
+    for k, nm in ((1, "w1"), (2, "w0")):
+        e = edge(k)
+        for c in range(16):
+            lines.append(f"  meas tran {nm}_{c} when v(xm.xarr.q5_{c})=v(xm.xarr.qb5_{c}) cross=1 td={e}n")
+        lines.append(f"  let t_{nm} = {nm}_0")
+        for c in range(1, 16):
+            lines.append(f"  if {nm}_{c} gt t_{nm}\n    let t_{nm} = {nm}_{c}\n  end")
+        lines.append(f"  let t_{nm} = t_{nm} - {e}e-9")
+    e = edge(3)
+    for c in range(16):
+        lines.append(f"  meas tran r_{c} find v(dout{c}) at={e + 4.5}n")
+    lines.append("  let word = " + " + ".join(f"(r_{c} gt vdd/2)*{1 << c}" for c in range(16)))
+    lines += ["  let t_write = t_w1", "  if t_w0 gt t_write\n    let t_write = t_w0\n  end"]
+    for v in ("t_w1", "t_w0", "t_write", "word"):
+        lines.append(f"  echo {v} = $&{v}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def march_bench(t_ns: float = T_NS) -> str:
+    ops = march_ops()
+    lines = header(f"tb_macro_march: March C- of tb_sram16x16_march.v over all 256 bits, clock period {t_ns} ns. "
+                   "rd<k> = the word on dout sampled 0.5 ns before the clock edge after read k.")
+    stim, t_end = stimulus(ops, t_ns)
+    lines += stim + [OPTS, ".control", "  save clk " + " ".join(f"dout{c}" for c in range(16)),
+                     f"  tran 50p {t_end:.1f}n 0 250p"]
+    reads = [k for k, o in enumerate(ops) if o[0] == "r"]
+    for i, k in enumerate(reads):
+        ts = edge(k, t_ns) + t_ns - 0.5
+        for c in range(16):
+            lines.append(f"  meas tran s{i}_{c} find v(dout{c}) at={ts:.3f}n")
+        lines.append(f"  let rd{i} = " + " + ".join(f"(s{i}_{c} gt vdd/2)*{1 << c}" for c in range(16)))
+        lines.append(f"  echo rd{i} = $&rd{i}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main() -> int:
+    for name, text in (("tb_macro_read", read_bench()), ("tb_macro_write", write_bench()),
+                       ("tb_macro_march", march_bench())):
+        (HERE / f"{name}.spice").write_text(text)
+        print(HERE / f"{name}.spice")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
