@@ -1,0 +1,529 @@
+"""Row-cell layout generator for the generator's leaf cells (see gen/LAYOUT.md).
+
+A cell is one row: vss rail and p-tap at y = 0, n-devices above it, p-devices below the vdd rail
+and n-tap at y = H (both rails centred on the row edges, so mirrored rows share them). Gates are
+vertical; every terminal sits on a column of a 0.40 um grid. Each signal net gets one horizontal
+met2 track (pitch 0.40 um, over the devices); every terminal reaches its net's track by a vertical
+met1 stub in its own column, so the wiring is planar by construction (met1 vertical, met2
+horizontal). S/D terminals on their own rail go down/up in li1. Neighbouring devices share a
+diffusion column when the facing terminals are on the same net.
+
+The geometry is computed here and written out as a Magic Tcl script of paint/label commands
+(gen/<cell>/layout.tcl), which the layout driver runs through upstream_edges/layout_flow.py.
+
+    cell = RowCell(name, devices(netlist, subckt), ports, rows, pins)
+    tcl = cell.tcl()
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# ---- fixed rules of the row (um); see gen/LAYOUT.md
+GRID = 0.40            # column pitch: met1 stub 0.26 + 0.14 space
+STUB = 0.13            # half width of a met1 stub / met2 track
+VIA_EXT = 0.17         # stub and track reach past a via/mcon centre
+RAIL_HW = 0.24         # met1 rail half height (rail centred on the row edge)
+TAP_HW = 0.145         # tap diffusion half height
+DIFF_Y0 = 0.42         # n-diffusion bottom above the row edge (tap 0.145 + space 0.27)
+PAD_GAP = {"n": 0.11, "p": 0.16}   # diffusion to gate pad (licon.14 0.19 n, licon.9+psdm.5a 0.235 p, - 0.08)
+PAD_PAD = 0.23         # n pad to p pad (poly space 0.21)
+PAD_H = 0.33
+DIFF_END = 0.145       # diffusion past an end contact-column centre
+CONT_IN = 0.06         # diffusion enclosure of the contact column in y
+TRACK_Y0 = 0.60        # first met2 track centre
+MODELS = {"sky130_fd_pr__nfet_01v8": ("n", "nfet"), "sky130_fd_pr__nfet_01v8_lvt": ("n", "nfetlvt"),
+          "sky130_fd_pr__pfet_01v8": ("p", "pfet"), "sky130_fd_pr__pfet_01v8_lvt": ("p", "pfetlvt")}
+RAILS = ("vss", "vdd")
+
+
+def row_height(wn: float, wp: float) -> float:
+    """Row height for the tallest n and p finger: tap, devices, pads, pads, devices, tap."""
+    return round(2 * DIFF_Y0 + wn + wp + PAD_GAP["n"] + PAD_GAP["p"] + 2 * PAD_H + PAD_PAD + 0.005, 2)
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str          # "n" | "p"
+    mtype: str         # magic device type
+    d: str
+    g: str
+    s: str
+    w: float
+    l: float
+    m: int = 1
+
+
+def _num(v: str, params: dict) -> float:
+    v = v.strip("{}'\"")
+    return float(params.get(v, v))
+
+
+def devices(netlist: Path, cell: str) -> list[Device]:
+    """Transistors of a .subckt, sub-circuits flattened (instance names joined by '.'), m kept."""
+    text = netlist.read_text()
+    text = re.sub(r"\n\+", " ", text)
+    text = re.sub(r"\s\w+='[^']*'", "", text)        # xschem's ad/as/pd/ps expressions
+    subs: dict[str, tuple[list[str], dict, list[str]]] = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I):
+        words = m.group(2).split()
+        ports = [w for w in words if "=" not in w]
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        lines = [l for l in m.group(3).splitlines() if l.strip() and l.strip()[0] in "xXmM"]
+        subs[m.group(1)] = (ports, params, lines)
+
+    out: list[Device] = []
+
+    def walk(name: str, netmap: dict, params: dict, prefix: str, mult: int):
+        ports, defaults, lines = subs[name]
+        p = dict(defaults, **params)
+        for line in lines:
+            w = line.split()
+            kv = dict(x.split("=", 1) for x in w[1:] if "=" in x)
+            pos = [x for x in w[1:] if "=" not in x]
+            model = pos[-1]
+            nets = [netmap.get(n, prefix + n) for n in pos[:-1]]
+            mm = int(_num(kv.get("m", "1"), p)) * int(_num(kv.get("mult", "1"), p)) \
+                if model in MODELS else int(_num(kv.get("m", "1"), p))
+            if model in MODELS:
+                kind, mtype = MODELS[model]
+                nf = int(_num(kv.get("nf", "1"), p))
+                if nf != 1:
+                    raise ValueError(f"{w[0]}: nf={nf} not supported, use m")
+                d, g, s, b = nets
+                want = "vss" if kind == "n" else "vdd"
+                if b != want:
+                    raise ValueError(f"{w[0]}: body {b}, the row ties {kind}-bodies to {want}")
+                out.append(Device(prefix + w[0], kind, mtype, d, g, s,
+                                  _num(kv["W"], p), _num(kv["L"], p), mult * int(_num(kv.get("m", "1"), p))))
+            else:
+                sub_ports = subs[model][0]
+                inner = {sp: n for sp, n in zip(sub_ports, nets)}
+                sp = {k: str(_num(v, p)) for k, v in kv.items() if k != "m"}
+                walk(model, inner, sp, prefix + w[0] + ".", mult * mm)
+
+    ports = subs[cell][0]
+    walk(cell, {q: q for q in ports}, {}, "", 1)
+    return out
+
+
+@dataclass
+class Term:
+    net: str
+    kind: str          # "n" | "p"
+    x: float
+    ylo: float         # range of possible via/mcon centres
+    yhi: float
+    gate: bool
+    dev: str
+
+
+@dataclass
+class RowCell:
+    name: str
+    devs: list[Device]
+    ports: list[str]
+    rows: dict                     # {"n": [...], "p": [...]}: device names, "name:f" flips, ints = empty columns
+    pins: dict = field(default_factory=dict)    # net -> "l" | "r" | "lr" (track reaches that cell edge)
+    fixed: dict = field(default_factory=dict)   # net -> track index (negative counts from the top)
+    wn: float = 1.0                # tallest n finger
+    wp: float = 1.0
+    width_cols: int | None = None  # cell width in columns (default: as placed)
+    shifts: int = 0                # also try the p row shifted by -shifts..shifts columns
+
+    def __post_init__(self):
+        self.H = row_height(self.wn, self.wp)
+        self.ntracks = int(math.floor((self.H - 2 * TRACK_Y0) / GRID + 1e-6)) + 1
+        # placement names drop the instance letter: "M1" for XM1, "i1.mp" for xi1.xmp
+        self.bydev = {".".join(p[1:] for p in d.name.split(".")): d for d in self.devs}
+        rows = self.rows
+        err = None
+        for k in sorted(range(-self.shifts, self.shifts + 1), key=abs):
+            self.rows = dict(rows, n=([-k] if k < 0 else []) + list(rows.get("n", [])),
+                             p=([k] if k > 0 else []) + list(rows.get("p", [])))
+            self.rects, self.labels, self.terms, self._sd = [], [], [], {}
+            try:
+                self._place()
+                self._route()
+                self.shift = k
+                break
+            except ValueError as e:
+                if "no track assignment" not in str(e):
+                    raise
+                err = err or e
+        else:
+            raise err
+        self.rows = rows
+
+    # ------------------------------------------------------------------ geometry helpers
+    def R(self, layer, x1, y1, x2, y2):
+        self.rects.append((layer, x1, y1, x2, y2))
+
+    def ymap(self, kind, y1, y2):
+        """n rows are drawn from the bottom edge, p rows mirrored from the top edge."""
+        return (y1, y2) if kind == "n" else (self.H - y2, self.H - y1)
+
+    def track_y(self, t: int) -> float:
+        return TRACK_Y0 + GRID * t
+
+    # ------------------------------------------------------------------ placement
+    def _fingers(self, d: Device, wmax: float) -> tuple[int, float]:
+        per = max(1, math.ceil(d.w / wmax - 1e-9))
+        return per * d.m, d.w / per
+
+    def _place(self):
+        used = set()
+        self.maxcol = 0
+        for kind in ("n", "p"):
+            wmax = self.wn if kind == "n" else self.wp
+            col = 1
+            last_net = None      # net of the last diffusion column
+            gap = 0
+            for item in self.rows.get(kind, []):
+                if isinstance(item, int):
+                    gap += item
+                    continue
+                name, _, flag = item.partition(":")
+                d = self.bydev[name]
+                if d.kind != kind:
+                    raise ValueError(f"{name} is a {d.kind}-device placed in the {kind} row")
+                used.add(name)
+                nfing, wf = self._fingers(d, wmax)
+                flip = "f" in flag or (not flag and last_net is not None and last_net != d.s
+                                       and last_net == d.d)
+                a, b = (d.d, d.s) if flip else (d.s, d.d)
+                j = math.ceil((d.l + 0.28) / (2 * GRID) - 1e-9)      # gate to contact column, in columns
+                if last_net is None:
+                    start = col + gap
+                elif last_net == a and gap == 0:
+                    start = col
+                else:
+                    start = col + 2 + gap
+                gap = 0
+                c = start
+                right = a
+                for f in range(nfing):
+                    left, right = (a, b) if f % 2 == 0 else (b, a)
+                    self._diff_finger(kind, d, c, c + 2 * j, wf, left, right)
+                    c += 2 * j
+                last_net, col = right, c
+                self.maxcol = max(self.maxcol, c)
+            # nothing after the last device
+        missing = set(self.bydev) - used
+        used.clear()
+        if missing:
+            raise ValueError(f"{self.name}: devices not placed: {sorted(missing)}")
+        self.ncols = self.width_cols or self.maxcol + 1
+        if self.ncols < self.maxcol + 1:
+            raise ValueError(f"{self.name}: width_cols {self.width_cols} < {self.maxcol + 1}")
+        self.W = round(GRID * self.ncols, 3)
+        self._sd_columns()
+
+    def _diff_finger(self, kind, d: Device, c1, c2, w, left, right):
+        """One finger: diffusion from column c1 to c2, gate in between; records its S/D columns."""
+        x1, x2 = GRID * c1, GRID * c2
+        xg = (x1 + x2) / 2
+        diff = "ndiff" if kind == "n" else "pdiff"
+        self.R(diff, *self._xy(kind, x1 - DIFF_END, DIFF_Y0, x2 + DIFF_END, DIFF_Y0 + w))
+        # pads of a row sit at one height, above its tallest finger (never beside a diffusion)
+        pb = DIFF_Y0 + (self.wn if kind == "n" else self.wp) + PAD_GAP[kind]
+        self.R("poly", *self._xy(kind, xg - d.l / 2, DIFF_Y0 - 0.13, xg + d.l / 2, pb))
+        self.R(d.mtype, *self._xy(kind, xg - d.l / 2, DIFF_Y0, xg + d.l / 2, DIFF_Y0 + w))
+        hw = max(0.135, d.l / 2)
+        self.R("poly", *self._xy(kind, xg - hw, pb, xg + hw, pb + PAD_H))
+        self.R("pc", *self._xy(kind, xg - 0.085, pb + 0.08, xg + 0.085, pb + 0.25))
+        self.R("locali", *self._xy(kind, xg - 0.085, pb, xg + 0.085, pb + PAD_H))
+        yc = pb + PAD_H / 2
+        yc = yc if kind == "n" else self.H - yc
+        self.terms.append(Term(d.g, kind, xg, yc, yc, True, d.name))
+        self.sd.setdefault((kind, c1), []).append((left, w))
+        self.sd.setdefault((kind, c2), []).append((right, w))
+
+    def _xy(self, kind, x1, y1, x2, y2):
+        ya, yb = self.ymap(kind, y1, y2)
+        return (x1, ya, x2, yb)
+
+    @property
+    def sd(self):
+        if not hasattr(self, "_sd"):
+            self._sd = {}
+        return self._sd
+
+    def _sd_columns(self):
+        for (kind, c), lst in sorted(self.sd.items()):
+            nets = {n for n, _ in lst}
+            if len(nets) != 1:
+                raise ValueError(f"{self.name}: column {c} ({kind}) joins nets {nets}: flip a device")
+            net = nets.pop()
+            w = min(wv for _, wv in lst)
+            x = GRID * c
+            cont = "ndc" if kind == "n" else "pdc"
+            self.R(cont, *self._xy(kind, x - 0.085, DIFF_Y0 + CONT_IN, x + 0.085, DIFF_Y0 + w - CONT_IN))
+            own = "vss" if kind == "n" else "vdd"
+            if net == own:
+                # li down to the tap strip under the rail
+                self.R("locali", *self._xy(kind, x - 0.085, 0, x + 0.085, DIFF_Y0 + w - CONT_IN + 0.08))
+            else:
+                self.R("locali", *self._xy(kind, x - 0.085, DIFF_Y0 + CONT_IN - 0.08, x + 0.085,
+                                           DIFF_Y0 + w - CONT_IN + 0.08))
+                lo, hi = DIFF_Y0 + CONT_IN + 0.085, DIFF_Y0 + w - CONT_IN - 0.085
+                lo, hi = (lo, max(lo, hi))
+                if kind == "p":
+                    lo, hi = self.H - hi, self.H - lo
+                self.terms.append(Term(net, kind, x, lo, hi, False, f"col{c}"))
+
+    # ------------------------------------------------------------------ routing
+    def _net_span(self, net, terms):
+        xs = [t.x for t in terms]
+        lo, hi = min(xs), max(xs)
+        e = self.pins.get(net, "")
+        if "l" in e:
+            lo = -1.0
+        if "r" in e:
+            hi = self.W + 1.0
+        return lo, hi
+
+    def _route(self):
+        bynet: dict[str, list[Term]] = {}
+        for t in self.terms:
+            bynet.setdefault(t.net, []).append(t)
+        for p in self.ports:
+            if p not in RAILS and p not in bynet:
+                raise ValueError(f"{self.name}: port {p} has no terminal")
+        # a net inside one shared diffusion column needs no wire at all
+        local = {n for n, ts in bynet.items() if n not in RAILS and n not in self.ports and len(ts) == 1}
+        self.terms = [t for t in self.terms if t.net not in local]
+        bynet = {n: ts for n, ts in bynet.items() if n not in local}
+        nets = [n for n in bynet if n not in RAILS]
+        span = {n: self._net_span(n, bynet[n]) for n in nets}
+        T = self.ntracks
+        fixed = {n: (t % T) for n, t in self.fixed.items() if n in span}
+
+        def stub(t: Term, track: int | None, net: str):
+            """met1 interval (y1, y2) of a terminal's stub to its track (or rail)."""
+            if net == "vss":
+                ty = 0.0
+            elif net == "vdd":
+                ty = self.H
+            else:
+                ty = self.track_y(track)
+            ym = min(max(ty, t.ylo), t.yhi)
+            return ym, ty, (min(ym, ty) - VIA_EXT, max(ym, ty) + VIA_EXT)
+
+        # terminals that need met1: signal nets, and gates / foreign-rail S/D on a rail
+        cols: dict[float, list[tuple[str, Term]]] = {}
+        for t in self.terms:
+            if t.net in RAILS and not t.gate and t.net == ("vss" if t.kind == "n" else "vdd"):
+                continue
+            cols.setdefault(round(t.x, 3), []).append((t.net, t))
+
+        def ok_col(assign, x):
+            iv = []
+            for net, t in cols[x]:
+                if net in RAILS:
+                    iv.append((net, stub(t, None, net)[2]))
+                elif net in assign:
+                    iv.append((net, stub(t, assign[net], net)[2]))
+            for i in range(len(iv)):
+                for j in range(i + 1, len(iv)):
+                    (na, a), (nb, b) = iv[i], iv[j]
+                    if na != nb and a[0] < b[1] + 0.14 - 1e-9 and b[0] < a[1] + 0.14 - 1e-9:
+                        return False
+            return True
+
+        def ok_track(assign, net, t):
+            lo, hi = span[net]
+            for m, tt in assign.items():
+                if tt == t and m != net:
+                    l2, h2 = span[m]
+                    if not (hi + 0.46 - 1e-9 <= l2 or h2 + 0.46 - 1e-9 <= lo):
+                        return False
+            return True
+
+        order = sorted(nets, key=lambda n: (n not in fixed, -(span[n][1] - span[n][0])))
+        assign: dict[str, int] = {}
+
+        def pref(net):
+            ys = [(t.ylo + t.yhi) / 2 for t in bynet[net]]
+            ym = sum(ys) / len(ys)
+            return sorted(range(T), key=lambda t: abs(self.track_y(t) - ym))
+
+        steps = [0]
+        deepest = [0]
+
+        def solve(i):
+            if i == len(order):
+                return True
+            steps[0] += 1
+            deepest[0] = max(deepest[0], i)
+            if steps[0] > 20000:
+                return False
+            net = order[i]
+            cands = [fixed[net]] if net in fixed else pref(net)
+            for t in cands:
+                if not ok_track(assign, net, t):
+                    continue
+                assign[net] = t
+                if all(ok_col(assign, round(tm.x, 3)) for tm in bynet[net] if round(tm.x, 3) in cols):
+                    if solve(i + 1):
+                        return True
+                del assign[net]
+            return False
+
+        if not solve(0):
+            raise ValueError(f"{self.name}: no track assignment with {T} tracks (place differently); "
+                             f"routed {order[:deepest[0]]}, stuck at {order[deepest[0]]} "
+                             f"(columns {sorted(round(t.x, 2) for t in bynet[order[deepest[0]]])})")
+        self.assign = assign
+        # paint stubs, vias and tracks
+        for x, lst in cols.items():
+            for net, t in lst:
+                ym, ty, (y1, y2) = stub(t, assign.get(net), net)
+                self.R("viali", x - 0.085, ym - 0.085, x + 0.085, ym + 0.085)
+                if net == "vss":
+                    y1 = 0.0
+                if net == "vdd":
+                    y2 = self.H
+                self.R("metal1", x - STUB, y1, x + STUB, y2)
+                if net not in RAILS:
+                    self.R("via1", x - 0.13, ty - 0.13, x + 0.13, ty + 0.13)
+        for net in nets:
+            lo, hi = span[net]
+            y = self.track_y(assign[net])
+            self.R("metal2", max(lo - 0.16, 0.0), y - STUB, min(hi + 0.16, self.W), y + STUB)
+            if net in self.ports:
+                lx = 0.0 if lo < 0 else (self.W - 0.3 if hi > self.W else lo - 0.13)
+                self.labels.append((net, "metal2", lx, y - STUB, lx + 0.3, y + STUB))
+        self._rails()
+
+    def _rails(self):
+        W, H = self.W, self.H
+        for y, net, tap, cont, well in ((0.0, "vss", "psubdiff", "psubdiffcont", None),
+                                        (H, "vdd", "nsubdiff", "nsubdiffcont", "nwell")):
+            self.R(tap, 0.2 if well else 0.0, y - TAP_HW, W - (0.2 if well else 0.0), y + TAP_HW)
+            self.R(cont, 0.35, y - 0.085, W - 0.35, y + 0.085)
+            self.R("locali", 0.0, y - 0.085, W, y + 0.085)
+            self.R("viali", 0.3, y - 0.085, W - 0.3, y + 0.085)
+            self.R("metal1", 0.0, y - RAIL_HW, W, y + RAIL_HW)
+            self.labels.append((net, "metal1", 0.1, y - RAIL_HW, 0.5, y + RAIL_HW))
+        # n-well: from between the rows to past the n-tap
+        yw = DIFF_Y0 + self.wn + 0.34 + 0.1
+        self.R("nwell", 0.0, yw, W, H + TAP_HW + 0.18)
+
+    # ------------------------------------------------------------------ output
+    def tcl(self) -> str:
+        um = lambda v: f"{v:.3f}um"
+        first = {}
+        out = [f"# {self.name}: generated by upstream_edges/rowcell.py from the cell's netlist and its",
+               f"# placement in {self.name}'s layout.py; do not edit (regenerated by the layout driver).",
+               f"# row height {self.H} um, width {self.W} um, {self.ntracks} met2 tracks; "
+               f"tracks: " + ", ".join(f"{n}={t}" for n, t in sorted(self.assign.items(), key=lambda a: a[1])),
+               f"proc {self.name}_draw {{}} {{",
+               f"load {self.name} -force",
+               "box values -100um -100um 100um 100um ; select area ; delete ; select clear"]
+        order = ["nwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "nfet", "nfetlvt", "pfet",
+                 "pfetlvt", "ndc", "pdc", "pc", "psubdiffcont", "nsubdiffcont", "locali", "viali",
+                 "metal1", "via1", "metal2"]
+        for layer in order:
+            for (l, x1, y1, x2, y2) in self.rects:
+                if l == layer:
+                    out.append(f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)} ; paint {l}")
+        out.append(f"box values 0um 0um {um(self.W)} {um(self.H)}")
+        out.append("property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]")
+        idx = {p: i + 1 for i, p in enumerate(self.ports)}
+        for net, layer, x1, y1, x2, y2 in self.labels:
+            out.append(f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)} ; label {net} c {layer}")
+            if net in idx and net not in first:
+                first[net] = 1
+                out.append(f"port make {idx[net]} ; port {net} class inout ; port {net} use signal")
+        out += ["select top cell", f"save {self.name}", "}", ""]
+        return "\n".join(out)
+
+
+# ---------------------------------------------------------------------- driver steps
+MAGIC_CHECK = """\
+source {tcl}
+{cell}_draw
+load {cell}
+drc_report {cell}
+select top cell
+puts "ABUT|[property FIXED_BBOX]"
+extract all
+ext2spice lvs
+ext2spice -o {cell}_lvs.spice
+gds write {cell}.gds
+quit -noprompt
+"""
+
+
+@dataclass
+class Verdict:
+    cell: str
+    w: float
+    h: float
+    drc: dict
+    lvs: object
+
+    @property
+    def ok(self) -> bool:
+        return not self.drc and self.lvs.ok
+
+    def lines(self) -> list[str]:
+        detail = "; ".join(f"{n} x {why}" for why, n in sorted(self.drc.items()))
+        return [f"{self.cell} area: {self.w:.2f} x {self.h:.2f} um = {self.w * self.h:.1f} um2 (abutment box)",
+                f"DRC {self.cell}: {sum(self.drc.values())} errors (drc(full), taps included)"
+                + (f" [{detail}]" if detail else ""),
+                f"LVS {self.cell}: " + ("match" if self.lvs.ok else "MISMATCH: " + ", ".join(self.lvs.problems))
+                + f" (report {self.lvs.report})"]
+
+
+def check(cell: RowCell, tcl: Path, schematic: Path, work: Path) -> Verdict:
+    """Draw the cell from its Tcl in Magic, full-deck DRC, extract, netgen LVS against the schematic."""
+    from .layout_flow import netgen_lvs, parse_drc, run_magic
+    work = work.resolve()
+    tcl = tcl.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for f in work.glob(f"{cell.name}*.mag"):
+        f.unlink()
+    out = run_magic(MAGIC_CHECK.format(tcl=tcl, cell=cell.name), work, timeout=300)
+    drc = parse_drc(out, cell.name)
+    lvs = netgen_lvs(work / f"{cell.name}_lvs.spice", schematic.resolve(), cell.name, work / f"{cell.name}_lvs.log")
+    return Verdict(cell.name, cell.W, cell.H, drc, lvs)
+
+
+def drive(folder: Path, cells: list[tuple[RowCell, Path]], title: str = "") -> int:
+    """Layout driver of one folder: write <folder>/layout.tcl (every cell's draw proc), check each
+    cell (DRC, LVS), draw <folder>/figures/layout_<cell>.png, write build/layout/<cell>.json and
+    print one verdict line per check. Returns the exit code (0: every cell clean)."""
+    import json
+    import time
+
+    from . import runner
+    from .layout_flow import COLOURS, layout_png
+
+    COLOURS.setdefault("nmoslvt", COLOURS["nmos"])
+    COLOURS.setdefault("pmoslvt", COLOURS["pmos"])
+    t0 = time.time()
+    tcl = folder / "layout.tcl"
+    tcl.write_text("\n".join(c.tcl() for c, _ in cells))
+    bad = 0
+    for cell, sch in cells:
+        v = check(cell, tcl, sch, runner.BUILD / "genlayout" / cell.name)
+        for line in v.lines():
+            print(line)
+        bad += not v.ok
+        fig = layout_png(runner.BUILD / "genlayout" / cell.name / f"{cell.name}.mag",
+                         folder / "figures" / f"layout_{cell.name}.png", cell.W, cell.H,
+                         f"{cell.name} {cell.W:.2f} x {cell.H:.2f} um (dashed: abutment box)",
+                         (max(4.0, min(16.0, cell.W * 0.9 + 1)), 3.6))
+        dest = runner.BUILD / "layout" / f"{cell.name}.json"
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        dest.write_text(json.dumps({"drc_errors": sum(v.drc.values()), "lvs_match": v.lvs.ok,
+                                    "area_um2": round(cell.W * cell.H, 3), "width_um": cell.W,
+                                    "height_um": cell.H, "tracks": cell.assign}, indent=1) + "\n")
+    print(f"{title or folder.name} layout: {len(cells) - bad}/{len(cells)} cells clean "
+          f"({time.time() - t0:.1f} s); figures in {folder / 'figures'}")
+    return 1 if bad else 0
