@@ -41,7 +41,8 @@ RAILS = ("vss", "vdd")
 
 def row_height(wn: float, wp: float) -> float:
     """Row height for the tallest n and p finger: tap, devices, pads, pads, devices, tap."""
-    return round(2 * DIFF_Y0 + wn + wp + PAD_GAP["n"] + PAD_GAP["p"] + 2 * PAD_H + PAD_PAD + 0.005, 2)
+    h = 2 * DIFF_Y0 + wn + wp + PAD_GAP["n"] + PAD_GAP["p"] + 2 * PAD_H + PAD_PAD
+    return round(math.ceil(h / 0.05 - 1e-6) * 0.05, 2)
 
 
 @dataclass
@@ -133,6 +134,7 @@ class RowCell:
     wp: float = 1.0
     width_cols: int | None = None  # cell width in columns (default: as placed)
     shifts: int = 0                # also try the p row shifted by -shifts..shifts columns
+    align: bool = False            # move p devices so their gates sit above n gates of the same net
 
     def __post_init__(self):
         self.H = row_height(self.wn, self.wp)
@@ -144,7 +146,7 @@ class RowCell:
         for k in sorted(range(-self.shifts, self.shifts + 1), key=abs):
             self.rows = dict(rows, n=([-k] if k < 0 else []) + list(rows.get("n", [])),
                              p=([k] if k > 0 else []) + list(rows.get("p", [])))
-            self.rects, self.labels, self.terms, self._sd = [], [], [], {}
+            self.rects, self.labels, self.terms, self._sd, self._ngates = [], [], [], {}, {}
             try:
                 self._place()
                 self._route()
@@ -170,50 +172,92 @@ class RowCell:
         return TRACK_Y0 + GRID * t
 
     # ------------------------------------------------------------------ placement
-    def _fingers(self, d: Device, wmax: float) -> tuple[int, float]:
-        per = max(1, math.ceil(d.w / wmax - 1e-9))
-        return per * d.m, d.w / per
+    def _fingers(self, d: Device, wmax: float) -> list[float]:
+        """Finger widths: the total W (w x m) in the fewest fingers of at most wmax, on the 5 nm grid
+        (netgen adds the widths of parallel fingers, so the sum is what LVS compares)."""
+        tot = round(d.w * d.m / 0.005)
+        n = max(1, math.ceil(tot * 0.005 / wmax - 1e-9))
+        base = tot // n
+        return [(base + (1 if i < tot - base * n else 0)) * 0.005 for i in range(n)]
 
     def _place(self):
+        """Place both rows left to right; a "|" item in both lists starts the next group of devices
+        at one column in both rows (so a gate's n and p devices stay above each other)."""
         used = set()
         self.maxcol = 0
-        for kind in ("n", "p"):
-            wmax = self.wn if kind == "n" else self.wp
-            col = 1
-            last_net = None      # net of the last diffusion column
-            gap = 0
+        segs = {k: [[]] for k in ("n", "p")}
+        for kind in segs:
             for item in self.rows.get(kind, []):
-                if isinstance(item, int):
-                    gap += item
-                    continue
-                name, _, flag = item.partition(":")
-                d = self.bydev[name]
-                if d.kind != kind:
-                    raise ValueError(f"{name} is a {d.kind}-device placed in the {kind} row")
-                used.add(name)
-                nfing, wf = self._fingers(d, wmax)
-                flip = "f" in flag or (not flag and last_net is not None and last_net != d.s
-                                       and last_net == d.d)
-                a, b = (d.d, d.s) if flip else (d.s, d.d)
-                j = math.ceil((d.l + 0.28) / (2 * GRID) - 1e-9)      # gate to contact column, in columns
-                if last_net is None:
-                    start = col + gap
-                elif last_net == a and gap == 0:
-                    start = col
+                if item == "|":
+                    segs[kind].append([])
                 else:
-                    start = col + 2 + gap
-                gap = 0
-                c = start
-                right = a
-                for f in range(nfing):
-                    left, right = (a, b) if f % 2 == 0 else (b, a)
-                    self._diff_finger(kind, d, c, c + 2 * j, wf, left, right)
-                    c += 2 * j
-                last_net, col = right, c
-                self.maxcol = max(self.maxcol, c)
-            # nothing after the last device
+                    segs[kind][-1].append(item)
+        nseg = max(len(v) for v in segs.values())
+        state = {k: [1, None] for k in segs}            # next column, net of the last diffusion column
+        for i in range(nseg):
+            if i:
+                start = max(c + (2 if last is not None else 0) for c, last in state.values())
+                state = {k: [start, None] for k in segs}
+            for kind in segs:
+                items = segs[kind][i] if i < len(segs[kind]) else []
+                state[kind] = self._place_seg(kind, items, *state[kind], used)
         missing = set(self.bydev) - used
         used.clear()
+        self._finish_place(missing)
+
+    def _place_seg(self, kind, items, col, last_net, used):
+        wmax = self.wn if kind == "n" else self.wp
+        gap = 0
+        for k, item in enumerate(items):
+            if isinstance(item, int):
+                gap += item
+                continue
+            name, _, flag = item.partition(":")
+            d = self.bydev[name]
+            if d.kind != kind:
+                raise ValueError(f"{name} is a {d.kind}-device placed in the {kind} row")
+            used.add(name)
+            widths = self._fingers(d, wmax)
+            nfing = len(widths)
+            flip = "f" in flag or (not flag and last_net is not None and last_net != d.s
+                                   and last_net == d.d)
+            nxt = items[k + 1] if k + 1 < len(items) and isinstance(items[k + 1], str) else None
+            if not flag and last_net not in (d.s, d.d) and nxt:
+                # free orientation: end on a net the next device can share
+                nd = self.bydev[nxt.partition(":")[0]]
+                right = d.d if nfing % 2 else d.s
+                if right not in (nd.s, nd.d) and nfing % 2 and d.s in (nd.s, nd.d):
+                    flip = True
+            a, b = (d.d, d.s) if flip else (d.s, d.d)
+            j = math.ceil((d.l + 0.28) / (2 * GRID) - 1e-9)      # gate to contact column, in columns
+            if last_net is None:
+                start = col + gap
+            elif last_net == a and gap == 0:
+                start = col
+            else:
+                start = col + 2 + gap
+            if kind == "p" and self.align and gap == 0:
+                # put the gate above an n gate of the same net (inverter-like column: one stub)
+                free = [start] + ([col + 2] if start == col else [])
+                want = sorted(g - j for g in self._ngates.get(d.g, []) if g - j >= free[0])
+                for s in want:
+                    if s - free[0] > 8:
+                        break
+                    if s == start or s >= col + 2:
+                        start = s
+                        break
+            gap = 0
+            c = start
+            right = a
+            for f in range(nfing):
+                left, right = (a, b) if f % 2 == 0 else (b, a)
+                self._diff_finger(kind, d, c, c + 2 * j, widths[f], left, right)
+                c += 2 * j
+            last_net, col = right, c
+            self.maxcol = max(self.maxcol, c)
+        return [col + gap, last_net]
+
+    def _finish_place(self, missing):
         if missing:
             raise ValueError(f"{self.name}: devices not placed: {sorted(missing)}")
         self.ncols = self.width_cols or self.maxcol + 1
@@ -226,8 +270,11 @@ class RowCell:
         """One finger: diffusion from column c1 to c2, gate in between; records its S/D columns."""
         x1, x2 = GRID * c1, GRID * c2
         xg = (x1 + x2) / 2
+        if kind == "n":
+            self._ngates.setdefault(d.g, []).append((c1 + c2) // 2)
         diff = "ndiff" if kind == "n" else "pdiff"
-        self.R(diff, *self._xy(kind, x1 - DIFF_END, DIFF_Y0, x2 + DIFF_END, DIFF_Y0 + w))
+        # the contact columns get their diffusion in _sd_columns, at the height of the shorter finger
+        self.R(diff, *self._xy(kind, x1, DIFF_Y0, x2, DIFF_Y0 + w))
         # pads of a row sit at one height, above its tallest finger (never beside a diffusion)
         pb = DIFF_Y0 + (self.wn if kind == "n" else self.wp) + PAD_GAP[kind]
         self.R("poly", *self._xy(kind, xg - d.l / 2, DIFF_Y0 - 0.13, xg + d.l / 2, pb))
@@ -261,6 +308,8 @@ class RowCell:
             w = min(wv for _, wv in lst)
             x = GRID * c
             cont = "ndc" if kind == "n" else "pdc"
+            self.R("ndiff" if kind == "n" else "pdiff", *self._xy(kind, x - DIFF_END, DIFF_Y0, x + DIFF_END,
+                                                                 DIFF_Y0 + w))
             self.R(cont, *self._xy(kind, x - 0.085, DIFF_Y0 + CONT_IN, x + 0.085, DIFF_Y0 + w - CONT_IN))
             own = "vss" if kind == "n" else "vdd"
             if net == own:
@@ -346,10 +395,33 @@ class RowCell:
         order = sorted(nets, key=lambda n: (n not in fixed, -(span[n][1] - span[n][0])))
         assign: dict[str, int] = {}
 
+        # vertical constraints: in a column, the net of the lower terminal wants the lower track
+        below: dict[str, set] = {n: set() for n in nets}
+        for lst in cols.values():
+            for na, ta in lst:
+                for nb, tb in lst:
+                    if na != nb and na in below and nb in below and ta.yhi < tb.ylo:
+                        below[nb].add(na)
+        depth: dict[str, int] = {}
+
+        def level(n, seen=()):
+            if n not in depth:
+                depth[n] = 0 if n in seen else 1 + max([level(m, seen + (n,)) for m in below[n]], default=-1)
+            return depth[n]
+
+        height: dict[str, int] = {}
+        above = {n: {m for m in nets if n in below[m]} for n in nets}
+
+        def up(n, seen=()):
+            if n not in height:
+                height[n] = 0 if n in seen else 1 + max([up(m, seen + (n,)) for m in above[n]], default=-1)
+            return height[n]
+
         def pref(net):
+            lo, hi = level(net), T - 1 - up(net)          # tracks the constraint chains leave free
             ys = [(t.ylo + t.yhi) / 2 for t in bynet[net]]
             ym = sum(ys) / len(ys)
-            return sorted(range(T), key=lambda t: abs(self.track_y(t) - ym))
+            return sorted(range(T), key=lambda t: (not lo <= t <= hi, abs(self.track_y(t) - ym)))
 
         steps = [0]
         deepest = [0]
@@ -358,8 +430,10 @@ class RowCell:
             if i == len(order):
                 return True
             steps[0] += 1
-            deepest[0] = max(deepest[0], i)
-            if steps[0] > 20000:
+            if i > deepest[0]:
+                deepest[0] = i
+                deepest.append(dict(assign))
+            if steps[0] > 60000:
                 return False
             net = order[i]
             cands = [fixed[net]] if net in fixed else pref(net)
@@ -373,7 +447,16 @@ class RowCell:
                 del assign[net]
             return False
 
-        if not solve(0):
+        if not solve(0) and __import__("os").environ.get("ROWCELL_DEBUG"):
+            stuck = order[deepest[0]]
+            for t in range(T):
+                a = dict(deepest[-1], **{stuck: t})
+                bad = [x for x in (round(tm.x, 3) for tm in bynet[stuck]) if x in cols
+                       and not ok_col(a, x)]
+                print(a, ok_track(deepest[-1], stuck, t))
+                print(f"debug {stuck} alone on track {t}: span ok={ok_track({}, stuck, t)} bad columns {bad}",
+                      [(n, round(tm.ylo, 2), round(tm.yhi, 2)) for x in bad for n, tm in cols[x]])
+        if not assign or len(assign) < len(order):
             raise ValueError(f"{self.name}: no track assignment with {T} tracks (place differently); "
                              f"routed {order[:deepest[0]]}, stuck at {order[deepest[0]]} "
                              f"(columns {sorted(round(t.x, 2) for t in bynet[order[deepest[0]]])})")
@@ -527,3 +610,67 @@ def drive(folder: Path, cells: list[tuple[RowCell, Path]], title: str = "") -> i
     print(f"{title or folder.name} layout: {len(cells) - bad}/{len(cells)} cells clean "
           f"({time.time() - t0:.1f} s); figures in {folder / 'figures'}")
     return 1 if bad else 0
+
+
+def place_by_instance(devs: list[Device], first: list[list[str]] | None = None) -> dict:
+    """Rows for a hierarchical cell: one aligned group ("|") per leaf sub-circuit instance, in netlist
+    order; `first` lists groups of top-level devices (placement names) to put in front."""
+    def pname(d):
+        return ".".join(p[1:] for p in d.name.split("."))
+
+    groups: dict[str, list[Device]] = {}
+    for d in devs:
+        key = pname(d).rpartition(".")[0] or pname(d)
+        groups.setdefault(key, []).append(d)
+    ordered = [[groups.pop(n) for n in g] for g in (first or [])]
+    ordered = [[d for part in g for d in part] for g in ordered] + list(groups.values())
+    rows = {"n": [], "p": []}
+    for g in ordered:
+        for kind in rows:
+            if rows[kind]:
+                rows[kind].append("|")
+            rows[kind] += [pname(d) for d in g if d.kind == kind]
+    return rows
+
+
+def specialise(src: Path, dst: Path) -> Path:
+    """Copy of a hierarchical netlist in which every instance of a parameterised .subckt (xschem's
+    `mult={mu} m={mu}`) calls a copy of that subckt with the parameters written in, because netgen
+    does not evaluate subckt parameters (it would compare m=1). Devices and nets stay as drawn."""
+    text = re.sub(r"\n\+", " ", src.read_text())
+    subs = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I):
+        words = m.group(2).split()
+        subs[m.group(1)] = ([w for w in words if "=" not in w],
+                            dict(w.split("=", 1) for w in words if "=" in w), m.group(3))
+    made: dict[str, str] = {}
+
+    def emit(name: str, params: dict) -> str:
+        ports, defaults, body = subs[name]
+        p = dict(defaults, **params)
+        key = name + "".join(f"__{k}_{v}" for k, v in sorted(p.items()))
+        if key in made:
+            return key
+        made[key] = ""
+        lines = []
+        for line in body.splitlines():
+            w = line.split()
+            pos = [x for x in w[1:] if "=" not in x]
+            if w and w[0][0] in "xX" and pos and pos[-1] in subs:
+                kv = dict(x.split("=", 1) for x in w[1:] if "=" in x)
+                cell = pos[-1]
+                if cell in subs:
+                    inner = emit(cell, {k: str(_num(v, p)).rstrip("0").rstrip(".") for k, v in kv.items()
+                                        if k in subs[cell][1]})
+                    line = " ".join([w[0]] + pos[:-1] + [inner])
+            for k, v in p.items():
+                line = line.replace("{" + k + "}", v)
+            lines.append(line)
+        made[key] = f".subckt {key} {' '.join(ports)}\n" + "\n".join(lines).strip("\n") + "\n.ends\n"
+        return key
+
+    top = next(iter(subs))
+    emit(top, {})
+    out = made.pop(top).replace(f".subckt {top}", f".subckt {top}", 1)
+    dst.write_text("\n".join(list(made.values()) + [out]))
+    return dst

@@ -1,0 +1,50 @@
+"""DLL parts: phase detector, charge pump and MOS loop capacitor, laid out from the xschem netlists
+(upstream_edges/rowcell.py, sub-circuits flattened to transistors), full-deck DRC, netgen LVS.
+
+    python -m gen.dll.layout
+
+Writes gen/dll/layout.tcl (dll_pd_draw, dll_cp_draw, dll_loopcap_draw), gen/dll/figures/layout_<cell>.png,
+build/layout/<cell>.json. The detector and pump are standard rows (gen/LAYOUT.md); each gate of the
+schematic hierarchy is one aligned n/p group. The loop capacitor is a triple-height cell (12 um,
+vss rail below, vdd rail above, like three mirrored rows) with 9 um p-fingers.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from gen.dll import measure
+from upstream_edges import runner
+from upstream_edges.rowcell import RowCell, devices, drive, place_by_instance, specialise
+
+HERE = Path(__file__).resolve().parent
+
+
+# signal flow from phi1 (left) and phi2 (right) into the two flip-flops and the logic in the middle
+PD_ORDER = ["d1a", "d1b", "d1x", "e1a", "e1b", "e1c", "e1d", "fa", "fa.i1", "fa.i2", "fa.i3",
+            "l.i1", "l.i2", "l.a", "l.a.i", "l.r", "l.r.i",
+            "fb.i3", "fb.i2", "fb.i1", "fb", "e2d", "e2c", "e2b", "e2a", "d2x", "d2b", "d2a"]
+
+
+def cell(name: str, ports: list[str], **kw) -> tuple[RowCell, Path]:
+    net = measure.NETDIR / f"{name}.spice"
+    devs = devices(net, name)
+    rows = kw.pop("rows", None) or place_by_instance(devs, kw.pop("first", None))
+    # netgen does not evaluate the mu parameter of dll_invm / dll_cpcell: give it copies with m written in
+    lvs_net = specialise(net, runner.BUILD / "genlayout" / f"{name}_schematic.spice")
+    return RowCell(name, devs, ports, rows, align=True, **kw), lvs_net
+
+
+def main() -> int:
+    measure.netlist()
+    return drive(HERE, [
+        cell("dll_pd", ["phi1", "phi2", "en", "p1first", "p2first", "add", "rmv", "vdd", "vss"],
+             first=[[g] for g in PD_ORDER], wn=1.5),
+        cell("dll_cp", ["add", "rmv", "crs", "vbp", "vbn", "vctl", "vdd", "vss"],
+             first=[["bp", "bn", "dp", "dn"]], wn=5.0, wp=5.0),
+        cell("dll_loopcap", ["vctl", "vdd"], rows={"n": [], "p": ["c"]}, wn=1.0, wp=9.0),
+    ])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,6 +22,15 @@ Kit device generators and kit cells are not used: every rectangle is painted by 
 | li1 | S/D to their own rail, gate pads, the tap strips |
 | met3 and up | free over the cells, for the core's wiring between cells |
 
+Exceptions, both in the DLL block (which gets its own rows): the phase detector uses n fingers up to
+1.5 um (H = 4.50) so that the 1.5 um series stacks of its AND3 gates stay unfolded; the charge pump
+(its 4 x 25 um2 decoupling MOS caps) and the loop capacitor are triple-height cells (H = 12.00 =
+three rows: vss below, vdd above, as three mirrored rows), with fingers up to 5 um and 9 um.
+
+Devices of one schematic transistor (W x m) are drawn as the fewest fingers of at most the row's
+finger height, with the total width kept (netgen adds parallel widths); pads of a row sit at one
+height, above the row's tallest finger.
+
 Pins: signal pins are met2 labels on their track. A pin marked as an edge pin in `layout.py`
 (dcell: inputs left, outputs right; vbn/vbp both sides) runs its track to that cell edge, so the
 next cell in the row picks it up where the track indices agree; other pins are reached from met3
