@@ -674,3 +674,38 @@ def specialise(src: Path, dst: Path) -> Path:
     out = made.pop(top).replace(f".subckt {top}", f".subckt {top}", 1)
     dst.write_text("\n".join(list(made.values()) + [out]))
     return dst
+
+
+MAGIC_PEX = """\
+source {tcl}
+{cell}_draw
+load {cell}
+select top cell
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o {cell}_pex.spice
+quit -noprompt
+"""
+
+
+def extract_rc(cell: str, tcl: Path, work: Path) -> tuple[Path, int, int]:
+    """Extract a cell with parasitic R and C (Magic extresist); returns (netlist, #R, #C) and raises
+    if the netlist holds no R or no C (an extraction without parasitics must not pass as one)."""
+    from .layout_flow import run_magic
+    work = work.resolve()
+    run_magic(MAGIC_PEX.format(tcl=tcl.resolve(), cell=cell), work, timeout=300)
+    out = work / f"{cell}_pex.spice"
+    lines = out.read_text().splitlines()
+    n_r = sum(1 for l in lines if re.match(r"^R\S*\s", l))
+    n_c = sum(1 for l in lines if re.match(r"^C\S*\s", l))
+    if not n_r or not n_c:
+        raise RuntimeError(f"{out}: {n_r} resistors, {n_c} capacitors: not an RC extraction")
+    return out, n_r, n_c

@@ -26,6 +26,7 @@ CORNERS = ("tt", "ss_m20", "ff_85")
 TARGET = 320.0          # ps, clock element (two cells)
 CLAMP = 0.43            # V, fast-end start-up clamp of Vctl
 OP_FILE = runner.BUILD / "dcell" / "op.json"
+LAYOUT_MARK = "<!-- extracted view: written by python -m gen.dcell.layout -->"
 
 
 def cells() -> None:
@@ -99,6 +100,8 @@ def main(argv=None) -> int:
         op[c] = dict(vctl=v320[c], tau=math.sqrt(a["tau"] * b["tau"]), gain=(b["tau"] - a["tau"]) / 0.02,
                      swing=(a["swing"] + b["swing"]) / 2, icell=(a["icell"] + b["icell"]) / 2,
                      vbn=(a["vbn"] + b["vbn"]) / 2, valid=a["valid"] and b["valid"])
+    for c in CORNERS:     # the sweep's ends, for gen.dcell.layout's extracted-view comparison
+        op[c].update(vslow=span[c][-1]["vctl"], tau_fast=pts[c][0]["tau"], tau_slow=span[c][-1]["tau"])
     for c, r in zip(CORNERS, done[3:6]):
         op[c].update(tau0=r.runs[0]["tau0"], tau1=r.runs[0]["tau1"], dtau=r.runs[0]["tau1"] - r.runs[0]["tau0"])
     taus = [run["tau"] for r in done[6:] for run in r.runs]
@@ -184,7 +187,10 @@ def write_datasheet(pts, span, op, rows, mc_mean, mc_sigma, n_mc, long) -> None:
     lines += ["", f"Mismatch: {n_mc} runs at tt (tt_mm, seed 1), mean {mc_mean:.1f} ps, sigma {mc_sigma:.2f} ps per element",
               "(driver, load and replica devices mismatched too).", "",
               "![delay vs Vctl](figures/dcell_tune.png)", ""]
-    (HERE / "datasheet.md").write_text("\n".join(lines))
+    # the schematic-vs-extracted section below LAYOUT_MARK is written by gen.dcell.layout: keep it
+    old = (HERE / "datasheet.md").read_text() if (HERE / "datasheet.md").exists() else ""
+    keep = old[old.index(LAYOUT_MARK):] if LAYOUT_MARK in old else ""
+    (HERE / "datasheet.md").write_text("\n".join(lines) + ("\n" + keep if keep else ""))
 
 
 if __name__ == "__main__":
