@@ -33,10 +33,22 @@ PAD_PAD = 0.23         # n pad to p pad (poly space 0.21)
 PAD_H = 0.33
 DIFF_END = 0.145       # diffusion past an end contact-column centre
 CONT_IN = 0.06         # diffusion enclosure of the contact column in y
-TRACK_Y0 = 0.60        # first met2 track centre
+TRACK_Y0 = 0.55        # first met2 track centre (its via1 pad 0.14 from the vss rail)
+TRACK_PITCH = 0.42     # met2 tracks 0.28 wide (a via2 fits anywhere on one) + 0.14 space
+TRACK_HW = 0.14
+NTRACKS_MIN = 8        # the row is made tall enough for 8 tracks
+PORT_SPAN = 1.6        # least length of a port's track (terminal centres)
 MODELS = {"sky130_fd_pr__nfet_01v8": ("n", "nfet"), "sky130_fd_pr__nfet_01v8_lvt": ("n", "nfetlvt"),
           "sky130_fd_pr__pfet_01v8": ("p", "pfet"), "sky130_fd_pr__pfet_01v8_lvt": ("p", "pfetlvt")}
 RAILS = ("vss", "vdd")
+
+
+def rail_contacts(w: float) -> list[float]:
+    """x of the tap-contact and mcon squares of a rail: on the 0.4 um grid (x = 0.2 + 0.4 k), so that
+    the rails of cells placed on the grid and of a mirrored row over them overlap square on square
+    (Magic forbids contacts that abut or partly overlap across cells)."""
+    n = int(round(w / GRID))
+    return [round(GRID * k + GRID / 2, 3) for k in range(1, n - 1)]
 
 
 def row_height(wn: float, wp: float) -> float:
@@ -137,8 +149,9 @@ class RowCell:
     align: bool = False            # move p devices so their gates sit above n gates of the same net
 
     def __post_init__(self):
-        self.H = row_height(self.wn, self.wp)
-        self.ntracks = int(math.floor((self.H - 2 * TRACK_Y0) / GRID + 1e-6)) + 1
+        self.H = max(row_height(self.wn, self.wp),
+                     round(math.ceil((2 * TRACK_Y0 + (NTRACKS_MIN - 1) * TRACK_PITCH) / 0.05 - 1e-6) * 0.05, 2))
+        self.ntracks = int(math.floor((self.H - 2 * TRACK_Y0) / TRACK_PITCH + 1e-6)) + 1
         # placement names drop the instance letter: "M1" for XM1, "i1.mp" for xi1.xmp
         self.bydev = {".".join(p[1:] for p in d.name.split(".")): d for d in self.devs}
         rows = self.rows
@@ -169,7 +182,7 @@ class RowCell:
         return (y1, y2) if kind == "n" else (self.H - y2, self.H - y1)
 
     def track_y(self, t: int) -> float:
-        return TRACK_Y0 + GRID * t
+        return TRACK_Y0 + TRACK_PITCH * t
 
     # ------------------------------------------------------------------ placement
     def _fingers(self, d: Device, wmax: float) -> list[float]:
@@ -328,6 +341,10 @@ class RowCell:
     def _net_span(self, net, terms):
         xs = [t.x for t in terms]
         lo, hi = min(xs), max(xs)
+        if net in self.ports and hi - lo < PORT_SPAN:
+            # a port track is long enough for the via2 landings of the block's met3 wiring
+            c = min(max((lo + hi) / 2, 0.24 + PORT_SPAN / 2), self.W - 0.24 - PORT_SPAN / 2)
+            lo, hi = min(lo, c - PORT_SPAN / 2), max(hi, c + PORT_SPAN / 2)
         e = self.pins.get(net, "")
         if "l" in e:
             lo = -1.0
@@ -473,13 +490,17 @@ class RowCell:
                 self.R("metal1", x - STUB, y1, x + STUB, y2)
                 if net not in RAILS:
                     self.R("via1", x - 0.13, ty - 0.13, x + 0.13, ty + 0.13)
+        ext = {n: (max(span[n][0] - 0.16, 0.0), min(span[n][1] + 0.16, self.W)) for n in nets}
+        self.pinpads = {}
+        self.track_ext = {n: (round(a, 3), round(b, 3), round(self.track_y(assign[n]), 3)) for n, (a, b) in ext.items()}
         for net in nets:
-            lo, hi = span[net]
             y = self.track_y(assign[net])
-            self.R("metal2", max(lo - 0.16, 0.0), y - STUB, min(hi + 0.16, self.W), y + STUB)
+            self.R("metal2", ext[net][0], y - TRACK_HW, ext[net][1], y + TRACK_HW)
             if net in self.ports:
-                lx = 0.0 if lo < 0 else (self.W - 0.3 if hi > self.W else lo - 0.13)
-                self.labels.append((net, "metal2", lx, y - STUB, lx + 0.3, y + STUB))
+                # a via2 lands anywhere on the 0.28 um track at least 0.185 um from its ends
+                xp = (ext[net][0] + ext[net][1]) / 2
+                self.pinpads[net] = (round(xp, 3), round(y, 3))
+                self.labels.append((net, "metal2", xp - 0.1, y - TRACK_HW, xp + 0.1, y + TRACK_HW))
         self._rails()
 
     def _rails(self):
@@ -487,9 +508,10 @@ class RowCell:
         for y, net, tap, cont, well in ((0.0, "vss", "psubdiff", "psubdiffcont", None),
                                         (H, "vdd", "nsubdiff", "nsubdiffcont", "nwell")):
             self.R(tap, 0.2 if well else 0.0, y - TAP_HW, W - (0.2 if well else 0.0), y + TAP_HW)
-            self.R(cont, 0.35, y - 0.085, W - 0.35, y + 0.085)
+            for xc in rail_contacts(W):
+                self.R(cont, xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+                self.R("viali", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
             self.R("locali", 0.0, y - 0.085, W, y + 0.085)
-            self.R("viali", 0.3, y - 0.085, W - 0.3, y + 0.085)
             self.R("metal1", 0.0, y - RAIL_HW, W, y + RAIL_HW)
             self.labels.append((net, "metal1", 0.1, y - RAIL_HW, 0.5, y + RAIL_HW))
         # n-well: from between the rows to past the n-tap
@@ -606,7 +628,8 @@ def drive(folder: Path, cells: list[tuple[RowCell, Path]], title: str = "") -> i
         dest.parent.mkdir(parents=True, exist_ok=True)
         dest.write_text(json.dumps({"drc_errors": sum(v.drc.values()), "lvs_match": v.lvs.ok,
                                     "area_um2": round(cell.W * cell.H, 3), "width_um": cell.W,
-                                    "height_um": cell.H, "tracks": cell.assign}, indent=1) + "\n")
+                                    "height_um": cell.H, "tracks": cell.assign, "pins": cell.pinpads,
+                                    "track_extent": cell.track_ext}, indent=1) + "\n")
     print(f"{title or folder.name} layout: {len(cells) - bad}/{len(cells)} cells clean "
           f"({time.time() - t0:.1f} s); figures in {folder / 'figures'}")
     return 1 if bad else 0
@@ -686,6 +709,7 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+{ignore}
 extresist all
 ext2spice lvs
 ext2spice cthresh 0
@@ -696,12 +720,14 @@ quit -noprompt
 """
 
 
-def extract_rc(cell: str, tcl: Path, work: Path) -> tuple[Path, int, int]:
+def extract_rc(cell: str, tcl: Path, work: Path, no_r: tuple = ("vdd", "vss")) -> tuple[Path, int, int]:
     """Extract a cell with parasitic R and C (Magic extresist); returns (netlist, #R, #C) and raises
-    if the netlist holds no R or no C (an extraction without parasitics must not pass as one)."""
+    if the netlist holds no R or no C (an extraction without parasitics must not pass as one).
+    The nets in no_r (the rails: microamps, and hundreds of tap-contact nodes) keep their C but get no R."""
     from .layout_flow import run_magic
     work = work.resolve()
-    run_magic(MAGIC_PEX.format(tcl=tcl.resolve(), cell=cell), work, timeout=300)
+    ignore = "\n".join(f"extresist ignore {n}" for n in no_r)
+    run_magic(MAGIC_PEX.format(tcl=tcl.resolve(), cell=cell, ignore=ignore), work, timeout=300)
     out = work / f"{cell}_pex.spice"
     lines = out.read_text().splitlines()
     n_r = sum(1 for l in lines if re.match(r"^R\S*\s", l))

@@ -8,22 +8,22 @@ Kit device generators and kit cells are not used: every rectangle is painted by 
 
 | item | value (um) |
 |---|---|
-| row height H | 4.00 (n and p fingers up to 1.00 um; a wider device is folded into fingers) |
+| row height H | 4.05 (n and p fingers up to 1.00 um, a wider device is folded into fingers; 8 met2 tracks) |
 | cell width | a multiple of the 0.40 column pitch; abutment box (0, 0)-(W, H) |
 | vss rail | met1, y = -0.24 .. +0.24 (centred on the lower row edge), p-tap strip under it |
 | vdd rail | met1, y = H-0.24 .. H+0.24 (centred on the upper row edge), n-tap strip under it, n-well from y = 1.86 to H+0.325 |
 | rows stack | mirrored in y, so neighbouring rows share a rail, its tap and the n-well |
 | n devices | diffusion from y = 0.42 up, gate pads at y = 1.53..1.86 |
-| p devices | diffusion from y = H-0.42 down, gate pads at y = 2.14..2.47 |
+| p devices | diffusion from y = H-0.42 down, gate pads at y = 2.19..2.52 |
 | columns | every terminal (S/D contact column or gate pad) on x = 0.40 k, k >= 1 |
 | met1 | vertical stubs only, 0.26 wide, one per terminal column |
-| met2 | horizontal tracks only, 0.26 wide, pitch 0.40, centres y = 0.60 + 0.40 t, t = 0..7 (8 tracks) |
+| met2 | horizontal tracks only, 0.28 wide (a via2 from met3 lands anywhere on a track, 0.185 from its ends), pitch 0.42, centres y = 0.55 + 0.42 t, t = 0..7 |
 | bias tracks | vbn on track 0 and vbp on track 7, across the whole width of every cell that uses them, so abutted cells share them (the common bias / Vctl lines) |
 | li1 | S/D to their own rail, gate pads, the tap strips |
 | met3 and up | free over the cells, for the core's wiring between cells |
 
 Exceptions, both in the DLL block (which gets its own rows): the phase detector uses n fingers up to
-1.5 um (H = 4.50) so that the 1.5 um series stacks of its AND3 gates stay unfolded; the charge pump
+1.5 um (H = 4.50, 9 tracks) so that the 1.5 um series stacks of its AND3 gates stay unfolded; the charge pump
 (its 4 x 25 um2 decoupling MOS caps) and the loop capacitor are triple-height cells (H = 12.00 =
 three rows: vss below, vdd above, as three mirrored rows), with fingers up to 5 um and 9 um.
 
@@ -34,7 +34,8 @@ height, above the row's tallest finger.
 Pins: signal pins are met2 labels on their track. A pin marked as an edge pin in `layout.py`
 (dcell: inputs left, outputs right; vbn/vbp both sides) runs its track to that cell edge, so the
 next cell in the row picks it up where the track indices agree; other pins are reached from met3
-through a via2 on their track. vdd and vss are the met1 rails (labelled on each cell).
+through a via2 on their track (the pin label sits at the track's middle; build/layout/<cell>.json lists
+the tracks). vdd and vss are the met1 rails (labelled on each cell).
 
 Matching: the clock and data chains use one and the same `dcell`, always placed unmirrored (inputs on
 the left, outputs on the right), so every delay cell has identical geometry and the same
