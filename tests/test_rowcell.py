@@ -1,0 +1,73 @@
+"""Row-cell layout generator (upstream_edges/rowcell.py): finger widths keep W x m on the grid, the
+parameter copy writes m in for netgen, and the generated delay cell passes DRC and LVS while a copy
+with one via1 removed (an open) fails LVS, and so does one whose bias track is widened onto the
+next track (a short)."""
+import re
+from pathlib import Path
+
+import pytest
+
+from gen.dcell.layout import dcell
+from upstream_edges import runner
+from upstream_edges.rowcell import Device, RowCell, check, rail_contacts, specialise
+
+
+def test_fingers_keep_total_width_on_grid():
+    fingers = RowCell._fingers(None, Device("x", "n", "nfet", "d", "g", "s", 0.42, 0.5, m=31), 1.0)
+    assert len(fingers) == 14
+    assert abs(sum(fingers) - 0.42 * 31) < 1e-9
+    assert all(abs(f / 0.005 - round(f / 0.005)) < 1e-9 and f <= 1.0 for f in fingers)
+
+
+def test_rail_contacts_on_grid_inside_cell():
+    xs = rail_contacts(6.4)
+    assert xs[0] == 0.6 and xs[-1] == 5.8
+    assert all(abs((x - 0.2) / 0.4 - round((x - 0.2) / 0.4)) < 1e-9 for x in xs)
+
+
+def test_specialise_writes_subckt_parameters(tmp_path):
+    src = tmp_path / "h.spice"
+    src.write_text(".subckt top a y vdd vss\nxi a y vdd vss inv mu=8\nxj a y vdd vss inv\n.ends\n"
+                   ".subckt inv a y vdd vss mu=1\nXmn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 m={mu}\n.ends\n")
+    text = specialise(src, tmp_path / "o.spice").read_text()
+    assert "xi a y vdd vss inv__mu_8" in text and "xj a y vdd vss inv__mu_1" in text
+    assert "W=0.5 m=8" in text and "W=0.5 m=1" in text and "{mu}" not in text
+
+
+@pytest.fixture(scope="module")
+def cell():
+    c, sch = dcell()
+    work = runner.BUILD / "test_rowcell"
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / "clean.tcl"
+    tcl.write_text(c.tcl())
+    return c, sch, work, tcl
+
+
+def test_clean_cell_passes(cell):
+    c, sch, work, tcl = cell
+    v = check(c, tcl, sch, work / "clean")
+    assert not v.drc, v.drc
+    assert v.lvs.ok, v.lvs.problems
+
+
+def test_missing_via_fails_lvs(cell):
+    c, sch, work, tcl = cell
+    lines = tcl.read_text().splitlines()
+    i = next(k for k, l in enumerate(lines) if l.endswith("paint via1"))
+    (work / "open.tcl").write_text("\n".join(lines[:i] + lines[i + 1:]))
+    v = check(c, work / "open.tcl", sch, work / "open")
+    assert not v.lvs.ok
+
+
+def test_widened_bias_track_shorts_and_fails_lvs(cell):
+    c, sch, work, tcl = cell
+    text = tcl.read_text()
+    y0 = c.track_y(c.assign["vbn"]) - 0.14          # vbn runs the whole width on track 0
+    assert any(t == 1 for t in c.assign.values())     # something to short to on track 1
+    pat = re.compile(r"^(box values \S+ (\S+)um \S+ (\S+)um ; paint metal2)$", re.M)
+    m = next(m for m in pat.finditer(text) if abs(float(m.group(2)) - y0) < 1e-6)
+    bad = m.group(1).replace(f"{m.group(3)}um ; paint", f"{float(m.group(3)) + 0.42:.3f}um ; paint")
+    (work / "short.tcl").write_text(text[:m.start()] + bad + text[m.end():])
+    v = check(c, work / "short.tcl", sch, work / "short")
+    assert not v.lvs.ok

@@ -39,7 +39,7 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 | `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
 | `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator) |
 | `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, DLL lock budget (`dll_budget.py`), mismatch edge budget (`edge_mismatch.py`), and their datasheet |
-| `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `dll` (phase detector, charge pump, loop capacitor) |
+| `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `dll` (phase detector, charge pump, loop capacitor), `stagerow` (one stage laid out from the cells) |
 | `sram/` | pattern-store blocks: `bitcell`, `senseamp`, `macro` (Verilog model, March C- bench) and the periphery as it lands |
 | `tests/` | pytest suites; `tests/cases/` pattern files the project writes (format in its README); `tests/fixtures/` for files taken from elsewhere |
 | `build/` | everything generated (simulation folders, results, reports); never committed |
@@ -50,6 +50,10 @@ runs the benches through the runner at tt, ss/-20C and ff/85C, writes `build/res
 regenerates the block's `datasheet.md` and `figures/`; layout drivers (`python -m <folder>.layout`) draw
 the cell with Magic, run the full DRC deck and netgen LVS and print one-line verdicts. `make benches` runs
 every driver listed in the Makefile.
+The generator's leaf cells are drawn by one row generator (`upstream_edges/rowcell.py`: one row, met1
+vertical stubs, met2 horizontal tracks, Magic Tcl written to `gen/<folder>/layout.tcl`) and assembled in
+rows wired in met3/met4 (`upstream_edges/cellrows.py`, first used by `gen/stagerow`); the row plan is in
+`gen/LAYOUT.md`.
 
 ## Benches and the runner
 
