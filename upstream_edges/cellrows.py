@@ -75,7 +75,8 @@ class Block:
         self.rects.append((layer, x1, y1, x2, y2))
 
     def y(self, row: int, y: float) -> float:
-        return y if row == 0 else 2 * self.H - y
+        """Block y of a cell's y: even rows as drawn, odd rows mirrored (rows share their rails)."""
+        return row * self.H + y if row % 2 == 0 else (row + 1) * self.H - y
 
     def _filler(self, row, x1, x2, bridges):
         """Rails, taps, li, n-well over a gap; met2 bridges of the bridged tracks."""
@@ -115,15 +116,18 @@ class Block:
         # nets whose cell pins are already joined by abutment or bridges need only their port access
         joined = set(self.abutted) | {n for n, ps in pins.items() if len(ps) == 1}
         stubs: list[tuple[str, float, float, float]] = []     # net, x, y1, y2 (met3)
-        # vss strap between the rows' vss rails, at the left edge
-        xs = 0.3
-        if len(self.rows) > 1:
-            for yy in (0.0, self.HT):
+        # straps joining the rows' rails at the left edge: vss (rails at even multiples of H), vdd (odd)
+        nrow = len(self.rows)
+        for net, xs, first in (("vss", 0.3, 0), ("vdd", 1.1, 1)):
+            ys = [k * self.H for k in range(first, nrow + 1, 2)]
+            if len(ys) < 2:
+                continue
+            for yy in ys:
                 self.R("metal2", xs - 0.2, yy - 0.2, xs + 0.2, yy + 0.2)
                 self.R("via1", xs - 0.13, yy - 0.13, xs + 0.13, yy + 0.13)
                 self.R("via2", xs - VIA2_HW, yy - VIA2_HW, xs + VIA2_HW, yy + VIA2_HW)
-            self.R("metal3", xs - M3_HW, -0.2, xs + M3_HW, self.HT + 0.2)
-            stubs.append(("vss", xs, -0.2, self.HT + 0.2))
+            self.R("metal3", xs - M3_HW, ys[0] - 0.2, xs + M3_HW, ys[-1] + 0.2)
+            stubs.append((net, xs, ys[0] - 0.2, ys[-1] + 0.2))
         ntr = int((self.HT - 1.0) / M4_PITCH) + 1
         track_y = [0.5 + M4_PITCH * i for i in range(ntr)]
         used: dict[int, str] = {}
@@ -142,8 +146,9 @@ class Block:
             plan[net] = track_y[t]
 
         def clash(net, x, y1, y2):
-            return any(n != net and abs(x - sx) < 2 * M3_HW + M3_SPACE - 1e-9 and y1 < b + M3_SPACE and a < y2 + M3_SPACE
-                       for n, sx, a, b in stubs)
+            # same-net stubs too (met3 spacing holds within a net), unless one is right on the other
+            return any((n != net or abs(x - sx) > 1e-6) and abs(x - sx) < 2 * M3_HW + M3_SPACE - 1e-9
+                       and y1 < b + M3_SPACE and a < y2 + M3_SPACE for n, sx, a, b in stubs)
 
         self.wires = {}
         for net, ps in sorted(pins.items(), key=lambda kv: min(p[2] - p[1] for p in kv[1])):
@@ -187,7 +192,7 @@ class Block:
         out += [f"load {self.name} -force",
                 "box values -200um -200um 200um 200um ; select area ; delete ; select clear"]
         for p in self.placed:
-            orient, yy = ("0", 0.0) if p.row == 0 else ("v", 2 * self.H)
+            orient, yy = ("0", p.row * self.H) if p.row % 2 == 0 else ("v", (p.row + 1) * self.H)
             out.append(f"box values 0 0 0 0 ; getcell {p.cell.name} {orient} child 0 0 parent {um(p.x)} {um(yy)}")
             out.append(f"identify {p.name} ; select clear")
         for layer in ("nwell", "psubdiff", "nsubdiff", "psubdiffcont", "nsubdiffcont", "locali", "viali", "metal1", "via1",

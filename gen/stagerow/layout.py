@@ -91,7 +91,7 @@ quit -noprompt
     lvs = netgen_lvs(work / f"{NAME}_lvs.spice", stage_netlist(cells), NAME, work / f"{NAME}_lvs.log")
     n = sum(drc.values())
     detail = "; ".join(f"{k} x {w}" for w, k in sorted(drc.items()))
-    print(f"{NAME} area: {block.W:.2f} x {block.HT:.2f} um = {block.W * block.HT:.1f} um2 (two rows)")
+    print(f"{NAME} area: {block.W:.2f} x {block.HT:.2f} um = {block.W * block.HT:.1f} um2 ({len(block.rows)} rows)")
     print(f"DRC {NAME}: {n} errors (drc(full))" + (f" [{detail}]" if detail else ""))
     print(f"LVS {NAME}: " + ("match" if lvs.ok else "MISMATCH: " + ", ".join(lvs.problems)) + f" (report {lvs.report})")
     dest = runner.BUILD / "layout" / f"{NAME}.json"
