@@ -287,7 +287,9 @@ class RowCell:
             self._ngates.setdefault(d.g, []).append((c1 + c2) // 2)
         diff = "ndiff" if kind == "n" else "pdiff"
         # the contact columns get their diffusion in _sd_columns, at the height of the shorter finger
-        self.R(diff, *self._xy(kind, x1, DIFF_Y0, x2, DIFF_Y0 + w))
+        # past the column centre far enough for the 0.25 um diffusion overhang of the gate (poly.7)
+        extra = max(0.0, 0.25 - ((x2 - x1) / 2 - d.l / 2))
+        self.R(diff, *self._xy(kind, x1 - extra, DIFF_Y0, x2 + extra, DIFF_Y0 + w))
         # pads of a row sit at one height, above its tallest finger (never beside a diffusion)
         pb = DIFF_Y0 + (self.wn if kind == "n" else self.wp) + PAD_GAP[kind]
         self.R("poly", *self._xy(kind, xg - d.l / 2, DIFF_Y0 - 0.13, xg + d.l / 2, pb))

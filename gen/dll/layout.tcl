@@ -2041,7 +2041,7 @@ proc dll_cp_draw {} {
 load dll_cp -force
 box values -100um -100um 100um 100um ; select area ; delete ; select clear
 box values 0.000um 5.860um 53.600um 12.325um ; paint nwell
-box values 0.400um 0.420um 1.200um 1.260um ; paint ndiff
+box values 0.300um 0.420um 1.300um 1.260um ; paint ndiff
 box values 1.200um 0.420um 6.800um 5.420um ; paint ndiff
 box values 6.800um 0.420um 12.400um 5.420um ; paint ndiff
 box values 12.400um 0.420um 18.000um 5.420um ; paint ndiff
@@ -2060,11 +2060,11 @@ box values 37.200um 0.420um 38.000um 0.920um ; paint ndiff
 box values 38.800um 0.420um 39.600um 4.420um ; paint ndiff
 box values 41.200um 0.420um 42.000um 1.920um ; paint ndiff
 box values 42.800um 0.420um 43.600um 4.420um ; paint ndiff
-box values 45.200um 0.420um 46.000um 0.840um ; paint ndiff
+box values 45.100um 0.420um 46.100um 0.840um ; paint ndiff
 box values 46.000um 0.420um 46.800um 0.920um ; paint ndiff
-box values 47.600um 0.420um 48.400um 4.760um ; paint ndiff
-box values 48.400um 0.420um 49.200um 4.760um ; paint ndiff
-box values 49.200um 0.420um 50.000um 4.760um ; paint ndiff
+box values 47.500um 0.420um 48.500um 4.760um ; paint ndiff
+box values 48.300um 0.420um 49.300um 4.760um ; paint ndiff
+box values 49.100um 0.420um 50.100um 4.760um ; paint ndiff
 box values 50.000um 0.420um 50.800um 4.295um ; paint ndiff
 box values 50.800um 0.420um 51.600um 4.295um ; paint ndiff
 box values 51.600um 0.420um 52.400um 4.295um ; paint ndiff
@@ -2110,7 +2110,7 @@ box values 50.655um 0.420um 50.945um 4.295um ; paint ndiff
 box values 51.455um 0.420um 51.745um 4.295um ; paint ndiff
 box values 52.255um 0.420um 52.545um 4.295um ; paint ndiff
 box values 53.055um 0.420um 53.345um 4.295um ; paint ndiff
-box values 0.400um 10.740um 1.200um 11.580um ; paint pdiff
+box values 0.300um 10.740um 1.300um 11.580um ; paint pdiff
 box values 1.200um 6.580um 6.800um 11.580um ; paint pdiff
 box values 6.800um 6.580um 12.400um 11.580um ; paint pdiff
 box values 12.400um 6.580um 18.000um 11.580um ; paint pdiff
@@ -2131,11 +2131,11 @@ box values 39.600um 7.580um 40.400um 11.580um ; paint pdiff
 box values 41.200um 8.580um 42.000um 11.580um ; paint pdiff
 box values 42.800um 7.580um 43.600um 11.580um ; paint pdiff
 box values 43.600um 7.580um 44.400um 11.580um ; paint pdiff
-box values 45.200um 11.160um 46.000um 11.580um ; paint pdiff
+box values 45.100um 11.160um 46.100um 11.580um ; paint pdiff
 box values 46.000um 11.080um 46.800um 11.580um ; paint pdiff
-box values 47.600um 7.240um 48.400um 11.580um ; paint pdiff
-box values 48.400um 7.240um 49.200um 11.580um ; paint pdiff
-box values 49.200um 7.240um 50.000um 11.580um ; paint pdiff
+box values 47.500um 7.240um 48.500um 11.580um ; paint pdiff
+box values 48.300um 7.240um 49.300um 11.580um ; paint pdiff
+box values 49.100um 7.240um 50.100um 11.580um ; paint pdiff
 box values 50.000um 7.705um 50.800um 11.580um ; paint pdiff
 box values 50.800um 7.705um 51.600um 11.580um ; paint pdiff
 box values 51.600um 7.705um 52.400um 11.580um ; paint pdiff
