@@ -14,6 +14,7 @@ met3. Ports are met4 (or, for a one-pin net, met3) labels.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .rowcell import DIFF_Y0, GRID, RAIL_HW, TAP_HW, RowCell
 
@@ -130,19 +131,22 @@ class Block:
             stubs.append((net, xs, ys[0] - 0.2, ys[-1] + 0.2))
         ntr = int((self.HT - 1.0) / M4_PITCH) + 1
         track_y = [0.5 + M4_PITCH * i for i in range(ntr)]
-        used: dict[int, str] = {}
+        busy: dict[int, list] = {i: [] for i in range(ntr)}      # met4 track -> x intervals taken
         plan = {}
-        for net in sorted(pins, key=lambda n: -len(pins[n])):
+        for net in sorted(pins, key=lambda n: min(p[1] for p in pins[n])):
             ps = pins[net]
             if net in joined:
                 plan[net] = None
                 continue
+            # the met4 wire stays within the pins' via2 ranges (+ its ends), so nets share a track
+            # where those ranges are apart
+            lo, hi = min(p[1] for p in ps) - 0.3 - M4_PITCH, max(p[2] for p in ps) + 0.3 + M4_PITCH
             ym = sum(p[3] for p in ps) / len(ps)
-            free = [i for i in range(ntr) if i not in used]
+            free = [i for i in range(ntr) if all(b <= lo or a >= hi for a, b in busy[i])]
             if not free:
                 raise ValueError(f"{self.name}: no met4 track left for {net}")
             t = min(free, key=lambda i: abs(track_y[i] - ym))
-            used[t] = net
+            busy[t].append((lo, hi))
             plan[net] = track_y[t]
 
         def clash(net, x, y1, y2):
@@ -211,3 +215,32 @@ class Block:
                 out.append(f"port make {idx[net]} ; port {net} class inout ; port {net} use signal")
         out += ["select top cell", f"save {self.name}", "}", ""]
         return "\n".join(out)
+
+
+def block_netlist(block: Block, cell_netlists: dict, out: Path) -> Path:
+    """The block as a .subckt calling its cells, after the cells' own .subckt netlists (the schematic
+    side of the block's LVS); cell_netlists maps a cell name to its netlist file."""
+    text = [Path(cell_netlists[c]).read_text() for c in sorted({p.cell.name for p in block.placed})]
+    top = [f".subckt {block.name} {' '.join(block.ports)}"]
+    for p in block.placed:
+        top.append(f"{p.name} {' '.join(p.conn[q] for q in p.cell.ports)} {p.cell.name}")
+    top.append(".ends")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text + top) + "\n")
+    return out
+
+
+def check_block(block: Block, tcl: Path, schematic: Path, work: Path):
+    """Draw the block (its Tcl sources the cells' Tcl), full-deck DRC, extract, netgen LVS.
+    Returns ({rule: count}, Lvs)."""
+    from .layout_flow import netgen_lvs, parse_drc, run_magic
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for f in work.glob("*.mag"):
+        f.unlink()
+    out = run_magic(f"source {tcl.resolve()}\n{block.name}_draw\nload {block.name}\ndrc_report {block.name}\n"
+                    f"extract all\next2spice lvs\next2spice -o {block.name}_lvs.spice\ngds write {block.name}.gds\n"
+                    "quit -noprompt\n", work, timeout=600)
+    drc = parse_drc(out, block.name)
+    lvs = netgen_lvs(work / f"{block.name}_lvs.spice", schematic.resolve(), block.name, work / f"{block.name}_lvs.log")
+    return drc, lvs

@@ -9,8 +9,10 @@ Stage (as docs/hand-analysis.md sec. 2-4 and gen/stage of the cells issue): cloc
 xt (t -> q/qb), XOR xx of the data chain (dip/din, select q/qb) and data cell xd (-> dop/don), both on
 the data chain's bias vbnx; vbp = Vctl is common. Rows: 0 = xc1 xc2 | xx xd | xt (the three delay
 cells in the same orientation; vbn and vbnx meet only where a gap bridges vbp), 1 (mirrored, shares
-vdd) = xl. Writes gen/stagerow/layout.tcl, gen/stagerow/figures/layout_stage_row.png and
-build/layout/stage_row.json; work files in build/genlayout/stage_row/.
+vdd) = xl. Also checks the tiling of the clock chain: 16 delay cells abutted in one row, chained
+through the same wiring (dcell_chain16, work files only). Writes gen/stagerow/layout.tcl,
+gen/stagerow/figures/layout_stage_row.png, gen/stagerow/datasheet.md (every generator cell layout and
+the stage) and build/layout/<block>.json; work files in build/genlayout/<block>/.
 """
 from __future__ import annotations
 
@@ -24,8 +26,8 @@ from gen.ff.layout import tff
 from gen.l2f.layout import l2f
 from gen.xor.layout import xor
 from upstream_edges import runner
-from upstream_edges.cellrows import Block
-from upstream_edges.layout_flow import COLOURS, layout_png, netgen_lvs, parse_drc, run_magic
+from upstream_edges.cellrows import Block, block_netlist, check_block
+from upstream_edges.layout_flow import COLOURS, layout_png
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -43,25 +45,10 @@ CONN = {
 }
 
 
-def stage_netlist(cells: dict) -> Path:
-    """The stage as a .subckt of the cells' .subckt netlists (the schematic side of LVS)."""
-    out = runner.BUILD / "genlayout" / f"{NAME}_schematic.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    text = [cells[c][1].read_text() for c in sorted(cells)]
-    top = [f".subckt {NAME} {' '.join(PORTS)}"]
-    for inst, (cell, conn) in CONN.items():
-        order = cells[cell][0].ports
-        nets = [conn.get(p, p) for p in order]
-        top.append(f"{inst} {' '.join(nets)} {cell}")
-    top.append(".ends")
-    out.write_text("\n".join(text + top) + "\n")
-    return out
-
-
 GEN_CELLS = ["dcell", "dcell_bias", "xor", "l2f", "tff", "tspc_dff", "dll_pd", "dll_cp", "dll_loopcap"]
 
 
-def write_datasheet(block: Block, n_drc: int, lvs_ok: bool) -> None:
+def write_datasheet(block: Block, n_drc: int, lvs_ok: bool, chain_result: tuple) -> None:
     """The stage's figures and a table of every generator cell layout (build/layout/<cell>.json, written by
     the cells' layout drivers that run before this one)."""
     lines = ["# Generator layouts: cells and one stage", "",
@@ -84,8 +71,34 @@ def write_datasheet(block: Block, n_drc: int, lvs_ok: bool) -> None:
               f"DRC {n_drc} errors, LVS {'match' if lvs_ok else 'MISMATCH'} against the stage netlist of the "
               "cells' xschem netlists. Cell area in it: " + ", ".join(f"{k} {v:.1f}" for k, v in per.items())
               + f" um2; fillers and empty row length {block.W * block.HT - sum(per.values()):.1f} um2.", "",
+              f"Tiling check `{chain_result[0].name}`: {len(chain_result[0].placed)} delay cells abutted in one row and "
+              f"chained through the met3/met4 wiring, {chain_result[0].W:.2f} x {chain_result[0].HT:.2f} um, "
+              f"DRC {chain_result[1]} errors, LVS {'match' if chain_result[2] else 'MISMATCH'}.", "",
               f"![stage layout](figures/layout_{NAME}.png)", ""]
     (HERE / "datasheet.md").write_text("\n".join(lines))
+
+
+def verdict(block: Block, drc: dict, lvs) -> int:
+    n = sum(drc.values())
+    detail = "; ".join(f"{k} x {w}" for w, k in sorted(drc.items()))
+    print(f"{block.name} area: {block.W:.2f} x {block.HT:.2f} um = {block.W * block.HT:.1f} um2 ({len(block.rows)} rows)")
+    print(f"DRC {block.name}: {n} errors (drc(full))" + (f" [{detail}]" if detail else ""))
+    print(f"LVS {block.name}: " + ("match" if lvs.ok else "MISMATCH: " + ", ".join(lvs.problems))
+          + f" (report {lvs.report})")
+    dest = runner.BUILD / "layout" / f"{block.name}.json"
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(json.dumps({"drc_errors": n, "lvs_match": lvs.ok, "area_um2": round(block.W * block.HT, 3),
+                                "width_um": block.W, "height_um": block.HT, "wires": block.wires}, indent=1) + "\n")
+    return n
+
+
+def chain(cell, n: int = 16) -> Block:
+    """n delay cells abutted in one row, chained through the met3/met4 wiring (the core's clock chain
+    without its taps): checks that the cell tiles and that the block wiring scales."""
+    items = [(f"x{i}", cell, dict(inp=f"a{i}p", inn=f"a{i}n", outp=f"a{i + 1}p", outn=f"a{i + 1}n", vbn="vbn",
+                                  vbp="vbp", vdd="vdd", vss="vss")) for i in range(n)]
+    return Block(f"dcell_chain{n}", ["a0p", "a0n", f"a{n}p", f"a{n}n", "vbn", "vbp", "vdd", "vss"], rows=[items],
+                 abutted={"vbn", "vbp"})
 
 
 def main() -> int:
@@ -100,41 +113,27 @@ def main() -> int:
         [item("xc1"), item("xc2"), (0.8, {"vbp": VBP_TRACK}), item("xx"), item("xd"), 0.8, item("xt")],
         [item("xl")]], abutted={"vbn", "vbnx", "vbp"})
     sources = [ROOT / f / "layout.tcl" for f in ("dcell", "l2f", "ff", "xor")]
+    nets = {c: v[1] for c, v in cells.items()}
     tcl = HERE / "layout.tcl"
     tcl.write_text(block.tcl(sources))
     work = runner.BUILD / "genlayout" / NAME
-    work.mkdir(parents=True, exist_ok=True)
-    for f in work.glob("*.mag"):
-        f.unlink()
-    out = run_magic(f"""\
-source {tcl}
-{NAME}_draw
-load {NAME}
-drc_report {NAME}
-extract all
-ext2spice lvs
-ext2spice -o {NAME}_lvs.spice
-gds write {NAME}.gds
-quit -noprompt
-""", work, timeout=600)
-    drc = parse_drc(out, NAME)
-    lvs = netgen_lvs(work / f"{NAME}_lvs.spice", stage_netlist(cells), NAME, work / f"{NAME}_lvs.log")
-    n = sum(drc.values())
-    detail = "; ".join(f"{k} x {w}" for w, k in sorted(drc.items()))
-    print(f"{NAME} area: {block.W:.2f} x {block.HT:.2f} um = {block.W * block.HT:.1f} um2 ({len(block.rows)} rows)")
-    print(f"DRC {NAME}: {n} errors (drc(full))" + (f" [{detail}]" if detail else ""))
-    print(f"LVS {NAME}: " + ("match" if lvs.ok else "MISMATCH: " + ", ".join(lvs.problems)) + f" (report {lvs.report})")
-    dest = runner.BUILD / "layout" / f"{NAME}.json"
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    dest.write_text(json.dumps({"drc_errors": n, "lvs_match": lvs.ok, "area_um2": round(block.W * block.HT, 3),
-                                "width_um": block.W, "height_um": block.HT, "wires": block.wires}, indent=1) + "\n")
+    drc, lvs = check_block(block, tcl, block_netlist(block, nets, work / f"{NAME}_schematic.spice"), work)
+    n = verdict(block, drc, lvs)
     for k in ("metal3", "metal4"):
         COLOURS.setdefault(k, ("#60c060", 9) if k == "metal3" else ("#c0a000", 10))
     layout_png(work / f"{NAME}.mag", HERE / "figures" / f"layout_{NAME}.png", block.W, block.HT,
                f"{NAME} {block.W:.2f} x {block.HT:.2f} um (cells as outlines: see each cell's figure)", (12, 3.6))
-    write_datasheet(block, n, lvs.ok)
+    # the clock chain's tiling: 16 delay cells in a row (work files only)
+    ch = chain(cells["dcell"][0])
+    work_ch = runner.BUILD / "genlayout" / ch.name
+    work_ch.mkdir(parents=True, exist_ok=True)
+    (work_ch / "layout.tcl").write_text(ch.tcl([ROOT / "dcell" / "layout.tcl"]))
+    drc_ch, lvs_ch = check_block(ch, work_ch / "layout.tcl",
+                                 block_netlist(ch, nets, work_ch / f"{ch.name}_schematic.spice"), work_ch)
+    n_ch = verdict(ch, drc_ch, lvs_ch)
+    write_datasheet(block, n, lvs.ok, (ch, n_ch, lvs_ch.ok))
     print(f"{NAME} layout ({time.time() - t0:.1f} s); wrote gen/stagerow/datasheet.md")
-    return 0 if n == 0 and lvs.ok else 1
+    return 0 if n == 0 and lvs.ok and n_ch == 0 and lvs_ch.ok else 1
 
 
 if __name__ == "__main__":

@@ -76,13 +76,13 @@ box values 3.760um 0.410um 4.040um 0.690um ; paint via2
 box values 0.100um -0.200um 0.500um 8.300um ; paint metal3
 box values 23.990um 1.610um 24.390um 3.500um ; paint metal3
 box values 31.790um 2.450um 32.190um 3.500um ; paint metal3
-box values 22.390um 2.870um 22.790um 5.600um ; paint metal3
-box values 32.590um 1.190um 32.990um 5.600um ; paint metal3
+box values 22.390um 1.700um 22.790um 3.270um ; paint metal3
+box values 32.590um 1.190um 32.990um 2.100um ; paint metal3
 box values 2.990um 1.190um 3.390um 4.900um ; paint metal3
 box values 4.300um 4.500um 4.700um 6.910um ; paint metal3
 box values 24.690um 0.990um 25.090um 1.790um ; paint metal3
-box values 18.190um 0.300um 18.590um 1.590um ; paint metal3
-box values 40.190um 0.300um 40.590um 2.010um ; paint metal3
+box values 18.190um 1.190um 18.590um 2.800um ; paint metal3
+box values 40.190um 1.610um 40.590um 2.800um ; paint metal3
 box values 2.190um 2.450um 2.590um 4.200um ; paint metal3
 box values 0.900um 3.800um 1.300um 5.650um ; paint metal3
 box values 0.990um 1.455um 1.390um 2.255um ; paint metal3
@@ -96,20 +96,20 @@ box values 43.790um 0.685um 44.190um 1.485um ; paint metal3
 box values 30.590um 1.410um 30.990um 2.210um ; paint metal3
 box values 33.290um 1.830um 33.690um 2.630um ; paint metal3
 box values 10.090um 1.830um 10.490um 2.630um ; paint metal3
-box values 44.590um 2.450um 44.990um 6.300um ; paint metal3
-box values 26.340um 5.250um 26.740um 6.300um ; paint metal3
+box values 44.590um 2.450um 44.990um 4.200um ; paint metal3
+box values 26.340um 3.800um 26.740um 5.650um ; paint metal3
 box values 39.490um 1.830um 39.890um 2.630um ; paint metal3
 box values 4.400um 3.090um 4.800um 3.890um ; paint metal3
 box values 21.400um 0.150um 21.800um 0.950um ; paint metal3
 box values 3.700um 0.150um 4.100um 0.950um ; paint metal3
 box values 24.030um 3.140um 24.350um 3.460um ; paint via3
 box values 31.830um 3.140um 32.150um 3.460um ; paint via3
-box values 22.430um 5.240um 22.750um 5.560um ; paint via3
-box values 32.630um 5.240um 32.950um 5.560um ; paint via3
+box values 22.430um 1.740um 22.750um 2.060um ; paint via3
+box values 32.630um 1.740um 32.950um 2.060um ; paint via3
 box values 3.030um 4.540um 3.350um 4.860um ; paint via3
 box values 4.340um 4.540um 4.660um 4.860um ; paint via3
-box values 18.230um 0.340um 18.550um 0.660um ; paint via3
-box values 40.230um 0.340um 40.550um 0.660um ; paint via3
+box values 18.230um 2.440um 18.550um 2.760um ; paint via3
+box values 40.230um 2.440um 40.550um 2.760um ; paint via3
 box values 2.230um 3.840um 2.550um 4.160um ; paint via3
 box values 0.940um 3.840um 1.260um 4.160um ; paint via3
 box values 1.030um 1.740um 1.350um 2.060um ; paint via3
@@ -118,24 +118,24 @@ box values 3.730um 2.440um 4.050um 2.760um ; paint via3
 box values 8.630um 2.440um 8.950um 2.760um ; paint via3
 box values 17.430um 1.040um 17.750um 1.360um ; paint via3
 box values 43.830um 1.040um 44.150um 1.360um ; paint via3
-box values 44.630um 5.940um 44.950um 6.260um ; paint via3
-box values 26.380um 5.940um 26.700um 6.260um ; paint via3
+box values 44.630um 3.840um 44.950um 4.160um ; paint via3
+box values 26.380um 3.840um 26.700um 4.160um ; paint via3
 box values 23.890um 3.100um 32.290um 3.500um ; paint metal4
-box values 22.290um 5.200um 33.090um 5.600um ; paint metal4
+box values 22.290um 1.700um 33.090um 2.100um ; paint metal4
 box values 2.890um 4.500um 4.800um 4.900um ; paint metal4
-box values 18.090um 0.300um 40.690um 0.700um ; paint metal4
+box values 18.090um 2.400um 40.690um 2.800um ; paint metal4
 box values 0.800um 3.800um 2.690um 4.200um ; paint metal4
 box values 0.890um 1.700um 9.890um 2.100um ; paint metal4
 box values 3.590um 2.400um 9.090um 2.800um ; paint metal4
 box values 17.290um 1.000um 44.290um 1.400um ; paint metal4
-box values 26.240um 5.900um 45.090um 6.300um ; paint metal4
+box values 26.240um 3.800um 45.090um 4.200um ; paint metal4
 box values 0um 0um 48.400um 8.100um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
 box values 3.090um 4.500um 3.290um 4.900um ; label ckin c metal4
 port make 2 ; port ckin class inout ; port ckin use signal
 box values 24.790um 1.190um 24.990um 1.590um ; label dip c metal3
 port make 3 ; port dip class inout ; port dip use signal
-box values 18.290um 0.300um 18.490um 0.700um ; label qb c metal4
+box values 18.290um 2.400um 18.490um 2.800um ; label qb c metal4
 port make 14 ; port qb class inout ; port qb use signal
 box values 2.290um 3.800um 2.490um 4.200um ; label ckip c metal4
 port make 1 ; port ckip class inout ; port ckip use signal
