@@ -40,3 +40,23 @@ the tracks). vdd and vss are the met1 rails (labelled on each cell).
 Matching: the clock and data chains use one and the same `dcell`, always placed unmirrored (inputs on
 the left, outputs on the right), so every delay cell has identical geometry and the same
 surroundings in the row. The differential pairs of dcell and xor share a tail diffusion column.
+
+## Blocks of cells (stage, chain, core)
+
+`upstream_edges/cellrows.py` places cells in rows and wires them (first users: `gen/stagerow`, the
+stage in two rows, and a 16-dcell chain; `python -m gen.stagerow.layout`):
+
+| item | rule |
+|---|---|
+| rows | row 0 as drawn, odd rows mirrored in y; rows share rails (vdd between rows 0/1, vss between 1/2, ...) |
+| placement | cells abut on the 0.40 um grid; the rail tap and mcon squares sit at x = 0.2 + 0.4 k in every cell, so abutting cells and mirrored rows overlap them square on square (Magic forbids contacts that abut or partly overlap across cells) |
+| gaps | a gap (a multiple of 0.40) gets rails, taps and n-well; named tracks (vbp) are bridged across it in met2. Cells with different bias nets on the same track (vbn of the clock chain, vbnx of the data chain) must not abut: a 0.8 um gap without that bridge separates them |
+| wiring | per cell pin: a via2 on the pin's met2 track, a vertical met3 stub (0.4 wide, 0.3 space, also within a net), a via3, one horizontal met4 wire (0.4 wide) per net; nets share a met4 track where their pins lie apart |
+| rails | vss (and vdd, from 3 rows up) rails of the rows are strapped in met3 at the left edge |
+| ports | met4 labels (met3 for a net with one pin); vdd/vss on the met1 rails |
+| LVS | hierarchical: the block's netlist calls the cells' own xschem netlists (`block_netlist`), netgen matches every cell and the block |
+
+Limits found so far: the met3 stub placement is greedy (a three-row stage did not find a column for one
+pin); the met4 wires of a core will want more tracks than one row height gives, i.e. routing rows or
+met5 for the long nets. The DLL's phase detector (4.50 um rows) and the triple-height pump and loop
+capacitor belong in their own rows of the core.
