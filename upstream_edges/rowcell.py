@@ -99,8 +99,7 @@ def devices(netlist: Path, cell: str) -> list[Device]:
             pos = [x for x in w[1:] if "=" not in x]
             model = pos[-1]
             nets = [netmap.get(n, prefix + n) for n in pos[:-1]]
-            mm = int(_num(kv.get("m", "1"), p)) * int(_num(kv.get("mult", "1"), p)) \
-                if model in MODELS else int(_num(kv.get("m", "1"), p))
+            mm = int(_num(kv.get("m", "1"), p))      # m multiplies; xschem's mult only scales mismatch
             if model in MODELS:
                 kind, mtype = MODELS[model]
                 nf = int(_num(kv.get("nf", "1"), p))
@@ -110,8 +109,7 @@ def devices(netlist: Path, cell: str) -> list[Device]:
                 want = "vss" if kind == "n" else "vdd"
                 if b != want:
                     raise ValueError(f"{w[0]}: body {b}, the row ties {kind}-bodies to {want}")
-                out.append(Device(prefix + w[0], kind, mtype, d, g, s,
-                                  _num(kv["W"], p), _num(kv["L"], p), mult * int(_num(kv.get("m", "1"), p))))
+                out.append(Device(prefix + w[0], kind, mtype, d, g, s, _num(kv["W"], p), _num(kv["L"], p), mult * mm))
             else:
                 sub_ports = subs[model][0]
                 inner = {sp: n for sp, n in zip(sub_ports, nets)}

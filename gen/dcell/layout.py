@@ -165,8 +165,11 @@ def write_section(res: dict, caps: dict, long: bool) -> None:
                   "understated and the delays are indicative only (not monotonic in Vctl there). Closing the gap "
                   "is a schematic retune for the wire load (e.g. without the MOS load caps) or a hand-compacted cell."]
     if long:
-        lines += ["", "Extracted view's own 320 ps Vctl (full sweep): " + ", ".join(
-            f"{c} {fmt(res['views']['extracted'][c].get('v320_own'), '{:.3f} V')}" for c in sch.CORNERS) + "."]
+        lines += ["", "Extracted view's own 320 ps Vctl (full sweep, 50 mV steps, the schematic's validity rules): "
+                  + ", ".join(f"{c} {fmt(res['views']['extracted'][c].get('v320_own'), '{:.3f} V')}"
+                              for c in sch.CORNERS)
+                  + " (n/a: no run of valid sweep points spans 320 ps, i.e. the extracted element cannot be tuned "
+                  "to 320 ps there)."]
     lines.append("")
     path = HERE / "datasheet.md"
     text = path.read_text() if path.exists() else ""
