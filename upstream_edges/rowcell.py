@@ -145,6 +145,7 @@ class RowCell:
     width_cols: int | None = None  # cell width in columns (default: as placed)
     shifts: int = 0                # also try the p row shifted by -shifts..shifts columns
     align: bool = False            # move p devices so their gates sit above n gates of the same net
+    li_links: bool = True          # join a gate to a neighbouring contact column of its net in li1
 
     def __post_init__(self):
         self.H = max(row_height(self.wn, self.wp),
@@ -336,6 +337,28 @@ class RowCell:
                 if kind == "p":
                     lo, hi = self.H - hi, self.H - lo
                 self.terms.append(Term(net, kind, x, lo, hi, False, f"col{c}"))
+        if self.li_links:
+            self._li_links()
+
+    def _li_links(self):
+        """A gate whose neighbouring contact column (0.4 um away, same row) is on its net, e.g. a
+        diode-connected load, is joined to it in li1 at the pad: one terminal less to wire."""
+        sd = {(t.kind, round(t.x, 3)): t for t in self.terms if not t.gate}
+        keep = []
+        for t in self.terms:
+            if t.gate and t.net not in RAILS:
+                side = next((sd[(t.kind, round(t.x + dx, 3))] for dx in (GRID, -GRID)
+                             if (t.kind, round(t.x + dx, 3)) in sd and sd[(t.kind, round(t.x + dx, 3))].net == t.net),
+                            None)
+                if side is not None:
+                    w = self.wn if t.kind == "n" else self.wp
+                    pb = DIFF_Y0 + w + PAD_GAP[t.kind]
+                    x1, x2 = min(t.x, side.x) - 0.085, max(t.x, side.x) + 0.085
+                    self.R("locali", *self._xy(t.kind, side.x - 0.085, DIFF_Y0 + CONT_IN, side.x + 0.085, pb + PAD_H))
+                    self.R("locali", *self._xy(t.kind, x1, pb, x2, pb + PAD_H))
+                    continue
+            keep.append(t)
+        self.terms = keep
 
     # ------------------------------------------------------------------ routing
     def _net_span(self, net, terms):

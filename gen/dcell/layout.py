@@ -34,10 +34,10 @@ PEX = runner.BUILD / "genlayout" / "dcell_pex"
 
 def dcell() -> tuple[RowCell, Path]:
     # caps at the outer ends and the loads above their pair device: the least output-net capacitance of
-    # the orders tried (extracted 3.1-3.5 fF per output)
+    # the orders tried (extracted 3.2-3.6 fF per output)
     sch_net = netlist(HERE / "dcell.sch")
     return RowCell("dcell", devices(sch_net, "dcell"), ["inp", "inn", "vbn", "vbp", "outp", "outn", "vdd", "vss"],
-                   {"n": ["MC1", "M1:f", "M2", "MC2", "MT"], "p": ["ML2:f", "ML1", "ML3:f", "ML4"]},
+                   {"n": ["MC1", "M1:f", "M2", "MC2", "MT"], "p": ["ML1:f", "ML2", "ML4:f", "ML3"]},
                    pins=BIAS, fixed=BIAS_TRACKS, shifts=4), sch_net
 
 

@@ -2907,10 +2907,12 @@ box values 50.715um 7.685um 50.885um 11.600um ; paint locali
 box values 51.515um 7.685um 51.685um 11.600um ; paint locali
 box values 52.315um 7.685um 52.485um 11.600um ; paint locali
 box values 53.115um 7.685um 53.285um 11.600um ; paint locali
+box values 0.315um 0.480um 0.485um 5.860um ; paint locali
+box values 0.315um 5.530um 0.885um 5.860um ; paint locali
+box values 0.315um 6.090um 0.485um 11.520um ; paint locali
+box values 0.315um 6.090um 0.885um 6.420um ; paint locali
 box values 0.000um -0.085um 53.600um 0.085um ; paint locali
 box values 0.000um 11.915um 53.600um 12.085um ; paint locali
-box values 0.715um 5.610um 0.885um 5.780um ; paint viali
-box values 0.715um 6.170um 0.885um 6.340um ; paint viali
 box values 3.915um 5.610um 4.085um 5.780um ; paint viali
 box values 3.915um 6.170um 4.085um 6.340um ; paint viali
 box values 9.515um 5.610um 9.685um 5.780um ; paint viali
@@ -3269,8 +3271,6 @@ box values 51.715um 11.915um 51.885um 12.085um ; paint viali
 box values 52.115um 11.915um 52.285um 12.085um ; paint viali
 box values 52.515um 11.915um 52.685um 12.085um ; paint viali
 box values 52.915um 11.915um 53.085um 12.085um ; paint viali
-box values 0.670um 5.000um 0.930um 5.865um ; paint metal1
-box values 0.670um 6.085um 0.930um 7.020um ; paint metal1
 box values 3.870um 5.000um 4.130um 5.865um ; paint metal1
 box values 3.870um 6.085um 4.130um 7.020um ; paint metal1
 box values 9.470um 5.000um 9.730um 5.865um ; paint metal1
@@ -3367,8 +3367,6 @@ box values 34.670um 7.520um 34.930um 10.895um ; paint metal1
 box values 36.270um 7.520um 36.530um 10.895um ; paint metal1
 box values 0.000um -0.240um 53.600um 0.240um ; paint metal1
 box values 0.000um 11.760um 53.600um 12.240um ; paint metal1
-box values 0.670um 5.040um 0.930um 5.300um ; paint via1
-box values 0.670um 6.720um 0.930um 6.980um ; paint via1
 box values 3.870um 5.040um 4.130um 5.300um ; paint via1
 box values 3.870um 6.720um 4.130um 6.980um ; paint via1
 box values 9.470um 5.040um 9.730um 5.300um ; paint via1

@@ -45,107 +45,107 @@ box values 0.100um -0.200um 0.500um 0.200um ; paint metal2
 box values 0.100um 7.900um 0.500um 8.300um ; paint metal2
 box values 0.160um -0.140um 0.440um 0.140um ; paint via2
 box values 0.160um 7.960um 0.440um 8.240um ; paint via2
-box values 24.050um 1.670um 24.330um 1.950um ; paint via2
-box values 31.850um 2.510um 32.130um 2.790um ; paint via2
-box values 22.450um 2.930um 22.730um 3.210um ; paint via2
+box values 23.850um 2.090um 24.130um 2.370um ; paint via2
+box values 31.850um 1.670um 32.130um 1.950um ; paint via2
+box values 22.250um 2.930um 22.530um 3.210um ; paint via2
 box values 32.650um 1.250um 32.930um 1.530um ; paint via2
 box values 3.050um 1.250um 3.330um 1.530um ; paint via2
 box values 4.360um 6.570um 4.640um 6.850um ; paint via2
-box values 24.750um 1.250um 25.030um 1.530um ; paint via2
+box values 24.650um 1.670um 24.930um 1.950um ; paint via2
 box values 18.250um 1.250um 18.530um 1.530um ; paint via2
 box values 40.250um 1.670um 40.530um 1.950um ; paint via2
-box values 2.250um 2.510um 2.530um 2.790um ; paint via2
+box values 2.250um 1.670um 2.530um 1.950um ; paint via2
 box values 0.960um 5.310um 1.240um 5.590um ; paint via2
-box values 1.050um 1.670um 1.330um 1.950um ; paint via2
+box values 1.050um 2.090um 1.330um 2.370um ; paint via2
 box values 9.450um 1.250um 9.730um 1.530um ; paint via2
-box values 7.450um 1.670um 7.730um 1.950um ; paint via2
+box values 7.450um 2.090um 7.730um 2.370um ; paint via2
 box values 3.750um 2.090um 4.030um 2.370um ; paint via2
-box values 8.650um 2.510um 8.930um 2.790um ; paint via2
-box values 25.450um 2.510um 25.730um 2.790um ; paint via2
-box values 17.450um 1.670um 17.730um 1.950um ; paint via2
+box values 8.650um 1.670um 8.930um 1.950um ; paint via2
+box values 25.450um 1.250um 25.730um 1.530um ; paint via2
+box values 17.450um 2.090um 17.730um 2.370um ; paint via2
 box values 43.850um 0.830um 44.130um 1.110um ; paint via2
-box values 30.650um 1.670um 30.930um 1.950um ; paint via2
+box values 30.650um 2.090um 30.930um 2.370um ; paint via2
 box values 33.350um 2.090um 33.630um 2.370um ; paint via2
 box values 10.150um 2.090um 10.430um 2.370um ; paint via2
 box values 44.650um 2.510um 44.930um 2.790um ; paint via2
 box values 26.400um 5.310um 26.680um 5.590um ; paint via2
 box values 39.550um 2.090um 39.830um 2.370um ; paint via2
-box values 4.460um 3.350um 4.740um 3.630um ; paint via2
+box values 5.060um 3.350um 5.340um 3.630um ; paint via2
 box values 21.460um 0.410um 21.740um 0.690um ; paint via2
 box values 3.760um 0.410um 4.040um 0.690um ; paint via2
 box values 0.100um -0.200um 0.500um 8.300um ; paint metal3
-box values 23.990um 1.610um 24.390um 3.500um ; paint metal3
-box values 31.790um 2.450um 32.190um 3.500um ; paint metal3
-box values 22.390um 1.700um 22.790um 3.270um ; paint metal3
-box values 32.590um 1.190um 32.990um 2.100um ; paint metal3
-box values 2.990um 1.190um 3.390um 4.900um ; paint metal3
-box values 4.300um 4.500um 4.700um 6.910um ; paint metal3
-box values 24.690um 0.990um 25.090um 1.790um ; paint metal3
-box values 18.190um 1.190um 18.590um 2.800um ; paint metal3
-box values 40.190um 1.610um 40.590um 2.800um ; paint metal3
-box values 2.190um 2.450um 2.590um 4.200um ; paint metal3
-box values 0.900um 3.800um 1.300um 5.650um ; paint metal3
-box values 0.990um 1.455um 1.390um 2.255um ; paint metal3
+box values 23.790um 2.030um 24.190um 3.500um ; paint metal3
+box values 31.790um 1.610um 32.190um 3.500um ; paint metal3
+box values 22.190um 2.400um 22.590um 3.270um ; paint metal3
+box values 32.590um 1.190um 32.990um 2.800um ; paint metal3
+box values 2.990um 1.190um 3.390um 4.200um ; paint metal3
+box values 4.300um 3.800um 4.700um 6.910um ; paint metal3
+box values 24.590um 1.410um 24.990um 2.210um ; paint metal3
+box values 18.190um 0.895um 18.590um 1.695um ; paint metal3
+box values 40.190um 1.000um 40.590um 2.010um ; paint metal3
+box values 2.190um 1.610um 2.590um 3.500um ; paint metal3
+box values 0.900um 3.100um 1.300um 5.650um ; paint metal3
+box values 0.990um 1.665um 1.390um 2.465um ; paint metal3
 box values 9.390um 1.190um 9.790um 2.100um ; paint metal3
-box values 7.390um 1.410um 7.790um 2.210um ; paint metal3
+box values 7.390um 1.830um 7.790um 2.630um ; paint metal3
 box values 3.690um 2.015um 4.090um 2.815um ; paint metal3
-box values 8.590um 2.225um 8.990um 3.025um ; paint metal3
-box values 25.390um 2.250um 25.790um 3.050um ; paint metal3
-box values 17.390um 1.000um 17.790um 2.010um ; paint metal3
-box values 43.790um 0.685um 44.190um 1.485um ; paint metal3
-box values 30.590um 1.410um 30.990um 2.210um ; paint metal3
+box values 8.590um 1.610um 8.990um 2.800um ; paint metal3
+box values 25.390um 0.990um 25.790um 1.790um ; paint metal3
+box values 17.390um 1.665um 17.790um 2.465um ; paint metal3
+box values 43.790um 0.770um 44.190um 2.100um ; paint metal3
+box values 30.590um 1.830um 30.990um 2.630um ; paint metal3
 box values 33.290um 1.830um 33.690um 2.630um ; paint metal3
 box values 10.090um 1.830um 10.490um 2.630um ; paint metal3
-box values 44.590um 2.450um 44.990um 4.200um ; paint metal3
-box values 26.340um 3.800um 26.740um 5.650um ; paint metal3
+box values 44.590um 2.450um 44.990um 4.900um ; paint metal3
+box values 26.340um 4.500um 26.740um 5.650um ; paint metal3
 box values 39.490um 1.830um 39.890um 2.630um ; paint metal3
-box values 4.400um 3.090um 4.800um 3.890um ; paint metal3
+box values 5.000um 3.090um 5.400um 3.890um ; paint metal3
 box values 21.400um 0.150um 21.800um 0.950um ; paint metal3
 box values 3.700um 0.150um 4.100um 0.950um ; paint metal3
-box values 24.030um 3.140um 24.350um 3.460um ; paint via3
+box values 23.830um 3.140um 24.150um 3.460um ; paint via3
 box values 31.830um 3.140um 32.150um 3.460um ; paint via3
-box values 22.430um 1.740um 22.750um 2.060um ; paint via3
-box values 32.630um 1.740um 32.950um 2.060um ; paint via3
-box values 3.030um 4.540um 3.350um 4.860um ; paint via3
-box values 4.340um 4.540um 4.660um 4.860um ; paint via3
-box values 18.230um 2.440um 18.550um 2.760um ; paint via3
-box values 40.230um 2.440um 40.550um 2.760um ; paint via3
-box values 2.230um 3.840um 2.550um 4.160um ; paint via3
-box values 0.940um 3.840um 1.260um 4.160um ; paint via3
+box values 22.230um 2.440um 22.550um 2.760um ; paint via3
+box values 32.630um 2.440um 32.950um 2.760um ; paint via3
+box values 3.030um 3.840um 3.350um 4.160um ; paint via3
+box values 4.340um 3.840um 4.660um 4.160um ; paint via3
+box values 18.230um 1.040um 18.550um 1.360um ; paint via3
+box values 40.230um 1.040um 40.550um 1.360um ; paint via3
+box values 2.230um 3.140um 2.550um 3.460um ; paint via3
+box values 0.940um 3.140um 1.260um 3.460um ; paint via3
 box values 1.030um 1.740um 1.350um 2.060um ; paint via3
 box values 9.430um 1.740um 9.750um 2.060um ; paint via3
 box values 3.730um 2.440um 4.050um 2.760um ; paint via3
 box values 8.630um 2.440um 8.950um 2.760um ; paint via3
-box values 17.430um 1.040um 17.750um 1.360um ; paint via3
-box values 43.830um 1.040um 44.150um 1.360um ; paint via3
-box values 44.630um 3.840um 44.950um 4.160um ; paint via3
-box values 26.380um 3.840um 26.700um 4.160um ; paint via3
-box values 23.890um 3.100um 32.290um 3.500um ; paint metal4
-box values 22.290um 1.700um 33.090um 2.100um ; paint metal4
-box values 2.890um 4.500um 4.800um 4.900um ; paint metal4
-box values 18.090um 2.400um 40.690um 2.800um ; paint metal4
-box values 0.800um 3.800um 2.690um 4.200um ; paint metal4
+box values 17.430um 1.740um 17.750um 2.060um ; paint via3
+box values 43.830um 1.740um 44.150um 2.060um ; paint via3
+box values 44.630um 4.540um 44.950um 4.860um ; paint via3
+box values 26.380um 4.540um 26.700um 4.860um ; paint via3
+box values 23.690um 3.100um 32.290um 3.500um ; paint metal4
+box values 22.090um 2.400um 33.090um 2.800um ; paint metal4
+box values 2.890um 3.800um 4.800um 4.200um ; paint metal4
+box values 18.090um 1.000um 40.690um 1.400um ; paint metal4
+box values 0.800um 3.100um 2.690um 3.500um ; paint metal4
 box values 0.890um 1.700um 9.890um 2.100um ; paint metal4
 box values 3.590um 2.400um 9.090um 2.800um ; paint metal4
-box values 17.290um 1.000um 44.290um 1.400um ; paint metal4
-box values 26.240um 3.800um 45.090um 4.200um ; paint metal4
+box values 17.290um 1.700um 44.290um 2.100um ; paint metal4
+box values 26.240um 4.500um 45.090um 4.900um ; paint metal4
 box values 0um 0um 48.400um 8.100um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
-box values 3.090um 4.500um 3.290um 4.900um ; label ckin c metal4
+box values 3.090um 3.800um 3.290um 4.200um ; label ckin c metal4
 port make 2 ; port ckin class inout ; port ckin use signal
-box values 24.790um 1.190um 24.990um 1.590um ; label dip c metal3
+box values 24.690um 1.610um 24.890um 2.010um ; label dip c metal3
 port make 3 ; port dip class inout ; port dip use signal
-box values 18.290um 2.400um 18.490um 2.800um ; label qb c metal4
+box values 18.290um 1.000um 18.490um 1.400um ; label qb c metal4
 port make 14 ; port qb class inout ; port qb use signal
-box values 2.290um 3.800um 2.490um 4.200um ; label ckip c metal4
+box values 2.290um 3.100um 2.490um 3.500um ; label ckip c metal4
 port make 1 ; port ckip class inout ; port ckip use signal
-box values 7.490um 1.610um 7.690um 2.010um ; label ckon c metal3
+box values 7.490um 2.030um 7.690um 2.430um ; label ckon c metal3
 port make 10 ; port ckon class inout ; port ckon use signal
-box values 25.490um 2.450um 25.690um 2.850um ; label din c metal3
+box values 25.490um 1.190um 25.690um 1.590um ; label din c metal3
 port make 4 ; port din class inout ; port din use signal
-box values 17.490um 1.000um 17.690um 1.400um ; label q c metal4
+box values 17.490um 1.700um 17.690um 2.100um ; label q c metal4
 port make 13 ; port q class inout ; port q use signal
-box values 30.690um 1.610um 30.890um 2.010um ; label don c metal3
+box values 30.690um 2.030um 30.890um 2.430um ; label don c metal3
 port make 12 ; port don class inout ; port don use signal
 box values 33.390um 2.030um 33.590um 2.430um ; label dop c metal3
 port make 11 ; port dop class inout ; port dop use signal
@@ -153,7 +153,7 @@ box values 10.190um 2.030um 10.390um 2.430um ; label ckop c metal3
 port make 9 ; port ckop class inout ; port ckop use signal
 box values 39.590um 2.030um 39.790um 2.430um ; label t c metal3
 port make 5 ; port t class inout ; port t use signal
-box values 4.500um 3.290um 4.700um 3.690um ; label vbp c metal3
+box values 5.100um 3.290um 5.300um 3.690um ; label vbp c metal3
 port make 8 ; port vbp class inout ; port vbp use signal
 box values 21.500um 0.350um 21.700um 0.750um ; label vbnx c metal3
 port make 7 ; port vbnx class inout ; port vbnx use signal
