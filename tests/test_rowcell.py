@@ -1,7 +1,7 @@
 """Row-cell layout generator (upstream_edges/rowcell.py): finger widths keep W x m on the grid, the
 parameter copy writes m in for netgen, and the generated delay cell passes DRC and LVS while a copy
-with one via1 removed (an open) fails LVS, and so does one whose bias track is widened onto the
-next track (a short)."""
+with one via1 removed (an open) fails LVS, one whose bias track is widened onto the next track (a
+short) fails LVS, and one whose bias track comes 0.06 um from the next track fails DRC only."""
 import re
 from pathlib import Path
 
@@ -60,14 +60,26 @@ def test_missing_via_fails_lvs(cell):
     assert not v.lvs.ok
 
 
-def test_widened_bias_track_shorts_and_fails_lvs(cell):
-    c, sch, work, tcl = cell
+def widen_vbn(c, tcl: Path, by: float, out: Path) -> Path:
+    """Copy of the cell's Tcl with the vbn track (track 0, the whole width) widened upwards."""
     text = tcl.read_text()
-    y0 = c.track_y(c.assign["vbn"]) - 0.14          # vbn runs the whole width on track 0
-    assert any(t == 1 for t in c.assign.values())     # something to short to on track 1
+    y0 = c.track_y(c.assign["vbn"]) - 0.14
+    assert any(t == 1 for t in c.assign.values())     # a neighbour on track 1
     pat = re.compile(r"^(box values \S+ (\S+)um \S+ (\S+)um ; paint metal2)$", re.M)
     m = next(m for m in pat.finditer(text) if abs(float(m.group(2)) - y0) < 1e-6)
-    bad = m.group(1).replace(f"{m.group(3)}um ; paint", f"{float(m.group(3)) + 0.42:.3f}um ; paint")
-    (work / "short.tcl").write_text(text[:m.start()] + bad + text[m.end():])
-    v = check(c, work / "short.tcl", sch, work / "short")
+    bad = m.group(1).replace(f"{m.group(3)}um ; paint", f"{float(m.group(3)) + by:.3f}um ; paint")
+    out.write_text(text[:m.start()] + bad + text[m.end():])
+    return out
+
+
+def test_widened_bias_track_shorts_and_fails_lvs(cell):
+    c, sch, work, tcl = cell
+    v = check(c, widen_vbn(c, tcl, 0.42, work / "short.tcl"), sch, work / "short")
     assert not v.lvs.ok
+
+
+def test_track_too_close_fails_drc_only(cell):
+    c, sch, work, tcl = cell
+    v = check(c, widen_vbn(c, tcl, 0.08, work / "close.tcl"), sch, work / "close")
+    assert any("(met2.2)" in why for why in v.drc), v.drc
+    assert v.lvs.ok
