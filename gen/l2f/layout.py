@@ -22,7 +22,7 @@ def l2f() -> tuple[RowCell, Path]:
     return RowCell("l2f", devices(sch, "l2f"), ["inp", "inn", "out", "vdd", "vss"],
                    {"n": ["MN1:f", "MNB:f", "MIN", "MN2"],
                     "p": ["MP3", "MP1", "MP2", "MP4", "MIP", "MCS"]},
-                   pins={"inp": "l", "inn": "l", "out": "r"}, shifts=12), sch
+                   pins={"inp": "l", "inn": "l", "out": "r"}, shifts=12, wn=0.84, wp=1.2), sch
 
 
 def main() -> int:

@@ -68,7 +68,7 @@ box values 30.650um 2.090um 30.930um 2.370um ; paint via2
 box values 33.350um 2.090um 33.630um 2.370um ; paint via2
 box values 10.150um 2.090um 10.430um 2.370um ; paint via2
 box values 44.650um 2.510um 44.930um 2.790um ; paint via2
-box values 26.400um 5.310um 26.680um 5.590um ; paint via2
+box values 24.000um 5.310um 24.280um 5.590um ; paint via2
 box values 39.550um 2.090um 39.830um 2.370um ; paint via2
 box values 5.060um 3.350um 5.340um 3.630um ; paint via2
 box values 21.460um 0.410um 21.740um 0.690um ; paint via2
@@ -97,7 +97,7 @@ box values 30.590um 1.830um 30.990um 2.630um ; paint metal3
 box values 33.290um 1.830um 33.690um 2.630um ; paint metal3
 box values 10.090um 1.830um 10.490um 2.630um ; paint metal3
 box values 44.590um 2.450um 44.990um 4.900um ; paint metal3
-box values 26.340um 4.500um 26.740um 5.650um ; paint metal3
+box values 23.940um 4.500um 24.340um 5.650um ; paint metal3
 box values 39.490um 1.830um 39.890um 2.630um ; paint metal3
 box values 5.000um 3.090um 5.400um 3.890um ; paint metal3
 box values 21.400um 0.150um 21.800um 0.950um ; paint metal3
@@ -119,7 +119,7 @@ box values 8.630um 2.440um 8.950um 2.760um ; paint via3
 box values 17.430um 1.740um 17.750um 2.060um ; paint via3
 box values 43.830um 1.740um 44.150um 2.060um ; paint via3
 box values 44.630um 4.540um 44.950um 4.860um ; paint via3
-box values 26.380um 4.540um 26.700um 4.860um ; paint via3
+box values 23.980um 4.540um 24.300um 4.860um ; paint via3
 box values 23.690um 3.100um 32.290um 3.500um ; paint metal4
 box values 22.090um 2.400um 33.090um 2.800um ; paint metal4
 box values 2.890um 3.800um 4.800um 4.200um ; paint metal4
@@ -128,7 +128,7 @@ box values 0.800um 3.100um 2.690um 3.500um ; paint metal4
 box values 0.890um 1.700um 9.890um 2.100um ; paint metal4
 box values 3.590um 2.400um 9.090um 2.800um ; paint metal4
 box values 17.290um 1.700um 44.290um 2.100um ; paint metal4
-box values 26.240um 4.500um 45.090um 4.900um ; paint metal4
+box values 23.840um 4.500um 45.090um 4.900um ; paint metal4
 box values 0um 0um 48.400um 8.100um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
 box values 3.090um 3.800um 3.290um 4.200um ; label ckin c metal4

@@ -22,6 +22,10 @@ Kit device generators and kit cells are not used: every rectangle is painted by 
 | li1 | S/D to their own rail, gate pads, the tap strips |
 | met3 and up | free over the cells, for the core's wiring between cells |
 
+A cell may trade n-finger height for p-finger height at the same row height (the converter: n up to
+0.84, p up to 1.20 um, for its 16 x 2 um MOS capacitor); only its n-well edge and pad rows move, which
+abutment tolerates (checked: dcell | l2f | tff | dcell abutted, DRC clean).
+
 Exceptions, both in the DLL block (which gets its own rows): the phase detector uses n fingers up to
 1.5 um (H = 4.50, 9 tracks) so that the 1.5 um series stacks of its AND3 gates stay unfolded; the charge pump
 (its 4 x 25 um2 decoupling MOS caps) and the loop capacitor are triple-height cells (H = 12.00 =
