@@ -126,3 +126,22 @@ def layout_png(mag: Path, out: Path, w: float, h: float, title: str, figsize: tu
     ax.set_xlabel("um")
     ax.set_title(title, fontsize=9)
     return save_figure(fig, out)
+
+
+def layout_mark(driver: str) -> str:
+    """Marker that starts the section a layout driver writes at the end of a block's datasheet."""
+    return f"<!-- extracted view: written by python -m {driver} -->"
+
+
+def write_datasheet_keeping(path: Path, text: str, mark: str) -> None:
+    """Write a measure driver's datasheet text, keeping the layout driver's section (from mark on)."""
+    old = path.read_text() if path.exists() else ""
+    keep = old[old.index(mark):] if mark in old else ""
+    path.write_text(text + ("\n" + keep if keep else ""))
+
+
+def write_layout_section(path: Path, mark: str, lines: list[str]) -> None:
+    """Replace (or append) the layout driver's section of a datasheet."""
+    text = path.read_text() if path.exists() else ""
+    text = text[:text.index(mark)].rstrip("\n") if mark in text else text.rstrip("\n")
+    path.write_text(text + "\n\n" + "\n".join([mark, ""] + lines))

@@ -18,6 +18,7 @@ import time
 from pathlib import Path
 
 from upstream_edges import results, runner, spec
+from upstream_edges.layout_flow import layout_mark, write_datasheet_keeping
 from upstream_edges.plots import save_figure
 from gen.netlist import netlist
 
@@ -26,7 +27,7 @@ CORNERS = ("tt", "ss_m20", "ff_85")
 TARGET = 320.0          # ps, clock element (two cells)
 CLAMP = 0.43            # V, fast-end start-up clamp of Vctl
 OP_FILE = runner.BUILD / "dcell" / "op.json"
-LAYOUT_MARK = "<!-- extracted view: written by python -m gen.dcell.layout -->"
+LAYOUT_MARK = layout_mark("gen.dcell.layout")
 
 
 def cells() -> None:
@@ -188,9 +189,7 @@ def write_datasheet(pts, span, op, rows, mc_mean, mc_sigma, n_mc, long) -> None:
               "(driver, load and replica devices mismatched too).", "",
               "![delay vs Vctl](figures/dcell_tune.png)", ""]
     # the schematic-vs-extracted section below LAYOUT_MARK is written by gen.dcell.layout: keep it
-    old = (HERE / "datasheet.md").read_text() if (HERE / "datasheet.md").exists() else ""
-    keep = old[old.index(LAYOUT_MARK):] if LAYOUT_MARK in old else ""
-    (HERE / "datasheet.md").write_text("\n".join(lines) + ("\n" + keep if keep else ""))
+    write_datasheet_keeping(HERE / "datasheet.md", "\n".join(lines), LAYOUT_MARK)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 from upstream_edges import results, runner, spec
+from upstream_edges.layout_flow import layout_mark, write_datasheet_keeping
 from upstream_edges.plots import save_figure
 from gen.netlist import netlist
 from gen.dcell.measure import OP_FILE
@@ -109,7 +110,8 @@ def write_datasheet(d, op, rows) -> None:
               "loads it more) and a->out is 155-163 ps instead of 164 ps.",
               "",
               "![XOR delays](figures/xor_delays.png)", ""]
-    (HERE / "datasheet.md").write_text("\n".join(lines))
+    # the extracted-view section is written by gen.xor.layout: keep it
+    write_datasheet_keeping(HERE / "datasheet.md", "\n".join(lines), layout_mark("gen.xor.layout"))
 
 
 if __name__ == "__main__":

@@ -24,8 +24,8 @@ netgen, xschem 3.4, Icarus Verilog) and `PDK_ROOT` holding sky130A (default `/op
 how many one-thread ngspice processes run side by side (default: all cores).
 CI runs `bash .ci/run`, which calls `make test` and prints the time of each stage (measured: 26 min on
 2 cores, of which 19.5 min is the macro's transistor-level March C- over all 256 bits).
-The generator layout drivers (`gen.{dcell,xor,l2f,ff,dll,stagerow}.layout`) add about 1.7 min on 2 cores
-(measured 102 s on a loaded machine), 63 s of it the delay cell's extracted-view runs.
+The generator layout drivers (`gen.{dcell,xor,l2f,ff,dll,stagerow}.layout`) add about 2 min on 2 cores
+(measured 127 s on a loaded machine), 74 s of it the delay cell's and 29 s the XOR's extracted-view runs.
 
 Other targets: `make check` (hold every measured figure in `build/results/` against the table;
 prints id, corner, view, measured, frozen limit, brief figure and verdict; writes
