@@ -115,7 +115,7 @@ def main() -> int:
     sources = [ROOT / f / "layout.tcl" for f in ("dcell", "l2f", "ff", "xor")]
     nets = {c: v[1] for c, v in cells.items()}
     tcl = HERE / "layout.tcl"
-    tcl.write_text(block.tcl(sources))
+    tcl.write_text(block.tcl(sources, at=HERE))
     work = runner.BUILD / "genlayout" / NAME
     drc, lvs = check_block(block, tcl, block_netlist(block, nets, work / f"{NAME}_schematic.spice"), work)
     n = verdict(block, drc, lvs)
@@ -127,7 +127,7 @@ def main() -> int:
     ch = chain(cells["dcell"][0])
     work_ch = runner.BUILD / "genlayout" / ch.name
     work_ch.mkdir(parents=True, exist_ok=True)
-    (work_ch / "layout.tcl").write_text(ch.tcl([ROOT / "dcell" / "layout.tcl"]))
+    (work_ch / "layout.tcl").write_text(ch.tcl([ROOT / "dcell" / "layout.tcl"], at=work_ch))
     drc_ch, lvs_ch = check_block(ch, work_ch / "layout.tcl",
                                  block_netlist(ch, nets, work_ch / f"{ch.name}_schematic.spice"), work_ch)
     n_ch = verdict(ch, drc_ch, lvs_ch)
