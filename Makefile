@@ -12,7 +12,7 @@ CASES := $(sort $(wildcard tests/cases/*.pat))
 MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
 # LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
 
-.PHONY: all venv versions patterns model benches datasheets check test clean
+.PHONY: all venv versions patterns model benches datasheets check test pytest clean
 
 all: versions patterns model benches datasheets check
 
@@ -39,21 +39,28 @@ build/model/%.json: tests/cases/%.pat upstream_edges/event_model.py upstream_edg
 model: patterns $(MODEL_OUT)
 
 # each bench driver writes build/results/<name>.json and its block's datasheet
-DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout sram.macro.measure
+DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout sram.macro.measure upstream_edges.view_drift
+# drivers run side by side (upstream_edges/schedule.py) within UE_JOBS simulator processes in all;
+# DRIVER_AFTER: "a:b" = a starts when b has finished (a reads b's output); DRIVERS_FIRST: the longest
+# drivers, started and served first so that they overlap the rest. Logs: build/logs/bench_<driver>.log
+DRIVER_AFTER := gen.xor.measure:gen.dcell.measure sram.macro.measure:sram.senseamp.measure
+DRIVERS_FIRST := sram.macro.measure
 benches: $(STAMP)
 	@rm -rf build/results
-	@for d in $(DRIVERS); do t0=$$(date +%s); echo "=== bench $$d"; \
-	  $(PY) -m $$d $(if $(LONG),--long) || exit 1; echo "=== bench $$d: $$(( $$(date +%s) - t0 )) s"; done
+	$(PY) -m upstream_edges.schedule $(if $(LONG),--long) --after "$(DRIVER_AFTER)" --first "$(DRIVERS_FIRST)" $(DRIVERS)
 
 datasheets: benches
 
 check: $(STAMP)
 	$(PY) -m upstream_edges.check
 
-test: versions patterns model benches
+test: versions patterns model benches pytest
+	$(PY) -m upstream_edges.check
+
+# the tests alone (after the benches: some tests read build/results and build/sim)
+pytest: $(STAMP)
 	@mkdir -p build/logs
 	$(PY) -m pytest -q tests | tee build/logs/pytest.txt
-	$(PY) -m upstream_edges.check
 
 clean:
 	rm -rf build

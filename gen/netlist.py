@@ -3,36 +3,17 @@
 xschem writes a top-level schematic's ports as a commented '**.subckt ... **.ends' pair; this
 module un-comments that pair and drops the trailing '.end', so benches can .include the cell.
 The .sch is the source: every driver calls netlist() before it runs a bench.
+(A thin wrapper around upstream_edges.netlist, kept for the drivers that import it.)
 """
 from __future__ import annotations
 
-import os
-import subprocess
 from pathlib import Path
 
 from upstream_edges import runner
+from upstream_edges.netlist import netlist as _netlist
 
 NET = runner.BUILD / "net"
 
 
 def netlist(sch: Path) -> Path:
-    NET.mkdir(parents=True, exist_ok=True)
-    rc = runner.pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
-    cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(NET), str(sch)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL,
-                       env=dict(os.environ, PDK_ROOT=str(runner.pdk_root())))
-    out = NET / (Path(sch).stem + ".spice")
-    if p.returncode != 0 or not out.exists():
-        raise runner.BenchError(f"xschem netlist of {sch} failed:\n{p.stdout}\n{p.stderr}")
-    lines = []
-    for line in out.read_text().splitlines():
-        if line.startswith("**.subckt") or line.startswith("**.ends"):
-            line = line[2:]
-        if line.strip().lower() == ".end":
-            continue
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-    if ".subckt" not in text or ".ends" not in text:
-        raise runner.BenchError(f"{out}: no subckt in the xschem netlist")
-    out.write_text(text)
-    return out
+    return _netlist(sch, NET, top="uncomment", timeout=120)

@@ -75,3 +75,42 @@ def test_rows_are_the_table_asks_and_all_caught(run):
         assert r["corner"] in row["conditions"]["corners"], r
         lim = row["limit"]
         assert lim.get("min", -1e99) <= r["value"] <= lim.get("max", 1e99), r
+
+
+def test_planter_on_a_mag_copy_catches_its_fault_and_passes_the_clean_copy(run, tmp_path):
+    """upstream_edges.faults on a cell given as .mag files (as an array or macro layout would be):
+    the clean copy's saved bitcell.mag, copied again, with the bitline cut planted by a Python
+    mutation of the copied .mag text instead of a Magic edit."""
+    from upstream_edges import faults as planter
+    mag = faults.WORK / "clean" / "bitcell.mag"
+    target = planter.Target("bitcell", faults.WORK / "bitcell_sch.spice", [mag], drc_ignore=faults.TAP_RULES)
+
+    def cut_bitline(work):
+        # the BL met1 track (x 0.37..0.60 um = 74..120 internal units) loses its rectangle(s); the
+        # contact below and the pin label stay, so the bl pin no longer reaches the pass gate
+        text = (work / "bitcell.mag").read_text().splitlines()
+        out, layer, cut = [], None, 0
+        for line in text:
+            if line.startswith("<< "):
+                layer = line[3:-3].strip()
+            if layer == "metal1" and line.startswith("rect ") and line.split()[1] == "74" and line.split()[3] == "120":
+                cut += 1
+                continue
+            out.append(line)
+        assert cut >= 1, "no BL met1 rectangle found in the .mag copy"
+        (work / "bitcell.mag").write_text("\n".join(out) + "\n")
+
+    fault = planter.Fault("open_bitline_mag", "lvs", mutate=cut_bitline)
+    checks = planter.plant(target, [fault], tmp_path)
+    got, lines = planter.report([fault], checks)
+    assert checks["clean"].lvs_match and checks["clean"].drc_errors == 0, checks["clean"].report
+    assert got == {"open_bitline_mag": True}, lines
+    assert mag.read_text() != (tmp_path / "open_bitline_mag" / "bitcell.mag").read_text()
+
+
+def test_a_fault_needs_a_known_check_and_a_change():
+    from upstream_edges.faults import Fault
+    with pytest.raises(ValueError):
+        Fault("x", "erc", edit="paint poly")
+    with pytest.raises(ValueError):
+        Fault("x", "lvs")

@@ -37,10 +37,11 @@ def run_magic(script: str, workdir: Path, timeout: float = 600) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "run_layout.tcl"
     path.write_text(DRC_REPORT + script)
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
-                        str(pdk / "sky130A/libs.tech/magic/sky130A.magicrc"), str(path)],
-                       cwd=workdir, env=_env(), capture_output=True, text=True, timeout=timeout,
-                       stdin=subprocess.DEVNULL)
+    with runner.cpu_slot():
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                            str(pdk / "sky130A/libs.tech/magic/sky130A.magicrc"), str(path)],
+                           cwd=workdir, env=_env(), capture_output=True, text=True, timeout=timeout,
+                           stdin=subprocess.DEVNULL)
     (workdir / "magic.log").write_text(p.stdout + p.stderr)
     return p.stdout
 
@@ -76,10 +77,11 @@ class Lvs:
 
 def netgen_lvs(layout: Path, schematic: Path, cell: str, report: Path, timeout: float = 600) -> Lvs:
     pdk = runner.pdk_root()
-    subprocess.run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {cell}",
-                    str(pdk / "sky130A/libs.tech/netgen/sky130A_setup.tcl"), str(report)],
-                   cwd=report.parent, env=_env(), capture_output=True, text=True, timeout=timeout,
-                   stdin=subprocess.DEVNULL)
+    with runner.cpu_slot():
+        subprocess.run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {cell}",
+                        str(pdk / "sky130A/libs.tech/netgen/sky130A_setup.tcl"), str(report)],
+                       cwd=report.parent, env=_env(), capture_output=True, text=True, timeout=timeout,
+                       stdin=subprocess.DEVNULL)
     text = report.read_text()
     return Lvs(topology="Final result: Circuits match uniquely." in text,
                property_errors="Property errors were found" in text,

@@ -14,10 +14,14 @@ runs differ from each other and the whole set repeats exactly.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,7 +174,84 @@ def parse_output(text: str) -> tuple[list[dict[str, float]], bool]:
     return runs, done
 
 
+@contextlib.contextmanager
+def _flock(path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+@contextlib.contextmanager
+def cpu_slot():
+    """Hold one of the machine-wide tool slots while a simulator or layout tool runs.
+
+    The bench scheduler (upstream_edges.schedule) runs drivers side by side and sets UE_SLOTS to a
+    folder with UE_JOBS slot files, so that all drivers together run at most UE_JOBS tools at once.
+    Waiters queue by (UE_PRIORITY, arrival): only the head of the queue takes a free slot, so the
+    long jobs of a prioritised driver are not starved. Without UE_SLOTS this does nothing.
+    """
+    folder = os.environ.get("UE_SLOTS")
+    if not folder:
+        yield
+        return
+    folder = Path(folder)
+    n = workers()
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    prio = int(os.environ.get("UE_PRIORITY", "5"))
+    ticket = queue / f"{prio}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    held = None
+    try:
+        while held is None:
+            waiting = []
+            for t in sorted(os.listdir(queue)):
+                if _alive(int(t.split("-")[2])):
+                    waiting.append(t)
+                else:
+                    (queue / t).unlink(missing_ok=True)   # a killed driver's ticket
+            if waiting and waiting[0] == ticket.name:
+                for k in range(n):
+                    fh = open(folder / f"slot{k}", "w")
+                    try:
+                        fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        fh.close()
+                        continue
+                    held = fh
+                    break
+            if held is None:
+                time.sleep(0.1)
+        ticket.unlink(missing_ok=True)
+        yield
+    finally:
+        ticket.unlink(missing_ok=True)
+        if held is not None:
+            fcntl.flock(held, fcntl.LOCK_UN)
+            held.close()
+
+
 def run_job(job: Job) -> Result:
+    # two drivers running side by side may run a bench of the same name: one folder, one at a time
+    with _flock(BUILD / "sim" / ".locks" / job.name), cpu_slot():
+        return _run_job(job)
+
+
+def _run_job(job: Job) -> Result:
     workdir = BUILD / "sim" / job.name
     if workdir.exists():
         shutil.rmtree(workdir)

@@ -17,11 +17,11 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import time
 from pathlib import Path
 
 from upstream_edges import results, runner
+from upstream_edges.netlist import netlist as upstream_netlist
 from upstream_edges.plots import save_figure
 
 HERE = Path(__file__).resolve().parent
@@ -36,17 +36,8 @@ SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, no
 
 
 def netlist() -> None:
-    rc = Path(runner.pdk_root()) / "sky130A/libs.tech/xschem/xschemrc"
-    NETDIR.mkdir(parents=True, exist_ok=True)
     for top in TOPS:
-        out = NETDIR / f"{top}.spice"
-        if out.exists():
-            out.unlink()
-        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
-                        "-o", str(NETDIR), f"{top}.sch"], cwd=HERE, check=True, capture_output=True,
-                       text=True, timeout=120, stdin=subprocess.DEVNULL)
-        if not out.exists():
-            raise runner.BenchError(f"xschem wrote no {out}")
+        upstream_netlist(HERE / f"{top}.sch", NETDIR, cwd=HERE, keep_end=True, timeout=120)
 
 
 def devices(text: str) -> dict:

@@ -28,13 +28,12 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from upstream_edges import results, runner
+from upstream_edges import faults, results, runner
+from upstream_edges.faults import Fault, LayoutCheck, Target
 from sram.netlist import netlist
 from sram.bitcell.layout import TAP_RULES
-from upstream_edges.layout_flow import netgen_lvs, parse_drc, run_magic
 
 HERE = Path(__file__).resolve().parent
 WORK = runner.BUILD / "faults"
@@ -60,47 +59,24 @@ EDITS = {
                 "box values 0.80um 0.14um 1.005um 0.39um ; paint poly",
 }
 
-SCRIPT = """\
-source {layout}
-bitcell_draw
-load bitcell
-{edit}
-select top cell
-save bitcell
-drc_report bitcell
-extract all
-ext2spice lvs
-ext2spice -o bitcell_lvs.spice
-quit -noprompt
-"""
+# each edit with the check that must catch it (run by upstream_edges.faults)
+FAULTS = [
+    Fault("poly_spacing", "drc", EDITS["poly_spacing"], what="poly stub 0.10 um from the next poly"),
+    Fault("open_bitline", "lvs", EDITS["open_bitline"], what="BL met1 track cut"),
+    Fault("short", "lvs", EDITS["short"], what="met1 bridge BL-VSS"),
+    Fault("missized", "lvs_property", EDITS["missized"], what="left pass gate W 0.42 -> 0.60"),
+]
 
 
-@dataclass
-class LayoutCheck:
-    name: str
-    drc: dict[str, int]               # full deck, every rule
-    drc_errors: int                   # well-tap rules of a lone cell excluded (as layout.py)
-    lvs_match: bool                   # unique match, pins equivalent, no property errors
-    topology_match: bool              # "Circuits match uniquely" (property errors allowed)
-    property_errors: bool
-    pins_ok: bool
-    report: Path
-    lvs_text: str = field(repr=False, default="")
+def target(schematic: Path) -> Target:
+    """The bitcell as upstream_edges.faults sees it: layout.tcl copied and run in each work folder."""
+    return Target("bitcell", schematic, [HERE / "layout.tcl"], draw="source layout.tcl\nbitcell_draw",
+                  drc_ignore=TAP_RULES, timeout=300)
 
 
 def layout_check(name: str, schematic: Path) -> LayoutCheck:
     """Draw the bitcell in build/faults/<name>/, apply EDITS[name], DRC, extract, LVS."""
-    work = WORK / name
-    if work.exists():
-        shutil.rmtree(work)
-    out = run_magic(SCRIPT.format(layout=HERE / "layout.tcl", edit=EDITS[name]), work, timeout=300)
-    drc = parse_drc(out, "bitcell")
-    n = sum(v for why, v in drc.items() if not any(f"({r})" in why for r in TAP_RULES))
-    layout = work / "bitcell_lvs.spice"
-    if not layout.exists():
-        raise RuntimeError(f"{name}: magic wrote no extracted netlist; see {work / 'magic.log'}")
-    lvs = netgen_lvs(layout, schematic, "bitcell", work / "lvs.log", timeout=300)
-    return LayoutCheck(name, drc, n, lvs.ok, lvs.topology, lvs.property_errors, lvs.pins, lvs.report, lvs.text)
+    return faults.layout_check(target(schematic), name, WORK / name, EDITS[name])
 
 
 def snm_check(pd_l: float | None, schematic: Path) -> dict[str, float]:
@@ -162,10 +138,9 @@ def run_all(pd_l: float = PD_L) -> dict:
     sch = WORK / "bitcell_sch.spice"             # a private copy for LVS and the SNM fault
     WORK.mkdir(parents=True, exist_ok=True)
     shutil.copy(schematic, sch)
-    with ThreadPoolExecutor(max_workers=max(2, min(len(EDITS) + 2, runner.workers()))) as ex:
-        lay = {n: ex.submit(layout_check, n, sch) for n in EDITS}
+    with ThreadPoolExecutor(max_workers=2) as ex:
         snm = {"clean": ex.submit(snm_check, None, sch), "short_pulldown": ex.submit(snm_check, pd_l, sch)}
-        out = {n: f.result() for n, f in lay.items()}
+        out = faults.plant(target(sch), FAULTS, WORK)
         out["snm"] = {n: f.result() for n, f in snm.items()}
     out["pd_l"] = pd_l
     return out
@@ -179,15 +154,14 @@ def build_rows(r: dict) -> tuple[list[dict], bool]:
     rows = []
     ok = True
 
+    got, _ = faults.report(FAULTS, r)
+
     def verdict(x: LayoutCheck) -> str:
-        if x.lvs_match:
-            return "match"
-        return ("topology match, PROPERTY ERRORS" if x.topology_match and x.property_errors
-                else "MISMATCH" + ("" if x.pins_ok else " (pins differ)"))
+        return x.verdict
 
     ps = r["poly_spacing"]
     poly2 = sum(v for why, v in ps.drc.items() if "poly.2" in why)
-    caught = ps.drc_errors >= 1 and c.drc_errors == 0
+    caught = got["poly_spacing"]
     ok &= caught
     print(f"fault poly_spacing: DRC {ps.drc_errors} errors ({poly2} poly.2) vs clean {c.drc_errors}; "
           f"LVS {verdict(ps)} -> {'caught' if caught else 'NOT CAUGHT'}")
@@ -198,7 +172,7 @@ def build_rows(r: dict) -> tuple[list[dict], bool]:
     for name, rid, what in (("open_bitline", "reg.fault_open_bitline", "BL met1 track cut"),
                             ("short", "reg.fault_short", "met1 bridge BL-VSS")):
         x = r[name]
-        val = 1 if (not x.lvs_match and c.lvs_match) else 0
+        val = int(got[name])
         ok &= bool(val)
         print(f"fault {name}: LVS {verdict(x)} vs clean {verdict(c)} -> {'caught' if val else 'NOT CAUGHT'}")
         rows.append(m(rid, "all", "layout", val,
@@ -206,7 +180,7 @@ def build_rows(r: dict) -> tuple[list[dict], bool]:
                       "(bitcell layout, not the macro)"))
 
     x = r["missized"]
-    val = 1 if (x.topology_match and x.property_errors and c.lvs_match) else 0
+    val = int(got["missized"])
     ok &= bool(val)
     print(f"fault missized: LVS {verdict(x)} vs clean {verdict(c)} -> {'caught' if val else 'NOT CAUGHT'}")
     rows.append(m("reg.fault_missized", "all", "layout", val,

@@ -22,8 +22,13 @@ first `python3.11` (else `python3`) on PATH, and need the EDA tools (ngspice 45,
 netgen, xschem 3.4, Icarus Verilog) and `PDK_ROOT` holding sky130A (default `/opt/pdk`).
 `make LONG=1` runs the long forms (more Monte Carlo runs) for the datasheets. `UE_JOBS` sets
 how many one-thread ngspice processes run side by side (default: all cores).
-CI runs `bash .ci/run`, which calls `make test` and prints the time of each stage (measured: 26 min on
-2 cores, of which 19.5 min is the macro's transistor-level March C- over all 256 bits).
+CI runs `bash .ci/run`, which runs `make test` stage by stage and prints the time of each stage and of
+each bench driver (measured: 26 min on 2 cores with the drivers one after another, of which 19.5 min is
+the macro's transistor-level March C- over all 256 bits). `make benches` runs the drivers side by side
+(`upstream_edges/schedule.py`): all of them together run at most `UE_JOBS` simulators (ngspice, Magic,
+netgen) at a time, the longest drivers (`DRIVERS_FIRST`) start first, `DRIVER_AFTER` orders a driver after
+the one whose output it reads, each driver logs to `build/logs/bench_<driver>.log`, and the stage fails if
+any driver fails.
 
 Other targets: `make check` (hold every measured figure in `build/results/` against the table;
 prints id, corner, view, measured, frozen limit, brief figure and verdict; writes
@@ -37,7 +42,7 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 |---|---|
 | `spec/` | `specs.yaml`, the specification table (CACE-like: min/max, conditions, bench, views) |
 | `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
-| `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator) |
+| `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator), `schedule` (drivers side by side), `netlist` (xschem netlisting), `driver` (command line, Monte Carlo split, datasheet tables), `layout_flow` (Magic/netgen), `faults` (planted layout faults), `agreement` and `view_drift` (views compared, planted drifts) |
 | `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, DLL lock budget (`dll_budget.py`), mismatch edge budget (`edge_mismatch.py`), and their datasheet |
 | `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `dll` (phase detector, charge pump, loop capacitor) |
 | `sram/` | pattern-store blocks: `bitcell`, `senseamp`, `macro` (Verilog model, March C- bench) and the periphery as it lands |
