@@ -10,13 +10,12 @@ sram.cell_read_current; view "schematic"), sram/bitcell/datasheet.md and figures
 """
 from __future__ import annotations
 
-import argparse
 import json
 import statistics as st
 import time
 from pathlib import Path
 
-from upstream_edges import results, runner
+from upstream_edges import driver, results, runner
 from upstream_edges.plots import save_figure
 from upstream_edges.runner import Job
 from sram.netlist import netlist
@@ -26,7 +25,6 @@ SNM, WM, READ = (HERE / f"tb_bitcell_{b}.spice" for b in ("snm", "wm", "read"))
 CORNERS = ["tt", "ss_m20", "ss_85", "ff_85"]
 MC_CORNERS = ["ss_m20", "ss_85"]
 NPTS = 57
-MC_CHUNKS = 4
 
 
 def stats(vals: list[float]) -> dict:
@@ -39,26 +37,14 @@ def butterfly(run: dict, kind: str) -> dict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--mc", type=int, default=40, help="mismatch runs per corner (fixed seed 1)")
-    ap.add_argument("--long", action="store_true", help="same as the short form: the brief asks 40 runs in CI too")
-    args = ap.parse_args(argv)
+    args = driver.parser(__doc__, mc=40, long_help="same as the short form: the brief asks 40 runs in CI too"
+                         ).parse_args(argv)
     t0 = time.time()
     netlist(HERE / "bitcell.sch")
-    chunks = MC_CHUNKS   # fixed, so the run set does not depend on UE_JOBS
     jobs = [Job(b, c) for c in CORNERS for b in (SNM, WM, READ)]
     mc_keys = [(b, c) for c in MC_CORNERS for b in (SNM, WM)] + [(READ, "ss_m20")]
-    for b, c in mc_keys:
-        jobs += runner.split_mc(Job(b, c, args.mc, 1, tag="mc"), chunks)
-    done = runner.run_jobs(jobs)
-    nom = {(r.job.bench.stem if hasattr(r.job.bench, "stem") else Path(r.job.bench).stem, r.job.corner): r.runs[0]
-           for r in done if not r.job.mc_runs}
-    mc: dict = {}
-    for r in done:
-        if r.job.mc_runs:
-            mc.setdefault((Path(r.job.bench).stem, r.job.corner), []).extend(r.runs)
-    for k, v in mc.items():
-        assert len(v) == args.mc, (k, len(v))
+    jobs += driver.mc_jobs(mc_keys, args.mc)
+    nom, mc = driver.by_bench(runner.run_jobs(jobs), mc_runs=args.mc)
 
     s = {}
     for c in MC_CORNERS:
@@ -124,21 +110,20 @@ def write_datasheet(nom, s, n_mc) -> None:
          "(WL at VDD, other bitline at VDD), the smaller of the two write directions; read current = current the",
          "cell storing 0 sinks from BL with WL and both bitlines at VDD.", "",
          "## Nominal models", "",
-         "| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|",
-         "| read SNM (mV) | " + " | ".join(n(SNM, c, "snm_read") for c in CORNERS) + " |",
-         "| hold SNM (mV) | " + " | ".join(n(SNM, c, "snm_hold") for c in CORNERS) + " |",
-         "| write margin (mV) | " + " | ".join(n(WM, c, "wm") for c in CORNERS) + " |",
-         "| read current (uA) | " + " | ".join(f"{nom[(READ.stem, c)]['iread'] * 1e6:.1f}" for c in CORNERS) + " |",
-         "| read disturb on q (mV) | " + " | ".join(n(READ, c, "vq_read") for c in CORNERS) + " |", "",
-         f"## Mismatch Monte Carlo ({n_mc} runs, seed 1, ss_mm)", "",
-         "| figure | corner | mean | sigma | worst | mean-3sigma | limit |", "|---|---|---|---|---|---|---|"]
+         ]
+    L += driver.md_table(["figure"] + CORNERS, [
+        ["read SNM (mV)"] + [n(SNM, c, "snm_read") for c in CORNERS],
+        ["hold SNM (mV)"] + [n(SNM, c, "snm_hold") for c in CORNERS],
+        ["write margin (mV)"] + [n(WM, c, "wm") for c in CORNERS],
+        ["read current (uA)"] + [f"{nom[(READ.stem, c)]['iread'] * 1e6:.1f}" for c in CORNERS],
+        ["read disturb on q (mV)"] + [n(READ, c, "vq_read") for c in CORNERS]])
+    L += ["", f"## Mismatch Monte Carlo ({n_mc} runs, seed 1, ss_mm)", ""]
     lim = {"snm_read": ">= 120 mV", "wm": ">= 250 mV", "snm_hold": ">= 200 mV", "iread": ">= 20 uA (mean-3sigma)"}
     lab = {"snm_read": "read SNM (mV)", "wm": "write margin (mV)", "snm_hold": "hold SNM (mV)", "iread": "read current (uA)"}
-    for k in ("snm_read", "wm", "snm_hold", "iread"):
-        for c in MC_CORNERS:
-            if k in s[c]:
-                x = s[c][k]
-                L.append(f"| {lab[k]} | {c} | {x['mean']:.1f} | {x['sigma']:.2f} | {x['min']:.1f} | {x['m3s']:.1f} | {lim[k]} |")
+    L += driver.md_table(["figure", "corner", "mean", "sigma", "worst", "mean-3sigma", "limit"],
+                         [[lab[k], c, f"{x['mean']:.1f}", f"{x['sigma']:.2f}", f"{x['min']:.1f}", f"{x['m3s']:.1f}", lim[k]]
+                          for k in ("snm_read", "wm", "snm_hold", "iread") for c in MC_CORNERS
+                          for x in [s[c].get(k)] if x is not None])
     L += ["", "Spec rows (build/results/bitcell.json): sram.read_snm, sram.write_margin, sram.hold_snm = worst run;",
           "sram.cell_read_current = mean - 3 sigma.", "",
           "![butterfly](figures/butterfly.png)", ""]

@@ -10,12 +10,11 @@ figures/offset_hist.png.
 """
 from __future__ import annotations
 
-import argparse
 import statistics as st
 import time
 from pathlib import Path
 
-from upstream_edges import results, runner
+from upstream_edges import driver, results, runner
 from upstream_edges.plots import save_figure
 from upstream_edges.runner import Job
 from sram.netlist import netlist
@@ -23,33 +22,22 @@ from sram.netlist import netlist
 HERE = Path(__file__).resolve().parent
 BENCH = HERE / "tb_senseamp_offset.spice"
 CORNERS = ["tt", "ss_m20", "ff_85"]
-MC_CHUNKS = 4
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--mc", type=int, default=40, help="mismatch runs per corner (fixed seed 1)")
-    ap.add_argument("--long", action="store_true", help="same as the short form: the brief asks 40 runs in CI too")
-    args = ap.parse_args(argv)
+    args = driver.parser(__doc__, mc=40, long_help="same as the short form: the brief asks 40 runs in CI too"
+                         ).parse_args(argv)
     t0 = time.time()
     netlist(HERE / "senseamp.sch")
-    chunks = MC_CHUNKS   # fixed, so the run set does not depend on UE_JOBS
-    jobs = [Job(BENCH, c) for c in CORNERS]
-    for c in CORNERS:
-        jobs += runner.split_mc(Job(BENCH, c, args.mc, 1, tag="mc"), chunks)
-    done = runner.run_jobs(jobs)
-    nom = {r.job.corner: r.runs[0] for r in done if not r.job.mc_runs}
-    mc: dict = {c: [] for c in CORNERS}
-    for r in done:
-        if r.job.mc_runs:
-            mc[r.job.corner].extend(r.runs)
+    jobs = [Job(BENCH, c) for c in CORNERS] + driver.mc_jobs([(BENCH, c) for c in CORNERS], args.mc)
+    nom, mc = driver.by_bench(runner.run_jobs(jobs), mc_runs=args.mc)
     rows, summ = [], {}
     for c in CORNERS:
-        assert len(mc[c]) == args.mc
-        off = [r["offset"] * 1e3 for r in mc[c]]
-        tr = [r["t_resolve_50mv"] * 1e12 for r in mc[c]]
+        off = [r["offset"] * 1e3 for r in mc[(BENCH.stem, c)]]
+        tr = [r["t_resolve_50mv"] * 1e12 for r in mc[(BENCH.stem, c)]]
+        n = nom[(BENCH.stem, c)]
         summ[c] = dict(mean=st.mean(off), sigma=st.stdev(off), worst=max(abs(x) for x in off),
-                       t_nom=nom[c]["t_resolve_50mv"] * 1e12, off_nom=nom[c]["offset"] * 1e3,
+                       t_nom=n["t_resolve_50mv"] * 1e12, off_nom=n["offset"] * 1e3,
                        t_mc_max=max(tr), off=off)
         note = (f"{args.mc}-run MC seed 1, bisection offset at vcm = vdd - 0.1 V; mean {summ[c]['mean']:.2f} mV, "
                 f"worst |offset| {summ[c]['worst']:.1f} mV")
@@ -92,11 +80,11 @@ def write_datasheet(s, n_mc) -> None:
          "Bench `tb_senseamp_offset`: inputs vcm +/- d/2 with vcm = VDD - 0.1 V, 5 fF on each output, se rises at",
          "0.3 ns; offset by 13-step bisection of d over +/-150 mV on the sign of outp - outn at 2 ns. Resolve time:",
          "se at VDD/2 to |outp - outn| = VDD/2, with a 50 mV input (in MC runs: 50 mV beyond that run's offset).", "",
-         "| corner | offset sigma (mV) | mean (mV) | worst abs (mV) | nominal offset (mV) | resolve 50 mV nominal (ps) | slowest MC resolve (ps) |",
-         "|---|---|---|---|---|---|---|"]
-    for c in CORNERS:
-        x = s[c]
-        L.append(f"| {c} | {x['sigma']:.2f} | {x['mean']:.2f} | {x['worst']:.1f} | {x['off_nom']:.2f} | {x['t_nom']:.0f} | {x['t_mc_max']:.0f} |")
+         ]
+    L += driver.md_table(["corner", "offset sigma (mV)", "mean (mV)", "worst abs (mV)", "nominal offset (mV)",
+                          "resolve 50 mV nominal (ps)", "slowest MC resolve (ps)"],
+                         [[c, f"{x['sigma']:.2f}", f"{x['mean']:.2f}", f"{x['worst']:.1f}", f"{x['off_nom']:.2f}",
+                           f"{x['t_nom']:.0f}", f"{x['t_mc_max']:.0f}"] for c, x in ((c, s[c]) for c in CORNERS)])
     L += ["", f"Monte Carlo: {n_mc} runs per corner, fixed seed 1 (split over processes with the runner's split_mc).",
           "Spec row sram.sa_offset_sigma (limit 25 mV) in build/results/senseamp.json.", "",
           "![offset histogram](figures/offset_hist.png)", ""]
