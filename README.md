@@ -67,6 +67,21 @@ Monte Carlo uses the `*_mm` section and one control script that calls `setseed` 
 `mc_source` between runs: the runs differ and the set repeats exactly. Note that the library works
 in um (`.option scale=1u`) and that `mult` scales mismatch only while `m` scales current.
 
+## Agreement and planted faults
+
+`upstream_edges/agreement.py` compares two views of a block on one stimulus (a trace of records, or
+output edge lists after removing one fixed latency). `python -m upstream_edges.view_drift` plants drifts
+in copies under `build/regress/` and writes row `reg.view_drift` (drifts not caught): the Verilog model of
+the macro with a stuck write bit and the macro netlist with two din inputs swapped, each held against the
+other view on operations taken from `tests/cases/random_1.pat`; and the event model with a late clock
+tap, held by its own tests against the hand-analysis equations (the core has no transistor view yet).
+`tests/test_regression.py` re-holds those traces, holds the drifted model against the transistor March
+C-, and compares the event model with the core's edges once `build/core/edges/` exists.
+`upstream_edges/faults.py` plants layout faults: it copies a cell's layout script or `.mag` files into
+`build/`, applies a named Magic edit or file mutation, runs full DRC, extraction and LVS, and reports a
+fault caught only when its own check fails on the copy and passes on the clean copy
+(`sram/bitcell/faults.py` uses it; the driver exits non-zero, so CI fails, if a fault is not caught).
+
 ## Packages
 
 Python 3.11 with numpy, scipy, pytest, hypothesis, spicelib, jinja2, matplotlib and PyYAML, all
