@@ -80,39 +80,44 @@ def run(drivers: list[str], after: dict[str, set[str]], prio: dict[str, int], lo
     state: dict[str, dict] = {}
     running: dict[str, tuple[subprocess.Popen, object]] = {}
     t_start = time.time()
-    while len(state) < len(drivers) or running:
-        for d in order:
-            if d in state or len(running) >= max_running:
-                continue
-            failed = [b for b in after[d] if b in state and state[b]["status"] not in ("ok", "running")]
-            if failed:
-                state[d] = dict(status="not run", seconds=0.0, start=time.time() - t_start,
-                                reason=f"{', '.join(sorted(failed))} failed")
-                print(f"=== bench {d}: NOT RUN ({state[d]['reason']})", flush=True)
-                continue
-            if not all(b in state and state[b]["status"] == "ok" for b in after[d]):
-                continue
-            log = open(logs / f"bench_{d}.log", "w")
-            cmd = [python, "-m", d] + (["--long"] if long else [])
-            proc = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    env=dict(env, UE_PRIORITY=str(prio[d])), cwd=runner.ROOT)
-            running[d] = (proc, log)
-            state[d] = dict(status="running", start=time.time() - t_start)
-            print(f"=== bench {d}: started at {state[d]['start']:.0f} s", flush=True)
-        for d, (proc, log) in list(running.items()):
-            rc = proc.poll()
-            if rc is None:
-                continue
-            log.close()
-            del running[d]
-            st = state[d]
-            st["seconds"] = time.time() - t_start - st["start"]
-            st["status"] = "ok" if rc == 0 else f"exit {rc}"
-            text = (logs / f"bench_{d}.log").read_text(errors="replace")
-            print(f"--- log of {d} (build/logs/bench_{d}.log)\n{text.rstrip()}", flush=True)
-            verdict = "" if rc == 0 else f" FAILED (exit {rc})"
-            print(f"=== bench {d}: {st['seconds']:.0f} s{verdict}", flush=True)
-        time.sleep(0.2)
+    try:
+        while len(state) < len(drivers) or running:
+            for d in order:
+                if d in state or len(running) >= max_running:
+                    continue
+                failed = [b for b in after[d] if b in state and state[b]["status"] not in ("ok", "running")]
+                if failed:
+                    state[d] = dict(status="not run", seconds=0.0, start=time.time() - t_start,
+                                    reason=f"{', '.join(sorted(failed))} failed")
+                    print(f"=== bench {d}: NOT RUN ({state[d]['reason']})", flush=True)
+                    continue
+                if not all(b in state and state[b]["status"] == "ok" for b in after[d]):
+                    continue
+                log = open(logs / f"bench_{d}.log", "w")
+                cmd = [python, "-m", d] + (["--long"] if long else [])
+                proc = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                        env=dict(env, UE_PRIORITY=str(prio[d])), cwd=runner.ROOT)
+                running[d] = (proc, log)
+                state[d] = dict(status="running", start=time.time() - t_start)
+                print(f"=== bench {d}: started at {state[d]['start']:.0f} s", flush=True)
+            for d, (proc, log) in list(running.items()):
+                rc = proc.poll()
+                if rc is None:
+                    continue
+                log.close()
+                del running[d]
+                st = state[d]
+                st["seconds"] = time.time() - t_start - st["start"]
+                st["status"] = "ok" if rc == 0 else f"exit {rc}"
+                text = (logs / f"bench_{d}.log").read_text(errors="replace")
+                print(f"--- log of {d} ({logs / f'bench_{d}.log'})\n{text.rstrip()}", flush=True)
+                verdict = "" if rc == 0 else f" FAILED (exit {rc})"
+                print(f"=== bench {d}: {st['seconds']:.0f} s{verdict}", flush=True)
+            time.sleep(0.2)
+    except BaseException:
+        for proc, _ in running.values():   # interrupted: leave no driver behind
+            proc.terminate()
+        raise
     return state
 
 
