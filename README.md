@@ -23,8 +23,10 @@ netgen, xschem 3.4, Icarus Verilog) and `PDK_ROOT` holding sky130A (default `/op
 `make LONG=1` runs the long forms (more Monte Carlo runs) for the datasheets. `UE_JOBS` sets
 how many one-thread ngspice processes run side by side (default: all cores).
 CI runs `bash .ci/run`, which runs `make test` stage by stage and prints the time of each stage and of
-each bench driver (measured: 26 min on 2 cores with the drivers one after another, of which 19.5 min is
-the macro's transistor-level March C- over all 256 bits). `make benches` runs the drivers side by side
+each bench driver (measured: 26 min on 2 idle cores with the drivers one after another, of which 19.5 min
+is the macro's transistor-level March C- over all 256 bits; on 2 cores of a loaded shared machine, 49 min
+one after another against 36.5 min side by side, where the macro driver, 31.5 min there, bounds the bench
+stage). `make benches` runs the drivers side by side
 (`upstream_edges/schedule.py`): all of them together run at most `UE_JOBS` simulators (ngspice, Magic,
 netgen) at a time, the longest drivers (`DRIVERS_FIRST`) start first, `DRIVER_AFTER` orders a driver after
 the one whose output it reads, each driver logs to `build/logs/bench_<driver>.log`, and the stage fails if
