@@ -1,4 +1,5 @@
 """The bench scheduler: drivers side by side, prerequisites, failures, and one bound on tool processes."""
+import json
 import sys
 
 import pytest
@@ -83,8 +84,12 @@ def test_main_exit_code_and_times(env, monkeypatch):
     monkeypatch.setattr(schedule, "LOGS", env / "logs")
     monkeypatch.setattr(schedule, "SLOTS", env / "slots")
     monkeypatch.setenv("UE_JOBS", "2")
+    monkeypatch.setattr(schedule.results, "RESULTS", env / "results")
     assert schedule.main(drivers) == 1
+    row, = json.loads((env / "results" / "ci_benches.json").read_text())
+    assert (row["id"], row["value"]) == ("ci.bench_failures", 1) and "fakedrv.y exit 1" in row["note"]
     assert schedule.main(drivers[:1]) == 0
+    assert json.loads((env / "results" / "ci_benches.json").read_text())[0]["value"] == 0
     assert (env / "logs" / "bench_times.json").exists()
 
 

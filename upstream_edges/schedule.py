@@ -12,7 +12,8 @@ the longest drivers: they and the drivers they wait for start first and their jo
 so that the longest run overlaps all the others. A driver whose prerequisite failed is not run.
 The run fails (exit 1) if any driver fails or is not run. Per-driver times are printed as each
 driver ends ("=== bench D: N s") and as a table at the end, and written to
-build/logs/bench_times.json and .txt.
+build/logs/bench_times.json and .txt; the count of drivers that failed or did not run is row
+ci.bench_failures (build/results/ci_benches.json).
 """
 from __future__ import annotations
 
@@ -25,7 +26,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import runner
+from . import results, runner
 
 LOGS = runner.BUILD / "logs"
 SLOTS = runner.BUILD / "slots"
@@ -150,6 +151,9 @@ def main(argv=None) -> int:
     (LOGS / "bench_times.txt").write_text(table + "\n")
     (LOGS / "bench_times.json").write_text(json.dumps(dict(wall_s=wall, jobs=jobs, drivers=state), indent=1) + "\n")
     bad = [d for d, st in state.items() if st["status"] != "ok"]
+    note = (f"{len(drivers)} drivers" + (" (long forms)" if args.long else " (short forms)") + ": " +
+            ("all ran" if not bad else "; ".join(f"{d} {state[d]['status']}" for d in bad)))
+    results.write("ci_benches", [results.measurement("ci.bench_failures", "all", "ci", len(bad), note)])
     if bad:
         print(f"=== benches FAILED: {', '.join(bad)} (logs in build/logs/)")
         return 1
