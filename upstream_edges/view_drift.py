@@ -111,7 +111,8 @@ def event_model_tests(dest: Path) -> dict:
                          cwd=dest, env=env, capture_output=True, text=True, timeout=60).stdout.strip()
     if not Path(mod).resolve().is_relative_to(dest.resolve()):
         raise RuntimeError(f"the event model copy in {dest} is not the one imported ({mod})")
-    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(EVENT_TESTS)],
+    # -x: one failing test is the verdict (a failing hypothesis test otherwise shrinks for a long time)
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", str(EVENT_TESTS)],
                        cwd=dest, env=env, capture_output=True, text=True, timeout=900)
     tail = [l for l in p.stdout.splitlines() if l.strip()][-6:]
     return dict(passed=p.returncode == 0, returncode=p.returncode, module=mod, tail=tail)
