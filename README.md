@@ -22,8 +22,15 @@ first `python3.11` (else `python3`) on PATH, and need the EDA tools (ngspice 45,
 netgen, xschem 3.4, Icarus Verilog) and `PDK_ROOT` holding sky130A (default `/opt/pdk`).
 `make LONG=1` runs the long forms (more Monte Carlo runs) for the datasheets. `UE_JOBS` sets
 how many one-thread ngspice processes run side by side (default: all cores).
-CI runs `bash .ci/run`, which calls `make test` and prints the time of each stage (measured: 26 min on
-2 cores, of which 19.5 min is the macro's transistor-level March C- over all 256 bits).
+CI runs `bash .ci/run`, which runs `make test` stage by stage and prints the time of each stage and of
+each bench driver (measured: 26 min on 2 idle cores with the drivers one after another, of which 19.5 min
+is the macro's transistor-level March C- over all 256 bits; on 2 cores of a loaded shared machine, 49 min
+one after another against 36.5 min side by side, where the macro driver, 31.5 min there, bounds the bench
+stage). `make benches` runs the drivers side by side
+(`upstream_edges/schedule.py`): all of them together run at most `UE_JOBS` simulators (ngspice, Magic,
+netgen) at a time, the longest drivers (`DRIVERS_FIRST`) start first, `DRIVER_AFTER` orders a driver after
+the one whose output it reads, each driver logs to `build/logs/bench_<driver>.log`, and the stage fails if
+any driver fails.
 The generator layout drivers (`gen.{dcell,xor,l2f,ff,dll,stagerow}.layout`) add about 2 min on 2 cores
 (measured 127 s on a loaded machine), 74 s of it the delay cell's and 29 s the XOR's extracted-view runs.
 
@@ -39,7 +46,7 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 |---|---|
 | `spec/` | `specs.yaml`, the specification table (CACE-like: min/max, conditions, bench, views) |
 | `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
-| `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator) |
+| `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator), `schedule` (drivers side by side), `netlist` (xschem netlisting), `driver` (command line, Monte Carlo split, datasheet tables), `layout_flow` (Magic/netgen), `faults` (planted layout faults), `agreement` and `view_drift` (views compared, planted drifts) |
 | `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, DLL lock budget (`dll_budget.py`), mismatch edge budget (`edge_mismatch.py`), and their datasheet |
 | `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `dll` (phase detector, charge pump, loop capacitor), `stagerow` (one stage laid out from the cells) |
 | `sram/` | pattern-store blocks: `bitcell`, `senseamp`, `macro` (Verilog model, March C- bench) and the periphery as it lands |
@@ -67,6 +74,21 @@ supply of a corner of the table, one ngspice thread per process, processes sprea
 Monte Carlo uses the `*_mm` section and one control script that calls `setseed` once and
 `mc_source` between runs: the runs differ and the set repeats exactly. Note that the library works
 in um (`.option scale=1u`) and that `mult` scales mismatch only while `m` scales current.
+
+## Agreement and planted faults
+
+`upstream_edges/agreement.py` compares two views of a block on one stimulus (a trace of records, or
+output edge lists after removing one fixed latency). `python -m upstream_edges.view_drift` plants drifts
+in copies under `build/regress/` and writes row `reg.view_drift` (drifts not caught): the Verilog model of
+the macro with a stuck write bit and the macro netlist with two din inputs swapped, each held against the
+other view on operations taken from `tests/cases/random_1.pat`; and the event model with a late clock
+tap, held by its own tests against the hand-analysis equations (the core has no transistor view yet).
+`tests/test_regression.py` re-holds those traces, holds the drifted model against the transistor March
+C-, and compares the event model with the core's edges once `build/core/edges/` exists.
+`upstream_edges/faults.py` plants layout faults: it copies a cell's layout script or `.mag` files into
+`build/`, applies a named Magic edit or file mutation, runs full DRC, extraction and LVS, and reports a
+fault caught only when its own check fails on the copy and passes on the clean copy
+(`sram/bitcell/faults.py` uses it; the driver exits non-zero, so CI fails, if a fault is not caught).
 
 ## Packages
 
