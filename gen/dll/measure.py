@@ -31,7 +31,8 @@ CORNERS = ("tt", "ss_m20", "ff_85")
 VLOCK = {"tt": 0.749, "ss_m20": 0.504, "ff_85": 0.991}
 VOUT = ["0.43", "0.55", "0.65", "0.75", "0.85", "0.95", "1.05"]   # tb_dll_cp foreach list
 CV_BIAS = ["0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2"]
-TOPS = ("dll_pd", "dll_cp", "dll_loopcap")
+TOPS = ("dll_pd", "dll_cp", "dll_loopcap", "dll", "clkchain16")
+EXTERNAL = ("dcell", "dcell_bias", "l2f")     # other blocks' cells, netlisted from their own .sch
 SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, not a decision
 
 
@@ -42,9 +43,12 @@ def netlist() -> None:
         out = NETDIR / f"{top}.spice"
         if out.exists():
             out.unlink()
+        # gen/dcell and gen/l2f on the symbol path: the DLL top places dcell, dcell_bias and l2f by name
+        libs = ":".join(str(HERE.parent / d) for d in ("dll", "dcell", "l2f"))
         subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", "set top_is_subckt 1",
                         "-o", str(NETDIR), f"{top}.sch"], cwd=HERE, check=True, capture_output=True,
-                       text=True, timeout=120, stdin=subprocess.DEVNULL)
+                       text=True, timeout=120, stdin=subprocess.DEVNULL,
+                       env=dict(os.environ, PDK_ROOT=str(runner.pdk_root()), XSCHEM_USER_LIBRARY_PATH=libs))
         if not out.exists():
             raise runner.BenchError(f"xschem wrote no {out}")
 
@@ -69,11 +73,11 @@ def devices(text: str) -> dict:
 
 def check_netlists() -> int:
     drawn = {}
-    for f in sorted(HERE.glob("dll_*.spice")):
+    for f in sorted([*HERE.glob("dll_*.spice"), HERE / "dll.spice", HERE / "clkchain16.spice"]):
         drawn.update(devices(f.read_text()))
     made = {}
     for top in TOPS:
-        made.update(devices((NETDIR / f"{top}.spice").read_text()))
+        made.update({k: v for k, v in devices((NETDIR / f"{top}.spice").read_text()).items() if k not in EXTERNAL})
     bad = [s for s in drawn if made.get(s) != drawn[s]]
     if bad or set(made) != set(drawn):
         raise runner.BenchError(f"xschem netlist differs from the drawings in {bad or set(made) ^ set(drawn)}")

@@ -14,7 +14,12 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 BLOCKS = ["dll_inv", "dll_invm", "dll_and3", "dll_ff", "dll_pdlogic", "dll_pd",
-          "dll_cpcell", "dll_cp", "dll_loopcap"]
+          "dll_cpcell", "dll_cp", "dll_loopcap", "dll_nand2", "dll_nor2", "dll_invs", "dll_lsbuf",
+          "dll_cvt", "dll_pbias", "dll_clamp", "dll", "clkchain16"]
+# cells of other blocks placed by symbol name (their folders are on xschem's symbol path when netlisting)
+EXTERNAL = {"dcell": HERE.parent / "dcell" / "dcell.sym", "dcell_bias": HERE.parent / "dcell" / "dcell_bias.sym",
+            "l2f": HERE.parent / "l2f" / "l2f.sym"}
+RES_PINS = [(0, 30), (0, -30), (-20, 0)]       # res_xhigh_po_* symbol pins in netlist order: M, P, B
 # sky130 device symbol pins (x, y) in netlist order d g s b
 PINS = {"nmos": [(20, -30), (-20, 0), (20, 30), (20, 0)],
         "pmos": [(20, 30), (-20, 0), (20, -30), (20, 0)]}
@@ -41,13 +46,19 @@ def parse(block: str) -> dict:
 
 def port_dirs(blk: dict) -> dict:
     outs = {"dll_inv": {"y"}, "dll_invm": {"y"}, "dll_and3": {"y"}, "dll_ff": {"q"},
-            "dll_pdlogic": {"add", "rmv"}, "dll_pd": {"p1first", "p2first", "add", "rmv"}}.get(blk["name"], set())
+            "dll_pdlogic": {"add", "rmv"}, "dll_pd": {"p1first", "p2first", "add", "rmv"},
+            "dll_nand2": {"y"}, "dll_nor2": {"y"}, "dll_invs": {"y"}, "dll_lsbuf": {"outp", "outn"},
+            "dll_cvt": {"q", "qb"}, "dll": {"locked"},
+            "clkchain16": {"tap0_p", "tap0_n", "tap2_p", "tap2_n", "tap16_p", "tap16_n"}}.get(blk["name"], set())
     return {p: ("iopin" if p in ("vdd", "vss", "vctl", "vbp", "vbn") else
                 "opin" if p in outs else "ipin") for p in blk["ports"]}
 
 
 def sym_pins(block: str) -> list[tuple[str, float, float]]:
-    """(name, x, y) of a dll_ symbol's pins, as write_sym places them."""
+    """(name, x, y) of a dll_ symbol's pins, as write_sym places them (other blocks: read from their .sym)."""
+    if block in EXTERNAL:
+        pins = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", EXTERNAL[block].read_text(), re.M)
+        return [(n, (float(a) + float(c)) / 2, (float(b) + float(d)) / 2) for a, b, c, d, n in pins]
     blk = parse(block)
     dirs = port_dirs(blk)
     out, nl, nr = [], 0, 0
@@ -100,7 +111,14 @@ def write_sch(blk: dict) -> None:
     for k, inst in enumerate(blk["insts"]):
         x0, y0 = 400 * (k % 5), 300 * (k // 5)
         name = inst["name"]
-        if inst["cell"].startswith("sky130_fd_pr__"):
+        if inst["cell"].startswith("sky130_fd_pr__res"):
+            model = inst["cell"][len("sky130_fd_pr__"):]
+            kv = inst["kv"]
+            lines.append(f"C {{sky130_fd_pr/{model[:-len('_0p69')] + model[-len('_0p69'):]}.sym}} {x0} {y0} 0 0 "
+                         f"{{name={name[1:]} L={kv['L']} mult={kv.get('m', '1')} model={model} spiceprefix=X}}")
+            for net, (px, py) in zip(inst["nets"], RES_PINS):
+                label(x0 + px, y0 + py, net, px < 0)
+        elif inst["cell"].startswith("sky130_fd_pr__"):
             model = inst["cell"][len("sky130_fd_pr__"):]
             kind = "pmos" if model.startswith("pfet") else "nmos"
             kv = inst["kv"]
@@ -113,7 +131,8 @@ def write_sch(blk: dict) -> None:
             attrs = "".join(f" {k2}={v}" for k2, v in inst["kv"].items()).replace("{", "\\{").replace("}", "\\}")
             lines.append(f"C {{{inst['cell']}.sym}} {x0} {y0} 0 0 {{name={name}{attrs}}}")
             pins = dict((p, (x, y)) for p, x, y in sym_pins(inst["cell"]))
-            for net, port in zip(inst["nets"], parse(inst["cell"])["ports"]):
+            ports = [p for p, _, _ in sym_pins(inst["cell"])] if inst["cell"] in EXTERNAL else parse(inst["cell"])["ports"]
+            for net, port in zip(inst["nets"], ports):
                 px, py = pins[port]
                 label(x0 + px, y0 + py, net, px < 0)
     (HERE / f"{blk['name']}.sch").write_text("\n".join(lines) + "\n")

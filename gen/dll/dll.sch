@@ -1,0 +1,598 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {dll: the complete bang-bang DLL (hand analysis sec. 5). ck_ref full swing (T = 1.28 ns); tap2/tap16 the} -200 -450 0 0 0.3 0.3 {}
+T {low-swing taps of the 16-element clock chain; vctl drives the chain's replica bias (and the loop cap).} -200 -430 0 0 0.3 0.3 {}
+T {Contract with the core: the chain's tap0 must come from ck_ref through an inverter (complement) and one} -200 -410 0 0 0.3 0.3 {}
+T {element of 2 dcells, as in clkchain16, and tap2/tap16 should each see one cell input besides the DLL.} -200 -390 0 0 0.3 0.3 {}
+T {ref element: ck_ref through one clock element (2 dcells, own replica bias) = the twin of the chain's} -200 -370 0 0 0.3 0.3 {}
+T {input element, so the detector compares tap16 with tap0's timing (t16 - t0 = 4T at lock);} -200 -350 0 0 0.3 0.3 {}
+T {dcell + lsbuf + cvt: each compared clock (ref twin, tap2, tap16) through the same buffers (a tap sees} -200 -330 0 0 0.3 0.3 {}
+T {one cell input) and converter;} -200 -310 0 0 0.3 0.3 {}
+T {start-up: rst clamps vctl to the fast end and clears the fine flag; then the coarse detector compares} -200 -290 0 0 0.3 0.3 {}
+T {tap2 with the reference's FALLING edge (2 tauC = T/2) with the large pump; its first 'rmv' sets the} -200 -270 0 0 0.3 0.3 {}
+T {fine flag (SR latch); the fine detector then compares tap16 with the rising edge on the small pump.} -200 -250 0 0 0.3 0.3 {}
+T {strobes: each detector's add/rmv are enabled from 6 (fine) or 10 (coarse) slow inverters after its} -200 -230 0 0 0.3 0.3 {}
+T {reference edge until the opposite reference edge (~0.4 / ~0.2 ns), which sets the charge per} -200 -210 0 0 0.3 0.3 {}
+T {decision (the narrower coarse window halves the coarse step: the replica bias lags a fast vctl ramp} -200 -190 0 0 0.3 0.3 {}
+T {and the chain stops when vctl overshoots the slow end); locked = fine flag.} -200 -170 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
+C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=vss}
+C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=ck_ref}
+C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=rst}
+C {devices/ipin.sym} -200 80 0 0 {name=p4 lab=tap2_p}
+C {devices/ipin.sym} -200 100 0 0 {name=p5 lab=tap2_n}
+C {devices/ipin.sym} -200 120 0 0 {name=p6 lab=tap16_p}
+C {devices/ipin.sym} -200 140 0 0 {name=p7 lab=tap16_n}
+C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=vctl}
+C {devices/opin.sym} -200 180 0 1 {name=p9 lab=locked}
+C {dcell_bias.sym} 0 0 0 0 {name=xbias}
+N -80.0 10.0 -100.0 10.0 {lab=vctl}
+C {devices/lab_pin.sym} -100.0 10.0 0 0 {name=l1 sig_type=std_logic lab=vctl}
+N 80.0 10.0 100.0 10.0 {lab=vbn}
+C {devices/lab_pin.sym} 100.0 10.0 0 1 {name=l2 sig_type=std_logic lab=vbn}
+N 80.0 30.0 100.0 30.0 {lab=vdd}
+C {devices/lab_pin.sym} 100.0 30.0 0 1 {name=l3 sig_type=std_logic lab=vdd}
+N 80.0 50.0 100.0 50.0 {lab=vss}
+C {devices/lab_pin.sym} 100.0 50.0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 400 0 0 0 {name=xri}
+N 320 0 300 0 {lab=ck_ref}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l5 sig_type=std_logic lab=ck_ref}
+N 480 0 500 0 {lab=ckb}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l6 sig_type=std_logic lab=ckb}
+N 320 20 300 20 {lab=vdd}
+C {devices/lab_pin.sym} 300 20 0 0 {name=l7 sig_type=std_logic lab=vdd}
+N 320 40 300 40 {lab=vss}
+C {devices/lab_pin.sym} 300 40 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {dcell.sym} 800 0 0 0 {name=xr1}
+N 720.0 10.0 700.0 10.0 {lab=ck_ref}
+C {devices/lab_pin.sym} 700.0 10.0 0 0 {name=l9 sig_type=std_logic lab=ck_ref}
+N 720.0 30.0 700.0 30.0 {lab=ckb}
+C {devices/lab_pin.sym} 700.0 30.0 0 0 {name=l10 sig_type=std_logic lab=ckb}
+N 720.0 50.0 700.0 50.0 {lab=vbn}
+C {devices/lab_pin.sym} 700.0 50.0 0 0 {name=l11 sig_type=std_logic lab=vbn}
+N 720.0 70.0 700.0 70.0 {lab=vctl}
+C {devices/lab_pin.sym} 700.0 70.0 0 0 {name=l12 sig_type=std_logic lab=vctl}
+N 880.0 10.0 900.0 10.0 {lab=r1p}
+C {devices/lab_pin.sym} 900.0 10.0 0 1 {name=l13 sig_type=std_logic lab=r1p}
+N 880.0 30.0 900.0 30.0 {lab=r1n}
+C {devices/lab_pin.sym} 900.0 30.0 0 1 {name=l14 sig_type=std_logic lab=r1n}
+N 880.0 50.0 900.0 50.0 {lab=vdd}
+C {devices/lab_pin.sym} 900.0 50.0 0 1 {name=l15 sig_type=std_logic lab=vdd}
+N 880.0 70.0 900.0 70.0 {lab=vss}
+C {devices/lab_pin.sym} 900.0 70.0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {dcell.sym} 1200 0 0 0 {name=xr2}
+N 1120.0 10.0 1100.0 10.0 {lab=r1p}
+C {devices/lab_pin.sym} 1100.0 10.0 0 0 {name=l17 sig_type=std_logic lab=r1p}
+N 1120.0 30.0 1100.0 30.0 {lab=r1n}
+C {devices/lab_pin.sym} 1100.0 30.0 0 0 {name=l18 sig_type=std_logic lab=r1n}
+N 1120.0 50.0 1100.0 50.0 {lab=vbn}
+C {devices/lab_pin.sym} 1100.0 50.0 0 0 {name=l19 sig_type=std_logic lab=vbn}
+N 1120.0 70.0 1100.0 70.0 {lab=vctl}
+C {devices/lab_pin.sym} 1100.0 70.0 0 0 {name=l20 sig_type=std_logic lab=vctl}
+N 1280.0 10.0 1300.0 10.0 {lab=refp}
+C {devices/lab_pin.sym} 1300.0 10.0 0 1 {name=l21 sig_type=std_logic lab=refp}
+N 1280.0 30.0 1300.0 30.0 {lab=refn}
+C {devices/lab_pin.sym} 1300.0 30.0 0 1 {name=l22 sig_type=std_logic lab=refn}
+N 1280.0 50.0 1300.0 50.0 {lab=vdd}
+C {devices/lab_pin.sym} 1300.0 50.0 0 1 {name=l23 sig_type=std_logic lab=vdd}
+N 1280.0 70.0 1300.0 70.0 {lab=vss}
+C {devices/lab_pin.sym} 1300.0 70.0 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {dcell.sym} 1600 0 0 0 {name=xrd}
+N 1520.0 10.0 1500.0 10.0 {lab=refp}
+C {devices/lab_pin.sym} 1500.0 10.0 0 0 {name=l25 sig_type=std_logic lab=refp}
+N 1520.0 30.0 1500.0 30.0 {lab=refn}
+C {devices/lab_pin.sym} 1500.0 30.0 0 0 {name=l26 sig_type=std_logic lab=refn}
+N 1520.0 50.0 1500.0 50.0 {lab=vbn}
+C {devices/lab_pin.sym} 1500.0 50.0 0 0 {name=l27 sig_type=std_logic lab=vbn}
+N 1520.0 70.0 1500.0 70.0 {lab=vctl}
+C {devices/lab_pin.sym} 1500.0 70.0 0 0 {name=l28 sig_type=std_logic lab=vctl}
+N 1680.0 10.0 1700.0 10.0 {lab=rdp}
+C {devices/lab_pin.sym} 1700.0 10.0 0 1 {name=l29 sig_type=std_logic lab=rdp}
+N 1680.0 30.0 1700.0 30.0 {lab=rdn}
+C {devices/lab_pin.sym} 1700.0 30.0 0 1 {name=l30 sig_type=std_logic lab=rdn}
+N 1680.0 50.0 1700.0 50.0 {lab=vdd}
+C {devices/lab_pin.sym} 1700.0 50.0 0 1 {name=l31 sig_type=std_logic lab=vdd}
+N 1680.0 70.0 1700.0 70.0 {lab=vss}
+C {devices/lab_pin.sym} 1700.0 70.0 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {dcell.sym} 0 300 0 0 {name=xa0}
+N -80.0 310.0 -100.0 310.0 {lab=refp}
+C {devices/lab_pin.sym} -100.0 310.0 0 0 {name=l33 sig_type=std_logic lab=refp}
+N -80.0 330.0 -100.0 330.0 {lab=refn}
+C {devices/lab_pin.sym} -100.0 330.0 0 0 {name=l34 sig_type=std_logic lab=refn}
+N -80.0 350.0 -100.0 350.0 {lab=vbn}
+C {devices/lab_pin.sym} -100.0 350.0 0 0 {name=l35 sig_type=std_logic lab=vbn}
+N -80.0 370.0 -100.0 370.0 {lab=vctl}
+C {devices/lab_pin.sym} -100.0 370.0 0 0 {name=l36 sig_type=std_logic lab=vctl}
+N 80.0 310.0 100.0 310.0 {lab=a0p}
+C {devices/lab_pin.sym} 100.0 310.0 0 1 {name=l37 sig_type=std_logic lab=a0p}
+N 80.0 330.0 100.0 330.0 {lab=a0n}
+C {devices/lab_pin.sym} 100.0 330.0 0 1 {name=l38 sig_type=std_logic lab=a0n}
+N 80.0 350.0 100.0 350.0 {lab=vdd}
+C {devices/lab_pin.sym} 100.0 350.0 0 1 {name=l39 sig_type=std_logic lab=vdd}
+N 80.0 370.0 100.0 370.0 {lab=vss}
+C {devices/lab_pin.sym} 100.0 370.0 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {dcell.sym} 400 300 0 0 {name=xa2}
+N 320.0 310.0 300.0 310.0 {lab=tap2_p}
+C {devices/lab_pin.sym} 300.0 310.0 0 0 {name=l41 sig_type=std_logic lab=tap2_p}
+N 320.0 330.0 300.0 330.0 {lab=tap2_n}
+C {devices/lab_pin.sym} 300.0 330.0 0 0 {name=l42 sig_type=std_logic lab=tap2_n}
+N 320.0 350.0 300.0 350.0 {lab=vbn}
+C {devices/lab_pin.sym} 300.0 350.0 0 0 {name=l43 sig_type=std_logic lab=vbn}
+N 320.0 370.0 300.0 370.0 {lab=vctl}
+C {devices/lab_pin.sym} 300.0 370.0 0 0 {name=l44 sig_type=std_logic lab=vctl}
+N 480.0 310.0 500.0 310.0 {lab=a2p}
+C {devices/lab_pin.sym} 500.0 310.0 0 1 {name=l45 sig_type=std_logic lab=a2p}
+N 480.0 330.0 500.0 330.0 {lab=a2n}
+C {devices/lab_pin.sym} 500.0 330.0 0 1 {name=l46 sig_type=std_logic lab=a2n}
+N 480.0 350.0 500.0 350.0 {lab=vdd}
+C {devices/lab_pin.sym} 500.0 350.0 0 1 {name=l47 sig_type=std_logic lab=vdd}
+N 480.0 370.0 500.0 370.0 {lab=vss}
+C {devices/lab_pin.sym} 500.0 370.0 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {dcell.sym} 800 300 0 0 {name=xa16}
+N 720.0 310.0 700.0 310.0 {lab=tap16_p}
+C {devices/lab_pin.sym} 700.0 310.0 0 0 {name=l49 sig_type=std_logic lab=tap16_p}
+N 720.0 330.0 700.0 330.0 {lab=tap16_n}
+C {devices/lab_pin.sym} 700.0 330.0 0 0 {name=l50 sig_type=std_logic lab=tap16_n}
+N 720.0 350.0 700.0 350.0 {lab=vbn}
+C {devices/lab_pin.sym} 700.0 350.0 0 0 {name=l51 sig_type=std_logic lab=vbn}
+N 720.0 370.0 700.0 370.0 {lab=vctl}
+C {devices/lab_pin.sym} 700.0 370.0 0 0 {name=l52 sig_type=std_logic lab=vctl}
+N 880.0 310.0 900.0 310.0 {lab=a16p}
+C {devices/lab_pin.sym} 900.0 310.0 0 1 {name=l53 sig_type=std_logic lab=a16p}
+N 880.0 330.0 900.0 330.0 {lab=a16n}
+C {devices/lab_pin.sym} 900.0 330.0 0 1 {name=l54 sig_type=std_logic lab=a16n}
+N 880.0 350.0 900.0 350.0 {lab=vdd}
+C {devices/lab_pin.sym} 900.0 350.0 0 1 {name=l55 sig_type=std_logic lab=vdd}
+N 880.0 370.0 900.0 370.0 {lab=vss}
+C {devices/lab_pin.sym} 900.0 370.0 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {dll_lsbuf.sym} 1200 300 0 0 {name=xb0}
+N 1120 300 1100 300 {lab=a0p}
+C {devices/lab_pin.sym} 1100 300 0 0 {name=l57 sig_type=std_logic lab=a0p}
+N 1120 320 1100 320 {lab=a0n}
+C {devices/lab_pin.sym} 1100 320 0 0 {name=l58 sig_type=std_logic lab=a0n}
+N 1120 340 1100 340 {lab=vbn}
+C {devices/lab_pin.sym} 1100 340 0 0 {name=l59 sig_type=std_logic lab=vbn}
+N 1120 360 1100 360 {lab=vctl}
+C {devices/lab_pin.sym} 1100 360 0 0 {name=l60 sig_type=std_logic lab=vctl}
+N 1280 300 1300 300 {lab=b0p}
+C {devices/lab_pin.sym} 1300 300 0 1 {name=l61 sig_type=std_logic lab=b0p}
+N 1280 320 1300 320 {lab=b0n}
+C {devices/lab_pin.sym} 1300 320 0 1 {name=l62 sig_type=std_logic lab=b0n}
+N 1120 380 1100 380 {lab=vdd}
+C {devices/lab_pin.sym} 1100 380 0 0 {name=l63 sig_type=std_logic lab=vdd}
+N 1120 400 1100 400 {lab=vss}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {dll_lsbuf.sym} 1600 300 0 0 {name=xb2}
+N 1520 300 1500 300 {lab=a2p}
+C {devices/lab_pin.sym} 1500 300 0 0 {name=l65 sig_type=std_logic lab=a2p}
+N 1520 320 1500 320 {lab=a2n}
+C {devices/lab_pin.sym} 1500 320 0 0 {name=l66 sig_type=std_logic lab=a2n}
+N 1520 340 1500 340 {lab=vbn}
+C {devices/lab_pin.sym} 1500 340 0 0 {name=l67 sig_type=std_logic lab=vbn}
+N 1520 360 1500 360 {lab=vctl}
+C {devices/lab_pin.sym} 1500 360 0 0 {name=l68 sig_type=std_logic lab=vctl}
+N 1680 300 1700 300 {lab=b2p}
+C {devices/lab_pin.sym} 1700 300 0 1 {name=l69 sig_type=std_logic lab=b2p}
+N 1680 320 1700 320 {lab=b2n}
+C {devices/lab_pin.sym} 1700 320 0 1 {name=l70 sig_type=std_logic lab=b2n}
+N 1520 380 1500 380 {lab=vdd}
+C {devices/lab_pin.sym} 1500 380 0 0 {name=l71 sig_type=std_logic lab=vdd}
+N 1520 400 1500 400 {lab=vss}
+C {devices/lab_pin.sym} 1500 400 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {dll_lsbuf.sym} 0 600 0 0 {name=xb16}
+N -80 600 -100 600 {lab=a16p}
+C {devices/lab_pin.sym} -100 600 0 0 {name=l73 sig_type=std_logic lab=a16p}
+N -80 620 -100 620 {lab=a16n}
+C {devices/lab_pin.sym} -100 620 0 0 {name=l74 sig_type=std_logic lab=a16n}
+N -80 640 -100 640 {lab=vbn}
+C {devices/lab_pin.sym} -100 640 0 0 {name=l75 sig_type=std_logic lab=vbn}
+N -80 660 -100 660 {lab=vctl}
+C {devices/lab_pin.sym} -100 660 0 0 {name=l76 sig_type=std_logic lab=vctl}
+N 80 600 100 600 {lab=b16p}
+C {devices/lab_pin.sym} 100 600 0 1 {name=l77 sig_type=std_logic lab=b16p}
+N 80 620 100 620 {lab=b16n}
+C {devices/lab_pin.sym} 100 620 0 1 {name=l78 sig_type=std_logic lab=b16n}
+N -80 680 -100 680 {lab=vdd}
+C {devices/lab_pin.sym} -100 680 0 0 {name=l79 sig_type=std_logic lab=vdd}
+N -80 700 -100 700 {lab=vss}
+C {devices/lab_pin.sym} -100 700 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {dll_cvt.sym} 400 600 0 0 {name=xc0}
+N 320 600 300 600 {lab=b0p}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l81 sig_type=std_logic lab=b0p}
+N 320 620 300 620 {lab=b0n}
+C {devices/lab_pin.sym} 300 620 0 0 {name=l82 sig_type=std_logic lab=b0n}
+N 480 600 500 600 {lab=ref_r}
+C {devices/lab_pin.sym} 500 600 0 1 {name=l83 sig_type=std_logic lab=ref_r}
+N 480 620 500 620 {lab=ref_f}
+C {devices/lab_pin.sym} 500 620 0 1 {name=l84 sig_type=std_logic lab=ref_f}
+N 320 640 300 640 {lab=vdd}
+C {devices/lab_pin.sym} 300 640 0 0 {name=l85 sig_type=std_logic lab=vdd}
+N 320 660 300 660 {lab=vss}
+C {devices/lab_pin.sym} 300 660 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {dll_cvt.sym} 800 600 0 0 {name=xc2}
+N 720 600 700 600 {lab=b2p}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l87 sig_type=std_logic lab=b2p}
+N 720 620 700 620 {lab=b2n}
+C {devices/lab_pin.sym} 700 620 0 0 {name=l88 sig_type=std_logic lab=b2n}
+N 880 600 900 600 {lab=t2_r}
+C {devices/lab_pin.sym} 900 600 0 1 {name=l89 sig_type=std_logic lab=t2_r}
+N 880 620 900 620 {lab=t2_f}
+C {devices/lab_pin.sym} 900 620 0 1 {name=l90 sig_type=std_logic lab=t2_f}
+N 720 640 700 640 {lab=vdd}
+C {devices/lab_pin.sym} 700 640 0 0 {name=l91 sig_type=std_logic lab=vdd}
+N 720 660 700 660 {lab=vss}
+C {devices/lab_pin.sym} 700 660 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {dll_cvt.sym} 1200 600 0 0 {name=xc16}
+N 1120 600 1100 600 {lab=b16p}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=l93 sig_type=std_logic lab=b16p}
+N 1120 620 1100 620 {lab=b16n}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l94 sig_type=std_logic lab=b16n}
+N 1280 600 1300 600 {lab=t16_r}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l95 sig_type=std_logic lab=t16_r}
+N 1280 620 1300 620 {lab=t16_f}
+C {devices/lab_pin.sym} 1300 620 0 1 {name=l96 sig_type=std_logic lab=t16_f}
+N 1120 640 1100 640 {lab=vdd}
+C {devices/lab_pin.sym} 1100 640 0 0 {name=l97 sig_type=std_logic lab=vdd}
+N 1120 660 1100 660 {lab=vss}
+C {devices/lab_pin.sym} 1100 660 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 1600 600 0 0 {name=xl2}
+N 1520 600 1500 600 {lab=t2_r}
+C {devices/lab_pin.sym} 1500 600 0 0 {name=l99 sig_type=std_logic lab=t2_r}
+N 1680 600 1700 600 {lab=l2x}
+C {devices/lab_pin.sym} 1700 600 0 1 {name=l100 sig_type=std_logic lab=l2x}
+N 1520 620 1500 620 {lab=vdd}
+C {devices/lab_pin.sym} 1500 620 0 0 {name=l101 sig_type=std_logic lab=vdd}
+N 1520 640 1500 640 {lab=vss}
+C {devices/lab_pin.sym} 1500 640 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 0 900 0 0 {name=xl16}
+N -80 900 -100 900 {lab=t16_r}
+C {devices/lab_pin.sym} -100 900 0 0 {name=l103 sig_type=std_logic lab=t16_r}
+N 80 900 100 900 {lab=l16x}
+C {devices/lab_pin.sym} 100 900 0 1 {name=l104 sig_type=std_logic lab=l16x}
+N -80 920 -100 920 {lab=vdd}
+C {devices/lab_pin.sym} -100 920 0 0 {name=l105 sig_type=std_logic lab=vdd}
+N -80 940 -100 940 {lab=vss}
+C {devices/lab_pin.sym} -100 940 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 400 900 0 0 {name=xdr1}
+N 320 900 300 900 {lab=ref_r}
+C {devices/lab_pin.sym} 300 900 0 0 {name=l107 sig_type=std_logic lab=ref_r}
+N 480 900 500 900 {lab=dr1}
+C {devices/lab_pin.sym} 500 900 0 1 {name=l108 sig_type=std_logic lab=dr1}
+N 320 920 300 920 {lab=vdd}
+C {devices/lab_pin.sym} 300 920 0 0 {name=l109 sig_type=std_logic lab=vdd}
+N 320 940 300 940 {lab=vss}
+C {devices/lab_pin.sym} 300 940 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 800 900 0 0 {name=xdr2}
+N 720 900 700 900 {lab=dr1}
+C {devices/lab_pin.sym} 700 900 0 0 {name=l111 sig_type=std_logic lab=dr1}
+N 880 900 900 900 {lab=dr2}
+C {devices/lab_pin.sym} 900 900 0 1 {name=l112 sig_type=std_logic lab=dr2}
+N 720 920 700 920 {lab=vdd}
+C {devices/lab_pin.sym} 700 920 0 0 {name=l113 sig_type=std_logic lab=vdd}
+N 720 940 700 940 {lab=vss}
+C {devices/lab_pin.sym} 700 940 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 1200 900 0 0 {name=xdr3}
+N 1120 900 1100 900 {lab=dr2}
+C {devices/lab_pin.sym} 1100 900 0 0 {name=l115 sig_type=std_logic lab=dr2}
+N 1280 900 1300 900 {lab=dr3}
+C {devices/lab_pin.sym} 1300 900 0 1 {name=l116 sig_type=std_logic lab=dr3}
+N 1120 920 1100 920 {lab=vdd}
+C {devices/lab_pin.sym} 1100 920 0 0 {name=l117 sig_type=std_logic lab=vdd}
+N 1120 940 1100 940 {lab=vss}
+C {devices/lab_pin.sym} 1100 940 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 1600 900 0 0 {name=xdr4}
+N 1520 900 1500 900 {lab=dr3}
+C {devices/lab_pin.sym} 1500 900 0 0 {name=l119 sig_type=std_logic lab=dr3}
+N 1680 900 1700 900 {lab=dr4}
+C {devices/lab_pin.sym} 1700 900 0 1 {name=l120 sig_type=std_logic lab=dr4}
+N 1520 920 1500 920 {lab=vdd}
+C {devices/lab_pin.sym} 1500 920 0 0 {name=l121 sig_type=std_logic lab=vdd}
+N 1520 940 1500 940 {lab=vss}
+C {devices/lab_pin.sym} 1500 940 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 0 1200 0 0 {name=xdr5}
+N -80 1200 -100 1200 {lab=dr4}
+C {devices/lab_pin.sym} -100 1200 0 0 {name=l123 sig_type=std_logic lab=dr4}
+N 80 1200 100 1200 {lab=dr5}
+C {devices/lab_pin.sym} 100 1200 0 1 {name=l124 sig_type=std_logic lab=dr5}
+N -80 1220 -100 1220 {lab=vdd}
+C {devices/lab_pin.sym} -100 1220 0 0 {name=l125 sig_type=std_logic lab=vdd}
+N -80 1240 -100 1240 {lab=vss}
+C {devices/lab_pin.sym} -100 1240 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 400 1200 0 0 {name=xdr6}
+N 320 1200 300 1200 {lab=dr5}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l127 sig_type=std_logic lab=dr5}
+N 480 1200 500 1200 {lab=dr6}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l128 sig_type=std_logic lab=dr6}
+N 320 1220 300 1220 {lab=vdd}
+C {devices/lab_pin.sym} 300 1220 0 0 {name=l129 sig_type=std_logic lab=vdd}
+N 320 1240 300 1240 {lab=vss}
+C {devices/lab_pin.sym} 300 1240 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 800 1200 0 0 {name=xdf1}
+N 720 1200 700 1200 {lab=ref_f}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l131 sig_type=std_logic lab=ref_f}
+N 880 1200 900 1200 {lab=df1}
+C {devices/lab_pin.sym} 900 1200 0 1 {name=l132 sig_type=std_logic lab=df1}
+N 720 1220 700 1220 {lab=vdd}
+C {devices/lab_pin.sym} 700 1220 0 0 {name=l133 sig_type=std_logic lab=vdd}
+N 720 1240 700 1240 {lab=vss}
+C {devices/lab_pin.sym} 700 1240 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 1200 1200 0 0 {name=xdf2}
+N 1120 1200 1100 1200 {lab=df1}
+C {devices/lab_pin.sym} 1100 1200 0 0 {name=l135 sig_type=std_logic lab=df1}
+N 1280 1200 1300 1200 {lab=df2}
+C {devices/lab_pin.sym} 1300 1200 0 1 {name=l136 sig_type=std_logic lab=df2}
+N 1120 1220 1100 1220 {lab=vdd}
+C {devices/lab_pin.sym} 1100 1220 0 0 {name=l137 sig_type=std_logic lab=vdd}
+N 1120 1240 1100 1240 {lab=vss}
+C {devices/lab_pin.sym} 1100 1240 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 1600 1200 0 0 {name=xdf3}
+N 1520 1200 1500 1200 {lab=df2}
+C {devices/lab_pin.sym} 1500 1200 0 0 {name=l139 sig_type=std_logic lab=df2}
+N 1680 1200 1700 1200 {lab=df3}
+C {devices/lab_pin.sym} 1700 1200 0 1 {name=l140 sig_type=std_logic lab=df3}
+N 1520 1220 1500 1220 {lab=vdd}
+C {devices/lab_pin.sym} 1500 1220 0 0 {name=l141 sig_type=std_logic lab=vdd}
+N 1520 1240 1500 1240 {lab=vss}
+C {devices/lab_pin.sym} 1500 1240 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 0 1500 0 0 {name=xdf4}
+N -80 1500 -100 1500 {lab=df3}
+C {devices/lab_pin.sym} -100 1500 0 0 {name=l143 sig_type=std_logic lab=df3}
+N 80 1500 100 1500 {lab=df4}
+C {devices/lab_pin.sym} 100 1500 0 1 {name=l144 sig_type=std_logic lab=df4}
+N -80 1520 -100 1520 {lab=vdd}
+C {devices/lab_pin.sym} -100 1520 0 0 {name=l145 sig_type=std_logic lab=vdd}
+N -80 1540 -100 1540 {lab=vss}
+C {devices/lab_pin.sym} -100 1540 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 400 1500 0 0 {name=xdf5}
+N 320 1500 300 1500 {lab=df4}
+C {devices/lab_pin.sym} 300 1500 0 0 {name=l147 sig_type=std_logic lab=df4}
+N 480 1500 500 1500 {lab=df5}
+C {devices/lab_pin.sym} 500 1500 0 1 {name=l148 sig_type=std_logic lab=df5}
+N 320 1520 300 1520 {lab=vdd}
+C {devices/lab_pin.sym} 300 1520 0 0 {name=l149 sig_type=std_logic lab=vdd}
+N 320 1540 300 1540 {lab=vss}
+C {devices/lab_pin.sym} 300 1540 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 800 1500 0 0 {name=xdf6}
+N 720 1500 700 1500 {lab=df5}
+C {devices/lab_pin.sym} 700 1500 0 0 {name=l151 sig_type=std_logic lab=df5}
+N 880 1500 900 1500 {lab=df6}
+C {devices/lab_pin.sym} 900 1500 0 1 {name=l152 sig_type=std_logic lab=df6}
+N 720 1520 700 1520 {lab=vdd}
+C {devices/lab_pin.sym} 700 1520 0 0 {name=l153 sig_type=std_logic lab=vdd}
+N 720 1540 700 1540 {lab=vss}
+C {devices/lab_pin.sym} 700 1540 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 1200 1500 0 0 {name=xdf7}
+N 1120 1500 1100 1500 {lab=df6}
+C {devices/lab_pin.sym} 1100 1500 0 0 {name=l155 sig_type=std_logic lab=df6}
+N 1280 1500 1300 1500 {lab=df7}
+C {devices/lab_pin.sym} 1300 1500 0 1 {name=l156 sig_type=std_logic lab=df7}
+N 1120 1520 1100 1520 {lab=vdd}
+C {devices/lab_pin.sym} 1100 1520 0 0 {name=l157 sig_type=std_logic lab=vdd}
+N 1120 1540 1100 1540 {lab=vss}
+C {devices/lab_pin.sym} 1100 1540 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 1600 1500 0 0 {name=xdf8}
+N 1520 1500 1500 1500 {lab=df7}
+C {devices/lab_pin.sym} 1500 1500 0 0 {name=l159 sig_type=std_logic lab=df7}
+N 1680 1500 1700 1500 {lab=df8}
+C {devices/lab_pin.sym} 1700 1500 0 1 {name=l160 sig_type=std_logic lab=df8}
+N 1520 1520 1500 1520 {lab=vdd}
+C {devices/lab_pin.sym} 1500 1520 0 0 {name=l161 sig_type=std_logic lab=vdd}
+N 1520 1540 1500 1540 {lab=vss}
+C {devices/lab_pin.sym} 1500 1540 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 0 1800 0 0 {name=xdf9}
+N -80 1800 -100 1800 {lab=df8}
+C {devices/lab_pin.sym} -100 1800 0 0 {name=l163 sig_type=std_logic lab=df8}
+N 80 1800 100 1800 {lab=df9}
+C {devices/lab_pin.sym} 100 1800 0 1 {name=l164 sig_type=std_logic lab=df9}
+N -80 1820 -100 1820 {lab=vdd}
+C {devices/lab_pin.sym} -100 1820 0 0 {name=l165 sig_type=std_logic lab=vdd}
+N -80 1840 -100 1840 {lab=vss}
+C {devices/lab_pin.sym} -100 1840 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {dll_invs.sym} 400 1800 0 0 {name=xdf10}
+N 320 1800 300 1800 {lab=df9}
+C {devices/lab_pin.sym} 300 1800 0 0 {name=l167 sig_type=std_logic lab=df9}
+N 480 1800 500 1800 {lab=df10}
+C {devices/lab_pin.sym} 500 1800 0 1 {name=l168 sig_type=std_logic lab=df10}
+N 320 1820 300 1820 {lab=vdd}
+C {devices/lab_pin.sym} 300 1820 0 0 {name=l169 sig_type=std_logic lab=vdd}
+N 320 1840 300 1840 {lab=vss}
+C {devices/lab_pin.sym} 300 1840 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {dll_and3.sym} 800 1800 0 0 {name=xenf}
+N 720 1800 700 1800 {lab=ref_r}
+C {devices/lab_pin.sym} 700 1800 0 0 {name=l171 sig_type=std_logic lab=ref_r}
+N 720 1820 700 1820 {lab=dr6}
+C {devices/lab_pin.sym} 700 1820 0 0 {name=l172 sig_type=std_logic lab=dr6}
+N 720 1840 700 1840 {lab=fine}
+C {devices/lab_pin.sym} 700 1840 0 0 {name=l173 sig_type=std_logic lab=fine}
+N 880 1800 900 1800 {lab=en_f}
+C {devices/lab_pin.sym} 900 1800 0 1 {name=l174 sig_type=std_logic lab=en_f}
+N 720 1860 700 1860 {lab=vdd}
+C {devices/lab_pin.sym} 700 1860 0 0 {name=l175 sig_type=std_logic lab=vdd}
+N 720 1880 700 1880 {lab=vss}
+C {devices/lab_pin.sym} 700 1880 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {dll_and3.sym} 1200 1800 0 0 {name=xenc}
+N 1120 1800 1100 1800 {lab=ref_f}
+C {devices/lab_pin.sym} 1100 1800 0 0 {name=l177 sig_type=std_logic lab=ref_f}
+N 1120 1820 1100 1820 {lab=df10}
+C {devices/lab_pin.sym} 1100 1820 0 0 {name=l178 sig_type=std_logic lab=df10}
+N 1120 1840 1100 1840 {lab=crs}
+C {devices/lab_pin.sym} 1100 1840 0 0 {name=l179 sig_type=std_logic lab=crs}
+N 1280 1800 1300 1800 {lab=en_c}
+C {devices/lab_pin.sym} 1300 1800 0 1 {name=l180 sig_type=std_logic lab=en_c}
+N 1120 1860 1100 1860 {lab=vdd}
+C {devices/lab_pin.sym} 1100 1860 0 0 {name=l181 sig_type=std_logic lab=vdd}
+N 1120 1880 1100 1880 {lab=vss}
+C {devices/lab_pin.sym} 1100 1880 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {dll_pd.sym} 1600 1800 0 0 {name=xpdc}
+N 1520 1800 1500 1800 {lab=t2_r}
+C {devices/lab_pin.sym} 1500 1800 0 0 {name=l183 sig_type=std_logic lab=t2_r}
+N 1520 1820 1500 1820 {lab=ref_f}
+C {devices/lab_pin.sym} 1500 1820 0 0 {name=l184 sig_type=std_logic lab=ref_f}
+N 1520 1840 1500 1840 {lab=en_c}
+C {devices/lab_pin.sym} 1500 1840 0 0 {name=l185 sig_type=std_logic lab=en_c}
+N 1680 1800 1700 1800 {lab=p1c}
+C {devices/lab_pin.sym} 1700 1800 0 1 {name=l186 sig_type=std_logic lab=p1c}
+N 1680 1820 1700 1820 {lab=p2c}
+C {devices/lab_pin.sym} 1700 1820 0 1 {name=l187 sig_type=std_logic lab=p2c}
+N 1680 1840 1700 1840 {lab=add_c}
+C {devices/lab_pin.sym} 1700 1840 0 1 {name=l188 sig_type=std_logic lab=add_c}
+N 1680 1860 1700 1860 {lab=rmv_c}
+C {devices/lab_pin.sym} 1700 1860 0 1 {name=l189 sig_type=std_logic lab=rmv_c}
+N 1520 1860 1500 1860 {lab=vdd}
+C {devices/lab_pin.sym} 1500 1860 0 0 {name=l190 sig_type=std_logic lab=vdd}
+N 1520 1880 1500 1880 {lab=vss}
+C {devices/lab_pin.sym} 1500 1880 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {dll_pd.sym} 0 2100 0 0 {name=xpdf}
+N -80 2100 -100 2100 {lab=t16_r}
+C {devices/lab_pin.sym} -100 2100 0 0 {name=l192 sig_type=std_logic lab=t16_r}
+N -80 2120 -100 2120 {lab=ref_r}
+C {devices/lab_pin.sym} -100 2120 0 0 {name=l193 sig_type=std_logic lab=ref_r}
+N -80 2140 -100 2140 {lab=en_f}
+C {devices/lab_pin.sym} -100 2140 0 0 {name=l194 sig_type=std_logic lab=en_f}
+N 80 2100 100 2100 {lab=p1f}
+C {devices/lab_pin.sym} 100 2100 0 1 {name=l195 sig_type=std_logic lab=p1f}
+N 80 2120 100 2120 {lab=p2f}
+C {devices/lab_pin.sym} 100 2120 0 1 {name=l196 sig_type=std_logic lab=p2f}
+N 80 2140 100 2140 {lab=add_f}
+C {devices/lab_pin.sym} 100 2140 0 1 {name=l197 sig_type=std_logic lab=add_f}
+N 80 2160 100 2160 {lab=rmv_f}
+C {devices/lab_pin.sym} 100 2160 0 1 {name=l198 sig_type=std_logic lab=rmv_f}
+N -80 2160 -100 2160 {lab=vdd}
+C {devices/lab_pin.sym} -100 2160 0 0 {name=l199 sig_type=std_logic lab=vdd}
+N -80 2180 -100 2180 {lab=vss}
+C {devices/lab_pin.sym} -100 2180 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 400 2100 0 0 {name=xs1}
+N 320 2100 300 2100 {lab=rst}
+C {devices/lab_pin.sym} 300 2100 0 0 {name=l201 sig_type=std_logic lab=rst}
+N 320 2120 300 2120 {lab=fineb}
+C {devices/lab_pin.sym} 300 2120 0 0 {name=l202 sig_type=std_logic lab=fineb}
+N 480 2100 500 2100 {lab=fine}
+C {devices/lab_pin.sym} 500 2100 0 1 {name=l203 sig_type=std_logic lab=fine}
+N 320 2140 300 2140 {lab=vdd}
+C {devices/lab_pin.sym} 300 2140 0 0 {name=l204 sig_type=std_logic lab=vdd}
+N 320 2160 300 2160 {lab=vss}
+C {devices/lab_pin.sym} 300 2160 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 800 2100 0 0 {name=xs2}
+N 720 2100 700 2100 {lab=rmv_c}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=l206 sig_type=std_logic lab=rmv_c}
+N 720 2120 700 2120 {lab=fine}
+C {devices/lab_pin.sym} 700 2120 0 0 {name=l207 sig_type=std_logic lab=fine}
+N 880 2100 900 2100 {lab=fineb}
+C {devices/lab_pin.sym} 900 2100 0 1 {name=l208 sig_type=std_logic lab=fineb}
+N 720 2140 700 2140 {lab=vdd}
+C {devices/lab_pin.sym} 700 2140 0 0 {name=l209 sig_type=std_logic lab=vdd}
+N 720 2160 700 2160 {lab=vss}
+C {devices/lab_pin.sym} 700 2160 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 1200 2100 0 0 {name=xs3}
+N 1120 2100 1100 2100 {lab=fine}
+C {devices/lab_pin.sym} 1100 2100 0 0 {name=l211 sig_type=std_logic lab=fine}
+N 1120 2120 1100 2120 {lab=rst}
+C {devices/lab_pin.sym} 1100 2120 0 0 {name=l212 sig_type=std_logic lab=rst}
+N 1280 2100 1300 2100 {lab=crs}
+C {devices/lab_pin.sym} 1300 2100 0 1 {name=l213 sig_type=std_logic lab=crs}
+N 1120 2140 1100 2140 {lab=vdd}
+C {devices/lab_pin.sym} 1100 2140 0 0 {name=l214 sig_type=std_logic lab=vdd}
+N 1120 2160 1100 2160 {lab=vss}
+C {devices/lab_pin.sym} 1100 2160 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 1600 2100 0 0 {name=xoa}
+N 1520 2100 1500 2100 {lab=add_c}
+C {devices/lab_pin.sym} 1500 2100 0 0 {name=l216 sig_type=std_logic lab=add_c}
+N 1520 2120 1500 2120 {lab=add_f}
+C {devices/lab_pin.sym} 1500 2120 0 0 {name=l217 sig_type=std_logic lab=add_f}
+N 1680 2100 1700 2100 {lab=addb}
+C {devices/lab_pin.sym} 1700 2100 0 1 {name=l218 sig_type=std_logic lab=addb}
+N 1520 2140 1500 2140 {lab=vdd}
+C {devices/lab_pin.sym} 1500 2140 0 0 {name=l219 sig_type=std_logic lab=vdd}
+N 1520 2160 1500 2160 {lab=vss}
+C {devices/lab_pin.sym} 1500 2160 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 0 2400 0 0 {name=xoa2}
+N -80 2400 -100 2400 {lab=addb}
+C {devices/lab_pin.sym} -100 2400 0 0 {name=l221 sig_type=std_logic lab=addb}
+N 80 2400 100 2400 {lab=add}
+C {devices/lab_pin.sym} 100 2400 0 1 {name=l222 sig_type=std_logic lab=add}
+N -80 2420 -100 2420 {lab=vdd}
+C {devices/lab_pin.sym} -100 2420 0 0 {name=l223 sig_type=std_logic lab=vdd}
+N -80 2440 -100 2440 {lab=vss}
+C {devices/lab_pin.sym} -100 2440 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 400 2400 0 0 {name=xor}
+N 320 2400 300 2400 {lab=rmv_c}
+C {devices/lab_pin.sym} 300 2400 0 0 {name=l225 sig_type=std_logic lab=rmv_c}
+N 320 2420 300 2420 {lab=rmv_f}
+C {devices/lab_pin.sym} 300 2420 0 0 {name=l226 sig_type=std_logic lab=rmv_f}
+N 480 2400 500 2400 {lab=rmvb}
+C {devices/lab_pin.sym} 500 2400 0 1 {name=l227 sig_type=std_logic lab=rmvb}
+N 320 2440 300 2440 {lab=vdd}
+C {devices/lab_pin.sym} 300 2440 0 0 {name=l228 sig_type=std_logic lab=vdd}
+N 320 2460 300 2460 {lab=vss}
+C {devices/lab_pin.sym} 300 2460 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 800 2400 0 0 {name=xor2}
+N 720 2400 700 2400 {lab=rmvb}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l230 sig_type=std_logic lab=rmvb}
+N 880 2400 900 2400 {lab=rmv}
+C {devices/lab_pin.sym} 900 2400 0 1 {name=l231 sig_type=std_logic lab=rmv}
+N 720 2420 700 2420 {lab=vdd}
+C {devices/lab_pin.sym} 700 2420 0 0 {name=l232 sig_type=std_logic lab=vdd}
+N 720 2440 700 2440 {lab=vss}
+C {devices/lab_pin.sym} 700 2440 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {dll_pbias.sym} 1200 2400 0 0 {name=xpb}
+N 1120 2400 1100 2400 {lab=vbp}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l234 sig_type=std_logic lab=vbp}
+N 1120 2420 1100 2420 {lab=vbn_cp}
+C {devices/lab_pin.sym} 1100 2420 0 0 {name=l235 sig_type=std_logic lab=vbn_cp}
+N 1120 2440 1100 2440 {lab=vdd}
+C {devices/lab_pin.sym} 1100 2440 0 0 {name=l236 sig_type=std_logic lab=vdd}
+N 1120 2460 1100 2460 {lab=vss}
+C {devices/lab_pin.sym} 1100 2460 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {dll_cp.sym} 1600 2400 0 0 {name=xcp}
+N 1520 2400 1500 2400 {lab=add}
+C {devices/lab_pin.sym} 1500 2400 0 0 {name=l238 sig_type=std_logic lab=add}
+N 1520 2420 1500 2420 {lab=rmv}
+C {devices/lab_pin.sym} 1500 2420 0 0 {name=l239 sig_type=std_logic lab=rmv}
+N 1520 2440 1500 2440 {lab=crs}
+C {devices/lab_pin.sym} 1500 2440 0 0 {name=l240 sig_type=std_logic lab=crs}
+N 1520 2460 1500 2460 {lab=vbp}
+C {devices/lab_pin.sym} 1500 2460 0 0 {name=l241 sig_type=std_logic lab=vbp}
+N 1520 2480 1500 2480 {lab=vbn_cp}
+C {devices/lab_pin.sym} 1500 2480 0 0 {name=l242 sig_type=std_logic lab=vbn_cp}
+N 1520 2500 1500 2500 {lab=vctl}
+C {devices/lab_pin.sym} 1500 2500 0 0 {name=l243 sig_type=std_logic lab=vctl}
+N 1520 2520 1500 2520 {lab=vdd}
+C {devices/lab_pin.sym} 1500 2520 0 0 {name=l244 sig_type=std_logic lab=vdd}
+N 1520 2540 1500 2540 {lab=vss}
+C {devices/lab_pin.sym} 1500 2540 0 0 {name=l245 sig_type=std_logic lab=vss}
+C {dll_loopcap.sym} 0 2700 0 0 {name=xlc}
+N -80 2700 -100 2700 {lab=vctl}
+C {devices/lab_pin.sym} -100 2700 0 0 {name=l246 sig_type=std_logic lab=vctl}
+N -80 2720 -100 2720 {lab=vdd}
+C {devices/lab_pin.sym} -100 2720 0 0 {name=l247 sig_type=std_logic lab=vdd}
+C {dll_clamp.sym} 400 2700 0 0 {name=xcl}
+N 320 2700 300 2700 {lab=rst}
+C {devices/lab_pin.sym} 300 2700 0 0 {name=l248 sig_type=std_logic lab=rst}
+N 320 2720 300 2720 {lab=vctl}
+C {devices/lab_pin.sym} 300 2720 0 0 {name=l249 sig_type=std_logic lab=vctl}
+N 320 2740 300 2740 {lab=vdd}
+C {devices/lab_pin.sym} 300 2740 0 0 {name=l250 sig_type=std_logic lab=vdd}
+N 320 2760 300 2760 {lab=vss}
+C {devices/lab_pin.sym} 300 2760 0 0 {name=l251 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 800 2700 0 0 {name=xk1}
+N 720 2700 700 2700 {lab=fine}
+C {devices/lab_pin.sym} 700 2700 0 0 {name=l252 sig_type=std_logic lab=fine}
+N 880 2700 900 2700 {lab=lkb}
+C {devices/lab_pin.sym} 900 2700 0 1 {name=l253 sig_type=std_logic lab=lkb}
+N 720 2720 700 2720 {lab=vdd}
+C {devices/lab_pin.sym} 700 2720 0 0 {name=l254 sig_type=std_logic lab=vdd}
+N 720 2740 700 2740 {lab=vss}
+C {devices/lab_pin.sym} 700 2740 0 0 {name=l255 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 1200 2700 0 0 {name=xk2}
+N 1120 2700 1100 2700 {lab=lkb}
+C {devices/lab_pin.sym} 1100 2700 0 0 {name=l256 sig_type=std_logic lab=lkb}
+N 1280 2700 1300 2700 {lab=locked}
+C {devices/lab_pin.sym} 1300 2700 0 1 {name=l257 sig_type=std_logic lab=locked}
+N 1120 2720 1100 2720 {lab=vdd}
+C {devices/lab_pin.sym} 1100 2720 0 0 {name=l258 sig_type=std_logic lab=vdd}
+N 1120 2740 1100 2740 {lab=vss}
+C {devices/lab_pin.sym} 1100 2740 0 0 {name=l259 sig_type=std_logic lab=vss}
