@@ -1,15 +1,17 @@
-"""DLL building blocks: phase detector, charge pump, loop capacitor (issue 4).
+"""DLL: phase detector, charge pump, loop capacitor, the DLL top and its closed loop (issue 4).
 
     python -m gen.dll.measure [--long]
 
-1. netlists gen/dll/dll_pd.sch, dll_cp.sch, dll_loopcap.sch with xschem into build/netlist/dll/ and
-   checks them device by device against the dll_*.spice drawings the schematics were made from;
-2. runs tb_dll_pd (vernier phase sweep), tb_dll_cp (charge per decision over Vctl) and
-   tb_dll_loopcap (C per um2 at the lock voltage, Vctl step per decision) at tt, ss_m20, ff_85;
-3. writes build/results/dll.json (rows dll.pd_dead_zone, dll.loopcap_density),
-   build/analysis/dll_figures.json, gen/dll/datasheet.md and gen/dll/figures/*.png.
+1. netlists gen/dll/dll_pd.sch, dll_cp.sch, dll_loopcap.sch, dll.sch and clkchain16.sch with xschem into
+   build/netlist/dll/ and checks them device by device against the *.spice drawings the schematics were
+   made from (the cells of gen/dcell and gen/l2f come from their own schematics);
+2. runs tb_dll_pd (vernier phase sweep), tb_dll_cp (charge per decision over Vctl), tb_dll_loopcap (C per
+   um2 at the lock voltage, Vctl step per decision) and tb_dll_chain (the clock-chain fixture against a
+   fixed vctl: tauC and the swing left at tap16) at tt, ss_m20, ff_85; --long adds tb_dll_lock (the DLL
+   closing the loop over the fixture from both rails, ~10 min per run) and its rows;
+3. writes build/results/dll.json, build/analysis/dll_figures.json, gen/dll/datasheet.md and figures.
 
-default (CI short form): 1 ps phase steps over +-25 ps; --long: 0.5 ps over +-50 ps (the other benches are the same).
+default (CI short form): 1 ps phase steps over +-25 ps; --long: 0.5 ps over +-50 ps and the lock runs.
 """
 from __future__ import annotations
 
@@ -21,6 +23,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from gen.dll import loop
 from upstream_edges import results, runner
 from upstream_edges.plots import save_figure
 
@@ -34,6 +37,9 @@ CV_BIAS = ["0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2"]
 TOPS = ("dll_pd", "dll_cp", "dll_loopcap", "dll", "clkchain16")
 EXTERNAL = ("dcell", "dcell_bias", "l2f")     # other blocks' cells, netlisted from their own .sch
 SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, not a decision
+# lock bench (long form only: ~10 min per run): vctl at both rails and at points favouring 3T / 5T
+LOCK_STARTS = {"low_rail": 0.0, "high_rail": 1.4}
+LOCK_TSTOP = 150e-9
 
 
 def netlist() -> None:
@@ -105,9 +111,33 @@ def dead_zone(dec: str, dts: list[float], step: float) -> tuple[float, float, fl
     return (hi - lo - 1) * step, dts[lo], dts[hi]
 
 
+def lock_rows(locks: dict) -> list[dict]:
+    """Rows of the lock bench per corner, worst over the start points; a start that ends anywhere but
+    a 4T lock (another harmonic, a stopped chain, no lock) counts in dll.harmonic_locks."""
+    m, rows = results.measurement, []
+    for c in CORNERS:
+        runs = {k.split(" ", 1)[1]: v for k, v in locks.items() if k.split(" ", 1)[0] == c}
+        if not runs:
+            continue
+        bad = [s for s, r in runs.items() if r.get("harmonic") != 4 or r["periods_to_lock"] is None]
+        rows.append(m("dll.harmonic_locks", c, "schematic", len(bad),
+                      f"starts {', '.join(runs)}; not at 4T: {', '.join(bad) or 'none'}"))
+        good = {s: r for s, r in runs.items() if s not in bad}
+        if len(good) != len(runs):
+            continue                     # no lock figure where a start did not lock
+        worst = max(good.values(), key=lambda r: abs(r["tau_mean"] - loop.TARGET))
+        rows.append(m("gen.lock_tauc", c, "schematic", worst["tau_mean"], "mean of the last 40 periods, worst start"))
+        rows.append(m("gen.lock_periods", c, "schematic", max(r["periods_to_lock"] for r in good.values()),
+                      "from the end of the 25 ns reset, worst start"))
+        rows.append(m("dll.dither", c, "schematic", max(r["dither_pp"] for r in good.values()), "pp over 40 periods"))
+        rows.append(m("dll.static_phase_error", c, "schematic", max(abs(r["phase_error_ps"]) for r in good.values()),
+                      "|16 tauC - 4T|, mean of the last 40 periods"))
+    return rows
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--long", action="store_true", help="long form: 0.5 ps steps over +-50 ps (default: the CI short form)")
+    ap.add_argument("--long", action="store_true", help="long form: 0.5 ps steps over +-50 ps and the lock transients (default: the CI short form)")
     args = ap.parse_args(argv)
     t0 = time.time()
     netlist()
@@ -119,13 +149,19 @@ def main(argv=None) -> int:
     jobs = [runner.Job(HERE / "tb_dll_pd.spice", c, params=pd_par) for c in CORNERS]
     jobs += [runner.Job(HERE / "tb_dll_cp.spice", c) for c in CORNERS]
     jobs += [runner.Job(HERE / "tb_dll_loopcap.spice", c, params={"vlock": VLOCK[c]}) for c in CORNERS]
+    jobs += loop.chain_jobs()
+    if args.long:
+        jobs += loop.lock_jobs(CORNERS, LOCK_STARTS, LOCK_TSTOP, 20e-12)
     done = runner.run_jobs(jobs)
     pd = {r.job.corner: r.runs[0] for r in done[0:3]}
     cp = {r.job.corner: r.runs[0] for r in done[3:6]}
     lc = {r.job.corner: r.runs[0] for r in done[6:9]}
+    chain = {r.job.corner: loop.chain_points(r.runs[0]) for r in done[9:12]}
+    locks = {f"{r.job.corner} {r.job.tag}": loop.analyse_lock(r.workdir) for r in done[12:]}
 
     m = results.measurement
-    rows, fig = [], {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev}
+    rows, fig = [], {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev,
+                     "chain": chain, "lock": locks}
     for c in CORNERS:
         dts = [dt0 + k * step for k in range(ncyc)][SKIP:]
         dec = "".join(classify(pd[c], k) for k in range(ncyc))[SKIP:]
@@ -137,6 +173,7 @@ def main(argv=None) -> int:
                       f"vernier {step} ps steps; rmv up to {lo:+.1f} ps, add from {hi:+.1f} ps"))
         rows.append(m("dll.loopcap_density", c, "schematic", lc[c]["c_density"],
                       f"Vctl {VLOCK[c]} V, 225 um2 pfet_01v8_lvt, {lc[c]['c_total_ff']:.0f} fF"))
+    rows += lock_rows(locks)
     out = results.write("dll", rows)
     an = runner.BUILD / "analysis"
     an.mkdir(parents=True, exist_ok=True)
@@ -178,6 +215,61 @@ NOTES = """## Design notes and limitations
 """.splitlines()
 
 
+TOP_NOTES = """## The DLL top (dll.sch) and the bench fixture (clkchain16.sch)
+
+Ports: vdd vss ck_ref rst tap2_p tap2_n tap16_p tap16_n vctl locked. Inside (all transistors and poly
+resistors, no ideal element):
+- reference twin: ck_ref and its complement through one clock element (2 dcells on the DLL's own
+  dcell_bias) = the twin of the chain's input element, so the loop sets t(tap16) - t(tap0) = 4T. The core
+  must make its tap0 the same way (inverter + 2 dcells from ck_ref, as clkchain16 does).
+- each compared clock (reference twin, tap2, tap16) passes one dcell (a tap sees one cell input), a 4x
+  dll_lsbuf and dll_cvt: two l2f (straight and crossed) whose fast rising edges set and reset a nand latch
+  through short pulses, so the full-swing clock has ~50 % duty (the l2f alone is high ~300 ps too long,
+  which puts a 1-1 (no action) band into the detector's range). q rises at the input's rise, qb at its
+  fall, through the same path.
+- coarse detector: dll_pd(tap2 q, reference qb): tap 2 against the reference's FALLING edge; fine detector:
+  dll_pd(tap16 q, reference q). Strobes: fine from 6 slow inverters after the reference edge until the
+  opposite edge (~0.4 ns), coarse from 10 (~0.2 ns, half the coarse charge).
+- control: NOR SR latch 'fine' cleared by rst and set by the first coarse rmv; crs = !(fine | rst) enables
+  the coarse detector and the coarse pump units; add/rmv = OR of both detectors; locked = fine.
+- pump reference without an external source: dll_pbias (nfet W 0.42 L 20, gate at vdd, sinking from the
+  pump's vbp diode; a pfet mirror sources the same current into the vbn diode).
+- dll_clamp: while rst is high two switches connect a poly divider (xhigh_po 0.69 um, L 2.4 / 1.2 um) with
+  its tap on vctl: vctl reaches 0.43-0.48 V in 20 ns from either rail at all three corners (measured on a
+  clamp bench during the design). A diode-connected nfet_lvt clamp gave 0.49-0.58 V, above the ss_m20 lock
+  point; a clamp to VSS stops the replica bias (the chain does not toggle at vctl = 0).
+""".splitlines()
+
+
+def loop_section(fig: dict, figs: Path) -> list[str]:
+    loop.plot_chain(fig["chain"], figs / "chain_tau_swing.png")
+    L = [*TOP_NOTES, "", "## Clock chain at 781.25 MHz against vctl (tb_dll_chain, clkchain16)", "",
+         "tauC = (t(tap16) - t(tap0)) / 16 (the tap16 edge chosen by the tap2 estimate); 'stopped' = tap16 no "
+         "longer crosses near the expected time; swing = peak differential voltage left at tap16.", "",
+         "| corner | vctl (V) | tauC from tap16 (ps) | tauC from tap2 (ps) | tap16 swing (V) |", "|---|---|---|---|---|"]
+    for c, pts in fig["chain"].items():
+        for p in pts:
+            t16 = "stopped" if p["tau_ps"] is None else f"{p['tau_ps']:.1f}"
+            t2 = "-" if p["tau2_ps"] is None else f"{p['tau2_ps']:.1f}"
+            L.append(f"| {c} | {p['vctl']:.3f} | {t16} | {t2} | {p['swing16']:.3f} |")
+    L += ["", "![chain](figures/chain_tau_swing.png)", ""]
+    if fig["lock"]:
+        loop.plot_lock(fig["lock"], figs / "lock_transient.png")
+        L += ["## Lock transients (tb_dll_lock, long form)", "",
+              "| corner, start | periods simulated | periods to lock | mean tauC last 40 (ps) | dither pp (ps) | "
+              "16 tauC - 4T (ps) | harmonic | vctl at end (V) | locked flag | chain toggling at end |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for k, r in fig["lock"].items():
+            f = lambda x, fmt: "-" if x is None else fmt.format(x)
+            L.append(f"| {k} | {r['periods']} | {f(r['periods_to_lock'], '{}')} | {f(r.get('tau_mean'), '{:.1f}')} | "
+                     f"{f(r.get('dither_pp'), '{:.2f}')} | {f(r.get('phase_error_ps'), '{:+.1f}')} | "
+                     f"{f(r.get('harmonic'), '{}')} | {r['vctl_end']:.3f} | {r['locked_flag_end']} | {r['chain_alive_end']} |")
+        L += ["", "![lock](figures/lock_transient.png)", ""]
+    else:
+        L += ["Lock transients: long form only (`python -m gen.dll.measure --long`, ~10 min per start point).", ""]
+    return L
+
+
 def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
     import matplotlib.pyplot as plt
 
@@ -216,7 +308,7 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
     ax.grid(alpha=0.3); ax.legend()
     save_figure(f, figs / "loopcap_cv.png")
 
-    L = ["# DLL building blocks: phase detector, charge pump, loop capacitor", "",
+    L = ["# DLL: phase detector, charge pump, loop capacitor, the DLL top and its closed loop", "",
          f"Generated by `python -m gen.dll.measure{'' if ci else ' --long'}` ({wall:.0f} s wall, "
          f"UE_JOBS={runner.workers()}); schematic view, schematics gen/dll/*.sch netlisted by xschem "
          f"({fig['netlist_devices']} device/instance lines checked against the dll_*.spice drawings).", "",
@@ -260,7 +352,7 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
                  f"{l['step_up_coarse_mv']:.2f} / {l['step_dn_coarse_mv']:.2f} | {l['v_start']:.3f} | {l['leak_na']:.1f} |")
     L += ["", "Steps: dll_cp driving dll_loopcap from the lock voltage (tb_dll_loopcap), one 0.5 ns decision each. "
           "Spec dll.loopcap_density >= 4.0 fF/um2. Leakage = (start Vctl - Vlock) / 200 kohm hold resistor (bench).",
-          "", "![C-V](figures/loopcap_cv.png)", "", *NOTES]
+          "", "![C-V](figures/loopcap_cv.png)", "", *loop_section(fig, figs), *NOTES]
     (HERE / "datasheet.md").write_text("\n".join(L) + "\n")
 
 

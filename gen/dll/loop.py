@@ -1,0 +1,118 @@
+"""The closed DLL loop over the clkchain16 fixture: chain sweep (short form) and lock transients (long form).
+
+Used by gen/dll/measure.py. tb_dll_chain: tauC and the tap16 swing against a fixed vctl (where the
+chain stops propagating). tb_dll_lock: the DLL from a start vctl with the reset clamp; tauC per period
+from the waveforms, periods to lock, dither, static phase error and the harmonic reached.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from upstream_edges import runner
+
+HERE = Path(__file__).resolve().parent
+T_PS = 1280.0
+TARGET, TOL = 320.0, 8.0
+# chain sweep: first vctl, step, points per corner (around each corner's 320 ps point)
+SWEEP = {"tt": (0.70, 0.03, 5), "ss_m20": (0.46, 0.04, 5), "ff_85": (0.94, 0.03, 5)}
+TRST = 25e-9                       # reset (clamp) time of the lock bench
+WAVES = ("vctl", "locked", "t0p", "t0n", "t16p", "t16n", "t2p", "t2n")
+
+
+def chain_jobs() -> list[runner.Job]:
+    return [runner.Job(HERE / "tb_dll_chain.spice", c, params={"v0": v0, "dv": dv, "npts": n})
+            for c, (v0, dv, n) in SWEEP.items()]
+
+
+def chain_points(run: dict) -> list[dict]:
+    """tauC from t16 - t0, the tap16 edge picked by the tap2 estimate (2 tauC < T); None if tap16 is dead."""
+    out, k = [], 0
+    while f"vctl_{k}" in run:
+        t0, t2, a, b = (run[f"{n}_{k}"] for n in ("t0", "t2", "t16a", "t16b"))
+        tau = None
+        if t0 > 0 and t2 > t0 and a > 0:
+            est = t0 + 8 * (t2 - t0)
+            t16 = min((x for x in (a, b) if x > 0), key=lambda x: abs(x - est))
+            if abs(t16 - est) < 0.5 * T_PS * 1e-12:
+                tau = (t16 - t0) / 16 * 1e12
+        out.append({"vctl": run[f"vctl_{k}"], "tau_ps": tau, "tau2_ps": (t2 - t0) / 2 * 1e12 if t2 > t0 else None,
+                    "swing16": run[f"swing16_{k}"]})
+        k += 1
+    return out
+
+
+def lock_jobs(corners, starts: dict[str, float], tstop: float, tmax: float) -> list[runner.Job]:
+    return [runner.Job(HERE / "tb_dll_lock.spice", c, tag=label,
+                       params={"v0": v0, "trst": TRST, "tstop": tstop, "tmax": tmax}, timeout=7200)
+            for c in corners for label, v0 in starts.items()]
+
+
+def _rises(t, x, level=0.0):
+    i = np.where((x[:-1] < level) & (x[1:] >= level))[0]
+    return t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def analyse_lock(workdir: Path, last: int = 40) -> dict:
+    a = np.loadtxt(workdir / "wave.txt")
+    t = a[:, 0]
+    w = {n: a[:, 2 * i + 1] for i, n in enumerate(WAVES)}
+    r0, r2, r16 = (_rises(t, w[f"{n}p"] - w[f"{n}n"]) for n in ("t0", "t2", "t16"))
+    per = []                       # one entry per tap0 edge after the reset: (time ns, tauC ps or nan, vctl)
+    for t0 in r0[r0 > TRST]:
+        tau = math.nan
+        j2 = np.searchsorted(r2, t0)
+        if j2 < len(r2) and r2[j2] - t0 < T_PS * 1e-12:
+            est = t0 + 8 * (r2[j2] - t0)
+            if len(r16):
+                t16 = r16[np.argmin(np.abs(r16 - est))]
+                if abs(t16 - est) < 0.5 * T_PS * 1e-12:
+                    tau = (t16 - t0) / 16 * 1e12
+        per.append((t0 * 1e9, tau, float(np.interp(t0, t, w["vctl"]))))
+    taus = np.array([p[1] for p in per])
+    ok = np.abs(taus - TARGET) <= TOL
+    n_lock = next((j for j in range(len(ok)) if ok[j:].all()), None) if len(ok) > last else None
+    tail = taus[-last:]
+    res = {"t_ns": [p[0] for p in per], "tau_ps": [None if math.isnan(x) else x for x in taus],
+           "vctl_t": [p[2] for p in per], "vctl_end": float(w["vctl"][-1]),
+           "locked_flag_end": float(w["locked"][-1]) > 0.7, "periods": len(per), "periods_to_lock": n_lock,
+           "chain_alive_end": bool(len(r16) and r16[-1] > t[-1] - 3 * T_PS * 1e-12)}
+    if np.isfinite(tail).all() and len(tail) == last:
+        res.update(tau_mean=float(tail.mean()), dither_pp=float(tail.max() - tail.min()),
+                   phase_error_ps=float(16 * tail.mean() - 4 * T_PS), harmonic=int(round(16 * tail.mean() / T_PS)))
+    return res
+
+
+def plot_chain(chain: dict, path: Path) -> None:
+    import matplotlib.pyplot as plt
+    from upstream_edges.plots import save_figure
+
+    f, axs = plt.subplots(1, 2, figsize=(9, 3.6))
+    for c, pts in chain.items():
+        v = [p["vctl"] for p in pts]
+        l, = axs[0].plot(v, [p["tau_ps"] if p["tau_ps"] is not None else np.nan for p in pts], "-o", ms=3, label=c)
+        axs[1].plot(v, [p["swing16"] for p in pts], "-o", ms=3, color=l.get_color(), label=c)
+    axs[0].axhline(TARGET, color="k", ls=":")
+    axs[0].set_ylabel("tauC from t16 - t0 (ps)")
+    axs[1].set_ylabel("tap16 differential swing (V, peak)")
+    for ax in axs:
+        ax.set_xlabel("vctl (V)"); ax.grid(alpha=0.3); ax.legend(fontsize=7)
+    save_figure(f, path)
+
+
+def plot_lock(locks: dict, path: Path) -> None:
+    import matplotlib.pyplot as plt
+    from upstream_edges.plots import save_figure
+
+    f, axs = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
+    for name, r in locks.items():
+        l, = axs[0].plot(r["t_ns"], r["vctl_t"], label=name)
+        axs[1].plot(r["t_ns"], [np.nan if x is None else x for x in r["tau_ps"]], color=l.get_color())
+    axs[1].axhspan(TARGET - TOL, TARGET + TOL, color="g", alpha=0.15)
+    axs[0].set_ylabel("vctl (V)"); axs[1].set_ylabel("tauC (ps)"); axs[1].set_xlabel("time (ns), reset ends at 25 ns")
+    for ax in axs:
+        ax.grid(alpha=0.3)
+    axs[0].legend(fontsize=6, ncol=2)
+    save_figure(f, path)
