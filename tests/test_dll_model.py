@@ -54,3 +54,16 @@ def test_tap4_coarse_detector_fails_when_the_fast_end_is_too_fast():
 def test_rejects_non_monotonic_curve():
     with pytest.raises(ValueError):
         DelayCurve([0, 1, 2], [300, 200, 400])
+
+
+def test_bias_latency_makes_the_coarse_lock_overshoot():
+    """The replica bias lags vctl by several periods in the transistor loop: the coarse loop then ends
+    past 2 tauC = T/2 by about latency x step (why the coarse pump was halved)."""
+    s0 = LoopSettings(coarse_hold=1)
+    s8 = LoopSettings(coarse_hold=1, latency=8)
+    over = []
+    for s in (s0, s8):
+        tr = simulate(FAST, 0.0, 200, s)
+        j = tr.phase.index("fine")
+        over.append(tr.tau_ps[j + s.latency] - 320.0)
+    assert over[1] > over[0] + 10

@@ -61,6 +61,7 @@ class LoopSettings:
     coarse_ref_ps: float = 640.0    # ... against the reference edge at this offset (T/2: falling edge)
     use_coarse: bool = True         # False: fine loop on tap 16 only (shows the hazard)
     reset_to_fast_end: bool = True
+    latency: int = 0                # periods before a vctl change reaches the delay (replica-bias lag)
 
 
 @dataclass
@@ -97,11 +98,13 @@ def simulate(curve: DelayCurve, v0: float, periods: int = 200, s: LoopSettings =
     trace = LockTrace()
     phase = "coarse" if s.use_coarse else "fine"
     alternations, last = 0, 0
+    seen = [v] * (s.latency + 1)          # the delay follows vctl `latency` periods late
     for _ in range(periods):
+        tau = curve(seen[0])
         if phase == "coarse":
-            err = wrapped_error(s.coarse_taps * curve(v) - s.coarse_ref_ps, s.T_ps)
+            err = wrapped_error(s.coarse_taps * tau - s.coarse_ref_ps, s.T_ps)
         else:
-            err = wrapped_error(16 * curve(v), s.T_ps)
+            err = wrapped_error(16 * tau, s.T_ps)
         decision = 0 if abs(err) <= s.dead_zone_ps / 2 else (1 if err < 0 else -1)   # early edge: add delay
         step = s.step_coarse_v if phase == "coarse" else s.step_fine_v
         v = min(max(v + decision * step, curve.v_min), curve.v_max)
@@ -110,7 +113,8 @@ def simulate(curve: DelayCurve, v0: float, periods: int = 200, s: LoopSettings =
             last = decision or last
             if alternations >= s.coarse_hold or decision == 0:
                 phase = "fine"
+        seen = seen[1:] + [v]
         trace.vctl.append(v)
-        trace.tau_ps.append(curve(v))
+        trace.tau_ps.append(curve(seen[0]))
         trace.phase.append(phase)
     return trace

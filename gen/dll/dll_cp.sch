@@ -6,7 +6,7 @@ S {}
 E {}
 T {dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents} -200 -210 0 0 0.3 0.3 {}
 T {(ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; fine = 1 cell (0.5 uA at a} -200 -190 0 0 0.3 0.3 {}
-T {1 uA reference), coarse (crs = 1) adds 31 cells (16 uA in all). The add/rmv pulse width sets the charge.} -200 -170 0 0 0.3 0.3 {}
+T {1 uA reference), coarse (crs = 1) adds 15 cells (8 uA in all; 31 overshot: the replica bias lags a fast vctl ramp). The add/rmv pulse width sets the charge.} -200 -170 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p0 lab=add}
 C {devices/ipin.sym} -200 20 0 0 {name=p1 lab=rmv}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=crs}
@@ -146,7 +146,7 @@ N 720 700 700 700 {lab=vdd}
 C {devices/lab_pin.sym} 700 700 0 0 {name=l58 sig_type=std_logic lab=vdd}
 N 720 720 700 720 {lab=vss}
 C {devices/lab_pin.sym} 700 720 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {dll_cpcell.sym} 1200 600 0 0 {name=xc mu=31}
+C {dll_cpcell.sym} 1200 600 0 0 {name=xc mu=15}
 N 1120 600 1100 600 {lab=addcb}
 C {devices/lab_pin.sym} 1100 600 0 0 {name=l60 sig_type=std_logic lab=addcb}
 N 1120 620 1100 620 {lab=rmvc}

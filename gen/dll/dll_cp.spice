@@ -1,6 +1,6 @@
 * dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents
 * (ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; fine = 1 cell (0.5 uA at a
-* 1 uA reference), coarse (crs = 1) adds 31 cells (16 uA in all). The add/rmv pulse width sets the charge.
+* 1 uA reference), coarse (crs = 1) adds 15 cells (8 uA in all; 31 overshot: the replica bias lags a fast vctl ramp). The add/rmv pulse width sets the charge.
 .subckt dll_cp add rmv crs vbp vbn vctl vdd vss
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 m=2
 xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 m=2
@@ -15,5 +15,5 @@ xiac addc addcb vdd vss dll_invm mu=8
 xirc1 rmvc0 rmvcb vdd vss dll_invm mu=3
 xirc2 rmvcb rmvc vdd vss dll_invm mu=8
 xf addb rmvf vbp vbn vctl vdd vss dll_cpcell mu=1
-xc addcb rmvc vbp vbn vctl vdd vss dll_cpcell mu=31
+xc addcb rmvc vbp vbn vctl vdd vss dll_cpcell mu=15
 .ends

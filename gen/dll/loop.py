@@ -50,6 +50,31 @@ def lock_jobs(corners, starts: dict[str, float], tstop: float, tmax: float) -> l
             for c in corners for label, v0 in starts.items()]
 
 
+def run_locks(jobs: list[runner.Job]) -> list:
+    """Run the lock benches; a run that ngspice aborts is kept as a failed start (analysed up to the abort
+    if it wrote waveforms), not an exception: it counts as a start that did not lock at 4T."""
+    from concurrent.futures import ThreadPoolExecutor
+    from types import SimpleNamespace
+
+    def one(job):
+        try:
+            res = runner.run_job(job)
+            return SimpleNamespace(job=job, analysis=analyse_lock(res.workdir))
+        except runner.BenchError as exc:
+            wd = runner.BUILD / "sim" / job.name
+            try:
+                a = analyse_lock(wd)
+            except (OSError, ValueError, IndexError):
+                a = {"t_ns": [], "tau_ps": [], "vctl_t": [], "vctl_end": float("nan"), "locked_flag_end": False,
+                     "periods": 0, "periods_to_lock": None, "chain_alive_end": False}
+            a["sim_error"] = str(exc).splitlines()[0][:160]
+            a["periods_to_lock"] = None
+            return SimpleNamespace(job=job, analysis=a)
+
+    with ThreadPoolExecutor(max_workers=runner.workers()) as pool:
+        return list(pool.map(one, jobs))
+
+
 def _rises(t, x, level=0.0):
     i = np.where((x[:-1] < level) & (x[1:] >= level))[0]
     return t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])

@@ -38,7 +38,9 @@ TOPS = ("dll_pd", "dll_cp", "dll_loopcap", "dll", "clkchain16")
 EXTERNAL = ("dcell", "dcell_bias", "l2f")     # other blocks' cells, netlisted from their own .sch
 SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, not a decision
 # lock bench (long form only: ~10 min per run): vctl at both rails and at points favouring 3T / 5T
-LOCK_STARTS = {"low_rail": 0.0, "high_rail": 1.4}
+# (tauC about 240 / 400 ps on the tb_dll_chain curves; at 400 ps the chain does not run at all)
+LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "3T_point": v3, "5T_point": v5}
+               for c, v3, v5 in (("tt", 0.66, 0.86), ("ss_m20", 0.42, 0.64), ("ff_85", 0.89, 1.10))}
 LOCK_TSTOP = 150e-9
 
 
@@ -150,14 +152,14 @@ def main(argv=None) -> int:
     jobs += [runner.Job(HERE / "tb_dll_cp.spice", c) for c in CORNERS]
     jobs += [runner.Job(HERE / "tb_dll_loopcap.spice", c, params={"vlock": VLOCK[c]}) for c in CORNERS]
     jobs += loop.chain_jobs()
-    if args.long:
-        jobs += loop.lock_jobs(CORNERS, LOCK_STARTS, LOCK_TSTOP, 20e-12)
     done = runner.run_jobs(jobs)
+    if args.long:
+        done += loop.run_locks([j for c in CORNERS for j in loop.lock_jobs([c], LOCK_STARTS[c], LOCK_TSTOP, 20e-12)])
     pd = {r.job.corner: r.runs[0] for r in done[0:3]}
     cp = {r.job.corner: r.runs[0] for r in done[3:6]}
     lc = {r.job.corner: r.runs[0] for r in done[6:9]}
     chain = {r.job.corner: loop.chain_points(r.runs[0]) for r in done[9:12]}
-    locks = {f"{r.job.corner} {r.job.tag}": loop.analyse_lock(r.workdir) for r in done[12:]}
+    locks = {f"{r.job.corner} {r.job.tag}": r.analysis for r in done[12:]}
 
     m = results.measurement
     rows, fig = [], {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev,
@@ -212,6 +214,24 @@ NOTES = """## Design notes and limitations
   up falls at high Vctl as M1 runs out of headroom). A larger pump device (W/L 2/1) doubled the switching
   charge and was not kept. The pump leaks into Vctl at ff_85 (see table), an up bias the loop must cancel.
 - Loop capacitor: 225 um2 of pfet_01v8_lvt; density from a 1 MHz AC current at the lock voltage.
+- In the loop the pump runs from dll_pbias (no bench reference); its coarse part is 15 units (was 31: with
+  the replica bias lagging vctl by several periods the coarse loop ended far past 2 tauC = T/2;
+  upstream_edges.dll_model now has a `latency` setting that shows the same overshoot).
+
+## Open problems found by closing the loop
+
+- The 16-element chain stops at 781.25 MHz just above the lock point: tap16 keeps no swing from
+  tauC ~ 325 ps at tt (vctl 0.775 V), ~ 300 ps at ff_85 (below 320 ps: no 4T lock possible at ff_85) and
+  ~ 370 ps at ss_m20 (table above). The cell bench (3 ns period) does not show it: at 1.28 ns each
+  slow cell no longer settles in a half period and the swing decays along the chain. More load
+  capacitance per cell (nfet cap W 1.0 / 1.5 um instead of 0.5, tried) moves the stop to the same tauC.
+  This is a delay-cell / chain problem (issue 3 and the core), not one the DLL can solve.
+- The chain's replica bias (dcell_bias: OTA tail 0.42/4 um) lags a vctl ramp by several periods, and the
+  lightly loaded bias of the DLL's reference twin lags less than the chain's, so the coarse detector sees a
+  moving offset and the coarse lock overshoots. A 4x OTA tail current (L 4 -> 1 um, tried in a scratch
+  copy) follows much faster; the change belongs to gen/dcell.
+- Pump up/down mismatch at high vctl (fine -94 % at 1.05 V ff_85) is not changed; dll.pd_dead_zone is
+  6 ps at ss_m20 (limit 8), not changed.
 """.splitlines()
 
 
@@ -263,7 +283,8 @@ def loop_section(fig: dict, figs: Path) -> list[str]:
             f = lambda x, fmt: "-" if x is None else fmt.format(x)
             L.append(f"| {k} | {r['periods']} | {f(r['periods_to_lock'], '{}')} | {f(r.get('tau_mean'), '{:.1f}')} | "
                      f"{f(r.get('dither_pp'), '{:.2f}')} | {f(r.get('phase_error_ps'), '{:+.1f}')} | "
-                     f"{f(r.get('harmonic'), '{}')} | {r['vctl_end']:.3f} | {r['locked_flag_end']} | {r['chain_alive_end']} |")
+                     f"{f(r.get('harmonic'), '{}')} | {r['vctl_end']:.3f} | {r['locked_flag_end']} | {r['chain_alive_end']} |"
+                     + (f" (simulation stopped: {r['sim_error']})" if r.get("sim_error") else ""))
         L += ["", "![lock](figures/lock_transient.png)", ""]
     else:
         L += ["Lock transients: long form only (`python -m gen.dll.measure --long`, ~10 min per start point).", ""]
@@ -331,7 +352,7 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
           "![PD decision](figures/pd_decision.png)", "",
           "## Charge pump (dll_cp)", "",
           "Source-switched pump: M1/M2 held at Vadd_bias/Vrmv_bias from bias diodes fed by 1 uA references "
-          "(bench sources), series switches steer the current; fine = 1 unit (0.5 uA), coarse = 32 units. "
+          "(bench sources), series switches steer the current; fine = 1 unit (0.5 uA), coarse = 16 units. "
           "Charge per 0.5 ns add or rmv pulse, Vctl held by a source (tb_dll_cp), idle leakage subtracted.", "",
           "| corner | Vctl (V) | fine up (fC) | fine down (fC) | coarse up (fC) | coarse down (fC) | fine mismatch (%) | coarse mismatch (%) |",
           "|---|---|---|---|---|---|---|---|"]
