@@ -67,7 +67,7 @@ def run_locks(jobs: list[runner.Job]) -> list:
             except (OSError, ValueError, IndexError):
                 a = {"t_ns": [], "tau_ps": [], "vctl_t": [], "vctl_end": float("nan"), "locked_flag_end": False,
                      "periods": 0, "periods_to_lock": None, "chain_alive_end": False}
-            a["sim_error"] = str(exc).splitlines()[0][:160]
+            a["sim_error"] = str(exc).splitlines()[0].split("; log")[0][:160]
             a["periods_to_lock"] = None
             return SimpleNamespace(job=job, analysis=a)
 

@@ -41,7 +41,7 @@ SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, no
 # (tauC about 240 / 400 ps on the tb_dll_chain curves; at 400 ps the chain does not run at all)
 LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "3T_point": v3, "5T_point": v5}
                for c, v3, v5 in (("tt", 0.66, 0.86), ("ss_m20", 0.42, 0.64), ("ff_85", 0.89, 1.10))}
-LOCK_TSTOP = 150e-9
+LOCK_TSTOP = 300e-9       # 215 periods after the 25 ns reset
 
 
 def netlist() -> None:
@@ -140,7 +140,9 @@ def lock_rows(locks: dict) -> list[dict]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true", help="long form: 0.5 ps steps over +-50 ps and the lock transients (default: the CI short form)")
+    ap.add_argument("--lock", default="", help="long form: only these lock runs, e.g. tt:high_rail,ss_m20:low_rail")
     args = ap.parse_args(argv)
+    only = {tuple(x.split(":")) for x in args.lock.split(",") if x}
     t0 = time.time()
     netlist()
     ndev = check_netlists()
@@ -154,7 +156,8 @@ def main(argv=None) -> int:
     jobs += loop.chain_jobs()
     done = runner.run_jobs(jobs)
     if args.long:
-        done += loop.run_locks([j for c in CORNERS for j in loop.lock_jobs([c], LOCK_STARTS[c], LOCK_TSTOP, 20e-12)])
+        starts = {c: {k: v for k, v in LOCK_STARTS[c].items() if not only or (c, k) in only} for c in CORNERS}
+        done += loop.run_locks([j for c in CORNERS for j in loop.lock_jobs([c], starts[c], LOCK_TSTOP, 20e-12)])
     pd = {r.job.corner: r.runs[0] for r in done[0:3]}
     cp = {r.job.corner: r.runs[0] for r in done[3:6]}
     lc = {r.job.corner: r.runs[0] for r in done[6:9]}
@@ -229,7 +232,12 @@ NOTES = """## Design notes and limitations
 - The chain's replica bias (dcell_bias: OTA tail 0.42/4 um) lags a vctl ramp by several periods, and the
   lightly loaded bias of the DLL's reference twin lags less than the chain's, so the coarse detector sees a
   moving offset and the coarse lock overshoots. A 4x OTA tail current (L 4 -> 1 um, tried in a scratch
-  copy) follows much faster; the change belongs to gen/dcell.
+  copy) follows much faster; the change belongs to gen/dcell. Lock transients above: at ss_m20 tauC kept
+  rising for ~30 ns (23 periods) after vctl stopped at 0.594 V and the chain stopped at tauC ~ 375 ps; at tt
+  the coarse loop ended (locked) at tauC ~ 325 ps while the chain was already past its stop, and with tap16
+  stopped the fine detector holds its last 'add' and drives vctl up (0.89 V at 300 ns): the loop needs a
+  stopped-chain guard (a first version, detectors disabled and rmv while tap16 makes no edge, misread a
+  running chain as stopped after a high-rail start and was taken out again).
 - Pump up/down mismatch at high vctl (fine -94 % at 1.05 V ff_85) is not changed; dll.pd_dead_zone is
   6 ps at ss_m20 (limit 8), not changed.
 """.splitlines()
@@ -275,7 +283,11 @@ def loop_section(fig: dict, figs: Path) -> list[str]:
     L += ["", "![chain](figures/chain_tau_swing.png)", ""]
     if fig["lock"]:
         loop.plot_lock(fig["lock"], figs / "lock_transient.png")
+        n_all = sum(len(v) for v in LOCK_STARTS.values())
         L += ["## Lock transients (tb_dll_lock, long form)", "",
+              f"{len(fig['lock'])} of the {n_all} start points were run for this datasheet (`--lock`); each run: "
+              f"25 ns reset, then to {LOCK_TSTOP * 1e9:.0f} ns. tauC per period from tap0/tap16 (tap16 edge chosen "
+              "by the tap2 estimate; none while tap16 does not toggle).", "",
               "| corner, start | periods simulated | periods to lock | mean tauC last 40 (ps) | dither pp (ps) | "
               "16 tauC - 4T (ps) | harmonic | vctl at end (V) | locked flag | chain toggling at end |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -284,7 +296,7 @@ def loop_section(fig: dict, figs: Path) -> list[str]:
             L.append(f"| {k} | {r['periods']} | {f(r['periods_to_lock'], '{}')} | {f(r.get('tau_mean'), '{:.1f}')} | "
                      f"{f(r.get('dither_pp'), '{:.2f}')} | {f(r.get('phase_error_ps'), '{:+.1f}')} | "
                      f"{f(r.get('harmonic'), '{}')} | {r['vctl_end']:.3f} | {r['locked_flag_end']} | {r['chain_alive_end']} |"
-                     + (f" (simulation stopped: {r['sim_error']})" if r.get("sim_error") else ""))
+                     + (f" (simulation stopped: {r['sim_error'].split('; log')[0]})" if r.get("sim_error") else ""))
         L += ["", "![lock](figures/lock_transient.png)", ""]
     else:
         L += ["Lock transients: long form only (`python -m gen.dll.measure --long`, ~10 min per start point).", ""]
