@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {dll: the complete bang-bang DLL (hand analysis sec. 5). ck_ref full swing (T = 1.28 ns); tap2/tap16 the} -200 -450 0 0 0.3 0.3 {}
-T {low-swing taps of the 16-element clock chain; vctl drives the chain's replica bias (and the loop cap).} -200 -430 0 0 0.3 0.3 {}
-T {Contract with the core: the chain's tap0 must come from ck_ref through an inverter (complement) and one} -200 -410 0 0 0.3 0.3 {}
-T {element of 2 dcells, as in clkchain16, and tap2/tap16 should each see one cell input besides the DLL.} -200 -390 0 0 0.3 0.3 {}
-T {ref element: ck_ref through one clock element (2 dcells, own replica bias) = the twin of the chain's} -200 -370 0 0 0.3 0.3 {}
-T {input element, so the detector compares tap16 with tap0's timing (t16 - t0 = 4T at lock);} -200 -350 0 0 0.3 0.3 {}
-T {dcell + lsbuf + cvt: each compared clock (ref twin, tap2, tap16) through the same buffers (a tap sees} -200 -330 0 0 0.3 0.3 {}
-T {one cell input) and converter;} -200 -310 0 0 0.3 0.3 {}
-T {start-up: rst clamps vctl to the fast end and clears the fine flag; then the coarse detector compares} -200 -290 0 0 0.3 0.3 {}
-T {tap2 with the reference's FALLING edge (2 tauC = T/2) with the large pump; its first 'rmv' sets the} -200 -270 0 0 0.3 0.3 {}
-T {fine flag (SR latch); the fine detector then compares tap16 with the rising edge on the small pump.} -200 -250 0 0 0.3 0.3 {}
+T {dll: the complete bang-bang DLL (hand analysis sec. 5). ck_ref full swing (T = 1.28 ns); tap2/tap16 the} -200 -470 0 0 0.3 0.3 {}
+T {low-swing taps of the 16-element clock chain; vctl drives the chain's replica bias (and the loop cap).} -200 -450 0 0 0.3 0.3 {}
+T {Contract with the core: the chain's tap0 must come from ck_ref through an inverter (complement) and one} -200 -430 0 0 0.3 0.3 {}
+T {element of 2 dcells, as in clkchain16, and tap2/tap16 should each see one cell input besides the DLL.} -200 -410 0 0 0.3 0.3 {}
+T {ref element: ck_ref through one clock element (2 dcells, own replica bias) = the twin of the chain's} -200 -390 0 0 0.3 0.3 {}
+T {input element, so the detector compares tap16 with tap0's timing (t16 - t0 = 4T at lock);} -200 -370 0 0 0.3 0.3 {}
+T {dcell + lsbuf + cvt: each compared clock (ref twin, tap2, tap16) through the same buffers (a tap sees} -200 -350 0 0 0.3 0.3 {}
+T {one cell input) and converter;} -200 -330 0 0 0.3 0.3 {}
+T {start-up: rst clamps vctl to the fast end and clears the fine flag; then the coarse detector compares} -200 -310 0 0 0.3 0.3 {}
+T {tap2 with the reference's FALLING edge (2 tauC = T/2) with the large pump; its first decision that} -200 -290 0 0 0.3 0.3 {}
+T {is not 'add' (rmv, or together/1-1 inside its dead zone) sets the fine flag (SR latch); the fine} -200 -270 0 0 0.3 0.3 {}
+T {detector then compares tap16 with the rising edge on the small pump.} -200 -250 0 0 0.3 0.3 {}
 T {strobes: each detector's add/rmv are enabled from 6 (fine) or 10 (coarse) slow inverters after its} -200 -230 0 0 0.3 0.3 {}
 T {reference edge until the opposite reference edge (~0.4 / ~0.2 ns), which sets the charge per} -200 -210 0 0 0.3 0.3 {}
 T {decision (the narrower coarse window halves the coarse step: the replica bias lags a fast vctl ramp} -200 -190 0 0 0.3 0.3 {}
@@ -476,123 +477,156 @@ N 320 2140 300 2140 {lab=vdd}
 C {devices/lab_pin.sym} 300 2140 0 0 {name=l204 sig_type=std_logic lab=vdd}
 N 320 2160 300 2160 {lab=vss}
 C {devices/lab_pin.sym} 300 2160 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {dll_nor2.sym} 800 2100 0 0 {name=xs2}
-N 720 2100 700 2100 {lab=rmv_c}
-C {devices/lab_pin.sym} 700 2100 0 0 {name=l206 sig_type=std_logic lab=rmv_c}
-N 720 2120 700 2120 {lab=fine}
-C {devices/lab_pin.sym} 700 2120 0 0 {name=l207 sig_type=std_logic lab=fine}
-N 880 2100 900 2100 {lab=fineb}
-C {devices/lab_pin.sym} 900 2100 0 1 {name=l208 sig_type=std_logic lab=fineb}
-N 720 2140 700 2140 {lab=vdd}
-C {devices/lab_pin.sym} 700 2140 0 0 {name=l209 sig_type=std_logic lab=vdd}
-N 720 2160 700 2160 {lab=vss}
-C {devices/lab_pin.sym} 700 2160 0 0 {name=l210 sig_type=std_logic lab=vss}
-C {dll_nor2.sym} 1200 2100 0 0 {name=xs3}
-N 1120 2100 1100 2100 {lab=fine}
-C {devices/lab_pin.sym} 1100 2100 0 0 {name=l211 sig_type=std_logic lab=fine}
-N 1120 2120 1100 2120 {lab=rst}
-C {devices/lab_pin.sym} 1100 2120 0 0 {name=l212 sig_type=std_logic lab=rst}
-N 1280 2100 1300 2100 {lab=crs}
-C {devices/lab_pin.sym} 1300 2100 0 1 {name=l213 sig_type=std_logic lab=crs}
+C {dll_inv.sym} 800 2100 0 0 {name=xna1}
+N 720 2100 700 2100 {lab=p2c}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=l206 sig_type=std_logic lab=p2c}
+N 880 2100 900 2100 {lab=p2cb}
+C {devices/lab_pin.sym} 900 2100 0 1 {name=l207 sig_type=std_logic lab=p2cb}
+N 720 2120 700 2120 {lab=vdd}
+C {devices/lab_pin.sym} 700 2120 0 0 {name=l208 sig_type=std_logic lab=vdd}
+N 720 2140 700 2140 {lab=vss}
+C {devices/lab_pin.sym} 700 2140 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {dll_nand2.sym} 1200 2100 0 0 {name=xna2}
+N 1120 2100 1100 2100 {lab=p1c}
+C {devices/lab_pin.sym} 1100 2100 0 0 {name=l210 sig_type=std_logic lab=p1c}
+N 1120 2120 1100 2120 {lab=p2cb}
+C {devices/lab_pin.sym} 1100 2120 0 0 {name=l211 sig_type=std_logic lab=p2cb}
+N 1280 2100 1300 2100 {lab=notadd_c}
+C {devices/lab_pin.sym} 1300 2100 0 1 {name=l212 sig_type=std_logic lab=notadd_c}
 N 1120 2140 1100 2140 {lab=vdd}
-C {devices/lab_pin.sym} 1100 2140 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 2140 0 0 {name=l213 sig_type=std_logic lab=vdd}
 N 1120 2160 1100 2160 {lab=vss}
-C {devices/lab_pin.sym} 1100 2160 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {dll_nor2.sym} 1600 2100 0 0 {name=xoa}
-N 1520 2100 1500 2100 {lab=add_c}
-C {devices/lab_pin.sym} 1500 2100 0 0 {name=l216 sig_type=std_logic lab=add_c}
-N 1520 2120 1500 2120 {lab=add_f}
-C {devices/lab_pin.sym} 1500 2120 0 0 {name=l217 sig_type=std_logic lab=add_f}
-N 1680 2100 1700 2100 {lab=addb}
-C {devices/lab_pin.sym} 1700 2100 0 1 {name=l218 sig_type=std_logic lab=addb}
+C {devices/lab_pin.sym} 1100 2160 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {dll_and3.sym} 1600 2100 0 0 {name=xna3}
+N 1520 2100 1500 2100 {lab=en_c}
+C {devices/lab_pin.sym} 1500 2100 0 0 {name=l215 sig_type=std_logic lab=en_c}
+N 1520 2120 1500 2120 {lab=notadd_c}
+C {devices/lab_pin.sym} 1500 2120 0 0 {name=l216 sig_type=std_logic lab=notadd_c}
 N 1520 2140 1500 2140 {lab=vdd}
-C {devices/lab_pin.sym} 1500 2140 0 0 {name=l219 sig_type=std_logic lab=vdd}
-N 1520 2160 1500 2160 {lab=vss}
-C {devices/lab_pin.sym} 1500 2160 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 0 2400 0 0 {name=xoa2}
-N -80 2400 -100 2400 {lab=addb}
-C {devices/lab_pin.sym} -100 2400 0 0 {name=l221 sig_type=std_logic lab=addb}
-N 80 2400 100 2400 {lab=add}
-C {devices/lab_pin.sym} 100 2400 0 1 {name=l222 sig_type=std_logic lab=add}
-N -80 2420 -100 2420 {lab=vdd}
-C {devices/lab_pin.sym} -100 2420 0 0 {name=l223 sig_type=std_logic lab=vdd}
-N -80 2440 -100 2440 {lab=vss}
-C {devices/lab_pin.sym} -100 2440 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {dll_nor2.sym} 400 2400 0 0 {name=xor}
-N 320 2400 300 2400 {lab=rmv_c}
-C {devices/lab_pin.sym} 300 2400 0 0 {name=l225 sig_type=std_logic lab=rmv_c}
-N 320 2420 300 2420 {lab=rmv_f}
-C {devices/lab_pin.sym} 300 2420 0 0 {name=l226 sig_type=std_logic lab=rmv_f}
-N 480 2400 500 2400 {lab=rmvb}
-C {devices/lab_pin.sym} 500 2400 0 1 {name=l227 sig_type=std_logic lab=rmvb}
+C {devices/lab_pin.sym} 1500 2140 0 0 {name=l217 sig_type=std_logic lab=vdd}
+N 1680 2100 1700 2100 {lab=setf}
+C {devices/lab_pin.sym} 1700 2100 0 1 {name=l218 sig_type=std_logic lab=setf}
+N 1520 2160 1500 2160 {lab=vdd}
+C {devices/lab_pin.sym} 1500 2160 0 0 {name=l219 sig_type=std_logic lab=vdd}
+N 1520 2180 1500 2180 {lab=vss}
+C {devices/lab_pin.sym} 1500 2180 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 0 2400 0 0 {name=xs2}
+N -80 2400 -100 2400 {lab=setf}
+C {devices/lab_pin.sym} -100 2400 0 0 {name=l221 sig_type=std_logic lab=setf}
+N -80 2420 -100 2420 {lab=fine}
+C {devices/lab_pin.sym} -100 2420 0 0 {name=l222 sig_type=std_logic lab=fine}
+N 80 2400 100 2400 {lab=fineb}
+C {devices/lab_pin.sym} 100 2400 0 1 {name=l223 sig_type=std_logic lab=fineb}
+N -80 2440 -100 2440 {lab=vdd}
+C {devices/lab_pin.sym} -100 2440 0 0 {name=l224 sig_type=std_logic lab=vdd}
+N -80 2460 -100 2460 {lab=vss}
+C {devices/lab_pin.sym} -100 2460 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 400 2400 0 0 {name=xs3}
+N 320 2400 300 2400 {lab=fine}
+C {devices/lab_pin.sym} 300 2400 0 0 {name=l226 sig_type=std_logic lab=fine}
+N 320 2420 300 2420 {lab=rst}
+C {devices/lab_pin.sym} 300 2420 0 0 {name=l227 sig_type=std_logic lab=rst}
+N 480 2400 500 2400 {lab=crs}
+C {devices/lab_pin.sym} 500 2400 0 1 {name=l228 sig_type=std_logic lab=crs}
 N 320 2440 300 2440 {lab=vdd}
-C {devices/lab_pin.sym} 300 2440 0 0 {name=l228 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 2440 0 0 {name=l229 sig_type=std_logic lab=vdd}
 N 320 2460 300 2460 {lab=vss}
-C {devices/lab_pin.sym} 300 2460 0 0 {name=l229 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 800 2400 0 0 {name=xor2}
-N 720 2400 700 2400 {lab=rmvb}
-C {devices/lab_pin.sym} 700 2400 0 0 {name=l230 sig_type=std_logic lab=rmvb}
-N 880 2400 900 2400 {lab=rmv}
-C {devices/lab_pin.sym} 900 2400 0 1 {name=l231 sig_type=std_logic lab=rmv}
-N 720 2420 700 2420 {lab=vdd}
-C {devices/lab_pin.sym} 700 2420 0 0 {name=l232 sig_type=std_logic lab=vdd}
-N 720 2440 700 2440 {lab=vss}
-C {devices/lab_pin.sym} 700 2440 0 0 {name=l233 sig_type=std_logic lab=vss}
-C {dll_pbias.sym} 1200 2400 0 0 {name=xpb}
-N 1120 2400 1100 2400 {lab=vbp}
-C {devices/lab_pin.sym} 1100 2400 0 0 {name=l234 sig_type=std_logic lab=vbp}
-N 1120 2420 1100 2420 {lab=vbn_cp}
-C {devices/lab_pin.sym} 1100 2420 0 0 {name=l235 sig_type=std_logic lab=vbn_cp}
-N 1120 2440 1100 2440 {lab=vdd}
-C {devices/lab_pin.sym} 1100 2440 0 0 {name=l236 sig_type=std_logic lab=vdd}
-N 1120 2460 1100 2460 {lab=vss}
-C {devices/lab_pin.sym} 1100 2460 0 0 {name=l237 sig_type=std_logic lab=vss}
-C {dll_cp.sym} 1600 2400 0 0 {name=xcp}
-N 1520 2400 1500 2400 {lab=add}
-C {devices/lab_pin.sym} 1500 2400 0 0 {name=l238 sig_type=std_logic lab=add}
-N 1520 2420 1500 2420 {lab=rmv}
-C {devices/lab_pin.sym} 1500 2420 0 0 {name=l239 sig_type=std_logic lab=rmv}
-N 1520 2440 1500 2440 {lab=crs}
-C {devices/lab_pin.sym} 1500 2440 0 0 {name=l240 sig_type=std_logic lab=crs}
-N 1520 2460 1500 2460 {lab=vbp}
-C {devices/lab_pin.sym} 1500 2460 0 0 {name=l241 sig_type=std_logic lab=vbp}
-N 1520 2480 1500 2480 {lab=vbn_cp}
-C {devices/lab_pin.sym} 1500 2480 0 0 {name=l242 sig_type=std_logic lab=vbn_cp}
-N 1520 2500 1500 2500 {lab=vctl}
-C {devices/lab_pin.sym} 1500 2500 0 0 {name=l243 sig_type=std_logic lab=vctl}
-N 1520 2520 1500 2520 {lab=vdd}
-C {devices/lab_pin.sym} 1500 2520 0 0 {name=l244 sig_type=std_logic lab=vdd}
-N 1520 2540 1500 2540 {lab=vss}
-C {devices/lab_pin.sym} 1500 2540 0 0 {name=l245 sig_type=std_logic lab=vss}
-C {dll_loopcap.sym} 0 2700 0 0 {name=xlc}
-N -80 2700 -100 2700 {lab=vctl}
-C {devices/lab_pin.sym} -100 2700 0 0 {name=l246 sig_type=std_logic lab=vctl}
+C {devices/lab_pin.sym} 300 2460 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 800 2400 0 0 {name=xoa}
+N 720 2400 700 2400 {lab=add_c}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l231 sig_type=std_logic lab=add_c}
+N 720 2420 700 2420 {lab=add_f}
+C {devices/lab_pin.sym} 700 2420 0 0 {name=l232 sig_type=std_logic lab=add_f}
+N 880 2400 900 2400 {lab=addb}
+C {devices/lab_pin.sym} 900 2400 0 1 {name=l233 sig_type=std_logic lab=addb}
+N 720 2440 700 2440 {lab=vdd}
+C {devices/lab_pin.sym} 700 2440 0 0 {name=l234 sig_type=std_logic lab=vdd}
+N 720 2460 700 2460 {lab=vss}
+C {devices/lab_pin.sym} 700 2460 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 1200 2400 0 0 {name=xoa2}
+N 1120 2400 1100 2400 {lab=addb}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l236 sig_type=std_logic lab=addb}
+N 1280 2400 1300 2400 {lab=add}
+C {devices/lab_pin.sym} 1300 2400 0 1 {name=l237 sig_type=std_logic lab=add}
+N 1120 2420 1100 2420 {lab=vdd}
+C {devices/lab_pin.sym} 1100 2420 0 0 {name=l238 sig_type=std_logic lab=vdd}
+N 1120 2440 1100 2440 {lab=vss}
+C {devices/lab_pin.sym} 1100 2440 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {dll_nor2.sym} 1600 2400 0 0 {name=xor}
+N 1520 2400 1500 2400 {lab=rmv_c}
+C {devices/lab_pin.sym} 1500 2400 0 0 {name=l240 sig_type=std_logic lab=rmv_c}
+N 1520 2420 1500 2420 {lab=rmv_f}
+C {devices/lab_pin.sym} 1500 2420 0 0 {name=l241 sig_type=std_logic lab=rmv_f}
+N 1680 2400 1700 2400 {lab=rmvb}
+C {devices/lab_pin.sym} 1700 2400 0 1 {name=l242 sig_type=std_logic lab=rmvb}
+N 1520 2440 1500 2440 {lab=vdd}
+C {devices/lab_pin.sym} 1500 2440 0 0 {name=l243 sig_type=std_logic lab=vdd}
+N 1520 2460 1500 2460 {lab=vss}
+C {devices/lab_pin.sym} 1500 2460 0 0 {name=l244 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 0 2700 0 0 {name=xor2}
+N -80 2700 -100 2700 {lab=rmvb}
+C {devices/lab_pin.sym} -100 2700 0 0 {name=l245 sig_type=std_logic lab=rmvb}
+N 80 2700 100 2700 {lab=rmv}
+C {devices/lab_pin.sym} 100 2700 0 1 {name=l246 sig_type=std_logic lab=rmv}
 N -80 2720 -100 2720 {lab=vdd}
 C {devices/lab_pin.sym} -100 2720 0 0 {name=l247 sig_type=std_logic lab=vdd}
-C {dll_clamp.sym} 400 2700 0 0 {name=xcl}
-N 320 2700 300 2700 {lab=rst}
-C {devices/lab_pin.sym} 300 2700 0 0 {name=l248 sig_type=std_logic lab=rst}
-N 320 2720 300 2720 {lab=vctl}
-C {devices/lab_pin.sym} 300 2720 0 0 {name=l249 sig_type=std_logic lab=vctl}
+N -80 2740 -100 2740 {lab=vss}
+C {devices/lab_pin.sym} -100 2740 0 0 {name=l248 sig_type=std_logic lab=vss}
+C {dll_pbias.sym} 400 2700 0 0 {name=xpb}
+N 320 2700 300 2700 {lab=vbp}
+C {devices/lab_pin.sym} 300 2700 0 0 {name=l249 sig_type=std_logic lab=vbp}
+N 320 2720 300 2720 {lab=vbn_cp}
+C {devices/lab_pin.sym} 300 2720 0 0 {name=l250 sig_type=std_logic lab=vbn_cp}
 N 320 2740 300 2740 {lab=vdd}
-C {devices/lab_pin.sym} 300 2740 0 0 {name=l250 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 2740 0 0 {name=l251 sig_type=std_logic lab=vdd}
 N 320 2760 300 2760 {lab=vss}
-C {devices/lab_pin.sym} 300 2760 0 0 {name=l251 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 800 2700 0 0 {name=xk1}
-N 720 2700 700 2700 {lab=fine}
-C {devices/lab_pin.sym} 700 2700 0 0 {name=l252 sig_type=std_logic lab=fine}
-N 880 2700 900 2700 {lab=lkb}
-C {devices/lab_pin.sym} 900 2700 0 1 {name=l253 sig_type=std_logic lab=lkb}
-N 720 2720 700 2720 {lab=vdd}
-C {devices/lab_pin.sym} 700 2720 0 0 {name=l254 sig_type=std_logic lab=vdd}
-N 720 2740 700 2740 {lab=vss}
-C {devices/lab_pin.sym} 700 2740 0 0 {name=l255 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 1200 2700 0 0 {name=xk2}
-N 1120 2700 1100 2700 {lab=lkb}
-C {devices/lab_pin.sym} 1100 2700 0 0 {name=l256 sig_type=std_logic lab=lkb}
-N 1280 2700 1300 2700 {lab=locked}
-C {devices/lab_pin.sym} 1300 2700 0 1 {name=l257 sig_type=std_logic lab=locked}
+C {devices/lab_pin.sym} 300 2760 0 0 {name=l252 sig_type=std_logic lab=vss}
+C {dll_cp.sym} 800 2700 0 0 {name=xcp}
+N 720 2700 700 2700 {lab=add}
+C {devices/lab_pin.sym} 700 2700 0 0 {name=l253 sig_type=std_logic lab=add}
+N 720 2720 700 2720 {lab=rmv}
+C {devices/lab_pin.sym} 700 2720 0 0 {name=l254 sig_type=std_logic lab=rmv}
+N 720 2740 700 2740 {lab=crs}
+C {devices/lab_pin.sym} 700 2740 0 0 {name=l255 sig_type=std_logic lab=crs}
+N 720 2760 700 2760 {lab=vbp}
+C {devices/lab_pin.sym} 700 2760 0 0 {name=l256 sig_type=std_logic lab=vbp}
+N 720 2780 700 2780 {lab=vbn_cp}
+C {devices/lab_pin.sym} 700 2780 0 0 {name=l257 sig_type=std_logic lab=vbn_cp}
+N 720 2800 700 2800 {lab=vctl}
+C {devices/lab_pin.sym} 700 2800 0 0 {name=l258 sig_type=std_logic lab=vctl}
+N 720 2820 700 2820 {lab=vdd}
+C {devices/lab_pin.sym} 700 2820 0 0 {name=l259 sig_type=std_logic lab=vdd}
+N 720 2840 700 2840 {lab=vss}
+C {devices/lab_pin.sym} 700 2840 0 0 {name=l260 sig_type=std_logic lab=vss}
+C {dll_loopcap.sym} 1200 2700 0 0 {name=xlc}
+N 1120 2700 1100 2700 {lab=vctl}
+C {devices/lab_pin.sym} 1100 2700 0 0 {name=l261 sig_type=std_logic lab=vctl}
 N 1120 2720 1100 2720 {lab=vdd}
-C {devices/lab_pin.sym} 1100 2720 0 0 {name=l258 sig_type=std_logic lab=vdd}
-N 1120 2740 1100 2740 {lab=vss}
-C {devices/lab_pin.sym} 1100 2740 0 0 {name=l259 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 2720 0 0 {name=l262 sig_type=std_logic lab=vdd}
+C {dll_clamp.sym} 1600 2700 0 0 {name=xcl}
+N 1520 2700 1500 2700 {lab=rst}
+C {devices/lab_pin.sym} 1500 2700 0 0 {name=l263 sig_type=std_logic lab=rst}
+N 1520 2720 1500 2720 {lab=vctl}
+C {devices/lab_pin.sym} 1500 2720 0 0 {name=l264 sig_type=std_logic lab=vctl}
+N 1520 2740 1500 2740 {lab=vdd}
+C {devices/lab_pin.sym} 1500 2740 0 0 {name=l265 sig_type=std_logic lab=vdd}
+N 1520 2760 1500 2760 {lab=vss}
+C {devices/lab_pin.sym} 1500 2760 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 0 3000 0 0 {name=xk1}
+N -80 3000 -100 3000 {lab=fine}
+C {devices/lab_pin.sym} -100 3000 0 0 {name=l267 sig_type=std_logic lab=fine}
+N 80 3000 100 3000 {lab=lkb}
+C {devices/lab_pin.sym} 100 3000 0 1 {name=l268 sig_type=std_logic lab=lkb}
+N -80 3020 -100 3020 {lab=vdd}
+C {devices/lab_pin.sym} -100 3020 0 0 {name=l269 sig_type=std_logic lab=vdd}
+N -80 3040 -100 3040 {lab=vss}
+C {devices/lab_pin.sym} -100 3040 0 0 {name=l270 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 400 3000 0 0 {name=xk2}
+N 320 3000 300 3000 {lab=lkb}
+C {devices/lab_pin.sym} 300 3000 0 0 {name=l271 sig_type=std_logic lab=lkb}
+N 480 3000 500 3000 {lab=locked}
+C {devices/lab_pin.sym} 500 3000 0 1 {name=l272 sig_type=std_logic lab=locked}
+N 320 3020 300 3020 {lab=vdd}
+C {devices/lab_pin.sym} 300 3020 0 0 {name=l273 sig_type=std_logic lab=vdd}
+N 320 3040 300 3040 {lab=vss}
+C {devices/lab_pin.sym} 300 3040 0 0 {name=l274 sig_type=std_logic lab=vss}

@@ -7,8 +7,9 @@
 * dcell + lsbuf + cvt: each compared clock (ref twin, tap2, tap16) through the same buffers (a tap sees
 *   one cell input) and converter;
 * start-up: rst clamps vctl to the fast end and clears the fine flag; then the coarse detector compares
-*   tap2 with the reference's FALLING edge (2 tauC = T/2) with the large pump; its first 'rmv' sets the
-*   fine flag (SR latch); the fine detector then compares tap16 with the rising edge on the small pump.
+*   tap2 with the reference's FALLING edge (2 tauC = T/2) with the large pump; its first decision that
+*   is not 'add' (rmv, or together/1-1 inside its dead zone) sets the fine flag (SR latch); the fine
+*   detector then compares tap16 with the rising edge on the small pump.
 * strobes: each detector's add/rmv are enabled from 6 (fine) or 10 (coarse) slow inverters after its
 *   reference edge until the opposite reference edge (~0.4 / ~0.2 ns), which sets the charge per
 *   decision (the narrower coarse window halves the coarse step: the replica bias lags a fast vctl ramp
@@ -51,7 +52,10 @@ xenc ref_f df10 crs en_c vdd vss dll_and3
 xpdc t2_r ref_f en_c p1c p2c add_c rmv_c vdd vss dll_pd
 xpdf t16_r ref_r en_f p1f p2f add_f rmv_f vdd vss dll_pd
 xs1 rst fineb fine vdd vss dll_nor2
-xs2 rmv_c fine fineb vdd vss dll_nor2
+xna1 p2c p2cb vdd vss dll_inv
+xna2 p1c p2cb notadd_c vdd vss dll_nand2
+xna3 en_c notadd_c vdd setf vdd vss dll_and3
+xs2 setf fine fineb vdd vss dll_nor2
 xs3 fine rst crs vdd vss dll_nor2
 xoa add_c add_f addb vdd vss dll_nor2
 xoa2 addb add vdd vss dll_inv

@@ -238,6 +238,11 @@ NOTES = """## Design notes and limitations
   stopped the fine detector holds its last 'add' and drives vctl up (0.89 V at 300 ns): the loop needs a
   stopped-chain guard (a first version, detectors disabled and rmv while tap16 makes no edge, misread a
   running chain as stopped after a high-rail start and was taken out again).
+- With the 4x faster replica-bias OTA (scratch copy, MA0 L = 1 um, not committed) and the coarse exit on
+  'not add': ss_m20 from the low rail ramps in ~30 periods, leaves coarse and holds tauC = 324.7 ps with
+  the chain running (16 tauC - 4T = +75 ps, steady: the fine detector does not act on it; the cause, an
+  offset between the reference twin's and tap16's paths or a detector window, is not found yet); tt from
+  the low rail overshoots to tauC ~ 336 ps at the coarse exit and the chain stops. Not rows: scratch runs.
 - Pump up/down mismatch at high vctl (fine -94 % at 1.05 V ff_85) is not changed; dll.pd_dead_zone is
   6 ps at ss_m20 (limit 8), not changed.
 """.splitlines()
@@ -258,8 +263,10 @@ resistors, no ideal element):
 - coarse detector: dll_pd(tap2 q, reference qb): tap 2 against the reference's FALLING edge; fine detector:
   dll_pd(tap16 q, reference q). Strobes: fine from 6 slow inverters after the reference edge until the
   opposite edge (~0.4 ns), coarse from 10 (~0.2 ns, half the coarse charge).
-- control: NOR SR latch 'fine' cleared by rst and set by the first coarse rmv; crs = !(fine | rst) enables
-  the coarse detector and the coarse pump units; add/rmv = OR of both detectors; locked = fine.
+- control: NOR SR latch 'fine' cleared by rst and set by the first strobed coarse decision that is not
+  'add' (rmv, or together / 1-1 inside the detector's window: with rmv alone the coarse loop stalled in its
+  window for good, seen in a run); crs = !(fine | rst) enables the coarse detector and the coarse pump
+  units; add/rmv = OR of both detectors; locked = fine. (The lock transients below ran before this change.)
 - pump reference without an external source: dll_pbias (nfet W 0.42 L 20, gate at vdd, sinking from the
   pump's vbp diode; a pfet mirror sources the same current into the vbn diode).
 - dll_clamp: while rst is high two switches connect a poly divider (xhigh_po 0.69 um, L 2.4 / 1.2 um) with
