@@ -168,7 +168,12 @@ tauC = (t(tap16) - t(tap0)) / 16 (the tap16 edge chosen by the tap2 estimate); '
 - With the 4x faster replica-bias OTA (scratch copy, MA0 L = 1 um, not committed) and the coarse exit on
   'not add': ss_m20 from the low rail ramps in ~30 periods, leaves coarse and holds tauC = 324.7 ps with
   the chain running (16 tauC - 4T = +75 ps, steady: the fine detector does not act on it; the cause, an
-  offset between the reference twin's and tap16's paths or a detector window, is not found yet); tt from
-  the low rail overshoots to tauC ~ 336 ps at the coarse exit and the chain stops. Not rows: scratch runs.
+  cause, seen in a run that saved the converter nodes: near the lock voltage the converters stop -- the
+  l2f outputs inside dll_cvt swing only 0.7-1.44 V, the latch gets no set/reset pulses and ref_r / t16_r
+  stay low, so the fine detector gets no edges and no strobe); tt from the low rail overshoots to
+  tauC ~ 336 ps at the coarse exit and the chain stops. Not rows: scratch runs.
+- So the converter path (dcell -> 4x dll_lsbuf -> two l2f) does not keep full-swing edges at the lock
+  voltages (its input swing and edges are too small and slow for the l2f); a dedicated converter for the
+  DLL's three clocks (e.g. a differential pair with a mirror load and a gain stage) is the next step.
 - Pump up/down mismatch at high vctl (fine -94 % at 1.05 V ff_85) is not changed; dll.pd_dead_zone is
   6 ps at ss_m20 (limit 8), not changed.
