@@ -174,6 +174,7 @@ tauC = (t(tap16) - t(tap0)) / 16 (the tap16 edge chosen by the tap2 estimate); '
   tauC ~ 336 ps at the coarse exit and the chain stops. Not rows: scratch runs.
 - So the converter path (dcell -> 4x dll_lsbuf -> two l2f) does not keep full-swing edges at the lock
   voltages (its input swing and edges are too small and slow for the l2f); a dedicated converter for the
-  DLL's three clocks (e.g. a differential pair with a mirror load and a gain stage) is the next step.
+  DLL's three clocks is the next step (a first pfet_lvt-pair / nfet-mirror converter with a regular-pfet
+  tail, tried in a scratch run, did not switch at ss_m20: the tail pfet is too weak there; not kept).
 - Pump up/down mismatch at high vctl (fine -94 % at 1.05 V ff_85) is not changed; dll.pd_dead_zone is
   6 ps at ss_m20 (limit 8), not changed.
