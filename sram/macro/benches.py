@@ -72,7 +72,7 @@ def header(title: str) -> list[str]:
            [f"cl{c} dout{c} 0 {CLOAD_F:.0e}" for c in range(16)]
 
 
-OPTS = ".option method=gear reltol=2e-3"
+OPTS = ".option method=gear reltol=2e-3 klu"   # KLU: same equations, a third less matrix time on this size
 
 # read: complementary neighbours (rows 4 and 6 hold ~X, row 5 holds X, X = 5555: every horizontal
 # and vertical neighbour of a cell holds the opposite value), read row 4 then row 5 so every dout bit toggles
@@ -85,6 +85,15 @@ def edge(k: int, t_ns: float = T_NS) -> float:
     return k * t_ns + t_ns / 2
 
 
+def energy_meas(name: str, k: int, t_ns: float = T_NS) -> list[str]:
+    """Charge drawn from vdd over one access cycle: from 2 ns after cycle k starts (the previous access's
+    bitline restore, which starts 1.3 ns after the falling edge, is over) to 2 ns after the next one starts
+    (this access's restore included). Energy = vdd x charge, in Python."""
+    a, b = k * t_ns + 2.0, (k + 1) * t_ns + 2.0
+    return [f"  meas tran {name} integ i(vdd) from={a}n to={b}n", f"  let {name}_c = -{name}",
+            f"  echo {name} = $&{name}_c"]
+
+
 def read_bench() -> str:
     lines = header("tb_macro_read: write ~X, X, ~X (X = 5555) at rows 4, 5, 6; read row 4 then row 5. "
                    "t_access = clk rising (50 %) to the last dout bit crossing vdd/2; dv_min = smallest |bl - blb| "
@@ -92,8 +101,10 @@ def read_bench() -> str:
     stim, t_end = stimulus(READ_OPS)
     save = ["clk", "xm.se", "xm.wl5", "xm.rbl"] + [f"dout{c}" for c in range(16)] + \
         [f"xm.bl{c}" for c in range(16)] + [f"xm.blb{c}" for c in range(16)]
-    lines += stim + [OPTS, ".control", "  save " + " ".join(save), f"  tran 10p {t_end:.1f}n 0 100p", ]
+    lines += stim + [OPTS, ".control", "  op", "  let ileak = -i(vdd)", "  echo ileak = $&ileak",
+                     "  save " + " ".join(save) + " vdd#branch", f"  tran 10p {t_end:.1f}n 0 100p", ]
     e = edge(4)
+    lines += energy_meas("q_read", 4)
     lines.append(f"  meas tran tse when v(xm.se)='vdd/2' rise=1 td={e}n")
     for c in range(16):
         lines.append(f"  meas tran td{c} when v(dout{c})='vdd/2' cross=1 td={e}n")
@@ -126,7 +137,8 @@ def write_bench() -> str:
     stim, t_end = stimulus(WRITE_OPS)
     save = ["clk"] + [f"dout{c}" for c in range(16)] + [f"xm.xarr.q5_{c}" for c in range(16)] + \
         [f"xm.xarr.qb5_{c}" for c in range(16)]
-    lines += stim + [OPTS, ".control", "  save " + " ".join(save), f"  tran 10p {t_end:.1f}n 0 100p"]
+    lines += stim + [OPTS, ".control", "  save " + " ".join(save) + " vdd#branch", f"  tran 10p {t_end:.1f}n 0 100p"]
+    lines += energy_meas("q_write", 2)
     for k, nm in ((1, "w1"), (2, "w0")):
         e = edge(k)
         for c in range(16):

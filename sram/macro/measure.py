@@ -17,7 +17,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from upstream_edges import results, runner
+from upstream_edges import results, runner, spec
 from upstream_edges.plots import save_figure
 from upstream_edges.runner import Job
 from sram.netlist import netlist
@@ -51,24 +51,68 @@ def verilog_reads() -> list[tuple[int, int]]:
     return [(int(m.group(1)), int(m.group(2), 16)) for m in map(READ_RE.match, out.splitlines()) if m]
 
 
+def march_words(run: dict) -> list[int]:
+    """The words of a tb_macro_march run (rd0, rd1, ... as printed), in read order."""
+    return [int(run[f"rd{i}"]) for i in range(len(run)) if f"rd{i}" in run]
+
+
+def march_compare(got: list[int], want: list[tuple[int, int]]) -> tuple[int, int, list]:
+    """Words and bits of the transistor run `got` (one word per read, in order) that differ from the
+    Icarus run `want` ((addr, word) per read); a missing read counts as a wrong word of 16 wrong bits."""
+    bad = [(i, a, f"{got[i]:04x}" if i < len(got) else None, f"{w:04x}")
+           for i, (a, w) in enumerate(want) if i >= len(got) or got[i] != w]
+    bits = sum(bin(got[i] ^ w).count("1") if i < len(got) else 16 for i, (a, w) in enumerate(want))
+    return len(bad) + max(0, len(got) - len(want)), bits, bad
+
+
+def mc_bench() -> Path:
+    """The Monte Carlo read: liberty's one-edge read of address 5 with 10 fF on every dout."""
+    from sram.macro import liberty
+    path = HERE / "tb_macro_read_mc.spice"
+    path.write_text(liberty.clkq_bench(0.05, [0.01] * 16).replace(str(liberty.NETLIST), "../../build/netlist/sram16x16.spice")
+                    .replace("* tb_macro_lib_clkq:", "* tb_macro_read_mc (= liberty clkq bench, slew 50 ps, 10 fF):"))
+    return path
+
+
+def reuse(jobs: list[Job]) -> list[runner.Result]:
+    out = []
+    for j in jobs:
+        log = runner.BUILD / "sim" / j.name / "ngspice.log"
+        runs, finished = runner.parse_output(log.read_text()) if log.exists() else ([], False)
+        if not finished:
+            raise runner.BenchError(f"--reuse: {log} missing or unfinished")
+        out.append(runner.Result(j, runs, log.parent))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true",
+                    help="March C- (all 256 bits) at tt, ss_m20 and ff_85 and a 20-run macro MC; short: March at tt, 4 MC runs")
     ap.add_argument("--march-period", type=float, default=benches.T_NS, help="clock period of the march bench (ns)")
     ap.add_argument("--no-march", action="store_true", help="skip the transistor-level March C-")
-    ap.add_argument("--reuse-march", action="store_true",
-                    help="do not rerun tb_macro_march: parse build/sim/tb_macro_march_tt/ngspice.log of an earlier run")
+    ap.add_argument("--no-liberty", action="store_true", help="skip the Liberty benches (sram.macro.liberty)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="do not simulate: parse the ngspice logs of an earlier run in build/sim (development)")
+    ap.add_argument("--mc", type=int, default=None, help="macro Monte Carlo runs at ss_m20 (default 4, long 20)")
     args = ap.parse_args(argv)
+    from sram.macro import liberty
     t0 = time.time()
     netlist(HERE / "sram16x16.sch")
     (HERE / "tb_macro_read.spice").write_text(benches.read_bench())
     (HERE / "tb_macro_write.spice").write_text(benches.write_bench())
     (HERE / "tb_macro_march.spice").write_text(benches.march_bench(args.march_period))
-    jobs = []
-    if not args.no_march and not args.reuse_march:
-        jobs.append(Job(HERE / "tb_macro_march.spice", "tt", timeout=7200))
+    n_mc = args.mc if args.mc is not None else (20 if args.long else 4)
+    march_corners = [] if args.no_march else (CORNERS if args.long else ["tt"])
+    # the long march runs first: the other jobs fill the remaining workers meanwhile
+    jobs = [Job(HERE / "tb_macro_march.spice", c, timeout=7200) for c in march_corners]
     jobs += [Job(HERE / f"tb_macro_{b}.spice", c) for c in CORNERS for b in ("read", "write")]
-    done = runner.run_jobs(jobs)
-    res = {(Path(r.job.bench).stem, r.job.corner): (r.runs[0], r) for r in done}
+    if n_mc:
+        jobs += runner.split_mc(Job(mc_bench(), "ss_m20", n_mc, 1, tag="mc"), 2)
+    if not args.no_liberty:
+        jobs += liberty.jobs()
+    done = reuse(jobs) if args.reuse else runner.run_jobs(jobs)
+    res = {(Path(r.job.bench).stem, r.job.corner): (r.runs[0], r) for r in done if not r.job.tag}
     sig = sa_sigma()
     m = results.measurement
     rows, table = [], {}
@@ -79,54 +123,136 @@ def main(argv=None) -> int:
         ok = int(rd["word4"]) == x ^ 0xFFFF and int(rd["word5"]) == x and int(wr["word"]) == 0
         s, src = sig[c]
         margin = rd["dvmin"] * 1e3 - 3 * s
+        vdd = spec.corner(c)["vdd"]
         table[c] = dict(t_access=rd["t_access"] * 1e9, t_se=rd["t_se"] * 1e9, dvmin=rd["dvmin"] * 1e3, sigma=s,
                         margin=margin, t_w1=wr["t_w1"] * 1e9, t_w0=wr["t_w0"] * 1e9, t_write=wr["t_write"] * 1e9,
+                        leak_uw=rd["ileak"] * vdd * 1e6, e_read=rd["q_read"] * vdd * 1e12,
+                        e_write=wr["q_write"] * vdd * 1e12,
                         words=f"{int(rd['word4']):04x}/{int(rd['word5']):04x}, write bench read {int(wr['word']):04x}",
                         ok=ok)
         note = "" if ok else " DATA WRONG"
         rows.append(m("sram.read_access", c, "schematic", table[c]["t_access"],
                       f"tb_macro_read: clk 50 % to last of 16 dout bits at 50 %, row 5 (5555) read after row 4 (aaaa), "
                       f"10 fF per dout{note}"))
-        rows.append(m("sram.sense_margin", c, "schematic", margin,
-                      f"smallest |bl-blb| over 16 columns at se 50 % = {table[c]['dvmin']:.0f} mV minus 3 x SA offset "
-                      f"sigma {s:.2f} mV ({src}){note}"))
         rows.append(m("sram.write_time", c, "schematic", table[c]["t_write"],
                       f"tb_macro_write: clk 50 % to last of 16 cells' q/qb crossing, 0->1 {table[c]['t_w1']:.3f} ns, "
                       f"1->0 {table[c]['t_w0']:.3f} ns{note}"))
-    march = None
-    if not args.no_march:
-        if args.reuse_march:
-            log = runner.BUILD / "sim" / "tb_macro_march_tt" / "ngspice.log"
-            runs, finished = runner.parse_output(log.read_text())
-            if not finished or len(runs) != 1:
-                raise runner.BenchError(f"{log}: the march run did not finish")
-            run = runs[0]
-        else:
-            run, _ = res[("tb_macro_march", "tt")]
+    mc = None
+    if n_mc:
+        runs = [r for d in done if d.job.tag.startswith("mc") for r in d.runs]
+        dv = [min(r[f"dv{b}"] for b in range(16)) * 1e3 for r in runs]
+        tse = [r["t_se"] * 1e9 for r in runs]
+        acc = [max(r[f"dly{b}"] for b in range(16)) * 1e9 for r in runs]
+        bad = sum(1 for r in runs for b in range(16) if (r[f"vend{b}"] > 0.7) != bool((liberty.WORD >> b) & 1))
+        mc = dict(n=len(runs), dv_min=min(dv), dv_mean=sum(dv) / len(dv), tse_max=max(tse), acc_max=max(acc),
+                  wrong_bits=bad)
+        table["ss_m20"]["mc_dv"] = min(dv)
+    for c in CORNERS:
+        s, src = sig[c]
+        dvm = table[c]["dvmin"]
+        basis = f"nominal tb_macro_read, smallest |bl-blb| over 16 columns at se 50 % = {dvm:.0f} mV"
+        if c == "ss_m20" and mc:
+            dvm = min(dvm, mc["dv_min"])
+            basis += (f"; {mc['n']}-run mismatch MC (ss_mm, seed 1, tb_macro_read_mc): smallest {mc['dv_min']:.0f} mV, "
+                      f"{mc['wrong_bits']} wrong bits")
+        table[c]["margin"] = dvm - 3 * s
+        rows.append(m("sram.sense_margin", c, "schematic", table[c]["margin"],
+                      f"{basis}; minus 3 x SA offset sigma {s:.2f} mV ({src})"))
+    march = {}
+    if march_corners:
         want = verilog_reads()
-        got = [int(run[f"rd{i}"]) for i in range(len(want)) if f"rd{i}" in run]
-        words = sum(1 for i, (a, w) in enumerate(want) if i >= len(got) or got[i] != w)
-        bits = sum(bin(got[i] ^ w).count("1") if i < len(got) else 16 for i, (a, w) in enumerate(want))
-        march = dict(reads=len(want), got=len(got), words=words, bits=bits, period=args.march_period,
-                     mismatches=[(i, a, f"{got[i]:04x}" if i < len(got) else None, f"{w:04x}")
-                                 for i, (a, w) in enumerate(want) if i >= len(got) or got[i] != w][:20])
-        note = (f"tb_macro_march: {len(want)} reads of March C- (16x16, all 256 bits), clock {args.march_period} ns, "
-                f"dout sampled 0.5 ns before the next edge, against the Icarus run of sram16x16.v")
-        rows.append(m("sram.march_mismatch", "tt", "schematic", words, note))
+        for c in march_corners:
+            run, _ = res[("tb_macro_march", c)]
+            got = march_words(run)
+            words, bits, bad = march_compare(got, want)
+            march[c] = dict(reads=len(want), got=len(got), words=words, bits=bits, period=args.march_period,
+                            mismatches=bad[:20])
+            rows.append(m("sram.march_mismatch", c, "schematic", words,
+                          f"tb_macro_march: {len(want)} reads of March C- (16x16, all 256 bits), clock "
+                          f"{args.march_period} ns, dout sampled 0.5 ns before the next edge, against the Icarus run "
+                          f"of sram16x16.v; {bits} bits wrong"))
         # sram.write_read_errors is a row of the extracted array only: the schematic bit count stays in the datasheet
     out = results.write("macro", rows)
+    lib_rows = liberty.finish(done, leak={c: table[c]["leak_uw"] * 1e-6 for c in CORNERS}) if not args.no_liberty else []
     t_wall = time.time() - t0
     (runner.BUILD / "sram").mkdir(parents=True, exist_ok=True)
-    (runner.BUILD / "sram" / "macro_detail.json").write_text(json.dumps(dict(table=table, march=march, wall_s=t_wall),
-                                                                        indent=1))
-    write_datasheet(table, march, res[("tb_macro_read", "tt")][1].workdir, t_wall)
+    (runner.BUILD / "sram" / "macro_detail.json").write_text(
+        json.dumps(dict(table=table, march=march, mc=mc, wall_s=t_wall), indent=1))
+    write_datasheet(table, march, mc, res[("tb_macro_read", "tt")][1].workdir, t_wall, args.long)
     print(f"macro: {len(rows)} figures -> {out.relative_to(runner.ROOT)} in {t_wall:.0f} s")
-    for r in rows:
+    for r in rows + lib_rows:
         print(f"  {r['id']:24s} {r['corner']:7s} {r['value']:8.3f}  {r['note']}")
     return 0
 
 
-def write_datasheet(table, march, read_dir: Path, wall: float) -> None:
+def liberty_section() -> list[str]:
+    path = runner.BUILD / "sram" / "liberty_detail.json"
+    if not path.exists():
+        return ["Liberty: not generated in this invocation (--no-liberty).", ""]
+    from sram.macro import liberty as lb
+    det = json.loads(path.read_text())
+    L = ["## Liberty view", "",
+         "`python -m sram.macro.liberty` (run inside this driver's job pool) writes `build/liberty/sram16x16_<corner>.lib`,",
+         "copied to `sram/macro/liberty/`: clk -> dout delay and transition over clock slew "
+         f"{lb.CLK_SLEWS} ns x load {lb.LOADS} pF,",
+         f"setup and hold of every input against clk rising over clock slew x data slew {lb.DATA_SLEWS} ns, pin capacitance,",
+         "leakage. Benches (reduced where it does not change the measured path; see sram/macro/liberty.py):",
+         "clk -> dout on the whole macro (one read, cells and output latches preset by .ic); setup/hold on the",
+         "macro's clock buffer driving its 22 input flip-flops (the real clki load), each flip-flop output loaded by",
+         "two NAND2 inputs; criterion: clk -> q at most 10 % over its clean value. Capacitance: charge over a",
+         "0 -> vdd ramp into a flip-flop D (worst of clock low/high) and into the clock buffer.", "",
+         f"Check (sram.liberty_error): separate ngspice runs at clock slew {lb.CHECK_CLK_SLEW} ns, load {lb.CHECK_LOAD} pF, "
+         f"data slew {lb.CHECK_DATA_SLEW} ns (none on the grid) against bilinear interpolation of the written .lib:", "",
+         "| corner | value | .lib (ns) | ngspice (ns) | error % |", "|---|---|---|---|---|"]
+    for c, d in det.items():
+        for n, lv, mv, e in d["check"]:
+            L.append(f"| {c} | {n} | {lv:.4f} | {mv:.4f} | {e:.2f} |")
+    L += ["", "| corner | C(clk) pF | C(input) pF |", "|---|---|---|"]
+    for c, d in det.items():
+        L.append(f"| {c} | {d['caps']['clk']:.5f} | {d['caps']['d']:.5f} |")
+    return L + [""]
+
+
+def load_interface(table) -> list[str]:
+    """The port list and load sequence of docs/hand-analysis.md sec. 7, with this run's timing."""
+    t_acc = max(table[c]["t_access"] for c in CORNERS)
+    det = runner.BUILD / "sram" / "liberty_detail.json"
+    t_min, window = None, ""
+    if det.exists():      # fastest clk -> dout change in any .lib table: how long dout still holds the last word
+        d = json.loads(det.read_text())
+        t_min = min(v[0] for c in d.values() for tab in c["clkq"].values() for v in tab.values())
+        cons = [(k, v) for c in d.values() for tab in c["cons"].values() for k, v in tab.items()]
+        su = max(v for k, v in cons if "setup" in k)
+        ho = max(v for k, v in cons if "hold" in k)
+        window = f"the largest setup of the Liberty tables is {su:.2f} ns and the largest hold {ho:.2f} ns"
+    else:
+        window = "setup and hold: see the Liberty view"
+    hold = f"{t_min:.2f} ns (fastest clk -> dout of the Liberty tables)" if t_min else "the fastest clk -> dout"
+    return ["## Load interface to the generator (docs/hand-analysis.md sec. 7)", "",
+            "| port | dir | function |", "|---|---|---|",
+            "| clk | in | clock; every input is sampled on its rising edge (master-slave flip-flops) |",
+            "| csb | in | chip select, active low; csb = 1: the edge does nothing, dout holds |",
+            "| web | in | write enable, active low: 0 write din to addr, 1 read addr to dout |",
+            "| addr0..addr3 | in | word address (addr0 = LSB); word k = period k of the pattern |",
+            "| din0..din15 | in | write data |",
+            "| dout0..dout15 | out | read data; the output latch holds the last word read (writes and deselected "
+            "cycles leave it); to the core's load_data[15:0], dout m -> stage 16 - m |",
+            "| vdd, vss | | 1.4 V supply |", "",
+            "Load sequence (generator disabled, gen_en = 0, its DLL may stay locked), one load-clock period per word:",
+            "",
+            "1. k = 0..15: at the load clock's falling edge set addr = k, csb = 0, web = 1",
+            f"   ({window}; over all corners and slews).",
+            f"2. The rising edge reads word k; dout is valid at most {t_acc:.2f} ns later (read access, slowest corner",
+            "   above, 10 fF per dout).",
+            "3. Pulse load_we[k] (one-hot, from a 4-to-16 decode of the core's load counter) while dout is valid:",
+            f"   from {t_acc:.2f} ns after edge k to {hold} after edge k + 1, so with the 10 ns load clock",
+            "   a pulse in the clock's low phase (5-10 ns after the edge) fits at every corner.",
+            "4. After word 15: csb = 1, reset the Johnson counter and the skew flip-flops to all-zero, raise gen_en on",
+            "   an input clock edge. 16 words at 10 ns take 160 ns.", "",
+            "Writes to the macro (pattern upload) use the same ports: web = 0, din = the word, one edge per word.", ""]
+
+
+def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -> None:
     import matplotlib.pyplot as plt
     import numpy as np
 
@@ -164,14 +290,25 @@ def write_datasheet(table, march, read_dir: Path, wall: float) -> None:
           row("write 0->1, clk -> q/qb cross (ns)", "t_w1", ".3f", ""),
           row("write 1->0, clk -> q/qb cross (ns)", "t_w0", ".3f", ""),
           row("write time (ns)", "t_write", ".3f", "<= 2.5"),
+          row("leakage, deselected, clk low (uW)", "leak_uw", ".3f", ""),
+          row("read energy per access, row 5 after row 4 (pJ)", "e_read", ".3f", ""),
+          row("write energy per access, 16 bits flipped (pJ)", "e_write", ".3f", ""),
           "| words read (row4/row5; write bench) | " + " | ".join(table[c]["words"] for c in CORNERS) + " | aaaa/5555; 0000 |",
           ""]
-    if march:
-        L += [f"March C- (tt, clock {march['period']} ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): "
-              f"{march['got']} of {march['reads']} reads sampled, {march['words']} words differ from the Icarus run "
-              f"of sram16x16.v, {march['bits']} bits wrong.", ""]
-    else:
+    for c, mr in march.items():
+        L += [f"March C- ({c}, clock {mr['period']} ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): "
+              f"{mr['got']} of {mr['reads']} reads sampled, {mr['words']} words differ from the Icarus run "
+              f"of sram16x16.v, {mr['bits']} bits wrong.", ""]
+    if not march:
         L += ["March C-: not run in this invocation (--no-march).", ""]
+    elif not long:
+        L += ["The short form (CI) runs the March at tt only; `--long` runs it at tt, ss_m20 and ff_85.", ""]
+    if mc:
+        L += [f"Macro Monte Carlo at ss_m20 ({mc['n']} runs, ss_mm, fixed seed 1, bench `tb_macro_read_mc`: one read "
+              f"of row 5 = 5555 over latches holding aaaa, 10 fF per dout): smallest bitline differential at sense "
+              f"enable {mc['dv_min']:.0f} mV (mean {mc['dv_mean']:.0f} mV), latest sense enable {mc['tse_max']:.3f} ns, "
+              f"slowest dout {mc['acc_max']:.3f} ns, {mc['wrong_bits']} wrong bits.", ""]
+    L += liberty_section()
     L += [f"Wall time of this run: {wall:.0f} s.", "", "![read](figures/read.png)", "",
           "## Architecture", "",
           "- Registers: positive-edge TG master-slave flip-flops (`periphery/dff`) on csb, web, addr[3:0], din[15:0].",
@@ -188,16 +325,7 @@ def write_datasheet(table, march, read_dir: Path, wall: float) -> None:
           "- Sense: the StrongARM latch of `sram/senseamp` per column on bl/blb directly (16 columns = 16 bits, no",
           "  column mux); output latch = NAND SR latch set/reset by the SA outputs (holds while the SA resets), inv_x2 out.",
           "- Write driver: two stacked nfets 1.5/0.15 per side, gated by wen and din/din_b.", "",
-          "## Load interface to the generator (docs/hand-analysis.md sec. 7)", "",
-          "Macro ports: clk, csb, web, addr[3:0] (pins addr0..addr3), din[15:0] (din0..din15), dout[15:0]",
-          "(dout0..dout15), vdd, vss. Synchronous: inputs sampled at clk rising; a read (csb = 0, web = 1) puts the",
-          "word on dout within the read access time above and dout holds it until the next read; a write (web = 0)",
-          "leaves dout unchanged; csb = 1 does nothing.", "",
-          "Load sequence (generator disabled, gen_en = 0): for k = 0..15: read word k (addr = k, csb = 0, web = 1)",
-          "on a load-clock rising edge; after the read access time dout = slots 0..15 of period k (bit m to stage",
-          "16 - m); drive load_data[15:0] = dout[15:0] and pulse load_we[k] (one-hot, 4-to-16 decode of the load",
-          "address) before the next read. With a 10 ns load clock the 16 reads take 160 ns. Then reset the Johnson",
-          "counter and the skew flip-flops to all-zero and raise gen_en on an input clock edge.", "",
+          ] + load_interface(table) + [
           "## Limitations", "",
           "- Schematic view only (no layout, no extraction); sram.write_read_errors asks for the extracted array.",
           "- The sense enable is late, not tight: rbl crosses the trip about 0.15 ns after the word line, but the se",
@@ -206,7 +334,8 @@ def write_datasheet(table, march, read_dir: Path, wall: float) -> None:
           "- clk to word line is about 1.3 ns at tt, mostly the four inv_dly stages guarding the decoder race; it also",
           "  sets most of the write time.",
           "- Bitlines overshoot vdd by about 80 mV when pre_b rises (gate-drain coupling of the precharge pfets).",
-          "- Nominal models only; no Monte Carlo of the macro (the SA sigma comes from the sense-amplifier bench).",
+          "- The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma",
+          "  comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.",
           "- The full March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) at transistor level took 1166 s (19.4 min) on one core at tt, over",
           "  the CI budget; `--no-march` runs the read/write benches only, `--reuse-march` parses an earlier run.", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))

@@ -1,0 +1,74 @@
+"""The transistor-level macro's March comparison and the Liberty view's reader, as sram.macro uses them."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sram.macro import liberty, measure
+from upstream_edges import runner
+
+needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+
+
+@needs_iverilog
+def test_march_compare_catches_one_flipped_bit():
+    want = measure.verilog_reads()
+    got = [w for _, w in want]
+    assert measure.march_compare(got, want)[:2] == (0, 0)
+    for i, bit in ((0, 0), (37, 9), (len(want) - 1, 15)):
+        bad = list(got)
+        bad[i] ^= 1 << bit
+        words, bits, where = measure.march_compare(bad, want)
+        assert (words, bits) == (1, 1) and where[0][0] == i
+    assert measure.march_compare(got[:-1], want)[0] == 1     # a read missing from the transistor run
+
+
+@needs_iverilog
+@pytest.mark.parametrize("corner", ["tt", "ss_m20", "ff_85"])
+def test_transistor_march_log_with_one_bit_flipped_fails(corner):
+    """On the ngspice log of the last transistor March (if this checkout ran it): equal, and one flip is caught."""
+    log = runner.BUILD / "sim" / f"tb_macro_march_{corner}" / "ngspice.log"
+    if not log.exists():
+        pytest.skip(f"no transistor March run at {corner} in build/sim")
+    runs, done = runner.parse_output(log.read_text())
+    assert done and len(runs) == 1
+    got, want = measure.march_words(runs[0]), measure.verilog_reads()
+    assert measure.march_compare(got, want)[0] == 0
+    got[len(got) // 2] ^= 1 << 4
+    assert measure.march_compare(got, want)[:2] == (1, 1)
+
+
+def _fake_tables():
+    clkq = {s: {(e, ld): (1.0 + s + 10 * ld + (0.1 if e == "fall" else 0), 0.05 + 5 * ld)
+                for e in ("rise", "fall") for ld in liberty.LOADS} for s in liberty.CLK_SLEWS}
+    cons = {s: {(k, e, d): (0.3 if k == "hold" else -0.2) + 0.1 * s - 0.2 * d
+                for k in ("setup", "hold") for e in ("rise", "fall") for d in liberty.DATA_SLEWS}
+            for s in liberty.CLK_SLEWS}
+    return clkq, cons
+
+
+def test_liberty_written_and_read_back():
+    clkq, cons = _fake_tables()
+    text = liberty.liberty_text("tt", clkq, cons, {"d": 0.003, "clk": 0.002}, 1e-6)
+    assert text.count("pin (") == 1 + 22 + 16 and text.count("{") == text.count("}")
+    i1, i2, rows = liberty.read_table(text, "dout7", "cell_fall", "rising_edge")
+    assert i1 == liberty.CLK_SLEWS and i2 == liberty.LOADS
+    assert rows[1][3] == pytest.approx(clkq[liberty.CLK_SLEWS[1]][("fall", liberty.LOADS[3])][0], abs=1e-4)
+    # the tables are linear here, so bilinear interpolation off the grid is exact
+    s, ld = 0.2, 0.03
+    assert liberty.interpolate(i1, i2, rows, s, ld) == pytest.approx(1.1 + s + 10 * ld, abs=2e-4)
+    i1, i2, rows = liberty.read_table(text, "din3", "rise_constraint", "hold_rising")
+    assert liberty.interpolate(i1, i2, rows, 0.2, 0.3) == pytest.approx(0.3 + 0.02 - 0.06, abs=2e-4)
+    with pytest.raises(ValueError):
+        liberty.interpolate(i1, i2, rows, 5.0, 0.3)
+
+
+def test_constraint_limit_interpolates_pushout():
+    # clk->q clean at 0.20 ns, pushed out near the boundary, capture lost beyond it
+    pts = [(-0.10, True, 0.20), (-0.05, True, 0.20), (0.00, True, 0.21), (0.05, True, 0.23), (0.10, False, 9.0)]
+    o = liberty._limit(pts, 0.20, from_low=True)
+    assert o == pytest.approx(0.0 + 0.05 * (0.22 - 0.21) / (0.23 - 0.21))
+    with pytest.raises(runner.BenchError):
+        liberty._limit([(0.0, True, 0.2), (0.1, True, 0.2)], 0.2, from_low=True)
