@@ -64,6 +64,17 @@ def stimulus(ops: list[tuple[str, int, int]], t_ns: float = T_NS) -> tuple[list[
     return lines, t_end
 
 
+def defined_state() -> list[str]:
+    """.ic for every bitcell (checkerboard) and output latch (dout 0): the DC solution of a symmetric latch is
+    its metastable point (q = qb = 0.68 V at tt), which would draw crowbar current in the leakage and energy."""
+    out = []
+    for r in range(16):
+        out.append(".ic " + " ".join(f"v(xm.xarr.q{r}_{c})={{{(r + c) % 2}*vdd}} v(xm.xarr.qb{r}_{c})={{{1 - (r + c) % 2}*vdd}}"
+                                     for c in range(16)))
+    out.append(".ic " + " ".join(f"v(xm.xcol{c}.xol.q)=0 v(xm.xcol{c}.xol.qb)={{vdd}}" for c in range(16)))
+    return out
+
+
 def header(title: str) -> list[str]:
     return [f"* {title}", ".include ../../build/netlist/sram16x16.spice",
             "vdd vdd 0 {vdd}",
@@ -101,10 +112,13 @@ def read_bench() -> str:
     stim, t_end = stimulus(READ_OPS)
     save = ["clk", "xm.se", "xm.wl5", "xm.rbl"] + [f"dout{c}" for c in range(16)] + \
         [f"xm.bl{c}" for c in range(16)] + [f"xm.blb{c}" for c in range(16)]
-    lines += stim + [OPTS, ".control", "  op", "  let ileak = -i(vdd)", "  echo ileak = $&ileak",
-                     "  save " + " ".join(save) + " vdd#branch", f"  tran 10p {t_end:.1f}n 0 100p", ]
+    lines += stim + defined_state() + [OPTS, ".control", "  save " + " ".join(save) + " vdd#branch",
+                                       f"  tran 10p {t_end:.1f}n 0 100p", ]
     e = edge(4)
     lines += energy_meas("q_read", 4)
+    # leakage: the last 1.5 ns, deselected (csb = 1 since the last read), clk low, bitlines restored
+    lines += [f"  meas tran ileak_q avg i(vdd) from={t_end - 1.5:.1f}n to={t_end:.1f}n", "  let ileak = -ileak_q",
+              "  echo ileak = $&ileak"]
     lines.append(f"  meas tran tse when v(xm.se)='vdd/2' rise=1 td={e}n")
     for c in range(16):
         lines.append(f"  meas tran td{c} when v(dout{c})='vdd/2' cross=1 td={e}n")
@@ -137,7 +151,8 @@ def write_bench() -> str:
     stim, t_end = stimulus(WRITE_OPS)
     save = ["clk"] + [f"dout{c}" for c in range(16)] + [f"xm.xarr.q5_{c}" for c in range(16)] + \
         [f"xm.xarr.qb5_{c}" for c in range(16)]
-    lines += stim + [OPTS, ".control", "  save " + " ".join(save) + " vdd#branch", f"  tran 10p {t_end:.1f}n 0 100p"]
+    lines += stim + defined_state() + [OPTS, ".control", "  save " + " ".join(save) + " vdd#branch",
+                                       f"  tran 10p {t_end:.1f}n 0 100p"]
     lines += energy_meas("q_write", 2)
     for k, nm in ((1, "w1"), (2, "w0")):
         e = edge(k)

@@ -40,11 +40,11 @@ NETLIST = runner.BUILD / "netlist" / "sram16x16.spice"
 CORNERS = ["tt", "ss_m20", "ff_85"]
 CLK_SLEWS = [0.05, 0.5]                      # ns, 10-90 %: delay and constraints are near-linear in it
 DATA_SLEWS = [0.04, 0.2, 0.6]                # ns, 10-90 %
-LOADS = [0.001, 0.003, 0.006, 0.01, 0.02, 0.04, 0.07, 0.1]   # pF, on dout bits 2k and 2k+1
+LOADS = [0.001, 0.002, 0.004, 0.007, 0.01, 0.02, 0.035, 0.05]   # pF, on dout bits 2k and 2k+1
 CHECK_CLK_SLEW, CHECK_DATA_SLEW, CHECK_LOAD = 0.2, 0.3, 0.03   # off the grid
 READ_ADDR, WORD = 5, 0x5555
 T_EDGE = 0.3                                 # ns, start of the clock ramp (clkq bench)
-T_AFTER = 5.0                                # ns simulated after the edge
+T_AFTER = 5.5                                # ns simulated after the edge
 # constraint sweep
 N_DFF, PER_GROUP = 22, 7
 O_MIN, O_STEP, PAIRS = -0.15, 0.015, 9       # ns: offsets O_MIN + (7 m + j) O_STEP, m < PAIRS

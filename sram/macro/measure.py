@@ -36,9 +36,10 @@ def sa_sigma() -> dict[str, tuple[float, str]]:
         for r in json.loads(path.read_text()):
             if r["id"] == "sram.sa_offset_sigma":
                 out[r["corner"]] = (r["value"], "build/results/senseamp.json")
-    worst = max((v for v, _ in out.values()), default=16.2)
-    for c in CORNERS:
-        out.setdefault(c, (worst, "worst sigma of senseamp.json (corner missing)"))
+    missing = [c for c in CORNERS if c not in out]
+    if missing:
+        # no assumed sigma: the sense margin needs the measured one (make runs sram.senseamp.measure first)
+        raise runner.BenchError(f"{path}: no sram.sa_offset_sigma at {missing}; run python -m sram.senseamp.measure first")
     return out
 
 
@@ -72,6 +73,11 @@ def mc_bench() -> Path:
     path.write_text(liberty.clkq_bench(0.05, [0.01] * 16).replace(str(liberty.NETLIST), "../../build/netlist/sram16x16.spice")
                     .replace("* tb_macro_lib_clkq:", "* tb_macro_read_mc (= liberty clkq bench, slew 50 ps, 10 fF):"))
     return path
+
+
+def job_seconds(r: runner.Result) -> float:
+    """Wall time of one finished job: its folder's .spiceinit is written at the start, ngspice.log at the end."""
+    return (r.workdir / "ngspice.log").stat().st_mtime - (r.workdir / ".spiceinit").stat().st_mtime
 
 
 def reuse(jobs: list[Job]) -> list[runner.Result]:
@@ -166,7 +172,7 @@ def main(argv=None) -> int:
             got = march_words(run)
             words, bits, bad = march_compare(got, want)
             march[c] = dict(reads=len(want), got=len(got), words=words, bits=bits, period=args.march_period,
-                            mismatches=bad[:20])
+                            mismatches=bad[:20], seconds=job_seconds(res[("tb_macro_march", c)][1]))
             rows.append(m("sram.march_mismatch", c, "schematic", words,
                           f"tb_macro_march: {len(want)} reads of March C- (16x16, all 256 bits), clock "
                           f"{args.march_period} ns, dout sampled 0.5 ns before the next edge, against the Icarus run "
@@ -330,14 +336,21 @@ def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -
           "- Schematic view only (no layout, no extraction); sram.write_read_errors asks for the extracted array.",
           "- The sense enable is late, not tight: rbl crosses the trip about 0.15 ns after the word line, but the se",
           "  path (inverter, NAND2, three inverters into 17 sense amplifiers) adds about 0.5 ns, by which time the",
-          "  data bitline has swung fully (the large differential above). Margin is ample; access could be shortened.",
+          "  data bitline has swung almost fully (the differential above, also over the Monte Carlo).",
           "- clk to word line is about 1.3 ns at tt, mostly the four inv_dly stages guarding the decoder race; it also",
           "  sets most of the write time.",
           "- Bitlines overshoot vdd by about 80 mV when pre_b rises (gate-drain coupling of the precharge pfets).",
           "- The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma",
           "  comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.",
-          "- The full March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) at transistor level took 1166 s (19.4 min) on one core at tt, over",
-          "  the CI budget; `--no-march` runs the read/write benches only, `--reuse-march` parses an earlier run.", ""]
+          "- The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is",
+          "  the slowest bench: " + ", ".join(f"{c} {m['seconds']:.0f} s" for c, m in march.items()) +
+          " on one core in this run (KLU solver; before KLU 1166 s at tt on an idle machine). CI runs it at tt;",
+          "  `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.",
+          "- tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges",
+          "  about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The",
+          "  Liberty and Monte Carlo benches use 20 ps.",
+          "- The sense enable is kept as designed so the cells the layout issue draws stay unchanged; firing it earlier (fewer se buffer",
+          "  stages) would cut about 0.5 ns of access.", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))
 
 

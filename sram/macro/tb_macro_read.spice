@@ -41,16 +41,33 @@ vd12 din12 0 pwl(0.0000n '0*vdd' 10.0250n '0*vdd' 10.0750n '1*vdd' 20.0250n '1*v
 vd13 din13 0 pwl(0.0000n '0*vdd' 0.0250n '0*vdd' 0.0750n '1*vdd' 10.0250n '1*vdd' 10.0750n '0*vdd' 20.0250n '0*vdd' 20.0750n '1*vdd')
 vd14 din14 0 pwl(0.0000n '0*vdd' 10.0250n '0*vdd' 10.0750n '1*vdd' 20.0250n '1*vdd' 20.0750n '0*vdd')
 vd15 din15 0 pwl(0.0000n '0*vdd' 0.0250n '0*vdd' 0.0750n '1*vdd' 10.0250n '1*vdd' 10.0750n '0*vdd' 20.0250n '0*vdd' 20.0750n '1*vdd')
+.ic v(xm.xarr.q0_0)={0*vdd} v(xm.xarr.qb0_0)={1*vdd} v(xm.xarr.q0_1)={1*vdd} v(xm.xarr.qb0_1)={0*vdd} v(xm.xarr.q0_2)={0*vdd} v(xm.xarr.qb0_2)={1*vdd} v(xm.xarr.q0_3)={1*vdd} v(xm.xarr.qb0_3)={0*vdd} v(xm.xarr.q0_4)={0*vdd} v(xm.xarr.qb0_4)={1*vdd} v(xm.xarr.q0_5)={1*vdd} v(xm.xarr.qb0_5)={0*vdd} v(xm.xarr.q0_6)={0*vdd} v(xm.xarr.qb0_6)={1*vdd} v(xm.xarr.q0_7)={1*vdd} v(xm.xarr.qb0_7)={0*vdd} v(xm.xarr.q0_8)={0*vdd} v(xm.xarr.qb0_8)={1*vdd} v(xm.xarr.q0_9)={1*vdd} v(xm.xarr.qb0_9)={0*vdd} v(xm.xarr.q0_10)={0*vdd} v(xm.xarr.qb0_10)={1*vdd} v(xm.xarr.q0_11)={1*vdd} v(xm.xarr.qb0_11)={0*vdd} v(xm.xarr.q0_12)={0*vdd} v(xm.xarr.qb0_12)={1*vdd} v(xm.xarr.q0_13)={1*vdd} v(xm.xarr.qb0_13)={0*vdd} v(xm.xarr.q0_14)={0*vdd} v(xm.xarr.qb0_14)={1*vdd} v(xm.xarr.q0_15)={1*vdd} v(xm.xarr.qb0_15)={0*vdd}
+.ic v(xm.xarr.q1_0)={1*vdd} v(xm.xarr.qb1_0)={0*vdd} v(xm.xarr.q1_1)={0*vdd} v(xm.xarr.qb1_1)={1*vdd} v(xm.xarr.q1_2)={1*vdd} v(xm.xarr.qb1_2)={0*vdd} v(xm.xarr.q1_3)={0*vdd} v(xm.xarr.qb1_3)={1*vdd} v(xm.xarr.q1_4)={1*vdd} v(xm.xarr.qb1_4)={0*vdd} v(xm.xarr.q1_5)={0*vdd} v(xm.xarr.qb1_5)={1*vdd} v(xm.xarr.q1_6)={1*vdd} v(xm.xarr.qb1_6)={0*vdd} v(xm.xarr.q1_7)={0*vdd} v(xm.xarr.qb1_7)={1*vdd} v(xm.xarr.q1_8)={1*vdd} v(xm.xarr.qb1_8)={0*vdd} v(xm.xarr.q1_9)={0*vdd} v(xm.xarr.qb1_9)={1*vdd} v(xm.xarr.q1_10)={1*vdd} v(xm.xarr.qb1_10)={0*vdd} v(xm.xarr.q1_11)={0*vdd} v(xm.xarr.qb1_11)={1*vdd} v(xm.xarr.q1_12)={1*vdd} v(xm.xarr.qb1_12)={0*vdd} v(xm.xarr.q1_13)={0*vdd} v(xm.xarr.qb1_13)={1*vdd} v(xm.xarr.q1_14)={1*vdd} v(xm.xarr.qb1_14)={0*vdd} v(xm.xarr.q1_15)={0*vdd} v(xm.xarr.qb1_15)={1*vdd}
+.ic v(xm.xarr.q2_0)={0*vdd} v(xm.xarr.qb2_0)={1*vdd} v(xm.xarr.q2_1)={1*vdd} v(xm.xarr.qb2_1)={0*vdd} v(xm.xarr.q2_2)={0*vdd} v(xm.xarr.qb2_2)={1*vdd} v(xm.xarr.q2_3)={1*vdd} v(xm.xarr.qb2_3)={0*vdd} v(xm.xarr.q2_4)={0*vdd} v(xm.xarr.qb2_4)={1*vdd} v(xm.xarr.q2_5)={1*vdd} v(xm.xarr.qb2_5)={0*vdd} v(xm.xarr.q2_6)={0*vdd} v(xm.xarr.qb2_6)={1*vdd} v(xm.xarr.q2_7)={1*vdd} v(xm.xarr.qb2_7)={0*vdd} v(xm.xarr.q2_8)={0*vdd} v(xm.xarr.qb2_8)={1*vdd} v(xm.xarr.q2_9)={1*vdd} v(xm.xarr.qb2_9)={0*vdd} v(xm.xarr.q2_10)={0*vdd} v(xm.xarr.qb2_10)={1*vdd} v(xm.xarr.q2_11)={1*vdd} v(xm.xarr.qb2_11)={0*vdd} v(xm.xarr.q2_12)={0*vdd} v(xm.xarr.qb2_12)={1*vdd} v(xm.xarr.q2_13)={1*vdd} v(xm.xarr.qb2_13)={0*vdd} v(xm.xarr.q2_14)={0*vdd} v(xm.xarr.qb2_14)={1*vdd} v(xm.xarr.q2_15)={1*vdd} v(xm.xarr.qb2_15)={0*vdd}
+.ic v(xm.xarr.q3_0)={1*vdd} v(xm.xarr.qb3_0)={0*vdd} v(xm.xarr.q3_1)={0*vdd} v(xm.xarr.qb3_1)={1*vdd} v(xm.xarr.q3_2)={1*vdd} v(xm.xarr.qb3_2)={0*vdd} v(xm.xarr.q3_3)={0*vdd} v(xm.xarr.qb3_3)={1*vdd} v(xm.xarr.q3_4)={1*vdd} v(xm.xarr.qb3_4)={0*vdd} v(xm.xarr.q3_5)={0*vdd} v(xm.xarr.qb3_5)={1*vdd} v(xm.xarr.q3_6)={1*vdd} v(xm.xarr.qb3_6)={0*vdd} v(xm.xarr.q3_7)={0*vdd} v(xm.xarr.qb3_7)={1*vdd} v(xm.xarr.q3_8)={1*vdd} v(xm.xarr.qb3_8)={0*vdd} v(xm.xarr.q3_9)={0*vdd} v(xm.xarr.qb3_9)={1*vdd} v(xm.xarr.q3_10)={1*vdd} v(xm.xarr.qb3_10)={0*vdd} v(xm.xarr.q3_11)={0*vdd} v(xm.xarr.qb3_11)={1*vdd} v(xm.xarr.q3_12)={1*vdd} v(xm.xarr.qb3_12)={0*vdd} v(xm.xarr.q3_13)={0*vdd} v(xm.xarr.qb3_13)={1*vdd} v(xm.xarr.q3_14)={1*vdd} v(xm.xarr.qb3_14)={0*vdd} v(xm.xarr.q3_15)={0*vdd} v(xm.xarr.qb3_15)={1*vdd}
+.ic v(xm.xarr.q4_0)={0*vdd} v(xm.xarr.qb4_0)={1*vdd} v(xm.xarr.q4_1)={1*vdd} v(xm.xarr.qb4_1)={0*vdd} v(xm.xarr.q4_2)={0*vdd} v(xm.xarr.qb4_2)={1*vdd} v(xm.xarr.q4_3)={1*vdd} v(xm.xarr.qb4_3)={0*vdd} v(xm.xarr.q4_4)={0*vdd} v(xm.xarr.qb4_4)={1*vdd} v(xm.xarr.q4_5)={1*vdd} v(xm.xarr.qb4_5)={0*vdd} v(xm.xarr.q4_6)={0*vdd} v(xm.xarr.qb4_6)={1*vdd} v(xm.xarr.q4_7)={1*vdd} v(xm.xarr.qb4_7)={0*vdd} v(xm.xarr.q4_8)={0*vdd} v(xm.xarr.qb4_8)={1*vdd} v(xm.xarr.q4_9)={1*vdd} v(xm.xarr.qb4_9)={0*vdd} v(xm.xarr.q4_10)={0*vdd} v(xm.xarr.qb4_10)={1*vdd} v(xm.xarr.q4_11)={1*vdd} v(xm.xarr.qb4_11)={0*vdd} v(xm.xarr.q4_12)={0*vdd} v(xm.xarr.qb4_12)={1*vdd} v(xm.xarr.q4_13)={1*vdd} v(xm.xarr.qb4_13)={0*vdd} v(xm.xarr.q4_14)={0*vdd} v(xm.xarr.qb4_14)={1*vdd} v(xm.xarr.q4_15)={1*vdd} v(xm.xarr.qb4_15)={0*vdd}
+.ic v(xm.xarr.q5_0)={1*vdd} v(xm.xarr.qb5_0)={0*vdd} v(xm.xarr.q5_1)={0*vdd} v(xm.xarr.qb5_1)={1*vdd} v(xm.xarr.q5_2)={1*vdd} v(xm.xarr.qb5_2)={0*vdd} v(xm.xarr.q5_3)={0*vdd} v(xm.xarr.qb5_3)={1*vdd} v(xm.xarr.q5_4)={1*vdd} v(xm.xarr.qb5_4)={0*vdd} v(xm.xarr.q5_5)={0*vdd} v(xm.xarr.qb5_5)={1*vdd} v(xm.xarr.q5_6)={1*vdd} v(xm.xarr.qb5_6)={0*vdd} v(xm.xarr.q5_7)={0*vdd} v(xm.xarr.qb5_7)={1*vdd} v(xm.xarr.q5_8)={1*vdd} v(xm.xarr.qb5_8)={0*vdd} v(xm.xarr.q5_9)={0*vdd} v(xm.xarr.qb5_9)={1*vdd} v(xm.xarr.q5_10)={1*vdd} v(xm.xarr.qb5_10)={0*vdd} v(xm.xarr.q5_11)={0*vdd} v(xm.xarr.qb5_11)={1*vdd} v(xm.xarr.q5_12)={1*vdd} v(xm.xarr.qb5_12)={0*vdd} v(xm.xarr.q5_13)={0*vdd} v(xm.xarr.qb5_13)={1*vdd} v(xm.xarr.q5_14)={1*vdd} v(xm.xarr.qb5_14)={0*vdd} v(xm.xarr.q5_15)={0*vdd} v(xm.xarr.qb5_15)={1*vdd}
+.ic v(xm.xarr.q6_0)={0*vdd} v(xm.xarr.qb6_0)={1*vdd} v(xm.xarr.q6_1)={1*vdd} v(xm.xarr.qb6_1)={0*vdd} v(xm.xarr.q6_2)={0*vdd} v(xm.xarr.qb6_2)={1*vdd} v(xm.xarr.q6_3)={1*vdd} v(xm.xarr.qb6_3)={0*vdd} v(xm.xarr.q6_4)={0*vdd} v(xm.xarr.qb6_4)={1*vdd} v(xm.xarr.q6_5)={1*vdd} v(xm.xarr.qb6_5)={0*vdd} v(xm.xarr.q6_6)={0*vdd} v(xm.xarr.qb6_6)={1*vdd} v(xm.xarr.q6_7)={1*vdd} v(xm.xarr.qb6_7)={0*vdd} v(xm.xarr.q6_8)={0*vdd} v(xm.xarr.qb6_8)={1*vdd} v(xm.xarr.q6_9)={1*vdd} v(xm.xarr.qb6_9)={0*vdd} v(xm.xarr.q6_10)={0*vdd} v(xm.xarr.qb6_10)={1*vdd} v(xm.xarr.q6_11)={1*vdd} v(xm.xarr.qb6_11)={0*vdd} v(xm.xarr.q6_12)={0*vdd} v(xm.xarr.qb6_12)={1*vdd} v(xm.xarr.q6_13)={1*vdd} v(xm.xarr.qb6_13)={0*vdd} v(xm.xarr.q6_14)={0*vdd} v(xm.xarr.qb6_14)={1*vdd} v(xm.xarr.q6_15)={1*vdd} v(xm.xarr.qb6_15)={0*vdd}
+.ic v(xm.xarr.q7_0)={1*vdd} v(xm.xarr.qb7_0)={0*vdd} v(xm.xarr.q7_1)={0*vdd} v(xm.xarr.qb7_1)={1*vdd} v(xm.xarr.q7_2)={1*vdd} v(xm.xarr.qb7_2)={0*vdd} v(xm.xarr.q7_3)={0*vdd} v(xm.xarr.qb7_3)={1*vdd} v(xm.xarr.q7_4)={1*vdd} v(xm.xarr.qb7_4)={0*vdd} v(xm.xarr.q7_5)={0*vdd} v(xm.xarr.qb7_5)={1*vdd} v(xm.xarr.q7_6)={1*vdd} v(xm.xarr.qb7_6)={0*vdd} v(xm.xarr.q7_7)={0*vdd} v(xm.xarr.qb7_7)={1*vdd} v(xm.xarr.q7_8)={1*vdd} v(xm.xarr.qb7_8)={0*vdd} v(xm.xarr.q7_9)={0*vdd} v(xm.xarr.qb7_9)={1*vdd} v(xm.xarr.q7_10)={1*vdd} v(xm.xarr.qb7_10)={0*vdd} v(xm.xarr.q7_11)={0*vdd} v(xm.xarr.qb7_11)={1*vdd} v(xm.xarr.q7_12)={1*vdd} v(xm.xarr.qb7_12)={0*vdd} v(xm.xarr.q7_13)={0*vdd} v(xm.xarr.qb7_13)={1*vdd} v(xm.xarr.q7_14)={1*vdd} v(xm.xarr.qb7_14)={0*vdd} v(xm.xarr.q7_15)={0*vdd} v(xm.xarr.qb7_15)={1*vdd}
+.ic v(xm.xarr.q8_0)={0*vdd} v(xm.xarr.qb8_0)={1*vdd} v(xm.xarr.q8_1)={1*vdd} v(xm.xarr.qb8_1)={0*vdd} v(xm.xarr.q8_2)={0*vdd} v(xm.xarr.qb8_2)={1*vdd} v(xm.xarr.q8_3)={1*vdd} v(xm.xarr.qb8_3)={0*vdd} v(xm.xarr.q8_4)={0*vdd} v(xm.xarr.qb8_4)={1*vdd} v(xm.xarr.q8_5)={1*vdd} v(xm.xarr.qb8_5)={0*vdd} v(xm.xarr.q8_6)={0*vdd} v(xm.xarr.qb8_6)={1*vdd} v(xm.xarr.q8_7)={1*vdd} v(xm.xarr.qb8_7)={0*vdd} v(xm.xarr.q8_8)={0*vdd} v(xm.xarr.qb8_8)={1*vdd} v(xm.xarr.q8_9)={1*vdd} v(xm.xarr.qb8_9)={0*vdd} v(xm.xarr.q8_10)={0*vdd} v(xm.xarr.qb8_10)={1*vdd} v(xm.xarr.q8_11)={1*vdd} v(xm.xarr.qb8_11)={0*vdd} v(xm.xarr.q8_12)={0*vdd} v(xm.xarr.qb8_12)={1*vdd} v(xm.xarr.q8_13)={1*vdd} v(xm.xarr.qb8_13)={0*vdd} v(xm.xarr.q8_14)={0*vdd} v(xm.xarr.qb8_14)={1*vdd} v(xm.xarr.q8_15)={1*vdd} v(xm.xarr.qb8_15)={0*vdd}
+.ic v(xm.xarr.q9_0)={1*vdd} v(xm.xarr.qb9_0)={0*vdd} v(xm.xarr.q9_1)={0*vdd} v(xm.xarr.qb9_1)={1*vdd} v(xm.xarr.q9_2)={1*vdd} v(xm.xarr.qb9_2)={0*vdd} v(xm.xarr.q9_3)={0*vdd} v(xm.xarr.qb9_3)={1*vdd} v(xm.xarr.q9_4)={1*vdd} v(xm.xarr.qb9_4)={0*vdd} v(xm.xarr.q9_5)={0*vdd} v(xm.xarr.qb9_5)={1*vdd} v(xm.xarr.q9_6)={1*vdd} v(xm.xarr.qb9_6)={0*vdd} v(xm.xarr.q9_7)={0*vdd} v(xm.xarr.qb9_7)={1*vdd} v(xm.xarr.q9_8)={1*vdd} v(xm.xarr.qb9_8)={0*vdd} v(xm.xarr.q9_9)={0*vdd} v(xm.xarr.qb9_9)={1*vdd} v(xm.xarr.q9_10)={1*vdd} v(xm.xarr.qb9_10)={0*vdd} v(xm.xarr.q9_11)={0*vdd} v(xm.xarr.qb9_11)={1*vdd} v(xm.xarr.q9_12)={1*vdd} v(xm.xarr.qb9_12)={0*vdd} v(xm.xarr.q9_13)={0*vdd} v(xm.xarr.qb9_13)={1*vdd} v(xm.xarr.q9_14)={1*vdd} v(xm.xarr.qb9_14)={0*vdd} v(xm.xarr.q9_15)={0*vdd} v(xm.xarr.qb9_15)={1*vdd}
+.ic v(xm.xarr.q10_0)={0*vdd} v(xm.xarr.qb10_0)={1*vdd} v(xm.xarr.q10_1)={1*vdd} v(xm.xarr.qb10_1)={0*vdd} v(xm.xarr.q10_2)={0*vdd} v(xm.xarr.qb10_2)={1*vdd} v(xm.xarr.q10_3)={1*vdd} v(xm.xarr.qb10_3)={0*vdd} v(xm.xarr.q10_4)={0*vdd} v(xm.xarr.qb10_4)={1*vdd} v(xm.xarr.q10_5)={1*vdd} v(xm.xarr.qb10_5)={0*vdd} v(xm.xarr.q10_6)={0*vdd} v(xm.xarr.qb10_6)={1*vdd} v(xm.xarr.q10_7)={1*vdd} v(xm.xarr.qb10_7)={0*vdd} v(xm.xarr.q10_8)={0*vdd} v(xm.xarr.qb10_8)={1*vdd} v(xm.xarr.q10_9)={1*vdd} v(xm.xarr.qb10_9)={0*vdd} v(xm.xarr.q10_10)={0*vdd} v(xm.xarr.qb10_10)={1*vdd} v(xm.xarr.q10_11)={1*vdd} v(xm.xarr.qb10_11)={0*vdd} v(xm.xarr.q10_12)={0*vdd} v(xm.xarr.qb10_12)={1*vdd} v(xm.xarr.q10_13)={1*vdd} v(xm.xarr.qb10_13)={0*vdd} v(xm.xarr.q10_14)={0*vdd} v(xm.xarr.qb10_14)={1*vdd} v(xm.xarr.q10_15)={1*vdd} v(xm.xarr.qb10_15)={0*vdd}
+.ic v(xm.xarr.q11_0)={1*vdd} v(xm.xarr.qb11_0)={0*vdd} v(xm.xarr.q11_1)={0*vdd} v(xm.xarr.qb11_1)={1*vdd} v(xm.xarr.q11_2)={1*vdd} v(xm.xarr.qb11_2)={0*vdd} v(xm.xarr.q11_3)={0*vdd} v(xm.xarr.qb11_3)={1*vdd} v(xm.xarr.q11_4)={1*vdd} v(xm.xarr.qb11_4)={0*vdd} v(xm.xarr.q11_5)={0*vdd} v(xm.xarr.qb11_5)={1*vdd} v(xm.xarr.q11_6)={1*vdd} v(xm.xarr.qb11_6)={0*vdd} v(xm.xarr.q11_7)={0*vdd} v(xm.xarr.qb11_7)={1*vdd} v(xm.xarr.q11_8)={1*vdd} v(xm.xarr.qb11_8)={0*vdd} v(xm.xarr.q11_9)={0*vdd} v(xm.xarr.qb11_9)={1*vdd} v(xm.xarr.q11_10)={1*vdd} v(xm.xarr.qb11_10)={0*vdd} v(xm.xarr.q11_11)={0*vdd} v(xm.xarr.qb11_11)={1*vdd} v(xm.xarr.q11_12)={1*vdd} v(xm.xarr.qb11_12)={0*vdd} v(xm.xarr.q11_13)={0*vdd} v(xm.xarr.qb11_13)={1*vdd} v(xm.xarr.q11_14)={1*vdd} v(xm.xarr.qb11_14)={0*vdd} v(xm.xarr.q11_15)={0*vdd} v(xm.xarr.qb11_15)={1*vdd}
+.ic v(xm.xarr.q12_0)={0*vdd} v(xm.xarr.qb12_0)={1*vdd} v(xm.xarr.q12_1)={1*vdd} v(xm.xarr.qb12_1)={0*vdd} v(xm.xarr.q12_2)={0*vdd} v(xm.xarr.qb12_2)={1*vdd} v(xm.xarr.q12_3)={1*vdd} v(xm.xarr.qb12_3)={0*vdd} v(xm.xarr.q12_4)={0*vdd} v(xm.xarr.qb12_4)={1*vdd} v(xm.xarr.q12_5)={1*vdd} v(xm.xarr.qb12_5)={0*vdd} v(xm.xarr.q12_6)={0*vdd} v(xm.xarr.qb12_6)={1*vdd} v(xm.xarr.q12_7)={1*vdd} v(xm.xarr.qb12_7)={0*vdd} v(xm.xarr.q12_8)={0*vdd} v(xm.xarr.qb12_8)={1*vdd} v(xm.xarr.q12_9)={1*vdd} v(xm.xarr.qb12_9)={0*vdd} v(xm.xarr.q12_10)={0*vdd} v(xm.xarr.qb12_10)={1*vdd} v(xm.xarr.q12_11)={1*vdd} v(xm.xarr.qb12_11)={0*vdd} v(xm.xarr.q12_12)={0*vdd} v(xm.xarr.qb12_12)={1*vdd} v(xm.xarr.q12_13)={1*vdd} v(xm.xarr.qb12_13)={0*vdd} v(xm.xarr.q12_14)={0*vdd} v(xm.xarr.qb12_14)={1*vdd} v(xm.xarr.q12_15)={1*vdd} v(xm.xarr.qb12_15)={0*vdd}
+.ic v(xm.xarr.q13_0)={1*vdd} v(xm.xarr.qb13_0)={0*vdd} v(xm.xarr.q13_1)={0*vdd} v(xm.xarr.qb13_1)={1*vdd} v(xm.xarr.q13_2)={1*vdd} v(xm.xarr.qb13_2)={0*vdd} v(xm.xarr.q13_3)={0*vdd} v(xm.xarr.qb13_3)={1*vdd} v(xm.xarr.q13_4)={1*vdd} v(xm.xarr.qb13_4)={0*vdd} v(xm.xarr.q13_5)={0*vdd} v(xm.xarr.qb13_5)={1*vdd} v(xm.xarr.q13_6)={1*vdd} v(xm.xarr.qb13_6)={0*vdd} v(xm.xarr.q13_7)={0*vdd} v(xm.xarr.qb13_7)={1*vdd} v(xm.xarr.q13_8)={1*vdd} v(xm.xarr.qb13_8)={0*vdd} v(xm.xarr.q13_9)={0*vdd} v(xm.xarr.qb13_9)={1*vdd} v(xm.xarr.q13_10)={1*vdd} v(xm.xarr.qb13_10)={0*vdd} v(xm.xarr.q13_11)={0*vdd} v(xm.xarr.qb13_11)={1*vdd} v(xm.xarr.q13_12)={1*vdd} v(xm.xarr.qb13_12)={0*vdd} v(xm.xarr.q13_13)={0*vdd} v(xm.xarr.qb13_13)={1*vdd} v(xm.xarr.q13_14)={1*vdd} v(xm.xarr.qb13_14)={0*vdd} v(xm.xarr.q13_15)={0*vdd} v(xm.xarr.qb13_15)={1*vdd}
+.ic v(xm.xarr.q14_0)={0*vdd} v(xm.xarr.qb14_0)={1*vdd} v(xm.xarr.q14_1)={1*vdd} v(xm.xarr.qb14_1)={0*vdd} v(xm.xarr.q14_2)={0*vdd} v(xm.xarr.qb14_2)={1*vdd} v(xm.xarr.q14_3)={1*vdd} v(xm.xarr.qb14_3)={0*vdd} v(xm.xarr.q14_4)={0*vdd} v(xm.xarr.qb14_4)={1*vdd} v(xm.xarr.q14_5)={1*vdd} v(xm.xarr.qb14_5)={0*vdd} v(xm.xarr.q14_6)={0*vdd} v(xm.xarr.qb14_6)={1*vdd} v(xm.xarr.q14_7)={1*vdd} v(xm.xarr.qb14_7)={0*vdd} v(xm.xarr.q14_8)={0*vdd} v(xm.xarr.qb14_8)={1*vdd} v(xm.xarr.q14_9)={1*vdd} v(xm.xarr.qb14_9)={0*vdd} v(xm.xarr.q14_10)={0*vdd} v(xm.xarr.qb14_10)={1*vdd} v(xm.xarr.q14_11)={1*vdd} v(xm.xarr.qb14_11)={0*vdd} v(xm.xarr.q14_12)={0*vdd} v(xm.xarr.qb14_12)={1*vdd} v(xm.xarr.q14_13)={1*vdd} v(xm.xarr.qb14_13)={0*vdd} v(xm.xarr.q14_14)={0*vdd} v(xm.xarr.qb14_14)={1*vdd} v(xm.xarr.q14_15)={1*vdd} v(xm.xarr.qb14_15)={0*vdd}
+.ic v(xm.xarr.q15_0)={1*vdd} v(xm.xarr.qb15_0)={0*vdd} v(xm.xarr.q15_1)={0*vdd} v(xm.xarr.qb15_1)={1*vdd} v(xm.xarr.q15_2)={1*vdd} v(xm.xarr.qb15_2)={0*vdd} v(xm.xarr.q15_3)={0*vdd} v(xm.xarr.qb15_3)={1*vdd} v(xm.xarr.q15_4)={1*vdd} v(xm.xarr.qb15_4)={0*vdd} v(xm.xarr.q15_5)={0*vdd} v(xm.xarr.qb15_5)={1*vdd} v(xm.xarr.q15_6)={1*vdd} v(xm.xarr.qb15_6)={0*vdd} v(xm.xarr.q15_7)={0*vdd} v(xm.xarr.qb15_7)={1*vdd} v(xm.xarr.q15_8)={1*vdd} v(xm.xarr.qb15_8)={0*vdd} v(xm.xarr.q15_9)={0*vdd} v(xm.xarr.qb15_9)={1*vdd} v(xm.xarr.q15_10)={1*vdd} v(xm.xarr.qb15_10)={0*vdd} v(xm.xarr.q15_11)={0*vdd} v(xm.xarr.qb15_11)={1*vdd} v(xm.xarr.q15_12)={1*vdd} v(xm.xarr.qb15_12)={0*vdd} v(xm.xarr.q15_13)={0*vdd} v(xm.xarr.qb15_13)={1*vdd} v(xm.xarr.q15_14)={1*vdd} v(xm.xarr.qb15_14)={0*vdd} v(xm.xarr.q15_15)={0*vdd} v(xm.xarr.qb15_15)={1*vdd}
+.ic v(xm.xcol0.xol.q)=0 v(xm.xcol0.xol.qb)={vdd} v(xm.xcol1.xol.q)=0 v(xm.xcol1.xol.qb)={vdd} v(xm.xcol2.xol.q)=0 v(xm.xcol2.xol.qb)={vdd} v(xm.xcol3.xol.q)=0 v(xm.xcol3.xol.qb)={vdd} v(xm.xcol4.xol.q)=0 v(xm.xcol4.xol.qb)={vdd} v(xm.xcol5.xol.q)=0 v(xm.xcol5.xol.qb)={vdd} v(xm.xcol6.xol.q)=0 v(xm.xcol6.xol.qb)={vdd} v(xm.xcol7.xol.q)=0 v(xm.xcol7.xol.qb)={vdd} v(xm.xcol8.xol.q)=0 v(xm.xcol8.xol.qb)={vdd} v(xm.xcol9.xol.q)=0 v(xm.xcol9.xol.qb)={vdd} v(xm.xcol10.xol.q)=0 v(xm.xcol10.xol.qb)={vdd} v(xm.xcol11.xol.q)=0 v(xm.xcol11.xol.qb)={vdd} v(xm.xcol12.xol.q)=0 v(xm.xcol12.xol.qb)={vdd} v(xm.xcol13.xol.q)=0 v(xm.xcol13.xol.qb)={vdd} v(xm.xcol14.xol.q)=0 v(xm.xcol14.xol.qb)={vdd} v(xm.xcol15.xol.q)=0 v(xm.xcol15.xol.qb)={vdd}
 .option method=gear reltol=2e-3 klu
 .control
-  op
-  let ileak = -i(vdd)
-  echo ileak = $&ileak
   save clk xm.se xm.wl5 xm.rbl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14 xm.bl15 xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11 xm.blb12 xm.blb13 xm.blb14 xm.blb15 vdd#branch
   tran 10p 55.0n 0 100p
   meas tran q_read integ i(vdd) from=42.0n to=52.0n
   let q_read_c = -q_read
   echo q_read = $&q_read_c
+  meas tran ileak_q avg i(vdd) from=53.5n to=55.0n
+  let ileak = -ileak_q
+  echo ileak = $&ileak
   meas tran tse when v(xm.se)='vdd/2' rise=1 td=45.0n
   meas tran td0 when v(dout0)='vdd/2' cross=1 td=45.0n
   let dbl0 = abs(v(xm.bl0)-v(xm.blb0))

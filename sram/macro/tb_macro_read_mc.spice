@@ -76,7 +76,7 @@ vd15 din15 0 0
 .option method=gear reltol=2e-3 klu
 .control
   save clk xm.se dout0 xm.bl0 xm.blb0 dout1 xm.bl1 xm.blb1 dout2 xm.bl2 xm.blb2 dout3 xm.bl3 xm.blb3 dout4 xm.bl4 xm.blb4 dout5 xm.bl5 xm.blb5 dout6 xm.bl6 xm.blb6 dout7 xm.bl7 xm.blb7 dout8 xm.bl8 xm.blb8 dout9 xm.bl9 xm.blb9 dout10 xm.bl10 xm.blb10 dout11 xm.bl11 xm.blb11 dout12 xm.bl12 xm.blb12 dout13 xm.bl13 xm.blb13 dout14 xm.bl14 xm.blb14 dout15 xm.bl15 xm.blb15
-  tran 5p 5.331n 0 20p
+  tran 5p 5.831n 0 20p
   meas tran tse when v(xm.se)='vdd/2' rise=1 td=0.33125n
   let t_se = tse - 0.33125e-9
   echo t_se = $&t_se
@@ -87,7 +87,7 @@ vd15 din15 0 0
   let tran0 = tb0 - ta0
   let dbl0 = abs(v(xm.bl0)-v(xm.blb0))
   meas tran dv0 find dbl0 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend0 find v(dout0) at=5.311n
+  meas tran vend0 find v(dout0) at=5.811n
   echo dly0 = $&dly0
   echo tran0 = $&tran0
   echo dv0 = $&dv0
@@ -99,7 +99,7 @@ vd15 din15 0 0
   let tran1 = tb1 - ta1
   let dbl1 = abs(v(xm.bl1)-v(xm.blb1))
   meas tran dv1 find dbl1 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend1 find v(dout1) at=5.311n
+  meas tran vend1 find v(dout1) at=5.811n
   echo dly1 = $&dly1
   echo tran1 = $&tran1
   echo dv1 = $&dv1
@@ -111,7 +111,7 @@ vd15 din15 0 0
   let tran2 = tb2 - ta2
   let dbl2 = abs(v(xm.bl2)-v(xm.blb2))
   meas tran dv2 find dbl2 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend2 find v(dout2) at=5.311n
+  meas tran vend2 find v(dout2) at=5.811n
   echo dly2 = $&dly2
   echo tran2 = $&tran2
   echo dv2 = $&dv2
@@ -123,7 +123,7 @@ vd15 din15 0 0
   let tran3 = tb3 - ta3
   let dbl3 = abs(v(xm.bl3)-v(xm.blb3))
   meas tran dv3 find dbl3 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend3 find v(dout3) at=5.311n
+  meas tran vend3 find v(dout3) at=5.811n
   echo dly3 = $&dly3
   echo tran3 = $&tran3
   echo dv3 = $&dv3
@@ -135,7 +135,7 @@ vd15 din15 0 0
   let tran4 = tb4 - ta4
   let dbl4 = abs(v(xm.bl4)-v(xm.blb4))
   meas tran dv4 find dbl4 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend4 find v(dout4) at=5.311n
+  meas tran vend4 find v(dout4) at=5.811n
   echo dly4 = $&dly4
   echo tran4 = $&tran4
   echo dv4 = $&dv4
@@ -147,7 +147,7 @@ vd15 din15 0 0
   let tran5 = tb5 - ta5
   let dbl5 = abs(v(xm.bl5)-v(xm.blb5))
   meas tran dv5 find dbl5 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend5 find v(dout5) at=5.311n
+  meas tran vend5 find v(dout5) at=5.811n
   echo dly5 = $&dly5
   echo tran5 = $&tran5
   echo dv5 = $&dv5
@@ -159,7 +159,7 @@ vd15 din15 0 0
   let tran6 = tb6 - ta6
   let dbl6 = abs(v(xm.bl6)-v(xm.blb6))
   meas tran dv6 find dbl6 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend6 find v(dout6) at=5.311n
+  meas tran vend6 find v(dout6) at=5.811n
   echo dly6 = $&dly6
   echo tran6 = $&tran6
   echo dv6 = $&dv6
@@ -171,7 +171,7 @@ vd15 din15 0 0
   let tran7 = tb7 - ta7
   let dbl7 = abs(v(xm.bl7)-v(xm.blb7))
   meas tran dv7 find dbl7 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend7 find v(dout7) at=5.311n
+  meas tran vend7 find v(dout7) at=5.811n
   echo dly7 = $&dly7
   echo tran7 = $&tran7
   echo dv7 = $&dv7
@@ -183,7 +183,7 @@ vd15 din15 0 0
   let tran8 = tb8 - ta8
   let dbl8 = abs(v(xm.bl8)-v(xm.blb8))
   meas tran dv8 find dbl8 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend8 find v(dout8) at=5.311n
+  meas tran vend8 find v(dout8) at=5.811n
   echo dly8 = $&dly8
   echo tran8 = $&tran8
   echo dv8 = $&dv8
@@ -195,7 +195,7 @@ vd15 din15 0 0
   let tran9 = tb9 - ta9
   let dbl9 = abs(v(xm.bl9)-v(xm.blb9))
   meas tran dv9 find dbl9 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend9 find v(dout9) at=5.311n
+  meas tran vend9 find v(dout9) at=5.811n
   echo dly9 = $&dly9
   echo tran9 = $&tran9
   echo dv9 = $&dv9
@@ -207,7 +207,7 @@ vd15 din15 0 0
   let tran10 = tb10 - ta10
   let dbl10 = abs(v(xm.bl10)-v(xm.blb10))
   meas tran dv10 find dbl10 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend10 find v(dout10) at=5.311n
+  meas tran vend10 find v(dout10) at=5.811n
   echo dly10 = $&dly10
   echo tran10 = $&tran10
   echo dv10 = $&dv10
@@ -219,7 +219,7 @@ vd15 din15 0 0
   let tran11 = tb11 - ta11
   let dbl11 = abs(v(xm.bl11)-v(xm.blb11))
   meas tran dv11 find dbl11 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend11 find v(dout11) at=5.311n
+  meas tran vend11 find v(dout11) at=5.811n
   echo dly11 = $&dly11
   echo tran11 = $&tran11
   echo dv11 = $&dv11
@@ -231,7 +231,7 @@ vd15 din15 0 0
   let tran12 = tb12 - ta12
   let dbl12 = abs(v(xm.bl12)-v(xm.blb12))
   meas tran dv12 find dbl12 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend12 find v(dout12) at=5.311n
+  meas tran vend12 find v(dout12) at=5.811n
   echo dly12 = $&dly12
   echo tran12 = $&tran12
   echo dv12 = $&dv12
@@ -243,7 +243,7 @@ vd15 din15 0 0
   let tran13 = tb13 - ta13
   let dbl13 = abs(v(xm.bl13)-v(xm.blb13))
   meas tran dv13 find dbl13 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend13 find v(dout13) at=5.311n
+  meas tran vend13 find v(dout13) at=5.811n
   echo dly13 = $&dly13
   echo tran13 = $&tran13
   echo dv13 = $&dv13
@@ -255,7 +255,7 @@ vd15 din15 0 0
   let tran14 = tb14 - ta14
   let dbl14 = abs(v(xm.bl14)-v(xm.blb14))
   meas tran dv14 find dbl14 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend14 find v(dout14) at=5.311n
+  meas tran vend14 find v(dout14) at=5.811n
   echo dly14 = $&dly14
   echo tran14 = $&tran14
   echo dv14 = $&dv14
@@ -267,7 +267,7 @@ vd15 din15 0 0
   let tran15 = tb15 - ta15
   let dbl15 = abs(v(xm.bl15)-v(xm.blb15))
   meas tran dv15 find dbl15 when v(xm.se)='vdd/2' rise=1 td=0.33125n
-  meas tran vend15 find v(dout15) at=5.311n
+  meas tran vend15 find v(dout15) at=5.811n
   echo dly15 = $&dly15
   echo tran15 = $&tran15
   echo dv15 = $&dv15

@@ -9,19 +9,74 @@ element inside the macro. Supply 1.4 V. Benches: `tb_macro_read`, `tb_macro_writ
 
 | figure | tt | ss_m20 | ff_85 | limit |
 |---|---|---|---|---|
-| read access clk -> dout 50 % (ns) | 2.519 | 3.294 | 2.000 | <= 5 |
+| read access clk -> dout 50 % (ns) | 2.525 | 3.294 | 2.003 | <= 5 |
 | clk -> sense enable 50 % (ns) | 1.939 | 2.559 | 1.532 |  |
 | min bitline differential at se (mV) | 1321 | 1326 | 1263 |  |
 | SA offset sigma used (mV) | 14.16 | 12.61 | 16.14 |  |
-| sense margin = dv - 3 sigma (mV) | 1279 | 1288 | 1214 | >= 0 |
+| sense margin = dv - 3 sigma (mV) | 1279 | 1207 | 1215 | >= 0 |
 | write 0->1, clk -> q/qb cross (ns) | 1.573 | 2.063 | 1.261 |  |
 | write 1->0, clk -> q/qb cross (ns) | 1.572 | 2.062 | 1.251 |  |
 | write time (ns) | 1.573 | 2.063 | 1.261 | <= 2.5 |
+| leakage, deselected, clk low (uW) | 0.943 | 1.583 | 5.731 |  |
+| read energy per access, row 5 after row 4 (pJ) | 3.003 | 3.059 | 3.068 |  |
+| write energy per access, 16 bits flipped (pJ) | 2.195 | 2.222 | 2.268 |  |
 | words read (row4/row5; write bench) | aaaa/5555, write bench read 0000 | aaaa/5555, write bench read 0000 | aaaa/5555, write bench read 0000 | aaaa/5555; 0000 |
 
 March C- (tt, clock 10.0 ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): 80 of 80 reads sampled, 0 words differ from the Icarus run of sram16x16.v, 0 bits wrong.
 
-Wall time of this run: 47 s.
+March C- (ss_m20, clock 10.0 ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): 80 of 80 reads sampled, 0 words differ from the Icarus run of sram16x16.v, 0 bits wrong.
+
+March C- (ff_85, clock 10.0 ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): 80 of 80 reads sampled, 0 words differ from the Icarus run of sram16x16.v, 0 bits wrong.
+
+Macro Monte Carlo at ss_m20 (20 runs, ss_mm, fixed seed 1, bench `tb_macro_read_mc`: one read of row 5 = 5555 over latches holding aaaa, 10 fF per dout): smallest bitline differential at sense enable 1245 mV (mean 1303 mV), latest sense enable 2.530 ns, slowest dout 3.282 ns, 0 wrong bits.
+
+## Liberty view
+
+`python -m sram.macro.liberty` (run inside this driver's job pool) writes `build/liberty/sram16x16_<corner>.lib`,
+copied to `sram/macro/liberty/`: clk -> dout delay and transition over clock slew [0.05, 0.5] ns x load [0.001, 0.002, 0.004, 0.007, 0.01, 0.02, 0.035, 0.05] pF,
+setup and hold of every input against clk rising over clock slew x data slew [0.04, 0.2, 0.6] ns, pin capacitance,
+leakage. Benches (reduced where it does not change the measured path; see sram/macro/liberty.py):
+clk -> dout on the whole macro (one read, cells and output latches preset by .ic); setup/hold on the
+macro's clock buffer driving its 22 input flip-flops (the real clki load), each flip-flop output loaded by
+two NAND2 inputs; criterion: clk -> q at most 10 % over its clean value. Capacitance: charge over a
+0 -> vdd ramp into a flip-flop D (worst of clock low/high) and into the clock buffer.
+
+Check (sram.liberty_error): separate ngspice runs at clock slew 0.2 ns, load 0.03 pF, data slew 0.3 ns (none on the grid) against bilinear interpolation of the written .lib:
+
+| corner | value | .lib (ns) | ngspice (ns) | error % |
+|---|---|---|---|---|
+| tt | dout cell_rise | 2.6227 | 2.6258 | 0.12 |
+| tt | dout rise_transition | 0.3878 | 0.3873 | 0.12 |
+| tt | setup data rise | -0.1265 | -0.1203 | 5.14 |
+| tt | hold data rise | 0.3005 | 0.2925 | 2.73 |
+| tt | dout cell_fall | 2.5066 | 2.5103 | 0.15 |
+| tt | dout fall_transition | 0.2435 | 0.2428 | 0.29 |
+| tt | setup data fall | -0.1278 | -0.1275 | 0.23 |
+| tt | hold data fall | 0.3346 | 0.3446 | 2.90 |
+| ss_m20 | dout cell_rise | 3.4109 | 3.4146 | 0.11 |
+| ss_m20 | dout rise_transition | 0.5237 | 0.5235 | 0.04 |
+| ss_m20 | setup data rise | -0.1489 | -0.1502 | 0.81 |
+| ss_m20 | hold data rise | 0.3918 | 0.3922 | 0.08 |
+| ss_m20 | dout cell_fall | 3.2397 | 3.2438 | 0.13 |
+| ss_m20 | dout fall_transition | 0.2730 | 0.2726 | 0.14 |
+| ss_m20 | setup data fall | -0.1526 | -0.1575 | 3.08 |
+| ss_m20 | hold data fall | 0.4008 | 0.4045 | 0.92 |
+| ff_85 | dout cell_rise | 2.1025 | 2.1079 | 0.26 |
+| ff_85 | dout rise_transition | 0.3169 | 0.3170 | 0.02 |
+| ff_85 | setup data rise | -0.1167 | -0.1202 | 2.91 |
+| ff_85 | hold data rise | 0.2354 | 0.2357 | 0.15 |
+| ff_85 | dout cell_fall | 2.0172 | 2.0230 | 0.29 |
+| ff_85 | dout fall_transition | 0.2205 | 0.2205 | 0.04 |
+| ff_85 | setup data fall | -0.1157 | -0.1079 | 7.22 |
+| ff_85 | hold data fall | 0.3071 | 0.3146 | 2.39 |
+
+| corner | C(clk) pF | C(input) pF |
+|---|---|---|
+| tt | 0.00230 | 0.00314 |
+| ss_m20 | 0.00210 | 0.00297 |
+| ff_85 | 0.00241 | 0.00326 |
+
+Wall time of this run: 0 s.
 
 ![read](figures/read.png)
 
@@ -44,26 +99,46 @@ Wall time of this run: 47 s.
 
 ## Load interface to the generator (docs/hand-analysis.md sec. 7)
 
-Macro ports: clk, csb, web, addr[3:0] (pins addr0..addr3), din[15:0] (din0..din15), dout[15:0]
-(dout0..dout15), vdd, vss. Synchronous: inputs sampled at clk rising; a read (csb = 0, web = 1) puts the
-word on dout within the read access time above and dout holds it until the next read; a write (web = 0)
-leaves dout unchanged; csb = 1 does nothing.
+| port | dir | function |
+|---|---|---|
+| clk | in | clock; every input is sampled on its rising edge (master-slave flip-flops) |
+| csb | in | chip select, active low; csb = 1: the edge does nothing, dout holds |
+| web | in | write enable, active low: 0 write din to addr, 1 read addr to dout |
+| addr0..addr3 | in | word address (addr0 = LSB); word k = period k of the pattern |
+| din0..din15 | in | write data |
+| dout0..dout15 | out | read data; the output latch holds the last word read (writes and deselected cycles leave it); to the core's load_data[15:0], dout m -> stage 16 - m |
+| vdd, vss | | 1.4 V supply |
 
-Load sequence (generator disabled, gen_en = 0): for k = 0..15: read word k (addr = k, csb = 0, web = 1)
-on a load-clock rising edge; after the read access time dout = slots 0..15 of period k (bit m to stage
-16 - m); drive load_data[15:0] = dout[15:0] and pulse load_we[k] (one-hot, 4-to-16 decode of the load
-address) before the next read. With a 10 ns load clock the 16 reads take 160 ns. Then reset the Johnson
-counter and the skew flip-flops to all-zero and raise gen_en on an input clock edge.
+Load sequence (generator disabled, gen_en = 0, its DLL may stay locked), one load-clock period per word:
+
+1. k = 0..15: at the load clock's falling edge set addr = k, csb = 0, web = 1
+   (the largest setup of the Liberty tables is 0.04 ns and the largest hold 0.58 ns; over all corners and slews).
+2. The rising edge reads word k; dout is valid at most 3.29 ns later (read access, slowest corner
+   above, 10 fF per dout).
+3. Pulse load_we[k] (one-hot, from a 4-to-16 decode of the core's load counter) while dout is valid:
+   from 3.29 ns after edge k to 1.85 ns (fastest clk -> dout of the Liberty tables) after edge k + 1, so with the 10 ns load clock
+   a pulse in the clock's low phase (5-10 ns after the edge) fits at every corner.
+4. After word 15: csb = 1, reset the Johnson counter and the skew flip-flops to all-zero, raise gen_en on
+   an input clock edge. 16 words at 10 ns take 160 ns.
+
+Writes to the macro (pattern upload) use the same ports: web = 0, din = the word, one edge per word.
 
 ## Limitations
 
 - Schematic view only (no layout, no extraction); sram.write_read_errors asks for the extracted array.
 - The sense enable is late, not tight: rbl crosses the trip about 0.15 ns after the word line, but the se
   path (inverter, NAND2, three inverters into 17 sense amplifiers) adds about 0.5 ns, by which time the
-  data bitline has swung fully (the large differential above). Margin is ample; access could be shortened.
+  data bitline has swung almost fully (the differential above, also over the Monte Carlo).
 - clk to word line is about 1.3 ns at tt, mostly the four inv_dly stages guarding the decoder race; it also
   sets most of the write time.
 - Bitlines overshoot vdd by about 80 mV when pre_b rises (gate-drain coupling of the precharge pfets).
-- Nominal models only; no Monte Carlo of the macro (the SA sigma comes from the sense-amplifier bench).
-- The full March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) at transistor level took 1166 s (19.4 min) on one core at tt, over
-  the CI budget; `--no-march` runs the read/write benches only, `--reuse-march` parses an earlier run.
+- The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma
+  comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.
+- The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is
+  the slowest bench: tt 1695 s, ss_m20 1769 s, ff_85 1625 s on one core in this run (KLU solver; before KLU 1166 s at tt on an idle machine). CI runs it at tt;
+  `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.
+- tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges
+  about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The
+  Liberty and Monte Carlo benches use 20 ps.
+- The sense enable is kept as designed so the cells the layout issue draws stay unchanged; firing it earlier (fewer se buffer
+  stages) would cut about 0.5 ns of access.
