@@ -97,10 +97,10 @@ def edge(k: int, t_ns: float = T_NS) -> float:
 
 
 def energy_meas(name: str, k: int, t_ns: float = T_NS) -> list[str]:
-    """Charge drawn from vdd over one access cycle: from 2 ns after cycle k starts (the previous access's
-    bitline restore, which starts 1.3 ns after the falling edge, is over) to 2 ns after the next one starts
-    (this access's restore included). Energy = vdd x charge, in Python."""
-    a, b = k * t_ns + 2.0, (k + 1) * t_ns + 2.0
+    """Charge drawn from vdd over one access cycle: from 3 ns after cycle k starts (the previous access's
+    bitline restore, 1.3-1.7 ns after the falling edge and about 0.5 ns long, is over) to 3 ns after the next
+    one starts (this access's restore included). Energy = vdd x charge, in Python."""
+    a, b = k * t_ns + 3.0, (k + 1) * t_ns + 3.0
     return [f"  meas tran {name} integ i(vdd) from={a}n to={b}n", f"  let {name}_c = -{name}",
             f"  echo {name} = $&{name}_c"]
 
@@ -116,8 +116,9 @@ def read_bench() -> str:
                                        f"  tran 10p {t_end:.1f}n 0 100p", ]
     e = edge(4)
     lines += energy_meas("q_read", 4)
-    # leakage: the last 1.5 ns, deselected (csb = 1 since the last read), clk low, bitlines restored
-    lines += [f"  meas tran ileak_q avg i(vdd) from={t_end - 1.5:.1f}n to={t_end:.1f}n", "  let ileak = -ileak_q",
+    # leakage: before the first clock edge (clk low, precharged, cells and latches in defined states); the
+    # input pins' edges at 50 ps have settled by 2 ns
+    lines += [f"  meas tran ileak_q avg i(vdd) from=2n to={edge(0) - 0.2:.1f}n", "  let ileak = -ileak_q",
               "  echo ileak = $&ileak"]
     lines.append(f"  meas tran tse when v(xm.se)='vdd/2' rise=1 td={e}n")
     for c in range(16):

@@ -8,6 +8,9 @@ Per corner (tt, ss_m20, ff_85) three benches, written by this module into build/
   one clock edge reading address 5 toggles every dout bit (even bits rise, odd bits fall). Bits 2k and 2k+1
   carry load LOADS[k]: one transient gives rise and fall delay and transition at eight loads (the 16 columns
   are identical circuits in the schematic view and dout loads feed nothing shared). One run per clock slew.
+  The other rows' cells start at their DC solution (q = qb, metastable) and draw crowbar current from the
+  ideal supply, but their pass gates are off, so the read path does not see them; leakage and energy come
+  from tb_macro_read/tb_macro_write, where every cell starts in a defined state.
 - tb_macro_lib_cons (the input registers): the macro's clock buffer (inv_x2, inv_x8) drives 22 dff as in the
   macro (6 address/control + 16 din) and the first two inv_dly of the delay chain; each dff output carries two
   NAND2 inputs (what a predecoder or write driver presents). Each dff's D toggles once per cycle at an offset

@@ -132,7 +132,7 @@ def main(argv=None) -> int:
         vdd = spec.corner(c)["vdd"]
         table[c] = dict(t_access=rd["t_access"] * 1e9, t_se=rd["t_se"] * 1e9, dvmin=rd["dvmin"] * 1e3, sigma=s,
                         margin=margin, t_w1=wr["t_w1"] * 1e9, t_w0=wr["t_w0"] * 1e9, t_write=wr["t_write"] * 1e9,
-                        leak_uw=rd["ileak"] * vdd * 1e6, e_read=rd["q_read"] * vdd * 1e12,
+                        leak_uw=rd["ileak"] * vdd * 1e6, leak_nw=rd["ileak"] * vdd * 1e9, e_read=rd["q_read"] * vdd * 1e12,
                         e_write=wr["q_write"] * vdd * 1e12,
                         words=f"{int(rd['word4']):04x}/{int(rd['word5']):04x}, write bench read {int(wr['word']):04x}",
                         ok=ok)
@@ -296,7 +296,7 @@ def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -
           row("write 0->1, clk -> q/qb cross (ns)", "t_w1", ".3f", ""),
           row("write 1->0, clk -> q/qb cross (ns)", "t_w0", ".3f", ""),
           row("write time (ns)", "t_write", ".3f", "<= 2.5"),
-          row("leakage, deselected, clk low (uW)", "leak_uw", ".3f", ""),
+          row("leakage, idle before the first edge, clk low (nW)", "leak_nw", ".1f", ""),
           row("read energy per access, row 5 after row 4 (pJ)", "e_read", ".3f", ""),
           row("write energy per access, 16 bits flipped (pJ)", "e_write", ".3f", ""),
           "| words read (row4/row5; write bench) | " + " | ".join(table[c]["words"] for c in CORNERS) + " | aaaa/5555; 0000 |",

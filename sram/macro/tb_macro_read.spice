@@ -62,10 +62,10 @@ vd15 din15 0 pwl(0.0000n '0*vdd' 0.0250n '0*vdd' 0.0750n '1*vdd' 10.0250n '1*vdd
 .control
   save clk xm.se xm.wl5 xm.rbl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14 xm.bl15 xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11 xm.blb12 xm.blb13 xm.blb14 xm.blb15 vdd#branch
   tran 10p 55.0n 0 100p
-  meas tran q_read integ i(vdd) from=42.0n to=52.0n
+  meas tran q_read integ i(vdd) from=43.0n to=53.0n
   let q_read_c = -q_read
   echo q_read = $&q_read_c
-  meas tran ileak_q avg i(vdd) from=53.5n to=55.0n
+  meas tran ileak_q avg i(vdd) from=2n to=4.8n
   let ileak = -ileak_q
   echo ileak = $&ileak
   meas tran tse when v(xm.se)='vdd/2' rise=1 td=45.0n

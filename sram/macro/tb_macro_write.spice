@@ -62,7 +62,7 @@ vd15 din15 0 pwl(0.0000n '0*vdd' 10.0250n '0*vdd' 10.0750n '1*vdd' 20.0250n '1*v
 .control
   save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.xarr.q5_0 xm.xarr.q5_1 xm.xarr.q5_2 xm.xarr.q5_3 xm.xarr.q5_4 xm.xarr.q5_5 xm.xarr.q5_6 xm.xarr.q5_7 xm.xarr.q5_8 xm.xarr.q5_9 xm.xarr.q5_10 xm.xarr.q5_11 xm.xarr.q5_12 xm.xarr.q5_13 xm.xarr.q5_14 xm.xarr.q5_15 xm.xarr.qb5_0 xm.xarr.qb5_1 xm.xarr.qb5_2 xm.xarr.qb5_3 xm.xarr.qb5_4 xm.xarr.qb5_5 xm.xarr.qb5_6 xm.xarr.qb5_7 xm.xarr.qb5_8 xm.xarr.qb5_9 xm.xarr.qb5_10 xm.xarr.qb5_11 xm.xarr.qb5_12 xm.xarr.qb5_13 xm.xarr.qb5_14 xm.xarr.qb5_15 vdd#branch
   tran 10p 45.0n 0 100p
-  meas tran q_write integ i(vdd) from=22.0n to=32.0n
+  meas tran q_write integ i(vdd) from=23.0n to=33.0n
   let q_write_c = -q_write
   echo q_write = $&q_write_c
   meas tran w1_0 when v(xm.xarr.q5_0)=v(xm.xarr.qb5_0) cross=1 td=15.0n

@@ -17,9 +17,9 @@ element inside the macro. Supply 1.4 V. Benches: `tb_macro_read`, `tb_macro_writ
 | write 0->1, clk -> q/qb cross (ns) | 1.573 | 2.063 | 1.261 |  |
 | write 1->0, clk -> q/qb cross (ns) | 1.572 | 2.062 | 1.251 |  |
 | write time (ns) | 1.573 | 2.063 | 1.261 | <= 2.5 |
-| leakage, deselected, clk low (uW) | 0.943 | 1.583 | 5.731 |  |
-| read energy per access, row 5 after row 4 (pJ) | 3.003 | 3.059 | 3.068 |  |
-| write energy per access, 16 bits flipped (pJ) | 2.195 | 2.222 | 2.268 |  |
+| leakage, idle before the first edge, clk low (nW) | 36.2 | 3.9 | 5618.8 |  |
+| read energy per access, row 5 after row 4 (pJ) | 3.004 | 3.056 | 3.069 |  |
+| write energy per access, 16 bits flipped (pJ) | 2.195 | 2.214 | 2.268 |  |
 | words read (row4/row5; write bench) | aaaa/5555, write bench read 0000 | aaaa/5555, write bench read 0000 | aaaa/5555, write bench read 0000 | aaaa/5555; 0000 |
 
 March C- (tt, clock 10.0 ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): 80 of 80 reads sampled, 0 words differ from the Icarus run of sram16x16.v, 0 bits wrong.
@@ -135,7 +135,7 @@ Writes to the macro (pattern upload) use the same ports: web = 0, din = the word
 - The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma
   comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.
 - The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is
-  the slowest bench: tt 1695 s, ss_m20 1769 s, ff_85 1625 s on one core in this run (KLU solver; before KLU 1166 s at tt on an idle machine). CI runs it at tt;
+  the slowest bench: tt 914 s, ss_m20 1769 s, ff_85 1625 s on one core in this run (KLU solver; before KLU 1166 s at tt on an idle machine). CI runs it at tt;
   `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.
 - tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges
   about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The
