@@ -184,7 +184,7 @@ def main(argv=None) -> int:
     (runner.BUILD / "sram").mkdir(parents=True, exist_ok=True)
     (runner.BUILD / "sram" / "macro_detail.json").write_text(
         json.dumps(dict(table=table, march=march, mc=mc, wall_s=t_wall), indent=1))
-    write_datasheet(table, march, mc, res[("tb_macro_read", "tt")][1].workdir, t_wall, args.long)
+    write_datasheet(table, march, mc, res[("tb_macro_read", "tt")][1].workdir, None if args.reuse else t_wall, args.long)
     print(f"macro: {len(rows)} figures -> {out.relative_to(runner.ROOT)} in {t_wall:.0f} s")
     for r in rows + lib_rows:
         print(f"  {r['id']:24s} {r['corner']:7s} {r['value']:8.3f}  {r['note']}")
@@ -315,7 +315,8 @@ def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -
               f"enable {mc['dv_min']:.0f} mV (mean {mc['dv_mean']:.0f} mV), latest sense enable {mc['tse_max']:.3f} ns, "
               f"slowest dout {mc['acc_max']:.3f} ns, {mc['wrong_bits']} wrong bits.", ""]
     L += liberty_section()
-    L += [f"Wall time of this run: {wall:.0f} s.", "", "![read](figures/read.png)", "",
+    L += [f"Wall time of this run: {wall:.0f} s." if wall is not None else
+          "Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the March line below.", "", "![read](figures/read.png)", "",
           "## Architecture", "",
           "- Registers: positive-edge TG master-slave flip-flops (`periphery/dff`) on csb, web, addr[3:0], din[15:0].",
           "- Timing: clk buffered (`clki`), delayed by four `inv_dly` (L 0.25) to `clk_d` so that the registered",
@@ -344,7 +345,7 @@ def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -
           "  comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.",
           "- The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is",
           "  the slowest bench: " + ", ".join(f"{c} {m['seconds']:.0f} s" for c, m in march.items()) +
-          " on one core in this run (KLU solver; before KLU 1166 s at tt on an idle machine). CI runs it at tt;",
+          " on one core of a shared machine (load 7-16; KLU solver; before KLU 1166 s at tt). CI runs it at tt;",
           "  `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.",
           "- tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges",
           "  about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The",

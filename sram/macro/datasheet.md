@@ -76,7 +76,7 @@ Check (sram.liberty_error): separate ngspice runs at clock slew 0.2 ns, load 0.0
 | ss_m20 | 0.00210 | 0.00297 |
 | ff_85 | 0.00241 | 0.00326 |
 
-Wall time of this run: 0 s.
+Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the March line below.
 
 ![read](figures/read.png)
 
@@ -135,7 +135,7 @@ Writes to the macro (pattern upload) use the same ports: web = 0, din = the word
 - The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma
   comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.
 - The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is
-  the slowest bench: tt 914 s, ss_m20 1769 s, ff_85 1625 s on one core in this run (KLU solver; before KLU 1166 s at tt on an idle machine). CI runs it at tt;
+  the slowest bench: tt 914 s, ss_m20 1769 s, ff_85 1625 s on one core of a shared machine (load 7-16; KLU solver; before KLU 1166 s at tt). CI runs it at tt;
   `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.
 - tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges
   about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The
