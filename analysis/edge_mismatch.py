@@ -20,14 +20,22 @@ from upstream_edges.spec import ROOT
 
 
 def largest_errors(sigma_cell: float, runs: int, seed: int, pattern: str) -> list[float]:
+    return largest_errors_elements(sigma_cell * np.sqrt(2), sigma_cell * np.sqrt(2.5), runs, seed, pattern)
+
+
+def largest_errors_elements(sigma_c: float, sigma_x: float, runs: int, seed: int, pattern: str,
+                            sigma_ff: float = 0.0) -> list[float]:
+    """Each run's largest edge error (ps) with per-stage random clock element (sigma_c), data element (sigma_x)
+    and toggle flip-flop delay (sigma_ff) sigmas, e.g. as measured by gen.stage.measure."""
     regs = em.registers_from_pattern(load_pattern(ROOT / "tests/cases" / pattern))
     rng = np.random.default_rng(seed)
     out = []
     for _ in range(runs):
-        tc = 320 + rng.normal(0, sigma_cell * np.sqrt(2), 16)
+        tc = 320 + rng.normal(0, sigma_c, 16)
         tc += 320 - tc.mean()                         # the DLL holds 16 tauC = 4T
-        tx = 400 + rng.normal(0, sigma_cell * np.sqrt(2.5), 16)
-        res = em.simulate(regs, list(tc), list(tx), T=1280, periods=16)
+        tx = 400 + rng.normal(0, sigma_x, 16)
+        tff = list(rng.normal(0, sigma_ff, 16)) if sigma_ff else 0.0
+        res = em.simulate(regs, list(tc), list(tx), T=1280, periods=16, t_ff=tff)
         out.append(max(abs(e[2]) for e in em.edge_errors(res)))
     return out
 

@@ -13,14 +13,16 @@ from pathlib import Path
 from upstream_edges import runner
 
 NET = runner.BUILD / "net"
+GEN = Path(__file__).resolve().parent
 
 
 def netlist(sch: Path) -> Path:
     NET.mkdir(parents=True, exist_ok=True)
     rc = runner.pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
     cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(NET), str(sch)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL,
-                       env=dict(os.environ, PDK_ROOT=str(runner.pdk_root())))
+    # gen/ on the symbol path: a block places another block's symbol as <folder>/<cell>.sym
+    env = dict(os.environ, PDK_ROOT=str(runner.pdk_root()), XSCHEM_USER_LIBRARY_PATH=str(GEN))
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL, env=env)
     out = NET / (Path(sch).stem + ".spice")
     if p.returncode != 0 or not out.exists():
         raise runner.BenchError(f"xschem netlist of {sch} failed:\n{p.stdout}\n{p.stderr}")

@@ -229,8 +229,10 @@ def simulate(registers, tauC=TAU_C, tauX=TAU_X, T=None, periods=16,
     T: defaults to N*(tauX-tauC) when both are scalars, else required.
     skew: default = ``skew_arrangement(N, p)`` with p = round(N*tauC/T);
     ``None`` = no skew flops; or any list of SkewFlop.
+    t_ff: scalar or one value per stage (toggle flip-flop delay).
     """
     N = len(registers)
+    tF = _per_stage(t_ff, N, "t_ff")
     scalar = isinstance(tauC, (int, float)) and isinstance(tauX, (int, float))
     tC = _per_stage(tauC, N, "tauC")
     tX = _per_stage(tauX, N, "tauX")
@@ -270,14 +272,14 @@ def simulate(registers, tauC=TAU_C, tauX=TAU_X, T=None, periods=16,
             bit = reg[token % len(reg)] if token is not None else 0
             samples.append(Sample(i, j, ts, token, bit, *sig.margins(ts)))
             if bit:
-                edges_raw.append((ts + t_ff + t_xor[i - 1], i, j))
+                edges_raw.append((ts + tF[i - 1] + t_xor[i - 1], i, j))
 
     edges_raw.sort()
     level, edges = initial_level, []
     for t, i, j in edges_raw:
         level ^= 1
         edges.append(Edge(t, i, j, level))
-    return Result(N, T, tC, tX, float(t_ff), periods, edges, samples)
+    return Result(N, T, tC, tX, statistics.fmean(tF), periods, edges, samples)
 
 
 def word_offsets(skew=_DEFAULT, N=N_DEFAULT, tauC=TAU_C, tauX=TAU_X, T=None):
@@ -327,6 +329,29 @@ def edge_errors(result: Result, reference: Result | None = None,
     return [(j, i, err - lat) for j, i, err in raw]
 
 
+CORNER_KEYS = ("tauC_ps", "tauX_ps", "t_ff_ps", "vctl_v", "trim")
+
+
+def load_corner_taus(path, corner) -> dict:
+    """tauC, tauX, t_ff (ps), Vctl and trim of one corner from the file gen.stage.measure writes
+    (build/results/tau_corners.json: {"corners": {name: {...}}, "source": ...})."""
+    doc = json.loads(pathlib.Path(path).read_text())
+    corners = doc.get("corners") if isinstance(doc, dict) else None
+    if not isinstance(corners, dict):
+        raise ValueError(f"{path}: no 'corners' table")
+    if corner not in corners:
+        raise ValueError(f"{path}: no corner '{corner}' (has {', '.join(sorted(corners))})")
+    entry = corners[corner]
+    missing = [k for k in CORNER_KEYS if k not in entry]
+    if missing:
+        raise ValueError(f"{path}: corner '{corner}' lacks {', '.join(missing)}")
+    for k in ("tauC_ps", "tauX_ps", "t_ff_ps"):
+        v = entry[k]
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise ValueError(f"{path}: corner '{corner}' {k} = {v!r} is not a delay")
+    return dict(entry)
+
+
 def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(
         prog="python -m upstream_edges.event_model",
@@ -336,19 +361,35 @@ def _main(argv=None) -> int:
     ap.add_argument("--periods", type=int, default=32)
     ap.add_argument("--tauC", type=float, default=TAU_C)
     ap.add_argument("--tauX", type=float, default=TAU_X)
+    ap.add_argument("--corner-taus", metavar="PATH",
+                    help="take tauC, tauX and t_ff of --corner from this file (gen.stage.measure)")
+    ap.add_argument("--corner", help="corner name in --corner-taus (e.g. tt, ss_m20, ff_85)")
+    ap.add_argument("--T", type=float, default=None,
+                    help="clock period in ps (default N*(tauX - tauC))")
     ap.add_argument("--no-skew", action="store_true",
                     help="remove the section-skew flops (gives a wrong output)")
     a = ap.parse_args(argv)
+    if (a.corner_taus is None) != (a.corner is None):
+        ap.error("--corner-taus and --corner go together")
+    t_ff = 0.0
+    if a.corner_taus:
+        try:
+            ct = load_corner_taus(a.corner_taus, a.corner)
+        except (OSError, ValueError) as exc:
+            print(exc, file=sys.stderr)
+            return 2
+        a.tauC, a.tauX, t_ff = ct["tauC_ps"], ct["tauX_ps"], ct["t_ff_ps"]
     try:
         pattern = load_pattern(a.pattern)
     except PatternError as exc:
         print(exc, file=sys.stderr)
         return 2
-    res = simulate(registers_from_pattern(pattern), a.tauC, a.tauX,
-                   periods=a.periods, skew=None if a.no_skew else _DEFAULT)
+    res = simulate(registers_from_pattern(pattern), a.tauC, a.tauX, T=a.T,
+                   periods=a.periods, skew=None if a.no_skew else _DEFAULT, t_ff=t_ff)
     doc = {
         "pattern": a.pattern, "units": "ps", "N": res.N, "T": res.T,
-        "tauC": a.tauC, "tauX": a.tauX, "periods": a.periods,
+        "tauC": a.tauC, "tauX": a.tauX, "t_ff": t_ff, "periods": a.periods,
+        "corner": a.corner,
         "skew": not a.no_skew, "origin": res.origin,
         "min_setup": res.min_setup, "min_hold": res.min_hold,
         "edges": [{"t": e.time, "stage": e.stage, "pulse": e.pulse,

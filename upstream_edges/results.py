@@ -14,6 +14,8 @@ from pathlib import Path
 from . import spec
 
 RESULTS = spec.ROOT / "build" / "results"
+# files in build/results that are not measurement lists (read by other tools)
+NOT_ROWS = {"tau_corners.json"}
 VIEWS = ("schematic", "extracted", "layout", "model", "ci")
 
 
@@ -39,6 +41,8 @@ def write(name: str, rows: list[dict]) -> Path:
 def collect(folder: Path = RESULTS) -> list[dict]:
     found = []
     for path in sorted(Path(folder).glob("**/*.json")):
+        if path.name in NOT_ROWS:
+            continue
         rows = json.loads(path.read_text())
         if not isinstance(rows, list) or not all(isinstance(r, dict) and "id" in r for r in rows):
             raise ValueError(f"{path}: not a list of measurements; figures that are not rows of the "

@@ -4,8 +4,9 @@
 
 Netlists gen/ff/tspc_dff.sch, gen/ff/tff.sch and gen/l2f/l2f.sch with xschem, runs tb_ff_timing (skew DFF,
 full-swing clock) and tb_tff_timing (TFF clocked through the l2f converter from a Vctl..VDD tap) and writes
-build/results/ff.json (rows stage.setup_margin, stage.hold_margin, stage.tff_clk_q, view schematic),
-gen/ff/datasheet.md and gen/ff/figures/stage_timing.png.
+build/gen/ff_detail.json (flop figures and the formula margins; gen.stage.measure takes the skew -> skew
+margins from it: the stage.* rows are measured by gen/stage/tb_stage_timing), gen/ff/datasheet.md and
+gen/ff/figures/stage_timing.png.
 """
 from __future__ import annotations
 
@@ -15,7 +16,7 @@ import time
 from pathlib import Path
 
 from gen.netlist import netlist
-from upstream_edges import results, runner, spec
+from upstream_edges import runner, spec
 from upstream_edges.plots import save_figure
 
 HERE = Path(__file__).resolve().parent
@@ -94,18 +95,11 @@ def main(argv=None) -> int:
     ok = [c for c in CORNERS if not bad[c]]
     tff = {c: (by_edge(tff[c], vdd[c]) if c in ok else tff[c]) for c in CORNERS}
     mg = {c: margins(dff[c], tff[c]) for c in ok}
-    m = results.measurement
-    rows = []
-    for c in ok:
-        rows += [m("stage.setup_margin", c, "schematic", mg[c]["setup"], "T/2 - tcq_dff (+ t_l2f) - tsu"),
-                 m("stage.hold_margin", c, "schematic", mg[c]["hold"], "T/4 + tcq_dff (- t_l2f) - th"),
-                 m("stage.tff_clk_q", c, "schematic", mg[c]["tff_clk_q"], "l2f delay + TFF clock-to-Q")]
-    out = results.write("ff", rows)
     (runner.BUILD / "gen").mkdir(parents=True, exist_ok=True)
     (runner.BUILD / "gen" / "ff_detail.json").write_text(
         json.dumps({"dff": dff, "tff": tff, "margins": mg, "failed": bad}, indent=1))
     write_datasheet(dff, tff, mg, ok, bad)
-    print(f"ff: {len(rows)} rows -> {out.relative_to(runner.ROOT)}  ({time.time() - t_start:.0f} s)")
+    print(f"ff: figures -> build/gen/ff_detail.json  ({time.time() - t_start:.0f} s)")
     for c in ok:
         print(c, {k: round(v, 1) for k, v in mg[c].items()})
     failed = [c for c in CORNERS if bad[c]]
@@ -177,7 +171,7 @@ def write_datasheet(dff, tff, mg, ok, bad) -> None:
            ("l2f avg current at 781 MHz (uA)", tff, "i_l2f")]
     for lab, src, k in tab:
         L.append(f"| {lab} | " + " | ".join(cell(src, c, k) for c in CORNERS) + " |")
-    L += ["", "## Stage timing (rows stage.*)", "",
+    L += ["", "## Stage timing estimate from the flop benches (the stage.* rows are measured by gen/stage)", "",
           "With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, hold T/4 + t_dq):",
           "", "- skew -> skew: setup = T/2 - tcq_dff,max - tsu_dff; hold = T/4 + tcq_dff,min - th_dff",
           "- skew -> TFF (the TFF samples t_l2f after its tap): setup = T/2 - tcq_dff,max + t_l2f - tsu_tff;"

@@ -12,15 +12,18 @@
 *   out = inverter(o), lvt pull-up (o's low level is s, ~0.2-0.4 V, not 0).
 * rev 2 (tff_clk_q): n1/n2 nfet_01v8_lvt W 1.5 (was regular 1.0), p3/p4 W 1.5 (was 2.5), output pfet
 * W 3.0 (was 1.0): faster rising output; costs crowbar current in the output inverter (o's low level = s).
+* rev 3 (gen/stage): on a real clock tap rev 2 loaded the tap with ~7 fF (about ten cell inputs): the clock
+* swing collapsed and the output never fell. n1/n2 W 0.84, p3/p4 W 0.42 (tap load ~1.5 cell inputs), output
+* pfet W 0.6 (o rises through the weak p3 alone: a 3.0 um gate made the falling output ~400 ps late).
 .subckt l2f inp inn out vdd vss
-xn1 o inp s vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 m=1
-xn2 ob inn s vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 m=1
+xn1 o inp s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 m=1
+xn2 ob inn s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 m=1
 xnb s vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 m=1
 xcs vdd s vdd vdd sky130_fd_pr__pfet_01v8 W=16.0 L=2.0 nf=1 m=1
 xp1 o ob vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
 xp2 ob o vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xp3 o inp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 m=1
-xp4 ob inn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 m=1
+xp3 o inp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 m=1
+xp4 ob inn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 m=1
 xin out o vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
-xip out o vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.0 L=0.35 nf=1 m=1
+xip out o vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 m=1
 .ends l2f

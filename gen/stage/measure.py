@@ -1,0 +1,251 @@
+"""One generator stage: tauC, tauX and its trim, timing margins at T = 1.28 ns, and mismatch.
+
+    python -m gen.stage.measure [--long]
+
+Netlists gen/stage/stage.sch (hierarchical: dcell, l2f, tff, xor) and the bench cells with xschem, then
+1. tb_stage_taux: Vctl sweep per corner (trim code 0) and the Vctl where the stage's clock element is 320 ps
+   (log-linear interpolation of the sweep);
+2. at that Vctl: tb_stage_taux over the trim codes 0..7 (tauX per code; the code nearest 400 ps is the trim),
+   tb_stage_timing (setup / hold window of the skew flop -> TFF sample, tap -> XOR select delay) and
+   tb_stage_mc at tt (20 runs, 40 with --long, seed 1, tt_mm: tauC, tauX, XOR, TFF clock-to-q sigmas);
+3. the edge-error sigma expected over 16 stages from the measured sigmas (event model, analysis.edge_mismatch).
+Writes build/results/stage.json (rows stage.*, datael.*), build/results/tau_corners.json (per-corner tauC, tauX,
+t_ff, Vctl, trim for the event model; not a row file), build/gen/stage_detail.json, gen/stage/datasheet.md and
+gen/stage/figures/stage_tune.png. Run after gen.ff.measure (its skew -> skew margins enter the stage.* rows).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import statistics
+import time
+from pathlib import Path
+
+from analysis.edge_mismatch import largest_errors_elements
+from gen.dcell.measure import solve_target
+from gen.netlist import netlist
+from upstream_edges import results, runner, spec
+from upstream_edges.plots import save_figure
+
+HERE = Path(__file__).resolve().parent
+GEN = HERE.parent
+CORNERS = ("tt", "ss_m20", "ff_85")
+T = 1280.0
+TAUC, TAUX = 320.0, 400.0
+CODES = range(8)
+TIMING_CODE = 4                  # data trim during the timing bench (it only loads the data output)
+GUESS = {"tt": 0.70, "ss_m20": 0.47, "ff_85": 0.955}     # Vctl near 320 ps in the stage (measured 2026-12-16)
+TAU_FILE = runner.BUILD / "results" / "tau_corners.json"
+FF_DETAIL = runner.BUILD / "gen" / "ff_detail.json"
+
+
+def cells() -> None:
+    for c in ("dcell/dcell", "dcell/dcell_bias", "ff/tspc_dff", "stage/stage"):
+        netlist(GEN / f"{c}.sch")
+
+
+def points(run: dict) -> list[dict]:
+    out, k = [], 0
+    while f"vctl_{k}" in run:
+        out.append({n: run[f"{n}_{k}"] for n in ("vctl", "code", "tauc", "taux", "swc", "swx", "istage")})
+        k += 1
+    return out
+
+
+def solve_320(pts: list[dict]) -> float:
+    """Vctl of tauC = 320 ps (log-linear between the sweep points, as gen.dcell.measure)."""
+    return solve_target([{"vctl": p["vctl"], "tau": p["tauc"]} for p in pts if p["tauc"] > 0], TAUC)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true", help="wide 20 mV Vctl sweep, 8 bisection steps, 40 MC runs")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    cells()
+    taux_tb, timing_tb, mc_tb = (HERE / f"tb_stage_{n}.spice" for n in ("taux", "timing", "mc"))
+    if args.long:
+        sweep = {c: dict(v0=GUESS[c] - 0.16, dv=0.02, npts=17) for c in CORNERS}
+    else:
+        sweep = {c: dict(v0=GUESS[c] - 0.06, dv=0.04, npts=4) for c in CORNERS}
+    done = runner.run_jobs([runner.Job(taux_tb, c, params=dict(vctl=GUESS[c], c0=0, c1=0, **sweep[c]), tag="sweep")
+                            for c in CORNERS])
+    sw = {r.job.corner: points(r.runs[0]) for r in done}
+    v320 = {c: solve_320(sw[c]) for c in CORNERS}
+
+    n_mc = 40 if args.long else 20
+    jobs = [runner.Job(taux_tb, c, params=dict(vctl=v320[c], v0=v320[c], dv=0.01, npts=1, c0=0, c1=7), tag="trim")
+            for c in CORNERS]
+    jobs += [runner.Job(timing_tb, c, params=dict(vctl=v320[c], code=TIMING_CODE, nbis=8 if args.long else 6))
+             for c in CORNERS]
+    jobs += runner.split_mc(runner.Job(mc_tb, "tt", mc_runs=n_mc, seed=1, params=dict(vctl=v320["tt"], code=4)), 2)
+    done = runner.run_jobs(jobs)
+    trim = {r.job.corner: points(r.runs[0]) for r in done[:3]}
+    tim = {r.job.corner: r.runs[0] for r in done[3:6]}
+    mc = [run for r in done[6:] for run in r.runs]
+
+    bad = []
+    for c in CORNERS:
+        if not (tim[c]["ok_half"] == 1 and tim[c]["ok_3q"] == 1):
+            bad.append(f"{c}: the stage fails at the event-model offsets L = T/2 or 3T/4 ({tim[c]})")
+        if min(p["taux"] for p in trim[c]) <= 0 or min(tim[c]["tcq_r"], tim[c]["tcq_f"]) <= 0:
+            bad.append(f"{c}: a delay was not measured")
+    if bad:
+        raise runner.BenchError("; ".join(bad))
+
+    ff = json.loads(FF_DETAIL.read_text()) if FF_DETAIL.exists() else None
+    op = {}
+    for c in CORNERS:
+        best = min(trim[c], key=lambda p: abs(p["taux"] - TAUX))
+        t = tim[c]
+        op[c] = dict(vctl=v320[c], tauc=best["tauc"], taux=best["taux"], code=int(best["code"]),
+                     taux_lo=trim[c][0]["taux"], taux_hi=trim[c][-1]["taux"], swc=best["swc"], swx=best["swx"],
+                     istage=best["istage"], tcq_r=t["tcq_r"], tcq_f=t["tcq_f"], tl2f=t["tl2f"],
+                     setup_tff=T / 2 - t["lmin"], hold_tff=t["lmax"] - 3 * T / 4, lmin=t["lmin"], lmax=t["lmax"])
+        mg = ff["margins"].get(c) if ff else None
+        op[c]["setup_dff"] = mg["setup_dff"] if mg else None
+        op[c]["hold_dff"] = mg["hold_dff"] if mg else None
+
+    tog = [r for r in mc if r["toggles"] == 1]
+    lost = len(mc) - len(tog)            # samples whose TFF missed a toggle: reported, left out of the TFF sigma
+    if len(tog) < 2:
+        raise runner.BenchError(f"the TFF toggled in only {len(tog)} of {len(mc)} Monte Carlo samples")
+    sig = {k: statistics.stdev([r[k] for r in mc]) for k in ("tauc", "taux", "txor")}
+    sig.update({k: statistics.stdev([r[k] for r in tog]) for k in ("tff_r", "tff_f")})
+    mean = {k: statistics.mean([r[k] for r in (tog if k.startswith("tff") else mc)]) for k in sig}
+    sig_tff = statistics.stdev([(r["tff_r"] + r["tff_f"]) / 2 for r in tog])
+    runs_em = 40 if args.long else 10
+    errs = largest_errors_elements(sig["tauc"], sig["taux"], runs_em, 1, "random_1.pat", sigma_ff=sig_tff)
+    pred = dict(mean=statistics.mean(errs), worst=max(errs), runs=runs_em)
+
+    m = results.measurement
+    rows = []
+    for c in CORNERS:
+        o = op[c]
+        su = [("skew -> TFF (stage bench)", o["setup_tff"])] + ([("skew -> skew (gen/ff bench)", o["setup_dff"])]
+                                                                 if o["setup_dff"] is not None else [])
+        ho = [("skew -> TFF (stage bench)", o["hold_tff"])] + ([("skew -> skew (gen/ff bench)", o["hold_dff"])]
+                                                                if o["hold_dff"] is not None else [])
+        s_lab, s_val = min(su, key=lambda x: x[1])
+        h_lab, h_val = min(ho, key=lambda x: x[1])
+        rows += [m("stage.setup_margin", c, "schematic", s_val, f"{s_lab}; Vctl {o['vctl']:.3f} V"),
+                 m("stage.hold_margin", c, "schematic", h_val, f"{h_lab}; Vctl {o['vctl']:.3f} V"),
+                 m("stage.tff_clk_q", c, "schematic", max(o["tcq_r"], o["tcq_f"]),
+                   f"tap -> q (XOR select), q rise/fall {o['tcq_r']:.0f}/{o['tcq_f']:.0f} ps, l2f {o['tl2f']:.0f} ps"),
+                 m("datael.taux_range_low", c, "schematic", o["taux_lo"], f"trim code 0, Vctl {o['vctl']:.3f} V"),
+                 m("datael.taux_range_high", c, "schematic", o["taux_hi"], f"trim code 7, Vctl {o['vctl']:.3f} V")]
+    out = results.write("stage", rows)
+    TAU_FILE.write_text(json.dumps({"corners": {c: {"tauC_ps": op[c]["tauc"], "tauX_ps": op[c]["taux"],
+                                                    "t_ff_ps": (op[c]["tcq_r"] + op[c]["tcq_f"]) / 2,
+                                                    "vctl_v": op[c]["vctl"], "trim": op[c]["code"]}
+                                                for c in CORNERS},
+                                    "source": "gen/stage benches"}, indent=1) + "\n")
+    (runner.BUILD / "gen").mkdir(parents=True, exist_ok=True)
+    (runner.BUILD / "gen" / "stage_detail.json").write_text(json.dumps(
+        {"sweep": sw, "trim": trim, "timing": tim, "op": op, "mc_sigma": sig, "mc_mean": mean, "mc_runs": len(mc),
+         "edge_error_prediction": pred, "mc_toggle_lost": lost}, indent=1))
+    wall = time.time() - t0
+    write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, len(mc), lost, pred, args.long)
+    for r in rows:
+        print(f"{r['id']:22s} {r['corner']:7s} {r['value']:8.1f}  {r['note']}")
+    print(f"mc: the TFF missed a toggle in {lost} of {len(mc)} samples")
+    print(f"mc ({len(mc)} runs, tt): " + ", ".join(f"{k} {mean[k]:.1f} +- {sig[k]:.2f}" for k in sig))
+    print(f"edge error over 16 stages (model, {pred['runs']} runs): mean {pred['mean']:.1f} ps, worst {pred['worst']:.1f} ps")
+    print(f"stage: {len(rows)} rows -> {out.relative_to(runner.ROOT)}, taus -> {TAU_FILE.relative_to(runner.ROOT)}; "
+          f"wall {wall:.0f} s")
+    return 0
+
+
+def verdict(r) -> str:
+    lim = spec.row(r["id"]).get("limit", {})
+    ok = ("min" not in lim or r["value"] >= lim["min"]) and ("max" not in lim or r["value"] <= lim["max"])
+    return "pass" if ok else "**FAIL**"
+
+
+def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, long) -> None:
+    import matplotlib.pyplot as plt
+
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for i, c in enumerate(CORNERS):
+        a1.plot([p["vctl"] for p in sw[c]], [p["tauc"] for p in sw[c]], "o-", ms=3, color=f"C{i}", label=f"{c} tauC")
+        a1.plot([p["vctl"] for p in sw[c]], [p["taux"] for p in sw[c]], "s--", ms=3, color=f"C{i}", label=f"{c} tauX (code 0)")
+        a1.plot([op[c]["vctl"]], [op[c]["tauc"]], "k*")
+        a2.plot([p["code"] for p in trim[c]], [p["taux"] for p in trim[c]], "o-", ms=3, color=f"C{i}", label=c)
+    for y in (TAUC, TAUX):
+        a1.axhline(y, color="gray", ls=":", lw=0.8)
+    a1.set_xlabel("Vctl (V)")
+    a1.set_ylabel("stage delay (ps)")
+    a1.set_title("tauC, tauX vs Vctl (stage in a chain)")
+    a1.legend(fontsize=6)
+    a1.grid(True, alpha=0.3)
+    for y, s in ((340, ":"), (TAUX, "--"), (460, ":")):
+        a2.axhline(y, color="gray", ls=s, lw=0.8)
+    a2.set_xlabel("data trim code")
+    a2.set_ylabel("tauX at the 320 ps Vctl (ps)")
+    a2.set_title("data-chain trim")
+    a2.legend(fontsize=7)
+    a2.grid(True, alpha=0.3)
+    save_figure(fig, HERE / "figures" / "stage_tune.png")
+
+    L = ["# stage: one generator stage (schematic)", "",
+         "Generated by `python -m gen.stage.measure" + (" --long" if long else "") + "` (sky130A, ngspice, 1.4 V, T = 1.28 ns).",
+         "`stage.sch` (written by `python -m gen.stage.mksch`): clock element = two dcells (ckip -> ckop); the l2f",
+         "converter on the stage's input tap clocks the toggle flip-flop (gen/ff tff), whose q/qb select the XOR",
+         "(gen/xor) of the data chain; one dcell after the XOR (dip -> dop). Both chains share the replica bias",
+         "(dcell_bias: vbn, vbp = Vctl). Data trim: nfet_01v8 MOS caps W 0.42, L 0.15/0.30/0.60 on dop and don,",
+         "each switched to vss by an nfet_01v8 0.42/0.15 (tr0..tr2). The dcell and XOR are unchanged.",
+         "",
+         "Benches (ideal sources only in the benches):",
+         "- tb_stage_taux: ideal clock (T) -> four dcells -> stage (DUT) -> a second stage as load -> dcell; ideal data",
+         "  -> two dcells -> DUT -> load stage. tauC = DUT ckip -> ckop, tauX = dip -> dop (mean of rise and fall,",
+         "  differential 50 %), t = 0. Vctl sweep, then the trim codes at the Vctl where tauC = 320 ps.",
+         "- tb_stage_timing: the DUT's t comes from a skew flop (tspc_dff) clocked by an ideal full-swing clock whose",
+         "  edge is L before the DUT's tap edge; d is high for the one period launched there. Pass = q toggles at that",
+         "  tap edge only and clock-to-q stays within 1.1x nominal. Bisection gives the passing window [Lmin, Lmax].",
+         "  Event-model offsets (hand analysis sec. 6): L = T/2 (positions 1, 3) and 3T/4 (positions 2, 4), so",
+         "  setup (skew -> TFF) = T/2 - Lmin and hold = Lmax - 3T/4. The skew -> skew margins come from gen/ff.",
+         f"  Trim code {TIMING_CODE} during this bench.",
+         f"- tb_stage_mc: {n_mc} runs at tt (tt_mm, seed 1, split over 2 processes): tauC, tauX, XOR, TFF clock-to-q.",
+         "", "| row | corner | value | limit | verdict | note |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append(f"| {r['id']} | {r['corner']} | {r['value']:.1f} | {spec.row(r['id'])['limit']} | {verdict(r)} | {r['note']} |")
+    L += ["", "Operating point (the Vctl where the stage's clock element is 320 ps; tauX at the trim nearest 400 ps):", "",
+          "| corner | Vctl (V) | tauC (ps) | trim | tauX (ps) | tauX code 0..7 (ps) | clock / data swing (V) | stage current, t = 0 (uA) |"
+          " tap -> l2f clk (ps) | tap -> q rise / fall (ps) | setup / hold skew->TFF (ps) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        o = op[c]
+        L.append(f"| {c} | {o['vctl']:.3f} | {o['tauc']:.1f} | {o['code']} | {o['taux']:.1f} | {o['taux_lo']:.0f} .. {o['taux_hi']:.0f} | "
+                 f"{o['swc']:.2f} / {o['swx']:.2f} | {o['istage']:.1f} | {o['tl2f']:.0f} | {o['tcq_r']:.0f} / {o['tcq_f']:.0f} | "
+                 f"{o['setup_tff']:.0f} / {o['hold_tff']:.0f} |")
+    L += ["", f"Mismatch at tt ({n_mc} runs, seed 1, Vctl {op['tt']['vctl']:.3f} V, trim 4):", "",
+          "| figure | mean (ps) | sigma (ps) |", "|---|---|---|"]
+    names = {"tauc": "tauC (clock element, two cells, with the l2f load)", "taux": "tauX (XOR + data cell)",
+             "txor": "XOR, a input -> output", "tff_r": "TFF tap -> q rising (l2f + TFF)", "tff_f": "TFF tap -> q falling"}
+    for k, lab in names.items():
+        L.append(f"| {lab} | {mean[k]:.1f} | {sig[k]:.2f} |")
+    L += ["", f"**The TFF missed a toggle in {lost} of {n_mc} samples** (its clock, the l2f output, swings rail to rail",
+          "in those samples too; the TFF figures above are over the samples that toggled)."]
+    L += ["", f"Edge error expected over 16 stages from these sigmas (event model, random_1.pat, {pred['runs']} runs, seed 1;",
+          "per stage random tauC (the DLL holds the 16-element sum), tauX and TFF delay; one latency removed):",
+          f"mean of each run's largest error {pred['mean']:.1f} ps, worst run {pred['worst']:.1f} ps",
+          f"(prediction for gen.edge_error_mc, limit 65 ps; that row is measured by the core bench).", "",
+          "tau_corners.json (build/results/tau_corners.json) holds tauC, tauX, t_ff (mean of tap -> q rise and fall)",
+          "and the Vctl and trim per corner for the event model (`python -m upstream_edges.event_model --corner-taus`).", "",
+          "## Findings", "",
+          "- The l2f input loads the clock tap: rev 2 (W 1.5 inputs) collapsed the clock swing in a chain; rev 3",
+          "  (gen/l2f) has 0.84/0.42 um inputs. The stage's clock element needs a lower Vctl than the bare dcell bench",
+          "  for 320 ps (the tap carries the l2f and the next stage).",
+          "- stage.tff_clk_q: the clock tap's differential slope (~3 V/ns) sets the l2f delay (~170-210 ps from the",
+          "  0-crossing); with the TFF's q rising into the XOR select the sum exceeds the 250 ps row. The gen/ff bench",
+          "  figure (203-228 ps) used ideal 80 ps input edges.",
+          "- Trim: the switched caps span only ~16 % (not the +-15 % around 400 ps the datael rows ask), and tauX at",
+          "  ss_m20 stays above 400 ps at every code: the XOR's input (the unselected pair turns on with the larger",
+          "  ss swing) loads the data cell more at ss_m20. A current trim of the data chain was tried and dropped (see",
+          "  mksch.py).", "",
+          "![stage tuning](figures/stage_tune.png)", ""]
+    (HERE / "datasheet.md").write_text("\n".join(L))
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

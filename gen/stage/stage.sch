@@ -1,0 +1,138 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {stage: clock element xc1+xc2 (dcells); l2f on the input tap clocks the toggle flip-flop xt;} -400 -300 0 0 0.3 0.3 {}
+T {q/qb select the XOR xx; data delay cell xd. tauC = ckip->ckop, tauX = dip->dop} -400 -340 0 0 0.3 0.3 {}
+T {MCT*/MST*: data trim, MOS caps 0.42 x 0.15/0.30/0.60 on dop/don switched to vss by tr0..tr2} -400 -380 0 0 0.3 0.3 {}
+C {ipin.sym} -400 0 0 0 {name=p0 lab=ckip}
+C {ipin.sym} -400 40 0 0 {name=p1 lab=ckin}
+C {ipin.sym} -400 80 0 0 {name=p2 lab=dip}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=din}
+C {ipin.sym} -400 160 0 0 {name=p4 lab=t}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=tr0}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=tr1}
+C {ipin.sym} -400 280 0 0 {name=p7 lab=tr2}
+C {ipin.sym} -400 320 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -400 360 0 0 {name=p9 lab=vbp}
+C {opin.sym} -400 400 0 0 {name=p10 lab=ckop}
+C {opin.sym} -400 440 0 0 {name=p11 lab=ckon}
+C {opin.sym} -400 480 0 0 {name=p12 lab=dop}
+C {opin.sym} -400 520 0 0 {name=p13 lab=don}
+C {opin.sym} -400 560 0 0 {name=p14 lab=q}
+C {opin.sym} -400 600 0 0 {name=p15 lab=qb}
+C {iopin.sym} -400 640 0 0 {name=p16 lab=vdd}
+C {iopin.sym} -400 680 0 0 {name=p17 lab=vss}
+C {dcell/dcell.sym} 0 0 0 0 {name=xc1 }
+C {lab_pin.sym} -80.0 10.0 0 1 {name=l0_-80.0_10.0 lab=ckip}
+C {lab_pin.sym} -80.0 30.0 0 1 {name=l0_-80.0_30.0 lab=ckin}
+C {lab_pin.sym} -80.0 50.0 0 1 {name=l0_-80.0_50.0 lab=vbn}
+C {lab_pin.sym} -80.0 70.0 0 1 {name=l0_-80.0_70.0 lab=vbp}
+C {lab_pin.sym} 80.0 10.0 0 0 {name=l0_80.0_10.0 lab=c1p}
+C {lab_pin.sym} 80.0 30.0 0 0 {name=l0_80.0_30.0 lab=c1n}
+C {lab_pin.sym} 80.0 50.0 0 0 {name=l0_80.0_50.0 lab=vdd}
+C {lab_pin.sym} 80.0 70.0 0 0 {name=l0_80.0_70.0 lab=vss}
+C {dcell/dcell.sym} 220 0 0 0 {name=xc2 }
+C {lab_pin.sym} 140.0 10.0 0 1 {name=l1_-80.0_10.0 lab=c1p}
+C {lab_pin.sym} 140.0 30.0 0 1 {name=l1_-80.0_30.0 lab=c1n}
+C {lab_pin.sym} 140.0 50.0 0 1 {name=l1_-80.0_50.0 lab=vbn}
+C {lab_pin.sym} 140.0 70.0 0 1 {name=l1_-80.0_70.0 lab=vbp}
+C {lab_pin.sym} 300.0 10.0 0 0 {name=l1_80.0_10.0 lab=ckop}
+C {lab_pin.sym} 300.0 30.0 0 0 {name=l1_80.0_30.0 lab=ckon}
+C {lab_pin.sym} 300.0 50.0 0 0 {name=l1_80.0_50.0 lab=vdd}
+C {lab_pin.sym} 300.0 70.0 0 0 {name=l1_80.0_70.0 lab=vss}
+C {l2f/l2f.sym} 440 0 0 0 {name=xl }
+C {lab_pin.sym} 360.0 10.0 0 1 {name=l2_-80.0_10.0 lab=ckip}
+C {lab_pin.sym} 360.0 30.0 0 1 {name=l2_-80.0_30.0 lab=ckin}
+C {lab_pin.sym} 360.0 50.0 0 1 {name=l2_-80.0_50.0 lab=clk}
+C {lab_pin.sym} 360.0 70.0 0 1 {name=l2_-80.0_70.0 lab=vdd}
+C {lab_pin.sym} 360.0 90.0 0 1 {name=l2_-80.0_90.0 lab=vss}
+C {ff/tff.sym} 660 0 0 0 {name=xt }
+C {lab_pin.sym} 580.0 10.0 0 1 {name=l3_-80.0_10.0 lab=t}
+C {lab_pin.sym} 580.0 30.0 0 1 {name=l3_-80.0_30.0 lab=clk}
+C {lab_pin.sym} 580.0 50.0 0 1 {name=l3_-80.0_50.0 lab=q}
+C {lab_pin.sym} 580.0 70.0 0 1 {name=l3_-80.0_70.0 lab=qb}
+C {lab_pin.sym} 580.0 90.0 0 1 {name=l3_-80.0_90.0 lab=vdd}
+C {lab_pin.sym} 580.0 110.0 0 1 {name=l3_-80.0_110.0 lab=vss}
+C {xor/xor.sym} 880 0 0 0 {name=xx }
+C {lab_pin.sym} 800.0 10.0 0 1 {name=l4_-80.0_10.0 lab=dip}
+C {lab_pin.sym} 800.0 30.0 0 1 {name=l4_-80.0_30.0 lab=din}
+C {lab_pin.sym} 800.0 50.0 0 1 {name=l4_-80.0_50.0 lab=q}
+C {lab_pin.sym} 800.0 70.0 0 1 {name=l4_-80.0_70.0 lab=qb}
+C {lab_pin.sym} 800.0 90.0 0 1 {name=l4_-80.0_90.0 lab=vbn}
+C {lab_pin.sym} 800.0 110.0 0 1 {name=l4_-80.0_110.0 lab=vbp}
+C {lab_pin.sym} 960.0 10.0 0 0 {name=l4_80.0_10.0 lab=xp}
+C {lab_pin.sym} 960.0 30.0 0 0 {name=l4_80.0_30.0 lab=xn}
+C {lab_pin.sym} 960.0 50.0 0 0 {name=l4_80.0_50.0 lab=vdd}
+C {lab_pin.sym} 960.0 70.0 0 0 {name=l4_80.0_70.0 lab=vss}
+C {dcell/dcell.sym} 1100 0 0 0 {name=xd }
+C {lab_pin.sym} 1020.0 10.0 0 1 {name=l5_-80.0_10.0 lab=xp}
+C {lab_pin.sym} 1020.0 30.0 0 1 {name=l5_-80.0_30.0 lab=xn}
+C {lab_pin.sym} 1020.0 50.0 0 1 {name=l5_-80.0_50.0 lab=vbn}
+C {lab_pin.sym} 1020.0 70.0 0 1 {name=l5_-80.0_70.0 lab=vbp}
+C {lab_pin.sym} 1180.0 10.0 0 0 {name=l5_80.0_10.0 lab=dop}
+C {lab_pin.sym} 1180.0 30.0 0 0 {name=l5_80.0_30.0 lab=don}
+C {lab_pin.sym} 1180.0 50.0 0 0 {name=l5_80.0_50.0 lab=vdd}
+C {lab_pin.sym} 1180.0 70.0 0 0 {name=l5_80.0_70.0 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MCTP0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 0 {name=l_MCTP0_D lab=csp0}
+C {lab_pin.sym} -20 160 0 1 {name=l_MCTP0_G lab=dop}
+C {lab_pin.sym} 20 190 0 0 {name=l_MCTP0_S lab=csp0}
+C {lab_pin.sym} 20 160 0 0 {name=l_MCTP0_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 220 160 0 0 {name=MSTP0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 130 0 0 {name=l_MSTP0_D lab=csp0}
+C {lab_pin.sym} 200 160 0 1 {name=l_MSTP0_G lab=tr0}
+C {lab_pin.sym} 240 190 0 0 {name=l_MSTP0_S lab=vss}
+C {lab_pin.sym} 240 160 0 0 {name=l_MSTP0_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MCTP1 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 130 0 0 {name=l_MCTP1_D lab=csp1}
+C {lab_pin.sym} 420 160 0 1 {name=l_MCTP1_G lab=dop}
+C {lab_pin.sym} 460 190 0 0 {name=l_MCTP1_S lab=csp1}
+C {lab_pin.sym} 460 160 0 0 {name=l_MCTP1_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MSTP1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 130 0 0 {name=l_MSTP1_D lab=csp1}
+C {lab_pin.sym} 640 160 0 1 {name=l_MSTP1_G lab=tr1}
+C {lab_pin.sym} 680 190 0 0 {name=l_MSTP1_S lab=vss}
+C {lab_pin.sym} 680 160 0 0 {name=l_MSTP1_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MCTP2 W=0.42 L=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 130 0 0 {name=l_MCTP2_D lab=csp2}
+C {lab_pin.sym} 860 160 0 1 {name=l_MCTP2_G lab=dop}
+C {lab_pin.sym} 900 190 0 0 {name=l_MCTP2_S lab=csp2}
+C {lab_pin.sym} 900 160 0 0 {name=l_MCTP2_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MSTP2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 130 0 0 {name=l_MSTP2_D lab=csp2}
+C {lab_pin.sym} 1080 160 0 1 {name=l_MSTP2_G lab=tr2}
+C {lab_pin.sym} 1120 190 0 0 {name=l_MSTP2_S lab=vss}
+C {lab_pin.sym} 1120 160 0 0 {name=l_MSTP2_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MCTN0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 290 0 0 {name=l_MCTN0_D lab=csn0}
+C {lab_pin.sym} -20 320 0 1 {name=l_MCTN0_G lab=don}
+C {lab_pin.sym} 20 350 0 0 {name=l_MCTN0_S lab=csn0}
+C {lab_pin.sym} 20 320 0 0 {name=l_MCTN0_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 220 320 0 0 {name=MSTN0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 290 0 0 {name=l_MSTN0_D lab=csn0}
+C {lab_pin.sym} 200 320 0 1 {name=l_MSTN0_G lab=tr0}
+C {lab_pin.sym} 240 350 0 0 {name=l_MSTN0_S lab=vss}
+C {lab_pin.sym} 240 320 0 0 {name=l_MSTN0_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 320 0 0 {name=MCTN1 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 290 0 0 {name=l_MCTN1_D lab=csn1}
+C {lab_pin.sym} 420 320 0 1 {name=l_MCTN1_G lab=don}
+C {lab_pin.sym} 460 350 0 0 {name=l_MCTN1_S lab=csn1}
+C {lab_pin.sym} 460 320 0 0 {name=l_MCTN1_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 320 0 0 {name=MSTN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 290 0 0 {name=l_MSTN1_D lab=csn1}
+C {lab_pin.sym} 640 320 0 1 {name=l_MSTN1_G lab=tr1}
+C {lab_pin.sym} 680 350 0 0 {name=l_MSTN1_S lab=vss}
+C {lab_pin.sym} 680 320 0 0 {name=l_MSTN1_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 320 0 0 {name=MCTN2 W=0.42 L=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 290 0 0 {name=l_MCTN2_D lab=csn2}
+C {lab_pin.sym} 860 320 0 1 {name=l_MCTN2_G lab=don}
+C {lab_pin.sym} 900 350 0 0 {name=l_MCTN2_S lab=csn2}
+C {lab_pin.sym} 900 320 0 0 {name=l_MCTN2_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 320 0 0 {name=MSTN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 290 0 0 {name=l_MSTN2_D lab=csn2}
+C {lab_pin.sym} 1080 320 0 1 {name=l_MSTN2_G lab=tr2}
+C {lab_pin.sym} 1120 350 0 0 {name=l_MSTN2_S lab=vss}
+C {lab_pin.sym} 1120 320 0 0 {name=l_MSTN2_B lab=vss}

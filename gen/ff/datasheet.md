@@ -33,18 +33,18 @@ clock pins). TFF current with t = 0 depends on the stored state (which internal 
 | DFF avg current, d const (uA) | 5.6 | 5.2 | 6.1 |
 | DFF energy/cycle, d toggling (fJ) | 13.4 | 12.9 | 13.9 |
 | DFF avg current, d toggling (uA) | 7.5 | 7.2 | 7.8 |
-| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 94.7 | 94.0 | 121.9 |
-| TFF clk-to-Q, q rising | 108.5 | 133.7 | 93.4 |
-| TFF clk-to-Q, q falling | 99.4 | 120.5 | 93.6 |
-| TFF setup of t, q rising | 210.8 | 307.2 | 161.6 |
-| TFF setup of t, q falling | 135.0 | 316.1 | 89.8 |
-| TFF hold of t, q rising | -77.8 | -150.3 | -34.8 |
-| TFF hold of t, q falling | -202.2 | -272.7 | -155.1 |
-| TFF avg current, t = 0 (uA) | 5.6 | 5.0 | 6.1 |
-| TFF avg current, t = 1, toggling (uA) | 12.9 | 12.6 | 13.1 |
-| l2f avg current at 781 MHz (uA) | 16.0 | 13.5 | 23.0 |
+| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 112.1 | 119.0 | 138.1 |
+| TFF clk-to-Q, q rising | 118.1 | 145.3 | 98.7 |
+| TFF clk-to-Q, q falling | 109.4 | 136.7 | 101.3 |
+| TFF setup of t, q rising | 218.4 | 316.8 | 169.1 |
+| TFF setup of t, q falling | 128.8 | 334.6 | 94.6 |
+| TFF hold of t, q rising | -68.9 | -140.7 | -30.0 |
+| TFF hold of t, q falling | -215.2 | -284.3 | -164.0 |
+| TFF avg current, t = 0 (uA) | 5.8 | 4.6 | 6.1 |
+| TFF avg current, t = 1, toggling (uA) | 12.9 | 12.6 | 13.2 |
+| l2f avg current at 781 MHz (uA) | 13.0 | 10.9 | 17.9 |
 
-## Stage timing (rows stage.*)
+## Stage timing estimate from the flop benches (the stage.* rows are measured by gen/stage)
 
 With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, hold T/4 + t_dq):
 
@@ -55,12 +55,13 @@ With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, ho
 | ps | tt | ss_m20 | ff_85 | limit |
 |---|---|---|---|---|
 | setup_dff | 340 | 222 | 414 |  |
-| setup_tff | 345 | 179 | 459 |  |
+| setup_tff | 355 | 185 | 467 |  |
 | hold_dff | 388 | 412 | 373 |  |
-| hold_tff | 426 | 541 | 329 |  |
-| setup | 340 | 179 | 414 | >= 100 |
-| hold | 388 | 412 | 329 | >= 100 |
-| tff_clk_q | 203 | 228 | 215 | <= 250 |
+| hold_tff | 399 | 507 | 308 |  |
+| setup | 340 | 185 | 414 | >= 100 |
+| hold | 388 | 412 | 308 | >= 100 |
+| tff_clk_q | 230 | 264 | 239 | <= 250 |
 
+Outside the spec limit: tff_clk_q at ss_m20.
 
 ![stage timing](figures/stage_timing.png)

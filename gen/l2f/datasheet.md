@@ -17,14 +17,14 @@ Targets from the lead (not spec rows): delay <= 120 ps, average current <= 12 uA
 
 | figure | tt | ss_m20 | ff_85 |
 |---|---|---|---|
-| delay, output rising (ps) | 94.4 | 93.8 | 121.5 |
-| delay, output falling (ps) | 422.1 | 377.8 | 405.3 |
-| mean delay (ps) | 258.3 | 235.8 | 263.4 |
-| duty-cycle distortion (ps) | 327.7 | 284.0 | 283.8 |
-| supply current, inp high, 540 ps after its edge (uA) | 6.7 | 4.7 | 10.0 |
-| supply current, inp low, 540 ps after its edge (uA) | 32.1 | 10.5 | 40.4 |
-| average current at 781 MHz (uA) | 15.3 | 12.6 | 22.5 |
+| delay, output rising (ps) | 111.8 | 119.0 | 137.6 |
+| delay, output falling (ps) | 355.9 | 418.3 | 323.6 |
+| mean delay (ps) | 233.8 | 268.6 | 230.6 |
+| duty-cycle distortion (ps) | 244.1 | 299.3 | 186.0 |
+| supply current, inp high, 540 ps after its edge (uA) | 5.3 | 3.4 | 8.7 |
+| supply current, inp low, 540 ps after its edge (uA) | 9.0 | 18.8 | 15.7 |
+| average current at 781 MHz (uA) | 12.5 | 10.1 | 17.7 |
 
-Targets not met: delay 121 ps at ff_85, current 15.3 uA at tt, current 12.6 uA at ss_m20, current 22.5 uA at ff_85, dcd 328 ps at tt, dcd 284 ps at ss_m20, dcd 284 ps at ff_85.
+Targets not met: delay 138 ps at ff_85, current 12.5 uA at tt, current 17.7 uA at ff_85, dcd 244 ps at tt, dcd 299 ps at ss_m20, dcd 186 ps at ff_85.
 
 ![l2f](figures/l2f.png)
