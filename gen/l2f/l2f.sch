@@ -30,12 +30,12 @@ C {lab_pin.sym} 680 -30 0 0 {name=l_CS_D lab=vdd}
 C {lab_pin.sym} 640 0 0 1 {name=l_CS_G lab=s}
 C {lab_pin.sym} 680 30 0 0 {name=l_CS_S lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l_CS_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=MP1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l_P1_D lab=o}
 C {lab_pin.sym} 860 0 0 1 {name=l_P1_G lab=ob}
 C {lab_pin.sym} 900 30 0 0 {name=l_P1_S lab=vdd}
 C {lab_pin.sym} 900 0 0 0 {name=l_P1_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MP2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_P2_D lab=ob}
 C {lab_pin.sym} 1080 0 0 1 {name=l_P2_G lab=o}
 C {lab_pin.sym} 1120 30 0 0 {name=l_P2_S lab=vdd}
@@ -50,12 +50,12 @@ C {lab_pin.sym} 240 130 0 0 {name=l_P4_D lab=ob}
 C {lab_pin.sym} 200 160 0 1 {name=l_P4_G lab=inn}
 C {lab_pin.sym} 240 190 0 0 {name=l_P4_S lab=vdd}
 C {lab_pin.sym} 240 160 0 0 {name=l_P4_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MIN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MIN W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 130 0 0 {name=l_IN_D lab=out}
 C {lab_pin.sym} 420 160 0 1 {name=l_IN_G lab=o}
 C {lab_pin.sym} 460 190 0 0 {name=l_IN_S lab=vss}
 C {lab_pin.sym} 460 160 0 0 {name=l_IN_B lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 160 0 0 {name=MIP W=1.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 160 0 0 {name=MIP W=1.0 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 130 0 0 {name=l_IP_D lab=out}
 C {lab_pin.sym} 640 160 0 1 {name=l_IP_G lab=o}
 C {lab_pin.sym} 680 190 0 0 {name=l_IP_S lab=vdd}

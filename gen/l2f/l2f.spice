@@ -14,16 +14,19 @@
 * W 3.0 (was 1.0): faster rising output; costs crowbar current in the output inverter (o's low level = s).
 * rev 3 (gen/stage): on a real clock tap rev 2 loaded the tap with ~7 fF (about ten cell inputs): the clock
 * swing collapsed and the output never fell. n1/n2 W 0.84, p3/p4 W 0.42 (tap load ~1.5 cell inputs), output
-* pfet W 0.6 (o rises through the weak p3 alone: a 3.0 um gate made the falling output ~400 ps late).
+* inverter nfet 1.68 / pfet 1.0 (low threshold: o rises slowly, so a low threshold ends the clock's high phase
+* earlier; 3.0 um pfet made the falling output ~400 ps late), cross-coupled p1/p2 pfet_01v8_lvt 0.42/0.35 (regular
+* pfets, Vth ~1 V at ss, left o rising so slowly that the clock's low phase shrank to ~150-200 ps in a chain and the
+* TFF missed 3 of 20 toggles in a tt Monte Carlo; with lvt p1/p2 and the 1.5/0.84 inverter still 1 of 20).
 .subckt l2f inp inn out vdd vss
 xn1 o inp s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 m=1
 xn2 ob inn s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 m=1
 xnb s vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 m=1
 xcs vdd s vdd vdd sky130_fd_pr__pfet_01v8 W=16.0 L=2.0 nf=1 m=1
-xp1 o ob vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xp2 ob o vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+xp1 o ob vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 m=1
+xp2 ob o vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 m=1
 xp3 o inp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 m=1
 xp4 ob inn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 m=1
-xin out o vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
-xip out o vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 nf=1 m=1
+xin out o vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 m=1
+xip out o vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 nf=1 m=1
 .ends l2f

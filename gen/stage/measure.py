@@ -67,7 +67,7 @@ def main(argv=None) -> int:
     if args.long:
         sweep = {c: dict(v0=GUESS[c] - 0.16, dv=0.02, npts=17) for c in CORNERS}
     else:
-        sweep = {c: dict(v0=GUESS[c] - 0.06, dv=0.04, npts=4) for c in CORNERS}
+        sweep = {c: dict(v0=GUESS[c] - 0.05, dv=0.05, npts=3) for c in CORNERS}
     done = runner.run_jobs([runner.Job(taux_tb, c, params=dict(vctl=GUESS[c], c0=0, c1=0, **sweep[c]), tag="sweep")
                             for c in CORNERS])
     sw = {r.job.corner: points(r.runs[0]) for r in done}
@@ -76,7 +76,7 @@ def main(argv=None) -> int:
     n_mc = 40 if args.long else 20
     jobs = [runner.Job(taux_tb, c, params=dict(vctl=v320[c], v0=v320[c], dv=0.01, npts=1, c0=0, c1=7), tag="trim")
             for c in CORNERS]
-    jobs += [runner.Job(timing_tb, c, params=dict(vctl=v320[c], code=TIMING_CODE, nbis=8 if args.long else 6))
+    jobs += [runner.Job(timing_tb, c, params=dict(vctl=v320[c], code=TIMING_CODE, nbis=8 if args.long else 5))
              for c in CORNERS]
     jobs += runner.split_mc(runner.Job(mc_tb, "tt", mc_runs=n_mc, seed=1, params=dict(vctl=v320["tt"], code=4)), 2)
     done = runner.run_jobs(jobs)
@@ -236,9 +236,12 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
           "- The l2f input loads the clock tap: rev 2 (W 1.5 inputs) collapsed the clock swing in a chain; rev 3",
           "  (gen/l2f) has 0.84/0.42 um inputs. The stage's clock element needs a lower Vctl than the bare dcell bench",
           "  for 320 ps (the tap carries the l2f and the next stage).",
-          "- stage.tff_clk_q: the clock tap's differential slope (~3 V/ns) sets the l2f delay (~170-210 ps from the",
-          "  0-crossing); with the TFF's q rising into the XOR select the sum exceeds the 250 ps row. The gen/ff bench",
-          "  figure (203-228 ps) used ideal 80 ps input edges.",
+          "- stage.tff_clk_q FAILS: the clock tap's differential slope (~3 V/ns) and the converter's duty-cycle fix",
+          "  (gen/l2f rev 3) put the l2f delay at ~260-360 ps from the tap's 0-crossing; with the TFF's q rising into the",
+          "  XOR select the sum is far above the 250 ps row. The earlier gen/ff figure (203-228 ps) used ideal 80 ps",
+          "  input edges. A faster l2f with a symmetric duty cycle is needed (both clock edges from the latch's fast",
+          "  pull-downs); each faster variant tried here (regular-vt p1/p2, larger output pfet) shortened the clock's low",
+          "  phase in the chain and the TFF lost toggles under mismatch (3 of 20 samples).",
           "- Trim: the switched caps span only ~16 % (not the +-15 % around 400 ps the datael rows ask), and tauX at",
           "  ss_m20 stays above 400 ps at every code: the XOR's input (the unselected pair turns on with the larger",
           "  ss swing) loads the data cell more at ss_m20. A current trim of the data chain was tried and dropped (see",

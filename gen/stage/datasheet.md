@@ -21,46 +21,46 @@ Benches (ideal sources only in the benches):
 
 | row | corner | value | limit | verdict | note |
 |---|---|---|---|---|---|
-| stage.setup_margin | tt | 340.3 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.705 V |
-| stage.hold_margin | tt | 388.5 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.705 V |
-| stage.tff_clk_q | tt | 330.8 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 331/262 ps, l2f 173 ps |
-| datael.taux_range_low | tt | 374.5 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.705 V |
-| datael.taux_range_high | tt | 440.7 | {'min': 460} | **FAIL** | trim code 7, Vctl 0.705 V |
-| stage.setup_margin | ss_m20 | 222.1 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.477 V |
-| stage.hold_margin | ss_m20 | 412.5 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.477 V |
-| stage.tff_clk_q | ss_m20 | 347.3 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 347/290 ps, l2f 182 ps |
-| datael.taux_range_low | ss_m20 | 452.0 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.477 V |
-| datael.taux_range_high | ss_m20 | 522.4 | {'min': 460} | pass | trim code 7, Vctl 0.477 V |
-| stage.setup_margin | ff_85 | 414.1 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.958 V |
-| stage.hold_margin | ff_85 | 307.5 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.958 V |
-| stage.tff_clk_q | ff_85 | 349.4 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 349/294 ps, l2f 209 ps |
-| datael.taux_range_low | ff_85 | 363.5 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.958 V |
-| datael.taux_range_high | ff_85 | 423.2 | {'min': 460} | **FAIL** | trim code 7, Vctl 0.958 V |
+| stage.setup_margin | tt | 340.3 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.711 V |
+| stage.hold_margin | tt | 307.5 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.711 V |
+| stage.tff_clk_q | tt | 477.0 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 477/367 ps, l2f 265 ps |
+| datael.taux_range_low | tt | 379.1 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.711 V |
+| datael.taux_range_high | tt | 446.1 | {'min': 460} | **FAIL** | trim code 7, Vctl 0.711 V |
+| stage.setup_margin | ss_m20 | 222.1 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.481 V |
+| stage.hold_margin | ss_m20 | 358.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.481 V |
+| stage.tff_clk_q | ss_m20 | 495.4 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 495/391 ps, l2f 268 ps |
+| datael.taux_range_low | ss_m20 | 454.0 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.481 V |
+| datael.taux_range_high | ss_m20 | 524.6 | {'min': 460} | pass | trim code 7, Vctl 0.481 V |
+| stage.setup_margin | ff_85 | 414.1 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.966 V |
+| stage.hold_margin | ff_85 | 153.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.966 V |
+| stage.tff_clk_q | ff_85 | 552.7 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 553/462 ps, l2f 364 ps |
+| datael.taux_range_low | ff_85 | 370.3 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.966 V |
+| datael.taux_range_high | ff_85 | 430.9 | {'min': 460} | **FAIL** | trim code 7, Vctl 0.966 V |
 
 Operating point (the Vctl where the stage's clock element is 320 ps; tauX at the trim nearest 400 ps):
 
 | corner | Vctl (V) | tauC (ps) | trim | tauX (ps) | tauX code 0..7 (ps) | clock / data swing (V) | stage current, t = 0 (uA) | tap -> l2f clk (ps) | tap -> q rise / fall (ps) | setup / hold skew->TFF (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.705 | 319.8 | 3 | 399.8 | 374 .. 441 | 0.55 / 0.67 | 73.4 | 173 | 331 / 262 | 543 / 410 |
-| ss_m20 | 0.477 | 320.0 | 0 | 452.0 | 452 .. 522 | 0.81 / 0.88 | 84.6 | 182 | 347 / 290 | 411 / 461 |
-| ff_85 | 0.958 | 319.9 | 4 | 401.0 | 363 .. 423 | 0.31 / 0.42 | 63.0 | 209 | 349 / 294 | 676 / 308 |
+| tt | 0.711 | 319.8 | 2 | 397.4 | 379 .. 446 | 0.55 / 0.66 | 73.4 | 265 | 477 / 367 | 646 / 308 |
+| ss_m20 | 0.481 | 319.9 | 0 | 454.0 | 454 .. 525 | 0.80 / 0.88 | 87.0 | 268 | 495 / 391 | 529 / 359 |
+| ff_85 | 0.966 | 320.0 | 3 | 394.2 | 370 .. 431 | 0.30 / 0.42 | 63.4 | 364 | 553 / 462 | 822 / 154 |
 
-Mismatch at tt (20 runs, seed 1, Vctl 0.705 V, trim 4):
+Mismatch at tt (20 runs, seed 1, Vctl 0.711 V, trim 4):
 
 | figure | mean (ps) | sigma (ps) |
 |---|---|---|
-| tauC (clock element, two cells, with the l2f load) | 321.2 | 8.00 |
-| tauX (XOR + data cell) | 420.3 | 11.56 |
-| XOR, a input -> output | 137.1 | 5.41 |
-| TFF tap -> q rising (l2f + TFF) | 270.5 | 23.89 |
-| TFF tap -> q falling | 286.6 | 21.40 |
+| tauC (clock element, two cells, with the l2f load) | 320.4 | 7.84 |
+| tauX (XOR + data cell) | 425.4 | 10.27 |
+| XOR, a input -> output | 136.6 | 4.15 |
+| TFF tap -> q rising (l2f + TFF) | 364.2 | 25.11 |
+| TFF tap -> q falling | 396.4 | 29.20 |
 
-**The TFF missed a toggle in 3 of 20 samples** (its clock, the l2f output, swings rail to rail
+**The TFF missed a toggle in 0 of 20 samples** (its clock, the l2f output, swings rail to rail
 in those samples too; the TFF figures above are over the samples that toggled).
 
 Edge error expected over 16 stages from these sigmas (event model, random_1.pat, 10 runs, seed 1;
 per stage random tauC (the DLL holds the 16-element sum), tauX and TFF delay; one latency removed):
-mean of each run's largest error 58.5 ps, worst run 90.7 ps
+mean of each run's largest error 64.0 ps, worst run 91.2 ps
 (prediction for gen.edge_error_mc, limit 65 ps; that row is measured by the core bench).
 
 tau_corners.json (build/results/tau_corners.json) holds tauC, tauX, t_ff (mean of tap -> q rise and fall)
@@ -71,9 +71,12 @@ and the Vctl and trim per corner for the event model (`python -m upstream_edges.
 - The l2f input loads the clock tap: rev 2 (W 1.5 inputs) collapsed the clock swing in a chain; rev 3
   (gen/l2f) has 0.84/0.42 um inputs. The stage's clock element needs a lower Vctl than the bare dcell bench
   for 320 ps (the tap carries the l2f and the next stage).
-- stage.tff_clk_q: the clock tap's differential slope (~3 V/ns) sets the l2f delay (~170-210 ps from the
-  0-crossing); with the TFF's q rising into the XOR select the sum exceeds the 250 ps row. The gen/ff bench
-  figure (203-228 ps) used ideal 80 ps input edges.
+- stage.tff_clk_q FAILS: the clock tap's differential slope (~3 V/ns) and the converter's duty-cycle fix
+  (gen/l2f rev 3) put the l2f delay at ~260-360 ps from the tap's 0-crossing; with the TFF's q rising into the
+  XOR select the sum is far above the 250 ps row. The earlier gen/ff figure (203-228 ps) used ideal 80 ps
+  input edges. A faster l2f with a symmetric duty cycle is needed (both clock edges from the latch's fast
+  pull-downs); each faster variant tried here (regular-vt p1/p2, larger output pfet) shortened the clock's low
+  phase in the chain and the TFF lost toggles under mismatch (3 of 20 samples).
 - Trim: the switched caps span only ~16 % (not the +-15 % around 400 ps the datael rows ask), and tauX at
   ss_m20 stays above 400 ps at every code: the XOR's input (the unselected pair turns on with the larger
   ss swing) loads the data cell more at ss_m20. A current trim of the data chain was tried and dropped (see
