@@ -63,22 +63,30 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     t0 = time.time()
     cells()
-    taux_tb, timing_tb, mc_tb = (HERE / f"tb_stage_{n}.spice" for n in ("taux", "timing", "mc"))
+    taux_tb, timing_tb, mc_tb, l2fs_tb = (HERE / f"tb_stage_{n}.spice" for n in ("taux", "timing", "mc", "l2fs"))
+    # the l2f's source node settles over ~20 ns of clocking: every bench starts from its settled value
+    done = runner.run_jobs([runner.Job(l2fs_tb, c, params=dict(vctl=GUESS[c], tend=40e-9)) for c in CORNERS])
+    s_l2f = {r.job.corner: [r.runs[0][f"s_{k}"] for k in range(4, 9)] for r in done}
+    sl2f = {c: statistics.mean(v) for c, v in s_l2f.items()}
     if args.long:
         sweep = {c: dict(v0=GUESS[c] - 0.16, dv=0.02, npts=17) for c in CORNERS}
     else:
         sweep = {c: dict(v0=GUESS[c] - 0.05, dv=0.05, npts=3) for c in CORNERS}
-    done = runner.run_jobs([runner.Job(taux_tb, c, params=dict(vctl=GUESS[c], c0=0, c1=0, **sweep[c]), tag="sweep")
+    done = runner.run_jobs([runner.Job(taux_tb, c, params=dict(vctl=GUESS[c], c0=0, c1=0, sl2f=sl2f[c], **sweep[c]),
+                                        tag="sweep")
                             for c in CORNERS])
     sw = {r.job.corner: points(r.runs[0]) for r in done}
     v320 = {c: solve_320(sw[c]) for c in CORNERS}
 
     n_mc = 40 if args.long else 20
-    jobs = [runner.Job(taux_tb, c, params=dict(vctl=v320[c], v0=v320[c], dv=0.01, npts=1, c0=0, c1=7), tag="trim")
+    jobs = [runner.Job(taux_tb, c, params=dict(vctl=v320[c], v0=v320[c], dv=0.01, npts=1, c0=0, c1=7, sl2f=sl2f[c]),
+                        tag="trim")
             for c in CORNERS]
-    jobs += [runner.Job(timing_tb, c, params=dict(vctl=v320[c], code=TIMING_CODE, nbis=8 if args.long else 5))
+    jobs += [runner.Job(timing_tb, c, params=dict(vctl=v320[c], code=TIMING_CODE, nbis=8 if args.long else 5,
+                                                   sl2f=sl2f[c]))
              for c in CORNERS]
-    jobs += runner.split_mc(runner.Job(mc_tb, "tt", mc_runs=n_mc, seed=1, params=dict(vctl=v320["tt"], code=4)), 2)
+    jobs += runner.split_mc(runner.Job(mc_tb, "tt", mc_runs=n_mc, seed=1, params=dict(vctl=v320["tt"], code=4,
+                                                                              sl2f=sl2f["tt"])), 2)
     done = runner.run_jobs(jobs)
     trim = {r.job.corner: points(r.runs[0]) for r in done[:3]}
     tim = {r.job.corner: r.runs[0] for r in done[3:6]}
@@ -101,7 +109,8 @@ def main(argv=None) -> int:
         op[c] = dict(vctl=v320[c], tauc=best["tauc"], taux=best["taux"], code=int(best["code"]),
                      taux_lo=trim[c][0]["taux"], taux_hi=trim[c][-1]["taux"], swc=best["swc"], swx=best["swx"],
                      istage=best["istage"], tcq_r=t["tcq_r"], tcq_f=t["tcq_f"], tl2f=t["tl2f"],
-                     setup_tff=T / 2 - t["lmin"], hold_tff=t["lmax"] - 3 * T / 4, lmin=t["lmin"], lmax=t["lmax"])
+                     setup_tff=T / 2 - t["lmin"], hold_tff=t["lmax"] - 3 * T / 4, lmin=t["lmin"], lmax=t["lmax"],
+                     sl2f=sl2f[c], sl2f_range=max(s_l2f[c]) - min(s_l2f[c]))
         mg = ff["margins"].get(c) if ff else None
         op[c]["setup_dff"] = mg["setup_dff"] if mg else None
         op[c]["hold_dff"] = mg["hold_dff"] if mg else None
@@ -142,7 +151,7 @@ def main(argv=None) -> int:
                                     "source": "gen/stage benches"}, indent=1) + "\n")
     (runner.BUILD / "gen").mkdir(parents=True, exist_ok=True)
     (runner.BUILD / "gen" / "stage_detail.json").write_text(json.dumps(
-        {"sweep": sw, "trim": trim, "timing": tim, "op": op, "mc_sigma": sig, "mc_mean": mean, "mc_runs": len(mc),
+        {"l2f_s": s_l2f, "sweep": sw, "trim": trim, "timing": tim, "op": op, "mc_sigma": sig, "mc_mean": mean, "mc_runs": len(mc),
          "edge_error_prediction": pred, "mc_toggle_lost": lost}, indent=1))
     wall = time.time() - t0
     write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, len(mc), lost, pred, args.long)
@@ -196,6 +205,10 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
          "each switched to vss by an nfet_01v8 0.42/0.15 (tr0..tr2). The dcell and XOR are unchanged.",
          "",
          "Benches (ideal sources only in the benches):",
+         "- tb_stage_l2fs: the l2f's self-biased source node s (a ~250 fF MOS cap discharged by a long nfet) starts at",
+         "  its DC value and charges up over ~20 ns of clocking (tt: 0.11 -> 0.44 V), which slows the converter a lot.",
+         "  This bench runs the clock for 40 ns and takes the mean of s over 20-40 ns; every other bench starts its",
+         "  l2f's s there (.ic). The gen/l2f and gen/ff benches start from the DC value (a few ns of start-up).",
          "- tb_stage_taux: ideal clock (T) -> four dcells -> stage (DUT) -> a second stage as load -> dcell; ideal data",
          "  -> two dcells -> DUT -> load stage. tauC = DUT ckip -> ckop, tauX = dip -> dop (mean of rise and fall,",
          "  differential 50 %), t = 0. Vctl sweep, then the trim codes at the Vctl where tauC = 320 ps.",
@@ -211,12 +224,12 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
         L.append(f"| {r['id']} | {r['corner']} | {r['value']:.1f} | {spec.row(r['id'])['limit']} | {verdict(r)} | {r['note']} |")
     L += ["", "Operating point (the Vctl where the stage's clock element is 320 ps; tauX at the trim nearest 400 ps):", "",
           "| corner | Vctl (V) | tauC (ps) | trim | tauX (ps) | tauX code 0..7 (ps) | clock / data swing (V) | stage current, t = 0 (uA) |"
-          " tap -> l2f clk (ps) | tap -> q rise / fall (ps) | setup / hold skew->TFF (ps) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
+          " l2f s settled (ripple) (V) | tap -> l2f clk (ps) | tap -> q rise / fall (ps) | setup / hold skew->TFF (ps) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         o = op[c]
         L.append(f"| {c} | {o['vctl']:.3f} | {o['tauc']:.1f} | {o['code']} | {o['taux']:.1f} | {o['taux_lo']:.0f} .. {o['taux_hi']:.0f} | "
-                 f"{o['swc']:.2f} / {o['swx']:.2f} | {o['istage']:.1f} | {o['tl2f']:.0f} | {o['tcq_r']:.0f} / {o['tcq_f']:.0f} | "
+                 f"{o['swc']:.2f} / {o['swx']:.2f} | {o['istage']:.1f} | {o['sl2f']:.3f} ({o['sl2f_range']:.3f}) | {o['tl2f']:.0f} | {o['tcq_r']:.0f} / {o['tcq_f']:.0f} | "
                  f"{o['setup_tff']:.0f} / {o['hold_tff']:.0f} |")
     L += ["", f"Mismatch at tt ({n_mc} runs, seed 1, Vctl {op['tt']['vctl']:.3f} V, trim 4):", "",
           "| figure | mean (ps) | sigma (ps) |", "|---|---|---|"]
@@ -236,12 +249,21 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
           "- The l2f input loads the clock tap: rev 2 (W 1.5 inputs) collapsed the clock swing in a chain; rev 3",
           "  (gen/l2f) has 0.84/0.42 um inputs. The stage's clock element needs a lower Vctl than the bare dcell bench",
           "  for 320 ps (the tap carries the l2f and the next stage).",
-          "- stage.tff_clk_q FAILS: the clock tap's differential slope (~3 V/ns) and the converter's duty-cycle fix",
-          "  (gen/l2f rev 3) put the l2f delay at ~260-360 ps from the tap's 0-crossing; with the TFF's q rising into the",
-          "  XOR select the sum is far above the 250 ps row. The earlier gen/ff figure (203-228 ps) used ideal 80 ps",
-          "  input edges. A faster l2f with a symmetric duty cycle is needed (both clock edges from the latch's fast",
-          "  pull-downs); each faster variant tried here (regular-vt p1/p2, larger output pfet) shortened the clock's low",
-          "  phase in the chain and the TFF lost toggles under mismatch (3 of 20 samples).",
+          "- stage.tff_clk_q FAILS by about 2x: with its source node settled, the l2f takes ~430-450 ps from the tap's",
+          "  0-crossing (the tap's differential slope is only ~3 V/ns, and the settled s lowers the input pair's drive);",
+          "  with the TFF's q into the XOR select the sum is ~550-600 ps. The earlier gen/ff figure (203-228 ps) used",
+          "  ideal 80 ps input edges and the unsettled s. The converter needs a redesign: a defined bias for s (or no s",
+          "  node), a symmetric duty cycle (both clock edges from the latch's fast pull-downs), and a small input load.",
+          "  Faster variants tried here (regular-vt p1/p2, larger output pfet) shortened the clock's low phase in the",
+          "  chain and the TFF lost toggles under mismatch (3 of 20 samples).",
+          "- stage.hold_margin fails at tt and ff_85: the TFF samples t_l2f (~440-460 ps) after its tap, while the",
+          "  event-model offsets (L = T/2, 3T/4) assume a converter of zero delay; the skew flop's next launch then",
+          "  reaches the TFF inside its hold window. A faster converter, or skew-flop clocks delayed to match it, is needed.",
+          "- Mismatch: the l2f + TFF delay has a sigma of ~50 ps (the converter's inputs and its s node are small and",
+          "  near threshold); in the event model it dominates the expected edge error (~110 ps mean of the largest",
+          "  error, against the 65 ps derived row). The clock element inside the stage has ~8-9 ps sigma (the bare",
+          "  dcell bench: 12.3 ps), the data element ~11 ps, the XOR alone ~4.5 ps. The Monte Carlo starts every",
+          "  sample's l2f s at the nominal settled value.",
           "- Trim: the switched caps span only ~16 % (not the +-15 % around 400 ps the datael rows ask), and tauX at",
           "  ss_m20 stays above 400 ps at every code: the XOR's input (the unselected pair turns on with the larger",
           "  ss swing) loads the data cell more at ss_m20. A current trim of the data chain was tried and dropped (see",

@@ -2,7 +2,7 @@
 * chain as tb_stage_taux: clock = ideal pulse (T = 1.28 ns) -> four dcells -> s2 (DUT) -> s3 -> one dcell;
 * data = ideal pulse (3 ns) -> two dcells -> s2 -> s3. s2: t = 0 (XOR select holds), s3: t = 1 (its TFF toggles
 * every period). Every device (cells, XORs, converters, flip-flops, replica bias) carries its mismatch.
-* params: vctl, code (data trim)
+* params: sl2f (V, settled l2f source node), vctl, code (data trim)
 * prints (ps): tauc (s2 ckip -> ckop), taux (s2 dip -> dop), txor (s2 dip -> XOR output), each the mean of the
 *        rising and falling 50 % differential crossings; tff_r, tff_f (s3 tap ckip 0-crossing -> q3 50 %, q3 rising /
 *        falling; mean over the two toggles of each polarity in the window; -1 when q3 did not toggle every period)
@@ -29,6 +29,8 @@ xj2 j1p j1n vbn vbp d1p d1n vdd 0 dcell
 xs2 c1p c1n d1p d1n 0 tr0 tr1 tr2 vbn vbp c2p c2n d2p d2n q2 qb2 vdd 0 stage
 xs3 c2p c2n d2p d2n vdd tr0 tr1 tr2 vbn vbp c3p c3n d3p d3n q3 qb3 vdd 0 stage
 xl3 c3p c3n vbn vbp c4p c4n vdd 0 dcell
+* l2f source nodes start at their settled value (tb_stage_l2fs), not at the DC value
+.ic v(xs2.xl.s)={sl2f} v(xs3.xl.s)={sl2f}
 .control
   let tr_r = -1
   let tr_f = -1

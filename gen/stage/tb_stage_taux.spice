@@ -4,7 +4,7 @@
 * data:  ideal full-swing pulse (3 ns) -> two dcells (vbn; the last stands for the previous data cell) -> s2 -> s3
 * t = 0 in every stage (no toggle: the XOR select holds); bias: dcell_bias (vbn) on vbp = Vctl (ideal source);
 * trim bits tr0..tr2 (data-chain caps) from ideal sources. s2 has its own supply (stage current).
-* params: v0 dv npts (Vctl sweep), c0 c1 (trim codes swept, outer loop)
+* params: sl2f (V, settled l2f source node), v0 dv npts (Vctl sweep), c0 c1 (trim codes swept, outer loop)
 * prints per point k: vctl_k code_k tauc_k taux_k (ps, mean of rise and fall 50 % differential crossings
 *        s2 ckip -> ckop and s2 dip -> dop), swc_k swx_k (V, settled single-ended swing of s2 ckop and dop),
 *        vbn_k (V), istage_k (uA, s2 supply current averaged over 2 clock periods, t = 0)
@@ -31,6 +31,8 @@ xj2 j1p j1n vbn vbp d1p d1n vdd 0 dcell
 xs2 c1p c1n d1p d1n 0 tr0 tr1 tr2 vbn vbp c2p c2n d2p d2n q2 qb2 vddd 0 stage
 xs3 c2p c2n d2p d2n 0 tr0 tr1 tr2 vbn vbp c3p c3n d3p d3n q3 qb3 vdd 0 stage
 xl3 c3p c3n vbn vbp c4p c4n vdd 0 dcell
+* l2f source nodes start at their settled value (tb_stage_l2fs), not at the DC value
+.ic v(xs2.xl.s)={sl2f} v(xs3.xl.s)={sl2f}
 .control
   let k = 0
   let code = c0

@@ -5,7 +5,7 @@
 * edge sits L before the DUT's tap edge tc (the n-th rising 0-crossing of ckip - ckin), d of the skew flop is high for
 * exactly the one sk period launched at tc - L, so a correct stage toggles q at tc and at no other edge.
 * data chain: DUT data input from two driver dcells (static data: the XOR loads the select only).
-* params: vctl, code (data trim), nbis (bisection steps)
+* params: sl2f (V, settled l2f source node), vctl, code (data trim), nbis (bisection steps)
 * event-model offsets (docs/hand-analysis.md sec. 6): L = T/2 (section positions 1 and 3), 3T/4 (positions 2, 4)
 * prints (ps): tc (ns), tcq_r, tcq_f (tap 0-crossing -> q 50 %, q rising / falling, d toggling every 2T),
 *        tl2f (tap -> TFF clock 50 %), lmin (smallest passing L), lmax (largest passing L),
@@ -36,6 +36,8 @@ xk4 k3p k3n vbn vbp c1p c1n vdd 0 dcell
 xs2 c1p c1n j2p j2n t tr0 tr1 tr2 vbn vbp c2p c2n d2p d2n q qb vdd 0 stage
 xl1 c2p c2n vbn vbp c3p c3n vdd 0 dcell
 xl2 d2p d2n 0 vdd vbn vbp x3p x3n vdd 0 xor
+* l2f source nodes start at their settled value (tb_stage_l2fs), not at the DC value
+.ic v(xs2.xl.s)={sl2f}
 .control
   let per = 1.28n
   let vh = vdd/2
@@ -89,7 +91,7 @@ xl2 d2p d2n 0 vdd vbn vbp x3p x3n vdd 0 xor
   let tdd = tc - lnom - per/2 - 2*per
   alter @vsk[pulse] = [ 0 $&vdd $&tsk 50p 50p 590p $&per ]
   alter @vd[pulse] = [ 0 $&vdd $&tdd 50p 50p 1.23n 2.56n ]
-  let tend2 = tc + 2*per + 600p
+  let tend2 = tc + 2*per + 1n
   save v(c1p) v(c1n) v(q) v(xs2.clk)
   tran 5p $&tend2
   let ci = v(c1p) - v(c1n)
