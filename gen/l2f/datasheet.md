@@ -13,6 +13,9 @@ shrank to ~150 ps and the TFF missed toggles under mismatch. Rev 3: small inputs
 lvt p1/p2, output inverter with a low threshold (nfet 1.68, pfet 1.0) so the slow rise of o ends the clock's
 high phase earlier. No toggle lost in 20 tt Monte Carlo samples of the stage; the rising output (the TFF's edge)
 is slower than rev 2's: stage.tff_clk_q fails (gen/stage).
+CAUTION: this bench starts s at its DC value (~0.1 V at tt); in a running clock s charges to ~0.35-0.57 V
+within ~20 ns (gen/stage tb_stage_l2fs) and the converter is then far slower (~440-460 ps from a real tap).
+The figures below are the start-up behaviour, not the steady state.
 Bench tb_l2f_delay: differential input Vctl..VDD (0.75/0.50/0.99 V at tt/ss_m20/ff_85), 80 ps edges,
 781.25 MHz, load = tff clock pin + 2 fF. Delay: input differential 0-crossing to output 50 %.
 rising = output rising edge (the TFF's active clock edge). dcd = output high time - T/2.
