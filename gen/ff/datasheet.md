@@ -33,16 +33,16 @@ clock pins). TFF current with t = 0 depends on the stored state (which internal 
 | DFF avg current, d const (uA) | 5.6 | 5.2 | 6.1 |
 | DFF energy/cycle, d toggling (fJ) | 13.4 | 12.9 | 13.9 |
 | DFF avg current, d toggling (uA) | 7.5 | 7.2 | 7.8 |
-| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 168.8 | 181.8 | 219.0 |
-| TFF clk-to-Q, q rising | 133.0 | 166.3 | 106.5 |
-| TFF clk-to-Q, q falling | 130.2 | 160.8 | 120.0 |
-| TFF setup of t, q rising | 239.6 | 339.4 | 194.4 |
-| TFF setup of t, q falling | 121.3 | 193.1 | 174.6 |
-| TFF hold of t, q rising | -53.9 | -122.9 | -22.5 |
-| TFF hold of t, q falling | -243.9 | <= -299.3 | -192.7 |
+| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 164.4 | 199.5 | 134.6 |
+| TFF clk-to-Q, q rising | 120.2 | 154.0 | 97.1 |
+| TFF clk-to-Q, q falling | 108.2 | 140.2 | 96.2 |
+| TFF setup of t, q rising | 232.0 | 338.7 | 169.8 |
+| TFF setup of t, q falling | 125.4 | 197.2 | 91.2 |
+| TFF hold of t, q rising | -66.2 | -134.6 | -30.7 |
+| TFF hold of t, q falling | -237.8 | <= -299.3 | -170.1 |
 | TFF avg current, t = 0 (uA) | 5.8 | 5.4 | 6.1 |
-| TFF avg current, t = 1, toggling (uA) | 12.7 | 12.4 | 13.1 |
-| l2f avg current at 781 MHz (uA) | 14.5 | 12.5 | 19.5 |
+| TFF avg current, t = 1, toggling (uA) | 12.9 | 12.7 | 13.2 |
+| l2f avg current at 781 MHz (uA) | 34.8 | 27.9 | 48.9 |
 
 ## Stage timing estimate from the flop benches (the stage.* rows are measured by gen/stage)
 
@@ -55,13 +55,13 @@ With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, ho
 | ps | tt | ss_m20 | ff_85 | limit |
 |---|---|---|---|---|
 | setup_dff | 340 | 222 | 414 |  |
-| setup_tff | 390 | 243 | 523 |  |
+| setup_tff | 393 | 262 | 463 |  |
 | hold_dff | 388 | 412 | 373 |  |
-| hold_tff | 328 | 426 | 219 |  |
+| hold_tff | 344 | 420 | 312 |  |
 | setup | 340 | 222 | 414 | >= 100 |
-| hold | 328 | 412 | 219 | >= 100 |
-| tff_clk_q | 302 | 348 | 339 | <= 250 |
+| hold | 344 | 412 | 312 | >= 100 |
+| tff_clk_q | 285 | 353 | 232 | <= 250 |
 
-Outside the spec limit: tff_clk_q at tt, tff_clk_q at ss_m20, tff_clk_q at ff_85.
+Outside the spec limit: tff_clk_q at tt, tff_clk_q at ss_m20.
 
 ![stage timing](figures/stage_timing.png)

@@ -23,14 +23,14 @@ Targets from the lead (not spec rows): delay <= 120 ps, average current <= 12 uA
 
 | figure | tt | ss_m20 | ff_85 |
 |---|---|---|---|
-| delay, output rising (ps) | 168.4 | 181.4 | 218.3 |
-| delay, output falling (ps) | 287.7 | 328.1 | 251.6 |
-| mean delay (ps) | 228.0 | 254.7 | 235.0 |
-| duty-cycle distortion (ps) | 119.3 | 146.7 | 33.3 |
-| supply current, inp high, 540 ps after its edge (uA) | 6.7 | 5.1 | 12.6 |
-| supply current, inp low, 540 ps after its edge (uA) | 10.4 | 9.2 | 15.6 |
-| average current at 781 MHz (uA) | 13.8 | 11.6 | 18.9 |
+| delay, output rising (ps) | 164.0 | 199.2 | 134.1 |
+| delay, output falling (ps) | 170.2 | 239.6 | 143.1 |
+| mean delay (ps) | 167.1 | 219.4 | 138.6 |
+| duty-cycle distortion (ps) | 6.2 | 40.5 | 9.0 |
+| supply current, inp high, 540 ps after its edge (uA) | 12.1 | 1.8 | 37.4 |
+| supply current, inp low, 540 ps after its edge (uA) | 36.6 | 31.2 | 45.5 |
+| average current at 781 MHz (uA) | 34.8 | 27.9 | 48.9 |
 
-Targets not met: delay 168 ps at tt, delay 181 ps at ss_m20, delay 218 ps at ff_85, current 13.8 uA at tt, current 18.9 uA at ff_85, dcd 119 ps at tt, dcd 147 ps at ss_m20, dcd 33 ps at ff_85.
+Targets not met: delay 164 ps at tt, delay 199 ps at ss_m20, delay 134 ps at ff_85, current 34.8 uA at tt, current 27.9 uA at ss_m20, current 48.9 uA at ff_85, dcd 40 ps at ss_m20.
 
 ![l2f](figures/l2f.png)
