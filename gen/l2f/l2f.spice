@@ -6,7 +6,7 @@
 *   n1 (gate inp) pulls o down, n2 (gate inn) feeds the diode-connected pfet pd, whose mirror pm pulls o up:
 *   inp high -> o low -> out high. nfet_01v8_lvt inputs W 0.84 (tap load as rev 3).
 *   tail nt: nfet_01v8 W 0.6 L 0.5, gate at VDD (no bias port; its current, ~15-35 uA, sets the speed).
-*   out = inverter(o): o's low level is the source node s (~0.5-0.8 V, the tap's high level minus Vgs), so the
+*   out = inverter(o): o's low level is the tail node s (~0.2-0.4 V, the tail nfet in triode), so the
 *   inverter has a small nfet (0.42) and a wide pfet (1.26) to centre its threshold (duty cycle).
 .subckt l2f inp inn out vdd vss
 xn1 o inp s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 m=1

@@ -65,7 +65,7 @@ def main(argv=None) -> int:
          "`python -m gen.ff.mksch`). 7 devices (rev 4): a differential amplifier, nfet_01v8_lvt inputs n1/n2",
          "(W 0.84, L 0.15) on a tail nfet_01v8 (W 0.6, L 0.5, gate VDD: no bias port), a pfet_01v8_lvt current-mirror",
          "load (0.84/0.35, diode on the inn side), then one inverter (nfet 0.42 / pfet 1.26, L 0.15) with a high",
-         "threshold because o's low level is the tail node (~0.5-0.8 V). Every node has a DC operating point, so",
+         "threshold because o's low level is the tail node s (~0.2-0.4 V). Every node has a DC operating point, so",
          "the delay does not drift with clocking (rev 3's self-biased DCVS source node charged up over ~20 ns and",
          "its delay grew to ~440-460 ps from a real tap). Class-A: the tail current flows all the time.",
          "Bench tb_l2f_delay: differential input Vctl..VDD (0.75/0.50/0.99 V at tt/ss_m20/ff_85), 80 ps edges,",

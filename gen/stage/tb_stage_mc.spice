@@ -40,7 +40,7 @@ xl3 c3p c3n vbn vbp c4p c4n vdd 0 dcell
   let to_f = -1
   let per = 1.28n
   save v(c1p) v(c1n) v(c2p) v(c2n) v(d1p) v(d1n) v(d2p) v(d2n) v(xs2.xp) v(xs2.xn) v(q3) v(xs3.clk)
-  tran 5p 7.6n
+  tran 5p 8.0n
   let ci = v(c1p) - v(c1n)
   let co = v(c2p) - v(c2n)
   let di = v(d1p) - v(d1n)
