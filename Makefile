@@ -12,7 +12,7 @@ CASES := $(sort $(wildcard tests/cases/*.pat))
 MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
 # LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
 
-.PHONY: all venv versions patterns model benches datasheets check test pytest clean
+.PHONY: open-benches all venv versions patterns model benches datasheets check test pytest clean
 
 all: versions patterns model benches datasheets check
 
@@ -49,11 +49,17 @@ DRIVERS += gen.dcell.layout gen.xor.layout gen.l2f.layout gen.ff.layout gen.dll.
 DRIVER_AFTER := gen.xor.measure:gen.dcell.measure sram.macro.measure:sram.senseamp.measure
 DRIVER_AFTER += gen.dcell.layout:gen.dcell.measure gen.xor.layout:gen.xor.measure gen.l2f.layout:gen.l2f.measure gen.ff.layout:gen.ff.measure gen.dll.layout:gen.dll.measure
 DRIVERS_FIRST := sram.macro.measure
+# Drivers whose rows are measured and still FAIL (see their datasheets and the issue notes): kept out of CI
+# until the design passes, run with `make open-benches`. gen.stage: stage.tff_clk_q, datael.taux_range_*.
+DRIVERS_OPEN := gen.stage.measure
 benches: $(STAMP)
 	@rm -rf build/results
 	$(PY) -m upstream_edges.schedule $(if $(LONG),--long) --after "$(DRIVER_AFTER)" --first "$(DRIVERS_FIRST)" $(DRIVERS)
 
 datasheets: benches
+
+open-benches: $(STAMP)
+	$(PY) -m upstream_edges.schedule $(if $(LONG),--long) $(DRIVERS_OPEN)
 
 check: $(STAMP)
 	$(PY) -m upstream_edges.check

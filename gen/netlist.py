@@ -13,7 +13,9 @@ from upstream_edges import runner
 from upstream_edges.netlist import netlist as _netlist
 
 NET = runner.BUILD / "net"
+GEN = Path(__file__).resolve().parent
 
 
 def netlist(sch: Path) -> Path:
-    return _netlist(sch, NET, top="uncomment", timeout=120)
+    # gen/ on the symbol path: a block places another block's symbol as <folder>/<cell>.sym
+    return _netlist(sch, NET, top="uncomment", timeout=120, symbol_dirs=[GEN])

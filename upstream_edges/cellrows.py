@@ -54,7 +54,9 @@ class Block:
             for it in items:
                 if isinstance(it, (float, tuple)) and not (isinstance(it, tuple) and len(it) == 3):
                     w, br = it if isinstance(it, tuple) else (it, {})
-                    gaps.append((r, x, x + w, br))
+                    # the filler's n-well follows the cell on its left (its edge height depends on the cell's wn)
+                    left = next((p.cell for p in reversed(self.placed) if p.row == r), None)
+                    gaps.append((r, x, x + w, br, left))
                     x += w
                     continue
                 name, cell, conn = it
@@ -67,8 +69,8 @@ class Block:
                 x += cell.W
         self.W = max(max(p.x + p.cell.W for p in self.placed if p.row == r) for r in range(len(self.rows)))
         self.HT = self.H * len(self.rows)
-        for r, x1, x2, br in gaps:
-            self._filler(r, x1, x2, br)
+        for r, x1, x2, br, left in gaps:
+            self._filler(r, x1, x2, br, left)
         self._route()
 
     # ---------------------------------------------------------------- geometry
@@ -79,7 +81,7 @@ class Block:
         """Block y of a cell's y: even rows as drawn, odd rows mirrored (rows share their rails)."""
         return row * self.H + y if row % 2 == 0 else (row + 1) * self.H - y
 
-    def _filler(self, row, x1, x2, bridges):
+    def _filler(self, row, x1, x2, bridges, left=None):
         """Rails, taps, li, n-well over a gap; met2 bridges of the bridged tracks."""
         H = self.H
         for yc, tap, cont, well in ((0.0, "psubdiff", "psubdiffcont", False), (H, "nsubdiff", "nsubdiffcont", True)):
@@ -93,7 +95,7 @@ class Block:
                 k += 1
             self.R("locali", x1, yy - 0.085, x2, yy + 0.085)
             self.R("metal1", x1, yy - RAIL_HW, x2, yy + RAIL_HW)
-        wn = self.placed[0].cell.wn
+        wn = (left or self.placed[0].cell).wn
         a, b = self.y(row, DIFF_Y0 + wn + 0.44), self.y(row, H + TAP_HW + 0.18)
         self.R("nwell", x1, min(a, b), x2, max(a, b))
         for net, t in bridges.items():

@@ -1,4 +1,4 @@
-"""One generator stage laid out as two rows of the leaf cells, wired above them
+"""One generator stage laid out as one row of the leaf cells, wired above them
 (upstream_edges/cellrows.py), full-deck DRC and netgen LVS against a stage netlist made here from
 the cells' xschem netlists.
 
@@ -7,9 +7,9 @@ the cells' xschem netlists.
 Stage (as docs/hand-analysis.md sec. 2-4 and gen/stage of the cells issue): clock element xc1, xc2
 (ckip/ckin -> ckop/ckon, bias vbn), converter xl on the stage's input tap clocking the toggle flip-flop
 xt (t -> q/qb), XOR xx of the data chain (dip/din, select q/qb) and data cell xd (-> dop/don), both on
-the data chain's bias vbnx; vbp = Vctl is common. Rows: 0 = xc1 xc2 | xx xd | xt (the three delay
-cells in the same orientation; vbn and vbnx meet only where a gap bridges vbp), 1 (mirrored, shares
-vdd) = xl. Also checks the tiling of the clock chain: 16 delay cells abutted in one row, chained
+the data chain's bias vbnx; vbp = Vctl is common. One row: xl | xc1 xc2 | xx xd | xt (the three delay
+cells in the same orientation; vbn and vbnx meet only where a gap bridges vbp; the rev-4 converter is
+narrow enough to sit in the row). Also checks the tiling of the clock chain: 16 delay cells abutted in one row, chained
 through the same wiring (dcell_chain16, work files only). Writes gen/stagerow/layout.tcl,
 gen/stagerow/figures/layout_stage_row.png, gen/stagerow/datasheet.md (every generator cell layout and
 the stage) and build/layout/<block>.json; work files in build/genlayout/<block>/.
@@ -110,8 +110,8 @@ def main() -> int:
         return (inst, cells[cell][0], dict(conn, vdd="vdd", vss="vss"))
 
     block = Block(NAME, PORTS, rows=[
-        [item("xc1"), item("xc2"), (0.8, {"vbp": VBP_TRACK}), item("xx"), item("xd"), 0.8, item("xt")],
-        [item("xl")]], abutted={"vbn", "vbnx", "vbp"})
+        [item("xl"), 0.4, item("xc1"), item("xc2"), (0.8, {"vbp": VBP_TRACK}), item("xx"), item("xd"), 0.8,
+         item("xt")]], abutted={"vbn", "vbnx", "vbp"})
     sources = [ROOT / f / "layout.tcl" for f in ("dcell", "l2f", "ff", "xor")]
     nets = {c: v[1] for c, v in cells.items()}
     tcl = HERE / "layout.tcl"
