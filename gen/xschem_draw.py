@@ -15,15 +15,21 @@ def fet_attr(name, model, W, L):
             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 "
             f"model={model} spiceprefix=X")
 
-def sch(path, ports, devices, texts=()):
-    """ports: [(name, 'in'|'out'|'inout')]; devices: [(name, model, W, L, D, G, S, B)] or
-    ('X', name, symfile, [(pinx, piny, net)...], attrs)"""
+def head(ports, texts=()):
+    """Schematic header, title texts and one pin symbol per port (x = -400, 40 apart)."""
     out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     for i, t in enumerate(texts):
         out.append(f"T {{{t}}} -400 {-300 - 40*i} 0 0 0.3 0.3 {{}}")
     for i, (p, d) in enumerate(ports):
         sym = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}[d]
         out.append(f"C {{{sym}}} -400 {i*40} 0 0 {{name=p{i} lab={p}}}")
+    return out
+
+
+def sch(path, ports, devices, texts=()):
+    """ports: [(name, 'in'|'out'|'inout')]; devices: [(name, model, W, L, D, G, S, B)] or
+    ('X', name, symfile, [(pinx, piny, net)...], attrs)"""
+    out = head(ports, texts)
     for k, dev in enumerate(devices):
         x, y = (k % 6) * 220, (k // 6) * 160
         if dev[0] == "X":

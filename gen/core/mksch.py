@@ -1,0 +1,264 @@
+"""Writes the gen/core schematics and symbols (label-connected, machine-drawn):
+
+    python -m gen.core.mksch
+
+Leaf cells (device lists below): inv, invx4, nor2, pbit (static latch bit + tri-state read),
+dbias_trim (data-chain replica bias with a 5-bit tail trim).
+Blocks (instances of leaf cells and of gen/dcell, gen/xor, gen/l2f, gen/ff cells):
+preg (16-bit pattern register: 16 pbits on one read column), jcount (8-flop Johnson counter on
+the opposite clock phase with its 16 one-hot select lines), core_stage (clock element, l2f,
+TFF with its enable gate, XOR, data cell) and core (16 stages, 16 registers, the 32 section
+skew flip-flops placed by upstream_edges.event_model.skew_arrangement, clocks, biases, output).
+Run once after a change; the .sch files are the netlisting source (gen.netlist).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from gen.xschem_draw import head, sch, sym
+from upstream_edges.event_model import IN_PHASE, skew_arrangement
+
+HERE = Path(__file__).resolve().parent
+GEN = HERE.parent
+N, P, NR, PR = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
+NSTAGE = 16
+TRIM_BITS = 5
+PW = [("vdd", "inout"), ("vss", "inout")]
+
+
+def pins_of(symfile: Path) -> dict:
+    """Pin name -> (x, y) from a box symbol written by xschem_draw.sym (or gen/ff/mksch)."""
+    pos = {}
+    for line in symfile.read_text().splitlines():
+        if line.startswith("B 5 ") and "name=" in line:
+            x1, y1, x2, y2 = (float(v) for v in line.split()[2:6])
+            name = line.split("name=")[1].split()[0].rstrip("}")
+            pos[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    return pos
+
+
+def inst(name: str, cell: str, nets: dict, folder: Path) -> tuple:
+    """An instance of cell (symbol in folder) with a net label on each named pin."""
+    pos = pins_of(folder / f"{cell}.sym")
+    missing = set(pos) - set(nets)
+    if missing:
+        raise ValueError(f"{name} ({cell}): pins {sorted(missing)} not connected")
+    pins = [(int(pos[p][0]), int(pos[p][1]), n) for p, n in nets.items()]
+    return ("X", name, f"{cell}.sym", pins, "")
+
+
+def cell(name: str, ports: list, devices: list, texts: list) -> None:
+    sch(str(HERE / f"{name}.sch"), ports, devices, texts)
+    sym(str(HERE / f"{name}.sym"), ports, name)
+
+
+def leaf_cells() -> None:
+    io = [("a", "in"), ("y", "out")] + PW
+    cell("inv", io, [("MN", NR, 0.42, 0.15, "y", "a", "vss", "vss"),
+                     ("MP", P, 0.84, 0.35, "y", "a", "vdd", "vdd")],
+         ["inv: nfet_01v8 0.42/0.15, pfet_01v8_lvt 0.84/0.35 (regular pfets are weak at ss/-20C, 1.4 V)"])
+    cell("invx4", io, [("MN", NR, 1.68, 0.15, "y", "a", "vss", "vss"),
+                       ("MP", P, 3.36, 0.35, "y", "a", "vdd", "vdd")],
+         ["invx4: clock and select-line driver, 4x inv"])
+    cell("tgon", [("a", "in"), ("y", "out")] + PW, [("MN", NR, 0.42, 0.15, "y", "vdd", "a", "vss"),
+                                                    ("MP", P, 0.84, 0.35, "y", "vss", "a", "vdd")],
+         ["tgon: an always-on transmission gate, sized as inv: a non-inverting path with about an inverter's delay"])
+    cell("nor2", [("a", "in"), ("b", "in"), ("y", "out")] + PW,
+         [("MNA", NR, 0.42, 0.15, "y", "a", "vss", "vss"), ("MNB", NR, 0.42, 0.15, "y", "b", "vss", "vss"),
+          ("MPA", P, 1.26, 0.35, "x", "a", "vdd", "vdd"), ("MPB", P, 1.26, 0.35, "y", "b", "x", "vdd")],
+         ["nor2: y = not(a or b); series pfet_01v8_lvt 1.26/0.35"])
+    # pbit: 6T static latch written from dl/dlb by we (like an SRAM cell, full-swing data), read by
+    # a tri-state inverter onto the shared column when sel = 1: col = not q. The tri-state keeps the
+    # column's charge off the latch nodes when the selection moves.
+    cell("pbit", [("dl", "in"), ("dlb", "in"), ("we", "in"), ("sel", "in"), ("selb", "in"),
+                  ("col", "inout")] + PW,
+         [("MN1", NR, 0.42, 0.15, "q", "qb", "vss", "vss"), ("MP1", PR, 0.42, 0.15, "q", "qb", "vdd", "vdd"),
+          ("MN2", NR, 0.42, 0.15, "qb", "q", "vss", "vss"), ("MP2", PR, 0.42, 0.15, "qb", "q", "vdd", "vdd"),
+          ("MA1", NR, 0.42, 0.15, "q", "we", "dl", "vss"), ("MA2", NR, 0.42, 0.15, "qb", "we", "dlb", "vss"),
+          ("MRN1", NR, 0.42, 0.15, "col", "q", "rn", "vss"), ("MRN2", NR, 0.42, 0.15, "rn", "sel", "vss", "vss"),
+          ("MRP1", P, 0.84, 0.35, "col", "q", "rp", "vdd"), ("MRP2", P, 0.84, 0.35, "rp", "selb", "vdd", "vdd")],
+         ["pbit: pattern bit. Latch MN1/MP1/MN2/MP2 (q, qb), write MA1/MA2 from dl/dlb while we = 1,",
+          "read: tri-state inverter col = not q while sel = 1 (selb = 0)"])
+    # dbias_trim: the dcell_bias replica (x2 widths) and OTA, plus binary tail segments switched into
+    # the replica tail by trim<k>: a larger replica tail lowers vbn, i.e. the data chain's current
+    # relative to its load, and sets tauX per part (hand analysis 3.3).
+    L, WP, WL, WT, WC = 0.35, 0.42, 0.6, 0.6, 0.5
+    segs = [(0.42, 4.2), (0.42, 2.1), (0.42, 1.05), (0.84, 1.05), (1.68, 1.05)]
+    devs = [("MR1", N, 2 * WP, L, "rep", "vdd", "rtail", "vss"), ("MRT", N, 2 * WT, L, "rtail", "vbn", "vss", "vss"),
+            ("MRL1", P, 2 * WL, L, "rep", "rep", "vdd", "vdd"), ("MRL2", P, 2 * WL, L, "rep", "vbp", "vdd", "vdd"),
+            ("MRC", NR, 2 * WC, 0.15, "vss", "rep", "vss", "vss"),
+            ("MA0", P, 0.42, 4, "atail", "vss", "vdd", "vdd"),
+            ("MA1", P, 4, 2, "ax", "rep", "atail", "vdd"), ("MA2", P, 4, 2, "vbn", "vbp", "atail", "vdd"),
+            ("MA3", NR, 2, 2, "ax", "ax", "vss", "vss"), ("MA4", NR, 2, 2, "vbn", "ax", "vss", "vss"),
+            ("MCB", NR, 4, 4, "vss", "vbn", "vss", "vss")]
+    for k, (w, l) in enumerate(segs):
+        devs += [(f"MS{k}", N, w, l, "rtail", "vbn", f"r{k}", "vss"),
+                 (f"MW{k}", NR, 0.42, 0.15, f"r{k}", f"trim{k}", "vss", "vss")]
+    cell("dbias_trim", [("vbp", "in")] + [(f"trim{k}", "in") for k in range(TRIM_BITS)] + [("vbn", "out")] + PW,
+         devs, ["dbias_trim: dcell_bias replica + OTA (vbn such that the replica low level = vbp = vctl)",
+                "MS0..MS4: replica tail segments, W/L 0.1, 0.2, 0.4, 0.8, 1.6 (x 1/1 um), switched by MW<k> = trim<k>"])
+
+
+def block(name: str, ports: list, instances: list, texts: list, column_height: int = 2400) -> None:
+    """Instances stacked in columns by their symbol heights, so no two pins touch (xschem joins
+    touching pins); a net label on every pin."""
+    out = head(ports, texts)
+    x, y = 0, 0
+    for _, iname, symf, pins, _ in instances:
+        ys = [py for _, py, _ in pins]
+        top, bottom = min(ys) - 60, max(ys) + 60
+        if y + bottom - top > column_height and y > 0:
+            x, y = x + 600, 0
+        oy = y - top
+        out.append(f"C {{{symf}}} {x} {oy} 0 0 {{name={iname}}}")
+        for px, py, net in pins:
+            out.append(f"C {{lab_pin.sym}} {x + px} {oy + py} 0 {0 if px > 0 else 1} "
+                       f"{{name=l_{iname}_{px}_{py} lab={net}}}")
+        y += bottom - top
+    (HERE / f"{name}.sch").write_text("\n".join(out) + "\n")
+    sym(str(HERE / f"{name}.sym"), ports, name)
+
+
+def folder(cellname: str) -> Path:
+    for f in (HERE, GEN / "dcell", GEN / "xor", GEN / "l2f", GEN / "ff"):
+        if (f / f"{cellname}.sym").exists():
+            return f
+    raise FileNotFoundError(cellname)
+
+
+def X(name: str, cellname: str, **nets) -> tuple:
+    f = folder(cellname)
+    pins = pins_of(f / f"{cellname}.sym")
+    nets = dict(nets)
+    for rail in ("vdd", "vss"):
+        if rail in pins:
+            nets.setdefault(rail, rail)
+    return inst(name, cellname, nets, f)
+
+
+def preg() -> None:
+    ports = [("dl", "in"), ("dlb", "in")] + [(f"we{k}", "in") for k in range(16)] + \
+        [(f"sel{k}", "in") for k in range(16)] + [(f"selb{k}", "in") for k in range(16)] + [("col", "out")] + PW
+    block("preg", ports, [X(f"xb{k}", "pbit", dl="dl", dlb="dlb", we=f"we{k}", sel=f"sel{k}", selb=f"selb{k}",
+                            col="col") for k in range(16)],
+          ["preg: one stage's 16-bit circulating register: 16 latch bits, word k written by we<k>;",
+           "the one-hot sel<k> (Johnson counter) puts not(bit k) on col: the selection circulates, not the data"])
+
+
+def jcount_decode(k: int) -> tuple[str, str]:
+    """NOR inputs whose NOR is 1 in Johnson state k (q0 shifts in first)."""
+    if k == 0:
+        return "q0", "q7"
+    if k <= 7:
+        return f"qb{k - 1}", f"q{k}"
+    if k == 8:
+        return "qb0", "qb7"
+    return f"q{k - 9}", f"qb{k - 8}"
+
+
+def jcount() -> None:
+    ports = [("ckb", "in"), ("rst", "in")] + [(f"sel{k}", "out") for k in range(16)] + \
+        [(f"selb{k}", "out") for k in range(16)] + PW
+    ins = []
+    for k in range(8):
+        ins.append(X(f"xd{k}", "nor2", a="rst", b="q7" if k == 0 else f"qb{k - 1}", y=f"d{k}"))
+        ins.append(X(f"xf{k}", "tspc_dff", d=f"d{k}", clk="ckb", q=f"q{k}", qb=f"qb{k}"))
+    for k in range(16):
+        a, b = jcount_decode(k)
+        ins.append(X(f"xs{k}", "nor2", a=a, b=b, y=f"n{k}"))
+        ins.append(X(f"xsb{k}", "invx4", a=f"n{k}", y=f"selb{k}"))
+        ins.append(X(f"xsd{k}", "invx4", a=f"selb{k}", y=f"sel{k}"))
+    block("jcount", ports, ins,
+          ["jcount: 16-state Johnson counter (8 TSPC flops on ckb, synchronous reset d = nor(rst, .)),",
+           "one-hot decode sel<k> = nor of two adjacent bits; state k selects word k of every register"])
+
+
+def core_stage() -> None:
+    ports = [("cin_p", "in"), ("cin_n", "in"), ("ain_p", "in"), ("ain_n", "in"), ("tinb", "in"), ("enb", "in"),
+             ("vbnc", "in"), ("vbnx", "in"), ("vctl", "in"), ("cout_p", "out"), ("cout_n", "out"),
+             ("aout_p", "out"), ("aout_n", "out"), ("vdda", "inout"), ("vddc", "inout"), ("vss", "inout")]
+    A = dict(vdd="vdda")
+    ins = [X("xc1", "dcell", inp="cin_p", inn="cin_n", vbn="vbnc", vbp="vctl", outp="m_p", outn="m_n", **A),
+           X("xc2", "dcell", inp="m_p", inn="m_n", vbn="vbnc", vbp="vctl", outp="cout_p", outn="cout_n", **A),
+           # tap buffer: the l2f's input (about 6 fF) would triple the clock element's load
+           X("xcb", "dcell", inp="cin_p", inn="cin_n", vbn="vbnc", vbp="vctl", outp="b_p", outn="b_n", **A),
+           X("xl", "l2f", inp="b_p", inn="b_n", out="ck", vdd="vddc"),
+           X("xg", "nor2", a="enb", b="tinb", y="t", vdd="vddc"),
+           X("xt", "tff", t="t", clk="ck", q="q", qb="qb", vdd="vddc"),
+           X("xx", "xor", ap="ain_p", an="ain_n", b="q", bb="qb", vbn="vbnx", vbp="vctl", outp="x_p", outn="x_n", **A),
+           X("xd", "dcell", inp="x_p", inn="x_n", vbn="vbnx", vbp="vctl", outp="aout_p", outn="aout_n", **A)]
+    block("core_stage", ports, ins,
+          ["core_stage: clock element (2 dcells, cin -> cout); a buffer dcell (xcb) and the l2f turn cin into the TFF clock;",
+           "t = gen_en and bit",
+           "(nor of enb and tinb = not bit); the TFF's q/qb select the XOR; data element = XOR + dcell (ain -> aout)",
+           "supplies: vdda delay cells and XOR, vddc l2f, enable gate and TFF"])
+
+
+def core() -> None:
+    ports = [("ck_in", "in"), ("rst", "in"), ("gen_en", "in"), ("vctl", "in")] + \
+        [(f"trim{k}", "in") for k in range(TRIM_BITS)] + [(f"load_data{m}", "in") for m in range(16)] + \
+        [(f"load_we{k}", "in") for k in range(16)] + \
+        [("out_p", "out"), ("out_n", "out"), ("tap2_p", "out"), ("tap2_n", "out"), ("tap16_p", "out"),
+         ("tap16_n", "out"), ("vdda", "inout"), ("vddc", "inout"), ("vddd", "inout"), ("vddo", "inout"),
+         ("vss", "inout")]
+    D, A, O = dict(vdd="vddd"), dict(vdd="vdda"), dict(vdd="vddo")
+    tap = lambda k, s: f"tap{k}_{s}"
+    ins = [X("xbc", "dcell_bias", vbp="vctl", vbn="vbnc", **A),
+           X("xbx", "dbias_trim", vbp="vctl", vbn="vbnx", **{f"trim{k}": f"trim{k}" for k in range(TRIM_BITS)}, **A),
+           # clock input: ck_in -> inv (cx_b) and -> always-on transmission gate (cx): a complementary pair
+           # with matched delays for the driver dcell. Two inverters in series skew the pair by one inverter,
+           # and the chain amplifies a duty-cycle error (inter-symbol interference at 640 ps half periods:
+           # 51.7 % at tap0 became 74 % at tap16, and stage 16's l2f lost its clock)
+           X("xci1", "inv", a="ck_in", y="cx_b", **A), X("xci2", "tgon", a="ck_in", y="cx", **A),
+           X("xcd", "dcell", inp="cx", inn="cx_b", vbn="vbnc", vbp="vctl", outp=tap(0, "p"), outn=tap(0, "n"), **A),
+           # data chain source: a dcell held in the 0 state
+           X("xds", "dcell", inp="vss", inn="vdda", vbn="vbnx", vbp="vctl", outp="a0_p", outn="a0_n", **A),
+           # register and skew clocks: ckb (opposite phase) and ck (in phase)
+           X("xk1", "invx4", a="ck_in", y="ckb", **D), X("xk2", "invx4", a="ckb", y="ck", **D),
+           X("xen", "inv", a="gen_en", y="enb", **D),
+           X("xj", "jcount", ckb="ckb", rst="rst", **{f"sel{k}": f"sel{k}" for k in range(16)},
+             **{f"selb{k}": f"selb{k}" for k in range(16)}, **D)]
+    for m in range(16):
+        ins += [X(f"xlb{m}", "inv", a=f"load_data{m}", y=f"dlb{m}", **D), X(f"xlt{m}", "inv", a=f"dlb{m}", y=f"dl{m}", **D)]
+    flops = skew_arrangement()
+    for i in range(1, NSTAGE + 1):
+        m = NSTAGE - i            # load_data bit m feeds stage 16 - m
+        ins.append(X(f"xr{i}", "preg", dl=f"dl{m}", dlb=f"dlb{m}", col=f"col{i}",
+                     **{f"we{k}": f"load_we{k}" for k in range(16)}, **{f"sel{k}": f"sel{k}" for k in range(16)},
+                     **{f"selb{k}": f"selb{k}" for k in range(16)}, **D))
+        chain = sorted((f for f in flops if f.stage == i), key=lambda f: f.layer)
+        d = f"col{i}"             # not(bit): the chain carries the inverted bit, tinb = not(bit)
+        for f in chain:
+            q = f"s{i}_{f.layer}"
+            ins.append(X(f"xs{i}_{f.layer}", "tspc_dff", d=d, clk="ck" if f.phase == IN_PHASE else "ckb",
+                         q=q, qb=f"{q}b", **D))
+            d = q
+        ins.append(X(f"xst{i}", "core_stage", cin_p=tap(i - 1, "p"), cin_n=tap(i - 1, "n"), cout_p=tap(i, "p"),
+                     cout_n=tap(i, "n"), ain_p=f"a{i - 1}_p", ain_n=f"a{i - 1}_n", aout_p=f"a{i}_p",
+                     aout_n=f"a{i}_n", tinb=d, enb="enb", vbnc="vbnc", vbnx="vbnx", vctl="vctl",
+                     vdda="vdda", vddc="vddc", vss="vss"))
+    # output: two l2f of opposite polarity (each rises fast, falls slow) and inverters; the
+    # differential out_p - out_n crosses at the same delay for both edges
+    ins += [X("xo1", "l2f", inp="a16_n", inn="a16_p", out="o_n", **O), X("xo2", "l2f", inp="a16_p", inn="a16_n",
+                                                                         out="o_p", **O),
+            X("xo3", "invx4", a="o_n", y="out_p", **O), X("xo4", "invx4", a="o_p", y="out_n", **O)]
+    block("core", ports, ins,
+          ["core: 16-stage matched-delay generator core (N = 16, p = 4). ck_in -> inv/tgon pair -> tap0; clock chain tap0..tap16 (2 dcells per",
+           "element, replica bias xbc), data chain a0..a16 (XOR + dcell per stage, trimmed replica xbx),",
+           "16 pattern registers xr<i> read through the shared Johnson pointer xj (ckb = opposite phase),",
+           "32 section skew flops xs<i>_<layer> (opposite phase on ckb, in-phase on ck; event_model.skew_arrangement),",
+           "load_data<m> -> stage 16-m, load_we<k> writes word k; out_p/out_n full swing; tap2, tap16 to the DLL.",
+           "Supplies: vdda analog chains and biases, vddc stage clocks (l2f, TFF), vddd registers and logic, vddo output"])
+
+
+def main() -> int:
+    leaf_cells()
+    preg()
+    jcount()
+    core_stage()
+    core()
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,12 @@
+* tb_core_edges: the 16-stage core loads a pattern through its load interface, then generates.
+* Circuit and sources: core_bench.cir. Writes wave<run> (run = mc_run) (time, out_p, out_n, tap0, tap16, ck_in,
+* supply currents by block); the driver gen/core/measure.py finds the edges and compares them with the
+* event model. prints points (number of saved time points) and tstop_ns.
+.include core_bench.cir
+.control
+  save v(out_p) v(out_n) v(xcore.tap0_p) v(xcore.tap0_n) v(tap16_p) v(tap16_n) v(ck_in) i(vsa) i(vsc) i(vsd) i(vso)
+  tran $&tstep $&tstop uic
+  wrdata wave$&mc_run v(out_p) v(out_n) v(xcore.tap0_p) v(xcore.tap0_n) v(tap16_p) v(tap16_n) v(ck_in) i(vsa) i(vsc) i(vsd) i(vso)
+  let points = length(time)
+  echo points = $&points
+.endc
