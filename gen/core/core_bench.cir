@@ -2,7 +2,7 @@
 * the load sequence and supplies. Included by tb_core_edges.spice and tb_core_edges_mc.spice.
 * params: vctl (V), trim0..4 (0/1), b<m>_<k> (bit m of load word k = register position k of stage 16-m),
 *         tstop (s). T = 1.28 ns; ck_in rises at j*T.
-* Sequence (uic start): rst = 1 and gen_en = 0 from t = 0; word k on load_data at 0.2n + k*0.25n, load_we<k>
+* Sequence: DC operating point (KLU: about 25 s), then rst = 1 and gen_en = 0 from t = 0; word k on load_data at 0.2n + k*0.25n, load_we<k>
 * high 0.05n..0.2n later; rst falls at 4.25 T (the counter's d inputs are all 0 while rst = 1: one ckb edge
 * clears it); gen_en rises at 5 T. The skew flops flush in 4 periods: edges are compared from pulse 10 on.
 .include ../../build/net/core.spice
@@ -62,24 +62,3 @@ xcore ck_in rst gen_en vctl trim0 trim1 trim2 trim3 trim4 load_data0 load_data1 
 * output load: a few fF of wire and the next block's input
 cop out_p 0 5f
 con out_n 0 5f
-* uic start (the DC operating point of 4700 devices takes minutes of gmin stepping): the replica-bias
-* outputs (vbn0) and the l2f source nodes (s0) start near their operating points (per corner, from the
-* stage bench's op); the OTAs and the l2f bleeds settle them
-.ic v(xcore.vbnc)={vbn0} v(xcore.vbnx)={vbn0}
-.ic v(xcore.xo1.s)={s0} v(xcore.xo2.s)={s0}
-.ic v(xcore.xst1.xl.s)={s0}
-.ic v(xcore.xst2.xl.s)={s0}
-.ic v(xcore.xst3.xl.s)={s0}
-.ic v(xcore.xst4.xl.s)={s0}
-.ic v(xcore.xst5.xl.s)={s0}
-.ic v(xcore.xst6.xl.s)={s0}
-.ic v(xcore.xst7.xl.s)={s0}
-.ic v(xcore.xst8.xl.s)={s0}
-.ic v(xcore.xst9.xl.s)={s0}
-.ic v(xcore.xst10.xl.s)={s0}
-.ic v(xcore.xst11.xl.s)={s0}
-.ic v(xcore.xst12.xl.s)={s0}
-.ic v(xcore.xst13.xl.s)={s0}
-.ic v(xcore.xst14.xl.s)={s0}
-.ic v(xcore.xst15.xl.s)={s0}
-.ic v(xcore.xst16.xl.s)={s0}

@@ -100,7 +100,6 @@ def calibrate(corners: list[str], long: bool) -> dict:
     for c, r in zip(corners, runner.run_jobs(jobs)):
         op[c]["tauC_ps"] = r.value(f"tauc_{op[c]['trim']}")
         op[c]["tauX_ps"] = r.value(f"taux_{op[c]['trim']}")
-        op[c]["vbn0"], op[c]["s0"] = r.value("vbn0"), r.value("s0")
     return op
 
 
@@ -133,7 +132,7 @@ def tau_table(op: dict) -> tuple[dict, Path]:
 def bench_params(pattern, o: dict, periods: int, tstep_ps: float) -> dict:
     regs = registers_from_pattern(pattern)
     trim = o["trim"]
-    p = {"vctl": o["vctl_v"], "vbn0": o["vbn0"], "s0": o["s0"], "tstep": tstep_ps * 1e-12,
+    p = {"vctl": o["vctl_v"], "tstep": tstep_ps * 1e-12,
          "tstop": round(((FIRST_PULSE + periods) * T_PS * 1e-3 + OUT_LATENCY_NS) * 1e-9, 12)}
     p.update(trim_params(trim))
     for m in range(N):                 # load_data<m> feeds stage 16 - m; word k = register position k
@@ -245,10 +244,12 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float) -> dict:
     currents = {k: float(-np.trapezoid(w[k][win], w["t"][win]) / (w["t"][win][-1] - w["t"][win][0]) * 1e3)
                 for k in BLOCKS}
     # tauC seen in the core: tap16 - tap0 over the compared pulses / 16
-    c0, _ = crossings(w["t"], w["tap0_p"] - w["tap0_n"])
-    c16, _ = crossings(w["t"], w["tap16_p"] - w["tap16_n"])
+    c0, d0 = crossings(w["t"], w["tap0_p"] - w["tap0_n"])
+    c16, d16 = crossings(w["t"], w["tap16_p"] - w["tap16_n"])
+    c0, c16 = c0[d0 > 0], c16[d16 > 0]
     c0 = c0[(c0 > t_lo - 7000) & (c0 < t_hi - 7000)]
-    delays = [float(c16[np.searchsorted(c16, a)] - a) for a in c0 if np.searchsorted(c16, a) < len(c16)]
+    # the DLL's lock: tap16 = tap0 + 4 T; take the tap16 rising edge nearest to that
+    delays = [float(c16[np.argmin(np.abs(c16 - a - 4 * T_PS))] - a) for a in c0] if len(c16) else []
     return {"match": m, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
             "model_edges": m["missed"] + m["extra"], "step": step_ps(m["edges"]), "levels": lv,
             "current_mA": currents, "tauC_core_ps": statistics.fmean(delays) / 16 if delays else float("nan")}
@@ -261,6 +262,7 @@ def main(argv=None) -> int:
     ap.add_argument("--pattern", action="append", help="pattern file(s) (default: every tests/cases/*.pat)")
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs (default 0 short, 40 long)")
+    ap.add_argument("--calibrate", action="store_true", help="sweep vctl and trim (as --long) in the short form")
     a = ap.parse_args(argv)
     t_start = time.time()
     paths = [Path(p) for p in a.pattern] if a.pattern else sorted(CASES.glob("*.pat"))
@@ -276,7 +278,7 @@ def main(argv=None) -> int:
 
     from gen.netlist import netlist
     netlist(HERE / "core.sch")
-    op = calibrate(corners, a.long)
+    op = calibrate(corners, a.long or a.calibrate)
     tau, tau_src = tau_table(op)
     for c in corners:
         print(f"{c}: vctl {op[c]['vctl_v']:.4f} V, trim {op[c]['trim']}, stage bench tauC {op[c]['tauC_ps']:.1f} ps "
@@ -335,20 +337,23 @@ def main(argv=None) -> int:
                   f"model {e['model_ps']:.1f} ps error {e['error_ps']:+.2f} ps")
     for c in corners:
         edge_cases = [(n, per[(n, c)][0]) for n, *_ in plan if (n, c) in per and "edges" in per[(n, c)][2]]
-        if edge_cases:
-            worst = max(edge_cases, key=lambda x: x[1]["max_abs_error"])
+        matched = [x for x in edge_cases if x[1]["match"]["edges"]]
+        if matched:
+            worst = max(matched, key=lambda x: x[1]["max_abs_error"])
             rows.append(results.measurement("gen.edge_error", c, "schematic", worst[1]["max_abs_error"],
                         f"worst over {', '.join(n for n, _ in edge_cases)} ({worst[0]}); patterns with narrowest "
                         f"pulse >= {MIN_PULSE_SLOTS} slots; model tau from {tau_src.name}"))
+        if edge_cases:
             rows.append(results.measurement("gen.model_edges", c, "schematic",
                         sum(an["model_edges"] for _, an in edge_cases),
                         "; ".join(f"{n}: {an['match']['missed']} missed, {an['match']['extra']} extra"
                                   for n, an in edge_cases)))
-        if ("pulse_train_640ps", c) in per:
+        if ("pulse_train_640ps", c) in per and per[("pulse_train_640ps", c)][0]["match"]["edges"]:
             an = per[("pulse_train_640ps", c)][0]
-            rows.append(results.measurement("gen.step_error", c, "schematic", an["step"] - 80.0,
-                        f"step {an['step']:.2f} ps (regression of t - pulse*T on slot); trim {op[c]['trim']}, "
-                        f"stage-bench tauX {op[c]['tauX_ps']:.1f} ps"))
+            if an["step"] == an["step"]:
+                rows.append(results.measurement("gen.step_error", c, "schematic", an["step"] - 80.0,
+                            f"step {an['step']:.2f} ps (regression of t - pulse*T on slot); trim {op[c]['trim']}, "
+                            f"stage-bench tauX {op[c]['tauX_ps']:.1f} ps"))
             sw = [lv["swing_pct"] for lv in an["levels"]]
             if sw:
                 rows.append(results.measurement("gen.pulse_swing", c, "schematic", min(sw),

@@ -99,7 +99,8 @@ def leaf_cells() -> None:
                 "MS0..MS4: replica tail segments, W/L 0.1, 0.2, 0.4, 0.8, 1.6 (x 1/1 um), switched by MW<k> = trim<k>"])
 
 
-def block(name: str, ports: list, instances: list, texts: list, column_height: int = 2400) -> None:
+def block(name: str, ports: list, instances: list, texts: list, column_height: int = 2400,
+          folder: Path = HERE) -> None:
     """Instances stacked in columns by their symbol heights, so no two pins touch (xschem joins
     touching pins); a net label on every pin."""
     out = head(ports, texts)
@@ -115,8 +116,8 @@ def block(name: str, ports: list, instances: list, texts: list, column_height: i
             out.append(f"C {{lab_pin.sym}} {x + px} {oy + py} 0 {0 if px > 0 else 1} "
                        f"{{name=l_{iname}_{px}_{py} lab={net}}}")
         y += bottom - top
-    (HERE / f"{name}.sch").write_text("\n".join(out) + "\n")
-    sym(str(HERE / f"{name}.sym"), ports, name)
+    (folder / f"{name}.sch").write_text("\n".join(out) + "\n")
+    sym(str(folder / f"{name}.sym"), ports, name)
 
 
 def folder(cellname: str) -> Path:
@@ -180,15 +181,17 @@ def core_stage() -> None:
     A = dict(vdd="vdda")
     ins = [X("xc1", "dcell", inp="cin_p", inn="cin_n", vbn="vbnc", vbp="vctl", outp="m_p", outn="m_n", **A),
            X("xc2", "dcell", inp="m_p", inn="m_n", vbn="vbnc", vbp="vctl", outp="cout_p", outn="cout_n", **A),
-           # tap buffer: the l2f's input (about 6 fF) would triple the clock element's load
-           X("xcb", "dcell", inp="cin_p", inn="cin_n", vbn="vbnc", vbp="vctl", outp="b_p", outn="b_n", **A),
+           # tap buffer, three dcells in parallel: the l2f's input (about 6 fF) would triple the clock
+           # element's load, and one dcell driving it does not reach full swing in a 640 ps half period
+           *[X(f"xcb{k}", "dcell", inp="cin_p", inn="cin_n", vbn="vbnc", vbp="vctl", outp="b_p", outn="b_n", **A)
+             for k in range(3)],
            X("xl", "l2f", inp="b_p", inn="b_n", out="ck", vdd="vddc"),
            X("xg", "nor2", a="enb", b="tinb", y="t", vdd="vddc"),
            X("xt", "tff", t="t", clk="ck", q="q", qb="qb", vdd="vddc"),
            X("xx", "xor", ap="ain_p", an="ain_n", b="q", bb="qb", vbn="vbnx", vbp="vctl", outp="x_p", outn="x_n", **A),
            X("xd", "dcell", inp="x_p", inn="x_n", vbn="vbnx", vbp="vctl", outp="aout_p", outn="aout_n", **A)]
     block("core_stage", ports, ins,
-          ["core_stage: clock element (2 dcells, cin -> cout); a buffer dcell (xcb) and the l2f turn cin into the TFF clock;",
+          ["core_stage: clock element (2 dcells, cin -> cout); a tap buffer (3 dcells, xcb0..2) and the l2f make the TFF clock;",
            "t = gen_en and bit",
            "(nor of enb and tinb = not bit); the TFF's q/qb select the XOR; data element = XOR + dcell (ain -> aout)",
            "supplies: vdda delay cells and XOR, vddc l2f, enable gate and TFF"])
@@ -239,8 +242,11 @@ def core() -> None:
                      vdda="vdda", vddc="vddc", vss="vss"))
     # output: two l2f of opposite polarity (each rises fast, falls slow) and inverters; the
     # differential out_p - out_n crosses at the same delay for both edges
-    ins += [X("xo1", "l2f", inp="a16_n", inn="a16_p", out="o_n", **O), X("xo2", "l2f", inp="a16_p", inn="a16_n",
-                                                                         out="o_p", **O),
+    # the two l2f inputs (about 12 fF) sit behind four dcells in parallel, not on the last data element
+    ins += [X(f"xob{k}", "dcell", inp="a16_p", inn="a16_n", vbn="vbnx", vbp="vctl", outp="ob_p", outn="ob_n", **O)
+            for k in range(4)]
+    ins += [X("xo1", "l2f", inp="ob_n", inn="ob_p", out="o_n", **O), X("xo2", "l2f", inp="ob_p", inn="ob_n",
+                                                                       out="o_p", **O),
             X("xo3", "invx4", a="o_n", y="out_p", **O), X("xo4", "invx4", a="o_p", y="out_n", **O)]
     block("core", ports, ins,
           ["core: 16-stage matched-delay generator core (N = 16, p = 4). ck_in -> inv/tgon pair -> tap0; clock chain tap0..tap16 (2 dcells per",

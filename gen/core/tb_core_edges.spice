@@ -5,7 +5,7 @@
 .include core_bench.cir
 .control
   save v(out_p) v(out_n) v(xcore.tap0_p) v(xcore.tap0_n) v(tap16_p) v(tap16_n) v(ck_in) i(vsa) i(vsc) i(vsd) i(vso)
-  tran $&tstep $&tstop uic
+  tran $&tstep $&tstop
   wrdata wave$&mc_run v(out_p) v(out_n) v(xcore.tap0_p) v(xcore.tap0_n) v(tap16_p) v(tap16_n) v(ck_in) i(vsa) i(vsc) i(vsd) i(vso)
   let points = length(time)
   echo points = $&points

@@ -1,17 +1,9 @@
 * tb_core_taux: data element delay tauX (XOR a input to the next XOR a input) in the core's stage
 * (stage_bench.cir) for trim codes code_lo, code_lo + code_step, .. code_hi at one vctl. prints taux_<code> (ps; mean of rise and
 * fall of a1, differential 50 % crossings a1 -> a3 over 2 elements (less than T/2 at every corner); a3 may be inverted: the XORs' b inputs
-* hold the TFF states of the operating point) and tauc (ps, rising tap1 -> tap4 / 3); first
-* the operating point's vbnc and l2f source node (vbn0, s0: the core bench's initial conditions).
+* hold the TFF states of the operating point) and tauc (ps, rising tap1 -> tap4 / 3).
 .include stage_bench.cir
 .control
-  op
-  let vbn0 = v(vbnc)
-  let s0 = v(xs1.xl.s)
-  echo vbn0 = $&vbn0
-  echo s0 = $&s0
-  destroy all
-  setplot const
   save v(t1p) v(t1n) v(t4p) v(t4n) v(a1p) v(a1n) v(a3p) v(a3n)
   let code = code_lo
   dowhile code <= code_hi

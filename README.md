@@ -39,7 +39,7 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 | `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
 | `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator) |
 | `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, DLL lock budget (`dll_budget.py`), mismatch edge budget (`edge_mismatch.py`), and their datasheet |
-| `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `dll` (phase detector, charge pump, loop capacitor) |
+| `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `dll` (phase detector, charge pump, loop capacitor), `core` (the 16-stage core: chains, TFFs, section skew flops, pattern registers, load interface, output; `python -m gen.core.measure`) |
 | `sram/` | pattern-store blocks: `bitcell`, `senseamp`, `macro` (Verilog model, March C- bench) and the periphery as it lands |
 | `tests/` | pytest suites; `tests/cases/` pattern files the project writes (format in its README); `tests/fixtures/` for files taken from elsewhere |
 | `build/` | everything generated (simulation folders, results, reports); never committed |
