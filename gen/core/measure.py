@@ -63,14 +63,16 @@ def trim_params(code: int) -> dict:
 def calibrate(corners: list[str], long: bool) -> dict:
     """vctl for tauC = 320 ps and the trim code for tauX nearest 400 ps, from the stage bench."""
     stored = json.loads(SETTINGS.read_text()) if SETTINGS.exists() else {}
-    guess = {"tt": (0.68, 0.80), "ss_m20": (0.46, 0.58), "ff_85": (0.92, 1.06)}
+    guess = {"tt": (0.60, 0.78), "ss_m20": (0.40, 0.58), "ff_85": (0.84, 1.05)}
     op = {}
     if long or any(c not in stored for c in corners):
         jobs = [runner.Job(HERE / "tb_core_tauc.spice", c, params={"vctl_lo": guess[c][0], "vctl_hi": guess[c][1],
                                                                     "nv": 7}) for c in corners]
         for c, r in zip(corners, runner.run_jobs(jobs)):
-            v = [r.value(f"vctl_{k}") for k in range(7)]
-            tc = [r.value(f"tauc_{k}") for k in range(7)]
+            # a failed measurement (no edge in the window) prints 0 or a wrapped value: keep the rising run
+            pts = [(r.value(f"vctl_{k}"), r.value(f"tauc_{k}")) for k in range(7)]
+            pts = [p for p in pts if 150 < p[1] < 600]
+            v, tc = [p[0] for p in pts], [p[1] for p in pts]
             if not min(tc) <= 320 <= max(tc):
                 raise runner.BenchError(f"{c}: tauC {min(tc):.0f}..{max(tc):.0f} ps does not span 320 ps")
             op[c] = {"vctl_v": round(float(np.interp(320.0, tc, v)), 4)}
@@ -233,13 +235,14 @@ def pulse_levels(w: dict, model: list, vdd: float) -> list:
     return out
 
 
-def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float) -> dict:
+def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = FIRST_PULSE) -> dict:
+    """Edges of pulses first .. first + periods - 1 against the model; swing, current, tauC in the core."""
     tr, _ = crossings(w["t"], w["out_p"] - w["out_n"])
-    pulses = range(FIRST_PULSE, FIRST_PULSE + periods)
+    pulses = range(first, first + periods)
     m = match(tr, pattern, tau, pulses)
     errs = [e["error_ps"] for e in m["edges"]]
     lv = pulse_levels(w, m.get("model", []), vdd)
-    t_lo, t_hi = FIRST_PULSE * T_PS + 7000.0, (FIRST_PULSE + periods) * T_PS + 7000.0
+    t_lo, t_hi = first * T_PS + 7000.0, (first + periods) * T_PS + 7000.0
     win = (w["t"] >= t_lo) & (w["t"] <= min(t_hi, w["t"][-1]))
     currents = {k: float(-np.trapezoid(w[k][win], w["t"][win]) / (w["t"][win][-1] - w["t"][win][0]) * 1e3)
                 for k in BLOCKS}

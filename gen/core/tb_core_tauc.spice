@@ -12,6 +12,10 @@
     tran 5p 7.5n
     let d1 = v(t1p) - v(t1n)
     let d4 = v(t4p) - v(t4n)
+    let tr0 = 0
+    let tr1 = 0
+    let tf0 = 0
+    let tf1 = 0
     meas tran tr0 when d1=0 rise=1 td=3.5n
     meas tran tr1 when d4=0 rise=1 td=$&tr0
     let tr = tr1 - tr0

@@ -25,6 +25,14 @@
     tran 5p 8n
     let d1 = v(a1p) - v(a1n)
     let d4 = v(a3p) - v(a3n)
+    let xr0 = 0
+    let xr1 = 0
+    let xf0 = 0
+    let xf1 = 0
+    let cr0 = 0
+    let cr1 = 0
+    let cf0 = 0
+    let cf1 = 0
     meas tran xr0 when d1=0 rise=1 td=3n
     meas tran xr1 when d4=0 cross=1 td=$&xr0
     let xr = xr1 - xr0
