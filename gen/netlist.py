@@ -17,5 +17,7 @@ GEN = Path(__file__).resolve().parent
 
 
 def netlist(sch: Path) -> Path:
-    # gen/ on the symbol path: a block places another block's symbol as <folder>/<cell>.sym
-    return _netlist(sch, NET, top="uncomment", timeout=120, symbol_dirs=[GEN])
+    # gen/ and every gen/<block>/ on the symbol path: a block places another block's symbol
+    # as <folder>/<cell>.sym or by its bare name
+    dirs = [GEN] + [d for d in sorted(GEN.iterdir()) if d.is_dir() and any(d.glob("*.sym"))]
+    return _netlist(sch, NET, top="uncomment", timeout=300, symbol_dirs=dirs)

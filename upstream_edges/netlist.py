@@ -49,9 +49,15 @@ def netlist(sch: Path, out_dir: Path, *, top: str = "subckt", symbol_dirs=(), cw
         if p.returncode != 0 or not made.exists():
             raise runner.BenchError(f"xschem netlist of {sch} failed (exit {p.returncode}):\n{p.stdout}\n{p.stderr}")
         lines = []
+        header = False
         for line in made.read_text().splitlines():
             if top == "uncomment" and (line.startswith("**.subckt") or line.startswith("**.ends")):
                 line = line[2:]
+                header = line.startswith(".subckt")
+            elif header and line.startswith("*+"):      # continuation of a long commented port list
+                line = line[1:]
+            else:
+                header = False
             if not keep_end and line.strip().lower() == ".end":
                 continue
             lines.append(line)
