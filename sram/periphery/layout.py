@@ -1,0 +1,106 @@
+"""Column periphery (colperi.sch) layout, one bitcell column wide, generated from its netlist:
+
+    python -m sram.periphery.layout
+
+Bottom to top: output latch (stack), the StrongARM sense amplifier (sram/senseamp/layout.tcl, placed
+as a cell), input flip-flop + write driver + precharge (stack). bl/blb enter at the top at the
+bitcell's bitline x, pass the top stack on met2 tracks and land on the sense amplifier's inputs; sp/sn
+leave the sense amplifier downwards to the latch; din comes up from the bottom edge; pre_b, wen and clk
+are full-width met3 lines, se a full-width met1 line at the sense amplifier's foot. Full-deck DRC and
+netgen LVS against colperi.sch; writes build/layout/colperi.json.
+"""
+from __future__ import annotations
+
+import sys
+import time
+from pathlib import Path
+
+from sram import stack
+from sram.layout_cells import Cell, run_cells
+from sram.netlist import netlist
+
+HERE = Path(__file__).resolve().parent
+SRAM = HERE.parent
+W = stack.W_COL
+SA_H = 16.0
+GAP = 0.6
+X_BL, X_BLB = 0.53, 3.38                      # met2 columns (cell x)
+X_D, X_DB = 0.93, 1.33                         # flip-flop outputs up past the sense amplifier
+X_SP, X_SN = 1.73, 2.63                        # sense amp outp/outn via columns
+PORTS = ["bl", "blb", "pre_b", "wen", "se", "clk", "din", "dout", "vdd", "vss"]
+
+
+def colperi_tcl(name: str = "colperi", replica: bool = False) -> tuple[str, dict]:
+    """Tcl drawing the column periphery cell; info: heights and the sense amp position."""
+    subs = stack.read_subckts(netlist(HERE / "colperi.sch"))
+    mos, _cells = stack.flatten(subs, "colperi", keep={"senseamp"})
+    low = [m for m in mos if m.name.startswith(("xdin.", "xol."))]
+    high = [m for m in mos if m.name.startswith(("xwd.", "xpre."))]
+    # bottom stack: input flip-flop, then the output latch under the sense amplifier
+    bot = stack.build(name + "_lo", low, exit_x={"sp": X_SP, "sn": X_SN, "d": X_D, "db": X_DB},
+                      exits={"sp": "top", "sn": "top", "d": "top", "db": "top", "din": "bottom",
+                             "dout": "bottom"}, straps=["clk"],
+                      ordering=[m.name for m in low if m.name.startswith("xol.")] +
+                               [m.name for m in low if m.name.startswith("xdin.")])
+    y_sa = bot.height + GAP
+    y_hi = y_sa + SA_H + GAP
+    order_hi = [m.name for m in high if m.name.startswith("xwd.")] + \
+               [m.name for m in high if m.name.startswith("xpre.")]
+    top = stack.build(name + "_hi", high, fixed={"bl": X_BL, "blb": X_BLB, "d": X_D, "db": X_DB},
+                      exits={"bl": "both", "blb": "both", "d": "bottom", "db": "bottom"},
+                      straps=["pre_b", "wen"], y0=y_hi, ordering=order_hi)
+    h = y_hi + top.height
+    t = stack.clear_cell(name)
+    t += stack.tcl_rects(bot.rects) + stack.tcl_rects(top.rects)
+    t += f"box values 0 0 0 0\ngetcell senseamp child 0 0 parent 0um {stack.um(y_sa)}\n"
+    r = []
+    # vss: bottom rail up to the sense amp's vss rail, and a met2 spine to the top stack's rail
+    r += [("metal1", 0, bot.height, 0.23, y_sa + 0.57)]
+    r += [("metal2", -0.03, bot.height - 0.6, 0.23, y_hi + 0.6)]
+    for y in (bot.height - 0.4, y_hi + 0.4):
+        r += [("via1", -0.03, y - 0.13, 0.23, y + 0.13), ("metal1", -0.03, y - 0.16, 0.23, y + 0.16)]
+    # vdd: top rail down to the sense amp's vdd rail; met2 spine up from the bottom rail
+    r += [("metal1", W - 0.23, y_sa + 15.3, W, y_hi)]
+    r += [("metal2", W - 0.23, bot.height - 0.6, W + 0.03, y_sa + 15.82)]
+    for y in (bot.height - 0.4, y_sa + 15.56):
+        r += [("via1", W - 0.23, y - 0.13, W + 0.03, y + 0.13), ("metal1", W - 0.23, y - 0.16, W + 0.03, y + 0.16)]
+    # top stack n-well joins the sense amplifier's
+    r += [("nwell", stack.NWELL_X, y_sa + 15.9, W + 0.13, y_hi)]
+    # bl/blb down to the sense amp inputs (met1 pads at y_sa + 3.40 .. 3.77)
+    for x, xa, xb in ((X_BL, X_BL - 0.13, 1.35), (X_BLB, W - 1.35, X_BLB + 0.13)):
+        r += [("metal2", x - 0.13, y_sa + 3.40, x + 0.13, y_hi + 0.1),
+              ("via1", x - 0.13, y_sa + 3.455, x + 0.13, y_sa + 3.715),
+              ("metal1", xa, y_sa + 3.40, xb, y_sa + 3.77)]
+    # sp/sn: via on the sense amp's cross-connection lines, met2 down to the latch stack
+    for x, yv in ((X_SP, y_sa + 10.735), (X_SN, y_sa + 11.135)):
+        r += [("via1", x - 0.13, yv - 0.13, x + 0.13, yv + 0.13), ("metal1", x - 0.16, yv - 0.13, x + 0.16, yv + 0.13),
+              ("metal2", x - 0.13, bot.height - 0.1, x + 0.13, yv + 0.16)]
+    # d/db through the sense amp region
+    r += [("metal2", x - 0.13, bot.height - 0.1, x + 0.13, y_hi + 0.1) for x in (X_D, X_DB)]
+    # se: full-width met1 line over the sense amp's se contact pad
+    r += [("metal1", 0.35 if not replica else 0.35, y_sa + 0.74, W - 0.35, y_sa + 1.07)]
+    t += stack.tcl_rects(r)
+    labels = [("se", "metal1", 0.4, y_sa + 0.74, 0.8, y_sa + 1.07)]
+    labels += [l for l in bot.labels if l[0] in ("dout", "din", "clk")]
+    labels += [l for l in top.labels if l[0] in ("bl", "blb", "pre_b", "wen", "vdd", "vss")]
+    t += stack.tcl_rects([], labels, PORTS)
+    t += stack.abut_box(0, 0, W, h)
+    t += f"select top cell\nsave {name}\n"
+    return t, {"height": h, "y_sa": y_sa, "y_hi": y_hi, "bot": bot, "top": top}
+
+
+def cells() -> list[Cell]:
+    tcl, info = colperi_tcl()
+    pre = f"source {SRAM / 'senseamp' / 'layout.tcl'}\nsenseamp_draw\n"
+    return [Cell("colperi", pre + tcl, HERE / "colperi.sch")]
+
+
+def main() -> int:
+    t0 = time.time()
+    ok = run_cells("periphery", cells())
+    print(f"({time.time() - t0:.1f} s)")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,450 @@
+"""Netlist-driven layout generator for the SRAM periphery: a vertical stack of transistors one bitcell
+column wide, written out as Magic Tcl paint commands (logic rules of sky130A, drc(full)).
+
+Floorplan of a stack (x across the 3.91 um column, y up; um):
+  - left edge: p-tap strip with an li1 rail and a met1 rail (vss); right edge: n-tap strip, li1 and met1
+    rails (vdd) inside the n-well, which covers x >= NWELL_X.
+  - bands of 1.68 um, each holding one nfet (left half) and/or one pfet (right half), gates horizontal
+    (W along x). A band has three slots 0.42 um apart: source, gate, drain. An nfet and a pfet share a
+    band only when every slot is compatible (same net, a power net going to its own rail, or one side
+    empty), so two different nets never meet on one slot.
+  - vss terminals of nfets and vdd terminals of pfets join their rail in li1; every other terminal has
+    a met1 stub at its slot's height to the met2 track of its net. Tracks are vertical met2 lines at
+    fixed x (given by the caller) or on a 0.41 um grid, assigned left-edge style so nets whose y
+    ranges do not overlap can share a column.
+  - wide devices are split into fingers (netgen's sky130 setup adds parallel widths).
+
+A stack is a list of rectangles (layer, x1, y1, x2, y2) plus labels; tcl() writes the Magic script.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+W_COL = 3.91          # bitcell width: every stack is one column wide
+PITCH = 0.42          # slot pitch (met1 stub with via pad 0.26 + spacing 0.14, rounded up)
+BAND = 4 * PITCH      # s, g, d slots and one empty slot between diffusions
+NWELL_X = 1.955
+ND0 = 0.68            # n diffusion left edge (0.27 from the p-tap strip)
+PD1 = 3.22            # p diffusion right edge (0.28 from the n-tap strip)
+WN_MAX = 0.90         # finger widths that keep the well gap and a shared gate pad
+WP_MAX = 1.05
+TRACK_GRID = [round(0.53 + 0.40 * k, 3) for k in range(8)]   # 0.53 .. 3.33
+TRACK_HW = 0.13       # met2 track half width
+RAIL_POWER = {"n": "vss", "p": "vdd"}
+
+
+@dataclass
+class Mos:
+    name: str
+    kind: str          # "n" or "p"
+    d: str
+    g: str
+    s: str
+    w: float
+    l: float
+
+    def slots(self, flip: bool) -> tuple[str, str, str]:
+        return (self.d, self.g, self.s) if flip else (self.s, self.g, self.d)
+
+
+# ------------------------------------------------------------------ netlist reading
+def read_subckts(path: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """{name: (ports, instance lines as tokens)} from an xschem/ngspice netlist."""
+    lines: list[str] = []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    subs: dict = {}
+    cur = None
+    for ln in lines:
+        tok = re.sub(r"'[^']*'", "0", ln).split()
+        if tok[0].lower() == ".subckt":
+            cur = tok[1]
+            subs[cur] = (tok[2:], [])
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur and tok[0][0].lower() == "x":
+            subs[cur][1].append(tok)
+    return subs
+
+
+def flatten(subs: dict, top: str, keep: set[str] = frozenset(), prefix: str = "",
+            nets: dict | None = None) -> tuple[list[Mos], list[tuple[str, str, list[str]]]]:
+    """Transistors of subckt top (nets renamed to top's), and instances of the cells in keep."""
+    ports, body = subs[top]
+    nets = nets or {p: p for p in ports}
+    mos: list[Mos] = []
+    cells: list = []
+    for tok in body:
+        args = [t for t in tok[1:] if "=" not in t]
+        params = dict(t.split("=", 1) for t in tok[1:] if "=" in t and not t.startswith(("ad", "as", "pd", "ps")))
+        model = args[-1]
+        conns = [nets.get(a, prefix + a) for a in args[:-1]]
+        if model.startswith("sky130_fd_pr__"):
+            d, g, s, _b = conns
+            kind = "n" if "nfet" in model else "p"
+            mos.append(Mos(prefix + tok[0], kind, d, g, s, float(params["W"]), float(params["L"])))
+        elif model in keep:
+            cells.append((prefix + tok[0], model, conns))
+        else:
+            sub_ports = subs[model][0]
+            m, c = flatten(subs, model, keep, prefix + tok[0] + ".", dict(zip(sub_ports, conns)))
+            mos += m
+            cells += c
+    return mos, cells
+
+
+def fingers(devs: list[Mos]) -> list[Mos]:
+    out = []
+    for m in devs:
+        k = math.ceil(m.w / (WN_MAX if m.kind == "n" else WP_MAX) - 1e-9)
+        for i in range(k):
+            out.append(Mos(f"{m.name}_f{i}" if k > 1 else m.name, m.kind, m.d, m.g, m.s,
+                           round(m.w / k, 3), m.l))
+    return out
+
+
+# ------------------------------------------------------------------ band packing
+def _slot_ok(a: str | None, b: str | None) -> bool:
+    """An nfet net a and a pfet net b on one slot: no two different met1 stubs."""
+    return a is None or b is None or a == b or a == "vss" or b == "vdd"
+
+
+def pack(devs: list[Mos]) -> list[tuple[tuple | None, tuple | None]]:
+    """Bands [(nfet, flip) | None, (pfet, flip) | None] in device order; an nfet and a pfet share a
+    band when they share the gate net and every slot is compatible."""
+    left = list(devs)
+    bands = []
+    while left:
+        m = left.pop(0)
+        best = None
+        for o in left:
+            if o.kind == m.kind or o.g != m.g:
+                continue
+            n, p = (m, o) if m.kind == "n" else (o, m)
+            for fn in (False, True):
+                for fp in (False, True):
+                    if best is None and all(_slot_ok(a, b) for a, b in zip(n.slots(fn), p.slots(fp))):
+                        best = (o, ((n, fn), (p, fp)))
+        if best:
+            left.remove(best[0])
+            bands.append(best[1])
+        else:
+            bands.append(((m, False), None) if m.kind == "n" else (None, (m, False)))
+    return bands
+
+
+def _flip(band):
+    return tuple((d[0], not d[1]) if d else None for d in band)
+
+
+def _end(band, top: bool):
+    """(n net, p net) on the band's lower (top=False) or upper diffusion slot."""
+    return tuple(d[0].slots(d[1])[2 if top else 0] if d else None for d in band)
+
+
+def _joins(a, b) -> bool:
+    """Band b can start on band a's upper slot (shared source/drain contacts)."""
+    ta, tb = _end(a, True), _end(b, False)
+    for x, y in zip(ta, tb):
+        if x is not None and y is not None and x != y:
+            return False
+    n = ta[0] if ta[0] is not None else tb[0]
+    p = ta[1] if ta[1] is not None else tb[1]
+    return _slot_ok(n, p)
+
+
+def chain(bands: list) -> list[tuple[tuple, bool]]:
+    """Choose band flips so that consecutive bands share diffusion where nets allow;
+    [(band, starts on the previous band's upper slot)]."""
+    out: list = []
+    for b in bands:
+        if out:
+            a, a_joined = out[-1]
+            choices = [(a, b), (a, _flip(b))]
+            if not a_joined:
+                choices += [(_flip(a), b), (_flip(a), _flip(b))]
+            for ca, cb in choices:
+                if _joins(ca, cb):
+                    out[-1] = (ca, a_joined)
+                    out.append((cb, True))
+                    break
+            else:
+                out.append((b, False))
+        else:
+            out.append((b, False))
+    return out
+
+
+# ------------------------------------------------------------------ geometry
+@dataclass
+class Stack:
+    name: str
+    rects: list = field(default_factory=list)        # (layer, x1, y1, x2, y2)
+    labels: list = field(default_factory=list)       # (net, layer, x1, y1, x2, y2)
+    height: float = 0.0
+    tracks: dict = field(default_factory=dict)       # net -> x
+
+    def r(self, layer, x1, y1, x2, y2):
+        self.rects.append((layer, round(min(x1, x2), 3), round(min(y1, y2), 3),
+                           round(max(x1, x2), 3), round(max(y1, y2), 3)))
+
+
+def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
+          exits: dict[str, str] | None = None, straps: list[str] = (), y0: float = 0.0,
+          ordering: list[str] | None = None, exit_x: dict[str, float] | None = None) -> Stack:
+    """Lay out devs as a stack starting at y0 (bottom of the tap strips).
+
+    fixed: net -> track x; exits: net -> "top" | "bottom" | "both" (track reaches that cell edge);
+    straps: nets that get a full-width met3 line (via2 on their track) for a global signal;
+    exit_x: net -> x where a top exit must leave (a met1 jog row above the devices if its track is
+    elsewhere).
+    """
+    exit_x = dict(exit_x or {})
+    fixed = dict(fixed or {})
+    exits = dict(exits or {})
+    st = Stack(name)
+    devs = fingers(devs)
+    if ordering:
+        devs.sort(key=lambda m: ordering.index(m.name.split("_f")[0]) if m.name.split("_f")[0] in ordering else 999)
+    bands = chain(pack(devs))
+    term: dict[str, list[tuple[float, float]]] = {}  # net -> [(y, x of the stub start)]
+    pads = []                                        # (net, x, y) gate pads needing a stub
+    yb = y0 + 0.5 - BAND                             # first source slot at y0 + 0.5
+    # widest neighbour sharing diffusion: gate pads keep their spacing to it
+    wn = [b[0][0].w if b[0] else 0 for b, _ in bands]
+    wp = [b[1][0].w if b[1] else 0 for b, _ in bands]
+    edge_n, edge_p = [], []
+    for i, (_, joined) in enumerate(bands):
+        nxt = i + 1 < len(bands) and bands[i + 1][1]
+        near = [i] + ([i - 1] if joined else []) + ([i + 1] if nxt else [])
+        edge_n.append(ND0 + max(wn[k] for k in near))
+        edge_p.append(PD1 - max(wp[k] for k in near))
+    for bi, ((nb, pb), joined) in enumerate(bands):
+        yb += 2 * PITCH if joined else BAND
+        ys = [yb, yb + PITCH, yb + 2 * PITCH]
+        nd1 = ND0 + (nb[0].w if nb else 0)
+        pd0 = PD1 - (pb[0].w if pb else 0)
+        shared = nb and pb
+        for side, dev in (("n", nb), ("p", pb)):
+            if not dev:
+                continue
+            m, flip = dev
+            x0, x1 = (ND0, nd1) if side == "n" else (pd0, PD1)
+            diff = "ndiff" if side == "n" else "pdiff"
+            cont = "ndc" if side == "n" else "pdc"
+            st.r(diff, x0, ys[0] - 0.145, x1, ys[2] + 0.145)
+            nets = m.slots(flip)
+            for k in (0, 2):
+                y = ys[k]
+                net = nets[k]
+                st.r(cont, x0 + 0.06, y - 0.085, x1 - 0.06, y + 0.085)
+                if net == RAIL_POWER[side]:           # li to the own rail
+                    if side == "n":
+                        st.r("locali", 0.03, y - 0.085, x1 + 0.02, y + 0.085)
+                    else:
+                        st.r("locali", x0 - 0.02, y - 0.085, W_COL - 0.03, y + 0.085)
+                else:
+                    st.r("locali", x0 - 0.02, y - 0.085, x1 + 0.02, y + 0.085)
+                    xm = (x0 + x1) / 2
+                    term.setdefault(net, []).append((y, xm))
+            # gate: poly across the diffusion, endcap outside, pad toward the middle
+            yg = ys[1]
+            hl = m.l / 2
+            if side == "n":
+                st.r("poly", x0 - 0.13, yg - hl, edge_n[bi] + 0.2, yg + hl)
+            else:
+                st.r("poly", edge_p[bi] - 0.2, yg - hl, x1 + 0.13, yg + hl)
+        # gate pads
+        if shared:
+            px = round((edge_n[bi] + 0.275 + edge_p[bi] - 0.32) / 2, 3)
+            st.r("poly", nd1, ys[1] - nb[0].l / 2, pd0, ys[1] + nb[0].l / 2)
+            if edge_p[bi] - edge_n[bi] < 0.6:
+                raise RuntimeError(f"{name}: no room for a shared gate pad in band {bi}")
+            pads.append((nb[0].g, px, ys[1]))
+        else:
+            if nb:
+                pads.append((nb[0].g, edge_n[bi] + 0.275, ys[1]))
+            if pb:
+                pads.append((pb[0].g, edge_p[bi] - 0.32, ys[1]))
+    for net, px, y in pads:
+        st.r("poly", px - 0.165, y - 0.135, px + 0.165, y + 0.135)
+        st.r("pc", px - 0.085, y - 0.085, px + 0.085, y + 0.085)
+        st.r("locali", px - 0.165, y - 0.085, px + 0.165, y + 0.085)
+        term.setdefault(net, []).append((y, px))
+    top = yb + 2 * PITCH + 0.5
+    st.height = round(top - y0, 3)
+
+    # straps: one met3 line per global net, at its terminals' mean height, kept 0.72 apart
+    strap_y: dict[str, float] = {}
+    for net in straps:
+        ys_ = sorted(y for y, _ in term.get(net, []))
+        want = ys_[len(ys_) // 2] + PITCH / 2 if ys_ else (y0 + top) / 2
+        while any(abs(want - v) < 0.72 for v in strap_y.values()):
+            want += 0.21
+        strap_y[net] = round(want, 3)
+
+    # track intervals
+    span: dict[str, list[float]] = {}
+    for net in term:
+        term[net] = sorted(set(term[net]))
+    # a net on one slot only (shared diffusion, or an nfet and a pfet drain side by side) needs no track
+    local = {n for n, ts in term.items() if len({y for y, _ in ts}) == 1 and n not in exits
+             and n not in straps and n not in fixed and n not in ("vss", "vdd")}
+    for net, ts in term.items():
+        if net in local:
+            continue
+        lo, hi = min(y for y, _ in ts), max(y for y, _ in ts)
+        span[net] = [lo, hi]
+    for net, e in exits.items():
+        span.setdefault(net, [top, y0])
+        if e in ("top", "both"):
+            span[net][1] = top
+        if e in ("bottom", "both"):
+            span[net][0] = y0
+    for net, y in strap_y.items():
+        span[net] = [min(span[net][0], y), max(span[net][1], y)]
+    # power nets reaching a foreign side go to their rail instead of a track
+    rails = {"vss": 0.115, "vdd": W_COL - 0.115}
+    placed: list[tuple[float, float, float]] = [(fixed[n], *span[n]) for n in fixed if n in span]
+    x_of = {n: fixed[n] for n in fixed}
+    order = sorted((n for n in span if n not in fixed and n not in rails),
+                   key=lambda n: (n not in strap_y, span[n][0]))
+    for net in order:
+        lo, hi = span[net]
+        mean = sum(x for _, x in term.get(net, [(0, W_COL / 2)])) / max(1, len(term.get(net, [])))
+        cands = sorted(TRACK_GRID, key=lambda v: (abs(v - mean), v))
+        for x in ([exit_x[net]] if net in exit_x else []) + cands:
+            ys_ = strap_y.get(net)
+            if all(abs(x - px) >= 0.399 or hi + 0.41 < plo or lo - 0.41 > phi for px, plo, phi in placed) and (
+                    ys_ is None or all(abs(x - px) >= 0.799 or ys_ + 0.51 < plo or ys_ - 0.51 > phi
+                                       for px, plo, phi in placed)):
+                x_of[net] = x
+                placed.append((x, lo, hi))
+                if net in strap_y:           # the via2 pad is wider than a track: keep neighbours off
+                    ys_ = strap_y[net]
+                    placed += [(x - 0.40, ys_ - 0.1, ys_ + 0.1), (x + 0.40, ys_ - 0.1, ys_ + 0.1)]
+                break
+        else:
+            busy = sorted((px, n) for n, px in x_of.items() if not (span[n][1] + 0.41 < lo or span[n][0] - 0.41 > hi))
+            raise RuntimeError(f"{name}: no free track for {net} ({lo:.2f}-{hi:.2f}); busy {busy}")
+    st.tracks = x_of
+    jogs = [n for n in exit_x if x_of[n] != exit_x[n]]
+    # a net leaving column x jogs below any net that enters column x
+    for _ in range(len(jogs) ** 2):
+        for i in range(len(jogs) - 1):
+            a, b = jogs[i], jogs[i + 1]
+            if abs(x_of[b] - exit_x[a]) < 0.4:
+                jogs[i], jogs[i + 1] = b, a
+    JOG = 0.6
+    dev_top = top
+    top = round(top + JOG * len(jogs), 3)
+    st.height = round(top - y0, 3)
+    for k, net in enumerate(jogs):
+        yj = dev_top + 0.1 + JOG * k
+        a, b = sorted((x_of[net], exit_x[net]))
+        st.r("metal1", a - 0.16, yj - 0.13, b + 0.16, yj + 0.13)
+        for x in (a, b):
+            st.r("via1", x - 0.13, yj - 0.13, x + 0.13, yj + 0.13)
+        st.r("metal2", x_of[net] - TRACK_HW, dev_top - 0.5, x_of[net] + TRACK_HW, yj + 0.16)
+        st.r("metal2", exit_x[net] - TRACK_HW, yj - 0.16, exit_x[net] + TRACK_HW, top)
+
+    # stubs, vias, tracks
+    for net, ts in term.items():
+        if net in local and len({x for _, x in ts}) == 1:
+            continue                                  # shared diffusion only
+        for y, x in ts:
+            st.r("viali", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        if net in local:
+            xs = [x for _, x in ts]
+            y = ts[0][0]
+            if max(xs) - min(xs) > 0.01:
+                st.r("metal1", min(xs) - 0.145, y - 0.115, max(xs) + 0.145, y + 0.115)
+            continue
+        if net in rails and net not in x_of:
+            tx = rails[net]
+            for y, x in ts:
+                st.r("metal1", min(x - 0.145, tx), y - 0.115, max(x + 0.145, tx), y + 0.115)
+            continue
+        tx = x_of[net]
+        for y, x in ts:
+            a, b = min(x - 0.145, tx - 0.16), max(x + 0.145, tx + 0.16)
+            if b - a < 0.4:
+                b = a + 0.4
+            st.r("metal1", a, y - 0.115, b, y + 0.115)
+            st.r("metal1", tx - 0.16, y - 0.13, tx + 0.16, y + 0.13)
+            st.r("via1", tx - 0.13, y - 0.13, tx + 0.13, y + 0.13)
+    for net, tx in x_of.items():
+        if net not in span:
+            continue
+        lo, hi = span[net]
+        if net in jogs:
+            hi = min(hi, dev_top - 0.5)
+        elif exits.get(net) in ("top", "both"):
+            hi = top
+        st.r("metal2", tx - TRACK_HW, lo - 0.16 if lo > y0 else lo, tx + TRACK_HW, hi + 0.16 if hi < top else hi)
+    for net, y in strap_y.items():
+        tx = x_of[net]
+        st.r("metal2", tx - 0.14, y - 0.185, tx + 0.14, y + 0.185)
+        st.r("via2", tx - 0.14, y - 0.14, tx + 0.14, y + 0.14)
+        st.r("metal3", 0, y - 0.165, W_COL, y + 0.165)
+        st.labels.append((net, "metal3", 0, y - 0.165, 0.3, y + 0.165))
+
+    # rails, taps, well
+    st.r("psubdiff", 0.05, y0 + 0.1, 0.41, top - 0.1)
+    st.r("psubdiffcont", 0.145, y0 + 0.22, 0.315, top - 0.22)
+    st.r("locali", 0.03, y0 + 0.1, 0.41, top - 0.1)
+    st.r("viali", 0.03, y0 + 0.22, 0.20, top - 0.22)
+    st.r("metal1", 0, y0, 0.23, top)
+    st.r("nwell", NWELL_X, y0 - 0.08, W_COL + 0.13, top + 0.08)
+    st.r("nsubdiff", 3.50, y0 + 0.1, 3.86, top - 0.1)
+    st.r("nsubdiffcont", 3.595, y0 + 0.22, 3.765, top - 0.22)
+    st.r("locali", 3.50, y0 + 0.1, W_COL - 0.03, top - 0.1)
+    st.r("viali", W_COL - 0.2, y0 + 0.22, W_COL - 0.03, top - 0.22)
+    st.r("metal1", W_COL - 0.23, y0, W_COL, top)
+    st.labels.append(("vss", "metal1", 0, y0 + 0.3, 0.23, y0 + 0.6))
+    st.labels.append(("vdd", "metal1", W_COL - 0.23, y0 + 0.3, W_COL, y0 + 0.6))
+    for net, e in exits.items():
+        tx = exit_x.get(net, x_of[net])
+        yl = top - 0.3 if e in ("top", "both") else y0
+        st.labels.append((net, "metal2", tx - TRACK_HW, yl, tx + TRACK_HW, yl + 0.3))
+    return st
+
+
+# ------------------------------------------------------------------ Tcl output
+def um(v: float) -> str:
+    return f"{v:.3f}um"
+
+
+def tcl_rects(rects, labels=(), ports: list[str] | None = None, dx: float = 0.0, dy: float = 0.0) -> str:
+    out = []
+    for layer, x1, y1, x2, y2 in rects:
+        out.append(f"box values {um(x1 + dx)} {um(y1 + dy)} {um(x2 + dx)} {um(y2 + dy)}; paint {layer}")
+    idx = {p: i + 1 for i, p in enumerate(ports or [])}
+    for net, layer, x1, y1, x2, y2 in labels:
+        out.append(f"box values {um(x1 + dx)} {um(y1 + dy)} {um(x2 + dx)} {um(y2 + dy)}; label {net} c {layer}")
+        if net in idx:
+            out.append(f"port make {idx[net]}; port {net} class inout; port {net} use signal")
+    return "\n".join(out) + "\n"
+
+
+def clear_cell(name: str) -> str:
+    return (f"load {name} -force\nbox values -200um -200um 200um 200um\nselect area\ndelete\nselect clear\n")
+
+
+def abut_box(x1, y1, x2, y2) -> str:
+    return (f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)}\n"
+            "property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]\n")
+
+
+def parse_abut(out: str, tag: str) -> tuple[float, float]:
+    m = re.search(rf"^ABUT\|{tag}\|(-?\d+) (-?\d+) (-?\d+) (-?\d+)", out, re.M)
+    if not m:
+        raise RuntimeError(f"no abutment box of {tag}")
+    x1, y1, x2, y2 = (int(v) * 0.005 for v in m.groups())
+    return x2 - x1, y2 - y1
