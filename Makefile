@@ -39,7 +39,7 @@ build/model/%.json: tests/cases/%.pat upstream_edges/event_model.py upstream_edg
 model: patterns $(MODEL_OUT)
 
 # each bench driver writes build/results/<name>.json and its block's datasheet
-DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout sram.periphery.layout sram.array.layout sram.macro.measure
+DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.dll.measure sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout sram.periphery.layout sram.array.layout sram.bitcell.pex sram.macro.measure
 benches: $(STAMP)
 	@rm -rf build/results
 	@for d in $(DRIVERS); do t0=$$(date +%s); echo "=== bench $$d"; \
