@@ -24,15 +24,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 W_COL = 3.91          # bitcell width: every stack is one column wide
-PITCH = 0.42          # slot pitch (met1 stub with via pad 0.26 + spacing 0.14, rounded up)
-BAND = 4 * PITCH      # s, g, d slots and one empty slot between diffusions
+PITCH = 0.40          # slot pitch (met1 stub via pads 0.26 + spacing 0.14)
+BAND = 2 * PITCH + 0.56     # s, g, d slots; diffusions 0.27 apart between bands
 NWELL_X = 1.955
 ND0 = 0.68            # n diffusion left edge (0.27 from the p-tap strip)
 PD1 = 3.22            # p diffusion right edge (0.28 from the n-tap strip)
 WN_MAX = 0.90         # finger widths that keep the well gap and a shared gate pad
 WP_MAX = 1.05
 TRACK_GRID = [round(0.53 + 0.40 * k, 3) for k in range(8)]   # 0.53 .. 3.33
-TRACK_HW = 0.13       # met2 track half width
+TRACK_HW = 0.07       # met2 track half width (via pads are wider; tracks 0.41 apart keep 0.14)
 RAIL_POWER = {"n": "vss", "p": "vdd"}
 
 
@@ -195,19 +195,34 @@ class Stack:
                            round(max(x1, x2), 3), round(max(y1, y2), 3)))
 
 
+@dataclass
+class Placed:
+    st: Stack
+    term: dict
+    y0: float
+    top: float
+
+
 def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
           exits: dict[str, str] | None = None, straps: list[str] = (), y0: float = 0.0,
-          ordering: list[str] | None = None, exit_x: dict[str, float] | None = None) -> Stack:
+          ordering: list[str] | None = None, exit_x: dict[str, float] | None = None,
+          strap_at: dict[str, float] | None = None, met3_at: dict[str, list[float]] | None = None,
+          min_top: float = 0.0) -> Stack:
     """Lay out devs as a stack starting at y0 (bottom of the tap strips).
 
     fixed: net -> track x; exits: net -> "top" | "bottom" | "both" (track reaches that cell edge);
-    straps: nets that get a full-width met3 line (via2 on their track) for a global signal;
-    exit_x: net -> x where a top exit must leave (a met1 jog row above the devices if its track is
-    elsewhere).
+    straps: nets that get a full-width met3 line (via2 on their track) for a global signal, at
+    strap_at[net] if given; met3_at: net -> heights where its track gets a via2 pad for a met3 line
+    drawn by the caller (Stack.tracks gives the x); exit_x: net -> x where a top exit must leave (a
+    met1 jog row above the devices if its track is elsewhere); min_top: the stack reaches at least
+    this height (rails and taps run on).
     """
-    exit_x = dict(exit_x or {})
-    fixed = dict(fixed or {})
-    exits = dict(exits or {})
+    pl = place(name, devs, y0, ordering)
+    return route(pl, fixed, exits, straps, exit_x, strap_at, met3_at, min_top)
+
+
+def place(name: str, devs: list[Mos], y0: float = 0.0, ordering: list[str] | None = None) -> Placed:
+    """Bands of devices from y0 up; terminals (net -> [(y, x)]) still to be routed."""
     st = Stack(name)
     devs = fingers(devs)
     if ordering:
@@ -278,11 +293,26 @@ def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
         st.r("locali", px - 0.165, y - 0.085, px + 0.165, y + 0.085)
         term.setdefault(net, []).append((y, px))
     top = yb + 2 * PITCH + 0.5
+    return Placed(st, term, y0, top)
+
+
+def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=None, met3_at=None,
+          min_top: float = 0.0) -> Stack:
+    st, term, y0 = pl.st, {k: list(v) for k, v in pl.term.items()}, pl.y0
+    name = st.name
+    top = max(pl.top, min_top)
+    exit_x = dict(exit_x or {})
+    fixed = dict(fixed or {})
+    exits = dict(exits or {})
+    strap_at = dict(strap_at or {})
+    met3_at = {k: list(v) for k, v in (met3_at or {}).items()}
     st.height = round(top - y0, 3)
 
     # straps: one met3 line per global net, at its terminals' mean height, kept 0.72 apart
-    strap_y: dict[str, float] = {}
+    strap_y: dict[str, float] = dict(strap_at)
     for net in straps:
+        if net in strap_y:
+            continue
         ys_ = sorted(y for y, _ in term.get(net, []))
         want = ys_[len(ys_) // 2] + PITCH / 2 if ys_ else (y0 + top) / 2
         while any(abs(want - v) < 0.72 for v in strap_y.values()):
@@ -295,7 +325,7 @@ def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
         term[net] = sorted(set(term[net]))
     # a net on one slot only (shared diffusion, or an nfet and a pfet drain side by side) needs no track
     local = {n for n, ts in term.items() if len({y for y, _ in ts}) == 1 and n not in exits
-             and n not in straps and n not in fixed and n not in ("vss", "vdd")}
+             and n not in straps and n not in fixed and n not in met3_at and n not in ("vss", "vdd")}
     for net, ts in term.items():
         if net in local:
             continue
@@ -308,27 +338,30 @@ def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
         if e in ("bottom", "both"):
             span[net][0] = y0
     for net, y in strap_y.items():
+        span.setdefault(net, [y, y])
         span[net] = [min(span[net][0], y), max(span[net][1], y)]
+    for net, ys_ in met3_at.items():
+        span.setdefault(net, [min(ys_), max(ys_)])
+        span[net] = [min(span[net][0], *ys_), max(span[net][1], *ys_)]
     # power nets reaching a foreign side go to their rail instead of a track
     rails = {"vss": 0.115, "vdd": W_COL - 0.115}
     placed: list[tuple[float, float, float]] = [(fixed[n], *span[n]) for n in fixed if n in span]
     x_of = {n: fixed[n] for n in fixed}
     order = sorted((n for n in span if n not in fixed and n not in rails),
-                   key=lambda n: (n not in strap_y, span[n][0]))
+                   key=lambda n: (n not in strap_y and n not in met3_at, span[n][0]))
     for net in order:
         lo, hi = span[net]
         mean = sum(x for _, x in term.get(net, [(0, W_COL / 2)])) / max(1, len(term.get(net, [])))
         cands = sorted(TRACK_GRID, key=lambda v: (abs(v - mean), v))
         for x in ([exit_x[net]] if net in exit_x else []) + cands:
-            ys_ = strap_y.get(net)
-            if all(abs(x - px) >= 0.399 or hi + 0.41 < plo or lo - 0.41 > phi for px, plo, phi in placed) and (
-                    ys_ is None or all(abs(x - px) >= 0.799 or ys_ + 0.51 < plo or ys_ - 0.51 > phi
-                                       for px, plo, phi in placed)):
+            vias2 = ([strap_y[net]] if net in strap_y else []) + met3_at.get(net, [])
+            if all(abs(x - px) >= 0.399 or hi + 0.41 < plo or lo - 0.41 > phi for px, plo, phi in placed) and all(
+                    abs(x - px) >= 0.799 or y2 + 0.51 < plo or y2 - 0.51 > phi
+                    for px, plo, phi in placed for y2 in vias2):
                 x_of[net] = x
                 placed.append((x, lo, hi))
-                if net in strap_y:           # the via2 pad is wider than a track: keep neighbours off
-                    ys_ = strap_y[net]
-                    placed += [(x - 0.40, ys_ - 0.1, ys_ + 0.1), (x + 0.40, ys_ - 0.1, ys_ + 0.1)]
+                # a via2 pad is wider than a via1 pad: keep the neighbouring columns off its height
+                placed += [(x + dx, y2 - 0.1, y2 + 0.1) for y2 in vias2 for dx in (-0.40, 0.40)]
                 break
         else:
             busy = sorted((px, n) for n, px in x_of.items() if not (span[n][1] + 0.41 < lo or span[n][0] - 0.41 > hi))
@@ -351,6 +384,7 @@ def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
         st.r("metal1", a - 0.16, yj - 0.13, b + 0.16, yj + 0.13)
         for x in (a, b):
             st.r("via1", x - 0.13, yj - 0.13, x + 0.13, yj + 0.13)
+            st.r("metal2", x - 0.13, yj - 0.16, x + 0.13, yj + 0.16)
         st.r("metal2", x_of[net] - TRACK_HW, dev_top - 0.5, x_of[net] + TRACK_HW, yj + 0.16)
         st.r("metal2", exit_x[net] - TRACK_HW, yj - 0.16, exit_x[net] + TRACK_HW, top)
 
@@ -379,6 +413,7 @@ def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
             st.r("metal1", a, y - 0.115, b, y + 0.115)
             st.r("metal1", tx - 0.16, y - 0.13, tx + 0.16, y + 0.13)
             st.r("via1", tx - 0.13, y - 0.13, tx + 0.13, y + 0.13)
+            st.r("metal2", tx - 0.13, y - 0.16, tx + 0.13, y + 0.16)
     for net, tx in x_of.items():
         if net not in span:
             continue
@@ -388,6 +423,12 @@ def build(name: str, devs: list[Mos], fixed: dict[str, float] | None = None,
         elif exits.get(net) in ("top", "both"):
             hi = top
         st.r("metal2", tx - TRACK_HW, lo - 0.16 if lo > y0 else lo, tx + TRACK_HW, hi + 0.16 if hi < top else hi)
+    for net, ys_ in met3_at.items():
+        tx = x_of[net]
+        for y in ys_:
+            st.r("metal2", tx - 0.14, y - 0.185, tx + 0.14, y + 0.185)
+            st.r("via2", tx - 0.14, y - 0.14, tx + 0.14, y + 0.14)
+            st.r("metal3", tx - 0.165, y - 0.165, tx + 0.165, y + 0.165)
     for net, y in strap_y.items():
         tx = x_of[net]
         st.r("metal2", tx - 0.14, y - 0.185, tx + 0.14, y + 0.185)
