@@ -27,7 +27,7 @@ OUT = runner.BUILD / "layout"
 class Cell:
     name: str
     draw: str                 # Tcl that creates and saves the cell (and any cell it places)
-    schematic: Path | None    # xschem .sch whose top subckt has the cell's name (None: no LVS)
+    schematic: Path | None    # xschem .sch (or a .spice) whose top subckt has the cell's name (None: no LVS)
     drc: bool = True
 
 
@@ -56,7 +56,7 @@ def run_cells(work: str, cells: list[Cell], timeout: float = 900) -> bool:
             print(f"DRC {c.name}: {n_drc} errors" + (f" [{detail}]" if detail else ""))
         match = None
         if c.schematic is not None:
-            sch = netlist(c.schematic)
+            sch = c.schematic if c.schematic.suffix == ".spice" else netlist(c.schematic)
             lvs = netgen_lvs(wd / f"{c.name}_lvs.spice", sch, c.name, wd / f"{c.name}_lvs.log")
             match = lvs.ok
             print(f"LVS {c.name}: {'match' if lvs.ok else 'MISMATCH: ' + ', '.join(lvs.problems)}"

@@ -20,18 +20,20 @@ from __future__ import annotations
 
 import math
 import re
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 W_COL = 3.91          # bitcell width: every stack is one column wide
 PITCH = 0.40          # slot pitch (met1 stub via pads 0.26 + spacing 0.14)
 BAND = 2 * PITCH + 0.56     # s, g, d slots; diffusions 0.27 apart between bands
-NWELL_X = 1.955
-ND0 = 0.68            # n diffusion left edge (0.27 from the p-tap strip)
-PD1 = 3.22            # p diffusion right edge (0.28 from the n-tap strip)
-WN_MAX = 0.90         # finger widths that keep the well gap and a shared gate pad
-WP_MAX = 1.05
+NWELL_X = 2.05
+ND0 = 0.45            # n diffusion left edge (0.28 from the p-tap strip on the cell edge)
+PD1 = 3.46            # p diffusion right edge (0.28 from the n-tap strip on the cell edge)
+WN_MAX = 1.26         # finger widths that keep the well gap and a shared gate pad
+WP_MAX = 1.15
 TRACK_GRID = [round(0.53 + 0.40 * k, 3) for k in range(8)]   # 0.53 .. 3.33
+RAIL_IN = 0.23        # met1 rails reach this far into the cell (0.115 in the wider lanes)
 TRACK_HW = 0.07       # met2 track half width (via pads are wider; tracks 0.41 apart keep 0.14)
 RAIL_POWER = {"n": "vss", "p": "vdd"}
 
@@ -124,8 +126,8 @@ def pack(devs: list[Mos]) -> list[tuple[tuple | None, tuple | None]]:
         m = left.pop(0)
         best = None
         for o in left:
-            if o.kind == m.kind or o.g != m.g:
-                continue
+            if o.kind == m.kind or o.g != m.g or o.name.rsplit(".", 1)[0] != m.name.rsplit(".", 1)[0]:
+                continue                      # pairs stay inside one gate (short nets)
             n, p = (m, o) if m.kind == "n" else (o, m)
             for fn in (False, True):
                 for fp in (False, True):
@@ -189,6 +191,7 @@ class Stack:
     labels: list = field(default_factory=list)       # (net, layer, x1, y1, x2, y2)
     height: float = 0.0
     tracks: dict = field(default_factory=dict)       # net -> x
+    straps: dict = field(default_factory=dict)       # net -> y of its full-width met3 line
 
     def r(self, layer, x1, y1, x2, y2):
         self.rects.append((layer, round(min(x1, x2), 3), round(min(y1, y2), 3),
@@ -261,9 +264,9 @@ def place(name: str, devs: list[Mos], y0: float = 0.0, ordering: list[str] | Non
                 st.r(cont, x0 + 0.06, y - 0.085, x1 - 0.06, y + 0.085)
                 if net == RAIL_POWER[side]:           # li to the own rail
                     if side == "n":
-                        st.r("locali", 0.03, y - 0.085, x1 + 0.02, y + 0.085)
+                        st.r("locali", 0.0, y - 0.085, x1 + 0.02, y + 0.085)
                     else:
-                        st.r("locali", x0 - 0.02, y - 0.085, W_COL - 0.03, y + 0.085)
+                        st.r("locali", x0 - 0.02, y - 0.085, W_COL, y + 0.085)
                 else:
                     st.r("locali", x0 - 0.02, y - 0.085, x1 + 0.02, y + 0.085)
                     xm = (x0 + x1) / 2
@@ -296,8 +299,29 @@ def place(name: str, devs: list[Mos], y0: float = 0.0, ordering: list[str] | Non
     return Placed(st, term, y0, top)
 
 
+GRID_041 = [round(0.45 + 0.41 * k, 3) for k in range(8)]   # 0.45 .. 3.32: via2 pads need no guard
+
+
+@contextmanager
+def width(w: float):
+    """Stacks w wide instead of one bitcell column (the p side and the n-tap rail move right);
+    yields the 0.41 track grid that fits."""
+    global W_COL, PD1, RAIL_IN
+    saved = W_COL, PD1, RAIL_IN
+    W_COL, PD1, RAIL_IN = w, w - 0.45, 0.115
+    try:
+        yield [round(0.45 + 0.41 * k, 3) for k in range(int((w - 0.115 - 0.14 - 0.16 - 0.45) / 0.41) + 1)]
+    finally:
+        W_COL, PD1, RAIL_IN = saved
+
+
 def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=None, met3_at=None,
-          min_top: float = 0.0) -> Stack:
+          min_top: float = 0.0, grid: list[float] | None = None) -> Stack:
+    """Tracks, stubs and vias of a placed stack (see build). grid: candidate track x (default
+    TRACK_GRID at 0.40, where via2 pads keep the neighbouring columns off their height; GRID_041
+    needs no such guard)."""
+    grid = grid or TRACK_GRID
+    guard = min(b - a for a, b in zip(grid, grid[1:])) < 0.405
     st, term, y0 = pl.st, {k: list(v) for k, v in pl.term.items()}, pl.y0
     name = st.name
     top = max(pl.top, min_top)
@@ -348,20 +372,23 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
     placed: list[tuple[float, float, float]] = [(fixed[n], *span[n]) for n in fixed if n in span]
     x_of = {n: fixed[n] for n in fixed}
     order = sorted((n for n in span if n not in fixed and n not in rails),
-                   key=lambda n: (n not in strap_y and n not in met3_at, span[n][0]))
+                   key=lambda n: (n not in strap_y and n not in met3_at, n not in exit_x, span[n][0]))
     for net in order:
         lo, hi = span[net]
         mean = sum(x for _, x in term.get(net, [(0, W_COL / 2)])) / max(1, len(term.get(net, [])))
-        cands = sorted(TRACK_GRID, key=lambda v: (abs(v - mean), v))
+        cands = sorted(grid, key=lambda v: (abs(v - mean), v))
+        if net in exit_x:          # a jog needs its two vias apart, and no other net's exit column
+            cands = [v for v in cands if abs(v - exit_x[net]) >= 0.45 and
+                     all(abs(v - e) >= 0.35 for e in exit_x.values())]
         for x in ([exit_x[net]] if net in exit_x else []) + cands:
-            vias2 = ([strap_y[net]] if net in strap_y else []) + met3_at.get(net, [])
+            vias2 = (([strap_y[net]] if net in strap_y else []) + met3_at.get(net, [])) if guard else []
             if all(abs(x - px) >= 0.399 or hi + 0.41 < plo or lo - 0.41 > phi for px, plo, phi in placed) and all(
                     abs(x - px) >= 0.799 or y2 + 0.51 < plo or y2 - 0.51 > phi
                     for px, plo, phi in placed for y2 in vias2):
                 x_of[net] = x
                 placed.append((x, lo, hi))
                 # a via2 pad is wider than a via1 pad: keep the neighbouring columns off its height
-                placed += [(x + dx, y2 - 0.1, y2 + 0.1) for y2 in vias2 for dx in (-0.40, 0.40)]
+                placed += [(x + dx, y2 - 0.1, y2 + 0.1) for y2 in vias2 for dx in (-0.40, 0.40)]  # (guard)
                 break
         else:
             busy = sorted((px, n) for n, px in x_of.items() if not (span[n][1] + 0.41 < lo or span[n][0] - 0.41 > hi))
@@ -428,7 +455,18 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
         for y in ys_:
             st.r("metal2", tx - 0.14, y - 0.185, tx + 0.14, y + 0.185)
             st.r("via2", tx - 0.14, y - 0.14, tx + 0.14, y + 0.14)
-            st.r("metal3", tx - 0.165, y - 0.165, tx + 0.165, y + 0.165)
+            st.r("metal3", tx - 0.375, y - 0.165, tx + 0.375, y + 0.165)    # met3 minimum area
+    st.straps = dict(strap_y)
+    # pads close together on one track: fill the notch between them
+    pads_by_x: dict = {}
+    for net in x_of:
+        ys_ = [y for y, _ in term.get(net, [])] + met3_at.get(net, []) + ([strap_y[net]] if net in strap_y else [])
+        pads_by_x.setdefault(x_of[net], []).extend((y, net) for y in ys_)
+    for tx, ps in pads_by_x.items():
+        ps.sort()
+        for (ya, na), (yb, nb) in zip(ps, ps[1:]):
+            if na == nb and 0 < yb - ya < 0.75:
+                st.r("metal2", tx - 0.13, ya, tx + 0.13, yb)
     for net, y in strap_y.items():
         tx = x_of[net]
         st.r("metal2", tx - 0.14, y - 0.185, tx + 0.14, y + 0.185)
@@ -436,18 +474,19 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
         st.r("metal3", 0, y - 0.165, W_COL, y + 0.165)
         st.labels.append((net, "metal3", 0, y - 0.165, 0.3, y + 0.165))
 
-    # rails, taps, well
-    st.r("psubdiff", 0.05, y0 + 0.1, 0.41, top - 0.1)
-    st.r("psubdiffcont", 0.145, y0 + 0.22, 0.315, top - 0.22)
-    st.r("locali", 0.03, y0 + 0.1, 0.41, top - 0.1)
-    st.r("viali", 0.03, y0 + 0.22, 0.20, top - 0.22)
-    st.r("metal1", 0, y0, 0.23, top)
-    st.r("nwell", NWELL_X, y0 - 0.08, W_COL + 0.13, top + 0.08)
-    st.r("nsubdiff", 3.50, y0 + 0.1, 3.86, top - 0.1)
-    st.r("nsubdiffcont", 3.595, y0 + 0.22, 3.765, top - 0.22)
-    st.r("locali", 3.50, y0 + 0.1, W_COL - 0.03, top - 0.1)
-    st.r("viali", W_COL - 0.2, y0 + 0.22, W_COL - 0.03, top - 0.22)
-    st.r("metal1", W_COL - 0.23, y0, W_COL, top)
+    # rails, taps, well: tap strips and contacts centred on the cell edges, so that mirrored
+    # neighbours overlap them exactly
+    st.r("psubdiff", -0.165, y0 + 0.1, 0.165, top - 0.1)
+    st.r("psubdiffcont", -0.085, y0 + 0.22, 0.085, top - 0.22)
+    st.r("locali", -0.165, y0 + 0.1, 0.165, top - 0.1)
+    st.r("viali", -0.085, y0 + 0.22, 0.085, top - 0.22)
+    st.r("metal1", -0.115, y0, RAIL_IN, top)
+    st.r("nwell", NWELL_X, y0 - 0.08, W_COL + 0.345, top + 0.08)
+    st.r("nsubdiff", W_COL - 0.165, y0 + 0.1, W_COL + 0.165, top - 0.1)
+    st.r("nsubdiffcont", W_COL - 0.085, y0 + 0.22, W_COL + 0.085, top - 0.22)
+    st.r("locali", W_COL - 0.165, y0 + 0.1, W_COL + 0.165, top - 0.1)
+    st.r("viali", W_COL - 0.085, y0 + 0.22, W_COL + 0.085, top - 0.22)
+    st.r("metal1", W_COL - RAIL_IN, y0, W_COL + 0.115, top)
     st.labels.append(("vss", "metal1", 0, y0 + 0.3, 0.23, y0 + 0.6))
     st.labels.append(("vdd", "metal1", W_COL - 0.23, y0 + 0.3, W_COL, y0 + 0.6))
     for net, e in exits.items():

@@ -26,7 +26,8 @@ SA_H = 16.0
 GAP = 0.6
 X_BL, X_BLB = 0.53, 3.38                      # met2 columns (cell x)
 X_D, X_DB = 0.93, 1.33                         # flip-flop outputs up past the sense amplifier
-X_SP, X_SN = 1.73, 2.63                        # sense amp outp/outn via columns
+X_SP, X_SN = 1.73, 2.53                        # sense amp outp/outn columns (met2)
+X_SN_VIA = 2.73                                # outn's via sits clear of the se column
 PORTS = ["bl", "blb", "pre_b", "wen", "se", "clk", "din", "dout", "vdd", "vss"]
 
 
@@ -40,8 +41,8 @@ def colperi_tcl(name: str = "colperi", replica: bool = False) -> tuple[str, dict
     bot = stack.build(name + "_lo", low, exit_x={"sp": X_SP, "sn": X_SN, "d": X_D, "db": X_DB},
                       exits={"sp": "top", "sn": "top", "d": "top", "db": "top", "din": "bottom",
                              "dout": "bottom"}, straps=["clk"],
-                      ordering=[m.name for m in low if m.name.startswith("xol.")] +
-                               [m.name for m in low if m.name.startswith("xdin.")])
+                      ordering=[m.name for m in low if m.name.startswith("xdin.")] +
+                               [m.name for m in low if m.name.startswith("xol.")])
     y_sa = bot.height + GAP
     y_hi = y_sa + SA_H + GAP
     order_hi = [m.name for m in high if m.name.startswith("xwd.")] + \
@@ -56,14 +57,14 @@ def colperi_tcl(name: str = "colperi", replica: bool = False) -> tuple[str, dict
     r = []
     # vss: bottom rail up to the sense amp's vss rail, and a met2 spine to the top stack's rail
     r += [("metal1", 0, bot.height, 0.23, y_sa + 0.57)]
-    r += [("metal2", -0.03, bot.height - 0.6, 0.23, y_hi + 0.6)]
+    r += [("metal2", -0.14, bot.height - 0.6, 0.14, y_hi + 0.6)]
     for y in (bot.height - 0.4, y_hi + 0.4):
-        r += [("via1", -0.03, y - 0.13, 0.23, y + 0.13), ("metal1", -0.03, y - 0.16, 0.23, y + 0.16)]
+        r += [("via1", -0.13, y - 0.13, 0.13, y + 0.13), ("metal1", -0.16, y - 0.16, 0.23, y + 0.16)]
     # vdd: top rail down to the sense amp's vdd rail; met2 spine up from the bottom rail
     r += [("metal1", W - 0.23, y_sa + 15.3, W, y_hi)]
-    r += [("metal2", W - 0.23, bot.height - 0.6, W + 0.03, y_sa + 15.82)]
+    r += [("metal2", W - 0.14, bot.height - 0.6, W + 0.14, y_sa + 15.82)]
     for y in (bot.height - 0.4, y_sa + 15.56):
-        r += [("via1", W - 0.23, y - 0.13, W + 0.03, y + 0.13), ("metal1", W - 0.23, y - 0.16, W + 0.03, y + 0.16)]
+        r += [("via1", W - 0.13, y - 0.13, W + 0.13, y + 0.13), ("metal1", W - 0.23, y - 0.16, W + 0.16, y + 0.16)]
     # top stack n-well joins the sense amplifier's
     r += [("nwell", stack.NWELL_X, y_sa + 15.9, W + 0.13, y_hi)]
     # bl/blb down to the sense amp inputs (met1 pads at y_sa + 3.40 .. 3.77)
@@ -72,9 +73,11 @@ def colperi_tcl(name: str = "colperi", replica: bool = False) -> tuple[str, dict
               ("via1", x - 0.13, y_sa + 3.455, x + 0.13, y_sa + 3.715),
               ("metal1", xa, y_sa + 3.40, xb, y_sa + 3.77)]
     # sp/sn: via on the sense amp's cross-connection lines, met2 down to the latch stack
-    for x, yv in ((X_SP, y_sa + 10.735), (X_SN, y_sa + 11.135)):
-        r += [("via1", x - 0.13, yv - 0.13, x + 0.13, yv + 0.13), ("metal1", x - 0.16, yv - 0.13, x + 0.16, yv + 0.13),
-              ("metal2", x - 0.13, bot.height - 0.1, x + 0.13, yv + 0.16)]
+    for x, xv, yv in ((X_SP, X_SP, y_sa + 10.735), (X_SN, X_SN_VIA, y_sa + 11.135)):
+        r += [("via1", xv - 0.13, yv - 0.13, xv + 0.13, yv + 0.13), ("metal1", xv - 0.16, yv - 0.13, xv + 0.16, yv + 0.13),
+              ("metal2", xv - 0.13, yv - 0.16, xv + 0.13, yv + 0.16),
+              ("metal2", min(x, xv) - 0.07, yv - 0.13, max(x, xv), yv + 0.13),
+              ("metal2", x - 0.07, bot.height - 0.1, x + 0.07, yv + 0.16)]
     # d/db through the sense amp region
     r += [("metal2", x - 0.13, bot.height - 0.1, x + 0.13, y_hi + 0.1) for x in (X_D, X_DB)]
     # se: full-width met1 line over the sense amp's se contact pad
