@@ -466,7 +466,7 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
         ps.sort()
         for (ya, na), (yb, nb) in zip(ps, ps[1:]):
             if na == nb and 0 < yb - ya < 0.75:
-                st.r("metal2", tx - 0.13, ya, tx + 0.13, yb)
+                st.r("metal2", tx - 0.14, ya, tx + 0.14, yb)
     for net, y in strap_y.items():
         tx = x_of[net]
         st.r("metal2", tx - 0.14, y - 0.185, tx + 0.14, y + 0.185)

@@ -80,7 +80,7 @@ def repperi_tcl(info: dict, y_rbl: float, name: str = "repperi") -> str:
     order = [m.name for m in devs if m.name.startswith("xrwd.")] + [m.name for m in devs if m.name.startswith("xrpre.")]
     top = stack.build(name + "_hi", devs, fixed={"bl": peri.X_BL, "blb": peri.X_BLB},
                       exits={"bl": "both", "blb": "both"}, straps=["pre_b"],
-                      strap_at={"pre_b": info["top"].straps["pre_b"]}, met3_at={"bl": [y_rbl]},
+                      strap_at={"pre_b": info["top"].straps["pre_b"]},
                       y0=y_hi, ordering=order, min_top=info["height"])
     t = stack.clear_cell(name) + stack.tcl_rects(top.rects)
     t += f"box values 0 0 0 0\ngetcell senseamp child 0 0 parent 0um {stack.um(y_sa)}\n"
@@ -96,8 +96,12 @@ def repperi_tcl(info: dict, y_rbl: float, name: str = "repperi") -> str:
               ("via1", x - 0.13, y_sa + 3.455, x + 0.13, y_sa + 3.715),
               ("metal1", xa, y_sa + 3.40, xb, y_sa + 3.77)]
     r += [("nwell", stack.NWELL_X, y_sa + 15.9, W + 0.13, y_hi)]
+    # rbl leaves on met3 from the bitline column in the gap above the sense amplifier
+    xb = peri.X_BL
+    r += [("metal2", xb - 0.14, y_rbl - 0.185, xb + 0.14, y_rbl + 0.185),
+          ("via2", xb - 0.14, y_rbl - 0.14, xb + 0.14, y_rbl + 0.14),
+          ("metal3", xb - 0.375, y_rbl - 0.165, xb + 0.375, y_rbl + 0.165)]
     t += stack.tcl_rects(r)
-    xb = top.tracks["bl"]
     labels = [("rbl", "metal3", xb - 0.165, y_rbl - 0.165, xb + 0.165, y_rbl + 0.165)]
     labels += [(("rblb" if l[0] == "blb" else l[0]),) + l[1:] for l in top.labels if l[0] in ("blb", "pre_b", "vdd", "vss")]
     t += stack.tcl_rects([], labels, ["rbl", "rblb", "pre_b", "vdd", "vss"])
@@ -316,9 +320,7 @@ def macro():
     y_clk = info["bot"].straps["clk"]
     y_se = info["y_sa"] + 0.905
     y_rwl = y_arr - 2.3
-    y_rbl = info["y_hi"] + 0.6
-    while any(abs(y_rbl - y) < 0.64 for y in (y_pre, y_wen)):
-        y_rbl += 0.21
+    y_rbl = info["y_hi"] - 0.3              # in the gap between the sense amplifier and the top stack
     xg = N * W + GAP_R / 2                         # replica gap centre
     xr = X_REP + W - peri.X_BL                     # the replica periphery is mirrored
     fixed = {f"wl{r}": [(-0.45, y_arr + r * arr.H + 0.48)] for r in range(N)}
@@ -357,23 +359,24 @@ def macro():
           ("metal2", xg - 0.07, y_rwl_top - 0.1, X_REP + 0.3, y_rwl_top + 0.1)]
     # n-well in the gaps next to the periphery (the edge n-wells join)
     xl = -GAP_L
-    r += [("nwell", xl - 0.01, -0.08, -0.1, h_c + 0.08), ("nwell", N * W, -0.08, X_REP, h_c + 0.08)]
+    r += [("nwell", xl - 0.01, -0.08, 0.0, h_c + 0.08), ("nwell", N * W, -0.08, X_REP, h_c + 0.08)]
     # power: the array's top straps run left over the lanes and right to the replica; lane rails join
     yv, yd = y_arr + N * arr.H + 1.05, y_arr + N * arr.H + 1.55
     x_left = lane_x(0)[0]
     for y in (yv, yd):
-        r += [("metal2", x_left, y - 0.16, 0.0, y + 0.16), ("metal2", N * W, y - 0.16, X_REP, y + 0.16)]
+        r += [("metal2", x_left - 0.2, y - 0.16, 0.0, y + 0.16), ("metal2", N * W, y - 0.16, X_REP, y + 0.16)]
     for i in range(len(LANES)):
         for xe, y in ((0.0, yv), (LW, yd)):
             xx = gx(i, xe)
             r += [("via1", xx - 0.13, y - 0.13, xx + 0.13, y + 0.13), ("metal1", xx - 0.16, y - 0.16, xx + 0.16, y + 0.16)]
-    t += stack.tcl_rects(r)
     labels = []
     for c in range(N):
         for net in ("din", "dout"):
             xc = info["bot"].tracks[net]
             xx = (c + 1) * W - xc if c % 2 == 0 else c * W + xc
             labels.append((f"{net}{c}", "metal2", xx - 0.07, 0, xx + 0.07, 0.3))
+            r.append(("metal2", xx - 0.07, 0, xx + 0.07, 0.3))
+    t += stack.tcl_rects(r)
     labels += [(n, "metal3", x_left, y - 0.165, x_left + 0.3, y + 0.165) for n, y in left_pins.items()]
     labels += [("vss", "metal2", x_left, yv - 0.16, x_left + 0.5, yv + 0.16),
                ("vdd", "metal2", x_left, yd - 0.16, x_left + 0.5, yd + 0.16)]

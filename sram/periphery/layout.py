@@ -81,7 +81,7 @@ def colperi_tcl(name: str = "colperi", replica: bool = False) -> tuple[str, dict
     # d/db through the sense amp region
     r += [("metal2", x - 0.13, bot.height - 0.1, x + 0.13, y_hi + 0.1) for x in (X_D, X_DB)]
     # se: full-width met1 line over the sense amp's se contact pad
-    r += [("metal1", 0.35 if not replica else 0.35, y_sa + 0.74, W - 0.35, y_sa + 1.07)]
+    r += [("metal1", 0.0, y_sa + 0.74, W, y_sa + 1.07)]        # joins the neighbours' se lines
     t += stack.tcl_rects(r)
     labels = [("se", "metal1", 0.4, y_sa + 0.74, 0.8, y_sa + 1.07)]
     labels += [l for l in bot.labels if l[0] in ("dout", "din", "clk")]
