@@ -9,6 +9,7 @@ matplotlib is importable, sram/bitcell/figures/layout.png.
 """
 from __future__ import annotations
 
+import json
 import re
 import sys
 import time
@@ -80,6 +81,10 @@ def main() -> int:
     print(f"figure: {fig}")
     note = (f"{w:.3f} x {h:.3f} um abutment box; DRC cell {n_cell - n_tap} (+{n_tap} tap-only), "
             f"tile {n_tile}; LVS {'match' if ok else 'mismatch'}")
+    dest = runner.BUILD / "layout" / "bitcell.json"       # for sram.layout_summary
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(json.dumps({"drc_errors": n_tile + n_cell - n_tap, "lvs_match": ok,
+                                "area_um2": round(area, 4)}, indent=1) + "\n")
     path = results.write("bitcell_layout",
                          [results.measurement("sram.bitcell_area", "all", "layout", round(area, 4), note)])
     print(f"wrote {path} ({time.time() - t0:.1f} s)")

@@ -20,6 +20,7 @@ Writes build/layout/<cell>.json and build/results/macro_layout.json (sram.macro_
 """
 from __future__ import annotations
 
+import json
 import re
 import sys
 import time
@@ -327,6 +328,7 @@ def macro():
     fixed.update({"pre_b": [(0.0, y_pre)], "wen": [(0.0, y_wen)], "clki": [(0.0, y_clk)],
                   "se": [(0.6, y_se)], "rwl": [(xg, y_rwl)], "rbl": [(xr, y_rbl)]})
     x_row = X_REP + W
+    ports_wl5 = fixed["wl5"][0][1]
     reserved = [(y_pre, 0.6, x_row), (y_wen, 0.6, N * W), (y_clk, 0.6, N * W)]   # the periphery's lines
     lanes, routing, left_pins = lanes_and_routes(fixed, reserved, height, x_row, y_arr - 0.9)
     rep_tcl = repperi_tcl(info, y_rbl)
@@ -376,6 +378,16 @@ def macro():
             xx = (c + 1) * W - xc if c % 2 == 0 else c * W + xc
             labels.append((f"{net}{c}", "metal2", xx - 0.07, 0, xx + 0.07, 0.3))
             r.append(("metal2", xx - 0.07, 0, xx + 0.07, 0.3))
+    # names for internal nets the benches probe (labels, not pins): bitlines at the array's foot,
+    # se, rbl and word line 5 on the macro's own wiring
+    for c in range(N):
+        for net, xc in (("bl", peri.X_BL), ("blb", peri.X_BLB)):
+            xx = (c + 1) * W - xc if c % 2 == 0 else c * W + xc
+            r.append(("metal2", xx - 0.07, h_c - 0.3, xx + 0.07, h_c))
+            labels.append((f"{net}{c}", "metal2", xx - 0.07, h_c - 0.3, xx + 0.07, h_c))
+    labels += [("se", "metal1", 0.44, y_se - 0.16, 0.76, y_se + 0.16),
+               ("wl5", "metal2", -0.59, ports_wl5 - 0.185, -0.31, ports_wl5 + 0.185),
+               ("rbl", "metal3", xr - 0.165, y_rbl - 0.165, xr + 0.165, y_rbl + 0.165)]
     t += stack.tcl_rects(r)
     labels += [(n, "metal3", x_left, y - 0.165, x_left + 0.3, y + 0.165) for n, y in left_pins.items()]
     labels += [("vss", "metal2", x_left, yv - 0.16, x_left + 0.5, yv + 0.16),
@@ -403,7 +415,12 @@ def cells() -> list[Cell]:
 def main() -> int:
     t0 = time.time()
     ok = run_cells("macro", cells(), timeout=1800)
-    print(f"({time.time() - t0:.1f} s)")
+    info = json.loads((runner.BUILD / "layout" / "sram16x16.json").read_text())
+    note = (f"bounding box {info['w_um']:.2f} x {info['h_um']:.2f} um of every layer of the macro with its "
+            f"pins; DRC {info['drc_errors']}, LVS {'match' if info['lvs_match'] else 'MISMATCH'}")
+    path = results.write("macro_layout", [results.measurement("sram.macro_area", "all", "layout",
+                                                              round(info["area_um2"], 1), note)])
+    print(f"sram.macro_area = {info['area_um2']:.1f} um2 -> {path} ({time.time() - t0:.1f} s)")
     return 0 if ok else 1
 
 

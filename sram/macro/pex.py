@@ -1,0 +1,195 @@
+"""Extracted macro: parasitic extraction of the drawn 16x16 macro and the macro benches re-run on it.
+
+    python -m sram.macro.pex [--rc | --c-only] [--march]
+
+Needs the layout (python -m sram.macro.layout writes build/macro/*.mag). Magic extracts the macro flat
+with area and coupling capacitance (`ext2spice cthresh 0`) and, by default, with resistor networks
+(`extresist`, `ext2spice extresist on`) into build/pex/sram16x16_pex.spice; the run stops unless the
+netlist holds both R and C (with --c-only: C). The schematic benches of sram/macro/benches.py are
+re-run with that netlist in place of the xschem one (same subckt name and pin order; bitlines, se, rbl
+and wl5 carry labels in the layout so the probes keep their names):
+
+  tb_macro_read at tt, ss_m20, ff_85 -> sram.read_access, sram.sense_margin (bitline differential at
+  sense enable minus 3 sigma of the sense-amplifier offset, sigma from build/results/senseamp.json);
+  the March C- (--march; trimmed to rows 0, 5, 10, 15 unless --march-full) at tt, compared with the
+  Icarus run of sram16x16.v on the same operations -> sram.march_mismatch, sram.write_read_errors.
+
+Writes build/results/macro_pex.json (view "extracted").
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from upstream_edges import results, runner
+from upstream_edges.layout_flow import run_magic
+from upstream_edges.runner import Job
+from sram.bitcell.pex import pex_counts
+from sram.macro import benches
+from sram.macro.measure import CORNERS, sa_sigma
+
+HERE = Path(__file__).resolve().parent
+LAYOUT = runner.BUILD / "macro"
+WORK = runner.BUILD / "pex"
+MARCH_ROWS = [0, 5, 10, 15]
+
+SCRIPT_C = """\
+load sram16x16
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -o sram16x16_pex_c.spice
+"""
+SCRIPT_RC = """\
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o sram16x16_pex_rc.spice
+"""
+
+
+def extract(rc: bool) -> Path:
+    if not (LAYOUT / "sram16x16.mag").exists():
+        raise RuntimeError("no build/macro/sram16x16.mag: run python -m sram.macro.layout first")
+    WORK.mkdir(parents=True, exist_ok=True)
+    run_magic(SCRIPT_C + (SCRIPT_RC if rc else "") + "quit -noprompt\n", LAYOUT, timeout=3000)
+    src = LAYOUT / ("sram16x16_pex_rc.spice" if rc else "sram16x16_pex_c.spice")
+    dst = WORK / "sram16x16_pex.spice"
+    # the flat netlist has no .subckt line: wrap it with the schematic's pin order
+    pins = (["clk", "csb", "web"] + [f"addr{i}" for i in range(4)] + [f"din{c}" for c in range(16)] +
+            [f"dout{c}" for c in range(16)] + ["vdd", "vss"])
+    body = [ln for ln in src.read_text().splitlines() if ln.strip().lower() != ".end"]
+    dst.write_text(f".subckt sram16x16 {' '.join(pins)}\n" + "\n".join(body) + "\n.ends\n")
+    n = pex_counts(dst)
+    if n["C"] == 0 or (rc and n["R"] == 0) or n["X"] < 1500:
+        raise RuntimeError(f"{dst}: extracted netlist lacks R or C or devices: {n}")
+    return dst
+
+
+def march_ops(rows: list[int]) -> list[tuple[str, int, int]]:
+    """March C- of benches.march_ops over the given addresses only."""
+    up, down = list(rows), list(reversed(rows))
+    ops = [("w", a, 0) for a in up]
+    for order, wval in ((up, 0xFFFF), (up, 0), (down, 0xFFFF), (down, 0)):
+        for a in order:
+            ops += [("r", a, 0), ("w", a, wval)]
+    ops += [("r", a, 0) for a in up]
+    return ops
+
+
+def model_reads(ops) -> list[int]:
+    """The words the Verilog model returns for these operations (Icarus run of sram16x16.v)."""
+    lines = ["`timescale 1ns/1ps", "module tb;", "reg clk=0, csb=1, web=1; reg [3:0] addr=0; reg [15:0] din=0;",
+             "wire [15:0] dout;",
+             "sram16x16 dut(.clk(clk), .csb(csb), .web(web), .addr(addr), .din(din), .dout(dout));",
+             "initial begin"]
+    for op, a, d in ops:
+        lines += [f"  csb = 0; web = {1 if op == 'r' else 0}; addr = {a}; din = 16'h{d:04x};",
+                  "  #5 clk = 1; #1 csb = 1; #4 clk = 0;"]
+        if op == "r":
+            lines.append('  $display("read addr=%0d data=%h", addr, dout);')
+    lines += ["  $finish;", "end", "endmodule", ""]
+    with tempfile.TemporaryDirectory() as d:
+        tb = Path(d) / "tb.v"
+        tb.write_text("\n".join(lines))
+        vvp = Path(d) / "tb.vvp"
+        subprocess.run(["iverilog", "-g2005", "-o", str(vvp), str(HERE / "sram16x16.v"), str(tb)],
+                       check=True, capture_output=True, text=True)
+        out = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True,
+                             timeout=60).stdout
+    return [int(m.group(1), 16) for m in re.finditer(r"^read addr=\d+ data=([0-9a-fA-F]{4})$", out, re.M)]
+
+
+def bench_text(text: str, netlist: Path) -> str:
+    inc = ".include ../../build/netlist/sram16x16.spice"
+    if inc not in text:
+        raise RuntimeError("the macro benches changed their include line; update sram/macro/pex.py")
+    return text.replace(inc, f".include {netlist}")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--c-only", action="store_true", help="capacitance only (no extresist)")
+    ap.add_argument("--march", action="store_true", help="also the trimmed March C- at tt")
+    ap.add_argument("--march-full", action="store_true", help="the March C- over all 16 rows")
+    ap.add_argument("--long", action="store_true", help="the March C- as well (trimmed)")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    net = extract(not args.c_only)
+    n = pex_counts(net)
+    kind = "R+C" if not args.c_only else "C"
+    print(f"PEX sram16x16: {n['X']} devices, {n['R']} R, {n['C']} C ({net}) in {time.time() - t0:.0f} s")
+    read = WORK / "tb_macro_read_pex.spice"
+    read.write_text(bench_text(benches.read_bench(), net))
+    jobs = [Job(read, c, timeout=3600) for c in CORNERS]
+    march = args.march or args.march_full or args.long
+    if march:
+        rows = list(range(16)) if args.march_full else MARCH_ROWS
+        ops = march_ops(rows)
+        stim, t_end = benches.stimulus(ops)
+        hdr = benches.header(f"tb_macro_march_pex: March C- on rows {rows} of the extracted macro")
+        reads = [k for k, o in enumerate(ops) if o[0] == "r"]
+        ctl = [benches.OPTS, ".control", "  save clk " + " ".join(f"dout{c}" for c in range(16)),
+               f"  tran 50p {t_end:.1f}n 0 250p"]
+        for i, k in enumerate(reads):
+            ts = benches.edge(k) + benches.T_NS - 0.5
+            for c in range(16):
+                ctl.append(f"  meas tran s{i}_{c} find v(dout{c}) at={ts:.3f}n")
+            ctl.append(f"  let rd{i} = " + " + ".join(f"(s{i}_{c} gt vdd/2)*{1 << c}" for c in range(16)))
+            ctl.append(f"  echo rd{i} = $&rd{i}")
+        mtext = "\n".join(hdr + stim + ctl + [".endc", ".end", ""])
+        mpath = WORK / "tb_macro_march_pex.spice"
+        mpath.write_text(bench_text(mtext, net))
+        jobs.append(Job(mpath, "tt", timeout=7200))
+    done = runner.run_jobs(jobs)
+    sig = sa_sigma()
+    m = results.measurement
+    rows_out = []
+    x = benches.X
+    for r in done:
+        if Path(r.job.bench).stem != "tb_macro_read_pex":
+            continue
+        c = r.job.corner
+        v = r.runs[0]
+        ok = int(v["word4"]) == x ^ 0xFFFF and int(v["word5"]) == x
+        s, src = sig[c]
+        dv = v["dvmin"] * 1e3
+        note = f"extracted {kind} ({n['R']} R, {n['C']} C); words {int(v['word4']):04x}/{int(v['word5']):04x}"
+        rows_out.append(m("sram.read_access", c, "extracted", v["t_access"] * 1e9 if ok else 99.0,
+                          note + ("" if ok else " WRONG WORDS")))
+        rows_out.append(m("sram.sense_margin", c, "extracted", dv - 3 * s,
+                          f"min bitline differential at se {dv:.0f} mV - 3 x {s:.2f} mV ({src}); {note}"))
+        print(f"  read {c:7s}: t_access {v['t_access'] * 1e9:.3f} ns, t_se {v['t_se'] * 1e9:.3f} ns, "
+              f"dv_min {dv:.0f} mV, words {int(v['word4']):04x}/{int(v['word5']):04x}")
+    if march:
+        r = next(r for r in done if Path(r.job.bench).stem == "tb_macro_march_pex")
+        got = [int(r.runs[0][f"rd{i}"]) for i in range(len(reads))]
+        want = model_reads(ops)
+        words = sum(a != b for a, b in zip(got, want)) + abs(len(got) - len(want))
+        bits = sum(bin(a ^ b).count("1") for a, b in zip(got, want))
+        note = (f"March C- on rows {rows if len(rows) < 16 else 'all'} of the extracted macro ({kind}), "
+                f"{len(got)} reads vs the Icarus run of sram16x16.v on the same operations")
+        rows_out.append(m("sram.march_mismatch", "tt", "extracted", words, note))
+        rows_out.append(m("sram.write_read_errors", "tt", "extracted", bits, note))
+        print(f"  march tt: {len(got)} reads, {words} words differ, {bits} bits wrong")
+    out = results.write("macro_pex", rows_out)
+    from sram.layout_summary import write_datasheet
+    print(f"wrote {out}, {write_datasheet()} ({time.time() - t0:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
