@@ -31,7 +31,8 @@ class Cell:
     drc: bool = True
 
 
-def run_cells(work: str, cells: list[Cell], timeout: float = 900) -> bool:
+def run_cells(work: str, cells: list[Cell], timeout: float = 900, record: bool = True) -> bool:
+    """record: write build/layout/<cell>.json (the CI rows count those); tests pass False."""
     wd = runner.BUILD / work
     wd.mkdir(parents=True, exist_ok=True)
     for f in wd.glob("*.mag"):
@@ -63,7 +64,8 @@ def run_cells(work: str, cells: list[Cell], timeout: float = 900) -> bool:
                   f" (report {lvs.report})")
         print(f"AREA {c.name}: {w:.3f} x {h:.3f} um = {w * h:.2f} um2 (abutment box)")
         ok &= n_drc == 0 and match is not False
-        (OUT / f"{c.name}.json").write_text(json.dumps(
-            {"drc_errors": n_drc, "lvs_match": match, "area_um2": round(w * h, 3),
-             "w_um": round(w, 3), "h_um": round(h, 3)}, indent=1) + "\n")
+        if record:
+            (OUT / f"{c.name}.json").write_text(json.dumps(
+                {"drc_errors": n_drc, "lvs_match": match, "area_um2": round(w * h, 3),
+                 "w_um": round(w, 3), "h_um": round(h, 3)}, indent=1) + "\n")
     return ok

@@ -1,16 +1,19 @@
 """Extracted macro: parasitic extraction of the drawn 16x16 macro and the macro benches re-run on it.
 
-    python -m sram.macro.pex [--rc | --c-only] [--march]
+    python -m sram.macro.pex [--rc] [--cthresh 0.1] [--long | --march | --march-full]
 
 Needs the layout (python -m sram.macro.layout writes build/macro/*.mag). Magic extracts the macro flat
-with area and coupling capacitance (`ext2spice cthresh 0`) and, by default, with resistor networks
-(`extresist`, `ext2spice extresist on`) into build/pex/sram16x16_pex.spice; the run stops unless the
-netlist holds both R and C (with --c-only: C). The schematic benches of sram/macro/benches.py are
+with area and coupling capacitance (`ext2spice cthresh`, default 0.1 fF: all 17k couplings of cthresh 0
+make the read bench 7x slower, 928 s against 133 s, for 5 % more access time) into
+build/pex/sram16x16_pex.spice; the run stops unless the netlist holds C. --rc adds extresist resistor
+networks (on this machine extresist did not finish on the macro within 15 minutes; the bitcell's R+C
+extraction is in sram.bitcell.pex). The schematic benches of sram/macro/benches.py are
 re-run with that netlist in place of the xschem one (same subckt name and pin order; bitlines, se, rbl
 and wl5 carry labels in the layout so the probes keep their names):
 
   tb_macro_read at tt, ss_m20, ff_85 -> sram.read_access, sram.sense_margin (bitline differential at
   sense enable minus 3 sigma of the sense-amplifier offset, sigma from build/results/senseamp.json);
+  the second word is sampled 9 ns after its clock edge instead of 4.5 ns (the extracted macro is slower);
   the March C- (--march; trimmed to rows 0, 5, 10, 15 unless --march-full) at tt, compared with the
   Icarus run of sram16x16.v on the same operations -> sram.march_mismatch, sram.write_read_errors.
 
@@ -43,7 +46,7 @@ load sram16x16
 extract all
 ext2spice lvs
 ext2spice hierarchy off
-ext2spice cthresh 0
+ext2spice cthresh {cthresh}
 ext2spice -o sram16x16_pex_c.spice
 """
 SCRIPT_RC = """\
@@ -55,17 +58,18 @@ extresist tolerance 10
 extresist all
 ext2spice lvs
 ext2spice hierarchy off
-ext2spice cthresh 0
+ext2spice cthresh {cthresh}
 ext2spice extresist on
 ext2spice -o sram16x16_pex_rc.spice
 """
 
 
-def extract(rc: bool) -> Path:
+def extract(rc: bool, cthresh: float = 0.1) -> Path:
     if not (LAYOUT / "sram16x16.mag").exists():
         raise RuntimeError("no build/macro/sram16x16.mag: run python -m sram.macro.layout first")
     WORK.mkdir(parents=True, exist_ok=True)
-    run_magic(SCRIPT_C + (SCRIPT_RC if rc else "") + "quit -noprompt\n", LAYOUT, timeout=3000)
+    script = SCRIPT_C + (SCRIPT_RC if rc else "") + "quit -noprompt\n"
+    run_magic(script.format(cthresh=cthresh), LAYOUT, timeout=3000)
     src = LAYOUT / ("sram16x16_pex_rc.spice" if rc else "sram16x16_pex_c.spice")
     dst = WORK / "sram16x16_pex.spice"
     # the flat netlist has no .subckt line: wrap it with the schematic's pin order
@@ -122,18 +126,23 @@ def bench_text(text: str, netlist: Path) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--c-only", action="store_true", help="capacitance only (no extresist)")
+    ap.add_argument("--rc", action="store_true", help="add extresist resistor networks")
+    ap.add_argument("--cthresh", type=float, default=0.1, help="smallest capacitance kept (fF)")
     ap.add_argument("--march", action="store_true", help="also the trimmed March C- at tt")
     ap.add_argument("--march-full", action="store_true", help="the March C- over all 16 rows")
     ap.add_argument("--long", action="store_true", help="the March C- as well (trimmed)")
     args = ap.parse_args(argv)
     t0 = time.time()
-    net = extract(not args.c_only)
+    net = extract(args.rc, args.cthresh)
     n = pex_counts(net)
-    kind = "R+C" if not args.c_only else "C"
+    kind = ("R+C" if args.rc else "C") + f", coupling included, cthresh {args.cthresh} fF"
     print(f"PEX sram16x16: {n['X']} devices, {n['R']} R, {n['C']} C ({net}) in {time.time() - t0:.0f} s")
     read = WORK / "tb_macro_read_pex.spice"
-    read.write_text(bench_text(benches.read_bench(), net))
+    text = benches.read_bench()
+    e5 = benches.edge(4) + 4.5
+    if f"at={e5}n" not in text:
+        raise RuntimeError("the read bench changed its sampling of word 5; update sram/macro/pex.py")
+    read.write_text(bench_text(text.replace(f"at={e5}n", f"at={benches.edge(4) + 9.0}n"), net))
     jobs = [Job(read, c, timeout=3600) for c in CORNERS]
     march = args.march or args.march_full or args.long
     if march:
