@@ -30,6 +30,9 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 `build/report/spec.md` and `build/results.json`; exits non-zero on a failing row),
 `make model` (event model over every pattern in `tests/cases` into `build/model/`),
 `make patterns` (validate the pattern files), `make clean`.
+`make drc` / `make lvs` draw every SRAM layout cell and print one verdict line per cell
+(`DRC sram16x16: 0 errors`, `LVS sram16x16: match`); `make pex` extracts the bitcell (R+C) and the
+macro (coupling C) and re-runs their benches on the extracted netlists.
 
 ## Layout of the repository
 
@@ -50,6 +53,15 @@ runs the benches through the runner at tt, ss/-20C and ff/85C, writes `build/res
 regenerates the block's `datasheet.md` and `figures/`; layout drivers (`python -m <folder>.layout`) draw
 the cell with Magic, run the full DRC deck and netgen LVS and print one-line verdicts. `make benches` runs
 every driver listed in the Makefile.
+
+SRAM layout (issue 6): `sram/stack.py` turns a transistor netlist (read from the xschem netlist) into a
+Magic Tcl stack one bitcell column wide (nfet|pfet bands, met1 stubs, met2 tracks, taps on the edges);
+`sram.periphery.layout` (column periphery), `sram.array.layout` (array, replica column) and
+`sram.macro.layout` (lanes of stacks for flops, predecode, control and word-line drivers, a met3/met4
+router, the macro) use it; `sram/layout_cells.py` runs DRC/LVS per cell and `sram.layout_summary` turns
+them into `ci.drc_errors` / `ci.lvs_mismatches` and writes `sram/macro/layout.md` with PNGs
+(`sram/layout_image.py` renders a .mag hierarchy). `sram.bitcell.pex` and `sram.macro.pex` are the
+extracted-view drivers.
 
 ## Benches and the runner
 
