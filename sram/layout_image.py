@@ -66,7 +66,8 @@ def render(folder: Path, cell: str, png: Path, title: str, px_um: float = 0.05, 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rects = flatten(Path(folder), cell)
+    drawn = {n for names, _, _ in LAYERS for n in ((names,) if isinstance(names, str) else names)}
+    rects = [r for r in flatten(Path(folder), cell) if r[0] in drawn]     # not checkpaint etc.
     xs = [r[1] for r in rects] + [r[3] for r in rects]
     ys = [r[2] for r in rects] + [r[4] for r in rects]
     x0, y0, x1, y1 = min(xs), min(ys), max(xs), max(ys)
@@ -83,8 +84,12 @@ def render(folder: Path, cell: str, png: Path, title: str, px_um: float = 0.05, 
             for _, a, b, c, d in by_layer.get(n, []):
                 mask[int((b - y0) / scale):int((d - y0) / scale) + 1, int((a - x0) / scale):int((c - x0) / scale) + 1] = True
         img[mask] = img[mask] * (1 - alpha) + np.array(rgb) * alpha
-    fig, ax = plt.subplots(figsize=(min(12, 2 + w / 200), min(12, 1.5 + h / 200)))
+    fw = 11.0
+    fig, ax = plt.subplots(figsize=(fw, min(12.0, max(3.0, 1.2 + (fw - 1.5) * h / w))))
     ax.imshow(img[::-1], extent=(x0 * UNIT, x1 * UNIT, y0 * UNIT, y1 * UNIT), interpolation="nearest")
+    ax.set_xlim(x0 * UNIT, x1 * UNIT)
+    ax.set_ylim(y0 * UNIT, y1 * UNIT)
+    ax.set_aspect("equal", adjustable="box")
     ax.set_xlabel("um")
     ax.set_ylabel("um")
     ax.set_title(title, fontsize=9)

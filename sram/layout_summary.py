@@ -37,9 +37,6 @@ def main() -> int:
     return 0 if not bad and drc == 0 else 1
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 def write_datasheet() -> Path:
     """sram/macro/layout.md: areas, checks and extracted figures of the drawn SRAM, with PNGs of the
@@ -74,3 +71,7 @@ def write_datasheet() -> Path:
     out = here / "layout.md"
     out.write_text("\n".join(L) + "\n")
     return out
+
+
+if __name__ == "__main__":
+    sys.exit(main())
