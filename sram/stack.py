@@ -310,7 +310,7 @@ def width(w: float):
     saved = W_COL, PD1, RAIL_IN
     W_COL, PD1, RAIL_IN = w, w - 0.45, 0.115
     try:
-        yield [round(0.45 + 0.41 * k, 3) for k in range(int((w - 0.115 - 0.14 - 0.16 - 0.45) / 0.41) + 1)]
+        yield [round(0.45 + 0.415 * k, 3) for k in range(int((w - 0.115 - 0.14 - 0.16 - 0.45) / 0.415) + 1)]
     finally:
         W_COL, PD1, RAIL_IN = saved
 
@@ -321,7 +321,7 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
     TRACK_GRID at 0.40, where via2 pads keep the neighbouring columns off their height; GRID_041
     needs no such guard)."""
     grid = grid or TRACK_GRID
-    guard = min(b - a for a, b in zip(grid, grid[1:])) < 0.405
+    guard = min(b - a for a, b in zip(grid, grid[1:])) < 0.41
     st, term, y0 = pl.st, {k: list(v) for k, v in pl.term.items()}, pl.y0
     name = st.name
     top = max(pl.top, min_top)
@@ -382,7 +382,8 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
                      all(abs(v - e) >= 0.35 for e in exit_x.values())]
         for x in ([exit_x[net]] if net in exit_x else []) + cands:
             vias2 = (([strap_y[net]] if net in strap_y else []) + met3_at.get(net, [])) if guard else []
-            if all(abs(x - px) >= 0.399 or hi + 0.41 < plo or lo - 0.41 > phi for px, plo, phi in placed) and all(
+            # one column, two nets: their end pads (via2 pads 0.37 tall) keep 0.14 apart
+            if all(abs(x - px) >= 0.399 or hi + 0.52 < plo or lo - 0.52 > phi for px, plo, phi in placed) and all(
                     abs(x - px) >= 0.799 or y2 + 0.51 < plo or y2 - 0.51 > phi
                     for px, plo, phi in placed for y2 in vias2):
                 x_of[net] = x
@@ -466,7 +467,7 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
         ps.sort()
         for (ya, na), (yb, nb) in zip(ps, ps[1:]):
             if na == nb and 0 < yb - ya < 0.75:
-                st.r("metal2", tx - 0.14, ya, tx + 0.14, yb)
+                st.r("metal2", tx - 0.13, ya, tx + 0.13, yb)
     for net, y in strap_y.items():
         tx = x_of[net]
         st.r("metal2", tx - 0.14, y - 0.185, tx + 0.14, y + 0.185)

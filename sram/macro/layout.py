@@ -113,9 +113,9 @@ def repperi_tcl(info: dict, y_rbl: float, name: str = "repperi") -> str:
 # ------------------------------------------------------------------ lanes and the macro router
 # gate groups in lane order (left to right); lanes are filled greedily up to the macro's height
 GROUPS = ["xra0", "xra1", "xra2", "xra3", "xrcsb", "xrweb", "xdec.xpa", "xdec.xpb"] + \
-    [f"xctl.{g}" for g in ("xcb0", "xcb1", "xd1", "xd2", "xd3", "xd4", "xp1", "xp2", "xwl1", "xwl2", "xrw1",
-                           "xrw2", "xrd1", "xrd2", "xrb", "xse1", "xse2", "xse3", "xse4", "xwe1", "xwe2",
-                           "xwe3", "xwe4")] + \
+    [f"xctl.{g}" for g in ("xcb0", "xcb1", "xd1", "xd2", "xd3", "xd4",      # clk_d's loads next to it
+                           "xwl1", "xwl2", "xp1", "xrd1", "xwe1", "xp2", "xrw1", "xrw2", "xrd2", "xrb",
+                           "xse1", "xse2", "xse3", "xse4", "xwe2", "xwe3", "xwe4")] + \
     [f"xdec.{k}{r}" for r in range(16) for k in ("xn", "xd")]
 LANES: list[list[str]] = []          # filled by lanes_and_routes
 PINS_LEFT = ["clk", "csb", "web", "addr0", "addr1", "addr2", "addr3"]
