@@ -13,7 +13,10 @@ are moved off the q/qb networks onto two new ports (q_in, qb_in); the storage no
 C. tb_bitcell_snm.spice then runs with its two sram_half instances replaced by one bitcell_cut
 (half a: input q_in, output qb; half b: input qb_in, output q).
 
-Writes build/results/bitcell_pex.json: sram.read_snm and sram.write_margin, view "extracted".
+The read-current bench (tb_bitcell_read.spice) runs on the extracted cell too.
+
+Writes build/results/bitcell_pex.json: sram.read_snm, sram.write_margin, sram.hold_snm (worst of the
+runs) and sram.cell_read_current (mean - 3 sigma, ss_m20), view "extracted".
 """
 from __future__ import annotations
 
@@ -105,7 +108,7 @@ def cut_loop(rc: Path) -> Path:
     return cut
 
 
-def benches(rc: Path, cut: Path) -> tuple[Path, Path]:
+def benches(rc: Path, cut: Path) -> tuple[Path, Path, Path]:
     wm = (HERE / "tb_bitcell_wm.spice").read_text()
     wm = wm.replace("../../build/netlist/bitcell.spice", str(rc))
     snm = (HERE / "tb_bitcell_snm.spice").read_text()
@@ -122,7 +125,10 @@ def benches(rc: Path, cut: Path) -> tuple[Path, Path]:
     p_snm, p_wm = WORK / "tb_bitcell_snm_pex.spice", WORK / "tb_bitcell_wm_pex.spice"
     p_snm.write_text(snm)
     p_wm.write_text(wm)
-    return p_snm, p_wm
+    rd = (HERE / "tb_bitcell_read.spice").read_text().replace("../../build/netlist/bitcell.spice", str(rc))
+    p_rd = WORK / "tb_bitcell_read_pex.spice"
+    p_rd.write_text(rd)
+    return p_snm, p_wm, p_rd
 
 
 def main(argv=None) -> int:
@@ -134,11 +140,12 @@ def main(argv=None) -> int:
     rc = extract()
     n = pex_counts(rc)
     print(f"PEX bitcell: {n['X']} devices, {n['R']} R, {n['C']} C ({rc})")
-    snm, wm = benches(rc, cut_loop(rc))
+    snm, wm, rd = benches(rc, cut_loop(rc))
     jobs = []
     for c in MC_CORNERS:
         for bench in (snm, wm):
             jobs += runner.split_mc(Job(bench, c, args.mc, 1, tag="mc"), MC_CHUNKS)
+    jobs += runner.split_mc(Job(rd, "ss_m20", args.mc, 1, tag="mc"), MC_CHUNKS)
     done = runner.run_jobs(jobs)
     vals: dict = {}
     for r in done:
@@ -146,12 +153,19 @@ def main(argv=None) -> int:
     rows = []
     tag = f"{args.mc}-run MC seed 1 ss_mm, extracted R+C ({n['R']} R, {n['C']} C)"
     for c in MC_CORNERS:
-        for rid, bench, key in (("sram.read_snm", snm, "snm_read"), ("sram.write_margin", wm, "wm")):
+        for rid, bench, key in (("sram.read_snm", snm, "snm_read"), ("sram.write_margin", wm, "wm"),
+                                ("sram.hold_snm", snm, "snm_hold")):
             v = [x[key] * 1e3 for x in vals[(bench.stem, c)]]
             assert len(v) == args.mc, (bench, c, len(v))
             rows.append(results.measurement(rid, c, "extracted", min(v),
                                             f"worst of {tag}; mean {sum(v) / len(v):.1f} mV"))
             print(f"  {rid:18s} {c:7s} extracted worst {min(v):7.1f} mV  mean {sum(v) / len(v):7.1f} mV")
+    v = [x["iread"] * 1e6 for x in vals[(rd.stem, "ss_m20")]]
+    mean = sum(v) / len(v)
+    sig = (sum((a - mean) ** 2 for a in v) / (len(v) - 1)) ** 0.5
+    rows.append(results.measurement("sram.cell_read_current", "ss_m20", "extracted", mean - 3 * sig,
+                                    f"mean-3sigma of {tag}; mean {mean:.2f}, sigma {sig:.2f}, worst {min(v):.2f} uA"))
+    print(f"  sram.cell_read_current ss_m20 extracted mean-3sigma {mean - 3 * sig:.2f} uA (mean {mean:.2f})")
     out = results.write("bitcell_pex", rows)
     print(f"wrote {out} ({time.time() - t0:.1f} s)")
     return 0

@@ -29,18 +29,16 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | ci.lvs_mismatches | all | layout | 0 | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 |
 | sram.bitcell_area | all | layout | 3.754 | 3.910 x 0.960 um abutment box; DRC cell 0 (+11 tap-only), tile 0; LVS match |
 | sram.macro_area | all | layout | 7103 | bounding box 97.11 x 73.14 um of every layer of the macro with its pins; DRC 0, LVS match |
-| sram.march_mismatch | tt | extracted | 0 | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
-| sram.read_access | ff_85 | extracted | 3.589 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4523 C); words aaaa/5555 |
-| sram.read_access | ss_m20 | extracted | 6.275 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4523 C); words aaaa/5555 |
-| sram.read_access | tt | extracted | 4.642 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4523 C); words aaaa/5555 |
+| sram.read_access | ff_85 | extracted | 3.421 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
+| sram.read_access | ss_m20 | extracted | 5.977 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
+| sram.read_access | tt | extracted | 4.412 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
 | sram.read_snm | ss_85 | extracted | 210.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 266.6 mV |
 | sram.read_snm | ss_m20 | extracted | 205.8 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 260.5 mV |
-| sram.sense_margin | ff_85 | extracted | 1153 | min bitline differential at se 1201 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4523 C); words aaaa/5555 |
-| sram.sense_margin | ss_m20 | extracted | 1251 | min bitline differential at se 1299 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4523 C); words aaaa/5555 |
-| sram.sense_margin | tt | extracted | 1217 | min bitline differential at se 1266 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4523 C); words aaaa/5555 |
+| sram.sense_margin | ff_85 | extracted | 1146 | min bitline differential at se 1195 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
+| sram.sense_margin | ss_m20 | extracted | 1251 | min bitline differential at se 1300 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
+| sram.sense_margin | tt | extracted | 1210 | min bitline differential at se 1258 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
 | sram.write_margin | ss_85 | extracted | 393.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 441.0 mV |
 | sram.write_margin | ss_m20 | extracted | 407.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 456.2 mV |
-| sram.write_read_errors | tt | extracted | 0 | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
 
 ![macro](figures/layout_macro.png)
 
