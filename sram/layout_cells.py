@@ -69,3 +69,12 @@ def run_cells(work: str, cells: list[Cell], timeout: float = 900, record: bool =
                 {"drc_errors": n_drc, "lvs_match": match, "area_um2": round(w * h, 3),
                  "w_um": round(w, 3), "h_um": round(h, 3)}, indent=1) + "\n")
     return ok
+
+
+def cli(work: str, make_cells) -> int:
+    """Entry point of a layout driver: draw and check make_cells(); exit status 1 on any failure."""
+    import time
+    t0 = time.time()
+    ok = run_cells(work, make_cells())
+    print(f"({time.time() - t0:.1f} s)")
+    return 0 if ok else 1

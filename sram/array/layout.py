@@ -14,11 +14,10 @@ Full-deck DRC and netgen LVS of array16x16 and replica_col; writes build/layout/
 from __future__ import annotations
 
 import sys
-import time
 from pathlib import Path
 
 from sram import stack
-from sram.layout_cells import Cell, run_cells
+from sram.layout_cells import Cell, cli
 
 HERE = Path(__file__).resolve().parent
 SRAM = HERE.parent
@@ -163,10 +162,7 @@ def cells() -> list[Cell]:
 
 
 def main() -> int:
-    t0 = time.time()
-    ok = run_cells("array", cells())
-    print(f"({time.time() - t0:.1f} s)")
-    return 0 if ok else 1
+    return cli("array", cells)
 
 
 if __name__ == "__main__":

@@ -12,11 +12,10 @@ netgen LVS against colperi.sch; writes build/layout/colperi.json.
 from __future__ import annotations
 
 import sys
-import time
 from pathlib import Path
 
 from sram import stack
-from sram.layout_cells import Cell, run_cells
+from sram.layout_cells import Cell, cli
 from sram.netlist import netlist
 
 HERE = Path(__file__).resolve().parent
@@ -99,10 +98,7 @@ def cells() -> list[Cell]:
 
 
 def main() -> int:
-    t0 = time.time()
-    ok = run_cells("periphery", cells())
-    print(f"({time.time() - t0:.1f} s)")
-    return 0 if ok else 1
+    return cli("periphery", cells)
 
 
 if __name__ == "__main__":

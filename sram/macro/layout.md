@@ -28,6 +28,9 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | ci.drc_errors | all | layout | 0 | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 (SRAM layouts; no core layout yet) |
 | ci.lvs_mismatches | all | layout | 0 | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 |
 | sram.bitcell_area | all | layout | 3.754 | 3.910 x 0.960 um abutment box; DRC cell 0 (+11 tap-only), tile 0; LVS match |
+| sram.cell_read_current | ss_m20 | extracted | 29.98 | mean-3sigma of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 40.26, sigma 3.43, worst 32.03 uA |
+| sram.hold_snm | ss_85 | extracted | 545.1 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 581.8 mV |
+| sram.hold_snm | ss_m20 | extracted | 550.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 607.8 mV |
 | sram.macro_area | all | layout | 7103 | bounding box 97.11 x 73.14 um of every layer of the macro with its pins; DRC 0, LVS match |
 | sram.read_access | ff_85 | extracted | 3.421 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
 | sram.read_access | ss_m20 | extracted | 5.977 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
