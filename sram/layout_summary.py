@@ -59,10 +59,14 @@ def write_datasheet() -> Path:
     rows = results.collect()
     ext = [r for r in rows if r["view"] in ("extracted", "layout") and r["id"].startswith(("sram.", "ci."))]
     if ext:
+        from upstream_edges import check, spec
         L += ["", "## Measured rows (layout and extracted views)", "",
-              "| row | corner | view | value | note |", "|---|---|---|---|---|"]
+              "| row | corner | view | value | frozen limit | verdict | note |", "|---|---|---|---|---|---|---|"]
         for r in sorted(ext, key=lambda r: (r["id"], r["corner"])):
-            L.append(f"| {r['id']} | {r['corner']} | {r['view']} | {r['value']:.4g} | {r['note']} |")
+            lim = spec.row(r["id"])["limit"]
+            verdict = "pass" if check.passes(r["value"], lim) else "**FAIL**"
+            L.append(f"| {r['id']} | {r['corner']} | {r['view']} | {r['value']:.4g} | {check.limit_text(lim)} | "
+                     f"{verdict} | {r['note']} |")
     if (runner.BUILD / "macro" / "sram16x16.mag").exists():
         render(runner.BUILD / "macro", "sram16x16", figs / "layout_macro.png", "sram16x16 macro (all layers)")
         render(runner.BUILD / "macro", "bitcell", figs / "layout_bitcell.png", "bitcell 3.91 x 0.96 um",

@@ -23,25 +23,25 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 
 ## Measured rows (layout and extracted views)
 
-| row | corner | view | value | note |
-|---|---|---|---|---|
-| ci.drc_errors | all | layout | 0 | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 (SRAM layouts; no core layout yet) |
-| ci.lvs_mismatches | all | layout | 0 | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 |
-| sram.bitcell_area | all | layout | 3.754 | 3.910 x 0.960 um abutment box; DRC cell 0 (+11 tap-only), tile 0; LVS match |
-| sram.cell_read_current | ss_m20 | extracted | 29.98 | mean-3sigma of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 40.26, sigma 3.43, worst 32.03 uA |
-| sram.hold_snm | ss_85 | extracted | 545.1 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 581.8 mV |
-| sram.hold_snm | ss_m20 | extracted | 550.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 607.8 mV |
-| sram.macro_area | all | layout | 7103 | bounding box 97.11 x 73.14 um of every layer of the macro with its pins; DRC 0, LVS match |
-| sram.read_access | ff_85 | extracted | 3.421 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
-| sram.read_access | ss_m20 | extracted | 5.977 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
-| sram.read_access | tt | extracted | 4.412 | extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
-| sram.read_snm | ss_85 | extracted | 210.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 266.6 mV |
-| sram.read_snm | ss_m20 | extracted | 205.8 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 260.5 mV |
-| sram.sense_margin | ff_85 | extracted | 1146 | min bitline differential at se 1195 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
-| sram.sense_margin | ss_m20 | extracted | 1251 | min bitline differential at se 1300 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
-| sram.sense_margin | tt | extracted | 1210 | min bitline differential at se 1258 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4568 C); words aaaa/5555 |
-| sram.write_margin | ss_85 | extracted | 393.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 441.0 mV |
-| sram.write_margin | ss_m20 | extracted | 407.5 | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 456.2 mV |
+| row | corner | view | value | frozen limit | verdict | note |
+|---|---|---|---|---|---|---|
+| ci.drc_errors | all | layout | 0 | <= 0 | pass | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 (SRAM layouts; no core layout yet) |
+| ci.lvs_mismatches | all | layout | 0 | <= 0 | pass | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 |
+| sram.bitcell_area | all | layout | 3.754 | <= 6 | pass | 3.910 x 0.960 um abutment box; DRC cell 0 (+11 tap-only), tile 0; LVS match |
+| sram.cell_read_current | ss_m20 | extracted | 29.98 | >= 20 | pass | mean-3sigma of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 40.26, sigma 3.43, worst 32.03 uA |
+| sram.hold_snm | ss_85 | extracted | 545.1 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 581.8 mV |
+| sram.hold_snm | ss_m20 | extracted | 550.5 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 607.8 mV |
+| sram.macro_area | all | layout | 7103 | <= 6000 | **FAIL** | bounding box 97.11 x 73.14 um of every layer of the macro with its pins; DRC 0, LVS match |
+| sram.read_access | ff_85 | extracted | 3.427 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.read_access | ss_m20 | extracted | 5.992 | <= 5 | **FAIL** | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.read_access | tt | extracted | 4.418 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.read_snm | ss_85 | extracted | 210.5 | >= 120 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 266.6 mV |
+| sram.read_snm | ss_m20 | extracted | 205.8 | >= 120 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 260.5 mV |
+| sram.sense_margin | ff_85 | extracted | 1147 | >= 0 | pass | min bitline differential at se 1195 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.sense_margin | ss_m20 | extracted | 1254 | >= 0 | pass | min bitline differential at se 1302 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.sense_margin | tt | extracted | 1210 | >= 0 | pass | min bitline differential at se 1259 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.write_margin | ss_85 | extracted | 393.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 441.0 mV |
+| sram.write_margin | ss_m20 | extracted | 407.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 456.2 mV |
 
 ![macro](figures/layout_macro.png)
 
