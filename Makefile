@@ -60,7 +60,8 @@ LAYOUT_DRIVERS := sram.bitcell.layout sram.senseamp.layout sram.macro.layout
 drc lvs: $(STAMP)
 	@mkdir -p build
 	@for d in $(LAYOUT_DRIVERS); do $(PY) -m $$d > build/layout_$$d.log 2>&1 || true; done
-	@cat $(foreach d,$(LAYOUT_DRIVERS),build/layout_$(d).log) | grep -E "^$(shell echo $@ | tr a-z A-Z) " | sed 's/ (report.*//'
+	@cat $(foreach d,$(LAYOUT_DRIVERS),build/layout_$(d).log) | \
+	  grep -E "^($(shell echo $@ | tr a-z A-Z) [a-z0-9_]+|[a-z0-9_]+( tile)? $(shell echo $@ | tr a-z A-Z)):" | sed 's/ (report.*//; s/ \[.*//'
 
 pex: $(STAMP)
 	@$(PY) -m sram.macro.layout > build/layout_sram.macro.layout.log 2>&1 || true
