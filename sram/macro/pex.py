@@ -14,8 +14,9 @@ and wl5 carry labels in the layout so the probes keep their names):
   tb_macro_read at tt, ss_m20, ff_85 -> sram.read_access, sram.sense_margin (bitline differential at
   sense enable minus 3 sigma of the sense-amplifier offset, sigma from build/results/senseamp.json);
   the second word is sampled 9 ns after its clock edge instead of 4.5 ns (the extracted macro is slower);
-  the March C- (--march; trimmed to rows 0, 5, 10, 15 unless --march-full) at tt, compared with the
-  Icarus run of sram16x16.v on the same operations -> sram.march_mismatch, sram.write_read_errors.
+  the March C- (trimmed to rows 0, 5, 10, 15 unless --march-full; --march: at tt, --long: at every
+  corner), compared with the Icarus run of sram16x16.v on the same operations -> sram.march_mismatch,
+  sram.write_read_errors (tt).
 
 Writes build/results/macro_pex.json (view "extracted").
 """
@@ -130,7 +131,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cthresh", type=float, default=0.1, help="smallest capacitance kept (fF)")
     ap.add_argument("--march", action="store_true", help="also the trimmed March C- at tt")
     ap.add_argument("--march-full", action="store_true", help="the March C- over all 16 rows")
-    ap.add_argument("--long", action="store_true", help="the March C- as well (trimmed)")
+    ap.add_argument("--long", action="store_true", help="the trimmed March C- at tt, ss_m20 and ff_85 as well")
     args = ap.parse_args(argv)
     t0 = time.time()
     net = extract(args.rc, args.cthresh)
@@ -162,7 +163,7 @@ def main(argv=None) -> int:
         mtext = "\n".join(hdr + stim + ctl + [".endc", ".end", ""])
         mpath = WORK / "tb_macro_march_pex.spice"
         mpath.write_text(bench_text(mtext, net))
-        jobs.append(Job(mpath, "tt", timeout=7200))
+        jobs += [Job(mpath, c, timeout=7200) for c in (CORNERS if args.long else ["tt"])]
     done = runner.run_jobs(jobs)
     sig = sa_sigma()
     m = results.measurement
@@ -183,17 +184,20 @@ def main(argv=None) -> int:
                           f"min bitline differential at se {dv:.0f} mV - 3 x {s:.2f} mV ({src}); {note}"))
         print(f"  read {c:7s}: t_access {v['t_access'] * 1e9:.3f} ns, t_se {v['t_se'] * 1e9:.3f} ns, "
               f"dv_min {dv:.0f} mV, words {int(v['word4']):04x}/{int(v['word5']):04x}")
-    if march:
-        r = next(r for r in done if Path(r.job.bench).stem == "tb_macro_march_pex")
+    want = model_reads(ops) if march else []
+    for r in done:
+        if Path(r.job.bench).stem != "tb_macro_march_pex":
+            continue
+        c = r.job.corner
         got = [int(r.runs[0][f"rd{i}"]) for i in range(len(reads))]
-        want = model_reads(ops)
         words = sum(a != b for a, b in zip(got, want)) + abs(len(got) - len(want))
         bits = sum(bin(a ^ b).count("1") for a, b in zip(got, want))
         note = (f"March C- on rows {rows if len(rows) < 16 else 'all'} of the extracted macro ({kind}), "
                 f"{len(got)} reads vs the Icarus run of sram16x16.v on the same operations")
-        rows_out.append(m("sram.march_mismatch", "tt", "extracted", words, note))
-        rows_out.append(m("sram.write_read_errors", "tt", "extracted", bits, note))
-        print(f"  march tt: {len(got)} reads, {words} words differ, {bits} bits wrong")
+        rows_out.append(m("sram.march_mismatch", c, "extracted", words, note))
+        if c == "tt":
+            rows_out.append(m("sram.write_read_errors", "tt", "extracted", bits, note))
+        print(f"  march {c}: {len(got)} reads, {words} words differ, {bits} bits wrong")
     out = results.write("macro_pex", rows_out)
     from sram.layout_summary import write_datasheet
     print(f"wrote {out}, {write_datasheet()} ({time.time() - t0:.0f} s)")
