@@ -32,6 +32,8 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | sram.hold_snm | ss_85 | extracted | 545.1 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 581.8 mV |
 | sram.hold_snm | ss_m20 | extracted | 550.5 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 607.8 mV |
 | sram.macro_area | all | layout | 7103 | <= 6000 | **FAIL** | bounding box 97.11 x 73.14 um of every layer of the macro with its pins; DRC 0, LVS match |
+| sram.march_mismatch | ff_85 | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.march_mismatch | ss_m20 | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
 | sram.march_mismatch | tt | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
 | sram.read_access | ff_85 | extracted | 3.427 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
 | sram.read_access | ss_m20 | extracted | 5.992 | <= 5 | **FAIL** | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
