@@ -5,7 +5,7 @@
 Every block is transistors (sky130_fd_pr nfet_01v8 / pfet_01v8) or instances of other blocks,
 connected by net labels (lab_pin) only, as sram/bitcell/*.sch is. Output, committed:
 
-  sram/periphery/  inv_x1 inv_x2 inv_x4 inv_x8 inv_dly nand2 nand3 dff precharge wdrv outlatch colperi ctrl
+  sram/periphery/  inv_x1 inv_x2 inv_x4 inv_x8 inv_dly inv_hi nand2 nand3 dff dff_x2 precharge wdrv outlatch colperi ctrl
   sram/decoder/    predec2to4 rowdec
   sram/array/      array16x16 replica_col
   sram/macro/      sram16x16 (top)
@@ -104,7 +104,8 @@ PWR = [("vdd", "inout"), ("vss", "inout")]
 def gates() -> list[Sch]:
     out = []
     for nm, wn, wp, l in (("inv_x1", 0.42, 0.84, 0.15), ("inv_x2", 0.84, 1.68, 0.15), ("inv_x4", 1.68, 3.36, 0.15),
-                          ("inv_x8", 3.36, 6.72, 0.15), ("inv_dly", 0.42, 0.84, 0.25)):
+                          ("inv_x8", 3.36, 6.72, 0.15), ("inv_dly", 0.42, 0.84, 0.25),
+                          ("inv_hi", 0.42, 2.52, 0.15)):     # high trip point: the replica bitline detector
         s = Sch(nm, "periphery", f"inverter, n {wn}/{l}, p {wp}/{l} um", [("a", "in"), ("y", "out")] + PWR)
         s.fet("xn", "n", wn, l, "y", "a", "vss")
         s.fet("xp", "p", wp, l, "y", "a", "vdd")
@@ -123,24 +124,32 @@ def gates() -> list[Sch]:
     for g in "abc":
         s.fet(f"xp{g}", "p", 0.84, 0.15, "y", g, "vdd")
     out.append(s)
-    # positive-edge master-slave D flip-flop: transmission gates and clocked-inverter keepers
-    s = Sch("dff", "periphery", "positive-edge D flip-flop: TG master (open while clk low) and slave (open while clk high), "
+    # positive-edge master-slave D flip-flop: transmission gates and clocked-inverter keepers;
+    # dff_x2 (the address and control registers) drives q/qb twice as hard: their wires cross the lanes
+    for nm, wq in (("dff", 0.84), ("dff_x2", 1.68)):
+        out.append(dff(nm, wq))
+    return out
+
+
+def dff(name: str, wq: float) -> Sch:
+    s = Sch(name, "periphery", f"positive-edge D flip-flop, q/qb drivers n {wq}/0.15: TG master (open while clk low) and slave (open while clk high), "
             "clocked-inverter keepers, local clock inverters; q = d at the last rising edge, qb = not q",
             [("d", "in"), ("clk", "in"), ("q", "out"), ("qb", "out")] + PWR)
     N, P = 0.42, 0.84
-    s.fet("xc1n", "n", N, 0.15, "cn", "clk", "vss"); s.fet("xc1p", "p", P, 0.15, "cn", "clk", "vdd")
-    s.fet("xc2n", "n", N, 0.15, "cp", "cn", "vss"); s.fet("xc2p", "p", P, 0.15, "cp", "cn", "vdd")
+    # the clock-to-q path (local clock inverters, master output inverter, slave gate) scales with the drivers
+    Nq, Pq = wq / 2, wq
+    s.fet("xc1n", "n", Nq, 0.15, "cn", "clk", "vss"); s.fet("xc1p", "p", Pq, 0.15, "cn", "clk", "vdd")
+    s.fet("xc2n", "n", Nq, 0.15, "cp", "cn", "vss"); s.fet("xc2p", "p", Pq, 0.15, "cp", "cn", "vdd")
     s.fet("xt1n", "n", N, 0.15, "m", "cn", "d"); s.fet("xt1p", "p", P, 0.15, "m", "cp", "d")
-    s.fet("xi1n", "n", N, 0.15, "mb", "m", "vss"); s.fet("xi1p", "p", P, 0.15, "mb", "m", "vdd")
+    s.fet("xi1n", "n", Nq, 0.15, "mb", "m", "vss"); s.fet("xi1p", "p", Pq, 0.15, "mb", "m", "vdd")
     s.fet("xf1n1", "n", N, 0.15, "f1n", "mb", "vss"); s.fet("xf1n2", "n", N, 0.15, "m", "cp", "f1n")
     s.fet("xf1p1", "p", N, 0.15, "f1p", "mb", "vdd"); s.fet("xf1p2", "p", N, 0.15, "m", "cn", "f1p")
-    s.fet("xt2n", "n", N, 0.15, "s", "cp", "mb"); s.fet("xt2p", "p", P, 0.15, "s", "cn", "mb")
-    s.fet("xi2n", "n", 0.84, 0.15, "q", "s", "vss"); s.fet("xi2p", "p", 1.68, 0.15, "q", "s", "vdd")
+    s.fet("xt2n", "n", Nq, 0.15, "s", "cp", "mb"); s.fet("xt2p", "p", Pq, 0.15, "s", "cn", "mb")
+    s.fet("xi2n", "n", wq, 0.15, "q", "s", "vss"); s.fet("xi2p", "p", 2 * wq, 0.15, "q", "s", "vdd")
     s.fet("xf2n1", "n", N, 0.15, "f2n", "q", "vss"); s.fet("xf2n2", "n", N, 0.15, "s", "cn", "f2n")
     s.fet("xf2p1", "p", N, 0.15, "f2p", "q", "vdd"); s.fet("xf2p2", "p", N, 0.15, "s", "cp", "f2p")
-    s.fet("xi3n", "n", 0.84, 0.15, "qb", "q", "vss"); s.fet("xi3p", "p", 1.68, 0.15, "qb", "q", "vdd")
-    out.append(s)
-    return out
+    s.fet("xi3n", "n", wq, 0.15, "qb", "q", "vss"); s.fet("xi3p", "p", 2 * wq, 0.15, "qb", "q", "vdd")
+    return s
 
 
 def periphery() -> list[Sch]:
@@ -176,7 +185,7 @@ def periphery() -> list[Sch]:
     out.append(s)
     # control: clock buffer and delay, precharge, word-line enable, replica word line, sense and write enables
     s = Sch("ctrl", "periphery",
-            "control: clk buffered (clki to the registers) and delayed by four slow inverters (clk_d) so the "
+            "control: clk buffered (clki to the registers) and delayed by two slow and two plain inverters (clk_d) so the "
             "registered address has settled before the word line opens; pre_b = clk_d (precharge while clk_d low); "
             "wlen = clk_d & !csb_q; replica word line rwl = wlen & web_q through the same NAND3 + inv_x4 as a row; "
             "se = clk_d & !csb_q & web_q & (replica bitline rbl below the inverter trip); wen = clk_d & !csb_q & !web_q",
@@ -187,20 +196,20 @@ def periphery() -> list[Sch]:
     I("inv_x8", "xcb1", "c0", "clki")
     I("inv_dly", "xd1", "clki", "d1")
     I("inv_dly", "xd2", "d1", "d2")
-    I("inv_dly", "xd3", "d2", "d3")
-    I("inv_dly", "xd4", "d3", "clk_d")
+    I("inv_x1", "xd3", "d2", "d3")
+    I("inv_x2", "xd4", "d3", "clk_d")
     I("inv_x2", "xp1", "clk_d", "p1")
     I("inv_x8", "xp2", "p1", "pre_b")
     I("nand2", "xwl1", "clk_d", "csbqb", "wlenb")
-    I("inv_x4", "xwl2", "wlenb", "wlen")
+    I("inv_x8", "xwl2", "wlenb", "wlen")
     I("nand3", "xrw1", "wlen", "webq", "vdd", "rwlb")
     I("inv_x4", "xrw2", "rwlb", "rwl")
     I("nand3", "xrd1", "clk_d", "csbqb", "webq", "rdenb")
     I("inv_x1", "xrd2", "rdenb", "rden")
-    I("inv_x1", "xrb", "rbl", "rblx")
+    I("inv_hi", "xrb", "rbl", "rblx")
     I("nand2", "xse1", "rden", "rblx", "se0")
-    I("inv_x1", "xse2", "se0", "se1")
-    I("inv_x2", "xse3", "se1", "se2")
+    I("inv_x2", "xse2", "se0", "se1")
+    I("inv_x4", "xse3", "se1", "se2")
     I("inv_x8", "xse4", "se2", "se")
     I("nand3", "xwe1", "clk_d", "csbqb", "webqb", "we0")
     I("inv_x2", "xwe2", "we0", "we1")
@@ -219,7 +228,7 @@ def decoder() -> list[Sch]:
         x0 = "a0" if k & 1 else "a0b"
         x1 = "a1" if k & 2 else "a1b"
         s.inst("nand2", f"xn{k}", [x0, x1, f"pb{k}", "vdd", "vss"])
-        s.inst("inv_x2", f"xi{k}", [f"pb{k}", f"p{k}", "vdd", "vss"])
+        s.inst("inv_x4", f"xi{k}", [f"pb{k}", f"p{k}", "vdd", "vss"])
     out.append(s)
     s = Sch("rowdec", "decoder", "row decoder: two 2-to-4 predecoders (a1:a0 and a3:a2), final NAND3(pa, pb, wlen) "
             "and inv_x4 word-line driver per row; wl_r high for r = addr while wlen is high",
@@ -259,10 +268,10 @@ def top() -> Sch:
             [(f"din{c}", "in") for c in range(16)] + [(f"dout{c}", "out") for c in range(16)] + PWR)
     s = Sch("sram16x16", "macro", "16-word x 16-bit synchronous SRAM (transistor level). Inputs registered on clk rising; "
             "read: dout = the word at addr after the edge (the output latch holds it), write: the word at addr = din", pins)
-    s.inst("dff", "xrcsb", ["csb", "clki", "csbq", "csbqb", "vdd", "vss"])
-    s.inst("dff", "xrweb", ["web", "clki", "webq", "webqb", "vdd", "vss"])
+    s.inst("dff_x2", "xrcsb", ["csb", "clki", "csbq", "csbqb", "vdd", "vss"])
+    s.inst("dff_x2", "xrweb", ["web", "clki", "webq", "webqb", "vdd", "vss"])
     for i in range(4):
-        s.inst("dff", f"xra{i}", [f"addr{i}", "clki", f"a{i}", f"a{i}b", "vdd", "vss"])
+        s.inst("dff_x2", f"xra{i}", [f"addr{i}", "clki", f"a{i}", f"a{i}b", "vdd", "vss"])
     s.inst("ctrl", "xctl", ["clk", "csbq", "csbqb", "webq", "webqb", "rbl", "clki", "pre_b", "wlen", "rwl", "se", "wen",
                             "vdd", "vss"])
     s.inst("rowdec", "xdec", [f"a{i}{b}" for i in range(4) for b in ("", "b")] + ["wlen"] +

@@ -6,7 +6,7 @@ Floorplan (x to the right, y up, origin at the lower-left corner of column 0's p
   - columns 0..15: the column periphery (sram.periphery.layout) under the array (sram.array.layout),
     mirrored on even columns as the bitcells are; the replica column and its periphery (precharge,
     write driver tied off, sense amplifier with se at vss) to the right after a 1 um gap;
-  - left of the array: "leftblk", six lanes of stacks one bitcell column wide (sram.stack): address and
+  - left of the array: "leftblk", lanes of stacks (as many as the devices need) one bitcell column wide (sram.stack): address and
     chip-select/write-enable flip-flops, predecoders, control and timing, and the 16 word-line drivers
     (nand3 + inv_x4). Nets between lanes and to the array/periphery are horizontal met3 lines with via2
     onto the met2 tracks; word lines land on the array's met2 word-line bands at each row's height;
@@ -42,6 +42,11 @@ GAP_R = 1.0                 # array to the replica column
 X_REP = N * W + GAP_R
 LW = 4.71                   # lane width: ten met2 tracks
 STRAP_TOP = 1.3             # reserved at the top of the left block for the power straps
+
+
+def Y_BAND(y_arr: float) -> float:
+    """Lane devices and routing branches stay below this height: up to the array's top row, under the straps."""
+    return y_arr + N * arr.H - 0.3
 
 
 def macro_netlist() -> tuple[dict, Path]:
@@ -160,6 +165,7 @@ class Router:
         self.current = None
         self.m4: list = []            # (x, y1, y2)
         self.y_lo, self.y_hi = y_lo, y_hi
+        self.wl_cap = y_hi            # word-line branches in the lanes stay below it (the rows' heights are theirs)
         self.cols = [round(x_lo + 0.64 * k, 3) for k in range(int((x_hi - x_lo) / 0.64))]
         self.grid = [round(y_lo + 0.21 * k, 3) for k in range(int((y_hi - y_lo) / 0.21))]
 
@@ -195,7 +201,8 @@ class Router:
                 def cost(v):
                     return max(0.0, lo - v, v - hi) + sum(0.5 * abs(v - fy) for _, fy in fixed if net.startswith("wl"))
                 own = sorted((term_ys or {}).get(lane, []), key=cost)    # on a terminal: no track
-                for y in own + sorted(self.grid, key=cost):
+                grid = [v for v in self.grid if not net.startswith("wl") or v <= self.wl_cap]
+                for y in own + sorted(grid, key=cost):
                     y1, y2 = min(ys_now + [y]), max(ys_now + [y])
                     if self.m3_free(y, a, b, extra) and self.m4_free(xt, y1, y2):
                         got.append((lane, y, None))
@@ -225,15 +232,15 @@ class Router:
         raise RuntimeError(f"router: no room for {net}")
 
 
-def lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band):
+def lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv):
     with stack.width(LW) as grid:
-        return _lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, grid)
+        return _lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv, grid)
 
 
 def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: float, x_right: float,
-                      y_band: float, grid: list[float]):
-    """y_band: the lanes' devices and the routing branches stay below it; above it, beside the
-    array's rows, the word-line branches run alone."""
+                      y_band: float, y_drv: float, grid: list[float]):
+    """y_band: the lanes' devices and the routing branches stay below it; lanes holding word-line
+    drivers stop at y_drv so that the word-line branches, beside the array's rows, run alone there."""
     """Place the lanes, route every net that leaves a lane; returns (lane cells [(name, tcl, ref)],
     routing rectangles of the macro, pin heights on the left edge)."""
     subs, _ = macro_netlist()
@@ -250,7 +257,8 @@ def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: fl
         trial = cur + [g] if g else cur
         devs = [m for k in trial for m in of[k]]
         p = stack.place(f"lane{len(LANES)}", devs, 0.0, [m.name for m in devs])
-        if g is not None and p.top <= y_band:
+        drv = any(k.startswith(("xdec.xn", "xdec.xd")) for k in trial)
+        if g is not None and p.top <= (y_drv if drv else y_band):
             cur = trial
             continue
         devs = [m for k in cur for m in of[k]]
@@ -266,6 +274,7 @@ def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: fl
     x_left = lane_x(0)[0]
     rt = Router(0.7, y_band, x_left + 0.4, -0.5)    # trunks over the lanes only
     rt.m3 += reserved_m3
+    rt.wl_cap = y_drv
     for n, pins in fixed_pins.items():
         if not n.startswith("wl"):
             rt.held[n] = (pins[0][1], x_left, pins[0][0])
@@ -330,7 +339,7 @@ def macro():
     x_row = X_REP + W
     ports_wl5 = fixed["wl5"][0][1]
     reserved = [(y_pre, 0.6, x_row), (y_wen, 0.6, N * W), (y_clk, 0.6, N * W)]   # the periphery's lines
-    lanes, routing, left_pins = lanes_and_routes(fixed, reserved, height, x_row, y_arr - 0.9)
+    lanes, routing, left_pins = lanes_and_routes(fixed, reserved, height, x_row, Y_BAND(y_arr), y_arr - 0.9)
     rep_tcl = repperi_tcl(info, y_rbl)
     t = stack.clear_cell("sram16x16")
     for i in range(len(LANES)):

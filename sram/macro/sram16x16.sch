@@ -46,42 +46,42 @@ C {opin.sym} -100 1110 0 0 {name=p38 lab=dout14}
 C {opin.sym} -100 1140 0 0 {name=p39 lab=dout15}
 C {iopin.sym} -100 1170 0 0 {name=p40 lab=vdd}
 C {iopin.sym} -100 1200 0 0 {name=p41 lab=vss}
-C {dff.sym} 2200 0 0 0 {name=xrcsb}
+C {dff_x2.sym} 2200 0 0 0 {name=xrcsb}
 C {lab_pin.sym} 2120 10 0 1 {name=lxrcsb_0_2120_10 sig_type=std_logic lab=csb}
 C {lab_pin.sym} 2280 30 0 0 {name=lxrcsb_1_2280_30 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 2120 50 0 1 {name=lxrcsb_2_2120_50 sig_type=std_logic lab=csbq}
 C {lab_pin.sym} 2280 70 0 0 {name=lxrcsb_3_2280_70 sig_type=std_logic lab=csbqb}
 C {lab_pin.sym} 2120 90 0 1 {name=lxrcsb_4_2120_90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 110 0 0 {name=lxrcsb_5_2280_110 sig_type=std_logic lab=vss}
-C {dff.sym} 2200 220 0 0 {name=xrweb}
+C {dff_x2.sym} 2200 220 0 0 {name=xrweb}
 C {lab_pin.sym} 2120 230 0 1 {name=lxrweb_0_2120_230 sig_type=std_logic lab=web}
 C {lab_pin.sym} 2280 250 0 0 {name=lxrweb_1_2280_250 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 2120 270 0 1 {name=lxrweb_2_2120_270 sig_type=std_logic lab=webq}
 C {lab_pin.sym} 2280 290 0 0 {name=lxrweb_3_2280_290 sig_type=std_logic lab=webqb}
 C {lab_pin.sym} 2120 310 0 1 {name=lxrweb_4_2120_310 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 330 0 0 {name=lxrweb_5_2280_330 sig_type=std_logic lab=vss}
-C {dff.sym} 2200 440 0 0 {name=xra0}
+C {dff_x2.sym} 2200 440 0 0 {name=xra0}
 C {lab_pin.sym} 2120 450 0 1 {name=lxra0_0_2120_450 sig_type=std_logic lab=addr0}
 C {lab_pin.sym} 2280 470 0 0 {name=lxra0_1_2280_470 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 2120 490 0 1 {name=lxra0_2_2120_490 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 2280 510 0 0 {name=lxra0_3_2280_510 sig_type=std_logic lab=a0b}
 C {lab_pin.sym} 2120 530 0 1 {name=lxra0_4_2120_530 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 550 0 0 {name=lxra0_5_2280_550 sig_type=std_logic lab=vss}
-C {dff.sym} 2200 660 0 0 {name=xra1}
+C {dff_x2.sym} 2200 660 0 0 {name=xra1}
 C {lab_pin.sym} 2120 670 0 1 {name=lxra1_0_2120_670 sig_type=std_logic lab=addr1}
 C {lab_pin.sym} 2280 690 0 0 {name=lxra1_1_2280_690 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 2120 710 0 1 {name=lxra1_2_2120_710 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 2280 730 0 0 {name=lxra1_3_2280_730 sig_type=std_logic lab=a1b}
 C {lab_pin.sym} 2120 750 0 1 {name=lxra1_4_2120_750 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 770 0 0 {name=lxra1_5_2280_770 sig_type=std_logic lab=vss}
-C {dff.sym} 2200 880 0 0 {name=xra2}
+C {dff_x2.sym} 2200 880 0 0 {name=xra2}
 C {lab_pin.sym} 2120 890 0 1 {name=lxra2_0_2120_890 sig_type=std_logic lab=addr2}
 C {lab_pin.sym} 2280 910 0 0 {name=lxra2_1_2280_910 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 2120 930 0 1 {name=lxra2_2_2120_930 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 2280 950 0 0 {name=lxra2_3_2280_950 sig_type=std_logic lab=a2b}
 C {lab_pin.sym} 2120 970 0 1 {name=lxra2_4_2120_970 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 990 0 0 {name=lxra2_5_2280_990 sig_type=std_logic lab=vss}
-C {dff.sym} 2200 1100 0 0 {name=xra3}
+C {dff_x2.sym} 2200 1100 0 0 {name=xra3}
 C {lab_pin.sym} 2120 1110 0 1 {name=lxra3_0_2120_1110 sig_type=std_logic lab=addr3}
 C {lab_pin.sym} 2280 1130 0 0 {name=lxra3_1_2280_1130 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 2120 1150 0 1 {name=lxra3_2_2120_1150 sig_type=std_logic lab=a3}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ctrl: control: clk buffered (clki to the registers) and delayed by four slow inverters (clk_d) so the registered address has settled before the word line opens; pre_b = clk_d (precharge while clk_d low); wlen = clk_d & !csb_q; replica word line rwl = wlen & web_q through the same NAND3 + inv_x4 as a row; se = clk_d & !csb_q & web_q & (replica bitline rbl below the inverter trip); wen = clk_d & !csb_q & !web_q} 0 -160 0 0 0.3 0.3 {}
+T {ctrl: control: clk buffered (clki to the registers) and delayed by two slow and two plain inverters (clk_d) so the registered address has settled before the word line opens; pre_b = clk_d (precharge while clk_d low); wlen = clk_d & !csb_q; replica word line rwl = wlen & web_q through the same NAND3 + inv_x4 as a row; se = clk_d & !csb_q & web_q & (replica bitline rbl below the inverter trip); wen = clk_d & !csb_q & !web_q} 0 -160 0 0 0.3 0.3 {}
 C {ipin.sym} -100 0 0 0 {name=p1 lab=clk}
 C {ipin.sym} -100 30 0 0 {name=p2 lab=csbq}
 C {ipin.sym} -100 60 0 0 {name=p3 lab=csbqb}
@@ -39,12 +39,12 @@ C {lab_pin.sym} 2120 550 0 1 {name=lxd2_0_2120_550 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2280 570 0 0 {name=lxd2_1_2280_570 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2120 590 0 1 {name=lxd2_2_2120_590 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 610 0 0 {name=lxd2_3_2280_610 sig_type=std_logic lab=vss}
-C {inv_dly.sym} 2200 720 0 0 {name=xd3}
+C {inv_x1.sym} 2200 720 0 0 {name=xd3}
 C {lab_pin.sym} 2120 730 0 1 {name=lxd3_0_2120_730 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2280 750 0 0 {name=lxd3_1_2280_750 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 2120 770 0 1 {name=lxd3_2_2120_770 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 790 0 0 {name=lxd3_3_2280_790 sig_type=std_logic lab=vss}
-C {inv_dly.sym} 2200 900 0 0 {name=xd4}
+C {inv_x2.sym} 2200 900 0 0 {name=xd4}
 C {lab_pin.sym} 2120 910 0 1 {name=lxd4_0_2120_910 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 2280 930 0 0 {name=lxd4_1_2280_930 sig_type=std_logic lab=clk_d}
 C {lab_pin.sym} 2120 950 0 1 {name=lxd4_2_2120_950 sig_type=std_logic lab=vdd}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 2280 1470 0 0 {name=lxwl1_1_2280_1470 sig_type=std_logic lab=csb
 C {lab_pin.sym} 2120 1490 0 1 {name=lxwl1_2_2120_1490 sig_type=std_logic lab=wlenb}
 C {lab_pin.sym} 2280 1510 0 0 {name=lxwl1_3_2280_1510 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1530 0 1 {name=lxwl1_4_2120_1530 sig_type=std_logic lab=vss}
-C {inv_x4.sym} 2200 1640 0 0 {name=xwl2}
+C {inv_x8.sym} 2200 1640 0 0 {name=xwl2}
 C {lab_pin.sym} 2120 1650 0 1 {name=lxwl2_0_2120_1650 sig_type=std_logic lab=wlenb}
 C {lab_pin.sym} 2280 1670 0 0 {name=lxwl2_1_2280_1670 sig_type=std_logic lab=wlen}
 C {lab_pin.sym} 2120 1690 0 1 {name=lxwl2_2_2120_1690 sig_type=std_logic lab=vdd}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 2120 2450 0 1 {name=lxrd2_0_2120_2450 sig_type=std_logic lab=rde
 C {lab_pin.sym} 2280 2470 0 0 {name=lxrd2_1_2280_2470 sig_type=std_logic lab=rden}
 C {lab_pin.sym} 2120 2490 0 1 {name=lxrd2_2_2120_2490 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 2510 0 0 {name=lxrd2_3_2280_2510 sig_type=std_logic lab=vss}
-C {inv_x1.sym} 2200 2620 0 0 {name=xrb}
+C {inv_hi.sym} 2200 2620 0 0 {name=xrb}
 C {lab_pin.sym} 2120 2630 0 1 {name=lxrb_0_2120_2630 sig_type=std_logic lab=rbl}
 C {lab_pin.sym} 2280 2650 0 0 {name=lxrb_1_2280_2650 sig_type=std_logic lab=rblx}
 C {lab_pin.sym} 2120 2670 0 1 {name=lxrb_2_2120_2670 sig_type=std_logic lab=vdd}
@@ -105,12 +105,12 @@ C {lab_pin.sym} 2280 2830 0 0 {name=lxse1_1_2280_2830 sig_type=std_logic lab=rbl
 C {lab_pin.sym} 2120 2850 0 1 {name=lxse1_2_2120_2850 sig_type=std_logic lab=se0}
 C {lab_pin.sym} 2280 2870 0 0 {name=lxse1_3_2280_2870 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 2890 0 1 {name=lxse1_4_2120_2890 sig_type=std_logic lab=vss}
-C {inv_x1.sym} 2200 3000 0 0 {name=xse2}
+C {inv_x2.sym} 2200 3000 0 0 {name=xse2}
 C {lab_pin.sym} 2120 3010 0 1 {name=lxse2_0_2120_3010 sig_type=std_logic lab=se0}
 C {lab_pin.sym} 2280 3030 0 0 {name=lxse2_1_2280_3030 sig_type=std_logic lab=se1}
 C {lab_pin.sym} 2120 3050 0 1 {name=lxse2_2_2120_3050 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 3070 0 0 {name=lxse2_3_2280_3070 sig_type=std_logic lab=vss}
-C {inv_x2.sym} 2200 3180 0 0 {name=xse3}
+C {inv_x4.sym} 2200 3180 0 0 {name=xse3}
 C {lab_pin.sym} 2120 3190 0 1 {name=lxse3_0_2120_3190 sig_type=std_logic lab=se1}
 C {lab_pin.sym} 2280 3210 0 0 {name=lxse3_1_2280_3210 sig_type=std_logic lab=se2}
 C {lab_pin.sym} 2120 3230 0 1 {name=lxse3_2_2120_3230 sig_type=std_logic lab=vdd}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dff: positive-edge D flip-flop: TG master (open while clk low) and slave (open while clk high), clocked-inverter keepers, local clock inverters; q = d at the last rising edge, qb = not q} 0 -160 0 0 0.3 0.3 {}
+T {dff: positive-edge D flip-flop, q/qb drivers n 0.84/0.15: TG master (open while clk low) and slave (open while clk high), clocked-inverter keepers, local clock inverters; q = d at the last rising edge, qb = not q} 0 -160 0 0 0.3 0.3 {}
 C {ipin.sym} -100 0 0 0 {name=p1 lab=d}
 C {ipin.sym} -100 30 0 0 {name=p2 lab=clk}
 C {opin.sym} -100 60 0 0 {name=p3 lab=q}
