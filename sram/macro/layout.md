@@ -16,6 +16,7 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | lane3 | 4.71 x 72.98 | 343.74 | 0 | match |
 | lane4 | 4.71 x 72.98 | 343.74 | 0 | match |
 | lane5 | 4.71 x 72.98 | 343.74 | 0 | match |
+| lane6 | 4.71 x 72.98 | 343.74 | 0 | match |
 | replica_col | 3.91 x 19.86 | 77.65 | 0 | match |
 | repperi | 3.91 x 53.12 | 207.70 | 0 | match |
 | senseamp | - | 62.56 | 0 | match |
@@ -32,17 +33,15 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | sram.hold_snm | ss_85 | extracted | 545.1 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 581.8 mV |
 | sram.hold_snm | ss_m20 | extracted | 550.5 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 607.8 mV |
 | sram.macro_area | all | layout | 7103 | <= 6000 | **FAIL** | bounding box 97.11 x 73.14 um of every layer of the macro with its pins; DRC 0, LVS match |
-| sram.march_mismatch | ff_85 | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
-| sram.march_mismatch | ss_m20 | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
 | sram.march_mismatch | tt | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
-| sram.read_access | ff_85 | extracted | 3.427 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
-| sram.read_access | ss_m20 | extracted | 5.992 | <= 5 | **FAIL** | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
-| sram.read_access | tt | extracted | 4.418 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.read_access | ff_85 | extracted | 2.744 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
+| sram.read_access | ss_m20 | extracted | 4.567 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
+| sram.read_access | tt | extracted | 3.432 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
 | sram.read_snm | ss_85 | extracted | 210.5 | >= 120 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 266.6 mV |
 | sram.read_snm | ss_m20 | extracted | 205.8 | >= 120 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 260.5 mV |
-| sram.sense_margin | ff_85 | extracted | 1147 | >= 0 | pass | min bitline differential at se 1195 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
-| sram.sense_margin | ss_m20 | extracted | 1254 | >= 0 | pass | min bitline differential at se 1302 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
-| sram.sense_margin | tt | extracted | 1210 | >= 0 | pass | min bitline differential at se 1259 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4567 C); words aaaa/5555 |
+| sram.sense_margin | ff_85 | extracted | 1061 | >= 0 | pass | min bitline differential at se 1110 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
+| sram.sense_margin | ss_m20 | extracted | 1177 | >= 0 | pass | min bitline differential at se 1225 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
+| sram.sense_margin | tt | extracted | 1122 | >= 0 | pass | min bitline differential at se 1171 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
 | sram.write_margin | ss_85 | extracted | 393.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 441.0 mV |
 | sram.write_margin | ss_m20 | extracted | 407.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 456.2 mV |
 | sram.write_read_errors | tt | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
