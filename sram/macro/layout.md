@@ -16,7 +16,6 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | lane3 | 4.71 x 72.98 | 343.74 | 0 | match |
 | lane4 | 4.71 x 72.98 | 343.74 | 0 | match |
 | lane5 | 4.71 x 72.98 | 343.74 | 0 | match |
-| lane6 | 4.71 x 72.98 | 343.74 | 0 | match |
 | replica_col | 3.91 x 19.86 | 77.65 | 0 | match |
 | repperi | 3.91 x 53.12 | 207.70 | 0 | match |
 | senseamp | - | 62.56 | 0 | match |
