@@ -12,7 +12,7 @@ CASES := $(sort $(wildcard tests/cases/*.pat))
 MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
 # LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
 
-.PHONY: open-benches all venv versions patterns model benches datasheets check test pytest clean
+.PHONY: open-benches all venv versions patterns model benches datasheets check test pytest clean drc lvs pex
 
 all: versions patterns model benches datasheets check
 
@@ -42,12 +42,15 @@ model: patterns $(MODEL_OUT)
 DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.dll.measure
 DRIVERS += sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout sram.macro.measure
 DRIVERS += upstream_edges.view_drift
+DRIVERS += sram.macro.layout sram.layout_summary sram.bitcell.pex sram.macro.pex
 DRIVERS += gen.dcell.layout gen.xor.layout gen.l2f.layout gen.ff.layout gen.dll.layout gen.stagerow.layout
 # drivers run side by side (upstream_edges/schedule.py) within UE_JOBS simulator processes in all;
 # DRIVER_AFTER: "a:b" = a starts when b has finished (a reads b's output); DRIVERS_FIRST: the longest
 # drivers, started and served first so that they overlap the rest. Logs: build/logs/bench_<driver>.log
 DRIVER_AFTER := gen.xor.measure:gen.dcell.measure sram.macro.measure:sram.senseamp.measure
 DRIVER_AFTER += gen.dcell.layout:gen.dcell.measure gen.xor.layout:gen.xor.measure gen.l2f.layout:gen.l2f.measure gen.ff.layout:gen.ff.measure gen.dll.layout:gen.dll.measure
+DRIVER_AFTER += sram.bitcell.pex:sram.bitcell.layout sram.macro.pex:sram.macro.layout sram.macro.pex:sram.senseamp.measure
+DRIVER_AFTER += sram.layout_summary:sram.bitcell.layout sram.layout_summary:sram.senseamp.layout sram.layout_summary:sram.macro.layout sram.layout_summary:gen.dcell.layout sram.layout_summary:gen.xor.layout sram.layout_summary:gen.l2f.layout sram.layout_summary:gen.ff.layout sram.layout_summary:gen.dll.layout sram.layout_summary:gen.stagerow.layout
 DRIVERS_FIRST := sram.macro.measure
 # Drivers whose rows are measured and still FAIL (see their datasheets and the issue notes): kept out of CI
 # until the design passes, run with `make open-benches`. gen.stage: stage.tff_clk_q, datael.taux_range_*.
@@ -71,6 +74,19 @@ test: versions patterns model benches pytest
 pytest: $(STAMP)
 	@mkdir -p build/logs
 	$(PY) -m pytest -q tests | tee build/logs/pytest.txt
+
+# one verdict line per layout cell ("DRC <cell>: <n> errors", "LVS <cell>: match"), and the extraction
+LAYOUT_DRIVERS := sram.bitcell.layout sram.senseamp.layout sram.macro.layout
+drc lvs: $(STAMP)
+	@mkdir -p build
+	@for d in $(LAYOUT_DRIVERS); do $(PY) -m $$d > build/layout_$$d.log 2>&1 || true; done
+	@cat $(foreach d,$(LAYOUT_DRIVERS),build/layout_$(d).log) | \
+	  grep -E "^($(shell echo $@ | tr a-z A-Z) [a-z0-9_]+|[a-z0-9_]+( tile)? $(shell echo $@ | tr a-z A-Z)):" | sed 's/ (report.*//; s/ \[.*//'
+
+pex: $(STAMP)
+	@$(PY) -m sram.macro.layout > build/layout_sram.macro.layout.log 2>&1 || true
+	@$(PY) -m sram.bitcell.pex | grep -E "^PEX|extracted"
+	@$(PY) -m sram.macro.pex | grep -E "^PEX|read|march"
 
 clean:
 	rm -rf build

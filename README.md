@@ -39,6 +39,9 @@ prints id, corner, view, measured, frozen limit, brief figure and verdict; write
 `build/report/spec.md` and `build/results.json`; exits non-zero on a failing row),
 `make model` (event model over every pattern in `tests/cases` into `build/model/`),
 `make patterns` (validate the pattern files), `make clean`.
+`make drc` / `make lvs` draw every SRAM layout cell and print one verdict line per cell
+(`DRC sram16x16: 0 errors`, `LVS sram16x16: match`); `make pex` extracts the bitcell (R+C) and the
+macro (coupling C) and re-runs their benches on the extracted netlists.
 
 ## Layout of the repository
 
@@ -63,6 +66,15 @@ The generator's leaf cells are drawn by one row generator (`upstream_edges/rowce
 vertical stubs, met2 horizontal tracks, Magic Tcl written to `gen/<folder>/layout.tcl`) and assembled in
 rows wired in met3/met4 (`upstream_edges/cellrows.py`, first used by `gen/stagerow`); the row plan is in
 `gen/LAYOUT.md`.
+
+SRAM layout (issue 6): `sram/stack.py` turns a transistor netlist (read from the xschem netlist) into a
+Magic Tcl stack one bitcell column wide (nfet|pfet bands, met1 stubs, met2 tracks, taps on the edges);
+`sram.periphery.layout` (column periphery), `sram.array.layout` (array, replica column) and
+`sram.macro.layout` (lanes of stacks for flops, predecode, control and word-line drivers, a met3/met4
+router, the macro) use it; `sram/layout_cells.py` runs DRC/LVS per cell and `sram.layout_summary` turns
+them into `ci.drc_errors` / `ci.lvs_mismatches` and writes `sram/macro/layout.md` with PNGs
+(`sram/layout_image.py` renders a .mag hierarchy). `sram.bitcell.pex` and `sram.macro.pex` are the
+extracted-view drivers.
 
 ## Benches and the runner
 
