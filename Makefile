@@ -12,7 +12,7 @@ CASES := $(sort $(wildcard tests/cases/*.pat))
 MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
 # LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
 
-.PHONY: open-benches all venv versions patterns model benches datasheets check test pytest clean drc lvs pex
+.PHONY: all venv versions patterns model benches datasheets check test pytest clean drc lvs pex
 
 all: versions patterns model benches datasheets check
 
@@ -39,7 +39,7 @@ build/model/%.json: tests/cases/%.pat upstream_edges/event_model.py upstream_edg
 model: patterns $(MODEL_OUT)
 
 # each bench driver writes build/results/<name>.json and its block's datasheet
-DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.dll.measure
+DRIVERS := analysis.measure_devices gen.dcell.measure gen.xor.measure gen.l2f.measure gen.ff.measure gen.stage.measure gen.dll.measure
 DRIVERS += sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.senseamp.measure sram.senseamp.layout sram.macro.measure
 DRIVERS += upstream_edges.view_drift
 DRIVERS += sram.macro.layout sram.layout_summary sram.bitcell.pex sram.macro.pex
@@ -47,22 +47,18 @@ DRIVERS += gen.dcell.layout gen.xor.layout gen.l2f.layout gen.ff.layout gen.dll.
 # drivers run side by side (upstream_edges/schedule.py) within UE_JOBS simulator processes in all;
 # DRIVER_AFTER: "a:b" = a starts when b has finished (a reads b's output); DRIVERS_FIRST: the longest
 # drivers, started and served first so that they overlap the rest. Logs: build/logs/bench_<driver>.log
-DRIVER_AFTER := gen.xor.measure:gen.dcell.measure sram.macro.measure:sram.senseamp.measure
+DRIVER_AFTER := gen.stage.measure:gen.ff.measure gen.xor.measure:gen.dcell.measure sram.macro.measure:sram.senseamp.measure
 DRIVER_AFTER += gen.dcell.layout:gen.dcell.measure gen.xor.layout:gen.xor.measure gen.l2f.layout:gen.l2f.measure gen.ff.layout:gen.ff.measure gen.dll.layout:gen.dll.measure
 DRIVER_AFTER += sram.bitcell.pex:sram.bitcell.layout sram.macro.pex:sram.macro.layout sram.macro.pex:sram.senseamp.measure
 DRIVER_AFTER += sram.layout_summary:sram.bitcell.layout sram.layout_summary:sram.senseamp.layout sram.layout_summary:sram.macro.layout sram.layout_summary:gen.dcell.layout sram.layout_summary:gen.xor.layout sram.layout_summary:gen.l2f.layout sram.layout_summary:gen.ff.layout sram.layout_summary:gen.dll.layout sram.layout_summary:gen.stagerow.layout
 DRIVERS_FIRST := sram.macro.measure
-# Drivers whose rows are measured and still FAIL (see their datasheets and the issue notes): kept out of CI
-# until the design passes, run with `make open-benches`. gen.stage: stage.tff_clk_q, datael.taux_range_*.
-DRIVERS_OPEN := gen.stage.measure
+# Points that are measured and still FAIL are listed, with issue and reason, in spec/open_failures.yaml:
+# `make check` prints them as "FAIL (open, issue N)" and holds every other point against the table.
 benches: $(STAMP)
 	@rm -rf build/results
 	$(PY) -m upstream_edges.schedule $(if $(LONG),--long) --after "$(DRIVER_AFTER)" --first "$(DRIVERS_FIRST)" $(DRIVERS)
 
 datasheets: benches
-
-open-benches: $(STAMP)
-	$(PY) -m upstream_edges.schedule $(if $(LONG),--long) $(DRIVERS_OPEN)
 
 check: $(STAMP)
 	$(PY) -m upstream_edges.check

@@ -15,8 +15,10 @@ def write(tmp_path, rows):
     return d
 
 
-def run(tmp_path, rows):
-    code = check.main(["--results", str(write(tmp_path, rows)), "--out", str(tmp_path / "out")])
+def run(tmp_path, rows, open_file=None):
+    open_file = open_file or tmp_path / "no_open_failures.yaml"
+    code = check.main(["--results", str(write(tmp_path, rows)), "--out", str(tmp_path / "out"),
+                       "--open", str(open_file)])
     return code, json.loads((tmp_path / "out" / "results.json").read_text())
 
 
@@ -63,3 +65,43 @@ def test_measurement_rejects_bad_rows():
         results.measurement(ROW, "xx", "schematic", 1)
     with pytest.raises(ValueError):
         results.measurement(ROW, "tt", "schematic", float("nan"))
+
+
+def open_register(tmp_path, corner="tt"):
+    p = tmp_path / "open.yaml"
+    p.write_text(f"open:\n- {{id: {ROW}, corner: {corner}, view: schematic, issue: 4, reason: test}}\n")
+    return p
+
+
+def test_listed_open_failure_prints_fail_but_does_not_fail_the_check(tmp_path, capsys):
+    code, table = run(tmp_path, [results.measurement(ROW, "tt", "schematic", 25.0)], open_register(tmp_path))
+    out = capsys.readouterr().out
+    assert code == 0 and "FAIL (open, issue 4)" in out and "OPEN FAIL: gen.edge_error tt schematic = 25" in out
+    row = next(t for t in table if t["id"] == ROW and t["corner"] == "tt" and t["view"] == "schematic")
+    assert row["pass"] is False and row["open_issue"] == 4
+
+
+def test_open_register_covers_only_its_own_point(tmp_path):
+    rows = [results.measurement(ROW, "tt", "schematic", 25.0), results.measurement(ROW, "ss_m20", "schematic", 25.0)]
+    code, _ = run(tmp_path, rows, open_register(tmp_path))
+    assert code == 1
+
+
+def test_open_point_not_measured_or_unknown_fails_the_check(tmp_path):
+    code, _ = run(tmp_path, [results.measurement(ROW, "ss_m20", "schematic", 5.0)], open_register(tmp_path))
+    assert code == 1
+    code, _ = run(tmp_path, [results.measurement(ROW, "tt", "schematic", 25.0)], open_register(tmp_path, "nowhere"))
+    assert code == 1
+
+
+def test_open_point_that_passes_is_reported_for_removal(tmp_path, capsys):
+    code, _ = run(tmp_path, [results.measurement(ROW, "tt", "schematic", 5.0)], open_register(tmp_path))
+    assert code == 0 and "now passes" in capsys.readouterr().out
+
+
+def test_the_project_register_names_points_of_the_table():
+    table = [dict(id=r["id"], corner=c, view=v) for r in spec.load()["rows"] for c, v in check.required_points(r)]
+    points = {(t["id"], t["corner"], t["view"]) for t in table}
+    for key, e in check.load_open(check.OPEN_FILE).items():
+        assert key in points, key
+        assert e["reason"] and isinstance(e["issue"], int)

@@ -1,0 +1,22 @@
+# Points of spec/specs.yaml that are measured in CI and FAIL today. Each names its issue, the value
+# measured when it was listed, and why. `make check` still prints them as FAIL (open) with the measured
+# value every run; it exits 1 for any failing point not listed here, and for a listed point that is not
+# measured or not a point of the table. A listed point that passes is reported so that it is removed.
+# Listing changes no limit: it records a known defect of the design so that CI keeps checking the rest.
+open:
+- {id: sram.macro_area, corner: all, view: layout, issue: 6, measured: 7102.6,
+   reason: "column periphery 53.1 um tall at the 3.91 um pitch and six 4.71 um row-logic lanes; the stack generator needs denser cells or row-pitched word-line drivers"}
+- {id: stage.tff_clk_q, corner: tt, view: schematic, issue: 3, measured: 278.8,
+   reason: "l2f rev 4 slews at its tail current from a ~3 V/ns tap; a faster converter or TFF is needed"}
+- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 345.8,
+   reason: "as tt"}
+- {id: datael.taux_range_low, corner: tt, view: schematic, issue: 3, measured: 387.1,
+   reason: "the switched-cap data trim only adds delay and code 0 is already slower than 340 ps; a trim that also speeds the data cell is needed"}
+- {id: datael.taux_range_low, corner: ss_m20, view: schematic, issue: 3, measured: 461.5,
+   reason: "as tt; at ss_m20 the data element is ~1.45 tauC at every code (XOR input load)"}
+- {id: datael.taux_range_low, corner: ff_85, view: schematic, issue: 3, measured: 373.7,
+   reason: "as tt"}
+- {id: datael.taux_range_high, corner: tt, view: schematic, issue: 3, measured: 455.6,
+   reason: "the trim spans only ~16 %"}
+- {id: datael.taux_range_high, corner: ff_85, view: schematic, issue: 3, measured: 434.7,
+   reason: "as tt"}

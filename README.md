@@ -37,6 +37,10 @@ The generator layout drivers (`gen.{dcell,xor,l2f,ff,dll,stagerow}.layout`) add 
 Other targets: `make check` (hold every measured figure in `build/results/` against the table;
 prints id, corner, view, measured, frozen limit, brief figure and verdict; writes
 `build/report/spec.md` and `build/results.json`; exits non-zero on a failing row),
+except for the known failing points listed in `spec/open_failures.yaml`, each with its issue, measured
+value and reason: they are measured in every CI run and printed as `FAIL (open, issue N)` and in
+`OPEN FAIL:` lines, so a defect stays visible without stopping the rest of the checks; a listed point
+that is not measured fails the check, and one that passes is reported for removal. No limit changes.
 `make model` (event model over every pattern in `tests/cases` into `build/model/`),
 `make patterns` (validate the pattern files), `make clean`.
 `make drc` / `make lvs` draw every SRAM layout cell and print one verdict line per cell
