@@ -122,6 +122,9 @@ def bench_text(text: str, netlist: Path) -> str:
     inc = ".include ../../build/netlist/sram16x16.spice"
     if inc not in text:
         raise RuntimeError("the macro benches changed their include line; update sram/macro/pex.py")
+    # the schematic benches preset cells and latches by hierarchical name (.ic); the flat extracted netlist has
+    # no such nodes and ngspice stops on them. The read bench writes the words it reads, so none is needed here.
+    text = "\n".join(l for l in text.splitlines() if not l.lower().startswith(".ic ")) + "\n"
     return text.replace(inc, f".include {netlist}")
 
 
