@@ -18,9 +18,9 @@ TR_NS = 0.05         # input edge time
 CLOAD_F = 10e-15     # load on each dout
 
 
-def march_ops() -> list[tuple[str, int, int]]:
-    """The operation sequence of tb_sram16x16_march.v: ("w"|"r", addr, data)."""
-    up, down = list(range(16)), list(range(15, -1, -1))
+def march_ops(rows=range(16)) -> list[tuple[str, int, int]]:
+    """The operation sequence of tb_sram16x16_march.v: ("w"|"r", addr, data); rows trims it to those addresses."""
+    up, down = list(rows), list(reversed(rows))
     ops = [("w", a, 0) for a in up]
     for order, wval in ((up, 0xFFFF), (up, 0), (down, 0xFFFF), (down, 0)):
         for a in order:

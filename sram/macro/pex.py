@@ -23,10 +23,7 @@ Writes build/results/macro_pex.json (view "extracted").
 from __future__ import annotations
 
 import argparse
-import re
-import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -34,7 +31,7 @@ from upstream_edges import results, runner
 from upstream_edges.layout_flow import run_magic
 from upstream_edges.runner import Job
 from sram.bitcell.pex import pex_counts
-from sram.macro import benches
+from sram.macro import benches, views
 from sram.macro.measure import CORNERS, sa_sigma
 
 HERE = Path(__file__).resolve().parent
@@ -84,40 +81,6 @@ def extract(rc: bool, cthresh: float = 0.1) -> Path:
     return dst
 
 
-def march_ops(rows: list[int]) -> list[tuple[str, int, int]]:
-    """March C- of benches.march_ops over the given addresses only."""
-    up, down = list(rows), list(reversed(rows))
-    ops = [("w", a, 0) for a in up]
-    for order, wval in ((up, 0xFFFF), (up, 0), (down, 0xFFFF), (down, 0)):
-        for a in order:
-            ops += [("r", a, 0), ("w", a, wval)]
-    ops += [("r", a, 0) for a in up]
-    return ops
-
-
-def model_reads(ops) -> list[int]:
-    """The words the Verilog model returns for these operations (Icarus run of sram16x16.v)."""
-    lines = ["`timescale 1ns/1ps", "module tb;", "reg clk=0, csb=1, web=1; reg [3:0] addr=0; reg [15:0] din=0;",
-             "wire [15:0] dout;",
-             "sram16x16 dut(.clk(clk), .csb(csb), .web(web), .addr(addr), .din(din), .dout(dout));",
-             "initial begin"]
-    for op, a, d in ops:
-        lines += [f"  csb = 0; web = {1 if op == 'r' else 0}; addr = {a}; din = 16'h{d:04x};",
-                  "  #5 clk = 1; #1 csb = 1; #4 clk = 0;"]
-        if op == "r":
-            lines.append('  $display("read addr=%0d data=%h", addr, dout);')
-    lines += ["  $finish;", "end", "endmodule", ""]
-    with tempfile.TemporaryDirectory() as d:
-        tb = Path(d) / "tb.v"
-        tb.write_text("\n".join(lines))
-        vvp = Path(d) / "tb.vvp"
-        subprocess.run(["iverilog", "-g2005", "-o", str(vvp), str(HERE / "sram16x16.v"), str(tb)],
-                       check=True, capture_output=True, text=True)
-        out = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True,
-                             timeout=60).stdout
-    return [int(m.group(1), 16) for m in re.finditer(r"^read addr=\d+ data=([0-9a-fA-F]{4})$", out, re.M)]
-
-
 def bench_text(text: str, netlist: Path) -> str:
     inc = ".include ../../build/netlist/sram16x16.spice"
     if inc not in text:
@@ -151,7 +114,7 @@ def main(argv=None) -> int:
     march = args.march or args.march_full or args.long
     if march:
         rows = list(range(16)) if args.march_full else MARCH_ROWS
-        ops = march_ops(rows)
+        ops = benches.march_ops(rows)
         stim, t_end = benches.stimulus(ops)
         hdr = benches.header(f"tb_macro_march_pex: March C- on rows {rows} of the extracted macro")
         reads = [k for k, o in enumerate(ops) if o[0] == "r"]
@@ -187,7 +150,7 @@ def main(argv=None) -> int:
                           f"min bitline differential at se {dv:.0f} mV - 3 x {s:.2f} mV ({src}); {note}"))
         print(f"  read {c:7s}: t_access {v['t_access'] * 1e9:.3f} ns, t_se {v['t_se'] * 1e9:.3f} ns, "
               f"dv_min {dv:.0f} mV, words {int(v['word4']):04x}/{int(v['word5']):04x}")
-    want = model_reads(ops) if march else []
+    want = [w for _, w in views.verilog_reads(ops)] if march else []
     for r in done:
         if Path(r.job.bench).stem != "tb_macro_march_pex":
             continue
