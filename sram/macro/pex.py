@@ -115,20 +115,9 @@ def main(argv=None) -> int:
     if march:
         rows = list(range(16)) if args.march_full else MARCH_ROWS
         ops = benches.march_ops(rows)
-        stim, t_end = benches.stimulus(ops)
-        hdr = benches.header(f"tb_macro_march_pex: March C- on rows {rows} of the extracted macro")
-        reads = [k for k, o in enumerate(ops) if o[0] == "r"]
-        ctl = [benches.OPTS, ".control", "  save clk " + " ".join(f"dout{c}" for c in range(16)),
-               f"  tran 50p {t_end:.1f}n 0 250p"]
-        for i, k in enumerate(reads):
-            ts = benches.edge(k) + benches.T_NS - 0.5
-            for c in range(16):
-                ctl.append(f"  meas tran s{i}_{c} find v(dout{c}) at={ts:.3f}n")
-            ctl.append(f"  let rd{i} = " + " + ".join(f"(s{i}_{c} gt vdd/2)*{1 << c}" for c in range(16)))
-            ctl.append(f"  echo rd{i} = $&rd{i}")
-        mtext = "\n".join(hdr + stim + ctl + [".endc", ".end", ""])
+        mtext = views.transistor_bench(ops, net, title=f"tb_macro_march_pex: March C- on rows {rows} of the extracted macro")
         mpath = WORK / "tb_macro_march_pex.spice"
-        mpath.write_text(bench_text(mtext, net))
+        mpath.write_text(mtext)
         jobs += [Job(mpath, c, timeout=7200) for c in (CORNERS if args.long else ["tt"])]
     done = runner.run_jobs(jobs)
     sig = sa_sigma()
@@ -155,7 +144,7 @@ def main(argv=None) -> int:
         if Path(r.job.bench).stem != "tb_macro_march_pex":
             continue
         c = r.job.corner
-        got = [int(r.runs[0][f"rd{i}"]) for i in range(len(reads))]
+        got = [int(r.runs[0][f"rd{i}"]) for i in range(len(want))]
         words = sum(a != b for a, b in zip(got, want)) + abs(len(got) - len(want))
         bits = sum(bin(a ^ b).count("1") for a, b in zip(got, want))
         note = (f"March C- on rows {rows if len(rows) < 16 else 'all'} of the extracted macro ({kind}), "
