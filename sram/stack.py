@@ -32,6 +32,7 @@ ND0 = 0.45            # n diffusion left edge (0.28 from the p-tap strip on the 
 PD1 = 3.46            # p diffusion right edge (0.28 from the n-tap strip on the cell edge)
 WN_MAX = 1.26         # finger widths that keep the well gap and a shared gate pad
 WP_MAX = 1.15
+CHAIN_WINDOW = 4       # bands looked ahead for shared diffusion (1: device order)
 TRACK_GRID = [round(0.53 + 0.40 * k, 3) for k in range(8)]   # 0.53 .. 3.33
 RAIL_IN = 0.23        # met1 rails reach this far into the cell (0.115 in the wider lanes)
 TRACK_HW = 0.07       # met2 track half width (via pads are wider; tracks 0.41 apart keep 0.14)
@@ -161,25 +162,43 @@ def _joins(a, b) -> bool:
     return _slot_ok(n, p)
 
 
-def chain(bands: list) -> list[tuple[tuple, bool]]:
-    """Choose band flips so that consecutive bands share diffusion where nets allow;
-    [(band, starts on the previous band's upper slot)]."""
+def _gate(band) -> str:
+    d = band[0] or band[1]
+    return d[0].name.rsplit(".", 1)[0]
+
+
+def chain(bands: list, window: int | None = None) -> list[tuple[tuple, bool]]:
+    """Order and flip bands so that consecutive bands share diffusion where nets allow: the next band
+    is the first of the next `window` bands (in device order, of the same gate as the next one: nets
+    stay short) that joins the last one, else the next band; [(band, starts on the previous band's
+    upper slot)]."""
+    window = CHAIN_WINDOW if window is None else window
+    left = list(bands)
     out: list = []
-    for b in bands:
+    while left:
+        pick = None
         if out:
             a, a_joined = out[-1]
-            choices = [(a, b), (a, _flip(b))]
-            if not a_joined:
-                choices += [(_flip(a), b), (_flip(a), _flip(b))]
-            for ca, cb in choices:
-                if _joins(ca, cb):
-                    out[-1] = (ca, a_joined)
-                    out.append((cb, True))
+            gate = _gate(left[0])
+            for i, b in enumerate(left[:window]):
+                if _gate(b) != gate:
+                    continue
+                choices = [(a, b), (a, _flip(b))]
+                if not a_joined:
+                    choices += [(_flip(a), b), (_flip(a), _flip(b))]
+                for ca, cb in choices:
+                    if _joins(ca, cb):
+                        pick = i, ca, cb
+                        break
+                if pick:
                     break
-            else:
-                out.append((b, False))
+        if pick:
+            i, ca, cb = pick
+            left.pop(i)
+            out[-1] = (ca, out[-1][1])
+            out.append((cb, True))
         else:
-            out.append((b, False))
+            out.append((left.pop(0), False))
     return out
 
 
@@ -306,13 +325,14 @@ GRID_041 = [round(0.45 + 0.41 * k, 3) for k in range(8)]   # 0.45 .. 3.32: via2 
 def width(w: float):
     """Stacks w wide instead of one bitcell column (the p side and the n-tap rail move right);
     yields the 0.41 track grid that fits."""
-    global W_COL, PD1, RAIL_IN
-    saved = W_COL, PD1, RAIL_IN
-    W_COL, PD1, RAIL_IN = w, w - 0.45, 0.115
+    global W_COL, PD1, RAIL_IN, WP_MAX
+    saved = W_COL, PD1, RAIL_IN, WP_MAX
+    # the wider p side takes a 1.68 um pfet in one finger (n-well enclosure and gate pads still fit)
+    W_COL, PD1, RAIL_IN, WP_MAX = w, w - 0.45, 0.115, min(1.68, w - 0.45 - NWELL_X - 0.18)
     try:
         yield [round(0.45 + 0.415 * k, 3) for k in range(int((w - 0.115 - 0.14 - 0.16 - 0.45) / 0.415) + 1)]
     finally:
-        W_COL, PD1, RAIL_IN = saved
+        W_COL, PD1, RAIL_IN, WP_MAX = saved
 
 
 def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=None, met3_at=None,

@@ -233,8 +233,25 @@ class Router:
 
 
 def lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv):
-    with stack.width(LW) as grid:
-        return _lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv, grid)
+    """The packing with the fewest lanes over the chain look-ahead windows that routes (a longer
+    look-ahead shares more diffusion but can leave a lane without a free track)."""
+    best = None
+    for window in (8, 4, 2, 1):
+        saved, stack.CHAIN_WINDOW = stack.CHAIN_WINDOW, window
+        try:
+            with stack.width(LW) as grid:
+                got = _lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv, grid)
+            if best is None or len(LANES) < best[0]:
+                best = (len(LANES), window, got, [list(g) for g in LANES])
+        except RuntimeError as e:
+            print(f"lanes with chain window {window}: {e}")
+        finally:
+            stack.CHAIN_WINDOW = saved
+    if best is None:
+        raise RuntimeError("no lane packing routes")
+    LANES[:] = best[3]
+    print(f"lanes: {best[0]} (chain window {best[1]})")
+    return best[2]
 
 
 def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: float, x_right: float,
