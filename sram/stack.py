@@ -33,6 +33,7 @@ PD1 = 3.46            # p diffusion right edge (0.28 from the n-tap strip on the
 WN_MAX = 1.26         # finger widths that keep the well gap and a shared gate pad
 WP_MAX = 1.15
 CHAIN_WINDOW = 4       # bands looked ahead for shared diffusion (1: device order)
+SPLIT: bool | tuple = True   # two-net slots (see _slot_ok): everywhere, or for devices named with these prefixes
 TRACK_GRID = [round(0.53 + 0.40 * k, 3) for k in range(8)]   # 0.53 .. 3.33
 RAIL_IN = 0.23        # met1 rails reach this far into the cell (0.115 in the wider lanes)
 TRACK_HW = 0.07       # met2 track half width (via pads are wider; tracks 0.41 apart keep 0.14)
@@ -113,9 +114,17 @@ def fingers(devs: list[Mos]) -> list[Mos]:
 
 
 # ------------------------------------------------------------------ band packing
-def _slot_ok(a: str | None, b: str | None) -> bool:
-    """An nfet net a and a pfet net b on one slot: no two different met1 stubs."""
-    return a is None or b is None or a == b or a == "vss" or b == "vdd"
+def _split(*devs) -> bool:
+    return SPLIT is True or bool(SPLIT) and all(d.name.startswith(SPLIT) for d in devs)
+
+
+def _slot_ok(a: str | None, b: str | None, split: bool = False) -> bool:
+    """An nfet net a and a pfet net b on one slot: one met1 stub, or (SPLIT) two stubs, the nfet's
+    running left and the pfet's right (route keeps their tracks apart); a stub to the far rail
+    (vdd on the n side, vss on the p side) crosses the cell and shares its slot with no other net."""
+    if a is None or b is None or a == b or a == "vss" or b == "vdd":
+        return True
+    return split and a != "vdd" and b != "vss"
 
 
 def pack(devs: list[Mos]) -> list[tuple[tuple | None, tuple | None]]:
@@ -132,18 +141,58 @@ def pack(devs: list[Mos]) -> list[tuple[tuple | None, tuple | None]]:
             n, p = (m, o) if m.kind == "n" else (o, m)
             for fn in (False, True):
                 for fp in (False, True):
-                    if best is None and all(_slot_ok(a, b) for a, b in zip(n.slots(fn), p.slots(fp))):
+                    if best is None and all(_slot_ok(a, b, _split(n, p)) for a, b in zip(n.slots(fn), p.slots(fp))):
                         best = (o, ((n, fn), (p, fp)))
         if best:
             left.remove(best[0])
             bands.append(best[1])
         else:
             bands.append(((m, False), None) if m.kind == "n" else (None, (m, False)))
-    return bands
+    return _pair_singles(bands)
+
+
+def _pair_singles(bands: list) -> list:
+    """SPLIT: an nfet alone in its band takes the next pfet alone in its band of the same gate group
+    (two gate pads)."""
+    out: list = []
+    used: set = set()
+    for i, b in enumerate(bands):
+        if i in used:
+            continue
+        if b[0] and not b[1] or b[1] and not b[0]:
+            d = b[0] or b[1]
+            grp = d[0].name.rsplit(".", 1)[0]
+            for j in range(i + 1, len(bands)):
+                o = bands[j]
+                if j in used or (o[0] is None) == (b[0] is None) or (o[0] and o[1]):
+                    continue
+                od = o[0] or o[1]
+                if od[0].name.rsplit(".", 1)[0] != grp:
+                    continue
+                n, p = (d[0], od[0]) if b[0] else (od[0], d[0])
+                got = [((n, fn), (p, fp)) for fn in (False, True) for fp in (False, True)
+                       if all(_slot_ok(x, y, _split(n, p)) for x, y in zip(n.slots(fn), p.slots(fp)))]
+                if got:
+                    used.add(j)
+                    b = got[0]
+                    break
+        out.append(b)
+    return out
 
 
 def _flip(band):
     return tuple((d[0], not d[1]) if d else None for d in band)
+
+
+def _variants(band) -> list:
+    """The band and its flips (both devices, or one of an nfet/pfet pair) whose slots stay compatible."""
+    n, p = band
+    out = [band, _flip(band)]
+    if n and p:
+        for alt in (((n[0], not n[1]), p), (n, (p[0], not p[1]))):
+            if all(_slot_ok(x, y, _split(n[0], p[0])) for x, y in zip(alt[0][0].slots(alt[0][1]), alt[1][0].slots(alt[1][1]))):
+                out.append(alt)
+    return out
 
 
 def _end(band, top: bool):
@@ -159,7 +208,7 @@ def _joins(a, b) -> bool:
             return False
     n = ta[0] if ta[0] is not None else tb[0]
     p = ta[1] if ta[1] is not None else tb[1]
-    return _slot_ok(n, p)
+    return _slot_ok(n, p, _split(*(d[0] for d in a + b if d)))
 
 
 def _gate(band) -> str:
@@ -183,9 +232,7 @@ def chain(bands: list, window: int | None = None) -> list[tuple[tuple, bool]]:
             for i, b in enumerate(left[:window]):
                 if _gate(b) != gate:
                     continue
-                choices = [(a, b), (a, _flip(b))]
-                if not a_joined:
-                    choices += [(_flip(a), b), (_flip(a), _flip(b))]
+                choices = [(ca, cb) for ca in ([a] if a_joined else _variants(a)) for cb in _variants(b)]
                 for ca, cb in choices:
                     if _joins(ca, cb):
                         pick = i, ca, cb
@@ -267,7 +314,9 @@ def place(name: str, devs: list[Mos], y0: float = 0.0, ordering: list[str] | Non
         ys = [yb, yb + PITCH, yb + 2 * PITCH]
         nd1 = ND0 + (nb[0].w if nb else 0)
         pd0 = PD1 - (pb[0].w if pb else 0)
-        shared = nb and pb
+        shared = nb and pb and nb[0].g == pb[0].g
+        if nb and pb and not shared and edge_p[bi] - edge_n[bi] < 1.14:
+            raise RuntimeError(f"{name}: no room for two gate pads in band {bi}")
         for side, dev in (("n", nb), ("p", pb)):
             if not dev:
                 continue
@@ -337,6 +386,17 @@ def width(w: float):
 
 def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=None, met3_at=None,
           min_top: float = 0.0, grid: list[float] | None = None) -> Stack:
+    """_route with the nets of two-net slots kept to their sides of the slot, else without that rule."""
+    n_rects, n_labels = len(pl.st.rects), len(pl.st.labels)
+    try:
+        return _route(pl, fixed, exits, straps, exit_x, strap_at, met3_at, min_top, grid, sides=True)
+    except RuntimeError:
+        del pl.st.rects[n_rects:], pl.st.labels[n_labels:]
+        return _route(pl, fixed, exits, straps, exit_x, strap_at, met3_at, min_top, grid, sides=False)
+
+
+def _route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=None, met3_at=None,
+           min_top: float = 0.0, grid: list[float] | None = None, sides: bool = True) -> Stack:
     """Tracks, stubs and vias of a placed stack (see build). grid: candidate track x (default
     TRACK_GRID at 0.40, where via2 pads keep the neighbouring columns off their height; GRID_041
     needs no such guard)."""
@@ -366,7 +426,11 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
     # track intervals
     span: dict[str, list[float]] = {}
     for net in term:
-        term[net] = sorted(set(term[net]))
+        ts: list = []
+        for y, x in sorted(set(term[net])):       # two devices of one width-side on a shared slot: one via
+            if not any(abs(y - y2) < 0.01 and abs(x - x2) < 0.5 for y2, x2 in ts):
+                ts.append((y, x))
+        term[net] = ts
     # a net on one slot only (shared diffusion, or an nfet and a pfet drain side by side) needs no track
     local = {n for n, ts in term.items() if len({y for y, _ in ts}) == 1 and n not in exits
              and n not in straps and n not in fixed and n not in met3_at and n not in ("vss", "vdd")}
@@ -375,6 +439,41 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
             continue
         lo, hi = min(y for y, _ in ts), max(y for y, _ in ts)
         span[net] = [lo, hi]
+    # slots with two nets (SPLIT bands): (y, x and net of the left stub, x and net of the right stub)
+    on_slot: dict = {}
+    for net, ts in term.items():
+        if not (net in local and len({x for _, x in ts}) == 1):
+            for y, x in ts:
+                on_slot.setdefault(round(y, 3), []).append((x, net))
+    splits = []
+    for y, xs in on_slot.items():
+        if len({n for _, n in xs}) > 2:
+            raise RuntimeError(f"{name}: three nets on slot y={y}")
+        if len({n for _, n in xs}) == 2:
+            (xa, a), (xb, b) = min(xs), max(xs)
+            splits.append((y, xa, a, xb, b))
+    left_of = {(round(y, 3), a) for y, _, a, _, _ in splits}
+
+    def split_ok(net, x):
+        """The left stub ends 0.14 before the right one starts on every slot net shares; each net
+        keeps to its own side of the slot's midpoint (the other still finds a track)."""
+        for _, xa, a, xb, b in splits:
+            if sides and net in (a, b) and net not in fixed and (x > (xa + xb) / 2) != (net == b):
+                return False
+            if net == a:
+                ta, tb = x, x_of.get(b)
+            elif net == b:
+                ta, tb = x_of.get(a), x
+            else:
+                continue
+            right_a = max(xa + 0.145, ta + 0.16) if ta is not None else xa + 0.145
+            left_b = min(xb - 0.145, tb - 0.16) if tb is not None else xb - 0.145
+            if right_a + 0.14 > left_b:
+                return False
+        return True
+
+    def side_cost(net, v):
+        return sum((net == a and v > xa) or (net == b and v < xb) for _, xa, a, xb, b in splits)
     for net, e in exits.items():
         span.setdefault(net, [top, y0])
         if e in ("top", "both"):
@@ -396,11 +495,13 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
     for net in order:
         lo, hi = span[net]
         mean = sum(x for _, x in term.get(net, [(0, W_COL / 2)])) / max(1, len(term.get(net, [])))
-        cands = sorted(grid, key=lambda v: (abs(v - mean), v))
+        cands = sorted(grid, key=lambda v: (side_cost(net, v), abs(v - mean), v))
         if net in exit_x:          # a jog needs its two vias apart, and no other net's exit column
             cands = [v for v in cands if abs(v - exit_x[net]) >= 0.45 and
                      all(abs(v - e) >= 0.35 for e in exit_x.values())]
         for x in ([exit_x[net]] if net in exit_x else []) + cands:
+            if not split_ok(net, x):
+                continue
             vias2 = (([strap_y[net]] if net in strap_y else []) + met3_at.get(net, [])) if guard else []
             # one column, two nets: their end pads (via2 pads 0.37 tall) keep 0.14 apart
             if all(abs(x - px) >= 0.399 or hi + 0.52 < plo or lo - 0.52 > phi for px, plo, phi in placed) and all(
@@ -414,6 +515,9 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
         else:
             busy = sorted((px, n) for n, px in x_of.items() if not (span[n][1] + 0.41 < lo or span[n][0] - 0.41 > hi))
             raise RuntimeError(f"{name}: no free track for {net} ({lo:.2f}-{hi:.2f}); busy {busy}")
+    bad = [sp for sp in splits if not split_ok(sp[2], x_of.get(sp[2], sp[1]))]
+    if bad:
+        raise RuntimeError(f"{name}: stubs of two nets meet on slots {bad}")
     st.tracks = x_of
     jogs = [n for n in exit_x if x_of[n] != exit_x[n]]
     # a net leaving column x jogs below any net that enters column x
@@ -456,8 +560,8 @@ def route(pl: Placed, fixed=None, exits=None, straps=(), exit_x=None, strap_at=N
         tx = x_of[net]
         for y, x in ts:
             a, b = min(x - 0.145, tx - 0.16), max(x + 0.145, tx + 0.16)
-            if b - a < 0.4:
-                b = a + 0.4
+            if b - a < 0.4:                           # met1 minimum area, away from a second stub
+                a, b = (b - 0.4, b) if (round(y, 3), net) in left_of else (a, a + 0.4)
             st.r("metal1", a, y - 0.115, b, y + 0.115)
             st.r("metal1", tx - 0.16, y - 0.13, tx + 0.16, y + 0.13)
             st.r("via1", tx - 0.13, y - 0.13, tx + 0.13, y + 0.13)

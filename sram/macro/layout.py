@@ -233,29 +233,49 @@ class Router:
 
 
 def lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv):
-    """The packing with the fewest lanes over the chain look-ahead windows that routes (a longer
-    look-ahead shares more diffusion but can leave a lane without a free track)."""
+    """The first packing that routes over the band options, densest first (two-net slots in the
+    decoder and control gates, not in the flip-flops, whose lanes run out of tracks; chain look-ahead):
+    denser bands can leave a lane without a free track."""
     best = None
-    for window in (8, 4, 2, 1):
-        saved, stack.CHAIN_WINDOW = stack.CHAIN_WINDOW, window
-        try:
-            with stack.width(LW) as grid:
-                got = _lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv, grid)
-            if best is None or len(LANES) < best[0]:
-                best = (len(LANES), window, got, [list(g) for g in LANES])
-        except RuntimeError as e:
-            print(f"lanes with chain window {window}: {e}")
-        finally:
-            stack.CHAIN_WINDOW = saved
+    for split, window in ((("xdec.", "xctl."), 8), (("xdec.", "xctl."), 2), (("xdec.",), 8), (False, 8), (False, 2)):
+        if best is None:
+            saved = stack.CHAIN_WINDOW, stack.SPLIT
+            stack.CHAIN_WINDOW, stack.SPLIT = window, split
+            limits: dict = {}
+            try:
+                for _ in range(12):
+                    try:
+                        with stack.width(LW) as grid:
+                            got = _lanes_and_routes(fixed_pins, reserved_m3, height, x_right, y_band, y_drv,
+                                                    grid, limits)
+                        break
+                    except LaneFull as e:        # that lane takes one group less
+                        limits[e.lane] = e.groups - 1
+                else:
+                    raise RuntimeError("lanes do not route")
+                if best is None or len(LANES) < best[0]:
+                    best = (len(LANES), (split, window), got, [list(g) for g in LANES])
+            except RuntimeError as e:
+                print(f"lanes with split {split}, chain window {window}: {str(e)[:120]}")
+            finally:
+                stack.CHAIN_WINDOW, stack.SPLIT = saved
     if best is None:
         raise RuntimeError("no lane packing routes")
     LANES[:] = best[3]
-    print(f"lanes: {best[0]} (chain window {best[1]})")
+    print(f"lanes: {best[0]} (split bands, chain window: {best[1]})")
     return best[2]
 
 
+class LaneFull(RuntimeError):
+    """A lane's stack found no free track: retry with fewer groups in it."""
+
+    def __init__(self, lane: int, groups: int, why: str):
+        super().__init__(f"lane{lane} ({groups} groups): {why}")
+        self.lane, self.groups = lane, groups
+
+
 def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: float, x_right: float,
-                      y_band: float, y_drv: float, grid: list[float]):
+                      y_band: float, y_drv: float, grid: list[float], limits: dict | None = None):
     """y_band: the lanes' devices and the routing branches stay below it; lanes holding word-line
     drivers stop at y_drv so that the word-line branches, beside the array's rows, run alone there."""
     """Place the lanes, route every net that leaves a lane; returns (lane cells [(name, tcl, ref)],
@@ -275,7 +295,7 @@ def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: fl
         devs = [m for k in trial for m in of[k]]
         p = stack.place(f"lane{len(LANES)}", devs, 0.0, [m.name for m in devs])
         drv = any(k.startswith(("xdec.xn", "xdec.xd")) for k in trial)
-        if g is not None and p.top <= (y_drv if drv else y_band):
+        if g is not None and p.top <= (y_drv if drv else y_band) and len(trial) <= (limits or {}).get(len(LANES), 99):
             cur = trial
             continue
         devs = [m for k in cur for m in of[k]]
@@ -309,7 +329,10 @@ def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: fl
     cells, r, left_pins = [], [], {}
     for i, p in enumerate(placed):
         m3_at = {n: [y for j, y, _ in routes[n][1] if j == i] for n in p.term if n in routes}
-        st = stack.route(p, met3_at=m3_at, min_top=height, grid=grid)
+        try:
+            st = stack.route(p, met3_at=m3_at, min_top=height, grid=grid)
+        except RuntimeError as e:
+            raise LaneFull(i, len(LANES[i]), str(e)) from e
         ports = sorted(m3_at) + ["vdd", "vss"]
         name = f"lane{i}"
         t = stack.clear_cell(name) + stack.tcl_rects(st.rects)
