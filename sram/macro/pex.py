@@ -47,34 +47,83 @@ ext2spice hierarchy off
 ext2spice cthresh {cthresh}
 ext2spice -o sram16x16_pex_c.spice
 """
+# R+C: Magic's extresist on the hierarchical macro did not finish within 15 minutes; on a flat copy
+# (flatten -nolabels, then the top cell's own labels and ports put back) it takes ~10 s.
+SCRIPT_FLAT = """\
+load sram16x16
+flatten -nolabels sram16x16_flat
+load sram16x16_flat
+save sram16x16_flat
+"""
+# R+C: Magic's extresist on the hierarchical macro did not finish within 15 minutes. On a flat copy made
+# in the same session (flatten -nolabels: the children's labels would short equal names of different
+# instances; the top cell's labels and ports are drawn again) it extracts every net in ~30 s. (A flat
+# copy saved and loaded again got R on its ports only.) vdd and vss get no R: their 7000 resistors made
+# the read bench run >19 minutes instead of ~2 (the supply grid's IR drop is not what the benches check).
 SCRIPT_RC = """\
+select top cell
 extract do resistance
 extract all
 ext2sim labels on
 ext2sim
-extresist tolerance 10
+extresist tolerance {tolerance}
+extresist ignore vdd
+extresist ignore vss
 extresist all
 ext2spice lvs
-ext2spice hierarchy off
 ext2spice cthresh {cthresh}
 ext2spice extresist on
 ext2spice -o sram16x16_pex_rc.spice
 """
+PINS = (["clk", "csb", "web"] + [f"addr{i}" for i in range(4)] + [f"din{c}" for c in range(16)] +
+        [f"dout{c}" for c in range(16)] + ["vdd", "vss"])
 
 
-def extract(rc: bool, cthresh: float = 0.1) -> Path:
+def flat_tcl(mag: Path) -> str:
+    """Tcl: flatten the macro into sram16x16_flat without the children's labels, then redraw the top
+    cell's own labels and ports (the << labels >> section of its .mag, internal units)."""
+    lines = mag.read_text().splitlines()
+    i = lines.index("<< labels >>")
+    j = next(k for k in range(i + 1, len(lines)) if lines[k].startswith(("<<", "use ")))
+    out = ["load sram16x16", "flatten -nolabels sram16x16_flat", "load sram16x16_flat"]
+    for k in range(i + 1, j):
+        tok = lines[k].split()
+        if tok[0] == "rlabel":
+            layer, x1, y1, x2, y2, name = tok[1], *tok[2:6], tok[7]
+            out += [f"box values {x1}i {y1}i {x2}i {y2}i", f"label {name} c {layer}"]
+        elif tok[0] == "port":
+            out.append(f"port make {tok[1]}")
+    return "\n".join(out) + "\n"
+
+
+def extract(rc: bool, cthresh: float = 0.1, tolerance: float = 10) -> Path:
     if not (LAYOUT / "sram16x16.mag").exists():
         raise RuntimeError("no build/macro/sram16x16.mag: run python -m sram.macro.layout first")
     WORK.mkdir(parents=True, exist_ok=True)
-    script = SCRIPT_C + (SCRIPT_RC if rc else "") + "quit -noprompt\n"
-    run_magic(script.format(cthresh=cthresh), LAYOUT, timeout=3000)
+    if rc:
+        script = flat_tcl(LAYOUT / "sram16x16.mag") + SCRIPT_RC.format(cthresh=cthresh, tolerance=tolerance)
+    else:
+        script = SCRIPT_C.format(cthresh=cthresh)
+    run_magic(script + "quit -noprompt\n", LAYOUT, timeout=3000)
     src = LAYOUT / ("sram16x16_pex_rc.spice" if rc else "sram16x16_pex_c.spice")
     dst = WORK / "sram16x16_pex.spice"
-    # the flat netlist has no .subckt line: wrap it with the schematic's pin order
-    pins = (["clk", "csb", "web"] + [f"addr{i}" for i in range(4)] + [f"din{c}" for c in range(16)] +
-            [f"dout{c}" for c in range(16)] + ["vdd", "vss"])
     body = [ln for ln in src.read_text().splitlines() if ln.strip().lower() != ".end"]
-    dst.write_text(f".subckt sram16x16 {' '.join(pins)}\n" + "\n".join(body) + "\n.ends\n")
+    if rc:
+        # the flat cell keeps the top cell's ports; its subckt line lists them in Magic's order
+        head = [k for k, ln in enumerate(body) if ln.lower().startswith(".subckt")]
+        if len(head) != 1:
+            raise RuntimeError(f"{src}: expected one subckt, found {len(head)}")
+        k = head[0]
+        while k + 1 < len(body) and body[k + 1].startswith("+"):
+            k += 1
+        ports = " ".join([body[head[0]]] + [ln[1:] for ln in body[head[0] + 1:k + 1]]).split()[2:]
+        if sorted(ports) != sorted(PINS):
+            raise RuntimeError(f"{src}: ports {ports} are not the macro's pins")
+        body = body[:head[0]] + [f".subckt sram16x16 {' '.join(PINS)}"] + body[k + 1:]
+        dst.write_text("\n".join(body) + "\n")
+    else:
+        # the flat netlist has no .subckt line: wrap it with the schematic's pin order
+        dst.write_text(f".subckt sram16x16 {' '.join(PINS)}\n" + "\n".join(body) + "\n.ends\n")
     n = pex_counts(dst)
     if n["C"] == 0 or (rc and n["R"] == 0) or n["X"] < 1500:
         raise RuntimeError(f"{dst}: extracted netlist lacks R or C or devices: {n}")
