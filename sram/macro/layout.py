@@ -96,12 +96,12 @@ def repperi_tcl(info: dict, y_rbl: float, name: str = "repperi") -> str:
     for y in (y_sa + 0.31, y_hi + 0.4):
         r += [("via1", -0.13, y - 0.13, 0.13, y + 0.13), ("metal1", -0.16, y - 0.16, 0.23, y + 0.16)]
     r += [("metal1", 0, y_sa + 0.05, 0.23, y_sa + 1.07), ("metal1", 0, y_sa + 0.74, W - 0.35, y_sa + 1.07)]
-    r += [("metal1", W - 0.23, y_sa + 15.3, W, y_hi)]
+    r += [("metal1", W - 0.23, y_sa + peri.SA_H - 0.7, W, y_hi)]
     for x, xa, xb in ((peri.X_BL, peri.X_BL - 0.13, 1.35), (peri.X_BLB, W - 1.35, peri.X_BLB + 0.13)):
         r += [("metal2", x - 0.13, y_sa + 3.40, x + 0.13, y_hi + 0.1),
               ("via1", x - 0.13, y_sa + 3.455, x + 0.13, y_sa + 3.715),
               ("metal1", xa, y_sa + 3.40, xb, y_sa + 3.77)]
-    r += [("nwell", stack.NWELL_X, y_sa + 15.9, W + 0.13, y_hi)]
+    r += [("nwell", stack.NWELL_X, y_sa + peri.SA_H - 0.1, W + 0.13, y_hi)]
     # rbl leaves on met3 from the bitline column in the gap above the sense amplifier
     xb = peri.X_BL
     r += [("metal2", xb - 0.14, y_rbl - 0.185, xb + 0.14, y_rbl + 0.185),

@@ -21,7 +21,7 @@ from sram.netlist import netlist
 HERE = Path(__file__).resolve().parent
 SRAM = HERE.parent
 W = stack.W_COL
-SA_H = 16.0
+SA_H = 14.0                                    # sense amplifier height (senseamp/layout.tcl)
 GAP = 0.3
 X_BL, X_BLB = 0.53, 3.38                      # met2 columns (cell x)
 X_D, X_DB = 0.93, 1.33                         # flip-flop outputs up past the sense amplifier
@@ -60,19 +60,19 @@ def colperi_tcl(name: str = "colperi", replica: bool = False) -> tuple[str, dict
     for y in (bot.height - 0.4, y_hi + 0.4):
         r += [("via1", -0.13, y - 0.13, 0.13, y + 0.13), ("metal1", -0.16, y - 0.16, 0.23, y + 0.16)]
     # vdd: top rail down to the sense amp's vdd rail; met2 spine up from the bottom rail
-    r += [("metal1", W - 0.23, y_sa + 15.3, W, y_hi)]
-    r += [("metal2", W - 0.14, bot.height - 0.6, W + 0.14, y_sa + 15.82)]
-    for y in (bot.height - 0.4, y_sa + 15.56):
+    r += [("metal1", W - 0.23, y_sa + SA_H - 0.7, W, y_hi)]
+    r += [("metal2", W - 0.14, bot.height - 0.6, W + 0.14, y_sa + SA_H - 0.18)]
+    for y in (bot.height - 0.4, y_sa + SA_H - 0.44):
         r += [("via1", W - 0.13, y - 0.13, W + 0.13, y + 0.13), ("metal1", W - 0.23, y - 0.16, W + 0.16, y + 0.16)]
     # top stack n-well joins the sense amplifier's
-    r += [("nwell", stack.NWELL_X, y_sa + 15.9, W + 0.13, y_hi)]
+    r += [("nwell", stack.NWELL_X, y_sa + SA_H - 0.1, W + 0.13, y_hi)]
     # bl/blb down to the sense amp inputs (met1 pads at y_sa + 3.40 .. 3.77)
     for x, xa, xb in ((X_BL, X_BL - 0.13, 1.35), (X_BLB, W - 1.35, X_BLB + 0.13)):
         r += [("metal2", x - 0.13, y_sa + 3.40, x + 0.13, y_hi + 0.1),
               ("via1", x - 0.13, y_sa + 3.455, x + 0.13, y_sa + 3.715),
               ("metal1", xa, y_sa + 3.40, xb, y_sa + 3.77)]
     # sp/sn: via on the sense amp's cross-connection lines, met2 down to the latch stack
-    for x, xv, yv in ((X_SP, X_SP, y_sa + 10.735), (X_SN, X_SN_VIA, y_sa + 11.135)):
+    for x, xv, yv in ((X_SP, X_SP, y_sa + SA_H - 5.265), (X_SN, X_SN_VIA, y_sa + SA_H - 4.865)):
         r += [("via1", xv - 0.13, yv - 0.13, xv + 0.13, yv + 0.13), ("metal1", xv - 0.16, yv - 0.13, xv + 0.16, yv + 0.13),
               ("metal2", xv - 0.13, yv - 0.16, xv + 0.13, yv + 0.16),
               ("metal2", min(x, xv) - 0.07, yv - 0.13, max(x, xv), yv + 0.13),

@@ -21,7 +21,16 @@
 
 namespace eval sa {
     variable W 3.91
-    variable H 16.0
+    variable H 14.0
+    # the input pair is folded (two 2 um fingers); everything drawn above y = 5.5 in the unfolded
+    # coordinates below moves down by FOLD
+    variable FOLD 2.0
+}
+
+proc sa::fy {y} {
+    variable FOLD
+    if {$y > 5.5} { return [expr {$y - $FOLD}] }
+    return $y
 }
 
 proc sa::um {v} { return "[format %.3f $v]um" }
@@ -29,6 +38,7 @@ proc sa::um {v} { return "[format %.3f $v]um" }
 # paint a rectangle (um) and, unless single, its mirror image about x = W/2
 proc sa::P {layer x1 y1 x2 y2 {single 0}} {
     variable W
+    set y1 [fy $y1]; set y2 [fy $y2]
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
     if {!$single} {
@@ -45,6 +55,7 @@ proc sa::clear {} {
 }
 
 proc sa::pin {name layer x1 y1 x2 y2 idx} {
+    set y1 [fy $y1]; set y2 [fy $y2]
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make $idx
@@ -58,7 +69,7 @@ proc senseamp_draw {} {
     sa::clear
 
     # ---------------- wells and taps
-    sa::P nwell 0 11.0 $W $H 1
+    sa::P nwell 0 11.0 $W [expr {$H + $sa::FOLD}] 1
     sa::P psubdiff 0.2 0.1 [expr {$W-0.2}] 0.52 1
     sa::P psubdiffcont 0.4 0.225 [expr {$W-0.4}] 0.395 1
     sa::P locali 0.3 0.145 [expr {$W-0.3}] 0.475 1
@@ -86,7 +97,15 @@ proc senseamp_draw {} {
     sa::P locali 1.585 3.38 [expr {$W-1.585}] 3.58 1   ;# tail strap
 
     # ---------------- input pair (left xin1, mirrored xin2): x1 | inp | tail
-    sa::P ndiff 0.94 3.9 1.82 7.9
+    sa::P ndiff 0.375 3.9 1.82 7.9
+    # folded: outer source finger (tail | gate A | x1 | gate B | tail), gates joined by the pad bar
+    sa::P poly 0.64 3.42 0.94 8.03
+    sa::P poly 0.64 3.42 1.23 3.75
+    sa::P ndc 0.415 4.0 0.585 7.8
+    sa::P locali 0.415 2.85 0.585 7.88                 ;# outer source down to the tail bar
+    sa::P viali 0.415 2.895 0.585 3.065
+    sa::P metal1 0.355 2.82 [expr {$W-0.355}] 3.14 1    ;# tail bar (met1) onto the tail drain
+    sa::P viali 2.085 2.895 2.255 3.065 1
     sa::P poly 1.23 3.42 1.53 8.03
     sa::P poly 1.035 3.42 1.23 3.75                    ;# gate pad (outward)
     sa::P pc 1.115 3.50 1.285 3.67
