@@ -6,8 +6,9 @@ Floorplan of a stack (x across the 3.91 um column, y up; um):
     rails (vdd) inside the n-well, which covers x >= NWELL_X.
   - bands of 1.68 um, each holding one nfet (left half) and/or one pfet (right half), gates horizontal
     (W along x). A band has three slots 0.42 um apart: source, gate, drain. An nfet and a pfet share a
-    band only when every slot is compatible (same net, a power net going to its own rail, or one side
-    empty), so two different nets never meet on one slot.
+    band when every slot is compatible (same net, a power net going to its own rail, or one side
+    empty) or, with SPLIT, as two nets whose stubs run apart (the nfet's left, the pfet's right; their
+    tracks keep 0.14 between the stubs); bands are chained with a look-ahead so that diffusion is shared.
   - vss terminals of nfets and vdd terminals of pfets join their rail in li1; every other terminal has
     a met1 stub at its slot's height to the met2 track of its net. Tracks are vertical met2 lines at
     fixed x (given by the caller) or on a 0.41 um grid, assigned left-edge style so nets whose y
