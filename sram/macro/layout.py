@@ -98,9 +98,9 @@ def repperi_tcl(info: dict, y_rbl: float, name: str = "repperi") -> str:
     r += [("metal1", 0, y_sa + 0.05, 0.23, y_sa + 1.07), ("metal1", 0, y_sa + 0.74, W - 0.35, y_sa + 1.07)]
     r += [("metal1", W - 0.23, y_sa + peri.SA_H - 0.7, W, y_hi)]
     for x, xa, xb in ((peri.X_BL, peri.X_BL - 0.13, 1.35), (peri.X_BLB, W - 1.35, peri.X_BLB + 0.13)):
-        r += [("metal2", x - 0.13, y_sa + 3.40, x + 0.13, y_hi + 0.1),
-              ("via1", x - 0.13, y_sa + 3.455, x + 0.13, y_sa + 3.715),
-              ("metal1", xa, y_sa + 3.40, xb, y_sa + 3.77)]
+        r += [("metal2", x - 0.13, y_sa + peri.SA_IN, x + 0.13, y_hi + 0.1),
+              ("via1", x - 0.13, y_sa + peri.SA_IN + 0.055, x + 0.13, y_sa + peri.SA_IN + 0.315),
+              ("metal1", xa, y_sa + peri.SA_IN, xb, y_sa + peri.SA_IN + 0.37)]
     r += [("nwell", stack.NWELL_X, y_sa + peri.SA_H - 0.1, W + 0.13, y_hi)]
     # rbl leaves on met3 from the bitline column in the gap above the sense amplifier
     xb = peri.X_BL
@@ -277,7 +277,8 @@ class LaneFull(RuntimeError):
 def _lanes_and_routes(fixed_pins: dict[str, list], reserved_m3: list, height: float, x_right: float,
                       y_band: float, y_drv: float, grid: list[float], limits: dict | None = None):
     """y_band: the lanes' devices and the routing branches stay below it; lanes holding word-line
-    drivers stop at y_drv so that the word-line branches, beside the array's rows, run alone there."""
+    drivers stop at y_drv (1 um above the array's foot) so that the word-line branches, beside the
+    array's rows, run mostly alone there."""
     """Place the lanes, route every net that leaves a lane; returns (lane cells [(name, tcl, ref)],
     routing rectangles of the macro, pin heights on the left edge)."""
     subs, _ = macro_netlist()
@@ -379,7 +380,7 @@ def macro():
     x_row = X_REP + W
     ports_wl5 = fixed["wl5"][0][1]
     reserved = [(y_pre, 0.6, x_row), (y_wen, 0.6, N * W), (y_clk, 0.6, N * W)]   # the periphery's lines
-    lanes, routing, left_pins = lanes_and_routes(fixed, reserved, height, x_row, Y_BAND(y_arr), y_arr - 0.9)
+    lanes, routing, left_pins = lanes_and_routes(fixed, reserved, height, x_row, Y_BAND(y_arr), y_arr + 1.0)
     rep_tcl = repperi_tcl(info, y_rbl)
     t = stack.clear_cell("sram16x16")
     for i in range(len(LANES)):
@@ -463,6 +464,8 @@ def cells() -> list[Cell]:
 
 def main() -> int:
     t0 = time.time()
+    for old in (runner.BUILD / "layout").glob("lane*.json"):     # the lane count changes with the packing
+        old.unlink()
     ok = run_cells("macro", cells(), timeout=1800)
     info = json.loads((runner.BUILD / "layout" / "sram16x16.json").read_text())
     note = (f"bounding box {info['w_um']:.2f} x {info['h_um']:.2f} um of every layer of the macro with its "

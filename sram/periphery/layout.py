@@ -21,7 +21,8 @@ from sram.netlist import netlist
 HERE = Path(__file__).resolve().parent
 SRAM = HERE.parent
 W = stack.W_COL
-SA_H = 14.0                                    # sense amplifier height (senseamp/layout.tcl)
+SA_H = 13.15                                   # sense amplifier height (senseamp/layout.tcl)
+SA_IN = 2.55                                   # foot of the sense amplifier's inp/inn met1 pads
 GAP = 0.3
 X_BL, X_BLB = 0.53, 3.38                      # met2 columns (cell x)
 X_D, X_DB = 0.93, 1.33                         # flip-flop outputs up past the sense amplifier
@@ -68,9 +69,9 @@ def colperi_tcl(name: str = "colperi", replica: bool = False) -> tuple[str, dict
     r += [("nwell", stack.NWELL_X, y_sa + SA_H - 0.1, W + 0.13, y_hi)]
     # bl/blb down to the sense amp inputs (met1 pads at y_sa + 3.40 .. 3.77)
     for x, xa, xb in ((X_BL, X_BL - 0.13, 1.35), (X_BLB, W - 1.35, X_BLB + 0.13)):
-        r += [("metal2", x - 0.13, y_sa + 3.40, x + 0.13, y_hi + 0.1),
-              ("via1", x - 0.13, y_sa + 3.455, x + 0.13, y_sa + 3.715),
-              ("metal1", xa, y_sa + 3.40, xb, y_sa + 3.77)]
+        r += [("metal2", x - 0.13, y_sa + SA_IN, x + 0.13, y_hi + 0.1),
+              ("via1", x - 0.13, y_sa + SA_IN + 0.055, x + 0.13, y_sa + SA_IN + 0.315),
+              ("metal1", xa, y_sa + SA_IN, xb, y_sa + SA_IN + 0.37)]
     # sp/sn: via on the sense amp's cross-connection lines, met2 down to the latch stack
     for x, xv, yv in ((X_SP, X_SP, y_sa + SA_H - 5.265), (X_SN, X_SN_VIA, y_sa + SA_H - 4.865)):
         r += [("via1", xv - 0.13, yv - 0.13, xv + 0.13, yv + 0.13), ("metal1", xv - 0.16, yv - 0.13, xv + 0.16, yv + 0.13),

@@ -21,15 +21,19 @@
 
 namespace eval sa {
     variable W 3.91
-    variable H 14.0
-    # the input pair is folded (two 2 um fingers); everything drawn above y = 5.5 in the unfolded
-    # coordinates below moves down by FOLD
+    variable H 13.15
+    # the tail and the input pair are folded (two 1 um / two 2 um fingers). The coordinates below are
+    # those of the unfolded cell (16 um): everything above y = 2.6 moves down by TAIL_FOLD, above
+    # y = 5.5 by FOLD more (the folded tail is drawn in its own coordinates, below 2.6)
+    variable TAIL_FOLD 0.85
     variable FOLD 2.0
 }
 
 proc sa::fy {y} {
     variable FOLD
-    if {$y > 5.5} { return [expr {$y - $FOLD}] }
+    variable TAIL_FOLD
+    if {$y > 5.5} { return [expr {$y - $FOLD - $TAIL_FOLD}] }
+    if {$y > 2.6} { return [expr {$y - $TAIL_FOLD}] }
     return $y
 }
 
@@ -69,7 +73,7 @@ proc senseamp_draw {} {
     sa::clear
 
     # ---------------- wells and taps
-    sa::P nwell 0 11.0 $W [expr {$H + $sa::FOLD}] 1
+    sa::P nwell 0 11.0 $W 16.0 1
     sa::P psubdiff 0.2 0.1 [expr {$W-0.2}] 0.52 1
     sa::P psubdiffcont 0.4 0.225 [expr {$W-0.4}] 0.395 1
     sa::P locali 0.3 0.145 [expr {$W-0.3}] 0.475 1
@@ -81,19 +85,22 @@ proc senseamp_draw {} {
     sa::P viali 0.5 15.475 [expr {$W-0.5}] 15.645 1
     sa::P metal1 0 15.3 $W 15.82 1
 
-    # ---------------- tail nfet (centre): source 1.59-1.88 (vss), gate 1.88-2.03, drain 2.03-2.32
-    sa::P ndiff 1.59 1.25 2.32 3.25 1
-    sa::P poly 1.88 1.07 2.03 3.38 1
-    sa::P poly 1.88 0.74 2.33 1.07 1                  ;# se contact pad
-    sa::P pc 2.08 0.82 2.25 0.99 1
-    sa::P locali 2.08 0.74 2.25 1.07 1
-    sa::P viali 2.08 0.82 2.25 0.99 1
-    sa::P metal1 2.035 0.74 2.295 1.07 1
+    # ---------------- tail nfet (centre), two 1 um fingers: vss | gate | tail | gate | vss
+    sa::P ndiff 1.40 1.25 2.51 2.25 1
+    sa::P poly 1.665 0.74 1.815 2.38 1
+    sa::P poly 2.095 0.74 2.245 2.38 1
+    sa::P poly 1.665 0.74 2.245 1.07 1                ;# se contact bar
+    sa::P pc 1.87 0.82 2.04 0.99 1
+    sa::P locali 1.87 0.74 2.04 1.07 1
+    sa::P viali 1.87 0.82 2.04 0.99 1
+    sa::P metal1 1.82 0.74 2.295 1.07 1
     sa::P via1 2.035 0.775 2.295 1.035 1
-    sa::P ndc 1.645 1.35 1.815 3.0 1
-    sa::P locali 1.645 0.475 1.815 3.08 1              ;# source -> p-tap (vss)
-    sa::P ndc 2.085 1.35 2.255 3.15 1
-    sa::P locali 2.085 1.27 2.255 3.58 1               ;# drain -> tail strap
+    sa::P ndc 1.44 1.35 1.61 2.15 1
+    sa::P locali 1.44 0.475 1.61 2.23 1                ;# sources -> p-tap (vss)
+    sa::P ndc 2.30 1.35 2.47 2.15 1
+    sa::P locali 2.30 0.475 2.47 2.23 1
+    sa::P ndc 1.87 1.35 2.04 2.15 1
+    sa::P locali 1.87 1.27 2.04 3.58 1                 ;# drain -> tail strap
     sa::P locali 1.585 3.38 [expr {$W-1.585}] 3.58 1   ;# tail strap
 
     # ---------------- input pair (left xin1, mirrored xin2): x1 | inp | tail
@@ -105,7 +112,7 @@ proc senseamp_draw {} {
     sa::P locali 0.415 2.85 0.585 7.88                 ;# outer source down to the tail bar
     sa::P viali 0.415 2.895 0.585 3.065
     sa::P metal1 0.355 2.82 [expr {$W-0.355}] 3.14 1    ;# tail bar (met1) onto the tail drain
-    sa::P viali 2.085 2.895 2.255 3.065 1
+    sa::P viali 1.87 2.895 2.04 3.065 1
     sa::P poly 1.23 3.42 1.53 8.03
     sa::P poly 1.035 3.42 1.23 3.75                    ;# gate pad (outward)
     sa::P pc 1.115 3.50 1.285 3.67
