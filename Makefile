@@ -82,7 +82,7 @@ drc lvs: $(STAMP)
 pex: $(STAMP)
 	@$(PY) -m sram.macro.layout > build/layout_sram.macro.layout.log 2>&1 || true
 	@$(PY) -m sram.bitcell.pex | grep -E "^PEX|extracted"
-	@$(PY) -m sram.macro.pex | grep -E "^PEX|read|march"
+	@$(PY) -m sram.macro.pex | grep -E "^PEX|read|write|march"
 
 clean:
 	rm -rf build

@@ -1,21 +1,23 @@
 """Extracted macro: parasitic extraction of the drawn 16x16 macro and the macro benches re-run on it.
 
-    python -m sram.macro.pex [--rc] [--cthresh 0.1] [--long | --march | --march-full]
+    python -m sram.macro.pex [--c-only] [--cthresh 0.1] [--march-rows 0,5,10,15] [--long]
 
-Needs the layout (python -m sram.macro.layout writes build/macro/*.mag). Magic extracts the macro flat
-with area and coupling capacitance (`ext2spice cthresh`, default 0.1 fF: all 17k couplings of cthresh 0
-make the read bench 7x slower, 928 s against 133 s, for 5 % more access time) into
-build/pex/sram16x16_pex.spice; the run stops unless the netlist holds C. --rc adds extresist resistor
-networks (on this machine extresist did not finish on the macro within 15 minutes; the bitcell's R+C
-extraction is in sram.bitcell.pex). The schematic benches of sram/macro/benches.py are
-re-run with that netlist in place of the xschem one (same subckt name and pin order; bitlines, se, rbl
-and wl5 carry labels in the layout so the probes keep their names):
+Needs the layout (python -m sram.macro.layout writes build/macro/*.mag). Magic flattens the macro in one
+session (the top cell's labels and ports drawn again, plus labels on row 5's storage nodes for
+tb_macro_write), extracts area and coupling capacitance (`ext2spice cthresh`, default 0.1 fF: all 17k
+couplings of cthresh 0 made the read bench 7x slower for 5 % more access time) and, with extresist,
+resistor networks on every signal net (not on vdd/vss) into build/pex/sram16x16_pex.spice; the run
+stops unless the netlist holds R and C (--c-only: C alone). The schematic benches of
+sram/macro/benches.py are re-run with that netlist in place of the xschem one (same subckt name and
+pin order; bitlines, se, rbl, wl5 and row 5's q/qb carry labels so the probes keep their names; the
+benches' .ic presets of hierarchical nodes are dropped):
 
   tb_macro_read at tt, ss_m20, ff_85 -> sram.read_access, sram.sense_margin (bitline differential at
   sense enable minus 3 sigma of the sense-amplifier offset, sigma from build/results/senseamp.json);
   the second word is sampled 9 ns after its clock edge instead of 4.5 ns (the extracted macro is slower);
-  the March C- (trimmed to rows 0, 5, 10, 15 unless --march-full; --march: at tt, --long: at every
-  corner), compared with the Icarus run of sram16x16.v on the same operations -> sram.march_mismatch,
+  tb_macro_write at tt (--long: every corner) -> sram.write_time;
+  the March C- (rows MARCH_ROWS at tt; --march-rows: other rows; --long: all rows at every corner),
+  compared with the Icarus run of sram16x16.v on the same operations -> sram.march_mismatch,
   sram.write_read_errors (tt).
 
 Writes build/results/macro_pex.json (view "extracted").
@@ -37,7 +39,7 @@ from sram.macro.measure import CORNERS, sa_sigma
 HERE = Path(__file__).resolve().parent
 LAYOUT = runner.BUILD / "macro"
 WORK = runner.BUILD / "pex"
-MARCH_ROWS = [0, 5, 10, 15]
+MARCH_ROWS = [15]        # CI: the row farthest from the sense amplifiers (time: ~5 min of CPU per row)
 
 SCRIPT_C = """\
 load sram16x16
@@ -93,6 +95,31 @@ def flat_tcl(mag: Path) -> str:
             out += [f"box values {x1}i {y1}i {x2}i {y2}i", f"label {name} c {layer}"]
         elif tok[0] == "port":
             out.append(f"port make {tok[1]}")
+    return "\n".join(out) + "\n" + cell_node_labels(lines)
+
+
+WRITE_ROW = 5                    # the row tb_macro_write writes (benches.WRITE_OPS)
+
+
+def cell_node_labels(mag_lines: list[str], row: int = WRITE_ROW) -> str:
+    """Tcl: labels xarr.q<row>_<c> / xarr.qb<row>_<c> on the storage nodes of one row, so the flat
+    netlist has the nodes tb_macro_write probes (xm.xarr.q5_0 ...). Drawn on the flat copy only: on
+    the bitcell's q and qb pin squares (li1, bitcell layout.tcl), placed as sram.array.layout places
+    the cells (odd rows mirrored in y, even columns in x) at the array instance's offset."""
+    from sram.array import layout as arr
+    k = mag_lines.index("use array16x16  array16x16_0")
+    tr = mag_lines[k + 2].split()
+    if tr[:6] != ["transform", "1", "0", tr[3], "0", "1"]:
+        raise RuntimeError(f"array16x16 placed with {tr}: only a translation is handled")
+    x0, y0 = int(tr[3]) * 0.005, int(tr[6]) * 0.005        # internal units (magscale 1 2)
+    pins = {"q": (1.425, 0.24), "qb": (arr.W - 1.425, arr.H - 0.24)}    # pin centres in the cell
+    out = []
+    for c in range(arr.N):
+        for name, (x, y) in pins.items():
+            yy = (row + 1) * arr.H - y if row % 2 else row * arr.H + y
+            xx, yy = x0 + arr.col_map(c, x), y0 + yy
+            out += [f"box values {xx - 0.02:.3f}um {yy - 0.02:.3f}um {xx + 0.02:.3f}um {yy + 0.02:.3f}um",
+                    f"label xarr.{name}{row}_{c} c locali"]
     return "\n".join(out) + "\n"
 
 
@@ -127,6 +154,13 @@ def extract(rc: bool, cthresh: float = 0.1, tolerance: float = 10) -> Path:
     n = pex_counts(dst)
     if n["C"] == 0 or (rc and n["R"] == 0) or n["X"] < 1500:
         raise RuntimeError(f"{dst}: extracted netlist lacks R or C or devices: {n}")
+    if rc:
+        # the long wires the benches depend on carry resistor networks, not a lumped node
+        r_nodes = {t.split(".")[0] for ln in dst.read_text().splitlines() if ln[:1] in "Rr"
+                   for t in ln.split()[1:3]}
+        lacking = [w for w in ("bl0", "blb15", "wl5", "se", "rbl") if w not in r_nodes]
+        if lacking:
+            raise RuntimeError(f"{dst}: no resistors on {lacking}")
     return dst
 
 
@@ -142,53 +176,67 @@ def bench_text(text: str, netlist: Path) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--rc", action="store_true", help="add extresist resistor networks")
+    ap.add_argument("--c-only", action="store_true", help="capacitance only (no extresist)")
     ap.add_argument("--cthresh", type=float, default=0.1, help="smallest capacitance kept (fF)")
-    ap.add_argument("--march", action="store_true", help="also the trimmed March C- at tt")
-    ap.add_argument("--march-full", action="store_true", help="the March C- over all 16 rows")
-    ap.add_argument("--long", action="store_true", help="the trimmed March C- at tt, ss_m20 and ff_85 as well")
+    ap.add_argument("--march-rows", default=None, help="rows of the March C-, e.g. 0,5,10,15 (default: MARCH_ROWS)")
+    ap.add_argument("--long", action="store_true",
+                    help="tb_macro_write at every corner and the March C- on every row at tt, ss_m20 and ff_85")
     args = ap.parse_args(argv)
     t0 = time.time()
-    net = extract(args.rc, args.cthresh)
+    rc = not args.c_only
+    net = extract(rc, args.cthresh)
     n = pex_counts(net)
-    kind = ("R+C" if args.rc else "C") + f", coupling included, cthresh {args.cthresh} fF"
-    print(f"PEX sram16x16: {n['X']} devices, {n['R']} R, {n['C']} C ({net}) in {time.time() - t0:.0f} s")
+    kind = ("R+C" if rc else "C") + f", coupling included, cthresh {args.cthresh} fF"
+    counts = f"{n['R']} R, {n['C']} C"
+    print(f"PEX sram16x16: {n['X']} devices, {counts} ({net}) in {time.time() - t0:.0f} s")
     read = WORK / "tb_macro_read_pex.spice"
     text = benches.read_bench()
     e5 = benches.edge(4) + 4.5
     if f"at={e5}n" not in text:
         print("note: the read bench no longer samples word 5 at 4.5 ns; left as it is")
     read.write_text(bench_text(text.replace(f"at={e5}n", f"at={benches.edge(4) + 9.0}n"), net))
-    jobs = [Job(read, c, timeout=3600) for c in CORNERS]
-    march = args.march or args.march_full or args.long
-    if march:
-        rows = list(range(16)) if args.march_full else MARCH_ROWS
-        ops = benches.march_ops(rows)
-        mtext = views.transistor_bench(ops, net, title=f"tb_macro_march_pex: March C- on rows {rows} of the extracted macro")
-        mpath = WORK / "tb_macro_march_pex.spice"
-        mpath.write_text(mtext)
-        jobs += [Job(mpath, c, timeout=7200) for c in (CORNERS if args.long else ["tt"])]
+    write = WORK / "tb_macro_write_pex.spice"
+    write.write_text(bench_text(benches.write_bench(), net))
+    rows = list(range(16)) if args.long else MARCH_ROWS
+    if args.march_rows:
+        rows = [int(v) for v in args.march_rows.split(",")]
+    ops = benches.march_ops(rows)
+    mtext = views.transistor_bench(ops, net, title=f"tb_macro_march_pex: March C- on rows {rows} of the extracted macro")
+    mpath = WORK / "tb_macro_march_pex.spice"
+    mpath.write_text(mtext)
+    # the March runs longest: first, so that the benches fill the other slot meanwhile
+    jobs = [Job(mpath, c, timeout=4 * 3600) for c in (CORNERS if args.long else ["tt"])]
+    jobs += [Job(read, c, timeout=3600) for c in CORNERS]
+    jobs += [Job(write, c, timeout=3600) for c in (CORNERS if args.long else ["tt"])]
     done = runner.run_jobs(jobs)
     sig = sa_sigma()
     m = results.measurement
     rows_out = []
     x = benches.X
     for r in done:
-        if Path(r.job.bench).stem != "tb_macro_read_pex":
-            continue
-        c = r.job.corner
-        v = r.runs[0]
-        ok = int(v["word4"]) == x ^ 0xFFFF and int(v["word5"]) == x
-        s, src = sig[c]
-        dv = v["dvmin"] * 1e3
-        note = f"extracted {kind} ({n['R']} R, {n['C']} C); words {int(v['word4']):04x}/{int(v['word5']):04x}"
-        rows_out.append(m("sram.read_access", c, "extracted", v["t_access"] * 1e9 if ok else 99.0,
-                          note + ("" if ok else " WRONG WORDS")))
-        rows_out.append(m("sram.sense_margin", c, "extracted", dv - 3 * s,
-                          f"min bitline differential at se {dv:.0f} mV - 3 x {s:.2f} mV ({src}); {note}"))
-        print(f"  read {c:7s}: t_access {v['t_access'] * 1e9:.3f} ns, t_se {v['t_se'] * 1e9:.3f} ns, "
-              f"dv_min {dv:.0f} mV, words {int(v['word4']):04x}/{int(v['word5']):04x}")
-    want = [w for _, w in views.verilog_reads(ops)] if march else []
+        c, v, stem = r.job.corner, r.runs[0], Path(r.job.bench).stem
+        if stem == "tb_macro_read_pex":
+            ok = int(v["word4"]) == x ^ 0xFFFF and int(v["word5"]) == x
+            s, src = sig[c]
+            dv = v["dvmin"] * 1e3
+            note = f"extracted {kind} ({counts}); words {int(v['word4']):04x}/{int(v['word5']):04x}"
+            rows_out.append(m("sram.read_access", c, "extracted", v["t_access"] * 1e9 if ok else 99.0,
+                              note + ("" if ok else " WRONG WORDS")))
+            rows_out.append(m("sram.sense_margin", c, "extracted", dv - 3 * s,
+                              f"min bitline differential at se {dv:.0f} mV - 3 x {s:.2f} mV ({src}); {note}"))
+            print(f"  read {c:7s}: t_access {v['t_access'] * 1e9:.3f} ns, t_se {v['t_se'] * 1e9:.3f} ns, "
+                  f"dv_min {dv:.0f} mV, words {int(v['word4']):04x}/{int(v['word5']):04x}")
+        elif stem == "tb_macro_write_pex":
+            want = benches.WRITE_OPS[-2][2]          # the last word written, read back
+            ok = int(v["word"]) == want
+            note = (f"tb_macro_write on the extracted macro ({kind}, {counts}): clk 50 % to the last of row "
+                    f"{WRITE_ROW}'s 16 cells' q/qb crossing, 0->1 {v['t_w1'] * 1e9:.3f} ns, 1->0 "
+                    f"{v['t_w0'] * 1e9:.3f} ns; read back {int(v['word']):04x}")
+            rows_out.append(m("sram.write_time", c, "extracted", v["t_write"] * 1e9 if ok else 99.0,
+                              note + ("" if ok else " WRONG WORD")))
+            print(f"  write {c:7s}: t_write {v['t_write'] * 1e9:.3f} ns (0->1 {v['t_w1'] * 1e9:.3f}, "
+                  f"1->0 {v['t_w0'] * 1e9:.3f}), read back {int(v['word']):04x}")
+    want = [w for _, w in views.verilog_reads(ops)]
     for r in done:
         if Path(r.job.bench).stem != "tb_macro_march_pex":
             continue
@@ -196,7 +244,7 @@ def main(argv=None) -> int:
         got = [int(r.runs[0][f"rd{i}"]) for i in range(len(want))]
         words = sum(a != b for a, b in zip(got, want)) + abs(len(got) - len(want))
         bits = sum(bin(a ^ b).count("1") for a, b in zip(got, want))
-        note = (f"March C- on rows {rows if len(rows) < 16 else 'all'} of the extracted macro ({kind}), "
+        note = (f"March C- on rows {rows if len(rows) < 16 else 'all'} of the extracted macro ({kind}, {counts}), "
                 f"{len(got)} reads vs the Icarus run of sram16x16.v on the same operations")
         rows_out.append(m("sram.march_mismatch", c, "extracted", words, note))
         if c == "tt":
@@ -206,7 +254,6 @@ def main(argv=None) -> int:
     from sram.layout_summary import write_datasheet
     print(f"wrote {out}, {write_datasheet()} ({time.time() - t0:.0f} s)")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -45,7 +45,8 @@ that is not measured fails the check, and one that passes is reported for remova
 `make patterns` (validate the pattern files), `make clean`.
 `make drc` / `make lvs` draw every SRAM layout cell and print one verdict line per cell
 (`DRC sram16x16: 0 errors`, `LVS sram16x16: match`); `make pex` extracts the bitcell (R+C) and the
-macro (coupling C) and re-runs their benches on the extracted netlists.
+macro (R on every signal net and coupling C, Magic extresist on a flat copy) and re-runs their benches
+on the extracted netlists.
 
 ## Layout of the repository
 
