@@ -37,3 +37,24 @@ def test_outlatch_stack_is_drc_and_lvs_clean(capsys):
 def test_resized_device_fails_lvs(capsys):
     assert not run_cells("test_stack_bad", [outlatch_cell(1.5)], record=False)
     assert "LVS outlatch: MISMATCH" in capsys.readouterr().out
+
+
+def test_two_net_slots_are_drc_and_lvs_clean(capsys, tmp_path):
+    """The periphery flip-flop as one gate group: bands with two different nets on one slot (the
+    nfet's stub left, the pfet's right); the stack is still clean and matches. (Cell "ffsplit": a
+    cell named dff picks up a library cell of that name in Magic.)"""
+    subs = stack.read_subckts(netlist(ROOT / "sram/periphery/dff.sch"))
+    mos, _ = stack.flatten(subs, "dff", prefix="xff.")
+    bands = stack.chain(stack.pack(stack.fingers(mos)))
+    two = [(a, b) for (n, p), _ in bands if n and p
+           for a, b in zip(n[0].slots(n[1]), p[0].slots(p[1])) if a != b and a != "vss" and b != "vdd"]
+    assert two
+    st = stack.build("ffsplit", mos, exits={"d": "bottom", "clk": "bottom", "q": "top", "qb": "top"})
+    tcl = stack.clear_cell("ffsplit") + stack.tcl_rects(st.rects)
+    tcl += stack.tcl_rects([], st.labels, ["d", "clk", "q", "qb", "vdd", "vss"])
+    tcl += stack.abut_box(0, 0, stack.W_COL, st.height) + "select top cell\nsave ffsplit\n"
+    ref = tmp_path / "ffsplit.spice"
+    ref.write_text(netlist(ROOT / "sram/periphery/dff.sch").read_text().replace(".subckt dff ", ".subckt ffsplit "))
+    assert run_cells("test_stack_split", [Cell("ffsplit", tcl, ref)], record=False)
+    out = capsys.readouterr().out
+    assert "DRC ffsplit: 0 errors" in out and "LVS ffsplit: match" in out
