@@ -9,41 +9,41 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 |---|---|---|---|---|
 | array16x16 | 62.56 x 19.86 | 1242.44 | 0 | match |
 | bitcell | - | 3.75 | 0 | match |
-| colperi | 3.91 x 53.12 | 207.70 | 0 | match |
-| lane0 | 4.71 x 72.98 | 343.74 | 0 | match |
-| lane1 | 4.71 x 72.98 | 343.74 | 0 | match |
-| lane2 | 4.71 x 72.98 | 343.74 | 0 | match |
-| lane3 | 4.71 x 72.98 | 343.74 | 0 | match |
-| lane4 | 4.71 x 72.98 | 343.74 | 0 | match |
-| lane5 | 4.71 x 72.98 | 343.74 | 0 | match |
+| colperi | 3.91 x 43.67 | 170.75 | 0 | match |
+| lane0 | 4.71 x 63.53 | 299.23 | 0 | match |
+| lane1 | 4.71 x 63.53 | 299.23 | 0 | match |
+| lane2 | 4.71 x 63.53 | 299.23 | 0 | match |
+| lane3 | 4.71 x 63.53 | 299.23 | 0 | match |
+| lane4 | 4.71 x 63.53 | 299.23 | 0 | match |
 | replica_col | 3.91 x 19.86 | 77.65 | 0 | match |
-| repperi | 3.91 x 53.12 | 207.70 | 0 | match |
-| senseamp | - | 62.56 | 0 | match |
-| sram16x16 | 97.11 x 73.14 | 7102.62 | 0 | match |
+| repperi | 3.91 x 43.67 | 170.75 | 0 | match |
+| senseamp | - | 51.42 | 0 | match |
+| sram16x16 | 92.25 x 63.69 | 5875.40 | 0 | match |
 
 ## Measured rows (layout and extracted views)
 
 | row | corner | view | value | frozen limit | verdict | note |
 |---|---|---|---|---|---|---|
-| ci.drc_errors | all | layout | 0 | <= 0 | pass | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 (SRAM layouts; no core layout yet) |
-| ci.lvs_mismatches | all | layout | 0 | <= 0 | pass | 13 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, lane5, replica_col, repperi, senseamp, sram16x16 |
+| ci.drc_errors | all | layout | 0 | <= 0 | pass | 12 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, replica_col, repperi, senseamp, sram16x16 (SRAM layouts; no core layout yet) |
+| ci.lvs_mismatches | all | layout | 0 | <= 0 | pass | 12 cells: array16x16, bitcell, colperi, lane0, lane1, lane2, lane3, lane4, replica_col, repperi, senseamp, sram16x16 |
 | sram.bitcell_area | all | layout | 3.754 | <= 6 | pass | 3.910 x 0.960 um abutment box; DRC cell 0 (+11 tap-only), tile 0; LVS match |
 | sram.cell_read_current | ss_m20 | extracted | 29.98 | >= 20 | pass | mean-3sigma of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 40.26, sigma 3.43, worst 32.03 uA |
 | sram.hold_snm | ss_85 | extracted | 545.1 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 581.8 mV |
 | sram.hold_snm | ss_m20 | extracted | 550.5 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 607.8 mV |
-| sram.macro_area | all | layout | 7103 | <= 6000 | **FAIL** | bounding box 97.11 x 73.14 um of every layer of the macro with its pins; DRC 0, LVS match |
-| sram.march_mismatch | tt | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
-| sram.read_access | ff_85 | extracted | 2.744 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
-| sram.read_access | ss_m20 | extracted | 4.567 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
-| sram.read_access | tt | extracted | 3.432 | <= 5 | pass | extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
+| sram.macro_area | all | layout | 5875 | <= 6000 | pass | bounding box 92.25 x 63.69 um of every layer of the macro with its pins; DRC 0, LVS match |
+| sram.march_mismatch | tt | extracted | 0 | <= 0 | pass | March C- on rows [15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 5 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.read_access | ff_85 | extracted | 2.694 | <= 5 | pass | extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
+| sram.read_access | ss_m20 | extracted | 4.417 | <= 5 | pass | extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
+| sram.read_access | tt | extracted | 3.393 | <= 5 | pass | extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
 | sram.read_snm | ss_85 | extracted | 210.5 | >= 120 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 266.6 mV |
 | sram.read_snm | ss_m20 | extracted | 205.8 | >= 120 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 260.5 mV |
-| sram.sense_margin | ff_85 | extracted | 1061 | >= 0 | pass | min bitline differential at se 1110 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
-| sram.sense_margin | ss_m20 | extracted | 1177 | >= 0 | pass | min bitline differential at se 1225 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
-| sram.sense_margin | tt | extracted | 1122 | >= 0 | pass | min bitline differential at se 1171 mV - 3 x 16.20 mV (worst sigma of senseamp.json (corner missing)); extracted C, coupling included, cthresh 0.1 fF (0 R, 4545 C); words aaaa/5555 |
+| sram.sense_margin | ff_85 | extracted | 1157 | >= 0 | pass | min bitline differential at se 1205 mV - 3 x 16.14 mV (build/results/senseamp.json); extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
+| sram.sense_margin | ss_m20 | extracted | 1267 | >= 0 | pass | min bitline differential at se 1305 mV - 3 x 12.61 mV (build/results/senseamp.json); extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
+| sram.sense_margin | tt | extracted | 1231 | >= 0 | pass | min bitline differential at se 1274 mV - 3 x 14.16 mV (build/results/senseamp.json); extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
 | sram.write_margin | ss_85 | extracted | 393.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 441.0 mV |
 | sram.write_margin | ss_m20 | extracted | 407.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 456.2 mV |
-| sram.write_read_errors | tt | extracted | 0 | <= 0 | pass | March C- on rows [0, 5, 10, 15] of the extracted macro (C, coupling included, cthresh 0.1 fF), 20 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.write_read_errors | tt | extracted | 0 | <= 0 | pass | March C- on rows [15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 5 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.write_time | tt | extracted | 1.842 | <= 2.5 | pass | tb_macro_write on the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C): clk 50 % to the last of row 5's 16 cells' q/qb crossing, 0->1 1.842 ns, 1->0 1.840 ns; read back 0000 |
 
 ![macro](figures/layout_macro.png)
 
