@@ -31,7 +31,9 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | sram.hold_snm | ss_85 | extracted | 545.1 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 581.8 mV |
 | sram.hold_snm | ss_m20 | extracted | 550.5 | >= 200 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 607.8 mV |
 | sram.macro_area | all | layout | 5875 | <= 6000 | pass | bounding box 92.25 x 63.69 um of every layer of the macro with its pins; DRC 0, LVS match |
-| sram.march_mismatch | tt | extracted | 0 | <= 0 | pass | March C- on rows [15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 5 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.march_mismatch | ff_85 | extracted | 0 | <= 0 | pass | March C- on rows [0, 15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 10 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.march_mismatch | ss_m20 | extracted | 0 | <= 0 | pass | March C- on rows [0, 15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 10 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.march_mismatch | tt | extracted | 0 | <= 0 | pass | March C- on rows [0, 15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 10 reads vs the Icarus run of sram16x16.v on the same operations |
 | sram.read_access | ff_85 | extracted | 2.694 | <= 5 | pass | extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
 | sram.read_access | ss_m20 | extracted | 4.417 | <= 5 | pass | extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
 | sram.read_access | tt | extracted | 3.393 | <= 5 | pass | extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
@@ -42,7 +44,9 @@ and the kit's sky130A_setup.tcl (pins, sizes and property errors checked from th
 | sram.sense_margin | tt | extracted | 1231 | >= 0 | pass | min bitline differential at se 1274 mV - 3 x 14.16 mV (build/results/senseamp.json); extracted R+C, coupling included, cthresh 0.1 fF (10278 R, 5432 C); words aaaa/5555 |
 | sram.write_margin | ss_85 | extracted | 393.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 441.0 mV |
 | sram.write_margin | ss_m20 | extracted | 407.5 | >= 250 | pass | worst of 40-run MC seed 1 ss_mm, extracted R+C (22 R, 42 C); mean 456.2 mV |
-| sram.write_read_errors | tt | extracted | 0 | <= 0 | pass | March C- on rows [15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 5 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.write_read_errors | tt | extracted | 0 | <= 0 | pass | March C- on rows [0, 15] of the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C), 10 reads vs the Icarus run of sram16x16.v on the same operations |
+| sram.write_time | ff_85 | extracted | 1.509 | <= 2.5 | pass | tb_macro_write on the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C): clk 50 % to the last of row 5's 16 cells' q/qb crossing, 0->1 1.509 ns, 1->0 1.507 ns; read back 0000 |
+| sram.write_time | ss_m20 | extracted | 2.39 | <= 2.5 | pass | tb_macro_write on the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C): clk 50 % to the last of row 5's 16 cells' q/qb crossing, 0->1 2.390 ns, 1->0 2.387 ns; read back 0000 |
 | sram.write_time | tt | extracted | 1.842 | <= 2.5 | pass | tb_macro_write on the extracted macro (R+C, coupling included, cthresh 0.1 fF, 10278 R, 5432 C): clk 50 % to the last of row 5's 16 cells' q/qb crossing, 0->1 1.842 ns, 1->0 1.840 ns; read back 0000 |
 
 ![macro](figures/layout_macro.png)
