@@ -6,10 +6,6 @@
 open:
 - {id: sram.macro_area, corner: all, view: layout, issue: 6, measured: 7102.6,
    reason: "column periphery 53.1 um tall at the 3.91 um pitch and six 4.71 um row-logic lanes; the stack generator needs denser cells or row-pitched word-line drivers"}
-- {id: stage.tff_clk_q, corner: tt, view: schematic, issue: 3, measured: 278.8,
-   reason: "l2f rev 4 slews at its tail current from a ~3 V/ns tap; a faster converter or TFF is needed"}
-- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 345.8,
-   reason: "as tt"}
 - {id: datael.taux_range_low, corner: tt, view: schematic, issue: 3, measured: 387.1,
    reason: "the switched-cap data trim only adds delay and code 0 is already slower than 340 ps; a trim that also speeds the data cell is needed"}
 - {id: datael.taux_range_low, corner: ss_m20, view: schematic, issue: 3, measured: 461.5,

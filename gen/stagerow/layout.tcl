@@ -12,152 +12,152 @@ load stage_row -force
 box values -200um -200um 200um 200um ; select area ; delete ; select clear
 box values 0 0 0 0 ; getcell l2f 0 child 0 0 parent 0.000um 0.000um
 identify xl ; select clear
-box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 6.000um 0.000um
+box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 4.400um 0.000um
 identify xc1 ; select clear
-box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 12.400um 0.000um
+box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 10.800um 0.000um
 identify xc2 ; select clear
-box values 0 0 0 0 ; getcell xor 0 child 0 0 parent 19.600um 0.000um
+box values 0 0 0 0 ; getcell xor 0 child 0 0 parent 18.000um 0.000um
 identify xx ; select clear
-box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 35.600um 0.000um
+box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 34.000um 0.000um
 identify xd ; select clear
-box values 0 0 0 0 ; getcell tff 0 child 0 0 parent 42.800um 0.000um
+box values 0 0 0 0 ; getcell tff 0 child 0 0 parent 41.200um 0.000um
 identify xt ; select clear
-box values 5.600um 1.700um 6.000um 4.375um ; paint nwell
-box values 18.800um 1.860um 19.600um 4.375um ; paint nwell
-box values 42.000um 1.860um 42.800um 4.375um ; paint nwell
-box values 5.600um -0.145um 6.000um 0.145um ; paint psubdiff
-box values 18.800um -0.145um 19.600um 0.145um ; paint psubdiff
-box values 42.000um -0.145um 42.800um 0.145um ; paint psubdiff
-box values 5.800um 3.905um 5.800um 4.195um ; paint nsubdiff
-box values 19.000um 3.905um 19.400um 4.195um ; paint nsubdiff
-box values 42.200um 3.905um 42.600um 4.195um ; paint nsubdiff
-box values 5.600um -0.085um 6.000um 0.085um ; paint locali
-box values 5.600um 3.965um 6.000um 4.135um ; paint locali
-box values 18.800um -0.085um 19.600um 0.085um ; paint locali
-box values 18.800um 3.965um 19.600um 4.135um ; paint locali
-box values 42.000um -0.085um 42.800um 0.085um ; paint locali
-box values 42.000um 3.965um 42.800um 4.135um ; paint locali
-box values 5.600um -0.240um 6.000um 0.240um ; paint metal1
-box values 5.600um 3.810um 6.000um 4.290um ; paint metal1
-box values 18.800um -0.240um 19.600um 0.240um ; paint metal1
-box values 18.800um 3.810um 19.600um 4.290um ; paint metal1
-box values 42.000um -0.240um 42.800um 0.240um ; paint metal1
-box values 42.000um 3.810um 42.800um 4.290um ; paint metal1
+box values 4.000um 1.700um 4.400um 4.375um ; paint nwell
+box values 17.200um 1.860um 18.000um 4.375um ; paint nwell
+box values 40.400um 1.860um 41.200um 4.375um ; paint nwell
+box values 4.000um -0.145um 4.400um 0.145um ; paint psubdiff
+box values 17.200um -0.145um 18.000um 0.145um ; paint psubdiff
+box values 40.400um -0.145um 41.200um 0.145um ; paint psubdiff
+box values 4.200um 3.905um 4.200um 4.195um ; paint nsubdiff
+box values 17.400um 3.905um 17.800um 4.195um ; paint nsubdiff
+box values 40.600um 3.905um 41.000um 4.195um ; paint nsubdiff
+box values 4.000um -0.085um 4.400um 0.085um ; paint locali
+box values 4.000um 3.965um 4.400um 4.135um ; paint locali
+box values 17.200um -0.085um 18.000um 0.085um ; paint locali
+box values 17.200um 3.965um 18.000um 4.135um ; paint locali
+box values 40.400um -0.085um 41.200um 0.085um ; paint locali
+box values 40.400um 3.965um 41.200um 4.135um ; paint locali
+box values 4.000um -0.240um 4.400um 0.240um ; paint metal1
+box values 4.000um 3.810um 4.400um 4.290um ; paint metal1
+box values 17.200um -0.240um 18.000um 0.240um ; paint metal1
+box values 17.200um 3.810um 18.000um 4.290um ; paint metal1
+box values 40.400um -0.240um 41.200um 0.240um ; paint metal1
+box values 40.400um 3.810um 41.200um 4.290um ; paint metal1
 box values 0.600um -0.200um 1.000um 0.200um ; paint metal1
 box values 0.600um 3.850um 1.000um 4.250um ; paint metal1
-box values 18.800um 3.350um 19.600um 3.630um ; paint metal2
-box values 29.850um 2.090um 30.130um 2.370um ; paint via2
-box values 37.850um 1.670um 38.130um 1.950um ; paint via2
-box values 28.250um 2.930um 28.530um 3.210um ; paint via2
-box values 38.650um 1.250um 38.930um 1.530um ; paint via2
-box values 36.650um 2.090um 36.930um 2.370um ; paint via2
-box values 7.050um 2.090um 7.330um 2.370um ; paint via2
-box values 15.450um 1.250um 15.730um 1.530um ; paint via2
-box values 30.650um 1.670um 30.930um 1.950um ; paint via2
-box values 31.450um 1.250um 31.730um 1.530um ; paint via2
-box values 24.250um 1.250um 24.530um 1.530um ; paint via2
-box values 46.250um 1.670um 46.530um 1.950um ; paint via2
+box values 17.200um 3.350um 18.000um 3.630um ; paint metal2
+box values 26.650um 2.930um 26.930um 3.210um ; paint via2
+box values 37.050um 1.250um 37.330um 1.530um ; paint via2
+box values 35.050um 2.090um 35.330um 2.370um ; paint via2
+box values 28.250um 2.090um 28.530um 2.370um ; paint via2
+box values 36.250um 1.670um 36.530um 1.950um ; paint via2
+box values 1.810um 1.250um 2.090um 1.530um ; paint via2
+box values 6.650um 1.670um 6.930um 1.950um ; paint via2
+box values 5.450um 2.090um 5.730um 2.370um ; paint via2
+box values 13.850um 1.250um 14.130um 1.530um ; paint via2
 box values 0.860um 0.830um 1.140um 1.110um ; paint via2
-box values 8.250um 1.670um 8.530um 1.950um ; paint via2
-box values 1.960um 1.250um 2.240um 1.530um ; paint via2
-box values 9.050um 1.250um 9.330um 1.530um ; paint via2
-box values 9.750um 2.090um 10.030um 2.370um ; paint via2
-box values 14.650um 1.670um 14.930um 1.950um ; paint via2
-box values 13.450um 2.090um 13.730um 2.370um ; paint via2
-box values 23.450um 2.090um 23.730um 2.370um ; paint via2
-box values 49.850um 0.830um 50.130um 1.110um ; paint via2
-box values 4.400um 3.350um 4.680um 3.630um ; paint via2
-box values 50.650um 2.510um 50.930um 2.790um ; paint via2
-box values 39.350um 2.090um 39.630um 2.370um ; paint via2
-box values 16.150um 2.090um 16.430um 2.370um ; paint via2
-box values 45.550um 2.090um 45.830um 2.370um ; paint via2
-box values 9.060um 3.350um 9.340um 3.630um ; paint via2
-box values 27.460um 0.410um 27.740um 0.690um ; paint via2
-box values 10.460um 0.410um 10.740um 0.690um ; paint via2
-box values 29.790um 0.300um 30.190um 2.430um ; paint metal3
-box values 37.790um 0.300um 38.190um 2.010um ; paint metal3
-box values 28.190um 2.400um 28.590um 3.270um ; paint metal3
-box values 38.590um 1.190um 38.990um 2.800um ; paint metal3
-box values 36.590um 1.830um 36.990um 2.630um ; paint metal3
-box values 6.990um 2.015um 7.390um 2.815um ; paint metal3
-box values 15.390um 1.190um 15.790um 2.800um ; paint metal3
-box values 30.590um 1.410um 30.990um 2.210um ; paint metal3
-box values 31.390um 0.990um 31.790um 1.790um ; paint metal3
-box values 24.190um 0.895um 24.590um 1.695um ; paint metal3
-box values 46.190um 1.000um 46.590um 2.010um ; paint metal3
+box values 7.450um 1.250um 7.730um 1.530um ; paint via2
+box values 8.050um 2.090um 8.330um 2.370um ; paint via2
+box values 13.050um 1.670um 13.330um 1.950um ; paint via2
+box values 11.850um 2.090um 12.130um 2.370um ; paint via2
+box values 29.050um 1.670um 29.330um 1.950um ; paint via2
+box values 29.850um 1.250um 30.130um 1.530um ; paint via2
+box values 21.850um 2.090um 22.130um 2.370um ; paint via2
+box values 48.250um 0.830um 48.530um 1.110um ; paint via2
+box values 22.650um 1.250um 22.930um 1.530um ; paint via2
+box values 44.650um 1.670um 44.930um 1.950um ; paint via2
+box values 37.750um 2.090um 38.030um 2.370um ; paint via2
+box values 14.550um 2.090um 14.830um 2.370um ; paint via2
+box values 2.540um 1.670um 2.820um 1.950um ; paint via2
+box values 49.050um 2.510um 49.330um 2.790um ; paint via2
+box values 43.950um 2.090um 44.230um 2.370um ; paint via2
+box values 7.310um 3.350um 7.590um 3.630um ; paint via2
+box values 25.860um 0.410um 26.140um 0.690um ; paint via2
+box values 8.160um 0.410um 8.440um 0.690um ; paint via2
+box values 26.590um 1.000um 26.990um 3.270um ; paint metal3
+box values 36.990um 0.895um 37.390um 1.695um ; paint metal3
+box values 34.990um 1.830um 35.390um 2.630um ; paint metal3
+box values 28.190um 2.030um 28.590um 3.500um ; paint metal3
+box values 36.190um 1.610um 36.590um 3.500um ; paint metal3
+box values 1.750um 1.190um 2.150um 2.100um ; paint metal3
+box values 6.590um 1.455um 6.990um 2.255um ; paint metal3
+box values 5.390um 0.300um 5.790um 2.430um ; paint metal3
+box values 13.790um 0.300um 14.190um 1.590um ; paint metal3
 box values 0.800um 0.685um 1.200um 1.485um ; paint metal3
-box values 8.190um 1.000um 8.590um 2.010um ; paint metal3
-box values 1.900um 1.190um 2.300um 2.100um ; paint metal3
-box values 8.990um 1.190um 9.390um 2.100um ; paint metal3
-box values 9.690um 0.300um 10.090um 2.430um ; paint metal3
-box values 14.590um 0.300um 14.990um 2.010um ; paint metal3
-box values 13.390um 1.830um 13.790um 2.630um ; paint metal3
-box values 23.390um 1.665um 23.790um 2.465um ; paint metal3
-box values 49.790um 0.770um 50.190um 2.100um ; paint metal3
-box values 4.340um 2.995um 4.740um 3.795um ; paint metal3
-box values 50.590um 2.450um 50.990um 3.500um ; paint metal3
-box values 39.290um 1.830um 39.690um 2.630um ; paint metal3
-box values 16.090um 1.830um 16.490um 2.630um ; paint metal3
-box values 45.490um 1.830um 45.890um 2.630um ; paint metal3
-box values 9.000um 3.090um 9.400um 3.890um ; paint metal3
-box values 27.400um 0.150um 27.800um 0.950um ; paint metal3
-box values 10.400um 0.150um 10.800um 0.950um ; paint metal3
-box values 29.830um 0.340um 30.150um 0.660um ; paint via3
-box values 37.830um 0.340um 38.150um 0.660um ; paint via3
-box values 28.230um 2.440um 28.550um 2.760um ; paint via3
-box values 38.630um 2.440um 38.950um 2.760um ; paint via3
-box values 7.030um 2.440um 7.350um 2.760um ; paint via3
-box values 15.430um 2.440um 15.750um 2.760um ; paint via3
-box values 24.230um 1.040um 24.550um 1.360um ; paint via3
-box values 46.230um 1.040um 46.550um 1.360um ; paint via3
+box values 7.390um 0.895um 7.790um 1.695um ; paint metal3
+box values 7.990um 2.030um 8.390um 3.500um ; paint metal3
+box values 12.990um 1.610um 13.390um 3.500um ; paint metal3
+box values 11.790um 1.830um 12.190um 2.630um ; paint metal3
+box values 28.990um 1.410um 29.390um 2.210um ; paint metal3
+box values 29.790um 0.990um 30.190um 1.790um ; paint metal3
+box values 21.790um 1.665um 22.190um 2.465um ; paint metal3
+box values 48.190um 0.770um 48.590um 2.100um ; paint metal3
+box values 22.590um 0.300um 22.990um 1.590um ; paint metal3
+box values 44.590um 0.300um 44.990um 2.010um ; paint metal3
+box values 37.690um 1.830um 38.090um 2.630um ; paint metal3
+box values 14.490um 1.830um 14.890um 2.630um ; paint metal3
+box values 2.480um 1.610um 2.880um 2.800um ; paint metal3
+box values 48.990um 2.225um 49.390um 3.025um ; paint metal3
+box values 43.890um 1.830um 44.290um 2.630um ; paint metal3
+box values 7.250um 3.090um 7.650um 3.890um ; paint metal3
+box values 25.800um 0.150um 26.200um 0.950um ; paint metal3
+box values 8.100um 0.150um 8.500um 0.950um ; paint metal3
+box values 26.630um 1.040um 26.950um 1.360um ; paint via3
+box values 37.030um 1.040um 37.350um 1.360um ; paint via3
+box values 28.230um 3.140um 28.550um 3.460um ; paint via3
+box values 36.230um 3.140um 36.550um 3.460um ; paint via3
+box values 1.790um 1.740um 2.110um 2.060um ; paint via3
+box values 6.630um 1.740um 6.950um 2.060um ; paint via3
+box values 5.430um 0.340um 5.750um 0.660um ; paint via3
+box values 13.830um 0.340um 14.150um 0.660um ; paint via3
 box values 0.840um 1.040um 1.160um 1.360um ; paint via3
-box values 8.230um 1.040um 8.550um 1.360um ; paint via3
-box values 1.940um 1.740um 2.260um 2.060um ; paint via3
-box values 9.030um 1.740um 9.350um 2.060um ; paint via3
-box values 9.730um 0.340um 10.050um 0.660um ; paint via3
-box values 14.630um 0.340um 14.950um 0.660um ; paint via3
-box values 23.430um 1.740um 23.750um 2.060um ; paint via3
-box values 49.830um 1.740um 50.150um 2.060um ; paint via3
-box values 4.380um 3.140um 4.700um 3.460um ; paint via3
-box values 50.630um 3.140um 50.950um 3.460um ; paint via3
-box values 29.690um 0.300um 38.290um 0.700um ; paint metal4
-box values 28.090um 2.400um 39.090um 2.800um ; paint metal4
-box values 6.890um 2.400um 15.890um 2.800um ; paint metal4
-box values 24.090um 1.000um 46.690um 1.400um ; paint metal4
-box values 0.700um 1.000um 8.690um 1.400um ; paint metal4
-box values 1.800um 1.700um 9.490um 2.100um ; paint metal4
-box values 9.590um 0.300um 15.090um 0.700um ; paint metal4
-box values 23.290um 1.700um 50.290um 2.100um ; paint metal4
-box values 4.240um 3.100um 51.090um 3.500um ; paint metal4
-box values 0um 0um 54.400um 4.050um
+box values 7.430um 1.040um 7.750um 1.360um ; paint via3
+box values 8.030um 3.140um 8.350um 3.460um ; paint via3
+box values 13.030um 3.140um 13.350um 3.460um ; paint via3
+box values 21.830um 1.740um 22.150um 2.060um ; paint via3
+box values 48.230um 1.740um 48.550um 2.060um ; paint via3
+box values 22.630um 0.340um 22.950um 0.660um ; paint via3
+box values 44.630um 0.340um 44.950um 0.660um ; paint via3
+box values 2.520um 2.440um 2.840um 2.760um ; paint via3
+box values 49.030um 2.440um 49.350um 2.760um ; paint via3
+box values 26.490um 1.000um 37.490um 1.400um ; paint metal4
+box values 28.090um 3.100um 36.690um 3.500um ; paint metal4
+box values 1.650um 1.700um 7.090um 2.100um ; paint metal4
+box values 5.290um 0.300um 14.290um 0.700um ; paint metal4
+box values 0.700um 1.000um 7.890um 1.400um ; paint metal4
+box values 7.890um 3.100um 13.490um 3.500um ; paint metal4
+box values 21.690um 1.700um 48.690um 2.100um ; paint metal4
+box values 22.490um 0.300um 45.090um 0.700um ; paint metal4
+box values 2.380um 2.400um 49.490um 2.800um ; paint metal4
+box values 0um 0um 52.800um 4.050um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
-box values 36.690um 2.030um 36.890um 2.430um ; label don c metal3
+box values 35.090um 2.030um 35.290um 2.430um ; label don c metal3
 port make 12 ; port don class inout ; port don use signal
-box values 30.690um 1.610um 30.890um 2.010um ; label dip c metal3
-port make 3 ; port dip class inout ; port dip use signal
-box values 31.490um 1.190um 31.690um 1.590um ; label din c metal3
-port make 4 ; port din class inout ; port din use signal
-box values 24.290um 1.000um 24.490um 1.400um ; label qb c metal4
-port make 14 ; port qb class inout ; port qb use signal
-box values 0.900um 1.000um 1.100um 1.400um ; label ckip c metal4
+box values 1.850um 1.700um 2.050um 2.100um ; label ckip c metal4
 port make 1 ; port ckip class inout ; port ckip use signal
-box values 2.000um 1.700um 2.200um 2.100um ; label ckin c metal4
+box values 0.900um 1.000um 1.100um 1.400um ; label ckin c metal4
 port make 2 ; port ckin class inout ; port ckin use signal
-box values 13.490um 2.030um 13.690um 2.430um ; label ckon c metal3
+box values 11.890um 2.030um 12.090um 2.430um ; label ckon c metal3
 port make 10 ; port ckon class inout ; port ckon use signal
-box values 23.490um 1.700um 23.690um 2.100um ; label q c metal4
+box values 29.090um 1.610um 29.290um 2.010um ; label dip c metal3
+port make 3 ; port dip class inout ; port dip use signal
+box values 29.890um 1.190um 30.090um 1.590um ; label din c metal3
+port make 4 ; port din class inout ; port din use signal
+box values 21.890um 1.700um 22.090um 2.100um ; label q c metal4
 port make 13 ; port q class inout ; port q use signal
-box values 39.390um 2.030um 39.590um 2.430um ; label dop c metal3
+box values 22.690um 0.300um 22.890um 0.700um ; label qb c metal4
+port make 14 ; port qb class inout ; port qb use signal
+box values 37.790um 2.030um 37.990um 2.430um ; label dop c metal3
 port make 11 ; port dop class inout ; port dop use signal
-box values 16.190um 2.030um 16.390um 2.430um ; label ckop c metal3
+box values 14.590um 2.030um 14.790um 2.430um ; label ckop c metal3
 port make 9 ; port ckop class inout ; port ckop use signal
-box values 45.590um 2.030um 45.790um 2.430um ; label t c metal3
+box values 43.990um 2.030um 44.190um 2.430um ; label t c metal3
 port make 5 ; port t class inout ; port t use signal
-box values 9.100um 3.290um 9.300um 3.690um ; label vbp c metal3
+box values 7.350um 3.290um 7.550um 3.690um ; label vbp c metal3
 port make 8 ; port vbp class inout ; port vbp use signal
-box values 27.500um 0.350um 27.700um 0.750um ; label vbnx c metal3
+box values 25.900um 0.350um 26.100um 0.750um ; label vbnx c metal3
 port make 7 ; port vbnx class inout ; port vbnx use signal
-box values 10.500um 0.350um 10.700um 0.750um ; label vbn c metal3
+box values 8.200um 0.350um 8.400um 0.750um ; label vbn c metal3
 port make 6 ; port vbn class inout ; port vbn use signal
 box values 0.600um -0.200um 1.000um 0.200um ; label vss c metal1
 port make 16 ; port vss class inout ; port vss use signal

@@ -33,16 +33,16 @@ clock pins). TFF current with t = 0 depends on the stored state (which internal 
 | DFF avg current, d const (uA) | 5.6 | 5.2 | 6.1 |
 | DFF energy/cycle, d toggling (fJ) | 13.4 | 12.9 | 13.9 |
 | DFF avg current, d toggling (uA) | 7.5 | 7.2 | 7.8 |
-| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 164.4 | 199.5 | 134.6 |
-| TFF clk-to-Q, q rising | 120.2 | 154.0 | 97.1 |
-| TFF clk-to-Q, q falling | 108.2 | 140.2 | 96.2 |
-| TFF setup of t, q rising | 232.0 | 338.7 | 169.8 |
-| TFF setup of t, q falling | 125.4 | 197.2 | 91.2 |
-| TFF hold of t, q rising | -66.2 | -134.6 | -30.7 |
-| TFF hold of t, q falling | -237.8 | <= -299.3 | -170.1 |
-| TFF avg current, t = 0 (uA) | 5.8 | 5.4 | 6.1 |
-| TFF avg current, t = 1, toggling (uA) | 12.9 | 12.7 | 13.2 |
-| l2f avg current at 781 MHz (uA) | 34.8 | 27.9 | 48.9 |
+| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 84.3 | 127.2 | 49.4 |
+| TFF clk-to-Q, q rising | 126.3 | 157.5 | 102.4 |
+| TFF clk-to-Q, q falling | 119.3 | 161.3 | 113.2 |
+| TFF setup of t, q rising | 258.7 | 370.8 | 230.0 |
+| TFF setup of t, q falling | 130.2 | 415.9 | 92.6 |
+| TFF hold of t, q rising | -60.7 | -131.2 | -26.6 |
+| TFF hold of t, q falling | -243.3 | <= -299.3 | -187.9 |
+| TFF avg current, t = 0 (uA) | 5.5 | 4.3 | 0.0 |
+| TFF avg current, t = 1, toggling (uA) | 12.8 | 12.5 | 12.9 |
+| l2f avg current at 781 MHz (uA) | 24.7 | 21.3 | 33.2 |
 
 ## Stage timing estimate from the flop benches (the stage.* rows are measured by gen/stage)
 
@@ -55,13 +55,13 @@ With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, ho
 | ps | tt | ss_m20 | ff_85 | limit |
 |---|---|---|---|---|
 | setup_dff | 340 | 222 | 414 |  |
-| setup_tff | 393 | 262 | 463 |  |
+| setup_tff | 287 | 112 | 318 |  |
 | hold_dff | 388 | 412 | 373 |  |
-| hold_tff | 344 | 420 | 312 |  |
-| setup | 340 | 222 | 414 | >= 100 |
-| hold | 344 | 412 | 312 | >= 100 |
-| tff_clk_q | 285 | 353 | 232 | <= 250 |
+| hold_tff | 419 | 489 | 393 |  |
+| setup | 287 | 112 | 318 | >= 100 |
+| hold | 388 | 412 | 373 | >= 100 |
+| tff_clk_q | 211 | 288 | 163 | <= 250 |
 
-Outside the spec limit: tff_clk_q at tt, tff_clk_q at ss_m20.
+Outside the spec limit: tff_clk_q at ss_m20.
 
 ![stage timing](figures/stage_timing.png)
