@@ -729,6 +729,9 @@ load {cell}
 select top cell
 extract do resistance
 extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {cell}_c.spice
 ext2sim labels on
 ext2sim
 extresist tolerance 10
@@ -752,9 +755,65 @@ def extract_rc(cell: str, tcl: Path, work: Path, no_r: tuple = ("vdd", "vss")) -
     ignore = "\n".join(f"extresist ignore {n}" for n in no_r)
     run_magic(MAGIC_PEX.format(tcl=tcl.resolve(), cell=cell, ignore=ignore), work, timeout=300)
     out = work / f"{cell}_pex.spice"
+    fix_grounded_caps(out, work / f"{cell}_c.spice")
     lines = out.read_text().splitlines()
     n_r = sum(1 for l in lines if re.match(r"^R\S*\s", l))
     n_c = sum(1 for l in lines if re.match(r"^C\S*\s", l))
     if not n_r or not n_c:
         raise RuntimeError(f"{out}: {n_r} resistors, {n_c} capacitors: not an RC extraction")
     return out, n_r, n_c
+
+
+def _base_net(node: str) -> str:
+    return re.sub(r"\.[tn]\d+$", "", node).rstrip("#")
+
+
+def fix_grounded_caps(rc: Path, c_only: Path, ground: str = "vss") -> dict:
+    """extresist adds every coupling capacitor of a net to the net's substrate capacitance as well
+    (magic resis/ResReadExt.c; RTimothyEdwards/magic issue 550) while ext2spice keeps the coupling
+    capacitor, so the RC netlist holds each coupling twice. Scale the grounded capacitors of every
+    net's resistor nodes so that they sum to the net's substrate capacitance in the plain C extraction
+    of the same layout, plus the couplings of the plain extraction that the RC netlist lost (ext2spice
+    drops a net's couplings when extresist renames all of its nodes): those stay grounded, as extresist
+    meant. Rewrites rc (the original is kept as <name>.raw); returns {net: (grounded C before, after)} fF."""
+    cap = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)f?(\s.*)?$")
+
+    def caps(text):
+        for line in text.splitlines():
+            m = cap.match(line)
+            if m and m.group(2) != m.group(3):
+                yield line, m, _base_net(m.group(2)), _base_net(m.group(3)), float(m.group(4))
+
+    sub: dict[str, float] = {}
+    plain: dict[frozenset, float] = {}
+    for _, _, a, b, v in caps(c_only.read_text()):
+        if ground in (a, b):
+            sub[b if a == ground else a] = sub.get(b if a == ground else a, 0.0) + v
+        else:
+            plain[frozenset((a, b))] = plain.get(frozenset((a, b)), 0.0) + v
+    text = rc.read_text()
+    rc.with_suffix(".raw").write_text(text)
+    grounded: dict[str, float] = {}
+    kept = set()
+    for _, _, a, b, v in caps(text):
+        if ground in (a, b):
+            n = b if a == ground else a
+            grounded[n] = grounded.get(n, 0.0) + v
+        else:
+            kept.add(frozenset((a, b)))
+    target = dict(sub)
+    for pair, v in plain.items():
+        if pair not in kept:
+            for n in pair:
+                target[n] = target.get(n, 0.0) + v
+    scale = {n: target[n] / g for n, g in grounded.items() if n in target and g > 0}
+    out = []
+    for line in text.splitlines():
+        m = cap.match(line)
+        if m and m.group(2) != m.group(3) and ground in (_base_net(m.group(2)), _base_net(m.group(3))):
+            n = _base_net(m.group(3) if _base_net(m.group(2)) == ground else m.group(2))
+            if n in scale:
+                line = f"{m.group(1)} {m.group(2)} {m.group(3)} {float(m.group(4)) * scale[n]:.6g}f{m.group(5) or ''}"
+        out.append(line)
+    rc.write_text("\n".join(out) + "\n")
+    return {n: (grounded[n], grounded[n] * scale.get(n, 1.0)) for n in grounded}

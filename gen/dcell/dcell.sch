@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dcell: symmetric-load differential delay cell (nfet lvt pair, pfet lvt loads, L=0.35)} -400 -300 0 0 0.3 0.3 {}
-T {MC1/MC2: nfet_01v8 MOS load caps 0.5x0.15 um on each output; low level = vbp (replica bias)} -400 -340 0 0 0.3 0.3 {}
+T {no MOS load caps (the layout wiring is the load); low level = vbp (replica bias)} -400 -340 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=inn}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=vbn}
@@ -14,48 +14,38 @@ C {opin.sym} -400 160 0 0 {name=p4 lab=outp}
 C {opin.sym} -400 200 0 0 {name=p5 lab=outn}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=0.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_M1_D lab=outn}
 C {lab_pin.sym} -20 0 0 1 {name=l_M1_G lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l_M1_S lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l_M1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=M2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=M2 W=0.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l_M2_D lab=outp}
 C {lab_pin.sym} 200 0 0 1 {name=l_M2_G lab=inn}
 C {lab_pin.sym} 240 30 0 0 {name=l_M2_S lab=tail}
 C {lab_pin.sym} 240 0 0 0 {name=l_M2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=MT W=0.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=MT W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 0 {name=l_MT_D lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l_MT_G lab=vbn}
 C {lab_pin.sym} 460 30 0 0 {name=l_MT_S lab=vss}
 C {lab_pin.sym} 460 0 0 0 {name=l_MT_B lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=ML1 W=0.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=ML1 W=1.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 30 0 0 {name=l_ML1_D lab=outn}
 C {lab_pin.sym} 640 0 0 1 {name=l_ML1_G lab=outn}
 C {lab_pin.sym} 680 -30 0 0 {name=l_ML1_S lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l_ML1_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=ML2 W=0.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 0 0 0 {name=ML2 W=1.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 30 0 0 {name=l_ML2_D lab=outn}
 C {lab_pin.sym} 860 0 0 1 {name=l_ML2_G lab=vbp}
 C {lab_pin.sym} 900 -30 0 0 {name=l_ML2_S lab=vdd}
 C {lab_pin.sym} 900 0 0 0 {name=l_ML2_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=ML3 W=0.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=ML3 W=1.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 0 {name=l_ML3_D lab=outp}
 C {lab_pin.sym} 1080 0 0 1 {name=l_ML3_G lab=outp}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_ML3_S lab=vdd}
 C {lab_pin.sym} 1120 0 0 0 {name=l_ML3_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=ML4 W=0.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=ML4 W=1.6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l_ML4_D lab=outp}
 C {lab_pin.sym} -20 160 0 1 {name=l_ML4_G lab=vbp}
 C {lab_pin.sym} 20 130 0 0 {name=l_ML4_S lab=vdd}
 C {lab_pin.sym} 20 160 0 0 {name=l_ML4_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 220 160 0 0 {name=MC1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 130 0 0 {name=l_MC1_D lab=vss}
-C {lab_pin.sym} 200 160 0 1 {name=l_MC1_G lab=outn}
-C {lab_pin.sym} 240 190 0 0 {name=l_MC1_S lab=vss}
-C {lab_pin.sym} 240 160 0 0 {name=l_MC1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MC2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 130 0 0 {name=l_MC2_D lab=vss}
-C {lab_pin.sym} 420 160 0 1 {name=l_MC2_G lab=outp}
-C {lab_pin.sym} 460 190 0 0 {name=l_MC2_S lab=vss}
-C {lab_pin.sym} 460 160 0 0 {name=l_MC2_B lab=vss}

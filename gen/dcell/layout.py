@@ -1,15 +1,15 @@
 """Delay cell and its replica bias: layout from the netlists (upstream_edges/rowcell.py), full-deck
-DRC, netgen LVS against the xschem netlists, then RC extraction of both cells and the tune bench
-(tb_dcell_tune) on the extracted cells next to the schematic at tt, ss_m20, ff_85.
+DRC, netgen LVS against the xschem netlists, RC extraction of both cells, then the dcell benches in the
+schematic and the extracted view side by side at tt, ss_m20, ff_85: tb_dcell_tune (sweep and each view's
+own 320 ps point), tb_dcell_psrr, tb_dcell_mc (tt) and tb_dcell_chain (16 elements at 781.25 MHz).
 
     python -m gen.dcell.layout [--long] [--no-pex]
 
 Writes gen/dcell/layout.tcl (Magic draw procs dcell_draw, dcell_bias_draw), gen/dcell/figures/
 layout_<cell>.png, build/layout/<cell>.json, build/dcell/extracted.json and the schematic-versus-
 extracted section of gen/dcell/datasheet.md; work files in build/genlayout/.
-Short form: the schematic sweep (50 mV steps) finds each corner's 320 ps Vctl and slow end; both views
-then run the fast end (0.43 V), the slow end and the 320 ps point +-10 mV. --long sweeps the extracted
-view too. Both chains use this one dcell, placed in the same orientation (gen/LAYOUT.md).
+Short form: 50 mV tune sweeps, 100 mV chain sweeps, 20 mismatch runs; --long: 10 mV sweeps, 40 runs.
+Both chains use this one dcell, placed in the same orientation (gen/LAYOUT.md).
 """
 from __future__ import annotations
 
@@ -17,11 +17,12 @@ import argparse
 import json
 import math
 import re
+import statistics
 import sys
 import time
 from pathlib import Path
 
-from gen.dcell import measure as sch
+from gen.dcell import chain, measure as sch
 from gen.netlist import netlist
 from upstream_edges import runner
 from upstream_edges.layout_flow import write_layout_section
@@ -31,6 +32,9 @@ HERE = Path(__file__).resolve().parent
 BIAS = {"vbn": "lr", "vbp": "lr"}
 BIAS_TRACKS = {"vbn": 0, "vbp": -1}
 PEX = runner.BUILD / "genlayout" / "dcell_pex"
+VIEWS = ("schematic", "extracted")
+CHAIN_DV, CHAIN_NPTS = 0.1, 9        # chain sweep: Vctl 0.43 .. 1.23 V
+MC_RUNS = 20
 
 
 def dcell() -> tuple[RowCell, Path]:
@@ -38,90 +42,91 @@ def dcell() -> tuple[RowCell, Path]:
     # the orders tried (extracted 3.2-3.6 fF per output)
     sch_net = netlist(HERE / "dcell.sch")
     return RowCell("dcell", devices(sch_net, "dcell"), ["inp", "inn", "vbn", "vbp", "outp", "outn", "vdd", "vss"],
-                   {"n": ["MC1", "M1:f", "M2", "MC2", "MT"], "p": ["ML1:f", "ML2", "ML4:f", "ML3"]},
+                   {"n": ["M1:f", "M2", "MT"], "p": ["ML1:f", "ML2", "ML4:f", "ML3"]},
                    pins=BIAS, fixed=BIAS_TRACKS, shifts=4), sch_net
 
 
 def dcell_bias() -> tuple[RowCell, Path]:
     sch_net = netlist(HERE / "dcell_bias.sch")
     return RowCell("dcell_bias", devices(sch_net, "dcell_bias"), ["vbp", "vbn", "vdd", "vss"],
-                   {"n": ["MRT:f", "MR1", "MRC", "MA3:f", "MA4", "MCB"],
+                   {"n": ["MRT", "MR1", "MA3:f", "MA4", "MCB"],
                     "p": ["MRL1:f", "MRL2", "MA0", "MA1", "MA2"]},
                    pins=BIAS, fixed=BIAS_TRACKS, shifts=8), sch_net
 
 
-def bench(view: str, cell_net: Path, bias_net: Path) -> Path:
-    text = (HERE / "tb_dcell_tune.spice").read_text()
+def bench(view: str, cell_net: Path, bias_net: Path, name: str = "tb_dcell_tune") -> Path:
+    text = (HERE / f"{name}.spice").read_text()
     text = text.replace("../../build/net/dcell.spice", str(cell_net)).replace(
         "../../build/net/dcell_bias.spice", str(bias_net))
-    path = PEX / f"tb_dcell_tune_{view}.spice"
-    path.write_text(f"* {view} view of tb_dcell_tune.spice (written by gen.dcell.layout)\n" + text)
+    path = PEX / f"{name}_{view}.spice"
+    path.write_text(f"* {view} view of {name}.spice (written by gen.dcell.layout)\n" + text)
     return path
 
 
-def points(result, vdd) -> list[dict]:
-    return sch.sweep_points(result.runs[0], vdd)
-
-
 def compare(long: bool) -> dict:
-    """Schematic and extracted tune figures per corner (see the module text)."""
+    """The dcell figures of both views per corner (see the module text)."""
     PEX.mkdir(parents=True, exist_ok=True)
     tcl = HERE / "layout.tcl"
     cell_pex, n_r, n_c = extract_rc("dcell", tcl, PEX)
     bias_pex, n_rb, n_cb = extract_rc("dcell_bias", tcl, PEX)
-    views = {"schematic": bench("schematic", runner.BUILD / "net" / "dcell.spice",
-                                runner.BUILD / "net" / "dcell_bias.spice"),
-             "extracted": bench("extracted", cell_pex, bias_pex)}
+    nets = {"schematic": (runner.BUILD / "net" / "dcell.spice", runner.BUILD / "net" / "dcell_bias.spice"),
+            "extracted": (cell_pex, bias_pex)}
+    tb = {(v, n): bench(v, *nets[v], n) for v in VIEWS for n in ("tb_dcell_tune", "tb_dcell_psrr", "tb_dcell_mc")}
+    ch = {v: chain.bench(v, *nets[v], PEX) for v in VIEWS}
     vdd = {c: float(sch.spec.corner(c)["vdd"]) for c in sch.CORNERS}
-    dv = 0.05
+    dv = 0.01 if long else 0.05
     npts = int(round((1.23 - sch.CLAMP) / dv)) + 1
-    # the schematic figures come from gen.dcell.measure's run (build/dcell/op.json) when it is there
-    known = json.loads(sch.OP_FILE.read_text()) if sch.OP_FILE.exists() else {}
-    reuse = not long and all("vslow" in known.get(c, {}) for c in sch.CORNERS)
-    sweep_views = ([] if reuse else ["schematic"]) + (["extracted"] if long else [])
-    sw = runner.run_jobs([runner.Job(views[v], c, params=dict(vctl=sch.CLAMP, v0=sch.CLAMP, dv=dv, npts=npts), tag="sw")
-                          for v in sweep_views for c in sch.CORNERS])
-    swept = {(r.job.bench, r.job.corner): points(r, vdd[r.job.corner]) for r in sw}
-    ref = {}
-    for c in sch.CORNERS:
-        if reuse:
-            ref[c] = dict(v320=known[c]["vctl"], vslow=known[c]["vslow"])
-        else:
-            span = sch.valid_span(swept[(views["schematic"], c)])
-            ref[c] = dict(v320=sch.solve_target(span), vslow=span[-1]["vctl"])
-    jobs = []
-    out_views = {}
-    if reuse:
-        out_views["schematic"] = {c: dict(tau_fast=known[c]["tau_fast"], tau_slow=known[c]["tau_slow"],
-                                          tau=known[c]["tau"], gain=known[c]["gain"], swing=known[c]["swing"],
-                                          icell=known[c]["icell"], vbn=known[c]["vbn"]) for c in sch.CORNERS}
-    run_views = [v for v in views if v not in out_views]
-    for v in run_views:
-        for c in sch.CORNERS:
-            jobs.append(runner.Job(views[v], c, params=dict(vctl=sch.CLAMP, v0=sch.CLAMP,
-                                                            dv=round(ref[c]["vslow"] - sch.CLAMP, 4), npts=2), tag="ends"))
-            jobs.append(runner.Job(views[v], c, params=dict(vctl=ref[c]["v320"], v0=ref[c]["v320"] - 0.01, dv=0.02,
-                                                            npts=2), tag="op"))
+    # one round: the tune sweeps and the 781 MHz chain sweeps of both views
+    jobs = [runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=sch.CLAMP, v0=sch.CLAMP, dv=dv, npts=npts), tag="sw")
+            for v in VIEWS for c in sch.CORNERS]
+    jobs += [chain.job(ch[v], c, sch.CLAMP, CHAIN_DV, CHAIN_NPTS) for v in VIEWS for c in sch.CORNERS]
     done = iter(runner.run_jobs(jobs))
-    out = {"extraction": {"dcell": {"R": n_r, "C": n_c}, "dcell_bias": {"R": n_rb, "C": n_cb}},
-           "reference_vctl": ref, "views": out_views, "schematic_from": str(sch.OP_FILE) if reuse else "this run"}
-    for v in run_views:
+    sweep = {(v, c): sch.sweep_points(next(done).runs[0], vdd[c]) for v in VIEWS for c in sch.CORNERS}
+    chains = {(v, c): chain.points(next(done).runs[0]) for v in VIEWS for c in sch.CORNERS}
+    v320 = {}
+    for key, pts in sweep.items():
+        try:
+            v320[key] = sch.solve_target(sch.valid_span(pts))
+        except runner.BenchError:
+            v320[key] = None
+    # second round at each view's own 320 ps point: gain, swing, current, supply step, mismatch (tt)
+    jobs, keys = [], []
+    for (v, c), vc in v320.items():
+        if vc is None:
+            continue
+        jobs += [runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=vc, v0=vc - 0.01, dv=0.02, npts=2), tag="op"),
+                 runner.Job(tb[(v, "tb_dcell_psrr")], c, params=dict(vctl=vc, dvdd=0.01))]
+        keys += [(v, c, "op"), (v, c, "psrr")]
+        if c == "tt":
+            mc = runner.split_mc(runner.Job(tb[(v, "tb_dcell_mc")], c, mc_runs=40 if long else MC_RUNS, seed=1,
+                                            params=dict(vctl=vc)), 2)
+            jobs += mc
+            keys += [(v, c, "mc")] * len(mc)
+    res2: dict = {}
+    for k, r in zip(keys, runner.run_jobs(jobs)):
+        res2.setdefault(k, []).append(r)
+    out = {"extraction": {"dcell": {"R": n_r, "C": n_c}, "dcell_bias": {"R": n_rb, "C": n_cb}}, "views": {}}
+    for v in VIEWS:
         for c in sch.CORNERS:
-            fast, slow = points(next(done), vdd[c])
-            a, b = points(next(done), vdd[c])
-            ok = a["tau"] > 0 and b["tau"] > 0
-            fig = dict(tau_fast=fast["tau"] if fast["tau"] > 0 else None,
-                       tau_slow=slow["tau"] if slow["tau"] > 0 else None,
-                       tau=math.sqrt(a["tau"] * b["tau"]) if ok else None,
-                       gain=(b["tau"] - a["tau"]) / 0.02 if ok else None,
-                       swing=(a["swing"] + b["swing"]) / 2, icell=(a["icell"] + b["icell"]) / 2,
-                       vbn=(a["vbn"] + b["vbn"]) / 2)
-            if long and (views[v], c) in swept:
-                try:
-                    fig["v320_own"] = sch.solve_target(sch.valid_span(swept[(views[v], c)]))
-                except runner.BenchError as e:
-                    fig["v320_own"] = None
-                    fig["v320_own_note"] = str(e)
+            pts = sweep[(v, c)]
+            fig = dict(v320=v320[(v, c)], tau_fast=pts[0]["tau"], fast_valid=pts[0]["valid"],
+                       vlo_fast=pts[0]["vlo"], chain=chain.tau_range(chains[(v, c)]),
+                       chain_points=[dict(vctl=p["vctl"], tau=p["tau"], d1=p["d"][0], d16=p["d"][-1], sw1=p["sw1"],
+                                          sw16=p["sw16"], valid=p["valid"]) for p in chains[(v, c)]],
+                       sweep=[dict(vctl=p["vctl"], tau=p["tau"], swing=p["swing"], icell=p["icell"], vbn=p["vbn"],
+                                   valid=p["valid"]) for p in pts])
+            if v320[(v, c)] is not None:
+                span = sch.valid_span(pts)
+                fig.update(tau_slow=span[-1]["tau"], vslow=span[-1]["vctl"])
+                a, b = sch.sweep_points(res2[(v, c, "op")][0].runs[0], vdd[c])
+                fig.update(tau=math.sqrt(a["tau"] * b["tau"]), gain=(b["tau"] - a["tau"]) / 0.02,
+                           swing=(a["swing"] + b["swing"]) / 2, icell=(a["icell"] + b["icell"]) / 2,
+                           vbn=(a["vbn"] + b["vbn"]) / 2)
+                p = res2[(v, c, "psrr")][0].runs[0]
+                fig["supply_sens"] = p["tau1"] - p["tau0"]
+                if c == "tt":
+                    taus = [run["tau"] for r in res2[(v, c, "mc")] for run in r.runs]
+                    fig.update(sigma=statistics.stdev(taus), mc_mean=statistics.mean(taus), mc_runs=len(taus))
             out["views"].setdefault(v, {})[c] = fig
     return out
 
@@ -130,48 +135,62 @@ def fmt(v, spec="{:.0f}"):
     return "n/a" if v is None else spec.format(v)
 
 
+ROWS = (("dcell.tauc_fast", "tau_fast", "{:.0f}"), ("dcell.tauc_slow", "tau_slow", "{:.0f}"),
+        ("dcell.gain", "gain", "{:.0f}"), ("dcell.swing", "swing", "{:.3f}"), ("dcell.current", "icell", "{:.1f}"),
+        ("dcell.supply_sens", "supply_sens", "{:.2f}"), ("dcell.delay_sigma", "sigma", "{:.1f}"))
+
+
+def verdict(row: str, value) -> str:
+    if value is None:
+        return "n/a"
+    lim = sch.spec.row(row)["limit"]
+    if row == "dcell.supply_sens":
+        value = abs(value)
+    ok = ("min" not in lim or value >= lim["min"]) and ("max" not in lim or value <= lim["max"])
+    return "pass" if ok else "**FAIL**"
+
+
 def write_section(res: dict, caps: dict, long: bool) -> None:
-    ref = res["reference_vctl"]
     ex = res["extraction"]
+    V = res["views"]
     lines = ["## Layout and extracted view", "",
              f"Generated by `python -m gen.dcell.layout{' --long' if long else ''}`. Layout `layout.tcl` "
              "(row generator, gen/LAYOUT.md): full-deck DRC clean, LVS match; figures `figures/layout_dcell.png`, "
              "`figures/layout_dcell_bias.png`.",
              f"RC extraction (Magic extresist; every C kept, every R of the signal nets kept, the vdd/vss rails "
-             f"without R): dcell {ex['dcell']['R']} resistors and "
-             f"{ex['dcell']['C']} capacitors, dcell_bias {ex['dcell_bias']['R']} R and {ex['dcell_bias']['C']} C. "
-             "Extracted wiring capacitance per net of one cell (fF, sum of its parasitic capacitors): "
-             + ", ".join(f"{n} {caps[n]:.2f}" for n in ("outp", "outn", "inp", "inn", "vbn", "vbp")) + ".",
-             "Schematic figures: " + ("gen.dcell.measure's run (build/dcell/op.json)" if res["schematic_from"] != "this run"
-                                      else "this run") + ".",
-             "Both views run tb_dcell_tune (every cell of the chain and the bias in that view) at the schematic's",
-             "320 ps Vctl (+-10 mV: delay, gain, swing, current), its fast end (0.43 V) and its slow end.",
-             "n/a: the element's differential output did not cross within the bench's 1.5 ns half period.", "",
-             "| corner | view | Vctl 320 (V) | delay there (ps) | tauC at 0.43 V (ps) | tauC at slow end (ps) | "
-             "gain (ps/V) | swing (V) | I/cell (uA) |", "|---|---|---|---|---|---|---|---|---|"]
+             f"without R): dcell {ex['dcell']['R']} resistors and {ex['dcell']['C']} capacitors, dcell_bias "
+             f"{ex['dcell_bias']['R']} R and {ex['dcell_bias']['C']} C. extresist also adds every coupling "
+             "capacitor to the net's grounded capacitance (magic issue 550) while ext2spice keeps the coupling: "
+             "upstream_edges/rowcell.fix_grounded_caps scales the grounded capacitors back to the plain C "
+             "extraction's substrate capacitance per net (the earlier 3.2-3.6 fF per output was this double count). "
+             "Wiring capacitance per net of one cell after that (fF, sum of its parasitic capacitors): "
+             + ", ".join(f"{n} {caps.get(n, 0.0):.2f}" for n in ("outp", "outn", "inp", "inn", "vbn", "vbp")) + ".",
+             "", "Both views run the same benches (every cell of the bench and the bias in that view): tb_dcell_tune "
+             "(sweep, then the view's own 320 ps Vctl +-10 mV), tb_dcell_psrr, tb_dcell_mc (tt, "
+             f"{V['schematic']['tt'].get('mc_runs', MC_RUNS)} runs, seed 1) and tb_dcell_chain (16 elements at "
+             "781.25 MHz). Limits are the frozen rows (the table checks the schematic view; the extracted view is "
+             "reported here).", "",
+             "| row | corner | schematic | extracted | limit | verdict sch / ext |", "|---|---|---|---|---|---|"]
+    for row, key, f in ROWS:
+        for c in sch.CORNERS:
+            if row == "dcell.delay_sigma" and c != "tt":
+                continue
+            s, e = V["schematic"][c].get(key), V["extracted"][c].get(key)
+            lines.append(f"| {row} | {c} | {fmt(s, f)} | {fmt(e, f)} | {sch.spec.row(row)['limit']} | "
+                         f"{verdict(row, s)} / {verdict(row, e)} |")
+    lines += ["", "| corner | view | Vctl 320 (V) | Vbn (V) | fast end valid | chain tauC range at 781 MHz (ps) | "
+              "chain Vctl 320 (V) | chain valid points |", "|---|---|---|---|---|---|---|---|"]
     for c in sch.CORNERS:
-        for v in ("schematic", "extracted"):
-            f = res["views"][v][c]
-            lines.append(f"| {c} | {v} | {ref[c]['v320']:.3f} | {fmt(f['tau'])} | {fmt(f['tau_fast'])} | "
-                         f"{fmt(f['tau_slow'])} (Vctl {ref[c]['vslow']:.2f}) | {fmt(f['gain'])} | "
-                         f"{f['swing']:.3f} | {f['icell']:.2f} |")
-    ratios = [res["views"]["extracted"][c]["tau_fast"] / res["views"]["schematic"][c]["tau_fast"]
-              for c in sch.CORNERS if res["views"]["extracted"][c]["tau_fast"] and res["views"]["schematic"][c]["tau_fast"]]
-    if ratios:
-        lines += ["", f"At the fast end the extracted element is {min(ratios):.2f}-{max(ratios):.2f} x slower than the "
-                  "schematic: the wiring of each output (met1 stubs to a met2 track, see above) adds about as much "
-                  "capacitance again as the schematic's load (its MOS cap plus the next cell's gates), and the cell's "
-                  "delay is set by its output capacitance. The bench was built for about 320 ps per element (3 ns "
-                  "period, levels sampled at fixed times): beyond about 500 ps per element the extracted swing is "
-                  "understated and the delays are indicative only (not monotonic in Vctl there). Closing the gap "
-                  "is a schematic retune for the wire load (e.g. without the MOS load caps) or a hand-compacted cell."]
-    if long:
-        lines += ["", "Extracted view's own 320 ps Vctl (full sweep, 50 mV steps, the schematic's validity rules): "
-                  + ", ".join(f"{c} {fmt(res['views']['extracted'][c].get('v320_own'), '{:.3f} V')}"
-                              for c in sch.CORNERS)
-                  + " (n/a: no run of valid sweep points spans 320 ps, i.e. the extracted element cannot be tuned "
-                  "to 320 ps there)."]
-    lines.append("")
+        for v in VIEWS:
+            f = V[v][c]
+            r = f["chain"]
+            lines.append(f"| {c} | {v} | {fmt(f['v320'], '{:.3f}')} | {fmt(f.get('vbn'), '{:.3f}')} | "
+                         f"{'yes' if f['fast_valid'] else 'no (low level ' + format(f['vlo_fast'], '.3f') + ' V)'} | "
+                         f"{fmt(r['fast'])} .. {fmt(r['slow'])} | {fmt(r['v320'], '{:.3f}')} | "
+                         f"{r['n_valid']} of {len(f['chain_points'])} |")
+    lines += ["", f"Chain: ideal differential clock (T = 1.28 ns, 50 % duty) -> two driver cells -> 16 elements -> "
+              f"two load cells, one replica bias, Vctl from {sch.CLAMP} V in {CHAIN_DV} V steps. " + chain.__doc__.split(
+                  "\n\n")[1].replace("\n", " "), ""]
     write_layout_section(HERE / "datasheet.md", sch.LAYOUT_MARK, lines)
 
 
@@ -204,9 +223,11 @@ def main(argv=None) -> int:
     write_section(res, res["net_caps_fF"], args.long)
     for c in sch.CORNERS:
         s, e = res["views"]["schematic"][c], res["views"]["extracted"][c]
-        print(f"dcell {c}: delay at Vctl {res['reference_vctl'][c]['v320']:.3f} V schematic {fmt(s['tau'])} ps, "
-              f"extracted {fmt(e['tau'])} ps; fast end {fmt(s['tau_fast'])} / {fmt(e['tau_fast'])} ps; "
-              f"swing {s['swing']:.3f} / {e['swing']:.3f} V; I {s['icell']:.2f} / {e['icell']:.2f} uA")
+        print(f"dcell {c}: Vctl 320 sch {fmt(s['v320'], '{:.3f}')} / ext {fmt(e['v320'], '{:.3f}')} V; fast end "
+              f"{fmt(s['tau_fast'])} / {fmt(e['tau_fast'])} ps; slow end {fmt(s.get('tau_slow'))} / "
+              f"{fmt(e.get('tau_slow'))} ps; swing {fmt(s.get('swing'), '{:.3f}')} / {fmt(e.get('swing'), '{:.3f}')} V; "
+              f"I {fmt(s.get('icell'), '{:.1f}')} / {fmt(e.get('icell'), '{:.1f}')} uA; chain 781 MHz "
+              f"{fmt(s['chain']['fast'])}..{fmt(s['chain']['slow'])} / {fmt(e['chain']['fast'])}..{fmt(e['chain']['slow'])} ps")
     print(f"dcell extracted view: {time.time() - t0:.0f} s; wrote {out} and gen/dcell/datasheet.md")
     return 0
 

@@ -3,7 +3,7 @@
 * cells and replica bias are the xschem netlists of dcell.sch / dcell_bias.sch (build/net)
 * params: vctl (unused start value), v0, dv, npts: the loop sets vbp = v0 + k*dv, k = 0..npts-1
 * prints per point k: tau_k (ps, mean of rise/fall differential 50 % delay a2 -> a4),
-*   vhi_k vlo_k (V, a3p), vbn_k (V), icell_k (uA, supply current of cell xd1)
+*   vhi_k vlo_k (V, max and min of a3p over the last two periods), vbn_k (V), icell_k (uA, supply current of cell xd1)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
 .param per=3n tr=60p
@@ -24,7 +24,6 @@ x6 a5p a5n vbn vbp a6p a6n vdd 0 dcell
   let t0 = 1n + per
   let t2 = t0 + per
   let tsw1 = t0 + per/2 - 0.1n
-  let tsw2 = t2 - 0.1n
   let tpd_r = -1
   let tpd_f = -1
   let vhi = -1
@@ -43,8 +42,8 @@ x6 a5p a5n vbn vbp a6p a6n vdd 0 dcell
     meas tran tpd_r trig din val=0 rise=2 targ dout val=0 rise=2
     meas tran tpd_f trig din val=0 fall=2 targ dout val=0 fall=2
     let tau = (tpd_r + tpd_f) / 2 * 1e12
-    meas tran vhi find v(a3p) at=$&tsw1
-    meas tran vlo find v(a3p) at=$&tsw2
+    meas tran vhi max v(a3p) from=$&t0 to=$&t2
+    meas tran vlo min v(a3p) from=$&t0 to=$&t2
     let idut = -i(vcur)
     meas tran ic avg idut from=$&t0 to=$&t2
     meas tran vbnm find v(vbn) at=$&tsw1
