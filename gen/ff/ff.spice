@@ -4,18 +4,22 @@
 *   stage 1 (p-latch, transparent while clk low): x = not d
 *   stage 2 (precharged at clk low, evaluates at clk high): y = not x
 *   stage 3 (n-latch, transparent while clk high): qb = not y;  q = not qb
+* rev 2: stages 2 and 3 and the output inverter doubled (n2/n3/n4/n5 0.84, p4 1.68, out 0.84/1.68), stage 1
+*   pfets 1.26: the skew flop drives a TFF's t (inverter + two transmission gates); clock-to-q at ss/-20C
+*   161 -> 117 ps (q rising) and 205 -> 166 ps (q falling). Both edges bound the stage's skew -> TFF window
+*   (t high for exactly one period): 88 ps setup margin with l2f rev 5 and the dcell re-size 9e8664d
 .subckt tspc_dff d clk q qb vdd vss
-xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
-xp2 x clk a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xp1 a d vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 m=1
+xp2 x clk a vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 m=1
 xn1 x d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
 xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
-xn2 y x b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xn3 b clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xp4 qb y vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
-xn4 qb clk c vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xn5 c y vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xon q qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
-xop q qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn2 y x b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn3 b clk vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xp4 qb y vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 m=1
+xn4 qb clk c vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xn5 c y vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xon q qb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 m=1
+xop q qb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 m=1
 .ends tspc_dff
 
 * tff: rising-edge toggle flip-flop: tspc_dff with d = t xor q (transmission-gate XOR: t selects qb or q)

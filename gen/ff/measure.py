@@ -21,7 +21,7 @@ from upstream_edges.plots import save_figure
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss_m20", "ff_85")
-VLO = {"tt": 0.75, "ss_m20": 0.50, "ff_85": 0.99}   # delay-cell low level (Vctl) per corner
+VLO = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}   # delay-cell low level (Vctl) per corner
 T = 1280.0
 
 

@@ -19,7 +19,7 @@ from upstream_edges import runner
 from upstream_edges.plots import save_figure
 
 HERE = Path(__file__).resolve().parent
-VLO = {"tt": 0.75, "ss_m20": 0.50, "ff_85": 0.99}
+VLO = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}
 KEYS = ("tpd_r", "tpd_f", "tpd", "dcd", "idd_hi", "idd_lo", "iavg")
 
 
@@ -70,7 +70,7 @@ def main(argv=None) -> int:
          "falling edge only has the tail current (n1): slow, and the TFF does not use it. out's low level is the",
          "tail node (0-0.4 V). Rev 4 (amplifier + inverter) lost ~70-90 ps in the inverter, whose regular pfet",
          "had ~0.3 V of overdrive at ss/-20C. Every node has a DC operating point (rev 3's DCVS drift is gone).",
-         "Bench tb_l2f_delay: differential input Vctl..VDD (0.75/0.50/0.99 V at tt/ss_m20/ff_85), 80 ps edges,",
+         "Bench tb_l2f_delay: differential input Vctl..VDD (0.86/0.66/1.03 V at tt/ss_m20/ff_85), 80 ps edges,",
          "781.25 MHz, load = tff clock pin + 2 fF. Delay: input differential 0-crossing to output 50 %.",
          "rising = output rising edge (the TFF's active clock edge). dcd = output high time - T/2.",
          "Targets from the lead (not spec rows): delay <= 120 ps, average current <= 12 uA, |dcd| <= 30 ps (dcd:",

@@ -34,7 +34,7 @@ T = 1280.0
 TAUC, TAUX = 320.0, 400.0
 CODES = range(8)
 TIMING_CODE = 4                  # data trim during the timing bench (it only loads the data output)
-GUESS = {"tt": 0.70, "ss_m20": 0.47, "ff_85": 0.955}     # Vctl near 320 ps in the stage (measured 2026-12-16)
+GUESS = {"tt": 0.85, "ss_m20": 0.65, "ff_85": 1.03}      # Vctl near 320 ps in the stage (dcell re-size 9e8664d: chain bench 0.86 / 0.66 / >1.0 V)
 TAU_FILE = runner.BUILD / "results" / "tau_corners.json"
 FF_DETAIL = runner.BUILD / "gen" / "ff_detail.json"
 
@@ -257,7 +257,8 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
           "  inverter (the amplifier's mirror side drives the TFF clock) and mirrors 1:2.9, so the rising clock edge",
           "  gets ~3x the tail current at no static cost; its tail is smaller (0.42/0.5). stage.tff_clk_q now passes",
           "  at every corner (table above). The faster clock takes the same time off the skew -> TFF setup margin",
-          "  (sampling earlier), the smallest margin left, at ss_m20. A TFF with regular-pfet -> pfet_01v8_lvt",
+          "  (sampling earlier): with the dcell re-size 9e8664d it fell to 88 ps at ss_m20. The skew flop (gen/ff",
+          "  tspc_dff rev 2, stages 2-3 and output doubled) launches t 44/39 ps earlier and restores it. A TFF with regular-pfet -> pfet_01v8_lvt",
           "  stage-3 pull-up was tried (gen/ff scratch): no gain (the larger lvt gate slows y as much), not kept.",
           "- Mismatch: rev 3's l2f + TFF sigma was ~50 ps (small near-threshold inputs on the drifting s node) and",
           "  dominated the edge-error prediction (~110 ps); rev 4 and 5 (differential pair) have a small offset and the",

@@ -23,26 +23,26 @@ clock pins). TFF current with t = 0 depends on the stored state (which internal 
 
 | figure (ps / fJ / uA) | tt | ss_m20 | ff_85 |
 |---|---|---|---|
-| DFF clk-to-Q, q rising (d = 1) | 122.6 | 165.1 | 95.9 |
-| DFF clk-to-Q, q falling (d = 0) | 179.1 | 239.2 | 141.5 |
-| DFF setup, d rising | -11.3 | -10.6 | -12.7 |
-| DFF setup, d falling | 120.6 | 178.7 | 84.4 |
-| DFF hold, d rising before (d returns low) | -90.8 | -135.3 | -62.8 |
-| DFF hold, d falling before (d returns high) | 54.1 | 72.6 | 43.2 |
-| DFF energy/cycle, d const (fJ) | 10.1 | 9.4 | 11.0 |
-| DFF avg current, d const (uA) | 5.6 | 5.2 | 6.1 |
-| DFF energy/cycle, d toggling (fJ) | 13.4 | 12.9 | 13.9 |
-| DFF avg current, d toggling (uA) | 7.5 | 7.2 | 7.8 |
-| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 84.3 | 127.2 | 49.4 |
-| TFF clk-to-Q, q rising | 126.3 | 157.5 | 102.4 |
-| TFF clk-to-Q, q falling | 119.3 | 161.3 | 113.2 |
-| TFF setup of t, q rising | 258.7 | 370.8 | 230.0 |
-| TFF setup of t, q falling | 130.2 | 415.9 | 92.6 |
-| TFF hold of t, q rising | -60.7 | -131.2 | -26.6 |
-| TFF hold of t, q falling | -243.3 | <= -299.3 | -187.9 |
-| TFF avg current, t = 0 (uA) | 5.5 | 4.3 | 0.0 |
-| TFF avg current, t = 1, toggling (uA) | 12.8 | 12.5 | 12.9 |
-| l2f avg current at 781 MHz (uA) | 24.7 | 21.3 | 33.2 |
+| DFF clk-to-Q, q rising (d = 1) | 103.7 | 128.0 | 86.5 |
+| DFF clk-to-Q, q falling (d = 0) | 156.3 | 193.2 | 131.7 |
+| DFF setup, d rising | -3.8 | -1.1 | -7.2 |
+| DFF setup, d falling | 117.2 | 165.7 | 85.1 |
+| DFF hold, d rising before (d returns low) | -88.8 | -125.7 | -64.2 |
+| DFF hold, d falling before (d returns high) | 44.5 | 50.7 | 39.7 |
+| DFF energy/cycle, d const (fJ) | 17.3 | 16.4 | 18.7 |
+| DFF avg current, d const (uA) | 9.7 | 9.2 | 10.4 |
+| DFF energy/cycle, d toggling (fJ) | 21.8 | 21.1 | 22.6 |
+| DFF avg current, d toggling (uA) | 12.2 | 11.8 | 12.6 |
+| l2f delay in this bench (tap 0-crossing -> clk 50 %) | 70.2 | 112.4 | 47.0 |
+| TFF clk-to-Q, q rising | 129.7 | 157.7 | 102.7 |
+| TFF clk-to-Q, q falling | 124.4 | 170.0 | 116.2 |
+| TFF setup of t, q rising | 288.1 | 374.2 | 243.7 |
+| TFF setup of t, q falling | 126.8 | 446.7 | 96.7 |
+| TFF hold of t, q rising | -57.3 | -131.2 | -26.6 |
+| TFF hold of t, q falling | -255.6 | <= -299.3 | -194.0 |
+| TFF avg current, t = 0 (uA) | 0.0 | 4.1 | 0.0 |
+| TFF avg current, t = 1, toggling (uA) | 12.7 | 12.5 | 12.9 |
+| l2f avg current at 781 MHz (uA) | 25.9 | 21.3 | 34.2 |
 
 ## Stage timing estimate from the flop benches (the stage.* rows are measured by gen/stage)
 
@@ -54,13 +54,13 @@ With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, ho
 
 | ps | tt | ss_m20 | ff_85 | limit |
 |---|---|---|---|---|
-| setup_dff | 340 | 222 | 414 |  |
-| setup_tff | 287 | 112 | 318 |  |
-| hold_dff | 388 | 412 | 373 |  |
-| hold_tff | 419 | 489 | 393 |  |
-| setup | 287 | 112 | 318 | >= 100 |
-| hold | 388 | 412 | 373 | >= 100 |
-| tff_clk_q | 211 | 288 | 163 | <= 250 |
+| setup_dff | 366 | 281 | 423 |  |
+| setup_tff | 266 | 113 | 312 |  |
+| hold_dff | 379 | 397 | 367 |  |
+| hold_tff | 411 | 467 | 386 |  |
+| setup | 266 | 113 | 312 | >= 100 |
+| hold | 379 | 397 | 367 | >= 100 |
+| tff_clk_q | 200 | 282 | 163 | <= 250 |
 
 Outside the spec limit: tff_clk_q at ss_m20.
 

@@ -10,7 +10,7 @@ high pm sits in triode at VDD and with inp low it is off, so the ratio costs no 
 falling edge only has the tail current (n1): slow, and the TFF does not use it. out's low level is the
 tail node (0-0.4 V). Rev 4 (amplifier + inverter) lost ~70-90 ps in the inverter, whose regular pfet
 had ~0.3 V of overdrive at ss/-20C. Every node has a DC operating point (rev 3's DCVS drift is gone).
-Bench tb_l2f_delay: differential input Vctl..VDD (0.75/0.50/0.99 V at tt/ss_m20/ff_85), 80 ps edges,
+Bench tb_l2f_delay: differential input Vctl..VDD (0.86/0.66/1.03 V at tt/ss_m20/ff_85), 80 ps edges,
 781.25 MHz, load = tff clock pin + 2 fF. Delay: input differential 0-crossing to output 50 %.
 rising = output rising edge (the TFF's active clock edge). dcd = output high time - T/2.
 Targets from the lead (not spec rows): delay <= 120 ps, average current <= 12 uA, |dcd| <= 30 ps (dcd:
@@ -18,14 +18,14 @@ the rev 5 falling edge is deliberately slow; only the rising edge clocks the TFF
 
 | figure | tt | ss_m20 | ff_85 |
 |---|---|---|---|
-| delay, output rising (ps) | 83.4 | 127.6 | 49.3 |
-| delay, output falling (ps) | 204.2 | 224.0 | 177.0 |
-| mean delay (ps) | 143.8 | 175.8 | 113.2 |
-| duty-cycle distortion (ps) | 120.9 | 96.4 | 127.7 |
-| supply current, inp high, 540 ps after its edge (uA) | 22.0 | 17.5 | 31.7 |
-| supply current, inp low, 540 ps after its edge (uA) | 8.8 | 7.6 | 31.9 |
-| average current at 781 MHz (uA) | 24.7 | 21.3 | 33.2 |
+| delay, output rising (ps) | 70.0 | 112.6 | 46.9 |
+| delay, output falling (ps) | 198.5 | 220.1 | 171.7 |
+| mean delay (ps) | 134.2 | 166.3 | 109.3 |
+| duty-cycle distortion (ps) | 128.5 | 107.5 | 124.8 |
+| supply current, inp high, 540 ps after its edge (uA) | 23.3 | 17.5 | 32.9 |
+| supply current, inp low, 540 ps after its edge (uA) | 15.7 | 7.4 | 33.7 |
+| average current at 781 MHz (uA) | 25.9 | 21.3 | 34.2 |
 
-Targets not met: delay 128 ps at ss_m20, current 24.7 uA at tt, current 21.3 uA at ss_m20, current 33.2 uA at ff_85, dcd 121 ps at tt, dcd 96 ps at ss_m20, dcd 128 ps at ff_85.
+Targets not met: current 25.9 uA at tt, current 21.3 uA at ss_m20, current 34.2 uA at ff_85, dcd 129 ps at tt, dcd 107 ps at ss_m20, dcd 125 ps at ff_85.
 
 ![l2f](figures/l2f.png)

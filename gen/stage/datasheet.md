@@ -25,46 +25,46 @@ Benches (ideal sources only in the benches):
 
 | row | corner | value | limit | verdict | note |
 |---|---|---|---|---|---|
-| stage.setup_margin | tt | 205.6 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.724 V |
-| stage.hold_margin | tt | 388.5 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.724 V |
-| stage.tff_clk_q | tt | 171.6 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 172/154 ps, l2f 55 ps |
-| datael.taux_range_low | tt | 393.3 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.724 V |
-| datael.taux_range_high | tt | 463.1 | {'min': 460} | pass | trim code 7, Vctl 0.724 V |
-| stage.setup_margin | ss_m20 | 117.5 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.499 V |
-| stage.hold_margin | ss_m20 | 412.5 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.499 V |
-| stage.tff_clk_q | ss_m20 | 233.4 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 233/218 ps, l2f 95 ps |
-| datael.taux_range_low | ss_m20 | 474.0 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.499 V |
-| datael.taux_range_high | ss_m20 | 547.7 | {'min': 460} | pass | trim code 7, Vctl 0.499 V |
-| stage.setup_margin | ff_85 | 264.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.972 V |
-| stage.hold_margin | ff_85 | 372.7 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.972 V |
-| stage.tff_clk_q | ff_85 | 113.2 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 105/113 ps, l2f 11 ps |
-| datael.taux_range_low | ff_85 | 377.6 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.972 V |
-| datael.taux_range_high | ff_85 | 439.3 | {'min': 460} | **FAIL** | trim code 7, Vctl 0.972 V |
+| stage.setup_margin | tt | 205.6 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.838 V |
+| stage.hold_margin | tt | 379.1 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.838 V |
+| stage.tff_clk_q | tt | 162.9 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 163/146 ps, l2f 42 ps |
+| datael.taux_range_low | tt | 496.4 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.838 V |
+| datael.taux_range_high | tt | 545.2 | {'min': 460} | pass | trim code 7, Vctl 0.838 V |
+| stage.setup_margin | ss_m20 | 146.9 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.645 V |
+| stage.hold_margin | ss_m20 | 397.3 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.645 V |
+| stage.tff_clk_q | ss_m20 | 214.0 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 214/202 ps, l2f 76 ps |
+| datael.taux_range_low | ss_m20 | 579.9 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.645 V |
+| datael.taux_range_high | ss_m20 | 628.3 | {'min': 460} | pass | trim code 7, Vctl 0.645 V |
+| stage.setup_margin | ff_85 | 235.0 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 1.058 V |
+| stage.hold_margin | ff_85 | 366.8 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 1.058 V |
+| stage.tff_clk_q | ff_85 | 126.3 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 69/126 ps, l2f -21 ps |
+| datael.taux_range_low | ff_85 | 432.2 | {'max': 340} | **FAIL** | trim code 0, Vctl 1.058 V |
+| datael.taux_range_high | ff_85 | 477.6 | {'min': 460} | pass | trim code 7, Vctl 1.058 V |
 
 Operating point (the Vctl where the stage's clock element is 320 ps; tauX at the trim nearest 400 ps):
 
 | corner | Vctl (V) | tauC (ps) | trim | tauX (ps) | tauX code 0..7 (ps) | clock / data swing (V) | stage current, t = 0 (uA) | l2f s settled (ripple) (V) | tap -> l2f clk (ps) | tap -> q rise / fall (ps) | setup / hold skew->TFF (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.724 | 319.6 | 1 | 401.1 | 393 .. 463 | 0.57 / 0.65 | 75.3 | 0.235 (0.240) | 55 | 172 / 154 | 206 / 512 |
-| ss_m20 | 0.499 | 319.6 | 0 | 474.0 | 474 .. 548 | 0.81 / 0.86 | 84.0 | 0.185 (0.265) | 95 | 233 / 218 | 118 / 615 |
-| ff_85 | 0.972 | 319.9 | 3 | 401.9 | 378 .. 439 | 0.33 / 0.41 | 70.6 | 0.393 (0.121) | 11 | 105 / 113 | 264 / 487 |
+| tt | 0.838 | 319.4 | 0 | 496.4 | 496 .. 545 | 0.47 / 0.52 | 73.4 | 0.284 (0.178) | 42 | 163 / 146 | 206 / 487 |
+| ss_m20 | 0.645 | 319.4 | 0 | 579.9 | 580 .. 628 | 0.68 / 0.72 | 78.3 | 0.198 (0.219) | 76 | 214 / 202 | 147 / 564 |
+| ff_85 | 1.058 | 320.0 | 0 | 432.2 | 432 .. 478 | 0.22 / 0.26 | 69.5 | 0.447 (0.087) | -21 | 69 / 126 | 235 / 512 |
 
-Mismatch at tt (20 runs, seed 1, Vctl 0.724 V, trim 4):
+Mismatch at tt (20 runs, seed 1, Vctl 0.838 V, trim 4):
 
 | figure | mean (ps) | sigma (ps) |
 |---|---|---|
-| tauC (clock element, two cells, with the l2f load) | 320.5 | 8.73 |
-| tauX (XOR + data cell) | 445.4 | 18.26 |
-| XOR, a input -> output | 142.5 | 6.31 |
-| TFF tap -> q rising (l2f + TFF) | 176.4 | 10.59 |
-| TFF tap -> q falling | 159.8 | 11.43 |
+| tauC (clock element, two cells, with the l2f load) | 312.3 | 7.74 |
+| tauX (XOR + data cell) | 521.2 | 23.47 |
+| XOR, a input -> output | 245.0 | 13.07 |
+| TFF tap -> q rising (l2f + TFF) | 167.7 | 9.72 |
+| TFF tap -> q falling | 152.3 | 11.12 |
 
 **The TFF missed a toggle in 0 of 20 samples** (its clock, the l2f output, swings rail to rail
 in those samples too; the TFF figures above are over the samples that toggled).
 
 Edge error expected over 16 stages from these sigmas (event model, random_1.pat, 10 runs, seed 1;
 per stage random tauC (the DLL holds the 16-element sum), tauX and TFF delay; one latency removed):
-mean of each run's largest error 59.0 ps, worst run 111.8 ps
+mean of each run's largest error 70.7 ps, worst run 138.1 ps
 (prediction for gen.edge_error_mc, limit 65 ps; that row is measured by the core bench).
 
 tau_corners.json (build/results/tau_corners.json) holds tauC, tauX, t_ff (mean of tap -> q rise and fall)
@@ -83,7 +83,8 @@ and the Vctl and trim per corner for the event model (`python -m upstream_edges.
   inverter (the amplifier's mirror side drives the TFF clock) and mirrors 1:2.9, so the rising clock edge
   gets ~3x the tail current at no static cost; its tail is smaller (0.42/0.5). stage.tff_clk_q now passes
   at every corner (table above). The faster clock takes the same time off the skew -> TFF setup margin
-  (sampling earlier), the smallest margin left, at ss_m20. A TFF with regular-pfet -> pfet_01v8_lvt
+  (sampling earlier): with the dcell re-size 9e8664d it fell to 88 ps at ss_m20. The skew flop (gen/ff
+  tspc_dff rev 2, stages 2-3 and output doubled) launches t 44/39 ps earlier and restores it. A TFF with regular-pfet -> pfet_01v8_lvt
   stage-3 pull-up was tried (gen/ff scratch): no gain (the larger lvt gate slows y as much), not kept.
 - Mismatch: rev 3's l2f + TFF sigma was ~50 ps (small near-threshold inputs on the drifting s node) and
   dominated the edge-error prediction (~110 ps); rev 4 and 5 (differential pair) have a small offset and the
