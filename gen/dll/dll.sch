@@ -581,52 +581,65 @@ N 320 2740 300 2740 {lab=vdd}
 C {devices/lab_pin.sym} 300 2740 0 0 {name=l251 sig_type=std_logic lab=vdd}
 N 320 2760 300 2760 {lab=vss}
 C {devices/lab_pin.sym} 300 2760 0 0 {name=l252 sig_type=std_logic lab=vss}
-C {dll_cp.sym} 800 2700 0 0 {name=xcp}
-N 720 2700 700 2700 {lab=add}
-C {devices/lab_pin.sym} 700 2700 0 0 {name=l253 sig_type=std_logic lab=add}
-N 720 2720 700 2720 {lab=rmv}
-C {devices/lab_pin.sym} 700 2720 0 0 {name=l254 sig_type=std_logic lab=rmv}
-N 720 2740 700 2740 {lab=crs}
-C {devices/lab_pin.sym} 700 2740 0 0 {name=l255 sig_type=std_logic lab=crs}
-N 720 2760 700 2760 {lab=vbp}
-C {devices/lab_pin.sym} 700 2760 0 0 {name=l256 sig_type=std_logic lab=vbp}
-N 720 2780 700 2780 {lab=vbn_cp}
-C {devices/lab_pin.sym} 700 2780 0 0 {name=l257 sig_type=std_logic lab=vbn_cp}
-N 720 2800 700 2800 {lab=vctl}
-C {devices/lab_pin.sym} 700 2800 0 0 {name=l258 sig_type=std_logic lab=vctl}
-N 720 2820 700 2820 {lab=vdd}
-C {devices/lab_pin.sym} 700 2820 0 0 {name=l259 sig_type=std_logic lab=vdd}
-N 720 2840 700 2840 {lab=vss}
-C {devices/lab_pin.sym} 700 2840 0 0 {name=l260 sig_type=std_logic lab=vss}
-C {dll_loopcap.sym} 1200 2700 0 0 {name=xlc}
-N 1120 2700 1100 2700 {lab=vctl}
-C {devices/lab_pin.sym} 1100 2700 0 0 {name=l261 sig_type=std_logic lab=vctl}
-N 1120 2720 1100 2720 {lab=vdd}
-C {devices/lab_pin.sym} 1100 2720 0 0 {name=l262 sig_type=std_logic lab=vdd}
-C {dll_clamp.sym} 1600 2700 0 0 {name=xcl}
-N 1520 2700 1500 2700 {lab=rst}
-C {devices/lab_pin.sym} 1500 2700 0 0 {name=l263 sig_type=std_logic lab=rst}
-N 1520 2720 1500 2720 {lab=vctl}
-C {devices/lab_pin.sym} 1500 2720 0 0 {name=l264 sig_type=std_logic lab=vctl}
-N 1520 2740 1500 2740 {lab=vdd}
-C {devices/lab_pin.sym} 1500 2740 0 0 {name=l265 sig_type=std_logic lab=vdd}
-N 1520 2760 1500 2760 {lab=vss}
-C {devices/lab_pin.sym} 1500 2760 0 0 {name=l266 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 0 3000 0 0 {name=xk1}
-N -80 3000 -100 3000 {lab=fine}
-C {devices/lab_pin.sym} -100 3000 0 0 {name=l267 sig_type=std_logic lab=fine}
-N 80 3000 100 3000 {lab=lkb}
-C {devices/lab_pin.sym} 100 3000 0 1 {name=l268 sig_type=std_logic lab=lkb}
-N -80 3020 -100 3020 {lab=vdd}
-C {devices/lab_pin.sym} -100 3020 0 0 {name=l269 sig_type=std_logic lab=vdd}
-N -80 3040 -100 3040 {lab=vss}
-C {devices/lab_pin.sym} -100 3040 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 400 3000 0 0 {name=xk2}
-N 320 3000 300 3000 {lab=lkb}
-C {devices/lab_pin.sym} 300 3000 0 0 {name=l271 sig_type=std_logic lab=lkb}
-N 480 3000 500 3000 {lab=locked}
-C {devices/lab_pin.sym} 500 3000 0 1 {name=l272 sig_type=std_logic lab=locked}
+C {dll_vrep.sym} 800 2700 0 0 {name=xvr}
+N 720 2700 700 2700 {lab=vctl}
+C {devices/lab_pin.sym} 700 2700 0 0 {name=l253 sig_type=std_logic lab=vctl}
+N 720 2720 700 2720 {lab=vbn}
+C {devices/lab_pin.sym} 700 2720 0 0 {name=l254 sig_type=std_logic lab=vbn}
+N 720 2740 700 2740 {lab=vrep}
+C {devices/lab_pin.sym} 700 2740 0 0 {name=l255 sig_type=std_logic lab=vrep}
+N 720 2760 700 2760 {lab=vdd}
+C {devices/lab_pin.sym} 700 2760 0 0 {name=l256 sig_type=std_logic lab=vdd}
+N 720 2780 700 2780 {lab=vss}
+C {devices/lab_pin.sym} 700 2780 0 0 {name=l257 sig_type=std_logic lab=vss}
+C {dll_cp.sym} 1200 2700 0 0 {name=xcp}
+N 1120 2700 1100 2700 {lab=add}
+C {devices/lab_pin.sym} 1100 2700 0 0 {name=l258 sig_type=std_logic lab=add}
+N 1120 2720 1100 2720 {lab=rmv}
+C {devices/lab_pin.sym} 1100 2720 0 0 {name=l259 sig_type=std_logic lab=rmv}
+N 1120 2740 1100 2740 {lab=crs}
+C {devices/lab_pin.sym} 1100 2740 0 0 {name=l260 sig_type=std_logic lab=crs}
+N 1120 2760 1100 2760 {lab=vbp}
+C {devices/lab_pin.sym} 1100 2760 0 0 {name=l261 sig_type=std_logic lab=vbp}
+N 1120 2780 1100 2780 {lab=vbn_cp}
+C {devices/lab_pin.sym} 1100 2780 0 0 {name=l262 sig_type=std_logic lab=vbn_cp}
+N 1120 2800 1100 2800 {lab=vctl}
+C {devices/lab_pin.sym} 1100 2800 0 0 {name=l263 sig_type=std_logic lab=vctl}
+N 1120 2820 1100 2820 {lab=vrep}
+C {devices/lab_pin.sym} 1100 2820 0 0 {name=l264 sig_type=std_logic lab=vrep}
+N 1120 2840 1100 2840 {lab=vdd}
+C {devices/lab_pin.sym} 1100 2840 0 0 {name=l265 sig_type=std_logic lab=vdd}
+N 1120 2860 1100 2860 {lab=vss}
+C {devices/lab_pin.sym} 1100 2860 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {dll_loopcap.sym} 1600 2700 0 0 {name=xlc}
+N 1520 2700 1500 2700 {lab=vctl}
+C {devices/lab_pin.sym} 1500 2700 0 0 {name=l267 sig_type=std_logic lab=vctl}
+N 1520 2720 1500 2720 {lab=vdd}
+C {devices/lab_pin.sym} 1500 2720 0 0 {name=l268 sig_type=std_logic lab=vdd}
+C {dll_clamp.sym} 0 3000 0 0 {name=xcl}
+N -80 3000 -100 3000 {lab=rst}
+C {devices/lab_pin.sym} -100 3000 0 0 {name=l269 sig_type=std_logic lab=rst}
+N -80 3020 -100 3020 {lab=vctl}
+C {devices/lab_pin.sym} -100 3020 0 0 {name=l270 sig_type=std_logic lab=vctl}
+N -80 3040 -100 3040 {lab=vdd}
+C {devices/lab_pin.sym} -100 3040 0 0 {name=l271 sig_type=std_logic lab=vdd}
+N -80 3060 -100 3060 {lab=vss}
+C {devices/lab_pin.sym} -100 3060 0 0 {name=l272 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 400 3000 0 0 {name=xk1}
+N 320 3000 300 3000 {lab=fine}
+C {devices/lab_pin.sym} 300 3000 0 0 {name=l273 sig_type=std_logic lab=fine}
+N 480 3000 500 3000 {lab=lkb}
+C {devices/lab_pin.sym} 500 3000 0 1 {name=l274 sig_type=std_logic lab=lkb}
 N 320 3020 300 3020 {lab=vdd}
-C {devices/lab_pin.sym} 300 3020 0 0 {name=l273 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 3020 0 0 {name=l275 sig_type=std_logic lab=vdd}
 N 320 3040 300 3040 {lab=vss}
-C {devices/lab_pin.sym} 300 3040 0 0 {name=l274 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 3040 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 800 3000 0 0 {name=xk2}
+N 720 3000 700 3000 {lab=lkb}
+C {devices/lab_pin.sym} 700 3000 0 0 {name=l277 sig_type=std_logic lab=lkb}
+N 880 3000 900 3000 {lab=locked}
+C {devices/lab_pin.sym} 900 3000 0 1 {name=l278 sig_type=std_logic lab=locked}
+N 720 3020 700 3020 {lab=vdd}
+C {devices/lab_pin.sym} 700 3020 0 0 {name=l279 sig_type=std_logic lab=vdd}
+N 720 3040 700 3040 {lab=vss}
+C {devices/lab_pin.sym} 700 3040 0 0 {name=l280 sig_type=std_logic lab=vss}

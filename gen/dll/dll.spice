@@ -62,7 +62,8 @@ xoa2 addb add vdd vss dll_inv
 xor rmv_c rmv_f rmvb vdd vss dll_nor2
 xor2 rmvb rmv vdd vss dll_inv
 xpb vbp vbn_cp vdd vss dll_pbias
-xcp add rmv crs vbp vbn_cp vctl vdd vss dll_cp
+xvr vctl vbn vrep vdd vss dll_vrep
+xcp add rmv crs vbp vbn_cp vctl vrep vdd vss dll_cp
 xlc vctl vdd dll_loopcap
 xcl rst vctl vdd vss dll_clamp
 xk1 fine lkb vdd vss dll_inv

@@ -4,17 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents} -200 -210 0 0 0.3 0.3 {}
-T {(ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; fine = 1 cell (0.5 uA at a} -200 -190 0 0 0.3 0.3 {}
-T {1 uA reference), coarse (crs = 1) adds 15 cells (8 uA in all; 31 overshot: the replica bias lags a fast vctl ramp). The add/rmv pulse width sets the charge.} -200 -170 0 0 0.3 0.3 {}
+T {dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents} -200 -250 0 0 0.3 0.3 {}
+T {(ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; fine = 1 cell (0.5 uA at a} -200 -230 0 0 0.3 0.3 {}
+T {1 uA reference), coarse (crs = 1) adds 15 cells (8 uA in all; 31 overshot: the replica bias lags a fast vctl ramp).} -200 -210 0 0 0.3 0.3 {}
+T {The add/rmv pulse width sets the charge. Idle current is steered into vrep (a replica of vctl); each} -200 -190 0 0 0.3 0.3 {}
+T {steering pair gets its 'off' gate one inverter after its 'on' gate (make before break: n1/n2 never float).} -200 -170 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p0 lab=add}
 C {devices/ipin.sym} -200 20 0 0 {name=p1 lab=rmv}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=crs}
 C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -200 80 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -200 100 0 0 {name=p5 lab=vctl}
-C {devices/iopin.sym} -200 120 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -200 140 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -200 120 0 0 {name=p6 lab=vrep}
+C {devices/iopin.sym} -200 140 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=bp L=0.5 W=0.42 nf=1 mult=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 30 40 30 {lab=vbp}
 C {devices/lab_pin.sym} 40 30 0 1 {name=l1 sig_type=std_logic lab=vbp}
@@ -60,104 +63,152 @@ N 1520 20 1500 20 {lab=vdd}
 C {devices/lab_pin.sym} 1500 20 0 0 {name=l19 sig_type=std_logic lab=vdd}
 N 1520 40 1500 40 {lab=vss}
 C {devices/lab_pin.sym} 1500 40 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 0 300 0 0 {name=xir1}
-N -80 300 -100 300 {lab=rmv}
-C {devices/lab_pin.sym} -100 300 0 0 {name=l21 sig_type=std_logic lab=rmv}
-N 80 300 100 300 {lab=rmvb}
-C {devices/lab_pin.sym} 100 300 0 1 {name=l22 sig_type=std_logic lab=rmvb}
+C {dll_inv.sym} 0 300 0 0 {name=xia2}
+N -80 300 -100 300 {lab=addb}
+C {devices/lab_pin.sym} -100 300 0 0 {name=l21 sig_type=std_logic lab=addb}
+N 80 300 100 300 {lab=addf}
+C {devices/lab_pin.sym} 100 300 0 1 {name=l22 sig_type=std_logic lab=addf}
 N -80 320 -100 320 {lab=vdd}
 C {devices/lab_pin.sym} -100 320 0 0 {name=l23 sig_type=std_logic lab=vdd}
 N -80 340 -100 340 {lab=vss}
 C {devices/lab_pin.sym} -100 340 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {dll_inv.sym} 400 300 0 0 {name=xir2}
-N 320 300 300 300 {lab=rmvb}
-C {devices/lab_pin.sym} 300 300 0 0 {name=l25 sig_type=std_logic lab=rmvb}
-N 480 300 500 300 {lab=rmvf}
-C {devices/lab_pin.sym} 500 300 0 1 {name=l26 sig_type=std_logic lab=rmvf}
+C {dll_inv.sym} 400 300 0 0 {name=xir1}
+N 320 300 300 300 {lab=rmv}
+C {devices/lab_pin.sym} 300 300 0 0 {name=l25 sig_type=std_logic lab=rmv}
+N 480 300 500 300 {lab=rmvb}
+C {devices/lab_pin.sym} 500 300 0 1 {name=l26 sig_type=std_logic lab=rmvb}
 N 320 320 300 320 {lab=vdd}
 C {devices/lab_pin.sym} 300 320 0 0 {name=l27 sig_type=std_logic lab=vdd}
 N 320 340 300 340 {lab=vss}
 C {devices/lab_pin.sym} 300 340 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {dll_and3.sym} 800 300 0 0 {name=xac}
-N 720 300 700 300 {lab=add}
-C {devices/lab_pin.sym} 700 300 0 0 {name=l29 sig_type=std_logic lab=add}
-N 720 320 700 320 {lab=crs}
-C {devices/lab_pin.sym} 700 320 0 0 {name=l30 sig_type=std_logic lab=crs}
-N 720 340 700 340 {lab=vdd}
-C {devices/lab_pin.sym} 700 340 0 0 {name=l31 sig_type=std_logic lab=vdd}
-N 880 300 900 300 {lab=addc}
-C {devices/lab_pin.sym} 900 300 0 1 {name=l32 sig_type=std_logic lab=addc}
-N 720 360 700 360 {lab=vdd}
-C {devices/lab_pin.sym} 700 360 0 0 {name=l33 sig_type=std_logic lab=vdd}
-N 720 380 700 380 {lab=vss}
-C {devices/lab_pin.sym} 700 380 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {dll_and3.sym} 1200 300 0 0 {name=xrc}
-N 1120 300 1100 300 {lab=rmv}
-C {devices/lab_pin.sym} 1100 300 0 0 {name=l35 sig_type=std_logic lab=rmv}
-N 1120 320 1100 320 {lab=crs}
-C {devices/lab_pin.sym} 1100 320 0 0 {name=l36 sig_type=std_logic lab=crs}
-N 1120 340 1100 340 {lab=vdd}
-C {devices/lab_pin.sym} 1100 340 0 0 {name=l37 sig_type=std_logic lab=vdd}
-N 1280 300 1300 300 {lab=rmvc0}
-C {devices/lab_pin.sym} 1300 300 0 1 {name=l38 sig_type=std_logic lab=rmvc0}
-N 1120 360 1100 360 {lab=vdd}
-C {devices/lab_pin.sym} 1100 360 0 0 {name=l39 sig_type=std_logic lab=vdd}
-N 1120 380 1100 380 {lab=vss}
-C {devices/lab_pin.sym} 1100 380 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 1600 300 0 0 {name=xiac mu=8}
-N 1520 300 1500 300 {lab=addc}
-C {devices/lab_pin.sym} 1500 300 0 0 {name=l41 sig_type=std_logic lab=addc}
-N 1680 300 1700 300 {lab=addcb}
-C {devices/lab_pin.sym} 1700 300 0 1 {name=l42 sig_type=std_logic lab=addcb}
-N 1520 320 1500 320 {lab=vdd}
-C {devices/lab_pin.sym} 1500 320 0 0 {name=l43 sig_type=std_logic lab=vdd}
-N 1520 340 1500 340 {lab=vss}
-C {devices/lab_pin.sym} 1500 340 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 0 600 0 0 {name=xirc1 mu=3}
-N -80 600 -100 600 {lab=rmvc0}
-C {devices/lab_pin.sym} -100 600 0 0 {name=l45 sig_type=std_logic lab=rmvc0}
-N 80 600 100 600 {lab=rmvcb}
-C {devices/lab_pin.sym} 100 600 0 1 {name=l46 sig_type=std_logic lab=rmvcb}
-N -80 620 -100 620 {lab=vdd}
-C {devices/lab_pin.sym} -100 620 0 0 {name=l47 sig_type=std_logic lab=vdd}
-N -80 640 -100 640 {lab=vss}
-C {devices/lab_pin.sym} -100 640 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 400 600 0 0 {name=xirc2 mu=8}
-N 320 600 300 600 {lab=rmvcb}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l49 sig_type=std_logic lab=rmvcb}
-N 480 600 500 600 {lab=rmvc}
-C {devices/lab_pin.sym} 500 600 0 1 {name=l50 sig_type=std_logic lab=rmvc}
+C {dll_inv.sym} 800 300 0 0 {name=xir2}
+N 720 300 700 300 {lab=rmvb}
+C {devices/lab_pin.sym} 700 300 0 0 {name=l29 sig_type=std_logic lab=rmvb}
+N 880 300 900 300 {lab=rmvf}
+C {devices/lab_pin.sym} 900 300 0 1 {name=l30 sig_type=std_logic lab=rmvf}
+N 720 320 700 320 {lab=vdd}
+C {devices/lab_pin.sym} 700 320 0 0 {name=l31 sig_type=std_logic lab=vdd}
+N 720 340 700 340 {lab=vss}
+C {devices/lab_pin.sym} 700 340 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {dll_inv.sym} 1200 300 0 0 {name=xir3}
+N 1120 300 1100 300 {lab=rmvf}
+C {devices/lab_pin.sym} 1100 300 0 0 {name=l33 sig_type=std_logic lab=rmvf}
+N 1280 300 1300 300 {lab=rmvd}
+C {devices/lab_pin.sym} 1300 300 0 1 {name=l34 sig_type=std_logic lab=rmvd}
+N 1120 320 1100 320 {lab=vdd}
+C {devices/lab_pin.sym} 1100 320 0 0 {name=l35 sig_type=std_logic lab=vdd}
+N 1120 340 1100 340 {lab=vss}
+C {devices/lab_pin.sym} 1100 340 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {dll_cpcell.sym} 1600 300 0 0 {name=xf mu=1}
+N 1520 300 1500 300 {lab=addb}
+C {devices/lab_pin.sym} 1500 300 0 0 {name=l37 sig_type=std_logic lab=addb}
+N 1520 320 1500 320 {lab=addf}
+C {devices/lab_pin.sym} 1500 320 0 0 {name=l38 sig_type=std_logic lab=addf}
+N 1520 340 1500 340 {lab=rmvf}
+C {devices/lab_pin.sym} 1500 340 0 0 {name=l39 sig_type=std_logic lab=rmvf}
+N 1520 360 1500 360 {lab=rmvd}
+C {devices/lab_pin.sym} 1500 360 0 0 {name=l40 sig_type=std_logic lab=rmvd}
+N 1520 380 1500 380 {lab=vbp}
+C {devices/lab_pin.sym} 1500 380 0 0 {name=l41 sig_type=std_logic lab=vbp}
+N 1520 400 1500 400 {lab=vbn}
+C {devices/lab_pin.sym} 1500 400 0 0 {name=l42 sig_type=std_logic lab=vbn}
+N 1520 420 1500 420 {lab=vctl}
+C {devices/lab_pin.sym} 1500 420 0 0 {name=l43 sig_type=std_logic lab=vctl}
+N 1520 440 1500 440 {lab=vrep}
+C {devices/lab_pin.sym} 1500 440 0 0 {name=l44 sig_type=std_logic lab=vrep}
+N 1520 460 1500 460 {lab=vdd}
+C {devices/lab_pin.sym} 1500 460 0 0 {name=l45 sig_type=std_logic lab=vdd}
+N 1520 480 1500 480 {lab=vss}
+C {devices/lab_pin.sym} 1500 480 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {dll_and3.sym} 0 600 0 0 {name=xac}
+N -80 600 -100 600 {lab=add}
+C {devices/lab_pin.sym} -100 600 0 0 {name=l47 sig_type=std_logic lab=add}
+N -80 620 -100 620 {lab=crs}
+C {devices/lab_pin.sym} -100 620 0 0 {name=l48 sig_type=std_logic lab=crs}
+N -80 640 -100 640 {lab=vdd}
+C {devices/lab_pin.sym} -100 640 0 0 {name=l49 sig_type=std_logic lab=vdd}
+N 80 600 100 600 {lab=addc}
+C {devices/lab_pin.sym} 100 600 0 1 {name=l50 sig_type=std_logic lab=addc}
+N -80 660 -100 660 {lab=vdd}
+C {devices/lab_pin.sym} -100 660 0 0 {name=l51 sig_type=std_logic lab=vdd}
+N -80 680 -100 680 {lab=vss}
+C {devices/lab_pin.sym} -100 680 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 400 600 0 0 {name=xiac mu=8}
+N 320 600 300 600 {lab=addc}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l53 sig_type=std_logic lab=addc}
+N 480 600 500 600 {lab=addcb}
+C {devices/lab_pin.sym} 500 600 0 1 {name=l54 sig_type=std_logic lab=addcb}
 N 320 620 300 620 {lab=vdd}
-C {devices/lab_pin.sym} 300 620 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 620 0 0 {name=l55 sig_type=std_logic lab=vdd}
 N 320 640 300 640 {lab=vss}
-C {devices/lab_pin.sym} 300 640 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {dll_cpcell.sym} 800 600 0 0 {name=xf mu=1}
-N 720 600 700 600 {lab=addb}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l53 sig_type=std_logic lab=addb}
-N 720 620 700 620 {lab=rmvf}
-C {devices/lab_pin.sym} 700 620 0 0 {name=l54 sig_type=std_logic lab=rmvf}
-N 720 640 700 640 {lab=vbp}
-C {devices/lab_pin.sym} 700 640 0 0 {name=l55 sig_type=std_logic lab=vbp}
-N 720 660 700 660 {lab=vbn}
-C {devices/lab_pin.sym} 700 660 0 0 {name=l56 sig_type=std_logic lab=vbn}
-N 720 680 700 680 {lab=vctl}
-C {devices/lab_pin.sym} 700 680 0 0 {name=l57 sig_type=std_logic lab=vctl}
-N 720 700 700 700 {lab=vdd}
-C {devices/lab_pin.sym} 700 700 0 0 {name=l58 sig_type=std_logic lab=vdd}
-N 720 720 700 720 {lab=vss}
-C {devices/lab_pin.sym} 700 720 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {dll_cpcell.sym} 1200 600 0 0 {name=xc mu=15}
-N 1120 600 1100 600 {lab=addcb}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l60 sig_type=std_logic lab=addcb}
-N 1120 620 1100 620 {lab=rmvc}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l61 sig_type=std_logic lab=rmvc}
-N 1120 640 1100 640 {lab=vbp}
-C {devices/lab_pin.sym} 1100 640 0 0 {name=l62 sig_type=std_logic lab=vbp}
-N 1120 660 1100 660 {lab=vbn}
-C {devices/lab_pin.sym} 1100 660 0 0 {name=l63 sig_type=std_logic lab=vbn}
-N 1120 680 1100 680 {lab=vctl}
-C {devices/lab_pin.sym} 1100 680 0 0 {name=l64 sig_type=std_logic lab=vctl}
-N 1120 700 1100 700 {lab=vdd}
-C {devices/lab_pin.sym} 1100 700 0 0 {name=l65 sig_type=std_logic lab=vdd}
-N 1120 720 1100 720 {lab=vss}
-C {devices/lab_pin.sym} 1100 720 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 640 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 800 600 0 0 {name=xiac2 mu=3}
+N 720 600 700 600 {lab=addcb}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l57 sig_type=std_logic lab=addcb}
+N 880 600 900 600 {lab=addcf}
+C {devices/lab_pin.sym} 900 600 0 1 {name=l58 sig_type=std_logic lab=addcf}
+N 720 620 700 620 {lab=vdd}
+C {devices/lab_pin.sym} 700 620 0 0 {name=l59 sig_type=std_logic lab=vdd}
+N 720 640 700 640 {lab=vss}
+C {devices/lab_pin.sym} 700 640 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {dll_and3.sym} 1200 600 0 0 {name=xrc}
+N 1120 600 1100 600 {lab=rmv}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=l61 sig_type=std_logic lab=rmv}
+N 1120 620 1100 620 {lab=crs}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l62 sig_type=std_logic lab=crs}
+N 1120 640 1100 640 {lab=vdd}
+C {devices/lab_pin.sym} 1100 640 0 0 {name=l63 sig_type=std_logic lab=vdd}
+N 1280 600 1300 600 {lab=rmvc0}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l64 sig_type=std_logic lab=rmvc0}
+N 1120 660 1100 660 {lab=vdd}
+C {devices/lab_pin.sym} 1100 660 0 0 {name=l65 sig_type=std_logic lab=vdd}
+N 1120 680 1100 680 {lab=vss}
+C {devices/lab_pin.sym} 1100 680 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 1600 600 0 0 {name=xirc1 mu=3}
+N 1520 600 1500 600 {lab=rmvc0}
+C {devices/lab_pin.sym} 1500 600 0 0 {name=l67 sig_type=std_logic lab=rmvc0}
+N 1680 600 1700 600 {lab=rmvcb}
+C {devices/lab_pin.sym} 1700 600 0 1 {name=l68 sig_type=std_logic lab=rmvcb}
+N 1520 620 1500 620 {lab=vdd}
+C {devices/lab_pin.sym} 1500 620 0 0 {name=l69 sig_type=std_logic lab=vdd}
+N 1520 640 1500 640 {lab=vss}
+C {devices/lab_pin.sym} 1500 640 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 0 900 0 0 {name=xirc2 mu=8}
+N -80 900 -100 900 {lab=rmvcb}
+C {devices/lab_pin.sym} -100 900 0 0 {name=l71 sig_type=std_logic lab=rmvcb}
+N 80 900 100 900 {lab=rmvc}
+C {devices/lab_pin.sym} 100 900 0 1 {name=l72 sig_type=std_logic lab=rmvc}
+N -80 920 -100 920 {lab=vdd}
+C {devices/lab_pin.sym} -100 920 0 0 {name=l73 sig_type=std_logic lab=vdd}
+N -80 940 -100 940 {lab=vss}
+C {devices/lab_pin.sym} -100 940 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 400 900 0 0 {name=xirc3 mu=3}
+N 320 900 300 900 {lab=rmvc}
+C {devices/lab_pin.sym} 300 900 0 0 {name=l75 sig_type=std_logic lab=rmvc}
+N 480 900 500 900 {lab=rmvcd}
+C {devices/lab_pin.sym} 500 900 0 1 {name=l76 sig_type=std_logic lab=rmvcd}
+N 320 920 300 920 {lab=vdd}
+C {devices/lab_pin.sym} 300 920 0 0 {name=l77 sig_type=std_logic lab=vdd}
+N 320 940 300 940 {lab=vss}
+C {devices/lab_pin.sym} 300 940 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {dll_cpcell.sym} 800 900 0 0 {name=xc mu=15}
+N 720 900 700 900 {lab=addcb}
+C {devices/lab_pin.sym} 700 900 0 0 {name=l79 sig_type=std_logic lab=addcb}
+N 720 920 700 920 {lab=addcf}
+C {devices/lab_pin.sym} 700 920 0 0 {name=l80 sig_type=std_logic lab=addcf}
+N 720 940 700 940 {lab=rmvc}
+C {devices/lab_pin.sym} 700 940 0 0 {name=l81 sig_type=std_logic lab=rmvc}
+N 720 960 700 960 {lab=rmvcd}
+C {devices/lab_pin.sym} 700 960 0 0 {name=l82 sig_type=std_logic lab=rmvcd}
+N 720 980 700 980 {lab=vbp}
+C {devices/lab_pin.sym} 700 980 0 0 {name=l83 sig_type=std_logic lab=vbp}
+N 720 1000 700 1000 {lab=vbn}
+C {devices/lab_pin.sym} 700 1000 0 0 {name=l84 sig_type=std_logic lab=vbn}
+N 720 1020 700 1020 {lab=vctl}
+C {devices/lab_pin.sym} 700 1020 0 0 {name=l85 sig_type=std_logic lab=vctl}
+N 720 1040 700 1040 {lab=vrep}
+C {devices/lab_pin.sym} 700 1040 0 0 {name=l86 sig_type=std_logic lab=vrep}
+N 720 1060 700 1060 {lab=vdd}
+C {devices/lab_pin.sym} 700 1060 0 0 {name=l87 sig_type=std_logic lab=vdd}
+N 720 1080 700 1080 {lab=vss}
+C {devices/lab_pin.sym} 700 1080 0 0 {name=l88 sig_type=std_logic lab=vss}

@@ -40,8 +40,9 @@ def main() -> int:
     return drive(HERE, [
         cell("dll_pd", ["phi1", "phi2", "en", "p1first", "p2first", "add", "rmv", "vdd", "vss"],
              first=[[g] for g in PD_ORDER], wn=1.5),
-        cell("dll_cp", ["add", "rmv", "crs", "vbp", "vbn", "vctl", "vdd", "vss"],
-             first=[["bp", "bn", "dp", "dn"]], wn=5.0, wp=5.0),
+        cell("dll_cp", ["add", "rmv", "crs", "vbp", "vbn", "vctl", "vrep", "vdd", "vss"],
+             first=[[g] for g in ("ac", "iac", "iac2", "rc", "irc1", "irc2", "irc3", "c")] + [["bp", "bn", "dp", "dn"]]
+             + [[g] for g in ("ia", "ia2", "ir1", "ir2", "ir3", "f")], wn=5.0, wp=5.0),
         cell("dll_loopcap", ["vctl", "vdd"], rows={"n": [], "p": ["c"]}, wn=1.0, wp=9.0),
     ])
 

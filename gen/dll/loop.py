@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 T_PS = 1280.0
 TARGET, TOL = 320.0, 8.0
 # chain sweep: first vctl, step, points per corner (around each corner's 320 ps point)
-SWEEP = {"tt": (0.70, 0.03, 5), "ss_m20": (0.46, 0.04, 5), "ff_85": (0.94, 0.03, 5)}
+SWEEP = {"tt": (0.78, 0.03, 5), "ss_m20": (0.58, 0.03, 5), "ff_85": (0.93, 0.03, 5)}
 TRST = 25e-9                       # reset (clamp) time of the lock bench
 WAVES = ("vctl", "locked", "t0p", "t0n", "t16p", "t16n", "t2p", "t2n")
 

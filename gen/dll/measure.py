@@ -7,8 +7,9 @@
    made from (the cells of gen/dcell and gen/l2f come from their own schematics);
 2. runs tb_dll_pd (vernier phase sweep), tb_dll_cp (charge per decision over Vctl), tb_dll_loopcap (C per
    um2 at the lock voltage, Vctl step per decision) and tb_dll_chain (the clock-chain fixture against a
-   fixed vctl: tauC and the swing left at tap16) at tt, ss_m20, ff_85; --long adds tb_dll_lock (the DLL
-   closing the loop over the fixture from both rails, ~10 min per run) and its rows;
+   fixed vctl: tauC and the swing left at tap16) at tt, ss_m20, ff_85, and tb_dll_lock (the DLL closing the
+   loop over the fixture): the short form one start (SHORT_LOCK, to SHORT_TSTOP), --long every start of
+   LOCK_STARTS at every corner to 300 ns (~10 min per run), and their rows;
 3. writes build/results/dll.json, build/analysis/dll_figures.json, gen/dll/datasheet.md and figures.
 
 default (CI short form): 1 ps phase steps over +-25 ps; --long: 0.5 ps over +-50 ps and the lock runs.
@@ -30,18 +31,24 @@ from upstream_edges.plots import save_figure
 HERE = Path(__file__).resolve().parent
 NETDIR = runner.BUILD / "netlist" / "dll"
 CORNERS = ("tt", "ss_m20", "ff_85")
-# delay-cell operating points for tauC = 320 ps (docs/analysis/delay-cell.md)
-VLOCK = {"tt": 0.749, "ss_m20": 0.504, "ff_85": 0.991}
+# delay-cell operating points for tauC = 320 ps: the clkchain16 fixture with the dcell re-size 9e8664d
+# (tb_dll_chain: 309 ps at 0.85 V tt, 300 ps at 0.65 V ss_m20; at ff_85 the chain stops above ~250 ps at
+# 1.0 V, so 1.03 V is the extrapolated point)
+VLOCK = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}
 VOUT = ["0.43", "0.55", "0.65", "0.75", "0.85", "0.95", "1.05"]   # tb_dll_cp foreach list
 CV_BIAS = ["0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2"]
 TOPS = ("dll_pd", "dll_cp", "dll_loopcap", "dll", "clkchain16")
 EXTERNAL = ("dcell", "dcell_bias", "l2f")     # other blocks' cells, netlisted from their own .sch
 SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, not a decision
 # lock bench (long form only: ~10 min per run): vctl at both rails and at points favouring 3T / 5T
-# (tauC about 240 / 400 ps on the tb_dll_chain curves; at 400 ps the chain does not run at all)
+# (tauC about 240 / 400 ps on the tb_dll_chain curves of the dcell re-size 9e8664d; at 400 ps the chain
+# does not run at all)
 LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "3T_point": v3, "5T_point": v5}
-               for c, v3, v5 in (("tt", 0.66, 0.86), ("ss_m20", 0.42, 0.64), ("ff_85", 0.89, 1.10))}
+               for c, v3, v5 in (("tt", 0.80, 0.90), ("ss_m20", 0.60, 0.70), ("ff_85", 1.00, 1.14))}
 LOCK_TSTOP = 300e-9       # 215 periods after the 25 ns reset
+# CI short form: one lock transient (a rail start at the corner where the chain reaches 320 ps), shorter
+SHORT_LOCK = {"ss_m20": {"low_rail": 0.0}}
+SHORT_TSTOP = 150e-9      # 97 periods after the reset
 
 
 def netlist() -> None:
@@ -144,10 +151,17 @@ def main(argv=None) -> int:
     jobs += [runner.Job(HERE / "tb_dll_cp.spice", c) for c in CORNERS]
     jobs += [runner.Job(HERE / "tb_dll_loopcap.spice", c, params={"vlock": VLOCK[c]}) for c in CORNERS]
     jobs += loop.chain_jobs()
-    done = runner.run_jobs(jobs)
     if args.long:
         starts = {c: {k: v for k, v in LOCK_STARTS[c].items() if not only or (c, k) in only} for c in CORNERS}
-        done += loop.run_locks([j for c in CORNERS for j in loop.lock_jobs([c], starts[c], LOCK_TSTOP, 20e-12)])
+        lock_jobs = [j for c in CORNERS for j in loop.lock_jobs([c], starts[c], LOCK_TSTOP, 20e-12)]
+    else:
+        lock_jobs = [j for c, st in SHORT_LOCK.items() for j in loop.lock_jobs([c], st, SHORT_TSTOP, 20e-12)]
+    # the lock transients (the longest runs) start first, beside the short benches (runner slots cap the total)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(1) as pool:
+        locks_done = pool.submit(loop.run_locks, lock_jobs)
+        done = runner.run_jobs(jobs)
+        done += locks_done.result()
     pd = {r.job.corner: r.runs[0] for r in done[0:3]}
     cp = {r.job.corner: r.runs[0] for r in done[3:6]}
     lc = {r.job.corner: r.runs[0] for r in done[6:9]}
@@ -201,46 +215,47 @@ NOTES = """## Design notes and limitations
 - Charge pump: the paper's gate-switching form (M3/M4 switching charge_add between VDD and Vadd_bias)
   was simulated first: at tt the coarse pump delivered 1 fC instead of 8 fC per 0.5 ns and the fine pump
   at ss_m20 0.015 fC (the pump gates cannot slew through the pass gate in 0.5 ns). The built pump keeps
-  M1/M2 at the bias voltage and switches their drains (source-switched current steering); the up/down
-  currents stay adjustable by the two reference currents (Vadd_bias / Vrmv_bias). Up/down mismatch is
-  large at the range ends (short-channel L = 0.5 um pump devices, no cascode, switch charge sharing;
-  up falls at high Vctl as M1 runs out of headroom). A larger pump device (W/L 2/1) doubled the switching
-  charge and was not kept. The pump leaks into Vctl at ff_85 (see table), an up bias the loop must cancel.
+  M1/M2 at the bias voltage and switches their drains; the up/down currents stay adjustable by the two
+  reference currents (Vadd_bias / Vrmv_bias). Rev 1 switched the drains off between decisions: n1 rose to
+  VDD and n2 fell to 0 and each decision dumped C(n1)(VDD - Vctl) or C(n2) Vctl into Vctl, more than the
+  0.25 fC fine charge: fine mismatch +36 % at 0.43 V to -70 % at 1.05 V (tt), -94 % at 1.05 V (ff_85).
+  Rev 2 (dll_cpcell) steers instead: M1/M2 conduct all the time, into Vctl through M3/M5 during a decision
+  and into vrep through M4/M6 otherwise (make before break: each 'off' gate switches one inverter after the
+  'on' gate). vrep (dll_vrep) is the replica half-cell of dcell_bias on the DLL's own vbn: the replica
+  loop holds it at Vctl, so n1/n2 no longer swing. The mismatch no longer runs away with Vctl (table above:
+  tt -25..+6 %, ff_85 +3..+63 % with the worst at the clamp end), but a corner offset stays (ss_m20 up
+  ~35 % below down: charge injection of the regular-vt switches, whose overdrive is small at -20C);
+  pfet_01v8_lvt steering switches (tried) made ff_85 worse (+40..+100 %). A bang-bang loop tolerates an
+  up/down ratio away from 1 (it changes the limit-cycle pattern, not the lock point); the fine step sizes
+  are in the loop-capacitor table.
 - Loop capacitor: 225 um2 of pfet_01v8_lvt; density from a 1 MHz AC current at the lock voltage.
 - In the loop the pump runs from dll_pbias (no bench reference); its coarse part is 15 units (was 31: with
   the replica bias lagging vctl by several periods the coarse loop ended far past 2 tauC = T/2;
   upstream_edges.dll_model now has a `latency` setting that shows the same overshoot).
 
-## Open problems found by closing the loop
+## Open problems found by closing the loop (state after the dcell re-size 9e8664d, l2f rev 5, pump rev 2)
 
-- The 16-element chain stops at 781.25 MHz just above the lock point: tap16 keeps no swing from
-  tauC ~ 325 ps at tt (vctl 0.775 V), ~ 300 ps at ff_85 (below 320 ps: no 4T lock possible at ff_85) and
-  ~ 370 ps at ss_m20 (table above). The cell bench (3 ns period) does not show it: at 1.28 ns each
-  slow cell no longer settles in a half period and the swing decays along the chain. More load
-  capacitance per cell (nfet cap W 1.0 / 1.5 um instead of 0.5, tried) moves the stop to the same tauC.
-  This is a delay-cell / chain problem (issue 3 and the core), not one the DLL can solve.
-- The chain's replica bias (dcell_bias: OTA tail 0.42/4 um) lags a vctl ramp by several periods, and the
-  lightly loaded bias of the DLL's reference twin lags less than the chain's, so the coarse detector sees a
-  moving offset and the coarse lock overshoots. A 4x OTA tail current (L 4 -> 1 um, tried in a scratch
-  copy) follows much faster; the change belongs to gen/dcell. Lock transients above: at ss_m20 tauC kept
-  rising for ~30 ns (23 periods) after vctl stopped at 0.594 V and the chain stopped at tauC ~ 375 ps; at tt
-  the coarse loop ended (locked) at tauC ~ 325 ps while the chain was already past its stop, and with tap16
-  stopped the fine detector holds its last 'add' and drives vctl up (0.89 V at 300 ns): the loop needs a
-  stopped-chain guard (a first version, detectors disabled and rmv while tap16 makes no edge, misread a
-  running chain as stopped after a high-rail start and was taken out again).
-- With the 4x faster replica-bias OTA (scratch copy, MA0 L = 1 um, not committed) and the coarse exit on
-  'not add': ss_m20 from the low rail ramps in ~30 periods, leaves coarse and holds tauC = 324.7 ps with
-  the chain running (16 tauC - 4T = +75 ps, steady: the fine detector does not act on it; the cause, an
-  cause, seen in a run that saved the converter nodes: near the lock voltage the converters stop -- the
-  l2f outputs inside dll_cvt swing only 0.7-1.44 V, the latch gets no set/reset pulses and ref_r / t16_r
-  stay low, so the fine detector gets no edges and no strobe); tt from the low rail overshoots to
-  tauC ~ 336 ps at the coarse exit and the chain stops. Not rows: scratch runs.
-- So the converter path (dcell -> 4x dll_lsbuf -> two l2f) does not keep full-swing edges at the lock
-  voltages (its input swing and edges are too small and slow for the l2f); a dedicated converter for the
-  DLL's three clocks is the next step (a first pfet_lvt-pair / nfet-mirror converter with a regular-pfet
-  tail, tried in a scratch run, did not switch at ss_m20: the tail pfet is too weak there; not kept).
-- Pump up/down mismatch at high vctl (fine -94 % at 1.05 V ff_85) is not changed; dll.pd_dead_zone is
-  6 ps at ss_m20 (limit 8), not changed.
+- Chain (gen/dcell, issue 3): with the re-sized cell at schematic level the 16-element chain holds
+  tauC up to ~310 ps at tt (0.85 V; 392 ps at 0.90 V: tap16 stopped), ~300 ps at ss_m20 (0.65 V; stopped
+  at 0.70 V) and only ~250 ps at ff_85 (1.00 V; stopped at 1.05 V) (table above; the cell is sized for the
+  extracted wiring). So 320 ps is at or past the stop at tt, and out of reach at ff_85: no 4T lock is
+  possible at ff_85 in this view, and at tt only within a few mV of the stop.
+- Converters (dll_cvt): with l2f rev 5 the converter path switches rail to rail at the lock voltages of
+  every corner (a scratch bench, tap -> dcell -> lsbuf -> dll_cvt at fixed vctl, l2f output 0.0-1.5 V at
+  ss_m20 0.50/0.58 V, tt 0.75/0.79 V, ff_85 0.94/0.99 V with the old cell); rev 4 stopped switching there.
+- Lock (short form, ss_m20 from the low rail, 150 ns): the coarse loop ramps vctl from the clamp
+  (0.435 V) at ~3-8 mV per period and tauC rises monotonically 153 -> 320 ps in ~68 periods, but the coarse
+  detector does not leave coarse when 2 tauC passes T/2: vctl runs on to 0.80 V, tauC past 329 ps and the
+  chain stops (dll.harmonic_locks = 1, listed in spec/open_failures.yaml). Not yet found why the coarse
+  decision stays 'add' (tap2 against the reference's falling edge; the converter and detector nodes were
+  not saved in this run). Next step: save t2_r / ref_f / add_c / rmv_c in tb_dll_lock.
+- Loop capacitor: the pfet_01v8_lvt cap (gate vctl, source VDD) holds 3.85 fF/um2 at the new tt lock
+  voltage 0.86 V (Vsg 0.54 V, near the collapse) and 4.1 / 4.3 at ss_m20 / ff_85: dll.loopcap_density
+  fails at tt (listed). An nfet_01v8_lvt cap to vss for part of the area (in inversion above ~0.6 V) would
+  hold it at the higher lock voltages; not done.
+- Pump: rev 2 (current steering into vrep) removes the Vctl-dependent charge sharing (table above); a
+  corner offset of the up/down ratio remains (ss_m20 ~ -35 %, ff_85 ~ +25 %). dll.pd_dead_zone 2 / 6 / 7 ps
+  (limit 8), not changed.
 """.splitlines()
 
 
@@ -251,8 +266,9 @@ resistors, no ideal element):
 - reference twin: ck_ref and its complement through one clock element (2 dcells on the DLL's own
   dcell_bias) = the twin of the chain's input element, so the loop sets t(tap16) - t(tap0) = 4T. The core
   must make its tap0 the same way (inverter + 2 dcells from ck_ref, as clkchain16 does).
-- each compared clock (reference twin, tap2, tap16) passes one dcell (a tap sees one cell input), a 4x
-  dll_lsbuf and dll_cvt: two l2f (straight and crossed) whose fast rising edges set and reset a nand latch
+- each compared clock (reference twin, tap2, tap16) passes one dcell (a tap sees one cell input), a
+  dll_lsbuf (4 fingers a device, the tail / load ratio of the re-sized dcell so its low level is vctl) and
+  dll_cvt: two l2f (gen/l2f rev 5, shared with the stage) whose fast rising edges set and reset a nand latch
   through short pulses, so the full-swing clock has ~50 % duty (the l2f alone is high ~300 ps too long,
   which puts a 1-1 (no action) band into the detector's range). q rises at the input's rise, qb at its
   fall, through the same path.
@@ -264,7 +280,8 @@ resistors, no ideal element):
   window for good, seen in a run); crs = !(fine | rst) enables the coarse detector and the coarse pump
   units; add/rmv = OR of both detectors; locked = fine. (The lock transients below ran before this change.)
 - pump reference without an external source: dll_pbias (nfet W 0.42 L 20, gate at vdd, sinking from the
-  pump's vbp diode; a pfet mirror sources the same current into the vbn diode).
+  pump's vbp diode; a pfet mirror sources the same current into the vbn diode). The pump steers its idle
+  current into vrep (dll_vrep: a quarter-size replica half-cell on the DLL's vbn, held at vctl).
 - dll_clamp: while rst is high two switches connect a poly divider (xhigh_po 0.69 um, L 2.4 / 1.2 um) with
   its tap on vctl: vctl reaches 0.43-0.48 V in 20 ns from either rail at all three corners (measured on a
   clamp bench during the design). A diode-connected nfet_lvt clamp gave 0.49-0.58 V, above the ss_m20 lock
@@ -272,7 +289,7 @@ resistors, no ideal element):
 """.splitlines()
 
 
-def loop_section(fig: dict, figs: Path) -> list[str]:
+def loop_section(fig: dict, figs: Path, ci: bool = False) -> list[str]:
     loop.plot_chain(fig["chain"], figs / "chain_tau_swing.png")
     L = [*TOP_NOTES, "", "## Clock chain at 781.25 MHz against vctl (tb_dll_chain, clkchain16)", "",
          "tauC = (t(tap16) - t(tap0)) / 16 (the tap16 edge chosen by the tap2 estimate); 'stopped' = tap16 no "
@@ -287,9 +304,10 @@ def loop_section(fig: dict, figs: Path) -> list[str]:
     if fig["lock"]:
         loop.plot_lock(fig["lock"], figs / "lock_transient.png")
         n_all = sum(len(v) for v in LOCK_STARTS.values())
-        L += ["## Lock transients (tb_dll_lock, long form)", "",
-              f"{len(fig['lock'])} of the {n_all} start points were run for this datasheet (`--lock`); each run: "
-              f"25 ns reset, then to {LOCK_TSTOP * 1e9:.0f} ns. tauC per period from tap0/tap16 (tap16 edge chosen "
+        tstop = SHORT_TSTOP if ci else LOCK_TSTOP
+        L += ["## Lock transients (tb_dll_lock" + (", CI short form: SHORT_LOCK" if ci else ", long form") + ")", "",
+              f"{len(fig['lock'])} of the {n_all} start points were run for this datasheet; each run: "
+              f"25 ns reset, then to {tstop * 1e9:.0f} ns. tauC per period from tap0/tap16 (tap16 edge chosen "
               "by the tap2 estimate; none while tap16 does not toggle).", "",
               "| corner, start | periods simulated | periods to lock | mean tauC last 40 (ps) | dither pp (ps) | "
               "16 tauC - 4T (ps) | harmonic | vctl at end (V) | locked flag | chain toggling at end |",
@@ -388,7 +406,7 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
                  f"{l['step_up_coarse_mv']:.2f} / {l['step_dn_coarse_mv']:.2f} | {l['v_start']:.3f} | {l['leak_na']:.1f} |")
     L += ["", "Steps: dll_cp driving dll_loopcap from the lock voltage (tb_dll_loopcap), one 0.5 ns decision each. "
           "Spec dll.loopcap_density >= 4.0 fF/um2. Leakage = (start Vctl - Vlock) / 200 kohm hold resistor (bench).",
-          "", "![C-V](figures/loopcap_cv.png)", "", *loop_section(fig, figs), *NOTES]
+          "", "![C-V](figures/loopcap_cv.png)", "", *loop_section(fig, figs, ci), *NOTES]
     (HERE / "datasheet.md").write_text("\n".join(L) + "\n")
 
 

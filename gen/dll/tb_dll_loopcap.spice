@@ -2,9 +2,10 @@
 * (1) C per um2 at the corner's lock voltage vlock (driver param) and over 0.3..1.2 V, 1 MHz AC;
 * (2) the Vctl step per decision: dll_cp drives the real capacitor from vlock with one 0.5 ns
 *     fine add, one fine rmv, then one coarse add and one coarse rmv.
-* sub-blocks as xschem netlists them from gen/dll/*.sch (python -m gen.dll.measure netlists first)
-.include ../../build/netlist/dll/dll_cp.spice
-.include ../../build/netlist/dll/dll_loopcap.spice
+* sub-blocks as xschem netlists them from gen/dll/*.sch (python -m gen.dll.measure netlists first; dll.spice
+* holds dll_cp, dll_loopcap, dll_vrep and dcell_bias). The pump's idle current goes to vrep (dll_vrep on a
+* dcell_bias driven by the capacitor's own vctl), as in the DLL.
+.include ../../build/netlist/dll/dll.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 * (1) small-signal capacitance
@@ -16,7 +17,9 @@ ibn vdd vbn 1u
 vadd add 0 pwl(0 0 2n 0 2.03n {vdd} 2.5n {vdd} 2.53n 0 12n 0 12.03n {vdd} 12.5n {vdd} 12.53n 0)
 vrmv rmv 0 pwl(0 0 7n 0 7.03n {vdd} 7.5n {vdd} 7.53n 0 17n 0 17.03n {vdd} 17.5n {vdd} 17.53n 0)
 vcrs crs 0 pwl(0 0 9.9n 0 9.93n {vdd})
-xcp add rmv crs vbp vbn vctl vdd vss dll_cp
+xbias vctl vbnc vdd vss dcell_bias
+xvr vctl vbnc vrep vdd vss dll_vrep
+xcp add rmv crs vbp vbn vctl vrep vdd vss dll_cp
 xcl vctl vdd dll_loopcap
 * DC start near vlock through 200 kohm (time constant about 0.24 us: about 1 % droop over one step;
 * the pump leakage moves the start by (leak x 200 kohm), printed as v_start and leak_na)
