@@ -17,6 +17,6 @@ open:
 - {id: datael.taux_range_high, corner: ff_85, view: schematic, issue: 3, measured: 434.7,
    reason: "as tt"}
 - {id: dll.harmonic_locks, corner: ss_m20, view: schematic, issue: 4, measured: 1,
-   reason: "short-form lock from the low rail: the coarse loop ramps tauC 153 -> 320 ps in ~68 periods but does not leave coarse at 2 tauC = T/2; vctl runs on, the chain stops past ~330 ps and ngspice stops (timestep too small) at period 84; cause not found yet"}
+   reason: "short-form lock from the low rail: the coarse loop ramps tauC 153 -> 320 ps in ~68 periods but does not leave coarse at 2 tauC = T/2; vctl runs on, the chain stops past ~330 ps and ngspice stops (timestep too small) at period 84; the converted tap2 edge runs ~100-120 ps ahead of the reference falling edge at the lock point, so every coarse decision is add"}
 - {id: dll.loopcap_density, corner: tt, view: schematic, issue: 4, measured: 3.85,
    reason: "the dcell re-size moved the tt lock voltage to 0.86 V: the pfet cap to VDD sees Vsg 0.54 V, near its collapse; part of it as an nfet cap to vss is the fix"}

@@ -165,14 +165,21 @@ tauC = (t(tap16) - t(tap0)) / 16 (the tap16 edge chosen by the tap2 estimate); '
   extracted wiring). So 320 ps is at or past the stop at tt, and out of reach at ff_85: no 4T lock is
   possible at ff_85 in this view, and at tt only within a few mV of the stop.
 - Converters (dll_cvt): with l2f rev 5 the converter path switches rail to rail at the lock voltages of
-  every corner (a scratch bench, tap -> dcell -> lsbuf -> dll_cvt at fixed vctl, l2f output 0.0-1.5 V at
-  ss_m20 0.50/0.58 V, tt 0.75/0.79 V, ff_85 0.94/0.99 V with the old cell); rev 4 stopped switching there.
+  every corner (a scratch bench, tap -> dcell -> lsbuf -> dll_cvt at fixed vctl: l2f output 0.0-1.5 V at
+  ss_m20 0.50/0.58 V, tt 0.75/0.79 V, ff_85 0.94/0.99 V with the old cell; 0.09-1.47 V at ss_m20 0.62 V and
+  0.24-1.44 V at tt 0.84 V with the re-sized cell and lsbuf); rev 4 stopped switching there. The saved
+  lock run above confirms it: t2_r, ref_r and ref_f toggle 0-1.46 V every period.
 - Lock (short form, ss_m20 from the low rail, 150 ns): the coarse loop ramps vctl from the clamp
   (0.435 V) at ~3-8 mV per period and tauC rises monotonically 153 -> 320 ps in ~68 periods, but the coarse
   detector does not leave coarse when 2 tauC passes T/2: vctl runs on to 0.80 V, tauC past 329 ps and the
-  chain stops (dll.harmonic_locks = 1, listed in spec/open_failures.yaml). Not yet found why the coarse
-  decision stays 'add' (tap2 against the reference's falling edge; the converter and detector nodes were
-  not saved in this run). Next step: save t2_r / ref_f / add_c / rmv_c in tb_dll_lock.
+  chain stops (dll.harmonic_locks = 1, listed in spec/open_failures.yaml). A rerun with the detector nodes
+  saved (scratch, 110 ns) shows why: the converted tap2 edge (t2_r) reaches the coarse detector 380 ps
+  before the converted reference falling edge (ref_f) at vctl 0.43 V, 160 ps before at 0.65 V and still
+  120 ps before at 0.69 V, where the fixture's tauC is already ~310-330 ps (2 tauC = T/2 would put them
+  together). So every coarse decision is 'add' (rmv_c never fires): the tap2 path runs ~100 ps ahead of
+  the reference twin at the lock point while vctl ramps. Candidates: the chain's replica bias (34 cells on
+  one dcell_bias) lagging vctl differently from the DLL's own bias, or a static skew between the reference
+  twin and tap0; to be separated with vctl held (no loop) next.
 - Loop capacitor: the pfet_01v8_lvt cap (gate vctl, source VDD) holds 3.85 fF/um2 at the new tt lock
   voltage 0.86 V (Vsg 0.54 V, near the collapse) and 4.1 / 4.3 at ss_m20 / ff_85: dll.loopcap_density
   fails at tt (listed). An nfet_01v8_lvt cap to vss for part of the area (in inversion above ~0.6 V) would
