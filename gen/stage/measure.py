@@ -34,7 +34,7 @@ T = 1280.0
 TAUC, TAUX = 320.0, 400.0
 CODES = range(8)
 TIMING_CODE = 4                  # data trim during the timing bench (it only loads the data output)
-GUESS = {"tt": 0.70, "ss_m20": 0.47, "ff_85": 0.955}     # Vctl near 320 ps in the stage (measured 2026-12-16)
+GUESS = {"tt": 0.85, "ss_m20": 0.65, "ff_85": 1.03}      # Vctl near 320 ps in the stage (dcell re-size 9e8664d: chain bench 0.86 / 0.66 / >1.0 V)
 TAU_FILE = runner.BUILD / "results" / "tau_corners.json"
 FF_DETAIL = runner.BUILD / "gen" / "ff_detail.json"
 
@@ -206,7 +206,7 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
          "",
          "Benches (ideal sources only in the benches):",
          "- tb_stage_l2fs: the l2f's source node s (rev 3: a self-biased ~250 fF MOS-cap node that charged up over",
-         "  ~20 ns of clocking and slowed the converter to ~450 ps; rev 4: the tail node of a differential amplifier,",
+         "  ~20 ns of clocking and slowed the converter to ~450 ps; rev 4 and 5: the tail node of a differential amplifier,",
          "  a DC node) over 40 ns of clocking; the mean of s over 20-40 ns and its ripple are in the table, and every",
          "  other bench starts its l2f's s there (.ic), so no bench measures a start-up transient.",
          "- tb_stage_taux: ideal clock (T) -> four dcells -> stage (DUT) -> a second stage as load -> dcell; ideal data",
@@ -252,13 +252,16 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
           "- l2f rev 4 (gen/l2f: nfet_01v8_lvt differential pair on a tail nfet gated by VDD, pfet_01v8_lvt mirror",
           "  load, one inverter) replaces rev 3's DCVS latch, whose self-biased source node charged up within ~20 ns",
           "  of clocking and made tap -> q 584/629/592 ps (tt/ss_m20/ff_85) and the hold margin fail at tt and ff_85.",
-          "  Rev 4 has no drifting node; tap -> l2f clock is ~130-210 ps and tap -> q ~225-350 ps, so the hold",
-          "  margin passes at every corner. stage.tff_clk_q still FAILS at tt and ss_m20: the tap's differential",
-          "  slope is only ~3 V/ns, the class-A amplifier's output slews at its tail current (~25-50 uA, above the",
-          "  ~10 uA budget) into the inverter gate, and the TFF with the XOR select adds ~100-130 ps. Faster",
-          "  variants need more tail current (tail W 0.84: ~40/27/63 uA for ~-20 ps) or a faster TFF.",
+          "  Rev 4 had no drifting node but its tap -> q was 279/346/226 ps: its class-A amplifier slewed at its tail",
+          "  current into an inverter whose regular pfet had ~0.3 V of overdrive at ss/-20C. l2f rev 5 drops the",
+          "  inverter (the amplifier's mirror side drives the TFF clock) and mirrors 1:2.9, so the rising clock edge",
+          "  gets ~3x the tail current at no static cost; its tail is smaller (0.42/0.5). stage.tff_clk_q now passes",
+          "  at every corner (table above). The faster clock takes the same time off the skew -> TFF setup margin",
+          "  (sampling earlier): with the dcell re-size 9e8664d it fell to 88 ps at ss_m20. The skew flop (gen/ff",
+          "  tspc_dff rev 2, stages 2-3 and output doubled) launches t 44/39 ps earlier and restores it. A TFF with regular-pfet -> pfet_01v8_lvt",
+          "  stage-3 pull-up was tried (gen/ff scratch): no gain (the larger lvt gate slows y as much), not kept.",
           "- Mismatch: rev 3's l2f + TFF sigma was ~50 ps (small near-threshold inputs on the drifting s node) and",
-          "  dominated the edge-error prediction (~110 ps); rev 4's differential pair has a small offset and the",
+          "  dominated the edge-error prediction (~110 ps); rev 4 and 5 (differential pair) have a small offset and the",
           "  l2f + TFF sigma is ~12 ps (table above). The clock element inside the stage has ~9-11 ps sigma (the bare",
           "  dcell bench: 12.3 ps), the data element ~12 ps, the XOR alone ~5 ps.",
           "- Trim: the switched caps span only ~16 % (not the +-15 % around 400 ps the datael rows ask), and tauX at",
