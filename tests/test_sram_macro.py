@@ -72,3 +72,24 @@ def test_constraint_limit_interpolates_pushout():
     assert o == pytest.approx(0.0 + 0.05 * (0.22 - 0.21) / (0.23 - 0.21))
     with pytest.raises(runner.BenchError):
         liberty._limit([(0.0, True, 0.2), (0.1, True, 0.2)], 0.2, from_low=True)
+
+
+def test_race_transitions_name_the_changing_predecoder_outputs():
+    from sram.macro import benches
+    tr = benches.race_transitions([0, 15, 0, 5])
+    assert tr[0] == (1, 0, 15, ["pa0", "pa3", "pb0", "pb3"])
+    assert tr[2] == (3, 0, 5, ["pa0", "pa1", "pb0", "pb1"])
+    assert benches.race_transitions([4, 6])[0][3] == ["pa0", "pa2"]     # only the a1:a0 predecoder switches
+
+
+def test_race_figures_and_the_3_sigma_criterion(tmp_path):
+    nominal = runner.Result(runner.Job(Path("tb_macro_race.spice"), "ff_85", tag="race"),
+                            [{"race1": 140e-12, "glitch1": 0.002, "race2": 100e-12, "glitch2": 0.003}], tmp_path)
+    mc = [{"race1": 140e-12, "race2": r * 1e-12, "glitch1": 0.0, "glitch2": 0.004} for r in (90, 100, 110)]
+    mcres = runner.Result(runner.Job(Path("tb_macro_race_mc.spice"), "ff_85", 3, tag="racemc"), mc, tmp_path)
+    race = measure.race_figures([nominal, mcres])["ff_85"]
+    assert race["min"] == pytest.approx(100) and race["glitch"] == pytest.approx(3)
+    assert race["sigma"] == pytest.approx(10) and race["margin"] == pytest.approx(70) and race["mc_min"] == pytest.approx(90)
+    assert measure.race_failures({"ff_85": race}) == []
+    assert measure.race_failures({"ff_85": dict(race, margin=-1.0)}) == ["ff_85"]
+    assert measure.race_failures({"tt": {"min": -5.0}}) == ["tt"]      # no MC: a negative nominal race still fails

@@ -78,3 +78,40 @@ def test_comparison_catches_one_flipped_bit():
     bad[5] = (6, bad[5][1])          # right data, wrong address
     assert mismatches(bad, want)
     assert mismatches(want[:-1], want)  # a missing read
+
+
+def verilog_ports() -> dict[str, str]:
+    """The model's ports bit by bit (addr[2] -> addr2, the schematic's naming) with their directions."""
+    text = (MACRO / "sram16x16.v").read_text()
+    head = re.search(r"module\s+sram16x16\s*\((.*?)\);", text, re.S).group(1)
+    out = {}
+    for m in re.finditer(r"(input|output)\s+(?:wire|reg)?\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", head):
+        d, hi, lo, name = m.groups()
+        bits = range(int(lo), int(hi) + 1) if hi else [None]
+        for b in bits:
+            out[name if b is None else f"{name}{b}"] = {"input": "in", "output": "out"}[d]
+    return out
+
+
+def test_verilog_ports_match_schematic_symbol():
+    """Same port names (buses bit-blasted as the schematic names them) and directions as sram16x16.sym."""
+    sym = (MACRO / "sram16x16.sym").read_text()
+    pins = dict(re.findall(r"\{name=(\w+) dir=(\w+)\}", sym))
+    supplies = {p for p, d in pins.items() if d == "inout"}
+    assert supplies == {"vdd", "vss"}
+    model = verilog_ports()
+    assert len(model) == 3 + 4 + 16 + 16
+    assert model == {p: d for p, d in pins.items() if d != "inout"}
+
+
+def test_verilog_march_bench_clocking_matches_transistor_benches():
+    """The Verilog bench's cycle (10 ns, inputs at the falling edge, csb back 1 ns after the rising edge) is
+    the one sram/macro/benches.py gives the transistor benches."""
+    from sram.macro import benches
+    tb = (MACRO / "tb_sram16x16_march.v").read_text()
+    half = float(re.search(r"always\s+#(\d+(?:\.\d+)?)\s+clk\s*=\s*~clk", tb).group(1))
+    assert 2 * half == benches.T_NS
+    assert re.search(r"@\(posedge clk\);\s*#1 csb = 1;", tb) and benches.T_NS / 10 == 1.0
+    lines, _ = benches.stimulus([("r", 3, 0)])
+    clk = next(l for l in lines if l.startswith("vclk"))
+    assert f"{benches.T_NS / 2 - benches.TR_NS / 2:.4f}n '0*vdd'" in clk   # rising edge centred at T/2

@@ -192,9 +192,65 @@ def march_bench(t_ns: float = T_NS) -> str:
     return "\n".join(lines)
 
 
+# decoder race: address sequence with every address bit rising and falling, both predecoders at once
+RACE_ADDRS = [0, 15, 0, 5, 10, 3, 12]
+RACE_T_NS = 5.0
+
+
+RACE_MC_ADDRS = [0, 15, 0]      # Monte Carlo: every address bit rises and falls once
+
+
+def race_transitions(addrs=RACE_ADDRS) -> list[tuple[int, int, int, list[str]]]:
+    """(cycle, old address, new address, predecoder outputs that change) per address change of addrs."""
+    out = []
+    for k in range(1, len(addrs)):
+        a, b = addrs[k - 1], addrs[k]
+        ch = [f"pa{a & 3}", f"pa{b & 3}"] if a & 3 != b & 3 else []
+        ch += [f"pb{a >> 2}", f"pb{b >> 2}"] if a >> 2 != b >> 2 else []
+        out.append((k, a, b, ch))
+    return out
+
+
+def race_bench(addrs=RACE_ADDRS, array: bool = True) -> str:
+    """The decoder race of the macro's own cells: the clock buffer and delay chain (ctrl), the address/control
+    registers (dff_x2) and the 16 din registers (dff) on clki, the row decoder and (array=True) the array as
+    word-line load (bitlines held at vdd by the bench; without it the word lines are unloaded, which makes the
+    glitch figure larger, not the race figure: wlen and the predecoders do not see the word-line load). Per address change: race = wlen rising (50 %) minus the last predecoder
+    output crossing 50 % (old one falling, new one rising); wlglitch = the old row's word-line peak."""
+    lines = ["* tb_macro_race: decoder race (address registers + predecoders vs clock delay chain + wlen), "
+             "read cycles over the addresses " + " ".join(map(str, addrs)) + ("" if array else ", no array"),
+             ".include ../../build/netlist/sram16x16.spice", "vdd vdd 0 {vdd}",
+             "xrcsb csb clki csbq csbqb vdd 0 dff_x2", "xrweb web clki webq webqb vdd 0 dff_x2"]
+    lines += [f"xra{i} addr{i} clki a{i} a{i}b vdd 0 dff_x2" for i in range(4)]
+    lines += [f"xrd{c} din{c} clki dq{c} dqb{c} vdd 0 dff" for c in range(16)]
+    lines += ["xctl clk csbq csbqb webq webqb vdd clki pre_b wlen rwl se wen vdd 0 ctrl",
+              "xdec " + " ".join(f"a{i}{b}" for i in range(4) for b in ("", "b")) + " wlen " +
+              " ".join(f"wl{r}" for r in range(16)) + " vdd 0 rowdec",
+              "xarr " + " ".join(f"wl{r}" for r in range(16)) + " " + " ".join(f"vdd" for _ in range(32)) +
+              " vdd 0 array16x16"][:None if array else -1]
+    stim, t_end = stimulus([("r", a, 0) for a in addrs], RACE_T_NS)
+    lines += stim + [OPTS, ".control",
+                     "  save clk wlen " + " ".join(f"xdec.pa{k} xdec.pb{k}" for k in range(4)) + " " +
+                     " ".join(f"wl{r}" for r in range(16)),
+                     f"  tran 5p {t_end:.1f}n 0 10p"]
+    for k, a, b, ch in race_transitions(addrs):
+        e = edge(k, RACE_T_NS)
+        lines.append(f"  meas tran twl{k} when v(wlen)='vdd/2' rise=1 td={e}n")
+        for j, n in enumerate(ch):
+            lines.append(f"  meas tran tp{k}_{j} when v(xdec.{n})='vdd/2' cross=1 td={e}n")
+        lines.append(f"  let tp{k} = tp{k}_0")
+        for j in range(1, len(ch)):
+            lines.append(f"  if tp{k}_{j} gt tp{k}\n    let tp{k} = tp{k}_{j}\n  end")
+        lines += [f"  let race{k} = twl{k} - tp{k}", f"  echo race{k} = $&race{k}",
+                  f"  meas tran glitch{k} max v(wl{a}) from={e}n to={e + RACE_T_NS / 2}n",
+                  f"  echo glitch{k} = $&glitch{k}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def main() -> int:
     for name, text in (("tb_macro_read", read_bench()), ("tb_macro_write", write_bench()),
-                       ("tb_macro_march", march_bench())):
+                       ("tb_macro_march", march_bench()), ("tb_macro_race", race_bench())):
         (HERE / f"{name}.spice").write_text(text)
         print(HERE / f"{name}.spice")
     return 0

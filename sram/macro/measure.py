@@ -101,6 +101,8 @@ def main(argv=None) -> int:
     ap.add_argument("--reuse", action="store_true",
                     help="do not simulate: parse the ngspice logs of an earlier run in build/sim (development)")
     ap.add_argument("--mc", type=int, default=None, help="macro Monte Carlo runs at ss_m20 (default 4, long 20)")
+    ap.add_argument("--race-mc", type=int, default=None,
+                    help="decoder-race Monte Carlo runs per corner (default 6 at ff_85 only; long 20 at every corner)")
     args = ap.parse_args(argv)
     from sram.macro import liberty
     t0 = time.time()
@@ -108,6 +110,10 @@ def main(argv=None) -> int:
     (HERE / "tb_macro_read.spice").write_text(benches.read_bench())
     (HERE / "tb_macro_write.spice").write_text(benches.write_bench())
     (HERE / "tb_macro_march.spice").write_text(benches.march_bench(args.march_period))
+    (HERE / "tb_macro_race.spice").write_text(benches.race_bench())
+    (HERE / "tb_macro_race_mc.spice").write_text(benches.race_bench(benches.RACE_MC_ADDRS, array=False))
+    n_race = args.race_mc if args.race_mc is not None else (20 if args.long else 6)
+    race_mc_corners = CORNERS if args.long else [RACE_WORST]
     n_mc = args.mc if args.mc is not None else (20 if args.long else 4)
     march_corners = [] if args.no_march else (CORNERS if args.long else ["tt"])
     # the long march runs first: the other jobs fill the remaining workers meanwhile
@@ -115,6 +121,9 @@ def main(argv=None) -> int:
     jobs += [Job(HERE / f"tb_macro_{b}.spice", c) for c in CORNERS for b in ("read", "write")]
     if n_mc:
         jobs += runner.split_mc(Job(mc_bench(), "ss_m20", n_mc, 1, tag="mc"), 2)
+    jobs += [Job(HERE / "tb_macro_race.spice", c, tag="race") for c in CORNERS]
+    if n_race:
+        jobs += [Job(HERE / "tb_macro_race_mc.spice", c, n_race, tag="racemc") for c in race_mc_corners]
     if not args.no_liberty:
         jobs += liberty.jobs()
     done = reuse(jobs) if args.reuse else runner.run_jobs(jobs)
@@ -178,17 +187,58 @@ def main(argv=None) -> int:
                           f"{args.march_period} ns, dout sampled 0.5 ns before the next edge, against the Icarus run "
                           f"of sram16x16.v; {bits} bits wrong"))
         # sram.write_read_errors is a row of the extracted array only: the schematic bit count stays in the datasheet
+    race = race_figures(done)
     out = results.write("macro", rows)
     lib_rows = liberty.finish(done, leak={c: table[c]["leak_uw"] * 1e-6 for c in CORNERS}) if not args.no_liberty else []
     t_wall = time.time() - t0
     (runner.BUILD / "sram").mkdir(parents=True, exist_ok=True)
     (runner.BUILD / "sram" / "macro_detail.json").write_text(
-        json.dumps(dict(table=table, march=march, mc=mc, wall_s=t_wall), indent=1))
-    write_datasheet(table, march, mc, res[("tb_macro_read", "tt")][1].workdir, None if args.reuse else t_wall, args.long)
+        json.dumps(dict(table=table, march=march, mc=mc, race=race, wall_s=t_wall), indent=1))
+    write_datasheet(table, march, mc, race, res[("tb_macro_read", "tt")][1].workdir, None if args.reuse else t_wall, args.long)
     print(f"macro: {len(rows)} figures -> {out.relative_to(runner.ROOT)} in {t_wall:.0f} s")
+    for c, r in race.items():
+        print(f"  decoder race {c:7s} nominal {r['min']:.0f} ps" +
+              (f", MC {r['n']} runs sigma {r['sigma']:.1f} ps, margin - 3 sigma {r['margin']:.0f} ps" if r.get("n") else ""))
     for r in rows + lib_rows:
         print(f"  {r['id']:24s} {r['corner']:7s} {r['value']:8.3f}  {r['note']}")
+    bad = race_failures(race)
+    if bad:
+        # the decoder race is a correctness condition (a stale word line would write or read a second row)
+        raise runner.BenchError(f"decoder race margin below 3 sigma of its mismatch at {bad}: {race}")
     return 0
+
+
+RACE_WORST = "ff_85"     # the thinnest decoder-race corner (schematic and extracted)
+
+
+def race_figures(done: list[runner.Result]) -> dict:
+    """Per corner: nominal race (ps; wlen rising 50 % minus the last predecoder output crossing 50 %, smallest over
+    the address changes of tb_macro_race) and the old row's largest word-line glitch (mV); where the race Monte
+    Carlo ran, its sigma (of each run's smallest race over tb_macro_race_mc's address changes), its smallest run, and
+    margin = nominal - 3 sigma."""
+    out = {}
+    for r in done:
+        if r.job.tag != "race":
+            continue
+        run = r.runs[0]
+        races = [run[k] * 1e12 for k in run if k.startswith("race")]
+        out[r.job.corner] = dict(min=min(races), all=races,
+                                 glitch=max(run[k] for k in run if k.startswith("glitch")) * 1e3)
+    for r in done:
+        if r.job.tag != "racemc":
+            continue
+        mins = [min(v * 1e12 for k, v in x.items() if k.startswith("race")) for x in r.runs]
+        sig = (sum((m - sum(mins) / len(mins)) ** 2 for m in mins) / (len(mins) - 1)) ** 0.5
+        d = out[r.job.corner]
+        d.update(n=len(mins), sigma=sig, mc_mean=sum(mins) / len(mins), mc_min=min(mins),
+                 mc_glitch=max(v for x in r.runs for k, v in x.items() if k.startswith("glitch")) * 1e3,
+                 margin=d["min"] - 3 * sig)
+    return out
+
+
+def race_failures(race: dict) -> list[str]:
+    """Corners whose nominal decoder race is not above 3 sigma of its Monte Carlo (or not positive)."""
+    return [c for c, r in race.items() if r["min"] <= 0 or (r.get("n") and r["margin"] < 0)]
 
 
 def liberty_section() -> list[str]:
@@ -217,6 +267,31 @@ def liberty_section() -> list[str]:
     for c, d in det.items():
         L.append(f"| {c} | {d['caps']['clk']:.5f} | {d['caps']['d']:.5f} |")
     return L + [""]
+
+
+def race_section(race: dict) -> list[str]:
+    a = " -> ".join(map(str, benches.RACE_ADDRS))
+    L = ["## Decoder race", "",
+         "The address registers (dff_x2) and the predecoders (NAND2 + inv_x4) race the clock delay chain (inv_dly,",
+         "inv_dly, inv_x1, inv_x2 to clk_d) and the wlen gate (NAND2 + inv_x8), both from clki. If wlen rises before",
+         "the old row's predecoder output has fallen, the old row's word line opens too: in a write its cells take",
+         "the new data. Bench `tb_macro_race` (the macro's own clock buffer, delay chain, registers with their clki",
+         "load, row decoder and array as word-line load; bitlines held at vdd) reads the addresses "
+         f"{a} (every address bit rises and falls, both predecoders switch at once): race = wlen rising 50 % minus",
+         "the last changing predecoder output crossing 50 %, smallest over the address changes. Required: race >= 3",
+         "sigma of its own mismatch (`tb_macro_race_mc`, the same cells without the array, addresses "
+         + " -> ".join(map(str, benches.RACE_MC_ADDRS)) + ", ss/tt/ff_mm, fixed seed 1), since the two paths are",
+         "different cells (a flip-flop and a NAND2 + inverter against four inverters and a NAND2 + inverter) whose",
+         "random variations do not cancel; the global corners are the columns. The driver fails if it is not met.", "",
+         "| corner | race, nominal (ps) | per address change (ps) | old word line peak (mV) | MC runs | sigma (ps) |"
+         " MC smallest (ps) | race - 3 sigma (ps) |", "|---|---|---|---|---|---|---|---|"]
+    for c, r in race.items():
+        mc = (f"{r['n']} | {r['sigma']:.1f} | {r['mc_min']:.0f} | {r['margin']:.0f}" if r.get("n") else
+              "- | - | - | -")
+        L.append(f"| {c} | {r['min']:.0f} | {', '.join(f'{x:.0f}' for x in r['all'])} | {r['glitch']:.0f} | {mc} |")
+    return L + ["", "The old word line's peak stays at the noise floor: the stale row's NAND3 is already off when wlen",
+                "arrives. The short form (CI) runs the race Monte Carlo at ff_85 only (the thinnest corner), `--long` "
+                "at all three.", ""]
 
 
 def load_interface(table) -> list[str]:
@@ -258,7 +333,7 @@ def load_interface(table) -> list[str]:
             "Writes to the macro (pattern upload) use the same ports: web = 0, din = the word, one edge per word.", ""]
 
 
-def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -> None:
+def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: bool) -> None:
     import matplotlib.pyplot as plt
     import numpy as np
 
@@ -314,6 +389,7 @@ def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -
               f"of row 5 = 5555 over latches holding aaaa, 10 fF per dout): smallest bitline differential at sense "
               f"enable {mc['dv_min']:.0f} mV (mean {mc['dv_mean']:.0f} mV), latest sense enable {mc['tse_max']:.3f} ns, "
               f"slowest dout {mc['acc_max']:.3f} ns, {mc['wrong_bits']} wrong bits.", ""]
+    L += race_section(race)
     L += liberty_section()
     L += [f"Wall time of this run: {wall:.0f} s." if wall is not None else
           "Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the March line below.", "", "![read](figures/read.png)", "",
@@ -339,8 +415,8 @@ def write_datasheet(table, march, mc, read_dir: Path, wall: float, long: bool) -
           "- The sense enable is late, not tight: rbl crosses the trip about 0.15 ns after the word line, but the se",
           "  path (inverter, NAND2, three inverters into 17 sense amplifiers) adds about 0.5 ns, by which time the",
           "  data bitline has swung almost fully (the differential above, also over the Monte Carlo).",
-          "- The delay chain guards the decoder race: on the extracted macro wlen rises 0.20 ns (ss_m20) and only",
-          "  0.105 ns (ff_85) after the predecoder outputs settle; that margin is thin.",
+          "- The delay chain guards the decoder race (section above); the extracted macro's layout report gave wlen",
+          "  0.20 ns (ss_m20) and 0.105 ns (ff_85) after the predecoder outputs settle, the same order as here.",
           "- Bitlines overshoot vdd by about 80 mV when pre_b rises (gate-drain coupling of the precharge pfets).",
           "- The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma",
           "  comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.",
