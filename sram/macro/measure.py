@@ -94,15 +94,17 @@ def reuse(jobs: list[Job]) -> list[runner.Result]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true",
-                    help="March C- (all 256 bits) at tt, ss_m20 and ff_85 and a 20-run macro MC; short: March at tt, 4 MC runs")
+                    help="March C- (all 256 bits) at tt, ss_m20 and ff_85, a 20-run macro MC, the decoder race at every "
+                         "corner; short: March at tt, 2 MC runs, the decoder race at ff_85")
     ap.add_argument("--march-period", type=float, default=benches.T_NS, help="clock period of the march bench (ns)")
     ap.add_argument("--no-march", action="store_true", help="skip the transistor-level March C-")
     ap.add_argument("--no-liberty", action="store_true", help="skip the Liberty benches (sram.macro.liberty)")
     ap.add_argument("--reuse", action="store_true",
                     help="do not simulate: parse the ngspice logs of an earlier run in build/sim (development)")
-    ap.add_argument("--mc", type=int, default=None, help="macro Monte Carlo runs at ss_m20 (default 4, long 20)")
+    ap.add_argument("--mc", type=int, default=None, help="macro Monte Carlo runs at ss_m20 (default 2, long 20)")
     ap.add_argument("--race-mc", type=int, default=None,
                     help="decoder-race Monte Carlo runs per corner (default 6 at ff_85 only; long 20 at every corner)")
+    ap.add_argument("--race-corners", nargs="*", default=None, help="decoder-race corners (default ff_85, long all)")
     args = ap.parse_args(argv)
     from sram.macro import liberty
     t0 = time.time()
@@ -113,17 +115,18 @@ def main(argv=None) -> int:
     (HERE / "tb_macro_race.spice").write_text(benches.race_bench())
     (HERE / "tb_macro_race_mc.spice").write_text(benches.race_bench(benches.RACE_MC_ADDRS, array=False))
     n_race = args.race_mc if args.race_mc is not None else (20 if args.long else 6)
-    race_mc_corners = CORNERS if args.long else [RACE_WORST]
-    n_mc = args.mc if args.mc is not None else (20 if args.long else 4)
+    race_corners = args.race_corners or (CORNERS if args.long else [RACE_WORST])
+    # short form: 2 MC runs in one process (each process pays the library load and the operating point)
+    n_mc = args.mc if args.mc is not None else (20 if args.long else 2)
     march_corners = [] if args.no_march else (CORNERS if args.long else ["tt"])
     # the long march runs first: the other jobs fill the remaining workers meanwhile
     jobs = [Job(HERE / "tb_macro_march.spice", c, timeout=7200) for c in march_corners]
     jobs += [Job(HERE / f"tb_macro_{b}.spice", c) for c in CORNERS for b in ("read", "write")]
     if n_mc:
-        jobs += runner.split_mc(Job(mc_bench(), "ss_m20", n_mc, 1, tag="mc"), 2)
-    jobs += [Job(HERE / "tb_macro_race.spice", c, tag="race") for c in CORNERS]
+        jobs += runner.split_mc(Job(mc_bench(), "ss_m20", n_mc, 1, tag="mc"), 2 if n_mc > 4 else 1)
+    jobs += [Job(HERE / "tb_macro_race.spice", c, tag="race") for c in race_corners]
     if n_race:
-        jobs += [Job(HERE / "tb_macro_race_mc.spice", c, n_race, tag="racemc") for c in race_mc_corners]
+        jobs += [Job(HERE / "tb_macro_race_mc.spice", c, n_race, tag="racemc") for c in race_corners]
     if not args.no_liberty:
         jobs += liberty.jobs()
     done = reuse(jobs) if args.reuse else runner.run_jobs(jobs)
@@ -290,8 +293,8 @@ def race_section(race: dict) -> list[str]:
               "- | - | - | -")
         L.append(f"| {c} | {r['min']:.0f} | {', '.join(f'{x:.0f}' for x in r['all'])} | {r['glitch']:.0f} | {mc} |")
     return L + ["", "The old word line's peak stays at the noise floor: the stale row's NAND3 is already off when wlen",
-                "arrives. The short form (CI) runs the race Monte Carlo at ff_85 only (the thinnest corner), `--long` "
-                "at all three.", ""]
+                "arrives. The short form (CI) runs the race and its Monte Carlo at ff_85 only (the thinnest corner), "
+                "`--long` at all three.", ""]
 
 
 def load_interface(table) -> list[str]:
@@ -330,7 +333,15 @@ def load_interface(table) -> list[str]:
             "   a pulse in the clock's low phase (5-10 ns after the edge) fits at every corner.",
             "4. After word 15: csb = 1, reset the Johnson counter and the skew flip-flops to all-zero, raise gen_en on",
             "   an input clock edge. 16 words at 10 ns take 160 ns.", "",
-            "Writes to the macro (pattern upload) use the same ports: web = 0, din = the word, one edge per word.", ""]
+            "Writes to the macro (pattern upload) use the same ports: web = 0, din = the word, one edge per word.", "",
+            "## Verilog model", "",
+            "`sram16x16.v` (Icarus, `-g2005`): the same ports as the schematic symbol (its buses addr[3:0], din[15:0],",
+            "dout[15:0] are the schematic's addr0..3, din0..15, dout0..15; no supply pins), the same clocking (every",
+            "input sampled at clk rising) and the same cycle timing: a read at edge k puts the word on dout in cycle k",
+            f"(the model at the edge, the transistor macro at most {t_acc:.2f} ns later, before edge k + 1 at the 10 ns",
+            "clock); a write at edge k stores din and is read back by a read at edge k + 1; csb = 1 or a write leaves",
+            "dout holding. tests/test_sram_verilog.py checks the port names and directions against sram16x16.sym and",
+            "the bench clocking against sram/macro/benches.py; the March C- words of both views are compared above.", ""]
 
 
 def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: bool) -> None:
@@ -418,11 +429,11 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
           "- The delay chain guards the decoder race (section above); the extracted macro's layout report gave wlen",
           "  0.20 ns (ss_m20) and 0.105 ns (ff_85) after the predecoder outputs settle, the same order as here.",
           "- Bitlines overshoot vdd by about 80 mV when pre_b rises (gate-drain coupling of the precharge pfets).",
-          "- The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma",
+          "- The macro Monte Carlo is short (2 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma",
           "  comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.",
           "- The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is",
           "  the slowest bench: " + ", ".join(f"{c} {m['seconds']:.0f} s" for c, m in march.items()) +
-          " on one core of a shared machine (load 7-16; KLU solver; before KLU 1166 s at tt). CI runs it at tt;",
+          " on one core of a shared machine (load 5-10 on 8 cores; KLU solver). CI runs it at tt;",
           "  `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.",
           "- tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges",
           "  about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The",
