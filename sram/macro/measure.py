@@ -433,11 +433,15 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
           "  comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.",
           "- The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is",
           "  the slowest bench: " + ", ".join(f"{c} {m['seconds']:.0f} s" for c, m in march.items()) +
-          " on one core of a shared machine (load 5-10 on 8 cores; KLU solver). CI runs it at tt;",
+          " on one core of a shared machine (load 9-13 on 8 cores; KLU solver). CI runs it at tt;",
           "  `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.",
           "- tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges",
           "  about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The",
           "  Liberty and Monte Carlo benches use 20 ps.",
+          "- Liberty setup/hold: the constraint bench (sram/macro/liberty.py) clocks 22 plain `dff`; since the resize the",
+          "  address, csb and web registers are `dff_x2` (larger master inverter and local clock inverters), so the",
+          "  addr/csb/web constraint tables are those of the din flip-flop, not yet of their own (clk -> dout is the",
+          "  whole macro and is current).",
           "- The sense enable is kept as designed so the cells the layout issue draws stay unchanged; firing it earlier (fewer se buffer",
           "  stages) would cut about 0.5 ns of access.", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))

@@ -9,17 +9,17 @@ element inside the macro. Supply 1.4 V. Benches: `tb_macro_read`, `tb_macro_writ
 
 | figure | tt | ss_m20 | ff_85 | limit |
 |---|---|---|---|---|
-| read access clk -> dout 50 % (ns) | 2.525 | 3.294 | 2.003 | <= 5 |
-| clk -> sense enable 50 % (ns) | 1.939 | 2.559 | 1.532 |  |
-| min bitline differential at se (mV) | 1321 | 1326 | 1263 |  |
+| read access clk -> dout 50 % (ns) | 2.140 | 2.760 | 1.664 | <= 5 |
+| clk -> sense enable 50 % (ns) | 1.548 | 2.030 | 1.179 |  |
+| min bitline differential at se (mV) | 1270 | 1297 | 1082 |  |
 | SA offset sigma used (mV) | 14.16 | 12.61 | 16.14 |  |
-| sense margin = dv - 3 sigma (mV) | 1279 | 1207 | 1215 | >= 0 |
-| write 0->1, clk -> q/qb cross (ns) | 1.573 | 2.063 | 1.261 |  |
-| write 1->0, clk -> q/qb cross (ns) | 1.572 | 2.062 | 1.251 |  |
-| write time (ns) | 1.573 | 2.063 | 1.261 | <= 2.5 |
-| leakage, idle before the first edge, clk low (nW) | 36.2 | 3.9 | 5618.8 |  |
-| read energy per access, row 5 after row 4 (pJ) | 3.004 | 3.056 | 3.069 |  |
-| write energy per access, 16 bits flipped (pJ) | 2.195 | 2.214 | 2.268 |  |
+| sense margin = dv - 3 sigma (mV) | 1228 | 1111 | 1034 | >= 0 |
+| write 0->1, clk -> q/qb cross (ns) | 1.226 | 1.606 | 1.022 |  |
+| write 1->0, clk -> q/qb cross (ns) | 1.221 | 1.605 | 1.016 |  |
+| write time (ns) | 1.226 | 1.606 | 1.022 | <= 2.5 |
+| leakage, idle before the first edge, clk low (nW) | 38.2 | 4.0 | 6264.0 |  |
+| read energy per access, row 5 after row 4 (pJ) | 3.162 | 3.214 | 3.263 |  |
+| write energy per access, 16 bits flipped (pJ) | 2.276 | 2.357 | 2.400 |  |
 | words read (row4/row5; write bench) | aaaa/5555, write bench read 0000 | aaaa/5555, write bench read 0000 | aaaa/5555, write bench read 0000 | aaaa/5555; 0000 |
 
 March C- (tt, clock 10.0 ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): 80 of 80 reads sampled, 0 words differ from the Icarus run of sram16x16.v, 0 bits wrong.
@@ -28,7 +28,28 @@ March C- (ss_m20, clock 10.0 ns, all 256 bits, the operation sequence of tb_sram
 
 March C- (ff_85, clock 10.0 ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): 80 of 80 reads sampled, 0 words differ from the Icarus run of sram16x16.v, 0 bits wrong.
 
-Macro Monte Carlo at ss_m20 (20 runs, ss_mm, fixed seed 1, bench `tb_macro_read_mc`: one read of row 5 = 5555 over latches holding aaaa, 10 fF per dout): smallest bitline differential at sense enable 1245 mV (mean 1303 mV), latest sense enable 2.530 ns, slowest dout 3.282 ns, 0 wrong bits.
+Macro Monte Carlo at ss_m20 (20 runs, ss_mm, fixed seed 1, bench `tb_macro_read_mc`: one read of row 5 = 5555 over latches holding aaaa, 10 fF per dout): smallest bitline differential at sense enable 1149 mV (mean 1220 mV), latest sense enable 1.953 ns, slowest dout 2.702 ns, 0 wrong bits.
+
+## Decoder race
+
+The address registers (dff_x2) and the predecoders (NAND2 + inv_x4) race the clock delay chain (inv_dly,
+inv_dly, inv_x1, inv_x2 to clk_d) and the wlen gate (NAND2 + inv_x8), both from clki. If wlen rises before
+the old row's predecoder output has fallen, the old row's word line opens too: in a write its cells take
+the new data. Bench `tb_macro_race` (the macro's own clock buffer, delay chain, registers with their clki
+load, row decoder and array as word-line load; bitlines held at vdd) reads the addresses 0 -> 15 -> 0 -> 5 -> 10 -> 3 -> 12 (every address bit rises and falls, both predecoders switch at once): race = wlen rising 50 % minus
+the last changing predecoder output crossing 50 %, smallest over the address changes. Required: race >= 3
+sigma of its own mismatch (`tb_macro_race_mc`, the same cells without the array, addresses 0 -> 15 -> 0, ss/tt/ff_mm, fixed seed 1), since the two paths are
+different cells (a flip-flop and a NAND2 + inverter against four inverters and a NAND2 + inverter) whose
+random variations do not cancel; the global corners are the columns. The driver fails if it is not met.
+
+| corner | race, nominal (ps) | per address change (ps) | old word line peak (mV) | MC runs | sigma (ps) | MC smallest (ps) | race - 3 sigma (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 121 | 180, 132, 134, 139, 121, 122 | 1 | 20 | 17.7 | 92 | 68 |
+| ss_m20 | 145 | 251, 177, 174, 185, 145, 166 | 1 | 20 | 26.2 | 119 | 67 |
+| ff_85 | 96 | 139, 103, 105, 110, 97, 96 | 2 | 20 | 12.9 | 73 | 57 |
+
+The old word line's peak stays at the noise floor: the stale row's NAND3 is already off when wlen
+arrives. The short form (CI) runs the race and its Monte Carlo at ff_85 only (the thinnest corner), `--long` at all three.
 
 ## Liberty view
 
@@ -45,28 +66,28 @@ Check (sram.liberty_error): separate ngspice runs at clock slew 0.2 ns, load 0.0
 
 | corner | value | .lib (ns) | ngspice (ns) | error % |
 |---|---|---|---|---|
-| tt | dout cell_rise | 2.6227 | 2.6258 | 0.12 |
-| tt | dout rise_transition | 0.3878 | 0.3873 | 0.12 |
+| tt | dout cell_rise | 2.2381 | 2.2421 | 0.18 |
+| tt | dout rise_transition | 0.3877 | 0.3874 | 0.09 |
 | tt | setup data rise | -0.1265 | -0.1203 | 5.14 |
 | tt | hold data rise | 0.3005 | 0.2925 | 2.73 |
-| tt | dout cell_fall | 2.5066 | 2.5103 | 0.15 |
-| tt | dout fall_transition | 0.2435 | 0.2428 | 0.29 |
+| tt | dout cell_fall | 2.1219 | 2.1264 | 0.21 |
+| tt | dout fall_transition | 0.2434 | 0.2428 | 0.26 |
 | tt | setup data fall | -0.1278 | -0.1275 | 0.23 |
 | tt | hold data fall | 0.3346 | 0.3446 | 2.90 |
-| ss_m20 | dout cell_rise | 3.4109 | 3.4146 | 0.11 |
+| ss_m20 | dout cell_rise | 2.8511 | 2.8539 | 0.10 |
 | ss_m20 | dout rise_transition | 0.5237 | 0.5235 | 0.04 |
 | ss_m20 | setup data rise | -0.1489 | -0.1502 | 0.81 |
 | ss_m20 | hold data rise | 0.3918 | 0.3922 | 0.08 |
-| ss_m20 | dout cell_fall | 3.2397 | 3.2438 | 0.13 |
-| ss_m20 | dout fall_transition | 0.2730 | 0.2726 | 0.14 |
+| ss_m20 | dout cell_fall | 2.6799 | 2.6831 | 0.12 |
+| ss_m20 | dout fall_transition | 0.2730 | 0.2726 | 0.13 |
 | ss_m20 | setup data fall | -0.1526 | -0.1575 | 3.08 |
 | ss_m20 | hold data fall | 0.4008 | 0.4045 | 0.92 |
-| ff_85 | dout cell_rise | 2.1025 | 2.1079 | 0.26 |
-| ff_85 | dout rise_transition | 0.3169 | 0.3170 | 0.02 |
+| ff_85 | dout cell_rise | 1.8284 | 1.8337 | 0.29 |
+| ff_85 | dout rise_transition | 0.3173 | 0.3167 | 0.20 |
 | ff_85 | setup data rise | -0.1167 | -0.1202 | 2.91 |
 | ff_85 | hold data rise | 0.2354 | 0.2357 | 0.15 |
-| ff_85 | dout cell_fall | 2.0172 | 2.0230 | 0.29 |
-| ff_85 | dout fall_transition | 0.2205 | 0.2205 | 0.04 |
+| ff_85 | dout cell_fall | 1.7433 | 1.7491 | 0.33 |
+| ff_85 | dout fall_transition | 0.2207 | 0.2205 | 0.05 |
 | ff_85 | setup data fall | -0.1157 | -0.1079 | 7.22 |
 | ff_85 | hold data fall | 0.3071 | 0.3146 | 2.39 |
 
@@ -83,10 +104,11 @@ Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the
 ## Architecture
 
 - Registers: positive-edge TG master-slave flip-flops (`periphery/dff`) on csb, web, addr[3:0], din[15:0].
-- Timing: clk buffered (`clki`), delayed by four `inv_dly` (L 0.25) to `clk_d` so that the registered
+- Timing: clk buffered (`clki`), delayed by `inv_dly`, `inv_dly`, `inv_x1`, `inv_x2` to `clk_d` so that the registered
   address is decoded before the word line opens. Precharge/equalise (pfet) while clk_d is low; word line,
   write drivers and sense enable only while clk_d is high.
-- Decoder: two 2-to-4 predecoders (NAND2 + inverter), final NAND3(pa, pb, wlen) + inv_x4 word-line driver.
+- Decoder: two 2-to-4 predecoders (NAND2 + inv_x4), final NAND3(pa, pb, wlen) + inv_x4 word-line driver;
+  wlen through inv_x8. Address, csb and web registers are `periphery/dff_x2` (stronger outputs).
 - Sense enable: replica bitline. A 17th column of 16 bitcells has the data columns' junction load and the
   same periphery (precharge, write driver held off, sense amplifier held off); two of its cells, storing 0
   by wiring, open on a replica word line made by the same NAND3 + inv_x4 as a row, so rbl falls at twice a
@@ -113,32 +135,46 @@ Load sequence (generator disabled, gen_en = 0, its DLL may stay locked), one loa
 
 1. k = 0..15: at the load clock's falling edge set addr = k, csb = 0, web = 1
    (the largest setup of the Liberty tables is 0.04 ns and the largest hold 0.58 ns; over all corners and slews).
-2. The rising edge reads word k; dout is valid at most 3.29 ns later (read access, slowest corner
+2. The rising edge reads word k; dout is valid at most 2.76 ns later (read access, slowest corner
    above, 10 fF per dout).
 3. Pulse load_we[k] (one-hot, from a 4-to-16 decode of the core's load counter) while dout is valid:
-   from 3.29 ns after edge k to 1.85 ns (fastest clk -> dout of the Liberty tables) after edge k + 1, so with the 10 ns load clock
+   from 2.76 ns after edge k to 1.57 ns (fastest clk -> dout of the Liberty tables) after edge k + 1, so with the 10 ns load clock
    a pulse in the clock's low phase (5-10 ns after the edge) fits at every corner.
 4. After word 15: csb = 1, reset the Johnson counter and the skew flip-flops to all-zero, raise gen_en on
    an input clock edge. 16 words at 10 ns take 160 ns.
 
 Writes to the macro (pattern upload) use the same ports: web = 0, din = the word, one edge per word.
 
+## Verilog model
+
+`sram16x16.v` (Icarus, `-g2005`): the same ports as the schematic symbol (its buses addr[3:0], din[15:0],
+dout[15:0] are the schematic's addr0..3, din0..15, dout0..15; no supply pins), the same clocking (every
+input sampled at clk rising) and the same cycle timing: a read at edge k puts the word on dout in cycle k
+(the model at the edge, the transistor macro at most 2.76 ns later, before edge k + 1 at the 10 ns
+clock); a write at edge k stores din and is read back by a read at edge k + 1; csb = 1 or a write leaves
+dout holding. tests/test_sram_verilog.py checks the port names and directions against sram16x16.sym and
+the bench clocking against sram/macro/benches.py; the March C- words of both views are compared above.
+
 ## Limitations
 
-- Schematic view only (no layout, no extraction); sram.write_read_errors asks for the extracted array.
+- This page is the schematic view; the layout and the extracted figures are in `layout.md`.
 - The sense enable is late, not tight: rbl crosses the trip about 0.15 ns after the word line, but the se
   path (inverter, NAND2, three inverters into 17 sense amplifiers) adds about 0.5 ns, by which time the
   data bitline has swung almost fully (the differential above, also over the Monte Carlo).
-- clk to word line is about 1.3 ns at tt, mostly the four inv_dly stages guarding the decoder race; it also
-  sets most of the write time.
+- The delay chain guards the decoder race (section above); the extracted macro's layout report gave wlen
+  0.20 ns (ss_m20) and 0.105 ns (ff_85) after the predecoder outputs settle, the same order as here.
 - Bitlines overshoot vdd by about 80 mV when pre_b rises (gate-drain coupling of the precharge pfets).
-- The macro Monte Carlo is short (4 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma
+- The macro Monte Carlo is short (2 runs in CI, 20 with --long) and only at ss_m20; the SA offset sigma
   comes from the sense-amplifier bench (40 runs), the bitline differential from the macro.
 - The March C- (160 cycles, 1.6 us; the Verilog bench's final deselected hold check is not part of it) is
-  the slowest bench: tt 914 s, ss_m20 1769 s, ff_85 1625 s on one core of a shared machine (load 7-16; KLU solver; before KLU 1166 s at tt). CI runs it at tt;
+  the slowest bench: tt 1443 s, ss_m20 1527 s, ff_85 1993 s on one core of a shared machine (load 9-13 on 8 cores; KLU solver). CI runs it at tt;
   `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.
 - tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges
   about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The
   Liberty and Monte Carlo benches use 20 ps.
+- Liberty setup/hold: the constraint bench (sram/macro/liberty.py) clocks 22 plain `dff`; since the resize the
+  address, csb and web registers are `dff_x2` (larger master inverter and local clock inverters), so the
+  addr/csb/web constraint tables are those of the din flip-flop, not yet of their own (clk -> dout is the
+  whole macro and is current).
 - The sense enable is kept as designed so the cells the layout issue draws stay unchanged; firing it earlier (fewer se buffer
   stages) would cut about 0.5 ns of access.
