@@ -45,6 +45,10 @@ def test_cases_match_their_description():
     assert sweep[0] == 1
     assert gaps[:-1] == list(range(1, len(gaps)))        # widths 1,2,3,... slots
     assert sum(gaps) == 256
+    walk = slot_toggles(load_pattern(CASES / "wide_walk.pat"))
+    assert set(cyclic_gaps(walk)) == {8, 9} and sum(cyclic_gaps(walk)) == 256
+    assert {n % 16 for n, b in enumerate(walk) if b} == set(range(16))   # every stage
+    assert all(any(walk[16 * k:16 * k + 16]) for k in range(16))          # every period
 
 
 def test_random_cases_regenerate_from_their_seed():

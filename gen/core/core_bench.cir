@@ -1,6 +1,6 @@
 * core_bench.cir: the 16-stage core (build/net/core.spice) with ideal sources: clock, vctl, trim,
 * the load sequence and supplies. Included by tb_core_edges.spice and tb_core_edges_mc.spice.
-* params: vctl (V), trim0..4 (0/1), b<m>_<k> (bit m of load word k = register position k of stage 16-m),
+* params: vctl (V, the cells' 320 ps point, as the DLL would set it), trim0..2 (0/1), b<m>_<k> (bit m of load word k = register position k of stage 16-m),
 *         tstop (s). T = 1.28 ns; ck_in rises at j*T.
 * Sequence: DC operating point (KLU: about 25 s), then rst = 1 and gen_en = 0 from t = 0; word k on load_data at 0.2n + k*0.25n, load_we<k>
 * high 0.05n..0.2n later; rst falls at 4.25 T (the counter's d inputs are all 0 while rst = 1: one ckb edge
@@ -14,7 +14,7 @@ vsd vddd 0 {vdd}
 vso vddo 0 {vdd}
 vctl vctl 0 {vctl}
 .include core_sources.cir
-xcore ck_in rst gen_en vctl trim0 trim1 trim2 trim3 trim4 load_data0 load_data1 load_data2 load_data3
+xcore ck_in rst gen_en vctl trim0 trim1 trim2 load_data0 load_data1 load_data2 load_data3
 + load_data4 load_data5 load_data6 load_data7 load_data8 load_data9 load_data10 load_data11 load_data12
 + load_data13 load_data14 load_data15 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7
 + load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 out_p out_n tap2_p tap2_n

@@ -1,13 +1,11 @@
-* core_sources.cir: the core's input sources for a bench: ck_in (T = 1.28 ns, rises at j*T), trim0..4,
+* core_sources.cir: the core's input sources for a bench: ck_in (T = 1.28 ns, rises at j*T), trim0..2,
 * rst, gen_en and the load sequence (word k on load_data at 0.2n + k*0.25n, load_we<k> high 0.05n..0.2n
-* later; rst falls at 4.25 T; gen_en rises at 5 T), and the output load. params: trim0..4, b<m>_<k>.
+* later; rst falls at 4.25 T; gen_en rises at 5 T), and the output load. params: trim0..2 (gen/stage data trim), b<m>_<k>.
 * Included by core_bench.cir (core alone) and gen/top/tb_top_lock.spice (core + DLL).
 .param tper=1.28n tr=10p
 vtr0 trim0 0 {vdd*trim0}
 vtr1 trim1 0 {vdd*trim1}
 vtr2 trim2 0 {vdd*trim2}
-vtr3 trim3 0 {vdd*trim3}
-vtr4 trim4 0 {vdd*trim4}
 vck ck_in 0 pulse(0 {vdd} {tper-tr/2} {tr} {tr} {tper/2-tr} {tper})
 vrst rst 0 pwl(0 {vdd} {4.25*tper} {vdd} {4.25*tper+tr} 0)
 ven gen_en 0 pwl(0 0 {5*tper} 0 {5*tper+tr} {vdd})

@@ -1,25 +1,26 @@
 """The 16-stage generator core against the event model: edges, swing, pulse width, current, Monte Carlo.
 
-    python -m gen.core.measure [--long] [--pattern FILE ...] [--corners tt,ss_m20,ff_85] [--mc N]
+    python -m gen.core.measure [--long] [--pattern FILE ...] [--corners tt,ss_m20,ff_85] [--periods N] [--mc N]
+                               [--chain]
 
 1. Every pattern file is read first (upstream_edges.patterns): a bad file stops the driver with the
    loader's one-line error (exit 2) before anything is netlisted or simulated.
-2. Netlists gen/core/core.sch (hierarchy: core_stage, preg, jcount, dbias_trim, ... and the gen cells).
-3. Per corner, the operating point the DLL and the part's trim would set, from the stage bench
-   (stage_bench.cir: five core stages with the core's biases and loads):
-   --long: tb_core_tauc sweeps vctl and interpolates tauC = 320 ps; tb_core_taux sweeps the 5-bit
-   data-chain trim and takes the code nearest tauX = 400 ps; both are written to gen/core/settings.json.
-   short form: the stored settings are re-measured (one tauC and one tauX run per corner).
-   tauC, tauX (and t_ff) per corner go to the event model from the tau file: build/results/tau_corners.json
-   of the cells issue if it exists, else build/tau_corners.json written here from the stage bench.
+2. Netlists gen/core/core.sch (hierarchy: gen/stage, preg, jcount and the gen cells).
+3. Operating point per corner (operating_points): the cells' vctl (tauC = 320 ps), trim code, tauX and t_ff
+   from gen.stage.measure (build/results/tau_corners.json; the bench source plays the DLL). --long (or
+   --chain) also runs tb_core_chain: the core's clock path alone at that vctl and 40 mV below (tap0 and
+   tap16 duty cycle, tauC), which shows whether the chain carries the clock to tap16.
 4. tb_core_edges per (pattern, corner): load through load_data/load_we, reset the pointer, gen_en, then
    the output edges (differential zero crossings of out_p - out_n) of the compared pulses are matched to
-   the event model (registers_from_pattern, skew_arrangement, T = 1280 ps): the model's pulse numbering
-   offset (the pointer's start word) and one fixed latency are found by the best match; every edge's
-   error is printed.
+   the event model (registers_from_pattern, skew_arrangement, T = 1280 ps, tauC measured tap0 -> tap16 in
+   the run): the model's pulse numbering offset (the pointer's start word) and one fixed latency are found
+   by the best match; every edge's error is printed, and every stage's TFF toggles are held against the
+   model's samples (which stage took a wrong bit).
+Short form (CI): wide_walk and pulse_train_640ps at tt, 4 compared periods, side by side.
+--long: every pattern at tt, ss_m20, ff_85 over 16 periods, all_toggle (current), width_sweep, 40-run MC.
 Rows: gen.model_edges, gen.edge_error, gen.step_error, gen.pulse_swing (pulse_train_640ps),
 gen.min_pulse_width (width_sweep, --long), gen.core_current (all_toggle, --long),
-gen.edge_error_mc (tb_core_edges_mc, tt_mm, 10 runs with --mc 10, 40 with --long).
+gen.edge_error_mc (tb_core_edges_mc, tt_mm, --mc N, 40 with --long).
 Writes build/results/core.json, gen/core/datasheet.md and gen/core/figures/.
 """
 from __future__ import annotations
@@ -34,7 +35,7 @@ from pathlib import Path
 import numpy as np
 
 from upstream_edges import results, runner
-from upstream_edges.event_model import registers_from_pattern, simulate
+from upstream_edges.event_model import load_corner_taus, registers_from_pattern, simulate
 from upstream_edges.patterns import PatternError, load_pattern, narrowest_pulse
 
 HERE = Path(__file__).resolve().parent
@@ -44,109 +45,69 @@ CORNERS = ["tt", "ss_m20", "ff_85"]
 T_PS = 1280.0
 N = 16
 FIRST_PULSE = 10          # pulses before this one see the skew flops still flushing (core_bench.cir)
-OUT_LATENCY_NS = 7.8      # last edge of pulse j leaves about j*T + 7.8 ns
 TSTEP_PS = 10.0           # tran step (ngspice's largest step)
 MIN_PULSE_SLOTS = 8       # gen.min_pulse_width limit: edge rows apply to patterns at least this wide
-SETTINGS = HERE / "settings.json"
+SHORT_PATTERNS = ("wide_walk", "pulse_train_640ps")   # short form (CI): both at tt, side by side
+SHORT_PERIODS = 4
+MC_PATTERN = "pulse_train_640ps"
+TRIM_BITS = 3             # gen/stage data trim tr0..tr2
 TAU_CELLS = runner.BUILD / "results" / "tau_corners.json"
-TAU_DEV = runner.BUILD / "tau_corners.json"
+PROBE_COLS = [f"q{i}" for i in range(1, 17)] + [f"t{i}" for i in range(1, 17)] + ["ck", "ckb", "col1"]
 WAVE_COLS = ["out_p", "out_n", "tap0_p", "tap0_n", "tap16_p", "tap16_n", "ck_in", "i_a", "i_c", "i_d", "i_o"]
-BLOCKS = {"i_a": "delay chains, XORs, biases (vdda)", "i_c": "tap buffers, l2f, TFFs (vddc)",
-          "i_d": "registers, pointer, skew flops, clocks (vddd)", "i_o": "output stage (vddo)"}
+BLOCKS = {"i_a": "16 stages (clock and data elements, l2f, TFF, XOR), input element, bias (vdda)",
+          "i_c": "ck/ckb converters and the 16 mirrored dummy l2f (vddc)",
+          "i_d": "registers, pointer, skew flops, enable gates, load buffers (vddd)", "i_o": "output stage (vddo)"}
 
 
 # ---------------------------------------------------------------- operating point per corner
 def trim_params(code: int) -> dict:
-    return {f"trim{k}": (code >> k) & 1 for k in range(5)}
+    return {f"trim{k}": (code >> k) & 1 for k in range(TRIM_BITS)}
 
 
-def calibrate(corners: list[str], long: bool) -> dict:
-    """vctl for tauC = 320 ps and the trim code for tauX nearest 400 ps, from the stage bench."""
-    stored = json.loads(SETTINGS.read_text()) if SETTINGS.exists() else {}
-    guess = {"tt": (0.60, 0.78), "ss_m20": (0.40, 0.58), "ff_85": (0.84, 1.05)}
-    op = {}
-    if long or any(c not in stored for c in corners):
-        jobs = [runner.Job(HERE / "tb_core_tauc.spice", c, params={"vctl_lo": guess[c][0], "vctl_hi": guess[c][1],
-                                                                    "nv": 7}) for c in corners]
-        for c, r in zip(corners, runner.run_jobs(jobs)):
-            # a failed measurement (no edge in the window) prints 0 or a wrapped value: keep the rising run
-            pts = [(r.value(f"vctl_{k}"), r.value(f"tauc_{k}")) for k in range(7)]
-            pts = [p for p in pts if 150 < p[1] < 600]
-            v, tc = [p[0] for p in pts], [p[1] for p in pts]
-            if not min(tc) <= 320 <= max(tc):
-                raise runner.BenchError(f"{c}: tauC {min(tc):.0f}..{max(tc):.0f} ps does not span 320 ps")
-            op[c] = {"vctl_v": round(float(np.interp(320.0, tc, v)), 4)}
-        # trim: every 4th code, then the codes around the best one
-        tx = {c: {} for c in corners}
-        for step in (4, 1):
-            jobs = []
-            for c in corners:
-                lo = 0 if step == 4 else max(0, min(tx[c], key=lambda k: abs(tx[c][k] - 400.0)) - 3)
-                hi = 28 if step == 4 else min(31, lo + 6)
-                jobs.append(runner.Job(HERE / "tb_core_taux.spice", c, params={
-                    "vctl": op[c]["vctl_v"], "code_lo": lo, "code_hi": hi, "code_step": step}, tag=f"s{step}"))
-            for c, j, r in zip(corners, jobs, runner.run_jobs(jobs)):
-                for k in range(j.params["code_lo"], j.params["code_hi"] + 1, step):
-                    tx[c][k] = r.value(f"taux_{k}")
-        for c in corners:
-            op[c]["trim"] = min(tx[c], key=lambda k: abs(tx[c][k] - 400.0))
-            op[c]["taux_sweep_ps"] = {k: round(v, 1) for k, v in sorted(tx[c].items())}
-        stored.update({c: {"vctl_v": op[c]["vctl_v"], "trim": op[c]["trim"]} for c in corners})
-        SETTINGS.write_text(json.dumps(stored, indent=1, sort_keys=True) + "\n")
-    for c in corners:
-        op.setdefault(c, {}).update(stored[c])
-    # measure tauC and tauX at the settings (both modes): these numbers feed the model
-    jobs = [runner.Job(HERE / "tb_core_taux.spice", c, params={"vctl": op[c]["vctl_v"], "code_lo": op[c]["trim"],
-                                                                "code_hi": op[c]["trim"], "code_step": 1}, tag="op")
-            for c in corners]
+def operating_points(corners: list[str]) -> dict:
+    """Per corner the cells' operating point and the model's delays, from gen.stage.measure's
+    tau_corners.json: vctl (tauC = 320 ps in the stage bench, whose taps carry the next element and the l2f
+    as the core's do; the bench source plays the DLL), the data trim code, tauC, tauX and t_ff (tap -> TFF q)
+    of the same gen/stage cell the core instantiates. The model's tauC is replaced by the one each core run
+    measures (tap0 -> tap16) when the chain runs."""
+    if not TAU_CELLS.exists():
+        raise runner.BenchError(f"{TAU_CELLS} missing: run python -m gen.stage.measure first")
+    return {c: load_corner_taus(TAU_CELLS, c) for c in corners}
+
+
+def chain_check(corners: list[str], tau: dict) -> dict:
+    """tb_core_chain at the cells' vctl and 40 mV below (faster): tap0 duty, tauC and tap16 duty of the
+    core's clock path alone (--long; a stopped chain prints no tap16 edge and a value outside 0..1)."""
+    jobs = [runner.Job(HERE / "tb_core_chain.spice", c, params={
+        "vctl_lo": round(tau[c]["vctl_v"] - 0.04, 4), "vctl_hi": round(tau[c]["vctl_v"], 4), "nv": 2,
+        **trim_params(int(tau[c]["trim"]))}) for c in corners]
+    out = {}
     for c, r in zip(corners, runner.run_jobs(jobs)):
-        op[c]["tauC_ps"] = r.value(f"tauc_{op[c]['trim']}")
-        op[c]["tauX_ps"] = r.value(f"taux_{op[c]['trim']}")
-    return op
+        out[c] = [{k: r.value(f"{k}_{n}") for k in ("vctl", "duty0", "tauc", "duty16")} for n in range(2)]
+    return out
 
 
-def t_ff_ps(corner: str) -> float:
-    """TFF clock-to-q from the flip-flop bench if present (a latency: it cancels), else 0."""
-    path = runner.BUILD / "results" / "ff.json"
-    if path.exists():
-        for r in json.loads(path.read_text()):
-            if r["id"] == "stage.tff_clk_q" and r["corner"] == corner:
-                return float(r["value"])
-    return 0.0
-
-
-def tau_table(op: dict) -> tuple[dict, Path]:
-    """The model's tauC/tauX per corner: the cells issue's file if it exists, else ours (dev)."""
-    if TAU_CELLS.exists():
-        doc = json.loads(TAU_CELLS.read_text())
-        if all(c in doc.get("corners", {}) for c in op):
-            return doc["corners"], TAU_CELLS
-    doc = {"source": "gen.core.measure stage bench (development copy until the cells issue's file exists)",
-           "corners": {c: {"tauC_ps": round(o["tauC_ps"], 2), "tauX_ps": round(o["tauX_ps"], 2),
-                           "t_ff_ps": t_ff_ps(c), "vctl_v": o["vctl_v"], "trim": o["trim"]}
-                       for c, o in op.items()}}
-    TAU_DEV.parent.mkdir(parents=True, exist_ok=True)
-    TAU_DEV.write_text(json.dumps(doc, indent=1) + "\n")
-    return doc["corners"], TAU_DEV
+def latency_ps(tau: dict) -> float:
+    """Upper estimate of ck_in -> output for stage 1's edge: input element, TFF, 16 data elements, output."""
+    return 1500.0 + tau["t_ff_ps"] + N * tau["tauX_ps"]
 
 
 # ---------------------------------------------------------------- core bench and analysis
-def bench_params(pattern, o: dict, periods: int, tstep_ps: float) -> dict:
+def bench_params(pattern, tau: dict, periods: int, tstep_ps: float) -> dict:
     regs = registers_from_pattern(pattern)
-    trim = o["trim"]
-    p = {"vctl": o["vctl_v"], "tstep": tstep_ps * 1e-12,
-         "tstop": round(((FIRST_PULSE + periods) * T_PS * 1e-3 + OUT_LATENCY_NS) * 1e-9, 12)}
-    p.update(trim_params(trim))
+    p = {"vctl": tau["vctl_v"], "tstep": tstep_ps * 1e-12,
+         "tstop": round(((FIRST_PULSE + periods) * T_PS + latency_ps(tau)) * 1e-12, 12)}
+    p.update(trim_params(int(tau["trim"])))
     for m in range(N):                 # load_data<m> feeds stage 16 - m; word k = register position k
         for k in range(16):
             p[f"b{m}_{k}"] = regs[N - 1 - m][k]
     return p
 
 
-def read_wave(path: Path) -> dict:
+def read_wave(path: Path, cols: list = WAVE_COLS) -> dict:
     d = np.loadtxt(path)
     w = {"t": d[:, 0] * 1e12}
-    for j, name in enumerate(WAVE_COLS):
+    for j, name in enumerate(cols):
         w[name] = d[:, 2 * j + 1]
     return w
 
@@ -183,7 +144,7 @@ def match(tr: np.ndarray, pattern, tau: dict, pulses: range, tol: float = 40.0) 
         if not mod:
             continue
         mt = np.array([m[0] for m in mod])
-        for lat in np.arange(-500.0, 3000.0, 5.0):
+        for lat in np.arange(-1000.0, 4000.0, 5.0):
             pred = mt + lat
             k = np.clip(np.searchsorted(tr, pred), 1, len(tr) - 1) if len(tr) > 1 else np.zeros(len(pred), int)
             d = np.minimum(np.abs(tr[np.maximum(k - 1, 0)] - pred), np.abs(tr[k] - pred))
@@ -235,37 +196,75 @@ def pulse_levels(w: dict, model: list, vdd: float) -> list:
     return out
 
 
-def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = FIRST_PULSE) -> dict:
-    """Edges of pulses first .. first + periods - 1 against the model; swing, current, tauC in the core."""
-    tr, _ = crossings(w["t"], w["out_p"] - w["out_n"])
+def tff_check(probe: dict, w: dict, pattern, tau: dict, pulses: range) -> dict:
+    """Per stage: the pulses whose TFF toggled (q crossing vdd/2) against the pulses whose model sample is 1,
+    for the pointer offset (model pulse = hardware pulse + shift) that agrees best. A toggle at t belongs to
+    pulse round((t - d0 - (i-1) tauC - t_ff) / T), d0 = ck_in -> tap0 rising (measured). This holds the
+    register load, the pointer, the skew flops, the enable gate and the TFFs against the model whatever
+    the output stage does."""
+    c0, s0 = crossings(w["t"], w["tap0_p"] - w["tap0_n"])
+    c0 = c0[s0 > 0]
+    d0 = float(np.median(np.mod(c0, T_PS))) if len(c0) else 0.0
+    vdd = float(np.max(probe["q1"])) if len(probe["q1"]) else 1.4
+    got = set()
+    for i in range(1, N + 1):
+        tq, _ = crossings(probe["t"], probe[f"q{i}"], vdd / 2)
+        for t in tq:
+            j = int(round((t - d0 - (i - 1) * tau["tauC_ps"] - tau["t_ff_ps"]) / T_PS))
+            if j in pulses:
+                got.add((i, j))
+    res = simulate(registers_from_pattern(pattern), tau["tauC_ps"], tau["tauX_ps"], T=T_PS,
+                   periods=pulses.stop + N + 1, t_ff=tau["t_ff_ps"])
+    best = None
+    for shift in range(N):
+        want = {(smp.stage, smp.pulse - shift) for smp in res.samples if smp.bit and smp.pulse - shift in pulses}
+        if best is None or len(got ^ want) < len(best[1] ^ best[2]):
+            best = (shift, got, want)
+    shift, got, want = best
+    bad = {i: (sorted(j for s, j in got if s == i), sorted(j for s, j in want if s == i))
+           for i in range(1, N + 1) if {j for s, j in got if s == i} != {j for s, j in want if s == i}}
+    return {"d0_ps": d0, "shift": shift, "wrong_stages": bad, "toggles": len(got), "model_toggles": len(want)}
+
+
+def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = FIRST_PULSE,
+            probe: dict | None = None) -> dict:
+    """Edges of pulses first .. first + periods - 1 against the model; swing, current, tauC in the core.
+    The model's tauC is the one measured in this run (tap0 -> tap16 over the compared pulses: what the DLL
+    holds at 320 ps); tauX and t_ff come from the cell benches (operating_points)."""
     pulses = range(first, first + periods)
-    m = match(tr, pattern, tau, pulses)
-    errs = [e["error_ps"] for e in m["edges"]]
-    lv = pulse_levels(w, m.get("model", []), vdd)
-    t_lo, t_hi = first * T_PS + 7000.0, (first + periods) * T_PS + 7000.0
-    win = (w["t"] >= t_lo) & (w["t"] <= min(t_hi, w["t"][-1]))
-    currents = {k: float(-np.trapezoid(w[k][win], w["t"][win]) / (w["t"][win][-1] - w["t"][win][0]) * 1e3)
-                for k in BLOCKS}
-    # tauC seen in the core: tap16 - tap0 over the compared pulses / 16
+    lat = latency_ps(tau)
+    t_lo, t_hi = first * T_PS, (first + periods) * T_PS
+    # tauC seen in the core: tap16 - tap0 over the compared pulses / 16 (tap16 edge nearest tap0 + 4T)
     c0, d0 = crossings(w["t"], w["tap0_p"] - w["tap0_n"])
     c16, d16 = crossings(w["t"], w["tap16_p"] - w["tap16_n"])
     c0, c16 = c0[d0 > 0], c16[d16 > 0]
-    c0 = c0[(c0 > t_lo - 7000) & (c0 < t_hi - 7000)]
-    # the DLL's lock: tap16 = tap0 + 4 T; take the tap16 rising edge nearest to that
+    c0 = c0[(c0 > t_lo) & (c0 < t_hi)]
     delays = [float(c16[np.argmin(np.abs(c16 - a - 4 * T_PS))] - a) for a in c0] if len(c16) else []
-    return {"match": m, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
+    tauc_core = statistics.fmean(delays) / 16 if delays else float("nan")
+    tau = dict(tau, tauC_ps=tauc_core if 300 < tauc_core < 340 else tau["tauC_ps"])
+    tr, _ = crossings(w["t"], w["out_p"] - w["out_n"])
+    m = match(tr, pattern, tau, pulses)
+    errs = [e["error_ps"] for e in m["edges"]]
+    lv = pulse_levels(w, m.get("model", []), vdd)
+    # supply current over whole periods while the compared pulses' edges run through the data chain
+    win = (w["t"] >= t_lo + lat - 1500) & (w["t"] <= min(t_hi + lat - 1500, w["t"][-1]))
+    currents = {k: float(-np.trapezoid(w[k][win], w["t"][win]) / (w["t"][win][-1] - w["t"][win][0]) * 1e3)
+                for k in BLOCKS}
+    tff = tff_check(probe, w, pattern, tau, pulses) if probe is not None else None
+    return {"match": m, "tff": tff, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
             "model_edges": m["missed"] + m["extra"], "step": step_ps(m["edges"]), "levels": lv,
-            "current_mA": currents, "tauC_core_ps": statistics.fmean(delays) / 16 if delays else float("nan")}
+            "current_mA": currents, "tauC_core_ps": tauc_core, "tau_model": tau}
 
 
 # ---------------------------------------------------------------- driver
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m gen.core.measure", description=__doc__.splitlines()[0])
-    ap.add_argument("--long", action="store_true", help="all patterns, full 16-period loops, 40-run Monte Carlo")
-    ap.add_argument("--pattern", action="append", help="pattern file(s) (default: every tests/cases/*.pat)")
-    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--long", action="store_true", help="every pattern and corner, 16-period loops, 40-run Monte Carlo")
+    ap.add_argument("--pattern", action="append", help="pattern file(s) (default: the short or long set)")
+    ap.add_argument("--corners", default=None, help="default: tt (short), tt,ss_m20,ff_85 (long)")
+    ap.add_argument("--periods", type=int, default=None, help="compared periods per pattern (default: short/long)")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs (default 0 short, 40 long)")
-    ap.add_argument("--calibrate", action="store_true", help="sweep vctl and trim (as --long) in the short form")
+    ap.add_argument("--chain", action="store_true", help="run the clock-chain check (tb_core_chain) as --long does")
     a = ap.parse_args(argv)
     t_start = time.time()
     paths = [Path(p) for p in a.pattern] if a.pattern else sorted(CASES.glob("*.pat"))
@@ -276,17 +275,15 @@ def main(argv=None) -> int:
         except PatternError as exc:
             print(exc, file=sys.stderr)
             return 2
-    corners = a.corners.split(",")
+    corners = (a.corners or (",".join(CORNERS) if a.long else "tt")).split(",")
     mc_runs = a.mc if a.mc is not None else (40 if a.long else 0)
 
     from gen.netlist import netlist
     netlist(HERE / "core.sch")
-    op = calibrate(corners, a.long or a.calibrate)
-    tau, tau_src = tau_table(op)
+    tau = operating_points(corners)
     for c in corners:
-        print(f"{c}: vctl {op[c]['vctl_v']:.4f} V, trim {op[c]['trim']}, stage bench tauC {op[c]['tauC_ps']:.1f} ps "
-              f"tauX {op[c]['tauX_ps']:.1f} ps; model uses tauC {tau[c]['tauC_ps']} tauX {tau[c]['tauX_ps']} "
-              f"({tau_src.relative_to(ROOT)})")
+        print(f"{c}: vctl {tau[c]['vctl_v']:.4f} V, trim {tau[c]['trim']}; model tauC {tau[c]['tauC_ps']:.1f} "
+              f"tauX {tau[c]['tauX_ps']:.1f} t_ff {tau[c]['t_ff_ps']:.1f} ps ({TAU_CELLS.relative_to(ROOT)})")
 
     # which pattern runs, and how many periods each
     plan = []
@@ -303,25 +300,28 @@ def main(argv=None) -> int:
         if not role:
             print(f"{name}: narrowest pulse {w} slots < {MIN_PULSE_SLOTS}: not an edge-error case (skipped)")
             continue
-        if not a.long and name != "pulse_train_640ps" and a.pattern is None:
-            continue                                   # short form: the 640 ps train only
-        periods = 16 if a.long else 4
+        if not a.long and a.pattern is None and name not in SHORT_PATTERNS:
+            continue
+        periods = a.periods or (16 if a.long else SHORT_PERIODS)
         if name == "all_toggle":
-            periods = 4                                # the loop is uniform: 4 periods give the average
-        if name == "single_edge" and not a.long:
-            periods = 16
+            periods = min(periods, 4)                  # the loop is uniform: 4 periods give the average
         plan.append((name, pat, periods, role, w))
+    chain = chain_check(corners, tau) if a.long or a.chain else {}
+    for c, pts in chain.items():
+        for p in pts:
+            print(f"chain {c}: vctl {p['vctl']:.4f} V: tap0 duty {p['duty0']:.3f}, tauC {p['tauc']:.1f} ps, "
+                  f"tap16 duty {p['duty16']:.3f}")
     jobs, keys = [], []
     for name, pat, periods, role, w in plan:
         for c in corners:
             jobs.append(runner.Job(HERE / "tb_core_edges.spice", c, params=bench_params(
-                pat, op[c], periods, TSTEP_PS), tag=name, timeout=3600))
+                pat, tau[c], periods, TSTEP_PS), tag=name, timeout=3600))
             keys.append((name, c, periods, role, w))
     mc_job = None
     if mc_runs:
-        pat = patterns.get("pulse_train_640ps", (None, load_pattern(CASES / "pulse_train_640ps.pat")))[1]
+        pat = load_pattern(CASES / f"{MC_PATTERN}.pat")
         mc_job = runner.Job(HERE / "tb_core_edges_mc.spice", "tt", mc_runs=mc_runs, seed=1, params=bench_params(
-            pat, op["tt"], 4, TSTEP_PS), timeout=4 * 3600)
+            pat, tau["tt"], 4, TSTEP_PS), timeout=4 * 3600)
     mc_jobs = runner.split_mc(mc_job, runner.workers()) if mc_job else []
     all_res = runner.run_jobs(jobs + mc_jobs)
     res_core, res_mc = all_res[:len(jobs)], all_res[len(jobs):]
@@ -330,11 +330,17 @@ def main(argv=None) -> int:
     vdd = 1.4
     for (name, c, periods, role, w), r in zip(keys, res_core):
         wave = read_wave(r.workdir / "wave1")
-        an = analyse(wave, patterns[name][1], tau[c], periods, vdd)
+        probe = read_wave(r.workdir / "probe1", PROBE_COLS)
+        an = analyse(wave, patterns[name][1], tau[c], periods, vdd, probe=probe)
         per[(name, c)] = (an, wave, role, periods, w)
         m = an["match"]
         print(f"--- {name} {c}: {len(m['edges'])} edges matched, {m['missed']} missed, {m['extra']} extra, "
               f"latency {m['latency']:.1f} ps, pointer offset {m['shift']}, tauC in core {an['tauC_core_ps']:.1f} ps")
+        tf = an["tff"]
+        print(f"TFF toggles {tf['toggles']} (model {tf['model_toggles']}, pointer offset {tf['shift']}); "
+              f"ck_in -> tap0 {tf['d0_ps']:.0f} ps; "
+              f"stages toggling otherwise than the model (stage: [hardware pulses], [model pulses]): "
+              f"{tf['wrong_stages'] or 'none'}")
         for e in m["edges"]:
             print(f"edge pulse {e['pulse']} slot {e['slot']:2d} (stage {e['stage']:2d}): t {e['t_ps']:.1f} ps "
                   f"model {e['model_ps']:.1f} ps error {e['error_ps']:+.2f} ps")
@@ -345,7 +351,7 @@ def main(argv=None) -> int:
             worst = max(matched, key=lambda x: x[1]["max_abs_error"])
             rows.append(results.measurement("gen.edge_error", c, "schematic", worst[1]["max_abs_error"],
                         f"worst over {', '.join(n for n, _ in edge_cases)} ({worst[0]}); patterns with narrowest "
-                        f"pulse >= {MIN_PULSE_SLOTS} slots; model tau from {tau_src.name}"))
+                        f"pulse >= {MIN_PULSE_SLOTS} slots; model tau from {TAU_CELLS.name}"))
         if edge_cases:
             rows.append(results.measurement("gen.model_edges", c, "schematic",
                         sum(an["model_edges"] for _, an in edge_cases),
@@ -355,8 +361,8 @@ def main(argv=None) -> int:
             an = per[("pulse_train_640ps", c)][0]
             if an["step"] == an["step"]:
                 rows.append(results.measurement("gen.step_error", c, "schematic", an["step"] - 80.0,
-                            f"step {an['step']:.2f} ps (regression of t - pulse*T on slot); trim {op[c]['trim']}, "
-                            f"stage-bench tauX {op[c]['tauX_ps']:.1f} ps"))
+                            f"step {an['step']:.2f} ps (regression of t - pulse*T on slot); trim {tau[c]['trim']}, "
+                            f"stage-bench tauX {tau[c]['tauX_ps']:.1f} ps"))
             sw = [lv["swing_pct"] for lv in an["levels"]]
             if sw:
                 rows.append(results.measurement("gen.pulse_swing", c, "schematic", min(sw),
@@ -395,7 +401,7 @@ def main(argv=None) -> int:
     for r in rows:
         print(f"{r['id']} {r['corner']} = {r['value']:.4g}  ({r['note']})")
     from gen.core import datasheet
-    datasheet.write(op, tau, tau_src, per, plan, mc, rows, a.long, time.time() - t_start)
+    datasheet.write(tau, per, plan, mc, rows, a.long, time.time() - t_start, chain)
     print(f"wrote {out}; {time.time() - t_start:.0f} s")
     return 0
 

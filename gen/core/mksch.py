@@ -2,13 +2,12 @@
 
     python -m gen.core.mksch
 
-Leaf cells (device lists below): inv, invx4, nor2, pbit (static latch bit + tri-state read),
-dbias_trim (data-chain replica bias with a 5-bit tail trim).
-Blocks (instances of leaf cells and of gen/dcell, gen/xor, gen/l2f, gen/ff cells):
+Leaf cells (device lists below): inv, invx4, tgon, nor2, pbit (static latch bit + tri-state read).
+Blocks (instances of leaf cells and of gen/dcell, gen/l2f, gen/ff and gen/stage cells):
 preg (16-bit pattern register: 16 pbits on one read column), jcount (8-flop Johnson counter on
-the opposite clock phase with its 16 one-hot select lines), core_stage (clock element, l2f,
-TFF with its enable gate, XOR, data cell) and core (16 stages, 16 registers, the 32 section
-skew flip-flops placed by upstream_edges.event_model.skew_arrangement, clocks, biases, output).
+the opposite clock phase with its 16 one-hot select lines) and core (16 gen/stage stages with their
+enable gates, 16 registers, the 32 section skew flip-flops placed by
+upstream_edges.event_model.skew_arrangement, clocks, bias, output).
 Run once after a change; the .sch files are the netlisting source (gen.netlist).
 """
 from __future__ import annotations
@@ -22,7 +21,7 @@ HERE = Path(__file__).resolve().parent
 GEN = HERE.parent
 N, P, NR, PR = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 NSTAGE = 16
-TRIM_BITS = 5
+TRIM_BITS = 3              # gen/stage's switched-cap data trim tr0..tr2
 PW = [("vdd", "inout"), ("vss", "inout")]
 
 
@@ -69,34 +68,19 @@ def leaf_cells() -> None:
          ["nor2: y = not(a or b); series pfet_01v8_lvt 1.26/0.35"])
     # pbit: 6T static latch written from dl/dlb by we (like an SRAM cell, full-swing data), read by
     # a tri-state inverter onto the shared column when sel = 1: col = not q. The tri-state keeps the
-    # column's charge off the latch nodes when the selection moves.
+    # column's charge off the latch nodes when the selection moves. The select devices sit next to the
+    # column, so an unselected bit adds only one off drain per rail to it (with the q devices there, every
+    # bit holding q = 1 hung its stack node on the column too, and at ss_m20 the 16-bit column took more
+    # than a period to swing: a 1 read for 2-3 words).
     cell("pbit", [("dl", "in"), ("dlb", "in"), ("we", "in"), ("sel", "in"), ("selb", "in"),
                   ("col", "inout")] + PW,
          [("MN1", NR, 0.42, 0.15, "q", "qb", "vss", "vss"), ("MP1", PR, 0.42, 0.15, "q", "qb", "vdd", "vdd"),
           ("MN2", NR, 0.42, 0.15, "qb", "q", "vss", "vss"), ("MP2", PR, 0.42, 0.15, "qb", "q", "vdd", "vdd"),
           ("MA1", NR, 0.42, 0.15, "q", "we", "dl", "vss"), ("MA2", NR, 0.42, 0.15, "qb", "we", "dlb", "vss"),
-          ("MRN1", NR, 0.42, 0.15, "col", "q", "rn", "vss"), ("MRN2", NR, 0.42, 0.15, "rn", "sel", "vss", "vss"),
-          ("MRP1", P, 0.84, 0.35, "col", "q", "rp", "vdd"), ("MRP2", P, 0.84, 0.35, "rp", "selb", "vdd", "vdd")],
+          ("MRN1", NR, 0.84, 0.15, "col", "sel", "rn", "vss"), ("MRN2", NR, 0.84, 0.15, "rn", "q", "vss", "vss"),
+          ("MRP1", P, 1.68, 0.35, "col", "selb", "rp", "vdd"), ("MRP2", P, 1.68, 0.35, "rp", "q", "vdd", "vdd")],
          ["pbit: pattern bit. Latch MN1/MP1/MN2/MP2 (q, qb), write MA1/MA2 from dl/dlb while we = 1,",
-          "read: tri-state inverter col = not q while sel = 1 (selb = 0)"])
-    # dbias_trim: the dcell_bias replica (x2 widths) and OTA, plus binary tail segments switched into
-    # the replica tail by trim<k>: a larger replica tail lowers vbn, i.e. the data chain's current
-    # relative to its load, and sets tauX per part (hand analysis 3.3).
-    L, WP, WL, WT, WC = 0.35, 0.42, 0.6, 0.6, 0.5
-    segs = [(0.42, 4.2), (0.42, 2.1), (0.42, 1.05), (0.84, 1.05), (1.68, 1.05)]
-    devs = [("MR1", N, 2 * WP, L, "rep", "vdd", "rtail", "vss"), ("MRT", N, 2 * WT, L, "rtail", "vbn", "vss", "vss"),
-            ("MRL1", P, 2 * WL, L, "rep", "rep", "vdd", "vdd"), ("MRL2", P, 2 * WL, L, "rep", "vbp", "vdd", "vdd"),
-            ("MRC", NR, 2 * WC, 0.15, "vss", "rep", "vss", "vss"),
-            ("MA0", P, 0.42, 4, "atail", "vss", "vdd", "vdd"),
-            ("MA1", P, 4, 2, "ax", "rep", "atail", "vdd"), ("MA2", P, 4, 2, "vbn", "vbp", "atail", "vdd"),
-            ("MA3", NR, 2, 2, "ax", "ax", "vss", "vss"), ("MA4", NR, 2, 2, "vbn", "ax", "vss", "vss"),
-            ("MCB", NR, 4, 4, "vss", "vbn", "vss", "vss")]
-    for k, (w, l) in enumerate(segs):
-        devs += [(f"MS{k}", N, w, l, "rtail", "vbn", f"r{k}", "vss"),
-                 (f"MW{k}", NR, 0.42, 0.15, f"r{k}", f"trim{k}", "vss", "vss")]
-    cell("dbias_trim", [("vbp", "in")] + [(f"trim{k}", "in") for k in range(TRIM_BITS)] + [("vbn", "out")] + PW,
-         devs, ["dbias_trim: dcell_bias replica + OTA (vbn such that the replica low level = vbp = vctl)",
-                "MS0..MS4: replica tail segments, W/L 0.1, 0.2, 0.4, 0.8, 1.6 (x 1/1 um), switched by MW<k> = trim<k>"])
+          "read: tri-state inverter col = not q while sel = 1 (selb = 0); select devices MRN1/MRP1 on the column"])
 
 
 def block(name: str, ports: list, instances: list, texts: list, column_height: int = 2400,
@@ -121,7 +105,7 @@ def block(name: str, ports: list, instances: list, texts: list, column_height: i
 
 
 def folder(cellname: str) -> Path:
-    for f in (HERE, GEN / "dcell", GEN / "xor", GEN / "l2f", GEN / "ff"):
+    for f in (HERE, GEN / "dcell", GEN / "xor", GEN / "l2f", GEN / "ff", GEN / "stage"):
         if (f / f"{cellname}.sym").exists():
             return f
     raise FileNotFoundError(cellname)
@@ -174,29 +158,6 @@ def jcount() -> None:
            "one-hot decode sel<k> = nor of two adjacent bits; state k selects word k of every register"])
 
 
-def core_stage() -> None:
-    ports = [("cin_p", "in"), ("cin_n", "in"), ("ain_p", "in"), ("ain_n", "in"), ("tinb", "in"), ("enb", "in"),
-             ("vbnc", "in"), ("vbnx", "in"), ("vctl", "in"), ("cout_p", "out"), ("cout_n", "out"),
-             ("aout_p", "out"), ("aout_n", "out"), ("vdda", "inout"), ("vddc", "inout"), ("vss", "inout")]
-    A = dict(vdd="vdda")
-    ins = [X("xc1", "dcell", inp="cin_p", inn="cin_n", vbn="vbnc", vbp="vctl", outp="m_p", outn="m_n", **A),
-           X("xc2", "dcell", inp="m_p", inn="m_n", vbn="vbnc", vbp="vctl", outp="cout_p", outn="cout_n", **A),
-           # tap buffer, three dcells in parallel: the l2f's input (about 6 fF) would triple the clock
-           # element's load, and one dcell driving it does not reach full swing in a 640 ps half period
-           *[X(f"xcb{k}", "dcell", inp="cin_p", inn="cin_n", vbn="vbnc", vbp="vctl", outp="b_p", outn="b_n", **A)
-             for k in range(3)],
-           X("xl", "l2f", inp="b_p", inn="b_n", out="ck", vdd="vddc"),
-           X("xg", "nor2", a="enb", b="tinb", y="t", vdd="vddc"),
-           X("xt", "tff", t="t", clk="ck", q="q", qb="qb", vdd="vddc"),
-           X("xx", "xor", ap="ain_p", an="ain_n", b="q", bb="qb", vbn="vbnx", vbp="vctl", outp="x_p", outn="x_n", **A),
-           X("xd", "dcell", inp="x_p", inn="x_n", vbn="vbnx", vbp="vctl", outp="aout_p", outn="aout_n", **A)]
-    block("core_stage", ports, ins,
-          ["core_stage: clock element (2 dcells, cin -> cout); a tap buffer (3 dcells, xcb0..2) and the l2f make the TFF clock;",
-           "t = gen_en and bit",
-           "(nor of enb and tinb = not bit); the TFF's q/qb select the XOR; data element = XOR + dcell (ain -> aout)",
-           "supplies: vdda delay cells and XOR, vddc l2f, enable gate and TFF"])
-
-
 def core() -> None:
     ports = [("ck_in", "in"), ("rst", "in"), ("gen_en", "in"), ("vctl", "in")] + \
         [(f"trim{k}", "in") for k in range(TRIM_BITS)] + [(f"load_data{m}", "in") for m in range(16)] + \
@@ -204,20 +165,33 @@ def core() -> None:
         [("out_p", "out"), ("out_n", "out"), ("tap2_p", "out"), ("tap2_n", "out"), ("tap16_p", "out"),
          ("tap16_n", "out"), ("vdda", "inout"), ("vddc", "inout"), ("vddd", "inout"), ("vddo", "inout"),
          ("vss", "inout")]
-    D, A, O = dict(vdd="vddd"), dict(vdd="vdda"), dict(vdd="vddo")
+    D, A, C, O = dict(vdd="vddd"), dict(vdd="vdda"), dict(vdd="vddc"), dict(vdd="vddo")
     tap = lambda k, s: f"tap{k}_{s}"
-    ins = [X("xbc", "dcell_bias", vbp="vctl", vbn="vbnc", **A),
-           X("xbx", "dbias_trim", vbp="vctl", vbn="vbnx", **{f"trim{k}": f"trim{k}" for k in range(TRIM_BITS)}, **A),
-           # clock input: ck_in -> inv (cx_b) and -> always-on transmission gate (cx): a complementary pair
-           # with matched delays for the driver dcell. Two inverters in series skew the pair by one inverter,
-           # and the chain amplifies a duty-cycle error (inter-symbol interference at 640 ps half periods:
-           # 51.7 % at tap0 became 74 % at tap16, and stage 16's l2f lost its clock)
+    bias = dict(vbn="vbn", vbp="vctl")
+    ins = [X("xbc", "dcell_bias", vbp="vctl", vbn="vbn", **A),
+           # clock input element: ck_in -> inv (cx_b) and -> always-on transmission gate (cx), then two dcells
+           # (the DLL's reference twin is the same 2-dcell element). Two inverters in series skew the pair by
+           # one inverter, and the chain amplifies a duty-cycle error (inter-symbol interference at 640 ps
+           # half periods: 51.7 % at tap0 became 74 % at tap16, and stage 16's l2f lost its clock)
            X("xci1", "inv", a="ck_in", y="cx_b", **A), X("xci2", "tgon", a="ck_in", y="cx", **A),
-           X("xcd", "dcell", inp="cx", inn="cx_b", vbn="vbnc", vbp="vctl", outp=tap(0, "p"), outn=tap(0, "n"), **A),
+           X("xcd1", "dcell", inp="cx", inn="cx_b", outp="cm_p", outn="cm_n", **bias, **A),
+           X("xcd2", "dcell", inp="cm_p", inn="cm_n", outp=tap(0, "p"), outn=tap(0, "n"), **bias, **A),
            # data chain source: a dcell held in the 0 state
-           X("xds", "dcell", inp="vss", inn="vdda", vbn="vbnx", vbp="vctl", outp="a0_p", outn="a0_n", **A),
-           # register and skew clocks: ckb (opposite phase) and ck (in phase)
-           X("xk1", "invx4", a="ck_in", y="ckb", **D), X("xk2", "invx4", a="ckb", y="ck", **D),
+           X("xds", "dcell", inp="vss", inn="vdda", outp="a0_p", outn="a0_n", **bias, **A),
+           # register, pointer and skew-flop clocks from the chain's own rising edges, so they keep their place
+           # against the stages' TFF clocks (stage i: l2f on tap i-1) at every corner: ckb = l2f on tap1
+           # (tap0 + tauC = T/4 after stage 1's clock; + l2f and buffers ~T/4 -> about T/2), ck = l2f on tap3
+           # (3T/4 + ~T/4 -> about T). Only rising (fast) l2f edges are used, so the clock chain's duty
+           # cycle does not move them. Measured lag of ck/ckb behind their nominal instants: see datasheet.
+           # (ck/ckb from ck_in led the TFF clocks by ~0.5 ns, past the T/4 hold of a section's 2nd and 4th
+           # positions; from tap0 through a buffer dcell they lagged ~0.5 ns, past the T/2 setup of the 1st and
+           # 3rd; and with the pointer on such a clock stages 1 and 2, which read the column directly, took the
+           # next word.)
+           X("xlk", "l2f", inp=tap(3, "p"), inn=tap(3, "n"), out="ckr", **C),
+           X("xlkb", "l2f", inp=tap(1, "p"), inn=tap(1, "n"), out="ckbr", **C),
+           X("xk1", "inv", a="ckr", y="ckr_b", **C), X("xk2", "invx4", a="ckr_b", y="ck", **C),
+           X("xk3", "inv", a="ckbr", y="ckbr_b", **C), X("xk4", "invx4", a="ckbr_b", y="ckb", **C),
+           X("xk5", "invx4", a="ckbr_b", y="ckb", **C),
            X("xen", "inv", a="gen_en", y="enb", **D),
            X("xj", "jcount", ckb="ckb", rst="rst", **{f"sel{k}": f"sel{k}" for k in range(16)},
              **{f"selb{k}": f"selb{k}" for k in range(16)}, **D)]
@@ -236,32 +210,36 @@ def core() -> None:
             ins.append(X(f"xs{i}_{f.layer}", "tspc_dff", d=d, clk="ck" if f.phase == IN_PHASE else "ckb",
                          q=q, qb=f"{q}b", **D))
             d = q
-        ins.append(X(f"xst{i}", "core_stage", cin_p=tap(i - 1, "p"), cin_n=tap(i - 1, "n"), cout_p=tap(i, "p"),
-                     cout_n=tap(i, "n"), ain_p=f"a{i - 1}_p", ain_n=f"a{i - 1}_n", aout_p=f"a{i}_p",
-                     aout_n=f"a{i}_n", tinb=d, enb="enb", vbnc="vbnc", vbnx="vbnx", vctl="vctl",
-                     vdda="vdda", vddc="vddc", vss="vss"))
-    # output: two l2f of opposite polarity (each rises fast, falls slow) and inverters; the
-    # differential out_p - out_n crosses at the same delay for both edges
-    # the two l2f inputs (about 12 fF) sit behind four dcells in parallel, not on the last data element
-    ins += [X(f"xob{k}", "dcell", inp="a16_p", inn="a16_n", vbn="vbnx", vbp="vctl", outp="ob_p", outn="ob_n", **O)
-            for k in range(4)]
-    ins += [X("xo1", "l2f", inp="ob_n", inn="ob_p", out="o_n", **O), X("xo2", "l2f", inp="ob_p", inn="ob_n",
-                                                                       out="o_p", **O),
-            X("xo3", "invx4", a="o_n", y="out_p", **O), X("xo4", "invx4", a="o_p", y="out_n", **O)]
+        # t = gen_en and bit = nor(enb, not bit)
+        ins.append(X(f"xg{i}", "nor2", a="enb", b=d, y=f"t{i}", **D))
+        # the generator stage of the cells issue (gen/stage): clock element, l2f on the input tap, TFF,
+        # XOR, data cell and the switched-cap data trim; tau_corners.json is measured on this cell
+        ins.append(X(f"xst{i}", "stage", ckip=tap(i - 1, "p"), ckin=tap(i - 1, "n"), ckop=tap(i, "p"),
+                     ckon=tap(i, "n"), dip=f"a{i - 1}_p", din=f"a{i - 1}_n", dop=f"a{i}_p", don=f"a{i}_n",
+                     t=f"t{i}", q=f"q{i}", qb=f"qb{i}", **{f"tr{k}": f"trim{k}" for k in range(TRIM_BITS)},
+                     vbn="vbn", vbp="vctl", **A))
+    # output: a buffer dcell (a16 carries one cell input, like a next XOR), two l2f of opposite polarity
+    # (each with its fast rising edge) and inverters; the differential out_p - out_n crosses at the same
+    # delay for both edges
+    ins += [X("xob", "dcell", inp="a16_p", inn="a16_n", outp="ob_p", outn="ob_n", **bias, **O),
+            X("xo1", "l2f", inp="ob_p", inn="ob_n", out="o_p", **O),
+            X("xo2", "l2f", inp="ob_n", inn="ob_p", out="o_n", **O),
+            X("xo3", "inv", a="o_p", y="o_pb", **O), X("xo4", "invx4", a="o_pb", y="out_p", **O),
+            X("xo5", "inv", a="o_n", y="o_nb", **O), X("xo6", "invx4", a="o_nb", y="out_n", **O)]
     block("core", ports, ins,
-          ["core: 16-stage matched-delay generator core (N = 16, p = 4). ck_in -> inv/tgon pair -> tap0; clock chain tap0..tap16 (2 dcells per",
-           "element, replica bias xbc), data chain a0..a16 (XOR + dcell per stage, trimmed replica xbx),",
-           "16 pattern registers xr<i> read through the shared Johnson pointer xj (ckb = opposite phase),",
-           "32 section skew flops xs<i>_<layer> (opposite phase on ckb, in-phase on ck; event_model.skew_arrangement),",
-           "load_data<m> -> stage 16-m, load_we<k> writes word k; out_p/out_n full swing; tap2, tap16 to the DLL.",
-           "Supplies: vdda analog chains and biases, vddc stage clocks (l2f, TFF), vddd registers and logic, vddo output"])
+          ["core: 16-stage matched-delay generator core (N = 16, p = 4). ck_in -> inv/tgon pair -> 2 dcells -> tap0;",
+           "16 gen/stage cells: clock chain tap0..tap16, data chain a0..a16, one replica bias xbc (vbn, vctl)",
+           "16 pattern registers xr<i> read through the shared Johnson pointer xj (on ckb),",
+           "32 section skew flops xs<i>_<layer> (opposite phase on ckb, in-phase on ck; event_model.skew_arrangement);",
+           "ck/ckb from tap0 (buffer dcell, two l2f); load_data<m> -> stage 16-m, load_we<k> writes word k;",
+           "out_p/out_n full swing; tap2, tap16 to the DLL.",
+           "Supplies: vdda stages, input element, bias; vddc ck/ckb generation; vddd registers and logic; vddo output"])
 
 
 def main() -> int:
     leaf_cells()
     preg()
     jcount()
-    core_stage()
     core()
     return 0
 

@@ -33,11 +33,11 @@ def main(argv=None) -> int:
     pattern = load_pattern(a.pattern)
     from gen.netlist import netlist
     netlist(HERE / "top.sch")
-    settings = json.loads(core.SETTINGS.read_text())
     corners = a.corners.split(",")
+    taus = core.operating_points(corners)
     jobs = []
     for c in corners:
-        p = core.bench_params(pattern, settings[c], a.periods - core.FIRST_PULSE, core.TSTEP_PS)
+        p = core.bench_params(pattern, taus[c], a.periods - core.FIRST_PULSE, core.TSTEP_PS)
         p.pop("vctl")                                   # the DLL drives vctl
         jobs.append(runner.Job(HERE / "tb_top_lock.spice", c, params=p, timeout=6 * 3600))
     out = {}
@@ -52,7 +52,7 @@ def main(argv=None) -> int:
         for v, t0 in tauc[::10]:
             k = np.searchsorted(w["t"], t0)
             print(f"{c} t {t0 / 1e3:7.2f} ns: tauC {v:6.1f} ps  vctl {w['vctl'][k]:.4f} V  locked {w['locked'][k]:.2f}")
-        tau = json.loads(core.TAU_DEV.read_text())["corners"][c]
+        tau = taus[c]
         last = a.periods - 4
         wc = dict(w, i_a=w["t"] * 0, i_c=w["t"] * 0, i_d=w["t"] * 0, i_o=w["t"] * 0)
         an = core.analyse(wc, pattern, tau, 4, 1.4, first=last)

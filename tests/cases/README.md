@@ -28,6 +28,7 @@ Loader and checker: `upstream_edges/patterns.py`
 | `all_toggle.pat` | every slot `1` (256 edges) |
 | `single_edge.pat` | one edge in the loop (period 5, slot 9) |
 | `pulse_train_640ps.pat` | edge every 8 slots: 640 ps pulses |
+| `wide_walk.pat` | 29 edges 8 or 9 slots apart: every stage and every period used, no pulse under 8 slots |
 | `width_sweep.pat` | edges at triangular slot numbers: pulse widths 1,2,3,...,22 slots |
 | `random_1.pat`, `random_2.pat` | fair-coin bits, `random.Random(1)` / `(2)`, from `make_random.py` |
 | `bad/*.pat` | malformed inputs for the loader tests (see each header) |
