@@ -2,9 +2,9 @@
 * the load sequence and supplies. Included by tb_core_edges.spice and tb_core_edges_mc.spice.
 * params: vctl (V, the cells' 320 ps point, as the DLL would set it), trim0..2 (0/1), b<m>_<k> (bit m of load word k = register position k of stage 16-m),
 *         tstop (s). T = 1.28 ns; ck_in rises at j*T.
-* Sequence: DC operating point (KLU: about 25 s), then rst = 1 and gen_en = 0 from t = 0; word k on load_data at 0.2n + k*0.25n, load_we<k>
-* high 0.05n..0.2n later; rst falls at 4.25 T (the counter's d inputs are all 0 while rst = 1: one ckb edge
-* clears it); gen_en rises at 5 T. The skew flops flush in 4 periods: edges are compared from pulse 10 on.
+* Sequence: DC operating point (KLU), then rst = 1 and gen_en = 0 from t = 0; the load sequence of core_sources.cir;
+* rst falls at 3.25 T (the counter's d inputs are all 0 while rst = 1: one ckb edge
+* clears it); gen_en rises at 3.5 T. Edges are compared from pulse 8 on (measure.FIRST_PULSE).
 .include ../../build/net/core.spice
 * KLU: 2.6x faster on this 4500-device netlist (measured)
 .options klu

@@ -67,8 +67,35 @@ def _figures(per: dict, corners: list) -> list[str]:
 
 # findings of the development runs (edited by hand as they change)
 FINDINGS = [
-    "## Findings", "",
-    "- (to be filled from the runs of this revision)", ""]
+    "## Findings (development runs of this revision, schematic)", "",
+    "- Clock chain, the reason for missing edges at tt and ff_85: the chain's duty cycle is unstable at 781 MHz.",
+    "  Each element multiplies a duty-cycle error by ~1.3-1.5 (near the cells' bandwidth, cf. gen/dll: the",
+    "  16-element chain stops just above 320 ps), and the stage's l2f loads tap_p and tap_n unequally (output-",
+    "  side Miller capacitance), so every element shortens the high phase by a few ps. Core clock path from an",
+    "  ideal 50.0 % input: tap16 duty 0.317 at tt, chain stopped at tap 12 at ff_85; with the inverter/",
+    "  transmission-gate input (tap0 0.492 at tt) it stopped at tap 15 at tt; ss_m20 0.499 -> 0.41 (runs).",
+    "  Raw dcell chain without l2f: 0.500 at all 16 taps; with a mirrored (crossed-input) dummy l2f on every",
+    "  tap: 0.500 to tap 8, 0.42 at tap 16. A dummy l2f per tap costs ~16 x 35 uA and slows the chain (it",
+    "  moves vctl off the cells' 320 ps point): not kept. The fix belongs to the cells (issue 3: l2f input",
+    "  symmetry, delay-cell bandwidth at 781 MHz); until then the core's rows at tt and ff_85 fail.",
+    "- ck/ckb for the pointer and skew flops were first taken from ck_in (they led the TFF clocks by ~0.5 ns,",
+    "  past the T/4 hold of a section's 2nd and 4th positions), then from tap0 through a dcell and an l2f",
+    "  (they lagged ~0.5 ns, past the T/2 setup of the 1st and 3rd, and the pointer on that clock made stages 1",
+    "  and 2, which read the column directly, take the next word). Now ckb = l2f on tap1 and ck = l2f on tap3",
+    "  (rising edges only, so the chain's duty cycle does not move them), about T/2 and T after stage 1's clock.",
+    "- Pattern register: the write (0.42 um pass gates against the latch) did not flip a bit at tt or ss_m20,",
+    "  so the registers kept their power-up state, and the 16-bit read column took more than a period to swing",
+    "  at ss_m20 (a 1 was read for 2-3 words). Now: pass gates 1.26 um, 4x data drivers, a 0.25 ns write slot,",
+    "  select devices next to the column (0.84 / 1.68 um): a 1-0-0 pattern reads back word by word at ss_m20",
+    "  (register bench, debug run).",
+    "- ss_m20: the clock chain runs and the TFFs of pulse_train_640ps toggled exactly as the model's samples",
+    "  (8 of 8), but tauX is 461 ps (the data trim cannot reach 400 ps there, issue 3), so the 8-slot pulses",
+    "  become 8 x 141 = 1128 ps and 152 ps; the 152 ps pulses vanish in the data chain and the output misses",
+    "  edges. The edge rows at ss_m20 need the cells' tauX at 400 ps first.",
+    "- Input element: inverter + always-on transmission gate into two dcells (the DLL's reference twin is",
+    "  dll_inv + two dcells from ck_ref); the pair keeps tap0 near 50 % (two inverters gave 51.7 %). The",
+    "  residual difference between tap0 and the twin's output is a static offset the DLL spreads over 16",
+    "  elements (offset / 16 per tauC); not measured yet (needs gen/top).", ""]
 
 
 def write(tau, per, plan, mc, rows, long, seconds, chain=None) -> Path:

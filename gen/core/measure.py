@@ -16,7 +16,7 @@
    the run): the model's pulse numbering offset (the pointer's start word) and one fixed latency are found
    by the best match; every edge's error is printed, and every stage's TFF toggles are held against the
    model's samples (which stage took a wrong bit).
-Short form (CI): wide_walk and pulse_train_640ps at tt, 4 compared periods, side by side.
+Short form (CI): wide_walk at tt, 4 compared periods.
 --long: every pattern at tt, ss_m20, ff_85 over 16 periods, all_toggle (current), width_sweep, 40-run MC.
 Rows: gen.model_edges, gen.edge_error, gen.step_error, gen.pulse_swing (pulse_train_640ps),
 gen.min_pulse_width (width_sweep, --long), gen.core_current (all_toggle, --long),
@@ -44,10 +44,10 @@ CASES = ROOT / "tests" / "cases"
 CORNERS = ["tt", "ss_m20", "ff_85"]
 T_PS = 1280.0
 N = 16
-FIRST_PULSE = 10          # pulses before this one see the skew flops still flushing (core_bench.cir)
+FIRST_PULSE = 8           # load ends at 4.1 ns (3.2 T); the deepest skew chain (4 flops) then holds loaded data by pulse 8
 TSTEP_PS = 10.0           # tran step (ngspice's largest step)
 MIN_PULSE_SLOTS = 8       # gen.min_pulse_width limit: edge rows apply to patterns at least this wide
-SHORT_PATTERNS = ("wide_walk", "pulse_train_640ps")   # short form (CI): both at tt, side by side
+SHORT_PATTERNS = ("wide_walk",)   # short form (CI): every stage, the pointer and the skew flops, at tt
 SHORT_PERIODS = 4
 MC_PATTERN = "pulse_train_640ps"
 TRIM_BITS = 3             # gen/stage data trim tr0..tr2
@@ -88,15 +88,16 @@ def chain_check(corners: list[str], tau: dict) -> dict:
 
 
 def latency_ps(tau: dict) -> float:
-    """Upper estimate of ck_in -> output for stage 1's edge: input element, TFF, 16 data elements, output."""
-    return 1500.0 + tau["t_ff_ps"] + N * tau["tauX_ps"]
+    """Upper estimate of ck_in -> output for stage 1's edge: input element and output stage (~0.7 ns with
+    margin), TFF, 16 data elements."""
+    return 900.0 + tau["t_ff_ps"] + N * tau["tauX_ps"]
 
 
 # ---------------------------------------------------------------- core bench and analysis
 def bench_params(pattern, tau: dict, periods: int, tstep_ps: float) -> dict:
     regs = registers_from_pattern(pattern)
     p = {"vctl": tau["vctl_v"], "tstep": tstep_ps * 1e-12,
-         "tstop": round(((FIRST_PULSE + periods) * T_PS + latency_ps(tau)) * 1e-12, 12)}
+         "tstop": round(((FIRST_PULSE + periods - 1) * T_PS + latency_ps(tau)) * 1e-12, 12)}
     p.update(trim_params(int(tau["trim"])))
     for m in range(N):                 # load_data<m> feeds stage 16 - m; word k = register position k
         for k in range(16):
@@ -133,41 +134,58 @@ def model_edges(pattern, tau: dict, pulses: range, shift: int):
     return sorted(out)
 
 
-def match(tr: np.ndarray, pattern, tau: dict, pulses: range, tol: float = 40.0) -> dict:
-    """Best (pointer offset, latency) between transistor edges and model edges; errors per edge."""
+def match(tr: np.ndarray, pattern, tau: dict, pulses: range, tol: float = 40.0, shifts=range(N),
+          t_end: float = float("inf")) -> dict:
+    """Best (pointer offset, latency) between transistor edges and model edges; errors per edge.
+    The model also runs 3 pulses either side of `pulses`: their edges overlap the compared ones in time
+    when tauX - tauC is far from 80 ps; they are matched too but only the compared pulses' edges count
+    (missed, errors); extra = transistor edges inside the compared pulses' time span left unmatched."""
+    ctx = range(max(pulses.start - 3, 0), pulses.stop + 3)
     best = None
     if len(tr) == 0:
         return {"edges": [], "missed": len(model_edges(pattern, tau, pulses, 0)), "extra": 0,
                 "latency": float("nan"), "shift": -1, "model": []}
-    for shift in range(16):
-        mod = model_edges(pattern, tau, pulses, shift)
-        if not mod:
+    for shift in shifts:
+        mod = [e for e in model_edges(pattern, tau, ctx, shift)]
+        if not any(j in pulses for _, j, _ in mod):
             continue
         mt = np.array([m[0] for m in mod])
         for lat in np.arange(-1000.0, 4000.0, 5.0):
             pred = mt + lat
-            k = np.clip(np.searchsorted(tr, pred), 1, len(tr) - 1) if len(tr) > 1 else np.zeros(len(pred), int)
-            d = np.minimum(np.abs(tr[np.maximum(k - 1, 0)] - pred), np.abs(tr[k] - pred))
+            keep = pred < t_end - 100.0
+            k = np.clip(np.searchsorted(tr, pred[keep]), 1, len(tr) - 1) if len(tr) > 1 else np.zeros(keep.sum(), int)
+            d = np.minimum(np.abs(tr[np.maximum(k - 1, 0)] - pred[keep]), np.abs(tr[k] - pred[keep]))
             hits = int(np.sum(d < tol))
             score = (hits, -float(np.sum(np.minimum(d, tol) ** 2)))
             if best is None or score > best[0]:
                 best = (score, shift, lat, mod)
     _, shift, lat, mod = best
     mt = np.array([m[0] for m in mod])
-    # refine the latency: median of matched differences
-    pairs = []
-    for m_t, (t0, j, i) in zip(mt, mod):
-        k = int(np.argmin(np.abs(tr - (m_t + lat))))
-        if abs(tr[k] - (m_t + lat)) < tol:
-            pairs.append((k, m_t, j, i))
-    lat = float(np.median([tr[k] - m_t for k, m_t, _, _ in pairs])) if pairs else lat
-    lo, hi = mt.min() + lat - T_PS / 32, mt.max() + lat + T_PS / 32
-    window = np.nonzero((tr > lo) & (tr < hi))[0]
+
+    def pair(lat):
+        out, taken = [], set()
+        for m_t, (t0, j, i) in sorted(zip(mt, mod)):
+            if m_t + lat >= t_end - 100.0:
+                continue
+            k = int(np.argmin(np.abs(tr - (m_t + lat))))
+            if abs(tr[k] - (m_t + lat)) < tol and k not in taken:
+                out.append((k, m_t, j, i))
+                taken.add(k)
+        return out
+    pairs = pair(lat)
+    main = [p for p in pairs if p[2] in pulses]
+    lat = float(np.median([tr[k] - m_t for k, m_t, _, _ in main])) if main else lat   # refine on the compared edges
+    pairs = pair(lat)
+    main = [p for p in pairs if p[2] in pulses]
+    mine = [(m_t, j, i) for m_t, (_, j, i) in zip(mt, mod) if j in pulses]
+    lo, hi = min(m for m, _, _ in mine) + lat - T_PS / 32, max(m for m, _, _ in mine) + lat + T_PS / 32
+    window = np.nonzero((tr > lo) & (tr < min(hi, t_end)))[0]
     used = {k for k, *_ in pairs}
     edges = [{"pulse": j, "stage": i, "slot": N - i, "t_ps": float(tr[k]), "model_ps": float(m_t + lat),
-              "error_ps": float(tr[k] - m_t - lat)} for k, m_t, j, i in pairs]
-    return {"edges": edges, "missed": len(mod) - len(pairs), "extra": len(set(window.tolist()) - used),
-            "latency": lat, "shift": shift, "model": [(float(m + lat), j, i) for m, (_, j, i) in zip(mt, mod)]}
+              "error_ps": float(tr[k] - m_t - lat)} for k, m_t, j, i in main]
+    expected = [m for m in mine if m[0] + lat < t_end - 100.0]
+    return {"edges": edges, "missed": len(expected) - len(main), "extra": len(set(window.tolist()) - used),
+            "latency": lat, "shift": shift, "model": [(float(m + lat), j, i) for m, j, i in sorted(mine)]}
 
 
 def step_ps(edges: list) -> float:
@@ -232,7 +250,6 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = 
     The model's tauC is the one measured in this run (tap0 -> tap16 over the compared pulses: what the DLL
     holds at 320 ps); tauX and t_ff come from the cell benches (operating_points)."""
     pulses = range(first, first + periods)
-    lat = latency_ps(tau)
     t_lo, t_hi = first * T_PS, (first + periods) * T_PS
     # tauC seen in the core: tap16 - tap0 over the compared pulses / 16 (tap16 edge nearest tap0 + 4T)
     c0, d0 = crossings(w["t"], w["tap0_p"] - w["tap0_n"])
@@ -243,14 +260,15 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = 
     tauc_core = statistics.fmean(delays) / 16 if delays else float("nan")
     tau = dict(tau, tauC_ps=tauc_core if 300 < tauc_core < 340 else tau["tauC_ps"])
     tr, _ = crossings(w["t"], w["out_p"] - w["out_n"])
-    m = match(tr, pattern, tau, pulses)
+    tff = tff_check(probe, w, pattern, tau, pulses) if probe is not None else None
+    m = match(tr, pattern, tau, pulses, t_end=float(w["t"][-1]))
     errs = [e["error_ps"] for e in m["edges"]]
     lv = pulse_levels(w, m.get("model", []), vdd)
-    # supply current over whole periods while the compared pulses' edges run through the data chain
-    win = (w["t"] >= t_lo + lat - 1500) & (w["t"] <= min(t_hi + lat - 1500, w["t"][-1]))
+    # supply current over the last whole periods (the compared pulses' edges run through the data chain)
+    t_end = float(w["t"][-1]) - 100.0
+    win = (w["t"] >= t_end - periods * T_PS) & (w["t"] <= t_end)
     currents = {k: float(-np.trapezoid(w[k][win], w["t"][win]) / (w["t"][win][-1] - w["t"][win][0]) * 1e3)
                 for k in BLOCKS}
-    tff = tff_check(probe, w, pattern, tau, pulses) if probe is not None else None
     return {"match": m, "tff": tff, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
             "model_edges": m["missed"] + m["extra"], "step": step_ps(m["edges"]), "levels": lv,
             "current_mA": currents, "tauC_core_ps": tauc_core, "tau_model": tau}

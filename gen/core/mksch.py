@@ -76,7 +76,7 @@ def leaf_cells() -> None:
                   ("col", "inout")] + PW,
          [("MN1", NR, 0.42, 0.15, "q", "qb", "vss", "vss"), ("MP1", PR, 0.42, 0.15, "q", "qb", "vdd", "vdd"),
           ("MN2", NR, 0.42, 0.15, "qb", "q", "vss", "vss"), ("MP2", PR, 0.42, 0.15, "qb", "q", "vdd", "vdd"),
-          ("MA1", NR, 0.42, 0.15, "q", "we", "dl", "vss"), ("MA2", NR, 0.42, 0.15, "qb", "we", "dlb", "vss"),
+          ("MA1", NR, 1.26, 0.15, "q", "we", "dl", "vss"), ("MA2", NR, 1.26, 0.15, "qb", "we", "dlb", "vss"),
           ("MRN1", NR, 0.84, 0.15, "col", "sel", "rn", "vss"), ("MRN2", NR, 0.84, 0.15, "rn", "q", "vss", "vss"),
           ("MRP1", P, 1.68, 0.35, "col", "selb", "rp", "vdd"), ("MRP2", P, 1.68, 0.35, "rp", "q", "vdd", "vdd")],
          ["pbit: pattern bit. Latch MN1/MP1/MN2/MP2 (q, qb), write MA1/MA2 from dl/dlb while we = 1,",
@@ -196,7 +196,7 @@ def core() -> None:
            X("xj", "jcount", ckb="ckb", rst="rst", **{f"sel{k}": f"sel{k}" for k in range(16)},
              **{f"selb{k}": f"selb{k}" for k in range(16)}, **D)]
     for m in range(16):
-        ins += [X(f"xlb{m}", "inv", a=f"load_data{m}", y=f"dlb{m}", **D), X(f"xlt{m}", "inv", a=f"dlb{m}", y=f"dl{m}", **D)]
+        ins += [X(f"xlb{m}", "invx4", a=f"load_data{m}", y=f"dlb{m}", **D), X(f"xlt{m}", "invx4", a=f"dlb{m}", y=f"dl{m}", **D)]
     flops = skew_arrangement()
     for i in range(1, NSTAGE + 1):
         m = NSTAGE - i            # load_data bit m feeds stage 16 - m

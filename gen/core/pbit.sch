@@ -34,12 +34,12 @@ C {lab_pin.sym} 680 30 0 0 {name=l_MP2_D lab=qb}
 C {lab_pin.sym} 640 0 0 1 {name=l_MP2_G lab=q}
 C {lab_pin.sym} 680 -30 0 0 {name=l_MP2_S lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l_MP2_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MA1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MA1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l_MA1_D lab=q}
 C {lab_pin.sym} 860 0 0 1 {name=l_MA1_G lab=we}
 C {lab_pin.sym} 900 30 0 0 {name=l_MA1_S lab=dl}
 C {lab_pin.sym} 900 0 0 0 {name=l_MA1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MA2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MA2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_MA2_D lab=qb}
 C {lab_pin.sym} 1080 0 0 1 {name=l_MA2_G lab=we}
 C {lab_pin.sym} 1120 30 0 0 {name=l_MA2_S lab=dlb}
