@@ -20,3 +20,5 @@ open:
    reason: "the trim spans only ~16 %"}
 - {id: datael.taux_range_high, corner: ff_85, view: schematic, issue: 3, measured: 434.7,
    reason: "as tt"}
+- {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 8,
+   reason: "the core's 16-element clock chain loses its clock before tap 16 at the cells' 320 ps vctl (duty-cycle error grows ~1.3-1.5x per element at 781 MHz, the l2f loads tap_p and tap_n unequally; gen/core datasheet): the later stages get no TFF clock and the output misses edges; needs the cells' fix (issue 3)"}

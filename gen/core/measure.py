@@ -50,6 +50,7 @@ MIN_PULSE_SLOTS = 8       # gen.min_pulse_width limit: edge rows apply to patter
 SHORT_PATTERNS = ("wide_walk",)   # short form (CI): every stage, the pointer and the skew flops, at tt
 SHORT_PERIODS = 4
 MC_PATTERN = "pulse_train_640ps"
+NOMINAL_LATENCY_PS = 800.0  # ck_in -> tap0 (~0.33 ns) + output stage (~0.5 ns): used when no edge matched
 TRIM_BITS = 3             # gen/stage data trim tr0..tr2
 TAU_CELLS = runner.BUILD / "results" / "tau_corners.json"
 PROBE_COLS = [f"q{i}" for i in range(1, 17)] + [f"t{i}" for i in range(1, 17)] + ["ck", "ckb", "col1"]
@@ -174,7 +175,8 @@ def match(tr: np.ndarray, pattern, tau: dict, pulses: range, tol: float = 40.0, 
         return out
     pairs = pair(lat)
     main = [p for p in pairs if p[2] in pulses]
-    lat = float(np.median([tr[k] - m_t for k, m_t, _, _ in main])) if main else lat   # refine on the compared edges
+    # refine on the compared edges; none matched: count the model's edges at the nominal latency
+    lat = float(np.median([tr[k] - m_t for k, m_t, _, _ in main])) if main else NOMINAL_LATENCY_PS
     pairs = pair(lat)
     main = [p for p in pairs if p[2] in pulses]
     mine = [(m_t, j, i) for m_t, (_, j, i) in zip(mt, mod) if j in pulses]
