@@ -18,3 +18,5 @@ open:
    reason: "short-form lock from the low rail: the coarse loop ramps tauC 153 -> 320 ps in ~68 periods but does not leave coarse at 2 tauC = T/2; vctl runs on, the chain stops past ~330 ps and ngspice stops (timestep too small) at period 84; the converted tap2 edge runs ~100-120 ps ahead of the reference falling edge at the lock point, so every coarse decision is add"}
 - {id: dll.loopcap_density, corner: tt, view: schematic, issue: 4, measured: 3.85,
    reason: "the dcell re-size moved the tt lock voltage to 0.86 V: the pfet cap to VDD sees Vsg 0.54 V, near its collapse; part of it as an nfet cap to vss is the fix"}
+- {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 8,
+   reason: "the core's 16-element clock chain loses its clock before tap 16 at the cells' 320 ps vctl (duty-cycle error grows ~1.3-1.5x per element at 781 MHz, the l2f loads tap_p and tap_n unequally; gen/core datasheet): the later stages get no TFF clock and the output misses edges; needs the cells' fix (issue 3)"}
