@@ -83,3 +83,23 @@ def test_track_too_close_fails_drc_only(cell):
     v = check(c, widen_vbn(c, tcl, 0.08, work / "close.tcl"), sch, work / "close")
     assert any("(met2.2)" in why for why in v.drc), v.drc
     assert v.lvs.ok
+
+def test_fix_grounded_caps_removes_extresist_double_count(tmp_path):
+    """extresist puts each coupling onto the grounded C as well (magic issue 550): the fix brings a
+    net's grounded C back to the plain extraction's substrate C, and keeps a lost coupling grounded."""
+    from upstream_edges.rowcell import fix_grounded_caps
+    plain = tmp_path / "c.spice"
+    plain.write_text("C0 a b 0.5f\nC1 a vss 0.3f\nC2 b vss 0.2f\nC3 a t# 0.1f\nC4 t# vss 0.05f\n")
+    rc = tmp_path / "rc.spice"
+    # a and b keep their coupling; a's nodes carry 0.3 + 0.5 + 0.1 (doubled couplings), t lost its coupling
+    rc.write_text("C0 a b 0.5f\nC1 a.t0 vss 0.5f\nC2 a.n0 vss 0.4f\nC3 b.t0 vss 0.7f\nC4 t.t0 vss 0.15f\n")
+    out = fix_grounded_caps(rc, plain)
+    caps = {}
+    for line in rc.read_text().splitlines():
+        w = line.split()
+        caps[w[1]] = caps.get(w[1], 0.0) + float(w[3].rstrip("f"))
+    assert abs(caps["a.t0"] + caps["a.n0"] - (0.3 + 0.1)) < 1e-6     # substrate + the lost coupling to t
+    assert abs(caps["b.t0"] - 0.2) < 1e-6
+    assert abs(caps["t.t0"] - (0.05 + 0.1)) < 1e-6
+    assert abs(caps["a"] - 0.5) < 1e-9                               # the kept coupling is untouched
+    assert abs(out["a"][0] - 0.9) < 1e-9 and (tmp_path / "rc.raw").exists()

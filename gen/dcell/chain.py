@@ -5,10 +5,12 @@ A sweep point is valid when every element passes the edge on (16 delays found), 
 delay is within 10 % of the first's (no decay along the chain) and tap 16 keeps at least 80 % of tap 1's
 single-ended swing and at least 0.25 V. The range is the first to the last point of the first run of
 valid points from the fast end (Vctl at the 0.43 V clamp) on; clamp_valid says whether the clamp point
-itself is valid.
+itself is valid (in the short form the points are the clamp and the tune bench's 320 ps and 368 ps
+points, so the range is between those).
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from upstream_edges import runner
@@ -18,8 +20,13 @@ BENCH = HERE / "tb_dcell_chain.spice"
 NELEM = 16
 
 
+def no_wire_estimate(text: str, view: str) -> str:
+    """The extracted view carries its own wiring: drop the benches' wiring estimate (cw) there."""
+    return re.sub(r"(?m)^(\.param .*\bcw=)\S+", r"\g<1>0", text) if view == "extracted" else text
+
+
 def bench(view: str, cell_net: Path, bias_net: Path, work: Path) -> Path:
-    text = BENCH.read_text().replace("../../build/net/dcell.spice", str(cell_net)).replace(
+    text = no_wire_estimate(BENCH.read_text(), view).replace("../../build/net/dcell.spice", str(cell_net)).replace(
         "../../build/net/dcell_bias.spice", str(bias_net))
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"tb_dcell_chain_{view}.spice"
@@ -28,7 +35,7 @@ def bench(view: str, cell_net: Path, bias_net: Path, work: Path) -> Path:
 
 
 def job(tb: Path, corner: str, v0: float, dv: float, npts: int) -> runner.Job:
-    return runner.Job(tb, corner, params=dict(v0=v0, dv=dv, npts=npts), tag="chain")
+    return runner.Job(tb, corner, params=dict(v0=v0, dv=dv, npts=npts), tag=f"chain{v0:.3f}")
 
 
 def points(run: dict) -> list[dict]:

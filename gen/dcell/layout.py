@@ -33,8 +33,7 @@ BIAS = {"vbn": "lr", "vbp": "lr"}
 BIAS_TRACKS = {"vbn": 0, "vbp": -1}
 PEX = runner.BUILD / "genlayout" / "dcell_pex"
 VIEWS = ("schematic", "extracted")
-CHAIN_DV, CHAIN_NPTS = 0.1, 9        # chain sweep: Vctl 0.43 .. 1.23 V
-MC_RUNS = 20
+MC_RUNS = 20                         # extracted-view mismatch runs (--long only)
 
 
 def dcell() -> tuple[RowCell, Path]:
@@ -55,7 +54,7 @@ def dcell_bias() -> tuple[RowCell, Path]:
 
 
 def bench(view: str, cell_net: Path, bias_net: Path, name: str = "tb_dcell_tune") -> Path:
-    text = (HERE / f"{name}.spice").read_text()
+    text = chain.no_wire_estimate((HERE / f"{name}.spice").read_text(), view)
     text = text.replace("../../build/net/dcell.spice", str(cell_net)).replace(
         "../../build/net/dcell_bias.spice", str(bias_net))
     path = PEX / f"{name}_{view}.spice"
@@ -74,59 +73,85 @@ def compare(long: bool) -> dict:
     tb = {(v, n): bench(v, *nets[v], n) for v in VIEWS for n in ("tb_dcell_tune", "tb_dcell_psrr", "tb_dcell_mc")}
     ch = {v: chain.bench(v, *nets[v], PEX) for v in VIEWS}
     vdd = {c: float(sch.spec.corner(c)["vdd"]) for c in sch.CORNERS}
-    dv = 0.01 if long else 0.05
+    # the schematic figures come from gen.dcell.measure's run (build/dcell/op.json) in the short form
+    known = json.loads(sch.OP_FILE.read_text()) if sch.OP_FILE.exists() else {}
+    reuse = not long and all("sweep" in known.get(c, {}) for c in sch.CORNERS)
+    run_views = ["extracted"] if reuse else list(VIEWS)
+    dv = 0.05 if long else 0.1
     npts = int(round((1.23 - sch.CLAMP) / dv)) + 1
-    # one round: the tune sweeps and the 781 MHz chain sweeps of both views
-    jobs = [runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=sch.CLAMP, v0=sch.CLAMP, dv=dv, npts=npts), tag="sw")
-            for v in VIEWS for c in sch.CORNERS]
-    jobs += [chain.job(ch[v], c, sch.CLAMP, CHAIN_DV, CHAIN_NPTS) for v in VIEWS for c in sch.CORNERS]
-    done = iter(runner.run_jobs(jobs))
-    sweep = {(v, c): sch.sweep_points(next(done).runs[0], vdd[c]) for v in VIEWS for c in sch.CORNERS}
-    chains = {(v, c): chain.points(next(done).runs[0]) for v in VIEWS for c in sch.CORNERS}
-    v320 = {}
+    sweep = {("schematic", c): known[c]["sweep"] for c in sch.CORNERS} if reuse else {}
+    done = runner.run_jobs([runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=sch.CLAMP, v0=sch.CLAMP, dv=dv,
+                                                                                  npts=npts), tag="sw")
+                            for v in run_views for c in sch.CORNERS])
+    for r in done:
+        sweep[(r.job.bench.stem.rsplit("_", 1)[1], r.job.corner)] = sch.sweep_points(r.runs[0], vdd[r.job.corner])
+    v320, vslow, v368 = {}, {}, {}
     for key, pts in sweep.items():
         try:
-            v320[key] = sch.solve_target(sch.valid_span(pts))
+            span = sch.valid_span(pts)
+            v320[key], vslow[key] = sch.solve_target(span), span[-1]["vctl"]
         except runner.BenchError:
-            v320[key] = None
-    # second round at each view's own 320 ps point: gain, swing, current, supply step, mismatch (tt)
+            v320[key], vslow[key] = None, None
+        try:
+            v368[key] = sch.solve_target(sch.valid_span(pts), 368.0)
+        except runner.BenchError:
+            v368[key] = vslow[key]
+    # second round: each view's own 320 ps point (gain, swing, current, supply step, mismatch at tt in --long)
+    # and the 781 MHz chain (short: at the clamp and at the tune bench's 320 ps and 368 ps (+15 %) points;
+    # long: 50 mV steps from the clamp)
     jobs, keys = [], []
-    for (v, c), vc in v320.items():
-        if vc is None:
-            continue
-        jobs += [runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=vc, v0=vc - 0.01, dv=0.02, npts=2), tag="op"),
-                 runner.Job(tb[(v, "tb_dcell_psrr")], c, params=dict(vctl=vc, dvdd=0.01))]
-        keys += [(v, c, "op"), (v, c, "psrr")]
-        if c == "tt":
-            mc = runner.split_mc(runner.Job(tb[(v, "tb_dcell_mc")], c, mc_runs=40 if long else MC_RUNS, seed=1,
-                                            params=dict(vctl=vc)), 2)
-            jobs += mc
-            keys += [(v, c, "mc")] * len(mc)
+    for v in VIEWS:
+        for c in sch.CORNERS:
+            if long:
+                at = [(sch.CLAMP, 0.05, 17)]
+            else:
+                at = [(x, 0.0, 1) for x in (sch.CLAMP, v320[(v, c)], v368[(v, c)]) if x is not None]
+            for x, step, n in at:
+                jobs.append(chain.job(ch[v], c, round(x, 4), step, n))
+                keys.append((v, c, "chain"))
+            vc = v320[(v, c)]
+            if v not in run_views or vc is None:
+                continue
+            jobs += [runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=vc, v0=vc - 0.01, dv=0.02, npts=2), tag="op"),
+                     runner.Job(tb[(v, "tb_dcell_psrr")], c, params=dict(vctl=vc, dvdd=0.01))]
+            keys += [(v, c, "op"), (v, c, "psrr")]
+            if c == "tt" and long:
+                mc = runner.split_mc(runner.Job(tb[(v, "tb_dcell_mc")], c, mc_runs=MC_RUNS, seed=1, params=dict(vctl=vc)), 2)
+                jobs += mc
+                keys += [(v, c, "mc")] * len(mc)
     res2: dict = {}
     for k, r in zip(keys, runner.run_jobs(jobs)):
         res2.setdefault(k, []).append(r)
-    out = {"extraction": {"dcell": {"R": n_r, "C": n_c}, "dcell_bias": {"R": n_rb, "C": n_cb}}, "views": {}}
+    out = {"extraction": {"dcell": {"R": n_r, "C": n_c}, "dcell_bias": {"R": n_rb, "C": n_cb}}, "views": {},
+           "schematic_from": str(sch.OP_FILE) if reuse else "this run"}
     for v in VIEWS:
         for c in sch.CORNERS:
             pts = sweep[(v, c)]
-            fig = dict(v320=v320[(v, c)], tau_fast=pts[0]["tau"], fast_valid=pts[0]["valid"],
-                       vlo_fast=pts[0]["vlo"], chain=chain.tau_range(chains[(v, c)]),
+            cp = sorted((p for r in res2[(v, c, "chain")] for p in chain.points(r.runs[0])), key=lambda p: p["vctl"])
+            fig = dict(v320=v320[(v, c)], tau_fast=pts[0]["tau"], fast_valid=pts[0]["valid"], vlo_fast=pts[0]["vlo"],
+                       chain=chain.tau_range(cp),
                        chain_points=[dict(vctl=p["vctl"], tau=p["tau"], d1=p["d"][0], d16=p["d"][-1], sw1=p["sw1"],
-                                          sw16=p["sw16"], valid=p["valid"]) for p in chains[(v, c)]],
-                       sweep=[dict(vctl=p["vctl"], tau=p["tau"], swing=p["swing"], icell=p["icell"], vbn=p["vbn"],
-                                   valid=p["valid"]) for p in pts])
+                                          sw16=p["sw16"], icell=p["icell"], valid=p["valid"]) for p in cp],
+                       sweep=[{k: p[k] for k in ("vctl", "tau", "swing", "icell", "vbn", "valid")} for p in pts])
             if v320[(v, c)] is not None:
                 span = sch.valid_span(pts)
                 fig.update(tau_slow=span[-1]["tau"], vslow=span[-1]["vctl"])
-                a, b = sch.sweep_points(res2[(v, c, "op")][0].runs[0], vdd[c])
-                fig.update(tau=math.sqrt(a["tau"] * b["tau"]), gain=(b["tau"] - a["tau"]) / 0.02,
-                           swing=(a["swing"] + b["swing"]) / 2, icell=(a["icell"] + b["icell"]) / 2,
-                           vbn=(a["vbn"] + b["vbn"]) / 2)
-                p = res2[(v, c, "psrr")][0].runs[0]
-                fig["supply_sens"] = p["tau1"] - p["tau0"]
-                if c == "tt":
-                    taus = [run["tau"] for r in res2[(v, c, "mc")] for run in r.runs]
-                    fig.update(sigma=statistics.stdev(taus), mc_mean=statistics.mean(taus), mc_runs=len(taus))
+                if v in run_views:
+                    a, b = sch.sweep_points(res2[(v, c, "op")][0].runs[0], vdd[c])
+                    fig.update(tau=math.sqrt(a["tau"] * b["tau"]), gain=(b["tau"] - a["tau"]) / 0.02,
+                               swing=(a["swing"] + b["swing"]) / 2, icell=(a["icell"] + b["icell"]) / 2,
+                               vbn=(a["vbn"] + b["vbn"]) / 2)
+                    p = res2[(v, c, "psrr")][0].runs[0]
+                    fig["supply_sens"] = p["tau1"] - p["tau0"]
+                    if (v, c, "mc") in res2:
+                        taus = [run["tau"] for r in res2[(v, c, "mc")] for run in r.runs]
+                        fig.update(sigma=statistics.stdev(taus), mc_mean=statistics.mean(taus), mc_runs=len(taus))
+                else:
+                    k = known[c]
+                    fig.update(tau=k["tau"], gain=k["gain"], swing=k["swing"], icell=k["icell"], vbn=k["vbn"],
+                               supply_sens=k["dtau"])
+                    if c == "tt" and "sigma" in k:
+                        fig.update(sigma=k["sigma"], mc_mean=k["mc_mean"], mc_runs=k["mc_runs"])
             out["views"].setdefault(v, {})[c] = fig
     return out
 
@@ -166,9 +191,10 @@ def write_section(res: dict, caps: dict, long: bool) -> None:
              "Wiring capacitance per net of one cell after that (fF, sum of its parasitic capacitors): "
              + ", ".join(f"{n} {caps.get(n, 0.0):.2f}" for n in ("outp", "outn", "inp", "inn", "vbn", "vbp")) + ".",
              "", "Both views run the same benches (every cell of the bench and the bias in that view): tb_dcell_tune "
-             "(sweep, then the view's own 320 ps Vctl +-10 mV), tb_dcell_psrr, tb_dcell_mc (tt, "
-             f"{V['schematic']['tt'].get('mc_runs', MC_RUNS)} runs, seed 1) and tb_dcell_chain (16 elements at "
-             "781.25 MHz). Limits are the frozen rows (the table checks the schematic view; the extracted view is "
+             "(sweep, then the view's own 320 ps Vctl +-10 mV), tb_dcell_psrr, tb_dcell_mc (tt, seed 1; the "
+             "extracted view in --long only) and tb_dcell_chain (16 elements at 781.25 MHz). The schematic benches "
+             "put the wiring estimate cw = 3.5 fF on every cell output (the extracted net capacitance of one output "
+             "net plus the next cell's input net, 3.3-3.7 fF); the extracted view runs with cw = 0. Limits are the frozen rows (the table checks the schematic view; the extracted view is "
              "reported here).", "",
              "| row | corner | schematic | extracted | limit | verdict sch / ext |", "|---|---|---|---|---|---|"]
     for row, key, f in ROWS:
@@ -178,18 +204,20 @@ def write_section(res: dict, caps: dict, long: bool) -> None:
             s, e = V["schematic"][c].get(key), V["extracted"][c].get(key)
             lines.append(f"| {row} | {c} | {fmt(s, f)} | {fmt(e, f)} | {sch.spec.row(row)['limit']} | "
                          f"{verdict(row, s)} / {verdict(row, e)} |")
-    lines += ["", "| corner | view | Vctl 320 (V) | Vbn (V) | fast end valid | chain tauC range at 781 MHz (ps) | "
-              "chain Vctl 320 (V) | chain valid points |", "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "| corner | view | Vctl 320 (V) | Vbn (V) | fast end (tune) valid | chain at 781 MHz: Vctl V -> tauC ps "
+              "(tap 1 / tap 16 swing V) | chain tauC range (ps) |", "|---|---|---|---|---|---|---|"]
     for c in sch.CORNERS:
         for v in VIEWS:
             f = V[v][c]
             r = f["chain"]
+            pts = "; ".join(f"{p['vctl']:.3f} -> {fmt(p['tau'])} ({p['sw1']:.2f} / {p['sw16']:.2f})"
+                            + ("" if p["valid"] else " invalid") for p in f["chain_points"])
             lines.append(f"| {c} | {v} | {fmt(f['v320'], '{:.3f}')} | {fmt(f.get('vbn'), '{:.3f}')} | "
                          f"{'yes' if f['fast_valid'] else 'no (low level ' + format(f['vlo_fast'], '.3f') + ' V)'} | "
-                         f"{fmt(r['fast'])} .. {fmt(r['slow'])} | {fmt(r['v320'], '{:.3f}')} | "
-                         f"{r['n_valid']} of {len(f['chain_points'])} |")
+                         f"{pts} | {fmt(r['fast'])} .. {fmt(r['slow'])} |")
     lines += ["", f"Chain: ideal differential clock (T = 1.28 ns, 50 % duty) -> two driver cells -> 16 elements -> "
-              f"two load cells, one replica bias, Vctl from {sch.CLAMP} V in {CHAIN_DV} V steps. " + chain.__doc__.split(
+              f"two load cells, one replica bias, Vctl " + (f"from the {sch.CLAMP} V clamp to "
+              f"1.23 V in 50 mV steps. " if long else "the clamp, and the tune bench's 320 ps and 368 ps (+15 %) Vctl. ") + chain.__doc__.split(
                   "\n\n")[1].replace("\n", " "), ""]
     write_layout_section(HERE / "datasheet.md", sch.LAYOUT_MARK, lines)
 

@@ -101,12 +101,15 @@ def main(argv=None) -> int:
         op[c] = dict(vctl=v320[c], tau=math.sqrt(a["tau"] * b["tau"]), gain=(b["tau"] - a["tau"]) / 0.02,
                      swing=(a["swing"] + b["swing"]) / 2, icell=(a["icell"] + b["icell"]) / 2,
                      vbn=(a["vbn"] + b["vbn"]) / 2, valid=a["valid"] and b["valid"])
-    for c in CORNERS:     # the sweep's ends, for gen.dcell.layout's extracted-view comparison
-        op[c].update(vslow=span[c][-1]["vctl"], tau_fast=pts[c][0]["tau"], tau_slow=span[c][-1]["tau"])
+    for c in CORNERS:     # the sweep and its ends, for gen.dcell.layout's schematic-vs-extracted comparison
+        op[c].update(vslow=span[c][-1]["vctl"], tau_fast=pts[c][0]["tau"], tau_slow=span[c][-1]["tau"],
+                     sweep=[{k: p[k] for k in ("vctl", "tau", "vhi", "vlo", "swing", "icell", "vbn", "valid")}
+                            for p in pts[c]])
     for c, r in zip(CORNERS, done[3:6]):
         op[c].update(tau0=r.runs[0]["tau0"], tau1=r.runs[0]["tau1"], dtau=r.runs[0]["tau1"] - r.runs[0]["tau0"])
     taus = [run["tau"] for r in done[6:] for run in r.runs]
     mc_mean, mc_sigma = statistics.mean(taus), statistics.stdev(taus)
+    op["tt"].update(sigma=mc_sigma, mc_mean=mc_mean, mc_runs=len(taus))
 
     m = results.measurement
     rows = []
@@ -179,7 +182,10 @@ def write_datasheet(pts, span, op, rows, mc_mean, mc_sigma, n_mc, long) -> None:
              "fast end at the 0.43 V clamp is reported as measured and its note says so.",
              "Clock delay element = two cells. Benches: ideal full-swing pulse -> two driver cells -> DUT element",
              "-> two load cells, all on the same replica bias; delay = mean of rise and fall 50 % differential crossings.",
-             "Valid point: high level within 50 mV of Vdd, swing within 50 mV of Vdd - Vctl, Vbn below Vdd - 50 mV,",
+             "Every cell output of the benches carries the wiring estimate cw = 3.5 fF (bench capacitor, not part of",
+             "the cell): the extracted capacitance of one output net plus the next cell's input net in the layout",
+             "(3.3-3.7 fF; the schematic-vs-extracted table below checks the estimate).",
+             "Levels are the maximum and minimum of one output over two periods. Valid point: high level within 50 mV of Vdd, swing within 50 mV of Vdd - Vctl, Vbn below Vdd - 50 mV,",
              "swing >= 0.25 V; the slow end is the last valid sweep point of the valid run that holds 320 ps.", "",
              "| row | corner | value | limit | verdict | note |", "|---|---|---|---|---|---|"]
     for r in rows:

@@ -9,7 +9,7 @@
 *   the differential signal), icell_k (uA, supply current of the cells of elements 8 and 9 / 4)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
-.param per=1.28n tr=30p
+.param per=1.28n tr=30p cw=3.5f
 vsup vdd 0 {vdd}
 vcur vddd 0 {vdd}
 vbp vbp 0 {v0}
@@ -52,6 +52,79 @@ xe16a t15p t15n vbn vbp m16p m16n vdd 0 dcell
 xe16b m16p m16n vbn vbp t16p t16n vdd 0 dcell
 xl1 t16p t16n vbn vbp l1p l1n vdd 0 dcell
 xl2 l1p l1n vbn vbp l2p l2n vdd 0 dcell
+* wiring estimate of each cell output (as in tb_dcell_tune); the extracted view sets cw=0
+cw_dp dp 0 {cw}
+cw_dn dn 0 {cw}
+cw_t0p t0p 0 {cw}
+cw_t0n t0n 0 {cw}
+cw_m1p m1p 0 {cw}
+cw_m1n m1n 0 {cw}
+cw_t1p t1p 0 {cw}
+cw_t1n t1n 0 {cw}
+cw_m2p m2p 0 {cw}
+cw_m2n m2n 0 {cw}
+cw_t2p t2p 0 {cw}
+cw_t2n t2n 0 {cw}
+cw_m3p m3p 0 {cw}
+cw_m3n m3n 0 {cw}
+cw_t3p t3p 0 {cw}
+cw_t3n t3n 0 {cw}
+cw_m4p m4p 0 {cw}
+cw_m4n m4n 0 {cw}
+cw_t4p t4p 0 {cw}
+cw_t4n t4n 0 {cw}
+cw_m5p m5p 0 {cw}
+cw_m5n m5n 0 {cw}
+cw_t5p t5p 0 {cw}
+cw_t5n t5n 0 {cw}
+cw_m6p m6p 0 {cw}
+cw_m6n m6n 0 {cw}
+cw_t6p t6p 0 {cw}
+cw_t6n t6n 0 {cw}
+cw_m7p m7p 0 {cw}
+cw_m7n m7n 0 {cw}
+cw_t7p t7p 0 {cw}
+cw_t7n t7n 0 {cw}
+cw_m8p m8p 0 {cw}
+cw_m8n m8n 0 {cw}
+cw_t8p t8p 0 {cw}
+cw_t8n t8n 0 {cw}
+cw_m9p m9p 0 {cw}
+cw_m9n m9n 0 {cw}
+cw_t9p t9p 0 {cw}
+cw_t9n t9n 0 {cw}
+cw_m10p m10p 0 {cw}
+cw_m10n m10n 0 {cw}
+cw_t10p t10p 0 {cw}
+cw_t10n t10n 0 {cw}
+cw_m11p m11p 0 {cw}
+cw_m11n m11n 0 {cw}
+cw_t11p t11p 0 {cw}
+cw_t11n t11n 0 {cw}
+cw_m12p m12p 0 {cw}
+cw_m12n m12n 0 {cw}
+cw_t12p t12p 0 {cw}
+cw_t12n t12n 0 {cw}
+cw_m13p m13p 0 {cw}
+cw_m13n m13n 0 {cw}
+cw_t13p t13p 0 {cw}
+cw_t13n t13n 0 {cw}
+cw_m14p m14p 0 {cw}
+cw_m14n m14n 0 {cw}
+cw_t14p t14p 0 {cw}
+cw_t14n t14n 0 {cw}
+cw_m15p m15p 0 {cw}
+cw_m15n m15n 0 {cw}
+cw_t15p t15p 0 {cw}
+cw_t15n t15n 0 {cw}
+cw_m16p m16p 0 {cw}
+cw_m16n m16n 0 {cw}
+cw_t16p t16p 0 {cw}
+cw_t16n t16n 0 {cw}
+cw_l1p l1p 0 {cw}
+cw_l1n l1n 0 {cw}
+cw_l2p l2p 0 {cw}
+cw_l2n l2n 0 {cw}
 .control
   let per = 1.28n
   let tend = 0.2n + 15*per
@@ -62,7 +135,7 @@ xl2 l1p l1n vbn vbp l2p l2n vdd 0 dcell
     let vc = v0 + k*dv
     alter vbp dc = $&vc
     echo vctl_$&k = $&vc
-    tran 5p $&tend 0 5p
+    tran 5p $&tend 0 20p
     let tp0 = 0
     meas tran tp0 when v(t0p)=v(t0n) rise=3
     let tp1 = 0

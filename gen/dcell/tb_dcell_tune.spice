@@ -6,7 +6,7 @@
 *   vhi_k vlo_k (V, max and min of a3p over the last two periods), vbn_k (V), icell_k (uA, supply current of cell xd1)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
-.param per=3n tr=60p
+.param per=3n tr=60p cw=3.5f
 vsup vdd 0 {vdd}
 vcur vddd 0 {vdd}
 vbp vbp 0 {vctl}
@@ -19,6 +19,20 @@ xd1 a2p a2n vbn vbp a3p a3n vddd 0 dcell
 xd2 a3p a3n vbn vbp a4p a4n vdd 0 dcell
 x5 a4p a4n vbn vbp a5p a5n vdd 0 dcell
 x6 a5p a5n vbn vbp a6p a6n vdd 0 dcell
+* wiring estimate of each cell output (its own output net and the next cell's input net in the
+* extracted layout, see the datasheet); the extracted view sets cw=0 (gen.dcell.layout)
+cw1p a1p 0 {cw}
+cw1n a1n 0 {cw}
+cw2p a2p 0 {cw}
+cw2n a2n 0 {cw}
+cw3p a3p 0 {cw}
+cw3n a3n 0 {cw}
+cw4p a4p 0 {cw}
+cw4n a4n 0 {cw}
+cw5p a5p 0 {cw}
+cw5n a5n 0 {cw}
+cw6p a6p 0 {cw}
+cw6n a6n 0 {cw}
 .control
   let per = 3n
   let t0 = 1n + per
