@@ -20,9 +20,9 @@ open:
    reason: "the trim spans only ~16 %"}
 - {id: datael.taux_range_high, corner: ff_85, view: schematic, issue: 3, measured: 434.7,
    reason: "as tt"}
-- {id: dcell.current, corner: tt, view: schematic, issue: 3, measured: 28.9,
-   reason: "the row-generator layout puts 3.5 fF of wiring on every cell node (extracted; the benches carry it as cw); 14 uA needs <= ~1 fF (docs/analysis/dcell-wire-load.md): a hand-compacted cell or a revised current budget"}
-- {id: dcell.current, corner: ss_m20, view: schematic, issue: 3, measured: 38.5,
+- {id: dcell.current, corner: tt, view: schematic, issue: 3, measured: 27.3,
+   reason: "the row-generator layout puts 3.1-3.5 fF of wiring on every cell node (extracted; the benches carry it as cw); 14 uA needs <= ~1 fF (docs/analysis/dcell-wire-load.md): a hand-compacted cell or a revised current budget"}
+- {id: dcell.current, corner: ss_m20, view: schematic, issue: 3, measured: 36.3,
    reason: "as tt; at ss the 0.43 V fast end (<= 272 ps) also needs the wide loads (1.6 um) that set this current"}
-- {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 22.0,
+- {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 20.7,
    reason: "as tt"}

@@ -25,6 +25,11 @@ def no_wire_estimate(text: str, view: str) -> str:
     return re.sub(r"(?m)^(\.param .*\bcw=)\S+", r"\g<1>0", text) if view == "extracted" else text
 
 
+def wire_estimate() -> str:
+    """The benches' wiring estimate per cell output (the .param cw of tb_dcell_tune), e.g. "3.2f"."""
+    return re.search(r"(?m)^\.param .*\bcw=(\S+)", (HERE / "tb_dcell_tune.spice").read_text()).group(1)
+
+
 def bench(view: str, cell_net: Path, bias_net: Path, work: Path) -> Path:
     text = no_wire_estimate(BENCH.read_text(), view).replace("../../build/net/dcell.spice", str(cell_net)).replace(
         "../../build/net/dcell_bias.spice", str(bias_net))

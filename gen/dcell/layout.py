@@ -41,7 +41,7 @@ def dcell() -> tuple[RowCell, Path]:
     # the orders tried (extracted 3.2-3.6 fF per output)
     sch_net = netlist(HERE / "dcell.sch")
     return RowCell("dcell", devices(sch_net, "dcell"), ["inp", "inn", "vbn", "vbp", "outp", "outn", "vdd", "vss"],
-                   {"n": ["M1:f", "M2", "MT"], "p": ["ML1:f", "ML2", "ML4:f", "ML3"]},
+                   {"n": ["MT", "M1", "M2"], "p": ["ML1:f", "ML2", "ML4:f", "ML3"]},
                    pins=BIAS, fixed=BIAS_TRACKS, shifts=4), sch_net
 
 
@@ -193,8 +193,9 @@ def write_section(res: dict, caps: dict, long: bool) -> None:
              "", "Both views run the same benches (every cell of the bench and the bias in that view): tb_dcell_tune "
              "(sweep, then the view's own 320 ps Vctl +-10 mV), tb_dcell_psrr, tb_dcell_mc (tt, seed 1; the "
              "extracted view in --long only) and tb_dcell_chain (16 elements at 781.25 MHz). The schematic benches "
-             "put the wiring estimate cw = 3.5 fF on every cell output (the extracted net capacitance of one output "
-             "net plus the next cell's input net, 3.3-3.7 fF); the extracted view runs with cw = 0. Limits are the frozen rows (the table checks the schematic view; the extracted view is "
+             f"put the wiring estimate cw = {chain.wire_estimate()}F on every cell output (the extracted wiring of one "
+             f"output net plus the next cell's input net: {(caps['outp'] + caps['inn']) / 1:.2f} fF for outp, "
+             f"{(caps['outn'] + caps['inp']):.2f} fF for outn); the extracted view runs with cw = 0. Limits are the frozen rows (the table checks the schematic view; the extracted view is "
              "reported here).", "",
              "| row | corner | schematic | extracted | limit | verdict sch / ext |", "|---|---|---|---|---|---|"]
     for row, key, f in ROWS:

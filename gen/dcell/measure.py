@@ -21,6 +21,7 @@ from upstream_edges import results, runner, spec
 from upstream_edges.layout_flow import layout_mark, write_datasheet_keeping
 from upstream_edges.plots import save_figure
 from gen.netlist import netlist
+from gen.dcell import chain
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss_m20", "ff_85")
@@ -182,9 +183,9 @@ def write_datasheet(pts, span, op, rows, mc_mean, mc_sigma, n_mc, long) -> None:
              "fast end at the 0.43 V clamp is reported as measured and its note says so.",
              "Clock delay element = two cells. Benches: ideal full-swing pulse -> two driver cells -> DUT element",
              "-> two load cells, all on the same replica bias; delay = mean of rise and fall 50 % differential crossings.",
-             "Every cell output of the benches carries the wiring estimate cw = 3.5 fF (bench capacitor, not part of",
-             "the cell): the extracted capacitance of one output net plus the next cell's input net in the layout",
-             "(3.3-3.7 fF; the schematic-vs-extracted table below checks the estimate).",
+             f"Every cell output of the benches carries the wiring estimate cw = {chain.wire_estimate()}F (bench capacitor,",
+             "not part of the cell): the extracted capacitance of one output net plus the next cell's input net in",
+             "the layout (the schematic-vs-extracted table below checks the estimate).",
              "Levels are the maximum and minimum of one output over two periods. Valid point: high level within 50 mV of Vdd, swing within 50 mV of Vdd - Vctl, Vbn below Vdd - 50 mV,",
              "swing >= 0.25 V; the slow end is the last valid sweep point of the valid run that holds 320 ps.", "",
              "| row | corner | value | limit | verdict | note |", "|---|---|---|---|---|---|"]

@@ -9,7 +9,7 @@
 *   the differential signal), icell_k (uA, supply current of the cells of elements 8 and 9 / 4)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
-.param per=1.28n tr=30p cw=3.5f
+.param per=1.28n tr=30p cw=3.2f
 vsup vdd 0 {vdd}
 vcur vddd 0 {vdd}
 vbp vbp 0 {v0}

@@ -5,7 +5,7 @@
 * prints tau (ps, mean of rise/fall differential 50 % delay a2 -> a4), taur, tauf (ps)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
-.param per=3n tr=60p cw=3.5f
+.param per=3n tr=60p cw=3.2f
 vsup vdd 0 {vdd}
 vcur vddd 0 {vdd}
 vbp vbp 0 {vctl}

@@ -6,7 +6,7 @@
 * prints tau0, tau1 (ps, mean rise/fall differential delay a2 -> a4) (the driver takes tau1 - tau0)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
-.param per=3n tr=60p cw=3.5f
+.param per=3n tr=60p cw=3.2f
 vsup vdd 0 {vdd}
 vcur vddd 0 {vdd}
 vbp vdd vbp {vdd-vctl}

@@ -6,7 +6,7 @@
 *   vhi_k vlo_k (V, max and min of a3p over the last two periods), vbn_k (V), icell_k (uA, supply current of cell xd1)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
-.param per=3n tr=60p cw=3.5f
+.param per=3n tr=60p cw=3.2f
 vsup vdd 0 {vdd}
 vcur vddd 0 {vdd}
 vbp vbp 0 {vctl}

@@ -11,43 +11,43 @@ Where the replica runs out of tail range (Vbn near Vdd, low level above Vctl) a 
 fast end at the 0.43 V clamp is reported as measured and its note says so.
 Clock delay element = two cells. Benches: ideal full-swing pulse -> two driver cells -> DUT element
 -> two load cells, all on the same replica bias; delay = mean of rise and fall 50 % differential crossings.
-Every cell output of the benches carries the wiring estimate cw = 3.5 fF (bench capacitor, not part of
-the cell): the extracted capacitance of one output net plus the next cell's input net in the layout
-(3.3-3.7 fF; the schematic-vs-extracted table below checks the estimate).
+Every cell output of the benches carries the wiring estimate cw = 3.2fF (bench capacitor,
+not part of the cell): the extracted capacitance of one output net plus the next cell's input net in
+the layout (the schematic-vs-extracted table below checks the estimate).
 Levels are the maximum and minimum of one output over two periods. Valid point: high level within 50 mV of Vdd, swing within 50 mV of Vdd - Vctl, Vbn below Vdd - 50 mV,
 swing >= 0.25 V; the slow end is the last valid sweep point of the valid run that holds 320 ps.
 
 | row | corner | value | limit | verdict | note |
 |---|---|---|---|---|---|
-| dcell.tauc_fast | tt | 179 | {'max': 272} | pass | Vctl 0.43 V; low level 0.603 V (replica out of range, low level above Vctl) |
-| dcell.tauc_slow | tt | 482 | {'min': 368} | pass | Vctl 0.830 V, last valid sweep point |
-| dcell.gain | tt | 1.02e+03 | {'min': 400, 'max': 2500} | pass | Vctl 0.723 V +-10 mV |
-| dcell.swing | tt | 0.648 | {'min': 0.35, 'max': 1.0} | pass | Vctl 0.723 V |
-| dcell.current | tt | 28.9 | {'max': 14} | **FAIL** | Vctl 0.723 V |
-| dcell.supply_sens | tt | 0.24 | {'max': 1.5} | pass | Vctl vdd-referred at 0.723 V; signed -0.24 ps |
-| dcell.tauc_fast | ss_m20 | 244 | {'max': 272} | pass | Vctl 0.43 V; low level 0.455 V |
-| dcell.tauc_slow | ss_m20 | 626 | {'min': 368} | pass | Vctl 0.680 V, last valid sweep point |
-| dcell.gain | ss_m20 | 952 | {'min': 400, 'max': 2500} | pass | Vctl 0.529 V +-10 mV |
-| dcell.swing | ss_m20 | 0.851 | {'min': 0.35, 'max': 1.0} | pass | Vctl 0.529 V |
-| dcell.current | ss_m20 | 38.5 | {'max': 14} | **FAIL** | Vctl 0.529 V |
-| dcell.supply_sens | ss_m20 | 1.31 | {'max': 1.5} | pass | Vctl vdd-referred at 0.529 V; signed -1.31 ps |
-| dcell.tauc_fast | ff_85 | 150 | {'max': 272} | pass | Vctl 0.43 V; low level 0.828 V (replica out of range, low level above Vctl) |
-| dcell.tauc_slow | ff_85 | 377 | {'min': 368} | pass | Vctl 0.980 V, last valid sweep point |
-| dcell.gain | ff_85 | 868 | {'min': 400, 'max': 2500} | pass | Vctl 0.924 V +-10 mV |
-| dcell.swing | ff_85 | 0.434 | {'min': 0.35, 'max': 1.0} | pass | Vctl 0.924 V |
-| dcell.current | ff_85 | 22 | {'max': 14} | **FAIL** | Vctl 0.924 V |
-| dcell.supply_sens | ff_85 | 0.042 | {'max': 1.5} | pass | Vctl vdd-referred at 0.924 V; signed -0.04 ps |
-| dcell.delay_sigma | tt | 7.97 | {'max': 13.5} | pass | 20 runs, seed 1 (split_mc 4), tt_mm, Vctl 0.723 V, mean 322.3 ps |
+| dcell.tauc_fast | tt | 173 | {'max': 272} | pass | Vctl 0.43 V; low level 0.603 V (replica out of range, low level above Vctl) |
+| dcell.tauc_slow | tt | 465 | {'min': 368} | pass | Vctl 0.830 V, last valid sweep point |
+| dcell.gain | tt | 1.05e+03 | {'min': 400, 'max': 2500} | pass | Vctl 0.734 V +-10 mV |
+| dcell.swing | tt | 0.637 | {'min': 0.35, 'max': 1.0} | pass | Vctl 0.734 V |
+| dcell.current | tt | 27.3 | {'max': 14} | **FAIL** | Vctl 0.734 V |
+| dcell.supply_sens | tt | 0.211 | {'max': 1.5} | pass | Vctl vdd-referred at 0.734 V; signed -0.21 ps |
+| dcell.tauc_fast | ss_m20 | 235 | {'max': 272} | pass | Vctl 0.43 V; low level 0.455 V |
+| dcell.tauc_slow | ss_m20 | 602 | {'min': 368} | pass | Vctl 0.680 V, last valid sweep point |
+| dcell.gain | ss_m20 | 987 | {'min': 400, 'max': 2500} | pass | Vctl 0.539 V +-10 mV |
+| dcell.swing | ss_m20 | 0.839 | {'min': 0.35, 'max': 1.0} | pass | Vctl 0.539 V |
+| dcell.current | ss_m20 | 36.3 | {'max': 14} | **FAIL** | Vctl 0.539 V |
+| dcell.supply_sens | ss_m20 | 1.26 | {'max': 1.5} | pass | Vctl vdd-referred at 0.539 V; signed -1.26 ps |
+| dcell.tauc_fast | ff_85 | 146 | {'max': 272} | pass | Vctl 0.43 V; low level 0.828 V (replica out of range, low level above Vctl) |
+| dcell.tauc_slow | ff_85 | 433 | {'min': 368} | pass | Vctl 1.030 V, last valid sweep point |
+| dcell.gain | ff_85 | 895 | {'min': 400, 'max': 2500} | pass | Vctl 0.936 V +-10 mV |
+| dcell.swing | ff_85 | 0.422 | {'min': 0.35, 'max': 1.0} | pass | Vctl 0.936 V |
+| dcell.current | ff_85 | 20.7 | {'max': 14} | **FAIL** | Vctl 0.936 V |
+| dcell.supply_sens | ff_85 | 0.042 | {'max': 1.5} | pass | Vctl vdd-referred at 0.936 V; signed -0.04 ps |
+| dcell.delay_sigma | tt | 8.42 | {'max': 13.5} | pass | 20 runs, seed 1 (split_mc 4), tt_mm, Vctl 0.734 V, mean 322.6 ps |
 
 Operating point (320 ps per element):
 
 | corner | Vctl (V) | delay (ps) | Vbn (V) | swing (V) | I/cell (uA) | gain (ps/V) | delay at +10 mV Vdd (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.723 | 319.6 | 0.716 | 0.648 | 28.95 | 1016 | 319.45 -> 319.21 |
-| ss_m20 | 0.529 | 320.1 | 0.799 | 0.851 | 38.54 | 952 | 319.92 -> 318.61 |
-| ff_85 | 0.924 | 319.8 | 0.638 | 0.434 | 22.04 | 868 | 319.70 -> 319.66 |
+| tt | 0.734 | 319.8 | 0.709 | 0.637 | 27.25 | 1054 | 319.60 -> 319.39 |
+| ss_m20 | 0.539 | 319.2 | 0.791 | 0.839 | 36.33 | 987 | 319.01 -> 317.74 |
+| ff_85 | 0.936 | 319.8 | 0.632 | 0.422 | 20.68 | 895 | 319.67 -> 319.63 |
 
-Mismatch: 20 runs at tt (tt_mm, seed 1), mean 322.3 ps, sigma 7.97 ps per element
+Mismatch: 20 runs at tt (tt_mm, seed 1), mean 322.6 ps, sigma 8.42 ps per element
 (driver, load and replica devices mismatched too).
 
 ![delay vs Vctl](figures/dcell_tune.png)
@@ -57,39 +57,39 @@ Mismatch: 20 runs at tt (tt_mm, seed 1), mean 322.3 ps, sigma 7.97 ps per elemen
 ## Layout and extracted view
 
 Generated by `python -m gen.dcell.layout`. Layout `layout.tcl` (row generator, gen/LAYOUT.md): full-deck DRC clean, LVS match; figures `figures/layout_dcell.png`, `figures/layout_dcell_bias.png`.
-RC extraction (Magic extresist; every C kept, every R of the signal nets kept, the vdd/vss rails without R): dcell 43 resistors and 72 capacitors, dcell_bias 118 R and 128 C. extresist also adds every coupling capacitor to the net's grounded capacitance (magic issue 550) while ext2spice keeps the coupling: upstream_edges/rowcell.fix_grounded_caps scales the grounded capacitors back to the plain C extraction's substrate capacitance per net (the earlier 3.2-3.6 fF per output was this double count). Wiring capacitance per net of one cell after that (fF, sum of its parasitic capacitors): outp 2.75, outn 2.37, inp 0.92, inn 0.87, vbn 2.68, vbp 3.31.
+RC extraction (Magic extresist; every C kept, every R of the signal nets kept, the vdd/vss rails without R): dcell 46 resistors and 75 capacitors, dcell_bias 118 R and 128 C. extresist also adds every coupling capacitor to the net's grounded capacitance (magic issue 550) while ext2spice keeps the coupling: upstream_edges/rowcell.fix_grounded_caps scales the grounded capacitors back to the plain C extraction's substrate capacitance per net (the earlier 3.2-3.6 fF per output was this double count). Wiring capacitance per net of one cell after that (fF, sum of its parasitic capacitors): outp 2.32, outn 2.31, inp 0.80, inn 0.81, vbn 2.61, vbp 3.32.
 
-Both views run the same benches (every cell of the bench and the bias in that view): tb_dcell_tune (sweep, then the view's own 320 ps Vctl +-10 mV), tb_dcell_psrr, tb_dcell_mc (tt, seed 1; the extracted view in --long only) and tb_dcell_chain (16 elements at 781.25 MHz). The schematic benches put the wiring estimate cw = 3.5 fF on every cell output (the extracted net capacitance of one output net plus the next cell's input net, 3.3-3.7 fF); the extracted view runs with cw = 0. Limits are the frozen rows (the table checks the schematic view; the extracted view is reported here).
+Both views run the same benches (every cell of the bench and the bias in that view): tb_dcell_tune (sweep, then the view's own 320 ps Vctl +-10 mV), tb_dcell_psrr, tb_dcell_mc (tt, seed 1; the extracted view in --long only) and tb_dcell_chain (16 elements at 781.25 MHz). The schematic benches put the wiring estimate cw = 3.2fF on every cell output (the extracted wiring of one output net plus the next cell's input net: 3.13 fF for outp, 3.11 fF for outn); the extracted view runs with cw = 0. Limits are the frozen rows (the table checks the schematic view; the extracted view is reported here).
 
 | row | corner | schematic | extracted | limit | verdict sch / ext |
 |---|---|---|---|---|---|
-| dcell.tauc_fast | tt | 179 | 188 | {'max': 272} | pass / pass |
-| dcell.tauc_fast | ss_m20 | 244 | 265 | {'max': 272} | pass / pass |
-| dcell.tauc_fast | ff_85 | 150 | 151 | {'max': 272} | pass / pass |
-| dcell.tauc_slow | tt | 482 | 596 | {'min': 368} | pass / pass |
-| dcell.tauc_slow | ss_m20 | 626 | 492 | {'min': 368} | pass / pass |
-| dcell.tauc_slow | ff_85 | 377 | 570 | {'min': 368} | pass / pass |
-| dcell.gain | tt | 1016 | 859 | {'min': 400, 'max': 2500} | pass / pass |
-| dcell.gain | ss_m20 | 952 | 901 | {'min': 400, 'max': 2500} | pass / pass |
-| dcell.gain | ff_85 | 868 | 803 | {'min': 400, 'max': 2500} | pass / pass |
-| dcell.swing | tt | 0.648 | 0.686 | {'min': 0.35, 'max': 1.0} | pass / pass |
-| dcell.swing | ss_m20 | 0.851 | 0.907 | {'min': 0.35, 'max': 1.0} | pass / pass |
-| dcell.swing | ff_85 | 0.434 | 0.460 | {'min': 0.35, 'max': 1.0} | pass / pass |
-| dcell.current | tt | 28.9 | 33.4 | {'max': 14} | **FAIL** / **FAIL** |
-| dcell.current | ss_m20 | 38.5 | 47.0 | {'max': 14} | **FAIL** / **FAIL** |
-| dcell.current | ff_85 | 22.0 | 25.0 | {'max': 14} | **FAIL** / **FAIL** |
-| dcell.supply_sens | tt | -0.24 | -0.70 | {'max': 1.5} | pass / pass |
-| dcell.supply_sens | ss_m20 | -1.31 | -1.28 | {'max': 1.5} | pass / pass |
-| dcell.supply_sens | ff_85 | -0.04 | -0.10 | {'max': 1.5} | pass / pass |
-| dcell.delay_sigma | tt | 8.0 | n/a | {'max': 13.5} | pass / n/a |
+| dcell.tauc_fast | tt | 173 | 179 | {'max': 272} | pass / pass |
+| dcell.tauc_fast | ss_m20 | 235 | 249 | {'max': 272} | pass / pass |
+| dcell.tauc_fast | ff_85 | 146 | 144 | {'max': 272} | pass / pass |
+| dcell.tauc_slow | tt | 465 | 703 | {'min': 368} | pass / pass |
+| dcell.tauc_slow | ss_m20 | 602 | 633 | {'min': 368} | pass / pass |
+| dcell.tauc_slow | ff_85 | 433 | 544 | {'min': 368} | pass / pass |
+| dcell.gain | tt | 1054 | 935 | {'min': 400, 'max': 2500} | pass / pass |
+| dcell.gain | ss_m20 | 987 | 891 | {'min': 400, 'max': 2500} | pass / pass |
+| dcell.gain | ff_85 | 895 | 835 | {'min': 400, 'max': 2500} | pass / pass |
+| dcell.swing | tt | 0.637 | 0.671 | {'min': 0.35, 'max': 1.0} | pass / pass |
+| dcell.swing | ss_m20 | 0.839 | 0.884 | {'min': 0.35, 'max': 1.0} | pass / pass |
+| dcell.swing | ff_85 | 0.422 | 0.443 | {'min': 0.35, 'max': 1.0} | pass / pass |
+| dcell.current | tt | 27.3 | 30.2 | {'max': 14} | **FAIL** / **FAIL** |
+| dcell.current | ss_m20 | 36.3 | 41.7 | {'max': 14} | **FAIL** / **FAIL** |
+| dcell.current | ff_85 | 20.7 | 22.6 | {'max': 14} | **FAIL** / **FAIL** |
+| dcell.supply_sens | tt | -0.21 | -0.48 | {'max': 1.5} | pass / pass |
+| dcell.supply_sens | ss_m20 | -1.26 | -1.56 | {'max': 1.5} | pass / **FAIL** |
+| dcell.supply_sens | ff_85 | -0.04 | -0.09 | {'max': 1.5} | pass / pass |
+| dcell.delay_sigma | tt | 8.4 | n/a | {'max': 13.5} | pass / n/a |
 
-| corner | view | Vctl 320 (V) | Vbn (V) | fast end valid | chain tauC range at 781 MHz (ps) | chain Vctl 320 (V) | chain valid points |
-|---|---|---|---|---|---|---|---|
-| tt | schematic | 0.723 | 0.716 | no (low level 0.603 V) | 179 .. 249 | n/a | 2 of 3 |
-| tt | extracted | 0.724 | 0.745 | no (low level 0.633 V) | 188 .. 283 | n/a | 2 of 3 |
-| ss_m20 | schematic | 0.529 | 0.799 | yes | 244 .. 343 | 0.526 | 2 of 3 |
-| ss_m20 | extracted | 0.498 | 0.870 | yes | 268 .. 268 | n/a | 1 of 3 |
-| ff_85 | schematic | 0.924 | 0.638 | no (low level 0.828 V) | 201 .. 201 | n/a | 1 of 3 |
-| ff_85 | extracted | 0.952 | 0.650 | no (low level 0.894 V) | 222 .. 222 | n/a | 1 of 3 |
+| corner | view | Vctl 320 (V) | Vbn (V) | fast end (tune) valid | chain at 781 MHz: Vctl V -> tauC ps (tap 1 / tap 16 swing V) | chain tauC range (ps) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 0.734 | 0.709 | no (low level 0.603 V) | 0.430 -> 173 (0.79 / 0.78); 0.734 -> 314 (0.56 / 0.56); 0.774 -> 359 (0.49 / 0.49) | 173 .. 359 |
+| tt | extracted | 0.742 | 0.730 | no (low level 0.636 V) | 0.430 -> 175 (0.76 / 0.74); 0.742 -> 305 (0.59 / 0.56); 0.783 -> 341 (0.52 / 0.00) invalid | 175 .. 305 |
+| ss_m20 | schematic | 0.539 | 0.791 | yes | 0.430 -> 236 (0.93 / 0.93); 0.539 -> 317 (0.78 / 0.78); 0.581 -> 362 (0.70 / 0.70) | 236 .. 362 |
+| ss_m20 | extracted | 0.521 | 0.836 | yes | 0.430 -> 247 (0.93 / 0.93); 0.521 -> 314 (0.82 / 0.81); 0.564 -> 349 (0.74 / 0.71) | 247 .. 349 |
+| ff_85 | schematic | 0.936 | 0.632 | no (low level 0.828 V) | 0.430 -> 148 (0.47 / 0.07) invalid; 0.936 -> 308 (0.33 / 0.33); 0.983 -> 502 (0.26 / 0.26) invalid | 308 .. 308 |
+| ff_85 | extracted | 0.969 | 0.638 | no (low level 0.905 V) | 0.430 -> n/a (0.36 / 0.00) invalid; 0.969 -> n/a (0.35 / 0.00) invalid; 1.020 -> 316 (0.28 / 0.00) invalid | n/a .. n/a |
 
-Chain: ideal differential clock (T = 1.28 ns, 50 % duty) -> two driver cells -> 16 elements -> two load cells, one replica bias, Vctl from the 0.43 V clamp to the tune bench's slow end in 3 points. A sweep point is valid when every element passes the edge on (16 delays found), the last element's delay is within 10 % of the first's (no decay along the chain) and tap 16 keeps at least 80 % of tap 1's single-ended swing and at least 0.25 V. The range is the first to the last point of the first run of valid points from the fast end (Vctl at the 0.43 V clamp) on; clamp_valid says whether the clamp point itself is valid. 
+Chain: ideal differential clock (T = 1.28 ns, 50 % duty) -> two driver cells -> 16 elements -> two load cells, one replica bias, Vctl the clamp, and the tune bench's 320 ps and 368 ps (+15 %) Vctl. A sweep point is valid when every element passes the edge on (16 delays found), the last element's delay is within 10 % of the first's (no decay along the chain) and tap 16 keeps at least 80 % of tap 1's single-ended swing and at least 0.25 V. The range is the first to the last point of the first run of valid points from the fast end (Vctl at the 0.43 V clamp) on; clamp_valid says whether the clamp point itself is valid (in the short form the points are the clamp and the tune bench's 320 ps and 368 ps points, so the range is between those). 
