@@ -5,8 +5,8 @@ A sweep point is valid when every element passes the edge on (16 delays found), 
 delay is within 10 % of the first's (no decay along the chain) and tap 16 keeps at least 80 % of tap 1's
 single-ended swing and at least 0.25 V. The range is the first to the last point of the first run of
 valid points from the fast end (Vctl at the 0.43 V clamp) on; clamp_valid says whether the clamp point
-itself is valid (in the short form the points are the clamp and the tune bench's 320 ps and 368 ps
-points, so the range is between those).
+itself is valid (gen.dcell.layout runs the chain at the clamp and at the tune bench's 320 ps and
+368 ps points, so the range is between those).
 """
 from __future__ import annotations
 

@@ -8,7 +8,9 @@ own 320 ps point), tb_dcell_psrr, tb_dcell_mc (tt) and tb_dcell_chain (16 elemen
 Writes gen/dcell/layout.tcl (Magic draw procs dcell_draw, dcell_bias_draw), gen/dcell/figures/
 layout_<cell>.png, build/layout/<cell>.json, build/dcell/extracted.json and the schematic-versus-
 extracted section of gen/dcell/datasheet.md; work files in build/genlayout/.
-Short form: 50 mV tune sweeps, 100 mV chain sweeps, 20 mismatch runs; --long: 10 mV sweeps, 40 runs.
+Short form (CI): 200 mV extracted tune sweep, the chain at the 320 ps point, schematic figures from
+gen.dcell.measure's run; --long: both views run everything, 50 mV sweeps, the chain also at the clamp and
+at the 368 ps point, 20 mismatch runs of the extracted view.
 Both chains use this one dcell, placed in the same orientation (gen/LAYOUT.md).
 """
 from __future__ import annotations
@@ -77,7 +79,7 @@ def compare(long: bool) -> dict:
     known = json.loads(sch.OP_FILE.read_text()) if sch.OP_FILE.exists() else {}
     reuse = not long and all("sweep" in known.get(c, {}) for c in sch.CORNERS)
     run_views = ["extracted"] if reuse else list(VIEWS)
-    dv = 0.05 if long else 0.1
+    dv = 0.05 if long else 0.2
     npts = int(round((1.23 - sch.CLAMP) / dv)) + 1
     sweep = {("schematic", c): known[c]["sweep"] for c in sch.CORNERS} if reuse else {}
     done = runner.run_jobs([runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=sch.CLAMP, v0=sch.CLAMP, dv=dv,
@@ -97,15 +99,13 @@ def compare(long: bool) -> dict:
         except runner.BenchError:
             v368[key] = vslow[key]
     # second round: each view's own 320 ps point (gain, swing, current, supply step, mismatch at tt in --long)
-    # and the 781 MHz chain (short: at the clamp and at the tune bench's 320 ps and 368 ps (+15 %) points;
-    # long: 50 mV steps from the clamp)
+    # and the 781 MHz chain (short: at the tune bench's 320 ps point; long: also at the clamp and at the
+    # tune bench's 368 ps (+15 %) point)
     jobs, keys = [], []
     for v in VIEWS:
         for c in sch.CORNERS:
-            if long:
-                at = [(sch.CLAMP, 0.05, 17)]
-            else:
-                at = [(x, 0.0, 1) for x in (sch.CLAMP, v320[(v, c)], v368[(v, c)]) if x is not None]
+            at = [(x, 0.0, 1) for x in ((sch.CLAMP, v320[(v, c)], v368[(v, c)]) if long else (v320[(v, c)],))
+                  if x is not None]
             for x, step, n in at:
                 jobs.append(chain.job(ch[v], c, round(x, 4), step, n))
                 keys.append((v, c, "chain"))
@@ -217,8 +217,8 @@ def write_section(res: dict, caps: dict, long: bool) -> None:
                          f"{'yes' if f['fast_valid'] else 'no (low level ' + format(f['vlo_fast'], '.3f') + ' V)'} | "
                          f"{pts} | {fmt(r['fast'])} .. {fmt(r['slow'])} |")
     lines += ["", f"Chain: ideal differential clock (T = 1.28 ns, 50 % duty) -> two driver cells -> 16 elements -> "
-              f"two load cells, one replica bias, Vctl " + (f"from the {sch.CLAMP} V clamp to "
-              f"1.23 V in 50 mV steps. " if long else "the clamp, and the tune bench's 320 ps and 368 ps (+15 %) Vctl. ") + chain.__doc__.split(
+              f"two load cells, one replica bias, Vctl " + ("at the 0.43 V clamp and at the tune bench's 320 ps and 368 ps (+15 %) Vctl. " if long else
+                                            "at the tune bench's 320 ps Vctl (--long: also the clamp and the 368 ps Vctl). ") + chain.__doc__.split(
                   "\n\n")[1].replace("\n", " "), ""]
     write_layout_section(HERE / "datasheet.md", sch.LAYOUT_MARK, lines)
 

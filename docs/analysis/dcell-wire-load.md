@@ -74,9 +74,25 @@ met2 track per output across the cell. The row generator's fixed 4.05 um row, on
 and full-height met1 stubs give 2.8 fF even for the smallest cell. Or a revised current row: 64 cells
 (32 clock, 32 data) at ~30 uA is ~1.9 mA of the 2.5 mA core budget. That choice is the lead's.
 
-At 781 MHz (tb_dcell_chain, 16 elements, T = 1.28 ns) the chain holds its delay along all 16 elements
-up to about 280-340 ps per element; beyond that the half period no longer lets the outputs settle, the
-swing decays along the chain and tap 16 stops (datasheet, chain table). At ff_85 the 0.43 V clamp point
-itself decays (the replica is out of range there: low level 0.83-0.89 V, the cell's gain drops below
-one), so the DLL's start-up clamp needs the replica's valid range at ff (Vctl >= ~0.68 V) or a clamp
-that tracks it.
+At 781 MHz (tb_dcell_chain, 16 elements, T = 1.28 ns; run f11d234, points at the 0.43 V clamp and the
+tune bench's 320 ps and 368 ps Vctl of each view):
+
+| corner | schematic (+cw) | extracted |
+|---|---|---|
+| tt | 173 / 314 / 359 ps, all valid | 175 / 305 valid; 341 ps at the 368 ps point: tap 16 dead |
+| ss_m20 | 236 / 317 / 362 ps, all valid | 247 / 314 / 349 ps, all valid |
+| ff_85 | clamp: tap 16 dead; 308 ps valid; 502 ps decays | every point: tap 16 dead (swing 0.35 -> 0) |
+
+So the element holds 320 ps in a 781 MHz chain at tt and ss_m20 (extracted too), with little room above
+it: the chain's slow end is about 340-360 ps, not the 368 ps the cell bench reaches with its 3 ns
+period. At ff_85 it does not: the 320 ps point has 0.42-0.44 V of settled swing, only 0.30-0.35 V within
+a 640 ps half period, and the pair (0.6 um against 1.6 um loads) no longer restores it, so the swing
+decays to nothing over 16 elements. A trial with a 1.0 um pair (extracted, ff_85) held 255 ps but still
+decayed at 322 ps (0.30 -> 0.22 V). At the 0.43 V clamp at ff_85 the replica is out of range (low level
+0.83-0.91 V, Vbn clipped) and the chain dies as well, so the DLL's start-up clamp at ff needs Vctl >= ~0.7 V
+or a clamp that follows the replica's range.
+
+The ff_85 chain failure and the current are two faces of one limit: at 1.4 V the lvt pfet loads need
+0.84-0.88 V of swing at ss_m20 but leave only 0.42-0.44 V at ff_85 for the same delay, and with
+3.1-3.5 fF per node both ends cost current. Extracted dcell.supply_sens at ss_m20 is 1.56 ps (limit 1.5;
+schematic 1.26 ps).
