@@ -20,3 +20,9 @@ open:
    reason: "the dcell re-size moved the tt lock voltage to 0.86 V: the pfet cap to VDD sees Vsg 0.54 V, near its collapse; part of it as an nfet cap to vss is the fix"}
 - {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 8,
    reason: "the core's 16-element clock chain loses its clock before tap 16 at the cells' 320 ps vctl (duty-cycle error grows ~1.3-1.5x per element at 781 MHz, the l2f loads tap_p and tap_n unequally; gen/core datasheet): the later stages get no TFF clock and the output misses edges; needs the cells' fix (issue 3)"}
+- {id: dcell.current, corner: tt, view: schematic, issue: 3, measured: 27.3,
+   reason: "the row-generator layout puts 3.1-3.5 fF of wiring on every cell node (extracted; the benches carry it as cw); 14 uA needs <= ~1 fF (docs/analysis/dcell-wire-load.md): a hand-compacted cell or a revised current budget"}
+- {id: dcell.current, corner: ss_m20, view: schematic, issue: 3, measured: 36.3,
+   reason: "as tt; at ss the 0.43 V fast end (<= 272 ps) also needs the wide loads (1.6 um) that set this current"}
+- {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 20.7,
+   reason: "as tt"}
