@@ -201,8 +201,8 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
          "`stage.sch` (written by `python -m gen.stage.mksch`): clock element = two dcells (ckip -> ckop); the l2f",
          "converter on the stage's input tap clocks the toggle flip-flop (gen/ff tff), whose q/qb select the XOR",
          "(gen/xor) of the data chain; one dcell after the XOR (dip -> dop). Both chains share the replica bias",
-         "(dcell_bias: vbn, vbp = Vctl). Data trim: nfet_01v8 MOS caps W 0.42, L 0.15/0.30/0.60 on dop and don,",
-         "each switched to vss by an nfet_01v8 0.42/0.15 (tr0..tr2). The dcell and XOR are unchanged.",
+         "(dcell_bias: vbn, vbp = Vctl). Data trim (gen/xor dtrim): nfet_01v8_lvt MOS caps W 0.42, L 0.36/0.72/1.44",
+         "on dop and don, source/drain on the bit's inverter output (tr0..tr2): on = channel at vss, off = at vdd.",
          "",
          "Benches (ideal sources only in the benches):",
          "- tb_stage_l2fs: the l2f's source node s (rev 3: a self-biased ~250 fF MOS-cap node that charged up over",
@@ -261,10 +261,12 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
           "  dominated the edge-error prediction (~110 ps); rev 4's differential pair has a small offset and the",
           "  l2f + TFF sigma is ~12 ps (table above). The clock element inside the stage has ~9-11 ps sigma (the bare",
           "  dcell bench: 12.3 ps), the data element ~12 ps, the XOR alone ~5 ps.",
-          "- Trim: the switched caps span only ~16 % (not the +-15 % around 400 ps the datael rows ask), and tauX at",
-          "  ss_m20 stays above 400 ps at every code: the XOR's input (the unselected pair turns on with the larger",
-          "  ss swing) loads the data cell more at ss_m20. A current trim of the data chain was tried and dropped (see",
-          "  mksch.py).", "",
+          "- Trim: code 0 (no cap) is below and code 7 above 400 ps at every corner. The first trim's caps were",
+          "  switched to vss by a series nfet; off, their inversion layer stayed on dop (~40 ps of load at code 0).",
+          "  The XOR's pairs are now L 0.18 (half the a-input load). tauX at ss_m20 is still the slowest: the XOR's",
+          "  source bleeds (needed for equal a and b delays) turn the unselected pair on, which loads the data cell",
+          "  more at ss_m20 (without bleeds tauX is 372/367/366 ps at code 0, but b -> out is ~100 ps late).",
+          "  Width legs on the data cell (gen/stage/mksch.py) and a data-chain tail trim were tried and dropped.", "",
           "![stage tuning](figures/stage_tune.png)", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))
 

@@ -5,12 +5,12 @@ stage: one generator stage (docs/hand-analysis.md sec. 2-4): clock element = two
 ckop/ckon), the l2f converter on the stage's input tap clocking the toggle flip-flop, whose q/qb select
 the XOR of the data chain, and the data delay cell after the XOR (dip/din -> dop/don).
 Both chains run on the same replica bias (vbn, vbp = Vctl).
-Data-chain trim (sec. 3.3): binary-weighted nfet_01v8 MOS load caps (gate on dop / don, W 0.42, L 0.15/0.30/0.60)
-whose source/drain go to vss through an nfet_01v8 0.42/0.15 switch gated by tr0..tr2: a switched-in cap slows the data
-cell's output like its own load cap does, so the trim tracks Vctl and corners as the cell delay does.
-A first cut trimmed the current of the data chain (a replica bias with switched tail segments): at the
-320 ps bias it reached only 371 ps at tt, collapsed the data swing to 0.15 V at ff and was not monotonic at
-ss_m20, so it was dropped. No device is added inside the dcell or the XOR.
+Data-chain trim (sec. 3.3): gen/xor dtrim on the data cell output (tr0..tr2): binary nfet lvt MOS caps whose
+channel side sits on the bit's inverter output, so an off cap adds almost no load; with the faster XOR, code 0
+is below and code 7 above the 400 ps target. Earlier cuts: caps switched to vss by a series nfet (their off
+state kept ~40 ps of load; ~16 % span); the data chain's tail current (371 ps at best at tt, data swing 0.15 V
+at ff); width legs on the data cell (pair, tail, switched loads: their junctions ate the gain, -13 ps at tt,
++5 ps at ss_m20). No device is added inside the dcell or the XOR.
 """
 import re
 from pathlib import Path
@@ -39,19 +39,6 @@ def dcell(name, ip, inn, op, on):
     return inst(name, 'dcell/dcell.sym', dict(inp=ip, inn=inn, vbn='vbn', vbp='vbp', outp=op, outn=on, vdd='vdd', vss='vss'))
 
 
-TRIM_L = (0.15, 0.30, 0.60)      # trim caps W 0.42: gate area 1, 2, 4; long L keeps the off-state load (junctions) small
-
-
-def trim_caps() -> list:
-    devs = []
-    for side in ('p', 'n'):
-        for k, l in enumerate(TRIM_L):
-            cs = f'cs{side}{k}'
-            devs += [(f'MCT{side.upper()}{k}', NR, 0.42, l, cs, f'do{side}', cs, 'vss'),
-                     (f'MST{side.upper()}{k}', NR, 0.42, 0.15, cs, f'tr{k}', 'vss', 'vss')]
-    return devs
-
-
 sports = [('ckip', 'in'), ('ckin', 'in'), ('dip', 'in'), ('din', 'in'), ('t', 'in'), ('tr0', 'in'), ('tr1', 'in'),
           ('tr2', 'in'), ('vbn', 'in'), ('vbp', 'in'), ('ckop', 'out'), ('ckon', 'out'), ('dop', 'out'), ('don', 'out'), ('q', 'out'), ('qb', 'out'),
           ('vdd', 'inout'), ('vss', 'inout')]
@@ -62,9 +49,10 @@ sch(str(G / 'stage/stage.sch'), sports, [
     inst('xt', 'ff/tff.sym', dict(t='t', clk='clk', q='q', qb='qb', vdd='vdd', vss='vss')),
     inst('xx', 'xor/xor.sym', dict(ap='dip', an='din', b='q', bb='qb', vbn='vbn', vbp='vbp', outp='xp', outn='xn',
                                     vdd='vdd', vss='vss')),
-    dcell('xd', 'xp', 'xn', 'dop', 'don')] + trim_caps(),
+    dcell('xd', 'xp', 'xn', 'dop', 'don'),
+    inst('xtr', 'xor/dtrim.sym', dict(tr0='tr0', tr1='tr1', tr2='tr2', dop='dop', don='don', vdd='vdd', vss='vss'))],
     texts=['stage: clock element xc1+xc2 (dcells); l2f on the input tap clocks the toggle flip-flop xt;',
            'q/qb select the XOR xx; data delay cell xd. tauC = ckip->ckop, tauX = dip->dop',
-           'MCT*/MST*: data trim, MOS caps 0.42 x 0.15/0.30/0.60 on dop/don switched to vss by tr0..tr2'])
+           'xtr: data trim (gen/xor dtrim): binary MOS caps on dop/don, tr0..tr2'])
 sym(str(G / 'stage/stage.sym'), sports, 'stage')
 

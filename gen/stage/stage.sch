@@ -6,7 +6,7 @@ S {}
 E {}
 T {stage: clock element xc1+xc2 (dcells); l2f on the input tap clocks the toggle flip-flop xt;} -400 -300 0 0 0.3 0.3 {}
 T {q/qb select the XOR xx; data delay cell xd. tauC = ckip->ckop, tauX = dip->dop} -400 -340 0 0 0.3 0.3 {}
-T {MCT*/MST*: data trim, MOS caps 0.42 x 0.15/0.30/0.60 on dop/don switched to vss by tr0..tr2} -400 -380 0 0 0.3 0.3 {}
+T {xtr: data trim (gen/xor dtrim): binary MOS caps on dop/don, tr0..tr2} -400 -380 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=ckip}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=ckin}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=dip}
@@ -76,63 +76,11 @@ C {lab_pin.sym} 1180.0 10.0 0 0 {name=l5_80.0_10.0 lab=dop}
 C {lab_pin.sym} 1180.0 30.0 0 0 {name=l5_80.0_30.0 lab=don}
 C {lab_pin.sym} 1180.0 50.0 0 0 {name=l5_80.0_50.0 lab=vdd}
 C {lab_pin.sym} 1180.0 70.0 0 0 {name=l5_80.0_70.0 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MCTP0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l_MCTP0_D lab=csp0}
-C {lab_pin.sym} -20 160 0 1 {name=l_MCTP0_G lab=dop}
-C {lab_pin.sym} 20 190 0 0 {name=l_MCTP0_S lab=csp0}
-C {lab_pin.sym} 20 160 0 0 {name=l_MCTP0_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 220 160 0 0 {name=MSTP0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 130 0 0 {name=l_MSTP0_D lab=csp0}
-C {lab_pin.sym} 200 160 0 1 {name=l_MSTP0_G lab=tr0}
-C {lab_pin.sym} 240 190 0 0 {name=l_MSTP0_S lab=vss}
-C {lab_pin.sym} 240 160 0 0 {name=l_MSTP0_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MCTP1 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 130 0 0 {name=l_MCTP1_D lab=csp1}
-C {lab_pin.sym} 420 160 0 1 {name=l_MCTP1_G lab=dop}
-C {lab_pin.sym} 460 190 0 0 {name=l_MCTP1_S lab=csp1}
-C {lab_pin.sym} 460 160 0 0 {name=l_MCTP1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MSTP1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 130 0 0 {name=l_MSTP1_D lab=csp1}
-C {lab_pin.sym} 640 160 0 1 {name=l_MSTP1_G lab=tr1}
-C {lab_pin.sym} 680 190 0 0 {name=l_MSTP1_S lab=vss}
-C {lab_pin.sym} 680 160 0 0 {name=l_MSTP1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MCTP2 W=0.42 L=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 130 0 0 {name=l_MCTP2_D lab=csp2}
-C {lab_pin.sym} 860 160 0 1 {name=l_MCTP2_G lab=dop}
-C {lab_pin.sym} 900 190 0 0 {name=l_MCTP2_S lab=csp2}
-C {lab_pin.sym} 900 160 0 0 {name=l_MCTP2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MSTP2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 130 0 0 {name=l_MSTP2_D lab=csp2}
-C {lab_pin.sym} 1080 160 0 1 {name=l_MSTP2_G lab=tr2}
-C {lab_pin.sym} 1120 190 0 0 {name=l_MSTP2_S lab=vss}
-C {lab_pin.sym} 1120 160 0 0 {name=l_MSTP2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MCTN0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l_MCTN0_D lab=csn0}
-C {lab_pin.sym} -20 320 0 1 {name=l_MCTN0_G lab=don}
-C {lab_pin.sym} 20 350 0 0 {name=l_MCTN0_S lab=csn0}
-C {lab_pin.sym} 20 320 0 0 {name=l_MCTN0_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 220 320 0 0 {name=MSTN0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 290 0 0 {name=l_MSTN0_D lab=csn0}
-C {lab_pin.sym} 200 320 0 1 {name=l_MSTN0_G lab=tr0}
-C {lab_pin.sym} 240 350 0 0 {name=l_MSTN0_S lab=vss}
-C {lab_pin.sym} 240 320 0 0 {name=l_MSTN0_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 320 0 0 {name=MCTN1 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 290 0 0 {name=l_MCTN1_D lab=csn1}
-C {lab_pin.sym} 420 320 0 1 {name=l_MCTN1_G lab=don}
-C {lab_pin.sym} 460 350 0 0 {name=l_MCTN1_S lab=csn1}
-C {lab_pin.sym} 460 320 0 0 {name=l_MCTN1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 320 0 0 {name=MSTN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 290 0 0 {name=l_MSTN1_D lab=csn1}
-C {lab_pin.sym} 640 320 0 1 {name=l_MSTN1_G lab=tr1}
-C {lab_pin.sym} 680 350 0 0 {name=l_MSTN1_S lab=vss}
-C {lab_pin.sym} 680 320 0 0 {name=l_MSTN1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 320 0 0 {name=MCTN2 W=0.42 L=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 290 0 0 {name=l_MCTN2_D lab=csn2}
-C {lab_pin.sym} 860 320 0 1 {name=l_MCTN2_G lab=don}
-C {lab_pin.sym} 900 350 0 0 {name=l_MCTN2_S lab=csn2}
-C {lab_pin.sym} 900 320 0 0 {name=l_MCTN2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 320 0 0 {name=MSTN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 290 0 0 {name=l_MSTN2_D lab=csn2}
-C {lab_pin.sym} 1080 320 0 1 {name=l_MSTN2_G lab=tr2}
-C {lab_pin.sym} 1120 350 0 0 {name=l_MSTN2_S lab=vss}
-C {lab_pin.sym} 1120 320 0 0 {name=l_MSTN2_B lab=vss}
+C {xor/dtrim.sym} 0 160 0 0 {name=xtr }
+C {lab_pin.sym} -80.0 170.0 0 1 {name=l6_-80.0_10.0 lab=tr0}
+C {lab_pin.sym} -80.0 190.0 0 1 {name=l6_-80.0_30.0 lab=tr1}
+C {lab_pin.sym} -80.0 210.0 0 1 {name=l6_-80.0_50.0 lab=tr2}
+C {lab_pin.sym} 80.0 170.0 0 0 {name=l6_80.0_10.0 lab=dop}
+C {lab_pin.sym} 80.0 190.0 0 0 {name=l6_80.0_30.0 lab=don}
+C {lab_pin.sym} 80.0 210.0 0 0 {name=l6_80.0_50.0 lab=vdd}
+C {lab_pin.sym} 80.0 230.0 0 0 {name=l6_80.0_70.0 lab=vss}

@@ -33,8 +33,9 @@ def xor() -> tuple[RowCell, Path]:
     sch = netlist(HERE / "xor.sch")
     return RowCell("xor", devices(sch, "xor"),
                    ["ap", "an", "b", "bb", "vbn", "vbp", "outp", "outn", "vdd", "vss"],
-                   {"n": ["MKA", "MFA", "MSA:f", "MSB", "MFB", "MKB:f", "MT", "MA1:f", "MA2", "MB1:f", "MB2",
-                          "MC1", "MC2"],
+                   # pairs and output caps under the loads (short output tracks), then the select side
+                   {"n": ["MC1", "MA1", "MA2", "MB1", "MB2", "MC2", "MKA", "MFA", "MSA:f", "MSB", "MFB", "MKB:f",
+                          "MT"],
                     "p": ["ML1:f", "ML2", "ML3:f", "ML4"]},
                    pins=BIAS, fixed=BIAS_TRACKS, shifts=12), sch
 

@@ -1,5 +1,11 @@
-"""Writes gen/xor/xor.{sch,sym} (label-connected device placement).
-Run: python -m gen.xor.mksch"""
+"""Writes gen/xor/xor.{sch,sym} and gen/xor/dtrim.{sch,sym} (label-connected device placement).
+Run: python -m gen.xor.mksch
+
+dtrim: the data element's 3-bit trim (docs/hand-analysis.md sec. 3.3), placed in the stage on the data cell's
+output (dop/don): per bit k a binary-weighted nfet lvt MOS cap on each output whose source/drain sit on the bit's
+inverter output trb k. Code 0 = no cap inverted (fastest), code 7 = all (slowest). The caps carry the whole range
+because the XOR is made fast enough that code 0 sits below the 340 ps row (gen/xor/datasheet.md).
+"""
 
 
 from gen.xschem_draw import sch, sym
@@ -8,24 +14,49 @@ import os
 from pathlib import Path
 G = str(Path(__file__).resolve().parents[1])
 N, P, NR = 'nfet_01v8_lvt', 'pfet_01v8_lvt', 'nfet_01v8'
-WP, WL, WT, L, WC, LC = 0.42, 0.6, 0.6, 0.35, 0.5, 0.15      # as gen/dcell (same pairs, loads, load caps)
+WL, WT, L, WC, LC = 0.6, 0.6, 0.35, 0.5, 0.15                # as gen/dcell (same loads, load caps, tail)
+WP, LP = 0.42, 0.18                                          # pairs: short L halves the a-input load (data cell delay)
 WS = 1.0                                                     # select switches, L = 0.15
-WK, LK = 0.42, 1.75                                          # source bleeds at vbn (keep the off pair's source at its on level)
-WF, LF = 0.8, 0.15                                           # select kick MOS caps (b -> sa, bb -> sb)
+WK, LK = 0.42, 1.75                                         # source bleeds at vbn (keep the off pair's source at its on level)
+WF, LF = 0.9, 0.15                                          # select kick MOS caps (b -> sa, bb -> sb)
 loads = lambda on, op: [
     ('ML1', P, WL, L, on, on, 'vdd', 'vdd'), ('ML2', P, WL, L, on, 'vbp', 'vdd', 'vdd'),
     ('ML3', P, WL, L, op, op, 'vdd', 'vdd'), ('ML4', P, WL, L, op, 'vbp', 'vdd', 'vdd'),
     ('MC1', NR, WC, LC, 'vss', on, 'vss', 'vss'), ('MC2', NR, WC, LC, 'vss', op, 'vss', 'vss')]
 xports = [('ap','in'),('an','in'),('b','in'),('bb','in'),('vbn','in'),('vbp','in'),('outp','out'),('outn','out'),('vdd','inout'),('vss','inout')]
 sch(f'{G}/xor/xor.sch', xports, [
-    ('MA1', N, WP, L, 'outn', 'ap', 'sa', 'vss'), ('MA2', N, WP, L, 'outp', 'an', 'sa', 'vss'),
-    ('MB1', N, WP, L, 'outp', 'ap', 'sb', 'vss'), ('MB2', N, WP, L, 'outn', 'an', 'sb', 'vss'),
+    ('MA1', N, WP, LP, 'outn', 'ap', 'sa', 'vss'), ('MA2', N, WP, LP, 'outp', 'an', 'sa', 'vss'),
+    ('MB1', N, WP, LP, 'outp', 'ap', 'sb', 'vss'), ('MB2', N, WP, LP, 'outn', 'an', 'sb', 'vss'),
     ('MSA', N, WS, 0.15, 'sa', 'bb', 'tail', 'vss'), ('MSB', N, WS, 0.15, 'sb', 'b', 'tail', 'vss'),
     ('MT', N, WT, L, 'tail', 'vbn', 'vss', 'vss'),
     ('MKA', N, WK, LK, 'sa', 'vbn', 'vss', 'vss'), ('MKB', N, WK, LK, 'sb', 'vbn', 'vss', 'vss'),
     ('MFA', NR, WF, LF, 'sa', 'b', 'sa', 'vss'), ('MFB', NR, WF, LF, 'sb', 'bb', 'sb', 'vss')] + loads('outn', 'outp'),
-    texts=['xor: current-steered differential XOR; pair A straight (b=0), pair B crossed (b=1)',
+    texts=[f'xor: current-steered differential XOR; pair A straight (b=0), pair B crossed (b=1); pairs {WP}/{LP}',
            'MSA/MSB: tail select switches driven by full-swing b/bb; same symmetric loads and load caps as dcell',
            f'MKA/MKB: nfet lvt {WK}/{LK} bleeds at vbn hold the unselected pair source near its on level',
            f'MFA/MFB: nfet_01v8 MOS caps {WF}/{LF} (gate b on sa, gate bb on sb) kick the sources at a b edge'])
 sym(f'{G}/xor/xor.sym', xports, 'xor')
+
+# ---- dtrim: per bit k an nfet lvt MOS cap W 0.42 x CAPS[k] on dop and on don (binary areas)
+CAPS = {0: 0.36, 1: 0.72, 2: 1.44}
+PR = 'pfet_01v8'
+WCAP = 0.42
+
+
+def trim_cap(k, lc):
+    # nfet lvt MOS cap, gate on dop/don, source/drain on trb k (the bit's inverter is the switch): bit 1 puts
+    # the channel at vss (inverted, full gate cap), bit 0 at vdd (no channel: only overlap/depletion)
+    return [(f'MC{k}{s.upper()}', N, WCAP, lc, f'trb{k}', f'do{s}', f'trb{k}', 'vss') for s in 'pn']
+
+
+def trim_inv(k):
+    return [(f'MI{k}P', PR, 0.42, 0.15, f'trb{k}', f'tr{k}', 'vdd', 'vdd'), (f'MI{k}N', NR, 0.42, 0.15, f'trb{k}', f'tr{k}', 'vss', 'vss')]
+
+
+tports = [('tr0', 'in'), ('tr1', 'in'), ('tr2', 'in'), ('dop', 'inout'), ('don', 'inout'), ('vdd', 'inout'), ('vss', 'inout')]
+sch(f'{G}/xor/dtrim.sch', tports,
+    [d for k in range(3) for d in trim_inv(k)] + [d for k, lc in CAPS.items() for d in trim_cap(k, lc)],
+    texts=['dtrim: data element trim on the data cell output (dop/don); code 0 fastest, 7 slowest',
+           f'bit k: nfet lvt MOS cap {WCAP} x {CAPS} on dop and don, source/drain on trb k (inverter MIk):',
+           'bit 1 -> channel at vss, gate cap on; bit 0 -> channel at vdd, no inversion (overlap/depletion only)'])
+sym(f'{G}/xor/dtrim.sym', tports, 'dtrim')

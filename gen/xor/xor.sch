@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {xor: current-steered differential XOR; pair A straight (b=0), pair B crossed (b=1)} -400 -300 0 0 0.3 0.3 {}
+T {xor: current-steered differential XOR; pair A straight (b=0), pair B crossed (b=1); pairs 0.42/0.18} -400 -300 0 0 0.3 0.3 {}
 T {MSA/MSB: tail select switches driven by full-swing b/bb; same symmetric loads and load caps as dcell} -400 -340 0 0 0.3 0.3 {}
 T {MKA/MKB: nfet lvt 0.42/1.75 bleeds at vbn hold the unselected pair source near its on level} -400 -380 0 0 0.3 0.3 {}
-T {MFA/MFB: nfet_01v8 MOS caps 0.8/0.15 (gate b on sa, gate bb on sb) kick the sources at a b edge} -400 -420 0 0 0.3 0.3 {}
+T {MFA/MFB: nfet_01v8 MOS caps 0.9/0.15 (gate b on sa, gate bb on sb) kick the sources at a b edge} -400 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=ap}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=an}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=b}
@@ -18,22 +18,22 @@ C {opin.sym} -400 240 0 0 {name=p6 lab=outp}
 C {opin.sym} -400 280 0 0 {name=p7 lab=outn}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MA1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MA1 W=0.42 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MA1_D lab=outn}
 C {lab_pin.sym} -20 0 0 1 {name=l_MA1_G lab=ap}
 C {lab_pin.sym} 20 30 0 0 {name=l_MA1_S lab=sa}
 C {lab_pin.sym} 20 0 0 0 {name=l_MA1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=MA2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=MA2 W=0.42 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l_MA2_D lab=outp}
 C {lab_pin.sym} 200 0 0 1 {name=l_MA2_G lab=an}
 C {lab_pin.sym} 240 30 0 0 {name=l_MA2_S lab=sa}
 C {lab_pin.sym} 240 0 0 0 {name=l_MA2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=MB1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=MB1 W=0.42 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 0 {name=l_MB1_D lab=outp}
 C {lab_pin.sym} 420 0 0 1 {name=l_MB1_G lab=ap}
 C {lab_pin.sym} 460 30 0 0 {name=l_MB1_S lab=sb}
 C {lab_pin.sym} 460 0 0 0 {name=l_MB1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=MB2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=MB2 W=0.42 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 0 {name=l_MB2_D lab=outn}
 C {lab_pin.sym} 640 0 0 1 {name=l_MB2_G lab=an}
 C {lab_pin.sym} 680 30 0 0 {name=l_MB2_S lab=sb}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 460 130 0 0 {name=l_MKB_D lab=sb}
 C {lab_pin.sym} 420 160 0 1 {name=l_MKB_G lab=vbn}
 C {lab_pin.sym} 460 190 0 0 {name=l_MKB_S lab=vss}
 C {lab_pin.sym} 460 160 0 0 {name=l_MKB_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MFA W=0.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MFA W=0.9 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 130 0 0 {name=l_MFA_D lab=sa}
 C {lab_pin.sym} 640 160 0 1 {name=l_MFA_G lab=b}
 C {lab_pin.sym} 680 190 0 0 {name=l_MFA_S lab=sa}
 C {lab_pin.sym} 680 160 0 0 {name=l_MFA_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MFB W=0.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MFB W=0.9 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 130 0 0 {name=l_MFB_D lab=sb}
 C {lab_pin.sym} 860 160 0 1 {name=l_MFB_G lab=bb}
 C {lab_pin.sym} 900 190 0 0 {name=l_MFB_S lab=sb}
