@@ -10,5 +10,3 @@ open:
    reason: "l2f rev 4 slews at its tail current from a ~3 V/ns tap; a faster converter or TFF is needed"}
 - {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 345.8,
    reason: "as tt"}
-- {id: datael.taux_range_low, corner: ss_m20, view: schematic, issue: 3, measured: 398.6,
-   reason: "code 0 (no trim cap) is still 1.25 tauC at ss_m20 (1.02 at tt): the XOR's source bleeds, which hold its a/b delays equal, turn the unselected pair on and load the data cell most at ss_m20; weaker bleeds reach 354 ps but break xor.delay_spread at ss_m20/ff_85"}

@@ -34,7 +34,7 @@ T = 1280.0
 TAUC, TAUX = 320.0, 400.0
 CODES = range(8)
 TIMING_CODE = 4                  # data trim during the timing bench (it only loads the data output)
-GUESS = {"tt": 0.70, "ss_m20": 0.47, "ff_85": 0.955}     # Vctl near 320 ps in the stage (measured 2026-12-16)
+GUESS = {"tt": 0.825, "ss_m20": 0.635, "ff_85": 1.03}    # Vctl near 320 ps in the stage (measured 2026-12-16, i3-cells dcell)
 TAU_FILE = runner.BUILD / "results" / "tau_corners.json"
 FF_DETAIL = runner.BUILD / "gen" / "ff_detail.json"
 
@@ -201,8 +201,8 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
          "`stage.sch` (written by `python -m gen.stage.mksch`): clock element = two dcells (ckip -> ckop); the l2f",
          "converter on the stage's input tap clocks the toggle flip-flop (gen/ff tff), whose q/qb select the XOR",
          "(gen/xor) of the data chain; one dcell after the XOR (dip -> dop). Both chains share the replica bias",
-         "(dcell_bias: vbn, vbp = Vctl). Data trim (gen/xor dtrim): nfet_01v8_lvt MOS caps W 0.42, L 0.36/0.72/1.44",
-         "on dop and don, source/drain on the bit's inverter output (tr0..tr2): on = channel at vss, off = at vdd.",
+         "(dcell_bias: vbn, vbp = Vctl). Data trim (gen/xor dtrim): pfet_01v8_lvt MOS caps W 0.42, L 0.4/0.8/1.6",
+         "with source/drain on dop and don, gate on the bit's inverter output (tr0..tr2): on = gate at vss, off = at vdd.",
          "",
          "Benches (ideal sources only in the benches):",
          "- tb_stage_l2fs: the l2f's source node s (rev 3: a self-biased ~250 fF MOS-cap node that charged up over",
@@ -262,10 +262,11 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
           "  l2f + TFF sigma is ~12 ps (table above). The clock element inside the stage has ~9-11 ps sigma (the bare",
           "  dcell bench: 12.3 ps), the data element ~12 ps, the XOR alone ~5 ps.",
           "- Trim: code 0 (no cap) is below and code 7 above 400 ps at every corner. The first trim's caps were",
-          "  switched to vss by a series nfet; off, their inversion layer stayed on dop (~40 ps of load at code 0).",
-          "  The XOR's pairs are now L 0.18 (half the a-input load). tauX at ss_m20 is still the slowest: the XOR's",
-          "  source bleeds (needed for equal a and b delays) turn the unselected pair on, which loads the data cell",
-          "  more at ss_m20 (without bleeds tauX is 372/367/366 ps at code 0, but b -> out is ~100 ps late).",
+          "  switched to vss by a series nfet; off, their inversion layer stayed on dop (~40 ps of load at code 0);",
+          "  nfet caps with the gate on dop still kept ~15 ps of depletion load when off; the pfet caps (output on",
+          "  the p+ side) leave only a junction. The XOR's pairs are short and narrow (gen/xor): its a input is this",
+          "  cell's load. tauX at ss_m20 is still the slowest relative to tauC: the XOR's source bleeds (needed for",
+          "  equal a and b delays) turn the unselected pair on, which loads the data cell most at ss_m20.",
           "  Width legs on the data cell (gen/stage/mksch.py) and a data-chain tail trim were tried and dropped.", "",
           "![stage tuning](figures/stage_tune.png)", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))

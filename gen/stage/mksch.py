@@ -5,9 +5,9 @@ stage: one generator stage (docs/hand-analysis.md sec. 2-4): clock element = two
 ckop/ckon), the l2f converter on the stage's input tap clocking the toggle flip-flop, whose q/qb select
 the XOR of the data chain, and the data delay cell after the XOR (dip/din -> dop/don).
 Both chains run on the same replica bias (vbn, vbp = Vctl).
-Data-chain trim (sec. 3.3): gen/xor dtrim on the data cell output (tr0..tr2): binary nfet lvt MOS caps whose
-channel side sits on the bit's inverter output, so an off cap adds almost no load; with the faster XOR, code 0
-is below and code 7 above the 400 ps target. Earlier cuts: caps switched to vss by a series nfet (their off
+Data-chain trim (sec. 3.3): gen/xor dtrim on the data cell output (tr0..tr2): binary pfet lvt MOS caps with
+source/drain on dop/don and the gate on the bit's inverter output, so an off cap leaves only a junction on the
+output; with the faster XOR, code 0 is below and code 7 above the 400 ps target. Earlier cuts: caps switched to vss by a series nfet (their off
 state kept ~40 ps of load; ~16 % span); the data chain's tail current (371 ps at best at tt, data swing 0.15 V
 at ff); width legs on the data cell (pair, tail, switched loads: their junctions ate the gain, -13 ps at tt,
 +5 ps at ss_m20). No device is added inside the dcell or the XOR.

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {dtrim: data element trim on the data cell output (dop/don); code 0 fastest, 7 slowest} -400 -300 0 0 0.3 0.3 {}
-T {bit k: nfet lvt MOS cap 0.42 x {0: 0.36, 1: 0.72, 2: 1.44} on dop and don, source/drain on trb k (inverter MIk):} -400 -340 0 0 0.3 0.3 {}
-T {bit 1 -> channel at vss, gate cap on; bit 0 -> channel at vdd, no inversion (overlap/depletion only)} -400 -380 0 0 0.3 0.3 {}
+T {bit k: pfet lvt MOS cap 0.42 x {0: 0.4, 1: 0.8, 2: 1.6}, source/drain on dop and don, gate on trb k (inverter MIk):} -400 -340 0 0 0.3 0.3 {}
+T {bit 1 -> gate at vss, channel inverted (gate cap on); bit 0 -> gate at vdd, only the p+ junction} -400 -380 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=tr0}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=tr1}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=tr2}
@@ -44,33 +44,33 @@ C {lab_pin.sym} 1120 -30 0 0 {name=l_MI2N_D lab=trb2}
 C {lab_pin.sym} 1080 0 0 1 {name=l_MI2N_G lab=tr2}
 C {lab_pin.sym} 1120 30 0 0 {name=l_MI2N_S lab=vss}
 C {lab_pin.sym} 1120 0 0 0 {name=l_MI2N_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MC0P W=0.42 L=0.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l_MC0P_D lab=trb0}
-C {lab_pin.sym} -20 160 0 1 {name=l_MC0P_G lab=dop}
-C {lab_pin.sym} 20 190 0 0 {name=l_MC0P_S lab=trb0}
-C {lab_pin.sym} 20 160 0 0 {name=l_MC0P_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 160 0 0 {name=MC0N W=0.42 L=0.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 240 130 0 0 {name=l_MC0N_D lab=trb0}
-C {lab_pin.sym} 200 160 0 1 {name=l_MC0N_G lab=don}
-C {lab_pin.sym} 240 190 0 0 {name=l_MC0N_S lab=trb0}
-C {lab_pin.sym} 240 160 0 0 {name=l_MC0N_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 160 0 0 {name=MC1P W=0.42 L=0.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 460 130 0 0 {name=l_MC1P_D lab=trb1}
-C {lab_pin.sym} 420 160 0 1 {name=l_MC1P_G lab=dop}
-C {lab_pin.sym} 460 190 0 0 {name=l_MC1P_S lab=trb1}
-C {lab_pin.sym} 460 160 0 0 {name=l_MC1P_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 160 0 0 {name=MC1N W=0.42 L=0.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 680 130 0 0 {name=l_MC1N_D lab=trb1}
-C {lab_pin.sym} 640 160 0 1 {name=l_MC1N_G lab=don}
-C {lab_pin.sym} 680 190 0 0 {name=l_MC1N_S lab=trb1}
-C {lab_pin.sym} 680 160 0 0 {name=l_MC1N_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 160 0 0 {name=MC2P W=0.42 L=1.44 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 900 130 0 0 {name=l_MC2P_D lab=trb2}
-C {lab_pin.sym} 860 160 0 1 {name=l_MC2P_G lab=dop}
-C {lab_pin.sym} 900 190 0 0 {name=l_MC2P_S lab=trb2}
-C {lab_pin.sym} 900 160 0 0 {name=l_MC2P_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 160 0 0 {name=MC2N W=0.42 L=1.44 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 130 0 0 {name=l_MC2N_D lab=trb2}
-C {lab_pin.sym} 1080 160 0 1 {name=l_MC2N_G lab=don}
-C {lab_pin.sym} 1120 190 0 0 {name=l_MC2N_S lab=trb2}
-C {lab_pin.sym} 1120 160 0 0 {name=l_MC2N_B lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MC0P W=0.42 L=0.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l_MC0P_D lab=dop}
+C {lab_pin.sym} -20 160 0 1 {name=l_MC0P_G lab=trb0}
+C {lab_pin.sym} 20 130 0 0 {name=l_MC0P_S lab=dop}
+C {lab_pin.sym} 20 160 0 0 {name=l_MC0P_B lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 160 0 0 {name=MC0N W=0.42 L=0.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 240 190 0 0 {name=l_MC0N_D lab=don}
+C {lab_pin.sym} 200 160 0 1 {name=l_MC0N_G lab=trb0}
+C {lab_pin.sym} 240 130 0 0 {name=l_MC0N_S lab=don}
+C {lab_pin.sym} 240 160 0 0 {name=l_MC0N_B lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 160 0 0 {name=MC1P W=0.42 L=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 190 0 0 {name=l_MC1P_D lab=dop}
+C {lab_pin.sym} 420 160 0 1 {name=l_MC1P_G lab=trb1}
+C {lab_pin.sym} 460 130 0 0 {name=l_MC1P_S lab=dop}
+C {lab_pin.sym} 460 160 0 0 {name=l_MC1P_B lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 160 0 0 {name=MC1N W=0.42 L=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 190 0 0 {name=l_MC1N_D lab=don}
+C {lab_pin.sym} 640 160 0 1 {name=l_MC1N_G lab=trb1}
+C {lab_pin.sym} 680 130 0 0 {name=l_MC1N_S lab=don}
+C {lab_pin.sym} 680 160 0 0 {name=l_MC1N_B lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 160 0 0 {name=MC2P W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 900 190 0 0 {name=l_MC2P_D lab=dop}
+C {lab_pin.sym} 860 160 0 1 {name=l_MC2P_G lab=trb2}
+C {lab_pin.sym} 900 130 0 0 {name=l_MC2P_S lab=dop}
+C {lab_pin.sym} 900 160 0 0 {name=l_MC2P_B lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 160 0 0 {name=MC2N W=0.42 L=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 190 0 0 {name=l_MC2N_D lab=don}
+C {lab_pin.sym} 1080 160 0 1 {name=l_MC2N_G lab=trb2}
+C {lab_pin.sym} 1120 130 0 0 {name=l_MC2N_S lab=don}
+C {lab_pin.sym} 1120 160 0 0 {name=l_MC2N_B lab=vdd}

@@ -34,8 +34,7 @@ def xor() -> tuple[RowCell, Path]:
     return RowCell("xor", devices(sch, "xor"),
                    ["ap", "an", "b", "bb", "vbn", "vbp", "outp", "outn", "vdd", "vss"],
                    # pairs and output caps under the loads (short output tracks), then the select side
-                   {"n": ["MC1", "MA1", "MA2", "MB1", "MB2", "MC2", "MKA", "MFA", "MSA:f", "MSB", "MFB", "MKB:f",
-                          "MT"],
+                   {"n": ["MA1", "MA2", "MB1", "MB2", "MKA", "MFA", "MSA:f", "MSB", "MFB", "MKB:f", "MT"],
                     "p": ["ML1:f", "ML2", "ML3:f", "ML4"]},
                    pins=BIAS, fixed=BIAS_TRACKS, shifts=12), sch
 
@@ -69,6 +68,12 @@ def compare(long: bool) -> dict:
     return out
 
 
+def ratio(r) -> str:
+    """XOR a->out (mean of rise and fall, b = 0) over the bench's cell delay: the tracking the data chain needs."""
+    ok = all(r[k] is not None and 0 < r[k] < 1e5 for k in ("d_ar", "d_af", "tcell"))
+    return f"{(r['d_ar'] + r['d_af']) / 2 / r['tcell']:.2f}" if ok else "n/a"
+
+
 def fmt(v):
     return "n/a" if v is None or v < 0 or v > 1e5 else f"{v:.0f}"
 
@@ -80,25 +85,19 @@ def write_section(res: dict, long: bool) -> None:
              "(`figures/layout_xor.png`, gen/LAYOUT.md). RC extraction (Magic extresist; the vdd/vss rails without "
              f"R): xor {ex['R']} resistors and {ex['C']} capacitors; in the extracted view the delay cells and "
              "their bias are the extracted ones of gen/dcell too.",
-             "Delays in ps (tb_xor_delay: a edges with b low / high, b edges, tcell = the bench's two-cell delay); "
+             "Delays in ps (tb_xor_delay: a edges with b low / high, b edges, tcell = delay of the cell that drives a, b edges from the b - bb crossing); "
              "lost = edges missing or below half swing over e1..e7; n/a = not measured (edge lost).", "",
-             "| corner | Vctl (V) | view | a->out r/f (b=0) | a->out r/f (b=1) | b->out r/f | tcell | lost | swing (V) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| corner | Vctl (V) | view | a->out r/f (b=0) | a->out r/f (b=1) | b->out r/f | tcell | a->out / tcell | lost | swing (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in sorted(res["runs"], key=lambda r: (r["corner"], -r["vctl"], r["view"] != "schematic")):
         lines.append(f"| {r['corner']} | {r['vctl']:.3f} | {r['view']} | {fmt(r['d_ar'])}/{fmt(r['d_af'])} | "
                      f"{fmt(r['d_ar1'])}/{fmt(r['d_af1'])} | {fmt(r['d_br'])}/{fmt(r['d_bf'])} | {fmt(r['tcell'])} | "
-                     f"{r['lost']:.0f} | {r['swing']:.2f} |")
-    def get(view, key):
-        r = next((r for r in res["runs"] if r["corner"] == "tt" and r["view"] == view
-                  and abs(r["vctl"] - 0.43) < 1e-6), None)
-        return r[key] if r and r[key] is not None and 0 < r[key] < 1e5 else None
-
-    a_s, a_e, c_s, c_e = get("schematic", "d_ar"), get("extracted", "d_ar"), get("schematic", "tcell"), get("extracted", "tcell")
-    if None not in (a_s, a_e, c_s, c_e):
-        lines += ["", f"At the 0.43 V fast end (tt) the extracted a->out delay is {a_e / a_s:.1f} x the schematic's and "
-                  f"the bench's two-cell delay {c_e / c_s:.1f} x: the XOR-to-cell delay ratio the data chain relies "
-                  "on does not hold in the extracted view, and at the 320 ps Vctl the extracted XOR loses edges. "
-                  "Both cells need a retune for the wiring (see gen/dcell/datasheet.md)."]
+                     f"{ratio(r)} | {r['lost']:.0f} | {r['swing']:.2f} |")
+    ratios = {}
+    for r in res["runs"]:
+        ratios.setdefault((r["corner"], r["vctl"]), {})[r["view"]] = ratio(r)
+    pairs = [f"{c} {v:.3f} V {d.get('schematic')} -> {d.get('extracted')}" for (c, v), d in sorted(ratios.items())]
+    lines += ["", "XOR-to-cell ratio a->out / tcell, schematic -> extracted: " + "; ".join(pairs) + "."]
     lines.append("")
     write_layout_section(HERE / "datasheet.md", layout_mark("gen.xor.layout"), lines)
 

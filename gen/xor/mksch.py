@@ -2,8 +2,8 @@
 Run: python -m gen.xor.mksch
 
 dtrim: the data element's 3-bit trim (docs/hand-analysis.md sec. 3.3), placed in the stage on the data cell's
-output (dop/don): per bit k a binary-weighted nfet lvt MOS cap on each output whose source/drain sit on the bit's
-inverter output trb k. Code 0 = no cap inverted (fastest), code 7 = all (slowest). The caps carry the whole range
+output (dop/don): per bit k a binary-weighted pfet lvt MOS cap on each output (source/drain on the output, gate
+on the bit's inverter output trb k). Code 0 = no cap inverted (fastest), code 7 = all (slowest). The caps carry the whole range
 because the XOR is made fast enough that code 0 sits below the 340 ps row (gen/xor/datasheet.md).
 """
 
@@ -14,15 +14,14 @@ import os
 from pathlib import Path
 G = str(Path(__file__).resolve().parents[1])
 N, P, NR = 'nfet_01v8_lvt', 'pfet_01v8_lvt', 'nfet_01v8'
-WL, WT, L, WC, LC = 0.6, 0.6, 0.35, 0.5, 0.15                # as gen/dcell (same loads, load caps, tail)
-WP, LP = 0.42, 0.18                                          # pairs: short L halves the a-input load (data cell delay)
-WS = 1.0                                                     # select switches, L = 0.15
-WK, LK = 0.42, 1.75                                         # source bleeds at vbn (keep the off pair's source at its on level)
-WF, LF = 0.9, 0.15                                          # select kick MOS caps (b -> sa, bb -> sb)
+WL, WT, L = 1.6, 2.4, 0.35                                   # as gen/dcell (same loads and tail; no MOS load caps)
+WP, LP = 0.5, 0.15                                           # pairs: short and narrow (a-input load sets the data cell delay)
+WS = 2.4                                                     # select switches, L = 0.15 (W as the tail)
+WK, LK = 1.45, 1.75                                          # source bleeds at vbn (keep the off pair's source at its on level)
+WF, LF = 1.9, 0.15                                           # select kick MOS caps (b -> sa, bb -> sb)
 loads = lambda on, op: [
     ('ML1', P, WL, L, on, on, 'vdd', 'vdd'), ('ML2', P, WL, L, on, 'vbp', 'vdd', 'vdd'),
-    ('ML3', P, WL, L, op, op, 'vdd', 'vdd'), ('ML4', P, WL, L, op, 'vbp', 'vdd', 'vdd'),
-    ('MC1', NR, WC, LC, 'vss', on, 'vss', 'vss'), ('MC2', NR, WC, LC, 'vss', op, 'vss', 'vss')]
+    ('ML3', P, WL, L, op, op, 'vdd', 'vdd'), ('ML4', P, WL, L, op, 'vbp', 'vdd', 'vdd')]
 xports = [('ap','in'),('an','in'),('b','in'),('bb','in'),('vbn','in'),('vbp','in'),('outp','out'),('outn','out'),('vdd','inout'),('vss','inout')]
 sch(f'{G}/xor/xor.sch', xports, [
     ('MA1', N, WP, LP, 'outn', 'ap', 'sa', 'vss'), ('MA2', N, WP, LP, 'outp', 'an', 'sa', 'vss'),
@@ -32,21 +31,22 @@ sch(f'{G}/xor/xor.sch', xports, [
     ('MKA', N, WK, LK, 'sa', 'vbn', 'vss', 'vss'), ('MKB', N, WK, LK, 'sb', 'vbn', 'vss', 'vss'),
     ('MFA', NR, WF, LF, 'sa', 'b', 'sa', 'vss'), ('MFB', NR, WF, LF, 'sb', 'bb', 'sb', 'vss')] + loads('outn', 'outp'),
     texts=[f'xor: current-steered differential XOR; pair A straight (b=0), pair B crossed (b=1); pairs {WP}/{LP}',
-           'MSA/MSB: tail select switches driven by full-swing b/bb; same symmetric loads and load caps as dcell',
+           'MSA/MSB: tail select switches driven by full-swing b/bb; same symmetric loads as dcell',
            f'MKA/MKB: nfet lvt {WK}/{LK} bleeds at vbn hold the unselected pair source near its on level',
            f'MFA/MFB: nfet_01v8 MOS caps {WF}/{LF} (gate b on sa, gate bb on sb) kick the sources at a b edge'])
 sym(f'{G}/xor/xor.sym', xports, 'xor')
 
-# ---- dtrim: per bit k an nfet lvt MOS cap W 0.42 x CAPS[k] on dop and on don (binary areas)
-CAPS = {0: 0.36, 1: 0.72, 2: 1.44}
+# ---- dtrim: per bit k a pfet lvt MOS cap W 0.42 x CAPS[k] on dop and on don (binary areas)
+CAPS = {0: 0.4, 1: 0.8, 2: 1.6}
 PR = 'pfet_01v8'
 WCAP = 0.42
 
 
 def trim_cap(k, lc):
-    # nfet lvt MOS cap, gate on dop/don, source/drain on trb k (the bit's inverter is the switch): bit 1 puts
-    # the channel at vss (inverted, full gate cap), bit 0 at vdd (no channel: only overlap/depletion)
-    return [(f'MC{k}{s.upper()}', N, WCAP, lc, f'trb{k}', f'do{s}', f'trb{k}', 'vss') for s in 'pn']
+    # pfet lvt MOS cap, source/drain on dop/don, gate on trb k (the bit's inverter is the switch): bit 1 puts the
+    # gate at vss (channel inverted: gate cap from the output to vss), bit 0 at vdd (no channel: the output sees
+    # only its p+ junction; an nfet cap with its gate on the output kept ~15 ps of depletion load when off)
+    return [(f'MC{k}{s.upper()}', P, WCAP, lc, f'do{s}', f'trb{k}', f'do{s}', 'vdd') for s in 'pn']
 
 
 def trim_inv(k):
@@ -57,6 +57,6 @@ tports = [('tr0', 'in'), ('tr1', 'in'), ('tr2', 'in'), ('dop', 'inout'), ('don',
 sch(f'{G}/xor/dtrim.sch', tports,
     [d for k in range(3) for d in trim_inv(k)] + [d for k, lc in CAPS.items() for d in trim_cap(k, lc)],
     texts=['dtrim: data element trim on the data cell output (dop/don); code 0 fastest, 7 slowest',
-           f'bit k: nfet lvt MOS cap {WCAP} x {CAPS} on dop and don, source/drain on trb k (inverter MIk):',
-           'bit 1 -> channel at vss, gate cap on; bit 0 -> channel at vdd, no inversion (overlap/depletion only)'])
+           f'bit k: pfet lvt MOS cap {WCAP} x {CAPS}, source/drain on dop and don, gate on trb k (inverter MIk):',
+           'bit 1 -> gate at vss, channel inverted (gate cap on); bit 0 -> gate at vdd, only the p+ junction'])
 sym(f'{G}/xor/dtrim.sym', tports, 'dtrim')

@@ -6,7 +6,8 @@
 * param: vctl (V, ground referred)
 * a edges at the source 2.0 r, 3.5 f, 5.0 r, 6.5 f, 8.0 r ns; b source edges 4.5 r, 7.5 f ns
 * expected output: e1 up (a r, b=0), e2 down (a f), e3 up (b r), e4 down (a r, b=1), e5 up (a f, b=1), e6 down (b f), e7 up
-* prints d_ar d_af (a->out, b=0), d_ar1 d_af1 (a->out, b=1), d_br d_bf (b 50 % -> out), tcell (ps, cell x2 delay),
+* prints d_ar d_af (a->out, b=0), d_ar1 d_af1 (a->out, b=1), d_br d_bf (b - bb crossing -> out, the select's differential
+*        50 % as a's), d_brs d_bfs (b alone at Vdd/2 -> out), tcell (ps, cell x2 delay),
 *        lost (edges missing or below half swing over e1..e7), swing (V, settled out single-ended swing)
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
@@ -39,6 +40,8 @@ x4 o3p o3n vbn vbp o4p o4n vdd 0 dcell
   let d_af1 = -1
   let d_br = -1
   let d_bf = -1
+  let d_brs = -1
+  let d_bfs = -1
   let c_r = -1
   let c_f = -1
   let s1 = 0
@@ -49,17 +52,20 @@ x4 o3p o3n vbn vbp o4p o4n vdd 0 dcell
   let s6 = 0
   let s7 = 0
   let vh = vdd / 2
-  save v(a1p) v(a1n) v(a2p) v(a2n) v(b) v(op) v(on)
+  save v(a1p) v(a1n) v(a2p) v(a2n) v(b) v(bb) v(op) v(on)
   tran 2p 9.5n
   let da = v(a2p) - v(a2n)
   let d1 = v(a1p) - v(a1n)
   let dout = v(op) - v(on)
   meas tran d_ar trig da val=0 rise=1 td=2n targ dout val=0 rise=1 td=2n
   meas tran d_af trig da val=0 fall=1 td=3.5n targ dout val=0 fall=1 td=3.5n
-  meas tran d_br trig v(b) val=$&vh rise=1 td=4.4n targ dout val=0 rise=1 td=4.4n
+  let db = v(b) - v(bb)
+  meas tran d_br trig db val=0 rise=1 td=4.4n targ dout val=0 rise=1 td=4.4n
+  meas tran d_brs trig v(b) val=$&vh rise=1 td=4.4n targ dout val=0 rise=1 td=4.4n
   meas tran d_ar1 trig da val=0 rise=1 td=5n targ dout val=0 fall=1 td=5n
   meas tran d_af1 trig da val=0 fall=1 td=6.5n targ dout val=0 rise=1 td=6.5n
-  meas tran d_bf trig v(b) val=$&vh fall=1 td=7.4n targ dout val=0 fall=1 td=7.4n
+  meas tran d_bf trig db val=0 fall=1 td=7.4n targ dout val=0 fall=1 td=7.4n
+  meas tran d_bfs trig v(b) val=$&vh fall=1 td=7.4n targ dout val=0 fall=1 td=7.4n
   meas tran c_r trig d1 val=0 rise=1 td=2n targ da val=0 rise=1 td=2n
   meas tran c_f trig d1 val=0 fall=1 td=3.5n targ da val=0 fall=1 td=3.5n
   meas tran s1 find dout at=3.7n
@@ -98,6 +104,8 @@ x4 o3p o3n vbn vbp o4p o4n vdd 0 dcell
   let r_af1 = d_af1 * 1e12
   let r_br = d_br * 1e12
   let r_bf = d_bf * 1e12
+  let r_brs = d_brs * 1e12
+  let r_bfs = d_bfs * 1e12
   let tcell = (c_r + c_f) / 2 * 1e12
   let swing = (s7 - s6) / 2
   echo d_ar = $&r_ar
@@ -106,6 +114,8 @@ x4 o3p o3n vbn vbp o4p o4n vdd 0 dcell
   echo d_af1 = $&r_af1
   echo d_br = $&r_br
   echo d_bf = $&r_bf
+  echo d_brs = $&r_brs
+  echo d_bfs = $&r_bfs
   echo tcell = $&tcell
   echo lost = $&lost
   echo swing = $&swing

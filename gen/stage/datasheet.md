@@ -25,46 +25,46 @@ Benches (ideal sources only in the benches):
 
 | row | corner | value | limit | verdict | note |
 |---|---|---|---|---|---|
-| stage.setup_margin | tt | 528.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.720 V |
-| stage.hold_margin | tt | 358.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.720 V |
-| stage.tff_clk_q | tt | 279.3 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 279/255 ps, l2f 171 ps |
-| datael.taux_range_low | tt | 327.6 | {'max': 340} | pass | trim code 0, Vctl 0.720 V |
-| datael.taux_range_high | tt | 529.4 | {'min': 460} | pass | trim code 7, Vctl 0.720 V |
-| stage.setup_margin | ss_m20 | 411.2 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.495 V |
-| stage.hold_margin | ss_m20 | 384.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.495 V |
-| stage.tff_clk_q | ss_m20 | 346.5 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 347/318 ps, l2f 211 ps |
-| datael.taux_range_low | ss_m20 | 398.7 | {'max': 340} | **FAIL** | trim code 0, Vctl 0.495 V |
-| datael.taux_range_high | ss_m20 | 625.5 | {'min': 460} | pass | trim code 7, Vctl 0.495 V |
-| stage.setup_margin | ff_85 | 558.1 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.969 V |
-| stage.hold_margin | ff_85 | 333.1 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.969 V |
-| stage.tff_clk_q | ff_85 | 226.7 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 227/211 ps, l2f 132 ps |
-| datael.taux_range_low | ff_85 | 321.1 | {'max': 340} | pass | trim code 0, Vctl 0.969 V |
-| datael.taux_range_high | ff_85 | 490.3 | {'min': 460} | pass | trim code 7, Vctl 0.969 V |
+| stage.setup_margin | tt | 499.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.837 V |
+| stage.hold_margin | tt | 384.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.837 V |
+| stage.tff_clk_q | tt | 283.2 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 283/274 ps, l2f 160 ps |
+| datael.taux_range_low | tt | 309.4 | {'max': 340} | pass | trim code 0, Vctl 0.837 V |
+| datael.taux_range_high | tt | 569.6 | {'min': 460} | pass | trim code 7, Vctl 0.837 V |
+| stage.setup_margin | ss_m20 | 411.2 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.646 V |
+| stage.hold_margin | ss_m20 | 384.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.646 V |
+| stage.tff_clk_q | ss_m20 | 353.9 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 354/342 ps, l2f 203 ps |
+| datael.taux_range_low | ss_m20 | 331.8 | {'max': 340} | pass | trim code 0, Vctl 0.646 V |
+| datael.taux_range_high | ss_m20 | 572.4 | {'min': 460} | pass | trim code 7, Vctl 0.646 V |
+| stage.setup_margin | ff_85 | 528.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 1.057 V |
+| stage.hold_margin | ff_85 | 358.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 1.057 V |
+| stage.tff_clk_q | ff_85 | 215.5 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 213/215 ps, l2f 103 ps |
+| datael.taux_range_low | ff_85 | 315.7 | {'max': 340} | pass | trim code 0, Vctl 1.057 V |
+| datael.taux_range_high | ff_85 | 524.2 | {'min': 460} | pass | trim code 7, Vctl 1.057 V |
 
 Operating point (the Vctl where the stage's clock element is 320 ps; tauX at the trim nearest 400 ps):
 
 | corner | Vctl (V) | tauC (ps) | trim | tauX (ps) | tauX code 0..7 (ps) | clock / data swing (V) | stage current, t = 0 (uA) | l2f s settled (ripple) (V) | tap -> l2f clk (ps) | tap -> q rise / fall (ps) | setup / hold skew->TFF (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.720 | 319.7 | 2 | 391.6 | 328 .. 529 | 0.54 / 0.65 | 92.2 | 0.250 (0.013) | 171 | 279 / 255 | 529 / 359 |
-| ss_m20 | 0.495 | 319.7 | 0 | 398.7 | 399 .. 626 | 0.79 / 0.87 | 98.3 | 0.187 (0.030) | 211 | 347 / 318 | 411 / 384 |
-| ff_85 | 0.969 | 320.0 | 3 | 399.3 | 321 .. 490 | 0.30 / 0.40 | 92.1 | 0.379 (0.020) | 132 | 227 / 211 | 558 / 333 |
+| tt | 0.837 | 319.9 | 2 | 393.9 | 309 .. 570 | 0.45 / 0.52 | 107.9 | 0.271 (0.015) | 160 | 283 / 274 | 499 / 384 |
+| ss_m20 | 0.646 | 319.5 | 2 | 407.4 | 332 .. 572 | 0.66 / 0.73 | 114.3 | 0.190 (0.029) | 203 | 354 / 342 | 411 / 384 |
+| ff_85 | 1.057 | 320.1 | 2 | 385.2 | 316 .. 524 | 0.20 / 0.28 | 102.8 | 0.415 (0.028) | 103 | 213 / 215 | 529 / 359 |
 
-Mismatch at tt (20 runs, seed 1, Vctl 0.720 V, trim 4):
+Mismatch at tt (20 runs, seed 1, Vctl 0.837 V, trim 4):
 
 | figure | mean (ps) | sigma (ps) |
 |---|---|---|
-| tauC (clock element, two cells, with the l2f load) | 322.9 | 7.54 |
-| tauX (XOR + data cell) | 454.8 | 14.19 |
-| XOR, a input -> output | 112.8 | 3.77 |
-| TFF tap -> q rising (l2f + TFF) | 279.0 | 12.71 |
-| TFF tap -> q falling | 260.1 | 14.79 |
+| tauC (clock element, two cells, with the l2f load) | 321.6 | 9.58 |
+| tauX (XOR + data cell) | 484.1 | 13.43 |
+| XOR, a input -> output | 119.8 | 5.05 |
+| TFF tap -> q rising (l2f + TFF) | 282.3 | 11.48 |
+| TFF tap -> q falling | 281.0 | 12.65 |
 
 **The TFF missed a toggle in 0 of 20 samples** (its clock, the l2f output, swings rail to rail
 in those samples too; the TFF figures above are over the samples that toggled).
 
 Edge error expected over 16 stages from these sigmas (event model, random_1.pat, 10 runs, seed 1;
 per stage random tauC (the DLL holds the 16-element sum), tauX and TFF delay; one latency removed):
-mean of each run's largest error 50.6 ps, worst run 90.2 ps
+mean of each run's largest error 48.9 ps, worst run 86.2 ps
 (prediction for gen.edge_error_mc, limit 65 ps; that row is measured by the core bench).
 
 tau_corners.json (build/results/tau_corners.json) holds tauC, tauX, t_ff (mean of tap -> q rise and fall)
