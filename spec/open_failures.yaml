@@ -10,3 +10,13 @@ open:
    reason: "l2f rev 4 slews at its tail current from a ~3 V/ns tap; a faster converter or TFF is needed"}
 - {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 345.8,
    reason: "as tt"}
+- {id: dcell.current, corner: tt, view: schematic, issue: 3, measured: 27.3,
+   reason: "the row-generator layout puts 3.1-3.5 fF of wiring on every cell node (extracted; the benches carry it as cw); 14 uA needs <= ~1 fF (docs/analysis/dcell-wire-load.md): a hand-compacted cell or a revised current budget"}
+- {id: dcell.current, corner: ss_m20, view: schematic, issue: 3, measured: 36.3,
+   reason: "as tt; at ss the 0.43 V fast end (<= 272 ps) also needs the wide loads (1.6 um) that set this current"}
+- {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 20.7,
+   reason: "as tt"}
+- {id: xor.delay_spread, corner: tt, view: schematic, issue: 3, measured: 11.56,
+   reason: "with the i3-cells wiring estimate (cw 3.2 fF per output) and its Vctl, b->out is ~11 ps later than a->out; a stronger source bleed closes it but pushes datael.taux_range_low at ss_m20 above 340 ps (the unselected pair then loads the data cell)"}
+- {id: xor.delay_spread, corner: ss_m20, view: schematic, issue: 3, measured: 10.23,
+   reason: "as tt (b->out ~10 ps late)"}

@@ -18,6 +18,7 @@ import time
 from pathlib import Path
 
 from gen.dcell import measure as dmeasure
+from gen.dcell.chain import no_wire_estimate
 from gen.dcell.layout import BIAS, BIAS_TRACKS, PEX as DCELL_PEX
 from gen.netlist import netlist
 from upstream_edges import runner
@@ -55,7 +56,7 @@ def compare(long: bool) -> dict:
     jobs = []
     for v, (d, b, x) in views.items():
         bench = WORK / f"tb_xor_delay_{v}.spice"
-        bench.write_text(f"* {v} view of tb_xor_delay.spice (written by gen.xor.layout)\n" + text.replace(
+        bench.write_text(f"* {v} view of tb_xor_delay.spice (written by gen.xor.layout)\n" + no_wire_estimate(text, v).replace(
             "../../build/net/dcell.spice", str(d)).replace("../../build/net/dcell_bias.spice", str(b)).replace(
             "../../build/net/xor.spice", str(x)))
         for c in corners:

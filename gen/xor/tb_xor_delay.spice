@@ -12,7 +12,16 @@
 .include ../../build/net/dcell.spice
 .include ../../build/net/dcell_bias.spice
 .include ../../build/net/xor.spice
-.param tr=60p
+.param tr=60p cw=3.2f
+* wiring estimate on every cell and XOR output (as gen/dcell's benches); the extracted view sets cw=0
+cw1p a1p 0 {cw}
+cw1n a1n 0 {cw}
+cw2p a2p 0 {cw}
+cw2n a2n 0 {cw}
+cwxp op 0 {cw}
+cwxn on 0 {cw}
+cw3p o3p 0 {cw}
+cw3n o3n 0 {cw}
 vsup vdd 0 {vdd}
 vbp vbp 0 {vctl}
 xb vbp vbn vdd 0 dcell_bias
