@@ -16,7 +16,3 @@ open:
    reason: "as tt; at ss the 0.43 V fast end (<= 272 ps) also needs the wide loads (1.6 um) that set this current"}
 - {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 20.7,
    reason: "as tt"}
-- {id: xor.delay_spread, corner: tt, view: schematic, issue: 3, measured: 11.56,
-   reason: "with the i3-cells wiring estimate (cw 3.2 fF per output) and its Vctl, b->out is ~11 ps later than a->out; a stronger source bleed closes it but pushes datael.taux_range_low at ss_m20 above 340 ps (the unselected pair then loads the data cell)"}
-- {id: xor.delay_spread, corner: ss_m20, view: schematic, issue: 3, measured: 10.23,
-   reason: "as tt (b->out ~10 ps late)"}

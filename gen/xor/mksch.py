@@ -17,8 +17,8 @@ N, P, NR = 'nfet_01v8_lvt', 'pfet_01v8_lvt', 'nfet_01v8'
 WL, WT, L = 1.6, 2.4, 0.35                                   # as gen/dcell (same loads and tail; no MOS load caps)
 WP, LP = 0.5, 0.15                                           # pairs: short and narrow (a-input load sets the data cell delay)
 WS = 2.4                                                     # select switches, L = 0.15 (W as the tail)
-WK, LK = 1.45, 1.75                                          # source bleeds at vbn (keep the off pair's source at its on level)
-WF, LF = 2.05, 0.15                                          # select kick MOS caps (b -> sa, bb -> sb)
+WK, LK = 1.6, 1.75                                           # source bleeds at vbn (keep the off pair's source at its on level)
+WF, LF = 2.1, 0.15                                           # select kick MOS caps (b -> sa, bb -> sb)
 loads = lambda on, op: [
     ('ML1', P, WL, L, on, on, 'vdd', 'vdd'), ('ML2', P, WL, L, on, 'vbp', 'vdd', 'vdd'),
     ('ML3', P, WL, L, op, op, 'vdd', 'vdd'), ('ML4', P, WL, L, op, 'vbp', 'vdd', 'vdd')]

@@ -6,8 +6,8 @@ S {}
 E {}
 T {xor: current-steered differential XOR; pair A straight (b=0), pair B crossed (b=1); pairs 0.5/0.15} -400 -300 0 0 0.3 0.3 {}
 T {MSA/MSB: tail select switches driven by full-swing b/bb; same symmetric loads as dcell} -400 -340 0 0 0.3 0.3 {}
-T {MKA/MKB: nfet lvt 1.45/1.75 bleeds at vbn hold the unselected pair source near its on level} -400 -380 0 0 0.3 0.3 {}
-T {MFA/MFB: nfet_01v8 MOS caps 2.05/0.15 (gate b on sa, gate bb on sb) kick the sources at a b edge} -400 -420 0 0 0.3 0.3 {}
+T {MKA/MKB: nfet lvt 1.6/1.75 bleeds at vbn hold the unselected pair source near its on level} -400 -380 0 0 0.3 0.3 {}
+T {MFA/MFB: nfet_01v8 MOS caps 2.1/0.15 (gate b on sa, gate bb on sb) kick the sources at a b edge} -400 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=ap}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=an}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=b}
@@ -53,22 +53,22 @@ C {lab_pin.sym} 20 130 0 0 {name=l_MT_D lab=tail}
 C {lab_pin.sym} -20 160 0 1 {name=l_MT_G lab=vbn}
 C {lab_pin.sym} 20 190 0 0 {name=l_MT_S lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l_MT_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 160 0 0 {name=MKA W=1.45 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 160 0 0 {name=MKA W=1.6 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 130 0 0 {name=l_MKA_D lab=sa}
 C {lab_pin.sym} 200 160 0 1 {name=l_MKA_G lab=vbn}
 C {lab_pin.sym} 240 190 0 0 {name=l_MKA_S lab=vss}
 C {lab_pin.sym} 240 160 0 0 {name=l_MKA_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 160 0 0 {name=MKB W=1.45 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 160 0 0 {name=MKB W=1.6 L=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 130 0 0 {name=l_MKB_D lab=sb}
 C {lab_pin.sym} 420 160 0 1 {name=l_MKB_G lab=vbn}
 C {lab_pin.sym} 460 190 0 0 {name=l_MKB_S lab=vss}
 C {lab_pin.sym} 460 160 0 0 {name=l_MKB_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MFA W=2.05 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MFA W=2.1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 130 0 0 {name=l_MFA_D lab=sa}
 C {lab_pin.sym} 640 160 0 1 {name=l_MFA_G lab=b}
 C {lab_pin.sym} 680 190 0 0 {name=l_MFA_S lab=sa}
 C {lab_pin.sym} 680 160 0 0 {name=l_MFA_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MFB W=2.05 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MFB W=2.1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 130 0 0 {name=l_MFB_D lab=sb}
 C {lab_pin.sym} 860 160 0 1 {name=l_MFB_G lab=bb}
 C {lab_pin.sym} 900 190 0 0 {name=l_MFB_S lab=sb}

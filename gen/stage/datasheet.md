@@ -27,44 +27,44 @@ Benches (ideal sources only in the benches):
 |---|---|---|---|---|---|
 | stage.setup_margin | tt | 499.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.837 V |
 | stage.hold_margin | tt | 384.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.837 V |
-| stage.tff_clk_q | tt | 283.9 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 284/275 ps, l2f 160 ps |
-| datael.taux_range_low | tt | 308.8 | {'max': 340} | pass | trim code 0, Vctl 0.837 V |
-| datael.taux_range_high | tt | 569.3 | {'min': 460} | pass | trim code 7, Vctl 0.837 V |
+| stage.tff_clk_q | tt | 284.2 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 284/276 ps, l2f 160 ps |
+| datael.taux_range_low | tt | 310.0 | {'max': 340} | pass | trim code 0, Vctl 0.837 V |
+| datael.taux_range_high | tt | 571.9 | {'min': 460} | pass | trim code 7, Vctl 0.837 V |
 | stage.setup_margin | ss_m20 | 411.2 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.646 V |
 | stage.hold_margin | ss_m20 | 384.4 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.646 V |
-| stage.tff_clk_q | ss_m20 | 354.9 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 355/344 ps, l2f 203 ps |
-| datael.taux_range_low | ss_m20 | 330.7 | {'max': 340} | pass | trim code 0, Vctl 0.646 V |
-| datael.taux_range_high | ss_m20 | 571.5 | {'min': 460} | pass | trim code 7, Vctl 0.646 V |
+| stage.tff_clk_q | ss_m20 | 355.2 | {'max': 250} | **FAIL** | tap -> q (XOR select), q rise/fall 355/345 ps, l2f 203 ps |
+| datael.taux_range_low | ss_m20 | 337.1 | {'max': 340} | pass | trim code 0, Vctl 0.646 V |
+| datael.taux_range_high | ss_m20 | 585.0 | {'min': 460} | pass | trim code 7, Vctl 0.646 V |
 | stage.setup_margin | ff_85 | 528.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 1.057 V |
 | stage.hold_margin | ff_85 | 358.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 1.057 V |
-| stage.tff_clk_q | ff_85 | 216.7 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 214/217 ps, l2f 103 ps |
-| datael.taux_range_low | ff_85 | 315.1 | {'max': 340} | pass | trim code 0, Vctl 1.057 V |
-| datael.taux_range_high | ff_85 | 523.3 | {'min': 460} | pass | trim code 7, Vctl 1.057 V |
+| stage.tff_clk_q | ff_85 | 217.2 | {'max': 250} | pass | tap -> q (XOR select), q rise/fall 214/217 ps, l2f 103 ps |
+| datael.taux_range_low | ff_85 | 314.9 | {'max': 340} | pass | trim code 0, Vctl 1.057 V |
+| datael.taux_range_high | ff_85 | 523.6 | {'min': 460} | pass | trim code 7, Vctl 1.057 V |
 
 Operating point (the Vctl where the stage's clock element is 320 ps; tauX at the trim nearest 400 ps):
 
 | corner | Vctl (V) | tauC (ps) | trim | tauX (ps) | tauX code 0..7 (ps) | clock / data swing (V) | stage current, t = 0 (uA) | l2f s settled (ripple) (V) | tap -> l2f clk (ps) | tap -> q rise / fall (ps) | setup / hold skew->TFF (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.837 | 319.9 | 2 | 393.4 | 309 .. 569 | 0.45 / 0.52 | 107.9 | 0.271 (0.015) | 160 | 284 / 275 | 499 / 384 |
-| ss_m20 | 0.646 | 319.5 | 2 | 406.2 | 331 .. 571 | 0.66 / 0.73 | 114.3 | 0.190 (0.029) | 203 | 355 / 344 | 411 / 384 |
-| ff_85 | 1.057 | 320.1 | 2 | 384.5 | 315 .. 523 | 0.20 / 0.28 | 102.8 | 0.415 (0.028) | 103 | 214 / 217 | 529 / 359 |
+| tt | 0.837 | 319.9 | 2 | 395.5 | 310 .. 572 | 0.45 / 0.52 | 108.6 | 0.271 (0.015) | 160 | 284 / 276 | 499 / 384 |
+| ss_m20 | 0.646 | 319.6 | 2 | 415.8 | 337 .. 585 | 0.66 / 0.73 | 115.0 | 0.190 (0.029) | 203 | 355 / 345 | 411 / 384 |
+| ff_85 | 1.057 | 320.1 | 2 | 384.6 | 315 .. 524 | 0.20 / 0.27 | 103.3 | 0.415 (0.028) | 103 | 214 / 217 | 529 / 359 |
 
 Mismatch at tt (20 runs, seed 1, Vctl 0.837 V, trim 4):
 
 | figure | mean (ps) | sigma (ps) |
 |---|---|---|
 | tauC (clock element, two cells, with the l2f load) | 321.6 | 9.58 |
-| tauX (XOR + data cell) | 483.6 | 13.47 |
-| XOR, a input -> output | 119.7 | 5.00 |
-| TFF tap -> q rising (l2f + TFF) | 283.0 | 11.47 |
-| TFF tap -> q falling | 282.6 | 12.67 |
+| tauX (XOR + data cell) | 486.1 | 13.37 |
+| XOR, a input -> output | 117.9 | 5.16 |
+| TFF tap -> q rising (l2f + TFF) | 283.2 | 11.47 |
+| TFF tap -> q falling | 283.3 | 12.68 |
 
 **The TFF missed a toggle in 0 of 20 samples** (its clock, the l2f output, swings rail to rail
 in those samples too; the TFF figures above are over the samples that toggled).
 
 Edge error expected over 16 stages from these sigmas (event model, random_1.pat, 10 runs, seed 1;
 per stage random tauC (the DLL holds the 16-element sum), tauX and TFF delay; one latency removed):
-mean of each run's largest error 49.0 ps, worst run 86.5 ps
+mean of each run's largest error 48.7 ps, worst run 85.9 ps
 (prediction for gen.edge_error_mc, limit 65 ps; that row is measured by the core bench).
 
 tau_corners.json (build/results/tau_corners.json) holds tauC, tauX, t_ff (mean of tap -> q rise and fall)
