@@ -4,16 +4,6 @@
 # measured or not a point of the table. A listed point that passes is reported so that it is removed.
 # Listing changes no limit: it records a known defect of the design so that CI keeps checking the rest.
 open:
-- {id: datael.taux_range_low, corner: tt, view: schematic, issue: 3, measured: 387.1,
-   reason: "the switched-cap data trim only adds delay and code 0 is already slower than 340 ps; a trim that also speeds the data cell is needed"}
-- {id: datael.taux_range_low, corner: ss_m20, view: schematic, issue: 3, measured: 461.5,
-   reason: "as tt; at ss_m20 the data element is ~1.45 tauC at every code (XOR input load)"}
-- {id: datael.taux_range_low, corner: ff_85, view: schematic, issue: 3, measured: 373.7,
-   reason: "as tt"}
-- {id: datael.taux_range_high, corner: tt, view: schematic, issue: 3, measured: 455.6,
-   reason: "the trim spans only ~16 %"}
-- {id: datael.taux_range_high, corner: ff_85, view: schematic, issue: 3, measured: 434.7,
-   reason: "as tt"}
 - {id: dll.harmonic_locks, corner: ss_m20, view: schematic, issue: 4, measured: 1,
    reason: "short-form lock from the low rail: the coarse loop ramps tauC 153 -> 320 ps in ~68 periods but does not leave coarse at 2 tauC = T/2; vctl runs on, the chain stops past ~330 ps and ngspice stops (timestep too small) at period 84; the converted tap2 edge runs ~100-120 ps ahead of the reference falling edge at the lock point, so every coarse decision is add"}
 - {id: dll.loopcap_density, corner: tt, view: schematic, issue: 4, measured: 3.85,

@@ -34,7 +34,7 @@ T = 1280.0
 TAUC, TAUX = 320.0, 400.0
 CODES = range(8)
 TIMING_CODE = 4                  # data trim during the timing bench (it only loads the data output)
-GUESS = {"tt": 0.85, "ss_m20": 0.65, "ff_85": 1.03}      # Vctl near 320 ps in the stage (dcell re-size 9e8664d: chain bench 0.86 / 0.66 / >1.0 V)
+GUESS = {"tt": 0.825, "ss_m20": 0.635, "ff_85": 1.03}    # Vctl near 320 ps in the stage (measured 2026-12-16, i3-cells dcell)
 TAU_FILE = runner.BUILD / "results" / "tau_corners.json"
 FF_DETAIL = runner.BUILD / "gen" / "ff_detail.json"
 
@@ -201,8 +201,8 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
          "`stage.sch` (written by `python -m gen.stage.mksch`): clock element = two dcells (ckip -> ckop); the l2f",
          "converter on the stage's input tap clocks the toggle flip-flop (gen/ff tff), whose q/qb select the XOR",
          "(gen/xor) of the data chain; one dcell after the XOR (dip -> dop). Both chains share the replica bias",
-         "(dcell_bias: vbn, vbp = Vctl). Data trim: nfet_01v8 MOS caps W 0.42, L 0.15/0.30/0.60 on dop and don,",
-         "each switched to vss by an nfet_01v8 0.42/0.15 (tr0..tr2). The dcell and XOR are unchanged.",
+         "(dcell_bias: vbn, vbp = Vctl). Data trim (gen/xor dtrim): pfet_01v8_lvt MOS caps W 0.42, L 0.4/0.8/1.6",
+         "with source/drain on dop and don, gate on the bit's inverter output (tr0..tr2): on = gate at vss, off = at vdd.",
          "",
          "Benches (ideal sources only in the benches):",
          "- tb_stage_l2fs: the l2f's source node s (rev 3: a self-biased ~250 fF MOS-cap node that charged up over",
@@ -264,10 +264,13 @@ def write_datasheet(sw, trim, op, rows, sig, mean, sig_tff, n_mc, lost, pred, lo
           "  dominated the edge-error prediction (~110 ps); rev 4 and 5 (differential pair) have a small offset and the",
           "  l2f + TFF sigma is ~12 ps (table above). The clock element inside the stage has ~9-11 ps sigma (the bare",
           "  dcell bench: 12.3 ps), the data element ~12 ps, the XOR alone ~5 ps.",
-          "- Trim: the switched caps span only ~16 % (not the +-15 % around 400 ps the datael rows ask), and tauX at",
-          "  ss_m20 stays above 400 ps at every code: the XOR's input (the unselected pair turns on with the larger",
-          "  ss swing) loads the data cell more at ss_m20. A current trim of the data chain was tried and dropped (see",
-          "  mksch.py).", "",
+          "- Trim: code 0 (no cap) is below and code 7 above 400 ps at every corner. The first trim's caps were",
+          "  switched to vss by a series nfet; off, their inversion layer stayed on dop (~40 ps of load at code 0);",
+          "  nfet caps with the gate on dop still kept ~15 ps of depletion load when off; the pfet caps (output on",
+          "  the p+ side) leave only a junction. The XOR's pairs are short and narrow (gen/xor): its a input is this",
+          "  cell's load. tauX at ss_m20 is still the slowest relative to tauC: the XOR's source bleeds (needed for",
+          "  equal a and b delays) turn the unselected pair on, which loads the data cell most at ss_m20.",
+          "  Width legs on the data cell (gen/stage/mksch.py) and a data-chain tail trim were tried and dropped.", "",
           "![stage tuning](figures/stage_tune.png)", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))
 
