@@ -1,6 +1,7 @@
 """The transistor-level macro's March comparison and the Liberty view's reader, as sram.macro uses them."""
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -43,15 +44,22 @@ def test_transistor_march_log_with_one_bit_flipped_fails(corner):
 def _fake_tables():
     clkq = {s: {(e, ld): (1.0 + s + 10 * ld + (0.1 if e == "fall" else 0), 0.05 + 5 * ld)
                 for e in ("rise", "fall") for ld in liberty.LOADS} for s in liberty.CLK_SLEWS}
-    cons = {s: {(k, e, d): (0.3 if k == "hold" else -0.2) + 0.1 * s - 0.2 * d
-                for k in ("setup", "hold") for e in ("rise", "fall") for d in liberty.DATA_SLEWS}
+    # the dff_x2 tables sit 0.05 ns above the dff ones: a pin given the wrong flop's table reads back wrong
+    cons = {s: {f: {(k, e, d): (0.3 if k == "hold" else -0.2) + 0.1 * s - 0.2 * d + (0.05 if f == "dff_x2" else 0)
+                    for k in ("setup", "hold") for e in ("rise", "fall") for d in liberty.DATA_SLEWS}
+                for f in liberty.FLOPS}
             for s in liberty.CLK_SLEWS}
     return clkq, cons
 
 
+FLOPS = {**{p: "dff_x2" for p in ("csb", "web", "addr0", "addr1", "addr2", "addr3")},
+         **{f"din{c}": "dff" for c in range(16)}}
+CAPS = {"clk": 0.002, "dff": 0.003, "dff_x2": 0.004}
+
+
 def test_liberty_written_and_read_back():
     clkq, cons = _fake_tables()
-    text = liberty.liberty_text("tt", clkq, cons, {"d": 0.003, "clk": 0.002}, 1e-6)
+    text = liberty.liberty_text("tt", clkq, cons, CAPS, 1e-6, FLOPS)
     assert text.count("pin (") == 1 + 22 + 16 and text.count("{") == text.count("}")
     i1, i2, rows = liberty.read_table(text, "dout7", "cell_fall", "rising_edge")
     assert i1 == liberty.CLK_SLEWS and i2 == liberty.LOADS
@@ -63,6 +71,47 @@ def test_liberty_written_and_read_back():
     assert liberty.interpolate(i1, i2, rows, 0.2, 0.3) == pytest.approx(0.3 + 0.02 - 0.06, abs=2e-4)
     with pytest.raises(ValueError):
         liberty.interpolate(i1, i2, rows, 5.0, 0.3)
+
+
+@pytest.mark.parametrize("pin", ["csb", "web", "addr2", "din0", "din15"])
+def test_liberty_pin_tables_come_from_their_own_flop(pin):
+    clkq, cons = _fake_tables()
+    text = liberty.liberty_text("tt", clkq, cons, CAPS, None, FLOPS)
+    f = FLOPS[pin]
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            i1, i2, rows = liberty.read_table(text, pin, f"{edge}_constraint", f"{kind}_rising")
+            want = [[cons[s][f][(kind, edge, d)] for d in liberty.DATA_SLEWS] for s in liberty.CLK_SLEWS]
+            assert [x for r in rows for x in r] == pytest.approx([x for r in want for x in r], abs=1e-4)
+    cap = re.search(r"pin \(" + pin + r"\) \{\s*direction : input ;\s*capacitance : ([\d.]+)", text)
+    assert float(cap.group(1)) == pytest.approx(CAPS[f])
+
+
+def test_pin_flops_read_from_the_macro_netlist():
+    """The flop type behind each input pin, from the netlisted schematic: what the Liberty tables follow."""
+    from sram.netlist import netlist
+    netlist(liberty.HERE / "sram16x16.sch")
+    assert liberty.pin_flops() == FLOPS
+
+
+def test_pin_flops_follow_the_netlist(tmp_path):
+    # a macro whose addr0 register were a plain dff must map addr0 to dff
+    net = tmp_path / "m.spice"
+    net.write_text(".subckt colperi din q vdd vss\nxdin din clk d db vdd vss dff\n.ends\n"
+                   ".subckt sram16x16 clk addr0\n+ din0 vdd vss\nxra0 addr0 clk a a_b vdd vss dff\n"
+                   "xcol0 din0 q vdd vss colperi\n.ends\n")
+    assert liberty.pin_flops(net) == {"addr0": "dff", "din0": "dff"}
+
+
+def test_committed_liberty_pins_carry_their_flop():
+    for c in liberty.CORNERS:
+        text = (liberty.HERE / "liberty" / f"sram16x16_{c}.lib").read_text()
+        for pin, f in FLOPS.items():
+            assert re.search(r"pin \(" + pin + r"\) \{[^}]*/\* input register: " + f + r" \*/", text), (c, pin)
+        # the dff_x2 pins' tables differ from the dff pins' (they are measured on different flops)
+        a = liberty.read_table(text, "addr0", "rise_constraint", "setup_rising")[2]
+        d = liberty.read_table(text, "din0", "rise_constraint", "setup_rising")[2]
+        assert a != d
 
 
 def test_constraint_limit_interpolates_pushout():

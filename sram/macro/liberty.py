@@ -11,19 +11,24 @@ Per corner (tt, ss_m20, ff_85) three benches, written by this module into build/
   The other rows' cells start at their DC solution (q = qb, metastable) and draw crowbar current from the
   ideal supply, but their pass gates are off, so the read path does not see them; leakage and energy come
   from tb_macro_read/tb_macro_write, where every cell starts in a defined state.
-- tb_macro_lib_cons (the input registers): the macro's clock buffer (inv_x2, inv_x8) drives 22 dff as in the
-  macro (6 address/control + 16 din) and the first two inv_dly of the delay chain; each dff output carries two
-  NAND2 inputs (what a predecoder or write driver presents). Each dff's D toggles once per cycle at an offset
-  o from the clock edge, o swept 10 ps per probe and cycle pair, so one transient sweeps setup and hold for
-  three data slews and both data edges. Criterion: capture with clk->q at most 10 % above its clean value
-  (setup: the new value; hold: the old value).
-- tb_macro_lib_cap: charge into a dff D input (the pin of csb, web, addr*, din*) and into the clk pin (inv_x2)
-  over a 0 -> vdd ramp, with the register's clock low (master open) and high; capacitance = the larger / vdd.
+- tb_macro_lib_cons (the input registers): each pin's setup/hold comes from the flip-flop type behind it in
+  the macro netlist (pin_flops(): dff_x2 for csb, web, addr*; dff for din*). One group of PER_GROUP probe
+  flops per (flop type, data slew); each group has its own copy of the macro's clock buffer (inv_x2, inv_x8)
+  and its first two inv_dly, loaded like the macro's clki: the probes plus inv_x1 / inv_x2 gates (the same
+  gate widths as a dff / dff_x2 clock input) up to 16 dff + 6 dff_x2. Each probe output carries two NAND2
+  inputs (what a predecoder or write driver presents). Each probe's D toggles once per cycle at an offset
+  o from the clock edge, o swept O_STEP per probe and cycle pair, so one transient sweeps setup and hold for
+  both flop types, three data slews and both data edges. Criterion: capture with clk->q at most 10 % above
+  its clean value (setup: the new value; hold: the old value).
+- tb_macro_lib_cap: charge into the D input of a dff (din*) and of a dff_x2 (csb, web, addr*) and into the
+  clk pin (inv_x2) over a 0 -> vdd ramp, with the register's clock low (master open) and high;
+  capacitance = the larger / vdd.
 
 The .lib files go to build/liberty/sram16x16_<corner>.lib with a copy in sram/macro/liberty/. The check
 (sram.liberty_error) reads each .lib back, interpolates bilinearly at clock slew CHECK_CLK_SLEW, load CHECK_LOAD
 and data slew CHECK_DATA_SLEW (none on the grid) and compares with separate ngspice runs of the same benches at
-that point: the largest relative deviation over delay, transition, setup and hold, rise and fall.
+that point: the largest relative deviation over delay, transition, and setup and hold of both flop types
+(read from pin addr0 for dff_x2, din0 for dff), rise and fall.
 """
 from __future__ import annotations
 
@@ -49,10 +54,16 @@ READ_ADDR, WORD = 5, 0x5555
 T_EDGE = 0.3                                 # ns, start of the clock ramp (clkq bench)
 T_AFTER = 5.5                                # ns simulated after the edge
 # constraint sweep
-N_DFF, PER_GROUP = 22, 7
+FLOPS = ["dff", "dff_x2"]
+MACRO_FLOPS = {"dff": 16, "dff_x2": 6}       # on the macro's clki (the constraint bench loads each buffer so)
+FILL = {"dff": "inv_x1", "dff_x2": "inv_x2"}  # an inverter with the flop's clock input gate widths
+PER_GROUP = 7
 O_MIN, O_STEP, PAIRS = -0.15, 0.015, 9       # ns: offsets O_MIN + (7 m + j) O_STEP, m < PAIRS
 T_CYC = 1.5                                  # ns
 PUSHOUT = 1.10
+GRID_GROUPS = [(f, d) for f in FLOPS for d in DATA_SLEWS]
+CHECK_GROUPS = [(f, CHECK_DATA_SLEW) for f in FLOPS]
+CHECK_PIN = {"dff": "din0", "dff_x2": "addr0"}   # the check reads each flop type's tables from one of its pins
 OPTS = ".option method=gear reltol=2e-3 klu"
 
 
@@ -115,36 +126,38 @@ def cons_offsets(j: int) -> list[float]:
     return [x for x in o for _ in (0, 1)]
 
 
-def cons_bench(clk_slew: float, data_slews: list[float]) -> str:
-    """data_slews: one per group of PER_GROUP probes (three groups); the 22nd dff holds D at 0."""
+def cons_bench(clk_slew: float, groups: list[tuple[str, float]]) -> str:
+    """groups: (flop type, data slew) per group of PER_GROUP probes; probe j is in group j // PER_GROUP."""
     n_cyc = 2 * PAIRS + 1
     edges = [1.0 + k * T_CYC for k in range(n_cyc + 1)]
     L = [f"* tb_macro_lib_cons: setup/hold sweep of the macro's input registers, clock slew {clk_slew} ns, "
-         f"data slews {data_slews} ns", f".include {NETLIST}", "vdd vdd 0 {vdd}",
-         "xcb0 clk c0 vdd 0 inv_x2", "xcb1 c0 clki vdd 0 inv_x8",
-         "xd1 clki d1 vdd 0 inv_dly", "xd2 d1 d2 vdd 0 inv_dly"]
+         f"groups (flop, data slew ns) {groups}", f".include {NETLIST}", "vdd vdd 0 {vdd}"]
     clk = [(0, "0")]
     for k, e in enumerate(edges):
         clk += _ramp(e, clk_slew, 0, 1) + _ramp(e + T_CYC / 2, clk_slew, 1, 0)
     L.append(_pwl("vclk", "clk", clk))
-    for j in range(N_DFF):
-        L.append(f"xr{j} d{j} clki q{j} qb{j} vdd 0 dff")
+    for g, (flop, _) in enumerate(groups):
+        # this group's copy of the macro clock buffer, with the macro's clki load
+        L += [f"xcb0_{g} clk c0_{g} vdd 0 inv_x2", f"xcb1_{g} c0_{g} clki{g} vdd 0 inv_x8",
+              f"xd1_{g} clki{g} d1_{g} vdd 0 inv_dly", f"xd2_{g} d1_{g} d2_{g} vdd 0 inv_dly"]
+        for f, n in MACRO_FLOPS.items():
+            L += [f"xf{g}_{f}{i} clki{g} nf{g}_{f}{i} vdd 0 {FILL[f]}" for i in range(n - (PER_GROUP if f == flop else 0))]
+    for j in range(PER_GROUP * len(groups)):
+        g = j // PER_GROUP
+        flop, slew = groups[g]
+        L.append(f"xr{j} d{j} clki{g} q{j} qb{j} vdd 0 {flop}")
         for n in ("q", "qb"):
             L += [f"xl{n}{j}a {n}{j} vdd l{n}{j}a vdd 0 nand2", f"xl{n}{j}b vdd {n}{j} l{n}{j}b vdd 0 nand2"]
-        g = j // PER_GROUP
-        if g >= len(data_slews):
-            L.append(f"vd{j} d{j} 0 0")
-            continue
         pts, v = [(0, "0")], 0
         # cycle 0: clean toggle 0 -> 1, well before edge 0... then one toggle per cycle at its offset
         for k, o in enumerate([-T_CYC / 2] + cons_offsets(j)):
-            pts += _ramp(edges[k] + o, data_slews[g], v, 1 - v)
+            pts += _ramp(edges[k] + o, slew, v, 1 - v)
             v = 1 - v
         L.append(_pwl(f"vd{j}", f"d{j}", pts))
     t_end = edges[n_cyc] + 0.2
-    L += [OPTS, ".control", "  save clk " + " ".join(f"q{j}" for j in range(N_DFF)),
+    L += [OPTS, ".control", "  save clk " + " ".join(f"q{j}" for j in range(PER_GROUP * len(groups))),
           f"  tran 2p {t_end:.3f}n 0 20p"]
-    for j in range(3 * PER_GROUP):
+    for j in range(PER_GROUP * len(groups)):
         for k in range(1, n_cyc):
             L += [f"  meas tran tq{j}_{k} when v(q{j})='vdd/2' cross=1 td={edges[k] - 0.05:.4f}n",
                   f"  let cq{j}_{k} = tq{j}_{k} - {edges[k]:.4f}e-9",
@@ -155,19 +168,23 @@ def cons_bench(clk_slew: float, data_slews: list[float]) -> str:
 
 
 def cap_bench() -> str:
-    """Charge into a dff D pin and into the clk pin over a 0 -> vdd ramp, register clock low then high."""
-    L = ["* tb_macro_lib_cap: input pin capacitance of the macro's pins (dff D input; clk buffer input)",
+    """Charge into each flop type's D pin and into the clk pin over a 0 -> vdd ramp, register clock low then high."""
+    L = ["* tb_macro_lib_cap: input pin capacitance of the macro's pins (dff and dff_x2 D input; clk buffer input)",
          f".include {NETLIST}", "vdd vdd 0 {vdd}",
          "xcb0 clk c0 vdd 0 inv_x2", "xcb1 c0 clki vdd 0 inv_x8", "xd1 clki d1 vdd 0 inv_dly",
-         "xr0 din clki q qb vdd 0 dff", "xr1 0 clki q1 qb1 vdd 0 dff"]
+         "xr0 din clki q qb vdd 0 dff", "xr1 din_x2 clki q1 qb1 vdd 0 dff_x2", "vdin_x2 din_x2 din 0"]
     # clk low: D ramps up 1-1.5 ns, down 3-3.5 ns; clk rises at 5 ns (ramp 0.5 ns): clk pin charge;
     # clk high: D ramps up 7-7.5 ns, down 9-9.5 ns
     L.append(_pwl("vclk", "clk", [(0, "0"), (5.0, "0"), (5.5, "1")]))
     L.append(_pwl("vdin", "din", [(0, "0"), (1.0, "0"), (1.5, "1"), (3.0, "1"), (3.5, "0"), (7.0, "0"),
                                  (7.5, "1"), (9.0, "1"), (9.5, "0")]))
     L += [OPTS, ".control", "  tran 2p 11n 0 20p"]
-    for nm, src, a, b in (("qd_lo_r", "vdin", 0.9, 1.9), ("qd_lo_f", "vdin", 2.9, 3.9), ("qclk", "vclk", 4.9, 6.0),
-                          ("qd_hi_r", "vdin", 6.9, 7.9), ("qd_hi_f", "vdin", 8.9, 9.9)):
+    # vdin feeds both D pins; vdin_x2 (0 V, in series with the dff_x2 D) measures the dff_x2 share
+    meas = [("qclk", "vclk", 4.9, 6.0)]
+    for f, src in (("dff", "vdin"), ("dff_x2", "vdin_x2")):
+        meas += [(f"{f}_{k}", src, a, b) for k, a, b in
+                 (("lo_r", 0.9, 1.9), ("lo_f", 2.9, 3.9), ("hi_r", 6.9, 7.9), ("hi_f", 8.9, 9.9))]
+    for nm, src, a, b in meas:
         # charge only: inside the tran plot `vdd` names the node, so C = Q / vdd is done in Python
         L += [f"  meas tran {nm} integ i({src}) from={a}n to={b}n", f"  echo {nm} = $&{nm}"]
     L += [".endc", ".end", ""]
@@ -204,10 +221,11 @@ def _limit(pts: list[tuple[float, bool, float]], ref: float, from_low: bool) -> 
     raise runner.BenchError("constraint sweep: no failing offset in range; widen O_MIN/PAIRS")
 
 
-def cons_values(run: dict, data_slews: list[float]) -> dict:
-    """{(kind, edge, data_slew): ns} with kind setup/hold and edge the data edge rise/fall."""
+def cons_values(run: dict, groups: list[tuple[str, float]]) -> dict:
+    """{flop: {(kind, edge, data_slew): ns}} with kind setup/hold and edge the data edge rise/fall."""
     acc: dict = {}
-    for j in range(3 * PER_GROUP):
+    for j in range(PER_GROUP * len(groups)):
+        flop, slew = groups[j // PER_GROUP]
         offs = cons_offsets(j)
         for k, o in enumerate(offs, start=1):
             new = k % 2 == 0            # D value after cycle k's toggle: toggles start 0->1 in cycle 0
@@ -215,18 +233,46 @@ def cons_values(run: dict, data_slews: list[float]) -> dict:
             q_end = 1 if run[f"qe{j}_{k}"] > 0.7 else 0
             cq = run.get(f"cq{j}_{k}", 99.0) * 1e9
             edge = "rise" if new_v else "fall"
-            acc.setdefault((data_slews[j // PER_GROUP], edge), []).append((o, q_end, new_v, cq))
-    out = {}
-    for (ds, edge), pts in acc.items():
+            acc.setdefault((flop, slew, edge), []).append((o, q_end, new_v, cq))
+    out: dict = {}
+    for (flop, ds, edge), pts in acc.items():
         setup = [(o, q == nv, cq) for o, q, nv, cq in pts]
         hold = [(o, q != nv, cq) for o, q, nv, cq in pts]
         ref_s = st.median(cq for o, ok, cq in sorted(setup)[:6] if ok)
         ref_h = st.median(cq for o, ok, cq in sorted(hold)[-6:] if ok)
         o_s = _limit(setup, ref_s, from_low=True)
         o_h = _limit(hold, ref_h, from_low=False)
-        out[("setup", edge, ds)] = -o_s
-        out[("hold", edge, ds)] = o_h
+        out.setdefault(flop, {})[("setup", edge, ds)] = -o_s
+        out[flop][("hold", edge, ds)] = o_h
     return out
+
+
+def pin_flops(netlist: Path = NETLIST) -> dict[str, str]:
+    """{macro input pin: flop type whose D it drives}, read from the macro netlist (one level of hierarchy:
+    sram16x16's own instances and those inside its subcircuit instances, e.g. colperi's din register)."""
+    subs, ports = {}, {}
+    cur = None
+    for ln in re.sub(r"\n\+", " ", netlist.read_text()).splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            cur, ports[w[1]], subs[w[1]] = w[1], w[2:], []
+        elif w[0].lower() == ".ends":
+            cur = None
+        elif cur and w[0][0] in "xX":
+            subs[cur].append(w[1:])
+    out = {}
+    for inst in subs["sram16x16"]:
+        nodes, model = inst[:-1], inst[-1]
+        if model in FLOPS:
+            out[nodes[0]] = model
+        elif model in subs:
+            bind = dict(zip(ports[model], nodes))
+            for sub in subs[model]:
+                if sub[-1] in FLOPS and sub[0] in bind:
+                    out[bind[sub[0]]] = sub[-1]
+    return {p: f for p, f in out.items() if p in ports["sram16x16"]}
 
 
 # ---------------------------------------------------------------------------------------- Liberty text
@@ -239,7 +285,9 @@ def _table(name: str, tmpl: str, rows: list[list[float]]) -> list[str]:
     return [f"        {name} ({tmpl}) {{", f"          values ( \\\n{body} );", "        }"]
 
 
-def liberty_text(corner: str, clkq: dict, cons: dict, caps: dict, leak_w: float | None) -> str:
+def liberty_text(corner: str, clkq: dict, cons: dict, caps: dict, leak_w: float | None, flops: dict) -> str:
+    """cons: {clk slew: {flop: {(kind, edge, data slew): ns}}}; caps: {"clk": pF, flop: pF};
+    flops: {input pin: flop type} (pin_flops()): each pin gets its own flop's tables and capacitance."""
     cc = spec.corner(corner)
     L = [f"/* sram16x16 (16 words x 16 bits), corner {corner}: generated by python -m sram.macro.liberty from",
          "   ngspice runs of the transistor-level schematic view; see sram/macro/datasheet.md */",
@@ -266,11 +314,13 @@ def liberty_text(corner: str, clkq: dict, cons: dict, caps: dict, leak_w: float 
           f"      capacitance : {caps['clk']:.5f} ;", "    }"]
     inputs = ["csb", "web"] + [f"addr{i}" for i in range(4)] + [f"din{c}" for c in range(16)]
     for p in inputs:
-        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {caps['d']:.5f} ;"]
+        f = flops[p]
+        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {caps[f]:.5f} ;",
+              f"      /* input register: {f} */"]
         for kind in ("setup", "hold"):
             L += ["      timing () {", "        related_pin : clk ;", f"        timing_type : {kind}_rising ;"]
             for edge in ("rise", "fall"):
-                rows = [[cons[s][(kind, edge, d)] for d in DATA_SLEWS] for s in CLK_SLEWS]
+                rows = [[cons[s][f][(kind, edge, d)] for d in DATA_SLEWS] for s in CLK_SLEWS]
                 L += _table(f"{edge}_constraint", "cons_tmpl", rows)
             L.append("      }")
         L.append("    }")
@@ -325,9 +375,9 @@ def bench_files() -> dict[str, Path]:
     pair_loads = [LOADS[c // 2] for c in range(16)]
     for s in CLK_SLEWS:
         files[("clkq", s)] = (f"tb_macro_lib_clkq_s{s * 1e3:.0f}", clkq_bench(s, pair_loads))
-        files[("cons", s)] = (f"tb_macro_lib_cons_s{s * 1e3:.0f}", cons_bench(s, DATA_SLEWS))
+        files[("cons", s)] = (f"tb_macro_lib_cons_s{s * 1e3:.0f}", cons_bench(s, GRID_GROUPS))
     files[("clkq", "check")] = ("tb_macro_lib_clkq_check", clkq_bench(CHECK_CLK_SLEW, [CHECK_LOAD] * 16))
-    files[("cons", "check")] = ("tb_macro_lib_cons_check", cons_bench(CHECK_CLK_SLEW, [CHECK_DATA_SLEW] * 3))
+    files[("cons", "check")] = ("tb_macro_lib_cons_check", cons_bench(CHECK_CLK_SLEW, CHECK_GROUPS))
     files[("cap", None)] = ("tb_macro_lib_cap", cap_bench())
     out = {}
     for key, (name, text) in files.items():
@@ -350,40 +400,48 @@ def finish(done: list, corners=CORNERS, leak: dict | None = None) -> list[dict]:
     byname = {(Path(r.job.bench).stem, r.job.corner): r.runs[0] for r in done if r.job.tag == "lib"}
     (HERE / "liberty").mkdir(exist_ok=True)
     rows, detail = [], {}
+    flops = pin_flops()
     for c in corners:
         clkq = {s: clkq_values(byname[(f"tb_macro_lib_clkq_s{s * 1e3:.0f}", c)], [LOADS[b // 2] for b in range(16)])
                 for s in CLK_SLEWS}
-        cons = {s: cons_values(byname[(f"tb_macro_lib_cons_s{s * 1e3:.0f}", c)], DATA_SLEWS) for s in CLK_SLEWS}
+        cons = {s: cons_values(byname[(f"tb_macro_lib_cons_s{s * 1e3:.0f}", c)], GRID_GROUPS) for s in CLK_SLEWS}
         capr = byname[("tb_macro_lib_cap", c)]
         vdd = spec.corner(c)["vdd"]
-        caps = {"d": max(abs(capr[k]) for k in ("qd_lo_r", "qd_lo_f", "qd_hi_r", "qd_hi_f")) / vdd * 1e12,
-                "clk": abs(capr["qclk"]) / vdd * 1e12}
-        text = liberty_text(c, clkq, cons, caps, (leak or {}).get(c))
+        caps = {"clk": abs(capr["qclk"]) / vdd * 1e12}
+        x2 = {k: abs(capr[f"dff_x2_{k}"]) for k in ("lo_r", "lo_f", "hi_r", "hi_f")}
+        caps["dff_x2"] = max(x2.values()) / vdd * 1e12
+        # vdin supplies both D pins: the dff's share is the total less the dff_x2's
+        caps["dff"] = max(abs(capr[f"dff_{k}"]) - x2[k] for k in x2) / vdd * 1e12
+        text = liberty_text(c, clkq, cons, caps, (leak or {}).get(c), flops)
         (OUT / f"sram16x16_{c}.lib").write_text(text)
         (HERE / "liberty" / f"sram16x16_{c}.lib").write_text(text)
         # the check: read the .lib back, interpolate at the off-grid point, compare with the separate runs
         lib = (OUT / f"sram16x16_{c}.lib").read_text()
         chk_q = clkq_values(byname[("tb_macro_lib_clkq_check", c)], [CHECK_LOAD] * 16)
-        chk_c = cons_values(byname[("tb_macro_lib_cons_check", c)], [CHECK_DATA_SLEW] * 3)
+        chk_c = cons_values(byname[("tb_macro_lib_cons_check", c)], CHECK_GROUPS)
         cmp = []
         for edge in ("rise", "fall"):
             d, tr = chk_q[(edge, CHECK_LOAD)]
             for grp, meas in ((f"cell_{edge}", d), (f"{edge}_transition", tr)):
                 lv = interpolate(*read_table(lib, "dout0", grp, "rising_edge"), CHECK_CLK_SLEW, CHECK_LOAD)
                 cmp.append((f"dout {grp}", lv, meas))
-            for kind in ("setup", "hold"):
-                meas = chk_c[(kind, edge, CHECK_DATA_SLEW)]
-                lv = interpolate(*read_table(lib, "addr0", f"{edge}_constraint", f"{kind}_rising"),
-                                 CHECK_CLK_SLEW, CHECK_DATA_SLEW)
-                cmp.append((f"{kind} data {edge}", lv, meas))
+            for f, pin in CHECK_PIN.items():
+                if flops[pin] != f:
+                    raise runner.BenchError(f"liberty check: pin {pin} has a {flops[pin]}, expected {f}")
+                for kind in ("setup", "hold"):
+                    meas = chk_c[f][(kind, edge, CHECK_DATA_SLEW)]
+                    lv = interpolate(*read_table(lib, pin, f"{edge}_constraint", f"{kind}_rising"),
+                                     CHECK_CLK_SLEW, CHECK_DATA_SLEW)
+                    cmp.append((f"{pin} ({f}) {kind} data {edge}", lv, meas))
         errs = [(n, lv, mv, abs(lv - mv) / abs(mv) * 100) for n, lv, mv in cmp]
         worst = max(errs, key=lambda e: e[3])
         detail[c] = dict(caps=caps, check=errs,
                          clkq={str(k): {f"{e} {ld}": v for (e, ld), v in t.items()} for k, t in clkq.items()},
-                         cons={str(k): {str(kk): vv for kk, vv in v.items()} for k, v in cons.items()})
+                         cons={str(k): {f: {str(kk): vv for kk, vv in t.items()} for f, t in v.items()}
+                               for k, v in cons.items()})
         rows.append(results.measurement(
             "sram.liberty_error", c, "schematic", worst[3],
-            f"largest of {len(errs)} values (delay, transition, setup, hold; rise and fall) at clock slew "
+            f"largest of {len(errs)} values (delay, transition; setup, hold of dff and dff_x2; rise and fall) at clock slew "
             f"{CHECK_CLK_SLEW} ns, load {CHECK_LOAD} pF, data slew {CHECK_DATA_SLEW} ns (off the grid): worst {worst[0]} "
             f"lib {worst[1]:.4f} ns vs ngspice {worst[2]:.4f} ns"))
     results.write("liberty", rows)

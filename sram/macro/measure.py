@@ -256,19 +256,23 @@ def liberty_section() -> list[str]:
          f"{lb.CLK_SLEWS} ns x load {lb.LOADS} pF,",
          f"setup and hold of every input against clk rising over clock slew x data slew {lb.DATA_SLEWS} ns, pin capacitance,",
          "leakage. Benches (reduced where it does not change the measured path; see sram/macro/liberty.py):",
-         "clk -> dout on the whole macro (one read, cells and output latches preset by .ic); setup/hold on the",
-         "macro's clock buffer driving its 22 input flip-flops (the real clki load), each flip-flop output loaded by",
-         "two NAND2 inputs; criterion: clk -> q at most 10 % over its clean value. Capacitance: charge over a",
-         "0 -> vdd ramp into a flip-flop D (worst of clock low/high) and into the clock buffer.", "",
+         "clk -> dout on the whole macro (one read, cells and output latches preset by .ic); setup/hold per",
+         "flip-flop type behind each pin in the macro netlist (" + ", ".join(
+             f"{f}: {', '.join(p for p, g in lb.pin_flops().items() if g == f)}" for f in lb.FLOPS) + "),",
+         "each probe group on its own copy of the macro's clock buffer loaded like the macro's clki (16 dff + 6 dff_x2",
+         "clock inputs), each flip-flop output loaded by two NAND2 inputs; criterion: clk -> q at most 10 % over its",
+         "clean value. Capacitance: charge over a 0 -> vdd ramp into a dff and a dff_x2 D (worst of clock low/high)",
+         "and into the clock buffer.", "",
          f"Check (sram.liberty_error): separate ngspice runs at clock slew {lb.CHECK_CLK_SLEW} ns, load {lb.CHECK_LOAD} pF, "
-         f"data slew {lb.CHECK_DATA_SLEW} ns (none on the grid) against bilinear interpolation of the written .lib:", "",
+         f"data slew {lb.CHECK_DATA_SLEW} ns (none on the grid) against bilinear interpolation of the written .lib; "
+         "setup/hold of both flip-flop types (pin din0: dff, addr0: dff_x2):", "",
          "| corner | value | .lib (ns) | ngspice (ns) | error % |", "|---|---|---|---|---|"]
     for c, d in det.items():
         for n, lv, mv, e in d["check"]:
             L.append(f"| {c} | {n} | {lv:.4f} | {mv:.4f} | {e:.2f} |")
-    L += ["", "| corner | C(clk) pF | C(input) pF |", "|---|---|---|"]
+    L += ["", "| corner | C(clk) pF | C(din*, dff) pF | C(csb, web, addr*, dff_x2) pF |", "|---|---|---|---|"]
     for c, d in det.items():
-        L.append(f"| {c} | {d['caps']['clk']:.5f} | {d['caps']['d']:.5f} |")
+        L.append(f"| {c} | {d['caps']['clk']:.5f} | {d['caps']['dff']:.5f} | {d['caps']['dff_x2']:.5f} |")
     return L + [""]
 
 
@@ -305,7 +309,8 @@ def load_interface(table) -> list[str]:
     if det.exists():      # fastest clk -> dout change in any .lib table: how long dout still holds the last word
         d = json.loads(det.read_text())
         t_min = min(v[0] for c in d.values() for tab in c["clkq"].values() for v in tab.values())
-        cons = [(k, v) for c in d.values() for tab in c["cons"].values() for k, v in tab.items()]
+        cons = [(k, v) for c in d.values() for per in c["cons"].values() for tab in per.values()
+                for k, v in tab.items()]
         su = max(v for k, v in cons if "setup" in k)
         ho = max(v for k, v in cons if "hold" in k)
         window = f"the largest setup of the Liberty tables is {su:.2f} ns and the largest hold {ho:.2f} ns"
@@ -438,10 +443,6 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
           "- tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges",
           "  about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The",
           "  Liberty and Monte Carlo benches use 20 ps.",
-          "- Liberty setup/hold: the constraint bench (sram/macro/liberty.py) clocks 22 plain `dff`; since the resize the",
-          "  address, csb and web registers are `dff_x2` (larger master inverter and local clock inverters), so the",
-          "  addr/csb/web constraint tables are those of the din flip-flop, not yet of their own (clk -> dout is the",
-          "  whole macro and is current).",
           "- The sense enable is kept as designed so the cells the layout issue draws stay unchanged; firing it earlier (fewer se buffer",
           "  stages) would cut about 0.5 ns of access.", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))

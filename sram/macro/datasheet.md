@@ -57,45 +57,59 @@ arrives. The short form (CI) runs the race and its Monte Carlo at ff_85 only (th
 copied to `sram/macro/liberty/`: clk -> dout delay and transition over clock slew [0.05, 0.5] ns x load [0.001, 0.002, 0.004, 0.007, 0.01, 0.02, 0.035, 0.05] pF,
 setup and hold of every input against clk rising over clock slew x data slew [0.04, 0.2, 0.6] ns, pin capacitance,
 leakage. Benches (reduced where it does not change the measured path; see sram/macro/liberty.py):
-clk -> dout on the whole macro (one read, cells and output latches preset by .ic); setup/hold on the
-macro's clock buffer driving its 22 input flip-flops (the real clki load), each flip-flop output loaded by
-two NAND2 inputs; criterion: clk -> q at most 10 % over its clean value. Capacitance: charge over a
-0 -> vdd ramp into a flip-flop D (worst of clock low/high) and into the clock buffer.
+clk -> dout on the whole macro (one read, cells and output latches preset by .ic); setup/hold per
+flip-flop type behind each pin in the macro netlist (dff: din0, din1, din2, din3, din4, din5, din6, din7, din8, din9, din10, din11, din12, din13, din14, din15, dff_x2: csb, web, addr0, addr1, addr2, addr3),
+each probe group on its own copy of the macro's clock buffer loaded like the macro's clki (16 dff + 6 dff_x2
+clock inputs), each flip-flop output loaded by two NAND2 inputs; criterion: clk -> q at most 10 % over its
+clean value. Capacitance: charge over a 0 -> vdd ramp into a dff and a dff_x2 D (worst of clock low/high)
+and into the clock buffer.
 
-Check (sram.liberty_error): separate ngspice runs at clock slew 0.2 ns, load 0.03 pF, data slew 0.3 ns (none on the grid) against bilinear interpolation of the written .lib:
+Check (sram.liberty_error): separate ngspice runs at clock slew 0.2 ns, load 0.03 pF, data slew 0.3 ns (none on the grid) against bilinear interpolation of the written .lib; setup/hold of both flip-flop types (pin din0: dff, addr0: dff_x2):
 
 | corner | value | .lib (ns) | ngspice (ns) | error % |
 |---|---|---|---|---|
 | tt | dout cell_rise | 2.2381 | 2.2421 | 0.18 |
 | tt | dout rise_transition | 0.3877 | 0.3874 | 0.09 |
-| tt | setup data rise | -0.1265 | -0.1203 | 5.14 |
-| tt | hold data rise | 0.3005 | 0.2925 | 2.73 |
+| tt | din0 (dff) setup data rise | -0.1477 | -0.1503 | 1.71 |
+| tt | din0 (dff) hold data rise | 0.3203 | 0.3104 | 3.19 |
+| tt | addr0 (dff_x2) setup data rise | -0.1377 | -0.1352 | 1.82 |
+| tt | addr0 (dff_x2) hold data rise | 0.3199 | 0.3118 | 2.59 |
 | tt | dout cell_fall | 2.1219 | 2.1264 | 0.21 |
 | tt | dout fall_transition | 0.2434 | 0.2428 | 0.26 |
-| tt | setup data fall | -0.1278 | -0.1275 | 0.23 |
-| tt | hold data fall | 0.3346 | 0.3446 | 2.90 |
+| tt | din0 (dff) setup data fall | -0.1435 | -0.1411 | 1.75 |
+| tt | din0 (dff) hold data fall | 0.3646 | 0.3596 | 1.39 |
+| tt | addr0 (dff_x2) setup data fall | -0.1293 | -0.1286 | 0.51 |
+| tt | addr0 (dff_x2) hold data fall | 0.3542 | 0.3447 | 2.75 |
 | ss_m20 | dout cell_rise | 2.8511 | 2.8539 | 0.10 |
 | ss_m20 | dout rise_transition | 0.5237 | 0.5235 | 0.04 |
-| ss_m20 | setup data rise | -0.1489 | -0.1502 | 0.81 |
-| ss_m20 | hold data rise | 0.3918 | 0.3922 | 0.08 |
+| ss_m20 | din0 (dff) setup data rise | -0.1802 | -0.1802 | 0.01 |
+| ss_m20 | din0 (dff) hold data rise | 0.4181 | 0.4131 | 1.21 |
+| ss_m20 | addr0 (dff_x2) setup data rise | -0.1614 | -0.1502 | 7.48 |
+| ss_m20 | addr0 (dff_x2) hold data rise | 0.4071 | 0.4054 | 0.40 |
 | ss_m20 | dout cell_fall | 2.6799 | 2.6831 | 0.12 |
 | ss_m20 | dout fall_transition | 0.2730 | 0.2726 | 0.13 |
-| ss_m20 | setup data fall | -0.1526 | -0.1575 | 3.08 |
-| ss_m20 | hold data fall | 0.4008 | 0.4045 | 0.92 |
+| ss_m20 | din0 (dff) setup data fall | -0.1735 | -0.1800 | 3.62 |
+| ss_m20 | din0 (dff) hold data fall | 0.4368 | 0.4345 | 0.53 |
+| ss_m20 | addr0 (dff_x2) setup data fall | -0.1488 | -0.1575 | 5.51 |
+| ss_m20 | addr0 (dff_x2) hold data fall | 0.4221 | 0.4196 | 0.58 |
 | ff_85 | dout cell_rise | 1.8284 | 1.8337 | 0.29 |
 | ff_85 | dout rise_transition | 0.3173 | 0.3167 | 0.20 |
-| ff_85 | setup data rise | -0.1167 | -0.1202 | 2.91 |
-| ff_85 | hold data rise | 0.2354 | 0.2357 | 0.15 |
+| ff_85 | din0 (dff) setup data rise | -0.1330 | -0.1352 | 1.64 |
+| ff_85 | din0 (dff) hold data rise | 0.2520 | 0.2502 | 0.73 |
+| ff_85 | addr0 (dff_x2) setup data rise | -0.1262 | -0.1351 | 6.57 |
+| ff_85 | addr0 (dff_x2) hold data rise | 0.2508 | 0.2502 | 0.23 |
 | ff_85 | dout cell_fall | 1.7433 | 1.7491 | 0.33 |
 | ff_85 | dout fall_transition | 0.2207 | 0.2205 | 0.05 |
-| ff_85 | setup data fall | -0.1157 | -0.1079 | 7.22 |
-| ff_85 | hold data fall | 0.3071 | 0.3146 | 2.39 |
+| ff_85 | din0 (dff) setup data fall | -0.1352 | -0.1243 | 8.78 |
+| ff_85 | din0 (dff) hold data fall | 0.3359 | 0.3296 | 1.90 |
+| ff_85 | addr0 (dff_x2) setup data fall | -0.1211 | -0.1196 | 1.26 |
+| ff_85 | addr0 (dff_x2) hold data fall | 0.3189 | 0.3147 | 1.33 |
 
-| corner | C(clk) pF | C(input) pF |
-|---|---|---|
-| tt | 0.00230 | 0.00314 |
-| ss_m20 | 0.00210 | 0.00297 |
-| ff_85 | 0.00241 | 0.00326 |
+| corner | C(clk) pF | C(din*, dff) pF | C(csb, web, addr*, dff_x2) pF |
+|---|---|---|---|
+| tt | 0.00230 | 0.00314 | 0.00427 |
+| ss_m20 | 0.00210 | 0.00297 | 0.00369 |
+| ff_85 | 0.00241 | 0.00326 | 0.00444 |
 
 Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the March line below.
 
@@ -134,7 +148,7 @@ Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the
 Load sequence (generator disabled, gen_en = 0, its DLL may stay locked), one load-clock period per word:
 
 1. k = 0..15: at the load clock's falling edge set addr = k, csb = 0, web = 1
-   (the largest setup of the Liberty tables is 0.04 ns and the largest hold 0.58 ns; over all corners and slews).
+   (the largest setup of the Liberty tables is 0.04 ns and the largest hold 0.61 ns; over all corners and slews).
 2. The rising edge reads word k; dout is valid at most 2.76 ns later (read access, slowest corner
    above, 10 fF per dout).
 3. Pulse load_we[k] (one-hot, from a 4-to-16 decode of the core's load counter) while dout is valid:
@@ -172,9 +186,5 @@ the bench clocking against sram/macro/benches.py; the March C- words of both vie
 - tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges
   about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The
   Liberty and Monte Carlo benches use 20 ps.
-- Liberty setup/hold: the constraint bench (sram/macro/liberty.py) clocks 22 plain `dff`; since the resize the
-  address, csb and web registers are `dff_x2` (larger master inverter and local clock inverters), so the
-  addr/csb/web constraint tables are those of the din flip-flop, not yet of their own (clk -> dout is the
-  whole macro and is current).
 - The sense enable is kept as designed so the cells the layout issue draws stay unchanged; firing it earlier (fewer se buffer
   stages) would cut about 0.5 ns of access.
