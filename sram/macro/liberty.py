@@ -15,7 +15,8 @@ Per corner (tt, ss_m20, ff_85) three benches, written by this module into build/
   the macro netlist (pin_flops(): dff_x2 for csb, web, addr*; dff for din*). One group of PER_GROUP probe
   flops per (flop type, data slew); each group has its own copy of the macro's clock buffer (inv_x2, inv_x8)
   and its first two inv_dly, loaded like the macro's clki: the probes plus inv_x1 / inv_x2 gates (the same
-  gate widths as a dff / dff_x2 clock input) up to 16 dff + 6 dff_x2. Each probe output carries two NAND2
+  gate widths as a dff / dff_x2 clock input) up to 16 dff + 6 dff_x2 (a dff_x2 group has 7, one more than
+  the macro: about 7 % more clki load). Each probe output carries two NAND2
   inputs (what a predecoder or write driver presents). Each probe's D toggles once per cycle at an offset
   o from the clock edge, o swept O_STEP per probe and cycle pair, so one transient sweeps setup and hold for
   both flop types, three data slews and both data edges. Criterion: capture with clk->q at most 10 % above
