@@ -91,6 +91,8 @@ that sets g better than "tau at this corner".
 | linear load 30 kOhm per output (ideal R, trial) | 0.96 ; 1.00 | 211 ; 225 | 0.34 ; 0.30 | 1.13 ; 1.18 | 34 ; 28 |
 | split tail (two 1.2 um) + 15 fF between the sources (ideal C, trial) | 0.96 ; 1.02 ; 1.10 | 143 ; 212 ; dead | 0.28 ; 0.20 ; 0.08 | < 1 (10 ps in, −1.8 ps at tap 8) ; bounded to tap 8, then −218 ps at tap 16 ; dead at tap 9 | 19 ; 13 ; 7 |
 | same, 25 fF | 0.96 | 211 | 0.30 | about 1 to tap 8, then alternating, −29 ps at tap 16 | 19 |
+| same, 15 fF, loads 0.8 / 0.8 (slower) | 0.84 ; 0.90 | 177 ; 222 | 0.39 ; 0.31 | bounded (+2.5 / −3.4 ps at taps 12 / 16) ; bounded to tap 8, −65 ps at tap 16 | 18 ; 13 |
+| same at tt 0.70 V / ss_m20 0.50 V | – | 276 / 300 (tap 1) | 0.47 / 0.65 | erratic, alternating; +289 / +124 ps at tap 16 | 15 / 19 |
 | same, 40 / 60 / 100 fF | 0.96 | 248 / – / – | 0.30 | sign alternates per element, abs(g) > 1; dead at taps 15 / 12 for 60 / 100 fF | 19 |
 
 Findings:
@@ -117,15 +119,18 @@ Findings:
   tap 16; ss_m20 0.539 V gives 188 ps with −3.4 ps at tap 1 and −4.7 ps at tap 16. So the DC-blocking
   principle works, but the cell runs at 170-190 ps and needs re-sizing (more node C or narrower loads) to
   reach 320 ps. At ff_85 it has the same small-swing limit: the swing falls to 0.2 V at 212 ps. It needs
-  its own replica and a tuned capacitor. Not a drop-in fix.
+  its own replica and a tuned capacitor. When the cell is slowed with 0.8 um loads, it is stable at
+  177 ps, but near 300 ps (tt 0.70 V, ss_m20 0.50 V) the error alternates and grows again. So as tried,
+  the split tail moves the instability rather than removing it. Not a drop-in fix.
 
 ## 4. Proposal (not done, for the next session)
 
 1. Take the duty error out of the chain instead of asking the cell for g < 1. The error grows at every
    corner (g 1.09-1.14 at tt and ss as well), and mismatch offsets seed it. Candidate: a per-element DC
    restore, i.e. a split tail with source capacitance sized so that 0 < g < 1. From the table, that is
-   between 15 and 40 fF of floating capacitance (a MIM cap of about 10-20 um² over the cell), with the
-   replica copying one half-tail (replica at I/2). It needs a sweep of C at all three corners, plus the
+   about 15-25 fF of floating capacitance (a MIM cap of about 8-12 um² over the cell), with the replica
+   copying one half-tail (replica at I/2). The trials show this only works well below 250 ps per element,
+   so the high-pass corner has to scale with the delay (for example C switched or tracking Vctl). It needs a sweep of C at all three corners, plus the
    tune rows (dcell.tauc_slow uses a 3 ns period, where a high-pass cell sags).
 2. Or make the ff_85 element faster at the lock point: lock the DLL at a point the ff chain holds
    (≤ 265 ps per element, i.e. more elements per period). This is a system change against the
