@@ -367,7 +367,14 @@ def main(argv=None) -> int:
     for c in corners:
         edge_cases = [(n, per[(n, c)][0]) for n, *_ in plan if (n, c) in per and "edges" in per[(n, c)][2]]
         matched = [x for x in edge_cases if x[1]["match"]["edges"]]
-        if matched:
+        # with edges missed or extra, one latency fitted to the few matched edges makes their error ~0 by
+        # construction: the edge error is measured only when every model edge is matched (and >= 2 of them)
+        complete = edge_cases and all(an["model_edges"] == 0 and len(an["match"]["edges"]) >= 2
+                                      for _, an in edge_cases)
+        if matched and not complete:
+            print(f"gen.edge_error {c}: not measured ({sum(an['model_edges'] for _, an in edge_cases)} model "
+                  f"edges missed or extra, {sum(len(an['match']['edges']) for _, an in matched)} matched)")
+        if matched and complete:
             worst = max(matched, key=lambda x: x[1]["max_abs_error"])
             rows.append(results.measurement("gen.edge_error", c, "schematic", worst[1]["max_abs_error"],
                         f"worst over {', '.join(n for n, _ in edge_cases)} ({worst[0]}); patterns with narrowest "
