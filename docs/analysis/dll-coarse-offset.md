@@ -170,3 +170,35 @@ four dll_invs in series before phi1 (section 6) sat at 1.39-1.41 V. Fix: build t
 dll_inv (lvt-free but W/L that switch at ss: measured 2 dll_inv ~100 ps, 4 ~195 ps at ss_m20 in the
 lock run) or lvt devices, and check the window at each corner with tb_dll_edges (df10, dr6, en_c are
 saved and printed). (In this open-loop bench en_c stays 0 because the fine flag is set: crs = 0.)
+At tt (vctl 0.86 V) df10 is stuck high too (1.383-1.414 V); dr6 toggles there (-0.24..1.64 V, rising
+~13 ps before each ck rise of the next period).
+
+## 8. Closed-loop check of the DLL-side fix (bench-only netlist copy, ss_m20 from the low rail)
+
+Changes against main's netlist: coarse pump units 15 -> 7 (dll_cp `xc ... dll_cpcell mu=7`), two dll_inv
+in series between t2_r and the coarse detector's phi1 (`xe1 t2_r e1`, `xe2 e1 t2_d`, `xpdc t2_d ref_f ...`),
+and the bench's tmax 19 ps (20 ps aborts at 132.68 ns, section 5). tstop 230 ns.
+
+| t (ns) | vctl (V) | tauC from tap2 (ps) | tauC from tap16 (ps) | tap2 rise - tap0 fall (ps) | t2_d - ref_f (ps) | fine flag |
+|---|---|---|---|---|---|---|
+| 146.4 | 0.604 | 248 | - | -140 | -42 | 0 |
+| 156.7 | 0.623 | 266 | - | -101 | -1 | 0 |
+| 166.9 | 0.642 | 286 | - | -56 | +40 | 0 |
+| 174.6 | 0.656 | ~300 | 293 | ~-20 | ~+75 | 1 (coarse left at ~175 ns) |
+| 190.0 | 0.657 | 316 | 304 | +14 | +114 | 1 |
+| 209.2 | 0.662 | 324 | 313 | +31 | +133 | 1 |
+| 224.6 | 0.666 | 331 | 320.3 | +45 | - | 1 |
+
+The coarse loop now leaves coarse mode (first time in any ss_m20 low-rail run) at ~175 ns = 117 periods
+after reset, vctl 0.656 V, tauC 293 ps, with the chain alive; the fine loop then raises tauC to 320 ps at
+~225 ns (156 periods after reset). The tap16 swing falls meanwhile (0.695 -> 0.561 V peak differential)
+and tauC was still rising at the end of the run: whether the fine loop turns at 320 ps (and stays clear of
+the stop) is NOT yet shown; a >= 300 ns run is needed. The handover happened with the detector ~80 ps
+past its switch point (the 'notadd' decision needs a strobed window, and the strobes of section 7 are
+broken), so the early-exit delay (~100 ps at ss) partly compensates that too; both need re-tuning once
+the strobes work. tt / ff_85 not run.
+
+Recommended order: (1) fix the strobe delay lines (section 7); (2) bench tmax 19 ps (or another
+breakpoint-safe setting) so lock runs pass 132.68 ns; (3) coarse units 15 -> 7 and a coarse-exit margin
+(~50-100 ps at ss) so the handover happens before T/2 minus the remaining bias lag; (4) balance the
+t2_r / ref_f loads; (5) faster dcell_bias (issue 3) to remove the lag at its source.
