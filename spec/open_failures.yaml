@@ -5,7 +5,7 @@
 # Listing changes no limit: it records a known defect of the design so that CI keeps checking the rest.
 open:
 - {id: dll.harmonic_locks, corner: ss_m20, view: schematic, issue: 4, measured: 1,
-   reason: "short-form lock from the low rail: the coarse loop ramps tauC 153 -> 320 ps in ~68 periods but does not leave coarse at 2 tauC = T/2; vctl runs on, the chain stops past ~330 ps and ngspice stops (timestep too small) at period 84; the converted tap2 edge runs ~100-120 ps ahead of the reference falling edge at the lock point, so every coarse decision is add"}
+   reason: "short-form lock from the low rail never leaves coarse mode: while vctl ramps the chain's replica bias lags (2 tauC trails its static value by 60-105 ps), the strobe delay lines (dll_invs) do not switch, and ngspice aborts at 132.68 ns (timestep too small at a ck edge; tmax 19 ps passes). Diagnosis in docs/analysis/dll-coarse-offset.md"}
 - {id: dll.loopcap_density, corner: tt, view: schematic, issue: 4, measured: 3.85,
    reason: "the dcell re-size moved the tt lock voltage to 0.86 V: the pfet cap to VDD sees Vsg 0.54 V, near its collapse; part of it as an nfet cap to vss is the fix"}
 - {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 3,

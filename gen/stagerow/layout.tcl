@@ -46,113 +46,113 @@ box values 45.200um 3.810um 46.000um 4.290um ; paint metal1
 box values 0.600um -0.200um 1.000um 0.200um ; paint metal1
 box values 0.600um 3.850um 1.000um 4.250um ; paint metal1
 box values 20.400um 3.350um 21.200um 3.630um ; paint metal2
-box values 33.050um 1.250um 33.330um 1.530um ; paint via2
 box values 31.450um 2.090um 31.730um 2.370um ; paint via2
-box values 38.090um 1.250um 38.370um 1.530um ; paint via2
+box values 40.250um 1.670um 40.530um 1.950um ; paint via2
 box values 29.850um 2.930um 30.130um 3.210um ; paint via2
-box values 38.800um 1.670um 39.080um 1.950um ; paint via2
-box values 1.810um 1.250um 2.090um 1.530um ; paint via2
-box values 5.290um 1.250um 5.570um 1.530um ; paint via2
+box values 41.850um 1.250um 42.130um 1.530um ; paint via2
+box values 33.050um 1.250um 33.330um 1.530um ; paint via2
+box values 6.250um 2.510um 6.530um 2.790um ; paint via2
+box values 17.050um 1.250um 17.330um 1.530um ; paint via2
 box values 32.250um 1.670um 32.530um 1.950um ; paint via2
+box values 1.810um 1.250um 2.090um 1.530um ; paint via2
+box values 7.450um 1.670um 7.730um 1.950um ; paint via2
 box values 0.860um 0.830um 1.140um 1.110um ; paint via2
-box values 6.000um 1.670um 6.280um 1.950um ; paint via2
-box values 9.050um 2.090um 9.330um 2.370um ; paint via2
-box values 13.290um 1.250um 13.570um 1.530um ; paint via2
-box values 6.250um 2.930um 6.530um 3.210um ; paint via2
-box values 14.000um 1.670um 14.280um 1.950um ; paint via2
+box values 9.050um 1.250um 9.330um 1.530um ; paint via2
+box values 10.250um 2.510um 10.530um 2.790um ; paint via2
+box values 15.450um 1.670um 15.730um 1.950um ; paint via2
 box values 25.050um 2.090um 25.330um 2.370um ; paint via2
 box values 53.050um 0.830um 53.330um 1.110um ; paint via2
 box values 25.850um 1.250um 26.130um 1.530um ; paint via2
 box values 49.450um 1.670um 49.730um 1.950um ; paint via2
 box values 2.540um 1.670um 2.820um 1.950um ; paint via2
 box values 53.850um 2.510um 54.130um 2.790um ; paint via2
-box values 39.500um 2.930um 39.780um 3.210um ; paint via2
-box values 14.700um 2.930um 14.980um 3.210um ; paint via2
+box values 43.050um 2.510um 43.330um 2.790um ; paint via2
+box values 39.050um 2.510um 39.330um 2.790um ; paint via2
+box values 18.250um 2.510um 18.530um 2.790um ; paint via2
+box values 14.250um 2.510um 14.530um 2.790um ; paint via2
 box values 48.750um 2.090um 49.030um 2.370um ; paint via2
-box values 41.850um 2.090um 42.130um 2.370um ; paint via2
-box values 17.050um 2.090um 17.330um 2.370um ; paint via2
 box values 8.260um 3.350um 8.540um 3.630um ; paint via2
 box values 29.060um 0.410um 29.340um 0.690um ; paint via2
 box values 8.260um 0.410um 8.540um 0.690um ; paint via2
+box values 31.390um 2.030um 31.790um 3.500um ; paint metal3
+box values 40.190um 1.610um 40.590um 3.500um ; paint metal3
+box values 29.790um 1.000um 30.190um 3.270um ; paint metal3
+box values 41.790um 0.895um 42.190um 1.695um ; paint metal3
 box values 32.990um 0.990um 33.390um 1.790um ; paint metal3
-box values 31.390um 0.300um 31.790um 2.430um ; paint metal3
-box values 38.030um 0.300um 38.430um 1.590um ; paint metal3
-box values 29.790um 2.785um 30.190um 3.585um ; paint metal3
-box values 38.740um 1.610um 39.140um 3.500um ; paint metal3
-box values 1.750um 0.895um 2.150um 1.695um ; paint metal3
-box values 5.230um 0.895um 5.630um 1.695um ; paint metal3
+box values 6.190um 2.450um 6.590um 3.500um ; paint metal3
+box values 16.990um 1.190um 17.390um 3.500um ; paint metal3
 box values 32.190um 1.410um 32.590um 2.210um ; paint metal3
-box values 0.800um 0.770um 1.200um 2.100um ; paint metal3
-box values 5.940um 1.455um 6.340um 2.255um ; paint metal3
-box values 8.990um 0.300um 9.390um 2.430um ; paint metal3
-box values 13.230um 0.300um 13.630um 1.590um ; paint metal3
-box values 6.190um 2.785um 6.590um 3.585um ; paint metal3
-box values 13.940um 1.610um 14.340um 3.500um ; paint metal3
+box values 1.750um 1.190um 2.150um 2.100um ; paint metal3
+box values 7.390um 1.455um 7.790um 2.255um ; paint metal3
+box values 0.800um 0.685um 1.200um 1.485um ; paint metal3
+box values 8.990um 0.895um 9.390um 1.695um ; paint metal3
+box values 10.190um 0.300um 10.590um 2.850um ; paint metal3
+box values 15.390um 0.300um 15.790um 2.010um ; paint metal3
 box values 24.990um 1.665um 25.390um 2.465um ; paint metal3
 box values 52.990um 0.770um 53.390um 2.100um ; paint metal3
-box values 25.790um 0.895um 26.190um 1.695um ; paint metal3
-box values 49.390um 1.000um 49.790um 2.010um ; paint metal3
+box values 25.790um 0.300um 26.190um 1.590um ; paint metal3
+box values 49.390um 0.300um 49.790um 2.010um ; paint metal3
 box values 2.480um 1.610um 2.880um 2.800um ; paint metal3
 box values 53.790um 2.225um 54.190um 3.025um ; paint metal3
-box values 39.440um 2.670um 39.840um 3.470um ; paint metal3
-box values 14.640um 2.670um 15.040um 3.470um ; paint metal3
+box values 42.990um 2.250um 43.390um 3.050um ; paint metal3
+box values 38.990um 2.250um 39.390um 3.050um ; paint metal3
+box values 18.190um 2.250um 18.590um 3.050um ; paint metal3
+box values 14.190um 2.250um 14.590um 3.050um ; paint metal3
 box values 48.690um 1.830um 49.090um 2.630um ; paint metal3
-box values 41.790um 1.830um 42.190um 2.630um ; paint metal3
-box values 16.990um 1.830um 17.390um 2.630um ; paint metal3
 box values 8.200um 3.090um 8.600um 3.890um ; paint metal3
 box values 29.000um 0.150um 29.400um 0.950um ; paint metal3
 box values 8.200um 0.150um 8.600um 0.950um ; paint metal3
-box values 31.430um 0.340um 31.750um 0.660um ; paint via3
-box values 38.070um 0.340um 38.390um 0.660um ; paint via3
-box values 29.830um 3.140um 30.150um 3.460um ; paint via3
-box values 38.780um 3.140um 39.100um 3.460um ; paint via3
-box values 1.790um 1.040um 2.110um 1.360um ; paint via3
-box values 5.270um 1.040um 5.590um 1.360um ; paint via3
-box values 0.840um 1.740um 1.160um 2.060um ; paint via3
-box values 5.980um 1.740um 6.300um 2.060um ; paint via3
-box values 9.030um 0.340um 9.350um 0.660um ; paint via3
-box values 13.270um 0.340um 13.590um 0.660um ; paint via3
+box values 31.430um 3.140um 31.750um 3.460um ; paint via3
+box values 40.230um 3.140um 40.550um 3.460um ; paint via3
+box values 29.830um 1.040um 30.150um 1.360um ; paint via3
+box values 41.830um 1.040um 42.150um 1.360um ; paint via3
 box values 6.230um 3.140um 6.550um 3.460um ; paint via3
-box values 13.980um 3.140um 14.300um 3.460um ; paint via3
+box values 17.030um 3.140um 17.350um 3.460um ; paint via3
+box values 1.790um 1.740um 2.110um 2.060um ; paint via3
+box values 7.430um 1.740um 7.750um 2.060um ; paint via3
+box values 0.840um 1.040um 1.160um 1.360um ; paint via3
+box values 9.030um 1.040um 9.350um 1.360um ; paint via3
+box values 10.230um 0.340um 10.550um 0.660um ; paint via3
+box values 15.430um 0.340um 15.750um 0.660um ; paint via3
 box values 25.030um 1.740um 25.350um 2.060um ; paint via3
 box values 53.030um 1.740um 53.350um 2.060um ; paint via3
-box values 25.830um 1.040um 26.150um 1.360um ; paint via3
-box values 49.430um 1.040um 49.750um 1.360um ; paint via3
+box values 25.830um 0.340um 26.150um 0.660um ; paint via3
+box values 49.430um 0.340um 49.750um 0.660um ; paint via3
 box values 2.520um 2.440um 2.840um 2.760um ; paint via3
 box values 53.830um 2.440um 54.150um 2.760um ; paint via3
-box values 31.290um 0.300um 38.530um 0.700um ; paint metal4
-box values 29.690um 3.100um 39.240um 3.500um ; paint metal4
-box values 1.650um 1.000um 5.730um 1.400um ; paint metal4
-box values 0.700um 1.700um 6.440um 2.100um ; paint metal4
-box values 8.890um 0.300um 13.730um 0.700um ; paint metal4
-box values 6.090um 3.100um 14.440um 3.500um ; paint metal4
+box values 31.290um 3.100um 40.690um 3.500um ; paint metal4
+box values 29.690um 1.000um 42.290um 1.400um ; paint metal4
+box values 6.090um 3.100um 17.490um 3.500um ; paint metal4
+box values 1.650um 1.700um 7.890um 2.100um ; paint metal4
+box values 0.700um 1.000um 9.490um 1.400um ; paint metal4
+box values 10.090um 0.300um 15.890um 0.700um ; paint metal4
 box values 24.890um 1.700um 53.490um 2.100um ; paint metal4
-box values 25.690um 1.000um 49.890um 1.400um ; paint metal4
+box values 25.690um 0.300um 49.890um 0.700um ; paint metal4
 box values 2.380um 2.400um 54.290um 2.800um ; paint metal4
 box values 0um 0um 57.600um 4.050um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
 box values 33.090um 1.190um 33.290um 1.590um ; label din c metal3
 port make 4 ; port din class inout ; port din use signal
-box values 1.850um 1.000um 2.050um 1.400um ; label ckip c metal4
-port make 1 ; port ckip class inout ; port ckip use signal
 box values 32.290um 1.610um 32.490um 2.010um ; label dip c metal3
 port make 3 ; port dip class inout ; port dip use signal
-box values 0.900um 1.700um 1.100um 2.100um ; label ckin c metal4
+box values 1.850um 1.700um 2.050um 2.100um ; label ckip c metal4
+port make 1 ; port ckip class inout ; port ckip use signal
+box values 0.900um 1.000um 1.100um 1.400um ; label ckin c metal4
 port make 2 ; port ckin class inout ; port ckin use signal
 box values 25.090um 1.700um 25.290um 2.100um ; label q c metal4
 port make 13 ; port q class inout ; port q use signal
-box values 25.890um 1.000um 26.090um 1.400um ; label qb c metal4
+box values 25.890um 0.300um 26.090um 0.700um ; label qb c metal4
 port make 14 ; port qb class inout ; port qb use signal
-box values 39.540um 2.870um 39.740um 3.270um ; label don c metal3
+box values 43.090um 2.450um 43.290um 2.850um ; label dop c metal3
+port make 11 ; port dop class inout ; port dop use signal
+box values 39.090um 2.450um 39.290um 2.850um ; label don c metal3
 port make 12 ; port don class inout ; port don use signal
-box values 14.740um 2.870um 14.940um 3.270um ; label ckon c metal3
+box values 18.290um 2.450um 18.490um 2.850um ; label ckop c metal3
+port make 9 ; port ckop class inout ; port ckop use signal
+box values 14.290um 2.450um 14.490um 2.850um ; label ckon c metal3
 port make 10 ; port ckon class inout ; port ckon use signal
 box values 48.790um 2.030um 48.990um 2.430um ; label t c metal3
 port make 5 ; port t class inout ; port t use signal
-box values 41.890um 2.030um 42.090um 2.430um ; label dop c metal3
-port make 11 ; port dop class inout ; port dop use signal
-box values 17.090um 2.030um 17.290um 2.430um ; label ckop c metal3
-port make 9 ; port ckop class inout ; port ckop use signal
 box values 8.300um 3.290um 8.500um 3.690um ; label vbp c metal3
 port make 8 ; port vbp class inout ; port vbp use signal
 box values 29.100um 0.350um 29.300um 0.750um ; label vbnx c metal3
