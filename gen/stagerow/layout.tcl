@@ -18,94 +18,94 @@ box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 12.400um 0.000um
 identify xc2 ; select clear
 box values 0 0 0 0 ; getcell xor 0 child 0 0 parent 21.200um 0.000um
 identify xx ; select clear
-box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 37.200um 0.000um
+box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 49.200um 0.000um
 identify xd ; select clear
-box values 0 0 0 0 ; getcell tff 0 child 0 0 parent 46.000um 0.000um
+box values 0 0 0 0 ; getcell tff 0 child 0 0 parent 58.000um 0.000um
 identify xt ; select clear
 box values 4.000um 1.700um 4.400um 4.375um ; paint nwell
 box values 20.400um 1.860um 21.200um 4.375um ; paint nwell
-box values 45.200um 1.860um 46.000um 4.375um ; paint nwell
+box values 57.200um 1.860um 58.000um 4.375um ; paint nwell
 box values 4.000um -0.145um 4.400um 0.145um ; paint psubdiff
 box values 20.400um -0.145um 21.200um 0.145um ; paint psubdiff
-box values 45.200um -0.145um 46.000um 0.145um ; paint psubdiff
+box values 57.200um -0.145um 58.000um 0.145um ; paint psubdiff
 box values 4.200um 3.905um 4.200um 4.195um ; paint nsubdiff
 box values 20.600um 3.905um 21.000um 4.195um ; paint nsubdiff
-box values 45.400um 3.905um 45.800um 4.195um ; paint nsubdiff
+box values 57.400um 3.905um 57.800um 4.195um ; paint nsubdiff
 box values 4.000um -0.085um 4.400um 0.085um ; paint locali
 box values 4.000um 3.965um 4.400um 4.135um ; paint locali
 box values 20.400um -0.085um 21.200um 0.085um ; paint locali
 box values 20.400um 3.965um 21.200um 4.135um ; paint locali
-box values 45.200um -0.085um 46.000um 0.085um ; paint locali
-box values 45.200um 3.965um 46.000um 4.135um ; paint locali
+box values 57.200um -0.085um 58.000um 0.085um ; paint locali
+box values 57.200um 3.965um 58.000um 4.135um ; paint locali
 box values 4.000um -0.240um 4.400um 0.240um ; paint metal1
 box values 4.000um 3.810um 4.400um 4.290um ; paint metal1
 box values 20.400um -0.240um 21.200um 0.240um ; paint metal1
 box values 20.400um 3.810um 21.200um 4.290um ; paint metal1
-box values 45.200um -0.240um 46.000um 0.240um ; paint metal1
-box values 45.200um 3.810um 46.000um 4.290um ; paint metal1
+box values 57.200um -0.240um 58.000um 0.240um ; paint metal1
+box values 57.200um 3.810um 58.000um 4.290um ; paint metal1
 box values 0.600um -0.200um 1.000um 0.200um ; paint metal1
 box values 0.600um 3.850um 1.000um 4.250um ; paint metal1
 box values 20.400um 3.350um 21.200um 3.630um ; paint metal2
-box values 31.450um 2.090um 31.730um 2.370um ; paint via2
-box values 40.250um 1.670um 40.530um 1.950um ; paint via2
-box values 29.850um 2.930um 30.130um 3.210um ; paint via2
-box values 41.850um 1.250um 42.130um 1.530um ; paint via2
-box values 33.050um 1.250um 33.330um 1.530um ; paint via2
+box values 25.850um 2.090um 26.130um 2.370um ; paint via2
+box values 52.250um 1.670um 52.530um 1.950um ; paint via2
+box values 23.050um 2.930um 23.330um 3.210um ; paint via2
+box values 53.850um 1.250um 54.130um 1.530um ; paint via2
 box values 6.250um 2.510um 6.530um 2.790um ; paint via2
 box values 17.050um 1.250um 17.330um 1.530um ; paint via2
-box values 32.250um 1.670um 32.530um 1.950um ; paint via2
+box values 22.350um 1.670um 22.630um 1.950um ; paint via2
+box values 23.750um 1.250um 24.030um 1.530um ; paint via2
 box values 1.810um 1.250um 2.090um 1.530um ; paint via2
 box values 7.450um 1.670um 7.730um 1.950um ; paint via2
 box values 0.860um 0.830um 1.140um 1.110um ; paint via2
 box values 9.050um 1.250um 9.330um 1.530um ; paint via2
 box values 10.250um 2.510um 10.530um 2.790um ; paint via2
 box values 15.450um 1.670um 15.730um 1.950um ; paint via2
-box values 25.050um 2.090um 25.330um 2.370um ; paint via2
-box values 53.050um 0.830um 53.330um 1.110um ; paint via2
-box values 25.850um 1.250um 26.130um 1.530um ; paint via2
-box values 49.450um 1.670um 49.730um 1.950um ; paint via2
-box values 2.540um 1.670um 2.820um 1.950um ; paint via2
-box values 53.850um 2.510um 54.130um 2.790um ; paint via2
-box values 43.050um 2.510um 43.330um 2.790um ; paint via2
-box values 39.050um 2.510um 39.330um 2.790um ; paint via2
+box values 55.050um 2.510um 55.330um 2.790um ; paint via2
+box values 51.050um 2.510um 51.330um 2.790um ; paint via2
 box values 18.250um 2.510um 18.530um 2.790um ; paint via2
 box values 14.250um 2.510um 14.530um 2.790um ; paint via2
-box values 48.750um 2.090um 49.030um 2.370um ; paint via2
+box values 2.540um 1.670um 2.820um 1.950um ; paint via2
+box values 65.850um 2.510um 66.130um 2.790um ; paint via2
+box values 37.050um 1.670um 37.330um 1.950um ; paint via2
+box values 61.450um 1.670um 61.730um 1.950um ; paint via2
+box values 60.750um 2.090um 61.030um 2.370um ; paint via2
+box values 34.650um 2.090um 34.930um 2.370um ; paint via2
+box values 65.050um 0.830um 65.330um 1.110um ; paint via2
 box values 8.260um 3.350um 8.540um 3.630um ; paint via2
-box values 29.060um 0.410um 29.340um 0.690um ; paint via2
+box values 35.360um 0.410um 35.640um 0.690um ; paint via2
 box values 8.260um 0.410um 8.540um 0.690um ; paint via2
-box values 31.390um 2.030um 31.790um 3.500um ; paint metal3
-box values 40.190um 1.610um 40.590um 3.500um ; paint metal3
-box values 29.790um 1.000um 30.190um 3.270um ; paint metal3
-box values 41.790um 0.895um 42.190um 1.695um ; paint metal3
-box values 32.990um 0.990um 33.390um 1.790um ; paint metal3
+box values 25.790um 1.000um 26.190um 2.430um ; paint metal3
+box values 52.190um 1.000um 52.590um 2.010um ; paint metal3
+box values 22.990um 1.700um 23.390um 3.270um ; paint metal3
+box values 53.790um 1.190um 54.190um 2.100um ; paint metal3
 box values 6.190um 2.450um 6.590um 3.500um ; paint metal3
 box values 16.990um 1.190um 17.390um 3.500um ; paint metal3
-box values 32.190um 1.410um 32.590um 2.210um ; paint metal3
+box values 22.290um 1.410um 22.690um 2.210um ; paint metal3
+box values 23.690um 0.990um 24.090um 1.790um ; paint metal3
 box values 1.750um 1.190um 2.150um 2.100um ; paint metal3
 box values 7.390um 1.455um 7.790um 2.255um ; paint metal3
 box values 0.800um 0.685um 1.200um 1.485um ; paint metal3
 box values 8.990um 0.895um 9.390um 1.695um ; paint metal3
 box values 10.190um 0.300um 10.590um 2.850um ; paint metal3
 box values 15.390um 0.300um 15.790um 2.010um ; paint metal3
-box values 24.990um 1.665um 25.390um 2.465um ; paint metal3
-box values 52.990um 0.770um 53.390um 2.100um ; paint metal3
-box values 25.790um 0.300um 26.190um 1.590um ; paint metal3
-box values 49.390um 0.300um 49.790um 2.010um ; paint metal3
-box values 2.480um 1.610um 2.880um 2.800um ; paint metal3
-box values 53.790um 2.225um 54.190um 3.025um ; paint metal3
-box values 42.990um 2.250um 43.390um 3.050um ; paint metal3
-box values 38.990um 2.250um 39.390um 3.050um ; paint metal3
+box values 54.990um 2.250um 55.390um 3.050um ; paint metal3
+box values 50.990um 2.250um 51.390um 3.050um ; paint metal3
 box values 18.190um 2.250um 18.590um 3.050um ; paint metal3
 box values 14.190um 2.250um 14.590um 3.050um ; paint metal3
-box values 48.690um 1.830um 49.090um 2.630um ; paint metal3
+box values 2.480um 1.610um 2.880um 2.800um ; paint metal3
+box values 65.790um 2.225um 66.190um 3.025um ; paint metal3
+box values 36.990um 1.610um 37.390um 3.500um ; paint metal3
+box values 61.390um 1.610um 61.790um 3.500um ; paint metal3
+box values 60.690um 1.830um 61.090um 2.630um ; paint metal3
+box values 34.590um 0.300um 34.990um 2.430um ; paint metal3
+box values 64.990um 0.300um 65.390um 1.170um ; paint metal3
 box values 8.200um 3.090um 8.600um 3.890um ; paint metal3
-box values 29.000um 0.150um 29.400um 0.950um ; paint metal3
+box values 35.300um 0.150um 35.700um 0.950um ; paint metal3
 box values 8.200um 0.150um 8.600um 0.950um ; paint metal3
-box values 31.430um 3.140um 31.750um 3.460um ; paint via3
-box values 40.230um 3.140um 40.550um 3.460um ; paint via3
-box values 29.830um 1.040um 30.150um 1.360um ; paint via3
-box values 41.830um 1.040um 42.150um 1.360um ; paint via3
+box values 25.830um 1.040um 26.150um 1.360um ; paint via3
+box values 52.230um 1.040um 52.550um 1.360um ; paint via3
+box values 23.030um 1.740um 23.350um 2.060um ; paint via3
+box values 53.830um 1.740um 54.150um 2.060um ; paint via3
 box values 6.230um 3.140um 6.550um 3.460um ; paint via3
 box values 17.030um 3.140um 17.350um 3.460um ; paint via3
 box values 1.790um 1.740um 2.110um 2.060um ; paint via3
@@ -114,48 +114,48 @@ box values 0.840um 1.040um 1.160um 1.360um ; paint via3
 box values 9.030um 1.040um 9.350um 1.360um ; paint via3
 box values 10.230um 0.340um 10.550um 0.660um ; paint via3
 box values 15.430um 0.340um 15.750um 0.660um ; paint via3
-box values 25.030um 1.740um 25.350um 2.060um ; paint via3
-box values 53.030um 1.740um 53.350um 2.060um ; paint via3
-box values 25.830um 0.340um 26.150um 0.660um ; paint via3
-box values 49.430um 0.340um 49.750um 0.660um ; paint via3
 box values 2.520um 2.440um 2.840um 2.760um ; paint via3
-box values 53.830um 2.440um 54.150um 2.760um ; paint via3
-box values 31.290um 3.100um 40.690um 3.500um ; paint metal4
-box values 29.690um 1.000um 42.290um 1.400um ; paint metal4
+box values 65.830um 2.440um 66.150um 2.760um ; paint via3
+box values 37.030um 3.140um 37.350um 3.460um ; paint via3
+box values 61.430um 3.140um 61.750um 3.460um ; paint via3
+box values 34.630um 0.340um 34.950um 0.660um ; paint via3
+box values 65.030um 0.340um 65.350um 0.660um ; paint via3
+box values 25.690um 1.000um 52.690um 1.400um ; paint metal4
+box values 22.890um 1.700um 54.290um 2.100um ; paint metal4
 box values 6.090um 3.100um 17.490um 3.500um ; paint metal4
 box values 1.650um 1.700um 7.890um 2.100um ; paint metal4
 box values 0.700um 1.000um 9.490um 1.400um ; paint metal4
 box values 10.090um 0.300um 15.890um 0.700um ; paint metal4
-box values 24.890um 1.700um 53.490um 2.100um ; paint metal4
-box values 25.690um 0.300um 49.890um 0.700um ; paint metal4
-box values 2.380um 2.400um 54.290um 2.800um ; paint metal4
-box values 0um 0um 57.600um 4.050um
+box values 2.380um 2.400um 66.290um 2.800um ; paint metal4
+box values 36.890um 3.100um 61.890um 3.500um ; paint metal4
+box values 34.490um 0.300um 65.490um 0.700um ; paint metal4
+box values 0um 0um 69.600um 4.050um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
-box values 33.090um 1.190um 33.290um 1.590um ; label din c metal3
-port make 4 ; port din class inout ; port din use signal
-box values 32.290um 1.610um 32.490um 2.010um ; label dip c metal3
+box values 22.390um 1.610um 22.590um 2.010um ; label dip c metal3
 port make 3 ; port dip class inout ; port dip use signal
+box values 23.790um 1.190um 23.990um 1.590um ; label din c metal3
+port make 4 ; port din class inout ; port din use signal
 box values 1.850um 1.700um 2.050um 2.100um ; label ckip c metal4
 port make 1 ; port ckip class inout ; port ckip use signal
 box values 0.900um 1.000um 1.100um 1.400um ; label ckin c metal4
 port make 2 ; port ckin class inout ; port ckin use signal
-box values 25.090um 1.700um 25.290um 2.100um ; label q c metal4
-port make 13 ; port q class inout ; port q use signal
-box values 25.890um 0.300um 26.090um 0.700um ; label qb c metal4
-port make 14 ; port qb class inout ; port qb use signal
-box values 43.090um 2.450um 43.290um 2.850um ; label dop c metal3
+box values 55.090um 2.450um 55.290um 2.850um ; label dop c metal3
 port make 11 ; port dop class inout ; port dop use signal
-box values 39.090um 2.450um 39.290um 2.850um ; label don c metal3
+box values 51.090um 2.450um 51.290um 2.850um ; label don c metal3
 port make 12 ; port don class inout ; port don use signal
 box values 18.290um 2.450um 18.490um 2.850um ; label ckop c metal3
 port make 9 ; port ckop class inout ; port ckop use signal
 box values 14.290um 2.450um 14.490um 2.850um ; label ckon c metal3
 port make 10 ; port ckon class inout ; port ckon use signal
-box values 48.790um 2.030um 48.990um 2.430um ; label t c metal3
+box values 37.090um 3.100um 37.290um 3.500um ; label qb c metal4
+port make 14 ; port qb class inout ; port qb use signal
+box values 60.790um 2.030um 60.990um 2.430um ; label t c metal3
 port make 5 ; port t class inout ; port t use signal
+box values 34.690um 0.300um 34.890um 0.700um ; label q c metal4
+port make 13 ; port q class inout ; port q use signal
 box values 8.300um 3.290um 8.500um 3.690um ; label vbp c metal3
 port make 8 ; port vbp class inout ; port vbp use signal
-box values 29.100um 0.350um 29.300um 0.750um ; label vbnx c metal3
+box values 35.400um 0.350um 35.600um 0.750um ; label vbnx c metal3
 port make 7 ; port vbnx class inout ; port vbnx use signal
 box values 8.300um 0.350um 8.500um 0.750um ; label vbn c metal3
 port make 6 ; port vbn class inout ; port vbn use signal
