@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gen.core.measure import crossings as core_crossings
 from upstream_edges import runner
 
 HERE = Path(__file__).resolve().parent
@@ -31,14 +32,9 @@ PATH = [("ck", "ck", None, 0.7), ("tap0", "t0p", "t0n", 0), ("ref twin", "refp",
 
 
 def crossings(t, y, edge=None):
-    """[(time, 'R'|'F')] of y through 0, linear between samples."""
-    s = y > 0
-    out = []
-    for i in np.where(s[1:] != s[:-1])[0]:
-        e = "R" if y[i + 1] > y[i] else "F"
-        if edge in (None, e):
-            out.append((t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i]), e))
-    return out
+    """[(time, 'R'|'F')] of y through 0 (gen.core.measure.crossings, linear between samples)."""
+    tc, d = core_crossings(t, y)
+    return [(x, e) for x, e in zip(tc, np.where(d > 0, "R", "F")) if edge in (None, e)]
 
 
 def report(workdir: Path, period: int = 6) -> None:
@@ -48,9 +44,8 @@ def report(workdir: Path, period: int = 6) -> None:
     sig = {lab: v[p] - (v[n] if n else th) for lab, p, n, th in PATH}
     c0 = T_CK + period * T
     for lab, y in sig.items():
-        cs = [(tc - c0) * 1e12 for tc, e in crossings(t, y) if c0 - 0.2e-9 < tc < c0 + 2 * T]
-        es = [e for tc, e in crossings(t, y) if c0 - 0.2e-9 < tc < c0 + 2 * T]
-        print(f"{lab:10s}", " ".join(f"{e}{x:+.1f}" for x, e in zip(cs, es)))
+        cs = [((tc - c0) * 1e12, e) for tc, e in crossings(t, y) if c0 - 0.2e-9 < tc < c0 + 2 * T]
+        print(f"{lab:10s}", " ".join(f"{e}{x:+.1f}" for x, e in cs))
 
     late = t > c0
     for n in ("df10", "dr6", "en_c"):
