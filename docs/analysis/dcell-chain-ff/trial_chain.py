@@ -2,7 +2,8 @@
 current folder, a 781.25 MHz chain of a parametrised trial cell (2 drivers + 16 elements + 2 loads, cw per
 output) on the dcell_bias replica rescaled to the trial widths (build/net/dcell_bias.spice, from make).
 usage: trial_chain.py corner temp vctl WP WD WT WTRI WX [cw]   (WD diode load, WTRI Vctl load, WX cross-coupled)
-env: PW extra input high time (ps, injects a duty error); CS split tail + source capacitor; RL linear load.
+env: PW extra input high time (ps, injects a duty error); CS split tail + source capacitor; RL linear load;
+PER input period in ns (1.28 = full rate, 2.56 = half rate); TS transient stop in ns (19.4; 36 for PER 2.56).
 Then: ngspice -b ch.cir | python3 duty_growth.py"""
 import os
 import re
@@ -11,6 +12,8 @@ from pathlib import Path
 NET = Path(__file__).resolve().parents[3] / "build/net/dcell_bias.spice"
 c, t, vc, wp, wd, wt, wtri, wx = sys.argv[1:9]
 PW = int(os.environ.get("PW", 0))
+PER = float(os.environ.get("PER", 1.28))
+TS=float(os.environ.get("TS",19.4))
 cw = sys.argv[9] if len(sys.argv) > 9 else "3.2f"
 dev = lambda n, m, d, g, s, b, w: f"X{n} {d} {g} {s} {b} sky130_fd_pr__{m} L=0.35 W={w} nf=1 ad='{w}*0.29' as='{w}*0.29' pd='2*({w}+0.29)' ps='2*({w}+0.29)'\n"
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -43,13 +46,13 @@ taps = ["i", "d", "t0"] + [x for j in range(1, 17) for x in (f"m{j}", f"t{j}")] 
 body = ""
 for a, b in zip(taps, taps[1:]):
     body += f"x{b} {a}p {a}n vbn vbp {b}p {b}n vdd 0 tcell\nc{b}p {b}p 0 {cw}\nc{b}n {b}n 0 {cw}\n"
-ctl = "tran 5p 19.4n 0 20p\n"
+ctl = f"tran 5p {TS}n 0 20p\n"
 ctl += "meas tran tp0 when v(t0p)=v(t0n) rise=10\nmeas tran tf0 when v(t0p)=v(t0n) fall=10\n"
 for j in range(1, 17):
     ctl += f"meas tran tp{j} when v(t{j}p)=v(t{j}n) rise=1 td=tp{j-1}\nmeas tran tf{j} when v(t{j}p)=v(t{j}n) fall=1 td=tf{j-1}\n"
-    ctl += f"let x{j} = v(t{j}p)-v(t{j}n)\nmeas tran a{j} max x{j} from=16.8n to=19.4n\nmeas tran b{j} min x{j} from=16.8n to=19.4n\n"
+    ctl += f"let x{j} = v(t{j}p)-v(t{j}n)\nmeas tran a{j} max x{j} from={TS-2*PER}n to={TS}n\nmeas tran b{j} min x{j} from={TS-2*PER}n to={TS}n\n"
     ctl += f"let dr{j} = (tp{j}-tp{j-1})*1e12\nlet df{j} = (tf{j}-tf{j-1})*1e12\nlet sw{j} = (a{j}-b{j})/2\necho e{j} $&dr{j} $&df{j} $&sw{j}\n"
-ctl += "let ic = -i(vsup)\nmeas tran ib avg ic from=16.8n to=19.4n\nlet icell = ib*1e6/36\necho icell $&icell\nprint v(vbn)\n"
+ctl += f"let ic = -i(vsup)\nmeas tran ib avg ic from={TS-2*PER}n to={TS}n\nlet icell = ib*1e6/36\necho icell $&icell\nprint v(vbn)\n"
 open(f"ch.cir", "w").write(f"""* trial chain
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {c}
 .temp {t}
@@ -57,8 +60,8 @@ open(f"ch.cir", "w").write(f"""* trial chain
 vsup vdd 0 1.4
 vbp vbp 0 {vc}
 xb vbp vbn vdd 0 dcell_bias
-vip ip 0 pulse(0 1.4 0.2n 30p 30p {610+PW}p 1.28n)
-vin in 0 pulse(1.4 0 0.2n 30p 30p {610+PW}p 1.28n)
+vip ip 0 pulse(0 1.4 0.2n 30p 30p {PER*1000/2-30+PW}p {PER}n)
+vin in 0 pulse(1.4 0 0.2n 30p 30p {PER*1000/2-30+PW}p {PER}n)
 {body}.control
 {ctl}.endc
 .end
