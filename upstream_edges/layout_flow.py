@@ -100,8 +100,10 @@ COLOURS = {"nwell": ("#c8c8ff", 1), "ndiff": ("#3cb043", 2), "pdiff": ("#d08030"
            "metal1": ("#4090ff", 6), "via1": ("#303030", 7), "metal2": ("#ff60c0", 8)}
 
 
-def layout_png(mag: Path, out: Path, w: float, h: float, title: str, figsize: tuple[float, float]) -> Path:
-    """A PNG of the rectangles of a .mag file (metal as outlines), abutment box dashed."""
+def layout_png(mag: Path, out: Path, w: float, h: float, title: str, figsize: tuple[float, float],
+               xlim: tuple[float, float] | None = None) -> Path:
+    """A PNG of the rectangles of a .mag file (metal as outlines), abutment box dashed; xlim: the
+    x range shown when the drawing reaches past the box (default: the box and 0.4 um around it)."""
     import matplotlib.pyplot as plt
     from matplotlib.patches import Rectangle
 
@@ -122,7 +124,7 @@ def layout_png(mag: Path, out: Path, w: float, h: float, title: str, figsize: tu
                 ax.add_patch(Rectangle((x1, y1), x2 - x1, y2 - y1, fc=c, ec="k", lw=0.3,
                                        alpha=0.35 if layer == "nwell" else 0.7, zorder=z))
     ax.add_patch(Rectangle((0, 0), w, h, fill=False, ec="k", lw=1.2, ls="--", zorder=9))
-    ax.set_xlim(-0.4, w + 0.4)
+    ax.set_xlim(*(xlim or (-0.4, w + 0.4)))
     ax.set_ylim(-0.4, h + 0.4)
     ax.set_aspect("equal")
     ax.set_xlabel("um")
