@@ -2,6 +2,8 @@
 symmetric between its halves (equal outp/outn wiring), the diode gate line is the next cell's input
 gate, and Magic/netgen pass the cell and a 3-cell tile while a copy without the out poly contact (an
 open) and a tile schematic without the per-cell twist both fail LVS."""
+import re
+
 import pytest
 
 from gen.dcell import layout_compact as lc
@@ -49,6 +51,9 @@ def test_cell_and_tile_clean(drawn):
         drc, lvs = lc.check(cell, text, tcl, work / cell)
         assert not drc, drc
         assert lvs.ok, lvs.problems
+    # the benches call the extracted cell by position: its pins in the schematic's order
+    head = next(l for l in (work / "dcell_c" / "dcell_c_lvs.spice").read_text().splitlines() if l.startswith(".subckt"))
+    assert head.split()[2:] == lc.PORTS
 
 
 def test_missing_out_contact_fails_lvs(drawn):
@@ -68,3 +73,13 @@ def test_untwisted_tile_schematic_fails_lvs(drawn):
     text = lc.chain_netlist(3, sch).replace("x1 b1 a1 vbn vbp a2 b2", "x1 a1 b1 vbn vbp a2 b2")
     drc, lvs = lc.check("dcell_c_chain3", text, tcl, work / "straight")
     assert not lvs.ok
+
+
+def test_chain_bench_period_and_wire_estimate():
+    from gen.dcell import chain
+    text = chain.BENCH.read_text()
+    half = chain.at_period(chain.no_wire_estimate(text, "schematic", "0.85f"), "2.56n")
+    assert ".param per=2.56n" in half and "let per = 2.56n" in half and "1.28n" not in half
+    assert "cw=0.85f" in half and "cw=3.2f" not in half
+    assert re.search(r"(?m)^\.param .*\bcw=0$", chain.no_wire_estimate(text, "extracted", "0.85f"))
+    assert chain.at_period(chain.no_wire_estimate(text, "schematic"), None) == text

@@ -20,9 +20,20 @@ BENCH = HERE / "tb_dcell_chain.spice"
 NELEM = 16
 
 
-def no_wire_estimate(text: str, view: str) -> str:
-    """The extracted view carries its own wiring: drop the benches' wiring estimate (cw) there."""
-    return re.sub(r"(?m)^(\.param .*\bcw=)\S+", r"\g<1>0", text) if view == "extracted" else text
+def no_wire_estimate(text: str, view: str, cw: str | None = None) -> str:
+    """The extracted view carries its own wiring: drop the benches' wiring estimate (cw) there; the
+    schematic view keeps the bench's cw, or takes the given one (e.g. "0.85f" for the compact cell)."""
+    value = "0" if view == "extracted" else cw
+    return re.sub(r"(?m)^(\.param .*\bcw=)\S+", r"\g<1>" + value, text) if value else text
+
+
+def at_period(text: str, per: str | None) -> str:
+    """The chain bench at another clock period (e.g. "2.56n", the half-rate clock of
+    docs/analysis/half-rate-clock.md): its .param per and its control-block per."""
+    if not per:
+        return text
+    text = re.sub(r"(?m)^(\.param .*\bper=)\S+", r"\g<1>" + per, text)
+    return re.sub(r"(?m)^(\s*let per = )\S+", r"\g<1>" + per, text)
 
 
 def wire_estimate() -> str:
@@ -30,8 +41,10 @@ def wire_estimate() -> str:
     return re.search(r"(?m)^\.param .*\bcw=(\S+)", (HERE / "tb_dcell_tune.spice").read_text()).group(1)
 
 
-def bench(view: str, cell_net: Path, bias_net: Path, work: Path) -> Path:
-    text = no_wire_estimate(BENCH.read_text(), view).replace("../../build/net/dcell.spice", str(cell_net)).replace(
+def bench(view: str, cell_net: Path, bias_net: Path, work: Path, per: str | None = None,
+          cw: str | None = None) -> Path:
+    text = at_period(no_wire_estimate(BENCH.read_text(), view, cw), per)
+    text = text.replace("../../build/net/dcell.spice", str(cell_net)).replace(
         "../../build/net/dcell_bias.spice", str(bias_net))
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"tb_dcell_chain_{view}.spice"

@@ -3,7 +3,7 @@ DRC, netgen LVS against the xschem netlists, RC extraction of both cells, then t
 schematic and the extracted view side by side at tt, ss_m20, ff_85: tb_dcell_tune (sweep and each view's
 own 320 ps point), tb_dcell_psrr, tb_dcell_mc (tt) and tb_dcell_chain (16 elements at 781.25 MHz).
 
-    python -m gen.dcell.layout [--long] [--no-pex]
+    python -m gen.dcell.layout [--long] [--no-pex] [--compact] [--period 2.56n] [--cw 0.85f]
 
 Writes gen/dcell/layout.tcl (Magic draw procs dcell_draw, dcell_bias_draw), gen/dcell/figures/
 layout_<cell>.png, build/layout/<cell>.json, build/dcell/extracted.json and the schematic-versus-
@@ -12,6 +12,9 @@ Short form (CI): 200 mV extracted tune sweep, the chain at the 320 ps point, sch
 gen.dcell.measure's run; --long: both views run everything, 50 mV sweeps, the chain also at the clamp and
 at the 368 ps point, 20 mismatch runs of the extracted view.
 Both chains use this one dcell, placed in the same orientation (gen/LAYOUT.md).
+--compact: the extracted view is the hand-compacted dcell_c (gen/dcell/layout_compact.py) and both views
+run (no reuse); writes build/dcell/extracted_compact.json only. --period: the chain bench's clock period
+(the half-rate clock is 2.56n); --cw: the schematic benches' wiring estimate per cell output.
 """
 from __future__ import annotations
 
@@ -34,6 +37,7 @@ HERE = Path(__file__).resolve().parent
 BIAS = {"vbn": "lr", "vbp": "lr"}
 BIAS_TRACKS = {"vbn": 0, "vbp": -1}
 PEX = runner.BUILD / "genlayout" / "dcell_pex"
+PEX_COMPACT = runner.BUILD / "genlayout" / "dcell_c_bench"      # --compact (gen/dcell/layout_compact.py)
 VIEWS = ("schematic", "extracted")
 MC_RUNS = 20                         # extracted-view mismatch runs (--long only)
 
@@ -55,30 +59,58 @@ def dcell_bias() -> tuple[RowCell, Path]:
                    pins=BIAS, fixed=BIAS_TRACKS, shifts=8), sch_net
 
 
-def bench(view: str, cell_net: Path, bias_net: Path, name: str = "tb_dcell_tune") -> Path:
-    text = chain.no_wire_estimate((HERE / f"{name}.spice").read_text(), view)
+def bench(view: str, cell_net: Path, bias_net: Path, name: str = "tb_dcell_tune", work: Path = PEX,
+          cw: str | None = None) -> Path:
+    text = chain.no_wire_estimate((HERE / f"{name}.spice").read_text(), view, cw)
     text = text.replace("../../build/net/dcell.spice", str(cell_net)).replace(
         "../../build/net/dcell_bias.spice", str(bias_net))
-    path = PEX / f"{name}_{view}.spice"
+    path = work / f"{name}_{view}.spice"
     path.write_text(f"* {view} view of {name}.spice (written by gen.dcell.layout)\n" + text)
     return path
 
 
-def compare(long: bool) -> dict:
-    """The dcell figures of both views per corner (see the module text)."""
-    PEX.mkdir(parents=True, exist_ok=True)
+def compact_cell(work: Path) -> tuple[Path, int, int]:
+    """The compact cell (gen/dcell/layout_compact.tcl) extracted with R and C, as subckt dcell."""
+    from gen.dcell import layout_compact
+    pex, n_r, n_c = extract_rc(layout_compact.CELL, layout_compact.TCL, work)
+    out = work / "dcell_c_as_dcell.spice"
+    out.write_text(pex.read_text().replace(f".subckt {layout_compact.CELL} ", ".subckt dcell "))
+    return out, n_r, n_c
+
+
+def compare(long: bool, compact: bool = False, per: str | None = None, cw: str | None = None) -> dict:
+    """The dcell figures of both views per corner (see the module text). compact: the extracted view
+    is the compact cell (its work files in PEX_COMPACT), and the schematic figures are run here, not
+    taken from gen.dcell.measure; per: the chain bench's clock period; cw: the schematic benches'
+    wiring estimate per output (default: the benches' own)."""
+    work = PEX_COMPACT if compact else PEX
+    work.mkdir(parents=True, exist_ok=True)
     tcl = HERE / "layout.tcl"
-    cell_pex, n_r, n_c = extract_rc("dcell", tcl, PEX)
-    bias_pex, n_rb, n_cb = extract_rc("dcell_bias", tcl, PEX)
+    cell_pex, n_r, n_c = compact_cell(work) if compact else extract_rc("dcell", tcl, work)
+    bias_pex, n_rb, n_cb = extract_rc("dcell_bias", tcl, work)
     nets = {"schematic": (runner.BUILD / "net" / "dcell.spice", runner.BUILD / "net" / "dcell_bias.spice"),
             "extracted": (cell_pex, bias_pex)}
-    tb = {(v, n): bench(v, *nets[v], n) for v in VIEWS for n in ("tb_dcell_tune", "tb_dcell_psrr", "tb_dcell_mc")}
-    ch = {v: chain.bench(v, *nets[v], PEX) for v in VIEWS}
-    vdd = {c: float(sch.spec.corner(c)["vdd"]) for c in sch.CORNERS}
     # the schematic figures come from gen.dcell.measure's run (build/dcell/op.json) in the short form
     known = json.loads(sch.OP_FILE.read_text()) if sch.OP_FILE.exists() else {}
-    reuse = not long and all("sweep" in known.get(c, {}) for c in sch.CORNERS)
-    run_views = ["extracted"] if reuse else list(VIEWS)
+    reuse = not long and not compact and not cw and all("sweep" in known.get(c, {}) for c in sch.CORNERS)
+    out = figures(nets, work, long, per, cw, known if reuse else None)
+    out.update(extraction={"dcell": {"R": n_r, "C": n_c}, "dcell_bias": {"R": n_rb, "C": n_cb}},
+               schematic_from=str(sch.OP_FILE) if reuse else "this run")
+    return out
+
+
+def figures(nets: dict, work: Path, long: bool, per: str | None = None, cw: str | None = None,
+            known: dict | None = None) -> dict:
+    """The dcell benches for every view in nets ({view: (cell netlist, bias netlist)}; a view name has
+    no "_"; every view but "extracted" carries the wiring estimate cw) at the three corners: tune sweep,
+    the view's own 320 ps point, supply step, the chain, mismatch at tt (--long). known: gen.dcell.measure's
+    op.json figures, used for the schematic view instead of running its second round."""
+    views = list(nets)
+    tb = {(v, n): bench(v, *nets[v], n, work, cw) for v in views for n in ("tb_dcell_tune", "tb_dcell_psrr", "tb_dcell_mc")}
+    ch = {v: chain.bench(v, *nets[v], work, per, cw) for v in views}
+    vdd = {c: float(sch.spec.corner(c)["vdd"]) for c in sch.CORNERS}
+    reuse = known is not None
+    run_views = [v for v in views if not (reuse and v == "schematic")]
     dv = 0.05 if long else 0.2
     npts = int(round((1.23 - sch.CLAMP) / dv)) + 1
     sweep = {("schematic", c): known[c]["sweep"] for c in sch.CORNERS} if reuse else {}
@@ -102,7 +134,7 @@ def compare(long: bool) -> dict:
     # and the 781 MHz chain (short: at the tune bench's 320 ps point; long: also at the clamp and at the
     # tune bench's 368 ps (+15 %) point)
     jobs, keys = [], []
-    for v in VIEWS:
+    for v in views:
         for c in sch.CORNERS:
             at = [(x, 0.0, 1) for x in ((sch.CLAMP, v320[(v, c)], v368[(v, c)]) if long else (v320[(v, c)],))
                   if x is not None]
@@ -122,12 +154,11 @@ def compare(long: bool) -> dict:
     res2: dict = {}
     for k, r in zip(keys, runner.run_jobs(jobs)):
         res2.setdefault(k, []).append(r)
-    out = {"extraction": {"dcell": {"R": n_r, "C": n_c}, "dcell_bias": {"R": n_rb, "C": n_cb}}, "views": {},
-           "schematic_from": str(sch.OP_FILE) if reuse else "this run"}
-    for v in VIEWS:
+    out: dict = {"views": {}}
+    for v in views:
         for c in sch.CORNERS:
             pts = sweep[(v, c)]
-            cp = sorted((p for r in res2[(v, c, "chain")] for p in chain.points(r.runs[0])), key=lambda p: p["vctl"])
+            cp = sorted((p for r in res2.get((v, c, "chain"), []) for p in chain.points(r.runs[0])), key=lambda p: p["vctl"])
             fig = dict(v320=v320[(v, c)], tau_fast=pts[0]["tau"], fast_valid=pts[0]["valid"], vlo_fast=pts[0]["vlo"],
                        chain=chain.tau_range(cp),
                        chain_points=[dict(vctl=p["vctl"], tau=p["tau"], d1=p["d"][0], d16=p["d"][-1], sw1=p["sw1"],
@@ -238,26 +269,35 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true", help="also sweep the extracted view")
     ap.add_argument("--no-pex", action="store_true", help="layout checks only")
+    ap.add_argument("--compact", action="store_true",
+                    help="extracted view = the compact cell dcell_c (layout_compact.tcl); writes "
+                         "build/dcell/extracted_compact.json, leaves layout.tcl and the datasheet alone")
+    ap.add_argument("--period", help="chain bench clock period, e.g. 2.56n (half rate); default 1.28n")
+    ap.add_argument("--cw", help="schematic benches' wiring estimate per output, e.g. 0.85f")
     args = ap.parse_args(argv)
-    code = drive(HERE, [dcell(), dcell_bias()])
-    if args.no_pex or code:
-        return code
+    if not args.compact:
+        code = drive(HERE, [dcell(), dcell_bias()])
+        if args.no_pex or code:
+            return code
     t0 = time.time()
+    netlist(HERE / "dcell.sch")
     netlist(HERE / "dcell_bias.sch")
-    res = compare(args.long)
-    res["net_caps_fF"] = net_caps(PEX / "dcell_pex.spice")
-    out = runner.BUILD / "dcell" / "extracted.json"
+    res = compare(args.long, args.compact, args.period, args.cw)
+    res.update(compact=args.compact, chain_period=args.period or "1.28n", cw=args.cw or chain.wire_estimate())
+    res["net_caps_fF"] = net_caps((PEX_COMPACT / "dcell_c_pex.spice") if args.compact else (PEX / "dcell_pex.spice"))
+    out = runner.BUILD / "dcell" / ("extracted_compact.json" if args.compact else "extracted.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1) + "\n")
-    write_section(res, res["net_caps_fF"], args.long)
+    if not args.compact:
+        write_section(res, res["net_caps_fF"], args.long)
     for c in sch.CORNERS:
         s, e = res["views"]["schematic"][c], res["views"]["extracted"][c]
         print(f"dcell {c}: Vctl 320 sch {fmt(s['v320'], '{:.3f}')} / ext {fmt(e['v320'], '{:.3f}')} V; fast end "
               f"{fmt(s['tau_fast'])} / {fmt(e['tau_fast'])} ps; slow end {fmt(s.get('tau_slow'))} / "
               f"{fmt(e.get('tau_slow'))} ps; swing {fmt(s.get('swing'), '{:.3f}')} / {fmt(e.get('swing'), '{:.3f}')} V; "
-              f"I {fmt(s.get('icell'), '{:.1f}')} / {fmt(e.get('icell'), '{:.1f}')} uA; chain 781 MHz "
+              f"I {fmt(s.get('icell'), '{:.1f}')} / {fmt(e.get('icell'), '{:.1f}')} uA; chain at {res['chain_period']} "
               f"{fmt(s['chain']['fast'])}..{fmt(s['chain']['slow'])} / {fmt(e['chain']['fast'])}..{fmt(e['chain']['slow'])} ps")
-    print(f"dcell extracted view: {time.time() - t0:.0f} s; wrote {out} and gen/dcell/datasheet.md")
+    print(f"dcell extracted view: {time.time() - t0:.0f} s; wrote {out}" + ("" if args.compact else " and gen/dcell/datasheet.md"))
     return 0
 
 

@@ -5,7 +5,7 @@
 Writes gen/dcell/layout_compact.tcl (Magic draw procs dcell_c_draw and dcell_c_chain<N>_draw),
 gen/dcell/figures/layout_dcell_c.png and layout_dcell_c_chain.png and
 build/dcell/compact.json (full-deck DRC, netgen LVS, R+C extraction, wiring C per node); work files
-in build/genlayout/dcell_c*/. Short form (CI): about 40 s, no ngspice (Magic and netgen only).
+in build/genlayout/dcell_c*/. Short form (CI): about 10 s, no ngspice (Magic and netgen only).
 The extracted view of the cell is simulated by `python -m gen.dcell.layout --compact`.
 
 Plan (um; the cell is mirror-symmetric about y = H/2, half A below, half B above):
@@ -86,13 +86,13 @@ class Layout:
     """Rectangles and labels of one flat Magic cell."""
     name: str
     rects: list = field(default_factory=list)
-    labels: list = field(default_factory=list)     # (net, layer, x1, y1, x2, y2, port)
+    labels: list = field(default_factory=list)     # (net, layer, x1, y1, x2, y2)
 
     def R(self, layer, x1, y1, x2, y2):
         self.rects.append((layer, r5(min(x1, x2)), r5(min(y1, y2)), r5(max(x1, x2)), r5(max(y1, y2))))
 
-    def label(self, net, layer, x1, y1, x2, y2, port=False):
-        self.labels.append((net, layer, r5(x1), r5(y1), r5(x2), r5(y2), port))
+    def label(self, net, layer, x1, y1, x2, y2):
+        self.labels.append((net, layer, r5(x1), r5(y1), r5(x2), r5(y2)))
 
 
 def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: str, labels: bool = True):
@@ -103,11 +103,11 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
             y1, y2 = H - y2, H - y1
         L.R(layer, x1, y1, x2, y2)
 
-    def lab(net, layer, x1, y1, x2, y2, port):
+    def lab(net, layer, x1, y1, x2, y2):
         if labels:
             if up:
                 y1, y2 = H - y2, H - y1
-            L.label(net, layer, x1, y1, x2, y2, port)
+            L.label(net, layer, x1, y1, x2, y2)
 
     # vdd rail: n-tap, li1 strip, met1; contacts on the 1.26 lattice shared by abutting cells
     R("nwell", x_lo - 0.18, -TAP_HW - 0.18, x_hi + 0.18, NWELL_TOP)
@@ -144,7 +144,7 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
     R("locali", X_POUT - COL_HW, OUT_PC[0] - 0.08, X_DIODE + COL_HW, OUT_PC[1] + 0.08)
     # out: li in the gap from the n drain (left) past the p drain to the contact
     R("locali", X_NOUT - COL_HW, OUT_PC[0], X_DIODE + COL_HW, OUT_PC[1])
-    lab(net_out, "locali", X_POUT - COL_HW, OUT_PC[0], X_POUT + COL_HW, OUT_PC[1], True)
+    lab(net_out, "locali", X_POUT - COL_HW, OUT_PC[0], X_POUT + COL_HW, OUT_PC[1])
     # n row: tail | M (input) | out
     R("ndiff", X_TAIL - DIFF_END, ND[0], X_NOUT + DIFF_END, ND[1])
     R("nfetlvt", X_IN - GATE_HW, ND[0], X_IN + GATE_HW, ND[1])
@@ -154,7 +154,7 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
     R("locali", X_NOUT - COL_HW, OUT_PC[0], X_NOUT + COL_HW, ND[1] - CONT_IN)
     # input gate: from the previous cell's out contact (y = OUT_PC) up over the n row
     R("poly", X_IN - GATE_HW, OUT_PC[0] - 0.05, X_IN + GATE_HW, ND[1] + 0.13)
-    lab(net_in, "poly", X_IN - GATE_HW, OUT_PC[0] - 0.05, X_IN + GATE_HW, ND[0] - 0.08, True)
+    lab(net_in, "poly", X_IN - GATE_HW, OUT_PC[0] - 0.05, X_IN + GATE_HW, ND[0] - 0.08)
     # tail (li up to the middle, where it meets the other half's)
     R("locali", X_TAIL - COL_HW, ND[0] + 0.06, X_TAIL + COL_HW, H / 2)
     # MT row (two 0.6 um fingers of the 2.4 um tail device; two more in the other half)
@@ -181,7 +181,7 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
         xs = X_STRAP[net]
         R("via1", xs - 0.13, y1, xs + 0.13, y2)
     if not up:
-        lab("vdd", "metal1", x_lo, -RAIL_HW, x_lo + 0.4, RAIL_HW, True)
+        lab("vdd", "metal1", x_lo, -RAIL_HW, x_lo + 0.4, RAIL_HW)
 
 
 def middle(L: Layout, x_lo: float, x_hi: float, labels: bool = True):
@@ -198,9 +198,9 @@ def middle(L: Layout, x_lo: float, x_hi: float, labels: bool = True):
         xs = X_STRAP[net]
         L.R("metal2", xs - 0.14, y1, xs + 0.14, y2)
         if labels and net != "vdd":
-            L.label(net, "metal2", xs - 0.1, y - 0.1, xs + 0.1, y + 0.1, True)
+            L.label(net, "metal2", xs - 0.1, y - 0.1, xs + 0.1, y + 0.1)
     if labels:
-        L.label("vss", "metal1", x_lo, y - RAIL_HW, x_lo + 0.4, y + RAIL_HW, True)
+        L.label("vss", "metal1", x_lo, y - RAIL_HW, x_lo + 0.4, y + RAIL_HW)
 
 
 def unit() -> Layout:
@@ -226,12 +226,11 @@ def labels(n: int) -> list:
     if n == 0:
         return L.labels
     out = []
-    for net, layer, x1, y1, x2, y2, port in L.labels:
+    for net, layer, x1, y1, x2, y2 in L.labels:
         if net in ("a1", "b1"):
-            for k in range(n):
-                out.append((f"{net[0]}{k + 1}", layer, r5(x1 + k * P), y1, r5(x2 + k * P), y2, k == n - 1))
+            out += [(f"{net[0]}{k + 1}", layer, r5(x1 + k * P), y1, r5(x2 + k * P), y2) for k in range(n)]
         else:
-            out.append((net, layer, x1, y1, x2, y2, port))
+            out.append((net, layer, x1, y1, x2, y2))
     return out
 
 
@@ -260,9 +259,9 @@ def tcl(n: int) -> str:
                 f"dcell_c_paint {{{dxs}}}",
                 f"box values 0um 0um {max(k, 1) * P:.3f}um {H:.3f}um",
                 "property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]"]
-        labs = labels(k)
-        ports = list(dict.fromkeys(lab[0] for lab in labs if lab[-1]))
-        out += label_tcl(labs, {net: i + 1 for i, net in enumerate(ports)})
+        # port numbers in the schematic's pin order: the benches call the extracted subckt by position
+        ports = PORTS if k == 0 else ["b0", "a0", f"b{k}", f"a{k}", "vbn", "vbp", "vdd", "vss"]
+        out += label_tcl(labels(k), {net: i + 1 for i, net in enumerate(ports)})
         out += ["select top cell", f"save {name}", "}", ""]
     return "\n".join(out)
 

@@ -129,19 +129,19 @@ dcell_c_paint {0.000}
 box values 0um 0um 1.260um 10.230um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
 box values 1.830um 2.575um 2.000um 2.745um ; label outn c locali
-port make 1 ; port outn class inout ; port outn use signal
+port make 6 ; port outn class inout ; port outn use signal
 box values 0.795um 2.525um 1.145um 2.855um ; label inp c poly
-port make 2 ; port inp class inout ; port inp use signal
+port make 1 ; port inp class inout ; port inp use signal
 box values -0.145um -0.240um 0.255um 0.240um ; label vdd c metal1
-port make 3 ; port vdd class inout ; port vdd use signal
+port make 7 ; port vdd class inout ; port vdd use signal
 box values 1.830um 7.485um 2.000um 7.655um ; label outp c locali
-port make 4 ; port outp class inout ; port outp use signal
+port make 5 ; port outp class inout ; port outp use signal
 box values 0.795um 7.375um 1.145um 7.705um ; label inn c poly
-port make 5 ; port inn class inout ; port inn use signal
+port make 2 ; port inn class inout ; port inn use signal
 box values 0.530um 5.015um 0.730um 5.215um ; label vbp c metal2
-port make 6 ; port vbp class inout ; port vbp use signal
+port make 4 ; port vbp class inout ; port vbp use signal
 box values 0.950um 5.015um 1.150um 5.215um ; label vbn c metal2
-port make 7 ; port vbn class inout ; port vbn use signal
+port make 3 ; port vbn class inout ; port vbn use signal
 box values -0.145um 4.875um 0.255um 5.355um ; label vss c metal1
 port make 8 ; port vss class inout ; port vss use signal
 select top cell
@@ -170,11 +170,11 @@ box values 16.950um 2.575um 17.120um 2.745um ; label b13 c locali
 box values 18.210um 2.575um 18.380um 2.745um ; label b14 c locali
 box values 19.470um 2.575um 19.640um 2.745um ; label b15 c locali
 box values 20.730um 2.575um 20.900um 2.745um ; label b16 c locali
-port make 1 ; port b16 class inout ; port b16 use signal
+port make 3 ; port b16 class inout ; port b16 use signal
 box values 0.795um 2.525um 1.145um 2.855um ; label b0 c poly
-port make 2 ; port b0 class inout ; port b0 use signal
+port make 1 ; port b0 class inout ; port b0 use signal
 box values -0.145um -0.240um 0.255um 0.240um ; label vdd c metal1
-port make 3 ; port vdd class inout ; port vdd use signal
+port make 7 ; port vdd class inout ; port vdd use signal
 box values 1.830um 7.485um 2.000um 7.655um ; label a1 c locali
 box values 3.090um 7.485um 3.260um 7.655um ; label a2 c locali
 box values 4.350um 7.485um 4.520um 7.655um ; label a3 c locali
@@ -193,11 +193,11 @@ box values 19.470um 7.485um 19.640um 7.655um ; label a15 c locali
 box values 20.730um 7.485um 20.900um 7.655um ; label a16 c locali
 port make 4 ; port a16 class inout ; port a16 use signal
 box values 0.795um 7.375um 1.145um 7.705um ; label a0 c poly
-port make 5 ; port a0 class inout ; port a0 use signal
+port make 2 ; port a0 class inout ; port a0 use signal
 box values 0.530um 5.015um 0.730um 5.215um ; label vbp c metal2
 port make 6 ; port vbp class inout ; port vbp use signal
 box values 0.950um 5.015um 1.150um 5.215um ; label vbn c metal2
-port make 7 ; port vbn class inout ; port vbn use signal
+port make 5 ; port vbn class inout ; port vbn use signal
 box values -0.145um 4.875um 0.255um 5.355um ; label vss c metal1
 port make 8 ; port vss class inout ; port vss use signal
 select top cell
