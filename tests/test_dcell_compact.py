@@ -83,3 +83,35 @@ def test_chain_bench_period_and_wire_estimate():
     assert "cw=0.85f" in half and "cw=3.2f" not in half
     assert re.search(r"(?m)^\.param .*\bcw=0$", chain.no_wire_estimate(text, "extracted", "0.85f"))
     assert chain.at_period(chain.no_wire_estimate(text, "schematic"), None) == text
+
+
+def test_plan_default_is_the_drawn_cell():
+    pl = lc.Plan()
+    assert (pl.wp, pl.wl, pl.wt, pl.mt_per_half, pl.H) == (0.6, 1.6, 2.4, 2, lc.H)
+    assert lc.Plan(0.42, 1.0, 1.5).mt_per_half == 1         # 1.5 / 4 < 0.42: one tail finger per half
+    assert lc.Plan(0.42, 1.0, 1.5).H < lc.H
+
+
+def test_resized_variant_clean(tmp_path):
+    pl = lc.Plan(0.42, 1.0, 1.5)
+    tcl = tmp_path / "v.tcl"
+    tcl.write_text(lc.tcl(2, pl))
+    text = lc.resize(netlist(lc.HERE / "dcell.sch").read_text(), lc.cell_widths(pl))
+    drc, lvs = lc.check("dcell_c", text.replace(".subckt dcell ", ".subckt dcell_c "), tcl, tmp_path / "c")
+    assert not drc, drc
+    assert lvs.ok, lvs.problems
+    # against the unchanged schematic the widths differ: netgen reports property errors
+    drc, lvs = lc.check("dcell_c", netlist(lc.HERE / "dcell.sch").read_text().replace(".subckt dcell ", ".subckt dcell_c "),
+                        tcl, tmp_path / "w")
+    assert lvs.property_errors and not lvs.ok
+
+
+def test_finger_true_netlists():
+    pl = lc.Plan()
+    cell = lc.finger_true(netlist(lc.HERE / "dcell.sch").read_text(), pl)
+    bias = lc.finger_true(netlist(lc.HERE / "dcell_bias.sch").read_text(), pl)
+    line = lambda t, d: next(l for l in t.splitlines() if l.startswith(d + " "))
+    assert "W=0.6 " in line(cell, "XMT") and " m=4" in line(cell, "XMT")
+    assert "W=0.6 " in line(bias, "XMRT") and " m=8" in line(bias, "XMRT")
+    assert "W=1.6 " in line(bias, "XMRL1") and " m=2" in line(bias, "XMRL1")
+    assert " m=1" in line(bias, "XMA1")                      # the OTA is left alone

@@ -60,25 +60,69 @@ COL_HW = 0.085                                       # licon / li1 column half w
 DIFF_END = 0.145                                     # diffusion past an end column's centre
 X_STRAP = {"vdd": 0.21, "vbp": 0.63, "vbn": 1.05}    # met2 straps joining the two halves
 X_RAIL_CONT = 0.63                                   # n-tap contacts at 0.63 + 1.26 k
-# ---- y plan (lower half, from the vdd rail centre)
+# ---- y plan (lower half, from the vdd rail centre); see Plan for the rows that follow the widths
 RAIL_HW, TAP_HW = 0.24, 0.145
 VBP_PC = (0.335, 0.505)          # 0.19 above the n-tap (licon.14)
 VBP_M1 = (0.38, 0.64)            # 0.14 above the vdd rail
-PD = (0.74, 2.34)                # 0.235 above the vbp contact (licon.9 + psdm.5a)
-OUT_PC = (2.575, 2.745)          # 0.235 above the p row
-NWELL_TOP = 2.555                # >= p row + 0.18, <= n row - 0.34
-ND = (2.935, 3.535)              # 0.19 above the out contact (licon.14)
-VBN_PC = (3.725, 3.895)          # 0.19 above the n row
-VBN_M1 = (3.68, 3.94)
-BAR = (3.875, 4.025)             # 0.21 above the input gate's end cap
-MT = (4.10, 4.70)                # 0.075 above the bar
-H = 10.23                        # p-tap centre H/2 = MT top + 0.27 + 0.145
 CONT_IN = 0.06
 TARGET_FF = 1.0                  # wiring per node for dcell.current <= 14 uA (docs/analysis/dcell-wire-load.md)
+W_MIN = 0.42                     # least finger width drawn
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Device widths (um) and the y plan of the rows they set (lower half; the upper half mirrors it).
+    Defaults: dcell.sch. The tail MT is 4 fingers (2 per half) when WT/4 >= W_MIN, else 2 (1 per half)."""
+    wp: float = 0.6                  # pair M1, M2
+    wl: float = 1.6                  # loads ML1..ML4 (one finger each)
+    wt: float = 2.4                  # tail MT
+
+    @property
+    def mt_per_half(self) -> int:
+        return 2 if self.wt / 4 >= W_MIN - 1e-9 else 1
+
+    @property
+    def PD(self):                    # p row, 0.235 above the vbp contact (licon.9 + psdm.5a)
+        return (0.74, r5(0.74 + self.wl))
+
+    @property
+    def OUT_PC(self):                # out contact, 0.235 above the p row
+        return (r5(self.PD[1] + 0.235), r5(self.PD[1] + 0.405))
+
+    @property
+    def NWELL_TOP(self):             # >= p row + 0.18, <= n row - 0.34
+        return r5(self.PD[1] + 0.215)
+
+    @property
+    def ND(self):                    # n row, 0.19 above the out contact (licon.14)
+        return (r5(self.OUT_PC[1] + 0.19), r5(self.OUT_PC[1] + 0.19 + self.wp))
+
+    @property
+    def VBN_PC(self):                # 0.19 above the n row
+        return (r5(self.ND[1] + 0.19), r5(self.ND[1] + 0.36))
+
+    @property
+    def VBN_M1(self):
+        return (r5(self.VBN_PC[0] - 0.045), r5(self.VBN_PC[1] + 0.045))
+
+    @property
+    def BAR(self):                   # vbn poly bar, 0.21 above the input gate's end cap
+        return (r5(self.ND[1] + 0.34), r5(self.ND[1] + 0.49))
+
+    @property
+    def MT(self):                    # MT row, 0.075 above the bar
+        return (r5(self.BAR[1] + 0.075), r5(self.BAR[1] + 0.075 + self.wt / (2 * self.mt_per_half)))
+
+    @property
+    def H(self):                     # p-tap centre H/2 = MT top + 0.27 + 0.145
+        return r5(2 * (self.MT[1] + 0.415))
 
 
 def r5(v: float) -> float:
     return round(round(v / 0.005) * 0.005, 3)
+
+
+H, OUT_PC = Plan().H, Plan().OUT_PC          # the drawn cell (dcell.sch's widths)
 
 
 @dataclass
@@ -95,9 +139,14 @@ class Layout:
         self.labels.append((net, layer, r5(x1), r5(y1), r5(x2), r5(y2)))
 
 
-def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: str, labels: bool = True):
+def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: str, labels: bool = True,
+         pl: Plan = Plan()):
     """One half of the cell: half A (up=False, drawn from the vdd rail at y = 0 upwards) or its mirror
     half B (up=True, from the vdd rail at y = H downwards). x_lo..x_hi is the extent of the rails."""
+    H, PD, OUT_PC, ND, MT, BAR, VBN_PC, VBN_M1 = pl.H, pl.PD, pl.OUT_PC, pl.ND, pl.MT, pl.BAR, pl.VBN_PC, pl.VBN_M1
+    mt_gates = X_MT_G[:pl.mt_per_half]
+    mt_vss = X_MT_VSS[:pl.mt_per_half]
+
     def R(layer, x1, y1, x2, y2):
         if up:
             y1, y2 = H - y2, H - y1
@@ -110,7 +159,7 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
             L.label(net, layer, x1, y1, x2, y2)
 
     # vdd rail: n-tap, li1 strip, met1; contacts on the 1.26 lattice shared by abutting cells
-    R("nwell", x_lo - 0.18, -TAP_HW - 0.18, x_hi + 0.18, NWELL_TOP)
+    R("nwell", x_lo - 0.18, -TAP_HW - 0.18, x_hi + 0.18, pl.NWELL_TOP)
     R("nsubdiff", x_lo, -TAP_HW, x_hi, TAP_HW)
     R("locali", x_lo, -COL_HW, x_hi, COL_HW)
     R("metal1", x_lo, -RAIL_HW, x_hi, RAIL_HW)
@@ -120,7 +169,7 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
             R("nsubdiffcont", x - COL_HW, -COL_HW, x + COL_HW, COL_HW)
             R("viali", x - COL_HW, -COL_HW, x + COL_HW, COL_HW)
         x += P
-    # p row: vdd | ML2 (vbp) | out | ML1 (diode) | vdd, 1.6 um fingers
+    # p row: vdd | ML2 (vbp) | out | ML1 (diode) | vdd, one finger per load
     R("pdiff", X_VDD[0] - DIFF_END, PD[0], X_VDD[1] + DIFF_END, PD[1])
     for xg in (X_VBP, X_DIODE):
         R("pfetlvt", xg - GATE_HW, PD[0], xg + GATE_HW, PD[1])
@@ -157,18 +206,18 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
     lab(net_in, "poly", X_IN - GATE_HW, OUT_PC[0] - 0.05, X_IN + GATE_HW, ND[0] - 0.08)
     # tail (li up to the middle, where it meets the other half's)
     R("locali", X_TAIL - COL_HW, ND[0] + 0.06, X_TAIL + COL_HW, H / 2)
-    # MT row (two 0.6 um fingers of the 2.4 um tail device; two more in the other half)
-    R("ndiff", X_MT_VSS[0] - DIFF_END, MT[0], X_MT_VSS[1] + DIFF_END, MT[1])
-    for xg in X_MT_G:
+    # MT row: vss | MT | tail (| MT | vss): a quarter (half) of the tail device, as many in the other half
+    R("ndiff", X_MT_VSS[0] - DIFF_END, MT[0], (mt_vss[-1] if len(mt_gates) > 1 else X_TAIL) + DIFF_END, MT[1])
+    for xg in mt_gates:
         R("nfetlvt", xg - GATE_HW, MT[0], xg + GATE_HW, MT[1])
         R("poly", xg - GATE_HW, BAR[0], xg + GATE_HW, MT[1] + 0.13)
     R("ndc", X_TAIL - COL_HW, MT[0] + CONT_IN, X_TAIL + COL_HW, MT[1] - CONT_IN)
-    for xc in X_MT_VSS:
+    for xc in mt_vss:
         # contacts start higher: their li keeps 0.17 from the vbn pad's li
         R("ndc", xc - COL_HW, MT[0] + 0.10, xc + COL_HW, MT[1] - CONT_IN)
         R("locali", xc - COL_HW, MT[0] + 0.02, xc + COL_HW, H / 2)
     # vbn: poly bar over the MT gates, contact on the first gate, met1 vbn line
-    R("poly", X_MT_G[0] - GATE_HW, BAR[0], X_MT_G[1] + GATE_HW, BAR[1])
+    R("poly", mt_gates[0] - GATE_HW, BAR[0], mt_gates[-1] + GATE_HW, BAR[1])
     xg = X_MT_G[0]
     R("poly", xg - GATE_HW, VBN_PC[0] - 0.08, xg + GATE_HW, BAR[1])
     pc = (xg - GATE_HW + 0.06, xg - GATE_HW + 0.23)
@@ -184,16 +233,17 @@ def half(L: Layout, up: bool, x_lo: float, x_hi: float, net_in: str, net_out: st
         lab("vdd", "metal1", x_lo, -RAIL_HW, x_lo + 0.4, RAIL_HW)
 
 
-def middle(L: Layout, x_lo: float, x_hi: float, labels: bool = True):
+def middle(L: Layout, x_lo: float, x_hi: float, labels: bool = True, pl: Plan = Plan()):
     """vss rail and p-tap at y = H/2; met2 straps joining the halves' vdd, vbp and vbn lines."""
+    H = pl.H
     y = H / 2
     L.R("psubdiff", x_lo - 0.06, y - TAP_HW, x_hi, y + TAP_HW)      # licon.7 at the end contact
-    for xc in X_MT_VSS:
+    for xc in X_MT_VSS[:pl.mt_per_half]:
         L.R("psubdiffcont", xc - COL_HW, y - COL_HW, xc + COL_HW, y + COL_HW)
         L.R("viali", xc - COL_HW, y - COL_HW, xc + COL_HW, y + COL_HW)
     L.R("metal1", x_lo, y - RAIL_HW, x_hi, y + RAIL_HW)
     spans = {"vdd": (-0.16, H + 0.16), "vbp": (VBP_M1[0] - 0.03, H - VBP_M1[0] + 0.03),
-             "vbn": (VBN_M1[0] - 0.03, H - VBN_M1[0] + 0.03)}
+             "vbn": (pl.VBN_M1[0] - 0.03, H - pl.VBN_M1[0] + 0.03)}
     for net, (y1, y2) in spans.items():
         xs = X_STRAP[net]
         L.R("metal2", xs - 0.14, y1, xs + 0.14, y2)
@@ -203,26 +253,26 @@ def middle(L: Layout, x_lo: float, x_hi: float, labels: bool = True):
         L.label("vss", "metal1", x_lo, y - RAIL_HW, x_lo + 0.4, y + RAIL_HW)
 
 
-def unit() -> Layout:
+def unit(pl: Plan = Plan()) -> Layout:
     """The cell's rectangles, without labels."""
     L = Layout("unit")
     x_lo, x_hi = X_MT_VSS[0] - DIFF_END, X_VDD[1] + DIFF_END
-    half(L, False, x_lo, x_hi, "", "", labels=False)
-    half(L, True, x_lo, x_hi, "", "", labels=False)
-    middle(L, x_lo, x_hi, labels=False)
+    half(L, False, x_lo, x_hi, "", "", labels=False, pl=pl)
+    half(L, True, x_lo, x_hi, "", "", labels=False, pl=pl)
+    middle(L, x_lo, x_hi, labels=False, pl=pl)
     return L
 
 
-def labels(n: int) -> list:
+def labels(n: int, pl: Plan = Plan()) -> list:
     """Labels of the cell (n = 0: inp inn outp outn vbn vbp vdd vss, all ports) or of the n-cell chain
     tile: node b<k> joins outn of cell k-1 to inp of cell k (lower half), a<k> outp to inn (upper
     half); ports b0 a0 (inputs of cell 0), b<n> a<n> (outputs of the last cell), vbn vbp vdd vss."""
     L = Layout("labels")
     x_lo, x_hi = X_MT_VSS[0] - DIFF_END, X_VDD[1] + DIFF_END
     names = ("inp", "outn", "inn", "outp") if n == 0 else ("b0", "b1", "a0", "a1")
-    half(L, False, x_lo, x_hi, *names[:2])
-    half(L, True, x_lo, x_hi, *names[2:])
-    middle(L, x_lo, x_hi)
+    half(L, False, x_lo, x_hi, *names[:2], pl=pl)
+    half(L, True, x_lo, x_hi, *names[2:], pl=pl)
+    middle(L, x_lo, x_hi, pl=pl)
     if n == 0:
         return L.labels
     out = []
@@ -238,13 +288,13 @@ ORDER = ["nwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "nfet", "nfe
          "ndc", "pdc", "pc", "psubdiffcont", "nsubdiffcont", "locali", "viali", "metal1", "via1", "metal2"]
 
 
-def tcl(n: int) -> str:
+def tcl(n: int, pl: Plan = Plan()) -> str:
     """Magic Tcl: proc dcell_c_paint (the unit's rectangles at a list of x offsets, layer by layer so
     that a later cell's diffusion never paints over an earlier cell's shared contact column),
     dcell_c_draw and dcell_c_chain<n>_draw."""
-    rects = sorted(set(unit().rects), key=lambda r: (ORDER.index(r[0]), r[1:]))
+    rects = sorted(set(unit(pl).rects), key=lambda r: (ORDER.index(r[0]), r[1:]))
     out = ["# dcell_c: generated by gen/dcell/layout_compact.py; do not edit (regenerated by its driver).",
-           f"# abutment pitch {P} um, height {H} um",
+           f"# abutment pitch {P} um, height {pl.H} um; widths pair {pl.wp}, loads {pl.wl}, tail {pl.wt} um",
            "proc dcell_c_paint {dxs} {",
            "  foreach {layer x1 y1 x2 y2} {"]
     out += [f"    {l} {a:.3f} {b:.3f} {c:.3f} {d:.3f}" for l, a, b, c, d in rects]
@@ -257,11 +307,11 @@ def tcl(n: int) -> str:
         out += [f"proc {name}_draw {{}} {{", f"load {name} -force",
                 "box values -100um -100um 100um 100um ; select area ; delete ; select clear",
                 f"dcell_c_paint {{{dxs}}}",
-                f"box values 0um 0um {max(k, 1) * P:.3f}um {H:.3f}um",
+                f"box values 0um 0um {max(k, 1) * P:.3f}um {pl.H:.3f}um",
                 "property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]"]
         # port numbers in the schematic's pin order: the benches call the extracted subckt by position
         ports = PORTS if k == 0 else ["b0", "a0", f"b{k}", f"a{k}", "vbn", "vbp", "vdd", "vss"]
-        out += label_tcl(labels(k), {net: i + 1 for i, net in enumerate(ports)})
+        out += label_tcl(labels(k, pl), {net: i + 1 for i, net in enumerate(ports)})
         out += ["select top cell", f"save {name}", "}", ""]
     return "\n".join(out)
 
@@ -300,26 +350,66 @@ def node_caps(spice: Path) -> dict[str, float]:
     return tot
 
 
+def resize(text: str, widths: dict, lengths: dict | None = None) -> str:
+    """A netlist with the W (and L) of the named devices (X<name> lines) replaced."""
+    for dev, w in widths.items():
+        text = re.sub(rf"(?m)^(X{dev} .*?\bW=)[\d.]+", lambda m: m.group(1) + f"{w:g}", text)
+    for dev, l in (lengths or {}).items():
+        text = re.sub(rf"(?m)^(X{dev} .*?\bL=)[\d.]+", lambda m: m.group(1) + f"{l:g}", text)
+    return text
+
+
+def finger_true(text: str, pl: Plan) -> str:
+    """dcell's (or dcell_bias's) netlist with every device drawn as the compact cell's fingers: the tail
+    as mt_per_half x 2 fingers of WT / that, each load and pair device one finger; the replica (MR*) the
+    same fingers, twice as many. The cell and its replica must share finger widths: the models are binned
+    by W, so a 0.6 um finger carries another current per um than a 2.4 um device."""
+    k = 2 * pl.mt_per_half
+    fingers = {"M1": (pl.wp, 1), "M2": (pl.wp, 1), "MT": (pl.wt / k, k), **{f"ML{i}": (pl.wl, 1) for i in range(1, 5)},
+               "MR1": (pl.wp, 2), "MRT": (pl.wt / k, 2 * k), "MRL1": (pl.wl, 2), "MRL2": (pl.wl, 2)}
+    text = re.sub(r"\n\+", " ", text)
+    for dev, (w, m) in fingers.items():
+        text = re.sub(rf"(?m)^(X{dev} .*?\bW=)[\d.]+(.*?\bmult=)\d+( m=)\d+",
+                      lambda g: f"{g.group(1)}{w:g}{g.group(2)}{m}{g.group(3)}{m}", text)
+    return text
+
+
+def cell_widths(pl: Plan) -> dict:
+    return {"M1": pl.wp, "M2": pl.wp, "MT": pl.wt, "ML1": pl.wl, "ML2": pl.wl, "ML3": pl.wl, "ML4": pl.wl}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--no-pex", action="store_true", help="DRC and LVS only")
     ap.add_argument("--cells", type=int, default=16, help="cells in the chain tile")
+    ap.add_argument("--sizes", nargs=3, type=float, metavar=("WP", "WL", "WT"),
+                    help="a re-sized variant (pair, load, tail widths, um) drawn into build/genlayout/dcell_c_<sizes>/ "
+                         "and checked against dcell.sch's netlist with those widths; the committed files stay")
     args = ap.parse_args(argv)
     t0 = time.time()
     n = args.cells
     tile = f"{CELL}_chain{n}"
+    pl = Plan(*args.sizes) if args.sizes else Plan()
+    variant = "_".join(f"{v:g}" for v in args.sizes) if args.sizes else ""
+    base = WORK / f"{CELL}_{variant}" if variant else WORK
+    tcl_path = (base / "layout_compact.tcl") if variant else TCL
+    tcl_path.parent.mkdir(parents=True, exist_ok=True)
+    tcl_path.write_text(tcl(n, pl))
     x_lo, x_hi = X_MT_VSS[0] - DIFF_END, X_VDD[1] + DIFF_END
-    TCL.write_text(tcl(n))
     sch = netlist(HERE / "dcell.sch")
+    sch_text = resize(sch.read_text(), cell_widths(pl)) if variant else sch.read_text()
+    if variant:
+        sch = base / "dcell_sch.spice"
+        sch.write_text(sch_text)
     bad = 0
-    res = {"pitch_um": P, "height_um": H, "cell_area_um2": round(P * H, 3),
-           "cell_extent_um": [round(x_hi - x_lo, 3), H]}
+    res = {"widths_um": cell_widths(pl), "pitch_um": P, "height_um": pl.H, "cell_area_um2": round(P * pl.H, 3),
+           "cell_extent_um": [round(x_hi - x_lo, 3), pl.H]}
     COLOURS.setdefault("nmoslvt", COLOURS["nmos"])
     COLOURS.setdefault("pmoslvt", COLOURS["pmos"])
     # the cell against dcell.sch under its own name; the tile against n dcell instances
-    for name, schem in ((CELL, sch.read_text().replace(".subckt dcell ", f".subckt {CELL} ")),
-                     (tile, chain_netlist(n, sch))):
-        drc, lvs = check(name, schem)
+    for name, schem in ((CELL, sch_text.replace(".subckt dcell ", f".subckt {CELL} ")),
+                        (tile, chain_netlist(n, sch))):
+        drc, lvs = check(name, schem, tcl_path, base / name)
         ok = not drc and lvs.ok
         bad += not ok
         detail = "; ".join(f"{c} x {why}" for why, c in sorted(drc.items()))
@@ -327,18 +417,19 @@ def main(argv=None) -> int:
         print(f"LVS {name}: " + ("match" if lvs.ok else "MISMATCH: " + ", ".join(lvs.problems)) + f" (report {lvs.report})")
         res[name] = {"drc_errors": sum(drc.values()), "lvs_match": lvs.ok}
     w_tile = n * P + (x_hi - x_lo) - P
-    print(f"{CELL} area: {P:.2f} x {H:.2f} um = {P * H:.2f} um2 (abutment pitch x height); drawn extent "
-          f"{x_hi - x_lo:.2f} um wide; {n}-cell tile {w_tile:.2f} x {H:.2f} um = {w_tile * H:.1f} um2")
-    layout_png(WORK / CELL / f"{CELL}.mag", HERE / "figures" / "layout_dcell_c.png", P, H,
-               f"{CELL}: pitch {P:.2f} um, height {H:.2f} um\n(dashed: abutment box)", (4.2, 8.6),
-               xlim=(x_lo - 0.4, x_hi + 0.4))
-    layout_png(WORK / tile / f"{tile}.mag", HERE / "figures" / "layout_dcell_c_chain.png", n * P, H,
-               f"{tile}: {n} cells abutted, {w_tile:.2f} x {H:.2f} um (dashed: abutment box)", (14.0, 6.4),
-               xlim=(x_lo - 0.4, (n - 1) * P + x_hi + 0.4))
+    print(f"{CELL}{' ' + variant if variant else ''} area: {P:.2f} x {pl.H:.2f} um = {P * pl.H:.2f} um2 (abutment pitch x "
+          f"height); drawn extent {x_hi - x_lo:.2f} um wide; {n}-cell tile {w_tile:.2f} x {pl.H:.2f} um = {w_tile * pl.H:.1f} um2")
+    if not variant:
+        layout_png(WORK / CELL / f"{CELL}.mag", HERE / "figures" / "layout_dcell_c.png", P, pl.H,
+                   f"{CELL}: pitch {P:.2f} um, height {pl.H:.2f} um\n(dashed: abutment box)", (4.2, 8.6),
+                   xlim=(x_lo - 0.4, x_hi + 0.4))
+        layout_png(WORK / tile / f"{tile}.mag", HERE / "figures" / "layout_dcell_c_chain.png", n * P, pl.H,
+                   f"{tile}: {n} cells abutted, {w_tile:.2f} x {pl.H:.2f} um (dashed: abutment box)", (14.0, 6.4),
+                   xlim=(x_lo - 0.4, (n - 1) * P + x_hi + 0.4))
     if not args.no_pex and not bad:
         for name in (CELL, tile):
-            work = WORK / f"{name}_pex"
-            pex, n_r, n_c = extract_rc(name, TCL, work)
+            work = base / f"{name}_pex"
+            pex, n_r, n_c = extract_rc(name, tcl_path, work)
             res[name]["pex"] = {"netlist": str(pex), "R": n_r, "C": n_c,
                                 "caps_rc_fF": node_caps(pex), "caps_c_fF": node_caps(work / f"{name}_c.spice")}
             print(f"PEX {name}: {n_r} R, {n_c} C -> {pex}")
@@ -352,7 +443,7 @@ def main(argv=None) -> int:
         mid = [inner[f"a{n // 2}"], inner[f"b{n // 2}"]]
         print(f"chain wiring C per inner node (fF): {lo:.3f} .. {hi:.3f}; node {n // 2}: a {mid[0]:.3f}, "
               f"b {mid[1]:.3f} (target <= {TARGET_FF} fF: {'met' if hi <= TARGET_FF else 'NOT met'})")
-    out = runner.BUILD / "dcell" / "compact.json"
+    out = runner.BUILD / "dcell" / f"compact{'_' + variant if variant else ''}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1) + "\n")
     print(f"{CELL} layout: {'clean' if not bad else 'FAILED'} ({time.time() - t0:.1f} s); wrote {out}")

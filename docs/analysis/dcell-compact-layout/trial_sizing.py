@@ -5,8 +5,10 @@ cell's, as dcell_bias.sch), with a wiring estimate cw per cell output. dcell.sch
 Writes build/trial_sizing/<name>/figures.json and prints one line per corner.
 
 usage: .venv/bin/python docs/analysis/dcell-compact-layout/trial_sizing.py NAME WP WL WT [LL]
-         [--cw 0.85f] [--per 2.56n] [--short]
+         [--cw 0.85f] [--per 2.56n] [--short] [--fingers] [--cell NETLIST]
   WP pair width, WL load width (diode and Vctl loads), WT tail width (um), LL load length (default 0.35)
+  --fingers: cell and replica as the compact layout's fingers (layout_compact.finger_true)
+  --cell: an extracted cell netlist (.subckt dcell) instead of the re-sized schematic (cw = 0 then)
 """
 import argparse
 import json
@@ -18,16 +20,9 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from gen.dcell import layout  # noqa: E402
+from gen.dcell.layout_compact import Plan, finger_true, resize  # noqa: E402
 from gen.netlist import netlist  # noqa: E402
 from upstream_edges import runner  # noqa: E402
-
-
-def resize(text: str, widths: dict, lengths: dict) -> str:
-    for dev, w in widths.items():
-        text = re.sub(rf"(?m)^(X{dev} .*?\bW=)[\d.]+", lambda m: m.group(1) + f"{w:g}", text)
-    for dev, l in lengths.items():
-        text = re.sub(rf"(?m)^(X{dev} .*?\bL=)[\d.]+", lambda m: m.group(1) + f"{l:g}", text)
-    return text
 
 
 def main() -> int:
@@ -40,6 +35,8 @@ def main() -> int:
     ap.add_argument("--cw", default="0.85f")
     ap.add_argument("--per", default="2.56n")
     ap.add_argument("--short", action="store_true", help="200 mV sweep, chain at the 320 ps point, no mismatch")
+    ap.add_argument("--fingers", action="store_true", help="finger-true cell and replica netlists")
+    ap.add_argument("--cell", type=Path, help="extracted cell netlist (subckt dcell) to use, with cw = 0")
     a = ap.parse_args()
     work = runner.BUILD / "trial_sizing" / a.name
     work.mkdir(parents=True, exist_ok=True)
@@ -51,9 +48,17 @@ def main() -> int:
     bias.write_text(resize(netlist(ROOT / "gen/dcell/dcell_bias.sch").read_text(),
                            {"MR1": 2 * a.wp, "MRT": 2 * a.wt, "MRL1": 2 * a.wl, "MRL2": 2 * a.wl},
                            {"MRL1": a.ll, "MRL2": a.ll}))
+    if a.fingers:
+        pl = Plan(a.wp, a.wl, a.wt)
+        for f in (cell, bias):
+            f.write_text(finger_true(f.read_text(), pl))
+    if a.cell:
+        cell.write_text(a.cell.read_text())
+        a.cw = "0"
     view = re.sub(r"[^A-Za-z0-9]", "", a.name)          # a view name has no "_"
     res = layout.figures({view: (cell, bias)}, work, not a.short, a.per, a.cw)["views"][view]
-    res = {"sizes": dict(wp=a.wp, wl=a.wl, wt=a.wt, ll=a.ll), "cw": a.cw, "per": a.per, "corners": res}
+    res = {"sizes": dict(wp=a.wp, wl=a.wl, wt=a.wt, ll=a.ll), "cw": a.cw, "per": a.per, "fingers": a.fingers,
+           "cell": str(a.cell or cell), "corners": res}
     (work / "figures.json").write_text(json.dumps(res, indent=1) + "\n")
     for c, f in res["corners"].items():
         ch = f["chain"]
