@@ -8,7 +8,7 @@ usage: .venv/bin/python docs/analysis/dcell-compact-layout/trial_sizing.py NAME 
          [--cw 0.85f] [--per 2.56n] [--short] [--fingers] [--cell NETLIST]
   WP pair width, WL load width (diode and Vctl loads), WT tail width (um), LL load length (default 0.35)
   --fingers: cell and replica as the compact layout's fingers (layout_compact.finger_true)
-  --cell: an extracted cell netlist (.subckt dcell) instead of the re-sized schematic (cw = 0 then)
+  --cell: an extracted cell netlist (.subckt dcell or dcell_c) instead of the re-sized schematic (cw = 0 then)
 """
 import argparse
 import json
@@ -53,7 +53,7 @@ def main() -> int:
         for f in (cell, bias):
             f.write_text(finger_true(f.read_text(), pl))
     if a.cell:
-        cell.write_text(a.cell.read_text())
+        cell.write_text(a.cell.read_text().replace(".subckt dcell_c ", ".subckt dcell "))
         a.cw = "0"
     view = re.sub(r"[^A-Za-z0-9]", "", a.name)          # a view name has no "_"
     res = layout.figures({view: (cell, bias)}, work, not a.short, a.per, a.cw)["views"][view]

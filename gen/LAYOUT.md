@@ -64,3 +64,16 @@ Limits found so far: the met3 stub placement is greedy (a three-row stage did no
 pin); the met4 wires of a core will want more tracks than one row height gives, i.e. routing rows or
 met5 for the long nets. The DLL's phase detector (4.50 um rows) and the triple-height pump and loop
 capacitor belong in their own rows of the core.
+
+## Compact delay cell (`dcell_c`, issues 3 and 7)
+
+`gen/dcell/layout_compact.py` draws the delay cell by hand-placed rectangles instead of the row
+generator, for the least wiring on its outputs (docs/analysis/dcell-compact-layout.md): 1.26 um pitch,
+10.23 um tall (two mirrored half rows: vdd rails at the top and bottom edges, vss in the middle), cells
+abutted in x with no routing between them. The diode load's gate line of cell k is the input gate of cell
+k+1, so each cell of an abutted chain inverts (outn -> inp, outp -> inn); an element of two cells does
+not. vbp, vbn and vdd are met1 lines through the cells (met2 straps join a cell's two halves), vss the
+middle rail; outputs are li1 and poly only, 0.84-0.86 fF per chain node extracted (row generator: 3.1 fF).
+It does not fit the 4.05 um row: a chain of them is a block of its own height. The cell and its replica
+bias must be drawn with the same finger widths (the models are binned by W); the row generator's
+dcell_bias is not (section 2 of the note).

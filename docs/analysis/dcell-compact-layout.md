@@ -1,0 +1,144 @@
+# Compact delay-cell layout and what it does to the dcell rows (issues 3 and 7, session 4)
+
+Every number here was measured on this machine (Magic 8.3, netgen, ngspice 45, sky130A, 1.4 V) with the
+command given next to it; work files are in `build/` (not committed). dcell.sch is unchanged: the sizing
+study runs on re-sized copies of its netlist (`trial_sizing.py`, this folder).
+
+## 1. The layout: `dcell_c` (gen/dcell/layout_compact.py)
+
+![dcell_c](../../gen/dcell/figures/layout_dcell_c.png)
+
+![16-cell chain tile](../../gen/dcell/figures/layout_dcell_c_chain.png)
+
+`python -m gen.dcell.layout_compact` writes `gen/dcell/layout_compact.tcl` (procs `dcell_c_paint`,
+`dcell_c_draw`, `dcell_c_chain16_draw`), draws both cells in Magic, runs full-deck DRC and netgen LVS, and
+extracts both with R and C (`rowcell.extract_rc`, which applies `fix_grounded_caps`). 7-10 s wall, no
+ngspice. Same devices as dcell.sch (pair 0.6/0.35, loads 1.6/0.35 x 4, tail 2.4/0.35 as 4 fingers of 0.6).
+
+- **Plan.** The cell is mirror-symmetric about its middle: half A (M1, ML1, ML2: input inp, output outn)
+  below, half B (M2, ML3, ML4: inn, outp) above, vdd rails (with n-taps) at the top and bottom edges, the
+  vss rail (with a p-tap) in the middle. Each half, from its vdd rail inwards: a vbp contact row and the
+  met1 vbp line, the p row `vdd | ML2 | drain | ML1 | vdd` (1.6 um fingers), a 0.6 um gap holding the
+  output's li1 and one poly contact, the n row `tail | M | drain` (0.6 um), the vbn poly bar, its contact
+  and the met1 vbn line, and one tail row `vss | MT | tail | MT | vss` (2 x 0.6 um).
+- **The output node.** The p row sits one gate pitch (0.63 um) right of the n row, so that the gate line
+  of the diode load ML1 (x = 2.23 um) is also the input gate of the next cell (x = 0.97 + 1.26). A cell's
+  output is its two drain columns, about 1 um of li1 in the gap and one poly contact on that shared line.
+  Cells abut at a pitch of 1.26 um; the vdd columns of the p row and the vss columns of the tail rows are
+  shared with the neighbours.
+- **Chain polarity.** Straight abutment joins outn(k) to inp(k+1) and outp(k) to inn(k+1): each cell of a
+  chain inverts, an element of two cells does not, and both outputs see the same wiring by the mirror
+  symmetry (a test checks the unit is mirror-symmetric). The LVS netlist of the tile says so; a tile
+  schematic without the twist fails LVS (tests/test_dcell_compact.py).
+- **Rails and bias.** vbp, vbn and vdd run as met1 lines through every cell; each cell joins its two halves
+  with three met2 straps (vdd, vbp, vbn), so a lone cell is one circuit for LVS. Taps: n-tap under both vdd
+  rails, p-tap under the vss rail, every cell.
+- **Area.** Abutment box 1.26 x 10.23 um = **12.89 um2** per cell (the row generator's dcell: 8.0 x 4.05 =
+  32.4 um2); the drawing reaches 1.57 um past the box on the right (the skewed p row). 16-cell tile:
+  21.73 x 10.23 um = 222.3 um2. **A 16-element clock chain (32 cells): (32 x 1.26 + 1.57) x 10.23 =
+  41.89 x 10.23 um = 429 um2 = 0.00043 mm2, 2.1 % of the 0.02 mm2 core** (row generator: 32 x 32.4 =
+  1037 um2).
+
+| check | result |
+|---|---|
+| DRC dcell_c, drc(full), taps included | 0 errors |
+| DRC dcell_c_chain16 (16 cells abutted) | 0 errors |
+| LVS dcell_c vs dcell.sch (pins and W/L) | match, pin lists equivalent |
+| LVS dcell_c_chain16 vs 16 dcell instances | match |
+| extraction, cell / tile | 31 R, 58 C / 676 R, 853 C |
+
+**Wiring capacitance per node** (sum of the node's parasitic capacitors after `fix_grounded_caps`; the
+plain C extraction gives the same to 1 aF):
+
+| net | fF |
+|---|---|
+| lone cell: outp, outn / inp, inn / vbn / vbp | 0.659 / 0.184 / 2.11 / 3.67 |
+| **chain tile, inner nodes a1..a15, b1..b15** | **0.839 .. 0.857** (target <= 1.0) |
+| chain tile, last outputs a16, b16 (no next gate) | 0.666 |
+| row-generator dcell (datasheet), output + next input | 3.11 - 3.13 |
+
+Node b8 of the tile: to vdd 0.330 (li1 and poly over the n-well, the vdd columns), vbp 0.153, vss 0.107,
+vbn 0.073, the neighbouring nodes b7 and b9 0.057 each, the tail nodes 0.075, a8 0.004. The lone cell's
+output plus input (0.659 + 0.184 = 0.843 fF) equals the tile's node, so the cell-level extracted view the
+benches use carries the chain's wiring.
+
+## 2. The dcell benches on the extracted compact cell
+
+`python -m gen.dcell.layout --compact --long --period 2.56n --cw 0.85f` (643 s at UE_JOBS=1): the
+extracted view is dcell_c (R+C), the replica bias is the row generator's extracted dcell_bias, the
+schematic view carries cw = 0.85 fF per output (the compact layout's node wiring) instead of the benches'
+3.2 fF, and the 16-element chain runs at the half-rate clock (period 2.56 ns, docs/analysis/half-rate-clock.md).
+50 mV sweeps; mismatch 20 runs at tt. Schematic / extracted:
+
+| figure | tt | ss_m20 | ff_85 | limit |
+|---|---|---|---|---|
+| Vctl at 320 ps (V) | 0.822 / 0.872 | 0.631 / 0.662 | 1.030 / n/a | |
+| tauC at the 0.43 V clamp (ps) | 129 / 118 | 172 / 154 | 113 / 104 | <= 272 |
+| slow end, last valid point (ps) | 569 / 585 | 581 / 684 | 390 / n/a | >= 368 |
+| swing at 320 ps (V) | 0.548 / 0.572 | 0.747 / 0.741 | **0.327** / n/a | 0.35 .. 1.0 |
+| **current at 320 ps (uA)** | **15.7 / 14.6** | **20.6 / 18.2** | 11.5 / n/a | <= 14 |
+| gain (ps/V) | 1391 / 1451 | 1521 / 1556 | 1175 / n/a | 400 .. 2500 |
+| +10 mV supply (ps) | -0.12 / -0.23 | -0.42 / -0.60 | -0.04 / n/a | <= 1.5 |
+| delay sigma, 20 runs (ps) | 10.8 / 10.9 | | | <= 13.5 |
+| chain at 2.56 ns: clamp / 320 / 368 point (ps) | 130, 321, 368 / 119, 321, 368 | 172, 321, 368 / 155, 319, 369 | clamp dies, 320, 367 / n/a | |
+
+With the row-generator layout (datasheet, cw 3.2 fF) the current was 27.3 / 36.3 / 20.7 uA (schematic)
+and 30.0 / 41.6 / 22.3 uA (extracted). The compact wiring cuts it by 42-45 %, not to 14 uA: at today's
+sizing the devices, not the wiring, now hold most of the node capacitance (section 3).
+
+The half-rate chain holds every point at tt and ss_m20 in both views without decay (tap 16 delay within
+1 ps of tap 1, tap 16 swing equal to tap 1). At ff_85 the schematic chain holds the 320 and 368 ps
+points; at the 0.43 V clamp the replica is out of range and the chain dies (tap 16 swing 0.24 V), as
+before.
+
+**Extracted ff_85 has no valid point.** The low level of the extracted cell sits 50-80 mV below Vctl
+(e.g. Vctl 1.08 V: swing 0.399 V instead of 0.32 V), outside the benches' 50 mV validity window, while
+its tt and ss_m20 points track. Cause: the replica and the cell are drawn with different finger widths
+(extracted dcell_bias: tail 5 x 0.96 um, loads 4 x 0.8 um; dcell_c: tail 4 x 0.6 um, loads 1 x 1.6 um),
+and the sky130 models are binned by W, so the 2:1 current ratio the replica relies on does not hold.
+Checked by running the same extracted dcell_c on the schematic replica with the compact cell's fingers
+(`trial_sizing.py X0 0.6 1.6 2.4 --fingers --cell build/genlayout/dcell_c_pex/dcell_c_pex.spice --per 2.56n`:
+tail 8 x 0.6, loads 2 x 1.6, pair 2 x 0.6; 50 mV sweeps, 20-run mismatch at tt, 327 s):
+
+| figure | tt | ss_m20 | ff_85 |
+|---|---|---|---|
+| Vctl at 320 ps (V) | 0.859 | 0.663 | 1.071 |
+| tauC at the clamp / slow end (ps) | 118 / 653 | 154 / 694 | 104 / 414 |
+| swing (V) | 0.548 | 0.745 | **0.325** |
+| **current (uA)** | **13.9** | **18.4** | 10.1 |
+| gain (ps/V); +10 mV supply (ps) | 1486; -0.18 | 1588; -0.64 | 1269; -0.07 |
+| delay sigma, 20 runs (ps) | 9.8 | | |
+| chain at 2.56 ns: clamp / 320 / 368 (ps) | 119, 320, 369 | 155, 319, 368 | clamp dies, 319, 366 |
+
+ff_85 now tracks: the offset was the replica's fingers. The same holds for the row-generator layout
+(its dcell has tail fingers of 0.8 um against the replica's 0.96 um): **a cell and its replica must be
+drawn with one finger width per device type.** The compact cell at today's sizing then meets every row
+but two: current 13.9 / 18.4 / 10.1 uA (ss_m20 fails) and swing 0.325 V at ff_85 (fails 0.35).
+
+## 3. Hand analysis: what sizing meets 14 uA with the compact layout
+
+At the 320 ps point the cell's current is I = k C swing / tau (tau = 160 ps per cell), C the whole output
+node (devices and wiring). Fitting today's sizing at cw = 3.2 and 0.85 fF (both schematic, measured
+above and in the datasheet): I / swing = 42.9 / 43.3 / 49.1 uA/V at 3.2 fF and 28.6 / 27.6 / 35.2 uA/V at
+0.85 fF, i.e. 6.1 / 6.7 / 5.9 uA/V per fF of node capacitance (tt / ss_m20 / ff_85), and the devices
+contribute the equivalent of 3.8 / 3.3 / 5.1 fF. So at ss_m20, where the swing must be about 0.75-0.8 V
+(the lvt pfet loads' threshold at -20 C), 14 uA allows C ~ 14 / (6.7 x 0.78) = 2.7 fF per node: with
+0.85 fF of wiring, the devices must come down from ~3.3 to ~1.8 fF, i.e. about half the present widths.
+
+Two other rows bound the scaling from the other side:
+- **swing at ff_85 >= 0.35 V.** At ff_85 the 320 ps point sits where the loads are just above threshold;
+  with less node capacitance it moves to a higher Vctl and the swing falls (0.422 V at 3.2 fF, 0.327 V at
+  0.85 fF). Narrower loads against the fixed part of C (wiring, next input) raise it again.
+- **delay sigma <= 13.5 ps** (Pelgrom: sigma grows as 1/sqrt(W L) of the pair and loads).
+- tauc_fast at ss_m20 (clamp) grows as the loads narrow against the fixed C, but has room (172 -> 272 ps).
+
+Schematic runs of re-sized copies (`trial_sizing.py NAME WP WL WT --cw 0.85f --per 2.56n`, 50 mV sweeps,
+chain at 2.56 ns, 20-run mismatch at tt; replica widths 2x the cell's, as dcell_bias.sch):
+
+SIZING_TABLE
+
+SIZING_TEXT
+
+## 4. What is left, and for the lead
+
+LEFT_TEXT
