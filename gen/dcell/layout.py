@@ -13,7 +13,7 @@ gen.dcell.measure's run; --long: both views run everything, 50 mV sweeps, the ch
 at the 368 ps point, 20 mismatch runs of the extracted view.
 Both chains use this one dcell, placed in the same orientation (gen/LAYOUT.md).
 --compact: the extracted view is the hand-compacted dcell_c (gen/dcell/layout_compact.py) and both views
-run (no reuse); writes build/dcell/extracted_compact.json only. --period: the chain bench's clock period
+run (no reuse, 50 mV sweeps); writes build/dcell/extracted_compact.json only. --period: the chain bench's clock period
 (the half-rate clock is 2.56n); --cw: the schematic benches' wiring estimate per cell output.
 """
 from __future__ import annotations
@@ -93,14 +93,15 @@ def compare(long: bool, compact: bool = False, per: str | None = None, cw: str |
     # the schematic figures come from gen.dcell.measure's run (build/dcell/op.json) in the short form
     known = json.loads(sch.OP_FILE.read_text()) if sch.OP_FILE.exists() else {}
     reuse = not long and not compact and not cw and all("sweep" in known.get(c, {}) for c in sch.CORNERS)
-    out = figures(nets, work, long, per, cw, known if reuse else None)
+    # the compact cell's valid span is narrower than the 200 mV short-form grid resolves at ss_m20
+    out = figures(nets, work, long, per, cw, known if reuse else None, dv=0.05 if compact else None)
     out.update(extraction={"dcell": {"R": n_r, "C": n_c}, "dcell_bias": {"R": n_rb, "C": n_cb}},
                schematic_from=str(sch.OP_FILE) if reuse else "this run")
     return out
 
 
 def figures(nets: dict, work: Path, long: bool, per: str | None = None, cw: str | None = None,
-            known: dict | None = None) -> dict:
+            known: dict | None = None, dv: float | None = None) -> dict:
     """The dcell benches for every view in nets ({view: (cell netlist, bias netlist)}; a view name has
     no "_"; every view but "extracted" carries the wiring estimate cw) at the three corners: tune sweep,
     the view's own 320 ps point, supply step, the chain, mismatch at tt (--long). known: gen.dcell.measure's
@@ -111,7 +112,7 @@ def figures(nets: dict, work: Path, long: bool, per: str | None = None, cw: str 
     vdd = {c: float(sch.spec.corner(c)["vdd"]) for c in sch.CORNERS}
     reuse = known is not None
     run_views = [v for v in views if not (reuse and v == "schematic")]
-    dv = 0.05 if long else 0.2
+    dv = dv or (0.05 if long else 0.2)
     npts = int(round((1.23 - sch.CLAMP) / dv)) + 1
     sweep = {("schematic", c): known[c]["sweep"] for c in sch.CORNERS} if reuse else {}
     done = runner.run_jobs([runner.Job(tb[(v, "tb_dcell_tune")], c, params=dict(vctl=sch.CLAMP, v0=sch.CLAMP, dv=dv,

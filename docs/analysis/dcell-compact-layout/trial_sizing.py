@@ -5,7 +5,7 @@ cell's, as dcell_bias.sch), with a wiring estimate cw per cell output. dcell.sch
 Writes build/trial_sizing/<name>/figures.json and prints one line per corner.
 
 usage: .venv/bin/python docs/analysis/dcell-compact-layout/trial_sizing.py NAME WP WL WT [LL]
-         [--cw 0.85f] [--per 2.56n] [--short] [--fingers] [--cell NETLIST]
+         [--cw 0.85f] [--per 2.56n] [--short] [--fingers] [--cell NETLIST] [--mc 20]
   WP pair width, WL load width (diode and Vctl loads), WT tail width (um), LL load length (default 0.35)
   --fingers: cell and replica as the compact layout's fingers (layout_compact.finger_true)
   --cell: an extracted cell netlist (.subckt dcell or dcell_c) instead of the re-sized schematic (cw = 0 then)
@@ -36,7 +36,8 @@ def main() -> int:
     ap.add_argument("--per", default="2.56n")
     ap.add_argument("--short", action="store_true", help="200 mV sweep, chain at the 320 ps point, no mismatch")
     ap.add_argument("--fingers", action="store_true", help="finger-true cell and replica netlists")
-    ap.add_argument("--cell", type=Path, help="extracted cell netlist (subckt dcell) to use, with cw = 0")
+    ap.add_argument("--cell", type=Path, help="extracted cell netlist (subckt dcell or dcell_c) to use, with cw = 0")
+    ap.add_argument("--mc", type=int, default=layout.MC_RUNS, help="mismatch runs at tt")
     a = ap.parse_args()
     work = runner.BUILD / "trial_sizing" / a.name
     work.mkdir(parents=True, exist_ok=True)
@@ -55,6 +56,7 @@ def main() -> int:
     if a.cell:
         cell.write_text(a.cell.read_text().replace(".subckt dcell_c ", ".subckt dcell "))
         a.cw = "0"
+    layout.MC_RUNS = a.mc
     view = re.sub(r"[^A-Za-z0-9]", "", a.name)          # a view name has no "_"
     res = layout.figures({view: (cell, bias)}, work, not a.short, a.per, a.cw)["views"][view]
     res = {"sizes": dict(wp=a.wp, wl=a.wl, wt=a.wt, ll=a.ll), "cw": a.cw, "per": a.per, "fingers": a.fingers,
