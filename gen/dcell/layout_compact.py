@@ -1,14 +1,15 @@
 """Hand-compacted delay cell `dcell_c` (same devices as dcell.sch) and its abutted chain tile.
 
-    python -m gen.dcell.layout_compact [--no-pex] [--cells N]
+    python -m gen.dcell.layout_compact [--no-pex] [--cells N] [--sizes WP WL WT]
 
 Writes gen/dcell/layout_compact.tcl (Magic draw procs dcell_c_draw and dcell_c_chain<N>_draw),
 gen/dcell/figures/layout_dcell_c.png and layout_dcell_c_chain.png and
 build/dcell/compact.json (full-deck DRC, netgen LVS, R+C extraction, wiring C per node); work files
 in build/genlayout/dcell_c*/. Short form (CI): about 10 s, no ngspice (Magic and netgen only).
-The extracted view of the cell is simulated by `python -m gen.dcell.layout --compact`.
+The extracted view of the cell is simulated by `python -m gen.dcell.layout --compact`. --sizes draws a
+re-sized variant (Plan) into build/ only, checked against dcell.sch's netlist with those widths.
 
-Plan (um; the cell is mirror-symmetric about y = H/2, half A below, half B above):
+Plan (um, dcell.sch's widths; the cell is mirror-symmetric about y = H/2, half A below, half B above):
 
     y = H    vdd rail, n-tap                          half B: M2 (inn -> outp), ML3 (diode), ML4 (vbp)
              vbp pad row, p row ML4 | outp | ML3 (1.6)
