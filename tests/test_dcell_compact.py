@@ -115,3 +115,12 @@ def test_finger_true_netlists():
     assert "W=0.6 " in line(bias, "XMRT") and " m=8" in line(bias, "XMRT")
     assert "W=1.6 " in line(bias, "XMRL1") and " m=2" in line(bias, "XMRL1")
     assert " m=1" in line(bias, "XMA1")                      # the OTA is left alone
+
+
+def test_compact_extracted_view_is_a_dcell_with_r_and_c(tmp_path):
+    from gen.dcell import layout
+    net, n_r, n_c = layout.compact_cell(tmp_path)
+    text = net.read_text()
+    assert ".subckt dcell inp inn vbn vbp outp outn vdd vss" in text
+    assert n_r > 0 and n_c > 0
+    assert re.search(r"(?m)^R\S* ", text) and re.search(r"(?m)^C\S* ", text)

@@ -12,8 +12,9 @@ Short form (CI): 200 mV extracted tune sweep, the chain at the 320 ps point, sch
 gen.dcell.measure's run; --long: both views run everything, 50 mV sweeps, the chain also at the clamp and
 at the 368 ps point, 20 mismatch runs of the extracted view.
 Both chains use this one dcell, placed in the same orientation (gen/LAYOUT.md).
---compact: the extracted view is the hand-compacted dcell_c (gen/dcell/layout_compact.py) and both views
-run (no reuse, 50 mV sweeps); writes build/dcell/extracted_compact.json only. --period: the chain bench's clock period
+--compact: the extracted view is the hand-compacted dcell_c (gen/dcell/layout_compact.py, R+C) on the
+schematic replica drawn with dcell_c's fingers, and both views run (no reuse, 50 mV sweeps); writes
+build/dcell/extracted_compact.json only. --period: the chain bench's clock period
 (the half-rate clock is 2.56n); --cw: the schematic benches' wiring estimate per cell output.
 """
 from __future__ import annotations
@@ -86,8 +87,17 @@ def compare(long: bool, compact: bool = False, per: str | None = None, cw: str |
     work = PEX_COMPACT if compact else PEX
     work.mkdir(parents=True, exist_ok=True)
     tcl = HERE / "layout.tcl"
-    cell_pex, n_r, n_c = compact_cell(work) if compact else extract_rc("dcell", tcl, work)
-    bias_pex, n_rb, n_cb = extract_rc("dcell_bias", tcl, work)
+    if compact:
+        # the row generator's replica is drawn with other fingers than dcell_c (tail 0.96 against 0.6 um,
+        # loads 0.8 against 1.6 um) and the models are binned by W: its low level would miss by up to
+        # 80 mV at ff_85. The compact view runs on dcell_bias.sch's netlist drawn as dcell_c's fingers.
+        from gen.dcell.layout_compact import Plan, finger_true
+        cell_pex, n_r, n_c = compact_cell(work)
+        bias_pex, n_rb, n_cb = work / "dcell_bias_fingers.spice", 0, 0
+        bias_pex.write_text(finger_true((runner.BUILD / "net" / "dcell_bias.spice").read_text(), Plan()))
+    else:
+        cell_pex, n_r, n_c = extract_rc("dcell", tcl, work)
+        bias_pex, n_rb, n_cb = extract_rc("dcell_bias", tcl, work)
     nets = {"schematic": (runner.BUILD / "net" / "dcell.spice", runner.BUILD / "net" / "dcell_bias.spice"),
             "extracted": (cell_pex, bias_pex)}
     # the schematic figures come from gen.dcell.measure's run (build/dcell/op.json) in the short form

@@ -64,56 +64,47 @@ benches use carries the chain's wiring.
 
 ## 2. The dcell benches on the extracted compact cell
 
-`python -m gen.dcell.layout --compact --long --period 2.56n --cw 0.85f` (643 s at UE_JOBS=1): the
-extracted view is dcell_c (R+C), the replica bias is the row generator's extracted dcell_bias, the
-schematic view carries cw = 0.85 fF per output (the compact layout's node wiring) instead of the benches'
-3.2 fF, and the 16-element chain runs at the half-rate clock (period 2.56 ns, docs/analysis/half-rate-clock.md).
-50 mV sweeps; mismatch 20 runs at tt. Schematic / extracted:
+`python -m gen.dcell.layout --compact --long --period 2.56n --cw 0.85f` (688 s at UE_JOBS=1): the
+extracted view is dcell_c (R+C) on the replica bias dcell_bias.sch drawn with dcell_c's fingers (tail
+8 x 0.6, loads 2 x 1.6, pair 2 x 0.6 um; see the end of this section for why not the row generator's
+extracted replica); the schematic view carries cw = 0.85 fF per output (the compact layout's node wiring)
+instead of the benches' 3.2 fF; the 16-element chain runs at the half-rate clock (period 2.56 ns,
+docs/analysis/half-rate-clock.md). 50 mV sweeps; mismatch 20 runs at tt. Schematic / extracted:
 
 | figure | tt | ss_m20 | ff_85 | limit |
 |---|---|---|---|---|
-| Vctl at 320 ps (V) | 0.822 / 0.872 | 0.631 / 0.662 | 1.030 / n/a | |
+| Vctl at 320 ps (V) | 0.822 / 0.859 | 0.631 / 0.663 | 1.030 / 1.071 | |
 | tauC at the 0.43 V clamp (ps) | 129 / 118 | 172 / 154 | 113 / 104 | <= 272 |
-| slow end, last valid point (ps) | 569 / 585 | 581 / 684 | 390 / n/a | >= 368 |
-| swing at 320 ps (V) | 0.548 / 0.572 | 0.747 / 0.741 | **0.327** / n/a | 0.35 .. 1.0 |
-| **current at 320 ps (uA)** | **15.7 / 14.6** | **20.6 / 18.2** | 11.5 / n/a | <= 14 |
-| gain (ps/V) | 1391 / 1451 | 1521 / 1556 | 1175 / n/a | 400 .. 2500 |
-| +10 mV supply (ps) | -0.12 / -0.23 | -0.42 / -0.60 | -0.04 / n/a | <= 1.5 |
-| delay sigma, 20 runs (ps) | 10.8 / 10.9 | | | <= 13.5 |
-| chain at 2.56 ns: clamp / 320 / 368 point (ps) | 130, 321, 368 / 119, 321, 368 | 172, 321, 368 / 155, 319, 369 | clamp dies, 320, 367 / n/a | |
+| slow end, last valid point (ps) | 569 / 653 | 581 / 694 | 390 / 414 | >= 368 |
+| swing at 320 ps (V) | 0.548 / 0.548 | 0.747 / 0.745 | **0.327 / 0.325** | 0.35 .. 1.0 |
+| **current at 320 ps (uA)** | **15.7 / 13.9** | **20.6 / 18.4** | 11.5 / 10.1 | <= 14 |
+| gain (ps/V) | 1391 / 1486 | 1521 / 1588 | 1175 / 1269 | 400 .. 2500 |
+| +10 mV supply (ps) | -0.12 / -0.18 | -0.42 / -0.64 | -0.04 / -0.07 | <= 1.5 |
+| delay sigma, 20 runs (ps) | 10.8 / 9.8 | | | <= 13.5 |
+| chain at 2.56 ns: clamp / 320 / 368 point (ps) | 130, 321, 368 / 119, 320, 369 | 172, 321, 368 / 155, 319, 368 | dies, 320, 367 / dies, 319, 366 | |
 
 With the row-generator layout (datasheet, cw 3.2 fF) the current was 27.3 / 36.3 / 20.7 uA (schematic)
-and 30.0 / 41.6 / 22.3 uA (extracted). The compact wiring cuts it by 42-45 %, not to 14 uA: at today's
-sizing the devices, not the wiring, now hold most of the node capacitance (section 3).
+and 30.0 / 41.6 / 22.3 uA (extracted). The compact wiring cuts it by 42-56 %, not to 14 uA: at today's
+sizing the devices, not the wiring, now hold most of the node capacitance (section 3). And with less
+capacitance the 320 ps point at ff_85 moves up to a swing of 0.325 V, below the 0.35 V row.
 
-The half-rate chain holds every point at tt and ss_m20 in both views without decay (tap 16 delay within
-1 ps of tap 1, tap 16 swing equal to tap 1). At ff_85 the schematic chain holds the 320 and 368 ps
-points; at the 0.43 V clamp the replica is out of range and the chain dies (tap 16 swing 0.24 V), as
-before.
+The half-rate chain holds the clamp, 320 ps and 368 ps points at tt and ss_m20 in both views without
+decay (tap 16 delay within 2 ps of tap 1, tap 16 swing equal to tap 1). At ff_85 it holds the 320 and
+368 ps points; at the 0.43 V clamp the replica is out of range and the chain dies (tap 16 swing 0.07-0.24
+V against 0.42-0.48 V at tap 1), as before.
 
-**Extracted ff_85 has no valid point.** The low level of the extracted cell sits 50-80 mV below Vctl
-(e.g. Vctl 1.08 V: swing 0.399 V instead of 0.32 V), outside the benches' 50 mV validity window, while
-its tt and ss_m20 points track. Cause: the replica and the cell are drawn with different finger widths
-(extracted dcell_bias: tail 5 x 0.96 um, loads 4 x 0.8 um; dcell_c: tail 4 x 0.6 um, loads 1 x 1.6 um),
-and the sky130 models are binned by W, so the 2:1 current ratio the replica relies on does not hold.
-Checked by running the same extracted dcell_c on the schematic replica with the compact cell's fingers
-(`trial_sizing.py X0 0.6 1.6 2.4 --fingers --cell build/genlayout/dcell_c_pex/dcell_c_pex.spice --per 2.56n`:
-tail 8 x 0.6, loads 2 x 1.6, pair 2 x 0.6; 50 mV sweeps, 20-run mismatch at tt, 428 s):
-
-| figure | tt | ss_m20 | ff_85 |
-|---|---|---|---|
-| Vctl at 320 ps (V) | 0.859 | 0.663 | 1.071 |
-| tauC at the clamp / slow end (ps) | 118 / 653 | 154 / 694 | 104 / 414 |
-| swing (V) | 0.548 | 0.745 | **0.325** |
-| **current (uA)** | **13.9** | **18.4** | 10.1 |
-| gain (ps/V); +10 mV supply (ps) | 1486; -0.18 | 1588; -0.64 | 1269; -0.07 |
-| delay sigma, 20 runs (ps) | 9.8 | | |
-| chain at 2.56 ns: clamp / 320 / 368 (ps) | 119, 320, 369 | 155, 319, 368 | clamp dies, 319, 366 |
-
-ff_85 now tracks: the offset was the replica's fingers. The same holds for the row-generator layout
-(its dcell has tail fingers of 0.8 um against the replica's 0.96 um): **a cell and its replica must be
-drawn with one finger width per device type.** The compact cell at today's sizing then meets every row
-but two: current 13.9 / 18.4 / 10.1 uA (ss_m20 fails) and swing 0.325 V at ff_85 (fails 0.35).
+**Why not the row generator's replica.** The first run of this driver (before it took the finger-matched
+replica, 643 s) used the extracted dcell_bias of gen/dcell/layout.tcl. tt and ss_m20 tracked (Vctl 0.872 /
+0.662 V, 14.6 / 18.2 uA, swing 0.572 / 0.741 V, sigma 10.9 ps), but at ff_85 no sweep point was valid:
+the cell's low level sat 50-80 mV below Vctl (Vctl 1.08 V: swing 0.399 V instead of 0.32 V), outside
+the benches' 50 mV window. The replica and the cell were drawn with different finger widths (extracted
+dcell_bias: tail 5 x 0.96 um, loads 4 x 0.8 um; dcell_c: tail 4 x 0.6 um, loads 1 x 1.6 um) and the
+sky130 models are binned by W, so the 2:1 current ratio the replica relies on did not hold. On the
+replica with dcell_c's fingers the same extracted cell tracks at every corner (table above; the same
+figures as `trial_sizing.py X0 0.6 1.6 2.4 --fingers --cell build/genlayout/dcell_c_pex/dcell_c_pex.spice`,
+428 s). The row-generator layout has the same defect in a smaller way (its dcell's tail fingers are
+0.8 um against the replica's 0.96 um): **a cell and its replica must be drawn with one finger width per
+device type.**
 
 ## 3. Hand analysis: what sizing meets 14 uA with the compact layout
 
@@ -151,7 +142,7 @@ LVS match against the re-sized netlist, R+C), run on the schematic replica with 
 
 | sizing | cell (um x um) | wiring per chain node (fF) | current tt / ss_m20 / ff_85 (uA) | swing (V) | clamp at ss_m20 (ps) | slow end (ps) | gain (ps/V) | +10 mV at ss_m20 (ps) | sigma tt (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| X0 0.6 / 1.6 / 2.4 | 1.26 x 10.23 | 0.84 - 0.86 | 13.9 / **18.4** / 10.1 | 0.548 / 0.745 / **0.325** | 154 | 653 / 694 / 414 | 1486 / 1588 / 1269 | -0.64 | 9.8 |
+| X0 0.6 / 1.6 / 2.4 (section 2) | 1.26 x 10.23 | 0.84 - 0.86 | 13.9 / **18.4** / 10.1 | 0.548 / 0.745 / **0.325** | 154 | 653 / 694 / 414 | 1486 / 1588 / 1269 | -0.64 | 9.8 |
 | T2x 0.42 / 0.8 / 1.2 | 1.26 x 8.27 | 0.67 - 0.68 | 8.8 / 12.0 / 6.1 | 0.577 / 0.789 / **0.337** | 188 | 626 / 711 / 421 | 1324 / 1309 / 1161 | -0.88 | 11.5 |
 | **T3x 0.42 / 0.6 / 0.9** | 1.26 x 7.57 | 0.63 - 0.64 | **8.1 / 11.2 / 5.6** | 0.608 / 0.826 / 0.363 | 213 | 697 / 682 / 452 | 1211 / 1148 / 1083 | -1.16 | 11.3 |
 
@@ -202,10 +193,9 @@ and costs:
   (gen/xor, another branch's) re-sized and re-measured with the data-chain rows (taux ranges, trim); and
   open_failures' three dcell.current entries removed once the table measures them passing.
 - **The replica needs the cell's fingers.** The row generator's dcell_bias has tail fingers of 0.96 um
-  and load fingers of 0.8 um; dcell_c has 0.6 and 1.6 (0.45 and 0.6 at T3). Until a replica is drawn
-  with the same fingers (a compact `dcell_c_bias`, not drawn), the extracted cell on the extracted
-  replica misses the low level by up to 80 mV at ff_85 (section 2). gen.dcell.layout --compact still
-  uses the row generator's replica; trial_sizing.py --fingers gives the matched result.
+  and load fingers of 0.8 um; dcell_c has 0.6 and 1.6 (0.45 and 0.6 at T3). A replica drawn with
+  dcell_c's fingers (a compact `dcell_c_bias`) is not drawn: gen.dcell.layout --compact and
+  trial_sizing.py --fingers run the extracted cell on the schematic replica with those fingers.
 - **Core integration (issue 7).** dcell_c is 10.23 um tall (7.57 um at T3), not the 4.05 um row: the clock
   chain becomes a block of its own, abutted cells in one strip. Its outputs are li1 and poly only; a tap to
   a converter (l2f) needs an mcon and a met1/met2 stub on the gap li1 of that node. The half-rate scheme
@@ -213,12 +203,12 @@ and costs:
   extracted), so a tap must be drawn on both halves alike. The vbp/vbn met1 lines and the met2 straps are
   the cell's bias ports; abutted strips share them.
 - **Measurement limits.** Sigma is from 20 mismatch runs (about +-16 % on sigma), the extracted views
-  use the schematic replica with matched fingers (X0, T2x, T3x) or the row generator's extracted
-  replica (section 2), and the chain was run at the half-rate period only (2.56 ns).
+  use the schematic replica with matched fingers, and the chain was run at the half-rate period only
+  (2.56 ns).
 
 **CI.** `python -m gen.dcell.layout_compact` (DRC, LVS, R+C extraction of the cell and the 16-cell tile,
 both PNGs): 7-10 s wall, Magic and netgen only, no ngspice; not added to the Makefile's DRIVERS.
 `tests/test_dcell_compact.py` (geometry, LVS of a 3-cell tile, two planted faults, a re-sized variant):
-about 10 s. `python -m gen.dcell.layout --compact --long --period 2.56n --cw 0.85f`: 643 s at UE_JOBS=1;
+about 12 s. `python -m gen.dcell.layout --compact --long --period 2.56n --cw 0.85f`: 688 s at UE_JOBS=1;
 without --long (50 mV sweeps, the chain at the 320 ps point only, no mismatch; same figures as the long run
-at the 320 ps point): 399 s. Neither is for CI. Each trial_sizing.py run: 240-430 s.
+at the 320 ps point; measured with the row replica): 399 s. Neither is for CI. Each trial_sizing.py run: 240-430 s.
