@@ -106,3 +106,21 @@ def test_first_drivers_and_their_prerequisites_go_first():
     after = schedule.parse_after("m:s x:d", ["d", "x", "s", "m"])
     prio = schedule.priorities(["d", "x", "s", "m"], after, ["m"])
     assert prio["m"] == prio["s"] < prio["d"] == prio["x"]
+
+
+def test_cpu_counts_the_tools_a_driver_waits_for(env):
+    # one driver burns ~1 s of CPU in a child process (as a driver's ngspice would), one only sleeps
+    pkg = env / "cpudrv"
+    pkg.mkdir()
+    (pkg / "__init__.py").write_text("")
+    (pkg / "burn.py").write_text(
+        "import subprocess, sys\n"
+        "subprocess.run([sys.executable, '-c', 'import time\\nt = time.process_time()\\n"
+        "while time.process_time() - t < 1.0: pass'], check=True)\n")
+    (pkg / "idle.py").write_text("import time\ntime.sleep(1.0)\n")
+    drivers = ["cpudrv.burn", "cpudrv.idle"]
+    state = run(env, drivers)
+    assert state["cpudrv.burn"]["cpu"] >= 0.9
+    assert state["cpudrv.idle"]["cpu"] < 0.5
+    table = schedule.summary(state, 2.0, 2)
+    assert "CPU of all drivers" in table and "cpu" in table.splitlines()[1]

@@ -11,7 +11,8 @@ however many drivers are running; each driver still spreads its own jobs over th
 the longest drivers: they and the drivers they wait for start first and their jobs are served first,
 so that the longest run overlaps all the others. A driver whose prerequisite failed is not run.
 The run fails (exit 1) if any driver fails or is not run. Per-driver times are printed as each
-driver ends ("=== bench D: N s") and as a table at the end, and written to
+driver ends ("=== bench D: N s, M s CPU") and as a table at the end (CPU = the driver's own
+time plus that of every tool it ran, from wait4), and written to
 build/logs/bench_times.json and .txt; the count of drivers that failed or did not run is row
 ci.bench_failures (build/results/ci_benches.json).
 """
@@ -102,18 +103,21 @@ def run(drivers: list[str], after: dict[str, set[str]], prio: dict[str, int], lo
                 state[d] = dict(status="running", start=time.time() - t_start)
                 print(f"=== bench {d}: started at {state[d]['start']:.0f} s", flush=True)
             for d, (proc, log) in list(running.items()):
-                rc = proc.poll()
-                if rc is None:
+                # wait4, not poll: its rusage is the driver's CPU time including every tool it waited for
+                pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+                if pid == 0:
                     continue
+                rc = proc.returncode = os.waitstatus_to_exitcode(status)
                 log.close()
                 del running[d]
                 st = state[d]
                 st["seconds"] = time.time() - t_start - st["start"]
+                st["cpu"] = usage.ru_utime + usage.ru_stime
                 st["status"] = "ok" if rc == 0 else f"exit {rc}"
                 text = (logs / f"bench_{d}.log").read_text(errors="replace")
                 print(f"--- log of {d} ({logs / f'bench_{d}.log'})\n{text.rstrip()}", flush=True)
                 verdict = "" if rc == 0 else f" FAILED (exit {rc})"
-                print(f"=== bench {d}: {st['seconds']:.0f} s{verdict}", flush=True)
+                print(f"=== bench {d}: {st['seconds']:.0f} s, {st['cpu']:.0f} s CPU{verdict}", flush=True)
             time.sleep(0.2)
     except BaseException:
         for proc, _ in running.values():   # interrupted: leave no driver behind
@@ -123,9 +127,13 @@ def run(drivers: list[str], after: dict[str, set[str]], prio: dict[str, int], lo
 
 
 def summary(state: dict[str, dict], wall: float, jobs: int) -> str:
-    lines = [f"=== bench times (wall {wall:.0f} s, {jobs} tool slots; start and duration in s)"]
+    lines = [f"=== bench times (wall {wall:.0f} s, {jobs} tool slots; start, duration and CPU in s)"]
     for d, st in sorted(state.items(), key=lambda kv: kv[1]["start"]):
-        lines.append(f"  {d:32s} start {st['start']:6.0f}  took {st['seconds']:6.0f}  {st['status']}")
+        lines.append(f"  {d:32s} start {st['start']:6.0f}  took {st['seconds']:6.0f}  "
+                     f"cpu {st.get('cpu', 0.0):6.0f}  {st['status']}")
+    cpu = sum(st.get("cpu", 0.0) for st in state.values())
+    # CPU seconds do not depend on the machine's load: cpu/jobs is the bench stage's floor on idle cores
+    lines.append(f"  CPU of all drivers {cpu:.0f} s; on {jobs} idle cores at least {cpu / jobs:.0f} s")
     return "\n".join(lines)
 
 
