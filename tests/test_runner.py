@@ -1,4 +1,6 @@
 """The simulation runner: deck handling, output parsing, and a real ngspice Monte Carlo."""
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -54,3 +56,17 @@ def test_failed_run_raises(tmp_path):
     bad.write_text("* bad\nxm1 d g 0 0 no_such_model W=1 L=0.15\nvd d 0 1\nvg g 0 1\n.control\nop\necho x = 1\n.endc\n.end\n")
     with pytest.raises(runner.BenchError):
         runner.run_job(runner.Job(bad, "tt"))
+
+
+def test_run_tool_measures_cpu_not_wall(tmp_path, monkeypatch):
+    monkeypatch.setenv("UE_TOOL_CPU", str(tmp_path / "cpu"))
+    monkeypatch.setenv("UE_DRIVER", "fake.driver")
+    burn = "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.6: pass\nprint('out')"
+    p = runner.run_tool([sys.executable, "-c", burn], cwd=tmp_path, label="burn")
+    assert p.returncode == 0 and p.stdout.strip() == "out" and p.cpu >= 0.55
+    q = runner.run_tool([sys.executable, "-c", "import time, sys; time.sleep(0.6); sys.exit(3)"], cwd=tmp_path)
+    assert q.returncode == 3 and q.cpu < 0.3
+    spent = runner.tool_cpu("fake.driver", tmp_path / "cpu")
+    assert set(spent) == {Path(sys.executable).name} and 0.55 <= spent[Path(sys.executable).name] < 1.0
+    with pytest.raises(subprocess.TimeoutExpired):
+        runner.run_tool([sys.executable, "-c", "import time; time.sleep(30)"], cwd=tmp_path, timeout=0.5)

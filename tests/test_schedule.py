@@ -1,6 +1,7 @@
 """The bench scheduler: drivers side by side, prerequisites, failures, and one bound on tool processes."""
 import json
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -114,13 +115,14 @@ def test_cpu_counts_the_tools_a_driver_waits_for(env):
     pkg.mkdir()
     (pkg / "__init__.py").write_text("")
     (pkg / "burn.py").write_text(
-        "import subprocess, sys\n"
-        "subprocess.run([sys.executable, '-c', 'import time\\nt = time.process_time()\\n"
-        "while time.process_time() - t < 1.0: pass'], check=True)\n")
+        "import sys\nfrom pathlib import Path\nfrom upstream_edges import runner\n"
+        "runner.run_tool([sys.executable, '-c', 'import time\\nt = time.process_time()\\n"
+        "while time.process_time() - t < 1.0: pass'], cwd=Path('.'), label='burn')\n")
     (pkg / "idle.py").write_text("import time\ntime.sleep(1.0)\n")
     drivers = ["cpudrv.burn", "cpudrv.idle"]
     state = run(env, drivers)
     assert state["cpudrv.burn"]["cpu"] >= 0.9
+    assert state["cpudrv.burn"]["tools"] == pytest.approx({Path(sys.executable).name: 1.0}, abs=0.3)
     assert state["cpudrv.idle"]["cpu"] < 0.5
     table = schedule.summary(state, 2.0, 2)
     assert "CPU of all drivers" in table and "cpu" in table.splitlines()[1]

@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,10 +37,9 @@ def run_magic(script: str, workdir: Path, timeout: float = 600) -> str:
     path = workdir / "run_layout.tcl"
     path.write_text(DRC_REPORT + script)
     with runner.cpu_slot():
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
-                            str(pdk / "sky130A/libs.tech/magic/sky130A.magicrc"), str(path)],
-                           cwd=workdir, env=_env(), capture_output=True, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL)
+        p = runner.run_tool(["magic", "-dnull", "-noconsole", "-rcfile",
+                             str(pdk / "sky130A/libs.tech/magic/sky130A.magicrc"), str(path)],
+                            cwd=workdir, env=_env(), timeout=timeout)
     (workdir / "magic.log").write_text(p.stdout + p.stderr)
     return p.stdout
 
@@ -78,10 +76,9 @@ class Lvs:
 def netgen_lvs(layout: Path, schematic: Path, cell: str, report: Path, timeout: float = 600) -> Lvs:
     pdk = runner.pdk_root()
     with runner.cpu_slot():
-        subprocess.run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {cell}",
-                        str(pdk / "sky130A/libs.tech/netgen/sky130A_setup.tcl"), str(report)],
-                       cwd=report.parent, env=_env(), capture_output=True, text=True, timeout=timeout,
-                       stdin=subprocess.DEVNULL)
+        runner.run_tool(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schematic} {cell}",
+                         str(pdk / "sky130A/libs.tech/netgen/sky130A_setup.tcl"), str(report)],
+                        cwd=report.parent, env=_env(), timeout=timeout, label=cell)
     text = report.read_text()
     return Lvs(topology="Final result: Circuits match uniquely." in text,
                property_errors="Property errors were found" in text,

@@ -20,6 +20,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -261,8 +262,7 @@ def _run_job(job: Job) -> Result:
     deck = write_deck(job, workdir)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=job.timeout)
+        proc = run_tool(["ngspice", "-b", deck.name], cwd=workdir, env=env, timeout=job.timeout, label=job.name)
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{job.name}: ngspice ran over {job.timeout:.0f} s") from exc
     log = proc.stdout + proc.stderr
@@ -276,6 +276,56 @@ def _run_job(job: Job) -> Result:
         raise BenchError(f"{job.name}: ngspice did not finish all runs "
                          f"({len(runs)} of {max(job.mc_runs, 1)}); log {workdir}/ngspice.log\n{tail}")
     return Result(job, runs, workdir)
+
+
+def tool_cpu_dir() -> Path:
+    """Where run_tool logs tool CPU times (the scheduler points UE_TOOL_CPU into its logs folder)."""
+    return Path(os.environ.get("UE_TOOL_CPU", BUILD / "logs" / "tool_cpu"))
+
+
+def run_tool(cmd: list[str], cwd: Path, env: dict | None = None, timeout: float = 600,
+             label: str = "") -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, capture_output=True, text=True) that also measures the tool's CPU time.
+
+    The CPU time (user + system, from wait4, so the machine's load does not enter) is the result's
+    `cpu` attribute and a line "tool label cpu wall" of <tool_cpu_dir()>/<UE_DRIVER>.tsv (the
+    scheduler names the driver), from which the CI budget (docs/ci-budget.md) is summed.
+    """
+    t0 = time.time()
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+        wait = 0.005
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - t0 > timeout:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                raise subprocess.TimeoutExpired(cmd, timeout)
+            time.sleep(wait)
+            wait = min(2 * wait, 0.2)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        done = subprocess.CompletedProcess(cmd, proc.returncode, out.read().decode(errors="replace"),
+                                           err.read().decode(errors="replace"))
+    done.cpu = usage.ru_utime + usage.ru_stime
+    tool_cpu_dir().mkdir(parents=True, exist_ok=True)
+    with open(tool_cpu_dir() / f"{os.environ.get('UE_DRIVER', 'direct')}.tsv", "a") as fh:
+        fh.write(f"{Path(cmd[0]).name}\t{label or Path(cwd).name}\t{done.cpu:.2f}\t{time.time() - t0:.2f}\n")
+    return done
+
+
+def tool_cpu(driver: str, folder: Path | None = None) -> dict[str, float]:
+    """CPU seconds per tool (ngspice, magic, netgen) that `driver` ran, from its tool_cpu log."""
+    out: dict[str, float] = {}
+    path = (folder or tool_cpu_dir()) / f"{driver}.tsv"
+    for line in path.read_text().splitlines() if path.exists() else []:
+        tool, _, cpu, _ = line.split("\t")
+        out[tool] = out.get(tool, 0.0) + float(cpu)
+    return out
 
 
 def workers() -> int:

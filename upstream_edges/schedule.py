@@ -12,7 +12,7 @@ the longest drivers: they and the drivers they wait for start first and their jo
 so that the longest run overlaps all the others. A driver whose prerequisite failed is not run.
 The run fails (exit 1) if any driver fails or is not run. Per-driver times are printed as each
 driver ends ("=== bench D: N s, M s CPU") and as a table at the end (CPU = the driver's own
-time plus that of every tool it ran, from wait4), and written to
+time plus that of every tool it ran, from wait4; per tool from runner.run_tool's log), and written to
 build/logs/bench_times.json and .txt; the count of drivers that failed or did not run is row
 ci.bench_failures (build/results/ci_benches.json).
 """
@@ -77,7 +77,9 @@ def run(drivers: list[str], after: dict[str, set[str]], prio: dict[str, int], lo
     logs.mkdir(parents=True, exist_ok=True)
     shutil.rmtree(slots, ignore_errors=True)
     slots.mkdir(parents=True)
-    env = dict(os.environ, UE_JOBS=str(jobs), UE_SLOTS=str(slots), MPLBACKEND="Agg")
+    tool_cpu = logs / "tool_cpu"
+    shutil.rmtree(tool_cpu, ignore_errors=True)
+    env = dict(os.environ, UE_JOBS=str(jobs), UE_SLOTS=str(slots), UE_TOOL_CPU=str(tool_cpu), MPLBACKEND="Agg")
     order = sorted(drivers, key=lambda d: (prio[d], drivers.index(d)))
     state: dict[str, dict] = {}
     running: dict[str, tuple[subprocess.Popen, object]] = {}
@@ -98,7 +100,7 @@ def run(drivers: list[str], after: dict[str, set[str]], prio: dict[str, int], lo
                 log = open(logs / f"bench_{d}.log", "w")
                 cmd = [python, "-m", d] + (["--long"] if long else [])
                 proc = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                        env=dict(env, UE_PRIORITY=str(prio[d])), cwd=runner.ROOT)
+                                        env=dict(env, UE_PRIORITY=str(prio[d]), UE_DRIVER=d), cwd=runner.ROOT)
                 running[d] = (proc, log)
                 state[d] = dict(status="running", start=time.time() - t_start)
                 print(f"=== bench {d}: started at {state[d]['start']:.0f} s", flush=True)
@@ -113,6 +115,7 @@ def run(drivers: list[str], after: dict[str, set[str]], prio: dict[str, int], lo
                 st = state[d]
                 st["seconds"] = time.time() - t_start - st["start"]
                 st["cpu"] = usage.ru_utime + usage.ru_stime
+                st["tools"] = runner.tool_cpu(d, tool_cpu)
                 st["status"] = "ok" if rc == 0 else f"exit {rc}"
                 text = (logs / f"bench_{d}.log").read_text(errors="replace")
                 print(f"--- log of {d} ({logs / f'bench_{d}.log'})\n{text.rstrip()}", flush=True)
@@ -129,8 +132,9 @@ def run(drivers: list[str], after: dict[str, set[str]], prio: dict[str, int], lo
 def summary(state: dict[str, dict], wall: float, jobs: int) -> str:
     lines = [f"=== bench times (wall {wall:.0f} s, {jobs} tool slots; start, duration and CPU in s)"]
     for d, st in sorted(state.items(), key=lambda kv: kv[1]["start"]):
+        tools = ", ".join(f"{t} {v:.0f}" for t, v in sorted(st.get("tools", {}).items()))
         lines.append(f"  {d:32s} start {st['start']:6.0f}  took {st['seconds']:6.0f}  "
-                     f"cpu {st.get('cpu', 0.0):6.0f}  {st['status']}")
+                     f"cpu {st.get('cpu', 0.0):6.0f}  {st['status']}" + (f"  ({tools})" if tools else ""))
     cpu = sum(st.get("cpu", 0.0) for st in state.values())
     # CPU seconds do not depend on the machine's load: cpu/jobs is the bench stage's floor on idle cores
     lines.append(f"  CPU of all drivers {cpu:.0f} s; on {jobs} idle cores at least {cpu / jobs:.0f} s")
