@@ -12,7 +12,7 @@ CASES := $(sort $(wildcard tests/cases/*.pat))
 MODEL_OUT := $(patsubst tests/cases/%.pat,build/model/%.json,$(CASES))
 # LONG=1 runs the long forms (more Monte Carlo runs) for the datasheets
 
-.PHONY: all venv versions patterns model benches datasheets check test pytest clean drc lvs pex
+.PHONY: all venv versions patterns model benches datasheets check test pytest clean drc lvs pex budget
 
 all: versions patterns model benches datasheets check
 
@@ -60,6 +60,10 @@ benches: $(STAMP)
 	$(PY) -m upstream_edges.schedule $(if $(LONG),--long) --after "$(DRIVER_AFTER)" --first "$(DRIVERS_FIRST)" $(DRIVERS)
 
 datasheets: benches
+
+# CPU per driver and tool of the last `make benches` (build/logs) and its wall time on 2 idle cores
+budget: $(STAMP)
+	@$(PY) -m upstream_edges.ci_budget --cores 2 --after "$(DRIVER_AFTER)"
 
 check: $(STAMP)
 	$(PY) -m upstream_edges.check

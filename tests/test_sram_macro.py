@@ -142,3 +142,33 @@ def test_race_figures_and_the_3_sigma_criterion(tmp_path):
     assert measure.race_failures({"ff_85": race}) == []
     assert measure.race_failures({"ff_85": dict(race, margin=-1.0)}) == ["ff_85"]
     assert measure.race_failures({"tt": {"min": -5.0}}) == ["tt"]      # no MC: a negative nominal race still fails
+
+
+def test_read_bench_writes_flip_every_probed_cell_both_ways():
+    """tb_macro_read measures the write time on its own writes: each written row starts as the complement
+    of its word, and the probed writes take every column both ways (0->1 and 1->0)."""
+    from sram.macro import benches
+    writes = [(a, d) for op, a, d in benches.READ_OPS if op == "w"]
+    assert writes and all(benches.PRESET[a] ^ d == 0xFFFF for a, d in writes)
+    ways = {c: {(d >> c) & 1 for _, _, d in benches.WRITE_PROBES} for c in range(16)}
+    assert all(w == {0, 1} for w in ways.values())
+    text = benches.read_bench()
+    for _, a, _ in benches.WRITE_PROBES:
+        assert sum(f"meas tran w{a}_{c}_at when v(xm.xarr.q{a}_{c})=v(xm.xarr.qb{a}_{c})" in text
+                   for c in range(16)) == 16
+        bit0 = benches.PRESET[a] & 1
+        assert f"v(xm.xarr.q{a}_0)={{{bit0}*vdd}} v(xm.xarr.qb{a}_0)={{{1 - bit0}*vdd}}" in text
+    for v in ("t_access", "dvmin", "word4", "word5", "t_w1", "t_w0", "t_write", "q_write", "q_read", "ileak"):
+        assert f"echo {v} = " in text
+
+
+def test_pex_bench_keeps_only_the_labelled_rows_presets():
+    from sram.macro import benches, pex
+    net = Path("/nowhere/sram16x16_pex.spice")
+    text = pex.bench_text(benches.read_bench(), net, [4, 5, 6])
+    ic = [line for line in text.splitlines() if line.startswith(".ic ")]
+    rows = {int(r) for line in ic for r in re.findall(r"xm\.xarr\.qb?(\d+)_\d+", line)}
+    assert rows == {4, 5, 6} and not any("xcol" in line for line in ic)
+    assert sum(line.count("v(") for line in ic) == 3 * 32
+    assert f".include {net}" in text and "build/netlist/sram16x16.spice" not in text
+    assert not [line for line in pex.bench_text(benches.read_bench(), net).splitlines() if line.startswith(".ic")]

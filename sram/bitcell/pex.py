@@ -5,6 +5,8 @@ the schematic view re-run on the extracted netlist at ss_m20 and ss_85 with the 
 
 Magic draws the cell from layout.tcl and extracts it twice into build/pex/: with coupling and area C
 (`ext2spice cthresh 0`) and with `extresist` resistor networks on every net (`ext2spice extresist on`).
+extresist also adds every coupling capacitor to its nets' grounded C (magic issue 550): the RC netlist's
+grounded capacitors are scaled back to the plain extraction's (upstream_edges.rowcell.fix_grounded_caps).
 The run stops unless the RC netlist holds both R and C elements (pex_counts()).
 
 The write-margin bench is tb_bitcell_wm.spice with the extracted `bitcell` included instead of the
@@ -28,6 +30,7 @@ from pathlib import Path
 
 from upstream_edges import results, runner
 from upstream_edges.layout_flow import run_magic
+from upstream_edges.rowcell import fix_grounded_caps
 from upstream_edges.runner import Job
 
 HERE = Path(__file__).resolve().parent
@@ -67,12 +70,25 @@ def pex_counts(path: Path) -> dict[str, int]:
     return n
 
 
+def grounded_caps_fixed(rc: Path, c_only: Path, ground: str = "vss") -> dict:
+    """fix_grounded_caps on an extresist netlist, printing the grounded C of its R nets before and after;
+    raises if it found no grounded capacitor to correct (a renamed ground net would skip the fix silently)."""
+    fixed = fix_grounded_caps(rc, c_only, ground=ground)
+    before, after = sum(b for b, _ in fixed.values()), sum(a for _, a in fixed.values())
+    if not fixed or before <= 0:
+        raise RuntimeError(f"{rc}: no capacitor to '{ground}' found: the extresist double count is not corrected")
+    print(f"{rc.name}: grounded C {before:.2f} fF as extresist wrote it, {after:.2f} fF with each coupling counted "
+          f"once ({len(fixed)} nets; upstream_edges.rowcell.fix_grounded_caps)")
+    return fixed
+
+
 def extract() -> Path:
     WORK.mkdir(parents=True, exist_ok=True)
     for f in WORK.glob("bitcell*"):
         f.unlink()
     run_magic(PEX_SCRIPT.format(layout=HERE / "layout.tcl"), WORK, timeout=300)
     rc = WORK / "bitcell_pex_rc.spice"
+    grounded_caps_fixed(rc, WORK / "bitcell_pex_c.spice")
     n = pex_counts(rc)
     if n["R"] == 0 or n["C"] == 0 or n["X"] != 6:
         raise RuntimeError(f"{rc}: extracted netlist lacks R or C or devices: {n}")

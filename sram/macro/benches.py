@@ -1,4 +1,4 @@
-"""Write the transistor-level macro benches (tb_macro_read, tb_macro_write, tb_macro_march).
+"""Write the transistor-level macro benches (tb_macro_read: writes and reads, tb_macro_march, tb_macro_race).
 
     python -m sram.macro.benches
 
@@ -64,12 +64,15 @@ def stimulus(ops: list[tuple[str, int, int]], t_ns: float = T_NS) -> tuple[list[
     return lines, t_end
 
 
-def defined_state() -> list[str]:
-    """.ic for every bitcell (checkerboard) and output latch (dout 0): the DC solution of a symmetric latch is
-    its metastable point (q = qb = 0.68 V at tt), which would draw crowbar current in the leakage and energy."""
+def defined_state(rows: dict[int, int] | None = None) -> list[str]:
+    """.ic for every bitcell (checkerboard, or the word rows[r] in row r) and output latch (dout 0): the DC
+    solution of a symmetric latch is its metastable point (q = qb = 0.68 V at tt), which would draw crowbar
+    current in the leakage and energy."""
+    rows = rows or {}
     out = []
     for r in range(16):
-        out.append(".ic " + " ".join(f"v(xm.xarr.q{r}_{c})={{{(r + c) % 2}*vdd}} v(xm.xarr.qb{r}_{c})={{{1 - (r + c) % 2}*vdd}}"
+        bit = [(rows[r] >> c) & 1 if r in rows else (r + c) % 2 for c in range(16)]
+        out.append(".ic " + " ".join(f"v(xm.xarr.q{r}_{c})={{{bit[c]}*vdd}} v(xm.xarr.qb{r}_{c})={{{1 - bit[c]}*vdd}}"
                                      for c in range(16)))
     out.append(".ic " + " ".join(f"v(xm.xcol{c}.xol.q)=0 v(xm.xcol{c}.xol.qb)={{vdd}}" for c in range(16)))
     return out
@@ -86,10 +89,14 @@ def header(title: str) -> list[str]:
 OPTS = ".option method=gear reltol=2e-3 klu"   # KLU: same equations, a third less matrix time on this size
 
 # read: complementary neighbours (rows 4 and 6 hold ~X, row 5 holds X, X = 5555: every horizontal
-# and vertical neighbour of a cell holds the opposite value), read row 4 then row 5 so every dout bit toggles
+# and vertical neighbour of a cell holds the opposite value), read row 4 then row 5 so every dout bit toggles.
+# The same transient measures the write time: rows 4, 5, 6 start as the complement of the word written to
+# them, so every write flips all 16 cells, 8 from 0 to 1 and 8 from 1 to 0; rows 4 and 5 are probed, so
+# every column is written both ways, and the words read back prove the writes.
 X = 0x5555
 READ_OPS = [("w", 4, X ^ 0xFFFF), ("w", 5, X), ("w", 6, X ^ 0xFFFF), ("r", 4, 0), ("r", 5, 0)]
-WRITE_OPS = [("w", 5, 0x0000), ("w", 5, 0xFFFF), ("w", 5, 0x0000), ("r", 5, 0)]
+WRITE_PROBES = [(k, a, d) for k, (op, a, d) in enumerate(READ_OPS) if op == "w" and a in (4, 5)]
+PRESET = {a: d ^ 0xFFFF for op, a, d in READ_OPS if op == "w"}     # rows before the writes
 
 
 def edge(k: int, t_ns: float = T_NS) -> float:
@@ -105,15 +112,26 @@ def energy_meas(name: str, k: int, t_ns: float = T_NS) -> list[str]:
             f"  echo {name} = $&{name}_c"]
 
 
+def max_of(name: str, terms: list[str]) -> list[str]:
+    """ngspice control lines: let name = the largest of the scalar vectors terms (its max() is for vectors)."""
+    out = [f"  let {name} = {terms[0]}"]
+    for t in terms[1:]:
+        out.append(f"  if {t} gt {name}\n    let {name} = {t}\n  end")
+    return out
+
+
 def read_bench() -> str:
-    lines = header("tb_macro_read: write ~X, X, ~X (X = 5555) at rows 4, 5, 6; read row 4 then row 5. "
-                   "t_access = clk rising (50 %) to the last dout bit crossing vdd/2; dv_min = smallest |bl - blb| "
-                   "over the 16 columns when se crosses vdd/2; word4/word5 = words read.")
+    lines = header("tb_macro_read: write ~X, X, ~X (X = 5555) at rows 4, 5, 6, which start as their complement "
+                   "(every write flips all 16 cells); read row 4 then row 5. t_access = clk rising (50 %) to the "
+                   "last dout bit crossing vdd/2; dv_min = smallest |bl - blb| over the 16 columns when se crosses "
+                   "vdd/2; word4/word5 = words read; t_w1/t_w0 = clk rising (50 %) to the last cell of rows 4 and 5 "
+                   "going 0->1 / 1->0 whose q and qb cross; t_write = the larger.")
     stim, t_end = stimulus(READ_OPS)
     save = ["clk", "xm.se", "xm.wl5", "xm.rbl"] + [f"dout{c}" for c in range(16)] + \
-        [f"xm.bl{c}" for c in range(16)] + [f"xm.blb{c}" for c in range(16)]
-    lines += stim + defined_state() + [OPTS, ".control", "  save " + " ".join(save) + " vdd#branch",
-                                       f"  tran 10p {t_end:.1f}n 0 100p", ]
+        [f"xm.bl{c}" for c in range(16)] + [f"xm.blb{c}" for c in range(16)] + \
+        [f"xm.xarr.{n}{a}_{c}" for _, a, _ in WRITE_PROBES for n in ("q", "qb") for c in range(16)]
+    lines += stim + defined_state(PRESET) + [OPTS, ".control", "  save " + " ".join(save) + " vdd#branch",
+                                             f"  tran 10p {t_end:.1f}n 0 100p", ]
     e = edge(4)
     lines += energy_meas("q_read", 4)
     # leakage: before the first clock edge (clk low, precharged, cells and latches in defined states); the
@@ -127,11 +145,7 @@ def read_bench() -> str:
         lines.append(f"  meas tran b{c} find dbl{c} when v(xm.se)='vdd/2' rise=1 td={e}n")
         lines.append(f"  meas tran r4_{c} find v(dout{c}) at={e - 0.2}n")
         lines.append(f"  meas tran r5_{c} find v(dout{c}) at={e + 4.5}n")
-    lines.append("  let tmax = max(" + ",".join(f"td{c}" for c in range(16)) + ")")
-    # ngspice max() of scalars: do it by hand
-    lines[-1] = "  let tmax = td0"
-    for c in range(1, 16):
-        lines.append(f"  if td{c} gt tmax\n    let tmax = td{c}\n  end")
+    lines += max_of("tmax", [f"td{c}" for c in range(16)])
     lines.append("  let dvmin = b0")
     for c in range(1, 16):
         lines.append(f"  if b{c} lt dvmin\n    let dvmin = b{c}\n  end")
@@ -139,38 +153,21 @@ def read_bench() -> str:
     lines.append(f"  let t_se = tse - {e}e-9")
     lines.append("  let word4 = " + " + ".join(f"(r4_{c} gt vdd/2)*{1 << c}" for c in range(16)))
     lines.append("  let word5 = " + " + ".join(f"(r5_{c} gt vdd/2)*{1 << c}" for c in range(16)))
-    for v in ("t_access", "t_se", "dvmin", "word4", "word5"):
+    # writes: per probed cell, clk rising to q/qb crossing, grouped by the direction the cell flips
+    ups, downs = [], []
+    for k, a, d in WRITE_PROBES:
+        for c in range(16):
+            name = f"w{a}_{c}"
+            lines += [f"  meas tran {name}_at when v(xm.xarr.q{a}_{c})=v(xm.xarr.qb{a}_{c}) cross=1 td={edge(k)}n",
+                      f"  let {name} = {name}_at - {edge(k)}e-9"]
+            (ups if (d >> c) & 1 else downs).append(name)
+    lines += max_of("t_w1", ups) + max_of("t_w0", downs)
+    lines += ["  let t_write = t_w1", "  if t_w0 gt t_write\n    let t_write = t_w0\n  end"]
+    lines += energy_meas("q_write", WRITE_PROBES[-1][0])
+    for v in ("t_access", "t_se", "dvmin", "word4", "word5", "t_w1", "t_w0", "t_write"):
         lines.append(f"  echo {v} = $&{v}")
     lines += ["  wrdata tb_macro_read.dat v(clk) v(xm.wl5) v(xm.bl0) v(xm.blb0) v(xm.rbl) v(xm.se) v(dout0) v(dout1)",
               ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def write_bench() -> str:
-    lines = header("tb_macro_write: row 5 written 0000, FFFF, 0000, then read. t_w1/t_w0 = clk rising (50 %) to "
-                   "the last of the 16 cells' q and qb crossing, for the 0->1 and 1->0 writes; t_write = the larger.")
-    stim, t_end = stimulus(WRITE_OPS)
-    save = ["clk"] + [f"dout{c}" for c in range(16)] + [f"xm.xarr.q5_{c}" for c in range(16)] + \
-        [f"xm.xarr.qb5_{c}" for c in range(16)]
-    lines += stim + defined_state() + [OPTS, ".control", "  save " + " ".join(save) + " vdd#branch",
-                                       f"  tran 10p {t_end:.1f}n 0 100p"]
-    lines += energy_meas("q_write", 2)
-    for k, nm in ((1, "w1"), (2, "w0")):
-        e = edge(k)
-        for c in range(16):
-            lines.append(f"  meas tran {nm}_{c} when v(xm.xarr.q5_{c})=v(xm.xarr.qb5_{c}) cross=1 td={e}n")
-        lines.append(f"  let t_{nm} = {nm}_0")
-        for c in range(1, 16):
-            lines.append(f"  if {nm}_{c} gt t_{nm}\n    let t_{nm} = {nm}_{c}\n  end")
-        lines.append(f"  let t_{nm} = t_{nm} - {e}e-9")
-    e = edge(3)
-    for c in range(16):
-        lines.append(f"  meas tran r_{c} find v(dout{c}) at={e + 4.5}n")
-    lines.append("  let word = " + " + ".join(f"(r_{c} gt vdd/2)*{1 << c}" for c in range(16)))
-    lines += ["  let t_write = t_w1", "  if t_w0 gt t_write\n    let t_write = t_w0\n  end"]
-    for v in ("t_w1", "t_w0", "t_write", "word"):
-        lines.append(f"  echo {v} = $&{v}")
-    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -249,8 +246,8 @@ def race_bench(addrs=RACE_ADDRS, array: bool = True) -> str:
 
 
 def main() -> int:
-    for name, text in (("tb_macro_read", read_bench()), ("tb_macro_write", write_bench()),
-                       ("tb_macro_march", march_bench()), ("tb_macro_race", race_bench())):
+    for name, text in (("tb_macro_read", read_bench()), ("tb_macro_march", march_bench()),
+                       ("tb_macro_race", race_bench())):
         (HERE / f"{name}.spice").write_text(text)
         print(HERE / f"{name}.spice")
     return 0

@@ -10,7 +10,7 @@ Per corner (tt, ss_m20, ff_85) three benches, written by this module into build/
   are identical circuits in the schematic view and dout loads feed nothing shared). One run per clock slew.
   The other rows' cells start at their DC solution (q = qb, metastable) and draw crowbar current from the
   ideal supply, but their pass gates are off, so the read path does not see them; leakage and energy come
-  from tb_macro_read/tb_macro_write, where every cell starts in a defined state.
+  from tb_macro_read, where every cell starts in a defined state.
 - tb_macro_lib_cons (the input registers): each pin's setup/hold comes from the flip-flop type behind it in
   the macro netlist (pin_flops(): dff_x2 for csb, web, addr*; dff for din*). One group of PER_GROUP probe
   flops per (flop type, data slew); each group has its own copy of the macro's clock buffer (inv_x2, inv_x8)

@@ -4,18 +4,20 @@
 
 Needs the layout (python -m sram.macro.layout writes build/macro/*.mag). Magic flattens the macro in one
 session (the top cell's labels and ports drawn again, plus labels on row 5's storage nodes for
-tb_macro_write), extracts area and coupling capacitance (`ext2spice cthresh`, default 0.1 fF: all 17k
+tb_macro_read's write probes), extracts area and coupling capacitance (`ext2spice cthresh`, default 0.1 fF: all 17k
 couplings of cthresh 0 made the read bench 7x slower for 5 % more access time) and, with extresist,
-resistor networks on every signal net (not on vdd/vss) into build/pex/sram16x16_pex.spice; the run
+resistor networks on every signal net (not on vdd/vss) into build/pex/sram16x16_pex.spice, with each
+coupling capacitor counted once (extresist also adds it to the net's grounded C: magic issue 550, corrected
+by upstream_edges.rowcell.fix_grounded_caps against a plain C extraction of the same flat cell); the run
 stops unless the netlist holds R and C (--c-only: C alone). The schematic benches of
 sram/macro/benches.py are re-run with that netlist in place of the xschem one (same subckt name and
 pin order; bitlines, se, rbl, wl5 and row 5's q/qb carry labels so the probes keep their names; the
-benches' .ic presets of hierarchical nodes are dropped):
+benches' .ic presets are kept only for the labelled storage nodes of rows 4-6):
 
   tb_macro_read at tt, ss_m20, ff_85 -> sram.read_access, sram.sense_margin (bitline differential at
   sense enable minus 3 sigma of the sense-amplifier offset, sigma from build/results/senseamp.json);
   the second word is sampled 9 ns after its clock edge instead of 4.5 ns (the extracted macro is slower);
-  tb_macro_write at tt (--long: every corner) -> sram.write_time;
+  the same runs' writes of rows 4 and 5 (every cell flips) -> sram.write_time at every corner;
   the March C- (rows MARCH_ROWS at tt; --march-rows: other rows; --long: all rows at every corner),
   compared with the Icarus run of sram16x16.v on the same operations -> sram.march_mismatch,
   sram.write_read_errors (tt).
@@ -25,6 +27,7 @@ Writes build/results/macro_pex.json (view "extracted").
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -32,7 +35,7 @@ from pathlib import Path
 from upstream_edges import results, runner
 from upstream_edges.layout_flow import run_magic
 from upstream_edges.runner import Job
-from sram.bitcell.pex import pex_counts
+from sram.bitcell.pex import grounded_caps_fixed, pex_counts
 from sram.macro import benches, views
 from sram.macro.measure import CORNERS, sa_sigma
 
@@ -66,6 +69,9 @@ SCRIPT_RC = """\
 select top cell
 extract do resistance
 extract all
+ext2spice lvs
+ext2spice cthresh {cthresh}
+ext2spice -o sram16x16_flat_c.spice
 ext2sim labels on
 ext2sim
 extresist tolerance {tolerance}
@@ -98,12 +104,12 @@ def flat_tcl(mag: Path) -> str:
     return "\n".join(out) + "\n" + cell_node_labels(lines)
 
 
-WRITE_ROW = 5                    # the row tb_macro_write writes (benches.WRITE_OPS)
+LABEL_ROWS = sorted(benches.PRESET)    # rows tb_macro_read presets (.ic) and writes; 4 and 5 are probed
 
 
-def cell_node_labels(mag_lines: list[str], row: int = WRITE_ROW) -> str:
-    """Tcl: labels xarr.q<row>_<c> / xarr.qb<row>_<c> on the storage nodes of one row, so the flat
-    netlist has the nodes tb_macro_write probes (xm.xarr.q5_0 ...). Drawn on the flat copy only: on
+def cell_node_labels(mag_lines: list[str], rows: list[int] = LABEL_ROWS) -> str:
+    """Tcl: labels xarr.q<row>_<c> / xarr.qb<row>_<c> on the storage nodes of the rows, so the flat
+    netlist has the nodes tb_macro_read presets and probes (xm.xarr.q5_0 ...). Drawn on the flat copy only: on
     the bitcell's q and qb pin squares (li1, bitcell layout.tcl), placed as sram.array.layout places
     the cells (odd rows mirrored in y, even columns in x) at the array instance's offset."""
     from sram.array import layout as arr
@@ -114,12 +120,13 @@ def cell_node_labels(mag_lines: list[str], row: int = WRITE_ROW) -> str:
     x0, y0 = int(tr[3]) * 0.005, int(tr[6]) * 0.005        # internal units (magscale 1 2)
     pins = {"q": (1.425, 0.24), "qb": (arr.W - 1.425, arr.H - 0.24)}    # pin centres in the cell
     out = []
-    for c in range(arr.N):
-        for name, (x, y) in pins.items():
-            yy = (row + 1) * arr.H - y if row % 2 else row * arr.H + y
-            xx, yy = x0 + arr.col_map(c, x), y0 + yy
-            out += [f"box values {xx - 0.02:.3f}um {yy - 0.02:.3f}um {xx + 0.02:.3f}um {yy + 0.02:.3f}um",
-                    f"label xarr.{name}{row}_{c} c locali"]
+    for row in rows:
+        for c in range(arr.N):
+            for name, (x, y) in pins.items():
+                yy = (row + 1) * arr.H - y if row % 2 else row * arr.H + y
+                xx, yy = x0 + arr.col_map(c, x), y0 + yy
+                out += [f"box values {xx - 0.02:.3f}um {yy - 0.02:.3f}um {xx + 0.02:.3f}um {yy + 0.02:.3f}um",
+                        f"label xarr.{name}{row}_{c} c locali"]
     return "\n".join(out) + "\n"
 
 
@@ -148,6 +155,7 @@ def extract(rc: bool, cthresh: float = 0.1, tolerance: float = 10) -> Path:
             raise RuntimeError(f"{src}: ports {ports} are not the macro's pins")
         body = body[:head[0]] + [f".subckt sram16x16 {' '.join(PINS)}"] + body[k + 1:]
         dst.write_text("\n".join(body) + "\n")
+        grounded_caps_fixed(dst, LAYOUT / "sram16x16_flat_c.spice")
     else:
         # the flat netlist has no .subckt line: wrap it with the schematic's pin order
         dst.write_text(f".subckt sram16x16 {' '.join(PINS)}\n" + "\n".join(body) + "\n.ends\n")
@@ -164,14 +172,23 @@ def extract(rc: bool, cthresh: float = 0.1, tolerance: float = 10) -> Path:
     return dst
 
 
-def bench_text(text: str, netlist: Path) -> str:
+def bench_text(text: str, netlist: Path, labelled_rows: list[int] = ()) -> str:
+    """A schematic macro bench on the extracted netlist. Its .ic presets name hierarchical nodes, which the flat
+    netlist lacks (ngspice stops on them): only those of the rows whose storage nodes carry labels on the flat
+    copy (cell_node_labels) are kept; the other cells and the output latches start at the DC solution."""
     inc = ".include ../../build/netlist/sram16x16.spice"
     if inc not in text:
         raise RuntimeError("the macro benches changed their include line; update sram/macro/pex.py")
-    # the schematic benches preset cells and latches by hierarchical name (.ic); the flat extracted netlist has
-    # no such nodes and ngspice stops on them. The read bench writes the words it reads, so none is needed here.
-    text = "\n".join(l for l in text.splitlines() if not l.lower().startswith(".ic ")) + "\n"
-    return text.replace(inc, f".include {netlist}")
+    keep = re.compile(r"v\(xm\.xarr\.qb?(\d+)_\d+\)=\S+")
+    out = []
+    for line in text.splitlines():
+        if line.lower().startswith(".ic "):
+            terms = [m.group(0) for m in keep.finditer(line) if int(m.group(1)) in labelled_rows]
+            if not terms:
+                continue
+            line = ".ic " + " ".join(terms)
+        out.append(line)
+    return "\n".join(out).replace(inc, f".include {netlist}") + "\n"
 
 
 def main(argv=None) -> int:
@@ -180,7 +197,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cthresh", type=float, default=0.1, help="smallest capacitance kept (fF)")
     ap.add_argument("--march-rows", default=None, help="rows of the March C-, e.g. 0,5,10,15 (default: MARCH_ROWS)")
     ap.add_argument("--long", action="store_true",
-                    help="tb_macro_write at every corner and the March C- on every row at tt, ss_m20 and ff_85")
+                    help="the March C- on every row at tt, ss_m20 and ff_85")
     args = ap.parse_args(argv)
     t0 = time.time()
     rc = not args.c_only
@@ -194,9 +211,8 @@ def main(argv=None) -> int:
     e5 = benches.edge(4) + 4.5
     if f"at={e5}n" not in text:
         print("note: the read bench no longer samples word 5 at 4.5 ns; left as it is")
-    read.write_text(bench_text(text.replace(f"at={e5}n", f"at={benches.edge(4) + 9.0}n"), net))
-    write = WORK / "tb_macro_write_pex.spice"
-    write.write_text(bench_text(benches.write_bench(), net))
+    read.write_text(bench_text(text.replace(f"at={e5}n", f"at={benches.edge(4) + 9.0}n"), net,
+                               LABEL_ROWS if rc else []))
     rows = list(range(16)) if args.long else MARCH_ROWS
     if args.march_rows:
         rows = [int(v) for v in args.march_rows.split(",")]
@@ -207,7 +223,6 @@ def main(argv=None) -> int:
     # the March runs longest: first, so that the benches fill the other slot meanwhile
     jobs = [Job(mpath, c, timeout=4 * 3600) for c in (CORNERS if args.long else ["tt"])]
     jobs += [Job(read, c, timeout=3600) for c in CORNERS]
-    jobs += [Job(write, c, timeout=3600) for c in (CORNERS if args.long else ["tt"])]
     done = runner.run_jobs(jobs)
     sig = sa_sigma()
     m = results.measurement
@@ -226,16 +241,15 @@ def main(argv=None) -> int:
                               f"min bitline differential at se {dv:.0f} mV - 3 x {s:.2f} mV ({src}); {note}"))
             print(f"  read {c:7s}: t_access {v['t_access'] * 1e9:.3f} ns, t_se {v['t_se'] * 1e9:.3f} ns, "
                   f"dv_min {dv:.0f} mV, words {int(v['word4']):04x}/{int(v['word5']):04x}")
-        elif stem == "tb_macro_write_pex":
-            want = benches.WRITE_OPS[-2][2]          # the last word written, read back
-            ok = int(v["word"]) == want
-            note = (f"tb_macro_write on the extracted macro ({kind}, {counts}): clk 50 % to the last of row "
-                    f"{WRITE_ROW}'s 16 cells' q/qb crossing, 0->1 {v['t_w1'] * 1e9:.3f} ns, 1->0 "
-                    f"{v['t_w0'] * 1e9:.3f} ns; read back {int(v['word']):04x}")
+            # the rows written are read back: a wrong word fails the write as well as the read
+            note = (f"tb_macro_read's writes of rows 4 and 5 on the extracted macro ({kind}, {counts}), each "
+                    f"flipping all 16 cells (8 each way): clk 50 % to the last cell's q/qb crossing, 0->1 "
+                    f"{v['t_w1'] * 1e9:.3f} ns, 1->0 {v['t_w0'] * 1e9:.3f} ns; words read back "
+                    f"{int(v['word4']):04x}/{int(v['word5']):04x}")
             rows_out.append(m("sram.write_time", c, "extracted", v["t_write"] * 1e9 if ok else 99.0,
-                              note + ("" if ok else " WRONG WORD")))
+                              note + ("" if ok else " WRONG WORDS")))
             print(f"  write {c:7s}: t_write {v['t_write'] * 1e9:.3f} ns (0->1 {v['t_w1'] * 1e9:.3f}, "
-                  f"1->0 {v['t_w0'] * 1e9:.3f}), read back {int(v['word']):04x}")
+                  f"1->0 {v['t_w0'] * 1e9:.3f})")
     want = [w for _, w in views.verilog_reads(ops)]
     for r in done:
         if Path(r.job.bench).stem != "tb_macro_march_pex":
