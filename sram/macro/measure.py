@@ -112,7 +112,9 @@ def main(argv=None) -> int:
     netlist(HERE / "sram16x16.sch")
     (HERE / "tb_macro_read.spice").write_text(benches.read_bench())
     (HERE / "tb_macro_march.spice").write_text(benches.march_bench(args.march_period))
-    (HERE / "tb_macro_race.spice").write_text(benches.race_bench())
+    # short form: the race bench without the array (the same race to 0.01 ps at ff_85 for a third of the CPU,
+    # docs/ci-budget.md; the old word line's peak is then that of an unloaded line); --long: with the array
+    (HERE / "tb_macro_race.spice").write_text(benches.race_bench(array=args.long))
     (HERE / "tb_macro_race_mc.spice").write_text(benches.race_bench(benches.RACE_MC_ADDRS, array=False))
     n_race = args.race_mc if args.race_mc is not None else (20 if args.long else 6)
     race_corners = args.race_corners or (CORNERS if args.long else [RACE_WORST])
@@ -276,7 +278,7 @@ def liberty_section() -> list[str]:
     return L + [""]
 
 
-def race_section(race: dict) -> list[str]:
+def race_section(race: dict, long: bool = True) -> list[str]:
     a = " -> ".join(map(str, benches.RACE_ADDRS))
     L = ["## Decoder race", "",
          "The address registers (dff_x2) and the predecoders (NAND2 + inv_x4) race the clock delay chain (inv_dly,",
@@ -297,7 +299,9 @@ def race_section(race: dict) -> list[str]:
               "- | - | - | -")
         L.append(f"| {c} | {r['min']:.0f} | {', '.join(f'{x:.0f}' for x in r['all'])} | {r['glitch']:.0f} | {mc} |")
     return L + ["", "The old word line's peak stays at the noise floor: the stale row's NAND3 is already off when wlen",
-                "arrives. The short form (CI) runs the race and its Monte Carlo at ff_85 only (the thinnest corner), "
+                "arrives. " + ("" if long else "This run is the short form: `tb_macro_race` without the array, so "
+                "the peak is that of an unloaded word line (the race itself is the same with and without the "
+                "array: docs/ci-budget.md). ") + "The short form (CI) runs the race and its Monte Carlo at ff_85 only (the thinnest corner), "
                 "`--long` at all three.", ""]
 
 
@@ -405,7 +409,7 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
               f"of row 5 = 5555 over latches holding aaaa, 10 fF per dout): smallest bitline differential at sense "
               f"enable {mc['dv_min']:.0f} mV (mean {mc['dv_mean']:.0f} mV), latest sense enable {mc['tse_max']:.3f} ns, "
               f"slowest dout {mc['acc_max']:.3f} ns, {mc['wrong_bits']} wrong bits.", ""]
-    L += race_section(race)
+    L += race_section(race, long)
     L += liberty_section()
     L += [f"Wall time of this run: {wall:.0f} s." if wall is not None else
           "Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the March line below.", "", "![read](figures/read.png)", "",
