@@ -32,3 +32,14 @@ def test_floor_and_chain(tmp_path):
     assert ci_budget.estimate(drv, {"c": {"b"}}, 1)["estimate"] == 450
     text = "\n".join(ci_budget.table(drv, 2, est))
     assert "| b | 300 |" in text and "**450**" in text
+
+
+def test_later_logs_replace_a_drivers_figures(tmp_path, capsys):
+    full, part = tmp_path / "full", tmp_path / "part"
+    full.mkdir()
+    part.mkdir()
+    write_logs(full, {"a": (100, [("ngspice", "a1", 90)]), "b": (50, [("ngspice", "b1", 45)])})
+    write_logs(part, {"a": (40, [("ngspice", "a1", 35)])})
+    assert ci_budget.main(["--cores", "2", "--logs", str(full), "--logs", str(part)]) == 0
+    out = capsys.readouterr().out
+    assert "| a | 40 |" in out and "| b | 50 |" in out and "**90**" in out

@@ -1,6 +1,6 @@
 """CPU budget of the bench stage, from the logs of the last `make benches`, and its wall time on N idle cores.
 
-    python -m upstream_edges.ci_budget [--cores 2] [--after "a:b ..."] [--markdown]
+    python -m upstream_edges.ci_budget [--cores 2] [--after "a:b ..."] [--logs DIR ...]
 
 Reads build/logs/bench_times.json (per driver: CPU from wait4 = the driver's Python plus every tool it
 waited for) and build/logs/tool_cpu/<driver>.tsv (one line per ngspice, Magic or netgen run: tool, job,
@@ -12,6 +12,9 @@ they give the bench stage on a 2-core CI machine:
              driver taking at least its longest single job plus its own Python and netlisting time, or
              its tool CPU / cores if that is more;
   estimate = max(floor, path).
+
+With several --logs folders (e.g. a full run, then a run of a few drivers after a change), a driver's
+figures come from the last folder that ran it.
 """
 from __future__ import annotations
 
@@ -96,9 +99,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cores", type=int, default=2)
     ap.add_argument("--after", default="", help="driver:prerequisite pairs, as make benches passes them")
-    ap.add_argument("--logs", type=Path, default=LOGS)
+    ap.add_argument("--logs", type=Path, action="append", help="logs folder(s), later ones win (default build/logs)")
     args = ap.parse_args(argv)
-    drivers = load(args.logs)
+    drivers = {}
+    for folder in args.logs or [LOGS]:
+        drivers.update(load(folder))
     pairs = " ".join(p for p in args.after.split() if all(x in drivers for x in p.split(":")))
     est = estimate(drivers, parse_after(pairs, list(drivers)), args.cores)
     print("\n".join(table(drivers, args.cores, est)))

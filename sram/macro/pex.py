@@ -3,15 +3,15 @@
     python -m sram.macro.pex [--c-only] [--cthresh 0.1] [--march-rows 0,5,10,15] [--long]
 
 Needs the layout (python -m sram.macro.layout writes build/macro/*.mag). Magic flattens the macro in one
-session (the top cell's labels and ports drawn again, plus labels on row 5's storage nodes for
-tb_macro_read's write probes), extracts area and coupling capacitance (`ext2spice cthresh`, default 0.1 fF: all 17k
+session (the top cell's labels and ports drawn again, plus labels on the storage nodes of rows 4-6, which
+tb_macro_read presets and probes), extracts area and coupling capacitance (`ext2spice cthresh`, default 0.1 fF: all 17k
 couplings of cthresh 0 made the read bench 7x slower for 5 % more access time) and, with extresist,
 resistor networks on every signal net (not on vdd/vss) into build/pex/sram16x16_pex.spice, with each
 coupling capacitor counted once (extresist also adds it to the net's grounded C: magic issue 550, corrected
 by upstream_edges.rowcell.fix_grounded_caps against a plain C extraction of the same flat cell); the run
 stops unless the netlist holds R and C (--c-only: C alone). The schematic benches of
 sram/macro/benches.py are re-run with that netlist in place of the xschem one (same subckt name and
-pin order; bitlines, se, rbl, wl5 and row 5's q/qb carry labels so the probes keep their names; the
+pin order; bitlines, se, rbl, wl5 and rows 4-6's q/qb carry labels so the probes keep their names; the
 benches' .ic presets are kept only for the labelled storage nodes of rows 4-6):
 
   tb_macro_read at tt, ss_m20, ff_85 -> sram.read_access, sram.sense_margin (bitline differential at
