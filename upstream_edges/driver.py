@@ -15,9 +15,6 @@ from . import runner
 # a Monte Carlo job is split into this many processes whatever UE_JOBS is, so the run set (seeds
 # seed*1000 + chunk) does not depend on the machine
 MC_CHUNKS = 4
-# a small bench's run costs far less than the ~4.5 s library load every ngspice process pays: its set
-# runs in one process (seed as given, no split), which holds the same runs for a third of the CPU
-ONE_PROCESS = 1
 
 
 def parser(doc: str, mc: int | None = None, long_help: str = "long form (the default is the CI short form)",

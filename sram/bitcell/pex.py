@@ -28,7 +28,7 @@ import sys
 import time
 from pathlib import Path
 
-from upstream_edges import driver, results, runner
+from upstream_edges import results, runner
 from upstream_edges.layout_flow import run_magic
 from upstream_edges.rowcell import fix_grounded_caps
 from upstream_edges.runner import Job
@@ -36,7 +36,7 @@ from upstream_edges.runner import Job
 HERE = Path(__file__).resolve().parent
 WORK = runner.BUILD / "pex"
 MC_CORNERS = ["ss_m20", "ss_85"]
-MC_CHUNKS = driver.ONE_PROCESS     # a run costs ~0.1-0.4 s against the ~4.5 s library load of a process
+MC_CHUNKS = 4
 
 PEX_SCRIPT = """\
 source {layout}
