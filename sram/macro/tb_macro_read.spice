@@ -1,4 +1,4 @@
-* tb_macro_read: write ~X, X, ~X (X = 5555) at rows 4, 5, 6; read row 4 then row 5. t_access = clk rising (50 %) to the last dout bit crossing vdd/2; dv_min = smallest |bl - blb| over the 16 columns when se crosses vdd/2; word4/word5 = words read.
+* tb_macro_read: write ~X, X, ~X (X = 5555) at rows 4, 5, 6, which start as their complement (every write flips all 16 cells); read row 4 then row 5. t_access = clk rising (50 %) to the last dout bit crossing vdd/2; dv_min = smallest |bl - blb| over the 16 columns when se crosses vdd/2; word4/word5 = words read; t_w1/t_w0 = clk rising (50 %) to the last cell of rows 4 and 5 going 0->1 / 1->0 whose q and qb cross; t_write = the larger.
 .include ../../build/netlist/sram16x16.spice
 vdd vdd 0 {vdd}
 xm clk csb web addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
@@ -45,9 +45,9 @@ vd15 din15 0 pwl(0.0000n '0*vdd' 0.0250n '0*vdd' 0.0750n '1*vdd' 10.0250n '1*vdd
 .ic v(xm.xarr.q1_0)={1*vdd} v(xm.xarr.qb1_0)={0*vdd} v(xm.xarr.q1_1)={0*vdd} v(xm.xarr.qb1_1)={1*vdd} v(xm.xarr.q1_2)={1*vdd} v(xm.xarr.qb1_2)={0*vdd} v(xm.xarr.q1_3)={0*vdd} v(xm.xarr.qb1_3)={1*vdd} v(xm.xarr.q1_4)={1*vdd} v(xm.xarr.qb1_4)={0*vdd} v(xm.xarr.q1_5)={0*vdd} v(xm.xarr.qb1_5)={1*vdd} v(xm.xarr.q1_6)={1*vdd} v(xm.xarr.qb1_6)={0*vdd} v(xm.xarr.q1_7)={0*vdd} v(xm.xarr.qb1_7)={1*vdd} v(xm.xarr.q1_8)={1*vdd} v(xm.xarr.qb1_8)={0*vdd} v(xm.xarr.q1_9)={0*vdd} v(xm.xarr.qb1_9)={1*vdd} v(xm.xarr.q1_10)={1*vdd} v(xm.xarr.qb1_10)={0*vdd} v(xm.xarr.q1_11)={0*vdd} v(xm.xarr.qb1_11)={1*vdd} v(xm.xarr.q1_12)={1*vdd} v(xm.xarr.qb1_12)={0*vdd} v(xm.xarr.q1_13)={0*vdd} v(xm.xarr.qb1_13)={1*vdd} v(xm.xarr.q1_14)={1*vdd} v(xm.xarr.qb1_14)={0*vdd} v(xm.xarr.q1_15)={0*vdd} v(xm.xarr.qb1_15)={1*vdd}
 .ic v(xm.xarr.q2_0)={0*vdd} v(xm.xarr.qb2_0)={1*vdd} v(xm.xarr.q2_1)={1*vdd} v(xm.xarr.qb2_1)={0*vdd} v(xm.xarr.q2_2)={0*vdd} v(xm.xarr.qb2_2)={1*vdd} v(xm.xarr.q2_3)={1*vdd} v(xm.xarr.qb2_3)={0*vdd} v(xm.xarr.q2_4)={0*vdd} v(xm.xarr.qb2_4)={1*vdd} v(xm.xarr.q2_5)={1*vdd} v(xm.xarr.qb2_5)={0*vdd} v(xm.xarr.q2_6)={0*vdd} v(xm.xarr.qb2_6)={1*vdd} v(xm.xarr.q2_7)={1*vdd} v(xm.xarr.qb2_7)={0*vdd} v(xm.xarr.q2_8)={0*vdd} v(xm.xarr.qb2_8)={1*vdd} v(xm.xarr.q2_9)={1*vdd} v(xm.xarr.qb2_9)={0*vdd} v(xm.xarr.q2_10)={0*vdd} v(xm.xarr.qb2_10)={1*vdd} v(xm.xarr.q2_11)={1*vdd} v(xm.xarr.qb2_11)={0*vdd} v(xm.xarr.q2_12)={0*vdd} v(xm.xarr.qb2_12)={1*vdd} v(xm.xarr.q2_13)={1*vdd} v(xm.xarr.qb2_13)={0*vdd} v(xm.xarr.q2_14)={0*vdd} v(xm.xarr.qb2_14)={1*vdd} v(xm.xarr.q2_15)={1*vdd} v(xm.xarr.qb2_15)={0*vdd}
 .ic v(xm.xarr.q3_0)={1*vdd} v(xm.xarr.qb3_0)={0*vdd} v(xm.xarr.q3_1)={0*vdd} v(xm.xarr.qb3_1)={1*vdd} v(xm.xarr.q3_2)={1*vdd} v(xm.xarr.qb3_2)={0*vdd} v(xm.xarr.q3_3)={0*vdd} v(xm.xarr.qb3_3)={1*vdd} v(xm.xarr.q3_4)={1*vdd} v(xm.xarr.qb3_4)={0*vdd} v(xm.xarr.q3_5)={0*vdd} v(xm.xarr.qb3_5)={1*vdd} v(xm.xarr.q3_6)={1*vdd} v(xm.xarr.qb3_6)={0*vdd} v(xm.xarr.q3_7)={0*vdd} v(xm.xarr.qb3_7)={1*vdd} v(xm.xarr.q3_8)={1*vdd} v(xm.xarr.qb3_8)={0*vdd} v(xm.xarr.q3_9)={0*vdd} v(xm.xarr.qb3_9)={1*vdd} v(xm.xarr.q3_10)={1*vdd} v(xm.xarr.qb3_10)={0*vdd} v(xm.xarr.q3_11)={0*vdd} v(xm.xarr.qb3_11)={1*vdd} v(xm.xarr.q3_12)={1*vdd} v(xm.xarr.qb3_12)={0*vdd} v(xm.xarr.q3_13)={0*vdd} v(xm.xarr.qb3_13)={1*vdd} v(xm.xarr.q3_14)={1*vdd} v(xm.xarr.qb3_14)={0*vdd} v(xm.xarr.q3_15)={0*vdd} v(xm.xarr.qb3_15)={1*vdd}
-.ic v(xm.xarr.q4_0)={0*vdd} v(xm.xarr.qb4_0)={1*vdd} v(xm.xarr.q4_1)={1*vdd} v(xm.xarr.qb4_1)={0*vdd} v(xm.xarr.q4_2)={0*vdd} v(xm.xarr.qb4_2)={1*vdd} v(xm.xarr.q4_3)={1*vdd} v(xm.xarr.qb4_3)={0*vdd} v(xm.xarr.q4_4)={0*vdd} v(xm.xarr.qb4_4)={1*vdd} v(xm.xarr.q4_5)={1*vdd} v(xm.xarr.qb4_5)={0*vdd} v(xm.xarr.q4_6)={0*vdd} v(xm.xarr.qb4_6)={1*vdd} v(xm.xarr.q4_7)={1*vdd} v(xm.xarr.qb4_7)={0*vdd} v(xm.xarr.q4_8)={0*vdd} v(xm.xarr.qb4_8)={1*vdd} v(xm.xarr.q4_9)={1*vdd} v(xm.xarr.qb4_9)={0*vdd} v(xm.xarr.q4_10)={0*vdd} v(xm.xarr.qb4_10)={1*vdd} v(xm.xarr.q4_11)={1*vdd} v(xm.xarr.qb4_11)={0*vdd} v(xm.xarr.q4_12)={0*vdd} v(xm.xarr.qb4_12)={1*vdd} v(xm.xarr.q4_13)={1*vdd} v(xm.xarr.qb4_13)={0*vdd} v(xm.xarr.q4_14)={0*vdd} v(xm.xarr.qb4_14)={1*vdd} v(xm.xarr.q4_15)={1*vdd} v(xm.xarr.qb4_15)={0*vdd}
-.ic v(xm.xarr.q5_0)={1*vdd} v(xm.xarr.qb5_0)={0*vdd} v(xm.xarr.q5_1)={0*vdd} v(xm.xarr.qb5_1)={1*vdd} v(xm.xarr.q5_2)={1*vdd} v(xm.xarr.qb5_2)={0*vdd} v(xm.xarr.q5_3)={0*vdd} v(xm.xarr.qb5_3)={1*vdd} v(xm.xarr.q5_4)={1*vdd} v(xm.xarr.qb5_4)={0*vdd} v(xm.xarr.q5_5)={0*vdd} v(xm.xarr.qb5_5)={1*vdd} v(xm.xarr.q5_6)={1*vdd} v(xm.xarr.qb5_6)={0*vdd} v(xm.xarr.q5_7)={0*vdd} v(xm.xarr.qb5_7)={1*vdd} v(xm.xarr.q5_8)={1*vdd} v(xm.xarr.qb5_8)={0*vdd} v(xm.xarr.q5_9)={0*vdd} v(xm.xarr.qb5_9)={1*vdd} v(xm.xarr.q5_10)={1*vdd} v(xm.xarr.qb5_10)={0*vdd} v(xm.xarr.q5_11)={0*vdd} v(xm.xarr.qb5_11)={1*vdd} v(xm.xarr.q5_12)={1*vdd} v(xm.xarr.qb5_12)={0*vdd} v(xm.xarr.q5_13)={0*vdd} v(xm.xarr.qb5_13)={1*vdd} v(xm.xarr.q5_14)={1*vdd} v(xm.xarr.qb5_14)={0*vdd} v(xm.xarr.q5_15)={0*vdd} v(xm.xarr.qb5_15)={1*vdd}
-.ic v(xm.xarr.q6_0)={0*vdd} v(xm.xarr.qb6_0)={1*vdd} v(xm.xarr.q6_1)={1*vdd} v(xm.xarr.qb6_1)={0*vdd} v(xm.xarr.q6_2)={0*vdd} v(xm.xarr.qb6_2)={1*vdd} v(xm.xarr.q6_3)={1*vdd} v(xm.xarr.qb6_3)={0*vdd} v(xm.xarr.q6_4)={0*vdd} v(xm.xarr.qb6_4)={1*vdd} v(xm.xarr.q6_5)={1*vdd} v(xm.xarr.qb6_5)={0*vdd} v(xm.xarr.q6_6)={0*vdd} v(xm.xarr.qb6_6)={1*vdd} v(xm.xarr.q6_7)={1*vdd} v(xm.xarr.qb6_7)={0*vdd} v(xm.xarr.q6_8)={0*vdd} v(xm.xarr.qb6_8)={1*vdd} v(xm.xarr.q6_9)={1*vdd} v(xm.xarr.qb6_9)={0*vdd} v(xm.xarr.q6_10)={0*vdd} v(xm.xarr.qb6_10)={1*vdd} v(xm.xarr.q6_11)={1*vdd} v(xm.xarr.qb6_11)={0*vdd} v(xm.xarr.q6_12)={0*vdd} v(xm.xarr.qb6_12)={1*vdd} v(xm.xarr.q6_13)={1*vdd} v(xm.xarr.qb6_13)={0*vdd} v(xm.xarr.q6_14)={0*vdd} v(xm.xarr.qb6_14)={1*vdd} v(xm.xarr.q6_15)={1*vdd} v(xm.xarr.qb6_15)={0*vdd}
+.ic v(xm.xarr.q4_0)={1*vdd} v(xm.xarr.qb4_0)={0*vdd} v(xm.xarr.q4_1)={0*vdd} v(xm.xarr.qb4_1)={1*vdd} v(xm.xarr.q4_2)={1*vdd} v(xm.xarr.qb4_2)={0*vdd} v(xm.xarr.q4_3)={0*vdd} v(xm.xarr.qb4_3)={1*vdd} v(xm.xarr.q4_4)={1*vdd} v(xm.xarr.qb4_4)={0*vdd} v(xm.xarr.q4_5)={0*vdd} v(xm.xarr.qb4_5)={1*vdd} v(xm.xarr.q4_6)={1*vdd} v(xm.xarr.qb4_6)={0*vdd} v(xm.xarr.q4_7)={0*vdd} v(xm.xarr.qb4_7)={1*vdd} v(xm.xarr.q4_8)={1*vdd} v(xm.xarr.qb4_8)={0*vdd} v(xm.xarr.q4_9)={0*vdd} v(xm.xarr.qb4_9)={1*vdd} v(xm.xarr.q4_10)={1*vdd} v(xm.xarr.qb4_10)={0*vdd} v(xm.xarr.q4_11)={0*vdd} v(xm.xarr.qb4_11)={1*vdd} v(xm.xarr.q4_12)={1*vdd} v(xm.xarr.qb4_12)={0*vdd} v(xm.xarr.q4_13)={0*vdd} v(xm.xarr.qb4_13)={1*vdd} v(xm.xarr.q4_14)={1*vdd} v(xm.xarr.qb4_14)={0*vdd} v(xm.xarr.q4_15)={0*vdd} v(xm.xarr.qb4_15)={1*vdd}
+.ic v(xm.xarr.q5_0)={0*vdd} v(xm.xarr.qb5_0)={1*vdd} v(xm.xarr.q5_1)={1*vdd} v(xm.xarr.qb5_1)={0*vdd} v(xm.xarr.q5_2)={0*vdd} v(xm.xarr.qb5_2)={1*vdd} v(xm.xarr.q5_3)={1*vdd} v(xm.xarr.qb5_3)={0*vdd} v(xm.xarr.q5_4)={0*vdd} v(xm.xarr.qb5_4)={1*vdd} v(xm.xarr.q5_5)={1*vdd} v(xm.xarr.qb5_5)={0*vdd} v(xm.xarr.q5_6)={0*vdd} v(xm.xarr.qb5_6)={1*vdd} v(xm.xarr.q5_7)={1*vdd} v(xm.xarr.qb5_7)={0*vdd} v(xm.xarr.q5_8)={0*vdd} v(xm.xarr.qb5_8)={1*vdd} v(xm.xarr.q5_9)={1*vdd} v(xm.xarr.qb5_9)={0*vdd} v(xm.xarr.q5_10)={0*vdd} v(xm.xarr.qb5_10)={1*vdd} v(xm.xarr.q5_11)={1*vdd} v(xm.xarr.qb5_11)={0*vdd} v(xm.xarr.q5_12)={0*vdd} v(xm.xarr.qb5_12)={1*vdd} v(xm.xarr.q5_13)={1*vdd} v(xm.xarr.qb5_13)={0*vdd} v(xm.xarr.q5_14)={0*vdd} v(xm.xarr.qb5_14)={1*vdd} v(xm.xarr.q5_15)={1*vdd} v(xm.xarr.qb5_15)={0*vdd}
+.ic v(xm.xarr.q6_0)={1*vdd} v(xm.xarr.qb6_0)={0*vdd} v(xm.xarr.q6_1)={0*vdd} v(xm.xarr.qb6_1)={1*vdd} v(xm.xarr.q6_2)={1*vdd} v(xm.xarr.qb6_2)={0*vdd} v(xm.xarr.q6_3)={0*vdd} v(xm.xarr.qb6_3)={1*vdd} v(xm.xarr.q6_4)={1*vdd} v(xm.xarr.qb6_4)={0*vdd} v(xm.xarr.q6_5)={0*vdd} v(xm.xarr.qb6_5)={1*vdd} v(xm.xarr.q6_6)={1*vdd} v(xm.xarr.qb6_6)={0*vdd} v(xm.xarr.q6_7)={0*vdd} v(xm.xarr.qb6_7)={1*vdd} v(xm.xarr.q6_8)={1*vdd} v(xm.xarr.qb6_8)={0*vdd} v(xm.xarr.q6_9)={0*vdd} v(xm.xarr.qb6_9)={1*vdd} v(xm.xarr.q6_10)={1*vdd} v(xm.xarr.qb6_10)={0*vdd} v(xm.xarr.q6_11)={0*vdd} v(xm.xarr.qb6_11)={1*vdd} v(xm.xarr.q6_12)={1*vdd} v(xm.xarr.qb6_12)={0*vdd} v(xm.xarr.q6_13)={0*vdd} v(xm.xarr.qb6_13)={1*vdd} v(xm.xarr.q6_14)={1*vdd} v(xm.xarr.qb6_14)={0*vdd} v(xm.xarr.q6_15)={0*vdd} v(xm.xarr.qb6_15)={1*vdd}
 .ic v(xm.xarr.q7_0)={1*vdd} v(xm.xarr.qb7_0)={0*vdd} v(xm.xarr.q7_1)={0*vdd} v(xm.xarr.qb7_1)={1*vdd} v(xm.xarr.q7_2)={1*vdd} v(xm.xarr.qb7_2)={0*vdd} v(xm.xarr.q7_3)={0*vdd} v(xm.xarr.qb7_3)={1*vdd} v(xm.xarr.q7_4)={1*vdd} v(xm.xarr.qb7_4)={0*vdd} v(xm.xarr.q7_5)={0*vdd} v(xm.xarr.qb7_5)={1*vdd} v(xm.xarr.q7_6)={1*vdd} v(xm.xarr.qb7_6)={0*vdd} v(xm.xarr.q7_7)={0*vdd} v(xm.xarr.qb7_7)={1*vdd} v(xm.xarr.q7_8)={1*vdd} v(xm.xarr.qb7_8)={0*vdd} v(xm.xarr.q7_9)={0*vdd} v(xm.xarr.qb7_9)={1*vdd} v(xm.xarr.q7_10)={1*vdd} v(xm.xarr.qb7_10)={0*vdd} v(xm.xarr.q7_11)={0*vdd} v(xm.xarr.qb7_11)={1*vdd} v(xm.xarr.q7_12)={1*vdd} v(xm.xarr.qb7_12)={0*vdd} v(xm.xarr.q7_13)={0*vdd} v(xm.xarr.qb7_13)={1*vdd} v(xm.xarr.q7_14)={1*vdd} v(xm.xarr.qb7_14)={0*vdd} v(xm.xarr.q7_15)={0*vdd} v(xm.xarr.qb7_15)={1*vdd}
 .ic v(xm.xarr.q8_0)={0*vdd} v(xm.xarr.qb8_0)={1*vdd} v(xm.xarr.q8_1)={1*vdd} v(xm.xarr.qb8_1)={0*vdd} v(xm.xarr.q8_2)={0*vdd} v(xm.xarr.qb8_2)={1*vdd} v(xm.xarr.q8_3)={1*vdd} v(xm.xarr.qb8_3)={0*vdd} v(xm.xarr.q8_4)={0*vdd} v(xm.xarr.qb8_4)={1*vdd} v(xm.xarr.q8_5)={1*vdd} v(xm.xarr.qb8_5)={0*vdd} v(xm.xarr.q8_6)={0*vdd} v(xm.xarr.qb8_6)={1*vdd} v(xm.xarr.q8_7)={1*vdd} v(xm.xarr.qb8_7)={0*vdd} v(xm.xarr.q8_8)={0*vdd} v(xm.xarr.qb8_8)={1*vdd} v(xm.xarr.q8_9)={1*vdd} v(xm.xarr.qb8_9)={0*vdd} v(xm.xarr.q8_10)={0*vdd} v(xm.xarr.qb8_10)={1*vdd} v(xm.xarr.q8_11)={1*vdd} v(xm.xarr.qb8_11)={0*vdd} v(xm.xarr.q8_12)={0*vdd} v(xm.xarr.qb8_12)={1*vdd} v(xm.xarr.q8_13)={1*vdd} v(xm.xarr.qb8_13)={0*vdd} v(xm.xarr.q8_14)={0*vdd} v(xm.xarr.qb8_14)={1*vdd} v(xm.xarr.q8_15)={1*vdd} v(xm.xarr.qb8_15)={0*vdd}
 .ic v(xm.xarr.q9_0)={1*vdd} v(xm.xarr.qb9_0)={0*vdd} v(xm.xarr.q9_1)={0*vdd} v(xm.xarr.qb9_1)={1*vdd} v(xm.xarr.q9_2)={1*vdd} v(xm.xarr.qb9_2)={0*vdd} v(xm.xarr.q9_3)={0*vdd} v(xm.xarr.qb9_3)={1*vdd} v(xm.xarr.q9_4)={1*vdd} v(xm.xarr.qb9_4)={0*vdd} v(xm.xarr.q9_5)={0*vdd} v(xm.xarr.qb9_5)={1*vdd} v(xm.xarr.q9_6)={1*vdd} v(xm.xarr.qb9_6)={0*vdd} v(xm.xarr.q9_7)={0*vdd} v(xm.xarr.qb9_7)={1*vdd} v(xm.xarr.q9_8)={1*vdd} v(xm.xarr.qb9_8)={0*vdd} v(xm.xarr.q9_9)={0*vdd} v(xm.xarr.qb9_9)={1*vdd} v(xm.xarr.q9_10)={1*vdd} v(xm.xarr.qb9_10)={0*vdd} v(xm.xarr.q9_11)={0*vdd} v(xm.xarr.qb9_11)={1*vdd} v(xm.xarr.q9_12)={1*vdd} v(xm.xarr.qb9_12)={0*vdd} v(xm.xarr.q9_13)={0*vdd} v(xm.xarr.qb9_13)={1*vdd} v(xm.xarr.q9_14)={1*vdd} v(xm.xarr.qb9_14)={0*vdd} v(xm.xarr.q9_15)={0*vdd} v(xm.xarr.qb9_15)={1*vdd}
@@ -60,7 +60,7 @@ vd15 din15 0 pwl(0.0000n '0*vdd' 0.0250n '0*vdd' 0.0750n '1*vdd' 10.0250n '1*vdd
 .ic v(xm.xcol0.xol.q)=0 v(xm.xcol0.xol.qb)={vdd} v(xm.xcol1.xol.q)=0 v(xm.xcol1.xol.qb)={vdd} v(xm.xcol2.xol.q)=0 v(xm.xcol2.xol.qb)={vdd} v(xm.xcol3.xol.q)=0 v(xm.xcol3.xol.qb)={vdd} v(xm.xcol4.xol.q)=0 v(xm.xcol4.xol.qb)={vdd} v(xm.xcol5.xol.q)=0 v(xm.xcol5.xol.qb)={vdd} v(xm.xcol6.xol.q)=0 v(xm.xcol6.xol.qb)={vdd} v(xm.xcol7.xol.q)=0 v(xm.xcol7.xol.qb)={vdd} v(xm.xcol8.xol.q)=0 v(xm.xcol8.xol.qb)={vdd} v(xm.xcol9.xol.q)=0 v(xm.xcol9.xol.qb)={vdd} v(xm.xcol10.xol.q)=0 v(xm.xcol10.xol.qb)={vdd} v(xm.xcol11.xol.q)=0 v(xm.xcol11.xol.qb)={vdd} v(xm.xcol12.xol.q)=0 v(xm.xcol12.xol.qb)={vdd} v(xm.xcol13.xol.q)=0 v(xm.xcol13.xol.qb)={vdd} v(xm.xcol14.xol.q)=0 v(xm.xcol14.xol.qb)={vdd} v(xm.xcol15.xol.q)=0 v(xm.xcol15.xol.qb)={vdd}
 .option method=gear reltol=2e-3 klu
 .control
-  save clk xm.se xm.wl5 xm.rbl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14 xm.bl15 xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11 xm.blb12 xm.blb13 xm.blb14 xm.blb15 vdd#branch
+  save clk xm.se xm.wl5 xm.rbl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14 xm.bl15 xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11 xm.blb12 xm.blb13 xm.blb14 xm.blb15 xm.xarr.q4_0 xm.xarr.q4_1 xm.xarr.q4_2 xm.xarr.q4_3 xm.xarr.q4_4 xm.xarr.q4_5 xm.xarr.q4_6 xm.xarr.q4_7 xm.xarr.q4_8 xm.xarr.q4_9 xm.xarr.q4_10 xm.xarr.q4_11 xm.xarr.q4_12 xm.xarr.q4_13 xm.xarr.q4_14 xm.xarr.q4_15 xm.xarr.qb4_0 xm.xarr.qb4_1 xm.xarr.qb4_2 xm.xarr.qb4_3 xm.xarr.qb4_4 xm.xarr.qb4_5 xm.xarr.qb4_6 xm.xarr.qb4_7 xm.xarr.qb4_8 xm.xarr.qb4_9 xm.xarr.qb4_10 xm.xarr.qb4_11 xm.xarr.qb4_12 xm.xarr.qb4_13 xm.xarr.qb4_14 xm.xarr.qb4_15 xm.xarr.q5_0 xm.xarr.q5_1 xm.xarr.q5_2 xm.xarr.q5_3 xm.xarr.q5_4 xm.xarr.q5_5 xm.xarr.q5_6 xm.xarr.q5_7 xm.xarr.q5_8 xm.xarr.q5_9 xm.xarr.q5_10 xm.xarr.q5_11 xm.xarr.q5_12 xm.xarr.q5_13 xm.xarr.q5_14 xm.xarr.q5_15 xm.xarr.qb5_0 xm.xarr.qb5_1 xm.xarr.qb5_2 xm.xarr.qb5_3 xm.xarr.qb5_4 xm.xarr.qb5_5 xm.xarr.qb5_6 xm.xarr.qb5_7 xm.xarr.qb5_8 xm.xarr.qb5_9 xm.xarr.qb5_10 xm.xarr.qb5_11 xm.xarr.qb5_12 xm.xarr.qb5_13 xm.xarr.qb5_14 xm.xarr.qb5_15 vdd#branch
   tran 10p 55.0n 0 100p
   meas tran q_read integ i(vdd) from=43.0n to=53.0n
   let q_read_c = -q_read
@@ -245,11 +245,177 @@ vd15 din15 0 pwl(0.0000n '0*vdd' 0.0250n '0*vdd' 0.0750n '1*vdd' 10.0250n '1*vdd
   let t_se = tse - 45.0e-9
   let word4 = (r4_0 gt vdd/2)*1 + (r4_1 gt vdd/2)*2 + (r4_2 gt vdd/2)*4 + (r4_3 gt vdd/2)*8 + (r4_4 gt vdd/2)*16 + (r4_5 gt vdd/2)*32 + (r4_6 gt vdd/2)*64 + (r4_7 gt vdd/2)*128 + (r4_8 gt vdd/2)*256 + (r4_9 gt vdd/2)*512 + (r4_10 gt vdd/2)*1024 + (r4_11 gt vdd/2)*2048 + (r4_12 gt vdd/2)*4096 + (r4_13 gt vdd/2)*8192 + (r4_14 gt vdd/2)*16384 + (r4_15 gt vdd/2)*32768
   let word5 = (r5_0 gt vdd/2)*1 + (r5_1 gt vdd/2)*2 + (r5_2 gt vdd/2)*4 + (r5_3 gt vdd/2)*8 + (r5_4 gt vdd/2)*16 + (r5_5 gt vdd/2)*32 + (r5_6 gt vdd/2)*64 + (r5_7 gt vdd/2)*128 + (r5_8 gt vdd/2)*256 + (r5_9 gt vdd/2)*512 + (r5_10 gt vdd/2)*1024 + (r5_11 gt vdd/2)*2048 + (r5_12 gt vdd/2)*4096 + (r5_13 gt vdd/2)*8192 + (r5_14 gt vdd/2)*16384 + (r5_15 gt vdd/2)*32768
+  meas tran w4_0_at when v(xm.xarr.q4_0)=v(xm.xarr.qb4_0) cross=1 td=5.0n
+  let w4_0 = w4_0_at - 5.0e-9
+  meas tran w4_1_at when v(xm.xarr.q4_1)=v(xm.xarr.qb4_1) cross=1 td=5.0n
+  let w4_1 = w4_1_at - 5.0e-9
+  meas tran w4_2_at when v(xm.xarr.q4_2)=v(xm.xarr.qb4_2) cross=1 td=5.0n
+  let w4_2 = w4_2_at - 5.0e-9
+  meas tran w4_3_at when v(xm.xarr.q4_3)=v(xm.xarr.qb4_3) cross=1 td=5.0n
+  let w4_3 = w4_3_at - 5.0e-9
+  meas tran w4_4_at when v(xm.xarr.q4_4)=v(xm.xarr.qb4_4) cross=1 td=5.0n
+  let w4_4 = w4_4_at - 5.0e-9
+  meas tran w4_5_at when v(xm.xarr.q4_5)=v(xm.xarr.qb4_5) cross=1 td=5.0n
+  let w4_5 = w4_5_at - 5.0e-9
+  meas tran w4_6_at when v(xm.xarr.q4_6)=v(xm.xarr.qb4_6) cross=1 td=5.0n
+  let w4_6 = w4_6_at - 5.0e-9
+  meas tran w4_7_at when v(xm.xarr.q4_7)=v(xm.xarr.qb4_7) cross=1 td=5.0n
+  let w4_7 = w4_7_at - 5.0e-9
+  meas tran w4_8_at when v(xm.xarr.q4_8)=v(xm.xarr.qb4_8) cross=1 td=5.0n
+  let w4_8 = w4_8_at - 5.0e-9
+  meas tran w4_9_at when v(xm.xarr.q4_9)=v(xm.xarr.qb4_9) cross=1 td=5.0n
+  let w4_9 = w4_9_at - 5.0e-9
+  meas tran w4_10_at when v(xm.xarr.q4_10)=v(xm.xarr.qb4_10) cross=1 td=5.0n
+  let w4_10 = w4_10_at - 5.0e-9
+  meas tran w4_11_at when v(xm.xarr.q4_11)=v(xm.xarr.qb4_11) cross=1 td=5.0n
+  let w4_11 = w4_11_at - 5.0e-9
+  meas tran w4_12_at when v(xm.xarr.q4_12)=v(xm.xarr.qb4_12) cross=1 td=5.0n
+  let w4_12 = w4_12_at - 5.0e-9
+  meas tran w4_13_at when v(xm.xarr.q4_13)=v(xm.xarr.qb4_13) cross=1 td=5.0n
+  let w4_13 = w4_13_at - 5.0e-9
+  meas tran w4_14_at when v(xm.xarr.q4_14)=v(xm.xarr.qb4_14) cross=1 td=5.0n
+  let w4_14 = w4_14_at - 5.0e-9
+  meas tran w4_15_at when v(xm.xarr.q4_15)=v(xm.xarr.qb4_15) cross=1 td=5.0n
+  let w4_15 = w4_15_at - 5.0e-9
+  meas tran w5_0_at when v(xm.xarr.q5_0)=v(xm.xarr.qb5_0) cross=1 td=15.0n
+  let w5_0 = w5_0_at - 15.0e-9
+  meas tran w5_1_at when v(xm.xarr.q5_1)=v(xm.xarr.qb5_1) cross=1 td=15.0n
+  let w5_1 = w5_1_at - 15.0e-9
+  meas tran w5_2_at when v(xm.xarr.q5_2)=v(xm.xarr.qb5_2) cross=1 td=15.0n
+  let w5_2 = w5_2_at - 15.0e-9
+  meas tran w5_3_at when v(xm.xarr.q5_3)=v(xm.xarr.qb5_3) cross=1 td=15.0n
+  let w5_3 = w5_3_at - 15.0e-9
+  meas tran w5_4_at when v(xm.xarr.q5_4)=v(xm.xarr.qb5_4) cross=1 td=15.0n
+  let w5_4 = w5_4_at - 15.0e-9
+  meas tran w5_5_at when v(xm.xarr.q5_5)=v(xm.xarr.qb5_5) cross=1 td=15.0n
+  let w5_5 = w5_5_at - 15.0e-9
+  meas tran w5_6_at when v(xm.xarr.q5_6)=v(xm.xarr.qb5_6) cross=1 td=15.0n
+  let w5_6 = w5_6_at - 15.0e-9
+  meas tran w5_7_at when v(xm.xarr.q5_7)=v(xm.xarr.qb5_7) cross=1 td=15.0n
+  let w5_7 = w5_7_at - 15.0e-9
+  meas tran w5_8_at when v(xm.xarr.q5_8)=v(xm.xarr.qb5_8) cross=1 td=15.0n
+  let w5_8 = w5_8_at - 15.0e-9
+  meas tran w5_9_at when v(xm.xarr.q5_9)=v(xm.xarr.qb5_9) cross=1 td=15.0n
+  let w5_9 = w5_9_at - 15.0e-9
+  meas tran w5_10_at when v(xm.xarr.q5_10)=v(xm.xarr.qb5_10) cross=1 td=15.0n
+  let w5_10 = w5_10_at - 15.0e-9
+  meas tran w5_11_at when v(xm.xarr.q5_11)=v(xm.xarr.qb5_11) cross=1 td=15.0n
+  let w5_11 = w5_11_at - 15.0e-9
+  meas tran w5_12_at when v(xm.xarr.q5_12)=v(xm.xarr.qb5_12) cross=1 td=15.0n
+  let w5_12 = w5_12_at - 15.0e-9
+  meas tran w5_13_at when v(xm.xarr.q5_13)=v(xm.xarr.qb5_13) cross=1 td=15.0n
+  let w5_13 = w5_13_at - 15.0e-9
+  meas tran w5_14_at when v(xm.xarr.q5_14)=v(xm.xarr.qb5_14) cross=1 td=15.0n
+  let w5_14 = w5_14_at - 15.0e-9
+  meas tran w5_15_at when v(xm.xarr.q5_15)=v(xm.xarr.qb5_15) cross=1 td=15.0n
+  let w5_15 = w5_15_at - 15.0e-9
+  let t_w1 = w4_1
+  if w4_3 gt t_w1
+    let t_w1 = w4_3
+  end
+  if w4_5 gt t_w1
+    let t_w1 = w4_5
+  end
+  if w4_7 gt t_w1
+    let t_w1 = w4_7
+  end
+  if w4_9 gt t_w1
+    let t_w1 = w4_9
+  end
+  if w4_11 gt t_w1
+    let t_w1 = w4_11
+  end
+  if w4_13 gt t_w1
+    let t_w1 = w4_13
+  end
+  if w4_15 gt t_w1
+    let t_w1 = w4_15
+  end
+  if w5_0 gt t_w1
+    let t_w1 = w5_0
+  end
+  if w5_2 gt t_w1
+    let t_w1 = w5_2
+  end
+  if w5_4 gt t_w1
+    let t_w1 = w5_4
+  end
+  if w5_6 gt t_w1
+    let t_w1 = w5_6
+  end
+  if w5_8 gt t_w1
+    let t_w1 = w5_8
+  end
+  if w5_10 gt t_w1
+    let t_w1 = w5_10
+  end
+  if w5_12 gt t_w1
+    let t_w1 = w5_12
+  end
+  if w5_14 gt t_w1
+    let t_w1 = w5_14
+  end
+  let t_w0 = w4_0
+  if w4_2 gt t_w0
+    let t_w0 = w4_2
+  end
+  if w4_4 gt t_w0
+    let t_w0 = w4_4
+  end
+  if w4_6 gt t_w0
+    let t_w0 = w4_6
+  end
+  if w4_8 gt t_w0
+    let t_w0 = w4_8
+  end
+  if w4_10 gt t_w0
+    let t_w0 = w4_10
+  end
+  if w4_12 gt t_w0
+    let t_w0 = w4_12
+  end
+  if w4_14 gt t_w0
+    let t_w0 = w4_14
+  end
+  if w5_1 gt t_w0
+    let t_w0 = w5_1
+  end
+  if w5_3 gt t_w0
+    let t_w0 = w5_3
+  end
+  if w5_5 gt t_w0
+    let t_w0 = w5_5
+  end
+  if w5_7 gt t_w0
+    let t_w0 = w5_7
+  end
+  if w5_9 gt t_w0
+    let t_w0 = w5_9
+  end
+  if w5_11 gt t_w0
+    let t_w0 = w5_11
+  end
+  if w5_13 gt t_w0
+    let t_w0 = w5_13
+  end
+  if w5_15 gt t_w0
+    let t_w0 = w5_15
+  end
+  let t_write = t_w1
+  if t_w0 gt t_write
+    let t_write = t_w0
+  end
+  meas tran q_write integ i(vdd) from=13.0n to=23.0n
+  let q_write_c = -q_write
+  echo q_write = $&q_write_c
   echo t_access = $&t_access
   echo t_se = $&t_se
   echo dvmin = $&dvmin
   echo word4 = $&word4
   echo word5 = $&word5
+  echo t_w1 = $&t_w1
+  echo t_w0 = $&t_w0
+  echo t_write = $&t_write
   wrdata tb_macro_read.dat v(clk) v(xm.wl5) v(xm.bl0) v(xm.blb0) v(xm.rbl) v(xm.se) v(dout0) v(dout1)
 .endc
 .end
