@@ -36,7 +36,8 @@ def main(argv=None) -> int:
     mos = HERE / "tb_mosfet_dc.spice"
     cap = HERE / "tb_moscap_cv.spice"
     jobs = [runner.Job(mos, c) for c in CORNERS] + [runner.Job(cap, c) for c in CORNERS]
-    jobs += runner.split_mc(runner.Job(mos, "tt", mc_runs=args.mc, seed=1), 2)
+    # two seed chunks (the set of earlier runs) in one process: a run costs ~0.1 s, a process ~4.5 s
+    jobs += runner.split_mc(runner.Job(mos, "tt", mc_runs=args.mc, seed=1), 2, processes=1)
     done = runner.run_jobs(jobs)
     dc = {r.job.corner: r.runs[0] for r in done[:3]}
     cv = {r.job.corner: r.runs[0] for r in done[3:6]}

@@ -70,3 +70,17 @@ def test_run_tool_measures_cpu_not_wall(tmp_path, monkeypatch):
     assert set(spent) == {Path(sys.executable).name} and 0.55 <= spent[Path(sys.executable).name] < 1.0
     with pytest.raises(subprocess.TimeoutExpired):
         runner.run_tool([sys.executable, "-c", "import time; time.sleep(30)"], cwd=tmp_path, timeout=0.5)
+
+
+def test_chunks_in_one_process_repeat_the_chunk_processes():
+    """split_mc with fewer processes than chunks re-seeds between chunks: the same runs, value for value."""
+    job = runner.Job(BENCH, "tt", mc_runs=6, seed=3, tag="seg")
+    apart = runner.split_mc(job, 3)
+    together = runner.split_mc(job, 3, processes=1)
+    assert len(apart) == 3 and len(together) == 1 and together[0].reseed == ((3, 3001), (5, 3002))
+    res = runner.run_jobs(apart + together)
+    runs_apart = [run for r in res[:3] for run in r.runs]
+    runs_together = res[3].runs
+    assert len(runs_together) == 6 and runs_together == runs_apart
+    # and the chunks differ from each other (the re-seed is not a no-op)
+    assert len({r["vth_n"] for r in runs_together}) == 6

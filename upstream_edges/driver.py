@@ -12,9 +12,12 @@ from pathlib import Path
 
 from . import runner
 
-# a Monte Carlo job is split into this many processes whatever UE_JOBS is, so the run set (seeds
+# a Monte Carlo job is split into this many seed chunks whatever UE_JOBS is, so the run set (seeds
 # seed*1000 + chunk) does not depend on the machine
 MC_CHUNKS = 4
+# a small bench's run costs far less than the ~4.5 s library load of an ngspice process: its chunks run in
+# one process (runner.split_mc re-seeds between them; the same runs for a fraction of the CPU)
+ONE_PROCESS = 1
 
 
 def parser(doc: str, mc: int | None = None, long_help: str = "long form (the default is the CI short form)",
@@ -27,11 +30,12 @@ def parser(doc: str, mc: int | None = None, long_help: str = "long form (the def
 
 
 def mc_jobs(keys: list[tuple[Path, str]], runs: int, seed: int = 1, chunks: int = MC_CHUNKS,
-            tag: str = "mc") -> list[runner.Job]:
-    """runs mismatch runs of each (bench, corner), split over chunks processes (runner.split_mc)."""
+            tag: str = "mc", processes: int | None = None) -> list[runner.Job]:
+    """runs mismatch runs of each (bench, corner) in chunks seed chunks, run in `processes` processes each
+    (default one per chunk; runner.split_mc)."""
     out = []
     for bench, corner in keys:
-        out += runner.split_mc(runner.Job(bench, corner, runs, seed, tag=tag), chunks)
+        out += runner.split_mc(runner.Job(bench, corner, runs, seed, tag=tag), chunks, processes)
     return out
 
 

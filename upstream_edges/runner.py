@@ -85,6 +85,9 @@ class Job:
     params: dict = field(default_factory=dict)   # extra .param lines, e.g. {"vctl": 0.9}
     tag: str = ""
     timeout: float = 1800.0
+    # seed segments in one process: ((run, seed), ...) = before Monte Carlo run `run` (> 1), setseed `seed`
+    # (split_mc with fewer processes than chunks: the runs of a chunk's own process, without its library load)
+    reseed: tuple = ()
 
     @property
     def name(self) -> str:
@@ -138,6 +141,7 @@ def write_deck(job: Job, workdir: Path) -> Path:
         "let mc_run = 1",
         f"dowhile mc_run <= {runs}",
         "  if mc_run > 1",
+        *[line for run, seed in job.reseed for line in (f"    if mc_run eq {run}", f"      setseed {seed}", "    end")],
         "    mc_source",
         "  end",
         "  echo mc_run = $&mc_run",
@@ -338,16 +342,27 @@ def run_jobs(jobs: list[Job]) -> list[Result]:
         return list(pool.map(run_job, jobs))
 
 
-def split_mc(job: Job, chunks: int) -> list[Job]:
-    """Split a Monte Carlo job over `chunks` processes with distinct fixed seeds.
+def split_mc(job: Job, chunks: int, processes: int | None = None) -> list[Job]:
+    """Split a Monte Carlo job into `chunks` seed chunks, run in `processes` processes (default: one each).
 
-    The set still repeats exactly: chunk c uses seed job.seed*1000 + c.
+    The set still repeats exactly: chunk c uses seed job.seed*1000 + c, whichever process runs it. A process
+    that runs several chunks re-seeds between them (Job.reseed) and gives the same runs as one process per
+    chunk (tests/test_runner.py), without the ~4.5 s library load of every further process.
     """
     if job.mc_runs < 2 or chunks < 2:
         return [job]
     per = [job.mc_runs // chunks + (1 if c < job.mc_runs % chunks else 0) for c in range(chunks)]
-    return [Job(job.bench, job.corner, n, job.seed * 1000 + c, dict(job.params), f"{job.tag}c{c}".strip(), job.timeout)
-            for c, n in enumerate(per) if n]
+    segs = [(c, job.seed * 1000 + c, n) for c, n in enumerate(per) if n]
+    procs = min(processes or len(segs), len(segs))
+    groups = [segs[len(segs) * k // procs:len(segs) * (k + 1) // procs] for k in range(procs)]
+    out = []
+    for g in groups:
+        first, last = g[0][0], g[-1][0]
+        tag = f"{job.tag}c{first}" + (f"-{last}" if last != first else "")
+        starts = [1 + sum(n for *_, n in g[:i]) for i in range(len(g))]
+        out.append(Job(job.bench, job.corner, sum(n for *_, n in g), g[0][1], dict(job.params), tag.strip(),
+                       job.timeout * len(g), tuple((r, seed) for r, (_, seed, _) in zip(starts[1:], g[1:]))))
+    return out
 
 
 def tool_versions() -> dict[str, str]:

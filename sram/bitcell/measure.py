@@ -43,7 +43,7 @@ def main(argv=None) -> int:
     netlist(HERE / "bitcell.sch")
     jobs = [Job(b, c) for c in CORNERS for b in (SNM, WM, READ)]
     mc_keys = [(b, c) for c in MC_CORNERS for b in (SNM, WM)] + [(READ, "ss_m20")]
-    jobs += driver.mc_jobs(mc_keys, args.mc)
+    jobs += driver.mc_jobs(mc_keys, args.mc, processes=driver.ONE_PROCESS)
     nom, mc = driver.by_bench(runner.run_jobs(jobs), mc_runs=args.mc)
 
     s = {}

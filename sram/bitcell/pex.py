@@ -28,7 +28,7 @@ import sys
 import time
 from pathlib import Path
 
-from upstream_edges import results, runner
+from upstream_edges import driver, results, runner
 from upstream_edges.layout_flow import run_magic
 from upstream_edges.rowcell import fix_grounded_caps
 from upstream_edges.runner import Job
@@ -160,8 +160,8 @@ def main(argv=None) -> int:
     jobs = []
     for c in MC_CORNERS:
         for bench in (snm, wm):
-            jobs += runner.split_mc(Job(bench, c, args.mc, 1, tag="mc"), MC_CHUNKS)
-    jobs += runner.split_mc(Job(rd, "ss_m20", args.mc, 1, tag="mc"), MC_CHUNKS)
+            jobs += runner.split_mc(Job(bench, c, args.mc, 1, tag="mc"), MC_CHUNKS, driver.ONE_PROCESS)
+    jobs += runner.split_mc(Job(rd, "ss_m20", args.mc, 1, tag="mc"), MC_CHUNKS, driver.ONE_PROCESS)
     done = runner.run_jobs(jobs)
     vals: dict = {}
     for r in done:

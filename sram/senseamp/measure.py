@@ -29,7 +29,8 @@ def main(argv=None) -> int:
                          ).parse_args(argv)
     t0 = time.time()
     netlist(HERE / "senseamp.sch")
-    jobs = [Job(BENCH, c) for c in CORNERS] + driver.mc_jobs([(BENCH, c) for c in CORNERS], args.mc)
+    jobs = [Job(BENCH, c) for c in CORNERS] + driver.mc_jobs([(BENCH, c) for c in CORNERS], args.mc,
+                                                                   processes=driver.ONE_PROCESS)
     nom, mc = driver.by_bench(runner.run_jobs(jobs), mc_runs=args.mc)
     rows, summ = [], {}
     for c in CORNERS:
@@ -85,7 +86,7 @@ def write_datasheet(s, n_mc) -> None:
                           "resolve 50 mV nominal (ps)", "slowest MC resolve (ps)"],
                          [[c, f"{x['sigma']:.2f}", f"{x['mean']:.2f}", f"{x['worst']:.1f}", f"{x['off_nom']:.2f}",
                            f"{x['t_nom']:.0f}", f"{x['t_mc_max']:.0f}"] for c, x in ((c, s[c]) for c in CORNERS)])
-    L += ["", f"Monte Carlo: {n_mc} runs per corner, fixed seed 1 (split over processes with the runner's split_mc).",
+    L += ["", f"Monte Carlo: {n_mc} runs per corner, fixed seed 1 (4 seed chunks, runner.split_mc; one process per corner).",
           "Spec row sram.sa_offset_sigma (limit 25 mV) in build/results/senseamp.json.", "",
           "![offset histogram](figures/offset_hist.png)", ""]
     (HERE / "datasheet.md").write_text("\n".join(L))
