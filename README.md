@@ -23,7 +23,10 @@ netgen, xschem 3.4, Icarus Verilog) and `PDK_ROOT` holding sky130A (default `/op
 `make LONG=1` runs the long forms (more Monte Carlo runs) for the datasheets. `UE_JOBS` sets
 how many one-thread ngspice processes run side by side (default: all cores).
 CI runs `bash .ci/run`, which runs `make test` stage by stage and prints the time of each stage and of
-each bench driver (measured: 26 min on 2 idle cores with the drivers one after another, of which 19.5 min
+each bench driver, with each driver's CPU seconds (its own and its tools': every ngspice, Magic and netgen
+run goes through `runner.run_tool`, which logs its CPU time to `build/logs/tool_cpu/`) and, last, `make budget`
+(`upstream_edges/ci_budget.py`: CPU per driver and tool, and the bench stage's wall time on 2 idle cores;
+the measured budget and the cuts behind it are in [docs/ci-budget.md](docs/ci-budget.md)) (wall times measured: 26 min on 2 idle cores with the drivers one after another, of which 19.5 min
 is the macro's transistor-level March C- over all 256 bits; on 2 cores of a loaded shared machine, 49 min
 one after another against 36.5 min side by side, where the macro driver, 31.5 min there, bounds the bench
 stage). `make benches` runs the drivers side by side
@@ -54,7 +57,7 @@ on the extracted netlists.
 |---|---|
 | `spec/` | `specs.yaml`, the specification table (CACE-like: min/max, conditions, bench, views) |
 | `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
-| `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator), `schedule` (drivers side by side), `netlist` (xschem netlisting), `driver` (command line, Monte Carlo split, datasheet tables), `layout_flow` (Magic/netgen), `faults` (planted layout faults), `agreement` and `view_drift` (views compared, planted drifts) |
+| `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator), `schedule` (drivers side by side), `ci_budget` (CPU per driver and tool, wall time on 2 cores), `netlist` (xschem netlisting), `driver` (command line, Monte Carlo split, datasheet tables), `layout_flow` (Magic/netgen), `faults` (planted layout faults), `agreement` and `view_drift` (views compared, planted drifts) |
 | `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, DLL lock budget (`dll_budget.py`), mismatch edge budget (`edge_mismatch.py`), and their datasheet |
 | `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `stage` (one generator stage: clock element, converter, toggle flip-flop, XOR, data cell, data trim; writes `build/results/tau_corners.json` for the event model), `dll` (phase detector, charge pump, loop capacitor, the DLL top `dll.sch` and its bench chain `clkchain16.sch`), `stagerow` (one stage laid out from the cells), `core` (the 16-stage core: 16 `gen/stage` cells, section skew flops, pattern registers, pointer, load interface, output; `python -m gen.core.measure`: short form wide_walk at tt in CI, every pattern and corner with --long), `top` (core + DLL) |
 | `sram/` | pattern-store blocks: `bitcell`, `senseamp`, `macro` (Verilog model, March C- bench, Liberty view in `macro/liberty/` from `sram.macro.liberty`) and the periphery as it lands |
