@@ -768,6 +768,19 @@ def _base_net(node: str) -> str:
     return re.sub(r"\.[tn]\d+$", "", node).rstrip("#")
 
 
+def net_total_caps(netlist: Path, ground: str = "vss") -> dict[str, float]:
+    """Each net's total capacitance (fF): grounded plus every coupling, resistor nodes (net.t0, net.n1)
+    summed into their net."""
+    cap = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)f?(\s.*)?$")
+    total: dict[str, float] = {}
+    for line in netlist.read_text().splitlines():
+        m = cap.match(line)
+        if m and m.group(1) != m.group(2):
+            for n in {_base_net(m.group(1)), _base_net(m.group(2))} - {ground}:
+                total[n] = total.get(n, 0.0) + float(m.group(3))
+    return total
+
+
 def fix_grounded_caps(rc: Path, c_only: Path, ground: str = "vss") -> dict:
     """extresist adds every coupling capacitor of a net to the net's substrate capacitance as well
     (magic resis/ResReadExt.c; RTimothyEdwards/magic issue 550) while ext2spice keeps the coupling

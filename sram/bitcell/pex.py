@@ -30,7 +30,7 @@ from pathlib import Path
 
 from upstream_edges import driver, results, runner
 from upstream_edges.layout_flow import run_magic
-from upstream_edges.rowcell import fix_grounded_caps
+from upstream_edges.rowcell import fix_grounded_caps, net_total_caps
 from upstream_edges.runner import Job
 
 HERE = Path(__file__).resolve().parent
@@ -70,15 +70,26 @@ def pex_counts(path: Path) -> dict[str, int]:
     return n
 
 
-def grounded_caps_fixed(rc: Path, c_only: Path, ground: str = "vss") -> dict:
-    """fix_grounded_caps on an extresist netlist, printing the grounded C of its R nets before and after;
-    raises if it found no grounded capacitor to correct (a renamed ground net would skip the fix silently)."""
+def grounded_caps_fixed(rc: Path, c_only: Path, ground: str = "vss", rails: tuple = ("vdd",)) -> dict:
+    """fix_grounded_caps on an extresist netlist, then hold every net's total C (grounded + couplings) against
+    the plain C extraction of the same layout: extresist counts a net's couplings twice where ext2spice keeps
+    them and drops them where it renamed the net's nodes (magic issue 550). Raises if no grounded capacitor
+    was found (a renamed ground net would skip the fix) or a net's total is off by more than 1 %. The rails
+    are not held: they carry no R (their couplings to renamed nets are lost) and an ideal source drives them."""
+    raw = net_total_caps(rc, ground)
     fixed = fix_grounded_caps(rc, c_only, ground=ground)
-    before, after = sum(b for b, _ in fixed.values()), sum(a for _, a in fixed.values())
-    if not fixed or before <= 0:
+    if not fixed or sum(b for b, _ in fixed.values()) <= 0:
         raise RuntimeError(f"{rc}: no capacitor to '{ground}' found: the extresist double count is not corrected")
-    print(f"{rc.name}: grounded C {before:.2f} fF as extresist wrote it, {after:.2f} fF with each coupling counted "
-          f"once ({len(fixed)} nets; upstream_edges.rowcell.fix_grounded_caps)")
+    plain, now = net_total_caps(c_only, ground), net_total_caps(rc, ground)
+    nets = [n for n in now if plain.get(n, 0.0) > 0.1 and n not in rails]
+    off = {n: now[n] / plain[n] - 1 for n in nets if abs(now[n] / plain[n] - 1) > 0.01}
+    if off:
+        raise RuntimeError(f"{rc}: total C of {len(off)} nets differs from the plain extraction by over 1 %: "
+                           f"{dict(list(off.items())[:5])}")
+    dev = sorted(raw.get(n, 0.0) / plain[n] - 1 for n in nets)
+    print(f"{rc.name}: each of {len(nets)} nets' total C now equals the plain extraction's (as extresist wrote "
+          f"them: {100 * dev[0]:+.0f} % to {100 * dev[-1]:+.0f} %, median {100 * dev[len(dev) // 2]:+.0f} %; "
+          f"upstream_edges.rowcell.fix_grounded_caps)")
     return fixed
 
 
