@@ -103,6 +103,8 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     drivers = {}
     for folder in args.logs or [LOGS]:
+        if not (folder / "bench_times.json").exists():
+            raise SystemExit(f"{folder}/bench_times.json missing: run make benches first")
         drivers.update(load(folder))
     pairs = " ".join(p for p in args.after.split() if all(x in drivers for x in p.split(":")))
     est = estimate(drivers, parse_after(pairs, list(drivers)), args.cores)
