@@ -21,7 +21,7 @@ se at VDD/2 to |outp - outn| = VDD/2, with a 50 mV input (in MC runs: 50 mV beyo
 | ss_m20 | 12.61 | 2.42 | 32.3 | 0.02 | 353 | 367 |
 | ff_85 | 16.14 | 2.92 | 40.6 | -0.02 | 397 | 415 |
 
-Monte Carlo: 40 runs per corner, fixed seed 1 (split over processes with the runner's split_mc).
+Monte Carlo: 40 runs per corner, fixed seed 1 (4 seed chunks, runner.split_mc; one process per corner).
 Spec row sram.sa_offset_sigma (limit 25 mV) in build/results/senseamp.json.
 
 ![offset histogram](figures/offset_hist.png)
