@@ -33,15 +33,8 @@ def load(logs: Path = LOGS) -> dict[str, dict]:
     doc = json.loads((logs / "bench_times.json").read_text())
     out = {}
     for d, st in doc["drivers"].items():
-        jobs = []
-        path = logs / "tool_cpu" / f"{d}.tsv"
-        for line in path.read_text().splitlines() if path.exists() else []:
-            tool, label, cpu, _ = line.split("\t")
-            jobs.append((tool, label, float(cpu)))
-        tools: dict[str, float] = {}
-        for tool, _, cpu in jobs:
-            tools[tool] = tools.get(tool, 0.0) + cpu
-        out[d] = dict(cpu=float(st.get("cpu", 0.0)), tools=tools, jobs=jobs, status=st["status"],
+        out[d] = dict(cpu=float(st.get("cpu", 0.0)), tools=runner.tool_cpu(d, logs / "tool_cpu"),
+                      jobs=runner.tool_runs(d, logs / "tool_cpu"), status=st["status"],
                       wall=float(st.get("seconds", 0.0)))
     return out
 

@@ -324,13 +324,18 @@ def run_tool(cmd: list[str], cwd: Path, env: dict | None = None, timeout: float 
     return done
 
 
-def tool_cpu(driver: str, folder: Path | None = None) -> dict[str, float]:
-    """CPU seconds per tool (ngspice, magic, netgen) that `driver` ran, from its tool_cpu log."""
-    out: dict[str, float] = {}
+def tool_runs(driver: str, folder: Path | None = None) -> list[tuple[str, str, float]]:
+    """(tool, job, CPU s) of every tool run `driver` made, from its tool_cpu log."""
     path = (folder or tool_cpu_dir()) / f"{driver}.tsv"
-    for line in path.read_text().splitlines() if path.exists() else []:
-        tool, _, cpu, _ = line.split("\t")
-        out[tool] = out.get(tool, 0.0) + float(cpu)
+    return [(tool, label, float(cpu)) for tool, label, cpu, _ in
+            (line.split("\t") for line in (path.read_text().splitlines() if path.exists() else []))]
+
+
+def tool_cpu(driver: str, folder: Path | None = None) -> dict[str, float]:
+    """CPU seconds per tool (ngspice, magic, netgen) that `driver` ran."""
+    out: dict[str, float] = {}
+    for tool, _, cpu in tool_runs(driver, folder):
+        out[tool] = out.get(tool, 0.0) + cpu
     return out
 
 
