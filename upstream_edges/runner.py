@@ -20,6 +20,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -84,6 +85,9 @@ class Job:
     params: dict = field(default_factory=dict)   # extra .param lines, e.g. {"vctl": 0.9}
     tag: str = ""
     timeout: float = 1800.0
+    # seed segments in one process: ((run, seed), ...) = before Monte Carlo run `run` (> 1), setseed `seed`
+    # (split_mc with fewer processes than chunks: the runs of a chunk's own process, without its library load)
+    reseed: tuple = ()
 
     @property
     def name(self) -> str:
@@ -137,6 +141,7 @@ def write_deck(job: Job, workdir: Path) -> Path:
         "let mc_run = 1",
         f"dowhile mc_run <= {runs}",
         "  if mc_run > 1",
+        *[line for run, seed in job.reseed for line in (f"    if mc_run eq {run}", f"      setseed {seed}", "    end")],
         "    mc_source",
         "  end",
         "  echo mc_run = $&mc_run",
@@ -261,8 +266,7 @@ def _run_job(job: Job) -> Result:
     deck = write_deck(job, workdir)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=job.timeout)
+        proc = run_tool(["ngspice", "-b", deck.name], cwd=workdir, env=env, timeout=job.timeout, label=job.name)
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{job.name}: ngspice ran over {job.timeout:.0f} s") from exc
     log = proc.stdout + proc.stderr
@@ -278,6 +282,63 @@ def _run_job(job: Job) -> Result:
     return Result(job, runs, workdir)
 
 
+def tool_cpu_dir() -> Path:
+    """Where run_tool logs tool CPU times (the scheduler points UE_TOOL_CPU into its logs folder)."""
+    return Path(os.environ.get("UE_TOOL_CPU", BUILD / "logs" / "tool_cpu"))
+
+
+def run_tool(cmd: list[str], cwd: Path, env: dict | None = None, timeout: float = 600,
+             label: str = "") -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, capture_output=True, text=True) that also measures the tool's CPU time.
+
+    The CPU time (user + system, from wait4, so the machine's load does not enter) is the result's
+    `cpu` attribute and a line "tool label cpu wall" of <tool_cpu_dir()>/<UE_DRIVER>.tsv (the
+    scheduler names the driver), from which the CI budget (docs/ci-budget.md) is summed.
+    """
+    t0 = time.time()
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+        killed = threading.Event()
+
+        def kill():
+            killed.set()
+            proc.kill()
+        timer = threading.Timer(timeout, kill)
+        timer.start()
+        try:
+            # wait4 reaps the process itself (not Popen.wait), so its rusage is this tool's alone
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        if killed.is_set():
+            raise subprocess.TimeoutExpired(cmd, timeout)
+        out.seek(0)
+        err.seek(0)
+        done = subprocess.CompletedProcess(cmd, proc.returncode, out.read().decode(errors="replace"),
+                                           err.read().decode(errors="replace"))
+    done.cpu = usage.ru_utime + usage.ru_stime
+    tool_cpu_dir().mkdir(parents=True, exist_ok=True)
+    with open(tool_cpu_dir() / f"{os.environ.get('UE_DRIVER', 'direct')}.tsv", "a") as fh:
+        fh.write(f"{Path(cmd[0]).name}\t{label or Path(cwd).name}\t{done.cpu:.2f}\t{time.time() - t0:.2f}\n")
+    return done
+
+
+def tool_runs(driver: str, folder: Path | None = None) -> list[tuple[str, str, float]]:
+    """(tool, job, CPU s) of every tool run `driver` made, from its tool_cpu log."""
+    path = (folder or tool_cpu_dir()) / f"{driver}.tsv"
+    return [(tool, label, float(cpu)) for tool, label, cpu, _ in
+            (line.split("\t") for line in (path.read_text().splitlines() if path.exists() else []))]
+
+
+def tool_cpu(driver: str, folder: Path | None = None) -> dict[str, float]:
+    """CPU seconds per tool (ngspice, magic, netgen) that `driver` ran."""
+    out: dict[str, float] = {}
+    for tool, _, cpu in tool_runs(driver, folder):
+        out[tool] = out.get(tool, 0.0) + cpu
+    return out
+
+
 def workers() -> int:
     return int(os.environ.get("UE_JOBS", os.cpu_count() or 2))
 
@@ -288,16 +349,27 @@ def run_jobs(jobs: list[Job]) -> list[Result]:
         return list(pool.map(run_job, jobs))
 
 
-def split_mc(job: Job, chunks: int) -> list[Job]:
-    """Split a Monte Carlo job over `chunks` processes with distinct fixed seeds.
+def split_mc(job: Job, chunks: int, processes: int | None = None) -> list[Job]:
+    """Split a Monte Carlo job into `chunks` seed chunks, run in `processes` processes (default: one each).
 
-    The set still repeats exactly: chunk c uses seed job.seed*1000 + c.
+    The set still repeats exactly: chunk c uses seed job.seed*1000 + c, whichever process runs it. A process
+    that runs several chunks re-seeds between them (Job.reseed) and gives the same runs as one process per
+    chunk (tests/test_runner.py), without the ~4.5 s library load of every further process.
     """
     if job.mc_runs < 2 or chunks < 2:
         return [job]
     per = [job.mc_runs // chunks + (1 if c < job.mc_runs % chunks else 0) for c in range(chunks)]
-    return [Job(job.bench, job.corner, n, job.seed * 1000 + c, dict(job.params), f"{job.tag}c{c}".strip(), job.timeout)
-            for c, n in enumerate(per) if n]
+    segs = [(c, job.seed * 1000 + c, n) for c, n in enumerate(per) if n]
+    procs = min(processes or len(segs), len(segs))
+    groups = [segs[len(segs) * k // procs:len(segs) * (k + 1) // procs] for k in range(procs)]
+    out = []
+    for g in groups:
+        first, last = g[0][0], g[-1][0]
+        tag = f"{job.tag}c{first}" + (f"-{last}" if last != first else "")
+        starts = [1 + sum(n for *_, n in g[:i]) for i in range(len(g))]
+        out.append(Job(job.bench, job.corner, sum(n for *_, n in g), g[0][1], dict(job.params), tag.strip(),
+                       job.timeout * len(g), tuple((r, seed) for r, (_, seed, _) in zip(starts[1:], g[1:]))))
+    return out
 
 
 def tool_versions() -> dict[str, str]:

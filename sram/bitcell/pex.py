@@ -5,6 +5,8 @@ the schematic view re-run on the extracted netlist at ss_m20 and ss_85 with the 
 
 Magic draws the cell from layout.tcl and extracts it twice into build/pex/: with coupling and area C
 (`ext2spice cthresh 0`) and with `extresist` resistor networks on every net (`ext2spice extresist on`).
+extresist also adds every coupling capacitor to its nets' grounded C (magic issue 550): the RC netlist's
+grounded capacitors are scaled back to the plain extraction's (upstream_edges.rowcell.fix_grounded_caps).
 The run stops unless the RC netlist holds both R and C elements (pex_counts()).
 
 The write-margin bench is tb_bitcell_wm.spice with the extracted `bitcell` included instead of the
@@ -26,8 +28,9 @@ import sys
 import time
 from pathlib import Path
 
-from upstream_edges import results, runner
+from upstream_edges import driver, results, runner
 from upstream_edges.layout_flow import run_magic
+from upstream_edges.rowcell import fix_grounded_caps, net_total_caps
 from upstream_edges.runner import Job
 
 HERE = Path(__file__).resolve().parent
@@ -67,12 +70,36 @@ def pex_counts(path: Path) -> dict[str, int]:
     return n
 
 
+def grounded_caps_fixed(rc: Path, c_only: Path, ground: str = "vss", rails: tuple = ("vdd",)) -> dict:
+    """fix_grounded_caps on an extresist netlist, then hold every net's total C (grounded + couplings) against
+    the plain C extraction of the same layout: extresist counts a net's couplings twice where ext2spice keeps
+    them and drops them where it renamed the net's nodes (magic issue 550). Raises if no grounded capacitor
+    was found (a renamed ground net would skip the fix) or a net's total is off by more than 1 %. The rails
+    are not held: they carry no R (their couplings to renamed nets are lost) and an ideal source drives them."""
+    raw = net_total_caps(rc, ground)
+    fixed = fix_grounded_caps(rc, c_only, ground=ground)
+    if not fixed or sum(b for b, _ in fixed.values()) <= 0:
+        raise RuntimeError(f"{rc}: no capacitor to '{ground}' found: the extresist double count is not corrected")
+    plain, now = net_total_caps(c_only, ground), net_total_caps(rc, ground)
+    nets = [n for n in now if plain.get(n, 0.0) > 0.1 and n not in rails]
+    off = {n: now[n] / plain[n] - 1 for n in nets if abs(now[n] / plain[n] - 1) > 0.01}
+    if off:
+        raise RuntimeError(f"{rc}: total C of {len(off)} nets differs from the plain extraction by over 1 %: "
+                           f"{dict(list(off.items())[:5])}")
+    dev = sorted(raw.get(n, 0.0) / plain[n] - 1 for n in nets)
+    print(f"{rc.name}: each of {len(nets)} nets' total C now equals the plain extraction's (as extresist wrote "
+          f"them: {100 * dev[0]:+.0f} % to {100 * dev[-1]:+.0f} %, median {100 * dev[len(dev) // 2]:+.0f} %; "
+          f"upstream_edges.rowcell.fix_grounded_caps)")
+    return fixed
+
+
 def extract() -> Path:
     WORK.mkdir(parents=True, exist_ok=True)
     for f in WORK.glob("bitcell*"):
         f.unlink()
     run_magic(PEX_SCRIPT.format(layout=HERE / "layout.tcl"), WORK, timeout=300)
     rc = WORK / "bitcell_pex_rc.spice"
+    grounded_caps_fixed(rc, WORK / "bitcell_pex_c.spice")
     n = pex_counts(rc)
     if n["R"] == 0 or n["C"] == 0 or n["X"] != 6:
         raise RuntimeError(f"{rc}: extracted netlist lacks R or C or devices: {n}")
@@ -144,8 +171,8 @@ def main(argv=None) -> int:
     jobs = []
     for c in MC_CORNERS:
         for bench in (snm, wm):
-            jobs += runner.split_mc(Job(bench, c, args.mc, 1, tag="mc"), MC_CHUNKS)
-    jobs += runner.split_mc(Job(rd, "ss_m20", args.mc, 1, tag="mc"), MC_CHUNKS)
+            jobs += runner.split_mc(Job(bench, c, args.mc, 1, tag="mc"), MC_CHUNKS, driver.ONE_PROCESS)
+    jobs += runner.split_mc(Job(rd, "ss_m20", args.mc, 1, tag="mc"), MC_CHUNKS, driver.ONE_PROCESS)
     done = runner.run_jobs(jobs)
     vals: dict = {}
     for r in done:

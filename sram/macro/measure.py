@@ -3,7 +3,8 @@
     python -m sram.macro.measure [--march-period 10] [--no-march]
 
 Netlists sram/macro/sram16x16.sch (blocks written by sram/macro/gen_schematics.py) with xschem, rewrites
-the benches (sram/macro/benches.py), runs tb_macro_read and tb_macro_write at tt, ss_m20, ff_85 and
+the benches (sram/macro/benches.py), runs tb_macro_read (three writes that flip every cell of their row,
+then two reads: read access, sense margin, write time, energies, leakage) at tt, ss_m20, ff_85 and
 tb_macro_march at tt, runs the Verilog model's March C- (iverilog/vvp) and compares the words read.
 Writes build/results/macro.json (view "schematic") and sram/macro/datasheet.md with figures/read.png.
 """
@@ -110,9 +111,10 @@ def main(argv=None) -> int:
     t0 = time.time()
     netlist(HERE / "sram16x16.sch")
     (HERE / "tb_macro_read.spice").write_text(benches.read_bench())
-    (HERE / "tb_macro_write.spice").write_text(benches.write_bench())
     (HERE / "tb_macro_march.spice").write_text(benches.march_bench(args.march_period))
-    (HERE / "tb_macro_race.spice").write_text(benches.race_bench())
+    # short form: the race bench without the array (the same race to 0.01 ps at ff_85 for a third of the CPU,
+    # docs/ci-budget.md; the old word line's peak is then that of an unloaded line); --long: with the array
+    (HERE / "tb_macro_race.spice").write_text(benches.race_bench(array=args.long))
     (HERE / "tb_macro_race_mc.spice").write_text(benches.race_bench(benches.RACE_MC_ADDRS, array=False))
     n_race = args.race_mc if args.race_mc is not None else (20 if args.long else 6)
     race_corners = args.race_corners or (CORNERS if args.long else [RACE_WORST])
@@ -121,7 +123,7 @@ def main(argv=None) -> int:
     march_corners = [] if args.no_march else (CORNERS if args.long else ["tt"])
     # the long march runs first: the other jobs fill the remaining workers meanwhile
     jobs = [Job(HERE / "tb_macro_march.spice", c, timeout=7200) for c in march_corners]
-    jobs += [Job(HERE / f"tb_macro_{b}.spice", c) for c in CORNERS for b in ("read", "write")]
+    jobs += [Job(HERE / "tb_macro_read.spice", c) for c in CORNERS]
     if n_mc:
         jobs += runner.split_mc(Job(mc_bench(), "ss_m20", n_mc, 1, tag="mc"), 2 if n_mc > 4 else 1)
     jobs += [Job(HERE / "tb_macro_race.spice", c, tag="race") for c in race_corners]
@@ -137,24 +139,24 @@ def main(argv=None) -> int:
     x = benches.X
     for c in CORNERS:
         rd, _ = res[("tb_macro_read", c)]
-        wr, _ = res[("tb_macro_write", c)]
-        ok = int(rd["word4"]) == x ^ 0xFFFF and int(rd["word5"]) == x and int(wr["word"]) == 0
+        ok = int(rd["word4"]) == x ^ 0xFFFF and int(rd["word5"]) == x
         s, src = sig[c]
         margin = rd["dvmin"] * 1e3 - 3 * s
         vdd = spec.corner(c)["vdd"]
         table[c] = dict(t_access=rd["t_access"] * 1e9, t_se=rd["t_se"] * 1e9, dvmin=rd["dvmin"] * 1e3, sigma=s,
-                        margin=margin, t_w1=wr["t_w1"] * 1e9, t_w0=wr["t_w0"] * 1e9, t_write=wr["t_write"] * 1e9,
+                        margin=margin, t_w1=rd["t_w1"] * 1e9, t_w0=rd["t_w0"] * 1e9, t_write=rd["t_write"] * 1e9,
                         leak_uw=rd["ileak"] * vdd * 1e6, leak_nw=rd["ileak"] * vdd * 1e9, e_read=rd["q_read"] * vdd * 1e12,
-                        e_write=wr["q_write"] * vdd * 1e12,
-                        words=f"{int(rd['word4']):04x}/{int(rd['word5']):04x}, write bench read {int(wr['word']):04x}",
+                        e_write=rd["q_write"] * vdd * 1e12,
+                        words=f"{int(rd['word4']):04x}/{int(rd['word5']):04x}",
                         ok=ok)
         note = "" if ok else " DATA WRONG"
         rows.append(m("sram.read_access", c, "schematic", table[c]["t_access"],
                       f"tb_macro_read: clk 50 % to last of 16 dout bits at 50 %, row 5 (5555) read after row 4 (aaaa), "
                       f"10 fF per dout{note}"))
         rows.append(m("sram.write_time", c, "schematic", table[c]["t_write"],
-                      f"tb_macro_write: clk 50 % to last of 16 cells' q/qb crossing, 0->1 {table[c]['t_w1']:.3f} ns, "
-                      f"1->0 {table[c]['t_w0']:.3f} ns{note}"))
+                      f"tb_macro_read's writes of rows 4 and 5 (each flips all 16 cells, 8 each way): clk 50 % to "
+                      f"the last cell's q/qb crossing, 0->1 {table[c]['t_w1']:.3f} ns, 1->0 {table[c]['t_w0']:.3f} ns"
+                      f"{note}"))
     mc = None
     if n_mc:
         runs = [r for d in done if d.job.tag.startswith("mc") for r in d.runs]
@@ -276,7 +278,7 @@ def liberty_section() -> list[str]:
     return L + [""]
 
 
-def race_section(race: dict) -> list[str]:
+def race_section(race: dict, long: bool = True) -> list[str]:
     a = " -> ".join(map(str, benches.RACE_ADDRS))
     L = ["## Decoder race", "",
          "The address registers (dff_x2) and the predecoders (NAND2 + inv_x4) race the clock delay chain (inv_dly,",
@@ -297,7 +299,9 @@ def race_section(race: dict) -> list[str]:
               "- | - | - | -")
         L.append(f"| {c} | {r['min']:.0f} | {', '.join(f'{x:.0f}' for x in r['all'])} | {r['glitch']:.0f} | {mc} |")
     return L + ["", "The old word line's peak stays at the noise floor: the stale row's NAND3 is already off when wlen",
-                "arrives. The short form (CI) runs the race and its Monte Carlo at ff_85 only (the thinnest corner), "
+                "arrives. " + ("" if long else "This run is the short form: `tb_macro_race` without the array, so "
+                "the peak is that of an unloaded word line (the race itself is the same with and without the "
+                "array: docs/ci-budget.md). ") + "The short form (CI) runs the race and its Monte Carlo at ff_85 only (the thinnest corner), "
                 "`--long` at all three.", ""]
 
 
@@ -373,7 +377,7 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
     L = ["# sram16x16 macro (transistor level, schematic view): datasheet", "",
          "Generated by `python -m sram.macro.measure`. Every block is an xschem schematic of nfet_01v8/pfet_01v8",
          "(written by `python -m sram.macro.gen_schematics`), netlisted headless by `sram/netlist.py`; no ideal",
-         "element inside the macro. Supply 1.4 V. Benches: `tb_macro_read`, `tb_macro_write`, `tb_macro_march`",
+         "element inside the macro. Supply 1.4 V. Benches: `tb_macro_read` (writes and reads), `tb_macro_march`",
          "(written by `sram/macro/benches.py`; ideal PWL sources and 10 fF per dout in the bench only).", "",
          "## Figures", "",
          "| figure | " + " | ".join(CORNERS) + " | limit |", "|---" * (len(CORNERS) + 2) + "|"]
@@ -389,8 +393,8 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
           row("write time (ns)", "t_write", ".3f", "<= 2.5"),
           row("leakage, idle before the first edge, clk low (nW)", "leak_nw", ".1f", ""),
           row("read energy per access, row 5 after row 4 (pJ)", "e_read", ".3f", ""),
-          row("write energy per access, 16 bits flipped (pJ)", "e_write", ".3f", ""),
-          "| words read (row4/row5; write bench) | " + " | ".join(table[c]["words"] for c in CORNERS) + " | aaaa/5555; 0000 |",
+          row("write energy per access, row 5, 16 bits flipped (pJ)", "e_write", ".3f", ""),
+          "| words read (row4/row5) | " + " | ".join(table[c]["words"] for c in CORNERS) + " | aaaa/5555 |",
           ""]
     for c, mr in march.items():
         L += [f"March C- ({c}, clock {mr['period']} ns, all 256 bits, the operation sequence of tb_sram16x16_march.v): "
@@ -405,7 +409,7 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
               f"of row 5 = 5555 over latches holding aaaa, 10 fF per dout): smallest bitline differential at sense "
               f"enable {mc['dv_min']:.0f} mV (mean {mc['dv_mean']:.0f} mV), latest sense enable {mc['tse_max']:.3f} ns, "
               f"slowest dout {mc['acc_max']:.3f} ns, {mc['wrong_bits']} wrong bits.", ""]
-    L += race_section(race)
+    L += race_section(race, long)
     L += liberty_section()
     L += [f"Wall time of this run: {wall:.0f} s." if wall is not None else
           "Figures parsed from the ngspice logs of earlier runs (--reuse); job times in the March line below.", "", "![read](figures/read.png)", "",
@@ -440,7 +444,7 @@ def write_datasheet(table, march, mc, race, read_dir: Path, wall: float, long: b
           "  the slowest bench: " + ", ".join(f"{c} {m['seconds']:.0f} s" for c, m in march.items()) +
           " on one core of a shared machine (load 9-13 on 8 cores; KLU solver). CI runs it at tt;",
           "  `--long` at all three corners. `--no-march` skips it, `--reuse` parses the logs of an earlier run.",
-          "- tb_macro_read and tb_macro_write use a 100 ps maximum time step (cost); at tt the read access converges",
+          "- tb_macro_read uses a 100 ps maximum time step (cost); at tt the read access converges",
           "  about 0.1 ns lower with a 10 ps step (2.42 vs 2.52 ns), so the figures above are on the safe side. The",
           "  Liberty and Monte Carlo benches use 20 ps.",
           "- The sense enable is kept as designed so the cells the layout issue draws stay unchanged; firing it earlier (fewer se buffer",
