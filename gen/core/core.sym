@@ -136,30 +136,36 @@ T {out_p} 55 4 0 1 0.15 0.15 {}
 B 5 77.5 27.5 82.5 32.5 {name=out_n dir=out}
 L 4 80 30 60 30 {}
 T {out_n} 55 24 0 1 0.15 0.15 {}
-B 5 77.5 47.5 82.5 52.5 {name=tap2_p dir=out}
+B 5 77.5 47.5 82.5 52.5 {name=tap0_p dir=out}
 L 4 80 50 60 50 {}
-T {tap2_p} 55 44 0 1 0.15 0.15 {}
-B 5 77.5 67.5 82.5 72.5 {name=tap2_n dir=out}
+T {tap0_p} 55 44 0 1 0.15 0.15 {}
+B 5 77.5 67.5 82.5 72.5 {name=tap0_n dir=out}
 L 4 80 70 60 70 {}
-T {tap2_n} 55 64 0 1 0.15 0.15 {}
-B 5 77.5 87.5 82.5 92.5 {name=tap16_p dir=out}
+T {tap0_n} 55 64 0 1 0.15 0.15 {}
+B 5 77.5 87.5 82.5 92.5 {name=tap4_p dir=out}
 L 4 80 90 60 90 {}
-T {tap16_p} 55 84 0 1 0.15 0.15 {}
-B 5 77.5 107.5 82.5 112.5 {name=tap16_n dir=out}
+T {tap4_p} 55 84 0 1 0.15 0.15 {}
+B 5 77.5 107.5 82.5 112.5 {name=tap4_n dir=out}
 L 4 80 110 60 110 {}
-T {tap16_n} 55 104 0 1 0.15 0.15 {}
-B 5 77.5 127.5 82.5 132.5 {name=vdda dir=inout}
+T {tap4_n} 55 104 0 1 0.15 0.15 {}
+B 5 77.5 127.5 82.5 132.5 {name=tap16_p dir=out}
 L 4 80 130 60 130 {}
-T {vdda} 55 124 0 1 0.15 0.15 {}
-B 5 77.5 147.5 82.5 152.5 {name=vddc dir=inout}
+T {tap16_p} 55 124 0 1 0.15 0.15 {}
+B 5 77.5 147.5 82.5 152.5 {name=tap16_n dir=out}
 L 4 80 150 60 150 {}
-T {vddc} 55 144 0 1 0.15 0.15 {}
-B 5 77.5 167.5 82.5 172.5 {name=vddd dir=inout}
+T {tap16_n} 55 144 0 1 0.15 0.15 {}
+B 5 77.5 167.5 82.5 172.5 {name=vdda dir=inout}
 L 4 80 170 60 170 {}
-T {vddd} 55 164 0 1 0.15 0.15 {}
-B 5 77.5 187.5 82.5 192.5 {name=vddo dir=inout}
+T {vdda} 55 164 0 1 0.15 0.15 {}
+B 5 77.5 187.5 82.5 192.5 {name=vddc dir=inout}
 L 4 80 190 60 190 {}
-T {vddo} 55 184 0 1 0.15 0.15 {}
-B 5 77.5 207.5 82.5 212.5 {name=vss dir=inout}
+T {vddc} 55 184 0 1 0.15 0.15 {}
+B 5 77.5 207.5 82.5 212.5 {name=vddd dir=inout}
 L 4 80 210 60 210 {}
-T {vss} 55 204 0 1 0.15 0.15 {}
+T {vddd} 55 204 0 1 0.15 0.15 {}
+B 5 77.5 227.5 82.5 232.5 {name=vddo dir=inout}
+L 4 80 230 60 230 {}
+T {vddo} 55 224 0 1 0.15 0.15 {}
+B 5 77.5 247.5 82.5 252.5 {name=vss dir=inout}
+L 4 80 250 60 250 {}
+T {vss} 55 244 0 1 0.15 0.15 {}

@@ -35,7 +35,7 @@ from pathlib import Path
 import numpy as np
 
 from upstream_edges import results, runner
-from upstream_edges.event_model import load_corner_taus, registers_from_pattern, simulate
+from upstream_edges.event_model import load_corner_taus, registers_from_pattern, simulate, skew_arrangement
 from upstream_edges.patterns import PatternError, load_pattern, narrowest_pulse
 
 HERE = Path(__file__).resolve().parent
@@ -53,7 +53,9 @@ MC_PATTERN = "pulse_train_640ps"
 NOMINAL_LATENCY_PS = 800.0  # ck_in -> tap0 (~0.33 ns) + output stage (~0.5 ns): used when no edge matched
 TRIM_BITS = 3             # gen/stage data trim tr0..tr2
 TAU_CELLS = runner.BUILD / "results" / "tau_corners.json"
-PROBE_COLS = [f"q{i}" for i in range(1, 17)] + [f"t{i}" for i in range(1, 17)] + ["ck", "ckb", "col1"]
+SKEW_FLOPS = sorted(skew_arrangement(), key=lambda f: (f.stage, f.layer))
+PROBE_COLS = [f"q{i}" for i in range(1, 17)] + [f"t{i}" for i in range(1, 17)] + ["ck", "ckb", "col1", "clk1"] + \
+    [f"tap{k}_{s}" for k in range(17) for s in "pn"] + [f"s{f.stage}_{f.layer}" for f in SKEW_FLOPS]
 WAVE_COLS = ["out_p", "out_n", "tap0_p", "tap0_n", "tap16_p", "tap16_n", "ck_in", "i_a", "i_c", "i_d", "i_o"]
 BLOCKS = {"i_a": "16 stages (clock and data elements, l2f, TFF, XOR), input element, bias (vdda)",
           "i_c": "ck/ckb converters and the 16 mirrored dummy l2f (vddc)",
@@ -76,16 +78,86 @@ def operating_points(corners: list[str]) -> dict:
     return {c: load_corner_taus(TAU_CELLS, c) for c in corners}
 
 
-def chain_check(corners: list[str], tau: dict) -> dict:
-    """tb_core_chain at the cells' vctl and 40 mV below (faster): tap0 duty, tauC and tap16 duty of the
-    core's clock path alone (--long; a stopped chain prints no tap16 edge and a value outside 0..1)."""
-    jobs = [runner.Job(HERE / "tb_core_chain.spice", c, params={
-        "vctl_lo": round(tau[c]["vctl_v"] - 0.04, 4), "vctl_hi": round(tau[c]["vctl_v"], 4), "nv": 2,
-        **trim_params(int(tau[c]["trim"]))}) for c in corners]
+def duty(t: np.ndarray, y: np.ndarray, t_from: float) -> dict:
+    """Rising/falling zero crossings of y after t_from: period (ps), high time (ps), high - period/2 (ps: the
+    spacing error between successive events of a half-rate clock, 0 = 50 %)."""
+    tc, d = crossings(t, y)
+    keep = tc > t_from
+    tc, d = tc[keep], d[keep]
+    rise, fall = tc[d > 0], tc[d < 0]
+    if len(rise) < 3 or len(fall) < 3:
+        return {"events": int(len(tc)), "period_ps": float("nan"), "high_ps": float("nan"), "skew_ps": float("nan"),
+                "rise": rise, "fall": fall}
+    period = float(np.mean(np.diff(rise)))
+    highs = [f - r for r in rise for f in fall[fall > r][:1]]
+    high = float(np.mean(highs))
+    return {"events": int(len(tc)), "period_ps": period, "high_ps": high, "skew_ps": high - period / 2,
+            "rise": rise, "fall": fall}
+
+
+def element_delay(a: dict, b: dict, elements: int = 16) -> dict:
+    """Delay per element from tap a to tap b `elements` elements later, rising and falling events separately
+    (b's event of the same direction nearest a's + elements * tauC, tauC ~ T/4)."""
     out = {}
-    for c, r in zip(corners, runner.run_jobs(jobs)):
-        out[c] = [{k: r.value(f"{k}_{n}") for k in ("vctl", "duty0", "tauc", "duty16")} for n in range(2)]
+    lag = elements * T_PS / 4
+    for kind in ("rise", "fall"):
+        d = [float(b[kind][np.argmin(np.abs(b[kind] - x - lag))] - x) for x in a[kind] if len(b[kind])]
+        d = [x for x in d if abs(x - lag) < T_PS / 2]
+        out[kind] = float(np.mean(d)) / elements if d else float("nan")
     return out
+
+
+CHAIN_COLS = ["ck_in"] + [f"tap{k}_{s}" for k in range(N + 1) for s in "pn"] + ["ck", "ckb", "clk1"]
+CHAIN_SETTLE_PS = 9500.0
+
+
+def analyse_chain(w: dict, vdd: float = 1.4) -> dict:
+    """Every tap's events after the settling time: high - T (ps), swing (V, tap_p peak to peak), delay per
+    element for rising and falling events; ck/ckb rising edges against tap0's events and against stage 1's TFF
+    clock (clk1)."""
+    late = w["t"] > CHAIN_SETTLE_PS
+    taps = [duty(w["t"], w[f"tap{k}_p"] - w[f"tap{k}_n"], CHAIN_SETTLE_PS) for k in range(N + 1)]
+    out = {"skew_ps": [x["skew_ps"] for x in taps], "events": [x["events"] for x in taps],
+           "swing_v": [float(np.ptp(w[f"tap{k}_p"][late])) for k in range(N + 1)]}
+    out["tau_rise_ps"] = [element_delay(taps[k - 1], taps[k], 1)["rise"] for k in range(1, N + 1)]
+    out["tau_fall_ps"] = [element_delay(taps[k - 1], taps[k], 1)["fall"] for k in range(1, N + 1)]
+    total = element_delay(taps[0], taps[N], N)
+    out["tauC_rise_ps"], out["tauC_fall_ps"] = total["rise"], total["fall"]
+    rise0 = set(taps[0]["rise"].tolist())
+    ev0 = np.sort(np.concatenate([taps[0]["rise"], taps[0]["fall"]]))
+    for name in ("ck", "ckb", "clk1"):
+        tc, d = crossings(w["t"], w[name], vdd / 2)
+        r = tc[(d > 0) & (tc > CHAIN_SETTLE_PS + T_PS)]
+        # lag behind the latest tap0 event, per direction of that event
+        lag = {"rise": [], "fall": []}
+        for x in r:
+            k = int(np.searchsorted(ev0, x)) - 1
+            if k >= 0:
+                lag["rise" if float(ev0[k]) in rise0 else "fall"].append(float(x - ev0[k]))
+        out[f"{name}_after_tap0_ps"] = {k: (float(np.mean(v)) if v else float("nan")) for k, v in lag.items()}
+        out[f"{name}_rises"] = int(len(r))
+    return out
+
+
+def chain_check(corners: list[str], tau: dict) -> dict:
+    """tb_core_chain at each corner's vctl: the half-rate clock path alone (analyse_chain)."""
+    jobs = [runner.Job(HERE / "tb_core_chain.spice", c, params={
+        "vctl": round(tau[c]["vctl_v"], 4), "tstep": 5e-12, "tstop": 30e-9, **trim_params(int(tau[c]["trim"]))})
+        for c in corners]
+    return {c: analyse_chain(read_wave(r.workdir / "wave1", CHAIN_COLS)) for c, r in zip(corners, runner.run_jobs(jobs))}
+
+
+def print_chain(c: str, ch: dict) -> None:
+    f = lambda xs, fmt: " ".join(format(x, fmt) for x in xs)
+    print(f"chain {c}: tauC rising {ch['tauC_rise_ps']:.1f} / falling {ch['tauC_fall_ps']:.1f} ps (tap0 -> tap16 / 16)")
+    print(f"chain {c}: high - T per tap 0..16 (ps): {f(ch['skew_ps'], '+.1f')}")
+    print(f"chain {c}: swing per tap 0..16 (V): {f(ch['swing_v'], '.3f')}")
+    print(f"chain {c}: delay per element 1..16, rising (ps): {f(ch['tau_rise_ps'], '.1f')}")
+    print(f"chain {c}: delay per element 1..16, falling (ps): {f(ch['tau_fall_ps'], '.1f')}")
+    for name in ("ck", "ckb", "clk1"):
+        a = ch[f"{name}_after_tap0_ps"]
+        print(f"chain {c}: {name} rises {ch[name + '_rises']}, after tap0's rising / falling event "
+              f"{a['rise']:.1f} / {a['fall']:.1f} ps")
 
 
 def latency_ps(tau: dict) -> float:
@@ -116,8 +188,8 @@ def read_wave(path: Path, cols: list = WAVE_COLS) -> dict:
 
 def crossings(t, y, level=0.0):
     """Times (ps) where y crosses level, linear interpolation, with direction +1/-1."""
-    s = np.sign(y - level)
-    k = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    s = np.where(y >= level, 1, -1)      # a sample exactly at the level counts as above (sign() gave 0: lost)
+    k = np.nonzero(s[:-1] != s[1:])[0]
     tc = t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
     return tc, np.sign(y[k + 1] - y[k])
 
@@ -246,6 +318,58 @@ def tff_check(probe: dict, w: dict, pattern, tau: dict, pulses: range) -> dict:
     return {"d0_ps": d0, "shift": shift, "wrong_stages": bad, "toggles": len(got), "model_toggles": len(want)}
 
 
+def stage_events(probe: dict) -> tuple[list, float]:
+    """Per stage i (1..16) the clock events of its input tap i-1 (differential crossings, both directions: every
+    edge of the half-rate chain is an event), and the lag of stage 1's TFF clock (clk1 rising) behind tap0's
+    rising events."""
+    ev = []
+    for k in range(N):
+        tc, _ = crossings(probe["t"], probe[f"tap{k}_p"] - probe[f"tap{k}_n"])
+        ev.append(tc)
+    r0, d0 = crossings(probe["t"], probe["tap0_p"] - probe["tap0_n"])
+    r0 = r0[d0 > 0]
+    c1, dc = crossings(probe["t"], probe["clk1"], float(np.max(probe["clk1"])) / 2)
+    c1 = c1[dc > 0]
+    lags = [float(c - r0[r0 < c][-1]) for c in c1 if (r0 < c).any() and c - r0[r0 < c][-1] < T_PS]
+    return ev, (float(np.median(lags)) if lags else float("nan"))
+
+
+def sample_check(probe: dict, pattern, tau: dict, pulses: range, vdd: float = 1.4) -> dict:
+    """The data path at every clock event, whatever the TFF does: t<i> (= gen_en and the stage's bit after its
+    skew flops) read at stage i's clock instants (tap i-1's events + stage 1's tap -> TFF clock lag), against the
+    event model's sample bits for the pointer offset that agrees best; and the measured setup / hold of t<i>
+    around each instant (time from the last t<i> change before it and to the next one after it)."""
+    ev, lag = stage_events(probe)
+    t = probe["t"]
+    e0 = ev[0]
+    j0 = e0[np.argmin(np.abs(e0 - FIRST_PULSE * T_PS - lag))]     # tap0 event nearest pulse FIRST_PULSE
+    got, margins = {}, {}
+    for i in range(1, N + 1):
+        tx, _ = crossings(t, probe[f"t{i}"], vdd / 2)
+        for j in pulses:
+            nominal = j0 + (j - FIRST_PULSE) * T_PS + (i - 1) * tau["tauC_ps"]
+            e = ev[i - 1]
+            ts = float(e[np.argmin(np.abs(e - nominal))]) + lag
+            if ts > t[-1] or abs(ts - lag - nominal) > T_PS / 4:
+                continue
+            got[(i, j)] = int(np.interp(ts, t, probe[f"t{i}"]) > vdd / 2)
+            before, after = tx[tx < ts], tx[tx >= ts]
+            margins[(i, j)] = (ts - before[-1] if len(before) else float("inf"),
+                               after[0] - ts if len(after) else float("inf"))
+    res = simulate(registers_from_pattern(pattern), tau["tauC_ps"], tau["tauX_ps"], T=T_PS,
+                   periods=pulses.stop + N + 1, t_ff=tau["t_ff_ps"])
+    bits = {(smp.stage, smp.pulse): smp.bit for smp in res.samples}
+    best = None
+    for shift in range(N):
+        wrong = sorted(k for k, b in got.items() if bits.get((k[0], k[1] + shift)) != b)
+        if best is None or len(wrong) < len(best[1]):
+            best = (shift, wrong)
+    shift, wrong = best
+    per_stage = {i: (min((margins[k][0] for k in margins if k[0] == i), default=float("nan")),
+                     min((margins[k][1] for k in margins if k[0] == i), default=float("nan"))) for i in range(1, N + 1)}
+    return {"lag_ps": lag, "shift": shift, "samples": len(got), "wrong": wrong, "margins": per_stage}
+
+
 def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = FIRST_PULSE,
             probe: dict | None = None) -> dict:
     """Edges of pulses first .. first + periods - 1 against the model; swing, current, tauC in the core.
@@ -263,6 +387,7 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = 
     tau = dict(tau, tauC_ps=tauc_core if 300 < tauc_core < 340 else tau["tauC_ps"])
     tr, _ = crossings(w["t"], w["out_p"] - w["out_n"])
     tff = tff_check(probe, w, pattern, tau, pulses) if probe is not None else None
+    smp = sample_check(probe, pattern, tau, pulses, vdd) if probe is not None else None
     m = match(tr, pattern, tau, pulses, t_end=float(w["t"][-1]))
     errs = [e["error_ps"] for e in m["edges"]]
     lv = pulse_levels(w, m.get("model", []), vdd)
@@ -271,7 +396,7 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = 
     win = (w["t"] >= t_end - periods * T_PS) & (w["t"] <= t_end)
     currents = {k: float(-np.trapezoid(w[k][win], w["t"][win]) / (w["t"][win][-1] - w["t"][win][0]) * 1e3)
                 for k in BLOCKS}
-    return {"match": m, "tff": tff, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
+    return {"match": m, "tff": tff, "samples": smp, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
             "model_edges": m["missed"] + m["extra"], "step": step_ps(m["edges"]), "levels": lv,
             "current_mA": currents, "tauC_core_ps": tauc_core, "tau_model": tau}
 
@@ -327,10 +452,8 @@ def main(argv=None) -> int:
             periods = min(periods, 4)                  # the loop is uniform: 4 periods give the average
         plan.append((name, pat, periods, role, w))
     chain = chain_check(corners, tau) if a.long or a.chain else {}
-    for c, pts in chain.items():
-        for p in pts:
-            print(f"chain {c}: vctl {p['vctl']:.4f} V: tap0 duty {p['duty0']:.3f}, tauC {p['tauc']:.1f} ps, "
-                  f"tap16 duty {p['duty16']:.3f}")
+    for c, ch in chain.items():
+        print_chain(c, ch)
     jobs, keys = [], []
     for name, pat, periods, role, w in plan:
         for c in corners:
@@ -361,6 +484,12 @@ def main(argv=None) -> int:
               f"ck_in -> tap0 {tf['d0_ps']:.0f} ps; "
               f"stages toggling otherwise than the model (stage: [hardware pulses], [model pulses]): "
               f"{tf['wrong_stages'] or 'none'}")
+        sc = an["samples"]
+        print(f"data at the TFF inputs (t<i> at every clock event): {sc['samples']} samples, "
+              f"{len(sc['wrong'])} differ from the model (pointer offset {sc['shift']}): {sc['wrong'] or 'none'}; "
+              f"tap -> TFF clock lag {sc['lag_ps']:.0f} ps")
+        print("measured setup / hold of t<i> per stage (ps): " + ", ".join(
+            f"{i}: {a:.0f}/{b:.0f}" for i, (a, b) in sc["margins"].items()))
         for e in m["edges"]:
             print(f"edge pulse {e['pulse']} slot {e['slot']:2d} (stage {e['stage']:2d}): t {e['t_ps']:.1f} ps "
                   f"model {e['model_ps']:.1f} ps error {e['error_ps']:+.2f} ps")

@@ -2,12 +2,13 @@
 
     python -m gen.core.mksch
 
-Leaf cells (device lists below): inv, invx4, tgon, nor2, pbit (static latch bit + tri-state read).
-Blocks (instances of leaf cells and of gen/dcell, gen/l2f, gen/ff and gen/stage cells):
+Leaf cells (device lists below): inv, invx4, tgon, nor2, nand3, pbit (static latch bit + tri-state read).
+Blocks (instances of leaf cells and of gen/dcell, gen/l2f, gen/ff, gen/dll, gen/div2 and gen/stage cells):
 preg (16-bit pattern register: 16 pbits on one read column), jcount (8-flop Johnson counter on
-the opposite clock phase with its 16 one-hot select lines) and core (16 gen/stage stages with their
-enable gates, 16 registers, the 32 section skew flip-flops placed by
-upstream_edges.event_model.skew_arrangement, clocks, bias, output).
+the opposite clock phase with its 16 one-hot select lines), ckgen (full-rate ck/ckb from taps 1 and 3
+from the divider's two half-rate outputs) and core (divide-by-2 input, 16 gen/stage stages with their enable gates,
+16 registers, the 32 section skew flip-flops placed by upstream_edges.event_model.skew_arrangement,
+clocks, bias, output).
 Run once after a change; the .sch files are the netlisting source (gen.netlist).
 """
 from __future__ import annotations
@@ -22,6 +23,8 @@ GEN = HERE.parent
 N, P, NR, PR = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 NSTAGE = 16
 TRIM_BITS = 3              # gen/stage's switched-cap data trim tr0..tr2
+PULSE_INVS = 9             # ckgen: pulse width ~ 9 inverter delays (longer than its latch's loop, < T/2)
+CKB_DRIVERS, CK_DRIVERS = (2, 8), (1, 2)   # ckgen: parallel invx4 in its 2nd and 3rd stages, ckb (32 flop clocks) and ck (8)
 PW = [("vdd", "inout"), ("vss", "inout")]
 
 
@@ -66,6 +69,11 @@ def leaf_cells() -> None:
          [("MNA", NR, 0.42, 0.15, "y", "a", "vss", "vss"), ("MNB", NR, 0.42, 0.15, "y", "b", "vss", "vss"),
           ("MPA", P, 1.26, 0.35, "x", "a", "vdd", "vdd"), ("MPB", P, 1.26, 0.35, "y", "b", "x", "vdd")],
          ["nor2: y = not(a or b); series pfet_01v8_lvt 1.26/0.35"])
+    cell("nand3", [("a", "in"), ("b", "in"), ("c", "in"), ("y", "out")] + PW,
+         [("MNA", NR, 2.0, 0.15, "y", "a", "n1", "vss"), ("MNB", NR, 2.0, 0.15, "n1", "b", "n2", "vss"),
+          ("MNC", NR, 2.0, 0.15, "n2", "c", "vss", "vss"), ("MPA", P, 2.0, 0.35, "y", "a", "vdd", "vdd"),
+          ("MPB", P, 2.0, 0.35, "y", "b", "vdd", "vdd"), ("MPC", P, 2.0, 0.35, "y", "c", "vdd", "vdd")],
+         ["nand3: y = not(a and b and c); series nfet_01v8 2.0/0.15, parallel pfet_01v8_lvt 2.0/0.35 (ckgen's latch)"])
     # pbit: 6T static latch written from dl/dlb by we (like an SRAM cell, full-swing data), read by
     # a tri-state inverter onto the shared column when sel = 1: col = not q. The tri-state keeps the
     # column's charge off the latch nodes when the selection moves. The select devices sit next to the
@@ -105,7 +113,7 @@ def block(name: str, ports: list, instances: list, texts: list, column_height: i
 
 
 def folder(cellname: str) -> Path:
-    for f in (HERE, GEN / "dcell", GEN / "xor", GEN / "l2f", GEN / "ff", GEN / "stage"):
+    for f in (HERE, GEN / "dcell", GEN / "xor", GEN / "l2f", GEN / "ff", GEN / "stage", GEN / "div2", GEN / "dll"):
         if (f / f"{cellname}.sym").exists():
             return f
     raise FileNotFoundError(cellname)
@@ -158,40 +166,61 @@ def jcount() -> None:
            "one-hot decode sel<k> = nor of two adjacent bits; state k selects word k of every register"])
 
 
+def ckgen() -> None:
+    """Full-rate clocks from two half-rate clocks T/2 apart: ckb rises at every event of (ap, an), ck at every
+    event of (bp, bn)."""
+    ports = [("ap", "in"), ("an", "in"), ("bp", "in"), ("bn", "in"), ("ck", "out"), ("ckb", "out")] + PW
+    ins = []
+    for src in ("a", "b"):
+        # one l2f per event direction (straight and crossed): p and n see the same load, and every event is
+        # taken on an l2f's fast rising edge
+        for side, (ip, inn) in (("r", (f"{src}p", f"{src}n")), ("f", (f"{src}n", f"{src}p"))):
+            e = f"e{src}{side}"
+            ins.append(X(f"xl{src}{side}", "l2f", inp=ip, inn=inn, out=e))
+            # short low pulse at the l2f's rising edge: nand of the edge and its delayed complement (odd chain)
+            d = e
+            for k in range(1, PULSE_INVS + 1):
+                ins.append(X(f"xd{src}{side}{k}", "dll_inv", a=d, y=f"{e}_{k}"))
+                d = f"{e}_{k}"
+            ins.append(X(f"xp{src}{side}", "dll_nand2", a=e, b=d, y=f"p{src}{side}"))
+    # nand3 latch: a pulse from either a-side l2f sets it (sq rises), from either b-side l2f resets it (rq rises)
+    # Each clock is taken from the latch node that flips second (ckb from rq falling after a set, ck from sq
+    # falling after a reset), so it moves only once the latch has flipped, through a three-inverter taper to the
+    # flops (ckb carries 32 flop clocks, ~7 fF each; ck 8)
+    ins += [X("xls", "nand3", a="par", b="paf", c="rq", y="sq"), X("xlr", "nand3", a="pbr", b="pbf", c="sq", y="rq"),
+            X("xbs1", "invx4", a="rq", y="ckb_1"), X("xbr1", "invx4", a="sq", y="ck_1")]
+    for name, (mid, last) in (("ckb", CKB_DRIVERS), ("ck", CK_DRIVERS)):
+        ins += [X(f"x{name}m{k}", "invx4", a=f"{name}_1", y=f"{name}_2") for k in range(mid)]
+        ins += [X(f"x{name}d{k}", "invx4", a=f"{name}_2", y=name) for k in range(last)]
+    block("ckgen", ports, ins,
+          ["ckgen: full-rate clocks from two half-rate clocks T/2 apart (docs/analysis/half-rate-clock.md): two l2f",
+           "per input (straight/crossed: equal loads on p and n), each rising edge makes a short low pulse (nand of the",
+           f"edge and its {PULSE_INVS}-inverter delayed complement); a nand3 latch is set by a's events and reset by b's:",
+           "ckb = not rq rises at a's events, ck = not sq at b's, each through the same path for both event directions"])
+
+
 def core() -> None:
     ports = [("ck_in", "in"), ("rst", "in"), ("gen_en", "in"), ("vctl", "in")] + \
         [(f"trim{k}", "in") for k in range(TRIM_BITS)] + [(f"load_data{m}", "in") for m in range(16)] + \
         [(f"load_we{k}", "in") for k in range(16)] + \
-        [("out_p", "out"), ("out_n", "out"), ("tap2_p", "out"), ("tap2_n", "out"), ("tap16_p", "out"),
-         ("tap16_n", "out"), ("vdda", "inout"), ("vddc", "inout"), ("vddd", "inout"), ("vddo", "inout"),
+        [("out_p", "out"), ("out_n", "out"), ("tap0_p", "out"), ("tap0_n", "out"), ("tap4_p", "out"),
+         ("tap4_n", "out"), ("tap16_p", "out"), ("tap16_n", "out"), ("vdda", "inout"), ("vddc", "inout"), ("vddd", "inout"), ("vddo", "inout"),
          ("vss", "inout")]
     D, A, C, O = dict(vdd="vddd"), dict(vdd="vdda"), dict(vdd="vddc"), dict(vdd="vddo")
     tap = lambda k, s: f"tap{k}_{s}"
     bias = dict(vbn="vbn", vbp="vctl")
     ins = [X("xbc", "dcell_bias", vbp="vctl", vbn="vbn", **A),
-           # clock input element: ck_in -> inv (cx_b) and -> always-on transmission gate (cx), then two dcells
-           # (the DLL's reference twin is the same 2-dcell element). Two inverters in series skew the pair by
-           # one inverter, and the chain amplifies a duty-cycle error (inter-symbol interference at 640 ps
-           # half periods: 51.7 % at tap0 became 74 % at tap16, and stage 16's l2f lost its clock)
-           X("xci1", "inv", a="ck_in", y="cx_b", **A), X("xci2", "tgon", a="ck_in", y="cx", **A),
-           X("xcd1", "dcell", inp="cx", inn="cx_b", outp="cm_p", outn="cm_n", **bias, **A),
-           X("xcd2", "dcell", inp="cm_p", inn="cm_n", outp=tap(0, "p"), outn=tap(0, "n"), **bias, **A),
+           # half-rate clock input: CML divide-by-2 (both output edges at ck_in's rising edge, through the same
+           # latch) and one buffer dcell, so tap0's edges have a chain tap's shape (gen/div2)
+           X("xdiv", "div2", ck_in="ck_in", vbn="vbn", vbp="vctl", outp="dv_p", outn="dv_n", midp="dm_p", midn="dm_n", **A),
+           X("xcb", "dcell", inp="dv_p", inn="dv_n", outp=tap(0, "p"), outn=tap(0, "n"), **bias, **A),
            # data chain source: a dcell held in the 0 state
            X("xds", "dcell", inp="vss", inn="vdda", outp="a0_p", outn="a0_n", **bias, **A),
-           # register, pointer and skew-flop clocks from the chain's own rising edges, so they keep their place
-           # against the stages' TFF clocks (stage i: l2f on tap i-1) at every corner: ckb = l2f on tap1
-           # (tap0 + tauC = T/4 after stage 1's clock; + l2f and buffers ~T/4 -> about T/2), ck = l2f on tap3
-           # (3T/4 + ~T/4 -> about T). Only rising (fast) l2f edges are used, so the clock chain's duty
-           # cycle does not move them. Measured lag of ck/ckb behind their nominal instants: see datasheet.
-           # (ck/ckb from ck_in led the TFF clocks by ~0.5 ns, past the T/4 hold of a section's 2nd and 4th
-           # positions; from tap0 through a buffer dcell they lagged ~0.5 ns, past the T/2 setup of the 1st and
-           # 3rd; and with the pointer on such a clock stages 1 and 2, which read the column directly, took the
-           # next word.)
-           X("xlk", "l2f", inp=tap(3, "p"), inn=tap(3, "n"), out="ckr", **C),
-           X("xlkb", "l2f", inp=tap(1, "p"), inn=tap(1, "n"), out="ckbr", **C),
-           X("xk1", "inv", a="ckr", y="ckr_b", **C), X("xk2", "invx4", a="ckr_b", y="ck", **C),
-           X("xk3", "inv", a="ckbr", y="ckbr_b", **C), X("xk4", "invx4", a="ckbr_b", y="ckb", **C),
-           X("xk5", "invx4", a="ckbr_b", y="ckb", **C),
+           # register, pointer and skew-flop clocks (full rate), off the chain: ckgen's converters on the divider's
+           # slave output (tap0's events one buffer dcell earlier: ckb) and master output (T/2 later: ck). Taken from
+           # chain taps, two l2f per tap slowed those elements by ~60 ps (measured at tap1/tap3); through buffer
+           # dcells, ckb came ~290 ps later than the pointer's window wants
+           X("xck", "ckgen", ap="dv_p", an="dv_n", bp="dm_p", bn="dm_n", ck="ck", ckb="ckb", **C),
            X("xen", "inv", a="gen_en", y="enb", **D),
            X("xj", "jcount", ckb="ckb", rst="rst", **{f"sel{k}": f"sel{k}" for k in range(16)},
              **{f"selb{k}": f"selb{k}" for k in range(16)}, **D)]
@@ -227,12 +256,12 @@ def core() -> None:
             X("xo3", "inv", a="o_p", y="o_pb", **O), X("xo4", "invx4", a="o_pb", y="out_p", **O),
             X("xo5", "inv", a="o_n", y="o_nb", **O), X("xo6", "invx4", a="o_nb", y="out_n", **O)]
     block("core", ports, ins,
-          ["core: 16-stage matched-delay generator core (N = 16, p = 4). ck_in -> inv/tgon pair -> 2 dcells -> tap0;",
+          ["core: 16-stage matched-delay generator core (N = 16, p = 4). ck_in -> div2 -> buffer dcell -> tap0 (half rate);",
            "16 gen/stage cells: clock chain tap0..tap16, data chain a0..a16, one replica bias xbc (vbn, vctl)",
            "16 pattern registers xr<i> read through the shared Johnson pointer xj (on ckb),",
            "32 section skew flops xs<i>_<layer> (opposite phase on ckb, in-phase on ck; event_model.skew_arrangement);",
-           "ck/ckb from tap0 (buffer dcell, two l2f); load_data<m> -> stage 16-m, load_we<k> writes word k;",
-           "out_p/out_n full swing; tap2, tap16 to the DLL.",
+           "ck/ckb (full rate, ckgen) from the divider's slave and master outputs; load_data<m> -> stage 16-m, load_we<k> writes word k;",
+           "out_p/out_n full swing; tap0, tap4, tap16 to the DLL.",
            "Supplies: vdda stages, input element, bias; vddc ck/ckb generation; vddd registers and logic; vddo output"])
 
 
@@ -240,6 +269,7 @@ def main() -> int:
     leaf_cells()
     preg()
     jcount()
+    ckgen()
     core()
     return 0
 

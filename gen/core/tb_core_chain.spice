@@ -1,25 +1,26 @@
-* tb_core_chain: the core's clock path alone (input element, 16 gen/stage cells with t = 0, the ck/ckb l2f
-* l2f on tap1 and tap3) against vctl: does the chain carry the clock to tap16 at the cells' 320 ps vctl, and with what
-* duty cycle. Same cells and loads as core.sch (gen/core/mksch.py); data chain held.
-* params: vctl_lo, vctl_hi, nv, trim0..2. prints vctl_<k>, duty0_<k> (tap0 high time / T), tauc_<k> (ps, rising differential crossings
-* tap0 -> tap16 over 16 elements: the tap16 edge after tap0 + 4.5 ns, so 288..368 ps), duty16_<k> (tap16 high time / T).
+* tb_core_chain: the core's half-rate clock path alone, as in core.sch (gen/core/mksch.py): divide-by-2 and
+* buffer dcell -> tap0, 16 gen/stage cells with t = 0 (data chain held), ckgen on the divider outputs (ck, ckb),
+* one replica bias. Writes wave<run>: ck_in, tap0..tap16 (p, n), ck, ckb, stage 1's TFF clock; the driver
+* (gen/core/measure.py chain_check) finds every tap's events, duty, swing and delay per element, and ck/ckb
+* against the stage clocks. params: vctl, trim0..2, tstop, tstep.
 .include ../../build/net/core.spice
-.param tper=1.28n tr=10p vctl=0.7
+.param tper=1.28n tr=10p
 vsa vdda 0 {vdd}
+vsc vddc 0 {vdd}
 vctl vctl 0 {vctl}
 vt0 trim0 0 {vdd*trim0}
 vt1 trim1 0 {vdd*trim1}
 vt2 trim2 0 {vdd*trim2}
 vck ck_in 0 pulse(0 {vdd} {tper-tr/2} {tr} {tr} {tper/2-tr} {tper})
 xbc vctl vbn vdda 0 dcell_bias
-xci1 ck_in cx_b vdda 0 inv
-xci2 ck_in cx vdda 0 tgon
-xcd1 cx cx_b vbn vctl cm_p cm_n vdda 0 dcell
-xcd2 cm_p cm_n vbn vctl tap0_p tap0_n vdda 0 dcell
-xlk tap3_p tap3_n ckr vdda 0 l2f
-xlkb tap1_p tap1_n ckbr vdda 0 l2f
-xk1 ckr ckr_b vdda 0 inv
-xk3 ckbr ckbr_b vdda 0 inv
+xdiv ck_in vbn vctl dv_p dv_n dm_p dm_n vdda 0 div2
+* the divider starts in one state (gen/div2/tb_div2_duty)
+.ic v(dv_p)={vdd} v(dv_n)={vctl}
+xcb dv_p dv_n vbn vctl tap0_p tap0_n vdda 0 dcell
+xck dv_p dv_n dm_p dm_n ck ckb vddc 0 ckgen
+* the flops' clock pins (~7 fF each): ckb 24 skew + 8 pointer flops, ck 8 skew flops
+cckb ckb 0 224f
+cck ck 0 56f
 xds 0 vdda vbn vctl a0_p a0_n vdda 0 dcell
 xst1 tap0_p tap0_n a0_p a0_n 0 trim0 trim1 trim2 vbn vctl tap1_p tap1_n a1_p a1_n q1 qb1 vdda 0 stage
 xst2 tap1_p tap1_n a1_p a1_n 0 trim0 trim1 trim2 vbn vctl tap2_p tap2_n a2_p a2_n q2 qb2 vdda 0 stage
@@ -39,32 +40,9 @@ xst15 tap14_p tap14_n a14_p a14_n 0 trim0 trim1 trim2 vbn vctl tap15_p tap15_n a
 xst16 tap15_p tap15_n a15_p a15_n 0 trim0 trim1 trim2 vbn vctl tap16_p tap16_n a16_p a16_n q16 qb16 vdda 0 stage
 .options klu
 .control
-  save v(tap0_p) v(tap0_n) v(tap16_p) v(tap16_n)
-  let k = 0
-  dowhile k < nv
-    let vc = vctl_lo + k * (vctl_hi - vctl_lo) / (nv - 1)
-    alter vctl dc = $&vc
-    tran 5p 14n
-    let d0 = v(tap0_p) - v(tap0_n)
-    let d16 = v(tap16_p) - v(tap16_n)
-    let r0 = 0
-    let f0 = 0
-    let r16 = 0
-    let f16 = 0
-    meas tran r0 when d0=0 rise=1 td=6.5n
-    meas tran f0 when d0=0 fall=1 td=$&r0
-    let duty0 = (f0 - r0) / 1.28e-9
-    let t16 = r0 + 4.5e-9
-    meas tran r16 when d16=0 rise=1 td=$&t16
-    meas tran f16 when d16=0 fall=1 td=$&r16
-    let tc = (r16 - r0) / 16 * 1e12
-    let duty = (f16 - r16) / 1.28e-9
-    echo vctl_$&k = $&vc
-    echo duty0_$&k = $&duty0
-    echo tauc_$&k = $&tc
-    echo duty16_$&k = $&duty
-    destroy all
-    setplot const
-    let k = k + 1
-  end
+  save v(ck_in) v(tap0_p) v(tap0_n) v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(tap3_p) v(tap3_n) v(tap4_p) v(tap4_n) v(tap5_p) v(tap5_n) v(tap6_p) v(tap6_n) v(tap7_p) v(tap7_n) v(tap8_p) v(tap8_n) v(tap9_p) v(tap9_n) v(tap10_p) v(tap10_n) v(tap11_p) v(tap11_n) v(tap12_p) v(tap12_n) v(tap13_p) v(tap13_n) v(tap14_p) v(tap14_n) v(tap15_p) v(tap15_n) v(tap16_p) v(tap16_n) v(ck) v(ckb) v(xst1.clk)
+  tran $&tstep $&tstop
+  wrdata wave$&mc_run v(ck_in) v(tap0_p) v(tap0_n) v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(tap3_p) v(tap3_n) v(tap4_p) v(tap4_n) v(tap5_p) v(tap5_n) v(tap6_p) v(tap6_n) v(tap7_p) v(tap7_n) v(tap8_p) v(tap8_n) v(tap9_p) v(tap9_n) v(tap10_p) v(tap10_n) v(tap11_p) v(tap11_n) v(tap12_p) v(tap12_n) v(tap13_p) v(tap13_n) v(tap14_p) v(tap14_n) v(tap15_p) v(tap15_n) v(tap16_p) v(tap16_n) v(ck) v(ckb) v(xst1.clk)
+  let points = length(time)
+  echo points = $&points
 .endc
