@@ -20,4 +20,4 @@ xcore ck_in rst gen_en vctl trim0 trim1 trim2 load_data0 load_data1 load_data2 l
 + load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 out_p out_n tap0_p tap0_n
 + tap4_p tap4_n tap16_p tap16_n vdda vddc vddd vddo 0 core
 * the divider starts in one state (gen/div2/tb_div2_duty)
-.ic v(xcore.dv_p)={vdd} v(xcore.dv_n)={vctl}
+.ic v(xcore.xclk.dv_p)={vdd} v(xcore.xclk.dv_n)={vctl}

@@ -13,9 +13,9 @@ L 4 -60 -10 -60 690 {}
 L 4 60 -10 60 690 {}
 T {jcount} -40 -30 0 0 0.25 0.25 {}
 T {@name} -40 -45 0 0 0.2 0.2 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=ckb dir=in}
+B 5 -82.5 7.5 -77.5 12.5 {name=clk dir=in}
 L 4 -80 10 -60 10 {}
-T {ckb} -55 4 0 0 0.15 0.15 {}
+T {clk} -55 4 0 0 0.15 0.15 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=rst dir=in}
 L 4 -80 30 -60 30 {}
 T {rst} -55 24 0 0 0.15 0.15 {}

@@ -160,6 +160,59 @@ def print_chain(c: str, ch: dict) -> None:
               f"{a['rise']:.1f} / {a['fall']:.1f} ps")
 
 
+REG_COLS = ["pck"] + [f"col{i}" for i in range(1, N + 1)] + ["q0", "sel0", "selb0"]
+
+
+COLUMN_MARGIN_MIN_PS = 100.0   # as the stage.setup_margin / stage.hold_margin rows
+
+
+def column_margins(col_change: tuple, readers: dict, T: float = T_PS) -> dict:
+    """How far the pattern columns' change stays from every instant at which something reads them. All times in ps,
+    modulo T, against stage 1's TFF clock: col_change = (earliest, latest) column change (pointer clock phase +
+    its clock -> column delay, over the corners' columns); readers = {name: instant} (stages 1 and 2 read the
+    column directly at 0 and T/4; the first opposite-phase skew flops at the ckb phase; the in-phase flops of
+    stages 3 and 4 at the ck phase). A reader takes a definite word only if no column changes near its instant:
+    the margin is the distance from the instant to the nearest change (negative: a change falls inside the
+    change range itself, so which word it takes depends on the column)."""
+    lo, hi = col_change
+    out = {}
+    for name, at in readers.items():
+        a = (at - lo) % T                       # instant after the earliest change
+        span = hi - lo
+        out[name] = -min(a, span - a) if a <= span else min(a - span, T - a)
+    return out
+
+
+def reg_check(corners: list[str], pattern) -> dict:
+    """tb_core_reg: the registers and pointer alone on an ideal pointer clock pck. Per corner: pck -> column delay
+    (each column change after the latest pck rise; min and max over all 16 columns), and the words each column
+    holds 20 ps before each pck rise and at the middle of the period, against the registers loaded from the
+    pattern (col = not bit): the rotations that fit every column (empty: some column read a wrong word)."""
+    regs = registers_from_pattern(pattern)
+    params = {f"b{m}_{k}": regs[N - 1 - m][k] for m in range(N) for k in range(16)}
+    params.update(trim_params(0), tstop=(FIRST_PULSE + 20) * T_PS * 1e-12)
+    jobs = [runner.Job(HERE / "tb_core_reg.spice", c, params=params) for c in corners]
+    out = {}
+    for c, r in zip(corners, runner.run_jobs(jobs)):
+        w = read_wave(r.workdir / "wave1", REG_COLS)
+        ck, d = crossings(w["t"], w["pck"], 0.7)
+        ckr = ck[(d > 0) & (ck > FIRST_PULSE * T_PS)]
+        delays, read = [], {}
+        for i in range(1, N + 1):
+            tc, _ = crossings(w["t"], w[f"col{i}"], 0.7)
+            delays += [float(x - ckr[ckr < x][-1]) for x in tc if (ckr < x).any()]
+            for name, at in (("before_clock", ckr[1:] - 20.0), ("mid", ckr[:-1] + T_PS / 2)):
+                read.setdefault(name, {})[i] = [int(np.interp(x, w["t"], w[f"col{i}"]) < 0.7) for x in at]
+        ok = {}
+        for name, cols in read.items():
+            n = len(cols[1])
+            fits = [s for s in range(16) if all(cols[i][k] == regs[i - 1][(k + s) % 16] for i in cols for k in range(n))]
+            ok[name] = fits
+        out[c] = {"delay_min_ps": min(delays) if delays else float("nan"),
+                  "delay_max_ps": max(delays) if delays else float("nan"), "rotations": ok, "words": len(ckr) - 1}
+    return out
+
+
 def latency_ps(tau: dict) -> float:
     """Upper estimate of ck_in -> output for stage 1's edge: input element and output stage (~0.7 ns with
     margin), TFF, 16 data elements."""
@@ -370,6 +423,33 @@ def sample_check(probe: dict, pattern, tau: dict, pulses: range, vdd: float = 1.
     return {"lag_ps": lag, "shift": shift, "samples": len(got), "wrong": wrong, "margins": per_stage}
 
 
+def clock_phases(probe: dict, vdd: float = 1.4) -> dict:
+    """ckb and ck rising edges and column 1's changes (after the latest ck rise: the pointer's clock), against
+    stage 1's TFF clock (clk1 rising; modulo T), and column_margins with those figures."""
+    t = probe["t"]
+    rise = {}
+    for name in ("clk1", "ck", "ckb"):
+        tc, d = crossings(t, probe[name], vdd / 2)
+        rise[name] = tc[(d > 0) & (tc > FIRST_PULSE * T_PS / 2)]
+    ref = rise["clk1"]
+    if len(ref) == 0:
+        return {}
+
+    def phase(ts):
+        return float(np.median([(x - ref[ref <= x][-1]) % T_PS for x in ts if (ref <= x).any()]))
+
+    x, y = phase(rise["ckb"]), phase(rise["ck"])
+    tc, _ = crossings(t, probe["col1"], vdd / 2)
+    ck = rise["ck"]
+    lags = [float(c - ck[ck < c][-1]) for c in tc if (ck < c).any()]
+    out = {"ckb_ps": x, "ck_ps": y, "col_lag_ps": (min(lags), max(lags)) if lags else None}
+    if lags:
+        out["margins"] = column_margins((y + min(lags), y + max(lags)),
+                                        {"stage 1": 0.0, "stage 2": T_PS / 4, "first opposite flops": x,
+                                         "stage 3-4 in-phase flops": y})
+    return out
+
+
 def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = FIRST_PULSE,
             probe: dict | None = None) -> dict:
     """Edges of pulses first .. first + periods - 1 against the model; swing, current, tauC in the core.
@@ -388,6 +468,7 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = 
     tr, _ = crossings(w["t"], w["out_p"] - w["out_n"])
     tff = tff_check(probe, w, pattern, tau, pulses) if probe is not None else None
     smp = sample_check(probe, pattern, tau, pulses, vdd) if probe is not None else None
+    phases = clock_phases(probe, vdd) if probe is not None else None
     m = match(tr, pattern, tau, pulses, t_end=float(w["t"][-1]))
     errs = [e["error_ps"] for e in m["edges"]]
     lv = pulse_levels(w, m.get("model", []), vdd)
@@ -396,7 +477,7 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = 
     win = (w["t"] >= t_end - periods * T_PS) & (w["t"] <= t_end)
     currents = {k: float(-np.trapezoid(w[k][win], w["t"][win]) / (w["t"][win][-1] - w["t"][win][0]) * 1e3)
                 for k in BLOCKS}
-    return {"match": m, "tff": tff, "samples": smp, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
+    return {"match": m, "tff": tff, "samples": smp, "phases": phases, "max_abs_error": max(map(abs, errs)) if errs else float("nan"),
             "model_edges": m["missed"] + m["extra"], "step": step_ps(m["edges"]), "levels": lv,
             "current_mA": currents, "tauC_core_ps": tauc_core, "tau_model": tau}
 
@@ -490,6 +571,11 @@ def main(argv=None) -> int:
               f"tap -> TFF clock lag {sc['lag_ps']:.0f} ps")
         print("measured setup / hold of t<i> per stage (ps): " + ", ".join(
             f"{i}: {a:.0f}/{b:.0f}" for i, (a, b) in sc["margins"].items()))
+        ph = an["phases"]
+        if ph:
+            print(f"after stage 1's TFF clock: ckb {ph['ckb_ps']:.0f} ps, ck {ph['ck_ps']:.0f} ps; column 1 changes "
+                  f"{ph['col_lag_ps'][0]:.0f}-{ph['col_lag_ps'][1]:.0f} ps after ck (pointer clock); margins of its "
+                  "readers (ps): " + ", ".join(f"{k} {v:.0f}" for k, v in ph.get("margins", {}).items()))
         for e in m["edges"]:
             print(f"edge pulse {e['pulse']} slot {e['slot']:2d} (stage {e['stage']:2d}): t {e['t_ps']:.1f} ps "
                   f"model {e['model_ps']:.1f} ps error {e['error_ps']:+.2f} ps")

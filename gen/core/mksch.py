@@ -5,8 +5,8 @@
 Leaf cells (device lists below): inv, invx4, tgon, nor2, nand3, pbit (static latch bit + tri-state read).
 Blocks (instances of leaf cells and of gen/dcell, gen/l2f, gen/ff, gen/dll, gen/div2 and gen/stage cells):
 preg (16-bit pattern register: 16 pbits on one read column), jcount (8-flop Johnson counter on
-the opposite clock phase with its 16 one-hot select lines), ckgen (full-rate ck/ckb from taps 1 and 3
-from the divider's two half-rate outputs) and core (divide-by-2 input, 16 gen/stage stages with their enable gates,
+ck with its 16 one-hot select lines), ckgen (full-rate ck/ckb from taps 1 and 3
+from the divider's two half-rate outputs), clkgen (divider, tap0 buffer, ckgen) and core (divide-by-2 input, 16 gen/stage stages with their enable gates,
 16 registers, the 32 section skew flip-flops placed by upstream_edges.event_model.skew_arrangement,
 clocks, bias, output).
 Run once after a change; the .sch files are the netlisting source (gen.netlist).
@@ -24,6 +24,10 @@ N, P, NR, PR = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 NSTAGE = 16
 TRIM_BITS = 3              # gen/stage's switched-cap data trim tr0..tr2
 PULSE_INVS = 9             # ckgen: pulse width ~ 9 inverter delays (longer than its latch's loop, < T/2)
+# buffer dcells (~T/8 each) before ckgen's inputs: they set where ckb (a) and ck (b) fall against the stages'
+# TFF clocks; the pointer on ck then changes its columns away from every reader (gen.core.measure column_margins)
+CK_BUFFERS = {"a": 0, "b": 1}
+TAP_CONVERTER = "l2f"      # the stage's converter on its input tap (gen/stage): tap16's dummy load
 CKB_DRIVERS, CK_DRIVERS = (2, 8), (1, 2)   # ckgen: parallel invx4 in its 2nd and 3rd stages, ckb (32 flop clocks) and ck (8)
 PW = [("vdd", "inout"), ("vss", "inout")]
 
@@ -69,6 +73,10 @@ def leaf_cells() -> None:
          [("MNA", NR, 0.42, 0.15, "y", "a", "vss", "vss"), ("MNB", NR, 0.42, 0.15, "y", "b", "vss", "vss"),
           ("MPA", P, 1.26, 0.35, "x", "a", "vdd", "vdd"), ("MPB", P, 1.26, 0.35, "y", "b", "x", "vdd")],
          ["nor2: y = not(a or b); series pfet_01v8_lvt 1.26/0.35"])
+    cell("nand2", [("a", "in"), ("b", "in"), ("y", "out")] + PW,
+         [("MNA", NR, 0.84, 0.15, "y", "a", "n1", "vss"), ("MNB", NR, 0.84, 0.15, "n1", "b", "vss", "vss"),
+          ("MPA", P, 1.26, 0.35, "y", "a", "vdd", "vdd"), ("MPB", P, 1.26, 0.35, "y", "b", "vdd", "vdd")],
+         ["nand2: y = not(a and b); series nfet_01v8 0.84/0.15, parallel pfet_01v8_lvt 1.26/0.35 (pointer decode)"])
     cell("nand3", [("a", "in"), ("b", "in"), ("c", "in"), ("y", "out")] + PW,
          [("MNA", NR, 2.0, 0.15, "y", "a", "n1", "vss"), ("MNB", NR, 2.0, 0.15, "n1", "b", "n2", "vss"),
           ("MNC", NR, 2.0, 0.15, "n2", "c", "vss", "vss"), ("MPA", P, 2.0, 0.35, "y", "a", "vdd", "vdd"),
@@ -149,21 +157,28 @@ def jcount_decode(k: int) -> tuple[str, str]:
     return f"q{k - 9}", f"qb{k - 8}"
 
 
+def complement(net: str) -> str:
+    """q<k> <-> qb<k> of the Johnson counter."""
+    return net.replace("qb", "q") if net.startswith("qb") else net.replace("q", "qb")
+
+
 def jcount() -> None:
-    ports = [("ckb", "in"), ("rst", "in")] + [(f"sel{k}", "out") for k in range(16)] + \
+    ports = [("clk", "in"), ("rst", "in")] + [(f"sel{k}", "out") for k in range(16)] + \
         [(f"selb{k}", "out") for k in range(16)] + PW
     ins = []
     for k in range(8):
         ins.append(X(f"xd{k}", "nor2", a="rst", b="q7" if k == 0 else f"qb{k - 1}", y=f"d{k}"))
-        ins.append(X(f"xf{k}", "tspc_dff", d=f"d{k}", clk="ckb", q=f"q{k}", qb=f"qb{k}"))
+        ins.append(X(f"xf{k}", "tspc_dff", d=f"d{k}", clk="clk", q=f"q{k}", qb=f"qb{k}"))
     for k in range(16):
         a, b = jcount_decode(k)
-        ins.append(X(f"xs{k}", "nor2", a=a, b=b, y=f"n{k}"))
-        ins.append(X(f"xsb{k}", "invx4", a=f"n{k}", y=f"selb{k}"))
-        ins.append(X(f"xsd{k}", "invx4", a=f"selb{k}", y=f"sel{k}"))
+        # nand of the complements (parallel lvt pfets; the nor's series pfets took ~0.4 ns), then sel, then selb
+        ins.append(X(f"xs{k}", "nand2", a=complement(a), b=complement(b), y=f"n{k}"))
+        ins.append(X(f"xsd{k}", "invx4", a=f"n{k}", y=f"sel{k}"))
+        ins.append(X(f"xsb{k}", "invx4", a=f"sel{k}", y=f"selb{k}"))
     block("jcount", ports, ins,
-          ["jcount: 16-state Johnson counter (8 TSPC flops on ckb, synchronous reset d = nor(rst, .)),",
-           "one-hot decode sel<k> = nor of two adjacent bits; state k selects word k of every register"])
+          ["jcount: 16-state Johnson counter (8 TSPC flops on clk, synchronous reset d = nor(rst, .)),",
+           "one-hot decode sel<k> = and of two adjacent bits (nand2 of them + invx4), selb<k> = invx4(sel<k>);",
+           "state k selects word k of every register"])
 
 
 def ckgen() -> None:
@@ -199,6 +214,37 @@ def ckgen() -> None:
            "ckb = not rq rises at a's events, ck = not sq at b's, each through the same path for both event directions"])
 
 
+def ck_src(side: str, src: str, pol: str = "p", k: int | None = None) -> str:
+    """ckgen's input on side a (slave events: ckb) or b (master events: ck) after k of its CK_BUFFERS buffer
+    dcells (k = None: after all of them)."""
+    k = CK_BUFFERS[side] if k is None else k
+    return f"{src}_{pol}" if k == 0 else f"{src}{k}_{pol}"
+
+
+def clkgen() -> None:
+    """ck_in -> divide-by-2 -> buffer dcell -> tap0 (the half-rate chain input), and the full-rate ck/ckb."""
+    ports = [("ck_in", "in"), ("vbn", "in"), ("vbp", "in"), ("tap0_p", "out"), ("tap0_n", "out"), ("ck", "out"),
+             ("ckb", "out"), ("vdda", "inout"), ("vddc", "inout"), ("vss", "inout")]
+    A, C, bias = dict(vdd="vdda"), dict(vdd="vddc"), dict(vbn="vbn", vbp="vbp")
+    ins = [# CML divide-by-2: both output edges at ck_in's rising edge, through the same latch (gen/div2); one buffer
+           # dcell, so tap0's edges have a chain tap's shape
+           X("xdiv", "div2", ck_in="ck_in", outp="dv_p", outn="dv_n", midp="dm_p", midn="dm_n", **bias, **A),
+           X("xcb", "dcell", inp="dv_p", inn="dv_n", outp="tap0_p", outn="tap0_n", **bias, **A),
+           # ckgen's converters on the divider's slave output (tap0's events, one buffer dcell earlier: ckb) and
+           # master output (events T/2 later: ck), off the chain: on chain taps two l2f per tap slowed those
+           # elements by ~60 ps (measured at tap1/tap3)
+           X("xck", "ckgen", ap=ck_src("a", "dv"), an=ck_src("a", "dv", "n"), bp=ck_src("b", "dm"),
+             bn=ck_src("b", "dm", "n"), ck="ck", ckb="ckb", **C)]
+    ins += [X(f"xcd{side}{k}", "dcell", inp=ck_src(side, src, "p", k), inn=ck_src(side, src, "n", k),
+              outp=ck_src(side, src, "p", k + 1), outn=ck_src(side, src, "n", k + 1), **bias, **C)
+            for side, src in (("a", "dv"), ("b", "dm")) for k in range(CK_BUFFERS[side])]
+    block("clkgen", ports, ins,
+          ["clkgen: ck_in -> div2 -> buffer dcell -> tap0 (half rate: every tap edge a clock event);",
+           "ckgen: ckb rises at the divider's slave events (tap0's, one dcell earlier), ck at its master events",
+           f"(T/2 later) after {CK_BUFFERS['b']} buffer dcell(s): CK_BUFFERS in gen/core/mksch.py places them",
+           "against the stages' TFF clocks. Supplies: vdda divider and tap0 buffer, vddc ck/ckb generation"])
+
+
 def core() -> None:
     ports = [("ck_in", "in"), ("rst", "in"), ("gen_en", "in"), ("vctl", "in")] + \
         [(f"trim{k}", "in") for k in range(TRIM_BITS)] + [(f"load_data{m}", "in") for m in range(16)] + \
@@ -210,19 +256,15 @@ def core() -> None:
     tap = lambda k, s: f"tap{k}_{s}"
     bias = dict(vbn="vbn", vbp="vctl")
     ins = [X("xbc", "dcell_bias", vbp="vctl", vbn="vbn", **A),
-           # half-rate clock input: CML divide-by-2 (both output edges at ck_in's rising edge, through the same
-           # latch) and one buffer dcell, so tap0's edges have a chain tap's shape (gen/div2)
-           X("xdiv", "div2", ck_in="ck_in", vbn="vbn", vbp="vctl", outp="dv_p", outn="dv_n", midp="dm_p", midn="dm_n", **A),
-           X("xcb", "dcell", inp="dv_p", inn="dv_n", outp=tap(0, "p"), outn=tap(0, "n"), **bias, **A),
+           # half-rate clock, tap0 and the full-rate ck/ckb (clkgen)
+           X("xclk", "clkgen", ck_in="ck_in", vbn="vbn", vbp="vctl", tap0_p=tap(0, "p"), tap0_n=tap(0, "n"), ck="ck",
+             ckb="ckb", vdda="vdda", vddc="vddc"),
            # data chain source: a dcell held in the 0 state
            X("xds", "dcell", inp="vss", inn="vdda", outp="a0_p", outn="a0_n", **bias, **A),
-           # register, pointer and skew-flop clocks (full rate), off the chain: ckgen's converters on the divider's
-           # slave output (tap0's events one buffer dcell earlier: ckb) and master output (T/2 later: ck). Taken from
-           # chain taps, two l2f per tap slowed those elements by ~60 ps (measured at tap1/tap3); through buffer
-           # dcells, ckb came ~290 ps later than the pointer's window wants
-           X("xck", "ckgen", ap="dv_p", an="dv_n", bp="dm_p", bn="dm_n", ck="ck", ckb="ckb", **C),
            X("xen", "inv", a="gen_en", y="enb", **D),
-           X("xj", "jcount", ckb="ckb", rst="rst", **{f"sel{k}": f"sel{k}" for k in range(16)},
+           # the pointer runs on ck: its column settles 0.7-1.1 ns after its clock (tb_core_reg), so on ckb it
+           # changed while the first skew flops (on ckb) sampled it (issue 4: stages one pulse off)
+           X("xj", "jcount", clk="ck", rst="rst", **{f"sel{k}": f"sel{k}" for k in range(16)},
              **{f"selb{k}": f"selb{k}" for k in range(16)}, **D)]
     for m in range(16):
         ins += [X(f"xlb{m}", "invx4", a=f"load_data{m}", y=f"dlb{m}", **D), X(f"xlt{m}", "invx4", a=f"dlb{m}", y=f"dl{m}", **D)]
@@ -247,6 +289,10 @@ def core() -> None:
                      ckon=tap(i, "n"), dip=f"a{i - 1}_p", din=f"a{i - 1}_n", dop=f"a{i}_p", don=f"a{i}_n",
                      t=f"t{i}", q=f"q{i}", qb=f"qb{i}", **{f"tr{k}": f"trim{k}" for k in range(TRIM_BITS)},
                      vbn="vbn", vbp="vctl", **A))
+    # tap16 carries what every other tap carries (the next element's first dcell and a stage's converter), so
+    # element 16 has the others' delay (unloaded it was ~60 ps faster, and the DLL holds tap0 -> tap16 = 4T)
+    ins += [X("xdl16", "dcell", inp=tap(16, "p"), inn=tap(16, "n"), outp="dl16_p", outn="dl16_n", **bias, **A),
+            X("xdc16", TAP_CONVERTER, inp=tap(16, "p"), inn=tap(16, "n"), out="dc16", **A)]
     # output: a buffer dcell (a16 carries one cell input, like a next XOR), two l2f of opposite polarity
     # (each with its fast rising edge) and inverters; the differential out_p - out_n crosses at the same
     # delay for both edges
@@ -256,11 +302,11 @@ def core() -> None:
             X("xo3", "inv", a="o_p", y="o_pb", **O), X("xo4", "invx4", a="o_pb", y="out_p", **O),
             X("xo5", "inv", a="o_n", y="o_nb", **O), X("xo6", "invx4", a="o_nb", y="out_n", **O)]
     block("core", ports, ins,
-          ["core: 16-stage matched-delay generator core (N = 16, p = 4). ck_in -> div2 -> buffer dcell -> tap0 (half rate);",
+          ["core: 16-stage matched-delay generator core (N = 16, p = 4). clkgen: ck_in -> div2 -> buffer dcell -> tap0 (half rate), ck/ckb;",
            "16 gen/stage cells: clock chain tap0..tap16, data chain a0..a16, one replica bias xbc (vbn, vctl)",
-           "16 pattern registers xr<i> read through the shared Johnson pointer xj (on ckb),",
+           "16 pattern registers xr<i> read through the shared Johnson pointer xj (on ck),",
            "32 section skew flops xs<i>_<layer> (opposite phase on ckb, in-phase on ck; event_model.skew_arrangement);",
-           "ck/ckb (full rate, ckgen) from the divider's slave and master outputs; load_data<m> -> stage 16-m, load_we<k> writes word k;",
+           "load_data<m> -> stage 16-m, load_we<k> writes word k;",
            "out_p/out_n full swing; tap0, tap4, tap16 to the DLL.",
            "Supplies: vdda stages, input element, bias; vddc ck/ckb generation; vddd registers and logic; vddo output"])
 
@@ -270,6 +316,7 @@ def main() -> int:
     preg()
     jcount()
     ckgen()
+    clkgen()
     core()
     return 0
 

@@ -1,0 +1,81 @@
+"""Core clocking (issue 4): the pattern columns must not change while anything reads them, and the core
+schematic wires every stage's skew flops as upstream_edges.event_model.skew_arrangement places them."""
+import re
+from pathlib import Path
+
+import pytest
+
+from gen.core.measure import COLUMN_MARGIN_MIN_PS, T_PS, column_margins
+from gen.core.mksch import pins_of
+from upstream_edges.event_model import IN_PHASE, skew_arrangement
+
+CORE = Path(__file__).resolve().parents[1] / "gen" / "core"
+GEN = CORE.parent
+
+
+def readers(ckb, ck):
+    return {"stage 1": 0.0, "stage 2": T_PS / 4, "first opposite flops": ckb, "stage 3-4 in-phase flops": ck}
+
+
+def test_column_margin_geometry():
+    m = column_margins((700.0, 900.0), {"a": 1000.0, "b": 650.0, "c": 800.0, "d": 100.0 + T_PS})
+    assert m["a"] == pytest.approx(100.0) and m["b"] == pytest.approx(50.0)
+    assert m["c"] < 0                                   # inside the change range: word undefined
+    assert m["d"] == pytest.approx(T_PS - 800.0)
+
+
+def test_session3_pointer_on_ckb_is_caught():
+    # The unexplained issue-4 finding (stages 9/11 one pulse early, 13/15 missing toggles at ss_m20): the pointer
+    # was on ckb, and its column settled 1.0-1.27 ns after ckb at ss_m20 (tb_core_reg, old nor2 decode), i.e. the
+    # column changed just before the first skew flops of stages 5-16 (on the same ckb) sampled it: each stage took
+    # the old or the new word depending on its own column's delay. ckb ~530 ps after stage 1's TFF clock.
+    ckb, ck = 530.0, 1040.0
+    m = column_margins((ckb + 1000.0, ckb + 1270.0), readers(ckb, ck))
+    assert m["first opposite flops"] < COLUMN_MARGIN_MIN_PS      # 10 ps before the skew flops on ckb sample
+    assert m["stage 2"] < 0                                       # and across stage 2's direct read
+
+
+def test_pointer_on_ck_keeps_margins():
+    # measured in the core at tt (wide_walk, old stage converter, no buffer before ckgen's b input): ckb 561 ps
+    # and ck 1121 ps after stage 1's TFF clock, column 1 changing 820-1011 ps after ck; 0 of 64 TFF-input
+    # samples differed from the model
+    ckb, ck = 561.0, 1121.0
+    m = column_margins((ck + 820.0, ck + 1011.0), readers(ckb, ck))
+    assert min(m.values()) == pytest.approx(100.6, abs=1.0) and min(m.values()) >= COLUMN_MARGIN_MIN_PS
+    # the same column on ckb (the session-3 arrangement) would change 28 ps after stage 2's read
+    assert min(column_margins((ckb + 820.0, ckb + 1011.0), readers(ckb, ck)).values()) < COLUMN_MARGIN_MIN_PS
+
+
+def sch_nets(name: str) -> dict:
+    """instance -> {pin: net} of a machine-drawn schematic (gen/core/mksch.block)."""
+    inst, out = {}, {}
+    for line in (CORE / f"{name}.sch").read_text().splitlines():
+        m = re.match(r"C \{(\S+)\.sym\} (\S+) (\S+) 0 0 \{name=(\S+)\}", line)
+        if m:
+            sym, x, y, iname = m.groups()
+            folder = next(f for f in [CORE] + sorted(d for d in GEN.iterdir() if d.is_dir()) if (f / f"{sym}.sym").exists())
+            pins = pins_of(folder / f"{sym}.sym")
+            inst[iname] = (float(x), float(y), {(round(px), round(py)): p for p, (px, py) in pins.items()})
+            out[iname] = {}
+            continue
+        m = re.match(r"C \{lab_pin\.sym\} (\S+) (\S+) \S+ \S+ \{name=l_(\S+)_(-?\d+)_(-?\d+) lab=(\S+)\}", line)
+        if m:
+            x, y, iname, px, py, net = m.groups()
+            out[iname][inst[iname][2][(int(px), int(py))]] = net
+    return out
+
+
+def test_core_skew_chains_follow_the_model():
+    nets = sch_nets("core")
+    for i in range(1, 17):
+        chain = sorted((f for f in skew_arrangement() if f.stage == i), key=lambda f: f.layer)
+        d = f"col{i}"
+        for f in chain:
+            flop = nets[f"xs{i}_{f.layer}"]
+            assert flop["d"] == d, (i, f.layer)
+            assert flop["clk"] == ("ck" if f.phase == IN_PHASE else "ckb"), (i, f.layer)
+            d = flop["q"]
+        assert nets[f"xg{i}"]["b"] == d and nets[f"xg{i}"]["y"] == f"t{i}"
+        assert nets[f"xst{i}"]["t"] == f"t{i}"
+        assert nets[f"xr{i}"]["col"] == f"col{i}"
+    assert nets["xj"]["clk"] == "ck"                     # the pointer is on ck, not on the skew flops' ckb
