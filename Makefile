@@ -44,11 +44,11 @@ DRIVERS += sram.bitcell.measure sram.bitcell.layout sram.bitcell.faults sram.sen
 DRIVERS += upstream_edges.view_drift
 DRIVERS += sram.macro.layout sram.layout_summary sram.bitcell.pex sram.macro.pex
 DRIVERS += gen.dcell.layout gen.xor.layout gen.l2f.layout gen.ff.layout gen.dll.layout gen.stagerow.layout
-DRIVERS += gen.core.measure
+DRIVERS += gen.core.measure gen.div2.measure
 # drivers run side by side (upstream_edges/schedule.py) within UE_JOBS simulator processes in all;
 # DRIVER_AFTER: "a:b" = a starts when b has finished (a reads b's output); DRIVERS_FIRST: the longest
 # drivers, started and served first so that they overlap the rest. Logs: build/logs/bench_<driver>.log
-DRIVER_AFTER := gen.stage.measure:gen.ff.measure gen.core.measure:gen.stage.measure gen.xor.measure:gen.dcell.measure sram.macro.measure:sram.senseamp.measure
+DRIVER_AFTER := gen.stage.measure:gen.ff.measure gen.core.measure:gen.stage.measure gen.div2.measure:gen.stage.measure gen.xor.measure:gen.dcell.measure sram.macro.measure:sram.senseamp.measure
 DRIVER_AFTER += gen.dcell.layout:gen.dcell.measure gen.xor.layout:gen.xor.measure gen.l2f.layout:gen.l2f.measure gen.ff.layout:gen.ff.measure gen.dll.layout:gen.dll.measure
 DRIVER_AFTER += sram.bitcell.pex:sram.bitcell.layout sram.macro.pex:sram.macro.layout sram.macro.pex:sram.senseamp.measure
 DRIVER_AFTER += sram.layout_summary:sram.bitcell.layout sram.layout_summary:sram.senseamp.layout sram.layout_summary:sram.macro.layout sram.layout_summary:gen.dcell.layout sram.layout_summary:gen.xor.layout sram.layout_summary:gen.l2f.layout sram.layout_summary:gen.ff.layout sram.layout_summary:gen.dll.layout sram.layout_summary:gen.stagerow.layout

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gen.core.measure import COLUMN_MARGIN_MIN_PS, T_PS, column_margins
+from gen.core.measure import COLUMN_MARGIN_MIN_PS, COLUMN_READERS, T_PS, column_margins
 from gen.core.mksch import pins_of
 from upstream_edges.event_model import IN_PHASE, skew_arrangement
 
@@ -35,15 +35,22 @@ def test_session3_pointer_on_ckb_is_caught():
     assert m["stage 2"] < 0                                       # and across stage 2's direct read
 
 
-def test_pointer_on_ck_keeps_margins():
-    # measured in the core at tt (wide_walk, old stage converter, no buffer before ckgen's b input): ckb 561 ps
-    # and ck 1121 ps after stage 1's TFF clock, column 1 changing 820-1011 ps after ck; 0 of 64 TFF-input
-    # samples differed from the model
-    ckb, ck = 561.0, 1121.0
-    m = column_margins((ck + 820.0, ck + 1011.0), readers(ckb, ck))
-    assert min(m.values()) == pytest.approx(100.6, abs=1.0) and min(m.values()) >= COLUMN_MARGIN_MIN_PS
-    # the same column on ckb (the session-3 arrangement) would change 28 ps after stage 2's read
-    assert min(column_margins((ckb + 820.0, ckb + 1011.0), readers(ckb, ck)).values()) < COLUMN_MARGIN_MIN_PS
+def test_pointer_on_ck_without_output_flops_fails_at_ss_m20():
+    # measured in the core at ss_m20 (wide_walk, old stage converter, pointer on ck, columns read directly):
+    # ckb 558 ps and ck 39 ps after stage 1's TFF clock, column 1 changing 955-1215 ps after ck; 2 of 64
+    # TFF-input samples (stages 3 and 4, whose in-phase flops on ck read the column) differed from the model
+    ckb, ck = 558.0, 39.0
+    m = column_margins((ck + 955.0, ck + 1215.0), readers(ckb, ck))
+    assert m["stage 3-4 in-phase flops"] < COLUMN_MARGIN_MIN_PS and m["stage 1"] < COLUMN_MARGIN_MIN_PS
+
+
+def test_register_output_flops_take_the_column_at_every_corner():
+    # this revision: the column is read only by the register output flops on ckb; pointer on ck. Column delay
+    # after the pointer clock over corners and columns 0.67-1.23 ns (tb_core_reg + the core's slower ck edges);
+    # ckb ~560 ps, ck 0-40 ps after stage 1's TFF clock
+    for ckb, ck in ((561.0, 1.0), (558.0, 39.0)):
+        m = column_margins((ck + 670.0, ck + 1230.0), COLUMN_READERS(ckb, ck))
+        assert min(m.values()) >= COLUMN_MARGIN_MIN_PS
 
 
 def sch_nets(name: str) -> dict:
@@ -69,7 +76,9 @@ def test_core_skew_chains_follow_the_model():
     nets = sch_nets("core")
     for i in range(1, 17):
         chain = sorted((f for f in skew_arrangement() if f.stage == i), key=lambda f: f.layer)
-        d = f"col{i}"
+        ro = nets[f"xro{i}"]
+        assert (ro["d"], ro["clk"]) == (f"col{i}", "ckb")   # the register's output flop, on the register's phase
+        d = ro["q"]
         for f in chain:
             flop = nets[f"xs{i}_{f.layer}"]
             assert flop["d"] == d, (i, f.layer)
@@ -78,4 +87,4 @@ def test_core_skew_chains_follow_the_model():
         assert nets[f"xg{i}"]["b"] == d and nets[f"xg{i}"]["y"] == f"t{i}"
         assert nets[f"xst{i}"]["t"] == f"t{i}"
         assert nets[f"xr{i}"]["col"] == f"col{i}"
-    assert nets["xj"]["clk"] == "ck"                     # the pointer is on ck, not on the skew flops' ckb
+    assert nets["xj"]["clk"] == "ck"                     # the pointer is on ck, its column read on ckb

@@ -333,3 +333,8 @@ C {lab_pin.sym} 2320 700 0 1 {name=l_xckd1_-80_10 lab=ck_2}
 C {lab_pin.sym} 2480 700 0 0 {name=l_xckd1_80_10 lab=ck}
 C {lab_pin.sym} 2480 720 0 0 {name=l_xckd1_80_30 lab=vdd}
 C {lab_pin.sym} 2480 740 0 0 {name=l_xckd1_80_50 lab=vss}
+C {invx4.sym} 2400 850 0 0 {name=xckd2}
+C {lab_pin.sym} 2320 860 0 1 {name=l_xckd2_-80_10 lab=ck_2}
+C {lab_pin.sym} 2480 860 0 0 {name=l_xckd2_80_10 lab=ck}
+C {lab_pin.sym} 2480 880 0 0 {name=l_xckd2_80_30 lab=vdd}
+C {lab_pin.sym} 2480 900 0 0 {name=l_xckd2_80_50 lab=vss}

@@ -68,68 +68,78 @@ def _figures(per: dict, corners: list) -> list[str]:
 # findings of the development runs (edited by hand as they change)
 FINDINGS = [
     "## Findings (development runs of this revision, schematic)", "",
-    "- Clock chain, the reason for missing edges at tt and ff_85: the chain's duty cycle is unstable at 781 MHz.",
-    "  Each element multiplies a duty-cycle error by ~1.3-1.5 (near the cells' bandwidth, cf. gen/dll: the",
-    "  16-element chain stops just above 320 ps), and the stage's l2f loads tap_p and tap_n unequally (output-",
-    "  side Miller capacitance), so every element shortens the high phase by a few ps. Core clock path from an",
-    "  ideal 50.0 % input: tap16 duty 0.317 at tt, chain stopped at tap 12 at ff_85; with the inverter/",
-    "  transmission-gate input (tap0 0.492 at tt) it stopped at tap 15 at tt; ss_m20 0.499 -> 0.41 (runs).",
-    "  Raw dcell chain without l2f: 0.500 at all 16 taps; with a mirrored (crossed-input) dummy l2f on every",
-    "  tap: 0.500 to tap 8, 0.42 at tap 16. A dummy l2f per tap costs ~16 x 35 uA and slows the chain (it",
-    "  moves vctl off the cells' 320 ps point): not kept. The fix belongs to the cells (issue 3: l2f input",
-    "  symmetry, delay-cell bandwidth at 781 MHz); until then the core's rows at tt and ff_85 fail.",
-    "- ck/ckb for the pointer and skew flops were first taken from ck_in (they led the TFF clocks by ~0.5 ns,",
-    "  past the T/4 hold of a section's 2nd and 4th positions), then from tap0 through a dcell and an l2f",
-    "  (they lagged ~0.5 ns, past the T/2 setup of the 1st and 3rd, and the pointer on that clock made stages 1",
-    "  and 2, which read the column directly, take the next word). Now ckb = l2f on tap1 and ck = l2f on tap3",
-    "  (rising edges only, so the chain's duty cycle does not move them), about T/2 and T after stage 1's clock.",
-    "- Pattern register: the write (0.42 um pass gates against the latch) did not flip a bit at tt or ss_m20,",
-    "  so the registers kept their power-up state, and the 16-bit read column took more than a period to swing",
-    "  at ss_m20 (a 1 was read for 2-3 words). Now: pass gates 1.26 um, 4x data drivers, a 0.25 ns write slot,",
-    "  select devices next to the column (0.84 / 1.68 um): a 1-0-0 pattern reads back word by word at ss_m20",
-    "  (register bench, debug run).",
-    "- ss_m20: the clock chain runs and the TFFs of pulse_train_640ps toggled exactly as the model's samples",
-    "  (8 of 8), but tauX is 461 ps (the data trim cannot reach 400 ps there, issue 3), so the 8-slot pulses",
-    "  become 8 x 141 = 1128 ps and 152 ps; the 152 ps pulses vanish in the data chain and the output misses",
-    "  edges. The edge rows at ss_m20 need the cells' tauX at 400 ps first.",
-    "- Logic check against the model (per-stage TFF toggles, wide_walk, pulses 8-11, debug run at ss_m20 where",
-    "  the chain runs): 7 toggles, as many as the model, at pointer offset 12; stages 9 and 11 (section 3) toggled",
-    "  at pulse 9 where the model has none and stages 13 and 15 (section 4) missed theirs at 11 and 10; from pulse",
-    "  10 on only the section-4 misses remain. Not resolved in this session (candidates: skew-chain flush at the",
-    "  first compared pulses, a section-4 skew-flop phase); stages 1-8 agree.",
-    "- Input element: inverter + always-on transmission gate into two dcells (the DLL's reference twin is",
-    "  dll_inv + two dcells from ck_ref); the pair keeps tap0 near 50 % (two inverters gave 51.7 %). The",
-    "  residual difference between tap0 and the twin's output is a static offset the DLL spreads over 16",
-    "  elements (offset / 16 per tauC); not measured yet (needs gen/top).", ""]
+    "- Issue-4 finding of session 3 explained (stages 9/11 one pulse early, 13/15 missing toggles at ss_m20):",
+    "  the pattern pointer ran on ckb, the clock of the first skew flop of every stage from 5 on, and its",
+    "  column settled 1.0-1.27 ns after ckb at ss_m20 (0.88-1.12 ns at tt; tb_core_reg, old nor2 decode): about",
+    "  a period. So each column changed just before those flops sampled it (10 ps) and across stage 2's direct",
+    "  read, and which word a stage took depended on its own column's delay (its data): the slower columns gave",
+    "  a one-period slip against the majority. Nothing in skew_arrangement or the skew-flop wiring was wrong",
+    "  (tests/test_core_timing.py now holds the core's skew chains against skew_arrangement). Fix, in three",
+    "  steps measured here: (1) the decode is a nand2 of the complementary counter outputs (sel 0.4 ns sooner;",
+    "  column 0.73-0.97 / 0.84-1.14 / 0.67-0.83 ns after the pointer clock at tt / ss_m20 / ff_85); (2) the",
+    "  pointer on ck: tt then agreed at every TFF input (0 of 64 samples off), but at ss_m20 the column (0.96-",
+    "  1.22 ns after ck in the core) still changed 54 ps before stages 3-4's in-phase flops (also on ck) read",
+    "  it: 2 of 64 samples off; no single clock phase fits the column's 0.67-1.23 ns spread over corners and",
+    "  columns; (3) so every register gets an output flop on ckb (xro<i>, 16 TSPC): the register now advances",
+    "  at ckb + clock-to-q, as the event model's register does at (n + 1/2) T + t_dq, and the column only has",
+    "  to settle within a period of ck -> ckb (column_margins; tests/test_core_timing.py holds the session-3",
+    "  and step-2 figures, which it flags, and this revision's).",
+    "- Half-rate chain (old stage, l2f rev 5 + single-edge TFF): elements 1-15 within 1 ps of each other",
+    "  (tb_core_chain); rising and falling events differ by 5-7 ps per element at tt/ss_m20 and 3 ps at ff_85,",
+    "  so tap16's high time is off by -90 / -120 / -49 ps: the stage's l2f loads tap_p and tap_n unequally (the",
+    "  symmetric converter of the stage branch is the fix). The divider alone gives tap0 within 0.02 ps of 50 %",
+    "  (gen/div2). Element 16 was ~60 ps faster than the others (tap16 had no stage on it): tap16 now carries a",
+    "  dcell and a converter like every other tap. The DLL's own detector loads on tap0/tap4/tap16 must be",
+    "  matched on the other taps (gen/top, DLL branch).",
+    "- ck/ckb: taken from chain taps (two l2f on tap1 and tap3) they slowed elements 1 and 3 by ~60 ps and 2 and",
+    "  4 by ~17 ps (element delay 393 / 347 vs 330 ps at ss_m20): an edge error of tens of ps. They now come off",
+    "  the chain: ckgen (four l2f, edge pulses, nand3 latch, tapered drivers) set by the divider's slave events",
+    "  (ckb) and reset by its master events (ck, T/2 later, after one buffer dcell), ~0.6-0.9 ns after their",
+    "  source. Both are full rate; only their rising edges are used (TSPC), their high time is ~0.5 ns.",
+    "- vctl from tau_corners.json (the stage bench, full rate) gives 325-345 ps per element in the half-rate",
+    "  core (tb_core_chain): at half rate every delay settles (docs/analysis/half-rate-clock.md). The model",
+    "  takes the tauC measured in each core run (tap0 -> tap16 / 16), as the DLL would hold it at 320 ps.",
+    "- Replica bias settling: after the DC point the switching tails pull vbn down ~1.3 mV and its amplifier",
+    "  restores it over tens of ns, so every delay drifts through the bench (tap16's event spacing 1283-1286 ps",
+    "  at tt between 11 and 24 ns in the divider bench): a drift of the chain delay across the compared",
+    "  pulses, which the DLL (not in this bench) would hold. Issue 3 (dcell_bias) / gen/top.",
+    "- Bench load sequence: the data buffers and the 16-bit dl lines lag load_data by ~0.2 ns, so with data and",
+    "  load_we in the same 0.25 ns slot the last bits of a word were not written at tt (stages 7 and 16 kept a 1",
+    "  in word 12); load_data now leads load_we by 0.1 ns more (tb_core_reg reads every register back).",
+    "- Until the stage's dual-edge TFF lands, each TFF toggles only at its tap's rising events: the output misses",
+    "  every edge of the odd events and gen.model_edges fails; the data at every TFF input is checked at every",
+    "  event instead (samples table).", ""]
 
 
-def write(tau, per, plan, mc, rows, long, seconds, chain=None) -> Path:
+def write(tau, per, plan, mc, rows, long, seconds, chain=None, regs=None) -> Path:
     corners = list(tau)
     names = _figures(per, corners)
     L = ["# core: 16-stage matched-delay generator core (schematic)", "",
          f"Generated by `python -m gen.core.measure{' --long' if long else ''}` ({seconds:.0f} s; sky130A, "
          "ngspice, 1.4 V). Schematics written by `python -m gen.core.mksch` (label-connected, machine-drawn).", "",
          "## Structure", "",
-         "- `core.sch`: clock input element (inverter and always-on transmission gate into two dcells, the twin of",
-         "  the DLL's reference element) -> tap0; 16 `gen/stage` cells (clock element of two dcells, l2f on the input",
-         "  tap, TFF, XOR, data cell, switched-cap data trim tr0..tr2) chained on the clock taps tap0..tap16 and the",
-         "  data chain a0..a16, all on one replica bias (`dcell_bias`: vbn, vbp = vctl); tap2 and tap16 go to the DLL.",
-         "- t<i> = gen_en and bit (`nor2` of enb and the skew chain's inverted bit).",
+         "- Half-rate clock (docs/analysis/half-rate-clock.md): the chain carries a 2T = 2.56 ns clock and every",
+         "  edge, rising or falling, is a clock event, T = 1.28 ns apart. `clkgen.sch`: ck_in (full swing, T) ->",
+         "  `gen/div2` (CML master-slave divide-by-2: both output edges at ck_in's rising edge through the same",
+         "  latch) -> buffer dcell -> tap0; `ckgen.sch` makes the full-rate ckb (rising at the divider's slave",
+         "  events) and ck (at its master events, T/2 later, after CK_BUFFERS['b'] buffer dcell) off the chain.",
+         "- 16 `gen/stage` cells chained on the clock taps tap0..tap16 and the data chain a0..a16, all on one",
+         "  replica bias (`dcell_bias`: vbn, vbp = vctl); tap16 carries a dummy dcell and converter (a tap's load);",
+         "  tap0, tap4 and tap16 are ports for the DLL (fine: tap16 vs tap0; coarse: tap4 vs tap0's falling edge).",
+         "- t<i> = gen_en and bit (`nor2` of enb and the skew chain's inverted bit); the skew chain starts at the",
+         "  register's output flop xro<i> (`tspc_dff` on ckb, the column's only reader).",
          "- `preg.sch` x16: 16 `pbit` (6T latch written from load_data through load_we<k>, tri-state read onto one",
-         "  column per stage, col = not bit); `jcount.sch`: 8 TSPC flops on ckb, synchronous reset",
-         "  (one ckb edge with rst = 1 clears it), 16 one-hot sel/selb lines shared by all 16 registers.",
-         "- 32 section skew flops (`tspc_dff`) placed by `upstream_edges.event_model.skew_arrangement`:",
+         "  column per stage, col = not bit); `jcount.sch`: 8 TSPC flops on ck, synchronous reset, 16 one-hot",
+         "  sel/selb lines (nand2 of two counter outputs, then invx4) shared by all 16 registers.",
+         "- 32 section skew flops (`tspc_dff`) placed by `upstream_edges.event_model.skew_arrangement` after the",
+         "  register output flops:",
          "  24 on ckb (opposite phase), 8 on ck (in phase, last layer, second half of each section).",
-         "- ck/ckb (registers, pointer, skew flops) come from tap0: a buffer dcell, one l2f per phase (each uses",
-         "  its fast rising edge) and inverters. They trail stage 1's TFF clock by about a dcell and two inverters,",
-         "  so the data windows keep their place against the TFF clocks at every corner (ck from ck_in directly",
-         "  led the TFF clocks by ~0.5 ns, more than the T/4 hold of the event model's 2nd and 4th positions).",
          "- Output: a buffer dcell on a16, two `l2f` of opposite polarity and inverters -> out_p/out_n; edges are",
          "  the differential zero crossings.",
-         "- Supplies split by block (vdda stages and input element, vddc ck/ckb generation, vddd registers and",
-         "  logic, vddo output) so the current is measured by block; the top ties them.",
-         "- No ideal element in any core cell; the bench (core_bench.cir) holds the sources; vctl is a bench source",
-         "  at the cells' 320 ps point per corner (what the DLL sets; gen/top runs the core with the DLL).",
+         "- Supplies split by block (vdda stages, divider, tap0 buffer, bias; vddc ck/ckb generation; vddd registers",
+         "  and logic; vddo output) so the current is measured by block; the top ties them.",
+         "- No ideal element in any core cell; the benches hold the sources; vctl is a bench source at the cells'",
+         "  320 ps point per corner (what the DLL sets; gen/top runs the core with the DLL).",
          "",
          "## Operating point per corner (from gen.stage.measure, build/results/tau_corners.json)", "",
          "| corner | vctl (V) | trim | model tauC (ps) | model tauX (ps) | model t_ff (ps) |", "|---|---|---|---|---|---|"]
@@ -138,29 +148,66 @@ def write(tau, per, plan, mc, rows, long, seconds, chain=None) -> Path:
         L.append(f"| {c} | {o['vctl_v']:.4f} | {o['trim']} | {o['tauC_ps']:.1f} | {o['tauX_ps']:.1f} | {o['t_ff_ps']:.1f} |")
     L += [""]
     if chain:
-        L += ["Core clock path alone (tb_core_chain: input element, 16 stages, t = 0), at the cells' vctl and 40 mV",
-              "below; a tap16 duty outside 0..1 or a tauC below 0 means no tap16 edge (the chain stopped):", "",
-              "| corner | vctl (V) | tap0 duty | tauC (ps) | tap16 duty |", "|---|---|---|---|---|"]
-        for c, pts in chain.items():
-            for p in pts:
-                L.append(f"| {c} | {p['vctl']:.4f} | {p['duty0']:.3f} | {p['tauc']:.1f} | {p['duty16']:.3f} |")
+        f = lambda xs, fmt: " ".join(format(x, fmt) for x in xs)
+        L += ["## Clock chain alone (tb_core_chain: clkgen, 16 stages with t = 0, at the corner's vctl)", "",
+              "Per tap 0..16: high time - T (ps; every event T after the previous one when 0), tap_p swing (V);",
+              "delay per element 1..16 for rising and falling events (ps); ck/ckb/stage 1's TFF clock rising edges",
+              "after tap0's rising / falling events (ps).", ""]
+        for c, ch in chain.items():
+            L += [f"- {c}: tauC rising {ch['tauC_rise_ps']:.1f} / falling {ch['tauC_fall_ps']:.1f} ps",
+                  f"  - high - T: {f(ch['skew_ps'], '+.1f')}",
+                  f"  - swing: {f(ch['swing_v'], '.3f')}",
+                  f"  - element delay, rising events: {f(ch['tau_rise_ps'], '.1f')}",
+                  f"  - element delay, falling events: {f(ch['tau_fall_ps'], '.1f')}",
+                  "  - " + "; ".join(f"{n} {ch[n + '_after_tap0_ps']['rise']:.0f} / {ch[n + '_after_tap0_ps']['fall']:.0f}"
+                                     for n in ("ck", "ckb", "clk1"))]
+        L += [""]
+    if regs:
+        L += ["## Registers and pointer (tb_core_reg: jcount on an ideal pointer clock, all 16 registers loaded with "
+              "wide_walk)", "",
+              "| corner | pointer clock -> column (ps) | every column reads its word (mid-period) | (20 ps before the next clock) |",
+              "|---|---|---|---|"]
+        for c, g in regs.items():
+            L.append(f"| {c} | {g['delay_min_ps']:.0f}-{g['delay_max_ps']:.0f} | {'yes' if g['rotations']['mid'] else 'NO'} "
+                     f"| {'yes' if g['rotations']['before_clock'] else 'NO'} |")
         L += [""]
     L += FINDINGS
-    L += ["## Patterns", "",
+    L += ["## Data at the TFF inputs and clock phases (tb_core_edges probes)", "",
+          "t<i> read at stage i's clock instants (tap i-1's events, both directions, + stage 1's tap -> TFF clock lag)",
+          "against the event model's sample bits; setup / hold = time from the last t<i> change before the instant",
+          "and to the next one after it (smallest over the compared events, ps). Phases after stage 1's TFF clock;",
+          "column margins: distance of column 1's change (after ck) from each of its readers (column_margins).", "",
+          "| pattern | corner | samples | differ | smallest setup / hold (stage) | ckb / ck phase (ps) | column margins (ps) |",
+          "|---|---|---|---|---|---|---|"]
+    for (n, c), (an, *_rest) in sorted(per.items()):
+        sc, ph = an.get("samples"), an.get("phases") or {}
+        if not sc:
+            continue
+        su = min(sc["margins"].items(), key=lambda kv: kv[1][0])
+        ho = min(sc["margins"].items(), key=lambda kv: kv[1][1])
+        L.append(f"| {n} | {c} | {sc['samples']} | {len(sc['wrong'])} | {su[1][0]:.0f} ({su[0]}) / {ho[1][1]:.0f} ({ho[0]}) | "
+                 f"{ph.get('ckb_ps', float('nan')):.0f} / {ph.get('ck_ps', float('nan')):.0f} | "
+                 + ", ".join(f"{k} {v:.0f}" for k, v in ph.get("margins", {}).items()) + " |")
+    L += ["", "## Patterns", "",
           "Edge-error rows apply to patterns whose narrowest pulse is at least gen.min_pulse_width (8 slots,",
           "hand analysis section 4): in tests/cases that is pulse_train_640ps (8 slots), wide_walk (8 and 9 slots,",
           "every stage and every register word) and single_edge (one edge). all_toggle (1-slot pulses) serves the",
           "current row, width_sweep the pulse-width row; random_1/2 have 1-slot pulses and are not edge-error cases.",
-          "The short form (CI) runs wide_walk and pulse_train_640ps at tt over 4 periods, side by side; --long runs",
+          "The short form (CI) runs wide_walk at tt over 4 periods (and tb_core_reg at tt beside it); --long runs",
           "every case at the three corners over the full 16-period loop.", "",
-          "| pattern | corner | periods | edges | missed | extra | latency (ps) | pointer offset | max abs error (ps) | step (ps) | tauC in core (ps) | TFF toggles (model) | stages off the model |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "| pattern | corner | periods | edges | missed | extra | latency (ps) | pointer offset | max abs error (ps) | step (ps) | tauC in core (ps) | TFF toggles (model) | stages off the model | current a / c / d / o (mA) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (n, c), (an, _, role, periods, w) in sorted(per.items()):
         m = an["match"]
+        cur = " / ".join(f"{v:.3f}" for v in an["current_mA"].values())
         L.append(f"| {n} | {c} | {periods} | {len(m['edges'])} | {m['missed']} | {m['extra']} | {m['latency']:.1f} | "
                  f"{m['shift']} | {an['max_abs_error']:.2f} | {an['step']:.2f} | {an['tauC_core_ps']:.1f} | "
                  f"{an['tff']['toggles']} ({an['tff']['model_toggles']}) | "
-                 f"{', '.join(map(str, an['tff']['wrong_stages'])) or 'none'} |")
+                 f"{', '.join(map(str, an['tff']['wrong_stages'])) or 'none'} | {cur} |")
+    L += ["", "Every compared edge (error after the fitted latency):", ""]
+    for (n, c), (an, *_rest) in sorted(per.items()):
+        for e in an["match"]["edges"]:
+            L.append(f"- {n} {c}: pulse {e['pulse']} slot {e['slot']} (stage {e['stage']}): {e['error_ps']:+.2f} ps")
     L += ["", "## Rows", "", "| row | corner | value | limit | verdict | note |", "|---|---|---|---|---|---|"]
     for r in rows:
         lim = spec.row(r["id"])["limit"]

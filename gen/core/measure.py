@@ -50,6 +50,7 @@ MIN_PULSE_SLOTS = 8       # gen.min_pulse_width limit: edge rows apply to patter
 SHORT_PATTERNS = ("wide_walk",)   # short form (CI): every stage, the pointer and the skew flops, at tt
 SHORT_PERIODS = 4
 MC_PATTERN = "pulse_train_640ps"
+REG_PATTERN = "wide_walk"   # tb_core_reg: every register word holds a 1 in some stage
 NOMINAL_LATENCY_PS = 800.0  # ck_in -> tap0 (~0.33 ns) + output stage (~0.5 ns): used when no edge matched
 TRIM_BITS = 3             # gen/stage data trim tr0..tr2
 TAU_CELLS = runner.BUILD / "results" / "tau_corners.json"
@@ -166,6 +167,11 @@ REG_COLS = ["pck"] + [f"col{i}" for i in range(1, N + 1)] + ["q0", "sel0", "selb
 COLUMN_MARGIN_MIN_PS = 100.0   # as the stage.setup_margin / stage.hold_margin rows
 
 
+def COLUMN_READERS(ckb: float, ck: float) -> dict:
+    """What reads the pattern columns, at which phase: only the register output flops, on ckb."""
+    return {"register output flops (ckb)": ckb}
+
+
 def column_margins(col_change: tuple, readers: dict, T: float = T_PS) -> dict:
     """How far the pattern columns' change stays from every instant at which something reads them. All times in ps,
     modulo T, against stage 1's TFF clock: col_change = (earliest, latest) column change (pointer clock phase +
@@ -183,34 +189,33 @@ def column_margins(col_change: tuple, readers: dict, T: float = T_PS) -> dict:
     return out
 
 
-def reg_check(corners: list[str], pattern) -> dict:
-    """tb_core_reg: the registers and pointer alone on an ideal pointer clock pck. Per corner: pck -> column delay
-    (each column change after the latest pck rise; min and max over all 16 columns), and the words each column
-    holds 20 ps before each pck rise and at the middle of the period, against the registers loaded from the
-    pattern (col = not bit): the rotations that fit every column (empty: some column read a wrong word)."""
+def reg_jobs(corners: list[str], pattern) -> list:
     regs = registers_from_pattern(pattern)
     params = {f"b{m}_{k}": regs[N - 1 - m][k] for m in range(N) for k in range(16)}
     params.update(trim_params(0), tstop=(FIRST_PULSE + 20) * T_PS * 1e-12)
-    jobs = [runner.Job(HERE / "tb_core_reg.spice", c, params=params) for c in corners]
-    out = {}
-    for c, r in zip(corners, runner.run_jobs(jobs)):
-        w = read_wave(r.workdir / "wave1", REG_COLS)
-        ck, d = crossings(w["t"], w["pck"], 0.7)
-        ckr = ck[(d > 0) & (ck > FIRST_PULSE * T_PS)]
-        delays, read = [], {}
-        for i in range(1, N + 1):
-            tc, _ = crossings(w["t"], w[f"col{i}"], 0.7)
-            delays += [float(x - ckr[ckr < x][-1]) for x in tc if (ckr < x).any()]
-            for name, at in (("before_clock", ckr[1:] - 20.0), ("mid", ckr[:-1] + T_PS / 2)):
-                read.setdefault(name, {})[i] = [int(np.interp(x, w["t"], w[f"col{i}"]) < 0.7) for x in at]
-        ok = {}
-        for name, cols in read.items():
-            n = len(cols[1])
-            fits = [s for s in range(16) if all(cols[i][k] == regs[i - 1][(k + s) % 16] for i in cols for k in range(n))]
-            ok[name] = fits
-        out[c] = {"delay_min_ps": min(delays) if delays else float("nan"),
-                  "delay_max_ps": max(delays) if delays else float("nan"), "rotations": ok, "words": len(ckr) - 1}
-    return out
+    return [runner.Job(HERE / "tb_core_reg.spice", c, params=params) for c in corners]
+
+
+def reg_check(result, pattern) -> dict:
+    """tb_core_reg: the registers and pointer alone on an ideal pointer clock pck: pck -> column delay (each
+    column change after the latest pck rise; min and max over all 16 columns), and the words each column holds
+    20 ps before each pck rise and at the middle of the period, against the registers loaded from the pattern
+    (col = not bit): the rotations that fit every column (empty: some column read a wrong word)."""
+    regs = registers_from_pattern(pattern)
+    w = read_wave(result.workdir / "wave1", REG_COLS)
+    ck, d = crossings(w["t"], w["pck"], 0.7)
+    ckr = ck[(d > 0) & (ck > FIRST_PULSE * T_PS)]
+    delays, read = [], {}
+    for i in range(1, N + 1):
+        tc, _ = crossings(w["t"], w[f"col{i}"], 0.7)
+        delays += [float(x - ckr[ckr < x][-1]) for x in tc if (ckr < x).any()]
+        for name, at in (("before_clock", ckr[1:] - 20.0), ("mid", ckr[:-1] + T_PS / 2)):
+            read.setdefault(name, {})[i] = [int(np.interp(x, w["t"], w[f"col{i}"]) < 0.7) for x in at]
+    fits = {name: [s for s in range(16) if all(cols[i][k] == regs[i - 1][(k + s) % 16]
+                                               for i in cols for k in range(len(cols[i])))]
+            for name, cols in read.items()}
+    return {"delay_min_ps": min(delays) if delays else float("nan"),
+            "delay_max_ps": max(delays) if delays else float("nan"), "rotations": fits, "words": len(ckr) - 1}
 
 
 def latency_ps(tau: dict) -> float:
@@ -383,7 +388,9 @@ def stage_events(probe: dict) -> tuple[list, float]:
     r0 = r0[d0 > 0]
     c1, dc = crossings(probe["t"], probe["clk1"], float(np.max(probe["clk1"])) / 2)
     c1 = c1[dc > 0]
-    lags = [float(c - r0[r0 < c][-1]) for c in c1 if (r0 < c).any() and c - r0[r0 < c][-1] < T_PS]
+    # nearest rising tap0 event, either side (at ff_85 the converter switches before the tap's zero crossing)
+    lags = [float(c - r0[np.argmin(np.abs(r0 - c))]) for c in c1] if len(r0) else []
+    lags = [x for x in lags if abs(x) < T_PS / 2]
     return ev, (float(np.median(lags)) if lags else float("nan"))
 
 
@@ -425,7 +432,7 @@ def sample_check(probe: dict, pattern, tau: dict, pulses: range, vdd: float = 1.
 
 def clock_phases(probe: dict, vdd: float = 1.4) -> dict:
     """ckb and ck rising edges and column 1's changes (after the latest ck rise: the pointer's clock), against
-    stage 1's TFF clock (clk1 rising; modulo T), and column_margins with those figures."""
+    stage 1's TFF clock (clk1 rising; modulo T), and column_margins of the column's readers (COLUMN_READERS)."""
     t = probe["t"]
     rise = {}
     for name in ("clk1", "ck", "ckb"):
@@ -437,6 +444,7 @@ def clock_phases(probe: dict, vdd: float = 1.4) -> dict:
 
     def phase(ts):
         return float(np.median([(x - ref[ref <= x][-1]) % T_PS for x in ts if (ref <= x).any()]))
+    # clk1 rises once per 2T (stage 1's single-edge TFF); its phase modulo T is what the readers see
 
     x, y = phase(rise["ckb"]), phase(rise["ck"])
     tc, _ = crossings(t, probe["col1"], vdd / 2)
@@ -444,9 +452,7 @@ def clock_phases(probe: dict, vdd: float = 1.4) -> dict:
     lags = [float(c - ck[ck < c][-1]) for c in tc if (ck < c).any()]
     out = {"ckb_ps": x, "ck_ps": y, "col_lag_ps": (min(lags), max(lags)) if lags else None}
     if lags:
-        out["margins"] = column_margins((y + min(lags), y + max(lags)),
-                                        {"stage 1": 0.0, "stage 2": T_PS / 4, "first opposite flops": x,
-                                         "stage 3-4 in-phase flops": y})
+        out["margins"] = column_margins((y + min(lags), y + max(lags)), COLUMN_READERS(x, y))
     return out
 
 
@@ -464,7 +470,9 @@ def analyse(w: dict, pattern, tau: dict, periods: int, vdd: float, first: int = 
     c0 = c0[(c0 > t_lo) & (c0 < t_hi)]
     delays = [float(c16[np.argmin(np.abs(c16 - a - 4 * T_PS))] - a) for a in c0] if len(c16) else []
     tauc_core = statistics.fmean(delays) / 16 if delays else float("nan")
-    tau = dict(tau, tauC_ps=tauc_core if 300 < tauc_core < 340 else tau["tauC_ps"])
+    # the stage bench's vctl gives 325-345 ps per element in the half-rate core (gen/core datasheet): the model
+    # takes the core's own tauC (what the DLL would hold at 320 ps) whenever the chain reaches tap16
+    tau = dict(tau, tauC_ps=tauc_core if 280 < tauc_core < 380 else tau["tauC_ps"])
     tr, _ = crossings(w["t"], w["out_p"] - w["out_n"])
     tff = tff_check(probe, w, pattern, tau, pulses) if probe is not None else None
     smp = sample_check(probe, pattern, tau, pulses, vdd) if probe is not None else None
@@ -547,8 +555,18 @@ def main(argv=None) -> int:
         mc_job = runner.Job(HERE / "tb_core_edges_mc.spice", "tt", mc_runs=mc_runs, seed=1, params=bench_params(
             pat, tau["tt"], 4, TSTEP_PS), timeout=4 * 3600)
     mc_jobs = runner.split_mc(mc_job, runner.workers()) if mc_job else []
-    all_res = runner.run_jobs(jobs + mc_jobs)
-    res_core, res_mc = all_res[:len(jobs)], all_res[len(jobs):]
+    reg_pattern = load_pattern(CASES / f"{REG_PATTERN}.pat")
+    rjobs = reg_jobs(corners, reg_pattern)
+    all_res = runner.run_jobs(jobs + rjobs + mc_jobs)
+    res_core, res_reg, res_mc = all_res[:len(jobs)], all_res[len(jobs):len(jobs) + len(rjobs)], all_res[len(jobs) + len(rjobs):]
+    regs_ok = {}
+    for c, r in zip(corners, res_reg):
+        regs_ok[c] = reg_check(r, reg_pattern)
+        g = regs_ok[c]
+        print(f"registers {c} ({REG_PATTERN}, tb_core_reg): pointer clock -> column {g['delay_min_ps']:.0f}-"
+              f"{g['delay_max_ps']:.0f} ps; every column reads its register word by word: "
+              f"{'yes' if g['rotations']['mid'] else 'NO'} (mid-period), {'yes' if g['rotations']['before_clock'] else 'NO'} "
+              f"(20 ps before the next pointer clock)")
 
     rows, per = [], {}
     vdd = 1.4
@@ -643,7 +661,7 @@ def main(argv=None) -> int:
     for r in rows:
         print(f"{r['id']} {r['corner']} = {r['value']:.4g}  ({r['note']})")
     from gen.core import datasheet
-    datasheet.write(tau, per, plan, mc, rows, a.long, time.time() - t_start, chain)
+    datasheet.write(tau, per, plan, mc, rows, a.long, time.time() - t_start, chain, regs_ok)
     print(f"wrote {out}; {time.time() - t_start:.0f} s")
     return 0
 

@@ -28,7 +28,7 @@ PULSE_INVS = 9             # ckgen: pulse width ~ 9 inverter delays (longer than
 # TFF clocks; the pointer on ck then changes its columns away from every reader (gen.core.measure column_margins)
 CK_BUFFERS = {"a": 0, "b": 1}
 TAP_CONVERTER = "l2f"      # the stage's converter on its input tap (gen/stage): tap16's dummy load
-CKB_DRIVERS, CK_DRIVERS = (2, 8), (1, 2)   # ckgen: parallel invx4 in its 2nd and 3rd stages, ckb (32 flop clocks) and ck (8)
+CKB_DRIVERS, CK_DRIVERS = (2, 8), (1, 3)   # ckgen: parallel invx4 in its 2nd and 3rd stages, ckb (40 flop clocks) and ck (16)
 PW = [("vdd", "inout"), ("vss", "inout")]
 
 
@@ -201,7 +201,7 @@ def ckgen() -> None:
     # nand3 latch: a pulse from either a-side l2f sets it (sq rises), from either b-side l2f resets it (rq rises)
     # Each clock is taken from the latch node that flips second (ckb from rq falling after a set, ck from sq
     # falling after a reset), so it moves only once the latch has flipped, through a three-inverter taper to the
-    # flops (ckb carries 32 flop clocks, ~7 fF each; ck 8)
+    # flops (ckb: 24 skew and 16 register output flops, ~7 fF each; ck: 8 skew and 8 pointer flops)
     ins += [X("xls", "nand3", a="par", b="paf", c="rq", y="sq"), X("xlr", "nand3", a="pbr", b="pbf", c="sq", y="rq"),
             X("xbs1", "invx4", a="rq", y="ckb_1"), X("xbr1", "invx4", a="sq", y="ck_1")]
     for name, (mid, last) in (("ckb", CKB_DRIVERS), ("ck", CK_DRIVERS)):
@@ -262,8 +262,9 @@ def core() -> None:
            # data chain source: a dcell held in the 0 state
            X("xds", "dcell", inp="vss", inn="vdda", outp="a0_p", outn="a0_n", **bias, **A),
            X("xen", "inv", a="gen_en", y="enb", **D),
-           # the pointer runs on ck: its column settles 0.7-1.1 ns after its clock (tb_core_reg), so on ckb it
-           # changed while the first skew flops (on ckb) sampled it (issue 4: stages one pulse off)
+           # the pointer runs on ck and the registers' output flops (xro) take the columns on ckb: the column
+           # settles 0.7-1.2 ns after the pointer's clock (tb_core_reg); with the pointer on ckb it changed
+           # while the first skew flops (on ckb) and stages 1-2 read it (issue 4: stages one pulse off)
            X("xj", "jcount", clk="ck", rst="rst", **{f"sel{k}": f"sel{k}" for k in range(16)},
              **{f"selb{k}": f"selb{k}" for k in range(16)}, **D)]
     for m in range(16):
@@ -275,7 +276,11 @@ def core() -> None:
                      **{f"we{k}": f"load_we{k}" for k in range(16)}, **{f"sel{k}": f"sel{k}" for k in range(16)},
                      **{f"selb{k}": f"selb{k}" for k in range(16)}, **D))
         chain = sorted((f for f in flops if f.stage == i), key=lambda f: f.layer)
-        d = f"col{i}"             # not(bit): the chain carries the inverted bit, tinb = not(bit)
+        # the register's output flop on ckb: the register advances at (n + 1/2) T + clock-to-q, as the event model
+        # has it, whatever the pointer -> column delay (0.7-1.2 ns over corners and columns: read directly by
+        # stages 1-2 and by the first skew flops, the column changed across those reads at some corner)
+        ins.append(X(f"xro{i}", "tspc_dff", d=f"col{i}", clk="ckb", q=f"ro{i}", qb=f"ro{i}b", **D))
+        d = f"ro{i}"              # not(bit): the chain carries the inverted bit, tinb = not(bit)
         for f in chain:
             q = f"s{i}_{f.layer}"
             ins.append(X(f"xs{i}_{f.layer}", "tspc_dff", d=d, clk="ck" if f.phase == IN_PHASE else "ckb",
@@ -304,7 +309,7 @@ def core() -> None:
     block("core", ports, ins,
           ["core: 16-stage matched-delay generator core (N = 16, p = 4). clkgen: ck_in -> div2 -> buffer dcell -> tap0 (half rate), ck/ckb;",
            "16 gen/stage cells: clock chain tap0..tap16, data chain a0..a16, one replica bias xbc (vbn, vctl)",
-           "16 pattern registers xr<i> read through the shared Johnson pointer xj (on ck),",
+           "16 pattern registers xr<i> read through the shared Johnson pointer xj (on ck) into output flops xro<i> (on ckb),",
            "32 section skew flops xs<i>_<layer> (opposite phase on ckb, in-phase on ck; event_model.skew_arrangement);",
            "load_data<m> -> stage 16-m, load_we<k> writes word k;",
            "out_p/out_n full swing; tap0, tap4, tap16 to the DLL.",

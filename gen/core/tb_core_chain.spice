@@ -16,8 +16,8 @@ xbc vctl vbn vdda 0 dcell_bias
 xclk ck_in vbn vctl tap0_p tap0_n ck ckb vdda vddc 0 clkgen
 * the divider starts in one state (gen/div2/tb_div2_duty)
 .ic v(xclk.dv_p)={vdd} v(xclk.dv_n)={vctl}
-* the flops' clock pins (~7 fF each): ckb 24 skew flops, ck 8 skew flops and the 8 pointer flops
-cckb ckb 0 168f
+* the flops' clock pins (~7 fF each): ckb 24 skew and 16 register output flops, ck 8 skew and 8 pointer flops
+cckb ckb 0 280f
 cck ck 0 112f
 xds 0 vdda vbn vctl a0_p a0_n vdda 0 dcell
 xst1 tap0_p tap0_n a0_p a0_n 0 trim0 trim1 trim2 vbn vctl tap1_p tap1_n a1_p a1_n q1 qb1 vdda 0 stage

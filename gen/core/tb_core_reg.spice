@@ -1,7 +1,7 @@
 * tb_core_reg: the pattern registers and their pointer alone, as in core.sch (gen/core/mksch.py): the Johnson
 * counter xj on an ideal full-rate clock pck (rising at (n + 1/2) T, 40 ps edges; ck in the core), its 16 select lines on all 16
 * registers (each loaded through load_data<m> / load_we<k> by core_sources.cir), and each register's column
-* into its stage's first load (a skew flop or the enable gate). Writes wave<run>: pck, col1..col16, q0 of the
+* into its output flop (clock held here: a load). Writes wave<run>: pck, col1..col16, q0 of the
 * counter, sel0/selb0; the driver (gen/core/measure.py reg_check) finds pck -> column delays and checks every
 * column reads back its register word by word. params: b<m>_<k> (as core_bench.cir), tstop.
 .include ../../build/net/core.spice
@@ -43,37 +43,37 @@ xlt14 dlb14 dl14 vddd 0 invx4
 xlb15 load_data15 dlb15 vddd 0 invx4
 xlt15 dlb15 dl15 vddd 0 invx4
 xr1 dl15 dlb15 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col1 vddd 0 preg
-xg1 enb col1 t1 vddd 0 nor2
+xro1 col1 ckx ro1 ro1b vddd 0 tspc_dff
 xr2 dl14 dlb14 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col2 vddd 0 preg
-xg2 enb col2 t2 vddd 0 nor2
+xro2 col2 ckx ro2 ro2b vddd 0 tspc_dff
 xr3 dl13 dlb13 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col3 vddd 0 preg
-xs3 col3 ckx col3_q col3_qb vddd 0 tspc_dff
+xro3 col3 ckx ro3 ro3b vddd 0 tspc_dff
 xr4 dl12 dlb12 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col4 vddd 0 preg
-xs4 col4 ckx col4_q col4_qb vddd 0 tspc_dff
+xro4 col4 ckx ro4 ro4b vddd 0 tspc_dff
 xr5 dl11 dlb11 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col5 vddd 0 preg
-xs5 col5 ckx col5_q col5_qb vddd 0 tspc_dff
+xro5 col5 ckx ro5 ro5b vddd 0 tspc_dff
 xr6 dl10 dlb10 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col6 vddd 0 preg
-xs6 col6 ckx col6_q col6_qb vddd 0 tspc_dff
+xro6 col6 ckx ro6 ro6b vddd 0 tspc_dff
 xr7 dl9 dlb9 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col7 vddd 0 preg
-xs7 col7 ckx col7_q col7_qb vddd 0 tspc_dff
+xro7 col7 ckx ro7 ro7b vddd 0 tspc_dff
 xr8 dl8 dlb8 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col8 vddd 0 preg
-xs8 col8 ckx col8_q col8_qb vddd 0 tspc_dff
+xro8 col8 ckx ro8 ro8b vddd 0 tspc_dff
 xr9 dl7 dlb7 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col9 vddd 0 preg
-xs9 col9 ckx col9_q col9_qb vddd 0 tspc_dff
+xro9 col9 ckx ro9 ro9b vddd 0 tspc_dff
 xr10 dl6 dlb6 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col10 vddd 0 preg
-xs10 col10 ckx col10_q col10_qb vddd 0 tspc_dff
+xro10 col10 ckx ro10 ro10b vddd 0 tspc_dff
 xr11 dl5 dlb5 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col11 vddd 0 preg
-xs11 col11 ckx col11_q col11_qb vddd 0 tspc_dff
+xro11 col11 ckx ro11 ro11b vddd 0 tspc_dff
 xr12 dl4 dlb4 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col12 vddd 0 preg
-xs12 col12 ckx col12_q col12_qb vddd 0 tspc_dff
+xro12 col12 ckx ro12 ro12b vddd 0 tspc_dff
 xr13 dl3 dlb3 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col13 vddd 0 preg
-xs13 col13 ckx col13_q col13_qb vddd 0 tspc_dff
+xro13 col13 ckx ro13 ro13b vddd 0 tspc_dff
 xr14 dl2 dlb2 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col14 vddd 0 preg
-xs14 col14 ckx col14_q col14_qb vddd 0 tspc_dff
+xro14 col14 ckx ro14 ro14b vddd 0 tspc_dff
 xr15 dl1 dlb1 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col15 vddd 0 preg
-xs15 col15 ckx col15_q col15_qb vddd 0 tspc_dff
+xro15 col15 ckx ro15 ro15b vddd 0 tspc_dff
 xr16 dl0 dlb0 load_we0 load_we1 load_we2 load_we3 load_we4 load_we5 load_we6 load_we7 load_we8 load_we9 load_we10 load_we11 load_we12 load_we13 load_we14 load_we15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 col16 vddd 0 preg
-xs16 col16 ckx col16_q col16_qb vddd 0 tspc_dff
+xro16 col16 ckx ro16 ro16b vddd 0 tspc_dff
 vckx ckx 0 0
 * core_sources.cir drives trim0..2 and loads out_p/out_n with caps: DC paths for those bench-only nets
 rop out_p 0 1e9

@@ -1,17 +1,19 @@
 """Divide-by-2 (gen/div2) into the half-rate clock chain: duty cycle at tap0 and tap16, delay, swing, current.
 
-    python -m gen.div2.measure
+    python -m gen.div2.measure [--long]
 
-Netlists gen/div2/div2.sch (and dcell, dcell_bias), runs tb_div2_duty at tt, ss_m20 and ff_85 with each
+Netlists gen/div2/div2.sch (and dcell, dcell_bias, l2f), runs tb_div2_duty at tt (short form, CI: ~60 s on one
+slot) or at tt, ss_m20 and ff_85 (--long) with each
 corner's vctl (tauC = 320 ps) from build/results/tau_corners.json (gen.stage.measure), and finds the
 differential zero crossings of the divider output, tap0 and tap16 over the last 8 half-rate periods.
 Every edge of the half-rate clock is a clock event, so the figure that matters is the spacing of successive
 events: high time - T (ps; 0 = 50 % duty). The driver fails (exit 1) when tap0's |high time - T| exceeds
 DUTY_LIMIT_PS at a corner. Writes build/gen/div2.json (figures only: no spec row is assigned to the
-divider), gen/div2/datasheet.md and gen/div2/figures/div2_taps.png. Short form only: 3 runs, ~40 s on 2 slots.
+divider), gen/div2/datasheet.md and gen/div2/figures/div2_taps.png.
 """
 from __future__ import annotations
 
+import argparse
 import json
 import sys
 import time
@@ -63,18 +65,22 @@ def analyse(w: dict) -> dict:
 
 
 def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m gen.div2.measure", description=__doc__.splitlines()[0])
+    ap.add_argument("--long", action="store_true", help="tt, ss_m20 and ff_85 (default: tt)")
+    long = ap.parse_args(argv).long
+    corners = CORNERS if long else ("tt",)
     t_start = time.time()
     for c in ("div2/div2", "dcell/dcell", "dcell/dcell_bias", "l2f/l2f"):
         netlist(HERE.parent / f"{c}.sch")
     if not TAU_CELLS.exists():
         print(f"{TAU_CELLS} missing: run python -m gen.stage.measure first", file=sys.stderr)
         return 2
-    tau = {c: load_corner_taus(TAU_CELLS, c) for c in CORNERS}
+    tau = {c: load_corner_taus(TAU_CELLS, c) for c in corners}
     jobs = [runner.Job(HERE / "tb_div2_duty.spice", c, params={
         "vctl": round(tau[c]["vctl_v"], 4), "cw": 0, "tstep": TSTEP_PS * 1e-12, "tstop": TSTOP_NS * 1e-9})
-        for c in CORNERS]
+        for c in corners]
     res, waves = {}, {}
-    for c, r in zip(CORNERS, runner.run_jobs(jobs)):
+    for c, r in zip(corners, runner.run_jobs(jobs)):
         waves[c] = read_wave(r.workdir / "wave1", COLS)
         res[c] = dict(analyse(waves[c]), vctl_v=tau[c]["vctl_v"])
     bad = []
@@ -91,7 +97,7 @@ def main(argv=None) -> int:
     OUT.parent.mkdir(parents=True, exist_ok=True)
     OUT.write_text(json.dumps(res, indent=1) + "\n")
     from gen.div2 import datasheet
-    datasheet.write(res, waves, time.time() - t_start)
+    datasheet.write(res, waves, time.time() - t_start, long)
     print(f"wrote {OUT}; {time.time() - t_start:.0f} s")
     if bad:
         print(f"tap0 duty off by more than {DUTY_LIMIT_PS} ps at {', '.join(bad)}", file=sys.stderr)
