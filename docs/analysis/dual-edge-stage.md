@@ -1,0 +1,72 @@
+# Dual-edge stage clocking for the half-rate chain: trials (issue 3, session 4, branch s4-stage)
+
+Status: **not solved**. No gen cell was added and gen/stage is unchanged (still l2f + tff); no STAGE-READY.
+This note records what was tried and measured so that the next session starts from it. All numbers are
+schematic level, sky130A, ngspice 45, 1.4 V, with the real tap waveform: an ideal half-rate (2.56 ns)
+differential source through four dcells, the tap also loaded by the stage's clock element (two dcells) and
+3.2 fF per side, Vctl = the stage's 320 ps point (0.838 / 0.645 / 1.058 V at tt / ss_m20 / ff_85), q/qb on a
+gen/xor select plus 2 fF each. The best trial is reproducible:
+`PYTHONPATH=. .venv/bin/python docs/analysis/dual-edge-stage/trial.py` (cells `trial_cells.spice`, bench
+`tb_trial.spice`, about 30 s on 2 processes; diagnostic only, not a driver).
+
+## Best trial (trial_cells.spice): works, symmetric between event polarities, too slow and too hungry
+
+Converter `trial_l2fd`: two l2f rev-5 halves on ONE tail (nfet_01v8 0.42/0.5 gate VDD, as rev 5); half a: the
+inp device (lvt 0.84/0.15) feeds a pfet_01v8_lvt diode 0.42/0.35 mirrored 1:2.9 (1.2/0.35) to xa, which the inn
+device pulls down; half b mirrored; inverters (pfet 1.26 / nfet 0.63) give ckb = not xa, ck = not xb.
+Flip-flop `trial_detff`: latch A (C2MOS, transparent while ck low) and latch B (while ck high), d = t ? qb : q
+taken through equal inverters on q and qb, output tri-state inverters (pfets 1.68, nfets 1.26) q = not xa while
+ck high, not xb while ck low, qb from the complements. 13 + 46 devices.
+
+| corner | toggles (7 expected) | tap -> q/qb crossing, rising event q up / q down, falling event q up / q down (ps) | spread of the four (ps) | tap -> ck/ckb crossing (ps) | converter / FF current (uA) |
+|---|---|---|---|---|---|
+| tt | 7 | 543.0 / 540.7 / 543.2 / 540.4 | 2.8 | 286-287 | 41.1 / 18.6 |
+| ss_m20 | 7 | 680.7 / 678.2 / 681.9 / 674.3 | 7.7 | 355-358 | 33.2 / 18.0 |
+| ff_85 | 7 | 535.6 / 581.9 / 535.5 / 581.5 | 46.5 | 232-235 | 52.5 / 21.4 |
+
+Against the brief: toggles on both polarities at all three corners; rising vs falling event within 0.1-3.9 ps
+(the two halves match by construction); but tap -> select is 540-680 ps (stage.tff_clk_q <= 250 ps), the q up /
+q down spread at ff_85 is 46 ps (target <= 5 ps per corner), and converter + FF take 60 / 51 / 74 uA against
+about 39 uA (old l2f + tff at tt). Setup/hold in the stage bench were not measured (no stage integration).
+
+## Why it is slow: one fast and one slow clock edge per event
+
+Every continuous-time converter tried has, at each event, one output edge made by a mirror turning ON (fast:
+the diode node only has to move ~0.1-0.2 V) and the complementary edge made against a mirror turning OFF (slow:
+the diode node relaxes towards VDD - |Vtp| with a current that vanishes, a tail of C nVt / I per e-fold). In the
+trial above xa rises 52 / 119 / -54 ps after the tap crossing (tt / ss_m20 / ff_85; early because of the
+mirror ratio) but xb falls 246 / 264 / 326 ps after it. A mux-type dual-edge FF needs, at each event, the old
+path disabled and the new one enabled; with one fast and one slow clock edge one of the two always waits for
+the slow edge (q/qb crossing = slow edge + mux, measured above). Swapping which clock gates which device does
+not help: a disable at one event is the enable at the other (by inspection of each device, not simulated).
+The tap itself swings only 0.21 V single-ended at ff_85 and takes ~300 ps to settle, so the pair needs a small
+tail current to switch fully; with ~10-20 uA the diode nodes (0.42/0.35 lvt diode plus its mirrors; estimate ~7 fF with
+Miller) were seen to move ~0.3-0.6 V in 150-300 ps.
+
+## Topologies tried and dropped (same bench)
+
+| trial | result |
+|---|---|
+| brief's idea: one pair + tail, pfet diode per drain mirrored k to an output, cross-coupled nfet pull-downs (static = tail) | ratioed: the turning-on mirror (kI) must beat the cross nfet whose gate is the other, still high output, and the turning-off mirror fades slowly against it. Tail nfet_01v8 0.42/0.5 at VDD: the pair never switches fully (s ~0.3 V, both sides conduct at +-0.3 V), ck crossing 360 ps tt / 475 ss, 72 uA. Tail from vbn (lvt 0.42/0.35 per 2.9 uA, tracks the dcells): latch stuck unless the hold nfet is weaker than kI; with a vbn-limited hold, the mirror side reaches 0.7 V 120-170 ps after the crossing, the hold side 490-600 ps (ss_m20) |
+| + inverters on the outputs, + cross-coupled pfets on the diode nodes (fast turn-off) | the cross pfets pull the off diode node to VDD, so the next turn-on must move it ~1 V: slower (ck 550-800 ps) |
+| push-pull mirrors (each output pulled up by one diode's mirror and down by an nfet mirror fed from the other diode; static 2I), lvt and regular-vt pfets | no fight, but both pull-ups/downs fade: 850 ps at I = 4.7 uA (lvt), 345-500 ps at ~11 uA (regular-vt, smaller gates) |
+| self-timed strong pull-downs (gate node charged by a diode copy while the output is still high, reset by ck/ckb) | the transient states after a rising and after a falling event are identical (both outputs high, both inverter outputs low), so the pulse fires at both events and fights the rising output: a dual-edge SR needs memory of the last edge (a delay/pulse) |
+| two l2f rev-5 with separate tails + inverters + the mux FF | works like the best trial, 40-87 uA for the converter alone |
+| XOR-type DET: one rising-edge TSPC tff per polarity (on xa and xb) and q = qa xor qc | wrong output at tt: flop a did not toggle at the rising events and flop b's output changed during its clock's slow fall (not investigated further; TSPC is known to be sensitive to slow clock edges). Its path would be l2f + TSPC + XOR anyway (estimate ~300 ps at ss_m20) |
+| output inverters after the mux (m -> q) | slower (635-800 ps): the mux into m still waits for the slow edge |
+
+## What the next session should try
+
+1. A converter whose both output edges are turn-on edges, i.e. an SR latch set by xa's fast rise and reset by
+   xb's fast rise, needs edge memory: a pulse per fast edge (xa AND NOT delayed xa, a few inverters) setting a
+   CMOS latch that drives ck/ckb. Both ck/ckb edges would then follow the ~50-120 ps fast edge. Cost: devices
+   and the pulse width over corners.
+2. Or a dual-edge FF whose output transition needs only the fast edges: e.g. a DCVS output stage (q/qb
+   cross-coupled pfets, nfet pull-down stacks) where the stale stack is disabled through the latch data rather
+   than the clock.
+3. Current: a shared tail (as in the best trial) costs one tail; the mirror ratio is what makes the fast edge
+   early. The converter's inverters into the FF's 16 clocked gates cost ~10 uA per output at half rate; smaller
+   latch clock devices would help.
+4. The ff_85 q up/down difference (46 ps) comes from the q/qb crossing being set by the slow edge through
+   different devices (pull-up vs pull-down of the tri-state inverter); it goes away once the crossing follows
+   fast edges only.
