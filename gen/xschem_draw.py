@@ -4,6 +4,10 @@ Each device is a kit symbol with a net label on every pin (no wires): the
 netlist is exact, the drawing is plain. Used by gen/dcell/mksch.py and gen/xor/mksch.py.
 """
 
+import re
+from pathlib import Path
+
+
 PINS = {"n": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
         "p": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
 SYM = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p", "nfet_01v8": "n", "pfet_01v8": "p"}
@@ -73,3 +77,21 @@ def sym(path, ports, title):
         out.append(f"T {{{name}}} {tx} {y-6} 0 {0 if x < 0 else 1} 0.15 0.15 {{}}")
     open(path, "w").write("\n".join(out) + "\n")
     return pos
+
+
+GEN = Path(__file__).resolve().parent
+
+
+def pins(symfile: str) -> dict:
+    """Pin name -> (x, y) of a box symbol (path relative to gen/) written by sym() or gen.ff.mksch."""
+    text = (GEN / symfile).read_text()
+    return {m.group(5): ((float(m.group(1)) + float(m.group(3))) / 2, (float(m.group(2)) + float(m.group(4))) / 2)
+            for m in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", text, re.M)}
+
+
+def inst(name: str, symfile: str, nets: dict) -> tuple:
+    """An instance of a box symbol for sch(), each pin labelled with its net (every pin must be given)."""
+    pos = pins(symfile)
+    if set(pos) != set(nets):
+        raise ValueError(f"{name}: pins {sorted(pos)} != nets {sorted(nets)}")
+    return ('X', name, symfile, [(pos[p][0], pos[p][1], n) for p, n in nets.items()], '')

@@ -16,7 +16,9 @@ open:
    reason: "as tt; at ss the 0.43 V fast end (<= 272 ps) also needs the wide loads (1.6 um) that set this current"}
 - {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 20.7,
    reason: "as tt"}
-- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 254.7,
-   reason: "merge interaction: the XOR re-size (i3-xor) made its select switches 2.4 um, which the TFF's q/qb now drive; q falls through a 0.42 um lvt stack (232/255 ps rise/fall at ss_m20; 214 ps before the XOR re-size). A trial with the stack at 0.84 um gave 261/219 ps (y loaded more): the TFF output needs a re-size against the new select load, or smaller select switches"}
-- {id: datael.taux_range_low, corner: ss_m20, view: schematic, issue: 3, measured: 341.5,
-   reason: "trim code 0 at ss_m20 is 341.5 ps on main (337.1 ps on the XOR branch before merging the l2f rev 5 / skew-flop changes, which moved the stage's 320 ps Vctl to 0.645 V); the XOR bleeds that balance a and b load the data cell most at ss_m20, margin ~0"}
+- {id: stage.tff_clk_q, corner: tt, view: schematic, issue: 3, measured: 590.1,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials and the next step (drive q/qb from the kicks directly) in docs/analysis/dual-edge-stage.md"}
+- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 800.3,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials and the next step (drive q/qb from the kicks directly) in docs/analysis/dual-edge-stage.md"}
+- {id: stage.tff_clk_q, corner: ff_85, view: schematic, issue: 3, measured: 459.8,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials and the next step (drive q/qb from the kicks directly) in docs/analysis/dual-edge-stage.md"}

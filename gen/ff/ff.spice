@@ -54,3 +54,56 @@ xn5 c y vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1
 xon qb q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
 xop qb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
 .ends tff
+
+* detff: dual-edge toggle flip-flop clocked by complementary clocks ck/ckb (gen/l2f l2fd), ports: t ck ckb q qb vdd vss.
+* q/qb toggle at every ck edge (rising and falling) where t = 1 and hold where t = 0. Two identical halves (one
+* drawn cell, gen/ff/layout.py) and the toggle input stage:
+*   half A (c1 = ck, c2 = ckb): C2MOS latch transparent while ck is low (captures d at ck rising); its output
+*   tri-state inverters drive q = not x, qb = not xb while ck is high;
+*   half B (c1 = ckb, c2 = ck): the same with the clocks swapped (captures at ck falling, drives while ck is low);
+*   detff_io: d = t ? qb : q, taken through equal inverters on q and qb (nq, nqb) so that q and qb carry equal loads.
+* The q and qb drivers are identical, so the b/bb crossing is the same for q rising and q falling; the two halves
+* are identical, so the timing is the same for both clock polarities if ck/ckb are.
+.subckt detff_half d c1 c2 q qb vdd vss
+* latch: input tri-state inverter (on while c1 low), inverter, feedback tri-state inverter (on while c1 high);
+* input stack and inverter sized for x and xb, which carry the output drivers' gates (setup of t)
+xl1p l1 d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+xl2p x c1 l1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+xl2n x c2 l2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+xl1n l2 d vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+xip xb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+xin xb x vss vss sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+xf1p f1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+xf2p x c2 f1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+xf2n x c1 f2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xf1n f2 xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* output tri-state inverters (on while c1 high): q = not x, qb = not xb
+xq1p q1 x vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+xq2p q c2 q1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+xq2n q c1 q2 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+xq1n q2 x vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+xr1p r1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+xr2p qb c2 r1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+xr2n qb c1 r2 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+xr1n r2 xb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+.ends detff_half
+
+.subckt detff_io t q qb d vdd vss
+xitn tb t vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xitp tb t vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+xsqn nq q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xsqp nq q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+xsbn nqb qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xsbp nqb qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* t = 1: d = nq (= qb); t = 0: d = nqb (= q)
+xg1n d t nq vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+xg1p d tb nq vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+xg0n d tb nqb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+xg0p d t nqb vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends detff_io
+
+.subckt detff t ck ckb q qb vdd vss
+xa d ck ckb q qb vdd vss detff_half
+xb d ckb ck q qb vdd vss detff_half
+xio t q qb d vdd vss detff_io
+.ends detff

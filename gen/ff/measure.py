@@ -2,8 +2,10 @@
 
     python -m gen.ff.measure
 
-Netlists gen/ff/tspc_dff.sch, gen/ff/tff.sch and gen/l2f/l2f.sch with xschem, runs tb_ff_timing (skew DFF,
-full-swing clock) and tb_tff_timing (TFF clocked through the l2f converter from a Vctl..VDD tap) and writes
+Netlists gen/ff/tspc_dff.sch, tff.sch, detff.sch and gen/l2f/l2f.sch, l2fd.sch with xschem, runs tb_ff_timing
+(skew DFF, full-swing clock), tb_tff_timing (rising-edge TFF clocked through the l2f converter from a Vctl..VDD tap)
+and tb_detff_timing (the stage's dual-edge TFF clocked by l2fd from a half-rate tap made by dcells: tap -> q/qb
+crossing for rising/falling event x q up/down, and the converter and flip-flop currents) and writes
 build/gen/ff_detail.json (flop figures and the formula margins; gen.stage.measure takes the skew -> skew
 margins from it: the stage.* rows are measured by gen/stage/tb_stage_timing), gen/ff/datasheet.md and
 gen/ff/figures/stage_timing.png.
@@ -17,11 +19,13 @@ from pathlib import Path
 
 from gen.netlist import netlist
 from upstream_edges import runner, spec
-from upstream_edges.plots import save_figure
+from upstream_edges.plots import grouped_bars, save_figure
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss_m20", "ff_85")
 VLO = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}   # delay-cell low level (Vctl) per corner
+VCTL_STAGE = {"tt": 0.807, "ss_m20": 0.621, "ff_85": 1.03}   # the stage's 320 ps Vctl (gen/stage, half rate)
+OLD_BUDGET_UA = 26 + 13   # l2f rev 5 + tff at tt (full rate): the converter and flip-flop together must stay below
 T = 1280.0
 
 
@@ -83,13 +87,18 @@ def by_edge(t: dict, vdd: float) -> dict:
 
 def main(argv=None) -> int:
     t_start = time.time()
-    for s in (HERE / "tspc_dff.sch", HERE / "tff.sch", HERE.parent / "l2f" / "l2f.sch"):
+    for s in (HERE / "tspc_dff.sch", HERE / "tff.sch", HERE / "detff.sch", HERE.parent / "l2f" / "l2f.sch",
+              HERE.parent / "l2f" / "l2fd.sch", HERE.parent / "dcell" / "dcell.sch", HERE.parent / "dcell" / "dcell_bias.sch",
+              HERE.parent / "xor" / "xor.sch"):
         netlist(s)
     jobs = [runner.Job(HERE / "tb_ff_timing.spice", c) for c in CORNERS]
     jobs += [runner.Job(HERE / "tb_tff_timing.spice", c, params={"vlo": VLO[c]}) for c in CORNERS]
+    jobs += [runner.Job(HERE / "tb_detff_timing.spice", c, params={"vctl": VCTL_STAGE[c], "tlow": 9.3e-9})
+             for c in CORNERS]
     done = runner.run_jobs(jobs)
     dff = {r.job.corner: r.runs[0] for r in done[:3]}
-    tff = {r.job.corner: r.runs[0] for r in done[3:]}
+    tff = {r.job.corner: r.runs[0] for r in done[3:6]}
+    det = {r.job.corner: detff_cases(r.runs[0]) for r in done[6:]}
     vdd = {c: float(spec.corner(c)["vdd"]) for c in CORNERS}
     bad = {c: check("dff", dff[c], vdd[c]) + check("tff", tff[c], vdd[c]) for c in CORNERS}
     ok = [c for c in CORNERS if not bad[c]]
@@ -97,12 +106,16 @@ def main(argv=None) -> int:
     mg = {c: margins(dff[c], tff[c]) for c in ok}
     (runner.BUILD / "gen").mkdir(parents=True, exist_ok=True)
     (runner.BUILD / "gen" / "ff_detail.json").write_text(
-        json.dumps({"dff": dff, "tff": tff, "margins": mg, "failed": bad}, indent=1))
-    write_datasheet(dff, tff, mg, ok, bad)
+        json.dumps({"dff": dff, "tff": tff, "margins": mg, "failed": bad, "detff": det}, indent=1))
+    write_datasheet(dff, tff, mg, ok, bad, det)
     print(f"ff: figures -> build/gen/ff_detail.json  ({time.time() - t_start:.0f} s)")
     for c in ok:
         print(c, {k: round(v, 1) for k, v in mg[c].items()})
+    for c in CORNERS:
+        print(f"detff {c}: " + ", ".join(f"{k} {v:.1f}" for k, v in det[c]["cases"].items())
+              + f"; spread {det[c]['spread']:.1f} ps; converter {det[c]['il2f']:.1f} uA, flip-flop {det[c]['iff']:.1f} uA")
     failed = [c for c in CORNERS if bad[c]]
+    failed += [f"{c} (detff: {det[c]['missing']})" for c in CORNERS if det[c]["missing"]]
     for c in failed:
         print(f"FAILED {c}: " + "; ".join(bad[c]), file=sys.stderr)
     if failed:
@@ -111,7 +124,30 @@ def main(argv=None) -> int:
     return 0
 
 
-def write_datasheet(dff, tff, mg, ok, bad) -> None:
+DET_CASES = (("rising", "up"), ("rising", "down"), ("falling", "up"), ("falling", "down"))
+
+
+def detff_cases(run: dict) -> dict:
+    """tb_detff_timing: mean tap -> q/qb crossing per case (rising/falling event x q up/down), their spread, the
+    tap -> ck/ckb crossing, the currents, and what is missing (a case not seen, or fewer than 7 toggles)."""
+    got: dict = {}
+    toggles = 0
+    for k in range(5, 13):
+        up = run.get(f"qup_{k}", 0)
+        if up == 0:
+            continue
+        toggles += 1
+        key = ("rising" if run[f"pol_{k}"] > 0 else "falling", "up" if up > 0 else "down")
+        got.setdefault(key, []).append((run[f"dq_{k}"], run[f"dk_{k}"]))
+    cases = {f"{e} event, q {d}": sum(v[0] for v in got[e, d]) / len(got[e, d]) for e, d in DET_CASES if (e, d) in got}
+    dk = [v[1] for vs in got.values() for v in vs]
+    missing = [f"{e}/{d}" for e, d in DET_CASES if (e, d) not in got] + ([f"{toggles} of 7 toggles"] if toggles != 7 else [])
+    return dict(cases=cases, spread=(max(cases.values()) - min(cases.values())) if cases else float("nan"),
+                tck=sum(dk) / len(dk) if dk else float("nan"), il2f=run["il2f"], iff=run["iff"], toggles=toggles,
+                missing="; ".join(missing))
+
+
+def write_datasheet(dff, tff, mg, ok, bad, det) -> None:
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=(6.5, 3.6))
@@ -138,7 +174,7 @@ def write_datasheet(dff, tff, mg, ok, bad) -> None:
             return "<= " + fmt.format(v)          # every trial passed: the bisection window's lower end
         return fmt.format(v)
 
-    L = ["# Flip-flops (gen/ff): skew DFF (TSPC) and toggle FF", "",
+    L = ["# Flip-flops (gen/ff): skew DFF (TSPC), toggle FF, dual-edge toggle FF", "",
          "Generated by `python -m gen.ff.measure` (exits non-zero, and writes no stage rows for it, if any corner's",
          "measurement fails). Schematics `tspc_dff.sch`, `tff.sch` (made by `python -m gen.ff.mksch` from the",
          "device list in `ff.spice`; benches include the xschem netlists in build/net).",
@@ -172,6 +208,7 @@ def write_datasheet(dff, tff, mg, ok, bad) -> None:
     for lab, src, k in tab:
         L.append(f"| {lab} | " + " | ".join(cell(src, c, k) for c in CORNERS) + " |")
     L += ["", "## Stage timing estimate from the flop benches (the stage.* rows are measured by gen/stage)", "",
+          "For the rising-edge tff of the full-rate design (kept as a cell; the half-rate stage uses detff, below):", "",
           "With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, hold T/4 + t_dq):",
           "", "- skew -> skew: setup = T/2 - tcq_dff,max - tsu_dff; hold = T/4 + tcq_dff,min - th_dff",
           "- skew -> TFF (the TFF samples t_l2f after its tap): setup = T/2 - tcq_dff,max + t_l2f - tsu_tff;"
@@ -190,7 +227,51 @@ def write_datasheet(dff, tff, mg, ok, bad) -> None:
         if bad[c]:
             L += [f"Measurement FAILED at {c}: " + "; ".join(bad[c]) + "."]
     L += ["", "![stage timing](figures/stage_timing.png)", ""]
+    L += detff_section(det)
     (HERE / "datasheet.md").write_text("\n".join(L))
+
+
+def detff_section(det: dict) -> list[str]:
+    """The dual-edge toggle flip-flop's part of the datasheet, with its figure."""
+    import matplotlib.pyplot as plt
+    names = [f"{e} event, q {d}" for e, d in DET_CASES]
+    fig, ax = plt.subplots(figsize=(6.5, 3.4))
+    grouped_bars(ax, list(CORNERS), {n: {c: det[c]["cases"][n] for c in CORNERS if n in det[c]["cases"]} for n in names})
+    ax.axhline(250, color="k", ls=":", lw=0.8, label="stage.tff_clk_q limit 250 ps")
+    ax.set_ylabel("tap -> b/bb crossing (ps)")
+    ax.legend(fontsize=6); ax.set_title("detff clocked by l2fd: the four cases (half-rate tap)")
+    save_figure(fig, HERE / "figures" / "detff_cases.png")
+    L = ["## detff: dual-edge toggle flip-flop (half-rate stage)", "",
+         "Schematic detff.sch (`python -m gen.ff.mksch` from ff.spice): two identical halves detff_half (one drawn cell;",
+         "half xa with c1 = ck captures at ck rising and drives q/qb while ck is high, half xb with the clocks swapped)",
+         "and detff_io (d = t ? qb : q through equal inverters on q and qb). C2MOS latches, tri-state output drivers",
+         "(pfets 1.68, nfets 1.26): 46 devices. The q and qb drivers are identical, so the b/bb crossing is the same for",
+         "q rising and falling; the halves are identical, so it is the same for both event polarities when ck/ckb are.",
+         "Bench tb_detff_timing: ideal half-rate differential source -> four dcells -> tap (also loaded by the stage's",
+         "clock element and 3.2 fF per side) -> l2fd -> detff -> a gen/xor select (+2 fF each); t high except at one",
+         "event, so all four cases occur; Vctl = the stage's 320 ps point. Delay: tap differential 0-crossing to the",
+         "q - qb crossing (the XOR select). Currents: the converter's and the flip-flop's own supplies, averaged over",
+         f"8 events (t = 1 at 7). Targets from the lead (not spec rows): spread <= 5 ps per corner; converter +",
+         f"flip-flop <= {OLD_BUDGET_UA} uA at tt (old l2f + tff).", "",
+         "| figure | " + " | ".join(CORNERS) + " |", "|---" * 4 + "|"]
+    for n in names:
+        L.append(f"| tap -> b/bb, {n} (ps) | " + " | ".join(f"{det[c]['cases'][n]:.1f}" if n in det[c]["cases"]
+                                                            else "not seen" for c in CORNERS) + " |")
+    L.append("| spread of the four (ps) | " + " | ".join(f"{det[c]['spread']:.1f}" for c in CORNERS) + " |")
+    L.append("| tap -> ck/ckb crossing (ps) | " + " | ".join(f"{det[c]['tck']:.1f}" for c in CORNERS) + " |")
+    L.append("| toggles (7 expected) | " + " | ".join(str(det[c]["toggles"]) for c in CORNERS) + " |")
+    L.append("| converter (l2fd) supply current (uA) | " + " | ".join(f"{det[c]['il2f']:.1f}" for c in CORNERS) + " |")
+    L.append("| flip-flop (detff) supply current (uA) | " + " | ".join(f"{det[c]['iff']:.1f}" for c in CORNERS) + " |")
+    L.append("| converter + flip-flop (uA) | " + " | ".join(f"{det[c]['il2f'] + det[c]['iff']:.1f}" for c in CORNERS) + " |")
+    miss = [f"spread {det[c]['spread']:.1f} ps at {c}" for c in CORNERS if not det[c]["spread"] <= 5]
+    tot = det["tt"]["il2f"] + det["tt"]["iff"]
+    if tot > OLD_BUDGET_UA:
+        miss.append(f"current {tot:.1f} uA at tt")
+    miss += [f"tap -> b/bb {max(det[c]['cases'].values()):.0f} ps at {c}" for c in CORNERS
+             if det[c]["cases"] and max(det[c]["cases"].values()) > 250]
+    L += ["", "Targets not met: " + ", ".join(miss) + "." if miss else "All targets met.", "",
+          "![detff cases](figures/detff_cases.png)", ""]
+    return L
 
 
 if __name__ == "__main__":

@@ -75,12 +75,32 @@ def write_sch(name: str, cell: dict, outputs: set, title: str, folder: Path) -> 
     (folder / f"{name}.sym").write_text("\n".join(sym) + "\n")
 
 
+def write_detff(folder: Path) -> None:
+    """detff.sch: two detff_half instances (clocks swapped) and detff_io, as ff.spice's detff (kept hierarchical:
+    the halves are one drawn cell)."""
+    from gen.xschem_draw import inst, sch, sym
+    ports = [("t", "in"), ("ck", "in"), ("ckb", "in"), ("q", "out"), ("qb", "out"), ("vdd", "inout"), ("vss", "inout")]
+    sch(str(folder / "detff.sch"), ports, [
+        inst("xa", "ff/detff_half.sym", dict(d="d", c1="ck", c2="ckb", q="q", qb="qb", vdd="vdd", vss="vss")),
+        inst("xb", "ff/detff_half.sym", dict(d="d", c1="ckb", c2="ck", q="q", qb="qb", vdd="vdd", vss="vss")),
+        inst("xio", "ff/detff_io.sym", dict(t="t", q="q", qb="qb", d="d", vdd="vdd", vss="vss"))],
+        texts=["detff: dual-edge toggle flip-flop; half xa captures at ck rising and drives q/qb while ck is high,",
+               "half xb (clocks swapped) at ck falling; xio: d = t ? qb : q through equal inverters on q and qb"])
+    sym(str(folder / "detff.sym"), ports, "detff")
+
+
 def main() -> int:
     l2f = parse(GEN / "l2f" / "l2f.spice")
     write_sch("l2f", l2f["l2f"], {"out"}, "low-swing differential to full-swing clock converter", GEN / "l2f")
+    write_sch("l2fd", l2f["l2fd"], {"ck", "ckb"}, "symmetric low-swing to full-swing complementary clocks (dual edge)",
+              GEN / "l2f")
     ff = parse(GEN / "ff" / "ff.spice")
     write_sch("tspc_dff", ff["tspc_dff"], {"q", "qb"}, "rising-edge TSPC D flip-flop (skew flop)", GEN / "ff")
     write_sch("tff", ff["tff"], {"q", "qb"}, "rising-edge toggle flip-flop, TSPC + TG XOR", GEN / "ff")
+    write_sch("detff_half", ff["detff_half"], {"q", "qb"}, "half of the dual-edge TFF: C2MOS latch + output drivers",
+              GEN / "ff")
+    write_sch("detff_io", ff["detff_io"], {"d"}, "toggle input of the dual-edge TFF: d = t ? qb : q", GEN / "ff")
+    write_detff(GEN / "ff")
     return 0
 
 

@@ -2,9 +2,10 @@
 
     python -m gen.l2f.measure
 
-Netlists gen/l2f/l2f.sch (and gen/ff/tff.sch, the load), runs tb_l2f_delay with the delay-cell swing
+Netlists gen/l2f/l2f.sch and l2fd.sch (and gen/ff tff.sch and detff.sch, the loads), runs tb_l2f_delay (rev-5
+converter, full rate) and tb_l2fd_delay (dual-edge converter of the half-rate stage) with the delay-cell swing
 Vctl..VDD of each corner, writes build/gen/l2f.json (figures only: no spec row is assigned to l2f),
-gen/l2f/datasheet.md and gen/l2f/figures/l2f.png.
+gen/l2f/datasheet.md and gen/l2f/figures/l2f.png, l2fd.png.
 """
 from __future__ import annotations
 
@@ -16,47 +17,39 @@ from pathlib import Path
 
 from gen.netlist import netlist
 from upstream_edges import runner
-from upstream_edges.plots import save_figure
+from upstream_edges.plots import grouped_bars, save_figure
 
 HERE = Path(__file__).resolve().parent
 VLO = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}
 KEYS = ("tpd_r", "tpd_f", "tpd", "dcd", "idd_hi", "idd_lo", "iavg")
+KEYS_D = ("ckr_r", "ckbr_r", "ckr_f", "ckbr_f", "xr", "xf", "iavg", "istat")
 
 
 def main(argv=None) -> int:
     t0 = time.time()
-    netlist(HERE / "l2f.sch")
-    netlist(HERE.parent / "ff" / "tff.sch")
-    bad = {}
-    res = {}
-    def run(c):
+    for s in (HERE / "l2f.sch", HERE / "l2fd.sch", HERE.parent / "ff" / "tff.sch", HERE.parent / "ff" / "detff.sch"):
+        netlist(s)
+
+    def run(job):
         try:
-            return runner.run_job(runner.Job(HERE / "tb_l2f_delay.spice", c, params={"vlo": VLO[c]}))
+            return runner.run_job(job)
         except runner.BenchError as e:          # a missing edge makes ngspice's measure fail
             return e
+    jobs = [runner.Job(HERE / f"tb_{b}_delay.spice", c, params={"vlo": VLO[c]}) for b in ("l2f", "l2fd") for c in VLO]
     with ThreadPoolExecutor(runner.workers()) as ex:
-        runs = dict(zip(VLO, ex.map(run, VLO)))
-    for c, r in runs.items():
-        if isinstance(r, Exception):
-            bad[c] = [str(r).splitlines()[0]]
-            continue
-        res[c] = {k: r.runs[0].get(k, float("nan")) for k in KEYS}
-        why = [f"{k} = {x}" for k, x in res[c].items() if x != x or abs(x) > 1e6]
-        why += [f"{k} = {res[c][k]:.1f} ps (no output edge after the input edge)" for k in ("tpd_r", "tpd_f")
-                if not 0 < res[c][k] < 640]
-        if why:
-            bad[c] = why
+        done = list(ex.map(run, jobs))
+    res, bad = figures(dict(zip(VLO, done[:3])), KEYS, ("tpd_r", "tpd_f"), (0, 640), "output edge")
+    resd, badd = figures(dict(zip(VLO, done[3:])), KEYS_D, KEYS_D[:6], (-200, 1280), "clock edge")
     (runner.BUILD / "gen").mkdir(parents=True, exist_ok=True)
     out = runner.BUILD / "gen" / "l2f.json"
-    out.write_text(json.dumps({"results": res, "failed": bad}, indent=1) + "\n")
+    out.write_text(json.dumps({"results": res, "failed": bad, "l2fd": resd, "l2fd_failed": badd}, indent=1) + "\n")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5.5, 3.2))
     cs = list(VLO)
     good = [c for c in cs if c not in bad]
-    for j, k in enumerate(("tpd_r", "tpd_f", "dcd")):
-        ax.bar([cs.index(c) + (j - 1) * 0.25 for c in good], [res[c][k] for c in good], 0.25, label=k)
+    grouped_bars(ax, cs, {k: {c: res[c][k] for c in good} for k in ("tpd_r", "tpd_f", "dcd")}, 0.25)
     ax.axhline(120, color="k", ls=":", lw=0.8, label="delay target 120 ps")
-    ax.set_xticks(range(3)); ax.set_xticklabels(cs); ax.set_ylabel("ps"); ax.legend(fontsize=7)
+    ax.set_ylabel("ps"); ax.legend(fontsize=7)
     ax.set_title("l2f delay and duty-cycle distortion")
     save_figure(fig, HERE / "figures" / "l2f.png")
     L = ["# l2f: low-swing differential to full-swing clock converter", "",
@@ -91,13 +84,69 @@ def main(argv=None) -> int:
         if c in bad:
             L += [f"Measurement FAILED at {c}: " + "; ".join(bad[c]) + "."]
     L += ["", "![l2f](figures/l2f.png)", ""]
+    L += dual_edge_section(resd, badd)
     (HERE / "datasheet.md").write_text("\n".join(L))
     print(f"l2f -> {out.relative_to(runner.ROOT)} ({time.time() - t0:.0f} s)")
     for c in good:
         print(c, {k: round(v, 1) for k, v in res[c].items()})
+    for c in resd:
+        if c not in badd:
+            print("l2fd", c, {k: round(v, 1) for k, v in resd[c].items()})
     for c in bad:
         print(f"FAILED {c}: " + "; ".join(bad[c]), file=sys.stderr)
-    return 1 if bad else 0
+    for c in badd:
+        print(f"FAILED l2fd {c}: " + "; ".join(badd[c]), file=sys.stderr)
+    return 1 if bad or badd else 0
+
+
+def figures(runs: dict, keys, delays, window: tuple, what: str) -> tuple[dict, dict]:
+    """Per corner: the printed figures of a bench run, and the reasons the run is not a valid measurement (a failed
+    run, a missing figure, or a delay outside the window: no edge after the input edge)."""
+    res, bad = {}, {}
+    for c, r in runs.items():
+        if isinstance(r, Exception):
+            bad[c] = [str(r).splitlines()[0]]
+            continue
+        res[c] = {k: r.runs[0].get(k, float("nan")) for k in keys}
+        why = [f"{k} = {x}" for k, x in res[c].items() if x != x or abs(x) > 1e6]
+        why += [f"{k} = {res[c][k]:.1f} ps (no {what} after the input edge)" for k in delays
+                if not window[0] < res[c][k] < window[1]]
+        if why:
+            bad[c] = why
+    return res, bad
+
+
+def dual_edge_section(res: dict, bad: dict) -> list[str]:
+    """The l2fd part of the datasheet, with its figure."""
+    import matplotlib.pyplot as plt
+    cs = list(VLO)
+    fig, ax = plt.subplots(figsize=(5.5, 3.2))
+    keys = (("ckr_r", "rising event: ck up"), ("ckbr_r", "rising event: ckb down"), ("ckr_f", "falling event: ck down"),
+            ("ckbr_f", "falling event: ckb up"))
+    good = [c for c in cs if c in res and c not in bad]
+    grouped_bars(ax, cs, {lab: {c: res[c][k] for c in good} for k, lab in keys})
+    ax.set_ylabel("tap crossing -> clock 50 % (ps)")
+    ax.legend(fontsize=7); ax.set_title("l2fd: both clock edges at each tap event")
+    save_figure(fig, HERE / "figures" / "l2fd.png")
+    lab = {"ckr_r": "rising tap event -> ck rising 50 % (ps)", "ckbr_r": "rising tap event -> ckb falling 50 % (ps)",
+           "ckr_f": "falling tap event -> ck falling 50 % (ps)", "ckbr_f": "falling tap event -> ckb rising 50 % (ps)",
+           "xr": "rising tap event -> ck/ckb crossing (ps)", "xf": "falling tap event -> ck/ckb crossing (ps)",
+           "iavg": "average supply current, half rate, load toggling (uA)",
+           "istat": "supply current 1 ns after an event (uA)"}
+    L = ["## l2fd: dual-edge converter (half-rate chain)", "",
+         "Schematic l2fd.sch (device list in l2f.spice, `python -m gen.ff.mksch`), 27 devices: two l2f rev-5 halves",
+         "on one tail (xa rises fast at a rising tap event, xb at a falling one; each falls slowly) set and reset an SR",
+         "latch whose arming gates (ea, eb) drop as soon as the latch has flipped and re-arm only after the kick has",
+         "fallen, so both ck and ckb switch within about one gate of each event's fast kick, the same way for both",
+         "polarities (docs/analysis/dual-edge-stage.md has the topologies tried before). ck = not lb, ckb = not la.",
+         "Bench tb_l2fd_delay: differential half-rate input Vctl..VDD (2.56 ns period, 80 ps edges), load = a detff",
+         "(its q/qb 8 fF) plus 2 fF on ck and ckb. Static current = the tail (nt, as rev 5). Not a spec row.", "",
+         "| figure | " + " | ".join(cs) + " |", "|---" * 4 + "|"]
+    for k in KEYS_D:
+        L.append(f"| {lab[k]} | " + " | ".join("FAILED" if c in bad else f"{res[c][k]:.1f}" for c in cs) + " |")
+    L += [""] + [f"Measurement FAILED at {c}: " + "; ".join(bad[c]) + "." for c in bad]
+    L += ["", "![l2fd](figures/l2fd.png)", ""]
+    return L
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {stage: clock element xc1+xc2 (dcells); l2f on the input tap clocks the toggle flip-flop xt;} -400 -300 0 0 0.3 0.3 {}
+T {stage: clock element xc1+xc2 (dcells); l2fd on the input tap clocks the dual-edge toggle flip-flop xt;} -400 -300 0 0 0.3 0.3 {}
 T {q/qb select the XOR xx; data delay cell xd. tauC = ckip->ckop, tauX = dip->dop} -400 -340 0 0 0.3 0.3 {}
 T {xtr: data trim (gen/xor dtrim): binary MOS caps on dop/don, tr0..tr2} -400 -380 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=ckip}
@@ -43,19 +43,21 @@ C {lab_pin.sym} 300.0 10.0 0 0 {name=l1_80.0_10.0 lab=ckop}
 C {lab_pin.sym} 300.0 30.0 0 0 {name=l1_80.0_30.0 lab=ckon}
 C {lab_pin.sym} 300.0 50.0 0 0 {name=l1_80.0_50.0 lab=vdd}
 C {lab_pin.sym} 300.0 70.0 0 0 {name=l1_80.0_70.0 lab=vss}
-C {l2f/l2f.sym} 440 0 0 0 {name=xl }
+C {l2f/l2fd.sym} 440 0 0 0 {name=xl }
 C {lab_pin.sym} 360.0 10.0 0 1 {name=l2_-80.0_10.0 lab=ckip}
 C {lab_pin.sym} 360.0 30.0 0 1 {name=l2_-80.0_30.0 lab=ckin}
-C {lab_pin.sym} 360.0 50.0 0 1 {name=l2_-80.0_50.0 lab=clk}
-C {lab_pin.sym} 360.0 70.0 0 1 {name=l2_-80.0_70.0 lab=vdd}
-C {lab_pin.sym} 360.0 90.0 0 1 {name=l2_-80.0_90.0 lab=vss}
-C {ff/tff.sym} 660 0 0 0 {name=xt }
+C {lab_pin.sym} 360.0 50.0 0 1 {name=l2_-80.0_50.0 lab=ck}
+C {lab_pin.sym} 360.0 70.0 0 1 {name=l2_-80.0_70.0 lab=ckb}
+C {lab_pin.sym} 360.0 90.0 0 1 {name=l2_-80.0_90.0 lab=vdd}
+C {lab_pin.sym} 360.0 110.0 0 1 {name=l2_-80.0_110.0 lab=vss}
+C {ff/detff.sym} 660 0 0 0 {name=xt }
 C {lab_pin.sym} 580.0 10.0 0 1 {name=l3_-80.0_10.0 lab=t}
-C {lab_pin.sym} 580.0 30.0 0 1 {name=l3_-80.0_30.0 lab=clk}
-C {lab_pin.sym} 580.0 50.0 0 1 {name=l3_-80.0_50.0 lab=q}
-C {lab_pin.sym} 580.0 70.0 0 1 {name=l3_-80.0_70.0 lab=qb}
-C {lab_pin.sym} 580.0 90.0 0 1 {name=l3_-80.0_90.0 lab=vdd}
-C {lab_pin.sym} 580.0 110.0 0 1 {name=l3_-80.0_110.0 lab=vss}
+C {lab_pin.sym} 580.0 30.0 0 1 {name=l3_-80.0_30.0 lab=ck}
+C {lab_pin.sym} 580.0 50.0 0 1 {name=l3_-80.0_50.0 lab=ckb}
+C {lab_pin.sym} 740.0 10.0 0 0 {name=l3_80.0_10.0 lab=q}
+C {lab_pin.sym} 740.0 30.0 0 0 {name=l3_80.0_30.0 lab=qb}
+C {lab_pin.sym} 740.0 50.0 0 0 {name=l3_80.0_50.0 lab=vdd}
+C {lab_pin.sym} 740.0 70.0 0 0 {name=l3_80.0_70.0 lab=vss}
 C {xor/xor.sym} 880 0 0 0 {name=xx }
 C {lab_pin.sym} 800.0 10.0 0 1 {name=l4_-80.0_10.0 lab=dip}
 C {lab_pin.sym} 800.0 30.0 0 1 {name=l4_-80.0_30.0 lab=din}

@@ -1,5 +1,5 @@
 * tb_stage_taux: tauC and tauX of one generator stage (s2) in a chain (xschem netlists in build/net)
-* clock: ideal full-swing pulse (T = 1.28 ns) -> four dcells (vbn; the last two stand for the previous stage's clock
+* clock: ideal full-swing half-rate pulse (period 2T = 2.56 ns: every edge is an event) -> four dcells (vbn; the last two stand for the previous stage's clock
 *        element) -> s2 (DUT) -> s3 (a full stage as load) -> one dcell
 * data:  ideal full-swing pulse (3 ns) -> two dcells (vbn; the last stands for the previous data cell) -> s2 -> s3
 * t = 0 in every stage (no toggle: the XOR select holds); bias: dcell_bias (vbn) on vbp = Vctl (ideal source);
@@ -7,10 +7,10 @@
 * params: sl2f (V, settled l2f source node), v0 dv npts (Vctl sweep), c0 c1 (trim codes swept, outer loop)
 * prints per point k: vctl_k code_k tauc_k taux_k (ps, mean of rise and fall 50 % differential crossings
 *        s2 ckip -> ckop and s2 dip -> dop), swc_k swx_k (V, settled single-ended swing of s2 ckop and dop),
-*        vbn_k (V), istage_k (uA, s2 supply current averaged over 2 clock periods, t = 0)
+*        vbn_k (V), istage_k (uA, s2 supply current averaged over one half-rate period, t = 0)
 .include ../../build/net/stage.spice
 .include ../../build/net/dcell_bias.spice
-.param per=1.28n tr=60p
+.param perc=2.56n tr=60p
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
 vbp vbp 0 {vctl}
@@ -18,8 +18,8 @@ vtr0 tr0 0 0
 vtr1 tr1 0 0
 vtr2 tr2 0 0
 xb vbp vbn vdd 0 dcell_bias
-vcp cp 0 pulse(0 {vdd} 0.5n {tr} {tr} {per/2-tr} {per})
-vcn cn 0 pulse({vdd} 0 0.5n {tr} {tr} {per/2-tr} {per})
+vcp cp 0 pulse(0 {vdd} 0.5n {tr} {tr} {perc/2-tr} {perc})
+vcn cn 0 pulse({vdd} 0 0.5n {tr} {tr} {perc/2-tr} {perc})
 xk1 cp cn vbn vbp k1p k1n vdd 0 dcell
 xk2 k1p k1n vbn vbp k2p k2n vdd 0 dcell
 xk3 k2p k2n vbn vbp k3p k3n vdd 0 dcell
@@ -32,7 +32,8 @@ xs2 c1p c1n d1p d1n 0 tr0 tr1 tr2 vbn vbp c2p c2n d2p d2n q2 qb2 vddd 0 stage
 xs3 c2p c2n d2p d2n 0 tr0 tr1 tr2 vbn vbp c3p c3n d3p d3n q3 qb3 vdd 0 stage
 xl3 c3p c3n vbn vbp c4p c4n vdd 0 dcell
 * l2f source nodes start at their settled value (tb_stage_l2fs), not at the DC value
-.ic v(xs2.xl.s)={sl2f} v(xs3.xl.s)={sl2f}
+* the converter's SR latch starts in a defined state (its DC point is the metastable one)
+.ic v(xs2.xl.s)={sl2f} v(xs3.xl.s)={sl2f} v(xs2.xl.la)=0 v(xs2.xl.lb)={vdd} v(xs3.xl.la)=0 v(xs3.xl.lb)={vdd}
 .control
   let k = 0
   let code = c0
@@ -52,7 +53,7 @@ xl3 c3p c3n vbn vbp c4p c4n vdd 0 dcell
       let vc = v0 + j*dv
       alter vbp dc = $&vc
       save v(c1p) v(c1n) v(c2p) v(c2n) v(d1p) v(d1n) v(d2p) v(d2n) v(vbn) i(vdut)
-      tran 5p 7.6n
+      tran 5p 8.4n
       let ci = v(c1p) - v(c1n)
       let co = v(c2p) - v(c2n)
       let di = v(d1p) - v(d1n)
@@ -61,10 +62,10 @@ xl3 c3p c3n vbn vbp c4p c4n vdd 0 dcell
       meas tran tr_f trig ci val=0 fall=3 targ co val=0 fall=3
       meas tran tx_r trig di val=0 rise=2 targ do val=0 rise=2
       meas tran tx_f trig di val=0 fall=2 targ do val=0 fall=2
-      meas tran chi max v(c2p) from=4.5n to=7.6n
-      meas tran clo min v(c2p) from=4.5n to=7.6n
-      meas tran xhi max v(d2p) from=4.5n to=7.6n
-      meas tran xlo min v(d2p) from=4.5n to=7.6n
+      meas tran chi max v(c2p) from=4.5n to=8.4n
+      meas tran clo min v(c2p) from=4.5n to=8.4n
+      meas tran xhi max v(d2p) from=4.5n to=8.4n
+      meas tran xlo min v(d2p) from=4.5n to=8.4n
       meas tran vbx find v(vbn) at=7n
       meas tran qi integ i(vdut) from=4.34n to=6.9n
       let tauc = (tr_r + tr_f) / 2 * 1e12

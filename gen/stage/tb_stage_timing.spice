@@ -1,29 +1,31 @@
 * tb_stage_timing: timing of one generator stage at T = 1.28 ns (xschem netlists in build/net)
-* clock: ideal full-swing pulse -> four dcells (the last two stand for the previous stage's clock element) -> s2 (DUT)
+* clock: ideal full-swing half-rate pulse (2T = 2.56 ns; every tap edge is an event) -> four dcells (the last two stand for the previous stage's clock element) -> s2 (DUT)
 * -> one dcell (all on vbn, vbp = Vctl); the DUT's data output drives an XOR input (the next stage's load)
 * the DUT's toggle input t comes from a skew flop (tspc_dff) clocked by an ideal full-swing clock sk whose rising
-* edge sits L before the DUT's tap edge tc (the n-th rising 0-crossing of ckip - ckin), d of the skew flop is high for
+* edge sits L before the DUT's tap edge tc (the first rising (pol = 1) or falling (pol = -1) 0-crossing of ckip - ckin
+* after 3.2 ns; the skew flop's clock is full rate, period T), d of the skew flop is high for
 * exactly the one sk period launched at tc - L, so a correct stage toggles q at tc and at no other edge.
 * data chain: DUT data input from two driver dcells (static data: the XOR loads the select only).
-* params: sl2f (V, settled l2f source node), vctl, code (data trim), nbis (bisection steps)
+* params: sl2f (V, settled converter tail node), vctl, code (data trim), nbis (bisection steps), pol (event polarity)
 * event-model offsets (docs/hand-analysis.md sec. 6): L = T/2 (section positions 1 and 3), 3T/4 (positions 2, 4)
-* prints (ps): tc (ns), tcq_r, tcq_f (tap 0-crossing -> q 50 %, q rising / falling, d toggling every 2T),
-*        tl2f (tap -> TFF clock 50 %), lmin (smallest passing L), lmax (largest passing L),
+* prints (ps): tc (ns), tcq_r, tcq_f (tap 0-crossing -> q - qb crossing (the XOR select), q rising / falling, t high
+*        at every other event, i.e. at the events of polarity pol), tl2f (tap -> ck - ckb crossing),
+*        lmin (smallest passing L), lmax (largest passing L),
 *        ok_half, ok_3q (1 if L = T/2 and L = 3T/4 pass)
 * pass: q at tc - T equals q at tc - 30 ps (no early toggle), q at tc + T - 30 ps differs (toggled at tc),
 *       q at tc + 2T - 30 ps equals it (no late toggle), and clock-to-q <= 1.1 x its value at L = T/2
 .include ../../build/net/stage.spice
 .include ../../build/net/dcell_bias.spice
 .include ../../build/net/tspc_dff.spice
-.param per=1.28n tr=60p
+.param per=1.28n perc=2.56n tr=60p
 vsup vdd 0 {vdd}
 vbp vbp 0 {vctl}
 vtr0 tr0 0 {vdd*(code-2*floor(code/2))}
 vtr1 tr1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtr2 tr2 0 {vdd*floor(code/4)}
 xb vbp vbn vdd 0 dcell_bias
-vcp cp 0 pulse(0 {vdd} 0.3n {tr} {tr} {per/2-tr} {per})
-vcn cn 0 pulse({vdd} 0 0.3n {tr} {tr} {per/2-tr} {per})
+vcp cp 0 pulse(0 {vdd} 0.3n {tr} {tr} {perc/2-tr} {perc})
+vcn cn 0 pulse({vdd} 0 0.3n {tr} {tr} {perc/2-tr} {perc})
 xk1 cp cn vbn vbp k1p k1n vdd 0 dcell
 xk2 k1p k1n vbn vbp k2p k2n vdd 0 dcell
 xj1 vdd 0 vbn vbp j1p j1n vdd 0 dcell
@@ -36,8 +38,9 @@ xk4 k3p k3n vbn vbp c1p c1n vdd 0 dcell
 xs2 c1p c1n j2p j2n t tr0 tr1 tr2 vbn vbp c2p c2n d2p d2n q qb vdd 0 stage
 xl1 c2p c2n vbn vbp c3p c3n vdd 0 dcell
 xl2 d2p d2n 0 vdd vbn vbp x3p x3n vdd 0 xor
-* l2f source nodes start at their settled value (tb_stage_l2fs), not at the DC value
-.ic v(xs2.xl.s)={sl2f}
+* converter tail nodes start at their settled value (tb_stage_l2fs), not at the DC value
+* the converter's SR latch starts in a defined state (its DC point is the metastable one)
+.ic v(xs2.xl.s)={sl2f} v(xs2.xl.la)=0 v(xs2.xl.lb)={vdd}
 .control
   let per = 1.28n
   let vh = vdd/2
@@ -57,10 +60,14 @@ xl2 d2p d2n 0 vdd vbn vbp x3p x3n vdd 0 xor
   let d1 = 0
   let d2 = 0
   let lnom = 0
-  save v(c1p) v(c1n) v(q) v(xs2.clk)
-  tran 5p 4.7n
+  save v(c1p) v(c1n) v(q) v(qb) v(xs2.ck) v(xs2.ckb)
+  tran 5p 6.0n
   let ci = v(c1p) - v(c1n)
-  meas tran tcm when ci=0 rise=1 from=3.2n
+  if pol > 0
+    meas tran tcm when ci=0 rise=1 from=3.2n
+  else
+    meas tran tcm when ci=0 fall=1 from=3.2n
+  end
   let tc = tcm
   destroy all
   let tend = tc + 2*per + 50p
@@ -92,14 +99,20 @@ xl2 d2p d2n 0 vdd vbn vbp x3p x3n vdd 0 xor
   alter @vsk[pulse] = [ 0 $&vdd $&tsk 50p 50p 590p $&per ]
   alter @vd[pulse] = [ 0 $&vdd $&tdd 50p 50p 1.23n 2.56n ]
   let tend2 = tc + 2*per + 1n
-  save v(c1p) v(c1n) v(q) v(xs2.clk)
+  save v(c1p) v(c1n) v(q) v(qb) v(xs2.ck) v(xs2.ckb)
   tran 5p $&tend2
   let ci = v(c1p) - v(c1n)
-  meas tran tq1 when v(q)=vh cross=1 from=$&tfrom
-  meas tran tk1 when v(xs2.clk)=vh rise=1 from=$&tfrom
+  let qd = v(q) - v(qb)
+  let ckd = v(xs2.ck) - v(xs2.ckb)
+  meas tran tq1 when qd=0 cross=1 from=$&tfrom
+  meas tran tk1 when ckd=0 cross=1 from=$&tfrom
   let tf2 = tc + 2*per - 100p
-  meas tran tc2 when ci=0 rise=1 from=$&tf2
-  meas tran tq2 when v(q)=vh cross=1 from=$&tf2
+  if pol > 0
+    meas tran tc2 when ci=0 rise=1 from=$&tf2
+  else
+    meas tran tc2 when ci=0 fall=1 from=$&tf2
+  end
+  meas tran tq2 when qd=0 cross=1 from=$&tf2
   meas tran qs1 find v(q) at=$&tfrom
   let d1 = (tq1 - tc)*1e12
   let d2 = (tq2 - tc2)*1e12
@@ -149,8 +162,9 @@ xl2 d2p d2n 0 vdd vbn vbp x3p x3n vdd 0 xor
       alter @vsk[pulse] = [ 0 $&vdd $&tsk 50p 50p 590p $&per ]
       alter @vd[pulse] = [ 0 $&vdd $&tdd 50p 50p 1.23n 100n ]
       echo trial mode $&mode L $&mid tsk $&tsk tdd $&tdd
-      save v(q)
+      save v(q) v(qb)
       tran 5p $&tend
+      let qd = v(q) - v(qb)
       let t0 = tc - per - 30p
       let ta = tc - 30p
       let tb1 = tc + per - 30p
@@ -160,7 +174,7 @@ xl2 d2p d2n 0 vdd vbn vbp x3p x3n vdd 0 xor
       meas tran qb1 find v(q) at=$&tb1
       meas tran qc find v(q) at=$&tcc
       let tqx = -1
-      meas tran tqx when v(q)=vh cross=1 from=$&ta
+      meas tran tqx when qd=0 cross=1 from=$&ta
       let tq = (tqx - tc)*1e12
       let ok = 0
       if abs(q0 - qa) < 0.3*vdd and abs(qb1 - qa) > 0.7*vdd and abs(qc - qb1) < 0.3*vdd

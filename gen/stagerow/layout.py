@@ -4,12 +4,13 @@ the cells' xschem netlists.
 
     python -m gen.stagerow.layout
 
-Stage (as docs/hand-analysis.md sec. 2-4 and gen/stage of the cells issue): clock element xc1, xc2
-(ckip/ckin -> ckop/ckon, bias vbn), converter xl on the stage's input tap clocking the toggle flip-flop
-xt (t -> q/qb), XOR xx of the data chain (dip/din, select q/qb) and data cell xd (-> dop/don), both on
-the data chain's bias vbnx; vbp = Vctl is common. One row: xl | xc1 xc2 | xx xd | xt (the three delay
-cells in the same orientation; vbn and vbnx meet only where a gap bridges vbp; the rev-4 converter is
-narrow enough to sit in the row). Also checks the tiling of the clock chain: 16 delay cells abutted in one row, chained
+Stage (as docs/hand-analysis.md sec. 2-4 and gen/stage): clock element xc1, xc2 (ckip/ckin -> ckop/ckon,
+bias vbn), dual-edge converter xl (gen/l2f l2fd) on the stage's input tap giving ck/ckb to the dual-edge
+toggle flip-flop (gen/ff detff = two detff_half cells xta, xtb with the clocks swapped and detff_io xtio:
+t -> q/qb), XOR xx of the data chain (dip/din, select q/qb) and data cell xd (-> dop/don), both on the data
+chain's bias vbnx; vbp = Vctl is common. Two rows: xc1 xc2 | xx xd (the three delay cells in the same
+orientation; vbn and vbnx meet only where a gap bridges vbp), and xta xtio xtb | xl (one row is too few met4
+tracks for ck, ckb, q, qb, d and the clock element's nets together). Also checks the tiling of the clock chain: 16 delay cells abutted in one row, chained
 through the same wiring (dcell_chain16, work files only). Writes gen/stagerow/layout.tcl,
 gen/stagerow/figures/layout_stage_row.png, gen/stagerow/datasheet.md (every generator cell layout and
 the stage) and build/layout/<block>.json; work files in build/genlayout/<block>/.
@@ -22,8 +23,8 @@ import time
 from pathlib import Path
 
 from gen.dcell.layout import dcell
-from gen.ff.layout import tff
-from gen.l2f.layout import l2f
+from gen.ff.layout import detff_half, detff_io
+from gen.l2f.layout import l2fd
 from gen.xor.layout import xor
 from upstream_edges import runner
 from upstream_edges.cellrows import Block, block_netlist, check_block
@@ -38,14 +39,17 @@ VBP_TRACK = 7
 CONN = {
     "xc1": ("dcell", dict(inp="ckip", inn="ckin", vbn="vbn", vbp="vbp", outp="c1p", outn="c1n")),
     "xc2": ("dcell", dict(inp="c1p", inn="c1n", vbn="vbn", vbp="vbp", outp="ckop", outn="ckon")),
-    "xl": ("l2f", dict(inp="ckip", inn="ckin", out="clk")),
-    "xt": ("tff", dict(t="t", clk="clk", q="q", qb="qb")),
+    "xl": ("l2fd", dict(inp="ckip", inn="ckin", ck="ck", ckb="ckb")),
+    "xta": ("detff_half", dict(d="d", c1="ck", c2="ckb", q="q", qb="qb")),
+    "xtb": ("detff_half", dict(d="d", c1="ckb", c2="ck", q="q", qb="qb")),
+    "xtio": ("detff_io", dict(t="t", q="q", qb="qb", d="d")),
     "xx": ("xor", dict(ap="dip", an="din", b="q", bb="qb", vbn="vbnx", vbp="vbp", outp="xp", outn="xn")),
     "xd": ("dcell", dict(inp="xp", inn="xn", vbn="vbnx", vbp="vbp", outp="dop", outn="don")),
 }
 
 
-GEN_CELLS = ["dcell", "dcell_bias", "xor", "l2f", "tff", "tspc_dff", "dll_pd", "dll_cp", "dll_loopcap"]
+GEN_CELLS = ["dcell", "dcell_bias", "xor", "l2f", "l2fd", "tff", "detff_half", "detff_io", "tspc_dff", "dll_pd", "dll_cp",
+             "dll_loopcap"]
 
 
 def write_datasheet(block: Block, n_drc: int, lvs_ok: bool, chain_result: tuple) -> None:
@@ -103,15 +107,15 @@ def chain(cell, n: int = 16) -> Block:
 
 def main() -> int:
     t0 = time.time()
-    cells = {"dcell": dcell(), "l2f": l2f(), "tff": tff(), "xor": xor()}
+    cells = {"dcell": dcell(), "l2fd": l2fd(), "detff_half": detff_half(), "detff_io": detff_io(), "xor": xor()}
 
     def item(inst):
         cell, conn = CONN[inst]
         return (inst, cells[cell][0], dict(conn, vdd="vdd", vss="vss"))
 
     block = Block(NAME, PORTS, rows=[
-        [item("xl"), 0.4, item("xc1"), item("xc2"), (0.8, {"vbp": VBP_TRACK}), item("xx"), item("xd"), 0.8,
-         item("xt")]], abutted={"vbn", "vbnx", "vbp"})
+        [item("xc1"), item("xc2"), (0.8, {"vbp": VBP_TRACK}), item("xx"), item("xd")],
+        [item("xta"), item("xtio"), item("xtb"), 0.4, item("xl")]], abutted={"vbn", "vbnx", "vbp"})
     sources = [ROOT / f / "layout.tcl" for f in ("dcell", "l2f", "ff", "xor")]
     nets = {c: v[1] for c, v in cells.items()}
     tcl = HERE / "layout.tcl"

@@ -5,159 +5,199 @@ source [file join [file dirname [info script]] ../ff/layout.tcl]
 source [file join [file dirname [info script]] ../xor/layout.tcl]
 proc stage_row_draw {} {
 dcell_draw
-l2f_draw
-tff_draw
+detff_half_draw
+detff_io_draw
+l2fd_draw
 xor_draw
 load stage_row -force
 box values -200um -200um 200um 200um ; select area ; delete ; select clear
-box values 0 0 0 0 ; getcell l2f 0 child 0 0 parent 0.000um 0.000um
-identify xl ; select clear
-box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 4.400um 0.000um
+box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 0.000um 0.000um
 identify xc1 ; select clear
-box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 12.400um 0.000um
+box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 8.000um 0.000um
 identify xc2 ; select clear
-box values 0 0 0 0 ; getcell xor 0 child 0 0 parent 21.200um 0.000um
+box values 0 0 0 0 ; getcell xor 0 child 0 0 parent 16.800um 0.000um
 identify xx ; select clear
-box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 49.200um 0.000um
+box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 44.800um 0.000um
 identify xd ; select clear
-box values 0 0 0 0 ; getcell tff 0 child 0 0 parent 58.000um 0.000um
-identify xt ; select clear
-box values 4.000um 1.700um 4.400um 4.375um ; paint nwell
-box values 20.400um 1.860um 21.200um 4.375um ; paint nwell
-box values 57.200um 1.860um 58.000um 4.375um ; paint nwell
-box values 4.000um -0.145um 4.400um 0.145um ; paint psubdiff
-box values 20.400um -0.145um 21.200um 0.145um ; paint psubdiff
-box values 57.200um -0.145um 58.000um 0.145um ; paint psubdiff
-box values 4.200um 3.905um 4.200um 4.195um ; paint nsubdiff
-box values 20.600um 3.905um 21.000um 4.195um ; paint nsubdiff
-box values 57.400um 3.905um 57.800um 4.195um ; paint nsubdiff
-box values 4.000um -0.085um 4.400um 0.085um ; paint locali
-box values 4.000um 3.965um 4.400um 4.135um ; paint locali
-box values 20.400um -0.085um 21.200um 0.085um ; paint locali
-box values 20.400um 3.965um 21.200um 4.135um ; paint locali
-box values 57.200um -0.085um 58.000um 0.085um ; paint locali
-box values 57.200um 3.965um 58.000um 4.135um ; paint locali
-box values 4.000um -0.240um 4.400um 0.240um ; paint metal1
-box values 4.000um 3.810um 4.400um 4.290um ; paint metal1
-box values 20.400um -0.240um 21.200um 0.240um ; paint metal1
-box values 20.400um 3.810um 21.200um 4.290um ; paint metal1
-box values 57.200um -0.240um 58.000um 0.240um ; paint metal1
-box values 57.200um 3.810um 58.000um 4.290um ; paint metal1
+box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 0.000um 8.100um
+identify xta ; select clear
+box values 0 0 0 0 ; getcell detff_io v child 0 0 parent 18.000um 8.100um
+identify xtio ; select clear
+box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 25.200um 8.100um
+identify xtb ; select clear
+box values 0 0 0 0 ; getcell l2fd v child 0 0 parent 43.600um 8.100um
+identify xl ; select clear
+box values 16.000um 1.860um 16.800um 4.375um ; paint nwell
+box values 43.200um 3.725um 43.600um 6.240um ; paint nwell
+box values 16.000um -0.145um 16.800um 0.145um ; paint psubdiff
+box values 43.200um 7.955um 43.600um 8.245um ; paint psubdiff
+box values 16.200um 3.905um 16.600um 4.195um ; paint nsubdiff
+box values 43.400um 3.905um 43.400um 4.195um ; paint nsubdiff
+box values 16.000um -0.085um 16.800um 0.085um ; paint locali
+box values 16.000um 3.965um 16.800um 4.135um ; paint locali
+box values 43.200um 8.015um 43.600um 8.185um ; paint locali
+box values 43.200um 3.965um 43.600um 4.135um ; paint locali
+box values 16.000um -0.240um 16.800um 0.240um ; paint metal1
+box values 16.000um 3.810um 16.800um 4.290um ; paint metal1
+box values 43.200um 7.860um 43.600um 8.340um ; paint metal1
+box values 43.200um 3.810um 43.600um 4.290um ; paint metal1
 box values 0.600um -0.200um 1.000um 0.200um ; paint metal1
 box values 0.600um 3.850um 1.000um 4.250um ; paint metal1
-box values 20.400um 3.350um 21.200um 3.630um ; paint metal2
-box values 25.850um 2.090um 26.130um 2.370um ; paint via2
-box values 52.250um 1.670um 52.530um 1.950um ; paint via2
-box values 23.050um 2.930um 23.330um 3.210um ; paint via2
-box values 53.850um 1.250um 54.130um 1.530um ; paint via2
-box values 6.250um 2.510um 6.530um 2.790um ; paint via2
-box values 17.050um 1.250um 17.330um 1.530um ; paint via2
-box values 22.350um 1.670um 22.630um 1.950um ; paint via2
-box values 23.750um 1.250um 24.030um 1.530um ; paint via2
-box values 1.810um 1.250um 2.090um 1.530um ; paint via2
-box values 7.450um 1.670um 7.730um 1.950um ; paint via2
-box values 0.860um 0.830um 1.140um 1.110um ; paint via2
-box values 9.050um 1.250um 9.330um 1.530um ; paint via2
-box values 10.250um 2.510um 10.530um 2.790um ; paint via2
-box values 15.450um 1.670um 15.730um 1.950um ; paint via2
-box values 55.050um 2.510um 55.330um 2.790um ; paint via2
-box values 51.050um 2.510um 51.330um 2.790um ; paint via2
-box values 18.250um 2.510um 18.530um 2.790um ; paint via2
-box values 14.250um 2.510um 14.530um 2.790um ; paint via2
-box values 2.540um 1.670um 2.820um 1.950um ; paint via2
-box values 65.850um 2.510um 66.130um 2.790um ; paint via2
-box values 37.050um 1.670um 37.330um 1.950um ; paint via2
-box values 61.450um 1.670um 61.730um 1.950um ; paint via2
-box values 60.750um 2.090um 61.030um 2.370um ; paint via2
-box values 34.650um 2.090um 34.930um 2.370um ; paint via2
-box values 65.050um 0.830um 65.330um 1.110um ; paint via2
-box values 8.260um 3.350um 8.540um 3.630um ; paint via2
-box values 35.360um 0.410um 35.640um 0.690um ; paint via2
-box values 8.260um 0.410um 8.540um 0.690um ; paint via2
-box values 25.790um 1.000um 26.190um 2.430um ; paint metal3
-box values 52.190um 1.000um 52.590um 2.010um ; paint metal3
-box values 22.990um 1.700um 23.390um 3.270um ; paint metal3
-box values 53.790um 1.190um 54.190um 2.100um ; paint metal3
-box values 6.190um 2.450um 6.590um 3.500um ; paint metal3
-box values 16.990um 1.190um 17.390um 3.500um ; paint metal3
-box values 22.290um 1.410um 22.690um 2.210um ; paint metal3
-box values 23.690um 0.990um 24.090um 1.790um ; paint metal3
-box values 1.750um 1.190um 2.150um 2.100um ; paint metal3
-box values 7.390um 1.455um 7.790um 2.255um ; paint metal3
-box values 0.800um 0.685um 1.200um 1.485um ; paint metal3
-box values 8.990um 0.895um 9.390um 1.695um ; paint metal3
-box values 10.190um 0.300um 10.590um 2.850um ; paint metal3
-box values 15.390um 0.300um 15.790um 2.010um ; paint metal3
-box values 54.990um 2.250um 55.390um 3.050um ; paint metal3
-box values 50.990um 2.250um 51.390um 3.050um ; paint metal3
-box values 18.190um 2.250um 18.590um 3.050um ; paint metal3
-box values 14.190um 2.250um 14.590um 3.050um ; paint metal3
-box values 2.480um 1.610um 2.880um 2.800um ; paint metal3
-box values 65.790um 2.225um 66.190um 3.025um ; paint metal3
-box values 36.990um 1.610um 37.390um 3.500um ; paint metal3
-box values 61.390um 1.610um 61.790um 3.500um ; paint metal3
-box values 60.690um 1.830um 61.090um 2.630um ; paint metal3
-box values 34.590um 0.300um 34.990um 2.430um ; paint metal3
-box values 64.990um 0.300um 65.390um 1.170um ; paint metal3
-box values 8.200um 3.090um 8.600um 3.890um ; paint metal3
-box values 35.300um 0.150um 35.700um 0.950um ; paint metal3
-box values 8.200um 0.150um 8.600um 0.950um ; paint metal3
-box values 25.830um 1.040um 26.150um 1.360um ; paint via3
-box values 52.230um 1.040um 52.550um 1.360um ; paint via3
-box values 23.030um 1.740um 23.350um 2.060um ; paint via3
-box values 53.830um 1.740um 54.150um 2.060um ; paint via3
-box values 6.230um 3.140um 6.550um 3.460um ; paint via3
-box values 17.030um 3.140um 17.350um 3.460um ; paint via3
-box values 1.790um 1.740um 2.110um 2.060um ; paint via3
-box values 7.430um 1.740um 7.750um 2.060um ; paint via3
-box values 0.840um 1.040um 1.160um 1.360um ; paint via3
-box values 9.030um 1.040um 9.350um 1.360um ; paint via3
-box values 10.230um 0.340um 10.550um 0.660um ; paint via3
-box values 15.430um 0.340um 15.750um 0.660um ; paint via3
-box values 2.520um 2.440um 2.840um 2.760um ; paint via3
-box values 65.830um 2.440um 66.150um 2.760um ; paint via3
+box values 0.170um -0.130um 0.430um 0.130um ; paint via1
+box values 0.170um 7.970um 0.430um 8.230um ; paint via1
+box values 16.000um 3.350um 16.800um 3.630um ; paint metal2
+box values 0.100um -0.200um 0.500um 0.200um ; paint metal2
+box values 0.100um 7.900um 0.500um 8.300um ; paint metal2
+box values 0.160um -0.140um 0.440um 0.140um ; paint via2
+box values 0.160um 7.960um 0.440um 8.240um ; paint via2
+box values 21.450um 2.090um 21.730um 2.370um ; paint via2
+box values 47.850um 1.670um 48.130um 1.950um ; paint via2
+box values 18.650um 2.930um 18.930um 3.210um ; paint via2
+box values 49.450um 1.250um 49.730um 1.530um ; paint via2
+box values 30.250um 2.090um 30.530um 2.370um ; paint via2
+box values 11.850um 6.570um 12.130um 6.850um ; paint via2
+box values 19.450um 5.310um 19.730um 5.590um ; paint via2
+box values 37.050um 6.570um 37.330um 6.850um ; paint via2
+box values 32.650um 1.670um 32.930um 1.950um ; paint via2
+box values 14.250um 6.570um 14.530um 6.850um ; paint via2
+box values 21.050um 6.990um 21.330um 7.270um ; paint via2
+box values 39.450um 6.570um 39.730um 6.850um ; paint via2
+box values 3.050um 1.670um 3.330um 1.950um ; paint via2
+box values 46.560um 6.150um 46.840um 6.430um ; paint via2
+box values 4.650um 1.250um 4.930um 1.530um ; paint via2
+box values 45.760um 6.990um 46.040um 7.270um ; paint via2
+box values 17.950um 1.670um 18.230um 1.950um ; paint via2
+box values 19.350um 1.250um 19.630um 1.530um ; paint via2
+box values 2.450um 5.730um 2.730um 6.010um ; paint via2
+box values 23.450um 5.310um 23.730um 5.590um ; paint via2
+box values 27.650um 5.730um 27.930um 6.010um ; paint via2
+box values 5.850um 2.510um 6.130um 2.790um ; paint via2
+box values 11.050um 1.670um 11.330um 1.950um ; paint via2
+box values 1.850um 2.510um 2.130um 2.790um ; paint via2
+box values 12.650um 1.250um 12.930um 1.530um ; paint via2
+box values 50.650um 2.510um 50.930um 2.790um ; paint via2
+box values 46.650um 2.510um 46.930um 2.790um ; paint via2
+box values 13.850um 2.510um 14.130um 2.790um ; paint via2
+box values 9.850um 2.510um 10.130um 2.790um ; paint via2
+box values 8.050um 6.150um 8.330um 6.430um ; paint via2
+box values 35.050um 5.310um 35.330um 5.590um ; paint via2
+box values 67.050um 6.990um 67.330um 7.270um ; paint via2
+box values 9.850um 5.310um 10.130um 5.590um ; paint via2
+box values 33.350um 6.150um 33.630um 6.430um ; paint via2
+box values 70.650um 4.890um 70.930um 5.170um ; paint via2
+box values 21.750um 6.150um 22.030um 6.430um ; paint via2
+box values 3.860um 3.350um 4.140um 3.630um ; paint via2
+box values 30.660um 0.410um 30.940um 0.690um ; paint via2
+box values 3.860um 0.410um 4.140um 0.690um ; paint via2
+box values 0.100um -0.200um 0.500um 8.300um ; paint metal3
+box values 21.390um 2.015um 21.790um 2.815um ; paint metal3
+box values 47.790um 1.610um 48.190um 2.800um ; paint metal3
+box values 18.590um 1.700um 18.990um 3.270um ; paint metal3
+box values 49.390um 1.190um 49.790um 2.100um ; paint metal3
+box values 30.190um 2.030um 30.590um 3.500um ; paint metal3
+box values 11.790um 3.100um 12.190um 6.910um ; paint metal3
+box values 19.390um 3.100um 19.790um 5.650um ; paint metal3
+box values 36.990um 3.100um 37.390um 6.910um ; paint metal3
+box values 32.590um 1.610um 32.990um 7.700um ; paint metal3
+box values 14.190um 6.510um 14.590um 7.700um ; paint metal3
+box values 20.990um 6.915um 21.390um 7.715um ; paint metal3
+box values 39.390um 6.510um 39.790um 7.700um ; paint metal3
+box values 2.990um 1.610um 3.390um 4.200um ; paint metal3
+box values 46.500um 3.800um 46.900um 6.490um ; paint metal3
+box values 4.590um 1.190um 4.990um 4.900um ; paint metal3
+box values 45.700um 4.500um 46.100um 7.330um ; paint metal3
+box values 17.890um 1.410um 18.290um 2.210um ; paint metal3
+box values 19.290um 0.990um 19.690um 1.790um ; paint metal3
+box values 2.390um 5.200um 2.790um 6.070um ; paint metal3
+box values 23.390um 5.025um 23.790um 5.825um ; paint metal3
+box values 27.590um 5.200um 27.990um 6.070um ; paint metal3
+box values 5.790um 2.225um 6.190um 3.025um ; paint metal3
+box values 10.990um 1.610um 11.390um 2.800um ; paint metal3
+box values 1.790um 1.700um 2.190um 2.850um ; paint metal3
+box values 12.590um 1.190um 12.990um 2.100um ; paint metal3
+box values 50.590um 2.250um 50.990um 3.050um ; paint metal3
+box values 46.590um 2.250um 46.990um 3.050um ; paint metal3
+box values 13.790um 2.250um 14.190um 3.050um ; paint metal3
+box values 9.790um 2.250um 10.190um 3.050um ; paint metal3
+box values 7.990um 5.795um 8.390um 6.595um ; paint metal3
+box values 34.990um 5.250um 35.390um 6.300um ; paint metal3
+box values 66.990um 5.900um 67.390um 7.330um ; paint metal3
+box values 9.790um 5.250um 10.190um 7.000um ; paint metal3
+box values 33.290um 6.090um 33.690um 7.000um ; paint metal3
+box values 70.590um 4.830um 70.990um 7.000um ; paint metal3
+box values 21.690um 5.890um 22.090um 6.690um ; paint metal3
+box values 3.800um 3.090um 4.200um 3.890um ; paint metal3
+box values 30.600um 0.150um 31.000um 0.950um ; paint metal3
+box values 3.800um 0.150um 4.200um 0.950um ; paint metal3
+box values 21.430um 2.440um 21.750um 2.760um ; paint via3
+box values 47.830um 2.440um 48.150um 2.760um ; paint via3
+box values 18.630um 1.740um 18.950um 2.060um ; paint via3
+box values 49.430um 1.740um 49.750um 2.060um ; paint via3
+box values 30.230um 3.140um 30.550um 3.460um ; paint via3
+box values 11.830um 3.140um 12.150um 3.460um ; paint via3
+box values 19.430um 3.140um 19.750um 3.460um ; paint via3
 box values 37.030um 3.140um 37.350um 3.460um ; paint via3
-box values 61.430um 3.140um 61.750um 3.460um ; paint via3
-box values 34.630um 0.340um 34.950um 0.660um ; paint via3
-box values 65.030um 0.340um 65.350um 0.660um ; paint via3
-box values 25.690um 1.000um 52.690um 1.400um ; paint metal4
-box values 22.890um 1.700um 54.290um 2.100um ; paint metal4
-box values 6.090um 3.100um 17.490um 3.500um ; paint metal4
-box values 1.650um 1.700um 7.890um 2.100um ; paint metal4
-box values 0.700um 1.000um 9.490um 1.400um ; paint metal4
-box values 10.090um 0.300um 15.890um 0.700um ; paint metal4
-box values 2.380um 2.400um 66.290um 2.800um ; paint metal4
-box values 36.890um 3.100um 61.890um 3.500um ; paint metal4
-box values 34.490um 0.300um 65.490um 0.700um ; paint metal4
-box values 0um 0um 69.600um 4.050um
+box values 32.630um 7.340um 32.950um 7.660um ; paint via3
+box values 14.230um 7.340um 14.550um 7.660um ; paint via3
+box values 21.030um 7.340um 21.350um 7.660um ; paint via3
+box values 39.430um 7.340um 39.750um 7.660um ; paint via3
+box values 3.030um 3.840um 3.350um 4.160um ; paint via3
+box values 46.540um 3.840um 46.860um 4.160um ; paint via3
+box values 4.630um 4.540um 4.950um 4.860um ; paint via3
+box values 45.740um 4.540um 46.060um 4.860um ; paint via3
+box values 2.430um 5.240um 2.750um 5.560um ; paint via3
+box values 23.430um 5.240um 23.750um 5.560um ; paint via3
+box values 27.630um 5.240um 27.950um 5.560um ; paint via3
+box values 5.830um 2.440um 6.150um 2.760um ; paint via3
+box values 11.030um 2.440um 11.350um 2.760um ; paint via3
+box values 1.830um 1.740um 2.150um 2.060um ; paint via3
+box values 12.630um 1.740um 12.950um 2.060um ; paint via3
+box values 8.030um 5.940um 8.350um 6.260um ; paint via3
+box values 35.030um 5.940um 35.350um 6.260um ; paint via3
+box values 67.030um 5.940um 67.350um 6.260um ; paint via3
+box values 9.830um 6.640um 10.150um 6.960um ; paint via3
+box values 33.330um 6.640um 33.650um 6.960um ; paint via3
+box values 70.630um 6.640um 70.950um 6.960um ; paint via3
+box values 21.290um 2.400um 48.290um 2.800um ; paint metal4
+box values 18.490um 1.700um 49.890um 2.100um ; paint metal4
+box values 11.690um 3.100um 37.490um 3.500um ; paint metal4
+box values 14.090um 7.300um 39.890um 7.700um ; paint metal4
+box values 2.890um 3.800um 47.000um 4.200um ; paint metal4
+box values 4.490um 4.500um 46.200um 4.900um ; paint metal4
+box values 2.290um 5.200um 28.090um 5.600um ; paint metal4
+box values 5.690um 2.400um 11.490um 2.800um ; paint metal4
+box values 1.690um 1.700um 13.090um 2.100um ; paint metal4
+box values 7.890um 5.900um 67.490um 6.300um ; paint metal4
+box values 9.690um 6.600um 71.090um 7.000um ; paint metal4
+box values 0um 0um 73.600um 8.100um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
-box values 22.390um 1.610um 22.590um 2.010um ; label dip c metal3
-port make 3 ; port dip class inout ; port dip use signal
-box values 23.790um 1.190um 23.990um 1.590um ; label din c metal3
-port make 4 ; port din class inout ; port din use signal
-box values 1.850um 1.700um 2.050um 2.100um ; label ckip c metal4
-port make 1 ; port ckip class inout ; port ckip use signal
-box values 0.900um 1.000um 1.100um 1.400um ; label ckin c metal4
-port make 2 ; port ckin class inout ; port ckin use signal
-box values 55.090um 2.450um 55.290um 2.850um ; label dop c metal3
-port make 11 ; port dop class inout ; port dop use signal
-box values 51.090um 2.450um 51.290um 2.850um ; label don c metal3
-port make 12 ; port don class inout ; port don use signal
-box values 18.290um 2.450um 18.490um 2.850um ; label ckop c metal3
-port make 9 ; port ckop class inout ; port ckop use signal
-box values 14.290um 2.450um 14.490um 2.850um ; label ckon c metal3
-port make 10 ; port ckon class inout ; port ckon use signal
-box values 37.090um 3.100um 37.290um 3.500um ; label qb c metal4
-port make 14 ; port qb class inout ; port qb use signal
-box values 60.790um 2.030um 60.990um 2.430um ; label t c metal3
-port make 5 ; port t class inout ; port t use signal
-box values 34.690um 0.300um 34.890um 0.700um ; label q c metal4
+box values 30.290um 3.100um 30.490um 3.500um ; label q c metal4
 port make 13 ; port q class inout ; port q use signal
-box values 8.300um 3.290um 8.500um 3.690um ; label vbp c metal3
+box values 32.690um 7.300um 32.890um 7.700um ; label qb c metal4
+port make 14 ; port qb class inout ; port qb use signal
+box values 3.090um 3.800um 3.290um 4.200um ; label ckip c metal4
+port make 1 ; port ckip class inout ; port ckip use signal
+box values 4.690um 4.500um 4.890um 4.900um ; label ckin c metal4
+port make 2 ; port ckin class inout ; port ckin use signal
+box values 17.990um 1.610um 18.190um 2.010um ; label dip c metal3
+port make 3 ; port dip class inout ; port dip use signal
+box values 19.390um 1.190um 19.590um 1.590um ; label din c metal3
+port make 4 ; port din class inout ; port din use signal
+box values 50.690um 2.450um 50.890um 2.850um ; label dop c metal3
+port make 11 ; port dop class inout ; port dop use signal
+box values 46.690um 2.450um 46.890um 2.850um ; label don c metal3
+port make 12 ; port don class inout ; port don use signal
+box values 13.890um 2.450um 14.090um 2.850um ; label ckop c metal3
+port make 9 ; port ckop class inout ; port ckop use signal
+box values 9.890um 2.450um 10.090um 2.850um ; label ckon c metal3
+port make 10 ; port ckon class inout ; port ckon use signal
+box values 21.790um 6.090um 21.990um 6.490um ; label t c metal3
+port make 5 ; port t class inout ; port t use signal
+box values 3.900um 3.290um 4.100um 3.690um ; label vbp c metal3
 port make 8 ; port vbp class inout ; port vbp use signal
-box values 35.400um 0.350um 35.600um 0.750um ; label vbnx c metal3
+box values 30.700um 0.350um 30.900um 0.750um ; label vbnx c metal3
 port make 7 ; port vbnx class inout ; port vbnx use signal
-box values 8.300um 0.350um 8.500um 0.750um ; label vbn c metal3
+box values 3.900um 0.350um 4.100um 0.750um ; label vbn c metal3
 port make 6 ; port vbn class inout ; port vbn use signal
 box values 0.600um -0.200um 1.000um 0.200um ; label vss c metal1
 port make 16 ; port vss class inout ; port vss use signal

@@ -1,13 +1,22 @@
 # Dual-edge stage clocking for the half-rate chain: trials (issue 3, session 4, branch s4-stage)
 
-Status: **not solved**. No gen cell was added and gen/stage is unchanged (still l2f + tff); no STAGE-READY.
-This note records what was tried and measured so that the next session starts from it. All numbers are
+Status (update at the end of the session): the stage now uses gen/l2f **l2fd** (rev-5 kicks + an SR latch with
+self-timed arming, section "Kept" below) and gen/ff **detff**; it toggles at both event polarities at every corner
+with the four tap -> select cases within 3 ps of each other, but tap -> select is 2-3x the 250 ps limit and the
+converter + flip-flop current is 2-3x the old budget. The first part of this note records the trials that led
+there. All numbers are
 schematic level, sky130A, ngspice 45, 1.4 V, with the real tap waveform: an ideal half-rate (2.56 ns)
 differential source through four dcells, the tap also loaded by the stage's clock element (two dcells) and
 3.2 fF per side, Vctl = the stage's 320 ps point (0.838 / 0.645 / 1.058 V at tt / ss_m20 / ff_85), q/qb on a
 gen/xor select plus 2 fF each. The best trial is reproducible:
 `PYTHONPATH=. .venv/bin/python docs/analysis/dual-edge-stage/trial.py` (cells `trial_cells.spice`, bench
 `tb_trial.spice`, about 30 s on 2 processes; diagnostic only, not a driver).
+
+**Caveat on every number in the trial sections:** the trial cells (`trial_cells.spice` and the scratch variants)
+were simulated without the diffusion areas (ad/as/pd/ps) that the xschem netlists of the gen cells carry, i.e.
+without junction capacitance. The same circuits from the gen netlists were 15-25 % slower and drew more current
+(e.g. the kept converter and flip-flop: tap -> select 505 ps without, 630 ps with, at tt). Compare trials with each
+other, not with the gen datasheets.
 
 ## Best trial (trial_cells.spice): works, symmetric between event polarities, too slow and too hungry
 
@@ -55,12 +64,27 @@ Miller) were seen to move ~0.3-0.6 V in 150-300 ps.
 | XOR-type DET: one rising-edge TSPC tff per polarity (on xa and xb) and q = qa xor qc | wrong output at tt: flop a did not toggle at the rising events and flop b's output changed during its clock's slow fall (not investigated further; TSPC is known to be sensitive to slow clock edges). Its path would be l2f + TSPC + XOR anyway (estimate ~300 ps at ss_m20) |
 | output inverters after the mux (m -> q) | slower (635-800 ps): the mux into m still waits for the slow edge |
 
+## Kept: SR-latched converter (gen/l2f l2fd) and the detff in two identical halves
+
+l2fd keeps the two rev-5 kicks (xa rises fast at a rising event, xb at a falling one) and adds an SR latch la/lb:
+xa pulls lb down through a stack armed by ea, xb pulls la down through a stack armed by eb. ea falls as soon as la
+has risen (the set has committed) and rises again only when xa has fallen and la is low, so the slow fall of the
+stale kick can neither fight the next reset nor set the latch again; eb likewise. This is the edge memory the
+trials above lacked (pulse width = until the latch commits, no delay line). The outputs are buffered from the
+latch nodes so that at each event the falling clock leads: ck = la, ckb = lb through two inverters each (first
+cut: ck = not lb, ckb = not la; the rising clock then led, ck and ckb overlapped high for ~150 ps at ss_m20 and
+both C2MOS halves of the flip-flop pulled q and qb down together: no toggle in the stage bench at ss_m20).
+detff = two identical detff_half cells (latch + q/qb drivers, clocks swapped) and detff_io; the larger latch input
+stack and d path took the q up / q down spread at ss_m20 from 49 ps to 3 ps (tb_detff_timing).
+Measured (gen netlists, python -m gen.ff.measure's bench, Vctl 0.807/0.621/1.03 V): tap -> b/bb 630/852/495 ps at
+tt/ss_m20/ff_85, spread of the four cases 1.6/2.8/1.1 ps, converter + flip-flop 97/87/112 uA.
+
 ## What the next session should try
 
-1. A converter whose both output edges are turn-on edges, i.e. an SR latch set by xa's fast rise and reset by
-   xb's fast rise, needs edge memory: a pulse per fast edge (xa AND NOT delayed xa, a few inverters) setting a
-   CMOS latch that drives ck/ckb. Both ck/ckb edges would then follow the ~50-120 ps fast edge. Cost: devices
-   and the pulse width over corners.
+1. (Done, see "Kept".) Speed: the chain tap -> kick -> latch -> two buffers -> tri-state driver -> XOR select is
+   five to six gates at 1.4 V (FO4 147 ps at tt); the 250 ps row needs about two. A flip-flop whose output stage is
+   set directly by the kicks (xa/xb gating the q/qb pull-downs, the latch data chosen so that the stale stack
+   agrees with the new state) would remove the latch and buffers from the path.
 2. Or a dual-edge FF whose output transition needs only the fast edges: e.g. a DCVS output stage (q/qb
    cross-coupled pfets, nfet pull-down stacks) where the stale stack is disabled through the latch data rather
    than the clock.

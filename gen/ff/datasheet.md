@@ -65,3 +65,34 @@ With the event-model margins (docs/hand-analysis.md sec. 6: setup T/2 - t_dq, ho
 Outside the spec limit: tff_clk_q at ss_m20.
 
 ![stage timing](figures/stage_timing.png)
+
+## detff: dual-edge toggle flip-flop (half-rate stage)
+
+Schematic detff.sch (`python -m gen.ff.mksch` from ff.spice): two identical halves detff_half (one drawn cell;
+half xa with c1 = ck captures at ck rising and drives q/qb while ck is high, half xb with the clocks swapped)
+and detff_io (d = t ? qb : q through equal inverters on q and qb). C2MOS latches, tri-state output drivers
+(pfets 1.68, nfets 1.26): 46 devices. The q and qb drivers are identical, so the b/bb crossing is the same for
+q rising and falling; the halves are identical, so it is the same for both event polarities when ck/ckb are.
+Bench tb_detff_timing: ideal half-rate differential source -> four dcells -> tap (also loaded by the stage's
+clock element and 3.2 fF per side) -> l2fd -> detff -> a gen/xor select (+2 fF each); t high except at one
+event, so all four cases occur; Vctl = the stage's 320 ps point. Delay: tap differential 0-crossing to the
+q - qb crossing (the XOR select). Currents: the converter's and the flip-flop's own supplies, averaged over
+8 events (t = 1 at 7). Targets from the lead (not spec rows): spread <= 5 ps per corner; converter +
+flip-flop <= 39 uA at tt (old l2f + tff).
+
+| figure | tt | ss_m20 | ff_85 |
+|---|---|---|---|
+| tap -> b/bb, rising event, q up (ps) | 631.1 | 852.1 | 495.8 |
+| tap -> b/bb, rising event, q down (ps) | 629.5 | 853.4 | 494.6 |
+| tap -> b/bb, falling event, q up (ps) | 630.8 | 850.6 | 495.8 |
+| tap -> b/bb, falling event, q down (ps) | 629.6 | 853.2 | 494.7 |
+| spread of the four (ps) | 1.6 | 2.8 | 1.1 |
+| tap -> ck/ckb crossing (ps) | 456.9 | 606.8 | 362.5 |
+| toggles (7 expected) | 7 | 7 | 7 |
+| converter (l2fd) supply current (uA) | 62.9 | 54.0 | 77.0 |
+| flip-flop (detff) supply current (uA) | 34.3 | 33.4 | 35.2 |
+| converter + flip-flop (uA) | 97.2 | 87.4 | 112.1 |
+
+Targets not met: current 97.2 uA at tt, tap -> b/bb 631 ps at tt, tap -> b/bb 853 ps at ss_m20, tap -> b/bb 496 ps at ff_85.
+
+![detff cases](figures/detff_cases.png)

@@ -29,3 +29,27 @@ the rev 5 falling edge is deliberately slow; only the rising edge clocks the TFF
 Targets not met: current 25.9 uA at tt, current 21.3 uA at ss_m20, current 34.2 uA at ff_85, dcd 129 ps at tt, dcd 107 ps at ss_m20, dcd 125 ps at ff_85.
 
 ![l2f](figures/l2f.png)
+
+## l2fd: dual-edge converter (half-rate chain)
+
+Schematic l2fd.sch (device list in l2f.spice, `python -m gen.ff.mksch`), 27 devices: two l2f rev-5 halves
+on one tail (xa rises fast at a rising tap event, xb at a falling one; each falls slowly) set and reset an SR
+latch whose arming gates (ea, eb) drop as soon as the latch has flipped and re-arm only after the kick has
+fallen, so both ck and ckb switch within about one gate of each event's fast kick, the same way for both
+polarities (docs/analysis/dual-edge-stage.md has the topologies tried before). ck = not lb, ckb = not la.
+Bench tb_l2fd_delay: differential half-rate input Vctl..VDD (2.56 ns period, 80 ps edges), load = a detff
+(its q/qb 8 fF) plus 2 fF on ck and ckb. Static current = the tail (nt, as rev 5). Not a spec row.
+
+| figure | tt | ss_m20 | ff_85 |
+|---|---|---|---|
+| rising tap event -> ck rising 50 % (ps) | 529.8 | 693.3 | 408.5 |
+| rising tap event -> ckb falling 50 % (ps) | 390.9 | 486.0 | 305.0 |
+| falling tap event -> ck falling 50 % (ps) | 392.3 | 485.0 | 304.1 |
+| falling tap event -> ckb rising 50 % (ps) | 530.0 | 693.9 | 408.0 |
+| rising tap event -> ck/ckb crossing (ps) | 461.6 | 586.1 | 359.2 |
+| falling tap event -> ck/ckb crossing (ps) | 462.1 | 588.3 | 358.8 |
+| average supply current, half rate, load toggling (uA) | 60.3 | 53.2 | 70.5 |
+| supply current 1 ns after an event (uA) | 25.9 | 20.7 | 33.8 |
+
+
+![l2fd](figures/l2fd.png)
