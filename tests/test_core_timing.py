@@ -45,12 +45,12 @@ def test_pointer_on_ck_without_output_flops_fails_at_ss_m20():
 
 
 def test_register_output_flops_take_the_column_at_every_corner():
-    # this revision: the column is read only by the register output flops on ckb; pointer on ck. Column delay
-    # after the pointer clock over corners and columns 0.67-1.23 ns (tb_core_reg + the core's slower ck edges);
-    # ckb ~560 ps, ck 0-40 ps after stage 1's TFF clock
-    for ckb, ck in ((561.0, 1.0), (558.0, 39.0)):
-        m = column_margins((ck + 670.0, ck + 1230.0), COLUMN_READERS(ckb, ck))
-        assert min(m.values()) >= COLUMN_MARGIN_MIN_PS
+    # measured in the core with the register output flops (wide_walk, single-edge stage, tb_core_edges probes):
+    # ckb / ck after stage 1's TFF clock and column 1's change after ck, at tt / ss_m20 / ff_85; 0 of 64
+    # TFF-input samples differed from the model at tt and ss_m20
+    for ckb, ck, lo, hi in ((546.0, 3.0, 802.0, 979.0), (580.0, 35.0, 929.0, 1154.0), (520.0, 118.0, 722.0, 935.0)):
+        m = column_margins((ck + lo, ck + hi), COLUMN_READERS(ckb, ck))
+        assert min(m.values()) >= 2 * COLUMN_MARGIN_MIN_PS
 
 
 def sch_nets(name: str) -> dict:

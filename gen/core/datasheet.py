@@ -151,8 +151,8 @@ def write(tau, per, plan, mc, rows, long, seconds, chain=None, regs=None) -> Pat
         f = lambda xs, fmt: " ".join(format(x, fmt) for x in xs)
         L += ["## Clock chain alone (tb_core_chain: clkgen, 16 stages with t = 0, at the corner's vctl)", "",
               "Per tap 0..16: high time - T (ps; every event T after the previous one when 0), tap_p swing (V);",
-              "delay per element 1..16 for rising and falling events (ps); ck/ckb/stage 1's TFF clock rising edges",
-              "after tap0's rising / falling events (ps).", ""]
+              "delay per element 1..16 for rising and falling events (ps); ck/ckb and stage 1's TFF clocks (clk1, clk1b:",
+              "the dual-edge TFF's ck/ckb) rising edges after tap0's rising / falling events (ps).", ""]
         for c, ch in chain.items():
             L += [f"- {c}: tauC rising {ch['tauC_rise_ps']:.1f} / falling {ch['tauC_fall_ps']:.1f} ps",
                   f"  - high - T: {f(ch['skew_ps'], '+.1f')}",
@@ -160,7 +160,7 @@ def write(tau, per, plan, mc, rows, long, seconds, chain=None, regs=None) -> Pat
                   f"  - element delay, rising events: {f(ch['tau_rise_ps'], '.1f')}",
                   f"  - element delay, falling events: {f(ch['tau_fall_ps'], '.1f')}",
                   "  - " + "; ".join(f"{n} {ch[n + '_after_tap0_ps']['rise']:.0f} / {ch[n + '_after_tap0_ps']['fall']:.0f}"
-                                     for n in ("ck", "ckb", "clk1"))]
+                                     for n in ("ck", "ckb", "clk1", "clk1b"))]
         L += [""]
     if regs:
         L += ["## Registers and pointer (tb_core_reg: jcount on an ideal pointer clock, all 16 registers loaded with "

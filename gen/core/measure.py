@@ -55,7 +55,7 @@ NOMINAL_LATENCY_PS = 800.0  # ck_in -> tap0 (~0.33 ns) + output stage (~0.5 ns):
 TRIM_BITS = 3             # gen/stage data trim tr0..tr2
 TAU_CELLS = runner.BUILD / "results" / "tau_corners.json"
 SKEW_FLOPS = sorted(skew_arrangement(), key=lambda f: (f.stage, f.layer))
-PROBE_COLS = [f"q{i}" for i in range(1, 17)] + [f"t{i}" for i in range(1, 17)] + ["ck", "ckb", "col1", "clk1"] + \
+PROBE_COLS = [f"q{i}" for i in range(1, 17)] + [f"t{i}" for i in range(1, 17)] + ["ck", "ckb", "col1", "clk1", "clk1b"] + \
     [f"tap{k}_{s}" for k in range(17) for s in "pn"] + [f"s{f.stage}_{f.layer}" for f in SKEW_FLOPS]
 WAVE_COLS = ["out_p", "out_n", "tap0_p", "tap0_n", "tap16_p", "tap16_n", "ck_in", "i_a", "i_c", "i_d", "i_o"]
 BLOCKS = {"i_a": "16 stages (clock and data elements, l2f, TFF, XOR), input element, bias (vdda)",
@@ -108,14 +108,14 @@ def element_delay(a: dict, b: dict, elements: int = 16) -> dict:
     return out
 
 
-CHAIN_COLS = ["ck_in"] + [f"tap{k}_{s}" for k in range(N + 1) for s in "pn"] + ["ck", "ckb", "clk1"]
+CHAIN_COLS = ["ck_in"] + [f"tap{k}_{s}" for k in range(N + 1) for s in "pn"] + ["ck", "ckb", "clk1", "clk1b"]
 CHAIN_SETTLE_PS = 9500.0
 
 
 def analyse_chain(w: dict, vdd: float = 1.4) -> dict:
     """Every tap's events after the settling time: high - T (ps), swing (V, tap_p peak to peak), delay per
-    element for rising and falling events; ck/ckb rising edges against tap0's events and against stage 1's TFF
-    clock (clk1)."""
+    element for rising and falling events; ck/ckb and stage 1's TFF clocks (clk1, clk1b) rising edges against
+    tap0's events."""
     late = w["t"] > CHAIN_SETTLE_PS
     taps = [duty(w["t"], w[f"tap{k}_p"] - w[f"tap{k}_n"], CHAIN_SETTLE_PS) for k in range(N + 1)]
     out = {"skew_ps": [x["skew_ps"] for x in taps], "events": [x["events"] for x in taps],
@@ -126,7 +126,7 @@ def analyse_chain(w: dict, vdd: float = 1.4) -> dict:
     out["tauC_rise_ps"], out["tauC_fall_ps"] = total["rise"], total["fall"]
     rise0 = set(taps[0]["rise"].tolist())
     ev0 = np.sort(np.concatenate([taps[0]["rise"], taps[0]["fall"]]))
-    for name in ("ck", "ckb", "clk1"):
+    for name in ("ck", "ckb", "clk1", "clk1b"):
         tc, d = crossings(w["t"], w[name], vdd / 2)
         r = tc[(d > 0) & (tc > CHAIN_SETTLE_PS + T_PS)]
         # lag behind the latest tap0 event, per direction of that event
@@ -155,7 +155,7 @@ def print_chain(c: str, ch: dict) -> None:
     print(f"chain {c}: swing per tap 0..16 (V): {f(ch['swing_v'], '.3f')}")
     print(f"chain {c}: delay per element 1..16, rising (ps): {f(ch['tau_rise_ps'], '.1f')}")
     print(f"chain {c}: delay per element 1..16, falling (ps): {f(ch['tau_fall_ps'], '.1f')}")
-    for name in ("ck", "ckb", "clk1"):
+    for name in ("ck", "ckb", "clk1", "clk1b"):
         a = ch[f"{name}_after_tap0_ps"]
         print(f"chain {c}: {name} rises {ch[name + '_rises']}, after tap0's rising / falling event "
               f"{a['rise']:.1f} / {a['fall']:.1f} ps")
@@ -192,7 +192,7 @@ def column_margins(col_change: tuple, readers: dict, T: float = T_PS) -> dict:
 def reg_jobs(corners: list[str], pattern) -> list:
     regs = registers_from_pattern(pattern)
     params = {f"b{m}_{k}": regs[N - 1 - m][k] for m in range(N) for k in range(16)}
-    params.update(trim_params(0), tstop=(FIRST_PULSE + 20) * T_PS * 1e-12)
+    params.update(trim_params(0), tstop=(FIRST_PULSE + 12) * T_PS * 1e-12)
     return [runner.Job(HERE / "tb_core_reg.spice", c, params=params) for c in corners]
 
 
@@ -355,7 +355,7 @@ def tff_check(probe: dict, w: dict, pattern, tau: dict, pulses: range) -> dict:
     c0, s0 = crossings(w["t"], w["tap0_p"] - w["tap0_n"])
     c0 = c0[s0 > 0]
     d0 = float(np.median(np.mod(c0, T_PS))) if len(c0) else 0.0
-    vdd = float(np.max(probe["q1"])) if len(probe["q1"]) else 1.4
+    vdd = 1.4          # (the peak of q1 was used: a stage 1 that never toggles put the threshold at 0 V)
     got = set()
     for i in range(1, N + 1):
         tq, _ = crossings(probe["t"], probe[f"q{i}"], vdd / 2)
@@ -376,21 +376,30 @@ def tff_check(probe: dict, w: dict, pattern, tau: dict, pulses: range) -> dict:
     return {"d0_ps": d0, "shift": shift, "wrong_stages": bad, "toggles": len(got), "model_toggles": len(want)}
 
 
+def stage_clock(probe: dict, vdd: float = 1.4) -> np.ndarray:
+    """Stage 1's TFF sampling instants: the falling edges of its clocks (clk1, clk1b: the dual-edge TFF's ck and
+    ckb; each C2MOS half's master closes when its nfet clock falls, which leads the other clock's rise)."""
+    out = []
+    for name in ("clk1", "clk1b"):
+        tc, d = crossings(probe["t"], probe[name], vdd / 2)
+        out.append(tc[d < 0])
+    return np.sort(np.concatenate(out))
+
+
 def stage_events(probe: dict) -> tuple[list, float]:
     """Per stage i (1..16) the clock events of its input tap i-1 (differential crossings, both directions: every
-    edge of the half-rate chain is an event), and the lag of stage 1's TFF clock (clk1 rising) behind tap0's
-    rising events."""
+    edge of the half-rate chain is an event), and the lag of stage 1's TFF clock behind tap0's events."""
     ev = []
     for k in range(N):
         tc, _ = crossings(probe["t"], probe[f"tap{k}_p"] - probe[f"tap{k}_n"])
         ev.append(tc)
-    r0, d0 = crossings(probe["t"], probe["tap0_p"] - probe["tap0_n"])
-    r0 = r0[d0 > 0]
-    c1, dc = crossings(probe["t"], probe["clk1"], float(np.max(probe["clk1"])) / 2)
-    c1 = c1[dc > 0]
-    # nearest rising tap0 event, either side (at ff_85 the converter switches before the tap's zero crossing)
-    lags = [float(c - r0[np.argmin(np.abs(r0 - c))]) for c in c1] if len(r0) else []
-    lags = [x for x in lags if abs(x) < T_PS / 2]
+    e0 = ev[0]
+    lags = []
+    for c in stage_clock(probe):
+        before = e0[e0 <= c + T_PS / 8]       # the converter may switch a little before the tap's zero crossing
+        if len(before):
+            lags.append(float(c - before[-1]))
+    lags = [x for x in lags if -T_PS / 8 <= x < T_PS]
     return ev, (float(np.median(lags)) if lags else float("nan"))
 
 
@@ -432,19 +441,19 @@ def sample_check(probe: dict, pattern, tau: dict, pulses: range, vdd: float = 1.
 
 def clock_phases(probe: dict, vdd: float = 1.4) -> dict:
     """ckb and ck rising edges and column 1's changes (after the latest ck rise: the pointer's clock), against
-    stage 1's TFF clock (clk1 rising; modulo T), and column_margins of the column's readers (COLUMN_READERS)."""
+    stage 1's TFF clock (stage_clock; modulo T), and column_margins of the column's readers (COLUMN_READERS)."""
     t = probe["t"]
     rise = {}
-    for name in ("clk1", "ck", "ckb"):
+    for name in ("ck", "ckb"):
         tc, d = crossings(t, probe[name], vdd / 2)
         rise[name] = tc[(d > 0) & (tc > FIRST_PULSE * T_PS / 2)]
-    ref = rise["clk1"]
+    ref = stage_clock(probe, vdd)
+    ref = ref[ref > FIRST_PULSE * T_PS / 2]
     if len(ref) == 0:
         return {}
 
     def phase(ts):
         return float(np.median([(x - ref[ref <= x][-1]) % T_PS for x in ts if (ref <= x).any()]))
-    # clk1 rises once per 2T (stage 1's single-edge TFF); its phase modulo T is what the readers see
 
     x, y = phase(rise["ckb"]), phase(rise["ck"])
     tc, _ = crossings(t, probe["col1"], vdd / 2)
@@ -498,7 +507,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default=None, help="default: tt (short), tt,ss_m20,ff_85 (long)")
     ap.add_argument("--periods", type=int, default=None, help="compared periods per pattern (default: short/long)")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs (default 0 short, 40 long)")
-    ap.add_argument("--chain", action="store_true", help="run the clock-chain check (tb_core_chain) as --long does")
+    ap.add_argument("--chain", action="store_true", help="run the clock-chain and register checks (tb_core_chain, "
+                    "tb_core_reg) as --long does")
     a = ap.parse_args(argv)
     t_start = time.time()
     paths = [Path(p) for p in a.pattern] if a.pattern else sorted(CASES.glob("*.pat"))
@@ -556,7 +566,7 @@ def main(argv=None) -> int:
             pat, tau["tt"], 4, TSTEP_PS), timeout=4 * 3600)
     mc_jobs = runner.split_mc(mc_job, runner.workers()) if mc_job else []
     reg_pattern = load_pattern(CASES / f"{REG_PATTERN}.pat")
-    rjobs = reg_jobs(corners, reg_pattern)
+    rjobs = reg_jobs(corners, reg_pattern) if a.long or a.chain else []
     all_res = runner.run_jobs(jobs + rjobs + mc_jobs)
     res_core, res_reg, res_mc = all_res[:len(jobs)], all_res[len(jobs):len(jobs) + len(rjobs)], all_res[len(jobs) + len(rjobs):]
     regs_ok = {}
@@ -591,9 +601,10 @@ def main(argv=None) -> int:
             f"{i}: {a:.0f}/{b:.0f}" for i, (a, b) in sc["margins"].items()))
         ph = an["phases"]
         if ph:
-            print(f"after stage 1's TFF clock: ckb {ph['ckb_ps']:.0f} ps, ck {ph['ck_ps']:.0f} ps; column 1 changes "
-                  f"{ph['col_lag_ps'][0]:.0f}-{ph['col_lag_ps'][1]:.0f} ps after ck (pointer clock); margins of its "
-                  "readers (ps): " + ", ".join(f"{k} {v:.0f}" for k, v in ph.get("margins", {}).items()))
+            col = (f"column 1 changes {ph['col_lag_ps'][0]:.0f}-{ph['col_lag_ps'][1]:.0f} ps after ck (pointer clock); "
+                   "margins of its readers (ps): " + ", ".join(f"{k} {v:.0f}" for k, v in ph["margins"].items())
+                   if ph["col_lag_ps"] else "column 1 does not change")
+            print(f"after stage 1's TFF clock: ckb {ph['ckb_ps']:.0f} ps, ck {ph['ck_ps']:.0f} ps; {col}")
         for e in m["edges"]:
             print(f"edge pulse {e['pulse']} slot {e['slot']:2d} (stage {e['stage']:2d}): t {e['t_ps']:.1f} ps "
                   f"model {e['model_ps']:.1f} ps error {e['error_ps']:+.2f} ps")

@@ -27,7 +27,7 @@ PULSE_INVS = 9             # ckgen: pulse width ~ 9 inverter delays (longer than
 # buffer dcells (~T/8 each) before ckgen's inputs: they set where ckb (a) and ck (b) fall against the stages'
 # TFF clocks; the pointer on ck then changes its columns away from every reader (gen.core.measure column_margins)
 CK_BUFFERS = {"a": 0, "b": 1}
-TAP_CONVERTER = "l2f"      # the stage's converter on its input tap (gen/stage): tap16's dummy load
+TAP_CONVERTER = ("l2fd", dict(ck="dc16", ckb="dc16b"))   # gen/stage's converter on its input tap: tap16's dummy load
 CKB_DRIVERS, CK_DRIVERS = (2, 8), (1, 3)   # ckgen: parallel invx4 in its 2nd and 3rd stages, ckb (40 flop clocks) and ck (16)
 PW = [("vdd", "inout"), ("vss", "inout")]
 
@@ -297,7 +297,7 @@ def core() -> None:
     # tap16 carries what every other tap carries (the next element's first dcell and a stage's converter), so
     # element 16 has the others' delay (unloaded it was ~60 ps faster, and the DLL holds tap0 -> tap16 = 4T)
     ins += [X("xdl16", "dcell", inp=tap(16, "p"), inn=tap(16, "n"), outp="dl16_p", outn="dl16_n", **bias, **A),
-            X("xdc16", TAP_CONVERTER, inp=tap(16, "p"), inn=tap(16, "n"), out="dc16", **A)]
+            X("xdc16", TAP_CONVERTER[0], inp=tap(16, "p"), inn=tap(16, "n"), **TAP_CONVERTER[1], **A)]
     # output: a buffer dcell (a16 carries one cell input, like a next XOR), two l2f of opposite polarity
     # (each with its fast rising edge) and inverters; the differential out_p - out_n crosses at the same
     # delay for both edges

@@ -38,12 +38,12 @@ xst15 tap14_p tap14_n a14_p a14_n 0 trim0 trim1 trim2 vbn vctl tap15_p tap15_n a
 xst16 tap15_p tap15_n a15_p a15_n 0 trim0 trim1 trim2 vbn vctl tap16_p tap16_n a16_p a16_n q16 qb16 vdda 0 stage
 * tap16 carries what every other tap carries (core.sch: xdl16, xdc16)
 xdl16 tap16_p tap16_n vbn vctl dl16_p dl16_n vdda 0 dcell
-xdc16 tap16_p tap16_n dc16 vdda 0 l2f
+xdc16 tap16_p tap16_n dc16 dc16b vdda 0 l2fd
 .options klu
 .control
-  save v(ck_in) v(tap0_p) v(tap0_n) v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(tap3_p) v(tap3_n) v(tap4_p) v(tap4_n) v(tap5_p) v(tap5_n) v(tap6_p) v(tap6_n) v(tap7_p) v(tap7_n) v(tap8_p) v(tap8_n) v(tap9_p) v(tap9_n) v(tap10_p) v(tap10_n) v(tap11_p) v(tap11_n) v(tap12_p) v(tap12_n) v(tap13_p) v(tap13_n) v(tap14_p) v(tap14_n) v(tap15_p) v(tap15_n) v(tap16_p) v(tap16_n) v(ck) v(ckb) v(xst1.clk)
+  save v(ck_in) v(tap0_p) v(tap0_n) v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(tap3_p) v(tap3_n) v(tap4_p) v(tap4_n) v(tap5_p) v(tap5_n) v(tap6_p) v(tap6_n) v(tap7_p) v(tap7_n) v(tap8_p) v(tap8_n) v(tap9_p) v(tap9_n) v(tap10_p) v(tap10_n) v(tap11_p) v(tap11_n) v(tap12_p) v(tap12_n) v(tap13_p) v(tap13_n) v(tap14_p) v(tap14_n) v(tap15_p) v(tap15_n) v(tap16_p) v(tap16_n) v(ck) v(ckb) v(xst1.ck) v(xst1.ckb)
   tran $&tstep $&tstop
-  wrdata wave$&mc_run v(ck_in) v(tap0_p) v(tap0_n) v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(tap3_p) v(tap3_n) v(tap4_p) v(tap4_n) v(tap5_p) v(tap5_n) v(tap6_p) v(tap6_n) v(tap7_p) v(tap7_n) v(tap8_p) v(tap8_n) v(tap9_p) v(tap9_n) v(tap10_p) v(tap10_n) v(tap11_p) v(tap11_n) v(tap12_p) v(tap12_n) v(tap13_p) v(tap13_n) v(tap14_p) v(tap14_n) v(tap15_p) v(tap15_n) v(tap16_p) v(tap16_n) v(ck) v(ckb) v(xst1.clk)
+  wrdata wave$&mc_run v(ck_in) v(tap0_p) v(tap0_n) v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(tap3_p) v(tap3_n) v(tap4_p) v(tap4_n) v(tap5_p) v(tap5_n) v(tap6_p) v(tap6_n) v(tap7_p) v(tap7_n) v(tap8_p) v(tap8_n) v(tap9_p) v(tap9_n) v(tap10_p) v(tap10_n) v(tap11_p) v(tap11_n) v(tap12_p) v(tap12_n) v(tap13_p) v(tap13_n) v(tap14_p) v(tap14_n) v(tap15_p) v(tap15_n) v(tap16_p) v(tap16_n) v(ck) v(ckb) v(xst1.ck) v(xst1.ckb)
   let points = length(time)
   echo points = $&points
 .endc
