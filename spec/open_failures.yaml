@@ -8,8 +8,8 @@ open:
    reason: "short-form lock from the low rail never leaves coarse mode: while vctl ramps the chain's replica bias lags (2 tauC trails its static value by 60-105 ps), the strobe delay lines (dll_invs) do not switch, and ngspice aborts at 132.68 ns (timestep too small at a ck edge; tmax 19 ps passes). Diagnosis in docs/analysis/dll-coarse-offset.md"}
 - {id: dll.loopcap_density, corner: tt, view: schematic, issue: 4, measured: 3.85,
    reason: "the dcell re-size moved the tt lock voltage to 0.86 V: the pfet cap to VDD sees Vsg 0.54 V, near its collapse; part of it as an nfet cap to vss is the fix"}
-- {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 3,
-   reason: "the core's 16-element clock chain loses its clock before tap 16 at the cells' 320 ps vctl (duty-cycle error grows ~1.3-1.5x per element at 781 MHz, the l2f loads tap_p and tap_n unequally; gen/core datasheet): the later stages get no TFF clock and the output misses edges; needs the cells' fix (issue 3)"}
+- {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 6,
+   reason: "half-rate core with the dual-edge stage (wide_walk, CI short form: 2 matched, 5 missed, 1 extra): every TFF input and every TFF toggle agrees with the event model (0 of 64 samples off) and the chain's events are within 0.1 ps of 50 %, but the data chain is ~19 ps per element faster in the core than the stage bench's tauX (measured with settled 1.5 ns data pulses; 8-slot pulses come out ~390 ps wide where the model has 552 ps), so edges from stages far apart fall outside the match window; gen/core datasheet"}
 - {id: dcell.current, corner: tt, view: schematic, issue: 3, measured: 27.3,
    reason: "the row-generator layout puts 3.1-3.5 fF of wiring on every cell node (extracted; the benches carry it as cw); 14 uA needs <= ~1 fF (docs/analysis/dcell-wire-load.md): a hand-compacted cell or a revised current budget"}
 - {id: dcell.current, corner: ss_m20, view: schematic, issue: 3, measured: 36.3,

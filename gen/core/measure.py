@@ -8,15 +8,18 @@
 2. Netlists gen/core/core.sch (hierarchy: gen/stage, preg, jcount and the gen cells).
 3. Operating point per corner (operating_points): the cells' vctl (tauC = 320 ps), trim code, tauX and t_ff
    from gen.stage.measure (build/results/tau_corners.json; the bench source plays the DLL). --long (or
-   --chain) also runs tb_core_chain: the core's clock path alone at that vctl and 40 mV below (tap0 and
-   tap16 duty cycle, tauC), which shows whether the chain carries the clock to tap16.
+   --chain) also runs tb_core_chain (the half-rate clock path alone: every tap's events, duty, swing and delay
+   per element, ck/ckb against tap0; analyse_chain) and tb_core_reg (registers and pointer alone: pointer
+   clock -> column delay, word-by-word readback; reg_check).
 4. tb_core_edges per (pattern, corner): load through load_data/load_we, reset the pointer, gen_en, then
    the output edges (differential zero crossings of out_p - out_n) of the compared pulses are matched to
    the event model (registers_from_pattern, skew_arrangement, T = 1280 ps, tauC measured tap0 -> tap16 in
    the run): the model's pulse numbering offset (the pointer's start word) and one fixed latency are found
-   by the best match; every edge's error is printed, and every stage's TFF toggles are held against the
-   model's samples (which stage took a wrong bit).
-Short form (CI): wide_walk at tt, 4 compared periods.
+   by the best match; every edge's error is printed. Every stage's TFF toggles are held against the model's
+   samples, and the data at every TFF input (t<i>) is read at every clock event (stage i's tap events + stage
+   1's tap -> TFF sampling lag) against the model's sample bits, with its measured setup / hold (sample_check);
+   ck/ckb phases and the column's margin to its readers (clock_phases, column_margins).
+Short form (CI): wide_walk at tt, 4 compared periods (~260 s on one slot).
 --long: every pattern at tt, ss_m20, ff_85 over 16 periods, all_toggle (current), width_sweep, 40-run MC.
 Rows: gen.model_edges, gen.edge_error, gen.step_error, gen.pulse_swing (pulse_train_640ps),
 gen.min_pulse_width (width_sweep, --long), gen.core_current (all_toggle, --long),
