@@ -143,12 +143,20 @@ def analyse_chain(w: dict, vdd: float = 1.4) -> dict:
     return out
 
 
-def chain_check(corners: list[str], tau: dict) -> dict:
+def run_or_reuse(jobs: list, reuse: bool) -> list:
+    """Run the jobs, or (reuse) take their finished folders in build/sim as they are."""
+    if not reuse:
+        return runner.run_jobs(jobs)
+    return [runner.Result(j, [{}] * max(j.mc_runs, 1), runner.BUILD / "sim" / j.name) for j in jobs]
+
+
+def chain_check(corners: list[str], tau: dict, reuse: bool = False) -> dict:
     """tb_core_chain at each corner's vctl: the half-rate clock path alone (analyse_chain)."""
     jobs = [runner.Job(HERE / "tb_core_chain.spice", c, params={
         "vctl": round(tau[c]["vctl_v"], 4), "tstep": 5e-12, "tstop": 30e-9, **trim_params(int(tau[c]["trim"]))})
         for c in corners]
-    return {c: analyse_chain(read_wave(r.workdir / "wave1", CHAIN_COLS)) for c, r in zip(corners, runner.run_jobs(jobs))}
+    return {c: analyse_chain(read_wave(r.workdir / "wave1", CHAIN_COLS))
+            for c, r in zip(corners, run_or_reuse(jobs, reuse))}
 
 
 def print_chain(c: str, ch: dict) -> None:
@@ -351,19 +359,27 @@ def pulse_levels(w: dict, model: list, vdd: float) -> list:
 
 def tff_check(probe: dict, w: dict, pattern, tau: dict, pulses: range) -> dict:
     """Per stage: the pulses whose TFF toggled (q crossing vdd/2) against the pulses whose model sample is 1,
-    for the pointer offset (model pulse = hardware pulse + shift) that agrees best. A toggle at t belongs to
-    pulse round((t - d0 - (i-1) tauC - t_ff) / T), d0 = ck_in -> tap0 rising (measured). This holds the
-    register load, the pointer, the skew flops, the enable gate and the TFFs against the model whatever
-    the output stage does."""
+    for the pointer offset (model pulse = hardware pulse + shift) that agrees best. A toggle belongs to the
+    latest clock event of the stage's input tap at least (stage 1's tap -> q delay - T/2) before it, and that
+    event to the pulse whose number sample_check gives it (tap0's event nearest FIRST_PULSE * T is pulse
+    FIRST_PULSE). This holds the register load, the pointer, the skew flops, the enable gate and the TFFs
+    against the model whatever the output stage does."""
     c0, s0 = crossings(w["t"], w["tap0_p"] - w["tap0_n"])
     c0 = c0[s0 > 0]
     d0 = float(np.median(np.mod(c0, T_PS))) if len(c0) else 0.0
     vdd = 1.4          # (the peak of q1 was used: a stage 1 that never toggles put the threshold at 0 V)
+    ev, lag = stage_events(probe)
+    e0 = ev[0]
+    j0 = e0[np.argmin(np.abs(e0 - FIRST_PULSE * T_PS - lag))]
     got = set()
     for i in range(1, N + 1):
         tq, _ = crossings(probe["t"], probe[f"q{i}"], vdd / 2)
+        e = ev[i - 1]
         for t in tq:
-            j = int(round((t - d0 - (i - 1) * tau["tauC_ps"] - tau["t_ff_ps"]) / T_PS))
+            before = e[e <= t - (tau["t_ff_ps"] - T_PS / 2)]
+            if not len(before):
+                continue
+            j = FIRST_PULSE + int(round((before[-1] - j0 - (i - 1) * tau["tauC_ps"]) / T_PS))
             if j in pulses:
                 got.add((i, j))
     res = simulate(registers_from_pattern(pattern), tau["tauC_ps"], tau["tauX_ps"], T=T_PS,
@@ -510,6 +526,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default=None, help="default: tt (short), tt,ss_m20,ff_85 (long)")
     ap.add_argument("--periods", type=int, default=None, help="compared periods per pattern (default: short/long)")
     ap.add_argument("--mc", type=int, default=None, help="Monte Carlo runs (default 0 short, 40 long)")
+    ap.add_argument("--reanalyse", action="store_true", help="analyse the runs already in build/sim (same options) "
+                    "instead of simulating again")
     ap.add_argument("--chain", action="store_true", help="run the clock-chain and register checks (tb_core_chain, "
                     "tb_core_reg) as --long does")
     a = ap.parse_args(argv)
@@ -553,7 +571,7 @@ def main(argv=None) -> int:
         if name == "all_toggle":
             periods = min(periods, 4)                  # the loop is uniform: 4 periods give the average
         plan.append((name, pat, periods, role, w))
-    chain = chain_check(corners, tau) if a.long or a.chain else {}
+    chain = chain_check(corners, tau, a.reanalyse) if a.long or a.chain else {}
     for c, ch in chain.items():
         print_chain(c, ch)
     jobs, keys = [], []
@@ -570,7 +588,7 @@ def main(argv=None) -> int:
     mc_jobs = runner.split_mc(mc_job, runner.workers()) if mc_job else []
     reg_pattern = load_pattern(CASES / f"{REG_PATTERN}.pat")
     rjobs = reg_jobs(corners, reg_pattern) if a.long or a.chain else []
-    all_res = runner.run_jobs(jobs + rjobs + mc_jobs)
+    all_res = run_or_reuse(jobs + rjobs + mc_jobs, a.reanalyse)
     res_core, res_reg, res_mc = all_res[:len(jobs)], all_res[len(jobs):len(jobs) + len(rjobs)], all_res[len(jobs) + len(rjobs):]
     regs_ok = {}
     for c, r in zip(corners, res_reg):
@@ -631,7 +649,15 @@ def main(argv=None) -> int:
                         sum(an["model_edges"] for _, an in edge_cases),
                         "; ".join(f"{n}: {an['match']['missed']} missed, {an['match']['extra']} extra"
                                   for n, an in edge_cases)))
-        if ("pulse_train_640ps", c) in per and per[("pulse_train_640ps", c)][0]["match"]["edges"]:
+        # the step, the pulses' swing and the narrowest full pulse are read at the model's edge times shifted by
+        # the fitted latency: with edges missed or extra that latency can belong to other edges (it came out at
+        # -0.6 ns), so these rows are measured only on a complete match
+        for n in ("pulse_train_640ps", "width_sweep"):
+            if (n, c) in per and per[(n, c)][0]["model_edges"]:
+                print(f"{n} {c}: gen.step_error / gen.pulse_swing / gen.min_pulse_width not measured "
+                      f"({per[(n, c)][0]['model_edges']} model edges missed or extra)")
+        if ("pulse_train_640ps", c) in per and per[("pulse_train_640ps", c)][0]["match"]["edges"] \
+                and per[("pulse_train_640ps", c)][0]["model_edges"] == 0:
             an = per[("pulse_train_640ps", c)][0]
             if an["step"] == an["step"]:
                 rows.append(results.measurement("gen.step_error", c, "schematic", an["step"] - 80.0,
@@ -641,7 +667,7 @@ def main(argv=None) -> int:
             if sw:
                 rows.append(results.measurement("gen.pulse_swing", c, "schematic", min(sw),
                             f"smallest of {len(sw)} 640 ps pulses, out_p swing / vdd"))
-        if ("width_sweep", c) in per:
+        if ("width_sweep", c) in per and per[("width_sweep", c)][0]["model_edges"] == 0:
             lv = per[("width_sweep", c)][0]["levels"]
             widths = sorted({x["slots"] for x in lv})
             ok = [wd for wd in widths if all(x["swing_pct"] >= 80 for x in lv if x["slots"] >= wd)]
@@ -675,7 +701,9 @@ def main(argv=None) -> int:
     for r in rows:
         print(f"{r['id']} {r['corner']} = {r['value']:.4g}  ({r['note']})")
     from gen.core import datasheet
-    datasheet.write(tau, per, plan, mc, rows, a.long, time.time() - t_start, chain, regs_ok)
+    command = "python -m gen.core.measure " + " ".join(
+        x if not x.startswith(str(ROOT)) else str(Path(x).relative_to(ROOT)) for x in (argv if argv is not None else sys.argv[1:]))
+    datasheet.write(tau, per, plan, mc, rows, a.long, time.time() - t_start, chain, regs_ok, command.strip())
     print(f"wrote {out}; {time.time() - t_start:.0f} s")
     return 0
 
