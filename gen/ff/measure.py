@@ -24,7 +24,7 @@ from upstream_edges.plots import grouped_bars, save_figure
 HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss_m20", "ff_85")
 VLO = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}   # delay-cell low level (Vctl) per corner
-VCTL_STAGE = {"tt": 0.807, "ss_m20": 0.621, "ff_85": 1.03}   # the stage's 320 ps Vctl (gen/stage, half rate)
+VCTL_STAGE = {"tt": 0.833, "ss_m20": 0.643, "ff_85": 1.038}   # the stage's 320 ps Vctl (gen/stage datasheet, half rate)
 OLD_BUDGET_UA = 26 + 13   # l2f rev 5 + tff at tt (full rate): the converter and flip-flop together must stay below
 T = 1280.0
 

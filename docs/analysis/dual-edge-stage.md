@@ -76,12 +76,20 @@ cut: ck = not lb, ckb = not la; the rising clock then led, ck and ckb overlapped
 both C2MOS halves of the flip-flop pulled q and qb down together: no toggle in the stage bench at ss_m20).
 detff = two identical detff_half cells (latch + q/qb drivers, clocks swapped) and detff_io; the larger latch input
 stack and d path took the q up / q down spread at ss_m20 from 49 ps to 3 ps (tb_detff_timing).
-Measured (gen netlists, python -m gen.ff.measure's bench, Vctl 0.807/0.621/1.03 V): tap -> b/bb 630/852/495 ps at
-tt/ss_m20/ff_85, spread of the four cases 1.6/2.8/1.1 ps, converter + flip-flop 97/87/112 uA.
+The converter's pair devices are 0.42/0.15 (0.84 um of gate per tap line, as the rev-5 l2f): with 0.84 the tap
+load doubled, the clock element's 320 ps Vctl fell to 0.807/0.621/1.010 V and datael.taux_range_high failed at
+ff_85 (451 ps).
+Measured (gen netlists; `python -m gen.ff.measure`, tb_detff_timing, Vctl 0.833/0.643/1.038 V): tap -> b/bb worst
+case 636/865/490 ps at tt/ss_m20/ff_85, spread of the four cases 1.5/3.0/1.2 ps, converter + flip-flop
+95.5/85.5/110.2 uA; in the stage (`python -m gen.stage.measure`) 590/800/460 ps. Sizing tried on top (gen netlists,
+scratch): clock buffers 2.52/1.26: -25 ps tt, -47 ps ss_m20, +6 uA; set stacks 2.52 with latch pfets 1.26: slower;
+tail L 0.8: -6 uA, +46 ps tt.
 
 ## What the next session should try
 
-1. (Done, see "Kept".) Speed: the chain tap -> kick -> latch -> two buffers -> tri-state driver -> XOR select is
+1. (Done, see "Kept".) Start-up: the SR latch's DC point is its metastable one; the stage benches start it with
+   an .ic. Without it the latch resolved at the first tap edge at every corner (scratch bench), but the core's
+   benches should check it too. Speed: the chain tap -> kick -> latch -> two buffers -> tri-state driver -> XOR select is
    five to six gates at 1.4 V (FO4 147 ps at tt); the 250 ps row needs about two. A flip-flop whose output stage is
    set directly by the kicks (xa/xb gating the q/qb pull-downs, the latch data chosen so that the stale stack
    agrees with the new state) would remove the latch and buffers from the path.

@@ -35,8 +35,10 @@ Targets not met: current 25.9 uA at tt, current 21.3 uA at ss_m20, current 34.2 
 Schematic l2fd.sch (device list in l2f.spice, `python -m gen.ff.mksch`), 27 devices: two l2f rev-5 halves
 on one tail (xa rises fast at a rising tap event, xb at a falling one; each falls slowly) set and reset an SR
 latch whose arming gates (ea, eb) drop as soon as the latch has flipped and re-arm only after the kick has
-fallen, so both ck and ckb switch within about one gate of each event's fast kick, the same way for both
-polarities (docs/analysis/dual-edge-stage.md has the topologies tried before). ck = not lb, ckb = not la.
+fallen, so both clock edges of an event follow that event's fast kick, the same way for both polarities
+(docs/analysis/dual-edge-stage.md has the topologies tried before). ck = la and ckb = lb through two
+inverters each: the falling clock comes from the node the stack pulls down and leads; the rising one follows
+once the latch has flipped (ck and ckb overlap low, never high, as the detff's C2MOS latches need).
 Bench tb_l2fd_delay: differential half-rate input Vctl..VDD (2.56 ns period, 80 ps edges), load = a detff
 (its q/qb 8 fF) plus 2 fF on ck and ckb. Static current = the tail (nt, as rev 5). Not a spec row.
 
