@@ -8,9 +8,9 @@ Stage (as docs/hand-analysis.md sec. 2-4 and gen/stage): clock element xc1, xc2 
 bias vbn), dual-edge converter xl (gen/l2f l2fd) on the stage's input tap giving ck/ckb to the dual-edge
 toggle flip-flop (gen/ff detff = two detff_half cells xta, xtb with the clocks swapped and detff_io xtio:
 t -> q/qb), XOR xx of the data chain (dip/din, select q/qb) and data cell xd (-> dop/don), both on the data
-chain's bias vbnx; vbp = Vctl is common. Two rows: xc1 xc2 | xx xd (the three delay cells in the same
-orientation; vbn and vbnx meet only where a gap bridges vbp), and xta xtio xtb | xl (one row is too few met4
-tracks for ck, ckb, q, qb, d and the clock element's nets together). Also checks the tiling of the clock chain: 16 delay cells abutted in one row, chained
+chain's bias vbnx; vbp = Vctl is common. Two rows: xc1 xc2 | xx xd | xtio (the three delay cells in the
+same orientation; vbn and vbnx meet only where a gap bridges vbp), and xta xtb | xl (one row has five met4
+tracks, too few for ck, ckb, q, qb, d and the clock element's nets where they overlap). Also checks the tiling of the clock chain: 16 delay cells abutted in one row, chained
 through the same wiring (dcell_chain16, work files only). Writes gen/stagerow/layout.tcl,
 gen/stagerow/figures/layout_stage_row.png, gen/stagerow/datasheet.md (every generator cell layout and
 the stage) and build/layout/<block>.json; work files in build/genlayout/<block>/.
@@ -114,8 +114,8 @@ def main() -> int:
         return (inst, cells[cell][0], dict(conn, vdd="vdd", vss="vss"))
 
     block = Block(NAME, PORTS, rows=[
-        [item("xc1"), item("xc2"), (0.8, {"vbp": VBP_TRACK}), item("xx"), item("xd")],
-        [item("xta"), item("xtio"), item("xtb"), 0.4, item("xl")]], abutted={"vbn", "vbnx", "vbp"})
+        [item("xc1"), item("xc2"), (0.8, {"vbp": VBP_TRACK}), item("xx"), item("xd"), 0.4, item("xtio")],
+        [item("xta"), item("xtb"), 0.4, item("xl")]], abutted={"vbn", "vbnx", "vbp"})
     sources = [ROOT / f / "layout.tcl" for f in ("dcell", "l2f", "ff", "xor")]
     nets = {c: v[1] for c, v in cells.items()}
     tcl = HERE / "layout.tcl"

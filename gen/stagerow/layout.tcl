@@ -19,28 +19,35 @@ box values 0 0 0 0 ; getcell xor 0 child 0 0 parent 16.800um 0.000um
 identify xx ; select clear
 box values 0 0 0 0 ; getcell dcell 0 child 0 0 parent 44.800um 0.000um
 identify xd ; select clear
+box values 0 0 0 0 ; getcell detff_io 0 child 0 0 parent 53.200um 0.000um
+identify xtio ; select clear
 box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 0.000um 8.100um
 identify xta ; select clear
-box values 0 0 0 0 ; getcell detff_io v child 0 0 parent 18.000um 8.100um
-identify xtio ; select clear
-box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 25.200um 8.100um
+box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 18.000um 8.100um
 identify xtb ; select clear
-box values 0 0 0 0 ; getcell l2fd v child 0 0 parent 43.600um 8.100um
+box values 0 0 0 0 ; getcell l2fd v child 0 0 parent 36.400um 8.100um
 identify xl ; select clear
 box values 16.000um 1.860um 16.800um 4.375um ; paint nwell
-box values 43.200um 3.725um 43.600um 6.240um ; paint nwell
+box values 52.800um 1.860um 53.200um 4.375um ; paint nwell
+box values 36.000um 3.725um 36.400um 6.240um ; paint nwell
 box values 16.000um -0.145um 16.800um 0.145um ; paint psubdiff
-box values 43.200um 7.955um 43.600um 8.245um ; paint psubdiff
+box values 52.800um -0.145um 53.200um 0.145um ; paint psubdiff
+box values 36.000um 7.955um 36.400um 8.245um ; paint psubdiff
 box values 16.200um 3.905um 16.600um 4.195um ; paint nsubdiff
-box values 43.400um 3.905um 43.400um 4.195um ; paint nsubdiff
+box values 53.000um 3.905um 53.000um 4.195um ; paint nsubdiff
+box values 36.200um 3.905um 36.200um 4.195um ; paint nsubdiff
 box values 16.000um -0.085um 16.800um 0.085um ; paint locali
 box values 16.000um 3.965um 16.800um 4.135um ; paint locali
-box values 43.200um 8.015um 43.600um 8.185um ; paint locali
-box values 43.200um 3.965um 43.600um 4.135um ; paint locali
+box values 52.800um -0.085um 53.200um 0.085um ; paint locali
+box values 52.800um 3.965um 53.200um 4.135um ; paint locali
+box values 36.000um 8.015um 36.400um 8.185um ; paint locali
+box values 36.000um 3.965um 36.400um 4.135um ; paint locali
 box values 16.000um -0.240um 16.800um 0.240um ; paint metal1
 box values 16.000um 3.810um 16.800um 4.290um ; paint metal1
-box values 43.200um 7.860um 43.600um 8.340um ; paint metal1
-box values 43.200um 3.810um 43.600um 4.290um ; paint metal1
+box values 52.800um -0.240um 53.200um 0.240um ; paint metal1
+box values 52.800um 3.810um 53.200um 4.290um ; paint metal1
+box values 36.000um 7.860um 36.400um 8.340um ; paint metal1
+box values 36.000um 3.810um 36.400um 4.290um ; paint metal1
 box values 0.600um -0.200um 1.000um 0.200um ; paint metal1
 box values 0.600um 3.850um 1.000um 4.250um ; paint metal1
 box values 0.170um -0.130um 0.430um 0.130um ; paint via1
@@ -55,37 +62,37 @@ box values 47.850um 1.670um 48.130um 1.950um ; paint via2
 box values 18.650um 2.930um 18.930um 3.210um ; paint via2
 box values 49.450um 1.250um 49.730um 1.530um ; paint via2
 box values 30.250um 2.090um 30.530um 2.370um ; paint via2
+box values 54.650um 2.510um 54.930um 2.790um ; paint via2
 box values 11.850um 6.570um 12.130um 6.850um ; paint via2
-box values 19.450um 5.310um 19.730um 5.590um ; paint via2
-box values 37.050um 6.570um 37.330um 6.850um ; paint via2
+box values 29.550um 6.570um 29.830um 6.850um ; paint via2
 box values 32.650um 1.670um 32.930um 1.950um ; paint via2
+box values 56.250um 0.830um 56.530um 1.110um ; paint via2
 box values 14.250um 6.570um 14.530um 6.850um ; paint via2
-box values 21.050um 6.990um 21.330um 7.270um ; paint via2
-box values 39.450um 6.570um 39.730um 6.850um ; paint via2
-box values 3.050um 1.670um 3.330um 1.950um ; paint via2
-box values 46.560um 6.150um 46.840um 6.430um ; paint via2
+box values 31.950um 6.570um 32.230um 6.850um ; paint via2
+box values 58.650um 2.510um 58.930um 2.790um ; paint via2
+box values 2.450um 5.730um 2.730um 6.010um ; paint via2
+box values 20.450um 5.730um 20.730um 6.010um ; paint via2
+box values 3.150um 1.670um 3.430um 1.950um ; paint via2
+box values 39.360um 6.150um 39.640um 6.430um ; paint via2
 box values 4.650um 1.250um 4.930um 1.530um ; paint via2
-box values 45.760um 6.990um 46.040um 7.270um ; paint via2
+box values 38.560um 6.990um 38.840um 7.270um ; paint via2
 box values 17.950um 1.670um 18.230um 1.950um ; paint via2
 box values 19.350um 1.250um 19.630um 1.530um ; paint via2
-box values 2.450um 5.730um 2.730um 6.010um ; paint via2
-box values 23.450um 5.310um 23.730um 5.590um ; paint via2
-box values 27.650um 5.730um 27.930um 6.010um ; paint via2
 box values 5.850um 2.510um 6.130um 2.790um ; paint via2
 box values 11.050um 1.670um 11.330um 1.950um ; paint via2
 box values 1.850um 2.510um 2.130um 2.790um ; paint via2
 box values 12.650um 1.250um 12.930um 1.530um ; paint via2
 box values 50.650um 2.510um 50.930um 2.790um ; paint via2
 box values 46.650um 2.510um 46.930um 2.790um ; paint via2
-box values 13.850um 2.510um 14.130um 2.790um ; paint via2
+box values 13.550um 2.510um 13.830um 2.790um ; paint via2
 box values 9.850um 2.510um 10.130um 2.790um ; paint via2
 box values 8.050um 6.150um 8.330um 6.430um ; paint via2
-box values 35.050um 5.310um 35.330um 5.590um ; paint via2
-box values 67.050um 6.990um 67.330um 7.270um ; paint via2
+box values 27.850um 5.310um 28.130um 5.590um ; paint via2
+box values 59.850um 6.990um 60.130um 7.270um ; paint via2
 box values 9.850um 5.310um 10.130um 5.590um ; paint via2
-box values 33.350um 6.150um 33.630um 6.430um ; paint via2
-box values 70.650um 4.890um 70.930um 5.170um ; paint via2
-box values 21.750um 6.150um 22.030um 6.430um ; paint via2
+box values 26.050um 6.150um 26.330um 6.430um ; paint via2
+box values 63.450um 4.890um 63.730um 5.170um ; paint via2
+box values 56.950um 1.670um 57.230um 1.950um ; paint via2
 box values 3.860um 3.350um 4.140um 3.630um ; paint via2
 box values 30.660um 0.410um 30.940um 0.690um ; paint via2
 box values 3.860um 0.410um 4.140um 0.690um ; paint via2
@@ -94,38 +101,38 @@ box values 21.390um 2.015um 21.790um 2.815um ; paint metal3
 box values 47.790um 1.610um 48.190um 2.800um ; paint metal3
 box values 18.590um 1.700um 18.990um 3.270um ; paint metal3
 box values 49.390um 1.190um 49.790um 2.100um ; paint metal3
-box values 30.190um 2.030um 30.590um 3.500um ; paint metal3
-box values 11.790um 3.100um 12.190um 6.910um ; paint metal3
-box values 19.390um 3.100um 19.790um 5.650um ; paint metal3
-box values 36.990um 3.100um 37.390um 6.910um ; paint metal3
-box values 32.590um 1.610um 32.990um 7.700um ; paint metal3
-box values 14.190um 6.510um 14.590um 7.700um ; paint metal3
-box values 20.990um 6.915um 21.390um 7.715um ; paint metal3
-box values 39.390um 6.510um 39.790um 7.700um ; paint metal3
-box values 2.990um 1.610um 3.390um 4.200um ; paint metal3
-box values 46.500um 3.800um 46.900um 6.490um ; paint metal3
-box values 4.590um 1.190um 4.990um 4.900um ; paint metal3
-box values 45.700um 4.500um 46.100um 7.330um ; paint metal3
+box values 30.190um 2.030um 30.590um 7.000um ; paint metal3
+box values 54.590um 2.450um 54.990um 7.000um ; paint metal3
+box values 11.790um 6.355um 12.190um 7.155um ; paint metal3
+box values 29.490um 6.355um 29.890um 7.155um ; paint metal3
+box values 32.590um 1.000um 32.990um 2.010um ; paint metal3
+box values 56.190um 0.685um 56.590um 1.485um ; paint metal3
+box values 14.190um 1.000um 14.590um 6.910um ; paint metal3
+box values 31.890um 1.000um 32.290um 6.910um ; paint metal3
+box values 58.590um 2.450um 58.990um 4.900um ; paint metal3
+box values 2.390um 4.500um 2.790um 6.070um ; paint metal3
+box values 20.390um 4.500um 20.790um 6.070um ; paint metal3
+box values 3.090um 1.610um 3.490um 4.200um ; paint metal3
+box values 39.300um 3.800um 39.700um 6.490um ; paint metal3
+box values 4.590um 1.190um 4.990um 3.500um ; paint metal3
+box values 38.500um 3.100um 38.900um 7.330um ; paint metal3
 box values 17.890um 1.410um 18.290um 2.210um ; paint metal3
 box values 19.290um 0.990um 19.690um 1.790um ; paint metal3
-box values 2.390um 5.200um 2.790um 6.070um ; paint metal3
-box values 23.390um 5.025um 23.790um 5.825um ; paint metal3
-box values 27.590um 5.200um 27.990um 6.070um ; paint metal3
 box values 5.790um 2.225um 6.190um 3.025um ; paint metal3
 box values 10.990um 1.610um 11.390um 2.800um ; paint metal3
 box values 1.790um 1.700um 2.190um 2.850um ; paint metal3
 box values 12.590um 1.190um 12.990um 2.100um ; paint metal3
 box values 50.590um 2.250um 50.990um 3.050um ; paint metal3
 box values 46.590um 2.250um 46.990um 3.050um ; paint metal3
-box values 13.790um 2.250um 14.190um 3.050um ; paint metal3
+box values 13.490um 2.250um 13.890um 3.050um ; paint metal3
 box values 9.790um 2.250um 10.190um 3.050um ; paint metal3
 box values 7.990um 5.795um 8.390um 6.595um ; paint metal3
-box values 34.990um 5.250um 35.390um 6.300um ; paint metal3
-box values 66.990um 5.900um 67.390um 7.330um ; paint metal3
-box values 9.790um 5.250um 10.190um 7.000um ; paint metal3
-box values 33.290um 6.090um 33.690um 7.000um ; paint metal3
-box values 70.590um 4.830um 70.990um 7.000um ; paint metal3
-box values 21.690um 5.890um 22.090um 6.690um ; paint metal3
+box values 27.790um 5.250um 28.190um 6.300um ; paint metal3
+box values 59.790um 5.900um 60.190um 7.330um ; paint metal3
+box values 9.790um 5.025um 10.190um 5.825um ; paint metal3
+box values 25.990um 5.200um 26.390um 6.490um ; paint metal3
+box values 63.390um 4.815um 63.790um 5.615um ; paint metal3
+box values 56.890um 1.410um 57.290um 2.210um ; paint metal3
 box values 3.800um 3.090um 4.200um 3.890um ; paint metal3
 box values 30.600um 0.150um 31.000um 0.950um ; paint metal3
 box values 3.800um 0.150um 4.200um 0.950um ; paint metal3
@@ -133,51 +140,51 @@ box values 21.430um 2.440um 21.750um 2.760um ; paint via3
 box values 47.830um 2.440um 48.150um 2.760um ; paint via3
 box values 18.630um 1.740um 18.950um 2.060um ; paint via3
 box values 49.430um 1.740um 49.750um 2.060um ; paint via3
-box values 30.230um 3.140um 30.550um 3.460um ; paint via3
-box values 11.830um 3.140um 12.150um 3.460um ; paint via3
-box values 19.430um 3.140um 19.750um 3.460um ; paint via3
-box values 37.030um 3.140um 37.350um 3.460um ; paint via3
-box values 32.630um 7.340um 32.950um 7.660um ; paint via3
-box values 14.230um 7.340um 14.550um 7.660um ; paint via3
-box values 21.030um 7.340um 21.350um 7.660um ; paint via3
-box values 39.430um 7.340um 39.750um 7.660um ; paint via3
-box values 3.030um 3.840um 3.350um 4.160um ; paint via3
-box values 46.540um 3.840um 46.860um 4.160um ; paint via3
-box values 4.630um 4.540um 4.950um 4.860um ; paint via3
-box values 45.740um 4.540um 46.060um 4.860um ; paint via3
-box values 2.430um 5.240um 2.750um 5.560um ; paint via3
-box values 23.430um 5.240um 23.750um 5.560um ; paint via3
-box values 27.630um 5.240um 27.950um 5.560um ; paint via3
+box values 30.230um 6.640um 30.550um 6.960um ; paint via3
+box values 54.630um 6.640um 54.950um 6.960um ; paint via3
+box values 11.830um 6.640um 12.150um 6.960um ; paint via3
+box values 29.530um 6.640um 29.850um 6.960um ; paint via3
+box values 32.630um 1.040um 32.950um 1.360um ; paint via3
+box values 56.230um 1.040um 56.550um 1.360um ; paint via3
+box values 14.230um 1.040um 14.550um 1.360um ; paint via3
+box values 31.930um 1.040um 32.250um 1.360um ; paint via3
+box values 58.630um 4.540um 58.950um 4.860um ; paint via3
+box values 2.430um 4.540um 2.750um 4.860um ; paint via3
+box values 20.430um 4.540um 20.750um 4.860um ; paint via3
+box values 3.130um 3.840um 3.450um 4.160um ; paint via3
+box values 39.340um 3.840um 39.660um 4.160um ; paint via3
+box values 4.630um 3.140um 4.950um 3.460um ; paint via3
+box values 38.540um 3.140um 38.860um 3.460um ; paint via3
 box values 5.830um 2.440um 6.150um 2.760um ; paint via3
 box values 11.030um 2.440um 11.350um 2.760um ; paint via3
 box values 1.830um 1.740um 2.150um 2.060um ; paint via3
 box values 12.630um 1.740um 12.950um 2.060um ; paint via3
 box values 8.030um 5.940um 8.350um 6.260um ; paint via3
-box values 35.030um 5.940um 35.350um 6.260um ; paint via3
-box values 67.030um 5.940um 67.350um 6.260um ; paint via3
-box values 9.830um 6.640um 10.150um 6.960um ; paint via3
-box values 33.330um 6.640um 33.650um 6.960um ; paint via3
-box values 70.630um 6.640um 70.950um 6.960um ; paint via3
+box values 27.830um 5.940um 28.150um 6.260um ; paint via3
+box values 59.830um 5.940um 60.150um 6.260um ; paint via3
+box values 9.830um 5.240um 10.150um 5.560um ; paint via3
+box values 26.030um 5.240um 26.350um 5.560um ; paint via3
+box values 63.430um 5.240um 63.750um 5.560um ; paint via3
 box values 21.290um 2.400um 48.290um 2.800um ; paint metal4
 box values 18.490um 1.700um 49.890um 2.100um ; paint metal4
-box values 11.690um 3.100um 37.490um 3.500um ; paint metal4
-box values 14.090um 7.300um 39.890um 7.700um ; paint metal4
-box values 2.890um 3.800um 47.000um 4.200um ; paint metal4
-box values 4.490um 4.500um 46.200um 4.900um ; paint metal4
-box values 2.290um 5.200um 28.090um 5.600um ; paint metal4
+box values 11.690um 6.600um 55.090um 7.000um ; paint metal4
+box values 14.090um 1.000um 56.690um 1.400um ; paint metal4
+box values 2.290um 4.500um 59.090um 4.900um ; paint metal4
+box values 2.990um 3.800um 39.800um 4.200um ; paint metal4
+box values 4.490um 3.100um 39.000um 3.500um ; paint metal4
 box values 5.690um 2.400um 11.490um 2.800um ; paint metal4
 box values 1.690um 1.700um 13.090um 2.100um ; paint metal4
-box values 7.890um 5.900um 67.490um 6.300um ; paint metal4
-box values 9.690um 6.600um 71.090um 7.000um ; paint metal4
-box values 0um 0um 73.600um 8.100um
+box values 7.890um 5.900um 60.290um 6.300um ; paint metal4
+box values 9.690um 5.200um 63.890um 5.600um ; paint metal4
+box values 0um 0um 66.400um 8.100um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
-box values 30.290um 3.100um 30.490um 3.500um ; label q c metal4
+box values 30.290um 6.600um 30.490um 7.000um ; label q c metal4
 port make 13 ; port q class inout ; port q use signal
-box values 32.690um 7.300um 32.890um 7.700um ; label qb c metal4
+box values 32.690um 1.000um 32.890um 1.400um ; label qb c metal4
 port make 14 ; port qb class inout ; port qb use signal
-box values 3.090um 3.800um 3.290um 4.200um ; label ckip c metal4
+box values 3.190um 3.800um 3.390um 4.200um ; label ckip c metal4
 port make 1 ; port ckip class inout ; port ckip use signal
-box values 4.690um 4.500um 4.890um 4.900um ; label ckin c metal4
+box values 4.690um 3.100um 4.890um 3.500um ; label ckin c metal4
 port make 2 ; port ckin class inout ; port ckin use signal
 box values 17.990um 1.610um 18.190um 2.010um ; label dip c metal3
 port make 3 ; port dip class inout ; port dip use signal
@@ -187,11 +194,11 @@ box values 50.690um 2.450um 50.890um 2.850um ; label dop c metal3
 port make 11 ; port dop class inout ; port dop use signal
 box values 46.690um 2.450um 46.890um 2.850um ; label don c metal3
 port make 12 ; port don class inout ; port don use signal
-box values 13.890um 2.450um 14.090um 2.850um ; label ckop c metal3
+box values 13.590um 2.450um 13.790um 2.850um ; label ckop c metal3
 port make 9 ; port ckop class inout ; port ckop use signal
 box values 9.890um 2.450um 10.090um 2.850um ; label ckon c metal3
 port make 10 ; port ckon class inout ; port ckon use signal
-box values 21.790um 6.090um 21.990um 6.490um ; label t c metal3
+box values 56.990um 1.610um 57.190um 2.010um ; label t c metal3
 port make 5 ; port t class inout ; port t use signal
 box values 3.900um 3.290um 4.100um 3.690um ; label vbp c metal3
 port make 8 ; port vbp class inout ; port vbp use signal
