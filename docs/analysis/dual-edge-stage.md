@@ -84,6 +84,12 @@ case 636/865/490 ps at tt/ss_m20/ff_85, spread of the four cases 1.5/3.0/1.2 ps,
 95.5/85.5/110.2 uA; in the stage (`python -m gen.stage.measure`) 590/800/460 ps. Sizing tried on top (gen netlists,
 scratch): clock buffers 2.52/1.26: -25 ps tt, -47 ps ss_m20, +6 uA; set stacks 2.52 with latch pfets 1.26: slower;
 tail L 0.8: -6 uA, +46 ps tt.
+Mismatch: tb_stage_mc (20 runs, seed 1, six consecutive tap edges per sample) missed no toggle at tt (driver), and
+none at ss_m20 and ff_85 either (same bench through runner.split_mc at the stage's Vctl, run once by hand):
+tap -> select q rising / falling 794 +- 27 / 802 +- 24 ps at ss_m20, 458 +- 26 / 462 +- 22 ps at ff_85 (tt: 591 +- 19 /
+588 +- 21 ps). Risk seen in the sizing: with the latches' clocked devices at 0.42 instead of 0.84 the q up / q down
+spread at ss_m20 grew to 40 ps (tb_detff_timing): at ss_m20 the toggle loop (q -> d -> latch before the next event,
+T later) has little slack left after an 800 ps tap -> select.
 
 ## What the next session should try
 
