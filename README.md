@@ -56,7 +56,7 @@ on the extracted netlists.
 | `docs/` | `hand-analysis.md` (first milestone: the frozen table and its reasons); `analysis/` notes |
 | `upstream_edges/` | Python: `runner` (one ngspice runner for every bench), `check` (spec checker), `results`, `spec`, `patterns` (pattern files), `event_model` (behavioural view of the generator), `schedule` (drivers side by side), `netlist` (xschem netlisting), `driver` (command line, Monte Carlo split, datasheet tables), `layout_flow` (Magic/netgen), `faults` (planted layout faults), `agreement` and `view_drift` (views compared, planted drifts) |
 | `analysis/` | hand-analysis benches: device figures (`tb_mosfet_dc`, `tb_moscap_cv`), delay-cell, XOR and bitcell explorations, DLL lock budget (`dll_budget.py`), mismatch edge budget (`edge_mismatch.py`), and their datasheet |
-| `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `stage` (one generator stage: clock element, converter, toggle flip-flop, XOR, data cell, data trim; writes `build/results/tau_corners.json` for the event model), `dll` (phase detector, charge pump, loop capacitor, the DLL top `dll.sch` and its bench chain `clkchain16.sch`), `stagerow` (one stage laid out from the cells), `core` (the 16-stage core: 16 `gen/stage` cells, section skew flops, pattern registers, pointer, load interface, output; `python -m gen.core.measure`: short form wide_walk at tt in CI, every pattern and corner with --long), `top` (core + DLL) |
+| `gen/` | generator blocks, one folder each: `dcell` (delay cell and replica bias), `xor`, `l2f` (low-swing to full-swing converter), `ff` (toggle and skew flip-flops), `stage` (one generator stage: clock element, converter, toggle flip-flop, XOR, data cell, data trim; writes `build/results/tau_corners.json` for the event model), `dll` (phase detector, charge pump, loop capacitor, the DLL top `dll.sch` and its bench chain `clkchain16.sch`), `stagerow` (one stage laid out from the cells), `div2` (CML divide-by-2 that makes the half-rate chain clock; `python -m gen.div2.measure`: duty at tap0/tap16), `core` (the 16-stage core: divider and full-rate ck/ckb (`clkgen`), 16 `gen/stage` cells, section skew flops, pattern registers with output flops, pointer, load interface, output; `python -m gen.core.measure`: short form wide_walk at tt in CI, every pattern and corner with --long), `top` (core + DLL) |
 | `sram/` | pattern-store blocks: `bitcell`, `senseamp`, `macro` (Verilog model, March C- bench, Liberty view in `macro/liberty/` from `sram.macro.liberty`) and the periphery as it lands |
 | `tests/` | pytest suites; `tests/cases/` pattern files the project writes (format in its README); `tests/fixtures/` for files taken from elsewhere |
 | `build/` | everything generated (simulation folders, results, reports); never committed |
