@@ -125,6 +125,14 @@ the dual-edge TFF's ck/ckb) rising edges after tap0's rising / falling events (p
   A matter for the cells (issue 3: data element bandwidth; the trim caps add to it); the edge rows, the
   step and the 640 ps pulse swing cannot pass before it (gen.pulse_swing and gen.step_error are measured
   only when every model edge is matched).
+- Diagnostic (not a row: the rows' model takes tauX from the cell bench): with tauX set to 370 ps at tt
+  and 375 ps at ff_85 in the model, all 8 pulse_train_640ps edges match, within 14 / 7 ps; wide_walk
+  matches at no single tauX (its 8- and 9-slot pulses and the gaps between them settle differently).
+- Output: pulse_train_640ps stops reaching the output after 12.2 ns at ss_m20, and at ff_85 out_p stays
+  at 1.39-1.41 V while out_n switches (the differential crossings are then out_n's): the ~550 ps pulses,
+  narrowed further in the data chain, reach the output converters with too little swing. wide_walk's
+  isolated edges reach full swing (0-1.4 V) at every corner; all_toggle's 1-slot pulses never reach the
+  output (expected, gen.min_pulse_width).
 - TFF toggles: as the model at every corner and pattern, except wide_walk at ss_m20 where the toggles of
   stages 11, 13 and 15 are attributed one pulse off (tff_check) while the data at their TFF inputs agrees
   with the model at every event (samples table): not resolved (t_ff is 800 ps there; the attribution of a
