@@ -133,10 +133,17 @@ the dual-edge TFF's ck/ckb) rising edges after tap0's rising / falling events (p
   narrowed further in the data chain, reach the output converters with too little swing. wide_walk's
   isolated edges reach full swing (0-1.4 V) at every corner; all_toggle's 1-slot pulses never reach the
   output (expected, gen.min_pulse_width).
-- TFF toggles: as the model at every corner and pattern, except wide_walk at ss_m20 where the toggles of
-  stages 11, 13 and 15 are attributed one pulse off (tff_check) while the data at their TFF inputs agrees
-  with the model at every event (samples table): not resolved (t_ff is 800 ps there; the attribution of a
-  toggle to its event, or a toggle really late).
+- TFF toggles: as the model at every corner and pattern, except wide_walk at ss_m20 where stages 11, 13
+  and 15 toggle one event off. Where each t<i> changes against its stage's own tap events (wide_walk):
+  at tt 300-470 ps before (odd stages) or 490-640 ps after (even stages); at ff_85 the same within 100 ps;
+  at ss_m20 the odd stages drift along the chain, stage 1 -285, 7 -90, 11 +13/-66, 13 -52, 15 +73/-9 ps,
+  i.e. onto their tap events. Cause: in this bench at ss_m20 tauC over the compared pulses is 303 ps
+  (the chain bench gives 316.7 ps at the same vctl: the replica bias is still settling at 10-15 ns), while
+  ck/ckb are fixed to tap0, so stage i's tap slides (i-1) x ~17 ps against the skew flops' clocks. With the
+  DLL holding 320 ps the slide is absent; this bench needs a settled bias or the DLL (gen/top). The
+  samples table reads t<i> at stage 1's TFF clock falling edges (+362 / +502 / +282 ps after the tap at
+  tt / ss_m20 / ff_85), which the ss_m20 toggles show is not the TFF's effective sampling instant (stage
+  15 took a t that fell 9 ps before its tap event): its setup/hold figures are indicative only.
 - Current (all_toggle, 4 periods; vctl from the bench, no DLL): 4.05 / 4.23 / 4.23 mA at tt / ss_m20 /
   ff_85 against 2.5 mA. By supply at tt: stages, divider, tap0 buffer, bias 2.71 (16 stages at ~0.16 mA:
   five cell currents of 27-36 uA plus the dual-edge converter), ck/ckb generation 0.72 (four l2f and the
