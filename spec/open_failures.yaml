@@ -8,15 +8,17 @@ open:
    reason: "short-form lock from the low rail never leaves coarse mode: while vctl ramps the chain's replica bias lags (2 tauC trails its static value by 60-105 ps), the strobe delay lines (dll_invs) do not switch, and ngspice aborts at 132.68 ns (timestep too small at a ck edge; tmax 19 ps passes). Diagnosis in docs/analysis/dll-coarse-offset.md"}
 - {id: dll.loopcap_density, corner: tt, view: schematic, issue: 4, measured: 3.85,
    reason: "the dcell re-size moved the tt lock voltage to 0.86 V: the pfet cap to VDD sees Vsg 0.54 V, near its collapse; part of it as an nfet cap to vss is the fix"}
-- {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 3,
-   reason: "the core's 16-element clock chain loses its clock before tap 16 at the cells' 320 ps vctl (duty-cycle error grows ~1.3-1.5x per element at 781 MHz, the l2f loads tap_p and tap_n unequally; gen/core datasheet): the later stages get no TFF clock and the output misses edges; needs the cells' fix (issue 3)"}
+- {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 6,
+   reason: "half-rate core with the dual-edge stage (wide_walk, CI short form: 2 matched, 5 missed, 1 extra): every TFF input and every TFF toggle agrees with the event model (0 of 64 samples off) and the chain's events are within 0.1 ps of 50 %, but the data chain is ~19 ps per element faster in the core than the stage bench's tauX (measured with settled 1.5 ns data pulses; 8-slot pulses come out ~390 ps wide where the model has 552 ps), so edges from stages far apart fall outside the match window; gen/core datasheet"}
 - {id: dcell.current, corner: tt, view: schematic, issue: 3, measured: 27.3,
    reason: "the row-generator layout puts 3.1-3.5 fF of wiring on every cell node (extracted; the benches carry it as cw); 14 uA needs <= ~1 fF (docs/analysis/dcell-wire-load.md): a hand-compacted cell or a revised current budget"}
 - {id: dcell.current, corner: ss_m20, view: schematic, issue: 3, measured: 36.3,
    reason: "as tt; at ss the 0.43 V fast end (<= 272 ps) also needs the wide loads (1.6 um) that set this current"}
 - {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 20.7,
    reason: "as tt"}
-- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 254.7,
-   reason: "merge interaction: the XOR re-size (i3-xor) made its select switches 2.4 um, which the TFF's q/qb now drive; q falls through a 0.42 um lvt stack (232/255 ps rise/fall at ss_m20; 214 ps before the XOR re-size). A trial with the stack at 0.84 um gave 261/219 ps (y loaded more): the TFF output needs a re-size against the new select load, or smaller select switches"}
-- {id: datael.taux_range_low, corner: ss_m20, view: schematic, issue: 3, measured: 341.5,
-   reason: "trim code 0 at ss_m20 is 341.5 ps on main (337.1 ps on the XOR branch before merging the l2f rev 5 / skew-flop changes, which moved the stage's 320 ps Vctl to 0.645 V); the XOR bleeds that balance a and b load the data cell most at ss_m20, margin ~0"}
+- {id: stage.tff_clk_q, corner: tt, view: schematic, issue: 3, measured: 590.1,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials and the next step (drive q/qb from the kicks directly) in docs/analysis/dual-edge-stage.md"}
+- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 800.3,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials and the next step (drive q/qb from the kicks directly) in docs/analysis/dual-edge-stage.md"}
+- {id: stage.tff_clk_q, corner: ff_85, view: schematic, issue: 3, measured: 459.8,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials and the next step (drive q/qb from the kicks directly) in docs/analysis/dual-edge-stage.md"}
