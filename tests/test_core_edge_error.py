@@ -82,6 +82,13 @@ def run_main(tmp_path, monkeypatch, w: dict) -> dict[str, dict]:
             out.append(runner.Result(job, [{}], folder))
         return out
 
+    # the clock and data-path checks read the probe file (taps, TFF clocks, q<i>, t<i>): not what this test
+    # holds, and a synthetic probe of zeros has no clock events, so they report neutral results here
+    monkeypatch.setattr(measure, "tff_check", lambda *a, **k: {
+        "d0_ps": 0.0, "shift": 0, "wrong_stages": {}, "toggles": 0, "model_toggles": 0})
+    monkeypatch.setattr(measure, "sample_check", lambda *a, **k: {
+        "lag_ps": 0.0, "shift": 0, "samples": 0, "wrong": [], "margins": {}})
+    monkeypatch.setattr(measure, "clock_phases", lambda *a, **k: None)
     monkeypatch.setattr(gen.netlist, "netlist", lambda sch: None)
     monkeypatch.setattr(measure, "operating_points", lambda corners: {c: dict(TAU) for c in corners})
     monkeypatch.setattr(runner, "run_jobs", fake_run_jobs)
