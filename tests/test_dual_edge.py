@@ -34,3 +34,17 @@ def test_detff_cases_spread_and_missing_toggles():
     # one more event without a toggle and a case that never occurs are both reported
     d = detff_cases(run_of(ev[:3] + [(-1, 0, 0)] * 5))
     assert "falling/up" in d["missing"] and "of 7 toggles" in d["missing"]
+
+
+def test_l2fd_rearms_only_below_the_stack_threshold():
+    """The arming pfets (gate = kick) must be regular-vt: they re-arm a stack only once its kick is below ~0.5 V.
+    The stacks are low-vt (rev 2), so a low-vt arming pfet would re-arm while the stale kick still turns the stack
+    on (a false set). The tail stays VDD-gated: the vbn tail raised the kicks' low level and tb_stage_mc missed
+    toggles (docs/analysis/dual-edge-stage.md)."""
+    from pathlib import Path
+    from gen.ff.mksch import parse
+    devs = {d[0]: d for d in parse(Path("gen/l2f/l2f.spice"))["l2fd"]["devs"]}
+    for arm, stack in (("EA1", "S1"), ("EB1", "R1")):
+        assert devs[arm][2] == "pfet_01v8" and devs[arm][1][1] in ("xa", "xb")
+        assert devs[stack][2] == "nfet_01v8_lvt" and devs[stack][1][1] == devs[arm][1][1]
+    assert devs["NT"][1][1] == "vdd" and devs["NT"][2] == "nfet_01v8"

@@ -69,7 +69,7 @@ xop qb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 m=1
 * input stack and inverter sized for x and xb, which carry the output drivers' gates (setup of t)
 xl1p l1 d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 xl2p x c1 l1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-xl2n x c2 l2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+xl2n x c2 l2 vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 xl1n l2 d vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 xip xb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
 xin xb x vss vss sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
@@ -77,15 +77,16 @@ xf1p f1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xf2p x c2 f1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xf2n x c1 f2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 xf1n f2 xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* output tri-state inverters (on while c1 high): q = not x, qb = not xb
+* output tri-state inverters (on while c1 high): q = not x, qb = not xb; their nfets and the latch's clocked input
+* nfet are nfet_01v8_lvt (rev 2): c1 is the late, rising clock of each event, so they conduct earlier on its edge
 xq1p q1 x vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
 xq2p q c2 q1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-xq2n q c1 q2 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-xq1n q2 x vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+xq2n q c1 q2 vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
+xq1n q2 x vss vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
 xr1p r1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
 xr2p qb c2 r1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-xr2n qb c1 r2 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-xr1n r2 xb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+xr2n qb c1 r2 vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
+xr1n r2 xb vss vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
 .ends detff_half
 
 .subckt detff_io t q qb d vdd vss

@@ -25,7 +25,7 @@ HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss_m20", "ff_85")
 VLO = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}   # delay-cell low level (Vctl) per corner
 VCTL_STAGE = {"tt": 0.833, "ss_m20": 0.643, "ff_85": 1.038}   # the stage's 320 ps Vctl (gen/stage datasheet, half rate)
-OLD_BUDGET_UA = 26 + 13   # l2f rev 5 + tff at tt (full rate): the converter and flip-flop together must stay below
+CURRENT_TARGET_UA = 50.0   # converter + flip-flop at every corner (lead's target; old l2f + tff at tt: 26 + 13)
 T = 1280.0
 
 
@@ -245,14 +245,15 @@ def detff_section(det: dict) -> list[str]:
          "Schematic detff.sch (`python -m gen.ff.mksch` from ff.spice): two identical halves detff_half (one drawn cell;",
          "half xa with c1 = ck captures at ck rising and drives q/qb while ck is high, half xb with the clocks swapped)",
          "and detff_io (d = t ? qb : q through equal inverters on q and qb). C2MOS latches, tri-state output drivers",
-         "(pfets 1.68, nfets 1.26): 46 devices. The q and qb drivers are identical, so the b/bb crossing is the same for",
+         "(pfets 1.68, nfets 1.26; rev 2: their nfets and the latch's clocked input nfet low-vt, as c1 is the later,",
+         "rising clock of each event): 46 devices. The q and qb drivers are identical, so the b/bb crossing is the same for",
          "q rising and falling; the halves are identical, so it is the same for both event polarities when ck/ckb are.",
          "Bench tb_detff_timing: ideal half-rate differential source -> four dcells -> tap (also loaded by the stage's",
          "clock element and 3.2 fF per side) -> l2fd -> detff -> a gen/xor select (+2 fF each); t high except at one",
          "event, so all four cases occur; Vctl = the stage's 320 ps point. Delay: tap differential 0-crossing to the",
          "q - qb crossing (the XOR select). Currents: the converter's and the flip-flop's own supplies, averaged over",
          f"8 events (t = 1 at 7). Targets from the lead (not spec rows): spread <= 5 ps per corner; converter +",
-         f"flip-flop <= {OLD_BUDGET_UA} uA at tt (old l2f + tff).", "",
+         f"flip-flop <= {CURRENT_TARGET_UA:.0f} uA at every corner (old l2f + tff: 39 uA at tt).", "",
          "| figure | " + " | ".join(CORNERS) + " |", "|---" * 4 + "|"]
     for n in names:
         L.append(f"| tap -> b/bb, {n} (ps) | " + " | ".join(f"{det[c]['cases'][n]:.1f}" if n in det[c]["cases"]
@@ -264,9 +265,8 @@ def detff_section(det: dict) -> list[str]:
     L.append("| flip-flop (detff) supply current (uA) | " + " | ".join(f"{det[c]['iff']:.1f}" for c in CORNERS) + " |")
     L.append("| converter + flip-flop (uA) | " + " | ".join(f"{det[c]['il2f'] + det[c]['iff']:.1f}" for c in CORNERS) + " |")
     miss = [f"spread {det[c]['spread']:.1f} ps at {c}" for c in CORNERS if not det[c]["spread"] <= 5]
-    tot = det["tt"]["il2f"] + det["tt"]["iff"]
-    if tot > OLD_BUDGET_UA:
-        miss.append(f"current {tot:.1f} uA at tt")
+    miss += [f"current {det[c]['il2f'] + det[c]['iff']:.1f} uA at {c}" for c in CORNERS
+             if det[c]["il2f"] + det[c]["iff"] > CURRENT_TARGET_UA]
     miss += [f"tap -> b/bb {max(det[c]['cases'].values()):.0f} ps at {c}" for c in CORNERS
              if det[c]["cases"] and max(det[c]["cases"].values()) > 250]
     L += ["", "Targets not met: " + ", ".join(miss) + "." if miss else "All targets met.", "",

@@ -22,11 +22,16 @@ xnt s vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 m=1
 * l2fd: symmetric low-swing (Vctl..VDD) differential to full-swing complementary clocks for the half-rate chain,
 * ports: inp inn ck ckb vdd vss. ck rises at a rising tap event (inp - inn crossing up), ckb at a falling one; both
 * ck/ckb edges of an event follow that event's fast kick (docs/analysis/dual-edge-stage.md).
-* Kicks: two l2f rev-5 halves on one tail (as rev 5: nt 0.42/0.5 gate VDD; static current = the tail). Half a: n2a
-*   (gate inp) feeds the pfet_01v8_lvt diode pda, mirrored 1:2.9 by pma to xa, which n1a (gate inn) pulls down;
-*   half b mirrored; pair devices 0.42/0.15, so each tap line carries 0.84 um of gate as with the rev-5 l2f (the
-*   clock element's 320 ps Vctl, and with it tauX, stays where the data chain's trim expects it). xa rises fast at a rising event (mirror turning on) and falls slowly at a falling one (tail
-*   current against the fading mirror), xb the other way round. Equal gate load on inp and inn.
+* Kicks: two l2f rev-5 halves on one tail. Half a: n2a (gate inp) feeds the pfet_01v8_lvt diode pda, mirrored 1:2.9
+*   by pma to xa, which n1a (gate inn) pulls down; half b mirrored; pair devices 0.42/0.15, so each tap line carries
+*   0.84 um of gate as with the rev-5 l2f (the clock element's 320 ps Vctl, and with it tauX, stays where the data
+*   chain's trim expects it). xa rises fast at a rising event (mirror turning on) and falls slowly at a falling one
+*   (tail current against the fading mirror), xb the other way round. Equal gate load on inp and inn.
+* Tail nt: nfet_01v8 0.42/0.8, gate VDD (rev 1: L 0.5; L 0.8 takes 3-10 uA off the converter).
+*   A tail on vbn (the delay cells' replica bias, nfet_01v8_lvt 2.4/0.35, 13 / 16 / 10 uA) was tried and dropped:
+*   with less current the tail node s, i.e. the kicks' low level, sits higher (0.41 V at tt against 0.25 V), the
+*   arming pfets (gate xa / xb) barely turn on, and tb_stage_mc missed a toggle in 3 of 20 samples at tt
+*   (docs/analysis/dual-edge-stage.md).
 * SR latch la/lb (cross-coupled inverters): xa sets it through the stack s1/s2 (pulls lb down) while ea is high, xb
 *   resets it (pulls la down) while eb is high. ea falls as soon as la has risen (the set has committed) and rises
 *   again only once xa has fallen and la is low, so xa's slow fall can neither fight the reset nor set the latch
@@ -34,6 +39,10 @@ xnt s vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 m=1
 *   inverters each, so that at each event the falling clock (from the node the stack pulls down) falls before the
 *   rising one (from the node the latch then pulls up): ck and ckb overlap low, never high (an overlap high lets
 *   both C2MOS latches of the detff pull down at once; seen at ss_m20 with ck = not lb, ckb = not la).
+* Low-vt where a slow regular device sat in the event path (rev 2): the set/reset stacks (their gate, the kick, turns
+*   them on ~0.2 V earlier), the latch pfets (0.63/0.35: a regular pfet needs the falling node below ~0.5 V before
+*   the other node rises), the latch and buffer nfets. The arming pfets stay regular-vt: they re-arm only once the kick is below ~0.5 V,
+*   where the (low-vt) stack is off.
 .subckt l2fd inp inn ck ckb vdd vss
 xn1a xa inn s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 xn2a da inp s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
@@ -43,27 +52,27 @@ xn1b xb inp s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 xn2b db inn s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 xpdb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 xpmb xb db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.35
-xnt s vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xs1 lb xa sa vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-xs2 sa ea vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-xr1 la xb sb vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-xr2 sb eb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+xnt s vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.8
+xs1 lb xa sa vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
+xs2 sa ea vss vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
+xr1 la xb sb vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
+xr2 sb eb vss vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
 xea1 ea1 xa vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xea2 ea la ea1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xea3 ea la vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 xeb1 eb1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xeb2 eb lb eb1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xeb3 eb lb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-xl1p lb la vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-xl1n lb la vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-xl2p la lb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-xl2n la lb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xl1p lb la vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.63 L=0.35
+xl1n lb la vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+xl2p la lb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.63 L=0.35
+xl2n la lb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 xu1p ua la vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-xu1n ua la vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xu1n ua la vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 xu2p ub lb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-xu2n ub lb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xu2n ub lb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 xo1p ck ua vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-xo1n ck ua vss vss sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+xo1n ck ua vss vss sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15
 xo2p ckb ub vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-xo2n ckb ub vss vss sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+xo2n ckb ub vss vss sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15
 .ends l2fd

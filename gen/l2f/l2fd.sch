@@ -51,27 +51,27 @@ C {lab_pin.sym} 240 130 0 0 {name=l_PMB_D lab=xb}
 C {lab_pin.sym} 200 160 0 1 {name=l_PMB_G lab=db}
 C {lab_pin.sym} 240 190 0 0 {name=l_PMB_S lab=vdd}
 C {lab_pin.sym} 240 160 0 0 {name=l_PMB_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MNT W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MNT W=0.42 L=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 130 0 0 {name=l_NT_D lab=s}
 C {lab_pin.sym} 420 160 0 1 {name=l_NT_G lab=vdd}
 C {lab_pin.sym} 460 190 0 0 {name=l_NT_S lab=vss}
 C {lab_pin.sym} 460 160 0 0 {name=l_NT_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MS1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 160 0 0 {name=MS1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 130 0 0 {name=l_S1_D lab=lb}
 C {lab_pin.sym} 640 160 0 1 {name=l_S1_G lab=xa}
 C {lab_pin.sym} 680 190 0 0 {name=l_S1_S lab=sa}
 C {lab_pin.sym} 680 160 0 0 {name=l_S1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MS2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 160 0 0 {name=MS2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 130 0 0 {name=l_S2_D lab=sa}
 C {lab_pin.sym} 860 160 0 1 {name=l_S2_G lab=ea}
 C {lab_pin.sym} 900 190 0 0 {name=l_S2_S lab=vss}
 C {lab_pin.sym} 900 160 0 0 {name=l_S2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MR1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 160 0 0 {name=MR1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 0 {name=l_R1_D lab=la}
 C {lab_pin.sym} 1080 160 0 1 {name=l_R1_G lab=xb}
 C {lab_pin.sym} 1120 190 0 0 {name=l_R1_S lab=sb}
 C {lab_pin.sym} 1120 160 0 0 {name=l_R1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MR2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MR2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l_R2_D lab=sb}
 C {lab_pin.sym} -20 320 0 1 {name=l_R2_G lab=eb}
 C {lab_pin.sym} 20 350 0 0 {name=l_R2_S lab=vss}
@@ -106,22 +106,22 @@ C {lab_pin.sym} 20 450 0 0 {name=l_EB3_D lab=eb}
 C {lab_pin.sym} -20 480 0 1 {name=l_EB3_G lab=lb}
 C {lab_pin.sym} 20 510 0 0 {name=l_EB3_S lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l_EB3_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 480 0 0 {name=ML1P W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 480 0 0 {name=ML1P W=0.63 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 450 0 0 {name=l_L1P_D lab=lb}
 C {lab_pin.sym} 200 480 0 1 {name=l_L1P_G lab=la}
 C {lab_pin.sym} 240 510 0 0 {name=l_L1P_S lab=vdd}
 C {lab_pin.sym} 240 480 0 0 {name=l_L1P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 480 0 0 {name=ML1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 480 0 0 {name=ML1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 450 0 0 {name=l_L1N_D lab=lb}
 C {lab_pin.sym} 420 480 0 1 {name=l_L1N_G lab=la}
 C {lab_pin.sym} 460 510 0 0 {name=l_L1N_S lab=vss}
 C {lab_pin.sym} 460 480 0 0 {name=l_L1N_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 660 480 0 0 {name=ML2P W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 480 0 0 {name=ML2P W=0.63 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 450 0 0 {name=l_L2P_D lab=la}
 C {lab_pin.sym} 640 480 0 1 {name=l_L2P_G lab=lb}
 C {lab_pin.sym} 680 510 0 0 {name=l_L2P_S lab=vdd}
 C {lab_pin.sym} 680 480 0 0 {name=l_L2P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 480 0 0 {name=ML2N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 480 0 0 {name=ML2N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 450 0 0 {name=l_L2N_D lab=la}
 C {lab_pin.sym} 860 480 0 1 {name=l_L2N_G lab=lb}
 C {lab_pin.sym} 900 510 0 0 {name=l_L2N_S lab=vss}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1120 450 0 0 {name=l_U1P_D lab=ua}
 C {lab_pin.sym} 1080 480 0 1 {name=l_U1P_G lab=la}
 C {lab_pin.sym} 1120 510 0 0 {name=l_U1P_S lab=vdd}
 C {lab_pin.sym} 1120 480 0 0 {name=l_U1P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MU1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MU1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l_U1N_D lab=ua}
 C {lab_pin.sym} -20 640 0 1 {name=l_U1N_G lab=la}
 C {lab_pin.sym} 20 670 0 0 {name=l_U1N_S lab=vss}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 240 610 0 0 {name=l_U2P_D lab=ub}
 C {lab_pin.sym} 200 640 0 1 {name=l_U2P_G lab=lb}
 C {lab_pin.sym} 240 670 0 0 {name=l_U2P_S lab=vdd}
 C {lab_pin.sym} 240 640 0 0 {name=l_U2P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 640 0 0 {name=MU2N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 640 0 0 {name=MU2N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 610 0 0 {name=l_U2N_D lab=ub}
 C {lab_pin.sym} 420 640 0 1 {name=l_U2N_G lab=lb}
 C {lab_pin.sym} 460 670 0 0 {name=l_U2N_S lab=vss}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 680 610 0 0 {name=l_O1P_D lab=ck}
 C {lab_pin.sym} 640 640 0 1 {name=l_O1P_G lab=ua}
 C {lab_pin.sym} 680 670 0 0 {name=l_O1P_S lab=vdd}
 C {lab_pin.sym} 680 640 0 0 {name=l_O1P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 640 0 0 {name=MO1N W=0.63 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 640 0 0 {name=MO1N W=0.63 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 610 0 0 {name=l_O1N_D lab=ck}
 C {lab_pin.sym} 860 640 0 1 {name=l_O1N_G lab=ua}
 C {lab_pin.sym} 900 670 0 0 {name=l_O1N_S lab=vss}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1120 610 0 0 {name=l_O2P_D lab=ckb}
 C {lab_pin.sym} 1080 640 0 1 {name=l_O2P_G lab=ub}
 C {lab_pin.sym} 1120 670 0 0 {name=l_O2P_S lab=vdd}
 C {lab_pin.sym} 1120 640 0 0 {name=l_O2P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MO2N W=0.63 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MO2N W=0.63 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l_O2N_D lab=ckb}
 C {lab_pin.sym} -20 800 0 1 {name=l_O2N_G lab=ub}
 C {lab_pin.sym} 20 830 0 0 {name=l_O2N_S lab=vss}

@@ -141,6 +141,8 @@ def dual_edge_section(res: dict, bad: dict) -> list[str]:
          "(docs/analysis/dual-edge-stage.md has the topologies tried before). ck = la and ckb = lb through two",
          "inverters each: the falling clock comes from the node the stack pulls down and leads; the rising one follows",
          "once the latch has flipped (ck and ckb overlap low, never high, as the detff's C2MOS latches need).",
+         "Rev 2: low-vt set/reset stacks, latch nfets and buffer nfets, latch pfets pfet_01v8_lvt 0.63/0.35 (the regular",
+         "ones waited for the falling latch node to pass ~0.5 V), tail nfet_01v8 0.42/0.8 gated by VDD (rev 1: L 0.5).",
          "Bench tb_l2fd_delay: differential half-rate input Vctl..VDD (2.56 ns period, 80 ps edges), load = a detff",
          "(its q/qb 8 fF) plus 2 fF on ck and ckb. Static current = the tail (nt, as rev 5). Not a spec row.", "",
          "| figure | " + " | ".join(cs) + " |", "|---" * 4 + "|"]

@@ -73,9 +73,9 @@ box values 58.650um 2.510um 58.930um 2.790um ; paint via2
 box values 2.450um 5.730um 2.730um 6.010um ; paint via2
 box values 20.450um 5.730um 20.730um 6.010um ; paint via2
 box values 3.150um 1.670um 3.430um 1.950um ; paint via2
-box values 39.360um 6.150um 39.640um 6.430um ; paint via2
+box values 39.560um 6.150um 39.840um 6.430um ; paint via2
 box values 4.650um 1.250um 4.930um 1.530um ; paint via2
-box values 38.560um 6.990um 38.840um 7.270um ; paint via2
+box values 38.760um 6.990um 39.040um 7.270um ; paint via2
 box values 17.950um 1.670um 18.230um 1.950um ; paint via2
 box values 19.350um 1.250um 19.630um 1.530um ; paint via2
 box values 5.850um 2.510um 6.130um 2.790um ; paint via2
@@ -88,10 +88,10 @@ box values 13.550um 2.510um 13.830um 2.790um ; paint via2
 box values 9.850um 2.510um 10.130um 2.790um ; paint via2
 box values 8.050um 6.150um 8.330um 6.430um ; paint via2
 box values 27.850um 5.310um 28.130um 5.590um ; paint via2
-box values 59.850um 6.990um 60.130um 7.270um ; paint via2
+box values 60.250um 6.990um 60.530um 7.270um ; paint via2
 box values 9.850um 5.310um 10.130um 5.590um ; paint via2
 box values 26.050um 6.150um 26.330um 6.430um ; paint via2
-box values 63.450um 4.890um 63.730um 5.170um ; paint via2
+box values 63.850um 4.890um 64.130um 5.170um ; paint via2
 box values 56.950um 1.670um 57.230um 1.950um ; paint via2
 box values 3.860um 3.350um 4.140um 3.630um ; paint via2
 box values 30.660um 0.410um 30.940um 0.690um ; paint via2
@@ -113,9 +113,9 @@ box values 58.590um 2.450um 58.990um 4.900um ; paint metal3
 box values 2.390um 4.500um 2.790um 6.070um ; paint metal3
 box values 20.390um 4.500um 20.790um 6.070um ; paint metal3
 box values 3.090um 1.610um 3.490um 4.200um ; paint metal3
-box values 39.300um 3.800um 39.700um 6.490um ; paint metal3
+box values 39.500um 3.800um 39.900um 6.490um ; paint metal3
 box values 4.590um 1.190um 4.990um 3.500um ; paint metal3
-box values 38.500um 3.100um 38.900um 7.330um ; paint metal3
+box values 38.700um 3.100um 39.100um 7.330um ; paint metal3
 box values 17.890um 1.410um 18.290um 2.210um ; paint metal3
 box values 19.290um 0.990um 19.690um 1.790um ; paint metal3
 box values 5.790um 2.225um 6.190um 3.025um ; paint metal3
@@ -128,10 +128,10 @@ box values 13.490um 2.250um 13.890um 3.050um ; paint metal3
 box values 9.790um 2.250um 10.190um 3.050um ; paint metal3
 box values 7.990um 5.795um 8.390um 6.595um ; paint metal3
 box values 27.790um 5.250um 28.190um 6.300um ; paint metal3
-box values 59.790um 5.900um 60.190um 7.330um ; paint metal3
+box values 60.190um 5.900um 60.590um 7.330um ; paint metal3
 box values 9.790um 5.025um 10.190um 5.825um ; paint metal3
 box values 25.990um 5.200um 26.390um 6.490um ; paint metal3
-box values 63.390um 4.815um 63.790um 5.615um ; paint metal3
+box values 63.790um 4.815um 64.190um 5.615um ; paint metal3
 box values 56.890um 1.410um 57.290um 2.210um ; paint metal3
 box values 3.800um 3.090um 4.200um 3.890um ; paint metal3
 box values 30.600um 0.150um 31.000um 0.950um ; paint metal3
@@ -152,31 +152,31 @@ box values 58.630um 4.540um 58.950um 4.860um ; paint via3
 box values 2.430um 4.540um 2.750um 4.860um ; paint via3
 box values 20.430um 4.540um 20.750um 4.860um ; paint via3
 box values 3.130um 3.840um 3.450um 4.160um ; paint via3
-box values 39.340um 3.840um 39.660um 4.160um ; paint via3
+box values 39.540um 3.840um 39.860um 4.160um ; paint via3
 box values 4.630um 3.140um 4.950um 3.460um ; paint via3
-box values 38.540um 3.140um 38.860um 3.460um ; paint via3
+box values 38.740um 3.140um 39.060um 3.460um ; paint via3
 box values 5.830um 2.440um 6.150um 2.760um ; paint via3
 box values 11.030um 2.440um 11.350um 2.760um ; paint via3
 box values 1.830um 1.740um 2.150um 2.060um ; paint via3
 box values 12.630um 1.740um 12.950um 2.060um ; paint via3
 box values 8.030um 5.940um 8.350um 6.260um ; paint via3
 box values 27.830um 5.940um 28.150um 6.260um ; paint via3
-box values 59.830um 5.940um 60.150um 6.260um ; paint via3
+box values 60.230um 5.940um 60.550um 6.260um ; paint via3
 box values 9.830um 5.240um 10.150um 5.560um ; paint via3
 box values 26.030um 5.240um 26.350um 5.560um ; paint via3
-box values 63.430um 5.240um 63.750um 5.560um ; paint via3
+box values 63.830um 5.240um 64.150um 5.560um ; paint via3
 box values 21.290um 2.400um 48.290um 2.800um ; paint metal4
 box values 18.490um 1.700um 49.890um 2.100um ; paint metal4
 box values 11.690um 6.600um 55.090um 7.000um ; paint metal4
 box values 14.090um 1.000um 56.690um 1.400um ; paint metal4
 box values 2.290um 4.500um 59.090um 4.900um ; paint metal4
-box values 2.990um 3.800um 39.800um 4.200um ; paint metal4
-box values 4.490um 3.100um 39.000um 3.500um ; paint metal4
+box values 2.990um 3.800um 40.000um 4.200um ; paint metal4
+box values 4.490um 3.100um 39.200um 3.500um ; paint metal4
 box values 5.690um 2.400um 11.490um 2.800um ; paint metal4
 box values 1.690um 1.700um 13.090um 2.100um ; paint metal4
-box values 7.890um 5.900um 60.290um 6.300um ; paint metal4
-box values 9.690um 5.200um 63.890um 5.600um ; paint metal4
-box values 0um 0um 66.400um 8.100um
+box values 7.890um 5.900um 60.690um 6.300um ; paint metal4
+box values 9.690um 5.200um 64.290um 5.600um ; paint metal4
+box values 0um 0um 66.800um 8.100um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
 box values 30.290um 6.600um 30.490um 7.000um ; label q c metal4
 port make 13 ; port q class inout ; port q use signal

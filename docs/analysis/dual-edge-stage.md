@@ -1,7 +1,8 @@
 # Dual-edge stage clocking for the half-rate chain: trials (issue 3, session 4, branch s4-stage)
 
-Status (update at the end of the session): the stage now uses gen/l2f **l2fd** (rev-5 kicks + an SR latch with
-self-timed arming, section "Kept" below) and gen/ff **detff**; it toggles at both event polarities at every corner
+Status (session s4-stage2, rev 2: section "Session s4-stage2" below): the stage uses gen/l2f **l2fd** (rev-5 kicks +
+an SR latch with self-timed arming, section "Kept" below) and gen/ff **detff**; rev 2 took 5.5-9 uA and 28-58 ps off
+converter + flip-flop, which still draw 80-101 uA against the ~50 uA target; it toggles at both event polarities at every corner
 with the four tap -> select cases within 3 ps of each other, but tap -> select is 2-3x the 250 ps limit and the
 converter + flip-flop current is 2-3x the old budget. The first part of this note records the trials that led
 there. All numbers are
@@ -91,6 +92,78 @@ tap -> select q rising / falling 794 +- 27 / 802 +- 24 ps at ss_m20, 458 +- 26 /
 spread at ss_m20 grew to 40 ps (tb_detff_timing): at ss_m20 the toggle loop (q -> d -> latch before the next event,
 T later) has little slack left after an 800 ps tap -> select.
 
+## Session s4-stage2: current and latency of l2fd + detff (rev 2)
+
+Target from the lead: converter + flip-flop <= ~50 uA at every corner, then as much latency off as possible, keeping
+the four-case spread <= 5 ps, 0 missed toggles in the 20-run stage Monte Carlo and setup/hold >= 100 ps.
+**Result: not met for current.** Rev 2 (kept) takes 7.6 / 5.5 / 9.0 uA and 28 / 49 / 58 ps off at tt / ss_m20 / ff_85;
+no variant found in the time reached 50 uA without missing toggles or failing the spread.
+
+Method: the tb_detff_timing bench (as above) run on scratch variants of the two cells, with the xschem netlists'
+diffusion areas added to every device; in some runs the converter's pfets had their own supplies so that its current
+splits into kick + tail / latch + arming / output buffers. Each candidate also went through tb_stage_mc (20 runs,
+seed 1, the stage netlist with the variant converter) at tt, and the kept one at ss_m20 and ff_85 too.
+
+Where the current goes (rev 1, tt, tb_detff_timing): kick + tail 27.4 uA (tail ~26), SR latch + arming 18.1, the two
+buffer stages 15.6 (mostly ck/ckb: ~8.4 um of clocked gate each in the detff), flip-flop 34.4. Every event (781 MHz
+at half rate) costs 1.1 uA per fF charged at 1.4 V; the flip-flop charges q or qb (XOR select 2.4 um + 2 fF + 4
+driver drains + detff_io), the opening half's x/xb (gates of the 1.68/1.26 drivers) and nq, d: ~30 fF, i.e. ~34 uA,
+nearly independent of corner. 50 uA with a 10 uA tail leaves ~36 fF per event for everything else; the clock
+lines and q/qb alone take ~30.
+
+| trial (tb_detff_timing; currents converter + flip-flop) | tt uA / ps | ss_m20 uA / ps | ff_85 uA / ps | verdict |
+|---|---|---|---|---|
+| rev 1 (as committed at eff899c) | 95.5 / 636 | 85.5 / 865 | 110.2 / 490 | reference |
+| tail on vbn (nfet_01v8_lvt 1.44/0.35, ~8 uA), nothing else | toggles 2 of 7 | 2 of 7 | 2 of 7 | kick too weak against the latch |
+| tail on vbn 2.4/0.35 (13 / 16 / 10 uA), low-vt stacks, latch pfets lvt 0.84 | 85.1 / 735 | 84.6 / 843 | 88.5 / 623 | slower kicks |
+| same, tail 3.6/0.35 | 92.9 / 636 | 91.7 / 767 | 95.8 / 538 | |
+| + output drivers 0.84/0.63, latch inverter 0.84/0.42 | 76.7 / 771 | 75.2 / 950 | 79.3 / 648 | spread 71 ps at ss_m20 (toggle loop late) |
+| + smaller clock buffers (0.84/0.42, 0.42/0.42) | 73.9 / 800 | 67.5 / 934 | 76.6 / 662 | missed 2 of 7 toggles at ss_m20 |
+| the "+ output drivers" row with the flip-flop clocked by the latch directly (no buffers) | 71.6 / 728 | 71.2 / 841 | 74.2 / 639 | spread 41 ps at ss_m20 |
+| latch pull-ups gated by the arming nodes (no fight), light drivers and buffers | 62.5 / 860 (tt) | | | slower: the arming node carries the extra gates |
+| two-sided set (la pulled up through pfets gated by not xa, not ea), no buffers, VDD tail | 93.3 / 567 (tt) | | | no current gain |
+| vbn tail 2.4 + low-vt stacks, latch pfets 0.63/0.35, low-vt latch / buffer / detff clocked nfets ("A10") | 81.5 / 685 | 81.2 / 786 | 84.4 / 572 | **tb_stage_mc: 3 of 20 missed at tt** |
+| A10 with a regular-vt pair | 81.8 / 718 | 79.9 / 835 | 83.9 / 597 | 4 of 20 missed |
+| A10 + weak cross pull-downs xa <- xb, xb <- xa (0.42/1 and 0.42/2) | | | | 15 and 17 of 20 missed |
+| A10 with regular stacks, arming pfets 0.84 | 85.2 / 772 | 83.9 / 869 | 85.3 / 698 | 0 of 20, sigma 44-65 ps |
+| VDD-gated tail 0.42/0.5 + the low-vt changes of A10 | 93.9 / 564 | 83.3 / 770 | 111.8 / 398 | 0 of 20 (528 +- 24 ps) |
+| **same with the tail 0.42/0.8 (kept, rev 2)** | **87.9 / 608** | **80.0 / 816** | **101.2 / 432** | **0 of 20 at all three corners** |
+
+Why the vbn tail misses toggles: with less tail current the pair's common source s, which is the kicks' low level,
+sits higher (0.41 V at tt in the stage, against 0.25 V with the VDD-gated tail; 0.48 V at ff_85 even then). The
+arming pfet (regular-vt, gate = kick) then barely turns on: in the failing sample ea had reached 0.34 V 1.2 ns after
+the event (1.03 V in the passing ones) and the next set did not happen. A low-vt arming pfet would re-arm while
+the stale kick still turns the (low-vt) stack on: a false set. The regular-vt arming pfet is what keeps the
+ordering (stack off before re-arm); tests/test_dual_edge.py holds it.
+
+A different structure was tried as a first cut (scratch, VDD tail, tt only, not kept): the kicks gate the flip-flop's
+output stage directly. Per event polarity a pulse NAND(kick, arm delayed by two inverters), a master latch closed
+during the pulse, and a tri-state output (pull-down kick . delayed arm . master, pull-up NAND . master) on q/qb with
+weak keepers; no clock buffers. It toggles at tt with tap -> select 360-430 ps (vs 636), but the q up / q down
+spread is 26-62 ps (the q pull-up, a regular pfet stack, is the slow side and the XOR loads b and bb unequally),
+converter + flip-flop stays at 88-95 uA, and with a vbn tail it missed 2 of 7 toggles at ss_m20. A shared AOI pulse
+for both polarities, DCVS outputs (cross-coupled keepers as the only pull-up) and masters clocked by the kicks were
+slower (500-720 ps) or missed toggles.
+
+Kept (rev 2): l2fd set/reset stacks nfet_01v8_lvt 1.26, latch pfets pfet_01v8_lvt 0.63/0.35, latch nfets and both
+buffer stages' nfets low-vt, tail nfet_01v8 0.42/0.8 gated by VDD (no port change); detff_half's output-driver nfets
+and the latch's clocked input nfet low-vt (c1 is the later, rising clock of each event). Measured by the drivers:
+
+| figure | tt | ss_m20 | ff_85 | rev 1 |
+|---|---|---|---|---|
+| tap -> b/bb, worst of four (gen.ff.measure, ps) | 608.0 | 815.9 | 432.2 | 635.6 / 865.4 / 489.6 |
+| spread of the four (ps) | 1.0 | 1.3 | 0.3 | 1.5 / 3.0 / 1.2 |
+| converter + flip-flop (uA) | 87.9 | 80.0 | 101.2 | 95.5 / 85.5 / 110.2 |
+| stage.tff_clk_q (gen.stage.measure, ps) | 568.8 | 751.3 | 414.4 | 590.1 / 800.3 / 459.8 |
+| stage current, t = 0 (uA) | 117.8 | 129.4 | 113.9 | 125.0 / 134.3 / 122.1 |
+| setup / hold margin (ps) | 366.5 / 379.1 | 281.1 / 397.3 | 423.2 / 366.8 | unchanged |
+| tb_stage_mc, missed toggles of 20 | 0 (driver) | 0 (by hand) | 0 (by hand) | 0 / 0 / 0 |
+| tap -> select, q rising / falling (MC mean +- sigma, ps) | 569 +- 25 / 579 +- 30 | 748 +- 33 / 764 +- 32 | 414 +- 34 / 408 +- 30 | 591 +- 19 / 588 +- 21 (tt) |
+
+The ss_m20 and ff_85 Monte Carlo ran by hand on a scratch copy of the stage netlist (detff rev 2) with the rev-2
+converter devices swapped in, 20 runs, seed 1, Vctl 0.644 / 1.046 V (the driver runs tt only).
+datael.taux_range_low at ss_m20 moved from 337.8 to 339.4 ps (limit 340): it passes with 0.6 ps to spare.
+
 ## What the next session should try
 
 1. (Done, see "Kept".) Start-up: the SR latch's DC point is its metastable one; the stage benches start it with
@@ -108,3 +181,8 @@ T later) has little slack left after an 800 ps tap -> select.
 4. The ff_85 q up/down difference (46 ps) comes from the q/qb crossing being set by the slow edge through
    different devices (pull-up vs pull-down of the tri-state inverter); it goes away once the crossing follows
    fast edges only.
+5. (s4-stage2) Current: the flip-flop's ~34 uA is charge per event (q/qb with the 2.4 um XOR select, the drivers'
+   gates and drains); 50 uA for converter + flip-flop needs a flip-flop with about half the switched capacitance
+   and no clock buffers. The kick-driven output stage (section above) removes the buffers and is fast; it needs a
+   q pull-up as strong as its pull-down (q up / q down spread) and a tail whose low level lets the arming pfets
+   re-arm (a vbn tail raised it to 0.41-0.51 V under mismatch).

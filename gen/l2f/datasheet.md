@@ -39,19 +39,21 @@ fallen, so both clock edges of an event follow that event's fast kick, the same 
 (docs/analysis/dual-edge-stage.md has the topologies tried before). ck = la and ckb = lb through two
 inverters each: the falling clock comes from the node the stack pulls down and leads; the rising one follows
 once the latch has flipped (ck and ckb overlap low, never high, as the detff's C2MOS latches need).
+Rev 2: low-vt set/reset stacks, latch nfets and buffer nfets, latch pfets pfet_01v8_lvt 0.63/0.35 (the regular
+ones waited for the falling latch node to pass ~0.5 V), tail nfet_01v8 0.42/0.8 gated by VDD (rev 1: L 0.5).
 Bench tb_l2fd_delay: differential half-rate input Vctl..VDD (2.56 ns period, 80 ps edges), load = a detff
 (its q/qb 8 fF) plus 2 fF on ck and ckb. Static current = the tail (nt, as rev 5). Not a spec row.
 
 | figure | tt | ss_m20 | ff_85 |
 |---|---|---|---|
-| rising tap event -> ck rising 50 % (ps) | 529.8 | 693.3 | 408.5 |
-| rising tap event -> ckb falling 50 % (ps) | 390.9 | 486.0 | 305.0 |
-| falling tap event -> ck falling 50 % (ps) | 392.3 | 485.0 | 304.1 |
-| falling tap event -> ckb rising 50 % (ps) | 530.0 | 693.9 | 408.0 |
-| rising tap event -> ck/ckb crossing (ps) | 461.6 | 586.1 | 359.2 |
-| falling tap event -> ck/ckb crossing (ps) | 462.1 | 588.3 | 358.8 |
-| average supply current, half rate, load toggling (uA) | 60.3 | 53.2 | 70.5 |
-| supply current 1 ns after an event (uA) | 25.9 | 20.7 | 33.8 |
+| rising tap event -> ck rising 50 % (ps) | 532.9 | 656.6 | 416.2 |
+| rising tap event -> ckb falling 50 % (ps) | 359.4 | 446.1 | 263.6 |
+| falling tap event -> ck falling 50 % (ps) | 360.6 | 446.5 | 264.4 |
+| falling tap event -> ckb rising 50 % (ps) | 533.7 | 655.8 | 417.3 |
+| rising tap event -> ck/ckb crossing (ps) | 452.9 | 548.4 | 349.8 |
+| falling tap event -> ck/ckb crossing (ps) | 453.7 | 547.8 | 350.5 |
+| average supply current, half rate, load toggling (uA) | 54.4 | 48.8 | 62.9 |
+| supply current 1 ns after an event (uA) | 24.7 | 19.7 | 28.9 |
 
 
 ![l2fd](figures/l2fd.png)
