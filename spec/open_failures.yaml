@@ -16,9 +16,9 @@ open:
    reason: "as tt; at ss the 0.43 V fast end (<= 272 ps) also needs the wide loads (1.6 um) that set this current"}
 - {id: dcell.current, corner: ff_85, view: schematic, issue: 3, measured: 20.7,
    reason: "as tt"}
-- {id: stage.tff_clk_q, corner: tt, view: schematic, issue: 3, measured: 568.8,
-   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4, rev 2 with low-vt devices in the event path: -21 / -49 / -45 ps). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials, including a first cut that sets q/qb from the kicks directly (360-430 ps at tt, not yet robust), in docs/analysis/dual-edge-stage.md"}
-- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 751.3,
-   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4, rev 2 with low-vt devices in the event path: -21 / -49 / -45 ps). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials, including a first cut that sets q/qb from the kicks directly (360-430 ps at tt, not yet robust), in docs/analysis/dual-edge-stage.md"}
-- {id: stage.tff_clk_q, corner: ff_85, view: schematic, issue: 3, measured: 414.4,
-   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4, rev 2 with low-vt devices in the event path: -21 / -49 / -45 ps). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials, including a first cut that sets q/qb from the kicks directly (360-430 ps at tt, not yet robust), in docs/analysis/dual-edge-stage.md"}
+- {id: stage.tff_clk_q, corner: tt, view: schematic, issue: 3, measured: 571.8,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4, rev 2 with low-vt devices in the event path: -18 / -46 / -42 ps). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials, including a first cut that sets q/qb from the kicks directly (360-430 ps at tt, not yet robust), in docs/analysis/dual-edge-stage.md"}
+- {id: stage.tff_clk_q, corner: ss_m20, view: schematic, issue: 3, measured: 753.8,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4, rev 2 with low-vt devices in the event path: -18 / -46 / -42 ps). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials, including a first cut that sets q/qb from the kicks directly (360-430 ps at tt, not yet robust), in docs/analysis/dual-edge-stage.md"}
+- {id: stage.tff_clk_q, corner: ff_85, view: schematic, issue: 3, measured: 418.1,
+   reason: "half-rate chain: every tap edge is an event, so the stage uses the dual-edge converter l2fd and flip-flop detff (gen/l2f, gen/ff; issue 3 session 4, rev 2 with low-vt devices in the event path: -18 / -46 / -42 ps). tap -> XOR select is five to six gates at 1.4 V (rev-5 kick, SR latch, two clock buffers, tri-state driver into the 2.4 um select): the four cases agree within 2 ps but the old single-edge path was three gates. Trials, including a first cut that sets q/qb from the kicks directly (360-430 ps at tt, not yet robust), in docs/analysis/dual-edge-stage.md"}

@@ -32,12 +32,12 @@ C {lab_pin.sym} 680 -30 0 0 {name=l_L1N_D lab=l2}
 C {lab_pin.sym} 640 0 0 1 {name=l_L1N_G lab=d}
 C {lab_pin.sym} 680 30 0 0 {name=l_L1N_S lab=vss}
 C {lab_pin.sym} 680 0 0 0 {name=l_L1N_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MIP W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MIP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l_IP_D lab=xb}
 C {lab_pin.sym} 860 0 0 1 {name=l_IP_G lab=x}
 C {lab_pin.sym} 900 30 0 0 {name=l_IP_S lab=vdd}
 C {lab_pin.sym} 900 0 0 0 {name=l_IP_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MIN W=0.63 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_IN_D lab=xb}
 C {lab_pin.sym} 1080 0 0 1 {name=l_IN_G lab=x}
 C {lab_pin.sym} 1120 30 0 0 {name=l_IN_S lab=vss}
@@ -62,42 +62,42 @@ C {lab_pin.sym} 680 130 0 0 {name=l_F1N_D lab=f2}
 C {lab_pin.sym} 640 160 0 1 {name=l_F1N_G lab=xb}
 C {lab_pin.sym} 680 190 0 0 {name=l_F1N_S lab=vss}
 C {lab_pin.sym} 680 160 0 0 {name=l_F1N_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 880 160 0 0 {name=MQ1P W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 160 0 0 {name=MQ1P W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 130 0 0 {name=l_Q1P_D lab=q1}
 C {lab_pin.sym} 860 160 0 1 {name=l_Q1P_G lab=x}
 C {lab_pin.sym} 900 190 0 0 {name=l_Q1P_S lab=vdd}
 C {lab_pin.sym} 900 160 0 0 {name=l_Q1P_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=MQ2P W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=MQ2P W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 0 {name=l_Q2P_D lab=q}
 C {lab_pin.sym} 1080 160 0 1 {name=l_Q2P_G lab=c2}
 C {lab_pin.sym} 1120 190 0 0 {name=l_Q2P_S lab=q1}
 C {lab_pin.sym} 1120 160 0 0 {name=l_Q2P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MQ2N W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MQ2N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l_Q2N_D lab=q}
 C {lab_pin.sym} -20 320 0 1 {name=l_Q2N_G lab=c1}
 C {lab_pin.sym} 20 350 0 0 {name=l_Q2N_S lab=q2}
 C {lab_pin.sym} 20 320 0 0 {name=l_Q2N_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 320 0 0 {name=MQ1N W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 320 0 0 {name=MQ1N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 290 0 0 {name=l_Q1N_D lab=q2}
 C {lab_pin.sym} 200 320 0 1 {name=l_Q1N_G lab=x}
 C {lab_pin.sym} 240 350 0 0 {name=l_Q1N_S lab=vss}
 C {lab_pin.sym} 240 320 0 0 {name=l_Q1N_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 440 320 0 0 {name=MR1P W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 320 0 0 {name=MR1P W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 290 0 0 {name=l_R1P_D lab=r1}
 C {lab_pin.sym} 420 320 0 1 {name=l_R1P_G lab=xb}
 C {lab_pin.sym} 460 350 0 0 {name=l_R1P_S lab=vdd}
 C {lab_pin.sym} 460 320 0 0 {name=l_R1P_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 660 320 0 0 {name=MR2P W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 320 0 0 {name=MR2P W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 290 0 0 {name=l_R2P_D lab=qb}
 C {lab_pin.sym} 640 320 0 1 {name=l_R2P_G lab=c2}
 C {lab_pin.sym} 680 350 0 0 {name=l_R2P_S lab=r1}
 C {lab_pin.sym} 680 320 0 0 {name=l_R2P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 320 0 0 {name=MR2N W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 320 0 0 {name=MR2N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 290 0 0 {name=l_R2N_D lab=qb}
 C {lab_pin.sym} 860 320 0 1 {name=l_R2N_G lab=c1}
 C {lab_pin.sym} 900 350 0 0 {name=l_R2N_S lab=r2}
 C {lab_pin.sym} 900 320 0 0 {name=l_R2N_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=MR1N W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=MR1N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 0 {name=l_R1N_D lab=r2}
 C {lab_pin.sym} 1080 320 0 1 {name=l_R1N_G lab=xb}
 C {lab_pin.sym} 1120 350 0 0 {name=l_R1N_S lab=vss}

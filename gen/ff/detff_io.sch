@@ -41,22 +41,22 @@ C {lab_pin.sym} 1120 -30 0 0 {name=l_SBP_D lab=nqb}
 C {lab_pin.sym} 1080 0 0 1 {name=l_SBP_G lab=qb}
 C {lab_pin.sym} 1120 30 0 0 {name=l_SBP_S lab=vdd}
 C {lab_pin.sym} 1120 0 0 0 {name=l_SBP_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MG1N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MG1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l_G1N_D lab=d}
 C {lab_pin.sym} -20 160 0 1 {name=l_G1N_G lab=t}
 C {lab_pin.sym} 20 190 0 0 {name=l_G1N_S lab=nq}
 C {lab_pin.sym} 20 160 0 0 {name=l_G1N_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 160 0 0 {name=MG1P W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 220 160 0 0 {name=MG1P W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 130 0 0 {name=l_G1P_D lab=d}
 C {lab_pin.sym} 200 160 0 1 {name=l_G1P_G lab=tb}
 C {lab_pin.sym} 240 190 0 0 {name=l_G1P_S lab=nq}
 C {lab_pin.sym} 240 160 0 0 {name=l_G1P_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MG0N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=MG0N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 130 0 0 {name=l_G0N_D lab=d}
 C {lab_pin.sym} 420 160 0 1 {name=l_G0N_G lab=tb}
 C {lab_pin.sym} 460 190 0 0 {name=l_G0N_S lab=nqb}
 C {lab_pin.sym} 460 160 0 0 {name=l_G0N_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 660 160 0 0 {name=MG0P W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 160 0 0 {name=MG0P W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 130 0 0 {name=l_G0P_D lab=d}
 C {lab_pin.sym} 640 160 0 1 {name=l_G0P_G lab=t}
 C {lab_pin.sym} 680 190 0 0 {name=l_G0P_S lab=nqb}

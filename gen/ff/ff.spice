@@ -71,22 +71,24 @@ xl1p l1 d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 xl2p x c1 l1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 xl2n x c2 l2 vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 xl1n l2 d vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-xip xb x vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
-xin xb x vss vss sky130_fd_pr__nfet_01v8 W=0.63 L=0.15
+xip xb x vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+xin xb x vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 xf1p f1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xf2p x c2 f1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 xf2n x c1 f2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 xf1n f2 xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* output tri-state inverters (on while c1 high): q = not x, qb = not xb; their nfets and the latch's clocked input
-* nfet are nfet_01v8_lvt (rev 2): c1 is the late, rising clock of each event, so they conduct earlier on its edge
-xq1p q1 x vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-xq2p q c2 q1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-xq2n q c1 q2 vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
-xq1n q2 x vss vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
-xr1p r1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-xr2p qb c2 r1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-xr2n qb c1 r2 vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
-xr1n r2 xb vss vss sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15
+* output tri-state inverters (on while c1 high): q = not x, qb = not xb (rev 2: 1.26/0.84, inverter 0.84/0.42, d mux
+* 0.42: -6.4 to -6.9 uA, +8-10 ps; 1.05/0.70 took the q up / q down spread at ss_m20 to 9 ps); their nfets and the
+* latch's clocked input nfet are nfet_01v8_lvt (rev 2): c1 is the late, rising clock of each event, so they
+* conduct earlier on its edge
+xq1p q1 x vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+xq2p q c2 q1 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+xq2n q c1 q2 vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
+xq1n q2 x vss vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
+xr1p r1 xb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+xr2p qb c2 r1 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+xr2n qb c1 r2 vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
+xr1n r2 xb vss vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 .ends detff_half
 
 .subckt detff_io t q qb d vdd vss
@@ -97,10 +99,10 @@ xsqp nq q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 xsbn nqb qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 xsbp nqb qb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * t = 1: d = nq (= qb); t = 0: d = nqb (= q)
-xg1n d t nq vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-xg1p d tb nq vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-xg0n d tb nqb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-xg0p d t nqb vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+xg1n d t nq vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xg1p d tb nq vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+xg0n d tb nqb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+xg0p d t nqb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 .ends detff_io
 
 .subckt detff t ck ckb q qb vdd vss

@@ -40,7 +40,7 @@ def detff_half() -> tuple[RowCell, Path]:
     return RowCell("detff_half", devices(sch, "detff_half"), ["d", "c1", "c2", "q", "qb", "vdd", "vss"],
                    {"n": ["ML1N", "ML2N", "MF2N", "MF1N", "MIN", "MQ1N", "MQ2N", "MR2N", "MR1N"],
                     "p": ["ML1P", "ML2P", "MF2P", "MF1P", "MIP", "MQ1P", "MQ2P", "MR2P", "MR1P"]},
-                   shifts=12, align=True), sch
+                   shifts=12), sch     # unaligned: 16.4 um against 19.2 aligned with the rev-2 sizes
 
 
 def detff_io() -> tuple[RowCell, Path]:

@@ -23,31 +23,31 @@ box values 0 0 0 0 ; getcell detff_io 0 child 0 0 parent 53.200um 0.000um
 identify xtio ; select clear
 box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 0.000um 8.100um
 identify xta ; select clear
-box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 18.000um 8.100um
+box values 0 0 0 0 ; getcell detff_half v child 0 0 parent 16.400um 8.100um
 identify xtb ; select clear
-box values 0 0 0 0 ; getcell l2fd v child 0 0 parent 36.400um 8.100um
+box values 0 0 0 0 ; getcell l2fd v child 0 0 parent 33.200um 8.100um
 identify xl ; select clear
 box values 16.000um 1.860um 16.800um 4.375um ; paint nwell
 box values 52.800um 1.860um 53.200um 4.375um ; paint nwell
-box values 36.000um 3.725um 36.400um 6.240um ; paint nwell
+box values 32.800um 3.725um 33.200um 6.240um ; paint nwell
 box values 16.000um -0.145um 16.800um 0.145um ; paint psubdiff
 box values 52.800um -0.145um 53.200um 0.145um ; paint psubdiff
-box values 36.000um 7.955um 36.400um 8.245um ; paint psubdiff
+box values 32.800um 7.955um 33.200um 8.245um ; paint psubdiff
 box values 16.200um 3.905um 16.600um 4.195um ; paint nsubdiff
 box values 53.000um 3.905um 53.000um 4.195um ; paint nsubdiff
-box values 36.200um 3.905um 36.200um 4.195um ; paint nsubdiff
+box values 33.000um 3.905um 33.000um 4.195um ; paint nsubdiff
 box values 16.000um -0.085um 16.800um 0.085um ; paint locali
 box values 16.000um 3.965um 16.800um 4.135um ; paint locali
 box values 52.800um -0.085um 53.200um 0.085um ; paint locali
 box values 52.800um 3.965um 53.200um 4.135um ; paint locali
-box values 36.000um 8.015um 36.400um 8.185um ; paint locali
-box values 36.000um 3.965um 36.400um 4.135um ; paint locali
+box values 32.800um 8.015um 33.200um 8.185um ; paint locali
+box values 32.800um 3.965um 33.200um 4.135um ; paint locali
 box values 16.000um -0.240um 16.800um 0.240um ; paint metal1
 box values 16.000um 3.810um 16.800um 4.290um ; paint metal1
 box values 52.800um -0.240um 53.200um 0.240um ; paint metal1
 box values 52.800um 3.810um 53.200um 4.290um ; paint metal1
-box values 36.000um 7.860um 36.400um 8.340um ; paint metal1
-box values 36.000um 3.810um 36.400um 4.290um ; paint metal1
+box values 32.800um 7.860um 33.200um 8.340um ; paint metal1
+box values 32.800um 3.810um 33.200um 4.290um ; paint metal1
 box values 0.600um -0.200um 1.000um 0.200um ; paint metal1
 box values 0.600um 3.850um 1.000um 4.250um ; paint metal1
 box values 0.170um -0.130um 0.430um 0.130um ; paint via1
@@ -63,35 +63,35 @@ box values 18.650um 2.930um 18.930um 3.210um ; paint via2
 box values 49.450um 1.250um 49.730um 1.530um ; paint via2
 box values 30.250um 2.090um 30.530um 2.370um ; paint via2
 box values 54.650um 2.510um 54.930um 2.790um ; paint via2
-box values 11.850um 6.570um 12.130um 6.850um ; paint via2
-box values 29.550um 6.570um 29.830um 6.850um ; paint via2
+box values 8.450um 7.410um 8.730um 7.690um ; paint via2
+box values 24.850um 7.410um 25.130um 7.690um ; paint via2
 box values 32.650um 1.670um 32.930um 1.950um ; paint via2
 box values 56.250um 0.830um 56.530um 1.110um ; paint via2
-box values 14.250um 6.570um 14.530um 6.850um ; paint via2
-box values 31.950um 6.570um 32.230um 6.850um ; paint via2
+box values 10.450um 4.890um 10.730um 5.170um ; paint via2
+box values 26.850um 4.890um 27.130um 5.170um ; paint via2
 box values 58.650um 2.510um 58.930um 2.790um ; paint via2
-box values 2.450um 5.730um 2.730um 6.010um ; paint via2
-box values 20.450um 5.730um 20.730um 6.010um ; paint via2
-box values 3.150um 1.670um 3.430um 1.950um ; paint via2
-box values 39.560um 6.150um 39.840um 6.430um ; paint via2
+box values 2.050um 6.990um 2.330um 7.270um ; paint via2
+box values 18.450um 6.990um 18.730um 7.270um ; paint via2
+box values 3.050um 1.670um 3.330um 1.950um ; paint via2
+box values 36.360um 6.150um 36.640um 6.430um ; paint via2
 box values 4.650um 1.250um 4.930um 1.530um ; paint via2
-box values 38.760um 6.990um 39.040um 7.270um ; paint via2
+box values 35.560um 6.990um 35.840um 7.270um ; paint via2
 box values 17.950um 1.670um 18.230um 1.950um ; paint via2
 box values 19.350um 1.250um 19.630um 1.530um ; paint via2
 box values 5.850um 2.510um 6.130um 2.790um ; paint via2
-box values 11.050um 1.670um 11.330um 1.950um ; paint via2
+box values 11.150um 1.670um 11.430um 1.950um ; paint via2
 box values 1.850um 2.510um 2.130um 2.790um ; paint via2
 box values 12.650um 1.250um 12.930um 1.530um ; paint via2
 box values 50.650um 2.510um 50.930um 2.790um ; paint via2
 box values 46.650um 2.510um 46.930um 2.790um ; paint via2
-box values 13.550um 2.510um 13.830um 2.790um ; paint via2
-box values 9.850um 2.510um 10.130um 2.790um ; paint via2
-box values 8.050um 6.150um 8.330um 6.430um ; paint via2
-box values 27.850um 5.310um 28.130um 5.590um ; paint via2
-box values 60.250um 6.990um 60.530um 7.270um ; paint via2
-box values 9.850um 5.310um 10.130um 5.590um ; paint via2
-box values 26.050um 6.150um 26.330um 6.430um ; paint via2
-box values 63.850um 4.890um 64.130um 5.170um ; paint via2
+box values 13.850um 2.510um 14.130um 2.790um ; paint via2
+box values 9.750um 2.510um 10.030um 2.790um ; paint via2
+box values 5.050um 5.310um 5.330um 5.590um ; paint via2
+box values 23.650um 5.730um 23.930um 6.010um ; paint via2
+box values 57.050um 6.990um 57.330um 7.270um ; paint via2
+box values 7.250um 5.730um 7.530um 6.010um ; paint via2
+box values 21.450um 5.310um 21.730um 5.590um ; paint via2
+box values 60.650um 4.890um 60.930um 5.170um ; paint via2
 box values 56.950um 1.670um 57.230um 1.950um ; paint via2
 box values 3.860um 3.350um 4.140um 3.630um ; paint via2
 box values 30.660um 0.410um 30.940um 0.690um ; paint via2
@@ -101,37 +101,37 @@ box values 21.390um 2.015um 21.790um 2.815um ; paint metal3
 box values 47.790um 1.610um 48.190um 2.800um ; paint metal3
 box values 18.590um 1.700um 18.990um 3.270um ; paint metal3
 box values 49.390um 1.190um 49.790um 2.100um ; paint metal3
-box values 30.190um 2.030um 30.590um 7.000um ; paint metal3
-box values 54.590um 2.450um 54.990um 7.000um ; paint metal3
-box values 11.790um 6.355um 12.190um 7.155um ; paint metal3
-box values 29.490um 6.355um 29.890um 7.155um ; paint metal3
+box values 30.190um 2.030um 30.590um 3.500um ; paint metal3
+box values 54.590um 2.450um 54.990um 3.500um ; paint metal3
+box values 8.390um 3.100um 8.790um 7.750um ; paint metal3
+box values 24.790um 3.100um 25.190um 7.750um ; paint metal3
 box values 32.590um 1.000um 32.990um 2.010um ; paint metal3
 box values 56.190um 0.685um 56.590um 1.485um ; paint metal3
-box values 14.190um 1.000um 14.590um 6.910um ; paint metal3
-box values 31.890um 1.000um 32.290um 6.910um ; paint metal3
-box values 58.590um 2.450um 58.990um 4.900um ; paint metal3
-box values 2.390um 4.500um 2.790um 6.070um ; paint metal3
-box values 20.390um 4.500um 20.790um 6.070um ; paint metal3
-box values 3.090um 1.610um 3.490um 4.200um ; paint metal3
-box values 39.500um 3.800um 39.900um 6.490um ; paint metal3
-box values 4.590um 1.190um 4.990um 3.500um ; paint metal3
-box values 38.700um 3.100um 39.100um 7.330um ; paint metal3
+box values 10.390um 1.000um 10.790um 5.230um ; paint metal3
+box values 26.790um 1.000um 27.190um 5.230um ; paint metal3
+box values 58.590um 2.450um 58.990um 5.600um ; paint metal3
+box values 1.990um 5.200um 2.390um 7.330um ; paint metal3
+box values 18.390um 5.200um 18.790um 7.330um ; paint metal3
+box values 2.990um 1.610um 3.390um 4.200um ; paint metal3
+box values 36.300um 3.800um 36.700um 6.490um ; paint metal3
+box values 4.590um 1.190um 4.990um 4.900um ; paint metal3
+box values 35.500um 4.500um 35.900um 7.330um ; paint metal3
 box values 17.890um 1.410um 18.290um 2.210um ; paint metal3
 box values 19.290um 0.990um 19.690um 1.790um ; paint metal3
 box values 5.790um 2.225um 6.190um 3.025um ; paint metal3
-box values 10.990um 1.610um 11.390um 2.800um ; paint metal3
+box values 11.090um 1.610um 11.490um 2.800um ; paint metal3
 box values 1.790um 1.700um 2.190um 2.850um ; paint metal3
 box values 12.590um 1.190um 12.990um 2.100um ; paint metal3
 box values 50.590um 2.250um 50.990um 3.050um ; paint metal3
 box values 46.590um 2.250um 46.990um 3.050um ; paint metal3
-box values 13.490um 2.250um 13.890um 3.050um ; paint metal3
-box values 9.790um 2.250um 10.190um 3.050um ; paint metal3
-box values 7.990um 5.795um 8.390um 6.595um ; paint metal3
-box values 27.790um 5.250um 28.190um 6.300um ; paint metal3
-box values 60.190um 5.900um 60.590um 7.330um ; paint metal3
-box values 9.790um 5.025um 10.190um 5.825um ; paint metal3
-box values 25.990um 5.200um 26.390um 6.490um ; paint metal3
-box values 63.790um 4.815um 64.190um 5.615um ; paint metal3
+box values 13.790um 2.250um 14.190um 3.050um ; paint metal3
+box values 9.690um 2.250um 10.090um 3.050um ; paint metal3
+box values 4.990um 5.250um 5.390um 7.000um ; paint metal3
+box values 23.590um 5.670um 23.990um 7.000um ; paint metal3
+box values 56.990um 6.565um 57.390um 7.365um ; paint metal3
+box values 7.190um 5.585um 7.590um 6.385um ; paint metal3
+box values 21.390um 5.250um 21.790um 6.300um ; paint metal3
+box values 60.590um 4.830um 60.990um 6.300um ; paint metal3
 box values 56.890um 1.410um 57.290um 2.210um ; paint metal3
 box values 3.800um 3.090um 4.200um 3.890um ; paint metal3
 box values 30.600um 0.150um 31.000um 0.950um ; paint metal3
@@ -140,51 +140,51 @@ box values 21.430um 2.440um 21.750um 2.760um ; paint via3
 box values 47.830um 2.440um 48.150um 2.760um ; paint via3
 box values 18.630um 1.740um 18.950um 2.060um ; paint via3
 box values 49.430um 1.740um 49.750um 2.060um ; paint via3
-box values 30.230um 6.640um 30.550um 6.960um ; paint via3
-box values 54.630um 6.640um 54.950um 6.960um ; paint via3
-box values 11.830um 6.640um 12.150um 6.960um ; paint via3
-box values 29.530um 6.640um 29.850um 6.960um ; paint via3
+box values 30.230um 3.140um 30.550um 3.460um ; paint via3
+box values 54.630um 3.140um 54.950um 3.460um ; paint via3
+box values 8.430um 3.140um 8.750um 3.460um ; paint via3
+box values 24.830um 3.140um 25.150um 3.460um ; paint via3
 box values 32.630um 1.040um 32.950um 1.360um ; paint via3
 box values 56.230um 1.040um 56.550um 1.360um ; paint via3
-box values 14.230um 1.040um 14.550um 1.360um ; paint via3
-box values 31.930um 1.040um 32.250um 1.360um ; paint via3
-box values 58.630um 4.540um 58.950um 4.860um ; paint via3
-box values 2.430um 4.540um 2.750um 4.860um ; paint via3
-box values 20.430um 4.540um 20.750um 4.860um ; paint via3
-box values 3.130um 3.840um 3.450um 4.160um ; paint via3
-box values 39.540um 3.840um 39.860um 4.160um ; paint via3
-box values 4.630um 3.140um 4.950um 3.460um ; paint via3
-box values 38.740um 3.140um 39.060um 3.460um ; paint via3
+box values 10.430um 1.040um 10.750um 1.360um ; paint via3
+box values 26.830um 1.040um 27.150um 1.360um ; paint via3
+box values 58.630um 5.240um 58.950um 5.560um ; paint via3
+box values 2.030um 5.240um 2.350um 5.560um ; paint via3
+box values 18.430um 5.240um 18.750um 5.560um ; paint via3
+box values 3.030um 3.840um 3.350um 4.160um ; paint via3
+box values 36.340um 3.840um 36.660um 4.160um ; paint via3
+box values 4.630um 4.540um 4.950um 4.860um ; paint via3
+box values 35.540um 4.540um 35.860um 4.860um ; paint via3
 box values 5.830um 2.440um 6.150um 2.760um ; paint via3
-box values 11.030um 2.440um 11.350um 2.760um ; paint via3
+box values 11.130um 2.440um 11.450um 2.760um ; paint via3
 box values 1.830um 1.740um 2.150um 2.060um ; paint via3
 box values 12.630um 1.740um 12.950um 2.060um ; paint via3
-box values 8.030um 5.940um 8.350um 6.260um ; paint via3
-box values 27.830um 5.940um 28.150um 6.260um ; paint via3
-box values 60.230um 5.940um 60.550um 6.260um ; paint via3
-box values 9.830um 5.240um 10.150um 5.560um ; paint via3
-box values 26.030um 5.240um 26.350um 5.560um ; paint via3
-box values 63.830um 5.240um 64.150um 5.560um ; paint via3
+box values 5.030um 6.640um 5.350um 6.960um ; paint via3
+box values 23.630um 6.640um 23.950um 6.960um ; paint via3
+box values 57.030um 6.640um 57.350um 6.960um ; paint via3
+box values 7.230um 5.940um 7.550um 6.260um ; paint via3
+box values 21.430um 5.940um 21.750um 6.260um ; paint via3
+box values 60.630um 5.940um 60.950um 6.260um ; paint via3
 box values 21.290um 2.400um 48.290um 2.800um ; paint metal4
 box values 18.490um 1.700um 49.890um 2.100um ; paint metal4
-box values 11.690um 6.600um 55.090um 7.000um ; paint metal4
-box values 14.090um 1.000um 56.690um 1.400um ; paint metal4
-box values 2.290um 4.500um 59.090um 4.900um ; paint metal4
-box values 2.990um 3.800um 40.000um 4.200um ; paint metal4
-box values 4.490um 3.100um 39.200um 3.500um ; paint metal4
-box values 5.690um 2.400um 11.490um 2.800um ; paint metal4
+box values 8.290um 3.100um 55.090um 3.500um ; paint metal4
+box values 10.290um 1.000um 56.690um 1.400um ; paint metal4
+box values 1.890um 5.200um 59.090um 5.600um ; paint metal4
+box values 2.890um 3.800um 36.800um 4.200um ; paint metal4
+box values 4.490um 4.500um 36.000um 4.900um ; paint metal4
+box values 5.690um 2.400um 11.590um 2.800um ; paint metal4
 box values 1.690um 1.700um 13.090um 2.100um ; paint metal4
-box values 7.890um 5.900um 60.690um 6.300um ; paint metal4
-box values 9.690um 5.200um 64.290um 5.600um ; paint metal4
-box values 0um 0um 66.800um 8.100um
+box values 4.890um 6.600um 57.490um 7.000um ; paint metal4
+box values 7.090um 5.900um 61.090um 6.300um ; paint metal4
+box values 0um 0um 63.600um 8.100um
 property FIXED_BBOX [lmap v [box values] {expr {$v / 2}}]
-box values 30.290um 6.600um 30.490um 7.000um ; label q c metal4
+box values 30.290um 3.100um 30.490um 3.500um ; label q c metal4
 port make 13 ; port q class inout ; port q use signal
 box values 32.690um 1.000um 32.890um 1.400um ; label qb c metal4
 port make 14 ; port qb class inout ; port qb use signal
-box values 3.190um 3.800um 3.390um 4.200um ; label ckip c metal4
+box values 3.090um 3.800um 3.290um 4.200um ; label ckip c metal4
 port make 1 ; port ckip class inout ; port ckip use signal
-box values 4.690um 3.100um 4.890um 3.500um ; label ckin c metal4
+box values 4.690um 4.500um 4.890um 4.900um ; label ckin c metal4
 port make 2 ; port ckin class inout ; port ckin use signal
 box values 17.990um 1.610um 18.190um 2.010um ; label dip c metal3
 port make 3 ; port dip class inout ; port dip use signal
@@ -194,9 +194,9 @@ box values 50.690um 2.450um 50.890um 2.850um ; label dop c metal3
 port make 11 ; port dop class inout ; port dop use signal
 box values 46.690um 2.450um 46.890um 2.850um ; label don c metal3
 port make 12 ; port don class inout ; port don use signal
-box values 13.590um 2.450um 13.790um 2.850um ; label ckop c metal3
+box values 13.890um 2.450um 14.090um 2.850um ; label ckop c metal3
 port make 9 ; port ckop class inout ; port ckop use signal
-box values 9.890um 2.450um 10.090um 2.850um ; label ckon c metal3
+box values 9.790um 2.450um 9.990um 2.850um ; label ckon c metal3
 port make 10 ; port ckon class inout ; port ckon use signal
 box values 56.990um 1.610um 57.190um 2.010um ; label t c metal3
 port make 5 ; port t class inout ; port t use signal

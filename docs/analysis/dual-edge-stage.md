@@ -1,8 +1,8 @@
 # Dual-edge stage clocking for the half-rate chain: trials (issue 3, session 4, branch s4-stage)
 
 Status (session s4-stage2, rev 2: section "Session s4-stage2" below): the stage uses gen/l2f **l2fd** (rev-5 kicks +
-an SR latch with self-timed arming, section "Kept" below) and gen/ff **detff**; rev 2 took 5.5-9 uA and 28-58 ps off
-converter + flip-flop, which still draw 80-101 uA against the ~50 uA target; it toggles at both event polarities at every corner
+an SR latch with self-timed arming, section "Kept" below) and gen/ff **detff**; rev 2 took 12-15 uA and 20-49 ps off
+converter + flip-flop, which still draw 73-95 uA against the ~50 uA target; it toggles at both event polarities at every corner
 with the four tap -> select cases within 3 ps of each other, but tap -> select is 2-3x the 250 ps limit and the
 converter + flip-flop current is 2-3x the old budget. The first part of this note records the trials that led
 there. All numbers are
@@ -96,7 +96,7 @@ T later) has little slack left after an 800 ps tap -> select.
 
 Target from the lead: converter + flip-flop <= ~50 uA at every corner, then as much latency off as possible, keeping
 the four-case spread <= 5 ps, 0 missed toggles in the 20-run stage Monte Carlo and setup/hold >= 100 ps.
-**Result: not met for current.** Rev 2 (kept) takes 7.6 / 5.5 / 9.0 uA and 28 / 49 / 58 ps off at tt / ss_m20 / ff_85;
+**Result: not met for current.** Rev 2 (kept) takes 14.4 / 12.4 / 15.4 uA and 20 / 39 / 49 ps off at tt / ss_m20 / ff_85;
 no variant found in the time reached 50 uA without missing toggles or failing the spread.
 
 Method: the tb_detff_timing bench (as above) run on scratch variants of the two cells, with the xschem netlists'
@@ -127,7 +127,10 @@ lines and q/qb alone take ~30.
 | A10 + weak cross pull-downs xa <- xb, xb <- xa (0.42/1 and 0.42/2) | | | | 15 and 17 of 20 missed |
 | A10 with regular stacks, arming pfets 0.84 | 85.2 / 772 | 83.9 / 869 | 85.3 / 698 | 0 of 20, sigma 44-65 ps |
 | VDD-gated tail 0.42/0.5 + the low-vt changes of A10 | 93.9 / 564 | 83.3 / 770 | 111.8 / 398 | 0 of 20 (528 +- 24 ps) |
-| **same with the tail 0.42/0.8 (kept, rev 2)** | **87.9 / 608** | **80.0 / 816** | **101.2 / 432** | **0 of 20 at all three corners** |
+| same with the tail 0.42/0.8 | 87.9 / 608 | 80.0 / 816 | 101.2 / 432 | 0 of 20 at all three corners (committed as 6ca21d2) |
+| + detff drivers 1.26/0.84, latch inverter 0.84/0.42, d mux 0.42 (**kept, rev 2**) | **81.1 / 616** | **73.1 / 826** | **94.8 / 441** | **0 of 20 at all three corners** |
+| + drivers 1.05/0.70 instead | 80.6 / 625 | 73.1 / 845 | 94.1 / 448 | spread 9.1 ps at ss_m20 |
+| + output buffers 1.05/0.52 instead of 1.26/0.63 | 80.3 / 626 | 72.4 / 844 | 94.0 / 447 | -0.8 uA for +10-17 ps, spread 4.3 ps at ss_m20: not kept |
 
 Why the vbn tail misses toggles: with less tail current the pair's common source s, which is the kicks' low level,
 sits higher (0.41 V at tt in the stage, against 0.25 V with the VDD-gated tail; 0.48 V at ff_85 even then). The
@@ -146,22 +149,26 @@ for both polarities, DCVS outputs (cross-coupled keepers as the only pull-up) an
 slower (500-720 ps) or missed toggles.
 
 Kept (rev 2): l2fd set/reset stacks nfet_01v8_lvt 1.26, latch pfets pfet_01v8_lvt 0.63/0.35, latch nfets and both
-buffer stages' nfets low-vt, tail nfet_01v8 0.42/0.8 gated by VDD (no port change); detff_half's output-driver nfets
-and the latch's clocked input nfet low-vt (c1 is the later, rising clock of each event). Measured by the drivers:
+buffer stages' nfets low-vt, tail nfet_01v8 0.42/0.8 gated by VDD (no port change); detff_half's output drivers
+1.26 (pfet) / 0.84 (nfet, low-vt), latch inverter 0.84/0.42, the latch's clocked input nfet low-vt (c1 is the later,
+rising clock of each event), detff_io's d mux 0.42. detff_half is now drawn unaligned (16.4 um wide; 19.2 aligned
+with these sizes, 18.0 before): stage_row 63.6 x 8.1 um = 515.2 um2 (was 537.8). Measured by the drivers:
 
 | figure | tt | ss_m20 | ff_85 | rev 1 |
 |---|---|---|---|---|
-| tap -> b/bb, worst of four (gen.ff.measure, ps) | 608.0 | 815.9 | 432.2 | 635.6 / 865.4 / 489.6 |
-| spread of the four (ps) | 1.0 | 1.3 | 0.3 | 1.5 / 3.0 / 1.2 |
-| converter + flip-flop (uA) | 87.9 | 80.0 | 101.2 | 95.5 / 85.5 / 110.2 |
-| stage.tff_clk_q (gen.stage.measure, ps) | 568.8 | 751.3 | 414.4 | 590.1 / 800.3 / 459.8 |
-| stage current, t = 0 (uA) | 117.8 | 129.4 | 113.9 | 125.0 / 134.3 / 122.1 |
-| setup / hold margin (ps) | 366.5 / 379.1 | 281.1 / 397.3 | 423.2 / 366.8 | unchanged |
+| tap -> b/bb, worst of four (gen.ff.measure, ps) | 615.5 | 826.0 | 441.0 | 635.6 / 865.4 / 489.6 |
+| spread of the four (ps) | 1.8 | 2.3 | 0.5 | 1.5 / 3.0 / 1.2 |
+| converter + flip-flop (uA) | 52.6 + 28.5 = 81.1 | 45.6 + 27.5 = 73.1 | 65.1 + 29.7 = 94.8 | 95.5 / 85.5 / 110.2 |
+| stage.tff_clk_q (gen.stage.measure, ps) | 571.8 | 753.8 | 418.1 | 590.1 / 800.3 / 459.8 |
+| stage current, t = 0 (uA) | 116.2 | 127.8 | 112.2 | 125.0 / 134.3 / 122.1 |
+| setup / hold margin (ps) | 366.5 / 358.8 | 281.1 / 397.3 | 423.2 / 358.8 | 366.5 / 379.1, 281.1 / 397.3, 423.2 / 366.8 |
 | tb_stage_mc, missed toggles of 20 | 0 (driver) | 0 (by hand) | 0 (by hand) | 0 / 0 / 0 |
-| tap -> select, q rising / falling (MC mean +- sigma, ps) | 569 +- 25 / 579 +- 30 | 748 +- 33 / 764 +- 32 | 414 +- 34 / 408 +- 30 | 591 +- 19 / 588 +- 21 (tt) |
+| tap -> select, q rising / falling (MC mean +- sigma, ps) | 571 +- 25 / 583 +- 29 | 759 +- 35 / 763 +- 31 | 419 +- 33 / 420 +- 29 | 591 +- 19 / 588 +- 21 (tt) |
+| l2fd alone, tb_l2fd_delay: ck/ckb crossing (ps) / average current (uA) | 450 / 52.8 | 544 / 47.4 | 346 / 61.4 | 462 / 60.3, 587 / 53.2, 359 / 70.5 |
 
-The ss_m20 and ff_85 Monte Carlo ran by hand on a scratch copy of the stage netlist (detff rev 2) with the rev-2
-converter devices swapped in, 20 runs, seed 1, Vctl 0.644 / 1.046 V (the driver runs tt only).
+The ss_m20 and ff_85 Monte Carlo ran by hand (tb_stage_mc through runner.split_mc, 20 runs, seed 1, Vctl 0.644 /
+1.039 V) on a scratch copy of the stage netlist with the rev-2 converter and the rev-2 flip-flop devices swapped in
+(the driver runs tt only); the same check of the intermediate state (flip-flop drivers 1.68/1.26) gave 0 of 20 too.
 datael.taux_range_low at ss_m20 moved from 337.8 to 339.4 ps (limit 340): it passes with 0.6 ps to spare.
 
 ## What the next session should try

@@ -73,8 +73,8 @@ Outside the spec limit: tff_clk_q at ss_m20.
 Schematic detff.sch (`python -m gen.ff.mksch` from ff.spice): two identical halves detff_half (one drawn cell;
 half xa with c1 = ck captures at ck rising and drives q/qb while ck is high, half xb with the clocks swapped)
 and detff_io (d = t ? qb : q through equal inverters on q and qb). C2MOS latches, tri-state output drivers
-(pfets 1.68, nfets 1.26; rev 2: their nfets and the latch's clocked input nfet low-vt, as c1 is the later,
-rising clock of each event): 46 devices. The q and qb drivers are identical, so the b/bb crossing is the same for
+(rev 2: pfets 1.26, nfets 0.84 and low-vt, as is the latch's clocked input nfet: c1 is the later, rising clock
+of each event; rev 1: 1.68/1.26 regular-vt): 46 devices. The q and qb drivers are identical, so the b/bb crossing is the same for
 q rising and falling; the halves are identical, so it is the same for both event polarities when ck/ckb are.
 Bench tb_detff_timing: ideal half-rate differential source -> four dcells -> tap (also loaded by the stage's
 clock element and 3.2 fF per side) -> l2fd -> detff -> a gen/xor select (+2 fF each); t high except at one
@@ -85,17 +85,17 @@ flip-flop <= 50 uA at every corner (old l2f + tff: 39 uA at tt).
 
 | figure | tt | ss_m20 | ff_85 |
 |---|---|---|---|
-| tap -> b/bb, rising event, q up (ps) | 608.0 | 815.6 | 431.9 |
-| tap -> b/bb, rising event, q down (ps) | 607.0 | 815.9 | 432.2 |
-| tap -> b/bb, falling event, q up (ps) | 607.2 | 815.0 | 432.1 |
-| tap -> b/bb, falling event, q down (ps) | 607.5 | 814.6 | 431.9 |
-| spread of the four (ps) | 1.0 | 1.3 | 0.3 |
-| tap -> ck/ckb crossing (ps) | 454.1 | 597.7 | 314.3 |
+| tap -> b/bb, rising event, q up (ps) | 614.9 | 826.0 | 440.7 |
+| tap -> b/bb, rising event, q down (ps) | 614.3 | 825.2 | 440.8 |
+| tap -> b/bb, falling event, q up (ps) | 615.5 | 825.5 | 441.0 |
+| tap -> b/bb, falling event, q down (ps) | 613.8 | 823.7 | 440.5 |
+| spread of the four (ps) | 1.8 | 2.3 | 0.5 |
+| tap -> ck/ckb crossing (ps) | 449.7 | 594.5 | 310.3 |
 | toggles (7 expected) | 7 | 7 | 7 |
-| converter (l2fd) supply current (uA) | 54.1 | 47.1 | 66.7 |
-| flip-flop (detff) supply current (uA) | 33.9 | 32.8 | 34.5 |
-| converter + flip-flop (uA) | 87.9 | 80.0 | 101.2 |
+| converter (l2fd) supply current (uA) | 52.6 | 45.6 | 65.1 |
+| flip-flop (detff) supply current (uA) | 28.5 | 27.5 | 29.7 |
+| converter + flip-flop (uA) | 81.1 | 73.1 | 94.8 |
 
-Targets not met: current 87.9 uA at tt, current 80.0 uA at ss_m20, current 101.2 uA at ff_85, tap -> b/bb 608 ps at tt, tap -> b/bb 816 ps at ss_m20, tap -> b/bb 432 ps at ff_85.
+Targets not met: current 81.1 uA at tt, current 73.1 uA at ss_m20, current 94.8 uA at ff_85, tap -> b/bb 616 ps at tt, tap -> b/bb 826 ps at ss_m20, tap -> b/bb 441 ps at ff_85.
 
 ![detff cases](figures/detff_cases.png)

@@ -46,14 +46,14 @@ Bench tb_l2fd_delay: differential half-rate input Vctl..VDD (2.56 ns period, 80 
 
 | figure | tt | ss_m20 | ff_85 |
 |---|---|---|---|
-| rising tap event -> ck rising 50 % (ps) | 532.9 | 656.6 | 416.2 |
-| rising tap event -> ckb falling 50 % (ps) | 359.4 | 446.1 | 263.6 |
-| falling tap event -> ck falling 50 % (ps) | 360.6 | 446.5 | 264.4 |
-| falling tap event -> ckb rising 50 % (ps) | 533.7 | 655.8 | 417.3 |
-| rising tap event -> ck/ckb crossing (ps) | 452.9 | 548.4 | 349.8 |
-| falling tap event -> ck/ckb crossing (ps) | 453.7 | 547.8 | 350.5 |
-| average supply current, half rate, load toggling (uA) | 54.4 | 48.8 | 62.9 |
-| supply current 1 ns after an event (uA) | 24.7 | 19.7 | 28.9 |
+| rising tap event -> ck rising 50 % (ps) | 523.2 | 641.0 | 407.8 |
+| rising tap event -> ckb falling 50 % (ps) | 354.0 | 439.3 | 257.6 |
+| falling tap event -> ck falling 50 % (ps) | 352.9 | 438.7 | 258.3 |
+| falling tap event -> ckb rising 50 % (ps) | 522.2 | 642.2 | 409.1 |
+| rising tap event -> ck/ckb crossing (ps) | 450.7 | 543.4 | 345.7 |
+| falling tap event -> ck/ckb crossing (ps) | 449.6 | 545.1 | 346.8 |
+| average supply current, half rate, load toggling (uA) | 52.8 | 47.4 | 61.4 |
+| supply current 1 ns after an event (uA) | 16.7 | 17.4 | 28.9 |
 
 
 ![l2fd](figures/l2fd.png)

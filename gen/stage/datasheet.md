@@ -31,37 +31,37 @@ Benches (ideal sources only in the benches):
 | row | corner | value | limit | verdict | note |
 |---|---|---|---|---|---|
 | stage.setup_margin | tt | 366.5 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.834 V |
-| stage.hold_margin | tt | 379.1 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.834 V |
-| stage.tff_clk_q | tt | 568.8 | {'max': 250} | **FAIL** | tap -> q/qb crossing (XOR select), worst of rising/falling event x q up/down (569/568/569/569 ps), l2fd 443 ps |
-| datael.taux_range_low | tt | 306.0 | {'max': 340} | pass | trim code 0, Vctl 0.834 V |
+| stage.hold_margin | tt | 358.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 0.834 V |
+| stage.tff_clk_q | tt | 571.8 | {'max': 250} | **FAIL** | tap -> q/qb crossing (XOR select), worst of rising/falling event x q up/down (572/571/572/571 ps), l2fd 442 ps |
+| datael.taux_range_low | tt | 306.1 | {'max': 340} | pass | trim code 0, Vctl 0.834 V |
 | datael.taux_range_high | tt | 568.7 | {'min': 460} | pass | trim code 7, Vctl 0.834 V |
 | stage.setup_margin | ss_m20 | 281.1 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.644 V |
 | stage.hold_margin | ss_m20 | 397.3 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 0.644 V |
-| stage.tff_clk_q | ss_m20 | 751.3 | {'max': 250} | **FAIL** | tap -> q/qb crossing (XOR select), worst of rising/falling event x q up/down (751/750/751/751 ps), l2fd 575 ps |
+| stage.tff_clk_q | ss_m20 | 753.8 | {'max': 250} | **FAIL** | tap -> q/qb crossing (XOR select), worst of rising/falling event x q up/down (754/751/754/752 ps), l2fd 574 ps |
 | datael.taux_range_low | ss_m20 | 339.4 | {'max': 340} | pass | trim code 0, Vctl 0.644 V |
-| datael.taux_range_high | ss_m20 | 594.1 | {'min': 460} | pass | trim code 7, Vctl 0.644 V |
+| datael.taux_range_high | ss_m20 | 593.8 | {'min': 460} | pass | trim code 7, Vctl 0.644 V |
 | stage.setup_margin | ff_85 | 423.2 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 1.039 V |
-| stage.hold_margin | ff_85 | 366.8 | {'min': 100} | pass | skew -> skew (gen/ff bench); Vctl 1.039 V |
-| stage.tff_clk_q | ff_85 | 414.4 | {'max': 250} | **FAIL** | tap -> q/qb crossing (XOR select), worst of rising/falling event x q up/down (414/414/414/414 ps), l2fd 314 ps |
-| datael.taux_range_low | ff_85 | 293.1 | {'max': 340} | pass | trim code 0, Vctl 1.039 V |
-| datael.taux_range_high | ff_85 | 495.8 | {'min': 460} | pass | trim code 7, Vctl 1.039 V |
+| stage.hold_margin | ff_85 | 358.8 | {'min': 100} | pass | skew -> TFF (stage bench); Vctl 1.039 V |
+| stage.tff_clk_q | ff_85 | 418.1 | {'max': 250} | **FAIL** | tap -> q/qb crossing (XOR select), worst of rising/falling event x q up/down (418/418/418/418 ps), l2fd 311 ps |
+| datael.taux_range_low | ff_85 | 293.2 | {'max': 340} | pass | trim code 0, Vctl 1.039 V |
+| datael.taux_range_high | ff_85 | 495.9 | {'min': 460} | pass | trim code 7, Vctl 1.039 V |
 
 Operating point (the Vctl where the stage's clock element is 320 ps; tauX at the trim nearest 400 ps):
 
 | corner | Vctl (V) | tauC (ps) | trim | tauX (ps) | tauX code 0..7 (ps) | clock / data swing (V) | stage current, t = 0 (uA) | converter s settled (ripple) (V) | tap -> ck/ckb crossing (ps) | tap -> q/qb, worst q up / down (ps) | setup / hold skew->TFF (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.834 | 319.0 | 2 | 391.7 | 306 .. 569 | 0.53 / 0.52 | 117.8 | 0.289 (0.019) | 443 | 569 / 569 | 411 / 410 |
-| ss_m20 | 0.644 | 318.6 | 1 | 387.0 | 339 .. 594 | 0.73 / 0.73 | 129.4 | 0.213 (0.053) | 575 | 751 / 751 | 323 / 461 |
-| ff_85 | 1.039 | 319.3 | 3 | 389.8 | 293 .. 496 | 0.31 / 0.29 | 113.9 | 0.461 (0.040) | 314 | 414 / 414 | 441 / 410 |
+| tt | 0.834 | 319.0 | 2 | 391.7 | 306 .. 569 | 0.53 / 0.52 | 116.2 | 0.289 (0.019) | 442 | 572 / 571 | 470 / 359 |
+| ss_m20 | 0.644 | 318.6 | 1 | 386.9 | 339 .. 594 | 0.73 / 0.73 | 127.8 | 0.213 (0.053) | 574 | 754 / 752 | 352 / 410 |
+| ff_85 | 1.039 | 319.3 | 3 | 390.0 | 293 .. 496 | 0.31 / 0.29 | 112.2 | 0.461 (0.040) | 311 | 418 / 418 | 470 / 359 |
 
 Tap -> XOR select (q/qb crossing) in the stage, the four cases (tb_stage_timing, L = T/2; target from the
 lead, not a spec row: spread <= 5 ps per corner, half of it is edge error):
 
 | corner | rising event, q up | rising event, q down | falling event, q up | falling event, q down | spread (ps) |
 |---|---|---|---|---|---|
-| tt | 568.7 | 568.3 | 568.8 | 568.8 | 0.5 |
-| ss_m20 | 751.2 | 749.7 | 751.3 | 750.5 | 1.7 |
-| ff_85 | 413.8 | 414.2 | 413.8 | 414.4 | 0.6 |
+| tt | 571.7 | 570.9 | 571.8 | 571.3 | 0.9 |
+| ss_m20 | 753.7 | 751.3 | 753.8 | 751.9 | 2.6 |
+| ff_85 | 417.7 | 418.0 | 417.7 | 418.1 | 0.5 |
 
 ![tap to select, four cases](figures/stage_cases.png)
 
@@ -69,17 +69,17 @@ Mismatch at tt (20 runs, seed 1, Vctl 0.834 V, trim 4):
 
 | figure | mean (ps) | sigma (ps) |
 |---|---|---|
-| tauC (clock element, two cells, with the l2fd load) | 321.5 | 11.47 |
-| tauX (XOR + data cell) | 470.2 | 12.43 |
-| XOR, a input -> output | 115.9 | 4.00 |
-| tap -> q/qb crossing, q rising (l2fd + detff) | 568.7 | 25.04 |
-| tap -> q/qb crossing, q falling | 578.6 | 29.64 |
+| tauC (clock element, two cells, with the l2fd load) | 321.5 | 11.45 |
+| tauX (XOR + data cell) | 469.8 | 12.06 |
+| XOR, a input -> output | 115.8 | 4.07 |
+| tap -> q/qb crossing, q rising (l2fd + detff) | 571.4 | 25.11 |
+| tap -> q/qb crossing, q falling | 583.4 | 28.92 |
 
 The flip-flop toggled at all six tap edges in every one of the 20 samples.
 
 Edge error expected over 16 stages from these sigmas (event model, random_1.pat, 10 runs, seed 1;
 per stage random tauC (the DLL holds the 16-element sum), tauX and TFF delay; one latency removed):
-mean of each run's largest error 59.5 ps, worst run 85.5 ps
+mean of each run's largest error 58.9 ps, worst run 84.2 ps
 (prediction for gen.edge_error_mc, limit 65 ps; that row is measured by the core bench).
 
 tau_corners.json (build/results/tau_corners.json) holds tauC, tauX, t_ff (mean of the four tap -> q/qb cases)
