@@ -96,6 +96,7 @@ T later) has little slack left after an 800 ps tap -> select.
 
 Target from the lead: converter + flip-flop <= ~50 uA at every corner, then as much latency off as possible, keeping
 the four-case spread <= 5 ps, 0 missed toggles in the 20-run stage Monte Carlo and setup/hold >= 100 ps.
+The trial cells and scripts were scratch files under build/ (not committed); every row below is a measured run.
 **Result: not met for current.** Rev 2 (kept) takes 14.4 / 12.4 / 15.4 uA and 20 / 39 / 49 ps off at tt / ss_m20 / ff_85;
 no variant found in the time reached 50 uA without missing toggles or failing the spread.
 
@@ -131,6 +132,8 @@ lines and q/qb alone take ~30.
 | + detff drivers 1.26/0.84, latch inverter 0.84/0.42, d mux 0.42 (**kept, rev 2**) | **81.1 / 616** | **73.1 / 826** | **94.8 / 441** | **0 of 20 at all three corners** |
 | + drivers 1.05/0.70 instead | 80.6 / 625 | 73.1 / 845 | 94.1 / 448 | spread 9.1 ps at ss_m20 |
 | + output buffers 1.05/0.52 instead of 1.26/0.63 | 80.3 / 626 | 72.4 / 844 | 94.0 / 447 | -0.8 uA for +10-17 ps, spread 4.3 ps at ss_m20: not kept |
+| kept + tail 0.42/1.0 | 78.7 / 643 | 71.5 / 854 | 91.0 / 461 | -1.6 to -3.8 uA for +20-28 ps: not kept |
+| kept + latch pfets 0.42/0.35 | 79.2 / 652 | 71.4 / 883 | 89.0 / 458 | -1.7 to -5.8 uA for +16-57 ps: not kept |
 
 Why the vbn tail misses toggles: with less tail current the pair's common source s, which is the kicks' low level,
 sits higher (0.41 V at tt in the stage, against 0.25 V with the VDD-gated tail; 0.48 V at ff_85 even then). The
