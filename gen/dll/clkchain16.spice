@@ -1,22 +1,21 @@
 * clkchain16: the DLL's bench fixture, a 16-element clock chain (2 dcells per element) with its own
-* replica bias on vctl. ck (full swing) and its complement drive the input element whose output is
-* tap0 (the twin of the DLL's reference element); tap0, tap2 and tap16 each see two cell inputs of load
-* (next element or dummy, plus the DLL buffer or dummy), the other taps one.
-.subckt clkchain16 ck vctl tap0_p tap0_n tap2_p tap2_n tap16_p tap16_n vdd vss
+* replica bias on vctl, carrying the half-rate clock (period 2T = 2.56 ns, every edge an event T apart).
+* ckp/ckn (a full-swing differential half-rate clock from the bench, standing for the core's divider) drive
+* the input element whose output is tap0; tap0, tap4 and tap16 each see two cell inputs of load (next
+* element or dummy, plus the DLL buffer), the other taps one (the next element).
+.subckt clkchain16 ckp ckn vctl tap0_p tap0_n tap4_p tap4_n tap16_p tap16_n vdd vss
 xbias vctl vbn vdd vss dcell_bias
-xi ck ckb vdd vss dll_inv
-xe0a ck ckb vbn vctl m0p m0n vdd vss dcell
+xe0a ckp ckn vbn vctl m0p m0n vdd vss dcell
 xe0b m0p m0n vbn vctl tap0_p tap0_n vdd vss dcell
-xd0 tap0_p tap0_n vbn vctl d0p d0n vdd vss dcell
 xe1a tap0_p tap0_n vbn vctl m1p m1n vdd vss dcell
 xe1b m1p m1n vbn vctl t1_p t1_n vdd vss dcell
 xe2a t1_p t1_n vbn vctl m2p m2n vdd vss dcell
-xe2b m2p m2n vbn vctl tap2_p tap2_n vdd vss dcell
-xe3a tap2_p tap2_n vbn vctl m3p m3n vdd vss dcell
+xe2b m2p m2n vbn vctl t2_p t2_n vdd vss dcell
+xe3a t2_p t2_n vbn vctl m3p m3n vdd vss dcell
 xe3b m3p m3n vbn vctl t3_p t3_n vdd vss dcell
 xe4a t3_p t3_n vbn vctl m4p m4n vdd vss dcell
-xe4b m4p m4n vbn vctl t4_p t4_n vdd vss dcell
-xe5a t4_p t4_n vbn vctl m5p m5n vdd vss dcell
+xe4b m4p m4n vbn vctl tap4_p tap4_n vdd vss dcell
+xe5a tap4_p tap4_n vbn vctl m5p m5n vdd vss dcell
 xe5b m5p m5n vbn vctl t5_p t5_n vdd vss dcell
 xe6a t5_p t5_n vbn vctl m6p m6n vdd vss dcell
 xe6b m6p m6n vbn vctl t6_p t6_n vdd vss dcell

@@ -4,20 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents} -200 -250 0 0 0.3 0.3 {}
-T {(ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; fine = 1 cell (0.5 uA at a} -200 -230 0 0 0.3 0.3 {}
-T {1 uA reference), coarse (crs = 1) adds 15 cells (8 uA in all; 31 overshot: the replica bias lags a fast vctl ramp).} -200 -210 0 0 0.3 0.3 {}
-T {The add/rmv pulse width sets the charge. Idle current is steered into vrep (a replica of vctl); each} -200 -190 0 0 0.3 0.3 {}
-T {steering pair gets its 'off' gate one inverter after its 'on' gate (make before break: n1/n2 never float).} -200 -170 0 0 0.3 0.3 {}
+T {dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents} -200 -270 0 0 0.3 0.3 {}
+T {(ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; one unit = 0.5 uA at a 1 uA} -200 -250 0 0 0.3 0.3 {}
+T {reference. fine = 1 unit on add/rmv; medium: 4 more units on add/rmv while med = 1; coarse: 60 units that} -200 -230 0 0 0.3 0.3 {}
+T {only add, while addp is high (the DLL's strobed 'far' decision; tapered buffers 2-6-16 to the 60 steering gates).} -200 -210 0 0 0.3 0.3 {}
+T {The add/rmv strobe width (~1 ns) sets the charge. Idle current is steered into vrep (a replica of vctl);} -200 -190 0 0 0.3 0.3 {}
+T {each steering pair gets its 'off' gate one inverter after its 'on' gate (make before break: n1/n2 never float).} -200 -170 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p0 lab=add}
 C {devices/ipin.sym} -200 20 0 0 {name=p1 lab=rmv}
-C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=crs}
-C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=vbp}
-C {devices/iopin.sym} -200 80 0 0 {name=p4 lab=vbn}
-C {devices/iopin.sym} -200 100 0 0 {name=p5 lab=vctl}
-C {devices/iopin.sym} -200 120 0 0 {name=p6 lab=vrep}
-C {devices/iopin.sym} -200 140 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=vss}
+C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=addp}
+C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=med}
+C {devices/iopin.sym} -200 80 0 0 {name=p4 lab=vbp}
+C {devices/iopin.sym} -200 100 0 0 {name=p5 lab=vbn}
+C {devices/iopin.sym} -200 120 0 0 {name=p6 lab=vctl}
+C {devices/iopin.sym} -200 140 0 0 {name=p7 lab=vrep}
+C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -200 180 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=bp L=0.5 W=0.42 nf=1 mult=2 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 30 40 30 {lab=vbp}
 C {devices/lab_pin.sym} 40 30 0 1 {name=l1 sig_type=std_logic lab=vbp}
@@ -120,86 +122,86 @@ N 1520 460 1500 460 {lab=vdd}
 C {devices/lab_pin.sym} 1500 460 0 0 {name=l45 sig_type=std_logic lab=vdd}
 N 1520 480 1500 480 {lab=vss}
 C {devices/lab_pin.sym} 1500 480 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {dll_and3.sym} 0 600 0 0 {name=xac}
+C {dll_and3.sym} 0 600 0 0 {name=xam}
 N -80 600 -100 600 {lab=add}
 C {devices/lab_pin.sym} -100 600 0 0 {name=l47 sig_type=std_logic lab=add}
-N -80 620 -100 620 {lab=crs}
-C {devices/lab_pin.sym} -100 620 0 0 {name=l48 sig_type=std_logic lab=crs}
+N -80 620 -100 620 {lab=med}
+C {devices/lab_pin.sym} -100 620 0 0 {name=l48 sig_type=std_logic lab=med}
 N -80 640 -100 640 {lab=vdd}
 C {devices/lab_pin.sym} -100 640 0 0 {name=l49 sig_type=std_logic lab=vdd}
-N 80 600 100 600 {lab=addc}
-C {devices/lab_pin.sym} 100 600 0 1 {name=l50 sig_type=std_logic lab=addc}
+N 80 600 100 600 {lab=addm}
+C {devices/lab_pin.sym} 100 600 0 1 {name=l50 sig_type=std_logic lab=addm}
 N -80 660 -100 660 {lab=vdd}
 C {devices/lab_pin.sym} -100 660 0 0 {name=l51 sig_type=std_logic lab=vdd}
 N -80 680 -100 680 {lab=vss}
 C {devices/lab_pin.sym} -100 680 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 400 600 0 0 {name=xiac mu=8}
-N 320 600 300 600 {lab=addc}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l53 sig_type=std_logic lab=addc}
-N 480 600 500 600 {lab=addcb}
-C {devices/lab_pin.sym} 500 600 0 1 {name=l54 sig_type=std_logic lab=addcb}
+C {dll_invm.sym} 400 600 0 0 {name=xiam mu=2}
+N 320 600 300 600 {lab=addm}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l53 sig_type=std_logic lab=addm}
+N 480 600 500 600 {lab=addmb}
+C {devices/lab_pin.sym} 500 600 0 1 {name=l54 sig_type=std_logic lab=addmb}
 N 320 620 300 620 {lab=vdd}
 C {devices/lab_pin.sym} 300 620 0 0 {name=l55 sig_type=std_logic lab=vdd}
 N 320 640 300 640 {lab=vss}
 C {devices/lab_pin.sym} 300 640 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 800 600 0 0 {name=xiac2 mu=3}
-N 720 600 700 600 {lab=addcb}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l57 sig_type=std_logic lab=addcb}
-N 880 600 900 600 {lab=addcf}
-C {devices/lab_pin.sym} 900 600 0 1 {name=l58 sig_type=std_logic lab=addcf}
+C {dll_inv.sym} 800 600 0 0 {name=xiam2}
+N 720 600 700 600 {lab=addmb}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l57 sig_type=std_logic lab=addmb}
+N 880 600 900 600 {lab=addmf}
+C {devices/lab_pin.sym} 900 600 0 1 {name=l58 sig_type=std_logic lab=addmf}
 N 720 620 700 620 {lab=vdd}
 C {devices/lab_pin.sym} 700 620 0 0 {name=l59 sig_type=std_logic lab=vdd}
 N 720 640 700 640 {lab=vss}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {dll_and3.sym} 1200 600 0 0 {name=xrc}
+C {dll_and3.sym} 1200 600 0 0 {name=xrm}
 N 1120 600 1100 600 {lab=rmv}
 C {devices/lab_pin.sym} 1100 600 0 0 {name=l61 sig_type=std_logic lab=rmv}
-N 1120 620 1100 620 {lab=crs}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l62 sig_type=std_logic lab=crs}
+N 1120 620 1100 620 {lab=med}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l62 sig_type=std_logic lab=med}
 N 1120 640 1100 640 {lab=vdd}
 C {devices/lab_pin.sym} 1100 640 0 0 {name=l63 sig_type=std_logic lab=vdd}
-N 1280 600 1300 600 {lab=rmvc0}
-C {devices/lab_pin.sym} 1300 600 0 1 {name=l64 sig_type=std_logic lab=rmvc0}
+N 1280 600 1300 600 {lab=rmvm0}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l64 sig_type=std_logic lab=rmvm0}
 N 1120 660 1100 660 {lab=vdd}
 C {devices/lab_pin.sym} 1100 660 0 0 {name=l65 sig_type=std_logic lab=vdd}
 N 1120 680 1100 680 {lab=vss}
 C {devices/lab_pin.sym} 1100 680 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 1600 600 0 0 {name=xirc1 mu=3}
-N 1520 600 1500 600 {lab=rmvc0}
-C {devices/lab_pin.sym} 1500 600 0 0 {name=l67 sig_type=std_logic lab=rmvc0}
-N 1680 600 1700 600 {lab=rmvcb}
-C {devices/lab_pin.sym} 1700 600 0 1 {name=l68 sig_type=std_logic lab=rmvcb}
+C {dll_inv.sym} 1600 600 0 0 {name=xirm1}
+N 1520 600 1500 600 {lab=rmvm0}
+C {devices/lab_pin.sym} 1500 600 0 0 {name=l67 sig_type=std_logic lab=rmvm0}
+N 1680 600 1700 600 {lab=rmvmb}
+C {devices/lab_pin.sym} 1700 600 0 1 {name=l68 sig_type=std_logic lab=rmvmb}
 N 1520 620 1500 620 {lab=vdd}
 C {devices/lab_pin.sym} 1500 620 0 0 {name=l69 sig_type=std_logic lab=vdd}
 N 1520 640 1500 640 {lab=vss}
 C {devices/lab_pin.sym} 1500 640 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 0 900 0 0 {name=xirc2 mu=8}
-N -80 900 -100 900 {lab=rmvcb}
-C {devices/lab_pin.sym} -100 900 0 0 {name=l71 sig_type=std_logic lab=rmvcb}
-N 80 900 100 900 {lab=rmvc}
-C {devices/lab_pin.sym} 100 900 0 1 {name=l72 sig_type=std_logic lab=rmvc}
+C {dll_invm.sym} 0 900 0 0 {name=xirm2 mu=2}
+N -80 900 -100 900 {lab=rmvmb}
+C {devices/lab_pin.sym} -100 900 0 0 {name=l71 sig_type=std_logic lab=rmvmb}
+N 80 900 100 900 {lab=rmvm}
+C {devices/lab_pin.sym} 100 900 0 1 {name=l72 sig_type=std_logic lab=rmvm}
 N -80 920 -100 920 {lab=vdd}
 C {devices/lab_pin.sym} -100 920 0 0 {name=l73 sig_type=std_logic lab=vdd}
 N -80 940 -100 940 {lab=vss}
 C {devices/lab_pin.sym} -100 940 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 400 900 0 0 {name=xirc3 mu=3}
-N 320 900 300 900 {lab=rmvc}
-C {devices/lab_pin.sym} 300 900 0 0 {name=l75 sig_type=std_logic lab=rmvc}
-N 480 900 500 900 {lab=rmvcd}
-C {devices/lab_pin.sym} 500 900 0 1 {name=l76 sig_type=std_logic lab=rmvcd}
+C {dll_inv.sym} 400 900 0 0 {name=xirm3}
+N 320 900 300 900 {lab=rmvm}
+C {devices/lab_pin.sym} 300 900 0 0 {name=l75 sig_type=std_logic lab=rmvm}
+N 480 900 500 900 {lab=rmvmd}
+C {devices/lab_pin.sym} 500 900 0 1 {name=l76 sig_type=std_logic lab=rmvmd}
 N 320 920 300 920 {lab=vdd}
 C {devices/lab_pin.sym} 300 920 0 0 {name=l77 sig_type=std_logic lab=vdd}
 N 320 940 300 940 {lab=vss}
 C {devices/lab_pin.sym} 300 940 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {dll_cpcell.sym} 800 900 0 0 {name=xc mu=15}
-N 720 900 700 900 {lab=addcb}
-C {devices/lab_pin.sym} 700 900 0 0 {name=l79 sig_type=std_logic lab=addcb}
-N 720 920 700 920 {lab=addcf}
-C {devices/lab_pin.sym} 700 920 0 0 {name=l80 sig_type=std_logic lab=addcf}
-N 720 940 700 940 {lab=rmvc}
-C {devices/lab_pin.sym} 700 940 0 0 {name=l81 sig_type=std_logic lab=rmvc}
-N 720 960 700 960 {lab=rmvcd}
-C {devices/lab_pin.sym} 700 960 0 0 {name=l82 sig_type=std_logic lab=rmvcd}
+C {dll_cpcell.sym} 800 900 0 0 {name=xm mu=4}
+N 720 900 700 900 {lab=addmb}
+C {devices/lab_pin.sym} 700 900 0 0 {name=l79 sig_type=std_logic lab=addmb}
+N 720 920 700 920 {lab=addmf}
+C {devices/lab_pin.sym} 700 920 0 0 {name=l80 sig_type=std_logic lab=addmf}
+N 720 940 700 940 {lab=rmvm}
+C {devices/lab_pin.sym} 700 940 0 0 {name=l81 sig_type=std_logic lab=rmvm}
+N 720 960 700 960 {lab=rmvmd}
+C {devices/lab_pin.sym} 700 960 0 0 {name=l82 sig_type=std_logic lab=rmvmd}
 N 720 980 700 980 {lab=vbp}
 C {devices/lab_pin.sym} 700 980 0 0 {name=l83 sig_type=std_logic lab=vbp}
 N 720 1000 700 1000 {lab=vbn}
@@ -212,3 +214,60 @@ N 720 1060 700 1060 {lab=vdd}
 C {devices/lab_pin.sym} 700 1060 0 0 {name=l87 sig_type=std_logic lab=vdd}
 N 720 1080 700 1080 {lab=vss}
 C {devices/lab_pin.sym} 700 1080 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 1200 900 0 0 {name=xip1 mu=2}
+N 1120 900 1100 900 {lab=addp}
+C {devices/lab_pin.sym} 1100 900 0 0 {name=l89 sig_type=std_logic lab=addp}
+N 1280 900 1300 900 {lab=addpb}
+C {devices/lab_pin.sym} 1300 900 0 1 {name=l90 sig_type=std_logic lab=addpb}
+N 1120 920 1100 920 {lab=vdd}
+C {devices/lab_pin.sym} 1100 920 0 0 {name=l91 sig_type=std_logic lab=vdd}
+N 1120 940 1100 940 {lab=vss}
+C {devices/lab_pin.sym} 1100 940 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 1600 900 0 0 {name=xip2 mu=6}
+N 1520 900 1500 900 {lab=addpb}
+C {devices/lab_pin.sym} 1500 900 0 0 {name=l93 sig_type=std_logic lab=addpb}
+N 1680 900 1700 900 {lab=addpf}
+C {devices/lab_pin.sym} 1700 900 0 1 {name=l94 sig_type=std_logic lab=addpf}
+N 1520 920 1500 920 {lab=vdd}
+C {devices/lab_pin.sym} 1500 920 0 0 {name=l95 sig_type=std_logic lab=vdd}
+N 1520 940 1500 940 {lab=vss}
+C {devices/lab_pin.sym} 1500 940 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 0 1200 0 0 {name=xiac mu=16}
+N -80 1200 -100 1200 {lab=addpf}
+C {devices/lab_pin.sym} -100 1200 0 0 {name=l97 sig_type=std_logic lab=addpf}
+N 80 1200 100 1200 {lab=addcb}
+C {devices/lab_pin.sym} 100 1200 0 1 {name=l98 sig_type=std_logic lab=addcb}
+N -80 1220 -100 1220 {lab=vdd}
+C {devices/lab_pin.sym} -100 1220 0 0 {name=l99 sig_type=std_logic lab=vdd}
+N -80 1240 -100 1240 {lab=vss}
+C {devices/lab_pin.sym} -100 1240 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 400 1200 0 0 {name=xiac2 mu=3}
+N 320 1200 300 1200 {lab=addcb}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l101 sig_type=std_logic lab=addcb}
+N 480 1200 500 1200 {lab=addcf}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l102 sig_type=std_logic lab=addcf}
+N 320 1220 300 1220 {lab=vdd}
+C {devices/lab_pin.sym} 300 1220 0 0 {name=l103 sig_type=std_logic lab=vdd}
+N 320 1240 300 1240 {lab=vss}
+C {devices/lab_pin.sym} 300 1240 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {dll_cpcell.sym} 800 1200 0 0 {name=xc mu=60}
+N 720 1200 700 1200 {lab=addcb}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l105 sig_type=std_logic lab=addcb}
+N 720 1220 700 1220 {lab=addcf}
+C {devices/lab_pin.sym} 700 1220 0 0 {name=l106 sig_type=std_logic lab=addcf}
+N 720 1240 700 1240 {lab=vss}
+C {devices/lab_pin.sym} 700 1240 0 0 {name=l107 sig_type=std_logic lab=vss}
+N 720 1260 700 1260 {lab=vdd}
+C {devices/lab_pin.sym} 700 1260 0 0 {name=l108 sig_type=std_logic lab=vdd}
+N 720 1280 700 1280 {lab=vbp}
+C {devices/lab_pin.sym} 700 1280 0 0 {name=l109 sig_type=std_logic lab=vbp}
+N 720 1300 700 1300 {lab=vbn}
+C {devices/lab_pin.sym} 700 1300 0 0 {name=l110 sig_type=std_logic lab=vbn}
+N 720 1320 700 1320 {lab=vctl}
+C {devices/lab_pin.sym} 700 1320 0 0 {name=l111 sig_type=std_logic lab=vctl}
+N 720 1340 700 1340 {lab=vrep}
+C {devices/lab_pin.sym} 700 1340 0 0 {name=l112 sig_type=std_logic lab=vrep}
+N 720 1360 700 1360 {lab=vdd}
+C {devices/lab_pin.sym} 700 1360 0 0 {name=l113 sig_type=std_logic lab=vdd}
+N 720 1380 700 1380 {lab=vss}
+C {devices/lab_pin.sym} 700 1380 0 0 {name=l114 sig_type=std_logic lab=vss}

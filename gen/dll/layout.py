@@ -5,8 +5,8 @@
 
 Writes gen/dll/layout.tcl (dll_pd_draw, dll_cp_draw, dll_loopcap_draw), gen/dll/figures/layout_<cell>.png,
 build/layout/<cell>.json. The detector and pump are standard rows (gen/LAYOUT.md); each gate of the
-schematic hierarchy is one aligned n/p group. The loop capacitor is a triple-height cell (12 um,
-vss rail below, vdd rail above, like three mirrored rows) with 9 um p-fingers.
+schematic hierarchy is one aligned n/p group. The loop capacitor is a tall cell (vss rail below, vdd rail
+above) with 9 um fingers: the nfet part to vss in the n row, the pfet part to vdd in the p row.
 """
 from __future__ import annotations
 
@@ -40,10 +40,11 @@ def main() -> int:
     return drive(HERE, [
         cell("dll_pd", ["phi1", "phi2", "en", "p1first", "p2first", "add", "rmv", "vdd", "vss"],
              first=[[g] for g in PD_ORDER], wn=1.5),
-        cell("dll_cp", ["add", "rmv", "crs", "vbp", "vbn", "vctl", "vrep", "vdd", "vss"],
-             first=[[g] for g in ("ac", "iac", "iac2", "rc", "irc1", "irc2", "irc3", "c")] + [["bp", "bn", "dp", "dn"]]
-             + [[g] for g in ("ia", "ia2", "ir1", "ir2", "ir3", "f")], wn=5.0, wp=5.0),
-        cell("dll_loopcap", ["vctl", "vdd"], rows={"n": [], "p": ["c"]}, wn=1.0, wp=9.0),
+        cell("dll_cp", ["add", "rmv", "addp", "med", "vbp", "vbn", "vctl", "vrep", "vdd", "vss"],
+             first=[[g] for g in ("iac", "iac2", "c")] + [["bp", "bn", "dp", "dn"]]
+             + [[g] for g in ("am", "iam", "iam2", "rm", "irm1", "irm2", "irm3", "m", "ia", "ia2", "ir1", "ir2", "ir3",
+                              "f")], wn=5.0, wp=5.0),
+        cell("dll_loopcap", ["vctl", "vdd", "vss"], rows={"n": ["n"], "p": ["c"]}, wn=9.0, wp=9.0),
     ])
 
 

@@ -17,9 +17,9 @@ HERE = Path(__file__).resolve().parent
 T_PS = 1280.0
 TARGET, TOL = 320.0, 8.0
 # chain sweep: first vctl, step, points per corner (around each corner's 320 ps point)
-SWEEP = {"tt": (0.78, 0.03, 5), "ss_m20": (0.58, 0.03, 5), "ff_85": (0.93, 0.03, 5)}
+SWEEP = {"tt": (0.79, 0.03, 5), "ss_m20": (0.60, 0.03, 5), "ff_85": (1.00, 0.03, 5)}
 TRST = 25e-9                       # reset (clamp) time of the lock bench
-WAVES = ("vctl", "locked", "t0p", "t0n", "t16p", "t16n", "t2p", "t2n")
+WAVES = ("vctl", "locked", "t0p", "t0n", "t16p", "t16n", "t4p", "t4n", "fine1", "fine")
 
 
 def chain_jobs() -> list[runner.Job]:
@@ -28,17 +28,18 @@ def chain_jobs() -> list[runner.Job]:
 
 
 def chain_points(run: dict) -> list[dict]:
-    """tauC from t16 - t0, the tap16 edge picked by the tap2 estimate (2 tauC < T); None if tap16 is dead."""
+    """tauC from t16 - t0, the tap16 edge (same polarity edges 2T apart) picked by the tap4 estimate
+    (4 tauC < 2T); None if tap16 is dead."""
     out, k = [], 0
     while f"vctl_{k}" in run:
-        t0, t2, a, b = (run[f"{n}_{k}"] for n in ("t0", "t2", "t16a", "t16b"))
+        t0, t4, a, b = (run[f"{n}_{k}"] for n in ("t0", "t4", "t16a", "t16b"))
         tau = None
-        if t0 > 0 and t2 > t0 and a > 0:
-            est = t0 + 8 * (t2 - t0)
+        if t0 > 0 and t4 > t0 and a > 0:
+            est = t0 + 4 * (t4 - t0)
             t16 = min((x for x in (a, b) if x > 0), key=lambda x: abs(x - est))
-            if abs(t16 - est) < 0.5 * T_PS * 1e-12:
+            if abs(t16 - est) < T_PS * 1e-12:
                 tau = (t16 - t0) / 16 * 1e12
-        out.append({"vctl": run[f"vctl_{k}"], "tau_ps": tau, "tau2_ps": (t2 - t0) / 2 * 1e12 if t2 > t0 else None,
+        out.append({"vctl": run[f"vctl_{k}"], "tau_ps": tau, "tau4_ps": (t4 - t0) / 4 * 1e12 if t4 > t0 else None,
                     "swing16": run[f"swing16_{k}"]})
         k += 1
     return out
@@ -80,30 +81,48 @@ def _rises(t, x, level=0.0):
     return t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
 
 
+def _first_rise(t, x, level=0.7):
+    r = _rises(t, x, level)
+    return float(r[0]) if len(r) else None
+
+
+def period_taus(t, d0, d4, d16, t_from: float) -> list[tuple[float, float]]:
+    """(time of the tap0 edge, tauC ps or nan) for every tap0 edge after t_from, rising and falling: with
+    the half-rate clock each edge is one clock period T. tap16's edge of the same polarity (2T apart) is
+    the one nearest t0 + 4 (t4 - t0), t4 the next tap4 edge of that polarity (4 tauC < 2T)."""
+    out = []
+    for sign in (1, -1):
+        r0, r4, r16 = (_rises(t, sign * d) for d in (d0, d4, d16))
+        for t0 in r0[r0 > t_from]:
+            tau = math.nan
+            j4 = np.searchsorted(r4, t0)
+            if j4 < len(r4) and r4[j4] - t0 < 2 * T_PS * 1e-12 and len(r16):
+                est = t0 + 4 * (r4[j4] - t0)
+                t16 = r16[np.argmin(np.abs(r16 - est))]
+                if abs(t16 - est) < T_PS * 1e-12:
+                    tau = (t16 - t0) / 16 * 1e12
+            out.append((float(t0), tau))
+    return sorted(out)
+
+
 def analyse_lock(workdir: Path, last: int = 40) -> dict:
     a = np.loadtxt(workdir / "wave.txt")
     t = a[:, 0]
     w = {n: a[:, 2 * i + 1] for i, n in enumerate(WAVES)}
-    r0, r2, r16 = (_rises(t, w[f"{n}p"] - w[f"{n}n"]) for n in ("t0", "t2", "t16"))
-    per = []                       # one entry per tap0 edge after the reset: (time ns, tauC ps or nan, vctl)
-    for t0 in r0[r0 > TRST]:
-        tau = math.nan
-        j2 = np.searchsorted(r2, t0)
-        if j2 < len(r2) and r2[j2] - t0 < T_PS * 1e-12:
-            est = t0 + 8 * (r2[j2] - t0)
-            if len(r16):
-                t16 = r16[np.argmin(np.abs(r16 - est))]
-                if abs(t16 - est) < 0.5 * T_PS * 1e-12:
-                    tau = (t16 - t0) / 16 * 1e12
-        per.append((t0 * 1e9, tau, float(np.interp(t0, t, w["vctl"]))))
+    d = {n: w[f"{n}p"] - w[f"{n}n"] for n in ("t0", "t4", "t16")}
+    per = [(t0 * 1e9, tau, float(np.interp(t0, t, w["vctl"])))
+           for t0, tau in period_taus(t, d["t0"], d["t4"], d["t16"], TRST)]
     taus = np.array([p[1] for p in per])
     ok = np.abs(taus - TARGET) <= TOL
     n_lock = next((j for j in range(len(ok)) if ok[j:].all()), None) if len(ok) > last else None
     tail = taus[-last:]
+    r16 = _rises(t, d["t16"])
+    fine1, fine = _first_rise(t, w["fine1"]), _first_rise(t, w["fine"])
     res = {"t_ns": [p[0] for p in per], "tau_ps": [None if math.isnan(x) else x for x in taus],
            "vctl_t": [p[2] for p in per], "vctl_end": float(w["vctl"][-1]),
            "locked_flag_end": float(w["locked"][-1]) > 0.7, "periods": len(per), "periods_to_lock": n_lock,
-           "chain_alive_end": bool(len(r16) and r16[-1] > t[-1] - 3 * T_PS * 1e-12)}
+           "chain_alive_end": bool(len(r16) and r16[-1] > t[-1] - 2.5 * T_PS * 1e-12),
+           "medium_from_ns": None if fine1 is None else fine1 * 1e9, "fine_from_ns": None if fine is None else fine * 1e9}
     if np.isfinite(tail).all() and len(tail) == last:
         res.update(tau_mean=float(tail.mean()), dither_pp=float(tail.max() - tail.min()),
                    phase_error_ps=float(16 * tail.mean() - 4 * T_PS), harmonic=int(round(16 * tail.mean() / T_PS)))
@@ -128,16 +147,28 @@ def plot_chain(chain: dict, path: Path) -> None:
 
 
 def plot_lock(locks: dict, path: Path) -> None:
+    """vctl and tauC against time, one column per corner (every start point of that corner)."""
     import matplotlib.pyplot as plt
     from upstream_edges.plots import save_figure
 
-    f, axs = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
-    for name, r in locks.items():
-        l, = axs[0].plot(r["t_ns"], r["vctl_t"], label=name)
-        axs[1].plot(r["t_ns"], [np.nan if x is None else x for x in r["tau_ps"]], color=l.get_color())
-    axs[1].axhspan(TARGET - TOL, TARGET + TOL, color="g", alpha=0.15)
-    axs[0].set_ylabel("vctl (V)"); axs[1].set_ylabel("tauC (ps)"); axs[1].set_xlabel("time (ns), reset ends at 25 ns")
-    for ax in axs:
+    corners = list(dict.fromkeys(k.split(" ", 1)[0] for k in locks))
+    f, axs = plt.subplots(2, len(corners), figsize=(4.2 * len(corners) + 1, 6), sharex=True, squeeze=False)
+    for j, c in enumerate(corners):
+        for name, r in locks.items():
+            if name.split(" ", 1)[0] != c:
+                continue
+            l, = axs[0][j].plot(r["t_ns"], r["vctl_t"], label=name.split(" ", 1)[1])
+            axs[1][j].plot(r["t_ns"], [np.nan if x is None else x for x in r["tau_ps"]], color=l.get_color(), lw=0.8)
+            for key, ls in (("medium_from_ns", "--"), ("fine_from_ns", ":")):
+                if r.get(key):
+                    axs[1][j].axvline(r[key], color=l.get_color(), ls=ls, lw=0.8)
+        axs[1][j].axhspan(TARGET - TOL, TARGET + TOL, color="g", alpha=0.15)
+        axs[0][j].set_title(c)
+        axs[1][j].set_ylim(100, 500)
+        axs[1][j].set_xlabel(f"time (ns), reset ends at {TRST * 1e9:.0f} ns")
+        axs[0][j].legend(fontsize=6)
+    axs[0][0].set_ylabel("vctl (V)")
+    axs[1][0].set_ylabel("tauC per period T (ps); -- medium, : fine from")
+    for ax in axs.flat:
         ax.grid(alpha=0.3)
-    axs[0].legend(fontsize=6, ncol=2)
     save_figure(f, path)

@@ -31,20 +31,23 @@ from upstream_edges.plots import save_figure
 HERE = Path(__file__).resolve().parent
 NETDIR = runner.BUILD / "netlist" / "dll"
 CORNERS = ("tt", "ss_m20", "ff_85")
-# delay-cell operating points for tauC = 320 ps: the clkchain16 fixture with the dcell re-size 9e8664d
-# (tb_dll_chain: 309 ps at 0.85 V tt, 300 ps at 0.65 V ss_m20; at ff_85 the chain stops above ~250 ps at
-# 1.0 V, so 1.03 V is the extrapolated point)
-VLOCK = {"tt": 0.86, "ss_m20": 0.66, "ff_85": 1.03}
-VOUT = ["0.43", "0.55", "0.65", "0.75", "0.85", "0.95", "1.05"]   # tb_dll_cp foreach list
-CV_BIAS = ["0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2"]
+# static vctl for tauC = 320 ps on the half-rate clkchain16 fixture (tb_dll_chain, interpolated: tt 0.85 V
+# 309.9 ps / 0.88 V 361.0; ss_m20 0.65 V 298.6 / 0.68 V 352.4; ff_85 1.04 V 289.1 / 1.07 V 325.6); the loop
+# capacitor row is read at the lock runs' own vctl where they ran (long form)
+VLOCK = {"tt": 0.856, "ss_m20": 0.662, "ff_85": 1.065}
+VOUT = ["0.55", "0.65", "0.75", "0.85", "0.95", "1.05"]   # tb_dll_cp foreach list
+CV_BIAS = ["0.3", "0.4", "0.5", "0.55", "0.6", "0.65", "0.7", "0.75", "0.8", "0.85", "0.9", "0.95", "1.0",
+           "1.05", "1.1", "1.2"]
+PUMP = ("fine", "medium", "coarse")
+TRST_NS = round(loop.TRST * 1e9)
 TOPS = ("dll_pd", "dll_cp", "dll_loopcap", "dll", "clkchain16")
 EXTERNAL = ("dcell", "dcell_bias", "l2f")     # other blocks' cells, netlisted from their own .sch
 SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, not a decision
 # lock bench (long form only: ~10 min per run): vctl at both rails and at points favouring 3T / 5T
 # (tauC about 240 / 400 ps on the tb_dll_chain curves of the dcell re-size 9e8664d; at 400 ps the chain
 # does not run at all)
-LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "3T_point": v3, "5T_point": v5}
-               for c, v3, v5 in (("tt", 0.80, 0.90), ("ss_m20", 0.60, 0.70), ("ff_85", 1.00, 1.14))}
+LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "2T_point": v2, "6T_point": v6}
+               for c, v2, v6 in (("tt", 0.66, 0.925), ("ss_m20", 0.46, 0.725), ("ff_85", 0.82, 1.155))}
 LOCK_TSTOP = 300e-9       # 215 periods after the 25 ns reset
 # CI short form: one lock transient (a rail start at the corner where the chain reaches 320 ps), shorter
 SHORT_LOCK = {"ss_m20": {"low_rail": 0.0}}
@@ -110,6 +113,20 @@ def dead_zone(dec: str, dts: list[float], step: float) -> tuple[float, float, fl
     return (hi - lo - 1) * step, dts[lo], dts[hi]
 
 
+def lock_vctl(corner: str, locks: dict) -> list[float] | None:
+    """End vctl of the corner's lock runs that locked at 4T (None if none ran or locked)."""
+    v = [r["vctl_end"] for k, r in locks.items() if k.split(" ", 1)[0] == corner
+         and r.get("harmonic") == 4 and r["periods_to_lock"] is not None]
+    return v or None
+
+
+def cv_at(lc: dict, v: float) -> float:
+    """Loop-capacitor density (fF/um2) at vctl v, linear between the C-V points of tb_dll_loopcap."""
+    import numpy as np
+    xs = [float(x) for x in CV_BIAS]
+    return float(np.interp(v, xs, [lc[f"cv_{x}"] for x in CV_BIAS]))
+
+
 def lock_rows(locks: dict) -> list[dict]:
     """Rows of the lock bench per corner, worst over the start points; a start that ends anywhere but
     a 4T lock (another harmonic, a stopped chain, no lock) counts in dll.harmonic_locks."""
@@ -127,7 +144,7 @@ def lock_rows(locks: dict) -> list[dict]:
         worst = max(good.values(), key=lambda r: abs(r["tau_mean"] - loop.TARGET))
         rows.append(m("gen.lock_tauc", c, "schematic", worst["tau_mean"], "mean of the last 40 periods, worst start"))
         rows.append(m("gen.lock_periods", c, "schematic", max(r["periods_to_lock"] for r in good.values()),
-                      "from the end of the 25 ns reset, worst start"))
+                      "clock periods T (tap0 edges) from the end of the reset, worst start"))
         rows.append(m("dll.dither", c, "schematic", max(r["dither_pp"] for r in good.values()), "pp over 40 periods"))
         rows.append(m("dll.static_phase_error", c, "schematic", max(abs(r["phase_error_ps"]) for r in good.values()),
                       "|16 tauC - 4T|, mean of the last 40 periods"))
@@ -180,8 +197,14 @@ def main(argv=None) -> int:
                         "add_from_ps": hi, "n00": p12.count("00"), "n11": p12.count("11")}
         rows.append(m("dll.pd_dead_zone", c, "schematic", dz,
                       f"vernier {step} ps steps; rmv up to {lo:+.1f} ps, add from {hi:+.1f} ps"))
-        rows.append(m("dll.loopcap_density", c, "schematic", lc[c]["c_density"],
-                      f"Vctl {VLOCK[c]} V, 225 um2 pfet_01v8_lvt, {lc[c]['c_total_ff']:.0f} fF"))
+    for c in CORNERS:
+        v, dens = lock_vctl(c, locks), lc[c]["c_density"]
+        where = f"static 320 ps point {VLOCK[c]} V"
+        if v is not None:                 # the C-V curve at the vctl the lock runs ended at (lowest density)
+            dens, where = min((cv_at(lc[c], x), f"lock run end vctl {x:.3f} V") for x in v)
+        rows.append(m("dll.loopcap_density", c, "schematic", dens,
+                      f"{where}; 225 um2 pfet_01v8_lvt to vdd + 225 um2 nfet_01v8_lvt to vss"))
+        fig["loopcap"][c]["row_density"], fig["loopcap"][c]["row_where"] = dens, where
     rows += lock_rows(locks)
     out = results.write("dll", rows)
     an = runner.BUILD / "analysis"
@@ -298,15 +321,15 @@ resistors, no ideal element):
 
 def loop_section(fig: dict, figs: Path, ci: bool = False) -> list[str]:
     loop.plot_chain(fig["chain"], figs / "chain_tau_swing.png")
-    L = [*TOP_NOTES, "", "## Clock chain at 781.25 MHz against vctl (tb_dll_chain, clkchain16)", "",
-         "tauC = (t(tap16) - t(tap0)) / 16 (the tap16 edge chosen by the tap2 estimate); 'stopped' = tap16 no "
+    L = [*TOP_NOTES, "", "## Clock chain at half rate against vctl (tb_dll_chain, clkchain16, period 2T = 2.56 ns)", "",
+         "tauC = (t(tap16) - t(tap0)) / 16 (the tap16 edge chosen by the tap4 estimate); 'stopped' = tap16 no "
          "longer crosses near the expected time; swing = peak differential voltage left at tap16.", "",
-         "| corner | vctl (V) | tauC from tap16 (ps) | tauC from tap2 (ps) | tap16 swing (V) |", "|---|---|---|---|---|"]
+         "| corner | vctl (V) | tauC from tap16 (ps) | tauC from tap4 (ps) | tap16 swing (V) |", "|---|---|---|---|---|"]
     for c, pts in fig["chain"].items():
         for p in pts:
             t16 = "stopped" if p["tau_ps"] is None else f"{p['tau_ps']:.1f}"
-            t2 = "-" if p["tau2_ps"] is None else f"{p['tau2_ps']:.1f}"
-            L.append(f"| {c} | {p['vctl']:.3f} | {t16} | {t2} | {p['swing16']:.3f} |")
+            t4 = "-" if p["tau4_ps"] is None else f"{p['tau4_ps']:.1f}"
+            L.append(f"| {c} | {p['vctl']:.3f} | {t16} | {t4} | {p['swing16']:.3f} |")
     L += ["", "![chain](figures/chain_tau_swing.png)", ""]
     if fig["lock"]:
         loop.plot_lock(fig["lock"], figs / "lock_transient.png")
@@ -314,14 +337,18 @@ def loop_section(fig: dict, figs: Path, ci: bool = False) -> list[str]:
         tstop = SHORT_TSTOP if ci else LOCK_TSTOP
         L += ["## Lock transients (tb_dll_lock" + (", CI short form: SHORT_LOCK" if ci else ", long form") + ")", "",
               f"{len(fig['lock'])} of the {n_all} start points were run for this datasheet; each run: "
-              f"25 ns reset, then to {tstop * 1e9:.0f} ns. tauC per period from tap0/tap16 (tap16 edge chosen "
-              "by the tap2 estimate; none while tap16 does not toggle).", "",
-              "| corner, start | periods simulated | periods to lock | mean tauC last 40 (ps) | dither pp (ps) | "
-              "16 tauC - 4T (ps) | harmonic | vctl at end (V) | locked flag | chain toggling at end |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              f"{TRST_NS} ns reset, then to {tstop * 1e9:.0f} ns, max time step {fig.get('lock_tmax_ps', 20):.0f} ps. "
+              "tauC per clock period T (every tap0 edge, rising and falling) from tap0/tap16 (tap16's edge of the same "
+              "polarity chosen by the tap4 estimate); periods counted in T from the end of the reset; medium / fine "
+              "= time the coarse and medium gears ended.", "",
+              "| corner, start | periods simulated | periods to lock | medium from (ns) | fine from (ns) | "
+              "mean tauC last 40 (ps) | dither pp (ps) | 16 tauC - 4T (ps) | harmonic (16 tauC / T) | vctl at end (V) | "
+              "locked flag | chain toggling at end |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for k, r in fig["lock"].items():
             f = lambda x, fmt: "-" if x is None else fmt.format(x)
-            L.append(f"| {k} | {r['periods']} | {f(r['periods_to_lock'], '{}')} | {f(r.get('tau_mean'), '{:.1f}')} | "
+            L.append(f"| {k} | {r['periods']} | {f(r['periods_to_lock'], '{}')} | {f(r.get('medium_from_ns'), '{:.1f}')} | "
+                     f"{f(r.get('fine_from_ns'), '{:.1f}')} | {f(r.get('tau_mean'), '{:.1f}')} | "
                      f"{f(r.get('dither_pp'), '{:.2f}')} | {f(r.get('phase_error_ps'), '{:+.1f}')} | "
                      f"{f(r.get('harmonic'), '{}')} | {r['vctl_end']:.3f} | {r['locked_flag_end']} | {r['chain_alive_end']} |"
                      + (f" (simulation stopped: {r['sim_error'].split('; log')[0]})" if r.get("sim_error") else ""))
@@ -346,18 +373,19 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
     ax.grid(alpha=0.3); ax.legend()
     save_figure(f, figs / "pd_decision.png")
 
-    f, axs = plt.subplots(1, 2, figsize=(9, 3.6))
+    f, axs = plt.subplots(1, 3, figsize=(12, 3.6))
     for c in CORNERS:
         v = [float(x) for x in VOUT]
-        for kind, ax in (("fine", axs[0]), ("coarse", axs[1])):
+        for kind, ax in zip(PUMP, axs):
             up = [fig["cp"][c][f"qup_{kind}_{x}"] for x in VOUT]
-            dn = [fig["cp"][c][f"qdn_{kind}_{x}"] for x in VOUT]
             l, = ax.plot(v, up, "-o", ms=3, label=f"{c} up")
-            ax.plot(v, dn, "--s", ms=3, color=l.get_color(), label=f"{c} down")
-            ax.set_title(f"{kind} pump, 0.5 ns decision")
+            if kind != "coarse":          # the coarse pump only adds
+                dn = [fig["cp"][c][f"qdn_{kind}_{x}"] for x in VOUT]
+                ax.plot(v, dn, "--s", ms=3, color=l.get_color(), label=f"{c} down")
+            ax.set_title(f"{kind} pump, 1 ns decision")
     for ax in axs:
         ax.set_xlabel("Vctl (V)"); ax.set_ylabel("charge per decision (fC)"); ax.grid(alpha=0.3)
-    axs[1].legend(fontsize=7)
+    axs[2].legend(fontsize=7)
     save_figure(f, figs / "cp_charge.png")
 
     f, ax = plt.subplots(figsize=(6, 3.6))
@@ -365,7 +393,7 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
         l, = ax.plot([float(x) for x in CV_BIAS], [fig["loopcap"][c][f"cv_{x}"] for x in CV_BIAS], "-o", ms=3, label=c)
         ax.plot([VLOCK[c]], [fig["loopcap"][c]["c_density"]], "*", ms=12, color=l.get_color())
     ax.axhline(4.0, color="k", ls=":", label="spec min 4.0")
-    ax.set_xlabel("Vctl (V), cap to VDD = 1.4 V"); ax.set_ylabel("C / gate area (fF/um2)")
+    ax.set_xlabel("Vctl (V)"); ax.set_ylabel("C / gate area, pfet + nfet parts (fF/um2)")
     ax.grid(alpha=0.3); ax.legend()
     save_figure(f, figs / "loopcap_cv.png")
 
@@ -392,27 +420,33 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
           "![PD decision](figures/pd_decision.png)", "",
           "## Charge pump (dll_cp)", "",
           "Source-switched pump: M1/M2 held at Vadd_bias/Vrmv_bias from bias diodes fed by 1 uA references "
-          "(bench sources), series switches steer the current; fine = 1 unit (0.5 uA), coarse = 16 units. "
-          "Charge per 0.5 ns add or rmv pulse, Vctl held by a source (tb_dll_cp), idle leakage subtracted.", "",
-          "| corner | Vctl (V) | fine up (fC) | fine down (fC) | coarse up (fC) | coarse down (fC) | fine mismatch (%) | coarse mismatch (%) |",
-          "|---|---|---|---|---|---|---|---|"]
+          "(bench sources), series switches steer the current; fine = 1 unit (0.5 uA), medium = 1 + 8 units, "
+          "coarse = 1 + 60 units. Charge per 1 ns add or rmv pulse (the loop's strobe window is ~1 ns), Vctl held "
+          "by a source (tb_dll_cp), idle leakage subtracted; up / down in fC, mismatch = (up - down) / mean.", "",
+          "| corner | Vctl (V) | fine up / down | medium up / down | coarse up (add only) | mismatch fine / medium (%) |",
+          "|---|---|---|---|---|---|"]
     for c in CORNERS:
         q = fig["cp"][c]
         for x in VOUT:
-            fu, fd, cu, cd = (q[f"qup_fine_{x}"], q[f"qdn_fine_{x}"], q[f"qup_coarse_{x}"], q[f"qdn_coarse_{x}"])
-            L.append(f"| {c} | {x} | {fu:.3f} | {fd:.3f} | {cu:.2f} | {cd:.2f} | "
-                     f"{200 * (fu - fd) / (fu + fd):+.0f} | {200 * (cu - cd) / (cu + cd):+.0f} |")
-    L += ["", "Mismatch = (up - down) / mean. ![charge](figures/cp_charge.png)", "",
-          "## Loop capacitor (dll_loopcap: pfet_01v8_lvt, 9 x 5 um x 5 um = 225 um2, Vctl to VDD)", "",
-          "| corner | Vlock (V) | C density (fF/um2) | C total (fF) | fine step up/down (mV) | coarse step up/down (mV) | start Vctl (V) | pump idle leakage into Vctl (nA) |",
-          "|---|---|---|---|---|---|---|---|"]
+            ud = [(q[f"qup_{k}_{x}"], q[f"qdn_{k}_{x}"]) for k in PUMP[:2]]
+            L.append(f"| {c} | {x} | " + " | ".join(f"{u:.3f} / {d:.3f}" for u, d in ud)
+                     + f" | {q[f'qup_coarse_{x}']:.2f} | " + " / ".join(f"{200 * (u - d) / (u + d):+.0f}" for u, d in ud) + " |")
+    L += ["", "![charge](figures/cp_charge.png)", "",
+          "## Loop capacitor (dll_loopcap: pfet_01v8_lvt to VDD + nfet_01v8_lvt to VSS, 2 x 225 um2)", "",
+          "| corner | static Vlock (V) | C density there (fF/um2) | C total (fF) | row value (fF/um2), where | "
+          "fine step up/down (mV) | medium step up/down (mV) | coarse step up, per ns of addp (mV) | start Vctl (V) | "
+          "pump idle leakage into Vctl (nA) |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         l = fig["loopcap"][c]
         L.append(f"| {c} | {VLOCK[c]} | {l['c_density']:.2f} | {l['c_total_ff']:.0f} | "
-                 f"{l['step_up_fine_mv']:.3f} / {l['step_dn_fine_mv']:.3f} | "
-                 f"{l['step_up_coarse_mv']:.2f} / {l['step_dn_coarse_mv']:.2f} | {l['v_start']:.3f} | {l['leak_na']:.1f} |")
-    L += ["", "Steps: dll_cp driving dll_loopcap from the lock voltage (tb_dll_loopcap), one 0.5 ns decision each. "
-          "Spec dll.loopcap_density >= 4.0 fF/um2. Leakage = (start Vctl - Vlock) / 200 kohm hold resistor (bench).",
+                 f"{l['row_density']:.2f}, {l['row_where']} | "
+                 + " | ".join(f"{l[f'step_up_{k}_mv']:.3f} / {l[f'step_dn_{k}_mv']:.3f}" for k in PUMP[:2])
+                 + f" | {l['step_up_coarse_mv']:.2f}"
+                 + f" | {l['v_start']:.3f} | {l['leak_na']:.1f} |")
+    L += ["", "Steps: dll_cp driving dll_loopcap from the static lock voltage (tb_dll_loopcap), one 1 ns decision "
+          "each. Spec dll.loopcap_density >= 4.0 fF/um2 (total C / total gate area). Leakage = (start Vctl - "
+          "Vlock) / 200 kohm hold resistor (bench).",
           "", "![C-V](figures/loopcap_cv.png)", "", *loop_section(fig, figs, ci), *NOTES]
     (HERE / "datasheet.md").write_text("\n".join(L) + "\n")
 

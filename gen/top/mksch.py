@@ -19,14 +19,14 @@ def main() -> int:
                 ("vss", "inout")])
     dll_dir = core.GEN / "dll"
     nets = {p: p for p, _ in ports if p not in ("dll_rst", "locked", "vctl", "vdd", "vss")}
-    ins = [core.inst("xcore", "core", dict(nets, vctl="vctl", tap2_p="tap2_p", tap2_n="tap2_n", tap16_p="tap16_p",
-                                           tap16_n="tap16_n", vdda="vdd", vddc="vdd", vddd="vdd", vddo="vdd",
-                                           vss="vss"), core.HERE),
-           core.inst("xdll", "dll", {"vdd": "vdd", "vss": "vss", "ck_ref": "ck_in", "rst": "dll_rst",
-                                     "tap2_p": "tap2_p", "tap2_n": "tap2_n", "tap16_p": "tap16_p",
-                                     "tap16_n": "tap16_n", "vctl": "vctl", "locked": "locked"}, dll_dir)]
-    texts = ["top: generator core (gen/core) with its bang-bang DLL (gen/dll): the DLL compares tap16 (and tap2",
-             "for the coarse lock) with ck_in and drives vctl; all core supplies on vdd"]
+    taps = {f"tap{k}_{s}": f"tap{k}_{s}" for k in (0, 4, 16) for s in "pn"}
+    ins = [core.inst("xcore", "core", dict(nets, vctl="vctl", vdda="vdd", vddc="vdd", vddd="vdd", vddo="vdd",
+                                           vss="vss", **taps), core.HERE),
+           core.inst("xdll", "dll", {"vdd": "vdd", "vss": "vss", "rst": "dll_rst", "vctl": "vctl",
+                                     "locked": "locked", **taps}, dll_dir)]
+    texts = ["top: generator core (gen/core) with its bang-bang DLL (gen/dll): the DLL compares the core's",
+             "half-rate chain taps tap16 with tap0 (and tap4 with tap0's fall for the coarse lock) and drives",
+             "vctl; all core supplies on vdd"]
     core.block("top", ports, ins, texts, folder=HERE)
     return 0
 

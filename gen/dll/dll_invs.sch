@@ -1,29 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {dll_invs: slow inverter (L = 0.5 um) for the decision-strobe delay line} -200 -170 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -200 0 0 0 {name=p0 lab=a}
-C {devices/opin.sym} -200 20 0 1 {name=p1 lab=y}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vdd}
-C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=mp L=0.5 W=1 nf=1 mult=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 20 30 40 30 {lab=y}
-C {devices/lab_pin.sym} 40 30 0 1 {name=l1 sig_type=std_logic lab=y}
-N -20 0 -40 0 {lab=a}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=a}
-N 20 -30 40 -30 {lab=vdd}
-C {devices/lab_pin.sym} 40 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
-N 20 0 40 0 {lab=vdd}
-C {devices/lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=mn L=0.5 W=0.5 nf=1 mult=1 ad=0 as=0 pd=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 420 -30 440 -30 {lab=y}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=y}
-N 380 0 360 0 {lab=a}
-C {devices/lab_pin.sym} 360 0 0 0 {name=l6 sig_type=std_logic lab=a}
-N 420 30 440 30 {lab=vss}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-N 420 0 440 0 {lab=vss}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
