@@ -55,9 +55,9 @@ def test_period_taus_reads_every_edge_and_the_true_harmonic(tau):
     t, (d0, d4, d16) = chain_waves(lambda e: tau)
     per = loop.period_taus(t, d0, d4, d16, 5e-9)
     good = [x for _, x in per if np.isfinite(x)]
-    # both polarities count: one entry per T, and the late ones (tap16 not yet reached at the end) are nan
-    assert len(per) == pytest.approx((60e-9 - 5e-9 - 1e-9) / T, abs=1.5)
-    assert len(good) >= len(per) - 6
+    # both polarities count: one entry per T up to 5.5 T before the end (tap16 still to come), all measured
+    assert len(per) == pytest.approx((60e-9 - 5.5 * T - 5e-9) / T, abs=1.5)
+    assert len(good) == len(per)
     assert np.allclose(good, tau * 1e12, atol=1.5)
     assert np.all(np.diff([x for x, _ in per]) > 0.9 * T)
 

@@ -7,11 +7,11 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 200 {}
-L 4 60 200 -60 200 {}
-L 4 -60 200 -60 -20 {}
+L 4 60 -20 60 220 {}
+L 4 60 220 -60 220 {}
+L 4 -60 220 -60 -20 {}
 T {@symname} -55 -45 0 0 0.25 0.25 {}
-T {@name} -55 205 0 0 0.2 0.2 {}
+T {@name} -55 225 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=add dir=in}
 L 4 -80 0 -60 0 {}
 T {add} -55 -6 0 0 0.15 0.15 {}
@@ -21,24 +21,27 @@ T {rmv} -55 14 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=addp dir=in}
 L 4 -80 40 -60 40 {}
 T {addp} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=med dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=addq dir=in}
 L 4 -80 60 -60 60 {}
-T {med} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vbp dir=inout}
+T {addq} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=med dir=in}
 L 4 -80 80 -60 80 {}
-T {vbp} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vbn dir=inout}
+T {med} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vbp dir=inout}
 L 4 -80 100 -60 100 {}
-T {vbn} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=vctl dir=inout}
+T {vbp} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vbn dir=inout}
 L 4 -80 120 -60 120 {}
-T {vctl} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vrep dir=inout}
+T {vbn} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vctl dir=inout}
 L 4 -80 140 -60 140 {}
-T {vrep} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vdd dir=inout}
+T {vctl} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vrep dir=inout}
 L 4 -80 160 -60 160 {}
-T {vdd} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
+T {vrep} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vdd dir=inout}
 L 4 -80 180 -60 180 {}
-T {vss} -55 174 0 0 0.15 0.15 {}
+T {vdd} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vss dir=inout}
+L 4 -80 200 -60 200 {}
+T {vss} -55 194 0 0 0.15 0.15 {}

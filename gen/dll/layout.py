@@ -40,8 +40,8 @@ def main() -> int:
     return drive(HERE, [
         cell("dll_pd", ["phi1", "phi2", "en", "p1first", "p2first", "add", "rmv", "vdd", "vss"],
              first=[[g] for g in PD_ORDER], wn=1.5),
-        cell("dll_cp", ["add", "rmv", "addp", "med", "vbp", "vbn", "vctl", "vrep", "vdd", "vss"],
-             first=[[g] for g in ("iac", "iac2", "c")] + [["bp", "bn", "dp", "dn"]]
+        cell("dll_cp", ["add", "rmv", "addp", "addq", "med", "vbp", "vbn", "vctl", "vrep", "vdd", "vss"],
+             first=[[g] for g in ("ip1", "ip2", "iac", "iac2", "c", "qa", "qa2", "ca")] + [["bp", "bn", "dp", "dn"]]
              + [[g] for g in ("am", "iam", "iam2", "rm", "irm1", "irm2", "irm3", "m", "ia", "ia2", "ir1", "ir2", "ir3",
                               "f")], wn=5.0, wp=5.0),
         cell("dll_loopcap", ["vctl", "vdd", "vss"], rows={"n": ["n"], "p": ["c"]}, wn=9.0, wp=9.0),

@@ -87,13 +87,14 @@ def _first_rise(t, x, level=0.7):
 
 
 def period_taus(t, d0, d4, d16, t_from: float) -> list[tuple[float, float]]:
-    """(time of the tap0 edge, tauC ps or nan) for every tap0 edge after t_from, rising and falling: with
+    """(time of the tap0 edge, tauC ps or nan) for every tap0 edge after t_from and at least 5.5 T before the
+    end of the run (tap16 comes 16 tauC = 4T later at lock), rising and falling: with
     the half-rate clock each edge is one clock period T. tap16's edge of the same polarity (2T apart) is
     the one nearest t0 + 4 (t4 - t0), t4 the next tap4 edge of that polarity (4 tauC < 2T)."""
-    out = []
+    out, t_to = [], t[-1] - 5.5 * T_PS * 1e-12
     for sign in (1, -1):
         r0, r4, r16 = (_rises(t, sign * d) for d in (d0, d4, d16))
-        for t0 in r0[r0 > t_from]:
+        for t0 in r0[(r0 > t_from) & (r0 < t_to)]:
             tau = math.nan
             j4 = np.searchsorted(r4, t0)
             if j4 < len(r4) and r4[j4] - t0 < 2 * T_PS * 1e-12 and len(r16):

@@ -1,15 +1,15 @@
 """DLL: phase detector, charge pump, loop capacitor, the DLL top and its closed loop (issue 4).
 
-    python -m gen.dll.measure [--long]
+    python -m gen.dll.measure [--long] [--lock corner:start,...]
 
 1. netlists gen/dll/dll_pd.sch, dll_cp.sch, dll_loopcap.sch, dll.sch and clkchain16.sch with xschem into
    build/netlist/dll/ and checks them device by device against the *.spice drawings the schematics were
    made from (the cells of gen/dcell and gen/l2f come from their own schematics);
 2. runs tb_dll_pd (vernier phase sweep), tb_dll_cp (charge per decision over Vctl), tb_dll_loopcap (C per
-   um2 at the lock voltage, Vctl step per decision) and tb_dll_chain (the clock-chain fixture against a
+   um2 over Vctl, Vctl step per decision) and tb_dll_chain (the half-rate clock-chain fixture against a
    fixed vctl: tauC and the swing left at tap16) at tt, ss_m20, ff_85, and tb_dll_lock (the DLL closing the
    loop over the fixture): the short form one start (SHORT_LOCK, to SHORT_TSTOP), --long every start of
-   LOCK_STARTS at every corner to 300 ns (~10 min per run), and their rows;
+   LOCK_STARTS at every corner to LOCK_TSTOP, and their rows;
 3. writes build/results/dll.json, build/analysis/dll_figures.json, gen/dll/datasheet.md and figures.
 
 default (CI short form): 1 ps phase steps over +-25 ps; --long: 0.5 ps over +-50 ps and the lock runs.
@@ -43,15 +43,15 @@ TRST_NS = round(loop.TRST * 1e9)
 TOPS = ("dll_pd", "dll_cp", "dll_loopcap", "dll", "clkchain16")
 EXTERNAL = ("dcell", "dcell_bias", "l2f")     # other blocks' cells, netlisted from their own .sch
 SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, not a decision
-# lock bench (long form only: ~10 min per run): vctl at both rails and at points favouring 3T / 5T
-# (tauC about 240 / 400 ps on the tb_dll_chain curves of the dcell re-size 9e8664d; at 400 ps the chain
-# does not run at all)
+# lock bench starts: vctl at both rails and at points favouring the false lock points 16 tauC = 2T and 6T
+# (tauC 160 / 480 ps on the half-rate tb_dll_chain curves); the reset clamp brings every start to ~0.53 V
 LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "2T_point": v2, "6T_point": v6}
                for c, v2, v6 in (("tt", 0.66, 0.925), ("ss_m20", 0.46, 0.725), ("ff_85", 0.82, 1.155))}
-LOCK_TSTOP = 300e-9       # 215 periods after the 25 ns reset
-# CI short form: one lock transient (a rail start at the corner where the chain reaches 320 ps), shorter
+LOCK_TSTOP = 350e-9       # 253 periods T after the 25 ns reset
+LOCK_TMAX = 20e-12
+# CI short form: one lock transient from a rail at the corner with the slowest replica bias
 SHORT_LOCK = {"ss_m20": {"low_rail": 0.0}}
-SHORT_TSTOP = 150e-9      # 97 periods after the reset
+SHORT_TSTOP = 300e-9      # 215 periods T after the reset: lock (<= 200) and the last 40 periods for the figures
 
 
 def netlist() -> None:
@@ -170,9 +170,9 @@ def main(argv=None) -> int:
     jobs += loop.chain_jobs()
     if args.long:
         starts = {c: {k: v for k, v in LOCK_STARTS[c].items() if not only or (c, k) in only} for c in CORNERS}
-        lock_jobs = [j for c in CORNERS for j in loop.lock_jobs([c], starts[c], LOCK_TSTOP, 20e-12)]
+        lock_jobs = [j for c in CORNERS for j in loop.lock_jobs([c], starts[c], LOCK_TSTOP, LOCK_TMAX)]
     else:
-        lock_jobs = [j for c, st in SHORT_LOCK.items() for j in loop.lock_jobs([c], st, SHORT_TSTOP, 20e-12)]
+        lock_jobs = [j for c, st in SHORT_LOCK.items() for j in loop.lock_jobs([c], st, SHORT_TSTOP, LOCK_TMAX)]
     # the lock transients (the longest runs) start first, beside the short benches (runner slots cap the total)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(1) as pool:
@@ -187,7 +187,7 @@ def main(argv=None) -> int:
 
     m = results.measurement
     rows, fig = [], {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev,
-                     "chain": chain, "lock": locks}
+                     "chain": chain, "lock": locks, "lock_tmax_ps": LOCK_TMAX * 1e12}
     for c in CORNERS:
         dts = [dt0 + k * step for k in range(ncyc)][SKIP:]
         dec = "".join(classify(pd[c], k) for k in range(ncyc))[SKIP:]
@@ -223,99 +223,63 @@ NOTES = """## Design notes and limitations
 
 - Blocks (all transistors, no ideal element inside a subckt; ideal sources, the 1 uA bias references, the
   Vctl hold source / 200 kohm and the 5 fF output loads only in the benches): dll_inv, dll_invm (mu units),
-  dll_and3, dll_ff (positive-edge TSPC + 3 inverters, q = d), dll_pdlogic (add = p1 & !p2 & en,
-  rmv = p2 & !p1 & en), dll_pd, dll_cpcell, dll_cp, dll_loopcap. Logic in nfet/pfet_01v8 L = 0.15 um.
-- Phase detector: the setup time of the TSPC flip-flop (about 37 ps at tt) alone gave a 74 ps 'together'
-  window; each clock therefore reaches the D pins through four inverters and the clock pins through two
-  inverters plus a 0.5/0.15 nfet gate load, which cancels most of it. The residue does not track the corners:
-  the window is 1-1 (filtered) at ss_m20 and 0-0 at ff_85. The window depends on the simulator settings by
-  a few ps: with trap integration or a 20 ps step ff_85 read 4.0-8.5 ps, with a 2 ps step 6.0 (trap) /
-  6.5 (gear, used) ps. Sampling instant 0.6 T after the edge; a later decision strobe resolves more of the
-  window. No mismatch (Monte Carlo) run of the dead zone yet: a systematic offset between the two
-  flip-flops shifts the window centre, mismatch in one widens it.
-- en (decision strobe / pulse width) is an input of dll_pd; the 0.5 ns add/rmv pulse that sets the charge
-  per decision is made by the bench here and belongs to the loop's top level (not built yet).
-- Charge pump: the paper's gate-switching form (M3/M4 switching charge_add between VDD and Vadd_bias)
-  was simulated first: at tt the coarse pump delivered 1 fC instead of 8 fC per 0.5 ns and the fine pump
-  at ss_m20 0.015 fC (the pump gates cannot slew through the pass gate in 0.5 ns). The built pump keeps
-  M1/M2 at the bias voltage and switches their drains; the up/down currents stay adjustable by the two
-  reference currents (Vadd_bias / Vrmv_bias). Rev 1 switched the drains off between decisions: n1 rose to
-  VDD and n2 fell to 0 and each decision dumped C(n1)(VDD - Vctl) or C(n2) Vctl into Vctl, more than the
-  0.25 fC fine charge: fine mismatch +36 % at 0.43 V to -70 % at 1.05 V (tt), -94 % at 1.05 V (ff_85).
-  Rev 2 (dll_cpcell) steers instead: M1/M2 conduct all the time, into Vctl through M3/M5 during a decision
-  and into vrep through M4/M6 otherwise (make before break: each 'off' gate switches one inverter after the
-  'on' gate). vrep (dll_vrep) is the replica half-cell of dcell_bias on the DLL's own vbn: the replica
-  loop holds it at Vctl, so n1/n2 no longer swing. The mismatch no longer runs away with Vctl (table above:
-  tt -25..+6 %, ff_85 +3..+63 % with the worst at the clamp end), but a corner offset stays (ss_m20 up
-  ~35 % below down: charge injection of the regular-vt switches, whose overdrive is small at -20C);
-  pfet_01v8_lvt steering switches (tried) made ff_85 worse (+40..+100 %). A bang-bang loop tolerates an
-  up/down ratio away from 1 (it changes the limit-cycle pattern, not the lock point); the fine step sizes
-  are in the loop-capacitor table.
-- Loop capacitor: 225 um2 of pfet_01v8_lvt; density from a 1 MHz AC current at the lock voltage.
-- In the loop the pump runs from dll_pbias (no bench reference); its coarse part is 15 units (was 31: with
-  the replica bias lagging vctl by several periods the coarse loop ended far past 2 tauC = T/2;
-  upstream_edges.dll_model now has a `latency` setting that shows the same overshoot).
-
-## Open problems found by closing the loop (state after the dcell re-size 9e8664d, l2f rev 5, pump rev 2)
-
-- Chain (gen/dcell, issue 3): with the re-sized cell at schematic level the 16-element chain holds
-  tauC up to ~310 ps at tt (0.85 V; 392 ps at 0.90 V: tap16 stopped), ~300 ps at ss_m20 (0.65 V; stopped
-  at 0.70 V) and only ~250 ps at ff_85 (1.00 V; stopped at 1.05 V) (table above; the cell is sized for the
-  extracted wiring). So 320 ps is at or past the stop at tt, and out of reach at ff_85: no 4T lock is
-  possible at ff_85 in this view, and at tt only within a few mV of the stop.
-- Converters (dll_cvt): with l2f rev 5 the converter path switches rail to rail at the lock voltages of
-  every corner (a scratch bench, tap -> dcell -> lsbuf -> dll_cvt at fixed vctl: l2f output 0.0-1.5 V at
-  ss_m20 0.50/0.58 V, tt 0.75/0.79 V, ff_85 0.94/0.99 V with the old cell; 0.09-1.47 V at ss_m20 0.62 V and
-  0.24-1.44 V at tt 0.84 V with the re-sized cell and lsbuf); rev 4 stopped switching there. The saved
-  lock run above confirms it: t2_r, ref_r and ref_f toggle 0-1.46 V every period.
-- Lock (short form, ss_m20 from the low rail, 150 ns): the coarse loop ramps vctl from the clamp
-  (0.435 V) at ~3-8 mV per period and tauC rises monotonically 153 -> 320 ps in ~68 periods, but the coarse
-  detector does not leave coarse when 2 tauC passes T/2: vctl runs on to 0.80 V, tauC past 329 ps and the
-  chain stops (dll.harmonic_locks = 1, listed in spec/open_failures.yaml). A rerun with the detector nodes
-  saved (scratch, 110 ns) shows why: the converted tap2 edge (t2_r) reaches the coarse detector 380 ps
-  before the converted reference falling edge (ref_f) at vctl 0.43 V, 160 ps before at 0.65 V and still
-  120 ps before at 0.69 V, where the fixture's tauC is already ~310-330 ps (2 tauC = T/2 would put them
-  together). So every coarse decision is 'add' (rmv_c never fires): the tap2 path runs ~100 ps ahead of
-  the reference twin at the lock point while vctl ramps. Candidates: the chain's replica bias (34 cells on
-  one dcell_bias) lagging vctl differently from the DLL's own bias, or a static skew between the reference
-  twin and tap0; to be separated with vctl held (no loop) next.
-- Loop capacitor: the pfet_01v8_lvt cap (gate vctl, source VDD) holds 3.85 fF/um2 at the new tt lock
-  voltage 0.86 V (Vsg 0.54 V, near the collapse) and 4.1 / 4.3 at ss_m20 / ff_85: dll.loopcap_density
-  fails at tt (listed). An nfet_01v8_lvt cap to vss for part of the area (in inversion above ~0.6 V) would
-  hold it at the higher lock voltages; not done.
-- Pump: rev 2 (current steering into vrep) removes the Vctl-dependent charge sharing (table above); a
-  corner offset of the up/down ratio remains (ss_m20 ~ -35 %, ff_85 ~ +25 %). dll.pd_dead_zone 2 / 6 / 7 ps
-  (limit 8), not changed.
+  dll_and3, dll_nand2, dll_nor2, dll_ff (positive-edge TSPC + 3 inverters, q = d), dll_pdlogic
+  (add = p1 & !p2 & en, rmv = p2 & !p1 & en), dll_pd, dll_cpcell, dll_cpfine, dll_cp, dll_loopcap,
+  dll_lsbuf, dll_cvt, dll_vrep, dll_pbias, dll_clamp. Logic in nfet/pfet_01v8 L = 0.15 um.
+- Phase detector: each clock reaches the flip-flop D pins through four inverters and the clock pins
+  through two plus a 0.5/0.15 nfet gate load, which cancels most of the TSPC setup time (alone it gave a
+  74 ps 'together' window). The residue does not track the corners (1-1 at ss_m20, 0-0 at ff_85). The
+  vernier bench runs at 781.25 MHz: the window is a property of the flip-flops' setup, not of the clock
+  period (in the loop the inputs are the half-rate converter outputs, high ~T). No mismatch run yet.
+- Odd multiples are traps, not repellers: with the half-rate clock at 50 % duty, 16 tauC = 3T or 5T puts
+  tap16's rising edge on the reference's falling edge, so both detector flip-flops sample a moving edge and
+  read 1-1 or 0-0 (no action). A trial run whose medium gear was pushed past 400 ps by the chain's lag sat
+  at tauC = 405.9 ps (5.07 T) with vctl constant for 200 ns. The gears keep the fine detector inside
+  (3T, 5T) instead: hand-over at 4 tauC ~ T - 2 inverter delays, and the slow approach before it.
+- Charge pump (rev 2, current steering into vrep): M1/M2 conduct all the time, into vctl during a decision
+  and into vrep (dll_vrep, a replica of vctl on the DLL's bias) otherwise, so n1/n2 do not swing and share
+  no charge with vctl (rev 1 switched the sources off: fine mismatch +36 % to -94 % over vctl). The coarse
+  banks only add. A pump whose coarse pulse was proportional to the phase error (t4 high and tap0's fall
+  not yet come) stalled at ff_85: below ~100 ps the charge injection of the 60 steering gates outweighed the
+  pumped charge and vctl drifted down by ~1 mV per decision.
+- Loop capacitor: 225 um2 pfet_01v8_lvt (gate vctl, source VDD: the chain's loads are referred to VDD) +
+  225 um2 nfet_01v8_lvt to VSS. The pfet part alone held 3.85 fF/um2 at the full-rate tt lock voltage (its
+  collapse starts near Vsg = |Vth|, vctl above ~0.8 V at tt and ~0.65 V at ss_m20); the nfet part holds
+  6.8-7.5 fF/um2 over 0.6-1.1 V at every corner (C-V table of the design: scratch AC bench, 25 um2 each).
+  The larger C (2.5-2.9 pF) also halves the fine step.
+- Reset clamp (dll_clamp): a poly divider (xhigh_po 0.69 um, two in parallel, L 2.4 / 1.8 um) through two
+  switches: vctl at the end of the 25 ns reset is in the lock table ('vctl' trace at 25 ns: ~0.53 V).
+- Current: the replica line (12 dcells, 2 lsbufs, 2 converters) adds about as much as the three compared
+  paths; it could be switched off once fine1 is set (not done).
 """.splitlines()
 
 
 TOP_NOTES = """## The DLL top (dll.sch) and the bench fixture (clkchain16.sch)
 
-Ports: vdd vss ck_ref rst tap2_p tap2_n tap16_p tap16_n vctl locked. Inside (all transistors and poly
-resistors, no ideal element):
-- reference twin: ck_ref and its complement through one clock element (2 dcells on the DLL's own
-  dcell_bias) = the twin of the chain's input element, so the loop sets t(tap16) - t(tap0) = 4T. The core
-  must make its tap0 the same way (inverter + 2 dcells from ck_ref, as clkchain16 does).
-- each compared clock (reference twin, tap2, tap16) passes one dcell (a tap sees one cell input), a
-  dll_lsbuf (4 fingers a device, the tail / load ratio of the re-sized dcell so its low level is vctl) and
-  dll_cvt: two l2f (gen/l2f rev 5, shared with the stage) whose fast rising edges set and reset a nand latch
-  through short pulses, so the full-swing clock has ~50 % duty (the l2f alone is high ~300 ps too long,
-  which puts a 1-1 (no action) band into the detector's range). q rises at the input's rise, qb at its
-  fall, through the same path.
-- coarse detector: dll_pd(tap2 q, reference qb): tap 2 against the reference's FALLING edge; fine detector:
-  dll_pd(tap16 q, reference q). Strobes: fine from 6 slow inverters after the reference edge until the
-  opposite edge (~0.4 ns), coarse from 10 (~0.2 ns, half the coarse charge).
-- control: NOR SR latch 'fine' cleared by rst and set by the first strobed coarse decision that is not
-  'add' (rmv, or together / 1-1 inside the detector's window: with rmv alone the coarse loop stalled in its
-  window for good, seen in a run); crs = !(fine | rst) enables the coarse detector and the coarse pump
-  units; add/rmv = OR of both detectors; locked = fine. (The lock transients below ran before this change.)
-- pump reference without an external source: dll_pbias (nfet W 0.42 L 20, gate at vdd, sinking from the
-  pump's vbp diode; a pfet mirror sources the same current into the vbn diode). The pump steers its idle
-  current into vrep (dll_vrep: a quarter-size replica half-cell on the DLL's vbn, held at vctl).
-- dll_clamp: while rst is high two switches connect a poly divider (xhigh_po 0.69 um, L 2.4 / 1.2 um) with
-  its tap on vctl: vctl reaches 0.43-0.48 V in 20 ns from either rail at all three corners (measured on a
-  clamp bench during the design). A diode-connected nfet_lvt clamp gave 0.49-0.58 V, above the ss_m20 lock
-  point; a clamp to VSS stops the replica bias (the chain does not toggle at vctl = 0).
+Ports: vdd vss rst tap0_p tap0_n tap4_p tap4_n tap16_p tap16_n vctl locked (was ck_ref and tap2: the chain
+now carries the half-rate clock, so the reference is the chain's own tap0, which the core exports; the
+reference twin on the DLL's bias is gone and with it its 5-16 ps of bias skew against tap0). Inside (all
+transistors and poly resistors, no ideal element):
+- each compared tap (tap0, tap4, tap16) passes one dcell (a tap sees one cell input; a dummy dcell on a4
+  and a16 matches the replica line's load on a0), a dll_lsbuf and dll_cvt (two l2f whose fast rising edges
+  set and reset a nand latch: q rises at the tap's rise, qb at its fall, through the same path). Every
+  compared converter output drives one detector input and one inverter only: with the strobe gates on
+  ref_r / ref_f the fine loop settled 37 ps (at tap16) late and the coarse hand-over came after T.
+- coarse: dll_pd(tap4 q delayed 2 inverters, tap0 qb): tap4's rise against tap0's FALL, 4 tauC = T.
+  'add' drives the medium pump; 'far' and 'very far' (flip-flops on a replica line of 12 dcells from the
+  reference buffer, sampled 2 inverters after tap0's fall: 5 tauC < T, 6 tauC < T in settled tauC) add 15
+  and 45 coarse units. The first strobed coarse decision that is not 'add' sets fine1.
+- medium, then fine: dll_pd(tap16 q, tap0 q), 16 tauC = 4T. Medium (4 units + the fine half unit) until the
+  detector has said both add and rmv, or a strobed decision finds tap16 within ~2 inverter delays of tap0;
+  then the fine half unit alone. locked = fine.
+- strobes: a detector acts from 6 inverters after its reference edge to 2 after the opposite one (~1 ns of
+  the 1.28 ns half period, once per 2T). The old strobe lines of slow inverters (dll_invs, L 0.5) did not
+  switch at ss_m20 and are gone.
+- pump reference without an external source: dll_pbias (nfet W 0.42 L 20, gate at vdd).
+- clkchain16 (bench fixture): a 16-element chain (2 dcells per element) on its own replica bias, driven
+  through its input element by an ideal half-rate differential clock (bench source, tanh of a sine: the
+  pulse source made ngspice abort near 130 ns with 'timestep too small' at one of its edges); tap0, tap4 and
+  tap16 each carry two cell inputs.
 """.splitlines()
 
 

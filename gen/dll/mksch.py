@@ -14,8 +14,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 BLOCKS = ["dll_inv", "dll_invm", "dll_and3", "dll_ff", "dll_pdlogic", "dll_pd",
-          "dll_cpcell", "dll_cp", "dll_loopcap", "dll_nand2", "dll_nor2", "dll_lsbuf",
-          "dll_cvt", "dll_vrep", "dll_pbias", "dll_clamp", "dll", "clkchain16"]
+          "dll_cpcell", "dll_cpfine", "dll_cp", "dll_loopcap", "dll_nand2", "dll_nor2", "dll_lsbuf",
+          "dll_cvt", "dll_vrep", "dll_rbias", "dll_pbias", "dll_clamp", "dll", "clkchain16"]
 # cells of other blocks placed by symbol name (their folders are on xschem's symbol path when netlisting)
 EXTERNAL = {"dcell": HERE.parent / "dcell" / "dcell.sym", "dcell_bias": HERE.parent / "dcell" / "dcell_bias.sym",
             "l2f": HERE.parent / "l2f" / "l2f.sym"}
@@ -48,7 +48,7 @@ def port_dirs(blk: dict) -> dict:
     outs = {"dll_inv": {"y"}, "dll_invm": {"y"}, "dll_and3": {"y"}, "dll_ff": {"q"},
             "dll_pdlogic": {"add", "rmv"}, "dll_pd": {"p1first", "p2first", "add", "rmv"},
             "dll_nand2": {"y"}, "dll_nor2": {"y"}, "dll_lsbuf": {"outp", "outn"},
-            "dll_cvt": {"q", "qb"}, "dll_vrep": {"vrep"}, "dll": {"locked"},
+            "dll_cvt": {"q", "qb"}, "dll_vrep": {"vrep"}, "dll_rbias": {"vbn"}, "dll": {"locked"},
             "clkchain16": {"tap0_p", "tap0_n", "tap4_p", "tap4_n", "tap16_p", "tap16_n"}}.get(blk["name"], set())
     return {p: ("iopin" if p in ("vdd", "vss", "vctl", "vbp", "vbn", "vrep") else
                 "opin" if p in outs else "ipin") for p in blk["ports"]}

@@ -1,7 +1,8 @@
 * tb_dll_cp: charge per decision and up/down mismatch of dll_cp. Vctl held by a source at each output
 * voltage; one 1 ns add pulse then one 1 ns rmv pulse (the loop's strobe window is ~1 ns), fine (med = 0),
-* then medium (med = 1), then one 1 ns coarse pulse (addp; the coarse pump only adds); charge = integral of
-* the source current over 3 ns from each pulse minus the idle leakage. The idle pump current flows into vrep (dll_vrep, as in the DLL).
+* then medium (med = 1), then one 1 ns pulse of the whole coarse pump (addp and addq, 60 units; it only
+* adds); charge = integral of the source current over 3 ns from each pulse minus the idle leakage. The idle
+* pump current flows into vrep (dll_vrep, as in the DLL).
 * sub-blocks as xschem netlists them from gen/dll/*.sch (python -m gen.dll.measure netlists first; dll.spice
 * holds dll_cp, dll_vrep and dcell_bias)
 .include ../../build/netlist/dll/dll.spice
@@ -18,7 +19,7 @@ vaddp addp 0 pwl(0 0 22n 0 22.03n {vdd} 23n {vdd} 23.03n 0)
 * vrep from the DLL's replica (dll_vrep on a dcell_bias driven by the held vctl)
 xbias vctl vbnc vdd vss dcell_bias
 xvr vctl vbnc vrep vdd vss dll_vrep
-xcp add rmv addp med vbp vbn vctl vrep vdd vss dll_cp
+xcp add rmv addp addp med vbp vbn vctl vrep vdd vss dll_cp
 .control
   foreach v 0.55 0.65 0.75 0.85 0.95 1.05
     alter vo dc = $v

@@ -2,7 +2,7 @@
 * (1) C per um2 of gate (both parts, 450 um2) at the corner's lock voltage vlock (driver param) and over
 *     0.3..1.2 V, 1 MHz AC;
 * (2) the Vctl step per decision: dll_cp drives the real capacitor from vlock with one 1 ns fine add, one
-*     fine rmv, the same at medium, then one 1 ns coarse add (addp).
+*     fine rmv, the same at medium, then one 1 ns add of the whole coarse pump (addp and addq).
 * sub-blocks as xschem netlists them from gen/dll/*.sch (python -m gen.dll.measure netlists first; dll.spice
 * holds dll_cp, dll_loopcap, dll_vrep and dcell_bias). The pump's idle current goes to vrep (dll_vrep on a
 * dcell_bias driven by the capacitor's own vctl), as in the DLL.
@@ -21,7 +21,7 @@ vmed med 0 pwl(0 0 9.9n 0 9.93n {vdd} 19.9n {vdd} 19.93n 0)
 vaddp addp 0 pwl(0 0 22n 0 22.03n {vdd} 23n {vdd} 23.03n 0)
 xbias vctl vbnc vdd vss dcell_bias
 xvr vctl vbnc vrep vdd vss dll_vrep
-xcp add rmv addp med vbp vbn vctl vrep vdd vss dll_cp
+xcp add rmv addp addp med vbp vbn vctl vrep vdd vss dll_cp
 xcl vctl vdd vss dll_loopcap
 * DC start near vlock through 200 kohm (time constant about 0.5 us: about 1 % droop over one step;
 * the pump leakage moves the start by (leak x 200 kohm), printed as v_start and leak_na)
