@@ -7,8 +7,11 @@
 * start-up: rst clamps vctl to the fast end and clears the mode latches. Three gears:
 *   coarse: a replica line of 12 dcells from the reference buffer, on its own fast replica bias (dll_rbias:
 *     its delay follows vctl within a few ns: the settled tauC), holds vctl where 8 dcells (4 tauC) rise with
-*     tap0's fall, 4 tauC = T (detector pdr, strobed, on the medium pump both ways); while 10 dcells rise
-*     before tap0's fall ('far', flip-flop: tauC below ~270 ps) 15 coarse units add too, while 12 do ('very
+*     tap0's fall, 4 tauC = T (the line runs ~15-20 ps of tauC slower than the chain, so the chain settles
+*     near 300-305 ps there, above the hand-over point below; holding 2 inverter delays later left ss_m20
+*     14 ps past 320); detector pdr, strobed, on the medium pump both ways, inputs through two inverters with
+*     equal loads (a heavier clock line there held vctl 30-40 ps of tauC slow). While 10 dcells rise before
+*     tap0's fall ('far', flip-flop: tauC below ~270 ps) 15 coarse units add too, while 12 do ('very
 *     far', below ~225 ps) 45 more. The chain itself is only watched: coarse ends (fine1) at the first
 *     strobed decision of the chain's own coarse detector that is not 'add', tap4's rise (delayed 2
 *     inverters) against tap0's FALL (4 tauC = T, the only such point for 0 < tauC < 640 ps). So the gear
@@ -54,15 +57,20 @@ xr12 r11p r11n vbnr vctl r12p r12n vdd vss dcell
 xbr8 r8p r8n vbnr vctl br8p br8n vdd vss dll_lsbuf
 xcr8 br8p br8n q8 q8f vdd vss dll_cvt
 xq81 q8 q8x vdd vss dll_inv
+xq8l1 q8 q8l1 vdd vss dll_inv
+xq8l2 q8 q8l2 vdd vss dll_inv
 xq82 q8x q8d vdd vss dll_inv
+xq8l3 q8x q8l3 vdd vss dll_inv
+xq8l4 q8x q8l4 vdd vss dll_inv
 xpdr q8d ck1 en_c p1r p2r add_r rmv_r vdd vss dll_pd
 xbr10 r10p r10n vbnr vctl br10p br10n vdd vss dll_lsbuf
 xcr10 br10p br10n q10 q10f vdd vss dll_cvt
 xbr12 r12p r12n vbnr vctl br12p br12n vdd vss dll_lsbuf
 xcr12 br12p br12n q12 q12f vdd vss dll_cvt
 xck1 ref_fb ck1 vdd vss dll_inv
-xfar q10 ck1 far vdd vss dll_ff
-xvfar q12 ck1 vfar vdd vss dll_ff
+xck2 ref_fb ck2 vdd vss dll_inv
+xfar q10 ck2 far vdd vss dll_ff
+xvfar q12 ck2 vfar vdd vss dll_ff
 xpe far en_c vdd addp vdd vss dll_and3
 xqe vfar en_c vdd addq vdd vss dll_and3
 xdr1 ref_r dr1 vdd vss dll_inv

@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents} -200 -270 0 0 0.3 0.3 {}
-T {(ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; one unit = 0.5 uA at a 1 uA} -200 -250 0 0 0.3 0.3 {}
-T {reference. fine = half a unit (dll_cpfine) on add/rmv; medium: 4 more units on add/rmv while med = 1; coarse: 15 units that} -200 -230 0 0 0.3 0.3 {}
-T {only add while addp is high and 45 more while addq is high (the DLL's strobed 'far' and 'very far' decisions).} -200 -210 0 0 0.3 0.3 {}
+T {dll_cp: charge pump with adjustable up/down currents. Bias diodes take the reference currents} -200 -290 0 0 0.3 0.3 {}
+T {(ibp sunk from vbp, ibn sourced into vbn) and set Vadd_bias / Vrmv_bias; one unit = 0.5 uA at a 1 uA} -200 -270 0 0 0.3 0.3 {}
+T {reference. fine = half a unit (dll_cpfine) on add/rmv; medium: 4 more units on add/rmv while med = 1; coarse: 15 units that} -200 -250 0 0 0.3 0.3 {}
+T {only add while addp is high and 45 more while addq is high (the DLL's strobed 'far' and 'very far' decisions).} -200 -230 0 0 0.3 0.3 {}
+T {The coarse banks' rmv pair is held off by a tie pair (tlo/thi: signal nets, not rails, on the gates).} -200 -210 0 0 0.3 0.3 {}
 T {The add/rmv strobe width (~1 ns) sets the charge. Idle current is steered into vrep (a replica of vctl);} -200 -190 0 0 0.3 0.3 {}
 T {each steering pair gets its 'off' gate one inverter after its 'on' gate (make before break: n1/n2 never float).} -200 -170 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p0 lab=add}
@@ -215,99 +216,117 @@ N 720 1060 700 1060 {lab=vdd}
 C {devices/lab_pin.sym} 700 1060 0 0 {name=l87 sig_type=std_logic lab=vdd}
 N 720 1080 700 1080 {lab=vss}
 C {devices/lab_pin.sym} 700 1080 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 1200 900 0 0 {name=xqa mu=4}
-N 1120 900 1100 900 {lab=addp}
-C {devices/lab_pin.sym} 1100 900 0 0 {name=l89 sig_type=std_logic lab=addp}
-N 1280 900 1300 900 {lab=addab}
-C {devices/lab_pin.sym} 1300 900 0 1 {name=l90 sig_type=std_logic lab=addab}
+C {dll_inv.sym} 1200 900 0 0 {name=xtl}
+N 1120 900 1100 900 {lab=vdd}
+C {devices/lab_pin.sym} 1100 900 0 0 {name=l89 sig_type=std_logic lab=vdd}
+N 1280 900 1300 900 {lab=tlo}
+C {devices/lab_pin.sym} 1300 900 0 1 {name=l90 sig_type=std_logic lab=tlo}
 N 1120 920 1100 920 {lab=vdd}
 C {devices/lab_pin.sym} 1100 920 0 0 {name=l91 sig_type=std_logic lab=vdd}
 N 1120 940 1100 940 {lab=vss}
 C {devices/lab_pin.sym} 1100 940 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 1600 900 0 0 {name=xqa2 mu=2}
-N 1520 900 1500 900 {lab=addab}
-C {devices/lab_pin.sym} 1500 900 0 0 {name=l93 sig_type=std_logic lab=addab}
-N 1680 900 1700 900 {lab=addaf}
-C {devices/lab_pin.sym} 1700 900 0 1 {name=l94 sig_type=std_logic lab=addaf}
+C {dll_inv.sym} 1600 900 0 0 {name=xth}
+N 1520 900 1500 900 {lab=tlo}
+C {devices/lab_pin.sym} 1500 900 0 0 {name=l93 sig_type=std_logic lab=tlo}
+N 1680 900 1700 900 {lab=thi}
+C {devices/lab_pin.sym} 1700 900 0 1 {name=l94 sig_type=std_logic lab=thi}
 N 1520 920 1500 920 {lab=vdd}
 C {devices/lab_pin.sym} 1500 920 0 0 {name=l95 sig_type=std_logic lab=vdd}
 N 1520 940 1500 940 {lab=vss}
 C {devices/lab_pin.sym} 1500 940 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {dll_cpcell.sym} 0 1200 0 0 {name=xca mu=15}
-N -80 1200 -100 1200 {lab=addab}
-C {devices/lab_pin.sym} -100 1200 0 0 {name=l97 sig_type=std_logic lab=addab}
-N -80 1220 -100 1220 {lab=addaf}
-C {devices/lab_pin.sym} -100 1220 0 0 {name=l98 sig_type=std_logic lab=addaf}
+C {dll_invm.sym} 0 1200 0 0 {name=xqa mu=4}
+N -80 1200 -100 1200 {lab=addp}
+C {devices/lab_pin.sym} -100 1200 0 0 {name=l97 sig_type=std_logic lab=addp}
+N 80 1200 100 1200 {lab=addab}
+C {devices/lab_pin.sym} 100 1200 0 1 {name=l98 sig_type=std_logic lab=addab}
+N -80 1220 -100 1220 {lab=vdd}
+C {devices/lab_pin.sym} -100 1220 0 0 {name=l99 sig_type=std_logic lab=vdd}
 N -80 1240 -100 1240 {lab=vss}
-C {devices/lab_pin.sym} -100 1240 0 0 {name=l99 sig_type=std_logic lab=vss}
-N -80 1260 -100 1260 {lab=vdd}
-C {devices/lab_pin.sym} -100 1260 0 0 {name=l100 sig_type=std_logic lab=vdd}
-N -80 1280 -100 1280 {lab=vbp}
-C {devices/lab_pin.sym} -100 1280 0 0 {name=l101 sig_type=std_logic lab=vbp}
-N -80 1300 -100 1300 {lab=vbn}
-C {devices/lab_pin.sym} -100 1300 0 0 {name=l102 sig_type=std_logic lab=vbn}
-N -80 1320 -100 1320 {lab=vctl}
-C {devices/lab_pin.sym} -100 1320 0 0 {name=l103 sig_type=std_logic lab=vctl}
-N -80 1340 -100 1340 {lab=vrep}
-C {devices/lab_pin.sym} -100 1340 0 0 {name=l104 sig_type=std_logic lab=vrep}
-N -80 1360 -100 1360 {lab=vdd}
-C {devices/lab_pin.sym} -100 1360 0 0 {name=l105 sig_type=std_logic lab=vdd}
-N -80 1380 -100 1380 {lab=vss}
-C {devices/lab_pin.sym} -100 1380 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 400 1200 0 0 {name=xip1 mu=2}
-N 320 1200 300 1200 {lab=addq}
-C {devices/lab_pin.sym} 300 1200 0 0 {name=l107 sig_type=std_logic lab=addq}
-N 480 1200 500 1200 {lab=addqb}
-C {devices/lab_pin.sym} 500 1200 0 1 {name=l108 sig_type=std_logic lab=addqb}
+C {devices/lab_pin.sym} -100 1240 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 400 1200 0 0 {name=xqa2 mu=2}
+N 320 1200 300 1200 {lab=addab}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l101 sig_type=std_logic lab=addab}
+N 480 1200 500 1200 {lab=addaf}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l102 sig_type=std_logic lab=addaf}
 N 320 1220 300 1220 {lab=vdd}
-C {devices/lab_pin.sym} 300 1220 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 1220 0 0 {name=l103 sig_type=std_logic lab=vdd}
 N 320 1240 300 1240 {lab=vss}
-C {devices/lab_pin.sym} 300 1240 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 800 1200 0 0 {name=xip2 mu=6}
-N 720 1200 700 1200 {lab=addqb}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l111 sig_type=std_logic lab=addqb}
-N 880 1200 900 1200 {lab=addqf}
-C {devices/lab_pin.sym} 900 1200 0 1 {name=l112 sig_type=std_logic lab=addqf}
-N 720 1220 700 1220 {lab=vdd}
-C {devices/lab_pin.sym} 700 1220 0 0 {name=l113 sig_type=std_logic lab=vdd}
-N 720 1240 700 1240 {lab=vss}
-C {devices/lab_pin.sym} 700 1240 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 1200 1200 0 0 {name=xiac mu=12}
-N 1120 1200 1100 1200 {lab=addqf}
-C {devices/lab_pin.sym} 1100 1200 0 0 {name=l115 sig_type=std_logic lab=addqf}
-N 1280 1200 1300 1200 {lab=addcb}
-C {devices/lab_pin.sym} 1300 1200 0 1 {name=l116 sig_type=std_logic lab=addcb}
+C {devices/lab_pin.sym} 300 1240 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {dll_cpcell.sym} 800 1200 0 0 {name=xca mu=15}
+N 720 1200 700 1200 {lab=addab}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l105 sig_type=std_logic lab=addab}
+N 720 1220 700 1220 {lab=addaf}
+C {devices/lab_pin.sym} 700 1220 0 0 {name=l106 sig_type=std_logic lab=addaf}
+N 720 1240 700 1240 {lab=tlo}
+C {devices/lab_pin.sym} 700 1240 0 0 {name=l107 sig_type=std_logic lab=tlo}
+N 720 1260 700 1260 {lab=thi}
+C {devices/lab_pin.sym} 700 1260 0 0 {name=l108 sig_type=std_logic lab=thi}
+N 720 1280 700 1280 {lab=vbp}
+C {devices/lab_pin.sym} 700 1280 0 0 {name=l109 sig_type=std_logic lab=vbp}
+N 720 1300 700 1300 {lab=vbn}
+C {devices/lab_pin.sym} 700 1300 0 0 {name=l110 sig_type=std_logic lab=vbn}
+N 720 1320 700 1320 {lab=vctl}
+C {devices/lab_pin.sym} 700 1320 0 0 {name=l111 sig_type=std_logic lab=vctl}
+N 720 1340 700 1340 {lab=vrep}
+C {devices/lab_pin.sym} 700 1340 0 0 {name=l112 sig_type=std_logic lab=vrep}
+N 720 1360 700 1360 {lab=vdd}
+C {devices/lab_pin.sym} 700 1360 0 0 {name=l113 sig_type=std_logic lab=vdd}
+N 720 1380 700 1380 {lab=vss}
+C {devices/lab_pin.sym} 700 1380 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 1200 1200 0 0 {name=xip1 mu=2}
+N 1120 1200 1100 1200 {lab=addq}
+C {devices/lab_pin.sym} 1100 1200 0 0 {name=l115 sig_type=std_logic lab=addq}
+N 1280 1200 1300 1200 {lab=addqb}
+C {devices/lab_pin.sym} 1300 1200 0 1 {name=l116 sig_type=std_logic lab=addqb}
 N 1120 1220 1100 1220 {lab=vdd}
 C {devices/lab_pin.sym} 1100 1220 0 0 {name=l117 sig_type=std_logic lab=vdd}
 N 1120 1240 1100 1240 {lab=vss}
 C {devices/lab_pin.sym} 1100 1240 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {dll_invm.sym} 1600 1200 0 0 {name=xiac2 mu=3}
-N 1520 1200 1500 1200 {lab=addcb}
-C {devices/lab_pin.sym} 1500 1200 0 0 {name=l119 sig_type=std_logic lab=addcb}
-N 1680 1200 1700 1200 {lab=addcf}
-C {devices/lab_pin.sym} 1700 1200 0 1 {name=l120 sig_type=std_logic lab=addcf}
+C {dll_invm.sym} 1600 1200 0 0 {name=xip2 mu=6}
+N 1520 1200 1500 1200 {lab=addqb}
+C {devices/lab_pin.sym} 1500 1200 0 0 {name=l119 sig_type=std_logic lab=addqb}
+N 1680 1200 1700 1200 {lab=addqf}
+C {devices/lab_pin.sym} 1700 1200 0 1 {name=l120 sig_type=std_logic lab=addqf}
 N 1520 1220 1500 1220 {lab=vdd}
 C {devices/lab_pin.sym} 1500 1220 0 0 {name=l121 sig_type=std_logic lab=vdd}
 N 1520 1240 1500 1240 {lab=vss}
 C {devices/lab_pin.sym} 1500 1240 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {dll_cpcell.sym} 0 1500 0 0 {name=xc mu=45}
-N -80 1500 -100 1500 {lab=addcb}
-C {devices/lab_pin.sym} -100 1500 0 0 {name=l123 sig_type=std_logic lab=addcb}
-N -80 1520 -100 1520 {lab=addcf}
-C {devices/lab_pin.sym} -100 1520 0 0 {name=l124 sig_type=std_logic lab=addcf}
+C {dll_invm.sym} 0 1500 0 0 {name=xiac mu=12}
+N -80 1500 -100 1500 {lab=addqf}
+C {devices/lab_pin.sym} -100 1500 0 0 {name=l123 sig_type=std_logic lab=addqf}
+N 80 1500 100 1500 {lab=addcb}
+C {devices/lab_pin.sym} 100 1500 0 1 {name=l124 sig_type=std_logic lab=addcb}
+N -80 1520 -100 1520 {lab=vdd}
+C {devices/lab_pin.sym} -100 1520 0 0 {name=l125 sig_type=std_logic lab=vdd}
 N -80 1540 -100 1540 {lab=vss}
-C {devices/lab_pin.sym} -100 1540 0 0 {name=l125 sig_type=std_logic lab=vss}
-N -80 1560 -100 1560 {lab=vdd}
-C {devices/lab_pin.sym} -100 1560 0 0 {name=l126 sig_type=std_logic lab=vdd}
-N -80 1580 -100 1580 {lab=vbp}
-C {devices/lab_pin.sym} -100 1580 0 0 {name=l127 sig_type=std_logic lab=vbp}
-N -80 1600 -100 1600 {lab=vbn}
-C {devices/lab_pin.sym} -100 1600 0 0 {name=l128 sig_type=std_logic lab=vbn}
-N -80 1620 -100 1620 {lab=vctl}
-C {devices/lab_pin.sym} -100 1620 0 0 {name=l129 sig_type=std_logic lab=vctl}
-N -80 1640 -100 1640 {lab=vrep}
-C {devices/lab_pin.sym} -100 1640 0 0 {name=l130 sig_type=std_logic lab=vrep}
-N -80 1660 -100 1660 {lab=vdd}
-C {devices/lab_pin.sym} -100 1660 0 0 {name=l131 sig_type=std_logic lab=vdd}
-N -80 1680 -100 1680 {lab=vss}
-C {devices/lab_pin.sym} -100 1680 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 1540 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {dll_invm.sym} 400 1500 0 0 {name=xiac2 mu=3}
+N 320 1500 300 1500 {lab=addcb}
+C {devices/lab_pin.sym} 300 1500 0 0 {name=l127 sig_type=std_logic lab=addcb}
+N 480 1500 500 1500 {lab=addcf}
+C {devices/lab_pin.sym} 500 1500 0 1 {name=l128 sig_type=std_logic lab=addcf}
+N 320 1520 300 1520 {lab=vdd}
+C {devices/lab_pin.sym} 300 1520 0 0 {name=l129 sig_type=std_logic lab=vdd}
+N 320 1540 300 1540 {lab=vss}
+C {devices/lab_pin.sym} 300 1540 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {dll_cpcell.sym} 800 1500 0 0 {name=xc mu=45}
+N 720 1500 700 1500 {lab=addcb}
+C {devices/lab_pin.sym} 700 1500 0 0 {name=l131 sig_type=std_logic lab=addcb}
+N 720 1520 700 1520 {lab=addcf}
+C {devices/lab_pin.sym} 700 1520 0 0 {name=l132 sig_type=std_logic lab=addcf}
+N 720 1540 700 1540 {lab=tlo}
+C {devices/lab_pin.sym} 700 1540 0 0 {name=l133 sig_type=std_logic lab=tlo}
+N 720 1560 700 1560 {lab=thi}
+C {devices/lab_pin.sym} 700 1560 0 0 {name=l134 sig_type=std_logic lab=thi}
+N 720 1580 700 1580 {lab=vbp}
+C {devices/lab_pin.sym} 700 1580 0 0 {name=l135 sig_type=std_logic lab=vbp}
+N 720 1600 700 1600 {lab=vbn}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l136 sig_type=std_logic lab=vbn}
+N 720 1620 700 1620 {lab=vctl}
+C {devices/lab_pin.sym} 700 1620 0 0 {name=l137 sig_type=std_logic lab=vctl}
+N 720 1640 700 1640 {lab=vrep}
+C {devices/lab_pin.sym} 700 1640 0 0 {name=l138 sig_type=std_logic lab=vrep}
+N 720 1660 700 1660 {lab=vdd}
+C {devices/lab_pin.sym} 700 1660 0 0 {name=l139 sig_type=std_logic lab=vdd}
+N 720 1680 700 1680 {lab=vss}
+C {devices/lab_pin.sym} 700 1680 0 0 {name=l140 sig_type=std_logic lab=vss}

@@ -31,21 +31,33 @@ def cell(name: str, ports: list[str], **kw) -> tuple[RowCell, Path]:
     devs = devices(net, name)
     rows = kw.pop("rows", None) or place_by_instance(devs, kw.pop("first", None))
     # netgen does not evaluate the mu parameter of dll_invm / dll_cpcell: give it copies with m written in
+    (runner.BUILD / "genlayout").mkdir(parents=True, exist_ok=True)
     lvs_net = specialise(net, runner.BUILD / "genlayout" / f"{name}_schematic.spice")
     return RowCell(name, devs, ports, rows, align=True, **kw), lvs_net
 
 
 def main() -> int:
     measure.netlist()
-    return drive(HERE, [
-        cell("dll_pd", ["phi1", "phi2", "en", "p1first", "p2first", "add", "rmv", "vdd", "vss"],
-             first=[[g] for g in PD_ORDER], wn=1.5),
-        cell("dll_cp", ["add", "rmv", "addp", "addq", "med", "vbp", "vbn", "vctl", "vrep", "vdd", "vss"],
-             first=[[g] for g in ("ip1", "ip2", "iac", "iac2", "c", "qa", "qa2", "ca")] + [["bp", "bn", "dp", "dn"]]
-             + [[g] for g in ("am", "iam", "iam2", "rm", "irm1", "irm2", "irm3", "m", "ia", "ia2", "ir1", "ir2", "ir3",
-                              "f")], wn=5.0, wp=5.0),
-        cell("dll_loopcap", ["vctl", "vdd", "vss"], rows={"n": ["n"], "p": ["c"]}, wn=9.0, wp=9.0),
-    ])
+    specs = [
+        ("dll_pd", ["phi1", "phi2", "en", "p1first", "p2first", "add", "rmv", "vdd", "vss"],
+         dict(first=[[g] for g in PD_ORDER], wn=1.5)),
+        ("dll_cp", ["add", "rmv", "addp", "addq", "med", "vbp", "vbn", "vctl", "vrep", "vdd", "vss"],
+         dict(first=[[g] for g in ("tl", "th", "ip1", "ip2", "iac", "iac2", "c", "qa", "qa2", "ca")]
+              + [["bp", "bn", "dp", "dn"]]
+              + [[g] for g in ("am", "iam", "iam2", "rm", "irm1", "irm2", "irm3", "m", "ia", "ia2", "ir1", "ir2",
+                               "ir3", "f")], wn=5.0, wp=5.0)),
+        ("dll_loopcap", ["vctl", "vdd", "vss"], dict(rows={"n": ["n"], "p": ["c"]}, wn=9.0, wp=9.0)),
+    ]
+    cells, unrouted = [], []
+    for name, ports, kw in specs:
+        try:
+            cells.append(cell(name, ports, **kw))
+        except ValueError as exc:          # the row router found no track assignment: a failed check, shown
+            unrouted.append(name)
+            print(f"DRC {name}: not drawn ({exc})")
+            print(f"LVS {name}: not drawn")
+    rc = drive(HERE, cells)
+    return rc or (1 if unrouted else 0)
 
 
 if __name__ == "__main__":

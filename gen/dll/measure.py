@@ -47,11 +47,13 @@ SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, no
 # (tauC 160 / 480 ps on the half-rate tb_dll_chain curves); the reset clamp brings every start to ~0.53 V
 LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "2T_point": v2, "6T_point": v6}
                for c, v2, v6 in (("tt", 0.66, 0.925), ("ss_m20", 0.46, 0.725), ("ff_85", 0.82, 1.155))}
-LOCK_TSTOP = 350e-9       # 253 periods T after the 25 ns reset
+LOCK_TSTOP = 400e-9       # 293 periods T after the 25 ns reset (the fine gear settles by ~330 ns at ff_85)
 LOCK_TMAX = 20e-12
-# CI short form: one lock transient from a rail at the corner with the slowest replica bias
+# CI short form: one lock transient from a rail at the corner with the slowest chain bias, a coarser maximum
+# time step (the same start in the long form at 20 ps gives the error of the coarser step; datasheet)
 SHORT_LOCK = {"ss_m20": {"low_rail": 0.0}}
-SHORT_TSTOP = 300e-9      # 215 periods T after the reset: lock (<= 200) and the last 40 periods for the figures
+SHORT_TSTOP = 300e-9      # 215 periods T after the reset: lock (<= 200) and the last 40 periods
+SHORT_TMAX = 40e-12
 
 
 def netlist() -> None:
@@ -172,7 +174,7 @@ def main(argv=None) -> int:
         starts = {c: {k: v for k, v in LOCK_STARTS[c].items() if not only or (c, k) in only} for c in CORNERS}
         lock_jobs = [j for c in CORNERS for j in loop.lock_jobs([c], starts[c], LOCK_TSTOP, LOCK_TMAX)]
     else:
-        lock_jobs = [j for c, st in SHORT_LOCK.items() for j in loop.lock_jobs([c], st, SHORT_TSTOP, LOCK_TMAX)]
+        lock_jobs = [j for c, st in SHORT_LOCK.items() for j in loop.lock_jobs([c], st, SHORT_TSTOP, SHORT_TMAX)]
     # the lock transients (the longest runs) start first, beside the short benches (runner slots cap the total)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(1) as pool:
@@ -187,7 +189,7 @@ def main(argv=None) -> int:
 
     m = results.measurement
     rows, fig = [], {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev,
-                     "chain": chain, "lock": locks, "lock_tmax_ps": LOCK_TMAX * 1e12}
+                     "chain": chain, "lock": locks, "lock_tmax_ps": (LOCK_TMAX if args.long else SHORT_TMAX) * 1e12}
     for c in CORNERS:
         dts = [dt0 + k * step for k in range(ncyc)][SKIP:]
         dec = "".join(classify(pd[c], k) for k in range(ncyc))[SKIP:]
@@ -249,7 +251,7 @@ NOTES = """## Design notes and limitations
   The larger C (2.5-2.9 pF) also halves the fine step.
 - Reset clamp (dll_clamp): a poly divider (xhigh_po 0.69 um, two in parallel, L 2.4 / 1.8 um) through two
   switches: vctl at the end of the 25 ns reset is in the lock table ('vctl' trace at 25 ns: ~0.53 V).
-- Current: the replica line (12 dcells, 2 lsbufs, 2 converters) adds about as much as the three compared
+- Current: the replica line (12 dcells, 3 lsbufs, 3 converters, its bias) adds about as much as the three compared
   paths; it could be switched off once fine1 is set (not done).
 """.splitlines()
 
@@ -265,10 +267,15 @@ transistors and poly resistors, no ideal element):
   set and reset a nand latch: q rises at the tap's rise, qb at its fall, through the same path). Every
   compared converter output drives one detector input and one inverter only: with the strobe gates on
   ref_r / ref_f the fine loop settled 37 ps (at tap16) late and the coarse hand-over came after T.
-- coarse: dll_pd(tap4 q delayed 2 inverters, tap0 qb): tap4's rise against tap0's FALL, 4 tauC = T.
-  'add' drives the medium pump; 'far' and 'very far' (flip-flops on a replica line of 12 dcells from the
-  reference buffer, sampled 2 inverters after tap0's fall: 5 tauC < T, 6 tauC < T in settled tauC) add 15
-  and 45 coarse units. The first strobed coarse decision that is not 'add' sets fine1.
+- coarse (pre-lock on a replica): a line of 12 dcells from the reference buffer on its own fast replica
+  bias (dll_rbias: OTA tail 4x, a quarter of the compensation cap; settles in ~5-10 ns where the chain's
+  dcell_bias takes 10-20 ns, and ~100 ns at ss_m20 after a start from a rail, slew-limited). Detector pdr
+  (8 dcells = 4 tauC against tap0's fall, both delayed 2 inverters) holds vctl at 4 tauC = T in settled
+  tauC on the medium pump; flip-flops 'far' (10 dcells rise before tap0's fall) and 'very far' (12) add
+  15 and 45 coarse units. The chain's own coarse detector, dll_pd(tap4 q delayed 2 inverters, tap0 qb),
+  only ends the gear: its first strobed decision that is not 'add' (the chain has caught up to 4 tauC ~ T)
+  sets fine1. Every decision taken on the chain's taps while its bias was still moving ran vctl 40-95 ps of
+  tauC past the lock (trial runs).
 - medium, then fine: dll_pd(tap16 q, tap0 q), 16 tauC = 4T. Medium (4 units + the fine half unit) until the
   detector has said both add and rmv, or a strobed decision finds tap16 within ~2 inverter delays of tap0;
   then the fine half unit alone. locked = fine.
