@@ -68,3 +68,19 @@ def test_period_taus_follows_a_ramp():
     for t0, x in per:
         if np.isfinite(x):
             assert x == pytest.approx(250 + 2 * t0 * 1e9, abs=1.5)
+
+
+def test_periods_to_lock_counts_time_not_crossings(tmp_path):
+    """Extra tap0 crossings before the chain is up (a rail start) must not add periods."""
+    t, (d0, d4, d16) = chain_waves(lambda e: 320e-12, t_end=120e-9)
+    noisy = (t > 30e-9) & (t < 40e-9)
+    d0 = d0.copy()
+    d0[noisy] = np.sign(np.sin(2 * np.pi * t[noisy] / 0.3e-9))       # glitches: many crossings
+    cols = [t, np.full(t.shape, 0.86), np.ones(t.shape), d0 / 2, -d0 / 2, d16 / 2, -d16 / 2, d4 / 2, -d4 / 2,
+            np.ones(t.shape), np.ones(t.shape)]
+    data = np.column_stack([c for col in cols[1:] for c in (t, col)])       # wrdata: time, value pairs
+    np.savetxt(tmp_path / "wave.txt", data)
+    a = loop.analyse_lock(tmp_path)
+    # tauC is right from the first clean tap0 edge after the glitches: lock at ~40 ns, 12 periods after 25 ns
+    assert a["periods_to_lock"] == pytest.approx((40e-9 - loop.TRST) / T, abs=1.5)
+    assert a["periods"] == int((t[-1] - loop.TRST) / T)

@@ -115,13 +115,17 @@ def analyse_lock(workdir: Path, last: int = 40) -> dict:
            for t0, tau in period_taus(t, d["t0"], d["t4"], d["t16"], TRST)]
     taus = np.array([p[1] for p in per])
     ok = np.abs(taus - TARGET) <= TOL
-    n_lock = next((j for j in range(len(ok)) if ok[j:].all()), None) if len(ok) > last else None
+    j_lock = next((j for j in range(len(ok)) if ok[j:].all()), None) if len(ok) > last else None
+    # clock periods by time, not by counting tap0 crossings: after a rail start the chain's first edges are
+    # missing (bias not yet up) or doubled (small swing), which would miscount the periods before the lock
+    n_lock = None if j_lock is None else int(math.ceil((per[j_lock][0] * 1e-9 - TRST) / (T_PS * 1e-12) - 1e-9))
     tail = taus[-last:]
     r16 = _rises(t, d["t16"])
     fine1, fine = _first_rise(t, w["fine1"]), _first_rise(t, w["fine"])
     res = {"t_ns": [p[0] for p in per], "tau_ps": [None if math.isnan(x) else x for x in taus],
            "vctl_t": [p[2] for p in per], "vctl_end": float(w["vctl"][-1]),
-           "locked_flag_end": float(w["locked"][-1]) > 0.7, "periods": len(per), "periods_to_lock": n_lock,
+           "locked_flag_end": float(w["locked"][-1]) > 0.7, "periods": int((t[-1] - TRST) / (T_PS * 1e-12)),
+           "periods_to_lock": n_lock,
            "chain_alive_end": bool(len(r16) and r16[-1] > t[-1] - 2.5 * T_PS * 1e-12),
            "medium_from_ns": None if fine1 is None else fine1 * 1e9, "fine_from_ns": None if fine is None else fine * 1e9}
     if np.isfinite(tail).all() and len(tail) == last:
