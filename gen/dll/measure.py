@@ -146,7 +146,7 @@ def lock_rows(locks: dict) -> list[dict]:
         worst = max(good.values(), key=lambda r: abs(r["tau_mean"] - loop.TARGET))
         rows.append(m("gen.lock_tauc", c, "schematic", worst["tau_mean"], "mean of the last 40 periods, worst start"))
         rows.append(m("gen.lock_periods", c, "schematic", max(r["periods_to_lock"] for r in good.values()),
-                      "clock periods T (tap0 edges) from the end of the reset, worst start"))
+                      "clock periods T from the end of the reset (by time), worst start"))
         rows.append(m("dll.dither", c, "schematic", max(r["dither_pp"] for r in good.values()), "pp over 40 periods"))
         rows.append(m("dll.static_phase_error", c, "schematic", max(abs(r["phase_error_ps"]) for r in good.values()),
                       "|16 tauC - 4T|, mean of the last 40 periods"))
@@ -157,7 +157,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true", help="long form: 0.5 ps steps over +-50 ps and the lock transients (default: the CI short form)")
     ap.add_argument("--lock", default="", help="long form: only these lock runs, e.g. tt:high_rail,ss_m20:low_rail")
+    ap.add_argument("--reanalyse", action="store_true",
+                    help="no simulation: rows and datasheet from the saved figures and the lock waveforms in build/sim")
     args = ap.parse_args(argv)
+    if args.reanalyse:
+        return reanalyse(not args.long)
     only = {tuple(x.split(":")) for x in args.lock.split(",") if x}
     t0 = time.time()
     netlist()
@@ -187,9 +191,8 @@ def main(argv=None) -> int:
     chain = {r.job.corner: loop.chain_points(r.runs[0]) for r in done[9:12]}
     locks = {f"{r.job.corner} {r.job.tag}": r.analysis for r in done[12:]}
 
-    m = results.measurement
-    rows, fig = [], {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev,
-                     "chain": chain, "lock": locks, "lock_tmax_ps": (LOCK_TMAX if args.long else SHORT_TMAX) * 1e12}
+    fig = {"pd": {}, "cp": cp, "loopcap": lc, "vlock": VLOCK, "netlist_devices": ndev, "chain": chain,
+           "lock": locks, "lock_tmax_ps": (LOCK_TMAX if args.long else SHORT_TMAX) * 1e12, "pd_step_ps": step}
     for c in CORNERS:
         dts = [dt0 + k * step for k in range(ncyc)][SKIP:]
         dec = "".join(classify(pd[c], k) for k in range(ncyc))[SKIP:]
@@ -197,8 +200,17 @@ def main(argv=None) -> int:
         dz, lo, hi = dead_zone(dec, dts, step)
         fig["pd"][c] = {"dt_ps": dts, "decision": dec, "p1p2": p12, "dead_zone_ps": dz, "rmv_until_ps": lo,
                         "add_from_ps": hi, "n00": p12.count("00"), "n11": p12.count("11")}
-        rows.append(m("dll.pd_dead_zone", c, "schematic", dz,
-                      f"vernier {step} ps steps; rmv up to {lo:+.1f} ps, add from {hi:+.1f} ps"))
+    return report(fig, not args.long, time.time() - t0)
+
+
+def report(fig: dict, ci: bool, wall: float) -> int:
+    """Rows, build/results/dll.json, build/analysis/dll_figures.json and the datasheet from the figures."""
+    m = results.measurement
+    rows, lc, locks, step = [], fig["loopcap"], fig["lock"], fig["pd_step_ps"]
+    for c in CORNERS:
+        d = fig["pd"][c]
+        rows.append(m("dll.pd_dead_zone", c, "schematic", d["dead_zone_ps"],
+                      f"vernier {step} ps steps; rmv up to {d['rmv_until_ps']:+.1f} ps, add from {d['add_from_ps']:+.1f} ps"))
     for c in CORNERS:
         v, dens = lock_vctl(c, locks), lc[c]["c_density"]
         where = f"static 320 ps point {VLOCK[c]} V"
@@ -206,19 +218,33 @@ def main(argv=None) -> int:
             dens, where = min((cv_at(lc[c], x), f"lock run end vctl {x:.3f} V") for x in v)
         rows.append(m("dll.loopcap_density", c, "schematic", dens,
                       f"{where}; 225 um2 pfet_01v8_lvt to vdd + 225 um2 nfet_01v8_lvt to vss"))
-        fig["loopcap"][c]["row_density"], fig["loopcap"][c]["row_where"] = dens, where
+        lc[c]["row_density"], lc[c]["row_where"] = dens, where
     rows += lock_rows(locks)
+    fig["wall_s"] = wall
     out = results.write("dll", rows)
     an = runner.BUILD / "analysis"
     an.mkdir(parents=True, exist_ok=True)
     (an / "dll_figures.json").write_text(json.dumps(fig, indent=1) + "\n")
-    wall = time.time() - t0
-    write_datasheet(fig, step, not args.long, wall)
+    write_datasheet(fig, step, ci, wall)
     for r in rows:
         print(f"{r['id']} {r['corner']} = {r['value']:.3g}  ({r['note']})")
-    print(f"dll: {len(rows)} figures -> {out.relative_to(runner.ROOT)}; {ndev} devices netlisted; "
+    print(f"dll: {len(rows)} figures -> {out.relative_to(runner.ROOT)}; {fig['netlist_devices']} devices netlisted; "
           f"wall {wall:.0f} s on UE_JOBS={runner.workers()}")
     return 0
+
+
+def reanalyse(ci: bool) -> int:
+    """Rows and datasheet again from build/analysis/dll_figures.json, the lock runs re-read from their
+    waveforms in build/sim (after a change of the lock analysis, without simulating again)."""
+    fig = json.loads((runner.BUILD / "analysis" / "dll_figures.json").read_text())
+    for key in fig["lock"]:
+        corner, start = key.split(" ", 1)
+        wd = runner.BUILD / "sim" / f"tb_dll_lock_{corner}_{start}"
+        err = fig["lock"][key].get("sim_error")
+        fig["lock"][key] = loop.analyse_lock(wd) | ({"sim_error": err} if err else {})
+    fig["reanalysed"] = True
+    fig.setdefault("pd_step_ps", 1.0 if ci else 0.5)
+    return report(fig, ci, fig.get("wall_s", 0.0))
 
 
 NOTES = """## Design notes and limitations
@@ -370,7 +396,8 @@ def write_datasheet(fig: dict, step: float, ci: bool, wall: float) -> None:
 
     L = ["# DLL: phase detector, charge pump, loop capacitor, the DLL top and its closed loop", "",
          f"Generated by `python -m gen.dll.measure{'' if ci else ' --long'}` ({wall:.0f} s wall, "
-         f"UE_JOBS={runner.workers()}); schematic view, schematics gen/dll/*.sch netlisted by xschem "
+         + ("lock waveforms re-read by `--reanalyse`, " if fig.get("reanalysed") else "")
+         + f"UE_JOBS={runner.workers()}); schematic view, schematics gen/dll/*.sch netlisted by xschem "
          f"({fig['netlist_devices']} device/instance lines checked against the dll_*.spice drawings).", "",
          "## Phase detector (dll_pd: two TSPC flip-flops + 1-1 filter, paper Table 1)", "",
          f"Vernier bench tb_dll_pd: phi1 at 781.25 MHz, phi2 with period T + {step} ps, so the phase "
