@@ -22,6 +22,10 @@
 *     both 'add' and 'rmv' (latches sa, sr) or a strobed decision finds tap16 within ~2 inverter delays of
 *     tap0 (flip-flops early_z, late_z; latch sw), then
 *   fine: same detector on the fine pump (half a unit) alone; locked = fine.
+* guard: while the replica line says the settled tauC is below ~270 ps ('far') or above ~380 ps ('slow': 8
+*   dcells not yet risen 6 inverters after tap0's fall) the gear latches are held reset (rstg), so a gear
+*   change taken on the chain's taps before the chain is up (after a start from the high rail at ss_m20 its
+*   bias needs ~90 ns; its first edges ended coarse early and the loop sat at 3T) falls back to the pre-lock.
 * strobes: a detector acts from 6 inverters after its reference edge until 2 inverters after the opposite
 *   reference edge (~1 ns of the 1.28 ns half period), once per 2T.
 .subckt dll vdd vss rst tap0_p tap0_n tap4_p tap4_n tap16_p tap16_n vctl locked
@@ -71,6 +75,15 @@ xck1 ref_fb ck1 vdd vss dll_inv
 xck2 ref_fb ck2 vdd vss dll_inv
 xfar q10 ck2 far vdd vss dll_ff
 xvfar q12 ck2 vfar vdd vss dll_ff
+xk1d ck2 k1 vdd vss dll_inv
+xk2d k1 k2 vdd vss dll_inv
+xk3d k2 k3 vdd vss dll_inv
+xk4d k3 k4 vdd vss dll_inv
+xslow q8l1 k4 slow vdd vss dll_ff
+xg1 far slow fsn vdd vss dll_nor2
+xg1b fsn fs vdd vss dll_inv
+xg2 rst fs rstgb vdd vss dll_nor2
+xg3 rstgb rstg vdd vss dll_inv
 xpe far en_c vdd addp vdd vss dll_and3
 xqe vfar en_c vdd addq vdd vss dll_and3
 xdr1 ref_r dr1 vdd vss dll_inv
@@ -88,15 +101,15 @@ xenf dr2 dr6 fine1 en_f vdd vss dll_and3
 xenc df2 df6 crs en_c vdd vss dll_and3
 xpdc t4_d ref_f en_c p1c p2c add_c rmv_c vdd vss dll_pd
 xpdf t16_r ref_r en_f p1f p2f add_f rmv_f vdd vss dll_pd
-xs1 rst fine1b fine1 vdd vss dll_nor2
+xs1 rstg fine1b fine1 vdd vss dll_nor2
 xna1 p2c p2cb vdd vss dll_inv
 xna2 p1c p2cb notadd_c vdd vss dll_nand2
 xna3 en_c notadd_c vdd setf vdd vss dll_and3
 xs2 setf fine1 fine1b vdd vss dll_nor2
 xs3 fine1 rst crs vdd vss dll_nor2
-xsa1 rst sab sa vdd vss dll_nor2
+xsa1 rstg sab sa vdd vss dll_nor2
 xsa2 add_f sa sab vdd vss dll_nor2
-xsr1 rst srb sr vdd vss dll_nor2
+xsr1 rstg srb sr vdd vss dll_nor2
 xsr2 rmv_f sr srb vdd vss dll_nor2
 xz2 l16x z2 vdd vss dll_inv
 xz3 z2 z3 vdd vss dll_inv
@@ -105,7 +118,7 @@ xez z4 dr2 early_z vdd vss dll_ff
 xlz dr4 z2 late_z vdd vss dll_ff
 xwn early_z late_z win vdd vss dll_nor2
 xsw en_f win vdd setw vdd vss dll_and3
-xsw1 rst swb sw vdd vss dll_nor2
+xsw1 rstg swb sw vdd vss dll_nor2
 xsw2 setw sw swb vdd vss dll_nor2
 xfn sa sr fineb vdd vss dll_nand2
 xfi fineb swb fine vdd vss dll_nand2

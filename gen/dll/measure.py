@@ -47,7 +47,7 @@ SKIP = 2          # first vernier cycles: start-up of the dynamic flip-flops, no
 # (tauC 160 / 480 ps on the half-rate tb_dll_chain curves); the reset clamp brings every start to ~0.53 V
 LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "2T_point": v2, "6T_point": v6}
                for c, v2, v6 in (("tt", 0.66, 0.925), ("ss_m20", 0.46, 0.725), ("ff_85", 0.82, 1.155))}
-LOCK_TSTOP = 400e-9       # 293 periods T after the 25 ns reset (the fine gear settles by ~330 ns at ff_85)
+LOCK_TSTOP = 380e-9       # 277 periods T after the 25 ns reset (the fine gear settles by ~330 ns at ff_85)
 LOCK_TMAX = 20e-12
 # CI short form: one lock transient from a rail at the corner with the slowest chain bias, a coarser maximum
 # time step (the same start in the long form at 20 ps gives the error of the coarser step; datasheet)
@@ -253,7 +253,8 @@ NOTES = """## Design notes and limitations
   Vctl hold source / 200 kohm and the 5 fF output loads only in the benches): dll_inv, dll_invm (mu units),
   dll_and3, dll_nand2, dll_nor2, dll_ff (positive-edge TSPC + 3 inverters, q = d), dll_pdlogic
   (add = p1 & !p2 & en, rmv = p2 & !p1 & en), dll_pd, dll_cpcell, dll_cpfine, dll_cp, dll_loopcap,
-  dll_lsbuf, dll_cvt, dll_vrep, dll_pbias, dll_clamp. Logic in nfet/pfet_01v8 L = 0.15 um.
+  dll_lsbuf, dll_cvt, dll_vrep, dll_rbias, dll_pbias, dll_clamp. Logic in nfet/pfet_01v8 L = 0.15 um.
+  Design history and the trial runs behind each choice: docs/analysis/dll-half-rate.md.
 - Phase detector: each clock reaches the flip-flop D pins through four inverters and the clock pins
   through two plus a 0.5/0.15 nfet gate load, which cancels most of the TSPC setup time (alone it gave a
   74 ps 'together' window). The residue does not track the corners (1-1 at ss_m20, 0-0 at ff_85). The
@@ -263,7 +264,8 @@ NOTES = """## Design notes and limitations
   tap16's rising edge on the reference's falling edge, so both detector flip-flops sample a moving edge and
   read 1-1 or 0-0 (no action). A trial run whose medium gear was pushed past 400 ps by the chain's lag sat
   at tauC = 405.9 ps (5.07 T) with vctl constant for 200 ns. The gears keep the fine detector inside
-  (3T, 5T) instead: hand-over at 4 tauC ~ T - 2 inverter delays, and the slow approach before it.
+  (3T, 5T) instead: the pre-lock holds the settled tauC near 300-320 ps and the medium gear starts only
+  when the chain itself has caught up (tap4 at tap0's fall less 2 inverter delays).
 - Charge pump (rev 2, current steering into vrep): M1/M2 conduct all the time, into vctl during a decision
   and into vrep (dll_vrep, a replica of vctl on the DLL's bias) otherwise, so n1/n2 do not swing and share
   no charge with vctl (rev 1 switched the sources off: fine mismatch +36 % to -94 % over vctl). The coarse
@@ -274,11 +276,15 @@ NOTES = """## Design notes and limitations
   225 um2 nfet_01v8_lvt to VSS. The pfet part alone held 3.85 fF/um2 at the full-rate tt lock voltage (its
   collapse starts near Vsg = |Vth|, vctl above ~0.8 V at tt and ~0.65 V at ss_m20); the nfet part holds
   6.8-7.5 fF/um2 over 0.6-1.1 V at every corner (C-V table of the design: scratch AC bench, 25 um2 each).
-  The larger C (2.5-2.9 pF) also halves the fine step.
+  The larger C (2.5-2.9 pF) also lowers the fine step.
 - Reset clamp (dll_clamp): a poly divider (xhigh_po 0.69 um, two in parallel, L 2.4 / 1.8 um) through two
-  switches: vctl at the end of the 25 ns reset is in the lock table ('vctl' trace at 25 ns: ~0.53 V).
-- Current: the replica line (12 dcells, 3 lsbufs, 3 converters, its bias) adds about as much as the three compared
-  paths; it could be switched off once fine1 is set (not done).
+  switches: vctl is ~0.52 V at the end of the 25 ns reset from either rail (lock figure). After a rail start
+  the chain's own dcell_bias needs up to ~100 ns (ss_m20) to come back (its OTA slews); the pre-lock does
+  not wait for it, the gear change does.
+- Current: the replica line (12 dcells, 3 lsbufs, 3 converters, its bias) adds about as much as the three
+  compared paths; it could be switched off once fine1 is set (not done). No DLL current row exists.
+- The top (gen/top) needs the core to export tap0 and tap4 (branch s4-core); gen/top/mksch.py connects
+  them, top.sch is to be regenerated once the core's symbol has those pins.
 """.splitlines()
 
 
