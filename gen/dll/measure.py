@@ -308,6 +308,9 @@ transistors and poly resistors, no ideal element):
   only ends the gear: its first strobed decision that is not 'add' (the chain has caught up to 4 tauC ~ T)
   sets fine1. Every decision taken on the chain's taps while its bias was still moving ran vctl 40-95 ps of
   tauC past the lock (trial runs).
+- guard: the gear latches are held reset while 'far' (settled tauC below ~270 ps) or 'slow' (8 dcells not
+  yet risen 6 inverters after tap0's fall: above ~360-390 ps) is set, so a gear change taken on a chain
+  that is not up yet (high-rail start at ss_m20: its bias needs ~90 ns) falls back to the pre-lock.
 - medium, then fine: dll_pd(tap16 q, tap0 q), 16 tauC = 4T. Medium (4 units + the fine half unit) until the
   detector has said both add and rmv, or a strobed decision finds tap16 within ~2 inverter delays of tap0;
   then the fine half unit alone. locked = fine.

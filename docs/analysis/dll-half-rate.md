@@ -43,6 +43,14 @@ rate it stopped 30-50 ps past 320 ps). tauC = 320 ps at vctl 0.856 V (tt), 0.662
    (4 tauC) against tap0's fall holds vctl at the settled 4 tauC = T on the medium pump; 'far' (10 dcells)
    and 'very far' (12) add 15 and 45 coarse units for the long ramp. The chain is only watched: coarse ends
    when the chain's own tap4 (delayed 2 inverters) reaches tap0's fall, i.e. when the chain has caught up.
+   **Guard.** The first long form (pre-lock, no guard) passed at tt from all four starts (lock in 85-136
+   periods T, tauC 319.9 ps, |16 tauC - 4T| <= 1.3 ps, dither <= 0.59 ps) and at ss_m20 from the low rail
+   (77 periods, 319.9 ps, 1.7 ps, 0.61 ps), but from the high rail at ss_m20 the chain's bias needed ~90 ns
+   to come up; its first (garbled) edges ended the coarse gear at 92 ns, the medium gear then pulled vctl
+   down on garbage and the loop sat at 3T (tauC 242.9 ps, dither 0.004 ps: the trap of point 2). Now the
+   gear latches are held reset while the replica line says the settled tauC is below ~270 ps ('far') or
+   above ~380 ps ('slow': 8 dcells not yet risen 6 inverters after tap0's fall), so any gear change taken
+   on a chain that is not up falls back to the pre-lock.
 4. **Detector inputs must carry equal loads.** The strobe gate on ref_r / ref_f (an and3 input) moved the
    fine lock by +37 ps at tap16 (tauC 322.3 ps at ss_m20) and the coarse hand-over past T; the pre-lock's
    clock line with two flip-flop clocks on it held vctl 30-40 ps of tauC slow. Every compared converter
