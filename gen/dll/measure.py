@@ -237,11 +237,15 @@ def reanalyse(ci: bool) -> int:
     """Rows and datasheet again from build/analysis/dll_figures.json, the lock runs re-read from their
     waveforms in build/sim (after a change of the lock analysis, without simulating again)."""
     fig = json.loads((runner.BUILD / "analysis" / "dll_figures.json").read_text())
-    for key in fig["lock"]:
-        corner, start = key.split(" ", 1)
-        wd = runner.BUILD / "sim" / f"tb_dll_lock_{corner}_{start}"
-        err = fig["lock"][key].get("sim_error")
-        fig["lock"][key] = loop.analyse_lock(wd) | ({"sim_error": err} if err else {})
+    # every lock run of the table's starts simulated on the present netlist (waveform newer than it)
+    made, old = (NETDIR / "dll.spice").stat().st_mtime, fig["lock"]
+    fig["lock"] = {}
+    for c in CORNERS:
+        for start in LOCK_STARTS[c]:
+            wave = runner.BUILD / "sim" / f"tb_dll_lock_{c}_{start}" / "wave.txt"
+            if wave.exists() and wave.stat().st_mtime > made:
+                err = old.get(f"{c} {start}", {}).get("sim_error")
+                fig["lock"][f"{c} {start}"] = loop.analyse_lock(wave.parent) | ({"sim_error": err} if err else {})
     fig["reanalysed"] = True
     fig.setdefault("pd_step_ps", 1.0 if ci else 0.5)
     return report(fig, ci, fig.get("wall_s", 0.0))
