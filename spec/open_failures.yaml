@@ -4,10 +4,6 @@
 # measured or not a point of the table. A listed point that passes is reported so that it is removed.
 # Listing changes no limit: it records a known defect of the design so that CI keeps checking the rest.
 open:
-- {id: dll.harmonic_locks, corner: ss_m20, view: schematic, issue: 4, measured: 1,
-   reason: "short-form lock from the low rail never leaves coarse mode: while vctl ramps the chain's replica bias lags (2 tauC trails its static value by 60-105 ps), the strobe delay lines (dll_invs) do not switch, and ngspice aborts at 132.68 ns (timestep too small at a ck edge; tmax 19 ps passes). Diagnosis in docs/analysis/dll-coarse-offset.md"}
-- {id: dll.loopcap_density, corner: tt, view: schematic, issue: 4, measured: 3.85,
-   reason: "the dcell re-size moved the tt lock voltage to 0.86 V: the pfet cap to VDD sees Vsg 0.54 V, near its collapse; part of it as an nfet cap to vss is the fix"}
 - {id: gen.model_edges, corner: tt, view: schematic, issue: 4, measured: 3,
    reason: "the core's 16-element clock chain loses its clock before tap 16 at the cells' 320 ps vctl (duty-cycle error grows ~1.3-1.5x per element at 781 MHz, the l2f loads tap_p and tap_n unequally; gen/core datasheet): the later stages get no TFF clock and the output misses edges; needs the cells' fix (issue 3)"}
 - {id: dcell.current, corner: tt, view: schematic, issue: 3, measured: 27.3,

@@ -49,11 +49,11 @@ LOCK_STARTS = {c: {"low_rail": 0.0, "high_rail": 1.4, "2T_point": v2, "6T_point"
                for c, v2, v6 in (("tt", 0.66, 0.925), ("ss_m20", 0.46, 0.725), ("ff_85", 0.82, 1.155))}
 LOCK_TSTOP = 380e-9       # 277 periods T after the 25 ns reset (the fine gear settles by ~330 ns at ff_85)
 LOCK_TMAX = 20e-12
-# CI short form: one lock transient from a rail at the corner with the slowest chain bias, a coarser maximum
-# time step (the same start in the long form at 20 ps gives the error of the coarser step; datasheet)
+# CI short form: one lock transient from a rail at the corner with the slowest chain bias, the long form's
+# time step (so it is the long-form run of that start, cut at SHORT_TSTOP)
 SHORT_LOCK = {"ss_m20": {"low_rail": 0.0}}
 SHORT_TSTOP = 300e-9      # 215 periods T after the reset: lock (<= 200) and the last 40 periods
-SHORT_TMAX = 40e-12
+SHORT_TMAX = LOCK_TMAX
 
 
 def netlist() -> None:
@@ -287,6 +287,14 @@ NOTES = """## Design notes and limitations
   not wait for it, the gear change does.
 - Current: the replica line (12 dcells, 3 lsbufs, 3 converters, its bias) adds about as much as the three
   compared paths; it could be switched off once fine1 is set (not done). No DLL current row exists.
+- ff_85 does not lock (table above): the pre-lock holds the settled tauC at ~302 ps there (the replica line
+  runs ~18 ps slower than the chain at ff_85), and the gear change needs the chain's tap4 within 2 inverter
+  delays (~50 ps at ff_85) of tap0's fall, 4 tauC >= ~1230 ps, tauC >= ~307 ps: the chain never gets there
+  and coarse never ends (dll.harmonic_locks ff_85 = 4, no lock figures). Fix under trial: the gear change 4
+  inverter delays early (tauC >= ~295 ps at ff_85; ss_m20 then changes gear at ~275 ps, where the guard
+  and the medium gear take over).
+- tt from the high rail: dither 1.04 ps pp over the last 40 periods (limit 1.0), still settling (the fine
+  gear started at 215 ns); the other three tt starts 0.42-0.60 ps.
 - The top (gen/top) needs the core to export tap0 and tap4 (branch s4-core); gen/top/mksch.py connects
   them, top.sch is to be regenerated once the core's symbol has those pins.
 """.splitlines()
