@@ -72,3 +72,18 @@ rate it stopped 30-50 ps past 320 ps). tauC = 320 ps at vctl 0.856 V (tt), 0.662
 - The replica line, its bias and three more converters cost current (12 dcells, 3 lsbufs, 3 dll_cvt);
   they could be switched off once fine1 is set.
 - The detector's dead zone was measured at 781.25 MHz (a flip-flop property); no mismatch run yet.
+
+## Final long form (gen/dll/datasheet.md, commit 325bdac)
+
+`python -m gen.dll.measure --long` (UE_JOBS=2, 4476 s wall): 4 starts (both rails, points favouring 2T and
+6T) per corner, 380 ns, max step 20 ps.
+
+| corner | harmonic locks | lock periods (worst) | mean tauC (worst) | static phase error (worst) | dither pp (worst) |
+|---|---|---|---|---|---|
+| tt | 0 | 135 | 319.8 ps | 3.2 ps | 1.04 ps (high rail, still settling; others 0.42-0.60) |
+| ss_m20 | 0 | 152 | 319.9 ps | 1.9 ps | 0.67 ps |
+| ff_85 | 4 (no start locks) | - | 302.0-302.6 ps (pre-lock hold) | - | - |
+
+ff_85 fails: the pre-lock holds the settled tauC at ~302 ps (the replica line runs ~18 ps slower than the
+chain there) and the gear change needs 4 tauC >= T - 2 inverter delays (~307 ps): the chain never gets
+there. The next step is the gear change 4 inverter delays early (trial in the report of this session).
