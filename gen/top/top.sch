@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {top: generator core (gen/core) with its bang-bang DLL (gen/dll): the DLL compares tap16 (and tap2} -400 -300 0 0 0.3 0.3 {}
-T {for the coarse lock) with ck_in and drives vctl; all core supplies on vdd} -400 -340 0 0 0.3 0.3 {}
+T {top: generator core (gen/core) with its bang-bang DLL (gen/dll): the DLL compares the core's} -400 -300 0 0 0.3 0.3 {}
+T {half-rate chain taps tap16 with tap0 (and tap4 with tap0's fall for the coarse lock) and drives} -400 -340 0 0 0.3 0.3 {}
+T {vctl; all core supplies on vdd} -400 -380 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=ck_in}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=dll_rst}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=rst}
@@ -93,23 +94,26 @@ C {lab_pin.sym} -80 820 0 1 {name=l_xcore_-80_770 lab=load_we15}
 C {lab_pin.sym} 80 60 0 0 {name=l_xcore_80_10 lab=out_p}
 C {lab_pin.sym} 80 80 0 0 {name=l_xcore_80_30 lab=out_n}
 C {lab_pin.sym} -80 120 0 1 {name=l_xcore_-80_70 lab=vctl}
-C {lab_pin.sym} 80 100 0 0 {name=l_xcore_80_50 lab=tap2_p}
-C {lab_pin.sym} 80 120 0 0 {name=l_xcore_80_70 lab=tap2_n}
-C {lab_pin.sym} 80 140 0 0 {name=l_xcore_80_90 lab=tap16_p}
-C {lab_pin.sym} 80 160 0 0 {name=l_xcore_80_110 lab=tap16_n}
-C {lab_pin.sym} 80 180 0 0 {name=l_xcore_80_130 lab=vdd}
-C {lab_pin.sym} 80 200 0 0 {name=l_xcore_80_150 lab=vdd}
 C {lab_pin.sym} 80 220 0 0 {name=l_xcore_80_170 lab=vdd}
 C {lab_pin.sym} 80 240 0 0 {name=l_xcore_80_190 lab=vdd}
-C {lab_pin.sym} 80 260 0 0 {name=l_xcore_80_210 lab=vss}
+C {lab_pin.sym} 80 260 0 0 {name=l_xcore_80_210 lab=vdd}
+C {lab_pin.sym} 80 280 0 0 {name=l_xcore_80_230 lab=vdd}
+C {lab_pin.sym} 80 300 0 0 {name=l_xcore_80_250 lab=vss}
+C {lab_pin.sym} 80 100 0 0 {name=l_xcore_80_50 lab=tap0_p}
+C {lab_pin.sym} 80 120 0 0 {name=l_xcore_80_70 lab=tap0_n}
+C {lab_pin.sym} 80 140 0 0 {name=l_xcore_80_90 lab=tap4_p}
+C {lab_pin.sym} 80 160 0 0 {name=l_xcore_80_110 lab=tap4_n}
+C {lab_pin.sym} 80 180 0 0 {name=l_xcore_80_130 lab=tap16_p}
+C {lab_pin.sym} 80 200 0 0 {name=l_xcore_80_150 lab=tap16_n}
 C {dll.sym} 0 940 0 0 {name=xdll}
 C {lab_pin.sym} -80 940 0 1 {name=l_xdll_-80_0 lab=vdd}
 C {lab_pin.sym} -80 960 0 1 {name=l_xdll_-80_20 lab=vss}
-C {lab_pin.sym} -80 980 0 1 {name=l_xdll_-80_40 lab=ck_in}
-C {lab_pin.sym} -80 1000 0 1 {name=l_xdll_-80_60 lab=dll_rst}
-C {lab_pin.sym} -80 1020 0 1 {name=l_xdll_-80_80 lab=tap2_p}
-C {lab_pin.sym} -80 1040 0 1 {name=l_xdll_-80_100 lab=tap2_n}
-C {lab_pin.sym} -80 1060 0 1 {name=l_xdll_-80_120 lab=tap16_p}
-C {lab_pin.sym} -80 1080 0 1 {name=l_xdll_-80_140 lab=tap16_n}
-C {lab_pin.sym} -80 1100 0 1 {name=l_xdll_-80_160 lab=vctl}
+C {lab_pin.sym} -80 980 0 1 {name=l_xdll_-80_40 lab=dll_rst}
+C {lab_pin.sym} -80 1120 0 1 {name=l_xdll_-80_180 lab=vctl}
 C {lab_pin.sym} 80 940 0 0 {name=l_xdll_80_0 lab=locked}
+C {lab_pin.sym} -80 1000 0 1 {name=l_xdll_-80_60 lab=tap0_p}
+C {lab_pin.sym} -80 1020 0 1 {name=l_xdll_-80_80 lab=tap0_n}
+C {lab_pin.sym} -80 1040 0 1 {name=l_xdll_-80_100 lab=tap4_p}
+C {lab_pin.sym} -80 1060 0 1 {name=l_xdll_-80_120 lab=tap4_n}
+C {lab_pin.sym} -80 1080 0 1 {name=l_xdll_-80_140 lab=tap16_p}
+C {lab_pin.sym} -80 1100 0 1 {name=l_xdll_-80_160 lab=tap16_n}
