@@ -19,7 +19,7 @@ from pathlib import Path
 
 from gen.dcell import measure as dmeasure
 from gen.dcell.chain import no_wire_estimate
-from gen.dcell.layout import BIAS, BIAS_TRACKS, PEX as DCELL_PEX
+from gen.dcell.layout import BIAS, BIAS_TRACKS
 from gen.netlist import netlist
 from upstream_edges import runner
 from upstream_edges.layout_flow import layout_mark, write_layout_section
@@ -46,7 +46,8 @@ def compare(long: bool) -> dict:
     cells = {}
     for c in ("dcell", "dcell_bias"):
         netlist(HERE.parent / "dcell" / f"{c}.sch")
-        cells[c] = extract_rc(c, HERE.parent / "dcell" / "layout.tcl", DCELL_PEX)[0]
+        # own folder: gen.dcell.layout extracts the same cells into its PEX folder and may run at the same time
+        cells[c] = extract_rc(c, HERE.parent / "dcell" / "layout.tcl", WORK / "dcell_pex")[0]
     net = runner.BUILD / "net"
     views = {"schematic": (net / "dcell.spice", net / "dcell_bias.spice", net / "xor.spice"),
              "extracted": (cells["dcell"], cells["dcell_bias"], xor_pex)}
